@@ -1,0 +1,47 @@
+# irqsync-macro: build, sign off and test the synchroniser cell library.
+#   make            venv + every cell's GDS (build/gds) + kit reports
+#   make test       grid checker, rule reader, DRC, LVS, XOR and fault tests
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+NPROC   := $(shell nproc)
+STAMP   := $(VENV)/.installed
+export PDK ?= ihp-sg13g2
+
+.PHONY: all venv cells reports drc lvs xor grid test clean
+all: cells reports
+
+$(STAMP): pyproject.toml
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 2; }
+	@echo "[venv] creating $(VENV) and installing pinned dependencies"
+	@$(PYTHON) -m venv $(VENV)
+	@$(VENV)/bin/pip install -q --upgrade pip
+	@$(VENV)/bin/pip install -q -e .
+	@touch $@
+venv: $(STAMP)
+
+cells: $(STAMP)
+	@$(PY) -m irqsync.cells --out build/gds
+
+reports: $(STAMP)
+	@$(PY) -m irqsync.kit.facts > /dev/null && echo "[report] reports/kit_facts.md"
+	@$(PY) -m irqsync.kit.m2pitch > /dev/null && echo "[report] reports/m2_pitch.md"
+
+grid: cells
+	@$(PY) -m irqsync.verify.grid build/gds/irqsync_*.gds
+
+drc: cells
+	@$(PY) -m irqsync.verify.drc --mp $(NPROC)
+
+lvs: cells
+	@$(PY) -m irqsync.verify.lvs -j $(NPROC)
+
+xor: cells
+	@$(PY) -m irqsync.verify.xor
+
+test: cells
+	@$(PY) -m pytest -n $(NPROC) -q tests
+
+clean:
+	rm -rf build

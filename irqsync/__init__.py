@@ -1,0 +1,1 @@
+"""irqsync-macro: metastability-hardened synchroniser cells for IHP SG13G2."""

@@ -1,0 +1,58 @@
+"""Physical-only cells: tap (well and substrate ties), fill, and the tie-high/tie-low cells."""
+from __future__ import annotations
+
+from irqsync.kit import rules
+from irqsync.layout.canvas import Canvas, snap_up
+
+
+def tap(name: str = "irqsync_tap") -> Canvas:
+    """Two sites (one would leave the tie pSD under pSD.k): an N+ well tie under VDD and a P+ substrate tie under VSS, the kit's strips."""
+    c = Canvas(name, 2)
+    c.frame()
+    c.ties()
+    return c
+
+
+def fill(sites: int) -> Canvas:
+    """Empty cell that keeps the rails, NWell and pSD band continuous."""
+    c = Canvas(f"irqsync_fill_{sites}", sites)
+    c.frame()
+    return c
+
+
+def tie(level: str) -> Canvas:
+    """Tie-high (L_HI) or tie-low (L_LO): a diode-connected device biases the gate of the output
+    device, so no gate of the design sits on a rail directly.
+
+    tiehi: MN d=X g=X s=VSS (diode), MP d=L_HI g=X s=VDD.
+    tielo: MP d=Y g=Y s=VDD (diode), MN d=L_LO g=Y s=VSS.
+    One GatPoly stripe is the gate of both devices; the diode's drain reaches it in the row gap.
+    """
+    hi = level == "hi"
+    c = Canvas("irqsync_tiehi" if hi else "irqsync_tielo", 3)
+    c.frame()
+    R, r = c.rows, rules.rule
+    x0 = R.edge_keepout
+    wn = wp = c.contacted_width(2)     # two contacts: the output strap then meets M1.d
+    ny = (R.nmos_y[1] - wn, R.nmos_y[1])        # both devices hug the gap: short gate and straps
+    py = (R.pmos_y[0], R.pmos_y[0] + wp)
+    xs, xg, xd = c.diffusion("n", x0, ny[0], wn, "cgc")
+    c.diffusion("p", x0, py[0], wp, "cgc")
+    c.gate(xg, ny[0], py[1])
+    yg = (R.gap_y[0] + R.gap_y[1]) / 2
+    c.poly_contact(xg, yg)
+    e = r("Cnt_a") / 2 + r("M1_c1") - r("M1_a") / 2     # path end past a contact centre: end cap
+    rail = R.rail_w / 2
+    # sources to their rails
+    c.m1((xs, rail), (xs, ny[1] - r("Cnt_c") - r("Cnt_a") / 2 + e))
+    c.m1((xs, R.height - rail), (xs, py[0] + r("Cnt_c") + r("Cnt_a") / 2 - e))
+    # the diode's drain to the shared gate; the other drain is the output pin
+    ncs = (ny[0] + r("Cnt_c") + r("Cnt_a") / 2 - e, ny[1] - r("Cnt_c") - r("Cnt_a") / 2 + e)
+    pcs = (py[0] + r("Cnt_c") + r("Cnt_a") / 2 - e, py[1] - r("Cnt_c") - r("Cnt_a") / 2 + e)
+    diode, out = (ncs, pcs) if hi else (pcs, ncs)
+    c.m1((xd, diode[0]), (xd, diode[1]))
+    c.m1((xd, yg), (xg, yg))
+    c.m1((xd, diode[1] if hi else diode[0]), (xd, yg))
+    h = r("M1_a") / 2
+    c.pin("L_HI" if hi else "L_LO", xd - h, out[0] - h, xd + h, out[1] + h)
+    return c

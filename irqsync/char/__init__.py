@@ -1,0 +1,1 @@
+"""Characterisation benches (ngspice) for irqsync cells."""

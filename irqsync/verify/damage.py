@@ -1,0 +1,76 @@
+"""Small, pure-ish layout damage helpers for fault tests.
+
+Each helper edits the given klayout Layout in place (callers work on a copy read from a GDS, never
+on the source file) and returns what it changed. Distances are in um; layers come from the kit.
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from ..kit import facts as kfacts
+from ..kit import rules
+
+
+def _layer(ly: db.Layout, name: str, purpose: str = "drawing") -> int:
+    return ly.layer(*rules.layer(name, purpose))
+
+
+def _label_point(ly: db.Layout, cell: db.Cell, pin: str) -> db.Point:
+    for s in cell.shapes(_layer(ly, "Metal1", "text")).each():
+        if s.is_text() and s.text.string == pin:
+            return db.Point(s.text.x, s.text.y)
+    raise KeyError(f"no Metal1 label {pin} in {cell.name}")
+
+
+def pin_box(ly: db.Layout, cell: db.Cell, pin: str) -> db.Box:
+    """Bounding box (dbu) of the Metal1 pin shapes under the label `pin` (top-cell shapes)."""
+    pt = _label_point(ly, cell, pin)
+    boxes = [s.bbox() for s in cell.shapes(_layer(ly, "Metal1", "pin")).each()
+             if s.bbox().contains(pt)]
+    if not boxes:
+        raise KeyError(f"no Metal1 pin shape under label {pin} in {cell.name}")
+    out = db.Box()
+    for b in boxes:
+        out += b
+    return out
+
+
+def shift_pin(ly: db.Layout, cell: db.Cell, pin: str, dx: float, dy: float) -> int:
+    """Move pin `pin` by (dx, dy) um: its Metal1 label, the Metal1 pin shapes under the label and the
+    Metal1 drawing shapes identical to those pin shapes. Returns the number of shapes moved."""
+    t = db.Trans(round(dx / ly.dbu), round(dy / ly.dbu))
+    pt = _label_point(ly, cell, pin)
+    pins = [s for s in cell.shapes(_layer(ly, "Metal1", "pin")).each() if s.bbox().contains(pt)]
+    pin_polys = {s.polygon for s in pins}
+    draws = [s for s in cell.shapes(_layer(ly, "Metal1")).each() if s.polygon in pin_polys]
+    texts = [s for s in cell.shapes(_layer(ly, "Metal1", "text")).each()
+             if s.is_text() and s.text.string == pin]
+    moved = pins + draws + texts
+    for s in moved:
+        s.transform(t)
+    return len(moved)
+
+
+def boundary_shape(ly: db.Layout, cell: db.Cell) -> db.Shape:
+    shapes = list(cell.shapes(ly.layer(*kfacts.measure().boundary_layer)).each())
+    if len(shapes) != 1:
+        raise ValueError(f"{cell.name}: expected one prBoundary shape, found {len(shapes)}")
+    return shapes[0]
+
+
+def widen_boundary(ly: db.Layout, cell: db.Cell, d: float) -> db.Box:
+    """Move the prBoundary box's right edge out by d um; returns the new box."""
+    s = boundary_shape(ly, cell)
+    b = s.bbox()
+    nb = db.Box(b.left, b.bottom, b.right + round(d / ly.dbu), b.top)
+    s.box = nb
+    return nb
+
+
+def raise_boundary(ly: db.Layout, cell: db.Cell, d: float) -> db.Box:
+    """Move the prBoundary box's top edge up by d um; returns the new box."""
+    s = boundary_shape(ly, cell)
+    b = s.bbox()
+    nb = db.Box(b.left, b.bottom, b.right, b.top + round(d / ly.dbu))
+    s.box = nb
+    return nb

@@ -1,0 +1,285 @@
+"""Grid checker: does a cell sit on the kit's row, site and routing grid?
+
+`check_cell(gds_path, top)` returns a list of failure strings (empty = pass). Each string starts
+with the name of the failed check:
+
+  boundary  the prBoundary box (facts.boundary_layer) is missing or not at the origin
+  height    boundary height is not the kit site height / not a whole number of Metal1 pitches
+  width     boundary width is not a multiple of the site width
+  pins      a label/pin is not on Metal1 (text on Metal1.text over a Metal1.pin shape drawn in Metal1)
+  rails     VDD/VSS pin shapes: width, centre line (y=0 / y=H) or x extent 0..W wrong
+  tracks    a signal pin covers no horizontal/vertical track crossing
+  nwell     NWell lower/upper edge or side overhang differs from the kit
+  ties      tie strip y extent or tie contact positions differ from the kit
+
+Tracks: horizontal Metal1 tracks (tech LEF pitch/offset), vertical Metal2 tracks. Per axis the track
+grid sits on the LEF offset or exactly half a pitch off it; one phase per axis for the whole cell.
+
+Every number comes from irqsync.kit.rules / irqsync.kit.facts. `python -m irqsync.verify.grid
+a.gds ...` prints `GRID <cell> OK|FAIL: reasons` per file (top cell = the file's single top cell).
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ..kit import facts as kfacts
+from ..kit import rules
+
+RAILS = ("VDD", "VSS")
+# Layers on which a pin or label would mean "not on Metal1".
+OTHER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
+def _idx(ly: db.Layout, name: str, purpose: str = "drawing"):
+    return ly.find_layer(*rules.layer(name, purpose))
+
+
+def _region(ly, cell, name, purpose="drawing", merged=True) -> db.Region:
+    i = _idx(ly, name, purpose)
+    r = db.Region() if i is None else db.Region(cell.begin_shapes_rec(i))
+    return r.merged() if merged else r
+
+
+def _texts(ly, cell, name, purpose):
+    i = _idx(ly, name, purpose)
+    out = []
+    if i is None:
+        return out
+    it = cell.begin_shapes_rec(i)
+    while not it.at_end():
+        s = it.shape()
+        if s.is_text():
+            t = s.text.transformed(it.trans())
+            out.append((t.string, db.Point(t.x, t.y)))
+        it.next()
+    return out
+
+
+def _dbu(v: float, dbu: float) -> int:
+    return round(v / dbu)
+
+
+def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict:
+    """label -> Region of the Metal1 pin-purpose shapes under that label's text."""
+    pins = _region(ly, cell, "Metal1", "pin", merged=False)
+    out = {}
+    for name, pt in _texts(ly, cell, "Metal1", "text"):
+        probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+        out.setdefault(name, db.Region())
+        out[name] += pins.interacting(probe)
+    return {k: v.merged() for k, v in out.items()}
+
+
+def _covers_crossing(reg: db.Region, xs0: int, px: int, ys0: int, py: int) -> bool:
+    """True if the (closed) pin region contains a point (xs0 + i*px, ys0 + j*py)."""
+    for poly in reg.each():
+        b = poly.bbox()
+        i0 = -((-(b.left - xs0)) // px)          # ceil
+        j0 = -((-(b.bottom - ys0)) // py)
+        x = xs0 + i0 * px
+        while x <= b.right:
+            y = ys0 + j0 * py
+            while y <= b.top:
+                p = db.Point(x, y)
+                if poly.inside(p):   # inside() counts points on the edge as inside
+                    return True
+                y += py
+            x += px
+    return False
+
+
+def track_phases(ly: db.Layout, cell: db.Cell, signal: dict) -> tuple:
+    """Pick the per-axis phase (0 or half a pitch) that most signal pins satisfy.
+
+    Returns ((phase_x, phase_y) in {0, 0.5}, list of pins covering no crossing at that phase)."""
+    dbu = ly.dbu
+    h, v = rules.routing_layer("Metal1"), rules.routing_layer("Metal2")
+    if h.direction != "HORIZONTAL" or v.direction != "VERTICAL":
+        raise rules.KitError(f"{rules.tech_lef_path()}: expected Metal1 horizontal, Metal2 vertical")
+    py, px = _dbu(h.pitch, dbu), _dbu(v.pitch, dbu)
+    oy, ox = _dbu(h.offset, dbu), _dbu(v.offset, dbu)
+    best = None
+    for fx in (0, 1):
+        for fy in (0, 1):
+            if (fx and px % 2) or (fy and py % 2):
+                continue    # half a pitch off the database grid: not a legal phase
+            xs0, ys0 = ox + fx * px // 2, oy + fy * py // 2
+            bad = [n for n, r in sorted(signal.items())
+                   if not _covers_crossing(r, xs0, px, ys0, py)]
+            if best is None or len(bad) < len(best[1]):
+                best = ((fx / 2, fy / 2), bad)
+    return best
+
+
+def _strip_y(poly: db.Polygon, yc: int):
+    """y extent of the tie strip of an Activ polygon crossing y=yc, else (None, None).
+
+    Device diffusion may be joined to the strip, so the strip is bounded by the nearest horizontal
+    edges of the polygon below and above yc."""
+    b = poly.bbox()
+    if not b.bottom < yc < b.top:
+        return None, None
+    ys = {e.p1.y for e in poly.each_edge() if e.p1.y == e.p2.y}
+    return max(y for y in ys if y < yc), min(y for y in ys if y > yc)
+
+
+def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
+    f = kfacts.measure()
+    dbu = ly.dbu
+    fail: list[str] = []
+    u = lambda v: _dbu(v, dbu)
+
+    # ---- boundary, height, width
+    bi = ly.find_layer(*f.boundary_layer)
+    boxes = [] if bi is None else [s.bbox() for s in cell.shapes(bi).each()
+                                   if s.is_box() or s.is_polygon()]
+    if len(boxes) != 1:
+        return [f"boundary: expected one prBoundary box on {f.boundary_layer}, found {len(boxes)}"]
+    bb = boxes[0]
+    if bb.left != 0 or bb.bottom != 0:
+        fail.append(f"boundary: lower left corner at ({bb.left * dbu:g}, {bb.bottom * dbu:g}), "
+                    "not the origin")
+    W, H = bb.width(), bb.height()
+    site = rules.site()
+    m1p = u(rules.routing_layer("Metal1").pitch)
+    if H != u(f.height) or H != u(site.height):
+        fail.append(f"height: {H * dbu:g} um, kit site height is {site.height:g} um")
+    elif H % m1p:
+        fail.append(f"height: {H * dbu:g} um is not a whole number of Metal1 pitches")
+    sw = u(site.width)
+    if W <= 0 or W % sw:
+        fail.append(f"width: {W * dbu:g} um is not a multiple of the site width {site.width:g} um")
+
+    # ---- pins and labels on Metal1
+    for m in OTHER_METALS:
+        for purpose in ("pin", "text", "label"):
+            try:
+                i = _idx(ly, m, purpose)
+            except rules.KitError:
+                continue
+            if i is not None and not cell.begin_shapes_rec(i).at_end():
+                fail.append(f"pins: shapes on {m}.{purpose}; pins must be on Metal1")
+    pins = pin_shapes(ly, cell)
+    m1 = _region(ly, cell, "Metal1")
+    all_pins = _region(ly, cell, "Metal1", "pin")
+    labelled = db.Region()
+    for name, reg in pins.items():
+        labelled += reg
+        if reg.is_empty():
+            fail.append(f"pins: label {name} is not on a Metal1 pin shape")
+        elif not (reg - m1).is_empty():
+            fail.append(f"pins: pin {name} is not covered by Metal1 drawing")
+    if not (all_pins - labelled).is_empty():
+        fail.append("pins: Metal1 pin shape without a Metal1 text label")
+
+    # ---- rails
+    rw = u(f.rail_width)
+    for name, yc in (("VSS", 0), ("VDD", H)):
+        reg = pins.get(name)
+        if reg is None or reg.is_empty():
+            fail.append(f"rails: no {name} pin on Metal1")
+            continue
+        rails = [p.bbox() for p in reg.each() if p.bbox().bottom < yc < p.bbox().top]
+        if not rails:
+            fail.append(f"rails: {name} pin does not cross y={yc * dbu:g}")
+            continue
+        r = rails[0]
+        if not next(p for p in reg.each() if p.bbox() == r).is_box():
+            fail.append(f"rails: {name} pin is not a rectangle")
+        if r.height() != rw:
+            fail.append(f"rails: {name} width {r.height() * dbu:g} um, kit rail width {f.rail_width:g} um")
+        if r.bottom + r.top != 2 * yc:
+            fail.append(f"rails: {name} centred on y={(r.bottom + r.top) / 2 * dbu:g}, "
+                        f"not y={yc * dbu:g}")
+        if r.left != 0 or r.right != W:
+            fail.append(f"rails: {name} spans x {r.left * dbu:g}..{r.right * dbu:g}, "
+                        f"not 0..{W * dbu:g}")
+        if not (db.Region(r) - m1).is_empty():
+            fail.append(f"rails: {name} rail not drawn in Metal1")
+
+    # ---- signal pins on track crossings
+    signal = {n: r for n, r in pins.items() if n not in RAILS and not r.is_empty()}
+    if signal:
+        (phx, phy), bad = track_phases(ly, cell, signal)
+        for n in bad:
+            fail.append(f"tracks: pin {n} covers no track crossing (one x/y phase for all pins; "
+                        f"best phase x {phx:g}, y {phy:g} pitch)")
+
+    # ---- NWell
+    nw = _region(ly, cell, "NWell")
+    if not nw.is_empty():
+        b = nw.bbox()
+        if not u(f.nwell_bottom_min) <= b.bottom <= u(f.nwell_bottom_max):
+            fail.append(f"nwell: lower edge {b.bottom * dbu:g} outside kit range "
+                        f"{f.nwell_bottom_min:g}..{f.nwell_bottom_max:g}")
+        if b.top != u(f.nwell_top):
+            fail.append(f"nwell: top edge {b.top * dbu:g}, kit {f.nwell_top:g}")
+        side = u(f.nwell_side)
+        if b.left != -side or b.right != W + side:
+            fail.append(f"nwell: side overhang {-b.left * dbu:g}/{(b.right - W) * dbu:g}, "
+                        f"kit {f.nwell_side:g}")
+
+    # ---- ties
+    act = _region(ly, cell, "Activ")
+    cont = _region(ly, cell, "Cont", merged=False)
+    x0, cp, cs = u(f.tie_cont_x0), u(f.tie_cont_pitch), u(f.tie_cont)
+    for name, yc, want in (("VSS", 0, f.tie_vss_y), ("VDD", H, f.tie_vdd_y)):
+        for p in act.each():
+            y0, y1 = _strip_y(p, yc)
+            if y0 is None:
+                continue
+            if (y0, y1) != (u(want[0]), u(want[1])):
+                fail.append(f"ties: {name} tie strip y {y0 * dbu:g}..{y1 * dbu:g}, "
+                            f"kit {want[0]:g}..{want[1]:g}")
+            for c in cont.interacting(db.Region(p)).each():
+                cb = c.bbox()
+                if not y0 <= cb.center().y <= y1:
+                    continue    # a device contact in diffusion joined to the strip
+                if (cb.left - x0) % cp or cb.width() != cs or cb.height() != cs:
+                    fail.append(f"ties: {name} tie contact at x {cb.left * dbu:g} not "
+                                f"{f.tie_cont:g} um at {f.tie_cont_x0:g} + k*{f.tie_cont_pitch:g}")
+    return fail
+
+
+def check_cell(gds_path, top: str) -> list[str]:
+    """Read gds_path and check cell `top`; [] means it passed."""
+    ly = db.Layout()
+    ly.read(str(gds_path))
+    cell = ly.cell(top)
+    if cell is None:
+        return [f"cell: {top} not found in {gds_path}"]
+    return check_layout(ly, cell)
+
+
+def main(argv=None) -> int:
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        paths = sorted(str(p) for p in Path("build/gds").glob("irqsync_*.gds"))
+    rc = 0
+    for p in paths:
+        try:
+            ly = db.Layout()
+            ly.read(p)
+            tops = ly.top_cells()
+            if len(tops) != 1:
+                print(f"GRID {p} FAIL: file has {len(tops)} top cells")
+                rc = 1
+                continue
+            fails = check_layout(ly, tops[0])
+        except rules.KitError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
+        except RuntimeError as e:
+            print(f"error: {p}: {str(e).splitlines()[0]}", file=sys.stderr)
+            return 2
+        name = tops[0].name
+        print(f"GRID {name} OK" if not fails else f"GRID {name} FAIL: " + "; ".join(fails))
+        rc |= bool(fails)
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

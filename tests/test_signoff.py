@@ -1,0 +1,123 @@
+"""Sign-off of every built cell (kit DRC, kit LVS, XOR against the kit) and self-tests that prove
+the three wrappers can fail: a kit copy must be EQUAL, a wrong CDL must FAIL LVS, a faulty cell
+must get its DRC markers attributed to it."""
+from __future__ import annotations
+
+import fcntl
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from irqsync.kit.rules import layer, stdcell_dir
+from irqsync.verify import drc, lvs, xor
+
+ROOT = drc.ROOT
+KIT_CDL = stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
+
+
+def built_cells() -> list[str]:
+    """Cells in build/gds; builds them first if there are none (lock: xdist workers race)."""
+    drc.GDS_DIR.mkdir(parents=True, exist_ok=True)
+    with open(drc.GDS_DIR.parent / ".build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not list(drc.GDS_DIR.glob("irqsync_*.gds")):
+            subprocess.run([sys.executable, "-m", "irqsync.cells"], cwd=ROOT, check=True)
+    return sorted(p.stem for p in drc.GDS_DIR.glob("irqsync_*.gds"))
+
+
+CELLS = built_cells()
+
+
+def test_cells_exist():
+    assert CELLS, f"no irqsync_*.gds in {drc.GDS_DIR} after building"
+    assert drc.TAP in CELLS
+
+
+def kit_copy(src: str, dst: str, out: Path, edit=None) -> Path:
+    """The kit cell `src` renamed to `dst` in its own GDS; `edit(layout, cell)` may damage it."""
+    kit, ly = db.Layout(), db.Layout()
+    kit.read(str(drc.kit_gds()))
+    ly.dbu = kit.dbu
+    c = ly.create_cell(dst)
+    c.copy_tree(kit.cell(src))
+    if edit:
+        edit(ly, c)
+    path = out / f"{dst}.gds"
+    ly.write(str(path))
+    return path
+
+
+def kit_subckt(src: str, dst: str) -> str:
+    pins, body = lvs.subckt(KIT_CDL.read_text(), src)
+    return f".SUBCKT {dst} {' '.join(pins)}\n" + "\n".join(body) + "\n.ENDS\n"
+
+
+def narrow_m1(ly, c):       # a 0.06 um Metal1 bar: an M1.a (min width) violation
+    c.shapes(ly.layer(*layer("Metal1"))).insert(db.DBox(0.30, 1.5, 0.36, 2.5))
+
+
+# ------------------------------------------------------------------------------------------ DRC
+
+def test_drc_sheet(tmp_path):
+    """All built cells + abutment array in one deck pass, plus a faulty kit copy whose markers
+    must land on it alone (proves attribution and that the run checks anything at all)."""
+    bad = kit_copy("sg13g2_inv_1", "irqsync_zz_faulty", tmp_path, narrow_m1)
+    gds_of = {**drc.find_gds(CELLS), bad.stem: bad}
+    per, _ = drc.check(gds_of, os.cpu_count(), ROOT / "build" / "drc" / "test", array_cells=CELLS)
+    assert per.pop(bad.stem)["M1.a"] > 0
+    errors = {n: dict(c) for n, c in per.items() if c}
+    assert not errors, f"DRC errors: {errors}"
+
+
+# ------------------------------------------------------------------------------------------ LVS
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs(cell):
+    ok, why = lvs.lvs_cell(drc.GDS_DIR / f"{cell}.gds", ROOT / "cells" / cell / f"{cell}.cdl", cell,
+                           ROOT / "build" / "lvs" / cell)
+    assert ok, why
+
+
+@pytest.mark.parametrize("case", ["inv_ok", "inv_wrong_w", "fill_ok", "fill_short", "fill_nolabel"])
+def test_lvs_wrapper_detects(case, tmp_path):
+    name = f"irqsync_t_{case}"
+    src = "sg13g2_inv_1" if case.startswith("inv") else "sg13g2_fill_2"
+    m1 = lambda ly, c: c.shapes(ly.layer(*layer("Metal1")))
+    edit = {"fill_short": lambda ly, c: m1(ly, c).insert(db.DBox(0.4, 0, 0.56, 3.78)),  # VDD-VSS
+            "fill_nolabel": lambda ly, c: c.shapes(ly.layer(*layer("Metal1", "text"))).clear()}
+    gds = kit_copy(src, name, tmp_path, edit.get(case))
+    cdl_text = kit_subckt(src, name)
+    if case == "inv_wrong_w":
+        cdl_text = cdl_text.replace("w=740.00n", "w=700.00n")
+        assert "w=700.00n" in cdl_text
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(cdl_text)
+    ok, why = lvs.lvs_cell(gds, cdl, name, tmp_path / "run")
+    assert ok == case.endswith("_ok"), why
+
+
+# ------------------------------------------------------------------------------------------ XOR
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_xor_not_a_kit_copy(cell):
+    equal, closest, area = xor.xor_against_kit(drc.GDS_DIR / f"{cell}.gds", cell)
+    assert equal is None, f"{cell} equals kit cell {equal}"
+
+
+def test_xor_finds_copies(tmp_path):
+    fixtures = tmp_path / "fixtures"
+    fixtures.mkdir()
+    copy = kit_copy("sg13g2_dfrbp_1", "irqsync_copy", fixtures)
+    assert xor.xor_against_kit(copy, "irqsync_copy")[0] == "sg13g2_dfrbp_1"
+    # the same cell moved off the origin (shapes and boundary alike) must still be EQUAL
+    shifted = kit_copy("sg13g2_dfrbp_1", "irqsync_shifted", fixtures,
+                       lambda ly, c: c.transform(db.DTrans(7.29, -3.31)))
+    assert xor.xor_against_kit(shifted, "irqsync_shifted")[0] == "sg13g2_dfrbp_1"
+    # and one changed shape makes it differ from every kit cell
+    damaged = kit_copy("sg13g2_inv_1", "irqsync_damaged", fixtures, narrow_m1)
+    equal, closest, area = xor.xor_against_kit(damaged, "irqsync_damaged")
+    assert equal is None and closest == "sg13g2_inv_1" and area > 0
