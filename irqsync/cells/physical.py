@@ -6,17 +6,19 @@ from irqsync.layout.canvas import Canvas, snap_up
 
 
 def tap(name: str = "irqsync_tap") -> Canvas:
-    """Two sites (one would leave the tie pSD under pSD.k): an N+ well tie under VDD and a P+ substrate tie under VSS, the kit's strips."""
+    """Two sites (one would leave the tie pSD under pSD.k) of the kit's tie strips: N+ well tie
+    under VDD, P+ substrate tie under VSS. Our logic cells carry the same strips; the tap serves
+    the tiler's row ends and blocks of untied cells."""
     c = Canvas(name, 2)
     c.frame()
-    c.ties()
     return c
 
 
 def fill(sites: int) -> Canvas:
-    """Empty cell that keeps the rails, NWell and pSD band continuous."""
+    """Empty cell that keeps the rails, NWell and pSD band continuous; with ties from two sites
+    up (a one-site tie pSD would be under pSD.k)."""
     c = Canvas(f"irqsync_fill_{sites}", sites)
-    c.frame()
+    c.frame(ties=sites > 1)
     return c
 
 

@@ -118,8 +118,10 @@ class Canvas:
         self.rect("Cont", x - h, y - h, x + h, y + h)
 
     # -- frame ------------------------------------------------------------------------------------
-    def frame(self, nwell: bool = True, psd: bool = True):
-        """Boundary, both rails as VSS/VDD pins, NWell and the PMOS pSD band."""
+    def frame(self, nwell: bool = True, psd: bool = True, ties: bool = True):
+        """Boundary, both rails as VSS/VDD pins, NWell, the PMOS pSD band and (like the kit's
+        cells) tie strips under both rails, which cost no area: the device rows keep clear of the
+        tie pSD anyway, for the sake of a neighbour's ties."""
         R, W = self.rows, self.width
         bl, bd = kfacts.measure().boundary_layer
         self.cell.shapes(self.layout.layer(bl, bd)).insert(db.Box(0, 0, to_dbu(W), to_dbu(R.height)))
@@ -130,6 +132,8 @@ class Canvas:
             self.rect("NWell", -R.nwell_side, R.nwell_y[0], W + R.nwell_side, R.nwell_y[1])
         if psd:
             self.rect("pSD", -R.psd_side, R.psd_y[0], W + R.psd_side, R.psd_y[1])
+        if ties:
+            self.ties()
 
     def ties(self):
         """Substrate (P+, under VSS) and well (N+, under VDD) tie strips at the kit's positions."""
