@@ -43,9 +43,10 @@ RAMP = SLEW_2080 / 0.6          # full 0-100 % linear ramp
 CLOAD = 5e-15
 T_EDGE1 = 0.5e-9                # initialising edge
 T_EDGE2 = 2.5e-9                # edge under test (50 % point)
-# trtol=1 together with chgtol=1e-18 gave "timestep too small" at the PWL clock corners here,
-# so the default trtol is kept; one option set for every run (never changed inside a search).
-OPTS_META = ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+# chgtol=1e-18 gave "timestep too small" at the PWL clock corners in 5 of 16 test runs on the kit
+# flop (trtol=1 did too); without it 0 of 16 failed.  One option set for every run: it is never
+# changed inside a search, since that bends the clk->Q vs ln(offset) curve.
+OPTS_META = ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9"
 MAXSTEP = 2e-12
 JOBS = int(os.environ.get("IRQSYNC_JOBS", os.cpu_count() or 4))
 
@@ -158,7 +159,7 @@ class Bench:
              (T_EDGE2 - h, 0), (T_EDGE2 + h, v)]
         d0, d1 = (0.0, v) if d_rise else (v, 0.0)
         d = [(0, d0), (t_d - h, d0), (t_d + h, d1)]
-        pwl = lambda pts: " ".join(f"{t!r} {x!r}" for t, x in pts)  # noqa: E731
+        pwl = lambda pts: " ".join(f"{float(t)!r} {float(x)!r}" for t, x in pts)  # noqa: E731
         root = pdk_root()
         return f"""* irqsync schematic_tau bench {self.subckt} {self.corner}
 .lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {self.lib}
@@ -228,7 +229,7 @@ CL q 0 {CLOAD}
         s_fail, s_pass = self.balance(d_rise)
         offs = np.array(offsets if offsets is not None else np.logspace(-16, math.log10(3e-13), 10))
         def cq(o: float) -> float:
-            r = self.run(T_EDGE2 - (s_fail + o), d_rise)
+            r = self.run(T_EDGE2 - (s_fail + float(o)), d_rise)
             return r["tq"] - T_EDGE2 if self.captured(r, d_rise) else float("nan")
         with ThreadPoolExecutor(JOBS) as ex:
             cqs = np.array(list(ex.map(cq, offs)))
