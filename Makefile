@@ -1,5 +1,5 @@
 # irqsync-macro: build, sign off and test the synchroniser cell library.
-#   make            venv + every cell's GDS (build/gds) + kit reports
+#   make            venv + every cell's GDS (build/gds), its LEF (cells/<name>/) + kit reports
 #   make test       grid checker, rule reader, DRC, LVS, XOR and fault tests
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -9,8 +9,8 @@ NPROC   := $(shell nproc)
 STAMP   := $(VENV)/.installed
 export PDK ?= ihp-sg13g2
 
-.PHONY: all venv cells reports drc lvs xor grid test clean
-all: cells reports
+.PHONY: all venv cells lef reports drc lvs xor grid test clean
+all: cells lef reports
 
 $(STAMP): pyproject.toml
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 2; }
@@ -23,6 +23,9 @@ venv: $(STAMP)
 
 cells: $(STAMP)
 	@$(PY) -m irqsync.cells --out build/gds
+
+lef: cells
+	@$(PY) -m irqsync.views.lef build/gds/irqsync_*.gds
 
 reports: $(STAMP)
 	@$(PY) -m irqsync.kit.facts > /dev/null && echo "[report] reports/kit_facts.md"

@@ -106,3 +106,29 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
+    """PIN name -> its RECTs, parsed from one LEF macro."""
+    out = {}
+    for m in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1", text, re.M | re.S):
+        out[m.group(1)] = [tuple(map(float, r.groups()))
+                           for r in re.finditer(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", m.group(2))]
+    return out
+
+
+def check_against_layout(lef_text: str, gds: Path) -> list[str]:
+    """Every LEF pin rectangle must lie on the layout's Metal1 pin shapes of the same label, and
+    every layout pin must be in the LEF. Returns the failures (empty = pass)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    layout_pins, dbu = pins(ly), ly.dbu
+    lp = lef_pins(lef_text)
+    fails = [f"pin {p} is in the layout but not in the LEF" for p in sorted(set(layout_pins) - set(lp))]
+    for p, rects in sorted(lp.items()):
+        shapes = layout_pins.get(p, db.Region())
+        for r in rects:
+            box = db.Region(db.Box(*(round(v / dbu) for v in r)))
+            if not (box - shapes).is_empty():
+                fails.append(f"pin {p}: LEF RECT {r} is not on the layout's pin shape")
+    return fails

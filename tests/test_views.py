@@ -1,0 +1,45 @@
+"""The committed per-cell LEF equals the one regenerated from the freshly built layout."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from irqsync.cells import registry
+from irqsync.views import lef
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("cell", sorted(registry()))
+def test_lef_matches_layout(cell, tmp_path):
+    gds = tmp_path / f"{cell}.gds"
+    registry()[cell]().write(str(gds))
+    committed = ROOT / "cells" / cell / f"{cell}.lef"
+    assert committed.is_file(), f"{committed} missing: run make lef"
+    cdl = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    assert lef.macro(gds, cdl) == committed.read_text(), f"{cell}: committed LEF is stale (make lef)"
+
+
+def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
+    """Damage: a LEF pin rectangle moved off the layout's pin shape fails the LEF-versus-layout
+    check; the undamaged LEF passes it."""
+    cell = "irqsync_tiehi"
+    gds = tmp_path / f"{cell}.gds"
+    registry()[cell]().write(str(gds))
+    good = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    assert lef.check_against_layout(good, gds) == []
+    lines = good.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.strip() == "PIN L_HI")
+    j = next(k for k in range(i, len(lines)) if lines[k].strip().startswith("RECT"))
+    x0, y0, x1, y1 = map(float, lines[j].split()[1:5])
+    lines[j] = f"        RECT {x0 + 0.48:.3f} {y0:.3f} {x1 + 0.48:.3f} {y1:.3f} ;"
+    fails = lef.check_against_layout("\n".join(lines), gds)
+    assert any(f.startswith("pin L_HI: LEF RECT") for f in fails), fails
+
+
+@pytest.mark.parametrize("cell", sorted(registry()))
+def test_lef_pins_on_layout(cell, tmp_path):
+    gds = tmp_path / f"{cell}.gds"
+    registry()[cell]().write(str(gds))
+    assert lef.check_against_layout((ROOT / "cells" / cell / f"{cell}.lef").read_text(), gds) == []
