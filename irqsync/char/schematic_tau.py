@@ -205,7 +205,7 @@ CL q 0 {CLOAD}
         return r["tq"] - T_EDGE2
 
     def balance(self, d_rise: bool, lo: float = -0.3e-9, hi: float = 0.6e-9,
-                tol: float = 1e-16) -> tuple[float, float]:
+                tol: float = 1e-18) -> tuple[float, float]:
         """Setup offset s (CLK50 - D50). Returns (s_fail, s_pass) with s_pass - s_fail <= tol."""
         def cap(s: float) -> bool:
             return self.captured(self.run(T_EDGE2 - s, d_rise), d_rise)

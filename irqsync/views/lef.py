@@ -81,9 +81,12 @@ def macro(gds: Path, cdl_text: str) -> str:
                 f"    USE {USE.get(pin, 'SIGNAL')} ;", "    PORT", "      LAYER Metal1 ;"]
         out += _rects(pin_map[pin], dbu, "        ")
         out += ["    END", f"  END {pin}"]
-    obs = _layer(ly, "Metal1").merged() - sum((r for r in pin_map.values()), db.Region())
-    if not obs.is_empty():
-        out += ["  OBS", "    LAYER Metal1 ;"] + _rects(obs.merged(), dbu, "      ") + ["  END"]
+    obs = {"Metal1": _layer(ly, "Metal1").merged() - sum((r for r in pin_map.values()), db.Region()),
+           "Metal2": _layer(ly, "Metal2").merged()}     # in-cell jumpers block the router too
+    body = [line for lname, reg in obs.items() if not reg.is_empty()
+            for line in [f"    LAYER {lname} ;"] + _rects(reg.merged(), dbu, "      ")]
+    if body:
+        out += ["  OBS"] + body + ["  END"]
     out.append(f"END {name}")
     return "\n".join(out) + "\n"
 
