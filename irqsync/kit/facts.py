@@ -161,16 +161,7 @@ def report(f: KitFacts) -> str:
 
 
 def main() -> int:
-    try:
-        f = measure()
-    except rules.KitError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    out = Path("reports/kit_facts.md")
-    out.parent.mkdir(exist_ok=True)
-    out.write_text(report(f))
-    print(report(f))
-    return 0
+    return rules.report_main("reports/kit_facts.md", lambda: report(measure()))
 
 
 if __name__ == "__main__":

@@ -153,17 +153,7 @@ def report(m: M2Pitch) -> str:
 
 
 def main() -> int:
-    try:
-        m = compute()
-    except rules.KitError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    out = Path("reports/m2_pitch.md")
-    out.parent.mkdir(exist_ok=True)
-    text = report(m)
-    out.write_text(text)
-    print(text)
-    return 0
+    return rules.report_main("reports/m2_pitch.md", lambda: report(compute()))
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ import functools
 import json
 import os
 import re
+import sys
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
@@ -81,21 +82,21 @@ def _key(name: str) -> str:
 
 
 @functools.lru_cache(maxsize=None)
+def _json_table(path: str, key: str) -> dict:
+    """The table `key` of a kit JSON file (drc_rules / techParams)."""
+    data = _read_json(Path(path))
+    table = data.get(key) if isinstance(data, dict) else None
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: malformed kit file (no '{key}' table)")
+    return table
+
+
 def _drc_rules(path: str) -> dict:
-    data = _read_json(Path(path))
-    rules = data.get("drc_rules") if isinstance(data, dict) else None
-    if not isinstance(rules, dict):
-        raise KitError(f"{path}: malformed rule file (no 'drc_rules' table)")
-    return rules
+    return _json_table(path, "drc_rules")
 
 
-@functools.lru_cache(maxsize=None)
 def _pycell_params(path: str) -> dict:
-    data = _read_json(Path(path))
-    params = data.get("techParams") if isinstance(data, dict) else None
-    if not isinstance(params, dict):
-        raise KitError(f"{path}: malformed pycell tech file (no 'techParams' table)")
-    return params
+    return _json_table(path, "techParams")
 
 
 def rule(name: str) -> float:
@@ -214,5 +215,19 @@ def site() -> Site:
 
 def clear_caches() -> None:
     """Forget every file read so far (tests point the reader at changed copies)."""
-    for f in (_drc_rules, _pycell_params, _lyp_layers, _tech_lef, _site):
+    for f in (_json_table, _lyp_layers, _tech_lef, _site):
         f.cache_clear()
+
+
+def report_main(path: str, make_text) -> int:
+    """CLI body of a kit report: write make_text() to path and print it, or one error line."""
+    try:
+        text = make_text()
+    except KitError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    out = Path(path)
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(text)
+    print(text)
+    return 0
