@@ -40,3 +40,20 @@ Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `m
 The kit's own tools are used where they lie: KLayout DRC/LVS decks (`run_drc.py`, `run_lvs.py`, run with
 `$PYTHON_EXE`), ngspice with the kit's models, Magic/netgen. No kit file is copied into the repository;
 no rule value, layer number or pitch is typed into the code (see `irqsync/kit/rules.py`).
+
+## Cells so far
+
+| cell | what | notes |
+|---|---|---|
+| `irqsync_dff_x1` | high-gain rising-edge D flop | unclocked cross-coupled master pair written differentially by two transmission gates; 24 devices, 22 sites (10.56 um); uses a few Metal2 jumpers inside the cell (cn/cp clock lines and two crossings), declared as Metal2 OBS in its LEF |
+| `irqsync_tap` | well and substrate tie, 2 sites | every cell also carries the kit's tie strips under its rails, so taps are for row ends |
+| `irqsync_tiehi`, `irqsync_tielo` | tie cells | a diode-connected device biases the output device's gate |
+| `irqsync_fill_1/2/4/8` | fill | keep rails, NWell and pSD continuous |
+
+Sign-off (`make test`, or per step `make grid drc lvs xor`): the grid checker, the kit's `run_drc.py
+--no_density` on one sheet holding every cell between taps plus an abutment array with kit cells in
+both orders and mirrored rows, the kit's KLayout LVS (`--run_mode=deep`) against each hand-written CDL,
+and the XOR of Activ/GatPoly/Metal1 against every kit cell.
+
+Schematic bench of the flop (`python -m irqsync.char.schematic_tau cells/irqsync_dff_x1/irqsync_dff_x1.cdl irqsync_dff_x1 --corner typ`,
+and the same on `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice sg13g2_dfrbp_1`), see the issue notes for numbers; extracted-netlist figures come with characterisation.
