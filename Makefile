@@ -27,9 +27,10 @@ cells: $(STAMP)
 lef: cells
 	@$(PY) -m irqsync.views.lef build/gds/irqsync_*.gds
 
-reports: $(STAMP)
+reports: lef
 	@$(PY) -m irqsync.kit.facts > /dev/null && echo "[report] reports/kit_facts.md"
 	@$(PY) -m irqsync.kit.m2pitch > /dev/null && echo "[report] reports/m2_pitch.md"
+	@$(PY) -m irqsync.views.cellreport > /dev/null && echo "[report] reports/cells.md"
 
 grid: cells
 	@$(PY) -m irqsync.verify.grid build/gds/irqsync_*.gds

@@ -74,3 +74,26 @@ def raise_boundary(ly: db.Layout, cell: db.Cell, d: float) -> db.Box:
     nb = db.Box(b.left, b.bottom, b.right, b.top + round(d / ly.dbu))
     s.box = nb
     return nb
+
+
+def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str, b: str) -> None:
+    """Exchange the Metal1 labels of pins a and b: the wires that fed a now feed b (a swapped hookup)."""
+    pa, pb = _label_point(ly, cell, a), _label_point(ly, cell, b)
+    for s in cell.shapes(_layer(ly, "Metal1", "text")).each():
+        if s.is_text() and s.text.string in (a, b):
+            t = s.text
+            t.x, t.y = (pb.x, pb.y) if t.string == a else (pa.x, pa.y)
+            s.text = t
+
+
+def remove_pin_contacts(ly: db.Layout, cell: db.Cell, pin: str) -> int:
+    """Delete every Cont under pin `pin`'s Metal1 (its poly contacts): the pin reaches no gate any more.
+    Returns the number of contacts removed (0 means the damage did not apply)."""
+    box = pin_box(ly, cell, pin)
+    m1 = db.Region(cell.shapes(_layer(ly, "Metal1"))).merged()
+    pin_metal = m1.interacting(db.Region(box))
+    conts = [s for s in cell.shapes(_layer(ly, "Cont")).each()
+             if not pin_metal.interacting(db.Region(s.bbox())).is_empty()]
+    for s in conts:
+        cell.shapes(_layer(ly, "Cont")).erase(s)
+    return len(conts)
