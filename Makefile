@@ -49,3 +49,12 @@ test: cells
 
 clean:
 	rm -rf build
+
+# Views of issue 4: the merged library (lib/, or build/lib/ for a merged file over 50 KB) and the
+# one-page datasheets cells/<name>/<name>.md (+ .png when build/char holds clock-to-Q samples).
+.PHONY: lib datasheets
+lib: $(STAMP)
+	@$(PY) -m irqsync.views.merge
+
+datasheets: $(STAMP)
+	@$(PY) -m irqsync.views.datasheet

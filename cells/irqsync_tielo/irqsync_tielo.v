@@ -1,0 +1,14 @@
+// irqsync_tielo: tie-low: L_LO = 0.
+// Behavioural model of the circuit in irqsync_tielo.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_tielo (L_LO);
+	output L_LO;
+
+	buf (L_LO, 1'b0);
+
+	specify
+	endspecify
+endmodule
+`endcelldefine

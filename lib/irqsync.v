@@ -1,0 +1,622 @@
+// irqsync: merged by irqsync.views.merge from cells/*/*.v
+
+// irqsync_dff_x1: rising-edge D flip-flop, no reset (single drive). Q <= D at posedge CLK.
+// Behavioural model of the circuit in irqsync_dff_x1.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_dff_x1 (Q, CLK, D);
+	output Q;
+	input CLK, D;
+	reg notifier;		// any timing violation: the state is unknown, as in the kit's flops
+	wire delayed_CLK, delayed_D;
+	reg iq;
+
+	always @(posedge delayed_CLK) iq <= delayed_D;
+	always @(notifier) iq <= 1'bx;
+	buf (Q, iq);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier, , , delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_dff_x2: rising-edge D flip-flop, no reset (double drive). Q <= D at posedge CLK.
+// Behavioural model of the circuit in irqsync_dff_x2.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_dff_x2 (Q, CLK, D);
+	output Q;
+	input CLK, D;
+	reg notifier;		// any timing violation: the state is unknown, as in the kit's flops
+	wire delayed_CLK, delayed_D;
+	reg iq;
+
+	always @(posedge delayed_CLK) iq <= delayed_D;
+	always @(notifier) iq <= 1'bx;
+	buf (Q, iq);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier, , , delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_fill_1: filler, 1 site, no logic.
+// Behavioural model of the circuit in irqsync_fill_1.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_fill_1 ();
+	specify
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_fill_2: filler, 2 sites, no logic.
+// Behavioural model of the circuit in irqsync_fill_2.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_fill_2 ();
+	specify
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_fill_4: filler, 4 sites, no logic.
+// Behavioural model of the circuit in irqsync_fill_4.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_fill_4 ();
+	specify
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_fill_8: filler, 8 sites, no logic.
+// Behavioural model of the circuit in irqsync_fill_8.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_fill_8 ();
+	specify
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_redge: rising-edge detector after a 3-stage synchroniser (reset by RESET_B=0); P = q2 AND NOT q3 is high for one CLK cycle after each rising edge of D.
+// Behavioural model of the circuit in irqsync_redge.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_redge (P, CLK, D, RESET_B);
+	output P;
+	input CLK, D, RESET_B;
+	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RESET_B, delayed_D;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RESET_B)
+		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {delayed_D, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	wire q3_b;
+	not (q3_b, q[3]);
+	and (P, q[2], q3_b);
+
+	specify
+		(posedge CLK => (P : D)) = (0.0, 0.0);
+		(negedge RESET_B => (P : 1'b0)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RESET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_rstsync2_h: reset synchroniser, active high. RST=1 asserts RST_SYNC=1 at once (no clock); after RST falls, RST_SYNC falls on the 2nd rising CLK edge.
+// Behavioural model of the circuit in irqsync_rstsync2_h.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_rstsync2_h (RST_SYNC, CLK, RST);
+	output RST_SYNC;
+	input CLK, RST;
+	reg notifier;		// clock or RST pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RST;
+	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+
+	always @(posedge delayed_CLK or posedge delayed_RST)
+		if (delayed_RST === 1'b1) q <= {2{1'b1}};
+		else if (delayed_RST !== 1'b0) q <= {2{1'bx}};
+		else q <= {1'b0, q[1]};
+	always @(notifier) q <= {2{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (RST_SYNC, q[2]);
+
+	specify
+		(posedge CLK => (RST_SYNC +: 1'b0)) = (0.0, 0.0);
+		(posedge RST => (RST_SYNC : 1'b1)) = (0.0, 0.0);
+		$recrem (negedge RST, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (posedge RST, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_rstsync2_l: reset synchroniser, active low. RST_B=0 asserts RST_SYNC_B=0 at once (no clock); after RST_B rises, RST_SYNC_B rises on the 2nd rising CLK edge.
+// Behavioural model of the circuit in irqsync_rstsync2_l.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_rstsync2_l (RST_SYNC_B, CLK, RST_B);
+	output RST_SYNC_B;
+	input CLK, RST_B;
+	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RST_B;
+	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RST_B)
+		if (delayed_RST_B === 1'b0) q <= {2{1'b0}};
+		else if (delayed_RST_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {1'b1, q[1]};
+	always @(notifier) q <= {2{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (RST_SYNC_B, q[2]);
+
+	specify
+		(posedge CLK => (RST_SYNC_B +: 1'b1)) = (0.0, 0.0);
+		(negedge RST_B => (RST_SYNC_B : 1'b0)) = (0.0, 0.0);
+		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RST_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_rstsync3_h: reset synchroniser, active high. RST=1 asserts RST_SYNC=1 at once (no clock); after RST falls, RST_SYNC falls on the 3rd rising CLK edge.
+// Behavioural model of the circuit in irqsync_rstsync3_h.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_rstsync3_h (RST_SYNC, CLK, RST);
+	output RST_SYNC;
+	input CLK, RST;
+	reg notifier;		// clock or RST pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RST;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or posedge delayed_RST)
+		if (delayed_RST === 1'b1) q <= {3{1'b1}};
+		else if (delayed_RST !== 1'b0) q <= {3{1'bx}};
+		else q <= {1'b0, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (RST_SYNC, q[3]);
+
+	specify
+		(posedge CLK => (RST_SYNC +: 1'b0)) = (0.0, 0.0);
+		(posedge RST => (RST_SYNC : 1'b1)) = (0.0, 0.0);
+		$recrem (negedge RST, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (posedge RST, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_rstsync3_l: reset synchroniser, active low. RST_B=0 asserts RST_SYNC_B=0 at once (no clock); after RST_B rises, RST_SYNC_B rises on the 3rd rising CLK edge.
+// Behavioural model of the circuit in irqsync_rstsync3_l.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_rstsync3_l (RST_SYNC_B, CLK, RST_B);
+	output RST_SYNC_B;
+	input CLK, RST_B;
+	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RST_B;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RST_B)
+		if (delayed_RST_B === 1'b0) q <= {3{1'b0}};
+		else if (delayed_RST_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {1'b1, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (RST_SYNC_B, q[3]);
+
+	specify
+		(posedge CLK => (RST_SYNC_B +: 1'b1)) = (0.0, 0.0);
+		(negedge RST_B => (RST_SYNC_B : 1'b0)) = (0.0, 0.0);
+		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RST_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync2r_x1: 2-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 2 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync2r_x1.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync2r_x1 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RESET_B, delayed_D;
+	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RESET_B)
+		if (delayed_RESET_B === 1'b0) q <= {2{1'b0}};
+		else if (delayed_RESET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {delayed_D, q[1]};
+	always @(notifier) q <= {2{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[2]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RESET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync2r_x2: 2-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 2 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync2r_x2.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync2r_x2 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RESET_B, delayed_D;
+	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RESET_B)
+		if (delayed_RESET_B === 1'b0) q <= {2{1'b0}};
+		else if (delayed_RESET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {delayed_D, q[1]};
+	always @(notifier) q <= {2{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[2]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RESET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync2s_x1: 2-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 2 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync2s_x1.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync2s_x1 (Q, CLK, D, SET_B);
+	output Q;
+	input CLK, D, SET_B;
+	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_SET_B, delayed_D;
+	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_SET_B)
+		if (delayed_SET_B === 1'b0) q <= {2{1'b1}};
+		else if (delayed_SET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {delayed_D, q[1]};
+	always @(notifier) q <= {2{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[2]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge SET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync2s_x2: 2-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 2 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync2s_x2.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync2s_x2 (Q, CLK, D, SET_B);
+	output Q;
+	input CLK, D, SET_B;
+	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_SET_B, delayed_D;
+	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_SET_B)
+		if (delayed_SET_B === 1'b0) q <= {2{1'b1}};
+		else if (delayed_SET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {delayed_D, q[1]};
+	always @(notifier) q <= {2{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[2]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge SET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync3r_x1: 3-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 3 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync3r_x1.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync3r_x1 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RESET_B, delayed_D;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RESET_B)
+		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {delayed_D, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[3]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RESET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync3r_x2: 3-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 3 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync3r_x2.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync3r_x2 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RESET_B, delayed_D;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RESET_B)
+		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {delayed_D, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[3]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RESET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync3s_x1: 3-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 3 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync3s_x1.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync3s_x1 (Q, CLK, D, SET_B);
+	output Q;
+	input CLK, D, SET_B;
+	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_SET_B, delayed_D;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_SET_B)
+		if (delayed_SET_B === 1'b0) q <= {3{1'b1}};
+		else if (delayed_SET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {delayed_D, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[3]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge SET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_sync3s_x2: 3-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 3 rising CLK edges.
+// Behavioural model of the circuit in irqsync_sync3s_x2.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_sync3s_x2 (Q, CLK, D, SET_B);
+	output Q;
+	input CLK, D, SET_B;
+	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_SET_B, delayed_D;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_SET_B)
+		if (delayed_SET_B === 1'b0) q <= {3{1'b1}};
+		else if (delayed_SET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {delayed_D, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	buf (Q, q[3]);
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge SET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_tap: well and substrate tie, no logic.
+// Behavioural model of the circuit in irqsync_tap.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_tap ();
+	specify
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_tiehi: tie-high: L_HI = 1.
+// Behavioural model of the circuit in irqsync_tiehi.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_tiehi (L_HI);
+	output L_HI;
+
+	buf (L_HI, 1'b1);
+
+	specify
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_tielo: tie-low: L_LO = 0.
+// Behavioural model of the circuit in irqsync_tielo.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_tielo (L_LO);
+	output L_LO;
+
+	buf (L_LO, 1'b0);
+
+	specify
+	endspecify
+endmodule
+`endcelldefine
+
+// irqsync_togglesync: toggle-synchroniser receiver. T passes a 3-stage chain (reset by RESET_B=0); P = q2 XOR q3 is high for one CLK cycle after each toggle of T.
+// Behavioural model of the circuit in irqsync_togglesync.cdl, with a specify block for SDF back-annotation
+// (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+`timescale 1ns/10ps
+`celldefine
+module irqsync_togglesync (P, CLK, RESET_B, T);
+	output P;
+	input CLK, RESET_B, T;
+	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
+	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
+				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
+	wire delayed_CLK, delayed_RESET_B, delayed_T;
+	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+
+	always @(posedge delayed_CLK or negedge delayed_RESET_B)
+		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {delayed_T, q[1:2]};
+	always @(notifier) q <= {3{1'bx}};
+	always @(notifier_1) q[1] <= ^$random;	// a random bit
+	xor (P, q[2], q[3]);
+
+	specify
+		(posedge CLK => (P : T)) = (0.0, 0.0);
+		(negedge RESET_B => (P : 1'b0)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge T, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_T);
+		$setuphold (posedge CLK, negedge T, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_T);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+		$width (negedge RESET_B, 0.0, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,26 @@
+# irqsync_fill_4
+
+**Function.** filler, 4 sites, no logic.
+
+## Pins
+
+| pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
+|---|---|---|---|---|
+| VDD | INOUT | POWER | not in model (supply) | (0.000, 3.560) - (1.920, 4.000) |
+| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (1.920, 0.220) |
+
+## Schematic
+
+Subckt `irqsync_fill_4 VDD VSS`: 0 transistors (0 NMOS, 0 PMOS), total W 0.00 um NMOS / 0.00 um PMOS.
+
+## Size
+
+1.920 x 3.780 um = 7.258 um2 (4 sites of CoreSite 0.48 um), from `irqsync_fill_4.lef`.
+
+## Timing and power at typ (mos_tt, 1.20 V, 25 C)
+
+Not yet characterised: no `cells/irqsync_fill_4/irqsync_fill_4__typ_1p20V_25C.lib` (timing and power come from it).
+
+## Metastability (tau, MTBF)
+
+Not applicable: the cell stores no state.

@@ -1,0 +1,28 @@
+# irqsync_sync3s_x2
+
+**Function.** 3-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 3 rising CLK edges.
+
+## Pins
+
+| pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
+|---|---|---|---|---|
+| Q | not in LEF | - | output | - |
+| CLK | not in LEF | - | input | - |
+| D | not in LEF | - | input | - |
+| SET_B | not in LEF | - | input | - |
+
+## Schematic
+
+No CDL schematic yet.
+
+## Size
+
+No LEF yet.
+
+## Timing and power at typ (mos_tt, 1.20 V, 25 C)
+
+Not yet characterised: no `cells/irqsync_sync3s_x2/irqsync_sync3s_x2__typ_1p20V_25C.lib` (timing and power come from it).
+
+## Metastability (tau, MTBF)
+
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
