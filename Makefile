@@ -58,3 +58,32 @@ lib: $(STAMP)
 
 datasheets: $(STAMP)
 	@$(PY) -m irqsync.views.datasheet
+
+# ---- the tiler (issue 5): a synchroniser bank as a macro into build/macro, its LEF also in macro/
+CHANNELS  ?= 64
+DEPTH     ?= 2
+RESET     ?= low
+DRIVE     ?= 1
+RESETSYNC ?= 2
+.PHONY: macro
+macro: $(STAMP)
+	@$(PY) -m irqsync.macro --channels "$(CHANNELS)" --depth "$(DEPTH)" --reset "$(RESET)" \
+	  --drive "$(DRIVE)" --resetsync "$(RESETSYNC)" --out build/macro --lef-dir macro --build-leaves
+
+# issue 6: ORFS block with every cell of ours (+ bank macro), STA typ/slow, kit LVS and DRC of 6_final.gds
+.PHONY: block
+block: cells
+	@test -n "$$FLOW_HOME" -a -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME must point at OpenROAD-flow-scripts' flow/"; exit 2; }
+	@$(PY) -m irqsync.block.flow --cores $(NPROC)
+
+# issue 4: Magic RC extraction of every built cell (+ the kit's sg13g2_dfrbp_1) into build/pex, then
+# ngspice characterisation at typ/slow/fast on every core (build/char/*.json, progress on stderr),
+# the per-cell Liberty files cells/<name>/<name>__<corner>.lib and reports/performance.md.
+.PHONY: pex char
+pex: cells
+	@$(PY) -m irqsync.verify.pex -j $(NPROC)
+
+char: pex
+	@IRQSYNC_JOBS=$(NPROC) $(PY) -m irqsync.char
+	@$(PY) -m irqsync.views.liberty
+	@$(PY) -m irqsync.char.report

@@ -2,7 +2,7 @@ MACRO irqsync_dff_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN irqsync_dff_x1 0 0 ;
-  SIZE 10.560 BY 3.780 ;
+  SIZE 10.080 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -10,7 +10,7 @@ MACRO irqsync_dff_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.650 1.600 8.910 1.760 ;
+        RECT 7.880 1.600 8.380 1.780 ;
     END
   END CLK
   PIN D
@@ -18,7 +18,9 @@ MACRO irqsync_dff_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.540 1.600 7.330 1.760 ;
+        RECT 4.310 1.600 5.150 1.760 ;
+        RECT 4.990 1.160 5.150 1.600 ;
+        RECT 4.990 1.760 5.150 2.790 ;
     END
   END D
   PIN Q
@@ -26,7 +28,7 @@ MACRO irqsync_dff_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.210 1.600 0.370 1.760 ;
+        RECT 0.180 1.160 0.340 2.790 ;
     END
   END Q
   PIN VDD
@@ -34,7 +36,14 @@ MACRO irqsync_dff_x1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 10.560 4.000 ;
+        RECT 0.000 3.560 10.080 4.000 ;
+        RECT 0.690 2.320 0.850 3.560 ;
+        RECT 1.710 2.320 1.870 3.560 ;
+        RECT 4.480 2.080 4.640 3.560 ;
+        RECT 6.010 2.080 6.170 3.560 ;
+        RECT 7.540 2.080 7.700 3.560 ;
+        RECT 8.050 2.320 8.210 3.560 ;
+        RECT 9.070 2.320 9.230 3.560 ;
     END
   END VDD
   PIN VSS
@@ -42,94 +51,71 @@ MACRO irqsync_dff_x1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 10.560 0.220 ;
+        RECT 0.000 -0.220 10.080 0.220 ;
+        RECT 0.690 0.220 0.850 1.420 ;
+        RECT 1.710 0.220 1.870 1.420 ;
+        RECT 4.480 0.220 4.640 1.420 ;
+        RECT 6.010 0.220 6.170 1.420 ;
+        RECT 7.540 0.220 7.700 1.420 ;
+        RECT 8.050 0.220 8.210 1.420 ;
+        RECT 9.070 0.220 9.230 1.420 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.210 1.160 0.370 1.600 ;
-      RECT 0.210 1.760 0.370 2.790 ;
-      RECT 0.650 1.600 0.950 1.900 ;
-      RECT 0.720 0.220 0.880 1.420 ;
-      RECT 0.720 2.320 0.880 3.560 ;
-      RECT 1.230 1.160 1.390 1.600 ;
-      RECT 1.230 1.600 2.070 1.760 ;
-      RECT 1.230 1.760 1.390 2.580 ;
-      RECT 1.740 0.220 1.900 1.420 ;
-      RECT 1.740 2.320 1.900 3.560 ;
-      RECT 10.085 2.975 10.295 3.265 ;
-      RECT 10.110 1.160 10.270 2.975 ;
-      RECT 2.250 1.160 2.410 2.580 ;
-      RECT 2.435 0.510 2.735 0.810 ;
-      RECT 2.435 2.970 2.735 3.270 ;
-      RECT 2.735 1.605 2.945 1.895 ;
-      RECT 2.760 1.160 2.920 1.605 ;
-      RECT 2.760 1.895 2.920 2.580 ;
-      RECT 3.100 0.510 3.400 0.810 ;
-      RECT 3.425 1.160 3.585 1.600 ;
-      RECT 3.425 1.600 4.660 1.605 ;
-      RECT 3.425 1.605 4.685 1.760 ;
-      RECT 3.425 1.760 3.585 2.580 ;
-      RECT 3.510 2.970 3.810 3.270 ;
-      RECT 3.990 0.220 4.150 1.420 ;
-      RECT 3.990 2.080 4.150 3.560 ;
-      RECT 4.330 3.040 5.170 3.200 ;
-      RECT 4.475 1.760 4.685 1.895 ;
-      RECT 4.500 0.580 5.340 0.740 ;
-      RECT 4.500 0.740 4.660 1.600 ;
-      RECT 4.500 1.895 4.660 2.790 ;
-      RECT 5.010 1.160 5.170 1.600 ;
-      RECT 5.010 1.600 6.190 1.760 ;
-      RECT 5.010 1.760 5.170 3.040 ;
-      RECT 5.520 0.220 5.680 1.420 ;
-      RECT 5.520 2.080 5.680 3.560 ;
-      RECT 6.030 1.160 6.190 1.600 ;
-      RECT 6.030 1.760 6.190 2.790 ;
-      RECT 6.215 0.510 6.515 0.810 ;
-      RECT 6.215 2.970 6.515 3.270 ;
-      RECT 6.540 1.160 6.700 1.600 ;
-      RECT 6.540 1.760 6.700 2.790 ;
-      RECT 7.050 0.220 7.210 1.420 ;
-      RECT 7.050 2.080 7.210 3.560 ;
-      RECT 7.330 1.600 7.380 1.760 ;
-      RECT 7.560 1.160 7.720 2.790 ;
-      RECT 7.745 0.510 8.045 0.810 ;
-      RECT 7.745 2.970 8.045 3.270 ;
-      RECT 8.045 1.605 8.255 1.895 ;
-      RECT 8.070 1.160 8.230 1.605 ;
-      RECT 8.070 1.895 8.230 2.790 ;
-      RECT 8.470 1.600 8.650 1.760 ;
-      RECT 8.470 1.760 8.910 1.805 ;
-      RECT 8.580 0.220 8.740 1.420 ;
-      RECT 8.580 2.320 8.740 3.560 ;
-      RECT 9.065 0.515 9.275 0.805 ;
-      RECT 9.090 0.805 9.250 2.580 ;
-      RECT 9.600 0.220 9.760 1.420 ;
-      RECT 9.600 2.320 9.760 3.560 ;
-      RECT 9.940 0.510 10.240 0.810 ;
+      RECT 0.620 1.600 0.920 1.900 ;
+      RECT 1.200 1.160 1.360 1.600 ;
+      RECT 1.200 1.600 2.040 1.760 ;
+      RECT 1.200 1.760 1.360 2.580 ;
+      RECT 2.220 1.160 2.380 2.580 ;
+      RECT 2.405 0.510 2.705 0.810 ;
+      RECT 2.405 2.970 2.705 3.270 ;
+      RECT 2.705 1.605 2.915 1.895 ;
+      RECT 2.730 1.160 2.890 1.605 ;
+      RECT 2.730 1.895 2.890 2.580 ;
+      RECT 3.435 1.060 3.645 1.350 ;
+      RECT 3.460 1.350 3.620 2.580 ;
+      RECT 3.645 0.510 3.945 0.810 ;
+      RECT 3.645 2.970 3.945 3.270 ;
+      RECT 3.970 1.160 4.130 2.790 ;
+      RECT 5.175 0.510 5.475 0.810 ;
+      RECT 5.175 2.970 5.475 3.270 ;
+      RECT 5.500 1.160 5.660 1.600 ;
+      RECT 5.500 1.600 6.680 1.760 ;
+      RECT 5.500 1.760 5.660 2.790 ;
+      RECT 6.350 0.580 7.190 0.740 ;
+      RECT 6.520 1.160 6.680 1.600 ;
+      RECT 6.520 1.760 6.680 3.040 ;
+      RECT 6.520 3.040 7.360 3.200 ;
+      RECT 7.005 1.060 7.215 1.350 ;
+      RECT 7.030 0.740 7.190 1.060 ;
+      RECT 7.030 1.350 7.190 2.790 ;
+      RECT 8.535 0.515 8.745 0.805 ;
+      RECT 8.560 0.805 8.720 2.580 ;
+      RECT 9.410 0.510 9.710 0.810 ;
+      RECT 9.555 2.975 9.765 3.265 ;
+      RECT 9.580 1.160 9.740 2.975 ;
     LAYER Metal2 ;
-      RECT 0.700 1.605 0.900 1.650 ;
-      RECT 0.700 1.650 2.940 1.850 ;
-      RECT 0.700 1.850 0.900 1.895 ;
-      RECT 10.090 2.975 10.290 3.475 ;
-      RECT 2.485 0.105 10.190 0.305 ;
-      RECT 2.485 0.305 2.685 0.805 ;
-      RECT 2.485 2.975 2.685 3.475 ;
-      RECT 2.485 3.475 10.290 3.675 ;
-      RECT 2.740 1.605 2.940 1.650 ;
-      RECT 2.740 1.850 2.940 1.895 ;
-      RECT 3.150 0.515 3.350 3.475 ;
-      RECT 3.560 0.305 3.760 3.265 ;
-      RECT 4.480 1.605 4.680 1.650 ;
-      RECT 4.480 1.650 8.250 1.850 ;
-      RECT 4.480 1.850 4.680 1.895 ;
-      RECT 6.265 0.305 6.465 0.805 ;
-      RECT 6.265 2.975 6.465 3.475 ;
-      RECT 7.795 0.305 7.995 0.805 ;
-      RECT 7.795 2.975 7.995 3.475 ;
-      RECT 8.050 1.605 8.250 1.650 ;
-      RECT 8.050 1.850 8.250 1.895 ;
-      RECT 9.070 0.305 9.270 0.805 ;
-      RECT 9.990 0.305 10.190 0.805 ;
+      RECT 0.670 1.605 0.870 1.650 ;
+      RECT 0.670 1.650 2.910 1.850 ;
+      RECT 0.670 1.850 0.870 1.895 ;
+      RECT 2.455 0.105 9.660 0.305 ;
+      RECT 2.455 0.305 2.655 0.805 ;
+      RECT 2.455 2.975 2.655 3.475 ;
+      RECT 2.455 3.475 9.760 3.675 ;
+      RECT 2.710 1.605 2.910 1.650 ;
+      RECT 2.710 1.850 2.910 1.895 ;
+      RECT 3.440 1.060 3.640 1.105 ;
+      RECT 3.440 1.105 7.210 1.305 ;
+      RECT 3.440 1.305 3.640 1.350 ;
+      RECT 3.695 0.305 3.895 0.805 ;
+      RECT 3.695 2.975 3.895 3.475 ;
+      RECT 5.225 0.305 5.425 0.805 ;
+      RECT 5.225 2.975 5.425 3.475 ;
+      RECT 7.010 1.060 7.210 1.105 ;
+      RECT 7.010 1.305 7.210 1.350 ;
+      RECT 8.540 0.305 8.740 0.805 ;
+      RECT 9.460 0.305 9.660 0.805 ;
+      RECT 9.560 2.975 9.760 3.475 ;
   END
 END irqsync_dff_x1

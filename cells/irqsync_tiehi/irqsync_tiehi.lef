@@ -19,6 +19,7 @@ MACRO irqsync_tiehi
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 1.440 4.000 ;
+        RECT 0.180 2.080 0.340 3.560 ;
     END
   END VDD
   PIN VSS
@@ -27,12 +28,11 @@ MACRO irqsync_tiehi
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 1.440 0.220 ;
+        RECT 0.180 0.220 0.340 1.420 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.180 0.220 0.340 1.420 ;
-      RECT 0.180 2.080 0.340 3.560 ;
       RECT 0.385 1.670 0.850 1.830 ;
       RECT 0.690 0.820 0.850 1.670 ;
   END

@@ -13,9 +13,7 @@ def registry() -> dict[str, Callable]:
              "irqsync_tielo": lambda: physical.tie("lo")}
     for n in (1, 2, 4, 8):
         cells[f"irqsync_fill_{n}"] = lambda n=n: physical.fill(n)
-    try:
-        from irqsync.cells import flop
-        cells.update(flop.cells())
-    except ImportError:
-        pass
+    from irqsync.cells import flop, sync
+    cells.update(flop.cells())
+    cells.update(sync.cells())
     return cells

@@ -1,378 +1,132 @@
-"""Sequential cells: the high-gain master/slave D flip-flop `irqsync_dff_x1`.
+"""The high-gain master/slave flop as row-plan fragments, and the flops `irqsync_dff_x1/_x2`.
 
-Circuit (cells/irqsync_dff_x1/irqsync_dff_x1.cdl is the reference; W per device is read from it):
-  I1 CLK->cn, I2 cn->cp (clock buffer); I3 D->db;
-  master: I4 m->mb, I5 mb->m (unclocked pair), written by T1 (D<->m) and T2 (db<->mb), N gate cn, P gate cp;
-  slave: T3 (mb<->s; N gate cp, P gate cn), I6 s->sb, I7 sb->f, T4 (f<->s; N cn, P cp); I8 s->Q.
+Circuit (cells/irqsync_dff_x1/irqsync_dff_x1.cdl): clock buffer CLK->cn->cp; D->db; master: an
+unclocked cross-coupled pair m/mb written by T1 (D<->m) and T2 (db<->mb), N gate cn, P gate cp;
+slave: T3 (mb<->s; N cp, P cn), s->sb->f, T4 (f<->s; N cn, P cp); Q = inv(s).
 
-Layout: one row; the N row and the P row have the same column order, so every contact column
-holds one net in both rows (or VSS below / VDD above) and every gate column is an inverter (one
-poly stripe) or a transmission gate (split N and P stripes).
+Stage plan (one row, N and P rows in the same column order; see irqsync/layout/rowplan.py):
 
-Metal1 resources (why the plan looks like this):
-  * a source column's straps run rail to device, so it can only be crossed in the N/P gap (level G);
-  * a signal column's strap crosses the gap, so it can only be crossed below the NMOS (level B) or
-    above the PMOS (level T);
-  * so inverters keep their sources outward when two nets must pass (the master pair is
-    `VSS I4 mb | m I5 VSS`: mb reaches I5 below, m reaches I4 above, and each leaves through the gap).
-The complementary clocks reach the split gates from two short Metal2 lines (cn near VSS, cp near
-VDD) through Via1 on the TG pads (N pads at B, P pads at T); mb and s each need one Metal2 jumper.
+    q I8 v1 I6 sb | v2 I7 f T4 s ~T3~ mb T2 db I3 v5 | d T1 m1 [R] v4 I5 m | mbp I4 v3 [S mbx]
+
+  * T3 has the opposite clock polarity: it takes its gates in poly from its neighbours (N gate from
+    T2's cp stripe, P gate from T4's cn stripe), so it needs no Metal2 stub across the row;
+  * T2 and I3 share db, T1 and the pair meet on m, the pair keeps its sources outward (m reaches
+    I4 above mbp, mbp reaches I5 below m, m leaves left through the gap to m1);
+  * mb (T3/T2 column) and mbp (the pair) are joined by a Metal2 jumper (in the gap, or over the
+    NMOS where D is a pin: pin access), s and the I8/I6 gates by one in the gap;
+  * reset (R, pulls m to VSS) / set (S, pulls mb to VSS): one NMOS with its gate pad over field above
+    it, on the Metal2 line LP that carries rst / set along the whole cell.
 """
 from __future__ import annotations
 
-import math
-import re
 from pathlib import Path
 
-from irqsync.kit import rules
-from irqsync.layout.canvas import Canvas, rows, snap_up
+from irqsync.layout.rowplan import SUPPLY as V, Dev, Plan, check_cdl, concat, draw, geo, rename
 
-CELL = "irqsync_dff_x1"
-CDL = Path(__file__).resolve().parents[2] / "cells" / CELL / f"{CELL}.cdl"
-
-# Devices: name -> (N gate net, P gate net).  Inverters have one gate net; TGs a split gate.
-DEVICES = {
-    "I1": ("CLK", "CLK"), "I2": ("cn", "cn"), "I3": ("D", "D"),
-    "I4": ("m", "m"), "I5": ("mb", "mb"), "I6": ("s", "s"), "I7": ("sb", "sb"), "I8": ("s", "s"),
-    "T1": ("cn", "cp"), "T2": ("cn", "cp"), "T3": ("cp", "cn"), "T4": ("cn", "cp"),
-}
-
-# Column plan, left to right.
-#   ("c", net, id)          contact column: net in both rows ("VSS" = VSS below, VDD above)
-#   ("g", dev, pads)        gate column; pads = list of (rows "NP"|"N"|"P", level B|G|T, dx, m2 net|None)
-#                           dx in units of `off` (pad offset toward a free neighbour) or "jog"
-#   ("|", extra)            diffusion break (+ extra space)
-#   ("+", extra)            extra space between the next two columns
-PLAN = [
-    # slave output side: Q <- I8(s), I6 s->sb; both gates on s, joined in the gap over VSS
-    ("c", "Q", "q"), ("g", "I8", []), ("c", "VSS", "v1"),
-    ("g", "I6", [("NP", "G", "v1", None)]), ("c", "sb", "sb"),
-    ("|", 0),
-    # I7 sb->f, then the slave TGs T4 (f-s) and T3 (s-mb); T3 is the split gate with the
-    # opposite polarity: N pad at B on cp, P pad jogged right at T on cn
-    ("c", "VSS", "v2"), ("g", "I7", [("NP", "G", -1, None)]), ("c", "f", "f"),
-    ("g", "T4", [("N", "B", 0, "cn"), ("P", "T", 0, "cp")]), ("c", "s", "s"),
-    ("+", "t3"),
-    ("g", "T3", [("N", "B", 0, "cp"), ("P", "T", "jog", "cn")]), ("c", "mb", "mb1"),
-    ("|", "jog"),
-    # master pair, sources outward
-    ("c", "VSS", "v3"), ("g", "I4", [("NP", "T", +1, None)]), ("c", "mb", "mb"),
-    ("|", 0),
-    ("c", "m", "m"), ("g", "I5", [("NP", "B", -1, None)]), ("c", "VSS", "v4"),
-    ("|", 0),
-    # T1 D->m
-    ("c", "m", "m1"), ("g", "T1", [("N", "B", 0, "cn"), ("P", "T", 0, "cp")]), ("c", "D", "d"),
-    ("|", 0),
-    # I3 D->db, T2 db->mb
-    ("c", "VSS", "v5"), ("g", "I3", [("NP", "G", -1, None)]), ("c", "db", "db"),
-    ("g", "T2", [("N", "B", 0, "cn"), ("P", "T", 0, "cp")]), ("c", "mb", "mb2"),
-    ("|", 0),
-    # clock buffer
-    ("c", "VSS", "v6"), ("g", "I1", [("NP", "G", -1, None)]), ("c", "cn", "cn"),
-    ("|", 0),
-    ("c", "VSS", "v7"), ("g", "I2", [("NP", "B", "via", "cn")]), ("c", "cp", "cp"),
-]
-
-# Poly bridges in the gap: (gate, gate); I8 and I6 share the contact placed over v1.
-POLY_BRIDGES = [("I8", "I6")]
-# Explicit Metal1 routes: (level, net, from, to); endpoints are column ids or gate names (their pad).
-M1_ROUTES = [
-    ("G", "sb", "sb", "I7"),      # over the I7 source
-    ("G", "mb", "mb", "mb1"),     # master mb leaves left through the gap
-    ("G", "m", "m", "m1"),        # master m leaves right through the gap
-    ("G", "D", "d", "I3"),        # D to the I3 gate over its source
-    ("B", "mb", "mb", "I5"),      # pair: mb under the m column to the I5 gate
-    ("T", "m", "m", "I4"),        # pair: m over the mb column to the I4 gate
-]
-# Metal2 (with Via1) at the gap: the extra mb branch and s.  Contact columns get the via on their
-# strap; "v1" carries s on the I8-I6 gap wire.
-M2_JUMPERS = [("mb", "mb", "mb2"), ("s", "s", "v1")]
-# Strap extensions for the Metal2 clock lines (Via1 on the strap end).
-STRAP_VIAS = [("cn", "B", "cn"), ("cp", "T", "cp")]
-PINS = {"Q": "q", "D": ("G", "d", "I3"), "CLK": "I1"}
+ROOT = Path(__file__).resolve().parents[2]
+UNIT = (0.36, 0.54)                 # clock buffer, slave: PMOS/NMOS 1.5
+BIG = (0.50, 0.75)                  # pair, write TGs, data and output inverters: 2x unit, ratio 1.5
+RESET_W = 0.50                      # reset/set pull-down: overpowers the pair's 0.75 um PMOS
+TG_PADS = [("N", "B", 0, "cn"), ("P", "T", 0, "cp")]
 
 
-def default_widths() -> dict:
-    """Sizing used when the CDL does not exist: the pair and the TGs 0.50/0.75 um, rest 0.36/0.54 um."""
-    w = {}
-    for d in DEVICES:
-        big = d in ("I4", "I5", "T1", "T2", "T3", "T4")
-        w[d] = (0.50, 0.75) if big else (0.36, 0.54)
-    return w
+def cdl_path(cell: str) -> Path:
+    return ROOT / "cells" / cell / f"{cell}.cdl"
 
 
-def _num(v: str) -> float:
-    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", v)
-    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}[m.group(2).lower()[:1]]
-    return float(m.group(1)) * scale
+def stage(reset: str | None = None, out_fingers: int = 1, mb_track: str = "V") -> Plan:
+    """One flop stage without clock buffer. Nets: D (input), Q (output), m mb s sb f db (internal),
+    cn cp (clocks); reset "R" adds an NMOS m->VSS with gate rst, "S" an NMOS mb->VSS with gate set.
+    out_fingers 2 doubles the output inverter (x2 drive). mb_track: the Metal2 track of the mb
+    jumper, which passes over the D pin: "V" (in the gap) or "LN" (over the NMOS) where D is a pin,
+    so that a via on the D pin finds free Metal2."""
+    c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
+    cols = []
+    dev = {}
+    if out_fingers == 2:
+        cols += [c("v0", V), ("g", "I8a", [])]
+        dev["I8a"] = Dev("s", "s", *BIG)
+    cols += [c("q", "Q"), ("g", "I8", []), c("v1", V), ("g", "I6", [("NP", "V", "v1", "s")]), c("sb", "sb"),
+             ("|", 0),
+             c("v2", V), ("g", "I7", [("NP", "G", -1, None)]), c("f", "f"),
+             ("g", "T4", TG_PADS), c("s", "s"),
+             ("+", "x3"), ("g", "T3", []), ("+", "x3"),
+             c("mb", "mb"), ("g", "T2", TG_PADS), c("db", "db"),
+             ("g", "I3", [("NP", "G", +1, None)]), c("v5", V),
+             ("|", 0),
+             c("d", "D"), ("g", "T1", TG_PADS), c("m1", "m")]
+    if reset == "R":
+        cols += [("+", "rpad"), ("g", "R", [("N", "LP", 0, "rst")]), ("+", "rpad")]
+    else:
+        cols += [("|", 0)]
+    cols += [c("v4", V), ("g", "I5", [("NP", "B", +1, None)]), c("m", "m"),
+             ("|", 0),
+             c("mbp", "mb"), ("g", "I4", [("NP", "T", -1, None)]), c("v3", V)]
+    if reset == "S":
+        cols += [("+", "rpad"), ("g", "S", [("N", "LP", 0, "set")]), ("c", "mbx", "mb", None)]
+    dev.update({"I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "I7": Dev("sb", "sb", *UNIT),
+                "T4": Dev("cn", "cp", *UNIT), "T3": Dev("cp", "cn", *UNIT), "T2": Dev("cn", "cp", *BIG),
+                "I3": Dev("D", "D", *BIG), "T1": Dev("cn", "cp", *BIG),
+                "I5": Dev("mb", "mb", *BIG), "I4": Dev("m", "m", *BIG)})
+    routes = [("G", "sb", "sb", "I7"),      # sb to I7 over its source
+              ("G", "D", "d", "I3"),        # D to I3 over its source
+              ("G", "m", "m1", "m"),        # T1 to the pair over v4 (and R)
+              ("T", "m", "m", "I4"),        # pair: m over mbp to I4
+              ("B", "mb", "mbp", "I5")]     # pair: mbp under m to I5
+    if reset == "R":
+        dev["R"] = Dev("rst", None, RESET_W, 0.0)
+    if reset == "S":
+        dev["S"] = Dev("set", None, RESET_W, 0.0)
+        routes.append(("G", "mb", "mbp", "mbx"))
+    return Plan(cols=cols, devices=dev,
+                bridges=[("I6", "I8a" if out_fingers == 2 else "I8")],
+                routes=routes,
+                vias=[("s", "s", "V"), ("mb", "mb", mb_track), ("mb", "mbp", mb_track)],
+                crossings=[("T4", "T3", "T2")],
+                m2={"cn": "cn", "cp": "cp", "rst": "LP", "set": "LP"})
 
 
-def read_cdl(path: Path = CDL) -> list[tuple]:
-    """[(model, d, g, s, w_um, l_um)] of the cell's subcircuit."""
-    devs, inside = [], False
-    for line in path.read_text().splitlines():
-        t = line.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0].upper() == ".SUBCKT":
-            inside = t[1] == CELL
-            continue
-        if t[0].upper() == ".ENDS":
-            inside = False
-            continue
-        if inside and t[0][0] in "Mm":
-            kv = dict(x.split("=", 1) for x in t if "=" in x)
-            model = next(x for x in t if x.startswith("sg13_"))
-            devs.append((model, t[1], t[2], t[3], _num(kv["w"]), _num(kv["l"])))
-    return devs
+def q_pin(out_fingers: int, tag: str) -> tuple:
+    """Q on the output column of stage `tag` in the gap: the strap (x1, put on a track by the
+    cell's shift) or, with two output fingers, the strap grown left over the free v0 gap."""
+    if out_fingers == 1:
+        return ("Q", "G", f"{tag}.q", f"{tag}.q", None)
+    g = geo()
+    return ("Q", "G", f"{tag}.v0", f"{tag}.q", (-g.m1w / 2, g.m1w / 2))
 
 
-def _expected(placed: dict) -> dict:
-    """The devices the plan draws: key (model, gate, {d, s}) -> device name + row."""
-    out = {}
-    for name, (gn, gp) in DEVICES.items():
-        a, b = placed[name]
-        for row, g, model, src in (("N", gn, "sg13_lv_nmos", "VSS"), ("P", gp, "sg13_lv_pmos", "VDD")):
-            ends = frozenset(src if x == "VSS" else x for x in (a, b))
-            out[(model, g, ends)] = (name, row)
-    return out
+def clock_buffer() -> Plan:
+    """CLK -> cn -> cp: `| vc1 I1 cn | vc2 I2 cp`; cn, cp on their Metal2 lines; pin CLK over vc1."""
+    g = geo()
+    c = lambda k, n: ("c", k, n, n)
+    return Plan(cols=[("|", 0), c("vc1", V), ("g", "I1", [("NP", "G", -1, None)]), c("cn", "cn"),
+                      ("|", 0), c("vc2", V), ("g", "I2", [("NP", "B", "via", "cn")]), c("cp", "cp")],
+                devices={"I1": Dev("CLK", "CLK", *UNIT), "I2": Dev("cn", "cn", *UNIT)},
+                vias=[("cn", "cn", "B"), ("cp", "cp", "T")],
+                pins=[gap_pin("CLK", "vc1", "cn", g)])
 
 
-def widths_from_cdl(placed: dict) -> dict:
-    """W per device from the CDL, checking that the CDL is exactly the plan's devices."""
-    want = _expected(placed)
-    got = {}
-    for model, d, g, s, w, l in read_cdl():
-        key = (model, g, frozenset((d, s)))
-        if key not in want:
-            raise ValueError(f"{CDL}: device {model} d={d} g={g} s={s} is not in the layout plan")
-        got[want[key]] = w
-    missing = [v for v in want.values() if v not in got]
-    if missing:
-        raise ValueError(f"{CDL}: layout plan devices missing from the CDL: {missing}")
-    return {n: (got[(n, "N")], got[(n, "P")]) for n in DEVICES}
+def gap_pin(name: str, col: str, nxt: str, g=None) -> tuple:
+    """A pin in the gap over a supply column `col` whose gate pad lies there: from M1.b past the
+    strap of the column a break to the left to M1.b before the strap of `nxt` (its right
+    neighbour column): wide enough to hold a vertical track."""
+    g = g or geo()
+    return (name, "G", col, nxt, (-(g.cc - g.m1w / 2 - g.m1s), -(g.m1w / 2 + g.m1s)))
 
 
-def dff(name: str = CELL) -> Canvas:
-    R, r = rows(), rules.rule
-    cw, enc, gl = r("Cnt_a"), r("Cnt_c"), r("Gat_a")
-    m1w, m1s, cap = r("M1_a"), r("M1_b"), r("M1_c1")
-    H = R.height
+def dff_plan(out_fingers: int = 1) -> Plan:
+    s = rename(stage(None, out_fingers, "LN"), {}, "s1")
+    p = concat(s, rename(clock_buffer(), {}, "ck"))
+    p.pins += [q_pin(out_fingers, "s1"), ("D", "G", "s1.d", "s1.I3", None)]
+    return p
 
-    # --- device terminals from the plan (which contact columns flank each gate)
-    term, cids = {}, {}
-    for i, t in enumerate(PLAN):
-        if t[0] == "g":
-            left = next(u for u in reversed(PLAN[:i]) if u[0] == "c")
-            right = next(u for u in PLAN[i + 1:] if u[0] == "c")
-            term[t[1]] = (left[1], right[1])
-            cids[t[1]] = (left[2], right[2])
-    W = widths_from_cdl(term) if CDL.exists() else default_widths()
 
-    # --- vertical plan (um), all from rules
-    v1, v1c, v1e = r("V1_a"), r("V1_c"), r("V1_c1")
-    m2w, m2s, m2e = r("Mn_a"), r("Mn_b"), r("Mn_c")
-    m2cap = r("Mn_c1")
-    pad = snap_up(max(v1 + 2 * v1e, math.sqrt(r("M1_d"))))       # Metal1 island under a via
-    y_cn = (m2s + m2w) / 2                                       # Metal2 lines keep Mn.b/2 off the edge
-    y_cp = H - y_cn
-    y_b = round(max(R.rail_w / 2 + m1s + pad / 2,                 # B: under the NMOS
-                    y_cn + m2w / 2 + m2s + v1 / 2 + m2cap), 6)
-    y_t = round(H - y_b, 6)                                       # T: over the PMOS
-    gmin = R.gap_y[0] + r("Cnt_e") + cw / 2
-    y_g = round(math.ceil(gmin / R.m1_pitch - 1e-9) * R.m1_pitch, 6)   # G: the Metal1 track in the gap
-    y_gv = round((R.gap_y[0] + R.gap_y[1]) / 2, 6)                # a via pad in the gap: centred
-    yn_c = round(R.nmos_y[1] - enc - cw / 2, 6)                   # N contacts hug the gap
-    off = round(cw / 2 + m1s + (cw + 2 * cap) / 2 - (cw / 2 + r("Cnt_f") + gl / 2), 6)  # pad offset
-    voff = round(cw / 2 + m1s + pad / 2 - (cw / 2 + r("Cnt_f") + gl / 2), 6)            # via-pad offset
-
-    # --- x positions
-    cg = cw / 2 + r("Cnt_f") + gl / 2                             # contact centre to gate centre
-    cc = cw + 2 * enc + r("Act_b")                                # across a diffusion break
-    jog = round(m2w + m2s, 6)                                     # T3's P pad: one Metal2 pitch over
-    extra = {"t3": round(m2w / 2 + m2s + m2w / 2 - cg, 6),        # s via vs the T3 cp stub
-             "jog": round(jog + pad / 2 + m1s + cw / 2 - (cg + cc), 6), 0: 0}
-    x = R.edge_keepout + enc + cw / 2
-    xs, pending, prev = {}, 0.0, None
-    for t in PLAN:
-        if t[0] in "|+":
-            pending += max(0.0, extra[t[1]]) + (cc if t[0] == "|" else 0)
-            continue
-        if prev is not None:
-            x += pending + (0 if t[0] == "|" else (cg if "g" in (prev, t[0]) else 0))
-        pending = 0.0
-        key = t[2] if t[0] == "c" else t[1]
-        xs[key] = round(x, 6)
-        prev = t[0]
-    sites = math.ceil((x + cw / 2 + enc + R.edge_keepout) / R.site - 1e-9)
-    # shift the plan right (within the slack) so the Q strap and the CLK pad each cover a pin-grid
-    # x (half a Metal2 pitch phase)
-    slack = sites * R.site - (x + cw / 2 + enc + R.edge_keepout)
-    px0, pp = R.m2_pitch / 2, R.m2_pitch
-    ipad = xs["I1"] - off
-
-    def margin(xc, hw):
-        k = round((xc - px0) / pp)
-        return hw - abs(xc - (px0 + k * pp))
-    steps = int(slack / rules.grid())
-    best = max((min(margin(xs["q"] + i * rules.grid(), cw / 2),
-                    margin(ipad + i * rules.grid(), cw / 2 + cap)), i) for i in range(steps + 1))
-    sh = best[1] * rules.grid()
-    xs = {k: round(v + sh, 6) for k, v in xs.items()}
-    c = Canvas(name, sites)
-    c.frame()
-
-    # --- diffusion: one Activ box per device and row (N top at the gap, P bottom at the gap).
-    # A shared column between devices of different W takes the narrower one's contacts; the wider
-    # device's box stops Gat.d short of the narrower device's gate.
-    half = cw / 2 + enc
-    short = cg - gl / 2 - r("Gat_d")
-    gates = [t for t in PLAN if t[0] == "g"]
-    side = {}                            # contact id -> devices on it
-    for t in gates:
-        for k in cids[t[1]]:
-            side.setdefault(k, []).append(t[1])
-    n_w = {k: min(W[d][0] for d in v) for k, v in side.items()}
-    p_w = {k: min(W[d][1] for d in v) for k, v in side.items()}
-    for t in gates:
-        (left, right), d = cids[t[1]], t[1]
-        for row, (y0, sign) in enumerate(((R.nmos_y[1], -1), (R.pmos_y[0], +1))):
-            w = W[d][row]
-            wmin = (n_w, p_w)[row]
-            xl = xs[left] - (half if wmin[left] >= w else short)
-            xr = xs[right] + (half if wmin[right] >= w else short)
-            c.rect("Activ", xl, y0, xr, y0 + sign * w)
-
-    # --- contact columns and their straps
-    def contacts(x0, y0, y1):
-        """Contacts in y0..y1 (Activ span), evenly; returns (lowest, highest) centre."""
-        sp = r("Cnt_b")
-        span = y1 - y0 - 2 * enc
-        n = max(1, int((span + sp) // (cw + sp) + 1e-9))
-        ys = [round(y1 - enc - cw / 2 - k * (span - cw) / (n - 1), 3) if n > 1 else round(y1 - enc - cw / 2, 3)
-              for k in range(n)]
-        for y in ys:
-            c.cont(x0, y)
-        return min(ys), max(ys)
-
-    ext = {k: [] for k in xs}           # extra strap levels
-    for lvl, net, a, b in M1_ROUTES:
-        for k in (a, b):
-            if k in xs and k not in DEVICES:
-                ext[k].append({"B": y_b, "T": y_t, "G": y_g}[lvl])
-    for k, lvl, _ in STRAP_VIAS:
-        ext[k].append({"B": y_b, "T": y_t}[lvl])
-    e = cw / 2 + cap
-    for t in PLAN:
-        if t[0] != "c":
-            continue
-        k, xc = t[2], xs[t[2]]
-        nlo, nhi = contacts(xc, R.nmos_y[1] - n_w[k], R.nmos_y[1])
-        plo, phi = contacts(xc, R.pmos_y[0], R.pmos_y[0] + p_w[k])
-        if t[1] == "VSS":
-            c.m1((xc, 0), (xc, nhi + e - m1w / 2))
-            c.m1((xc, H), (xc, plo - e + m1w / 2))
-        else:
-            ys = [nlo - e + m1w / 2, phi + e - m1w / 2] + ext[k]
-            c.m1((xc, min(ys)), (xc, max(ys)))
-
-    # --- gates and their pads
-    padxy = {}                          # gate -> (x, y) of its Metal1 pad (for routes)
-    vias = {}                           # m2 net -> [(x, y)]
-    pe = cw / 2 + r("Cnt_d")
-    for t in PLAN:
-        if t[0] != "g":
-            continue
-        dev, pads = t[1], t[2]
-        xg = xs[dev]
-        wn, wp = W[dev]
-        nb, nt = R.nmos_y[1] - wn, R.nmos_y[1]
-        pb, pt = R.pmos_y[0], R.pmos_y[0] + wp
-        gcap = r("Gat_c")
-        split = DEVICES[dev][0] != DEVICES[dev][1]
-        ylo, yhi = nb - gcap, pt + gcap
-        stripes = [(ylo, nt + gcap), (pb - gcap, yhi)] if split else [(ylo, yhi)]
-        stripes = [list(s) for s in stripes]
-        for rowsel, lvl, dx, net in pads:
-            y = {"B": y_b, "T": y_t, "G": y_gv if (net and lvl == "G") else y_g}[lvl]
-            if dx == "jog":
-                xp = xg + jog
-            elif dx in xs:
-                xp = xs[dx]
-            elif dx == "via":
-                xp = xg + voff
-            else:
-                xp = xg + dx * off
-            xp = round(xp, 6)
-            # stretch the stripe that feeds this pad
-            si = 0 if (rowsel == "N" or not split) else 1
-            s = stripes[si]
-            s[0], s[1] = min(s[0], y), max(s[1], y)
-            c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
-            if abs(xp - xg) > pe:
-                c.rect("GatPoly", xg - gl / 2, y - gl / 2, xp, y + gl / 2)
-            c.cont(xp, y)
-            if net:
-                c.rect("Metal1", xp - pad / 2, y - pad / 2, xp + pad / 2, y + pad / 2)
-                vias.setdefault(net, []).append((xp, y))
-            else:
-                c.m1_pad(xp, y, True)
-            padxy[dev] = (xp, y)
-        for y0, y1 in stripes:
-            c.rect("GatPoly", xg - gl / 2, y0, xg + gl / 2, y1)
-
-    for a, b in POLY_BRIDGES:
-        c.rect("GatPoly", xs[a] - gl / 2, y_g - pe, xs[b] + gl / 2, y_g + pe)   # pad-tall: no notch
-
-    # --- Metal1 routes
-    def at(k, lvl):
-        y = {"B": y_b, "T": y_t, "G": y_g}[lvl]
-        return (padxy[k][0], y) if k in DEVICES else (xs[k], y)
-
-    for lvl, net, a, b in M1_ROUTES:
-        c.m1(at(a, lvl), at(b, lvl))
-
-    # --- Via1 + Metal2
-    def via(xv, yv):
-        h = v1 / 2
-        c.rect("Via1", xv - h, yv - h, xv + h, yv + h)
-        c.rect("Metal1", xv - h - v1c, yv - h - v1e, xv + h + v1c, yv + h + v1e)
-        c.rect("Metal2", xv - h - m2e, yv - h - m2cap, xv + h + m2e, yv + h + m2cap)
-
-    for k, lvl, net in STRAP_VIAS:
-        vias.setdefault(net, []).append((xs[k], {"B": y_b, "T": y_t}[lvl]))
-    for net, a, b in M2_JUMPERS:
-        pts = [(xs[k], y_gv) for k in (a, b)]
-        for p in pts:
-            via(*p)
-        c.rect("Metal2", min(p[0] for p in pts), y_gv - m2w / 2, max(p[0] for p in pts), y_gv + m2w / 2)
-    # the s via sits on the I8-I6 gap wire over v1: give it an island there
-    xv = xs["v1"]
-    c.rect("Metal1", xv - pad / 2, y_gv - pad / 2, xv + pad / 2, y_gv + pad / 2)
-    for net, yl in (("cn", y_cn), ("cp", y_cp)):
-        pts = vias[net]
-        for xv, yv in pts:
-            via(xv, yv)
-            c.rect("Metal2", xv - m2w / 2, min(yl, yv), xv + m2w / 2, max(yl, yv))
-        c.rect("Metal2", min(p[0] for p in pts) - m2w / 2, yl - m2w / 2,
-               max(p[0] for p in pts) + m2w / 2, yl + m2w / 2)
-
-    # --- pins (Metal1), all on the x phase half a Metal2 pitch off 0, y on the Metal1 pitch
-    h = m1w / 2
-    xq = xs["q"]
-    c.pin("Q", xq - h, y_g - h, xq + h, y_g + h)
-    xa, _ = at("d", "G")
-    xb, _ = padxy["I3"]
-    c.pin("D", min(xa, xb) - h, y_g - h, max(xa, xb) + h, y_g + h)
-    xp, _ = padxy["I1"]
-    # the CLK pad alone is under M1.d: grow it left over the free I1 source column and up the gap
-    x1 = xp + cw / 2 + cap
-    x0 = x1 - 2 * (cw / 2 + cap) - (off + cg - (cw / 2 + cap)) + m1w / 2
-    y1 = y_g - h + snap_up(r("M1_d") / (x1 - x0))
-    c.rect("Metal1", x0, y_g - h, x1, y1)
-    c.pin("CLK", xp - cw / 2 - cap, y_g - h, x1, y_g + h)     # the pin: the contact pad itself
-    return c
+def build(plan: Plan, cell: str):
+    """Draw `plan` as `cell`, after checking it against the cell's hand-written CDL."""
+    check_cdl(plan, cdl_path(cell), cell)
+    return draw(plan, cell)
 
 
 def cells() -> dict:
-    return {CELL: dff}
+    return {"irqsync_dff_x1": lambda: build(dff_plan(1), "irqsync_dff_x1"),
+            "irqsync_dff_x2": lambda: build(dff_plan(2), "irqsync_dff_x2")}

@@ -1,6 +1,6 @@
 """LEF macro of a cell, read back from its GDS and its hand-written CDL.
 
-SIZE from the prBoundary box, pins from the Metal1 pin shapes under each Metal1 label, DIRECTION
+SIZE from the prBoundary box, pins from the Metal1 of the net under each Metal1 label, DIRECTION
 from the CDL's *.PININFO, USE POWER/GROUND for the rails, OBS for the rest of Metal1, the kit's
 classes for the physical-only cells. `python -m irqsync.views.lef build/gds/X.gds ...` writes
 cells/X/X.lef.
@@ -43,15 +43,18 @@ def _layer(ly, name, purpose="drawing") -> db.Region:
 
 
 def pins(ly: db.Layout) -> dict[str, db.Region]:
-    """Label -> the Metal1 pin shapes it sits on."""
+    """Label -> the whole Metal1 of its net: the drawn Metal1 touching the pin shape under the label.
+    A router needs room for a Via1 pad, which the thin pin marker alone may not give (as in the
+    kit, whose pin ports cover the net's Metal1)."""
     pin_shapes = _layer(ly, "Metal1", "pin")
+    metal = _layer(ly, "Metal1").merged()
     out = {}
     i = ly.find_layer(*rules.layer("Metal1", "text"))
     for s in ly.top_cell().shapes(i).each():
         if s.is_text():
             p = db.Point(s.text.x, s.text.y)
             hit = pin_shapes.interacting(db.Region(db.Box(p, p).enlarged(1)))
-            out.setdefault(s.text.string, db.Region()).insert(hit)
+            out.setdefault(s.text.string, db.Region()).insert(hit + metal.interacting(hit))
     return {k: v.merged() for k, v in out.items()}
 
 
@@ -121,7 +124,7 @@ def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
 
 
 def check_against_layout(lef_text: str, gds: Path) -> list[str]:
-    """Every LEF pin rectangle must lie on the layout's Metal1 pin shapes of the same label, and
+    """Every LEF pin rectangle must lie on the layout's Metal1 of the pin of the same label, and
     every layout pin must be in the LEF. Returns the failures (empty = pass)."""
     ly = db.Layout()
     ly.read(str(gds))

@@ -1,0 +1,27 @@
+# ORFS configuration of the irqsync block (issue 6). BLOCK_BUILD (build/block) holds the generated
+# Verilog and cells.mk: the per-cell LEF/Liberty/GDS lists and DONT_USE_CELLS of our cells.
+BLOCK_SRC := $(dir $(lastword $(MAKEFILE_LIST)))
+export DESIGN_NAME   = irqsync_block
+export PLATFORM      = ihp-sg13g2
+export VERILOG_FILES = $(BLOCK_BUILD)/irqsync_block.v
+export SDC_FILE      = $(BLOCK_SRC)constraint.sdc
+include $(BLOCK_BUILD)/cells.mk
+
+# core of 100 um, 20 um inside the die so the platform's power ring fits (recipes section 4)
+export DIE_AREA  = 0 0 140 140
+export CORE_AREA = 20 20 120 120
+# few cells on a 100 um core: high target density packs them together, so global placement
+# converges quickly and kit cells end up abutting ours in the rows
+export PLACE_DENSITY = 0.60
+export MACRO_PLACE_HALO = 5 5
+# kit fill only (recipes section 4): our fill cells are instantiated in the RTL
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+export USE_FILL = 0
+# run time: no timing- or routability-driven placement passes on this tiny block
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_LAST_GASP = 1
+export TNS_END_PERCENT = 100
+# OpenMP threads spinning while they wait made global placement of these ~50 instances take 60-90 s
+# on 8 threads against 0.03 s on one; passive waiting brings it to 0.14 s (measured here)
+export OMP_WAIT_POLICY = passive

@@ -1,0 +1,482 @@
+"""A data-driven row engine: draw a one-row cell from a small plan of columns.
+
+A `Plan` lists columns left to right; the N row and the P row share the column order:
+
+  ("c", id, n, p)   contact column; n / p is the net of the N / P row there:
+                      "VSS"  the supply (VSS below, VDD above): a strap to the rail,
+                      "net"  contacts and a Metal1 strap,
+                      "~net" diffusion without a contact (a series node),
+                      None   no diffusion in that row.
+  ("g", dev, pads)  gate column; pads = [(rows "NP"|"N"|"P", level, dx, m2 net|None)]
+                      level: a y level (LEVELS); dx: 0 (at the gate), a number of pad
+                      offsets (toward a free neighbour), a column id, or "via" (a via pad
+                      one via-pad offset to the right)
+  ("|", extra)      diffusion break (+ extra space)
+  ("+", extra)      extra space between the next two columns
+  extra: 0, a number (um) or a name of EXTRAS.
+
+Devices: dev -> Dev(N gate net, P gate net, W N, W P); a gate net None = no device in that row
+(e.g. an N-only reset pull-down). Routes are horizontal Metal1 at a level between two keys
+(column ids or gate names = their last pad). Vias put Via1 on a column strap at a level. Every
+Metal2 net is drawn as one horizontal line (at `m2[net]`, default the level of its first via)
+joined to each of its vias by a vertical stub.
+
+Why the levels (Metal1 resources): a supply column's straps run rail to device, so it is crossed
+only in the N/P gap (G); a signal column's strap crosses the gap, so it is crossed only below the
+NMOS (B) or above the PMOS (T). The complementary clocks run on two Metal2 lines at the cell
+edges (cn near VSS, cp near VDD), reached through Via1 on B pads (cn) and T pads (cp). A TG with
+the opposite polarity takes its gates in poly from its two neighbours (`crossings`), so no Metal2
+stub crosses the row's middle, which keeps two more Metal2 tracks (LN over the NMOS, LP over the
+PMOS, on a Metal1 track) free along the whole cell, e.g. for a reset line.
+
+Fragments: `rename(plan, nets, tag)` prefixes ids and device names with `tag.` and renames nets;
+`concat(*plans)` joins fragments (put the separating "|" into the fragments).
+"""
+from __future__ import annotations
+
+import collections
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from irqsync.kit import rules
+import klayout.db as db
+
+from irqsync.layout.canvas import Canvas, rows, snap_up, to_dbu
+
+SUPPLY = "VSS"
+Dev = collections.namedtuple("Dev", "n p wn wp")
+
+
+@dataclass
+class Plan:
+    cols: list
+    devices: dict
+    bridges: list = field(default_factory=list)     # (gate, gate): poly joined at the first's pad
+    routes: list = field(default_factory=list)      # (level, net, key, key)
+    vias: list = field(default_factory=list)        # (net, column id, level)
+    crossings: list = field(default_factory=list)   # (left TG, mid TG, right TG): mid's N gate from
+    #                                                 right's P stripe, mid's P gate from left's N
+    pins: list = field(default_factory=list)        # (name, level, key, key, span): span None =
+    #   the strap/pad, a number = half width about the keys' centre, (da, db) = offsets from the keys
+    m2: dict = field(default_factory=dict)          # net -> level of its Metal2 line
+    islands: list = field(default_factory=list)     # (net, column id, level): a Metal1 island with
+    #                                                 Via1 to the net's Metal2, off the column's strap
+
+
+# ------------------------------------------------------------------------------- fragments
+
+def _rn(v, nets):
+    if v is None:
+        return None
+    if v.startswith("~"):
+        return "~" + nets.get(v[1:], v[1:])
+    return nets.get(v, v)
+
+
+def rename(plan: Plan, nets: dict, tag: str) -> Plan:
+    """The plan with ids and devices prefixed `tag.` and nets renamed (others kept: shared nets)."""
+    ids = {t[1] for t in plan.cols if t[0] in "cg"}
+    k = lambda v: f"{tag}.{v}" if isinstance(v, str) and v in ids else v
+    cols = []
+    for t in plan.cols:
+        if t[0] == "c":
+            cols.append(("c", k(t[1]), _rn(t[2], nets), _rn(t[3], nets)))
+        elif t[0] == "g":
+            cols.append(("g", k(t[1]), [(r, l, k(dx), _rn(n, nets)) for r, l, dx, n in t[2]]))
+        else:
+            cols.append(t)
+    return Plan(
+        cols=cols,
+        devices={k(d): Dev(_rn(v.n, nets), _rn(v.p, nets), v.wn, v.wp) for d, v in plan.devices.items()},
+        bridges=[(k(a), k(b)) for a, b in plan.bridges],
+        routes=[(l, _rn(n, nets), k(a), k(b)) for l, n, a, b in plan.routes],
+        vias=[(_rn(n, nets), k(c), l) for n, c, l in plan.vias],
+        crossings=[tuple(k(x) for x in t) for t in plan.crossings],
+        pins=[(p, l, k(a), k(b), h) for p, l, a, b, h in plan.pins],
+        m2={_rn(n, nets): l for n, l in plan.m2.items()},
+        islands=[(_rn(n, nets), k(c), l) for n, c, l in plan.islands])
+
+
+def concat(*plans: Plan) -> Plan:
+    out = Plan([], {})
+    for p in plans:
+        out.cols += p.cols
+        dup = set(out.devices) & set(p.devices)
+        if dup:
+            raise ValueError(f"fragments share device names {sorted(dup)}: rename them")
+        out.devices.update(p.devices)
+        out.bridges += p.bridges
+        out.routes += p.routes
+        out.vias += p.vias
+        out.crossings += p.crossings
+        out.pins += p.pins
+        out.m2.update(p.m2)
+        out.islands += p.islands
+    return out
+
+
+# ------------------------------------------------------------------------------- devices / CDL
+
+def _row_net(v, row):
+    if v is None:
+        return None
+    v = v.lstrip("~")
+    return ("VSS" if row == "N" else "VDD") if v == SUPPLY else v
+
+
+def terminals(plan: Plan) -> dict:
+    """dev -> (left column, right column) tuple of the contact columns flanking each gate."""
+    out = {}
+    for i, t in enumerate(plan.cols):
+        if t[0] == "g":
+            left = next(u for u in reversed(plan.cols[:i]) if u[0] == "c")
+            right = next(u for u in plan.cols[i + 1:] if u[0] == "c")
+            out[t[1]] = (left, right)
+    return out
+
+
+def devices(plan: Plan) -> list[tuple]:
+    """[(model, gate, frozenset(d, s), w_um)] of every transistor the plan draws."""
+    out = []
+    for dev, (left, right) in terminals(plan).items():
+        d = plan.devices[dev]
+        for row, g, w, model, k in (("N", d.n, d.wn, "sg13_lv_nmos", 2), ("P", d.p, d.wp, "sg13_lv_pmos", 3)):
+            if g is None:
+                continue
+            ends = (_row_net(left[k], row), _row_net(right[k], row))
+            if None in ends:
+                raise ValueError(f"device {dev} {row}: a flanking column has no {row} diffusion")
+            out.append((model, g, frozenset(ends), round(w, 4)))
+    return out
+
+
+def _num(v: str) -> float:
+    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", v)
+    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}[m.group(2).lower()[:1]]
+    return float(m.group(1)) * scale
+
+
+def read_cdl(path: Path, cell: str) -> list[tuple]:
+    """[(model, gate, frozenset(d, s), w_um)] of subckt `cell` (bulk ignored)."""
+    devs, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].upper() == ".SUBCKT":
+            inside = t[1] == cell
+        elif t[0].upper() == ".ENDS":
+            inside = False
+        elif inside and t[0][0] in "Mm":
+            kv = dict(x.split("=", 1) for x in t if "=" in x)
+            model = next(x for x in t if x.startswith("sg13_"))
+            devs.append((model, t[2], frozenset((t[1], t[3])), round(_num(kv["w"]), 4)))
+    return devs
+
+
+def check_cdl(plan: Plan, path: Path, cell: str):
+    """Raise unless the CDL holds exactly the plan's transistors (net names, gates, W)."""
+    want, got = collections.Counter(devices(plan)), collections.Counter(read_cdl(path, cell))
+    if want != got:
+        fmt = lambda c: "; ".join(f"{m[6:]} g={g} {'/'.join(sorted(e))} w={w}" for m, g, e, w in c.elements())
+        raise ValueError(f"{path}: CDL and layout plan of {cell} differ.\n  only in CDL: "
+                         f"{fmt(got - want)}\n  only in plan: {fmt(want - got)}")
+
+
+# ------------------------------------------------------------------------------- geometry
+
+@dataclass(frozen=True)
+class Geo:
+    """Every dimension of the engine (um), derived from the kit rules."""
+    cw: float; enc: float; gl: float; m1w: float; m1s: float; cap: float
+    v1: float; v1c: float; v1e: float; m2w: float; m2s: float; m2e: float; m2cap: float
+    pad: float; pe: float; cg: float; cc: float; off: float; voff: float
+    levels: dict
+
+
+def geo() -> Geo:
+    R, r = rows(), rules.rule
+    cw, enc, gl = r("Cnt_a"), r("Cnt_c"), r("Gat_a")
+    m1w, m1s, cap = r("M1_a"), r("M1_b"), r("M1_c1")
+    v1, v1c, v1e = r("V1_a"), r("V1_c"), r("V1_c1")
+    m2w, m2s, m2e, m2cap = r("Mn_a"), r("Mn_b"), r("Mn_c"), r("Mn_c1")
+    H = R.height
+    pad = snap_up(max(v1 + 2 * v1e, math.sqrt(r("M1_d"))))       # Metal1 island under a via
+    m2h = v1 / 2 + m2cap                                         # half height of a via's Metal2
+    y_cn = (m2s + m2w) / 2                                       # Metal2 lines keep Mn.b/2 off the edge
+    y_b = round(max(R.rail_w / 2 + m1s + pad / 2, y_cn + m2w / 2 + m2s + m2h), 6)
+    y_t = round(H - y_b, 6)
+    gmin = R.gap_y[0] + r("Cnt_e") + cw / 2
+    p1 = R.m1_pitch
+    y_g = round(math.ceil(gmin / p1 - 1e-9) * p1, 6)             # the Metal1 track in the gap
+    y_gv = round((R.gap_y[0] + R.gap_y[1]) / 2, 6)               # gap via level: centred
+    # LP: a Metal1 track over the PMOS whose vias clear the gap vias and the T vias in Metal2
+    lo, hi = y_gv + 2 * m2h + m2s, y_t - 2 * m2h - m2s
+    k = math.floor(hi / p1 + 1e-9)
+    if k * p1 < lo - 1e-9:
+        raise rules.KitError("no Metal1 track over the PMOS clears the Metal2 vias")
+    y_lp = round(k * p1, 6)
+    lo, hi = y_b + 2 * m2h + m2s, y_gv - 2 * m2h - m2s
+    if hi < lo - 1e-9:
+        raise rules.KitError("no Metal2 track over the NMOS clears the Metal2 vias")
+    y_ln = snap_up((lo + hi) / 2)
+    cg = cw / 2 + r("Cnt_f") + gl / 2                            # contact centre to gate centre
+    return Geo(cw=cw, enc=enc, gl=gl, m1w=m1w, m1s=m1s, cap=cap, v1=v1, v1c=v1c, v1e=v1e,
+               m2w=m2w, m2s=m2s, m2e=m2e, m2cap=m2cap, pad=pad, pe=cw / 2 + r("Cnt_d"), cg=cg,
+               cc=cw + 2 * enc + r("Act_b"),
+               off=round(cw / 2 + m1s + (cw + 2 * cap) / 2 - cg, 6),
+               voff=round(cw / 2 + m1s + pad / 2 - cg, 6),
+               levels={"B": y_b, "T": y_t, "G": y_g, "V": y_gv, "LN": y_ln, "LP": y_lp,
+                       "cn": y_cn, "cp": H - y_cn})
+
+
+def extras(g: Geo) -> dict:
+    """Named extra spaces (added to the contact-gate pitch)."""
+    r = rules.rule
+    # a gate pad over field between two columns with PMOS: poly keeps Gat.d from their Activ,
+    # the pad's via island keeps M1.b from their straps
+    rpad = max(g.cw / 2 + g.enc + r("Gat_d") + g.pe, g.m1w / 2 + g.m1s + g.pad / 2) - g.cg
+    # a poly crossing: the jog stripe keeps Gat.b from both gates
+    x3 = 2 * (g.gl + r("Gat_b")) - 2 * g.cg
+    return {0: 0.0, "rpad": round(max(0.0, rpad), 6), "x3": round(max(0.0, x3), 6)}
+
+
+def _xs(plan: Plan, g: Geo) -> tuple[dict, float]:
+    """x of every column (from the left keep-out), and the right end of the last column."""
+    R, ex = rows(), extras(g)
+    x = R.edge_keepout + g.enc + g.cw / 2
+    xs, pending, prev = {}, 0.0, None
+    for t in plan.cols:
+        if t[0] in "|+":
+            e = ex[t[1]] if t[1] in ex else float(t[1])
+            pending += e + (g.cc if t[0] == "|" else 0)
+            continue
+        if prev is not None:
+            x += pending + (0 if prev == "|" else (g.cg if "g" in (prev, t[0]) else 0))
+        pending = 0.0
+        xs[t[1]] = round(x, 6)
+        prev = t[0]
+    return xs, x
+
+
+def _track_margin(x0: float, x1: float, phase: float, pitch: float) -> float:
+    """How far inside [x0, x1] the best vertical track lies (negative: no track inside)."""
+    k0 = math.floor((x0 - phase) / pitch)
+    return max(min(phase + k * pitch - x0, x1 - phase - k * pitch) for k in range(k0, k0 + 3))
+
+
+def draw(plan: Plan, name: str) -> Canvas:
+    """Draw the plan as cell `name` (one row, rails, wells, ties from the canvas)."""
+    R, r, g = rows(), rules.rule, geo()
+    L, H = g.levels, R.height
+    cw, enc, gl, m1w, m1s, cap, pad, pe = g.cw, g.enc, g.gl, g.m1w, g.m1s, g.cap, g.pad, g.pe
+    term = terminals(plan)
+    devices(plan)                                                # validates the flanks
+    gates = {t[1]: t for t in plan.cols if t[0] == "g"}
+    ccols = {t[1]: t for t in plan.cols if t[0] == "c"}
+    xs, xend = _xs(plan, g)
+    sites = math.ceil((xend + cw / 2 + enc + R.edge_keepout) / R.site - 1e-9)
+    slack = sites * R.site - (xend + cw / 2 + enc + R.edge_keepout)
+
+    def pad_x(dev, dx):
+        xg = xs[dev]
+        if dx == "via":
+            return round(xg + g.voff, 6)
+        if isinstance(dx, str):
+            return xs[dx]
+        return round(xg + dx * g.off, 6)
+
+    # --- pins: pick the shift (within the slack) that puts every narrow pin on a track
+    def pin_span(p, dx=0.0):
+        _, lvl, a, b, half = p
+        pts = [(pad_x(k, gates[k][2][-1][2]) if k in gates else xs[k]) + dx for k in (a, b)]
+        if isinstance(half, tuple):                 # explicit offsets from the two keys
+            return pts[0] + half[0], pts[1] + half[1]
+        if half is not None:
+            c0 = sum(pts) / 2
+            return c0 - half, c0 + half
+        e = (cw / 2 + cap) if (a == b and a in gates) else m1w / 2
+        return min(pts) - e, max(pts) + e
+
+    pitch, phase = R.m2_pitch, R.m2_pitch / 2
+    grid = rules.grid()
+    steps = int(round(slack / grid, 6))
+    best = max((min([_track_margin(*pin_span(p, i * grid), phase, pitch) for p in plan.pins] or [0]), -i)
+               for i in range(steps + 1))
+    sh = -best[1] * grid
+    xs = {k: round(v + sh, 6) for k, v in xs.items()}
+
+    c = Canvas(name, sites)
+    c.frame()
+
+    # --- diffusion: one Activ box per device and row (N top at the gap, P bottom at the gap).
+    # A shared column between devices of different W takes the narrower one's contacts; the wider
+    # device's box stops Gat.d short of the narrower device's gate.
+    half = cw / 2 + enc
+    short = g.cg - gl / 2 - r("Gat_d")
+    side = collections.defaultdict(list)
+    for d, (lt, rt) in term.items():
+        side[lt[1]].append(d)
+        side[rt[1]].append(d)
+    rowsel = {"N": (0, 2), "P": (1, 3)}
+    wmin = {row: {k: min((plan.devices[d][2 + i] for d in v if plan.devices[d][i] is not None),
+                         default=0) for k, v in side.items()} for row, (i, _) in rowsel.items()}
+    for d, (lt, rt) in term.items():
+        for row, (y0, sign) in (("N", (R.nmos_y[1], -1)), ("P", (R.pmos_y[0], +1))):
+            i = rowsel[row][0]
+            if plan.devices[d][i] is None:
+                continue
+            w = plan.devices[d][2 + i]
+            xl = xs[lt[1]] - (half if wmin[row][lt[1]] >= w else short)
+            xr = xs[rt[1]] + (half if wmin[row][rt[1]] >= w else short)
+            c.rect("Activ", xl, y0, xr, y0 + sign * w)
+
+    # --- contact columns and their straps
+    def contacts(x0, y0, y1):
+        sp = r("Cnt_b")
+        span = y1 - y0 - 2 * enc
+        n = max(1, int((span + sp) // (cw + sp) + 1e-9))
+        ys = [round(y1 - enc - cw / 2 - k * (span - cw) / (n - 1), 3) if n > 1 else round(y1 - enc - cw / 2, 3)
+              for k in range(n)]
+        for y in ys:
+            c.cont(x0, y)
+        return min(ys), max(ys)
+
+    ext = collections.defaultdict(list)           # column -> extra strap levels
+    for lvl, _, a, b in plan.routes:
+        for k in (a, b):
+            if k in ccols:
+                ext[k].append(L[lvl])
+    for _, k, lvl in plan.vias:
+        ext[k].append(L[lvl])
+    e = cw / 2 + cap
+    ymid = L["V"]
+    for k, t in ccols.items():
+        xc = xs[k]
+        nn, pn = (v if v and not v.startswith("~") else None for v in t[2:4])
+        span = {}
+        if nn:
+            lo, hi = contacts(xc, R.nmos_y[1] - wmin["N"][k], R.nmos_y[1])
+            span["N"] = [lo - e + m1w / 2, hi + e - m1w / 2]
+        if pn:
+            lo, hi = contacts(xc, R.pmos_y[0], R.pmos_y[0] + wmin["P"][k])
+            span["P"] = [lo - e + m1w / 2, hi + e - m1w / 2]
+        if nn == SUPPLY:
+            c.m1((xc, 0), (xc, span["N"][1]))
+        if pn == SUPPLY:
+            c.m1((xc, H), (xc, span["P"][0]))
+        sig = [row for row, net in (("N", nn), ("P", pn)) if net and net != SUPPLY]
+        if len(sig) == 2 and nn == pn:
+            ys = span["N"] + span["P"] + ext[k]
+            c.m1((xc, min(ys)), (xc, max(ys)))
+            continue
+        for row in sig:
+            ys = list(span[row])
+            for y in ext[k]:
+                if len(sig) == 1 or (y < ymid) == (row == "N"):
+                    ys.append(y)
+            c.m1((xc, min(ys)), (xc, max(ys)))
+
+    # --- gates: stripes, poly crossings, pads
+    padxy, vias = {}, collections.defaultdict(list)   # gate -> its last pad; m2 net -> [(x, y)]
+    gcap = r("Gat_c")
+    stripes = {}
+    for dev, t in gates.items():
+        d = plan.devices[dev]
+        nb, nt = R.nmos_y[1] - d.wn, R.nmos_y[1]
+        pb, pt = R.pmos_y[0], R.pmos_y[0] + d.wp
+        s = {}
+        if d.n is not None and d.n == d.p:
+            s["N"] = s["P"] = [nb - gcap, pt + gcap]
+        else:
+            if d.n is not None:
+                s["N"] = [nb - gcap, nt + gcap]
+            if d.p is not None:
+                s["P"] = [pb - gcap, pt + gcap]
+        stripes[dev] = s
+
+    y_lo = snap_up(R.gap_y[0] + r("Gat_d") + gl / 2)
+    y_hi = round(R.gap_y[1] - r("Gat_d") - gl / 2, 6)
+    jog = gl + r("Gat_b")
+    for left, mid, right in plan.crossings:
+        xm = xs[mid]
+        for src, dst, xj in ((left, "P", xm - jog), (right, "N", xm + jog)):
+            # src's stripe on the far row runs to its level, jogs at xj, and meets mid's dst stripe
+            s_row, y_s, y_d = ("N", y_lo, y_hi) if dst == "P" else ("P", y_hi, y_lo)
+            ss, ds = stripes[src][s_row], stripes[mid][dst]
+            ss[0], ss[1] = min(ss[0], y_s - gl / 2), max(ss[1], y_s + gl / 2)
+            ds[0], ds[1] = min(ds[0], y_d - gl / 2), max(ds[1], y_d + gl / 2)
+            xa = xs[src]
+            c.rect("GatPoly", min(xa, xj) - gl / 2, y_s - gl / 2, max(xa, xj) + gl / 2, y_s + gl / 2)
+            c.rect("GatPoly", xj - gl / 2, min(y_lo, y_hi) - gl / 2, xj + gl / 2, max(y_lo, y_hi) + gl / 2)
+            c.rect("GatPoly", min(xm, xj) - gl / 2, y_d - gl / 2, max(xm, xj) + gl / 2, y_d + gl / 2)
+
+    for dev, t in gates.items():
+        xg = xs[dev]
+        for rsel, lvl, dx, net in t[2]:
+            y = L[lvl]
+            xp = pad_x(dev, dx)
+            s = stripes[dev]["N" if rsel in ("N", "NP") and "N" in stripes[dev] else "P"]
+            s[0], s[1] = min(s[0], y), max(s[1], y)
+            c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
+            if abs(xp - xg) > pe:
+                c.rect("GatPoly", min(xg, xp) - gl / 2, y - gl / 2, max(xg, xp), y + gl / 2)
+            c.cont(xp, y)
+            if net:
+                c.rect("Metal1", xp - pad / 2, y - pad / 2, xp + pad / 2, y + pad / 2)
+                vias[net].append((xp, y))
+            else:
+                c.m1_pad(xp, y, True)
+            padxy[dev] = (xp, y)
+        drawn = set()
+        for s in stripes[dev].values():
+            if id(s) not in drawn:
+                drawn.add(id(s))
+                c.rect("GatPoly", xg - gl / 2, s[0], xg + gl / 2, s[1])
+
+    for a, b in plan.bridges:
+        y = padxy[a][1]
+        c.rect("GatPoly", min(xs[a], xs[b]) - gl / 2, y - pe, max(xs[a], xs[b]) + gl / 2, y + pe)
+
+    # --- Metal1 routes
+    def at(k, lvl):
+        return (padxy[k][0], L[lvl]) if k in gates else (xs[k], L[lvl])
+
+    for lvl, _, a, b in plan.routes:
+        c.m1(at(a, lvl), at(b, lvl))
+
+    # --- Via1 + Metal2: each net's Metal2 as one region, its notches under Mn.b closed
+    def box(x0, y0, x1, y1):
+        return db.Box(to_dbu(x0), to_dbu(y0), to_dbu(x1), to_dbu(y1))
+
+    for net, k, lvl in plan.vias:
+        vias[net].append((xs[k], L[lvl]))
+    for net, k, lvl in plan.islands:
+        xv = xs[k]
+        c.rect("Metal1", xv - pad / 2, L[lvl] - pad / 2, xv + pad / 2, L[lvl] + pad / 2)
+        vias[net].append((xv, L[lvl]))
+    h, w2 = g.v1 / 2, g.m2w / 2
+    close = to_dbu(g.m2s / 2) + 1
+    for net, pts in vias.items():
+        yl = L[plan.m2[net]] if net in plan.m2 else pts[0][1]
+        m2 = db.Region()
+        for xv, yv in pts:
+            c.rect("Via1", xv - h, yv - h, xv + h, yv + h)
+            c.rect("Metal1", xv - h - g.v1c, yv - h - g.v1e, xv + h + g.v1c, yv + h + g.v1e)
+            m2.insert(box(xv - h - g.m2e, yv - h - g.m2cap, xv + h + g.m2e, yv + h + g.m2cap))
+            m2.insert(box(xv - w2, min(yl, yv), xv + w2, max(yl, yv)))
+        m2.insert(box(min(p[0] for p in pts) - w2, yl - w2, max(p[0] for p in pts) + w2, yl + w2))
+        c.cell.shapes(c.li("Metal2")).insert(m2.merged().sized(close).sized(-close))
+
+    # --- pins (Metal1, on a Metal1 track y); grown upward to the minimum area
+    h = m1w / 2
+    for p in plan.pins:
+        x0, x1 = pin_span(p)
+        y = L[p[1]]
+        c.pin(p[0], x0, y - h, x1, y + h)
+        top = y - h + snap_up(r("M1_d") / (x1 - x0))
+        if top > y + h:
+            c.rect("Metal1", x0, y - h, x1, top)
+    return c

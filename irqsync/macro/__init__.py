@@ -1,0 +1,42 @@
+"""The tiler: a synchroniser bank of 1..64 channels as a macro (GDS, LEF, Verilog wrapper, CDL).
+
+    from irqsync.macro import build
+    files = build(channels=64, depth=2, reset="low", out="build/macro")
+
+or `python -m irqsync.macro --channels 64 --depth 2 --reset low --out build/macro`. The spec is
+checked before anything is read or written; the views are written to a scratch folder next to the
+output folder and moved in only when all of them exist, so a failed build leaves nothing behind.
+"""
+from __future__ import annotations
+
+import shutil
+import tempfile
+from pathlib import Path
+
+from irqsync.macro.spec import Spec, SpecError  # noqa: F401  (API)
+
+
+def build(channels=64, depth=2, reset="low", drive=1, resetsync=2, out="build/macro",
+          lef_dir=None, leaves=None) -> dict[str, Path]:
+    """Build the bank; returns {view: path}. lef_dir: also copy the LEF there (make macro: macro/)."""
+    spec = Spec.make(channels, depth, reset, drive, resetsync)
+    from irqsync.macro import bank, views
+    from irqsync.macro.leaf import Leaves
+    leaves = leaves or Leaves()
+    p = bank.plan(spec, leaves)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    texts = {"lef": views.lef(p), "v": views.verilog(spec, leaves), "cdl": views.cdl(spec, leaves)}
+    files = {}
+    with tempfile.TemporaryDirectory(dir=out, prefix=".partial-") as tmp:
+        bank.draw(p, leaves).write(str(Path(tmp) / f"{spec.name}.gds"))
+        for ext, text in texts.items():
+            (Path(tmp) / f"{spec.name}.{ext}").write_text(text)
+        for ext in ("gds", *texts):
+            dst = out / f"{spec.name}.{ext}"
+            shutil.move(str(Path(tmp) / dst.name), dst)
+            files[ext] = dst
+    if lef_dir is not None:
+        Path(lef_dir).mkdir(parents=True, exist_ok=True)
+        files["lef_copy"] = Path(shutil.copy(files["lef"], Path(lef_dir) / files["lef"].name))
+    return files

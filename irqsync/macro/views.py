@@ -1,0 +1,106 @@
+"""The bank's views besides its GDS: Verilog wrapper, CDL of the wrapper (for LVS), LEF.
+
+The wrapper and its CDL are written from the same connection list (`connections`), so the
+simulated netlist and the LVS reference cannot drift apart.
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from irqsync.macro.access import geo
+from irqsync.macro.bank import Plan
+from irqsync.macro.leaf import Leaves
+from irqsync.macro.spec import Spec, channel_nets
+
+SUPPLIES = ("VDD", "VSS")
+
+
+def instances(spec: Spec) -> list[tuple[str, str, str]]:
+    """(instance, cell, kind) per channel: the reset synchroniser, then the channel."""
+    out = []
+    for i in range(spec.channels):
+        out += [(f"u_rst_{i}", spec.rstsync_cell, "rst"), (f"u_sync_{i}", spec.sync_cell, "sync")]
+    return out
+
+
+def connections(spec: Spec, leaves: Leaves) -> list[tuple[str, str, dict[str, str]]]:
+    """(instance, cell, {leaf port: net}) for every leaf port of the CDL but the supplies; a
+    port without a role (a stand-in's extra port) gets its own unconnected net."""
+    out = []
+    for k, (inst, cell, kind) in enumerate(instances(spec)):
+        roles = channel_nets(spec, k // 2)
+        ports = [p for p in leaves.ports(cell) if p not in SUPPLIES]
+        out.append((inst, cell, {p: roles.get((kind, p), f"nc_{inst}_{p}") for p in ports}))
+    return out
+
+
+def ports(spec: Spec) -> list[str]:
+    return ["CLK", spec.reset_port] + [f"D[{i}]" for i in range(spec.channels)] + \
+        [f"Q[{i}]" for i in range(spec.channels)]
+
+
+def verilog(spec: Spec, leaves: Leaves) -> str:
+    n = spec.channels
+    lines = [f"// {spec.name}: {n} synchroniser channels ({spec.sync_cell}), each with its own",
+             f"// reset synchroniser ({spec.rstsync_cell}); written by irqsync.macro.",
+             f"module {spec.name} (CLK, {spec.reset_port}, D, Q);",
+             f"\tinput CLK, {spec.reset_port};", f"\tinput [{n - 1}:0] D;", f"\toutput [{n - 1}:0] Q;",
+             f"\twire [{n - 1}:0] rs;\t// per-channel synchronised reset"]
+    for inst, cell, conn in connections(spec, leaves):
+        pins = ", ".join(f".{p}({net})" for p, net in conn.items() if not net.startswith("nc_"))
+        lines.append(f"\t{cell} {inst} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def cdl(spec: Spec, leaves: Leaves) -> str:
+    """The wrapper's subckt preceded by every leaf subckt it uses (one file for LVS)."""
+    cells = list(dict.fromkeys(cell for _, cell, _ in instances(spec)))
+    text = [f"* {spec.name}: LVS reference written by irqsync.macro from the Verilog wrapper's connections"]
+    for c in cells:
+        leaf = leaves.get(c)
+        if leaf.cdl is None:
+            raise FileNotFoundError(f"{leaves.cdl(c)}: no CDL for leaf cell {c}")
+        body = leaf.cdl.read_text()
+        text.append(body[body.upper().index(".SUBCKT"):].strip())
+    text.append(f".SUBCKT {spec.name} {' '.join(ports(spec) + list(SUPPLIES))}")
+    for inst, cell, conn in connections(spec, leaves):
+        order = [conn.get(p, p) for p in leaves.ports(cell)]
+        text.append(f"X{inst} {' '.join(order)} {cell}")
+    text.append(".ENDS")
+    return "\n".join(text) + "\n"
+
+
+def _rect(b: db.Box, indent: str = "        ") -> str:
+    return f"{indent}RECT {b.left / 1000:.3f} {b.bottom / 1000:.3f} {b.right / 1000:.3f} {b.top / 1000:.3f} ;"
+
+
+def lef(p: Plan) -> str:
+    """Macro LEF: CLASS BLOCK, pins on their tracks at the edges, straps as power pins, and
+    Metal1..Metal3 obstructed except around the pins (Metal4 and up stay free for the block)."""
+    g, spec = geo(), p.spec
+    box = db.Box(0, 0, p.width, p.height)
+    direction = {n: "OUTPUT" if n.startswith("Q[") else "INPUT" for n in ports(spec)}
+    out = [f"MACRO {spec.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {spec.name} 0 0 ;",
+           f"  SIZE {p.width / 1000:.3f} BY {p.height / 1000:.3f} ;", "  SYMMETRY X Y ;"]
+    for n in ports(spec) + list(SUPPLIES):
+        if n not in p.pins:
+            continue
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(n, "SIGNAL")
+        layer = p.pins[n][0]
+        rects = p.straps[n] if n in SUPPLIES else [p.pins[n][1]]
+        out += [f"  PIN {n}", f"    DIRECTION {direction.get(n, 'INOUT')} ;", f"    USE {use} ;"]
+        out += ["    PORT", f"      LAYER {layer} ;"] + [_rect(r & box) for r in rects] + \
+            ["    END", f"  END {n}"]
+    out.append("  OBS")
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        keep = db.Region()
+        for n, (pl, b) in p.pins.items():
+            if pl == layer:
+                for r in (p.straps[n] if n in SUPPLIES else [b]):
+                    keep.insert((r & box).enlarged(g.mx_space, g.mx_space))
+        obs = (db.Region(box) - keep).merged()
+        out.append(f"    LAYER {layer} ;")
+        out += sorted(_rect(t.bbox(), "      ") for t in obs.decompose_trapezoids_to_region().each())
+    out += ["  END", f"END {spec.name}"]
+    return "\n".join(out) + "\n"

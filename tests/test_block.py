@@ -1,0 +1,102 @@
+"""Issue 6: the ORFS block with every cell of ours. One flow run (about 3-5 min on 8 cores) signs it
+off; the parsers it relies on are checked on fixed inputs, including the cases they must reject."""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from irqsync.block import flow, library, rows, rtl
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "block"
+
+
+@pytest.fixture(scope="module")
+def run():
+    """Run the whole flow once; its summary plus the cells it placed."""
+    t0 = time.time()
+    p = subprocess.run([sys.executable, "-m", "irqsync.block.flow"], cwd=ROOT, capture_output=True, text=True)
+    # only a summary this run wrote counts, never one left by an earlier run
+    summaries = sorted((f for f in flow.BUILD.glob("summary_*.json") if f.stat().st_mtime >= t0),
+                       key=lambda f: f.stat().st_mtime)
+    assert summaries, f"no summary written:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
+    s = json.loads(summaries[-1].read_text())
+    return p, s
+
+
+def test_block_drc_clean(run):
+    _, s = run
+    assert s["drc_errors"] == 0, f"DRC rules hit: {s['drc_rules']}"
+
+
+def test_block_lvs_matches(run):
+    _, s = run
+    assert s["lvs"] == "netlists match"
+
+
+def test_our_cells_in_final_netlist(run):
+    """Every cell of ours is placed (6_final.def); those with signal pins are also in 6_final.v
+    (OpenROAD leaves physical-only cells such as fill and tap out of the Verilog)."""
+    _, s = run
+    assert s["cells"], "no cell of ours had all its views"
+    cells, _ = library.discover(ROOT / "cells", ROOT / "build" / "gds")
+    placed = {m for _, m, _, _ in rows.placements((flow.results_dir() / "6_final.def").read_text())}
+    logic = [c.name for c in cells if c.name in s["cells"] and c.signal_pins]
+    assert set(s["cells"]) <= placed, set(s["cells"]) - placed
+    assert flow.in_verilog(logic) == logic
+
+
+def test_our_clocked_cells_on_timing_paths(run):
+    _, s = run
+    cells, _ = library.discover(ROOT / "cells", ROOT / "build" / "gds")
+    clocked = flow.sequential([c for c in cells if c.name in s["cells"]])
+    assert clocked, "no clocked cell of ours in the block"
+    for corner in ("typ", "slow"):
+        timed = s[f"sta_{corner}"]["timed_cells"]
+        for n in clocked:
+            assert set(timed.get(n, {})) == {"launch", "capture"}, f"{n} not timed at {corner}"
+
+
+def test_flow_exit_status(run):
+    p, s = run
+    assert p.returncode == 0 and s["pass"], p.stdout[-3000:]
+
+
+# --- the parsers, on fixed inputs -------------------------------------------------------------
+
+def test_timed_cells_reads_our_flop_as_start_and_end():
+    rpt = (CASES / "sta_sections.rpt").read_text()
+    got = flow.timed_cells(rpt)
+    assert set(got["irqsync_dff_x1"]) == {"launch", "capture"}
+
+
+def test_timed_cells_rejects_a_path_not_through_our_arcs():
+    """A section whose startpoint is a kit flop (our cell only passed through, or unconstrained)
+    must not count as timing of our cell."""
+    rpt = (CASES / "sta_sections.rpt").read_text()
+    damaged = re.sub(r"^Startpoint: u_irqsync_dff_x1 ", "Startpoint: src[3]$_DFF_PN0_ ", rpt, flags=re.M)
+    assert "launch" not in flow.timed_cells(damaged).get("irqsync_dff_x1", {})
+    assert flow.timed_cells(re.sub(r"^.*slack.*$", "No paths found.", rpt, flags=re.M)) == {}
+
+
+def test_lef_pins_and_rtl_nets():
+    lef = (ROOT / "cells" / "irqsync_dff_x1" / "irqsync_dff_x1.lef").read_text()
+    pins = {p.name: p for p in library.lef_pins(lef, "irqsync_dff_x1")}
+    assert pins["Q"].direction == "OUTPUT" and pins["VDD"].use == "POWER"
+    cell = library.Cell("irqsync_dff_x1", None, None, None, {}, tuple(pins.values()))
+    v = rtl.verilog([cell])
+    assert re.search(r"\(\* keep \*\) irqsync_dff_x1 u_irqsync_dff_x1 \(\.CLK\(clk\), \.D\(i\[0\]\), \.Q\(o\[0\]\)\);", v)
+    assert "VDD" not in v
+
+
+def test_reset_pins_get_the_reset_nets():
+    P = library.Pin
+    assert rtl.net_for(P("RESET_B", "INPUT", "SIGNAL"), "x") == "rst_n"
+    assert rtl.net_for(P("RST", "INPUT", "SIGNAL"), "x") == "rst"
+    assert rtl.net_for(P("T", "INPUT", "SIGNAL"), "x") == "x"

@@ -1,0 +1,234 @@
+"""The tiler (issue 5): bad input, the views, and the sign-off of built banks: kit DRC
+(--no_density), kit LVS (deep) of the GDS against the wrapper's CDL, and an Icarus random-edge
+simulation of the wrapper against the behavioural model in irqsync.macro.sim. Each checker is also
+shown to fail on a damaged copy. Leaf GDS are built fresh from the cell generators into
+build/test_macro/<worker>/ (never into build/gds, which other work may be rewriting).
+
+Sizes: 1x2 always; 64x2 and 64x3 too unless IRQSYNC_QUICK=1 (their DRC takes minutes)."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from irqsync.kit import rules
+from irqsync.macro import Spec, build, sim, views
+from irqsync.macro.bank import TAP, fill_cells
+from irqsync.macro.leaf import Leaves
+from irqsync.verify import drc, lvs
+
+ROOT = drc.ROOT
+QUICK = os.environ.get("IRQSYNC_QUICK") == "1"
+SIZES = [(1, 2)] + ([] if QUICK else [(64, 2), (64, 3)])
+BIG = pytest.mark.skipif(QUICK, reason="IRQSYNC_QUICK=1: 64-channel sign-off left out")
+
+
+def work(worker_id: str) -> Path:
+    return ROOT / "build" / "test_macro" / worker_id
+
+
+# ------------------------------------------------------------------------------------ bad input
+
+BAD = [("--channels", "0"), ("--channels", "65"), ("--depth", "4"), ("--reset", "maybe"),
+       ("--channels", "x"), ("--drive", "3"), ("--resetsync", "2.5")]
+
+
+@pytest.mark.parametrize("flag,value", BAD)
+def test_bad_input_one_line_nonzero_nothing_built(flag, value, worker_id):
+    out = work(worker_id) / f"bad{flag}{value}"
+    p = subprocess.run([sys.executable, "-m", "irqsync.macro", flag, value, "--out", str(out)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "allowed" in lines[0] and "Traceback" not in p.stderr, p.stderr
+    assert not out.exists()
+
+
+def test_make_macro_rejects_bad_input():
+    p = subprocess.run(["make", "-s", "macro", "CHANNELS=65"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0 and "allowed: 1..64" in p.stderr
+
+
+def test_spec_api():
+    with pytest.raises(ValueError, match="allowed: low|high"):
+        Spec.make(reset="maybe")
+    s = Spec.make("64", "3", "HIGH", 2, 3)
+    assert (s.name, s.sync_cell, s.rstsync_cell) == ("irqsync_bank_64x3h_x2_rs3", "irqsync_sync3s_x2",
+                                                     "irqsync_rstsync3_l")
+
+
+# ------------------------------------------------------------------------------------ building
+
+def needed(spec: Spec) -> list[str]:
+    return [spec.sync_cell, spec.rstsync_cell, TAP] + sorted(set(fill_cells(15)))
+
+
+@pytest.fixture(scope="module")
+def leaves(worker_id):
+    """Leaf GDS of every cell a bank may use, fresh from their generators (or, with
+    IRQSYNC_MACRO_GDS / IRQSYNC_MACRO_CDL, leaf folders built elsewhere)."""
+    from irqsync.cells import registry
+    if os.environ.get("IRQSYNC_MACRO_GDS"):
+        return Leaves(os.environ["IRQSYNC_MACRO_GDS"], os.environ.get("IRQSYNC_MACRO_CDL", ROOT / "cells"))
+    reg = registry()
+    gds = work(worker_id) / "gds"
+    gds.mkdir(parents=True, exist_ok=True)
+    names = {n for c, d in SIZES for n in needed(Spec.make(c, d))}
+    missing = sorted(n for n in names if n not in reg)
+    if missing:
+        pytest.skip(f"leaf cells without a generator yet: {', '.join(missing)}")
+    for n in sorted(names):
+        reg[n]().write(str(gds / f"{n}.gds"))
+    return Leaves(gds)
+
+
+_BUILT: dict = {}
+
+
+def built(spec: Spec, leaves: Leaves, worker_id: str) -> dict:
+    if spec not in _BUILT:
+        t = time.time()
+        _BUILT[spec] = build(spec.channels, spec.depth, spec.reset, spec.drive, spec.resetsync,
+                             out=work(worker_id) / "macro", leaves=leaves)
+        _BUILT[spec]["seconds"] = time.time() - t
+    return _BUILT[spec]
+
+
+def lef_pins(text: str) -> dict[str, tuple[str, list]]:
+    out = {}
+    for m in re.finditer(r"^  PIN (\S+)(.*?)^  END \1", text, re.M | re.S):
+        layer = re.search(r"LAYER (\S+) ;", m.group(2)).group(1)
+        rects = [tuple(map(float, r)) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", m.group(2))]
+        out[m.group(1)] = (layer, rects)
+    return out
+
+
+def on_grid(v: float, pitch: float) -> bool:
+    return abs(v / pitch - round(v / pitch)) < 1e-6
+
+
+def test_views_1x2(leaves, worker_id):
+    spec = Spec.make(1, 2)
+    f = built(spec, leaves, worker_id)
+    text = f["lef"].read_text()
+    w, h = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
+    site = rules.site()
+    assert on_grid(w, site.width) and on_grid(h, site.height)
+    m2, m3 = rules.routing_layer("Metal2").pitch, rules.routing_layer("Metal3").pitch
+    pins = lef_pins(text)
+    assert set(pins) == {"CLK", "RST_B", "D[0]", "Q[0]", "VDD", "VSS"}
+    for name, (layer, rects) in pins.items():
+        if name in ("VDD", "VSS"):
+            continue
+        (x0, y0, x1, y1), = rects
+        if layer == "Metal2":        # vertical trunk pin on a Metal2 track, at the top edge
+            assert on_grid((x0 + x1) / 2, m2) and abs(y1 - h) < 1e-6, name
+        else:                        # Metal3 pin on a Metal3 track, at the left or right edge
+            assert layer == "Metal3" and on_grid((y0 + y1) / 2, m3), name
+            assert abs(x0) < 1e-6 if name.startswith("D") else abs(x1 - w) < 1e-6, name
+    ly = db.Layout()
+    ly.read(str(f["gds"]))
+    top = ly.cell(spec.name)
+    subs = {ly.cell(i.cell_index).name for i in top.each_inst()}
+    assert {spec.sync_cell, spec.rstsync_cell, TAP} <= subs      # leaf cells referenced, not flattened
+    v = f["v"].read_text()
+    assert f"{spec.sync_cell} u_sync_0 (" in v and ".RESET_B(rs[0])" in v and ".RST_SYNC_B(rs[0])" in v
+
+
+def test_committed_lef_is_current(leaves, worker_id):
+    spec = Spec.make(64, 2)
+    committed = ROOT / "macro" / f"{spec.name}.lef"
+    assert committed.is_file(), "run: make macro"
+    assert committed.read_text() == built(spec, leaves, worker_id)["lef"].read_text()
+    assert committed.stat().st_size < 50_000
+
+
+@BIG
+def test_build_time_64x3(leaves, worker_id):
+    spec = Spec.make(64, 3)
+    s = built(spec, leaves, worker_id)["seconds"]
+    print(f"64x3 build (GDS, LEF, Verilog, CDL): {s:.1f} s")
+    assert s < 60, f"64x3 build took {s:.0f} s (target: seconds)"
+
+
+# ------------------------------------------------------------------------------------ sign-off
+
+@pytest.mark.parametrize("channels,depth", SIZES, ids=[f"{c}x{d}" for c, d in SIZES])
+def test_drc_zero(channels, depth, leaves, worker_id):
+    spec = Spec.make(channels, depth)
+    f = built(spec, leaves, worker_id)
+    run = work(worker_id) / f"drc_{spec.name}"
+    t = time.time()
+    marks = drc.markers(drc.run_drc(f["gds"], spec.name, run, mp=max(os.cpu_count() // 2, 1)))
+    print(f"DRC {spec.name}: {len(marks)} markers, {time.time() - t:.0f} s")
+    assert not marks, sorted({m[0] for m in marks})
+
+
+@pytest.mark.parametrize("channels,depth", SIZES, ids=[f"{c}x{d}" for c, d in SIZES])
+def test_lvs_matches(channels, depth, leaves, worker_id):
+    spec = Spec.make(channels, depth)
+    f = built(spec, leaves, worker_id)
+    ok, why = lvs.run_lvs(f["gds"], f["cdl"], spec.name, work(worker_id) / f"lvs_{spec.name}")
+    assert ok, why
+
+
+def test_lvs_catches_swapped_channel_pins(leaves, worker_id):
+    """A CDL with the reset synchroniser's CLK and RST_B swapped must not match the layout."""
+    spec = Spec.make(1, 2)
+    f = built(spec, leaves, worker_id)
+    bad = work(worker_id) / "bad_swap.cdl"
+    bad.write_text(f["cdl"].read_text().replace("Xu_rst_0 CLK RST_B", "Xu_rst_0 RST_B CLK"))
+    assert bad.read_text() != f["cdl"].read_text()
+    ok, why = lvs.run_lvs(f["gds"], bad, spec.name, work(worker_id) / "lvs_bad_swap")
+    assert not ok, why
+
+
+def models(spec: Spec) -> list[Path]:
+    paths = [ROOT / "cells" / c / f"{c}.v" for c in (spec.sync_cell, spec.rstsync_cell)]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing:
+        pytest.skip(f"cell Verilog models not written yet: {', '.join(missing)}")
+    return paths
+
+
+SIM = [(1, 2, "low", 30000), (64, 2, "low", 2000), (64, 3, "low", 2000), (8, 2, "high", 4000)]
+
+
+@pytest.mark.parametrize("channels,depth,reset,cycles", SIM, ids=[f"{c}x{d}{r[0]}" for c, d, r, _ in SIM])
+def test_random_edges_match_model(channels, depth, reset, cycles, worker_id):
+    spec = Spec.make(channels, depth, reset)
+    wd = work(worker_id) / f"sim_{spec.name}"
+    wd.mkdir(parents=True, exist_ok=True)
+    wrapper = wd / f"{spec.name}.v"
+    wrapper.write_text(views.verilog(spec, Leaves()))
+    r = sim.run(spec, wrapper, models(spec), wd, cycles, seed=5)
+    print(f"{spec.name}: {r.edges} edges, {r.checks} checks, {len(r.mismatches)} mismatches")
+    assert r.edges >= 10_000 and r.checks >= 1000 and r.reset_checks >= 10
+    assert not r.mismatches, r.mismatches[:5]
+
+
+@pytest.mark.parametrize("fault", ["swapped_data", "late_release"])
+def test_simulation_catches(fault, worker_id):
+    spec = Spec.make(4, 2)
+    wd = work(worker_id) / f"sim_fault_{fault}"
+    wd.mkdir(parents=True, exist_ok=True)
+    mods = models(spec)
+    text = views.verilog(spec, Leaves())
+    if fault == "swapped_data":
+        text = text.replace(".D(D[0])", ".D(#)").replace(".D(D[1])", ".D(D[0])").replace(".D(#)", ".D(D[1])")
+    else:          # a 3-stage reset synchroniser where the wrapper expects 2: releases an edge late
+        other = ROOT / "cells" / "irqsync_rstsync3_l" / "irqsync_rstsync3_l.v"
+        if not other.is_file():
+            pytest.skip(f"{other} not written yet")
+        mods[1] = wd / "late.v"
+        mods[1].write_text(other.read_text().replace("irqsync_rstsync3_l", spec.rstsync_cell))
+    wrapper = wd / "w.v"
+    wrapper.write_text(text)
+    r = sim.run(spec, wrapper, mods, wd, 2000, seed=5)
+    assert r.mismatches

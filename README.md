@@ -57,3 +57,68 @@ and the XOR of Activ/GatPoly/Metal1 against every kit cell.
 
 Schematic bench of the flop (`python -m irqsync.char.schematic_tau cells/irqsync_dff_x1/irqsync_dff_x1.cdl irqsync_dff_x1 --corner typ`,
 and the same on `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice sg13g2_dfrbp_1`), see the issue notes for numbers; extracted-netlist figures come with characterisation.
+
+## The tiler: a synchroniser bank as a macro (`irqsync/macro/`)
+
+```sh
+make macro                                   # default: 64 channels, depth 2, RESET=low
+make macro CHANNELS=16 DEPTH=3 RESET=high DRIVE=2 RESETSYNC=3
+python -m irqsync.macro --channels 64 --depth 2 --reset low --out build/macro   # same, as a command
+```
+```python
+from irqsync.macro import build
+files = build(channels=64, depth=2, reset="low", out="build/macro")   # {'gds':…, 'lef':…, 'v':…, 'cdl':…}
+```
+Bad input (`CHANNELS=0` or `65`, `DEPTH=4`, `RESET=maybe`, a non-number) prints one line saying
+what is allowed and exits 2 before anything is read or written; views are written to a scratch
+folder and moved in only when all exist. Missing leaf GDS are built first (`--build-leaves`, which
+`make macro` passes). Output, for bank `irqsync_bank_<N>x<D><l|h>` (`_x2`, `_rs3` when DRIVE=2,
+RESETSYNC=3): `build/macro/<bank>.gds` (leaf cells as subcells), `.lef`, the Verilog wrapper `.v`
+(instances of the leaf cells) and `.cdl` (the wrapper's netlist with the leaf subckts, for LVS);
+`make macro` also copies the LEF to `macro/` (committed for the default 64x2 low).
+
+**Reset mapping.** Every channel cell has an active-low asynchronous pin, and the library has no
+inverter, so the bank's reset input is always `RST_B` (active low) through `irqsync_rstsync<k>_l`
+(asynchronous assert, release on the k-th clock edge). `RESET` chooses what the outputs are while
+reset: `low` uses the R cells (`irqsync_sync<D>r_x<drive>`, Q cleared to 0), `high` the S cells
+(`irqsync_sync<D>s_x<drive>`, Q preset to 1). The `_h` reset synchronisers (active-high `RST_SYNC`)
+cannot drive an active-low pin without an inverter, so the tiler does not use them.
+
+**One reset synchroniser per channel** (the default the issue asks for): each channel's reset is
+released by its own synchroniser, so a channel never shares a release edge decided elsewhere, and
+the row stays one short local net. A group-shared synchroniser would save its area per channel
+(about a third of the row), at the cost of a reset net fanning out over rows.
+
+**Floorplan.** One channel per 3.78 um row, rows mirrored in pairs so they share rails; every row is
+`tap | power column | trunk column | rstsync | sync | power column | tap` (sync before rstsync if that order is the one that routes), so the macro is a
+rectangle, a multiple of the 0.48 um site wide and of the row high. Every leaf cell carries its
+own ties; the taps close each row end.
+
+**Routing** (`bank.py`, `access.py`; all values from `irqsync.kit.rules`). CLK and RST_B run on
+Metal2 trunks on Metal2 tracks in the trunk column; in every row each net (CLK, RST_B, D[i], the
+row's synchronised reset, Q[i]) takes one horizontal Metal3 track, found by a small backtracking
+assignment that keeps every net's shapes a spacing apart. A leaf pin reaches its track through
+Via1 on its Metal1 net, a Metal2 jog kept a spacing clear of the cell's own Metal2, and Via2. Pins
+sit on track intersections at the edges: `D[i]` on Metal3 at the left edge, `Q[i]` on Metal3 at the
+right edge, CLK and RST_B on Metal2 at the top edge. Power: the cells' Metal1 rails are joined by
+Metal2 straps (a VSS and a VDD strap in each power column, Via1 pairs on every rail of their net);
+the straps are the LEF's VDD/VSS pins, for the block's power grid to connect to. The LEF obstructs
+Metal1..Metal3 except around the pins; Metal4 and up stay free for the block.
+
+**Into an OpenROAD block** (ORFS, ihp-sg13g2; the settings of `../shared/recipes.md` section 4, not yet run with the bank):
+```make
+export ADDITIONAL_LEFS = $(IRQ)/macro/irqsync_bank_64x2l.lef
+export ADDITIONAL_GDS  = $(IRQ)/build/macro/irqsync_bank_64x2l.gds $(IRQ)/build/gds/irqsync_*.gds
+# instantiate irqsync_bank_64x2l in the RTL (its wrapper .v is the simulation model); place it with
+# MACRO_PLACEMENT_TCL, and connect its Metal2 VDD/VSS straps in the PDN:
+#   add_pdn_connect -grid <macro grid> -layers {Metal2 Metal5}
+```
+A Liberty view of the bank (an ETM from the leaf characterisation) is not written yet.
+
+**Sign-off** (`tests/test_macro.py`; `IRQSYNC_QUICK=1` leaves out the 64-channel layouts): bad
+input, LEF pins on tracks at the edges, the committed LEF equal to a fresh build, kit DRC
+`--no_density` with zero markers and kit LVS (deep) of the GDS against the wrapper's CDL for 1x2,
+64x2 and 64x3, and an Icarus simulation of the wrapper with the cells' Verilog models against a
+set-valued model (`irqsync/macro/sim.py`): random data edges (some exactly on a clock edge), random
+reset assert/release, Q checked at every falling edge and 1 ps after every assertion, seeded, at
+least 10,000 edges per size, 0 mismatches. Each checker is also run on a damaged copy and must fail.
