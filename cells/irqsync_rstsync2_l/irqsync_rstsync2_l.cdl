@@ -1,0 +1,92 @@
+************************************************************************
+* irqsync_rstsync2_l: reset synchroniser, 2 stages, active-low: asynchronous assertion, synchronous release.
+*               RST_B low: RST_SYNC_B goes low at once, with or without a clock; after RST_B rises,
+*               RST_SYNC_B rises on the 2nd rising CLK edge.
+* Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
+*
+* Clock gen     rst = inv(RST_B); cn = NOR2(CLK, rst); cp = inv(cn).  While RST_B is low, cn=0, cp=1: every
+*               master is closed to its data, every slave is open, so the rst pull-downs reach the output.
+* Data          d1 tied high by tie-high devices (diode-connected NMOS holds tx low; PMOS drives d1).
+* Stage i       the irqsync_dff_x1 stage (data inverter d<i> -> db<i>, write TGs (N gate cn, P gate cp),
+*               unclocked master pair m<i>/mb<i>, slave TG mb<i> -> s<i>, s<i> -> sb<i> -> f<i>, feedback TG,
+*               output inverter s<i> -> q<i>) plus ONE NMOS m<i> -> VSS, gate rst: nothing in series in the
+*               pair's loop.  Chain: d<i+1> = q<i> (the net is named q<i>).
+* Sizing        unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG (pair, write
+*               TGs, data and output inverters 0.5u/0.75u; slave 0.36u/0.54u), as the flop and the
+*               synchronisers; clock generator as irqsync_sync2r_x1 (NOR2 0.5u N, 0.75u series P;
+*               cp inverter 0.5u/1.2u); tie 0.36u diode N / 0.75u P; rst inverter 0.36u/0.54u; rst pull-downs 0.5u.
+*               Ratio chosen by simulation (python -m irqsync.char.function, typ, 5 fF, 50 ps slews):
+*               whole-cell ratio 1.25/1.5/1.75/2.0 gave output slew imbalance +2.9/0.0/-3.1/-4.2 % and async
+*               assertion 366/374/401/461 ps: 1.5 balances the slews and keeps the assertion fast.
+*               (sweep run before the clock generator was aligned with irqsync_sync2r_x1: NOR2 0.45u N /
+*               1.2u series P, cp 0.5u/0.75u; first 40 lines of the vector set.  Measured below: final cell.)
+* Measured      schematic, typ (mos_tt 1.20 V 25 C):
+*               CLK->RST_SYNC_B rise 209.8 ps; RST_B->RST_SYNC_B fall 359.6 ps;
+*               output slews rise 53.2 ps, fall 55.0 ps.
+*               slow (mos_ss 1.08 V 125 C):
+*               CLK->RST_SYNC_B rise 328.3 ps; RST_B->RST_SYNC_B fall 590.6 ps;
+*               slews rise 84.7 ps, fall 89.3 ps
+*               rise/fall imbalance:
+*               output slew rise 3.3 % faster than fall at typ (5.1 % at slow).
+* Reproduce     python -m irqsync.char.function cells/irqsync_rstsync2_l/irqsync_rstsync2_l.cdl irqsync_rstsync2_l --corner typ --corner slow
+************************************************************************
+.SUBCKT irqsync_rstsync2_l CLK RST_B RST_SYNC_B VDD VSS
+*.PININFO CLK:I RST_B:I RST_SYNC_B:O VDD:B VSS:B
+* tie-high: diode-connected NMOS holds tx near VTN; the PMOS drives d1 to VDD
+MNT tx tx VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPT d1 tx VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+* clock generator: rst = inv(RST_B); cn = NOR2(CLK, rst); cp = inv(cn). rst=1 holds cn=0, cp=1
+MNI rst RST_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPI rst RST_B VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNA cn CLK VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNB cn rst VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPA nx CLK VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MPB cn rst nx VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNC cp cn VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPC cp cn VDD VDD sg13_lv_pmos m=1 w=1200.00n l=130.00n ng=1
+* stage 1: data d1 -> db1, write TGs (N cn, P cp), master pair m1/mb1, slave s1/sb1/f1, output q1
+MND1 db1 d1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPD1 db1 d1 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNW11 m1 cn d1 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPW11 m1 cp d1 VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNW21 mb1 cn db1 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPW21 mb1 cp db1 VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNM11 mb1 m1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPM11 mb1 m1 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNM21 m1 mb1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPM21 m1 mb1 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNR1 m1 rst VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNS11 s1 cp mb1 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS11 s1 cn mb1 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNS21 sb1 s1 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS21 sb1 s1 VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNS31 f1 sb1 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS31 f1 sb1 VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNS41 s1 cn f1 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS41 s1 cp f1 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNQ1 q1 s1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPQ1 q1 s1 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+* stage 2: data q1 -> db2, write TGs (N cn, P cp), master pair m2/mb2, slave s2/sb2/f2, output RST_SYNC_B
+MND2 db2 q1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPD2 db2 q1 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNW12 m2 cn q1 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPW12 m2 cp q1 VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNW22 mb2 cn db2 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPW22 mb2 cp db2 VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNM12 mb2 m2 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPM12 mb2 m2 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNM22 m2 mb2 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPM22 m2 mb2 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MNR2 m2 rst VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNS12 s2 cp mb2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS12 s2 cn mb2 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNS22 sb2 s2 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS22 sb2 s2 VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNS32 f2 sb2 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS32 f2 sb2 VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNS42 s2 cn f2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPS42 s2 cp f2 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNQ2 RST_SYNC_B s2 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MPQ2 RST_SYNC_B s2 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+.ENDS
+

@@ -1,7 +1,7 @@
 # irqsync-macro
 
 Metastability-hardened synchroniser cells for the IHP SG13G2 open PDK (3.78 um rows, 0.48 um site),
-and (coming) a tiler that builds a synchroniser bank of 1..64 channels from them.
+and a tiler that builds a synchroniser bank of 1..64 channels from them.
 
 ## Set-up (a fresh machine of kind `chip`, with `$PDK_ROOT/ihp-sg13g2`)
 
@@ -41,22 +41,32 @@ The kit's own tools are used where they lie: KLayout DRC/LVS decks (`run_drc.py`
 `$PYTHON_EXE`), ngspice with the kit's models, Magic/netgen. No kit file is copied into the repository;
 no rule value, layer number or pitch is typed into the code (see `irqsync/kit/rules.py`).
 
-## Cells so far
+## Cells
 
-| cell | what | notes |
+Every cell lives in `cells/<name>/`: the hand-written CDL `<name>.cdl`, and the views written from it and
+from the layout — `<name>.lef`, `<name>.v` (behavioural model with `specify`), `<name>__<corner>.lib`
+where characterised, and the one-page datasheet `<name>.md`. The generator is in `irqsync/cells/`
+(`physical.py` tap/tie/fill, `flop.py` the flop stage, `sync.py` the synchroniser chains, `special.py`
+reset synchronisers, toggle synchroniser, edge detector); `reports/cells.md` lists each cell's width,
+area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.
+
+| family | cells | circuit |
 |---|---|---|
-| `irqsync_dff_x1` | high-gain rising-edge D flop | unclocked cross-coupled master pair written differentially by two transmission gates; 24 devices, 22 sites (10.56 um); uses a few Metal2 jumpers inside the cell (cn/cp clock lines and two crossings), declared as Metal2 OBS in its LEF |
-| `irqsync_tap` | well and substrate tie, 2 sites | every cell also carries the kit's tie strips under its rails, so taps are for row ends |
-| `irqsync_tiehi`, `irqsync_tielo` | tie cells | a diode-connected device biases the output device's gate |
-| `irqsync_fill_1/2/4/8` | fill | keep rails, NWell and pSD continuous |
+| flop | `irqsync_dff_x1`, `_x2` | unclocked cross-coupled master pair written differentially by two transmission gates; slave and output inverter |
+| synchroniser | `irqsync_sync2r/3r/2s/3s_x1/_x2` | one shared clock generator (cn = NOR(CLK, rst)) and 2 or 3 flop stages; asynchronous reset/set by one NMOS per stage on a master node while the generator holds every master closed, so no device sits in the pair's loop |
+| reset synchroniser | `irqsync_rstsync2/3_l`, `_h` | asynchronous assert, release on the 2nd/3rd CLK edge |
+| pulse | `irqsync_togglesync`, `irqsync_redge` | 3-stage chain with an XOR / NOR output stage |
+| physical | `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`, `irqsync_fill_1/2/4/8` | ties under the rails in every cell, so taps are for row ends |
+
+Layout is drawn by `irqsync/layout/rowplan.py`: a cell is a plan of diffusion columns and gate columns
+(inverters, transmission gates, series stacks, single NMOS) with named Metal1 levels and two in-cell
+Metal2 tracks; plans are concatenated from fragments (clock generator, stage) with per-stage net names.
 
 Sign-off (`make test`, or per step `make grid drc lvs xor`): the grid checker, the kit's `run_drc.py
 --no_density` on one sheet holding every cell between taps plus an abutment array with kit cells in
 both orders and mirrored rows, the kit's KLayout LVS (`--run_mode=deep`) against each hand-written CDL,
-and the XOR of Activ/GatPoly/Metal1 against every kit cell.
-
-Schematic bench of the flop (`python -m irqsync.char.schematic_tau cells/irqsync_dff_x1/irqsync_dff_x1.cdl irqsync_dff_x1 --corner typ`,
-and the same on `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice sg13g2_dfrbp_1`), see the issue notes for numbers; extracted-netlist figures come with characterisation.
+and the XOR of Activ/GatPoly/Metal1 against every kit cell. Named faults (`tests/test_faults.py`): the
+reset input's contacts removed in `rstsync2_l/_h` and D/CLK swapped on `sync2r_x1` are caught by LVS.
 
 ## The tiler: a synchroniser bank as a macro (`irqsync/macro/`)
 
