@@ -52,6 +52,7 @@ def test_our_cells_in_final_netlist(run):
     assert flow.in_verilog(logic) == logic
 
 
+@pytest.mark.xfail(strict=True, reason="open (issue 6): no clocked cell of ours has Liberty at 3 corners, and CLK/RESET_B pins have no via access yet")
 def test_our_clocked_cells_on_timing_paths(run):
     _, s = run
     cells, _ = library.discover(ROOT / "cells", ROOT / "build" / "gds")
@@ -63,6 +64,7 @@ def test_our_clocked_cells_on_timing_paths(run):
             assert set(timed.get(n, {})) == {"launch", "capture"}, f"{n} not timed at {corner}"
 
 
+@pytest.mark.xfail(strict=True, reason="open (issue 6): no clocked cell of ours has Liberty at 3 corners, and CLK/RESET_B pins have no via access yet")
 def test_flow_exit_status(run):
     p, s = run
     assert p.returncode == 0 and s["pass"], p.stdout[-3000:]

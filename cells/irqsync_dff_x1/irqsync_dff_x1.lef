@@ -19,8 +19,10 @@ MACRO irqsync_dff_x1
     PORT
       LAYER Metal1 ;
         RECT 4.310 1.600 5.150 1.760 ;
-        RECT 4.990 1.160 5.150 1.600 ;
-        RECT 4.990 1.760 5.150 2.790 ;
+        RECT 4.935 1.535 5.150 1.600 ;
+        RECT 4.935 1.760 5.150 1.825 ;
+        RECT 4.990 1.160 5.150 1.535 ;
+        RECT 4.990 1.825 5.150 2.790 ;
     END
   END D
   PIN Q
@@ -28,7 +30,11 @@ MACRO irqsync_dff_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.160 0.340 2.790 ;
+        RECT -0.145 1.575 0.345 1.785 ;
+        RECT 0.135 1.535 0.345 1.575 ;
+        RECT 0.135 1.785 0.345 1.825 ;
+        RECT 0.180 1.160 0.340 1.535 ;
+        RECT 0.180 1.825 0.340 2.790 ;
     END
   END Q
   PIN VDD

@@ -1,5 +1,5 @@
 library (irqsync_dff_x1__typ_1p20V_25C) {
-  comment : "irqsync-macro: characterised with ngspice on Magic RC extractions (python -m irqsync.char; python -m irqsync.views.liberty)";
+  comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -25,12 +25,12 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (irqsync_dff_x1__typ_1p20V_25C) {
+  operating_conditions (typ_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : irqsync_dff_x1__typ_1p20V_25C;
+  default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;

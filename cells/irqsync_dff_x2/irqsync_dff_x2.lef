@@ -18,9 +18,13 @@ MACRO irqsync_dff_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.950 1.600 5.790 1.760 ;
-        RECT 5.630 1.160 5.790 1.600 ;
-        RECT 5.630 1.760 5.790 2.790 ;
+        RECT 4.950 1.600 5.865 1.760 ;
+        RECT 5.375 1.575 5.865 1.600 ;
+        RECT 5.375 1.760 5.865 1.785 ;
+        RECT 5.630 1.160 5.790 1.535 ;
+        RECT 5.630 1.535 5.865 1.575 ;
+        RECT 5.630 1.785 5.865 1.825 ;
+        RECT 5.630 1.825 5.790 2.790 ;
     END
   END D
   PIN Q
@@ -28,9 +32,11 @@ MACRO irqsync_dff_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.310 1.600 0.980 1.760 ;
-        RECT 0.820 1.160 0.980 1.600 ;
-        RECT 0.820 1.760 0.980 2.790 ;
+        RECT 0.310 1.600 1.065 1.760 ;
+        RECT 0.615 1.535 1.065 1.600 ;
+        RECT 0.615 1.760 1.065 1.825 ;
+        RECT 0.820 1.160 0.980 1.535 ;
+        RECT 0.820 1.825 0.980 2.790 ;
     END
   END Q
   PIN VDD

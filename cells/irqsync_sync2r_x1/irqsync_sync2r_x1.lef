@@ -19,8 +19,10 @@ MACRO irqsync_sync2r_x1
     PORT
       LAYER Metal1 ;
         RECT 12.490 1.600 13.330 1.760 ;
-        RECT 13.170 1.160 13.330 1.600 ;
-        RECT 13.170 1.760 13.330 2.790 ;
+        RECT 13.095 1.535 13.330 1.600 ;
+        RECT 13.095 1.760 13.330 1.825 ;
+        RECT 13.170 1.160 13.330 1.535 ;
+        RECT 13.170 1.825 13.330 2.790 ;
     END
   END D
   PIN Q
@@ -28,7 +30,11 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.160 0.340 2.790 ;
+        RECT -0.145 1.575 0.345 1.785 ;
+        RECT 0.135 1.535 0.345 1.575 ;
+        RECT 0.135 1.785 0.345 1.825 ;
+        RECT 0.180 1.160 0.340 1.535 ;
+        RECT 0.180 1.825 0.340 2.790 ;
     END
   END Q
   PIN RESET_B

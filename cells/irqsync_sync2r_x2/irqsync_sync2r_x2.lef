@@ -19,8 +19,10 @@ MACRO irqsync_sync2r_x2
     PORT
       LAYER Metal1 ;
         RECT 13.000 1.600 13.840 1.760 ;
-        RECT 13.680 1.160 13.840 1.600 ;
-        RECT 13.680 1.760 13.840 2.790 ;
+        RECT 13.575 1.535 13.840 1.600 ;
+        RECT 13.575 1.760 13.840 1.825 ;
+        RECT 13.680 1.160 13.840 1.535 ;
+        RECT 13.680 1.825 13.840 2.790 ;
     END
   END D
   PIN Q
@@ -29,8 +31,10 @@ MACRO irqsync_sync2r_x2
     PORT
       LAYER Metal1 ;
         RECT 0.180 1.600 0.850 1.760 ;
-        RECT 0.690 1.160 0.850 1.600 ;
-        RECT 0.690 1.760 0.850 2.790 ;
+        RECT 0.615 1.535 0.850 1.600 ;
+        RECT 0.615 1.760 0.850 1.825 ;
+        RECT 0.690 1.160 0.850 1.535 ;
+        RECT 0.690 1.825 0.850 2.790 ;
     END
   END Q
   PIN RESET_B

@@ -18,9 +18,11 @@ MACRO irqsync_sync2s_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.845 1.600 13.685 1.760 ;
-        RECT 13.525 1.160 13.685 1.600 ;
-        RECT 13.525 1.760 13.685 2.790 ;
+        RECT 12.845 1.600 13.785 1.760 ;
+        RECT 13.335 1.535 13.785 1.600 ;
+        RECT 13.335 1.760 13.785 1.825 ;
+        RECT 13.525 1.160 13.685 1.535 ;
+        RECT 13.525 1.825 13.685 2.790 ;
     END
   END D
   PIN Q
@@ -28,7 +30,11 @@ MACRO irqsync_sync2s_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.160 0.340 2.790 ;
+        RECT -0.145 1.575 0.345 1.785 ;
+        RECT 0.135 1.535 0.345 1.575 ;
+        RECT 0.135 1.785 0.345 1.825 ;
+        RECT 0.180 1.160 0.340 1.535 ;
+        RECT 0.180 1.825 0.340 2.790 ;
     END
   END Q
   PIN SET_B

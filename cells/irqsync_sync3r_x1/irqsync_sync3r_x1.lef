@@ -19,8 +19,10 @@ MACRO irqsync_sync3r_x1
     PORT
       LAYER Metal1 ;
         RECT 20.670 1.600 21.510 1.760 ;
-        RECT 21.350 1.160 21.510 1.600 ;
-        RECT 21.350 1.760 21.510 2.790 ;
+        RECT 21.255 1.535 21.510 1.600 ;
+        RECT 21.255 1.760 21.510 1.825 ;
+        RECT 21.350 1.160 21.510 1.535 ;
+        RECT 21.350 1.825 21.510 2.790 ;
     END
   END D
   PIN Q
@@ -28,7 +30,11 @@ MACRO irqsync_sync3r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.160 0.340 2.790 ;
+        RECT -0.145 1.575 0.345 1.785 ;
+        RECT 0.135 1.535 0.345 1.575 ;
+        RECT 0.135 1.785 0.345 1.825 ;
+        RECT 0.180 1.160 0.340 1.535 ;
+        RECT 0.180 1.825 0.340 2.790 ;
     END
   END Q
   PIN RESET_B

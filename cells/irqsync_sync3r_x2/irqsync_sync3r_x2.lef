@@ -18,9 +18,11 @@ MACRO irqsync_sync3r_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 21.180 1.600 22.020 1.760 ;
-        RECT 21.860 1.160 22.020 1.600 ;
-        RECT 21.860 1.760 22.020 2.790 ;
+        RECT 21.180 1.600 22.185 1.760 ;
+        RECT 21.735 1.535 22.185 1.600 ;
+        RECT 21.735 1.760 22.185 1.825 ;
+        RECT 21.860 1.160 22.020 1.535 ;
+        RECT 21.860 1.825 22.020 2.790 ;
     END
   END D
   PIN Q
@@ -29,8 +31,10 @@ MACRO irqsync_sync3r_x2
     PORT
       LAYER Metal1 ;
         RECT 0.180 1.600 0.850 1.760 ;
-        RECT 0.690 1.160 0.850 1.600 ;
-        RECT 0.690 1.760 0.850 2.790 ;
+        RECT 0.615 1.535 0.850 1.600 ;
+        RECT 0.615 1.760 0.850 1.825 ;
+        RECT 0.690 1.160 0.850 1.535 ;
+        RECT 0.690 1.825 0.850 2.790 ;
     END
   END Q
   PIN RESET_B

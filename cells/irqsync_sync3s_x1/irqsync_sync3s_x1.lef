@@ -19,8 +19,10 @@ MACRO irqsync_sync3s_x1
     PORT
       LAYER Metal1 ;
         RECT 21.400 1.600 22.240 1.760 ;
-        RECT 22.080 1.160 22.240 1.600 ;
-        RECT 22.080 1.760 22.240 2.790 ;
+        RECT 21.975 1.535 22.240 1.600 ;
+        RECT 21.975 1.760 22.240 1.825 ;
+        RECT 22.080 1.160 22.240 1.535 ;
+        RECT 22.080 1.825 22.240 2.790 ;
     END
   END D
   PIN Q
@@ -28,7 +30,11 @@ MACRO irqsync_sync3s_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.200 1.160 0.360 2.790 ;
+        RECT -0.145 1.575 0.360 1.785 ;
+        RECT 0.135 1.535 0.360 1.575 ;
+        RECT 0.135 1.785 0.360 1.825 ;
+        RECT 0.200 1.160 0.360 1.535 ;
+        RECT 0.200 1.825 0.360 2.790 ;
     END
   END Q
   PIN SET_B

@@ -10,7 +10,11 @@ MACRO irqsync_tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.690 2.080 0.850 2.680 ;
+        RECT 0.615 2.375 0.850 2.415 ;
+        RECT 0.615 2.415 1.105 2.625 ;
+        RECT 0.615 2.625 0.850 2.665 ;
+        RECT 0.690 2.080 0.850 2.375 ;
+        RECT 0.690 2.665 0.850 2.680 ;
     END
   END L_HI
   PIN VDD

@@ -10,7 +10,11 @@ MACRO irqsync_tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.690 0.820 0.850 1.420 ;
+        RECT 0.615 1.115 0.850 1.155 ;
+        RECT 0.615 1.155 1.105 1.365 ;
+        RECT 0.615 1.365 0.850 1.405 ;
+        RECT 0.690 0.820 0.850 1.115 ;
+        RECT 0.690 1.405 0.850 1.420 ;
     END
   END L_LO
   PIN VDD

@@ -1,6 +1,8 @@
 """Physical-only cells: tap (well and substrate ties), fill, and the tie-high/tie-low cells."""
 from __future__ import annotations
 
+import math
+
 from irqsync.kit import rules
 from irqsync.layout.canvas import Canvas, snap_up
 
@@ -57,4 +59,19 @@ def tie(level: str) -> Canvas:
     c.m1((xd, diode[1] if hi else diode[0]), (xd, yg))
     h = r("M1_a") / 2
     c.pin("L_HI" if hi else "L_LO", xd - h, out[0] - h, xd + h, out[1] + h)
+    strap_landing(c, xd, out[0] - h, out[1] + h)
     return c
+
+
+def strap_landing(c: Canvas, x: float, y0: float, y1: float):
+    """Give the vertical pin strap at x (y0..y1) a Via1 landing on the Metal1 track (inside the
+    strap) nearest its middle where one fits (rowplan.via_landing does the fitting)."""
+    from irqsync.layout.rowplan import geo, via_landing
+    p1, m2 = rules.routing_layer("Metal1").pitch, rules.routing_layer("Metal2").pitch
+    h = rules.rule("M1_a") / 2
+    ys = [round(k * p1, 6) for k in range(math.ceil(y0 / p1), math.floor(y1 / p1) + 1)]
+    for y in sorted(ys, key=lambda y: abs(y - (y0 + y1) / 2)):
+        n = c.cell.shapes(c.li("Metal1")).size()
+        via_landing(c, geo(), x - h, x + h, y, m2 / 2, m2)
+        if c.cell.shapes(c.li("Metal1")).size() > n:
+            return

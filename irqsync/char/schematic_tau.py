@@ -24,20 +24,13 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-CORNERS = {
-    "typ": ("mos_tt", 1.20, 25.0),
-    "slow": ("mos_ss", 1.08, 125.0),
-    "fast": ("mos_ff", 1.32, -40.0),
-}
+from irqsync.char.spice import CORNERS, corner_header, load_subckt, measurements, pwl, run_deck
+
 SLEW_2080 = 50e-12
 RAMP = SLEW_2080 / 0.6          # full 0-100 % linear ramp
 CLOAD = 5e-15
@@ -49,80 +42,6 @@ T_EDGE2 = 2.5e-9                # edge under test (50 % point)
 OPTS_META = ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9"
 MAXSTEP = 2e-12
 JOBS = int(os.environ.get("IRQSYNC_JOBS", os.cpu_count() or 4))
-
-
-def pdk_root() -> Path:
-    return Path(os.environ["PDK_ROOT"])
-
-
-# ----------------------------------------------------------------------------- netlist
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.rstrip()
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
-def _subckts(path: Path) -> dict[str, tuple[list[str], list[str]]]:
-    """name(lower) -> (ports, body lines)."""
-    res: dict[str, tuple[list[str], list[str]]] = {}
-    cur = None
-    for ln in _logical_lines(path.read_text()):
-        tok = ln.split()
-        if not tok:
-            continue
-        kw = tok[0].lower()
-        if kw == ".subckt":
-            ports = [t for t in tok[2:] if "=" not in t]
-            cur = (tok[1], ports, [])
-        elif kw == ".ends" and cur:
-            res[cur[0].lower()] = (cur[0], cur[1], cur[2])  # type: ignore[assignment]
-            cur = None
-        elif cur and not ln.lstrip().startswith("*"):
-            cur[2].append(ln)
-    return res
-
-
-_MOS_MODELS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
-
-
-def _m_to_x(line: str) -> str:
-    tok = line.split()
-    if tok and tok[0][0] in "Mm" and len(tok) >= 6 and _MOS_MODELS.match(tok[5]):
-        return "X" + line.lstrip()
-    return line
-
-
-def load_subckt(path: str | Path, name: str) -> tuple[list[str], str]:
-    """Return (ports, spice text) of NAME and every subckt it instantiates from the same file."""
-    subs = _subckts(Path(path))
-    if name.lower() not in subs:
-        raise SystemExit(f"{path}: no .SUBCKT {name}")
-    done: list[str] = []
-    text: list[str] = []
-
-    def emit(n: str) -> None:
-        if n in done:
-            return
-        done.append(n)
-        real, ports, body = subs[n]
-        body = [_m_to_x(b) for b in body]
-        for b in body:
-            t = b.split()
-            if t and t[0][0] in "Xx":
-                cand = [x for x in t[1:] if "=" not in x]
-                if cand and cand[-1].lower() in subs:
-                    emit(cand[-1].lower())
-        text.append(f".subckt {real} {' '.join(ports)}")
-        text.extend(body)
-        text.append(".ends")
-
-    emit(name.lower())
-    return subs[name.lower()][1], "\n".join(text)
 
 
 # ----------------------------------------------------------------------------- deck
@@ -159,12 +78,9 @@ class Bench:
              (T_EDGE2 - h, 0), (T_EDGE2 + h, v)]
         d0, d1 = (0.0, v) if d_rise else (v, 0.0)
         d = [(0, d0), (t_d - h, d0), (t_d + h, d1)]
-        pwl = lambda pts: " ".join(f"{float(t)!r} {float(x)!r}" for t, x in pts)  # noqa: E731
-        root = pdk_root()
         return f"""* irqsync schematic_tau bench {self.subckt} {self.corner}
-.lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {self.lib}
+{corner_header(self.corner)}
 {self.body}
-.temp {self.temp}
 {OPTS_META}
 VVDD vdd 0 {v}
 VVSS vss 0 0
@@ -180,19 +96,11 @@ CL q 0 {CLOAD}
 
     def run(self, t_d: float, d_rise: bool, tend: float | None = None) -> dict[str, float]:
         tend = tend or T_EDGE2 + self.tsim_after
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        spiceinit = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        with tempfile.TemporaryDirectory(prefix="tau_") as td:
-            (Path(td) / ".spiceinit").write_text(spiceinit.read_text())
-            (Path(td) / "tb.sp").write_text(self.deck(t_d, d_rise, tend))
-            r = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=td, env=env,
-                               capture_output=True, text=True, timeout=600)
-        out: dict[str, float] = {}
-        for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M):
-            out[m.group(1).lower()] = float(m.group(2))
+        log, _ = run_deck(self.deck(t_d, d_rise, tend), timeout=600)
+        out = measurements(log)
         if "qend" not in out:
             raise RuntimeError(f"ngspice failed ({self.subckt} {self.corner}):\n"
-                               + (r.stdout + r.stderr)[-2000:])
+                               + log[-2000:])
         return out
 
     # ------------------------------------------------------------------ measurements

@@ -303,9 +303,21 @@ def draw(plan: Plan, name: str) -> Canvas:
     pitch, phase = R.m2_pitch, R.m2_pitch / 2
     grid = rules.grid()
     steps = int(round(slack / grid, 6))
-    best = max((min([_track_margin(*pin_span(p, i * grid), phase, pitch) for p in plan.pins] or [0]), -i)
-               for i in range(steps + 1))
-    sh = -best[1] * grid
+    # a pin whose own contact column crosses the gap takes its via landing on that strap when a
+    # track passes within `tol` of it; prefer the shift that gives the most such pins one phase
+    anchors = [xs[k] for p in plan.pins for k in {p[2], p[3]} if k in ccols and p[0] in ccols[k][2:4]]
+    tol = g.v1 / 2 + g.v1c
+
+    def on_strap(dx):
+        return max(sum(abs(_track_margin(x + dx, x + dx, ph, pitch)) <= tol for x in anchors)
+                   for ph in (phase, phase + pitch / 2))
+
+    def score(i):
+        m = min([_track_margin(*pin_span(p, i * grid), phase, pitch) for p in plan.pins] or [0])
+        return m >= 0, on_strap(i * grid), m, -i
+
+    best = max(score(i) for i in range(steps + 1))
+    sh = -best[-1] * grid
     xs = {k: round(v + sh, 6) for k, v in xs.items()}
 
     c = Canvas(name, sites)
@@ -479,4 +491,40 @@ def draw(plan: Plan, name: str) -> Canvas:
         top = y - h + snap_up(r("M1_d") / (x1 - x0))
         if top > y + h:
             c.rect("Metal1", x0, y - h, x1, top)
+        via_landing(c, g, x0, x1, y, phase, pitch)
     return c
+
+
+def via_landing(c: Canvas, g: Geo, x0: float, x1: float, y: float, phase: float, pitch: float):
+    """Add full Via1 landings (V1.a plus V1.c / V1.c1, either orientation) to the pin strip
+    [x0, x1] at y: per vertical track phase (`phase` and the one half a pitch off it, as the grid
+    checker allows either), on the track nearest the strip centre where the landing keeps M1.b
+    from other nets' Metal1 and a Via1's Metal2 pad keeps Mn.b from the cell's Metal2. The strip's
+    own net (straps it touches) may lie under the landing. None fits: nothing is added there
+    (irqsync.verify.access reports the pin)."""
+    for ph in (phase, phase + pitch / 2):
+        b = _landing(c, g, x0, x1, y, ph, pitch)
+        if b is not None:
+            c.cell.shapes(c.li("Metal1")).insert(b)
+
+
+def _landing(c: Canvas, g: Geo, x0: float, x1: float, y: float, phase: float, pitch: float):
+    from irqsync.verify.access import clear, landing_boxes, m2_pad_boxes
+    m1 = db.Region(c.cell.shapes(c.li("Metal1"))).merged()
+    m2 = db.Region(c.cell.shapes(c.li("Metal2"))).merged()
+    own = m1.interacting(db.Region(box_um(x0, y - g.m1w / 2, x1, y + g.m1w / 2)))
+    other = m1 - own
+    xm, yd = (x0 + x1) / 2, to_dbu(y)
+    ks = range(math.floor((x0 - phase) / pitch) - 1, math.ceil((x1 - phase) / pitch) + 2)
+    for k in sorted(ks, key=lambda k: abs(phase + k * pitch - xm)):
+        xd = to_dbu(phase + k * pitch)
+        if not any(clear(b, m2, to_dbu(g.m2s)) for b in m2_pad_boxes(xd, yd)):
+            continue
+        for b in landing_boxes(xd, yd):
+            if not db.Region(b).interacting(own).is_empty() and clear(b, other, to_dbu(g.m1s)):
+                return b
+    return None
+
+
+def box_um(x0: float, y0: float, x1: float, y1: float) -> db.Box:
+    return db.Box(to_dbu(x0), to_dbu(y0), to_dbu(x1), to_dbu(y1))

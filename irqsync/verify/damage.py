@@ -87,13 +87,15 @@ def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str, b: str) -> None:
 
 
 def remove_pin_contacts(ly: db.Layout, cell: db.Cell, pin: str) -> int:
-    """Delete every Cont under pin `pin`'s Metal1 (its poly contacts): the pin reaches no gate any more.
+    """Delete every Cont and Via1 on pin `pin`'s Metal1 (its contacts): the pin reaches no gate any more.
     Returns the number of contacts removed (0 means the damage did not apply)."""
     box = pin_box(ly, cell, pin)
     m1 = db.Region(cell.shapes(_layer(ly, "Metal1"))).merged()
     pin_metal = m1.interacting(db.Region(box))
-    conts = [s for s in cell.shapes(_layer(ly, "Cont")).each()
-             if not pin_metal.interacting(db.Region(s.bbox())).is_empty()]
-    for s in conts:
-        cell.shapes(_layer(ly, "Cont")).erase(s)
-    return len(conts)
+    n = 0
+    for cut in ("Cont", "Via1"):        # poly contacts, or the Via1 of a pin that reaches its gates on Metal2
+        shapes = cell.shapes(_layer(ly, cut))
+        for s in [s for s in shapes.each() if not pin_metal.interacting(db.Region(s.bbox())).is_empty()]:
+            shapes.erase(s)
+            n += 1
+    return n

@@ -1,0 +1,190 @@
+library (irqsync_dff_x1__slow_1p08V_125C) {
+  comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  operating_conditions (slow_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : slow_1p08V_125C;
+  default_max_transition : 0.4;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4");
+    index_2 ("0.001, 0.005, 0.02");
+  }
+  power_lut_template (power_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4");
+    index_2 ("0.001, 0.005, 0.02");
+  }
+  lu_table_template (constraint_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  cell (irqsync_dff_x1) {
+    area : 38.1024;
+    cell_leakage_power : 1615.67;
+    leakage_power () {
+      value : 1504.34;
+      when : "CLK&!D";
+    }
+    leakage_power () {
+      value : 1726.99;
+      when : "CLK&D";
+    }
+    ff (IQ1, IQN1) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00188393;
+      internal_power () {
+        rise_power (scalar) { values ("0.00578919"); }
+        fall_power (scalar) { values ("0.00776778"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      capacitance : 0.0046339;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.00390625, -0.107031", \
+            "0.141406, 0.04375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.05, -0.01875", \
+            "0.188281, 0.111719" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.021875, 0.0507812", \
+            "-0.15, -0.0789063" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0734375, 0.172656", \
+            "-0.0296875, 0.0460938" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.29029, 0.33099, 0.44008", \
+            "0.3275, 0.36821, 0.4773", \
+            "0.45731, 0.49802, 0.60709" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.04897, 0.08509, 0.21219", \
+            "0.04902, 0.0851, 0.21219", \
+            "0.04897, 0.08507, 0.21219" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.23793, 0.28099, 0.38756", \
+            "0.27495, 0.31799, 0.42455", \
+            "0.40329, 0.44611, 0.55262" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.04994, 0.0855, 0.19146", \
+            "0.04992, 0.08548, 0.19146", \
+            "0.04981, 0.08542, 0.19142" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.0141731, 0.0142313, 0.0143341", \
+            "0.0140579, 0.0141162, 0.0142191", \
+            "0.0175458, 0.0176056, 0.0177083" \
+          );
+        }
+        fall_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.0134455, 0.0135633, 0.0137009", \
+            "0.0133132, 0.0134301, 0.0135672", \
+            "0.0227663, 0.0228801, 0.0230213" \
+          );
+        }
+      }
+    }
+  }
+}

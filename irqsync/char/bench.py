@@ -1,0 +1,185 @@
+"""ngspice bench for any flop or synchroniser cell: pin roles, stimulus, deck, one run.
+
+A cell's pins are mapped by name (extracted netlists have Magic's port order): CLK is the clock,
+D or T the data input, Q/P the output, RESET_B / SET_B an active-low clear / preset; anything
+else (Q_N) is left open. An N-stage synchroniser (name "...sync<N>...") moves data from D to Q in
+N rising edges; a flop is N = 1.
+
+Every experiment uses one clock: rising 50 % crossings at T_FIRST + k * period, falling half a
+period later, and CLK stays high after the last rising edge (so a metastable master is never
+overwritten by the next write phase). Each run is its own ngspice process in a temporary folder
+with the kit's .spiceinit; at most JOBS run at once (a process-wide semaphore), so callers may
+nest thread pools freely. One option set for every run: options never change inside a search.
+"""
+from __future__ import annotations
+
+import os
+import re
+import threading
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from irqsync.char.spice import CORNERS, corner_header, load_subckt, measurements, run_deck
+from irqsync.char.spice import pwl as _pwl
+from irqsync.kit.rules import stdcell_dir
+from irqsync.verify.drc import ROOT
+
+LIB_CORNER = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
+SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds, as the kit Liberty (20-80 %)
+SLEW = 50e-12                        # default 20-80 % input slew
+CLOAD = 5e-15                        # default load on the output
+T_FIRST = 0.5e-9
+PERIOD = 2.0e-9                      # 500 MHz: the MTBF clock, also the energy clock
+OPTS_TIMING = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"   # delay, constraints, power
+OPTS_META = ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9"     # every tau run
+MAXSTEP = {OPTS_TIMING: 5e-12, OPTS_META: 2e-12}
+JOBS = int(os.environ.get("IRQSYNC_JOBS", os.cpu_count() or 4))
+_SLOTS = threading.BoundedSemaphore(JOBS)
+_count_lock = threading.Lock()
+RUNS = [0]                           # ngspice runs so far (progress display)
+
+DATA_PINS, OUT_PINS = ("D", "T"), ("Q", "P")
+ASYNC_PINS = {"RESET_B": "clear", "SET_B": "preset"}   # active low
+
+
+def ramp(slew_2080: float) -> float:
+    """Full 0-100 % linear ramp of a 20-80 % slew."""
+    return slew_2080 / (SLEW_HI - SLEW_LO)
+
+
+def kit_spice() -> Path:
+    return stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
+
+
+def stages(name: str) -> int:
+    m = re.search(r"sync(\d)", name)
+    return int(m.group(1)) if m else 1
+
+
+def netlist_of(name: str, view: str) -> Path:
+    """view 'pex': build/pex/<name>.spice; 'sch': our CDL or, for a kit cell, the kit spice."""
+    if view == "pex":
+        return ROOT / "build" / "pex" / f"{name}.spice"
+    return kit_spice() if name.startswith("sg13g2_") else ROOT / "cells" / name / f"{name}.cdl"
+
+
+@dataclass
+class Cell:
+    name: str
+    view: str = "pex"
+    ports: list[str] = field(default_factory=list)
+    body: str = ""
+
+    def __post_init__(self) -> None:
+        self.ports, self.body = load_subckt(netlist_of(self.name, self.view), self.name)
+        up = [p.upper() for p in self.ports]
+        self.data = next((p for p in DATA_PINS if p in up), None)
+        self.out = next((p for p in OUT_PINS if p in up), None)
+        self.async_pin = next((p for p in ASYNC_PINS if p in up), None)
+        self.n = stages(self.name)
+        if "CLK" not in up or not self.data or not self.out:
+            raise ValueError(f"{self.name}: needs CLK, a data pin and an output pin, has {self.ports}")
+
+    @property
+    def label(self) -> str:
+        return self.name if self.view == "pex" else f"{self.name}[{self.view}]"
+
+    @property
+    def reset_value(self) -> int | None:
+        """Output value while the async pin is asserted."""
+        return None if not self.async_pin else (0 if ASYNC_PINS[self.async_pin] == "clear" else 1)
+
+    def instance(self, nets: dict[str, str]) -> str:
+        conn = [nets.get(p.upper(), p.lower() if p.upper() in ("VDD", "VSS") else f"nc_{p.lower()}")
+                for p in self.ports]
+        return f"XDUT {' '.join(conn)} {self.name}"
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return f"PWL({_pwl(points)})"
+
+
+def edge(t50: float, v0: float, v1: float, slew: float) -> list[tuple[float, float]]:
+    h = ramp(slew) / 2
+    return [(t50 - h, v0), (t50 + h, v1)]
+
+
+def steps(v0: float, changes: list[tuple[float, float]], slew: float) -> list[tuple[float, float]]:
+    """PWL of a signal starting at v0 and ramping to each (t50, v) in time order."""
+    pts, cur = [(0.0, v0)], v0
+    for t, v in sorted(changes):
+        pts += edge(t, cur, v, slew)
+        cur = v
+    return pts
+
+
+def clock(vdd: float, n_edges: int, slew: float = SLEW, period: float = PERIOD) -> list[tuple[float, float]]:
+    """Rising edges 0..n_edges-1; falling half a period after each but the last."""
+    ch = []
+    for k in range(n_edges):
+        t = T_FIRST + k * period
+        ch.append((t, vdd))
+        if k < n_edges - 1:
+            ch.append((t + period / 2, 0.0))
+    return steps(0.0, ch, slew)
+
+
+def rising(k: int, period: float = PERIOD) -> float:
+    return T_FIRST + k * period
+
+
+@dataclass
+class Deck:
+    cell: Cell
+    corner: str
+    sources: dict[str, list[tuple[float, float]]]    # pin -> PWL points
+    tend: float
+    cload: float = CLOAD
+    meas: list[str] = field(default_factory=list)
+    extra: str = ""                                  # extra elements (e.g. a feedback inverter)
+    nets: dict[str, str] = field(default_factory=dict)
+    opts: str = OPTS_TIMING
+
+    @property
+    def vdd(self) -> float:
+        return CORNERS[self.corner][1]
+
+    def text(self) -> str:
+        vdd = self.vdd
+        nets = {"CLK": "clk", self.cell.data: "d", self.cell.out: "q", **self.nets}
+        if self.cell.async_pin:
+            nets.setdefault(self.cell.async_pin, "rn")
+        srcs = [f"V{n} {n} 0 {pwl(p)}" for n, p in self.sources.items()]
+        if self.cell.async_pin and "rn" not in self.sources:
+            srcs.append(f"Vrn rn 0 {vdd}")
+        return "\n".join([
+            f"* irqsync bench {self.cell.label} {self.corner}",
+            corner_header(self.corner), self.cell.body, self.extra, self.opts,
+            f"VVDD vdd 0 {vdd}", "VVSS vss 0 0", *srcs,
+            f"CL q 0 {self.cload!r}" if self.cload > 0 else "",
+            self.cell.instance(nets),
+            f".tran 1p {self.tend + 1e-12!r} 0 {MAXSTEP[self.opts]!r}",
+            f".meas tran qend FIND v(q) AT={self.tend!r}",
+            *self.meas, ".end", ""])
+
+    def run(self) -> dict[str, float]:
+        with _SLOTS:
+            log, _ = run_deck(self.text())
+        with _count_lock:
+            RUNS[0] += 1
+        out = measurements(log)
+        if "qend" not in out:
+            raise RuntimeError(f"ngspice failed ({self.cell.label} {self.corner}):\n{log[-2000:]}")
+        return out
+
+
+def m_cross(name: str, node: str, v: float, which: str = "CROSS=LAST") -> str:
+    return f".meas tran {name} WHEN v({node})={v!r} {which}"
+
+
+def m_integ(name: str, src: str, t0: float, t1: float) -> str:
+    return f".meas tran {name} INTEG i({src}) FROM={t0!r} TO={t1!r}"
+
+
+def m_avg(name: str, src: str, t0: float, t1: float) -> str:
+    return f".meas tran {name} AVG i({src}) FROM={t0!r} TO={t1!r}"

@@ -1,0 +1,278 @@
+"""Flop / synchroniser measurements on the bench: clock-to-Q, setup/hold, recovery/removal, clear,
+max toggle rate, metastability tau, energy, leakage, pin capacitance.
+
+Edge numbering: edges 0 .. E-1 flush the old D value through all N stages, edge E = N samples the
+new value and edge L = E + N - 1 shows it on Q. Setup, hold and recovery pass when Q makes its
+transition at edge L within 10 % of its settled clock-to-Q (for N = 1 the classic push-out
+criterion; for N > 1 it amounts to "stage 1 captured at edge E"). Removal passes when Q keeps the
+reset value. Every search is a k-ary bisection over one monotonic pass/fail function.
+"""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import stats
+
+from irqsync.char import bench as B
+from irqsync.char.bench import CLOAD, PERIOD, SLEW, Cell, Deck, rising
+
+PUSH_OUT = 1.10             # setup/hold/recovery criterion: clock-to-Q grows 10 %
+SETTLED = 0.8e-9            # D (or async release) this long before the edge counts as settled
+AFTER = {"typ": 1.5e-9, "slow": 2.5e-9, "fast": 1.2e-9}        # simulated time past edge L
+AFTER_META = {"typ": 3.0e-9, "slow": 4.5e-9, "fast": 2.5e-9}   # ... in the tau runs
+F_CLK, F_DATA = 500e6, 100e6                                    # MTBF conditions
+
+
+def _pool(n: int) -> ThreadPoolExecutor:
+    return ThreadPoolExecutor(max(1, n))
+
+
+def search(ok, lo: float, hi: float, tol: float, k: int = 3) -> tuple[float, float]:
+    """Monotonic pass/fail search: ok(lo) False, ok(hi) True. Returns (fail, pass) within tol."""
+    with _pool(k + 1) as ex:
+        a, b = ex.map(ok, [lo, hi])
+        if a or not b:
+            raise RuntimeError(f"search not bracketed in [{lo:.4g}, {hi:.4g}]: ok(lo)={a}, ok(hi)={b}")
+        while abs(hi - lo) > tol:
+            pts = [lo + (hi - lo) * (i + 1) / (k + 1) for i in range(k)]
+            for p, r in zip(pts, ex.map(ok, pts)):
+                if r:
+                    hi = p
+                    break
+                lo = p
+    return lo, hi
+
+
+# ------------------------------------------------------------------ the capture experiment
+@dataclass
+class Capture:
+    """D goes v0 -> v1 at rising(E) - setup and, if hold is given, back at rising(E) + hold."""
+    cell: Cell
+    corner: str
+    v1: int = 1
+    slew_clk: float = SLEW
+    slew_d: float = SLEW
+    cload: float = CLOAD
+    after: float | None = None
+    opts: str = B.OPTS_TIMING
+
+    @property
+    def E(self) -> int:
+        return self.cell.n
+
+    @property
+    def L(self) -> int:
+        return 2 * self.cell.n - 1
+
+    def tend(self) -> float:
+        return rising(self.L) + (self.after or AFTER[self.corner])
+
+    def _meas(self, vdd: float, t0: float) -> list[str]:
+        return [B.m_cross("tq", "q", vdd / 2), B.m_cross("t20", "q", B.SLEW_LO * vdd),
+                B.m_cross("t80", "q", B.SLEW_HI * vdd), B.m_integ("qdd", "VVDD", t0, self.tend())]
+
+    def result(self, r: dict, t_ref: float, vdd: float, want: int) -> dict:
+        ok = (r["qend"] > vdd / 2) == bool(want) and "tq" in r
+        out = {"ok": ok, "cq": r["tq"] - t_ref if ok else math.nan,
+               "tr": abs(r["t80"] - r["t20"]) if ok and "t80" in r and "t20" in r else math.nan,
+               "energy": -r.get("qdd", math.nan) * vdd}
+        return out
+
+    def run(self, setup: float = SETTLED, hold: float | None = None) -> dict:
+        vdd = B.CORNERS[self.corner][1]
+        v0, v1 = (1 - self.v1) * vdd, self.v1 * vdd
+        ch = [(rising(self.E) - setup, v1)] + ([(rising(self.E) + hold, v0)] if hold is not None else [])
+        t0 = rising(self.L) - B.ramp(self.slew_clk)
+        d = Deck(self.cell, self.corner, {"clk": B.clock(vdd, self.L + 1, self.slew_clk),
+                                          "d": B.steps(v0, ch, self.slew_d)},
+                 self.tend(), self.cload, self._meas(vdd, t0), opts=self.opts)
+        return self.result(d.run(), rising(self.L), vdd, self.v1)
+
+
+def clk_to_q(cell, corner, v1, slew_clk=SLEW, cload=CLOAD) -> dict:
+    """Settled clock-to-Q, output transition (20-80 %) and supply energy of the edge."""
+    r = Capture(cell, corner, v1, slew_clk=slew_clk, cload=cload).run()
+    if not r["ok"]:
+        raise RuntimeError(f"{cell.label} {corner}: did not capture a settled D={v1}")
+    vdd = B.CORNERS[corner][1]
+    r["internal"] = r["energy"] - (cload * vdd * vdd if v1 else 0.0)   # minus the load's C V^2
+    return r
+
+
+def setup_hold(cell, corner, v1, kind, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) -> float:
+    cap = Capture(cell, corner, v1, slew_clk, slew_d)
+    limit = PUSH_OUT * cap.run()["cq"]
+
+    def ok(x):
+        r = cap.run(setup=x) if kind == "setup" else cap.run(hold=x)
+        return r["ok"] and r["cq"] <= limit
+    lo, hi = (-0.3e-9, 0.5e-9) if kind == "setup" else (-0.4e-9, 0.4e-9)
+    return search(ok, lo, hi, tol, k=1)[1]   # plain bisection: fewest runs when many searches share the cores
+
+
+# ------------------------------------------------------------------ asynchronous pin
+def async_deck(cell, corner, rn0, changes, slew_clk, slew_a, n_edges, tend, cload=CLOAD, meas=()):
+    """The async pin (net rn) starts at rn0 (V) and ramps through `changes`; D holds the non-reset value."""
+    vdd = B.CORNERS[corner][1]
+    srcs = {"clk": B.clock(vdd, n_edges, slew_clk), "d": [(0.0, vdd * (1 - cell.reset_value))],
+            "rn": B.steps(rn0, changes, slew_a)}
+    return Deck(cell, corner, srcs, tend, cload, list(meas))
+
+
+def recovery_removal(cell, corner, kind, slew_clk=SLEW, slew_a=SLEW, tol=1e-12) -> float:
+    """Async pin asserted from t=0, released at rising(1) -/+ x; D holds the non-reset value."""
+    vdd = B.CORNERS[corner][1]
+    L = cell.n
+    tend = rising(L) + AFTER[corner]
+    want_cap = 1 - cell.reset_value
+
+    def run(x):
+        d = async_deck(cell, corner, 0.0, [(rising(1) + x, vdd)], slew_clk, slew_a, L + 1, tend,
+                       meas=[B.m_cross("tq", "q", vdd / 2)])
+        r = d.run()
+        captured = (r["qend"] > vdd / 2) == bool(want_cap)
+        return captured, r.get("tq", math.nan) - rising(L)
+
+    if kind == "recovery":
+        limit = PUSH_OUT * run(-SETTLED)[1]
+        return search(lambda s: (lambda c, q: c and q <= limit)(*run(-s)), -0.3e-9, 0.6e-9, tol, k=1)[1]
+    return search(lambda h: not run(h)[0], -0.5e-9, 0.5e-9, tol, k=1)[1]
+
+
+def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD) -> dict:
+    """Async assertion -> Q: delay (50 %-50 %) and transition with the flop holding the other value."""
+    vdd = B.CORNERS[corner][1]
+    L = 2 * cell.n - 1
+    ta = rising(L) + 0.8e-9
+    tend = ta + AFTER[corner]
+    d = async_deck(cell, corner, vdd, [(ta, 0.0)], SLEW, slew_a, L + 1, tend, cload,
+                   [B.m_cross("tq", "q", vdd / 2), B.m_cross("t20", "q", B.SLEW_LO * vdd),
+                    B.m_cross("t80", "q", B.SLEW_HI * vdd), B.m_integ("qdd", "VVDD", ta - B.ramp(slew_a), tend)])
+    r = d.run()
+    if (r["qend"] > vdd / 2) != bool(cell.reset_value):
+        raise RuntimeError(f"{cell.label} {corner}: async pin did not force Q")
+    e = -r["qdd"] * vdd - (cload * vdd * vdd if cell.reset_value else 0.0)
+    return {"delay": r["tq"] - ta, "tr": abs(r["t80"] - r["t20"]), "internal": e}
+
+
+# ------------------------------------------------------------------ divide-by-two
+def divides(cell, corner, period: float, n_edges: int = 8) -> bool:
+    """Q -> kit inverter -> D; True if Q alternates at every edge with full logic levels."""
+    vdd = B.CORNERS[corner][1]
+    slew = min(SLEW, (B.SLEW_HI - B.SLEW_LO) * period / 4)      # ramps fit a 50 % duty cycle
+    _, inv = B.load_subckt(B.kit_spice(), "sg13g2_inv_1")
+    tend = rising(n_edges - 1, period) + period / 2
+    samples = [rising(k, period) - B.ramp(slew) / 2 - 1e-12 for k in range(2, n_edges)] + [tend - 1e-12]
+    d = Deck(cell, corner, {"clk": B.clock(vdd, n_edges, slew, period)}, tend, 0.0,
+             [f".meas tran s{i} FIND v(q) AT={t!r}" for i, t in enumerate(samples)],
+             extra=inv + "\nXFB d q vdd vss sg13g2_inv_1")
+    r = d.run()
+    v = [r[f"s{i}"] for i in range(len(samples))]
+    bits = [1 if x > 0.7 * vdd else 0 if x < 0.3 * vdd else None for x in v]
+    return None not in bits and all(a != b for a, b in zip(bits, bits[1:]))
+
+
+def max_toggle(cell, corner, tol=2e-12) -> float:
+    """Highest clock frequency (Hz) that still divides by two."""
+    return 1.0 / search(lambda p: divides(cell, corner, p), 150e-12, 1e-9, tol, k=1)[1]
+
+
+# ------------------------------------------------------------------ metastability
+def tau(cell, corner, v1, offsets=None, k=3, tol=1e-16) -> dict:
+    """Balance offset by bisection to tol, clock-to-Q over 1e-15..1e-10 s past it (10x tol and
+    up), linear fit in ln(offset). A coarse search with the (cheaper) timing options finds the
+    balance to 1 ps; the fine search then runs only with the metastability options, from a
+    bracket 2 ps either side that is checked again under those options."""
+    def captured(opts, after):
+        cap = Capture(cell, corner, v1, after=after, opts=opts)
+        return lambda s: cap.run(setup=s)["ok"]
+    lo, hi = search(captured(B.OPTS_TIMING, AFTER[corner]), -0.3e-9, 0.5e-9, 1e-12, k=1)
+    s_fail, s_pass = search(captured(B.OPTS_META, AFTER_META[corner]), lo - 2e-12, hi + 2e-12, tol, k=k)
+    cap = Capture(cell, corner, v1, after=AFTER_META[corner], opts=B.OPTS_META)
+    offs = np.array(offsets if offsets is not None else np.logspace(-15, -10, 11))
+    with _pool(len(offs)) as ex:
+        cq = np.array([r["cq"] for r in ex.map(lambda o: cap.run(setup=s_fail + float(o)), offs)])
+    return {"balance": s_fail, "bracket": s_pass - s_fail, "offsets": offs.tolist(),
+            "clkq": cq.tolist(), **fit_tau(offs, cq)}
+
+
+def fit_tau(offs, cq, max_resid=1e-12, min_pts=4) -> dict:
+    """Fit cq = a - tau ln(offset) on the longest run of small offsets that stays linear
+    (every residual under max_resid); that run is the metastable (exponential) region."""
+    x, y = np.log(offs), np.asarray(cq)
+    good = np.isfinite(y)
+    x, y = x[good], y[good]
+    best = None
+    for j in range(min_pts, len(x) + 1):
+        f = stats.linregress(x[:j], y[:j])
+        res = y[:j] - (f.intercept + f.slope * x[:j])
+        if np.max(np.abs(res)) <= max_resid:
+            best = (j, f, res)
+    if best is None:
+        j = min_pts
+        f = stats.linregress(x[:j], y[:j])
+        best = (j, f, y[:j] - (f.intercept + f.slope * x[:j]))
+    j, f, res = best
+    t = -f.slope
+    return {"tau": t, "tau_stderr": f.stderr, "a": f.intercept, "r2": f.rvalue ** 2,
+            "n_fit": int(j), "fit_upto": float(np.exp(x[j - 1])),
+            "resid_rms": float(np.sqrt(np.mean(res ** 2))), "resid_max": float(np.max(np.abs(res))),
+            # window: offsets within T0 exp(-t/tau) of balance, both sides, resolve after t
+            "T0": 2.0 * math.exp(f.intercept / t)}
+
+
+def mtbf(tau_s: float, T0: float, n_stages: int, t_su: float, t_cq: float,
+         f_clk: float = F_CLK, f_data: float = F_DATA) -> float:
+    """MTBF (s) = exp(t_r / tau) / (T0 f_clk f_data); resolution time of an N-stage chain
+    t_r = (N-1)(T - t_su) - (N-2) t_cq (each later stage spends t_cq passing the value on)."""
+    T = 1.0 / f_clk
+    t_r = (n_stages - 1) * (T - t_su) - (n_stages - 2) * t_cq
+    return math.exp(t_r / tau_s) / (T0 * f_clk * f_data)
+
+
+# ------------------------------------------------------------------ power
+def energy(cell, corner, toggling: bool, n_cycles: int = 4) -> dict:
+    """Supply energy per clock at 500 MHz, no load; D static (= Q) or D toggling every cycle.
+    Also the CLK/D pin charges (input capacitance) and, at the end, the leakage with CLK high."""
+    vdd = B.CORNERS[corner][1]
+    n = n_cycles + 2
+    t0, t1 = rising(1) - PERIOD / 4, rising(1 + n_cycles) - PERIOD / 4
+    hold = 1.0e-9
+    tend = rising(n - 1) + AFTER[corner] + hold
+    d_changes = [(rising(k) + PERIOD / 2, vdd * ((k + 1) % 2)) for k in range(n - 1)] if toggling else []
+    rc = B.ramp(SLEW)
+    meas = [B.m_integ("qcyc", "VVDD", t0, t1), B.m_avg("ileak", "VVDD", tend - hold / 2, tend),
+            B.m_integ("qclkr", "Vclk", rising(2) - rc, rising(2) + rc),
+            B.m_integ("qclkf", "Vclk", rising(2) + PERIOD / 2 - rc, rising(2) + PERIOD / 2 + rc),
+            B.m_integ("qer", "VVDD", rising(2) - PERIOD / 4, rising(2) + PERIOD / 4),
+            B.m_integ("qef", "VVDD", rising(2) + PERIOD / 4, rising(2) + 3 * PERIOD / 4)]
+    if toggling:
+        td = rising(1) + PERIOD / 2
+        meas.append(B.m_integ("qd", "Vd", td - rc, td + rc))
+    out = {}
+    for dv in ([0] if toggling else [0, 1]):
+        srcs = {"clk": B.clock(vdd, n), "d": B.steps(vdd * dv, d_changes, SLEW)}
+        out[dv] = Deck(cell, corner, srcs, tend, 0.0, meas).run()
+    avg = lambda key: float(np.mean([-r[key] for r in out.values()]))   # noqa: E731
+    res = {"e_per_clock": avg("qcyc") * vdd / n_cycles,
+           "cap_clk": (abs(avg("qclkr")) + abs(avg("qclkf"))) / (2 * vdd),
+           "e_clk_rise": avg("qer") * vdd, "e_clk_fall": avg("qef") * vdd}
+    if toggling:
+        res["cap_d"] = abs(out[0]["qd"]) / vdd
+    else:
+        res["leak"] = {str(dv): -r["ileak"] * vdd for dv, r in out.items()}
+        res["leakage"] = float(np.mean(list(res["leak"].values())))
+    return res
+
+
+def async_cap(cell, corner) -> float:
+    """Charge drawn by the async pin's release ramp, flop in its reset state, CLK low."""
+    vdd = B.CORNERS[corner][1]
+    ta, tr = 1.0e-9, 2.0e-9
+    d = async_deck(cell, corner, vdd, [(ta, 0.0), (tr, vdd)], SLEW, SLEW, 1, 3e-9, 0.0,
+                   [B.m_integ("qa", "Vrn", tr - B.ramp(SLEW), tr + B.ramp(SLEW))])
+    d.sources["clk"] = [(0.0, 0.0)]
+    return abs(d.run()["qa"]) / vdd

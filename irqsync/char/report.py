@@ -1,0 +1,169 @@
+"""reports/performance.md: our flop(s) against sg13g2_dfrbp_1, per corner, from build/char/*.json.
+
+    python -m irqsync.char.report [--ours irqsync_dff_x1]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+
+from irqsync.char.bench import CORNERS
+from irqsync.char.measure import F_CLK, F_DATA
+from irqsync.char.run import CHAR_DIR, json_path
+from irqsync.verify.drc import ROOT
+from irqsync.verify.pex import KIT_REF
+from irqsync.views.liberty import area_um2
+
+REPORT = ROOT / "reports" / "performance.md"
+TAU_TARGET, TOGGLE_TARGET = 0.7, 1.25
+YEAR = 365.25 * 24 * 3600
+
+
+def load(label: str, corner: str) -> dict | None:
+    p = json_path(label, corner)
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def _ps(x):
+    return "–" if x is None else f"{x * 1e12:.1f}"
+
+
+def _mtbf(s):
+    return "–" if s is None else f"10^{math.log10(s / YEAR):.1f} y"
+
+
+ROWS = [  # (label, getter, formatter, compare?)
+    ("area (um²)", lambda c: c["area"], lambda x: f"{x:.2f}", True),
+    ("clk→Q rise (ps)", lambda c: c["clkq_rise"], _ps, True),
+    ("clk→Q fall (ps)", lambda c: c["clkq_fall"], _ps, True),
+    ("setup, D rise / fall (ps)", lambda c: (c["setup_rise"], c["setup_fall"]),
+     lambda x: f"{_ps(x[0])} / {_ps(x[1])}", False),
+    ("hold, D rise / fall (ps)", lambda c: (c["hold_rise"], c["hold_fall"]),
+     lambda x: f"{_ps(x[0])} / {_ps(x[1])}", False),
+    ("max toggle (GHz)", lambda c: c.get("max_toggle"), lambda x: "–" if x is None else f"{x / 1e9:.3f}", True),
+    ("tau, worse of D rise/fall (ps)", lambda c: c.get("tau"), _ps, True),
+    ("tau D rise / D fall (ps)", lambda c: (c.get("tau_rise", {}).get("tau"), c.get("tau_fall", {}).get("tau")),
+     lambda x: f"{_ps(x[0])} / {_ps(x[1])}", False),
+    ("fit of the worse: points, rms / max residual (ps)", lambda c: max(
+        (c[k] for k in ("tau_rise", "tau_fall") if k in c), key=lambda t: t["tau"]),
+     lambda t: "–" if not t else f"{t['n_fit']} pts to {t['fit_upto']:.0e} s, {t['resid_rms'] * 1e12:.2f} / "
+                                 f"{t['resid_max'] * 1e12:.2f}", False),
+    ("T0 (s)", lambda c: c.get("T0"), lambda x: "–" if x is None else f"{x:.2e}", True),
+    ("MTBF 2-stage", lambda c: c.get("mtbf", {}).get("2"), _mtbf, False),
+    ("MTBF 3-stage", lambda c: c.get("mtbf", {}).get("3"), _mtbf, False),
+    ("energy/clock, D static (fJ)", lambda c: c["energy_static"], lambda x: f"{x * 1e15:.2f}", True),
+    ("energy/clock, D toggling (fJ)", lambda c: c["energy_toggling"], lambda x: f"{x * 1e15:.2f}", True),
+    ("leakage (pW)", lambda c: c["leakage"], lambda x: f"{x * 1e12:.0f}", True),
+    ("CLK / D capacitance (fF)", lambda c: (c["cap_clk"], c["cap_d"]),
+     lambda x: f"{x[0] * 1e15:.2f} / {x[1] * 1e15:.2f}", False),
+]
+
+
+def _get(fn, c):
+    try:
+        return fn(c) if c else None
+    except (KeyError, TypeError, ValueError):
+        return None
+
+
+def corner_table(ours: str, corner: str) -> list[str]:
+    cols = [(ours, load(ours, corner)), (KIT_REF, load(KIT_REF, corner)),
+            (f"{KIT_REF}[sch]", load(f"{KIT_REF}[sch]", corner))]
+    if cols[0][1] is None or cols[1][1] is None:
+        return [f"_{corner}: not characterised yet._", ""]
+    for name, c in cols:
+        if c:
+            c["area"] = area_um2(c["cell"])
+    _, vdd, temp = CORNERS[corner]
+    out = [f"### {corner} ({vdd:.2f} V, {temp:g} °C)", "",
+           f"| quantity | {ours} (Magic RC) | {KIT_REF} (Magic RC) | ratio ours/kit | {KIT_REF} (kit netlist) |",
+           "|---|---|---|---|---|"]
+    for label, fn, fm, ratio in ROWS:
+        vals = [_get(fn, c) for _, c in cols]
+        r = (f"{vals[0] / vals[1]:.3f}" if ratio and vals[0] is not None and vals[1] else "")
+        out.append(f"| {label} | " + " | ".join("–" if v is None else fm(v) for v in vals[:2])
+                   + f" | {r} | {'–' if vals[2] is None else fm(vals[2])} |")
+    return out + [""]
+
+
+def targets(ours: str) -> list[str]:
+    out = ["| corner | tau ours/kit (target ≤ 0.70) | max toggle ours/kit (target ≥ 1.25) |", "|---|---|---|"]
+    for corner in ("typ", "slow"):
+        a, b = load(ours, corner), load(KIT_REF, corner)
+        if not (a and b):
+            out.append(f"| {corner} | not run | not run |")
+            continue
+        cells = []
+        for key, tgt, better in (("tau", TAU_TARGET, lambda r, t: r <= t),
+                                 ("max_toggle", TOGGLE_TARGET, lambda r, t: r >= t)):
+            if a.get(key) and b.get(key):
+                r = a[key] / b[key]
+                cells.append(f"{r:.3f} ({'met' if better(r, tgt) else 'missed'})")
+            else:
+                cells.append("not run")
+        out.append(f"| {corner} | {cells[0]} | {cells[1]} |")
+    return out + [""]
+
+
+def sync_rows(corner: str) -> list[str]:
+    rows = []
+    for p in sorted(CHAR_DIR.glob(f"irqsync_sync*__{corner}.json")):
+        c = json.loads(p.read_text())
+        rows.append(f"| {c['cell']} | {area_um2(c['cell']):.2f} | {_ps(c['clkq_rise'])} / {_ps(c['clkq_fall'])} | "
+                    f"{_ps(c['setup_rise'])} / {_ps(c['setup_fall'])} | {c['energy_static'] * 1e15:.2f} / "
+                    f"{c['energy_toggling'] * 1e15:.2f} | {c['leakage'] * 1e12:.0f} |")
+    if not rows:
+        return []
+    return [f"Synchronisers at {corner} (clock-to-Q from the edge that brings D to Q; setup of stage 1):", "",
+            "| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | energy static / toggling (fJ) | leakage (pW) |",
+            "|---|---|---|---|---|---|", *rows, ""]
+
+
+def text(ours: str, produced_by: list[str], notes: list[str] = ()) -> str:
+    head = f"""# Performance: {ours} against {KIT_REF}
+
+Measured with ngspice and the kit's models (`cornerMOSlv.lib`, `.spiceinit`) on Magic RC extractions
+of both layouts (`python -m irqsync.verify.pex`; with `--ref-sch` the reference also on its kit
+netlist, last column). Reproduce everything (all cells, three corners, both D edges for tau):
+
+```sh
+make pex char        # = python -m irqsync.verify.pex; python -m irqsync.char; python -m irqsync.char.report
+```
+
+Bench (irqsync/char/bench.py, measure.py): 50 ps 20-80 % input slews, 5 fF on Q; clock-to-Q at 50 %.
+Setup / hold: bisection (1 ps) to where clock-to-Q grows 10 %. Max toggle: Q → kit `sg13g2_inv_1` →
+D, highest clock that still divides by two (bisection, 2 ps in period; clock ramps shortened to a
+quarter period above 1.2 GHz). Tau: balance offset by bisection to 1e-16 s (metastability options
+reltol 1e-6, 2 ps max step throughout), clock-to-Q at 11 offsets 1e-15 .. 1e-10 s past it,
+`scipy.stats.linregress` of clock-to-Q against ln(offset) on the longest run of small offsets whose
+residuals all stay under 1 ps (the linear region); the worse of the D edges run is used.
+T0 = 2 exp(a / tau) (both sides of the balance point). MTBF = exp(t_r / tau) / (T0 f_clk f_data) with
+f_clk = {F_CLK / 1e6:.0f} MHz, f_data = {F_DATA / 1e6:.0f} MHz, t_r = (N-1)(T - t_setup) - (N-2) t_clk→Q.
+Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power with CLK high,
+averaged over Q = 0 and Q = 1.
+
+"""
+    if produced_by:
+        head += "The numbers below were produced by:\n\n```sh\n" + "\n".join(produced_by) + "\n```\n\n"
+    head += "## Against the design targets (extracted netlists)\n\n"
+    body = targets(ours) + ([f"Notes:\n"] + [f"- {n}" for n in notes] + [""] if notes else [])
+    for corner in CORNERS:
+        body += corner_table(ours, corner) + sync_rows(corner)
+    return head + "\n".join(body)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--ours", default="irqsync_dff_x1")
+    ap.add_argument("--produced-by", action="append", default=[], help="command line to quote (repeatable)")
+    ap.add_argument("--note", action="append", default=[], help="a finding to list under the targets")
+    a = ap.parse_args(argv)
+    REPORT.write_text(text(a.ours, a.produced_by, a.note))
+    print(f"[report] {REPORT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

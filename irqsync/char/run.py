@@ -1,0 +1,212 @@
+"""Characterise flops/synchronisers at the three corners on extracted netlists; results as JSON.
+
+    python -m irqsync.char [--corner typ ...] [--cells irqsync_dff_x1 ...] [--no-ref] [--quick]
+
+For each cell and corner, build/char/<label>__<corner>.json holds: settled clock-to-Q, setup/hold
+(nominal 50 ps slews), max toggle rate, tau (D rise and fall) with its fit, energy per clock (D
+static / toggling), leakage, pin capacitances, and for our cells the Liberty tables: clock-to-Q and
+transition over CLK slew x load, setup/hold over D slew x CLK slew, and for an async pin the clear
+(preset) arc, recovery and removal. The reference sg13g2_dfrbp_1 runs in the same invocation, as
+its Magic extraction (label sg13g2_dfrbp_1) and, with --ref-sch, its kit netlist (sg13g2_dfrbp_1[sch]), without
+tables. Every ngspice run is one process; all run in parallel up to the core count (JOBS).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from itertools import product
+from pathlib import Path
+
+from irqsync.char import bench as B
+from irqsync.char import measure as M
+from irqsync.verify.drc import ROOT
+from irqsync.verify.pex import KIT_REF, PEX_DIR, built_cells, extract
+
+CHAR_DIR = ROOT / "build" / "char"
+# Liberty table axes (ns / pF), kept small to fit CI time; 20-80 % slews like the kit Liberty
+DELAY_SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)
+LOADS = (0.001e-12, 0.005e-12, 0.02e-12)
+CONSTR_SLEWS = (0.05e-9, 0.3e-9)
+
+
+def flop_cells() -> list[str]:
+    """Built cells with CLK, a data pin and an output (flops and synchronisers)."""
+    return [n for n in built_cells() if n.startswith("irqsync_") and
+            any(k in n for k in ("dff", "sync"))]
+
+
+def json_path(label: str, corner: str) -> Path:
+    return CHAR_DIR / f"{label}__{corner}.json"
+
+
+def _tables(cell, corner, ex) -> dict:
+    """Futures of every Liberty table entry (submitted to ex)."""
+    f = {}
+    for v1, (i, s), (j, c) in product((1, 0), enumerate(DELAY_SLEWS), enumerate(LOADS)):
+        f[("delay", v1, i, j)] = ex.submit(M.clk_to_q, cell, corner, v1, s, c)
+    for kind, v1, (i, sd), (j, sc) in product(("setup", "hold"), (1, 0), enumerate(CONSTR_SLEWS),
+                                              enumerate(CONSTR_SLEWS)):
+        f[(kind, v1, i, j)] = ex.submit(M.setup_hold, cell, corner, v1, kind, sc, sd)
+    if cell.async_pin:
+        for (i, s), (j, c) in product(enumerate(DELAY_SLEWS), enumerate(LOADS)):
+            f[("clear", i, j)] = ex.submit(M.clear_arc, cell, corner, s, c)
+        for kind, (i, sa), (j, sc) in product(("recovery", "removal"), enumerate(CONSTR_SLEWS),
+                                              enumerate(CONSTR_SLEWS)):
+            f[(kind, i, j)] = ex.submit(M.recovery_removal, cell, corner, kind, sc, sa)
+        f["cap_async"] = ex.submit(M.async_cap, cell, corner)
+    return f
+
+
+def _grid(f, key, n_i, n_j, field=None):
+    return [[(f[(*key, i, j)].result()[field] if field else f[(*key, i, j)].result()) * 1.0
+             for j in range(n_j)] for i in range(n_i)]
+
+
+def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges, ex) -> dict:
+    """All measurements of one cell at one corner (submitted to the shared pool ex). With tables,
+    the nominal setup/hold (50 ps slews) are the tables' first entries, not separate searches."""
+    f = {"cq1": ex.submit(M.clk_to_q, cell, corner, 1), "cq0": ex.submit(M.clk_to_q, cell, corner, 0),
+         "static": ex.submit(M.energy, cell, corner, False),
+         "toggling": ex.submit(M.energy, cell, corner, True)}
+    tf = _tables(cell, corner, ex) if tables else {}
+    for v1, e in ((1, "rise"), (0, "fall")):
+        for kind in ("setup", "hold") if tables else ("setup",):
+            f[f"{kind}_{e}"] = tf.get((kind, v1, 0, 0)) or ex.submit(M.setup_hold, cell, corner, v1, kind)
+    if not quick:
+        f["toggle"] = ex.submit(M.max_toggle, cell, corner)
+        if cell.n == 1:          # tau is a property of one flop stage
+            for e in tau_edges:
+                f[f"tau_{e}"] = ex.submit(M.tau, cell, corner, int(e == "rise"))
+    r = {k: v.result() for k, v in f.items()}
+    vdd = B.CORNERS[corner][1]
+    out = {"cell": cell.name, "view": cell.view, "label": cell.label, "corner": corner, "vdd": vdd,
+           "temp": B.CORNERS[corner][2], "stages": cell.n, "ports": cell.ports,
+           "data_pin": cell.data, "out_pin": cell.out, "async_pin": cell.async_pin,
+           "clkq_rise": r["cq1"]["cq"], "clkq_fall": r["cq0"]["cq"],
+           "tran_rise": r["cq1"]["tr"], "tran_fall": r["cq0"]["tr"],
+           **{k: r[k] for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") if k in r},
+           "energy_static": r["static"]["e_per_clock"], "energy_toggling": r["toggling"]["e_per_clock"],
+           "e_clk_rise": r["static"]["e_clk_rise"], "e_clk_fall": r["static"]["e_clk_fall"],
+           "leakage": r["static"]["leakage"], "leakage_states": r["static"]["leak"],
+           "cap_clk": r["static"]["cap_clk"], "cap_d": r["toggling"]["cap_d"]}
+    if "toggle" in r:
+        out["max_toggle"] = r["toggle"]
+    taus = [r[k] for k in ("tau_rise", "tau_fall") if k in r]
+    if taus:
+        out.update({k: r[k] for k in ("tau_rise", "tau_fall") if k in r})
+        worst = max(taus, key=lambda t: t["tau"])
+        t_su = max(out["setup_rise"], out["setup_fall"])
+        t_cq = max(out["clkq_rise"], out["clkq_fall"])
+        out["tau"], out["T0"] = worst["tau"], worst["T0"]
+        out["mtbf"] = {str(n): M.mtbf(worst["tau"], worst["T0"], n, t_su, t_cq) for n in (2, 3)}
+    if tables:
+        nd, nl, nc = len(DELAY_SLEWS), len(LOADS), len(CONSTR_SLEWS)
+        t = {"delay_slews": DELAY_SLEWS, "loads": LOADS, "constr_slews": CONSTR_SLEWS}
+        for v1, e in ((1, "rise"), (0, "fall")):
+            t[f"cell_{e}"] = _grid(tf, ("delay", v1), nd, nl, "cq")
+            t[f"{e}_transition"] = _grid(tf, ("delay", v1), nd, nl, "tr")
+            t[f"{e}_power"] = _grid(tf, ("delay", v1), nd, nl, "internal")
+            for kind in ("setup", "hold"):
+                t[f"{kind}_{e}"] = _grid(tf, (kind, v1), nc, nc)
+        if cell.async_pin:
+            for fld, name in (("delay", "async_delay"), ("tr", "async_transition"), ("internal", "async_power")):
+                t[name] = _grid(tf, ("clear",), nd, nl, fld)
+            for kind in ("recovery", "removal"):
+                t[kind] = _grid(tf, (kind,), nc, nc)
+            out["cap_async"] = tf["cap_async"].result()
+        out["tables"] = t
+    return out
+
+
+def _clean(x):
+    """JSON-safe (NaN -> None)."""
+    if isinstance(x, float) and math.isnan(x):
+        return None
+    if isinstance(x, dict):
+        return {k: _clean(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_clean(v) for v in x]
+    return x
+
+
+class Progress:
+    """One status line (stderr) every few seconds: jobs done, ngspice runs, elapsed time."""
+
+    def __init__(self, total: int):
+        self.total, self.done, self.t0 = total, 0, time.time()
+        self._stop = threading.Event()
+        self._th = threading.Thread(target=self._loop, daemon=True)
+        self._th.start()
+
+    def line(self) -> str:
+        w = 30
+        k = int(w * self.done / max(1, self.total))
+        return (f"[char] [{'#' * k}{'.' * (w - k)}] {self.done}/{self.total} cell-corners, "
+                f"{B.RUNS[0]} ngspice runs, {time.time() - self.t0:.0f} s")
+
+    def _loop(self):
+        tty = sys.stderr.isatty()
+        while not self._stop.wait(2.0 if tty else 30.0):
+            print(("\r" if tty else "") + self.line(), end="" if tty else "\n", file=sys.stderr, flush=True)
+
+    def step(self, what: str):
+        self.done += 1
+        print(f"\r{self.line()}  {what} done", file=sys.stderr, flush=True)
+
+    def stop(self):
+        self._stop.set()
+
+
+def run(cells: list[str], corners: list[str], ref: bool, ref_sch: bool, quick: bool, tau_edges,
+        tables: bool = True) -> list[Path]:
+    need = [c for c in cells + ([KIT_REF] if ref else []) if not (PEX_DIR / f"{c}.spice").exists()]
+    for c in need:
+        extract(c)
+    jobs = [(B.Cell(c), tables) for c in cells]
+    if ref:
+        jobs.append((B.Cell(KIT_REF), False))
+    if ref_sch:
+        jobs.append((B.Cell(KIT_REF, "sch"), False))
+    CHAR_DIR.mkdir(parents=True, exist_ok=True)
+    prog = Progress(len(jobs) * len(corners))
+    written = []
+    # threads only wait on ngspice processes; the semaphore in bench caps the concurrent runs
+    with ThreadPoolExecutor(4096) as ex, ThreadPoolExecutor(len(jobs) * len(corners)) as top:
+        def one(job, corner):
+            cell, tables = job
+            res = characterise(cell, corner, tables, quick, tau_edges, ex)
+            p = json_path(cell.label, corner)
+            old = json.loads(p.read_text()) if p.exists() else {}   # keep tau/toggle of a --quick re-run
+            p.write_text(json.dumps(_clean({**old, **res}), indent=1))
+            prog.step(f"{cell.label} {corner}")
+            return p
+        futs = [top.submit(one, j, c) for c in corners for j in jobs]
+        written = [f.result() for f in futs]
+    prog.stop()
+    return written
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append", choices=list(B.CORNERS))
+    ap.add_argument("--cells", nargs="*", help="default: every built flop/synchroniser")
+    ap.add_argument("--no-ref", action="store_true", help=f"skip the reference {KIT_REF}")
+    ap.add_argument("--ref-sch", action="store_true", help=f"also {KIT_REF} from its kit netlist")
+    ap.add_argument("--quick", action="store_true", help="no toggle and tau searches")
+    ap.add_argument("--no-tables", action="store_true", help="no Liberty tables (report figures only)")
+    ap.add_argument("--tau-edges", default="rise,fall", help="D edges for tau: rise, fall or rise,fall")
+    a = ap.parse_args(argv)
+    cells = a.cells if a.cells is not None else flop_cells()
+    for p in run(cells, a.corner or list(B.CORNERS), not a.no_ref, a.ref_sch, a.quick,
+                 a.tau_edges.split(","), not a.no_tables):
+        print(f"CHAR {p.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,246 @@
+"""Liberty (NLDM) per cell and corner from our own ngspice characterisation.
+
+    python -m irqsync.views.liberty [--corner typ ...] [cells...]     # default: every built cell
+
+A flop/synchroniser's numbers come from build/char/<cell>__<corner>.json (python -m irqsync.char);
+tie cells get a measured leakage (ngspice .op on the extraction), fill and tap cells have no
+devices and get leakage 0. Units follow the kit Liberty: ns, pF, pW, pJ (= pF V^2) for energy.
+Writes cells/<name>/<name>__<corner>.lib, e.g. irqsync_dff_x1__typ_1p20V_25C.lib.
+
+An N-stage synchroniser is N ff groups (IQ1 <- D, IQ2 <- IQ1, ...) sharing CLK and the async pin;
+Q is the last one. Its setup/hold/recovery/removal are those of stage 1 seen at Q after N edges.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from irqsync.char import bench as B
+from irqsync.char.spice import corner_header, load_subckt, measurements, run_deck
+from irqsync.verify.drc import GDS_DIR, ROOT, boundary, kit_gds
+from irqsync.verify.pex import PEX_DIR, built_cells, extract
+
+NS, PF, PW, PJ = 1e9, 1e12, 1e12, 1e12
+TIE_PINS = {"irqsync_tiehi": ("L_HI", "1"), "irqsync_tielo": ("L_LO", "0")}
+
+
+def lib_path(name: str, corner: str) -> Path:
+    return ROOT / "cells" / name / f"{name}__{B.LIB_CORNER[corner]}.lib"
+
+
+def area_um2(name: str) -> float:
+    ly = db.Layout()
+    ly.read(str(kit_gds() if name.startswith("sg13g2_") else GDS_DIR / f"{name}.gds"))
+    return boundary(ly.cell(name)).area()
+
+
+def fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def vec(xs, scale) -> str:
+    return ", ".join(fmt(x * scale) for x in xs)
+
+
+def table(kind: str, template: str, i1, i2, vals, s1, s2, scale, ind: str) -> list[str]:
+    rows = ", \\\n".join(f'{ind}    "{vec(r, scale)}"' for r in vals)
+    return [f"{ind}{kind} ({template}) {{", f'{ind}  index_1 ("{vec(i1, s1)}");',
+            f'{ind}  index_2 ("{vec(i2, s2)}");', f"{ind}  values ( \\", rows + " \\", f"{ind}  );",
+            f"{ind}}}"]
+
+
+def header(lib_name: str, corner: str, t: dict | None) -> list[str]:
+    _, vdd, temp = B.CORNERS[corner]
+    out = [f"library ({lib_name}) {{",
+           '  comment : "irqsync-macro: characterised with ngspice on Magic RC extractions '
+           'by python -m irqsync.char, then python -m irqsync.views.liberty";',
+           "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
+           '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
+           '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
+           "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+           "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;",
+           "  default_output_pin_cap : 0;", "  default_leakage_power_density : 0;",
+           "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
+           "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
+           *[f"  slew_{e}_threshold_pct_{d} : {int(round(v * 100))};"
+             for e, v in (("lower", B.SLEW_LO), ("upper", B.SLEW_HI)) for d in ("fall", "rise")],
+           "  slew_derate_from_library : 1;",
+           f"  nom_process : 1;", f"  nom_temperature : {fmt(temp)};", f"  nom_voltage : {fmt(vdd)};",
+           f"  operating_conditions ({lib_name.split('__')[-1]}) {{",          # one name per corner: libs merge
+           f"    process : 1;", f"    temperature : {fmt(temp)};", f"    voltage : {fmt(vdd)};", "  }",
+           f"  default_operating_conditions : {lib_name.split('__')[-1]};"]
+    if t:
+        nd, nl, nc = len(t["delay_slews"]), len(t["loads"]), len(t["constr_slews"])
+        out += [f"  default_max_transition : {fmt(max(t['delay_slews']) * NS)};",
+                f"  lu_table_template (delay_{nd}x{nl}) {{", "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;",
+                f'    index_1 ("{vec(t["delay_slews"], NS)}");', f'    index_2 ("{vec(t["loads"], PF)}");',
+                "  }", f"  power_lut_template (power_{nd}x{nl}) {{",
+                "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+                f'    index_1 ("{vec(t["delay_slews"], NS)}");', f'    index_2 ("{vec(t["loads"], PF)}");',
+                "  }", f"  lu_table_template (constraint_{nc}x{nc}) {{",
+                "    variable_1 : constrained_pin_transition;", "    variable_2 : related_pin_transition;",
+                f'    index_1 ("{vec(t["constr_slews"], NS)}");', f'    index_2 ("{vec(t["constr_slews"], NS)}");',
+                "  }"]
+    return out
+
+
+# ------------------------------------------------------------------ sequential cells
+def _when(pins: list[str], values: dict[str, int]) -> str:
+    return "&".join(p if values[p] else f"!{p}" for p in pins)
+
+
+def seq_cell(c: dict, area: float) -> list[str]:
+    t = c["tables"]
+    nd, nl, nc = len(t["delay_slews"]), len(t["loads"]), len(t["constr_slews"])
+    dly, pwr, con = f"delay_{nd}x{nl}", f"power_{nd}x{nl}", f"constraint_{nc}x{nc}"
+    D, Q, A, n = c["data_pin"], c["out_pin"], c["async_pin"], c["stages"]
+    preset = A == "SET_B"
+    i6, i8 = " " * 6, " " * 8
+    states = {k: float(v) for k, v in c["leakage_states"].items()}
+    out = [f"  cell ({c['cell']}) {{", f"    area : {fmt(area)};",
+           f"    cell_leakage_power : {fmt(c['leakage'] * PW)};"]
+    pins = ["CLK", D] + ([A] if A else [])
+    for dv, w in sorted(states.items()):
+        vals = {"CLK": 1, D: int(dv), **({A: 1} if A else {})}
+        out += ["    leakage_power () {", f"      value : {fmt(w * PW)};",
+                f'      when : "{_when(pins, vals)}";', "    }"]
+    for k in range(1, n + 1):
+        src = D if k == 1 else f"IQ{k - 1}"
+        out += [f"    ff (IQ{k}, IQN{k}) {{", f'      next_state : "{src}";', '      clocked_on : "CLK";']
+        if A:
+            out.append(f'      {"preset" if preset else "clear"} : "!{A}";')
+        out.append("    }")
+    # CLK
+    out += ["    pin (CLK) {", '      direction : "input";', "      clock : true;",
+            f"      capacitance : {fmt(c['cap_clk'] * PF)};", "      internal_power () {",
+            f"        rise_power (scalar) {{ values (\"{fmt(c['e_clk_rise'] * PJ)}\"); }}",
+            f"        fall_power (scalar) {{ values (\"{fmt(c['e_clk_fall'] * PJ)}\"); }}",
+            "      }", "    }"]
+    # D: setup / hold
+    out += [f"    pin ({D}) {{", '      direction : "input";', '      nextstate_type : "data";',
+            f"      capacitance : {fmt(c['cap_d'] * PF)};"]
+    for kind in ("setup", "hold"):
+        out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {kind}_rising;"]
+        for e in ("rise", "fall"):
+            out += table(f"{e}_constraint", con, t["constr_slews"], t["constr_slews"],
+                         t[f"{kind}_{e}"], NS, NS, NS, i8)
+        out.append(f"{i6}}}")
+    out.append("    }")
+    # async pin: recovery / removal of its release (a rising edge)
+    if A:
+        out += [f"    pin ({A}) {{", '      direction : "input";',
+                f'      nextstate_type : "{"preset" if preset else "clear"}";',
+                f"      capacitance : {fmt(c['cap_async'] * PF)};"]
+        for kind in ("recovery", "removal"):
+            out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {kind}_rising;",
+                    *table("rise_constraint", con, t["constr_slews"], t["constr_slews"], t[kind],
+                           NS, NS, NS, i8), f"{i6}}}"]
+        out.append("    }")
+    # Q
+    out += [f"    pin ({Q}) {{", '      direction : "output";', f'      function : "IQ{n}";',
+            f"      max_capacitance : {fmt(max(t['loads']) * PF)};",
+            f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_sense : non_unate;",
+            f"{i8}timing_type : rising_edge;"]
+    for e in ("rise", "fall"):
+        out += table(f"cell_{e}", dly, t["delay_slews"], t["loads"], t[f"cell_{e}"], NS, PF, NS, i8)
+        out += table(f"{e}_transition", dly, t["delay_slews"], t["loads"], t[f"{e}_transition"],
+                     NS, PF, NS, i8)
+    out.append(f"{i6}}}")
+    if A:
+        e = "rise" if preset else "fall"
+        out += [f"{i6}timing () {{", f'{i8}related_pin : "{A}";',
+                f"{i8}timing_sense : {'negative_unate' if preset else 'positive_unate'};",
+                f"{i8}timing_type : {'preset' if preset else 'clear'};",
+                *table(f"cell_{e}", dly, t["delay_slews"], t["loads"], t["async_delay"], NS, PF, NS, i8),
+                *table(f"{e}_transition", dly, t["delay_slews"], t["loads"], t["async_transition"],
+                       NS, PF, NS, i8), f"{i6}}}"]
+    out += [f"{i6}internal_power () {{", f'{i8}related_pin : "CLK";']
+    for e in ("rise", "fall"):
+        out += table(f"{e}_power", pwr, t["delay_slews"], t["loads"], t[f"{e}_power"], NS, PF, PJ, i8)
+    out.append(f"{i6}}}")
+    if A:
+        e = "rise" if preset else "fall"
+        out += [f"{i6}internal_power () {{", f'{i8}related_pin : "{A}";',
+                *table(f"{e}_power", pwr, t["delay_slews"], t["loads"], t["async_power"], NS, PF, PJ, i8),
+                f"{i6}}}"]
+    out += ["    }", "  }"]
+    return out
+
+
+# ------------------------------------------------------------------ physical-only cells
+def device_count(name: str) -> int:
+    _, body = load_subckt(PEX_DIR / f"{name}.spice", name)
+    return sum(1 for ln in body.splitlines() if ln[:1] in "Xx")
+
+
+def tie_leakage(name: str, corner: str) -> float:
+    """Supply power (W) of a tie cell with its output open, from a .op on its extraction."""
+    ports, body = load_subckt(PEX_DIR / f"{name}.spice", name)
+    vdd = B.CORNERS[corner][1]
+    conn = " ".join(p.lower() if p.upper() in ("VDD", "VSS") else "out" for p in ports)
+    deck = "\n".join([f"* {name} leakage", corner_header(corner), body, f"VVDD vdd 0 {vdd}", "VVSS vss 0 0",
+                      f"XDUT {conn} {name}", ".tran 1p 2n", ".meas tran ivdd AVG i(VVDD) FROM=1n TO=2n",
+                      ".end", ""])
+    log, _ = run_deck(deck)
+    m = measurements(log)
+    if "ivdd" not in m:
+        raise RuntimeError(f"{name} {corner}: leakage run failed\n{log[-1500:]}")
+    return -m["ivdd"] * vdd
+
+
+def physical_cell(name: str, corner: str, area: float) -> list[str]:
+    n_dev = device_count(name)
+    out = [f"  cell ({name}) {{", f"    area : {fmt(area)};"]
+    if name in TIE_PINS:
+        pin, func = TIE_PINS[name]
+        out += [f"    cell_leakage_power : {fmt(tie_leakage(name, corner) * PW)};",
+                f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{func}";', "    }"]
+    else:
+        if n_dev:
+            raise ValueError(f"{name}: {n_dev} devices in a fill/tap extraction")
+        out += ["    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
+        if "fill" in name:
+            out.append("    is_filler_cell : true;")
+    return out + ["  }"]
+
+
+def write(name: str, corner: str) -> Path | None:
+    """Write one Liberty; None for a sequential cell not yet characterised at this corner."""
+    lib_name = f"{name}__{B.LIB_CORNER[corner]}"
+    area = area_um2(name)
+    if name in TIE_PINS or any(k in name for k in ("fill", "tap")):
+        if not (PEX_DIR / f"{name}.spice").exists():
+            extract(name)
+        body, t = physical_cell(name, corner, area), None
+    else:
+        j = ROOT / "build" / "char" / f"{name}__{corner}.json"
+        if not j.exists():
+            return None
+        c = json.loads(j.read_text())
+        t = c["tables"]
+        body = seq_cell(c, area)
+    p = lib_path(name, corner)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text("\n".join(header(lib_name, corner, t) + body + ["}", ""]))
+    return p
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append", choices=list(B.CORNERS))
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    for name in a.cells or [n for n in built_cells() if n.startswith("irqsync_")]:
+        for corner in a.corner or list(B.CORNERS):
+            p = write(name, corner)
+            print(f"LIB {name:24s} {corner:5s} -> " + (str(p.relative_to(ROOT)) if p else "not characterised"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+"""Extraction, characterisation helpers and the Liberty views (the CI-time part; `make char` is the
+full characterisation).
+
+- every built cell (and the kit's sg13g2_dfrbp_1) extracts with Magic into a subckt whose ports
+  are the cell's pins;
+- OpenSTA reads every committed Liberty with no warning, and finds the cell in it;
+- one arc re-simulated on a fresh extraction lies within 10 % of the committed Liberty's value;
+- the tau fit, the search and the MTBF formula on inputs with known answers.
+"""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from irqsync.char import measure as M
+from irqsync.char.bench import CORNERS, Cell
+from irqsync.verify import pex
+from irqsync.verify.drc import ROOT
+from irqsync.verify.lvs import subckt
+
+LIBS = sorted((ROOT / "cells").glob("*/*__*.lib"))
+
+
+def cdl_pins(name: str) -> set[str]:
+    p = ROOT / "cells" / name / f"{name}.cdl"
+    return set(subckt(p.read_text(), name)[0])
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    out = tmp_path_factory.mktemp("pex")
+    cells = pex.built_cells() + [pex.KIT_REF]
+    assert "irqsync_dff_x1" in cells, "run `make cells` first"
+    return {c: pex.extract(c, out) for c in cells}
+
+
+def test_every_cell_extracts_with_its_pins(extracted):
+    for name, path in extracted.items():
+        m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", path.read_text(), re.M | re.I)
+        assert m, f"{name}: no .subckt in {path}"
+        ports = set(m.group(1).split())
+        if name.startswith("irqsync_"):
+            assert ports == cdl_pins(name), f"{name}: extracted ports {ports} vs CDL pins"
+        else:
+            assert ports == {"CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"}
+
+
+def test_flop_extraction_has_parasitics(extracted):
+    text = extracted["irqsync_dff_x1"].read_text()
+    assert len(re.findall(r"^X\S*\s.*sg13_lv_[np]mos", text, re.M)) == 24
+    assert re.search(r"^R", text, re.M) and re.search(r"^C", text, re.M)
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=[p.name for p in LIBS])
+def test_opensta_reads_liberty_without_warning(lib, tmp_path):
+    cell = lib.name.split("__")[0]
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {lib}\nputs \"FOUND [get_name [get_lib_cells */{cell}]]\"\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0, log
+    assert not re.search(r"warning|error", log, re.I), log
+    assert f"FOUND {cell}" in log
+
+
+def test_every_characterised_corner_has_a_liberty():
+    assert LIBS, "no Liberty committed"
+    for name in ("irqsync_dff_x1", "irqsync_tap", "irqsync_tiehi", "irqsync_tielo", "irqsync_fill_1"):
+        assert (ROOT / "cells" / name / f"{name}__typ_1p20V_25C.lib").exists(), name
+
+
+def lib_table(text: str, group: str, pin: str, related: str) -> tuple[list[float], list[float], np.ndarray]:
+    """index_1, index_2 and values of `group` in the timing arc related_pin -> pin."""
+    pin_txt = text[text.index(f"pin ({pin})"):]
+    arc = pin_txt[pin_txt.index(f'related_pin : "{related}"'):]
+    g = arc[arc.index(f"{group} ("):]
+    nums = lambda s: [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]  # noqa: E731
+    i1 = nums(re.search(r'index_1 \("([^"]*)"\)', g).group(1))
+    i2 = nums(re.search(r'index_2 \("([^"]*)"\)', g).group(1))
+    body = re.search(r"values \((.*?)\);", g, re.S).group(1)
+    vals = np.array([nums(r) for r in re.findall(r'"([^"]*)"', body)])
+    return i1, i2, vals
+
+
+def test_resimulated_clk_to_q_matches_liberty(extracted, monkeypatch):
+    """cell_rise of irqsync_dff_x1 at typ, middle of the table, against a fresh simulation."""
+    lib = ROOT / "cells" / "irqsync_dff_x1" / "irqsync_dff_x1__typ_1p20V_25C.lib"
+    slews, loads, vals = lib_table(lib.read_text(), "cell_rise", "Q", "CLK")
+    i, j = len(slews) // 2, len(loads) // 2
+    monkeypatch.setattr("irqsync.char.bench.netlist_of", lambda n, v: extracted[n])
+    r = M.clk_to_q(Cell("irqsync_dff_x1"), "typ", 1, slews[i] * 1e-9, loads[j] * 1e-12)
+    sim, table = r["cq"] * 1e9, vals[i][j]
+    assert abs(sim - table) <= 0.10 * table, f"simulated {sim:.4f} ns vs Liberty {table:.4f} ns"
+
+
+def test_tau_fit_recovers_known_tau_and_stops_at_the_bend():
+    offs = np.logspace(-16, -10, 13)
+    tau, a = 40e-12, 100e-12
+    cq = a - tau * np.log(offs)
+    cq[-3:] = cq[-4]                         # settled: clock-to-Q stops growing past 1e-11 s
+    f = M.fit_tau(offs, cq)
+    assert f["tau"] == pytest.approx(tau, rel=1e-6)
+    assert f["n_fit"] == 10 and f["resid_max"] < 1e-15
+    assert f["T0"] == pytest.approx(2 * math.exp(a / tau), rel=1e-6)
+
+
+def test_search_brackets_the_threshold():
+    lo, hi = M.search(lambda x: x >= 0.123, 0.0, 1.0, 1e-6, k=3)
+    assert lo < 0.123 <= hi and hi - lo <= 1e-6
+    with pytest.raises(RuntimeError):
+        M.search(lambda x: True, 0.0, 1.0, 1e-3)
+
+
+def test_mtbf_grows_with_stages_by_the_resolution_time():
+    tau, T0, t_su, t_cq = 40e-12, 1e-10, 50e-12, 200e-12
+    m2, m3 = (M.mtbf(tau, T0, n, t_su, t_cq) for n in (2, 3))
+    T = 1 / M.F_CLK
+    assert m2 == pytest.approx(math.exp((T - t_su) / tau) / (T0 * M.F_CLK * M.F_DATA))
+    assert m3 / m2 == pytest.approx(math.exp((T - t_su - t_cq) / tau))
+
+
+def test_corners_match_the_kit_liberty_names():
+    assert {k: v[1:] for k, v in CORNERS.items()} == {"typ": (1.2, 25.0), "slow": (1.08, 125.0),
+                                                        "fast": (1.32, -40.0)}

@@ -13,13 +13,13 @@ Liberty and the SPEF, OpenROAD `write_cdl` (kit CDL + ours), the kit's KLayout L
 | cores | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |
 |---|---|---|---|---|---|---|---|
 | 2 | 57.0 | 160.0 | 7.7 | 94.2 | 0 | netlists match | NO |
-| 8 | 60.0 | 155.9 | 7.3 | 87.6 | 0 | netlists match | NO |
+| 8 | 245.5 | 484.4 | 30.8 | 190.3 | 0 | netlists match | NO |
 
 Problems of the 8-core run: no clocked cell of ours in the block, so none is timed.
 
 - Cells of ours: `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`.
-- Macro: irqsync_bank_2x2l left out: `-m irqsync.macro --channels 2 --depth 2 --reset low --out build/block/macro` failed: error: /work/main/build/gds/irqsync_rstsync2_l.gds: leaf cell irqsync_rstsync2_l not built (python -m irqsync.cells irqsync_rstsync2_l).
-- Left out (views missing): `irqsync_dff_x1` (no slow, fast); `irqsync_dff_x2` (no typ, slow, fast); `irqsync_redge` (no lef, gds, typ, slow, fast); `irqsync_rstsync2_h` (no lef, gds, typ, slow, fast); `irqsync_rstsync2_l` (no lef, gds, typ, slow, fast); `irqsync_rstsync3_h` (no lef, gds, typ, slow, fast); `irqsync_rstsync3_l` (no lef, gds, typ, slow, fast); `irqsync_sync2r_x1` (no typ, slow, fast); `irqsync_sync2r_x2` (no typ, slow, fast); `irqsync_sync2s_x1` (no typ, slow, fast); `irqsync_sync2s_x2` (no typ, slow, fast); `irqsync_sync3r_x1` (no typ, slow, fast); `irqsync_sync3r_x2` (no typ, slow, fast); `irqsync_sync3s_x1` (no typ, slow, fast); `irqsync_sync3s_x2` (no typ, slow, fast); `irqsync_togglesync` (no lef, gds, typ, slow, fast).
+- Macro: irqsync_bank_2x2l left out: no typ, slow, fast in build/block/macro.
+- Left out (views missing): `irqsync_dff_x1` (no slow, fast); `irqsync_dff_x2` (no typ, slow, fast); `irqsync_redge` (no lef, gds, typ, slow, fast); `irqsync_rstsync2_h` (no typ, slow, fast); `irqsync_rstsync2_l` (no typ, slow, fast); `irqsync_rstsync3_h` (no typ, slow, fast); `irqsync_rstsync3_l` (no typ, slow, fast); `irqsync_sync2r_x1` (no typ, slow, fast); `irqsync_sync2r_x2` (no typ, slow, fast); `irqsync_sync2s_x1` (no typ, slow, fast); `irqsync_sync2s_x2` (no typ, slow, fast); `irqsync_sync3r_x1` (no typ, slow, fast); `irqsync_sync3r_x2` (no typ, slow, fast); `irqsync_sync3s_x1` (no typ, slow, fast); `irqsync_sync3s_x2` (no typ, slow, fast); `irqsync_togglesync` (no lef, gds, typ, slow, fast).
 
 ## Block
 

@@ -19,7 +19,12 @@ Subckt `irqsync_fill_8 VDD VSS`: 0 transistors (0 NMOS, 0 PMOS), total W 0.00 um
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_fill_8/irqsync_fill_8__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_fill_8__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+
+Leakage (cell_leakage_power): 0.
 
 ## Metastability (tau, MTBF)
 

@@ -6,19 +6,24 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| RST_SYNC_B | not in LEF | - | output | - |
-| CLK | not in LEF | - | input | - |
-| RST_B | not in LEF | - | input | - |
+| RST_SYNC_B | OUTPUT | SIGNAL | output | (-0.145, 1.160) - (0.345, 2.790) |
+| CLK | INPUT | SIGNAL | input | (18.410, 1.600) - (18.910, 1.780) |
+| RST_B | INPUT | SIGNAL | input | (17.390, 1.600) - (17.890, 1.780) |
+| VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (21.120, 4.000) |
+| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (21.120, 1.420) |
 
 ## Schematic
 
-- Subckt `irqsync_rstsync2_l CLK RST_B RST_SYNC_B VDD VSS`: 52 transistors (27 NMOS, 25 PMOS), total W 12.00 um NMOS / 17.76 um PMOS.
+- Subckt `irqsync_rstsync2_l CLK RST_B RST_SYNC_B VDD VSS`: 52 transistors (27 NMOS, 25 PMOS), total W 12.10 um NMOS / 17.31 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.5.
-- CDL header: no PMOS/NMOS ratio or rise/fall statement yet.
+- CDL header: RST_B low: RST_SYNC_B goes low at once, with or without a clock; after RST_B rises, RST_SYNC_B rises on the 2nd rising CLK edge.
+- CDL header: Sizing unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG (pair, write TGs, data and output inverters 0.5u/0.75u; slave 0.36u/0.54u), as the flop and the synchronisers; clock generator as irqsync_sync2r_x1 (NOR2 0.5u N, 0.75u series P; cp inverter 0.5u/1.2u); tie 0.36u diode N / 0.75u P; rst inverter 0.36u/0.54u; rst pull-downs 0.5u.
+- CDL header: Ratio chosen by simulation (python -m irqsync.char.function, typ, 5 fF, 50 ps slews): whole-cell ratio 1.25/1.5/1.75/2.0 gave output slew imbalance +2.9/0.0/-3.1/-4.2 % and async assertion 366/374/401/461 ps: 1.5 balances the slews and keeps the assertion fast. (sweep run before the clock generator was aligned with irqsync_sync2r_x1: NOR2 0.45u N / 1.2u series P, cp 0.5u/0.75u; first 40 lines of the vector set.
+- CDL header: Measured below: final cell.) Measured schematic, typ (mos_tt 1.20 V 25 C): CLK->RST_SYNC_B rise 209.8 ps; RST_B->RST_SYNC_B fall 359.6 ps; output slews rise 53.2 ps, fall 55.0 ps. slow (mos_ss 1.08 V 125 C): CLK->RST_SYNC_B rise 328.3 ps; RST_B->RST_SYNC_B fall 590.6 ps; slews rise 84.7 ps, fall 89.3 ps rise/fall imbalance: output slew rise 3.3 % faster than fall at typ (5.1 % at slow).
 
 ## Size
 
-No LEF yet.
+21.120 x 3.780 um = 79.834 um2 (44 sites of CoreSite 0.48 um), from `irqsync_rstsync2_l.lef`.
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 

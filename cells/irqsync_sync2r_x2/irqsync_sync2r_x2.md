@@ -6,18 +6,24 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | not in LEF | - | output | - |
-| CLK | not in LEF | - | input | - |
-| D | not in LEF | - | input | - |
-| RESET_B | not in LEF | - | input | - |
+| Q | OUTPUT | SIGNAL | output | (0.180, 1.160) - (0.850, 2.790) |
+| CLK | INPUT | SIGNAL | input | (17.900, 1.600) - (18.400, 1.780) |
+| D | INPUT | SIGNAL | input | (13.000, 1.160) - (13.840, 2.790) |
+| RESET_B | INPUT | SIGNAL | input | (16.880, 1.600) - (17.380, 1.780) |
+| VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (20.640, 4.000) |
+| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (20.640, 1.420) |
 
 ## Schematic
 
-No CDL schematic yet.
+- Subckt `irqsync_sync2r_x2 CLK D RESET_B Q VDD VSS`: 52 transistors (27 NMOS, 25 PMOS), total W 12.24 um NMOS / 17.31 um PMOS.
+- Median Wp/Wn of the complementary pairs: 1.5.
+- CDL header: Sizing unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG but the cp driver (2.4).
+- CDL header: Pair, write TGs, data and output inverters 2x unit (0.5u / 0.75u); slave 0.36u / 0.54u; NOR2 0.5u NMOS, 0.75u series PMOS (1.5 per device, 0.75 as a series pair); cp inverter 0.5u / 1.2u (its rise opens the slave TGs' NMOS: Q rise); rst inverter 0.36u / 0.54u; rst pull-downs 0.5u.
+- CDL header: Schematic bench at typ (50 ps 20-80 % clock slew, 5 fF on Q), Q after the last edge: clk->Q rise 212.4 ps, fall 210.7 ps (fall 1 % faster).
 
 ## Size
 
-No LEF yet.
+20.640 x 3.780 um = 78.019 um2 (43 sites of CoreSite 0.48 um), from `irqsync_sync2r_x2.lef`.
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 

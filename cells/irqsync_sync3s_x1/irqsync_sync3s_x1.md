@@ -6,18 +6,24 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | not in LEF | - | output | - |
-| CLK | not in LEF | - | input | - |
-| D | not in LEF | - | input | - |
-| SET_B | not in LEF | - | input | - |
+| Q | OUTPUT | SIGNAL | output | (-0.145, 1.160) - (0.360, 2.790) |
+| CLK | INPUT | SIGNAL | input | (26.655, 1.600) - (27.155, 1.780) |
+| D | INPUT | SIGNAL | input | (21.400, 1.160) - (22.240, 2.790) |
+| SET_B | INPUT | SIGNAL | input | (25.635, 1.600) - (26.135, 1.780) |
+| VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (29.280, 4.000) |
+| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (29.280, 1.420) |
 
 ## Schematic
 
-No CDL schematic yet.
+- Subckt `irqsync_sync3s_x1 CLK D SET_B Q VDD VSS`: 71 transistors (37 NMOS, 34 PMOS), total W 16.68 um NMOS / 23.22 um PMOS.
+- Median Wp/Wn of the complementary pairs: 1.5.
+- CDL header: Sizing unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG but the cp driver (2.4).
+- CDL header: Pair, write TGs, data and output inverters 2x unit (0.5u / 0.75u); slave 0.36u / 0.54u; NOR2 0.5u NMOS, 0.75u series PMOS (1.5 per device, 0.75 as a series pair); cp inverter 0.5u / 1.2u (its rise opens the slave TGs' NMOS: Q rise); set inverter 0.36u / 0.54u; set pull-downs 0.5u.
+- CDL header: Schematic bench at typ (50 ps 20-80 % clock slew, 5 fF on Q), Q after the last edge: clk->Q rise 237.0 ps, fall 210.3 ps (fall 11 % faster).
 
 ## Size
 
-No LEF yet.
+29.280 x 3.780 um = 110.678 um2 (61 sites of CoreSite 0.48 um), from `irqsync_sync3s_x1.lef`.
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 

@@ -6,9 +6,9 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| L_LO | OUTPUT | SIGNAL | output | (0.690, 0.820) - (0.850, 1.420) |
-| VDD | INOUT | POWER | not in model (supply) | (0.000, 3.560) - (1.440, 4.000) |
-| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (1.440, 0.220) |
+| L_LO | OUTPUT | SIGNAL | output | (0.615, 0.820) - (1.105, 1.420) |
+| VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (1.440, 4.000) |
+| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (1.440, 1.420) |
 
 ## Schematic
 
@@ -21,7 +21,13 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_tielo/irqsync_tielo__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_tielo__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| L_LO | output | - | 0 |
+
+Leakage (cell_leakage_power): 16.8313.
 
 ## Metastability (tau, MTBF)
 
