@@ -12,7 +12,7 @@ make test     # the tests: grid checker, rule reader, kit DRC / LVS / XOR sign-o
 
 `.ci/run` calls `make test`.
 
-Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make reports`, `make clean`.
+Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make clean`.
 
 ## Where things are
 
@@ -22,7 +22,9 @@ Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `m
 | `irqsync/layout/` | the 3.78 um row canvas on `klayout.db`: rails, wells, pSD, ties, diffusion columns, gates, contacts, Metal1 |
 | `irqsync/cells/` | cell generators, one module per family (`physical.py`: tap, tie, fill; `flop.py`: flops and synchronisers) |
 | `irqsync/verify/` | grid checker, kit DRC sheet, kit LVS, XOR against every kit cell, damage helpers for fault tests |
-| `irqsync/char/` | ngspice benches (clock-to-Q, tau) |
+| `irqsync/char/` | ngspice benches on Magic RC extractions: clock-to-Q, setup, max toggle, tau, energy, leakage; the functional check against a cycle model (`function.py`) |
+| `irqsync/views/` | LEF, Liberty, datasheet, merge into `lib/`, `reports/cells.md` |
+| `irqsync/macro/`, `irqsync/block/` | the tiler (bank macro) and the ORFS block flow |
 | `cells/<name>/` | each cell's hand-written CDL schematic (and, later, its LEF, Liberty, Verilog, datasheet) |
 | `reports/` | short committed reports: `kit_facts.md`, `m2_pitch.md` |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files copied from elsewhere at test time |
