@@ -45,7 +45,7 @@ PERIOD = 3e-9
 RAMP = 50e-12 / 0.6            # 50 ps 20-80 % slew as a full linear ramp
 CLOAD = 5e-15
 OPTS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
-MAXSTEP = 50e-12
+MAXSTEP = 200e-12
 LOW, HIGH = 0.2, 0.8           # logic thresholds as fractions of VDD; between them is invalid
 
 Bit = Optional[int]            # None = unknown (X)
