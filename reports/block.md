@@ -13,22 +13,22 @@ Liberty and the SPEF, OpenROAD `write_cdl` (kit CDL + ours), the kit's KLayout L
 | cores | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |
 |---|---|---|---|---|---|---|---|
 | 2 | 57.0 | 160.0 | 7.7 | 94.2 | 0 | netlists match | NO |
-| 8 | 245.5 | 484.4 | 30.8 | 190.3 | 0 | netlists match | NO |
+| 8 | 126.2 | 260.8 | 15.7 | 109.1 | 0 | netlists match | NO |
 
 Problems of the 8-core run: no clocked cell of ours in the block, so none is timed.
 
 - Cells of ours: `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`.
 - Macro: irqsync_bank_2x2l left out: no typ, slow, fast in build/block/macro.
-- Left out (views missing): `irqsync_dff_x1` (no slow, fast); `irqsync_dff_x2` (no typ, slow, fast); `irqsync_redge` (no lef, gds, typ, slow, fast); `irqsync_rstsync2_h` (no typ, slow, fast); `irqsync_rstsync2_l` (no typ, slow, fast); `irqsync_rstsync3_h` (no typ, slow, fast); `irqsync_rstsync3_l` (no typ, slow, fast); `irqsync_sync2r_x1` (no typ, slow, fast); `irqsync_sync2r_x2` (no typ, slow, fast); `irqsync_sync2s_x1` (no typ, slow, fast); `irqsync_sync2s_x2` (no typ, slow, fast); `irqsync_sync3r_x1` (no typ, slow, fast); `irqsync_sync3r_x2` (no typ, slow, fast); `irqsync_sync3s_x1` (no typ, slow, fast); `irqsync_sync3s_x2` (no typ, slow, fast); `irqsync_togglesync` (no lef, gds, typ, slow, fast).
+- Left out (views missing): `irqsync_dff_x1` (no fast); `irqsync_dff_x2` (no typ, slow, fast); `irqsync_redge` (no lef, gds, typ, slow, fast); `irqsync_rstsync2_h` (no typ, slow, fast); `irqsync_rstsync2_l` (no typ, slow, fast); `irqsync_rstsync3_h` (no typ, slow, fast); `irqsync_rstsync3_l` (no typ, slow, fast); `irqsync_sync2r_x1` (no typ, slow, fast); `irqsync_sync2r_x2` (no typ, slow, fast); `irqsync_sync2s_x1` (no typ, slow, fast); `irqsync_sync2s_x2` (no typ, slow, fast); `irqsync_sync3r_x1` (no typ, slow, fast); `irqsync_sync3r_x2` (no typ, slow, fast); `irqsync_sync3s_x1` (no typ, slow, fast); `irqsync_sync3s_x2` (no typ, slow, fast); `irqsync_togglesync` (no lef, gds, typ, slow, fast).
 
 ## Block
 
-- Instances in `6_final.def`: 17 cells (7 ours, 10 kit), plus 649 kit fill cells.
+- Instances in `6_final.def`: 17 cells (7 ours, 10 kit), plus 651 kit fill cells.
 - Design area 214.0 um^2, utilisation 2.0 % of the 100 um core (ORFS `6_report.log`).
-- Worst setup slack at a 2.0 ns clock: typ 0.968 ns, slow 0.655 ns; worst hold slack: typ 0.287 ns, slow 0.452 ns.
+- Worst setup slack at a 2.0 ns clock: typ 0.969 ns, slow 0.656 ns; worst hold slack: typ 0.288 ns, slow 0.453 ns.
 - Row abutment (`6_final.def`): 2 of 7 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_xor2_1, `u_irqsync_tielo` | sg13g2_xor2_1.
 
-Masters in `6_final.def`: irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, sg13g2_buf_1 x2, sg13g2_buf_4 x3, sg13g2_dfrbpq_1 x2, sg13g2_fill_1 x7, sg13g2_fill_2 x8, sg13g2_fill_4 x7, sg13g2_fill_8 x627, sg13g2_xor2_1 x3.
+Masters in `6_final.def`: irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, sg13g2_buf_1 x2, sg13g2_buf_4 x3, sg13g2_dfrbpq_1 x2, sg13g2_fill_1 x9, sg13g2_fill_2 x9, sg13g2_fill_4 x6, sg13g2_fill_8 x627, sg13g2_xor2_1 x3.
 
 ## Our clocked cells on timing paths
 
