@@ -18,6 +18,7 @@ from pathlib import Path
 
 import pytest
 
+from irqsync.kit import rules
 from irqsync.views import datasheet, merge
 from irqsync.views.lef import pininfo
 
@@ -359,7 +360,7 @@ def test_datasheet_without_characterisation_says_so(tmp_path):
     assert "Q <= D at posedge CLK" in page and "| CLK | INPUT | SIGNAL | input |" in page
     assert "24 transistors (12 NMOS, 12 PMOS)" in page and "PMOS/NMOS ratio 1.5" in page
     w = float(re.search(r"SIZE ([\d.]+) BY", (d / f"{d.name}.lef").read_text()).group(1))
-    assert f"{w:.3f} x 3.780 um" in page and f"{round(w / 0.48)} sites" in page
+    assert f"{w:.3f} x 3.780 um" in page and f"{round(w / rules.site().width)} sites" in page
     assert not (d / f"{d.name}.png").exists()
 
 
