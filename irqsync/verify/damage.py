@@ -1,9 +1,11 @@
-"""Small, pure-ish layout damage helpers for fault tests.
+"""Small, pure-ish damage helpers for fault tests (layouts, and one for Liberty text).
 
 Each helper edits the given klayout Layout in place (callers work on a copy read from a GDS, never
 on the source file) and returns what it changed. Distances are in um; layers come from the kit.
 """
 from __future__ import annotations
+
+import re
 
 import klayout.db as db
 
@@ -99,3 +101,16 @@ def remove_pin_contacts(ly: db.Layout, cell: db.Cell, pin: str) -> int:
             shapes.erase(s)
             n += 1
     return n
+
+
+def halve_liberty_delay(text: str, pin: str, related: str, table: str) -> str:
+    """Liberty TEXT with every value of TABLE (e.g. cell_rise) in the timing group related_pin
+    RELATED -> output PIN halved; the rest of the file is unchanged."""
+    p = text.index(f"pin ({pin})")
+    t = text.index(f'related_pin : "{related}"', p)
+    g = text.index(f"{table} (", t)
+    start = text.index("values (", g)
+    end = text.index(");", start)
+    halved = re.sub(r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?",
+                    lambda m: f"{float(m.group()) / 2:.6g}", text[start + len("values ("):end])
+    return text[:start + len("values (")] + halved + text[end:]
