@@ -18,7 +18,8 @@ import klayout.db as db
 import pytest
 
 from irqsync.kit import rules
-from irqsync.macro import Spec, build, sim, views
+from irqsync.kit.rules import stdcell_dir
+from irqsync.macro import Spec, build, liberty, sim, views
 from irqsync.macro.bank import TAP, fill_cells
 from irqsync.macro.leaf import Leaves
 from irqsync.verify import drc, lvs
@@ -141,6 +142,24 @@ def test_views_1x2(leaves, worker_id):
     assert f"{spec.sync_cell} u_sync_0 (" in v and ".RESET_B(rs[0])" in v and ".RST_SYNC_B(rs[0])" in v
 
 
+def test_gap_sites_keep_metal_space_across_the_edge():
+    """Two leaves whose rails abut need no gap; a pin stub reaching past the right leaf's boundary
+    towards the left leaf's last Metal1 column gets fill sites between them."""
+    from irqsync.macro.access import geo
+    from irqsync.macro.bank import gap_sites
+    from irqsync.macro.leaf import Leaf
+    g, site = geo(), round(rules.site().width * 1000)
+    w = 4 * site
+    rail = db.Box(0, -g.m1_space, w, g.m1_space)
+    leaf = lambda *m1: Leaf("x", Path("x"), None, db.Box(0, 0, w, g.row), db.Region(list(m1)), db.Region(), {})
+    column = db.Box(w - 3 * g.m1_space, 1000, w - g.m1_space // 2, 2000)   # near the right edge
+    stub = db.Box(-g.m1_space // 3, 1400, site, 1600)                       # past the left edge
+    assert gap_sites(leaf(rail, column), leaf(rail), g, site) == 0
+    assert gap_sites(leaf(rail, column), leaf(rail, stub), g, site) == 1
+    touching = db.Box(-g.m1_space // 2, 1400, site, 1600)                   # a short at k = 0
+    assert gap_sites(leaf(rail, column), leaf(rail, touching), g, site) == 1
+
+
 def test_committed_lef_is_current(leaves, worker_id):
     spec = Spec.make(64, 2)
     committed = ROOT / "macro" / f"{spec.name}.lef"
@@ -160,19 +179,17 @@ def test_build_time_64x3(leaves, worker_id):
 # ------------------------------------------------------------------------------------ sign-off
 
 @pytest.mark.parametrize("channels,depth", SIZES, ids=[f"{c}x{d}" for c, d in SIZES])
-@pytest.mark.xfail(strict=True, reason="open (issue 5): with the real rstsync leaves the tiler's pin vias break M1.b and the reset hookup fails LVS; passed with the dff stand-in")
 def test_drc_zero(channels, depth, leaves, worker_id):
     spec = Spec.make(channels, depth)
     f = built(spec, leaves, worker_id)
     run = work(worker_id) / f"drc_{spec.name}"
     t = time.time()
-    marks = drc.markers(drc.run_drc(f["gds"], spec.name, run, mp=max(os.cpu_count() // 2, 1)))
+    marks = drc.markers(drc.run_drc(f["gds"], spec.name, run, mp=max(len(os.sched_getaffinity(0)) // 2, 1)))
     print(f"DRC {spec.name}: {len(marks)} markers, {time.time() - t:.0f} s")
     assert not marks, sorted({m[0] for m in marks})
 
 
 @pytest.mark.parametrize("channels,depth", SIZES, ids=[f"{c}x{d}" for c, d in SIZES])
-@pytest.mark.xfail(strict=True, reason="open (issue 5): with the real rstsync leaves the tiler's pin vias break M1.b and the reset hookup fails LVS; passed with the dff stand-in")
 def test_lvs_matches(channels, depth, leaves, worker_id):
     spec = Spec.make(channels, depth)
     f = built(spec, leaves, worker_id)
@@ -234,3 +251,77 @@ def test_simulation_catches(fault, worker_id):
     wrapper.write_text(text)
     r = sim.run(spec, wrapper, mods, wd, 2000, seed=5)
     assert r.mismatches
+
+
+# ------------------------------------------------------------------------------------ Liberty (ETM)
+
+def cell_group(text: str, name: str) -> str:
+    i = text.index(f"cell ({name})")
+    depth = 0
+    for k in range(text.index("{", i), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return text[i:k + 1]
+    raise ValueError(name)
+
+
+def standin_libs(spec: Spec, out: Path, drop: str = "") -> Path:
+    """Stand-in leaf Liberty at typ, for the mechanism only: the kit's sg13g2_dfrbp_1 group renamed
+    to the sync cell, and to the reset synchroniser with RESET_B/Q renamed RST_B/RST_SYNC_B.
+    drop: a timing_type removed from the sync stand-in (a damaged leaf)."""
+    kit = (stdcell_dir() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    head, group = kit[:kit.index("  cell (")], cell_group(kit, "sg13g2_dfrbp_1")
+    for cell, ren in ((spec.sync_cell, {}), (spec.rstsync_cell, {"RESET_B": "RST_B", "Q": "RST_SYNC_B"})):
+        t = group.replace("sg13g2_dfrbp_1", cell)
+        for a, b in ren.items():
+            t = re.sub(rf"\b{a}\b", b, t)
+        if drop and cell == spec.sync_cell:
+            t = re.sub(rf"timing\s*\(\)\s*\{{[^{{}}]*timing_type : {drop};.*?\n      \}}", "", t, flags=re.S)
+        lib = liberty.leaf_lib(cell, "typ", out)
+        lib.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_text(re.sub(r"library\s*\(\w+\)", f"library ({cell})", head, count=1) + t + "\n}\n")
+    return out
+
+
+def etm_arcs(spec: Spec, cells_dir: Path, wd: Path, corner: str = "typ") -> dict[str, list[str]]:
+    wd.mkdir(parents=True, exist_ok=True)
+    wrapper = wd / f"{spec.name}.v"
+    wrapper.write_text(views.verilog(spec, Leaves()))
+    return liberty.check(liberty.write(spec, wrapper, wd, corner, cells_dir), spec)
+
+
+def expect_arcs(spec: Spec, arcs: dict[str, list[str]]) -> list[str]:
+    """What a bank's model must hold: CLK->Q[i], setup and hold of D[i] and of RST_B (recovery
+    and removal through the reset synchroniser); returns what is missing."""
+    want = {"RST_B": {"setup_rising", "hold_rising"}}
+    for i in range(spec.channels):
+        want[f"D[{i}]"] = {"setup_rising", "hold_rising"}
+        want[f"Q[{i}]"] = {"rising_edge"}
+    return [f"{p}: {t}" for p, ts in want.items() for t in sorted(ts - set(arcs.get(p, [])))]
+
+
+def test_liberty_etm_mechanism(worker_id):
+    """OpenSTA ETM of a 4x2 bank on stand-in leaf Liberty: every port has its arcs."""
+    spec = Spec.make(4, 2)
+    wd = work(worker_id) / "etm_standin"
+    arcs = etm_arcs(spec, standin_libs(spec, wd / "cells"), wd)
+    assert not expect_arcs(spec, arcs), expect_arcs(spec, arcs)
+
+
+def test_liberty_etm_catches_missing_leaf_arc(worker_id):
+    spec = Spec.make(4, 2)
+    wd = work(worker_id) / "etm_damaged"
+    arcs = etm_arcs(spec, standin_libs(spec, wd / "cells", drop="setup_rising"), wd)
+    assert "D[0]: setup_rising" in expect_arcs(spec, arcs)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_liberty_of_bank_from_leaf_liberty(corner, worker_id):
+    """The bank's ETM at each corner from our own leaf Liberty (cells/<leaf>/<leaf>__<corner>.lib)."""
+    spec = Spec.make(4, 2)
+    try:
+        liberty.leaf_libs(spec, corner)
+    except liberty.LibertyError as e:
+        pytest.skip(str(e))
+    arcs = etm_arcs(spec, liberty.CDL_DIR, work(worker_id) / f"etm_{corner}", corner)
+    assert not expect_arcs(spec, arcs), expect_arcs(spec, arcs)

@@ -17,8 +17,10 @@ from irqsync.macro.spec import Spec, SpecError  # noqa: F401  (API)
 
 
 def build(channels=64, depth=2, reset="low", drive=1, resetsync=2, out="build/macro",
-          lef_dir=None, leaves=None) -> dict[str, Path]:
-    """Build the bank; returns {view: path}. lef_dir: also copy the LEF there (make macro: macro/)."""
+          lef_dir=None, leaves=None, liberty=False) -> dict[str, Path]:
+    """Build the bank; returns {view: path}. lef_dir: also copy the LEF there (make macro: macro/).
+    liberty: also write the bank's Liberty (an OpenSTA ETM, irqsync.macro.liberty) at every corner
+    whose leaf Liberty exists; files['lib_<corner>'], and files['lib_missing'] lists the others."""
     spec = Spec.make(channels, depth, reset, drive, resetsync)
     from irqsync.macro import bank, views
     from irqsync.macro.leaf import Leaves
@@ -39,4 +41,8 @@ def build(channels=64, depth=2, reset="low", drive=1, resetsync=2, out="build/ma
     if lef_dir is not None:
         Path(lef_dir).mkdir(parents=True, exist_ok=True)
         files["lef_copy"] = Path(shutil.copy(files["lef"], Path(lef_dir) / files["lef"].name))
+    if liberty:
+        from irqsync.macro import liberty as lib
+        made, files["lib_missing"] = lib.write_all(spec, files["v"], out, leaves.cdl_dir)
+        files.update({f"lib_{c}": p for c, p in made.items()})
     return files

@@ -1,5 +1,6 @@
 """python -m irqsync.macro --channels N --depth 2|3 --reset low|high [--drive 1|2] [--resetsync 2|3]
-[--out build/macro] [--lef-dir macro]: build a synchroniser bank; one error line and exit 2 on bad input."""
+[--out build/macro] [--lef-dir macro]: build a synchroniser bank (GDS, LEF, Verilog, CDL, and
+Liberty at each corner whose leaf Liberty exists); one error line and exit 2 on bad input."""
 from __future__ import annotations
 
 import argparse
@@ -35,10 +36,13 @@ def main(argv=None) -> int:
     try:
         from irqsync.macro.leaf import CDL_DIR, GDS_DIR, Leaves
         leaves = Leaves(a.gds_dir or GDS_DIR, a.cdl_dir or CDL_DIR, a.build_leaves)
-        files = build(a.channels, a.depth, a.reset, a.drive, a.resetsync, a.out, a.lef_dir, leaves)
+        files = build(a.channels, a.depth, a.reset, a.drive, a.resetsync, a.out, a.lef_dir, leaves,
+                      liberty=True)
     except (SpecError, LeafError, RouteError, KitError, FileNotFoundError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    for why in files.pop("lib_missing"):
+        print(f"# Liberty left out: {why}")
     for kind, path in files.items():
         print(f"MACRO {kind:8s} {path}")
     print(f"# built in {time.time() - t0:.1f} s")

@@ -140,7 +140,8 @@ def via1_sites(leaf: Leaf, pin: str, g: Geo) -> list[tuple[db.Region, bool]]:
 
 
 def _pad(leaf: Leaf, pin: str, p: db.Point, g: Geo) -> db.Box | None:
-    """The Metal1 pad under a Via1 at p that sticks out of the net: a Metal1 space from other nets,
+    """The Metal1 pad under a Via1 at p that sticks out of the net: it overlaps the net (a pad
+    merely near it would float, and sit under a space from it), a Metal1 space from other nets,
     and merged with the net it must leave no sliver under the width rule nor a notch under the
     space rule. None if no orientation works (or none is needed: see via1_sites)."""
     net = leaf.net_m1(pin)
@@ -150,7 +151,8 @@ def _pad(leaf: Leaf, pin: str, p: db.Point, g: Geo) -> db.Box | None:
         b = db.Box(p.x - hx, p.y - hy, p.x + hx, p.y + hy)
         near = db.Region(b.enlarged(2 * space, 2 * space))
         merged = ((net & near) + db.Region(b)).merged()
-        if (db.Region(b) & other.sized(space - 1)).is_empty() and \
+        if not (db.Region(b) & net).is_empty() and \
+                (db.Region(b) & other.sized(space - 1)).is_empty() and \
                 merged.width_check(width).is_empty() and merged.notch_check(space).is_empty():
             return b
     return None

@@ -6,6 +6,8 @@ Row, left to right (every row the same, so the macro is a rectangle with no extr
 
 * power columns: fill cells under a VSS and a VDD Metal2 strap that run the full height and drop
   Via1 pairs on every rail of their own net (the rails alternate VSS/VDD from row to row);
+* where two neighbours' Metal1/Metal2 would come too close across their shared edge (a pin's via
+  landing reaching past a cell's boundary), fill sites go between them (`gap_sites`);
 * trunk column: fill cells under the CLK and RST_B Metal2 trunks, on Metal2 tracks; each row joins
   them on Metal3;
 * each row's nets (CLK, RST_B, D[i], rs[i], Q[i]) get one horizontal Metal3 track each; a leaf pin
@@ -24,7 +26,7 @@ from irqsync.kit import facts as kfacts
 from irqsync.kit import rules
 from irqsync.layout.canvas import to_dbu
 from irqsync.macro.access import Geo, accesses, geo
-from irqsync.macro.leaf import LeafError, Leaves
+from irqsync.macro.leaf import Leaf, LeafError, Leaves
 from irqsync.macro.spec import Spec, channel_nets
 
 TAP = "irqsync_tap"
@@ -84,6 +86,24 @@ class Plan:
 def strap_width(g: Geo) -> int:
     """Two Via1 side by side with their spacing and the Metal2 end caps."""
     return 2 * g.via + to_dbu(rules.rule("V1_b")) + 2 * g.mx_end
+
+
+def gap_sites(left: Leaf, right: Leaf, g: Geo, site: int, most: int = 4) -> int:
+    """Fill sites needed between two leaves placed side by side so that their Metal1 and Metal2
+    keep the spacing rule across the shared edge: a pin's via landing may reach past a cell's
+    boundary. Shapes that abut on the shared edge itself (the rails) merge: no violation."""
+    def on_edge(ep: db.EdgePair, x: int) -> bool:
+        return all(e.x1 == e.x2 == x for e in (ep.first, ep.second))
+
+    for k in range(most + 1):
+        dx = left.box.right + k * site - right.box.left
+        x = left.box.right
+        if all(on_edge(ep, x) for a, b, space in ((left.m1, right.m1, g.m1_space),
+                                                  (left.m2, right.m2, g.mx_space))
+               for ep in a.separation_check(b.moved(dx, 0), space).each()):
+            return k
+    raise LeafError(f"{left.name} | {right.name}: Metal1/Metal2 too close across the edge even "
+                    f"{most} sites apart")
 
 
 def _choice(net: Net, track: int, g: Geo, width: int) -> Choice | None:
@@ -187,9 +207,14 @@ def plan_order(spec: Spec, leaves: Leaves, order: tuple[str, str]) -> Plan:
     row_cells, x = [], 0
     col_x = []
     for name, n in cols:
-        col_x.append(x)
-        for c in ([name] if name else fill_cells(n)):
+        for k, c in enumerate([name] if name else fill_cells(n)):
             leaf = leaves.get(c)
+            gap = gap_sites(row_cells[-1][2], leaf, g, site) if row_cells else 0
+            for f in fill_cells(gap):
+                row_cells.append((f, x, leaves.get(f)))
+                x += leaves.get(f).width
+            if k == 0:
+                col_x.append(x)
             row_cells.append((c, x, leaf))
             x += leaf.width
     width, rows, H = x, spec.channels, g.row

@@ -1,0 +1,134 @@
+"""Liberty view of a bank at each corner: an extracted timing model (ETM) from OpenSTA.
+
+OpenSTA reads the leaf cells' Liberty (cells/<leaf>/<leaf>__<corner>.lib, from our own
+characterisation), links the bank's Verilog wrapper, and `write_timing_model` folds the paths
+between the bank's ports into one cell: CLK->Q[i], setup/hold of D[i], recovery/removal of RST_B
+(as far as the leaf Liberty carries those arcs). The wrapper has no wires of its own besides the
+leaf-to-leaf nets (one short Metal3 track per row), so no parasitics are added.
+
+    python -m irqsync.macro.liberty --channels 64 --depth 2 --reset low [--corner typ ...]
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from irqsync.char.bench import LIB_CORNER
+from irqsync.macro.leaf import CDL_DIR
+from irqsync.macro.spec import Spec
+
+STA = "sta"
+
+
+class LibertyError(RuntimeError):
+    """No model could be written; one line saying why."""
+
+
+def leaf_lib(cell: str, corner: str, cells_dir: Path = CDL_DIR) -> Path:
+    return Path(cells_dir) / cell / f"{cell}__{LIB_CORNER[corner]}.lib"
+
+
+def leaf_libs(spec: Spec, corner: str, cells_dir: Path = CDL_DIR) -> list[Path]:
+    """The leaf Liberty files the bank needs at a corner; LibertyError names the missing ones."""
+    libs = [leaf_lib(c, corner, cells_dir) for c in (spec.rstsync_cell, spec.sync_cell)]
+    missing = [str(p) for p in libs if not p.is_file()]
+    if missing:
+        raise LibertyError(f"no leaf Liberty at {corner}: {', '.join(missing)}")
+    return libs
+
+
+def bank_lib_path(spec: Spec, corner: str, out: Path) -> Path:
+    return Path(out) / f"{spec.name}__{LIB_CORNER[corner]}.lib"
+
+
+def script(spec: Spec, wrapper: Path, libs: list[Path], lib: Path) -> str:
+    """OpenSTA commands: link the wrapper on the leaf Liberty and write the ETM. The clock period
+    only names the clock in the model; the arcs do not depend on it."""
+    lines = [f"read_liberty {p}" for p in libs]
+    lines += [f"read_verilog {wrapper}", f"link_design {spec.name}",
+              "create_clock -name CLK -period 10 [get_ports CLK]",
+              f"write_timing_model -library_name {lib.stem} -cell_name {spec.name} {lib}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(tcl: str, cwd: Path) -> str:
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", dir=cwd, delete=False) as f:
+        f.write(tcl)
+    try:
+        p = subprocess.run([STA, "-no_init", "-no_splash", "-exit", f.name], cwd=cwd,
+                           capture_output=True, text=True, timeout=600)
+    finally:
+        Path(f.name).unlink()
+    log = p.stdout + p.stderr
+    bad = [ln for ln in log.splitlines() if re.match(r"\s*(Error|Warning)", ln)]
+    if p.returncode != 0 or bad:
+        raise LibertyError(f"sta failed (rc {p.returncode}): {(bad or log.splitlines()[-1:] or ['?'])[0].strip()}")
+    return log
+
+
+def write(spec: Spec, wrapper: Path, out: Path, corner: str, cells_dir: Path = CDL_DIR) -> Path:
+    """The bank's Liberty at one corner (out/<bank>__<corner>.lib)."""
+    lib = bank_lib_path(spec, corner, out)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    run_sta(script(spec, Path(wrapper).resolve(), [p.resolve() for p in leaf_libs(spec, corner, cells_dir)],
+                   lib.resolve()), Path(out))
+    if not lib.is_file():
+        raise LibertyError(f"sta wrote no {lib}")
+    return lib
+
+
+def write_all(spec: Spec, wrapper: Path, out: Path, cells_dir: Path = CDL_DIR) -> tuple[dict[str, Path], list[str]]:
+    """The bank's Liberty at every corner whose leaf Liberty exists: ({corner: path}, [why not ...])."""
+    made, missing = {}, []
+    for corner in LIB_CORNER:
+        try:
+            made[corner] = write(spec, wrapper, out, corner, cells_dir)
+        except LibertyError as e:
+            missing.append(str(e))
+    return made, missing
+
+
+def check(lib: Path, spec: Spec) -> dict[str, list[str]]:
+    """Read the model back with OpenSTA and list its pins' timing arcs: {pin: [timing_type ...]}.
+    The text is parsed for the arcs; OpenSTA reading it without a message is the syntax check."""
+    run_sta(f"read_liberty {Path(lib).resolve()}\n", Path(lib).parent)
+    text = Path(lib).read_text()
+    arcs: dict[str, list[str]] = {}
+    for m in re.finditer(r"pin\s*\(\s*\"?([^\")]+)\"?\s*\)\s*\{(.*?)(?=\n\s*pin\s*\(|\n\s*bus\s*\(|\Z)", text, re.S):
+        arcs[m.group(1)] = re.findall(r"timing_type\s*:\s*\"?(\w+)", m.group(2))
+    if f"cell ({spec.name})" not in text and f'cell ("{spec.name}")' not in text:
+        raise LibertyError(f"{lib}: no cell {spec.name}")
+    return arcs
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--channels", default=64)
+    ap.add_argument("--depth", default=2)
+    ap.add_argument("--reset", default="low")
+    ap.add_argument("--drive", default=1)
+    ap.add_argument("--resetsync", default=2)
+    ap.add_argument("--out", default="build/macro")
+    ap.add_argument("--corner", action="append", choices=sorted(LIB_CORNER))
+    a = ap.parse_args(argv)
+    spec = Spec.make(a.channels, a.depth, a.reset, a.drive, a.resetsync)
+    wrapper = Path(a.out) / f"{spec.name}.v"
+    if not wrapper.is_file():
+        print(f"{wrapper}: no wrapper; run: python -m irqsync.macro first", file=sys.stderr)
+        return 2
+    rc = 0
+    for corner in a.corner or list(LIB_CORNER):
+        try:
+            print(write(spec, wrapper, Path(a.out), corner))
+        except LibertyError as e:
+            print(e, file=sys.stderr)
+            rc = 1
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())
