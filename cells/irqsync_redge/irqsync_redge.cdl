@@ -5,7 +5,8 @@
 * Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
 *
 * Clock gen     rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn).
-* Output        P = NOR2(s2, q3) (s2 = !q2 exists inside; gate load only on the slave node).
+* Output        P = NOR2(db3, q3): db3 = inv(q2) is stage 3's data inverter (the one stage-2 signal that
+*               reaches the NOR, on stage 3's free Metal2 track), so no storage node is loaded.
 * Stage i       the irqsync_dff_x1 stage (data inverter d<i> -> db<i>, write TGs (N gate cn, P gate cp),
 *               unclocked master pair m<i>/mb<i>, slave TG mb<i> -> s<i>, s<i> -> sb<i> -> f<i>, feedback TG,
 *               output inverter s<i> -> q<i>) plus ONE NMOS m<i> -> VSS, gate rst: nothing in series in the
@@ -14,21 +15,23 @@
 *               TGs, data and output inverters 0.5u/0.75u; slave 0.36u/0.54u), as the flop and the
 *               synchronisers; clock generator as irqsync_sync2r_x1 (NOR2 0.5u N, 0.75u series P;
 *               cp inverter 0.5u/1.2u); rst inverter 0.36u/0.54u; rst pull-downs 0.5u;
-*               output NOR2: series PMOS 1.2u each (the row limit), parallel NMOS 0.22u each.
+*               output NOR2: series PMOS 1.2u each (the row limit), parallel NMOS 0.30u each.
 *               Ratio chosen by simulation (python -m irqsync.char.function, typ, 5 fF, 50 ps slews):
 *               the NOR2's PMOS is capped at 1.2u per series device, so its NMOS width was swept instead:
-*               0.30/0.25/0.22/0.20u gave P slew imbalance +14.8/+6.8/+1.4/-1.8 %: 0.22u (the NOR2's
-*               effective ratio 0.6u/0.22u = 2.7); the rest of the cell keeps 1.5.
-*               (sweep run before the clock generator was aligned with irqsync_sync2r_x1: NOR2 0.45u N /
-*               1.2u series P, cp 0.5u/0.75u; first 40 lines of the vector set.  Measured below: final cell.)
-* Measured      schematic, typ (mos_tt 1.20 V 25 C):
-*               CLK->P rise 268.4 ps, fall 285.2 ps; RESET_B->P fall 413.8 ps;
-*               P slews rise 69.2 ps, fall 67.7 ps.
+*               0.30/0.25/0.22/0.20u gave P slew imbalance +14.8/+6.8/+1.4/-1.8 % (sweep run with the NOR fed
+*               by s2 and an earlier clock generator: NOR2 0.45u N / 1.2u series P, cp 0.5u/0.75u; first 40
+*               lines of the vector set).  The layout needs a contact column on each NMOS and 0.30u is the
+*               narrowest Activ that holds a contact (Cnt.a plus Cnt.c on both sides), so the NOR2 keeps
+*               0.30u (effective ratio 0.6u/0.30u = 2.0) and states its imbalance below; the rest of the
+*               cell keeps 1.5.
+* Measured      schematic, typ (mos_tt 1.20 V 25 C), final cell:
+*               CLK->P rise 317.4 ps, fall 286.1 ps; RESET_B->P fall 430.8 ps;
+*               P slews rise 55.8 ps, fall 50.2 ps.
 *               slow (mos_ss 1.08 V 125 C):
-*               CLK->P rise 422.0 ps, fall 455.0 ps; RESET_B->P fall 691.7 ps;
-*               slews rise 109.0 ps, fall 114.0 ps
+*               CLK->P rise 503.3 ps, fall 455.3 ps; RESET_B->P fall 713.6 ps;
+*               slews rise 86.9 ps, fall 84.0 ps
 *               rise/fall imbalance:
-*               P slew rise 2.2 % slower than fall at typ (4.4 % faster at slow); CLK->P rise 6 % faster than fall.
+*               P slew rise 11 % slower than fall at typ (3.5 % at slow); CLK->P rise 11 % slower than fall.
 * Reproduce     python -m irqsync.char.function cells/irqsync_redge/irqsync_redge.cdl irqsync_redge --corner typ --corner slow
 ************************************************************************
 .SUBCKT irqsync_redge CLK D RESET_B P VDD VSS
@@ -108,9 +111,9 @@ MNS43 s3 cn f3 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
 MPS43 s3 cp f3 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
 MNQ3 q3 s3 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MPQ3 q3 s3 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-* P = q2 AND NOT q3 = NOR2(s2, q3)
-MNP1 P s2 VSS VSS sg13_lv_nmos m=1 w=220.00n l=130.00n ng=1
-MNP2 P q3 VSS VSS sg13_lv_nmos m=1 w=220.00n l=130.00n ng=1
+* P = q2 AND NOT q3 = NOR2(db3, q3), db3 = !q2
+MNP1 P db3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MNP2 P q3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPP1 px q3 VDD VDD sg13_lv_pmos m=1 w=1200.00n l=130.00n ng=1
-MPP2 P s2 px VDD sg13_lv_pmos m=1 w=1200.00n l=130.00n ng=1
+MPP2 P db3 px VDD sg13_lv_pmos m=1 w=1200.00n l=130.00n ng=1
 .ENDS

@@ -5,8 +5,9 @@
 * Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
 *
 * Clock gen     rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn).
-* Output        XNOR as a TG mux: xb = q3 ? q2 : f2 (TGs gated by q3 and s3 = !q3), P = inv(xb).  f2 carries
-*               s2 = !q2 from its driving inverter, so the mux never shares charge with the storage node s2.
+* Output        XNOR as a TG mux: xb = q3 ? q2 : q2b (TGs gated by q3 and q3b), P = inv(xb).  q2b = inv(q2) and
+*               q3b = inv(q3) are local inverters beside the mux: no storage node (s2, s3) is loaded or shares
+*               charge, and only q2 crosses stage 3 (on the Metal2 line of the q2 -> stage-3 jumper).
 * Stage i       the irqsync_dff_x1 stage (data inverter d<i> -> db<i>, write TGs (N gate cn, P gate cp),
 *               unclocked master pair m<i>/mb<i>, slave TG mb<i> -> s<i>, s<i> -> sb<i> -> f<i>, feedback TG,
 *               output inverter s<i> -> q<i>) plus ONE NMOS m<i> -> VSS, gate rst: nothing in series in the
@@ -14,20 +15,21 @@
 * Sizing        unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG (pair, write
 *               TGs, data and output inverters 0.5u/0.75u; slave 0.36u/0.54u), as the flop and the
 *               synchronisers; clock generator as irqsync_sync2r_x1 (NOR2 0.5u N, 0.75u series P;
-*               cp inverter 0.5u/1.2u); mux TGs 0.36u/0.54u, P inverter 0.5u/0.75u; rst inverter 0.36u/0.54u; rst pull-downs 0.5u.
+*               cp inverter 0.5u/1.2u); mux TGs and the q2b/q3b inverters 0.36u/0.54u, P inverter 0.5u/0.75u; rst inverter 0.36u/0.54u; rst pull-downs 0.5u.
 *               Ratio chosen by simulation (python -m irqsync.char.function, typ, 5 fF, 50 ps slews):
 *               whole-cell ratio 1.25/1.5/1.75/2.0 gave P slew imbalance +11.1/+4.1/+1.3/-3.3 % and RESET_B->P
 *               460/456/478/536 ps: 1.5 kept (as the flop) for the faster reset and 4 % slew imbalance.
 *               (sweep run before the clock generator was aligned with irqsync_sync2r_x1: NOR2 0.45u N /
-*               1.2u series P, cp 0.5u/0.75u; first 40 lines of the vector set.  Measured below: final cell.)
-* Measured      schematic, typ (mos_tt 1.20 V 25 C):
-*               CLK->P rise 336.1 ps, fall 308.2 ps; RESET_B->P fall 452.6 ps;
-*               P slews rise 49.2 ps, fall 46.9 ps.
+*               1.2u series P, cp 0.5u/0.75u, and with the earlier mux fed by f2 and gated by s3; first 40 lines of
+*               the vector set.  Measured below: final cell.)
+* Measured      schematic, typ (mos_tt 1.20 V 25 C), output stage with the local q2b/q3b inverters:
+*               CLK->P rise 357.2 ps, fall 324.4 ps; RESET_B->P fall 476.1 ps;
+*               P slews rise 49.0 ps, fall 46.1 ps.
 *               slow (mos_ss 1.08 V 125 C):
-*               CLK->P rise 536.6 ps, fall 488.9 ps; RESET_B->P fall 750.6 ps;
-*               slews rise 78.1 ps, fall 76.7 ps
+*               CLK->P rise 570.3 ps, fall 515.6 ps; RESET_B->P fall 780.0 ps;
+*               slews rise 78.2 ps, fall 74.6 ps
 *               rise/fall imbalance:
-*               P slew rise 4.8 % slower than fall at typ; CLK->P rise 9 % slower than fall.
+*               P slew rise 6.3 % slower than fall at typ; CLK->P rise 10 % slower than fall.
 * Reproduce     python -m irqsync.char.function cells/irqsync_togglesync/irqsync_togglesync.cdl irqsync_togglesync --corner typ --corner slow
 ************************************************************************
 .SUBCKT irqsync_togglesync CLK T RESET_B P VDD VSS
@@ -107,11 +109,15 @@ MNS43 s3 cn f3 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
 MPS43 s3 cp f3 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
 MNQ3 q3 s3 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MPQ3 q3 s3 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-* P = q2 XOR q3: xb = q3 ? q2 : f2 (f2 = s2 = !q2, driven, not the storage node), P = inv(xb)
+* P = q2 XOR q3: xb = q3 ? q2 : q2b, P = inv(xb); q2b = inv(q2) and q3b = inv(q3) drawn next to the mux
+MNY q2b q2 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPY q2b q2 VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNZ q3b q3 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPZ q3b q3 VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
 MNX1 xb q3 q2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MPX1 xb s3 q2 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
-MNX2 xb s3 f2 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
-MPX2 xb q3 f2 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MPX1 xb q3b q2 VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
+MNX2 xb q3b q2b VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MPX2 xb q3 q2b VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1
 MNP P xb VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MPP P xb VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
 .ENDS

@@ -13,8 +13,9 @@ def registry() -> dict[str, Callable]:
              "irqsync_tielo": lambda: physical.tie("lo")}
     for n in (1, 2, 4, 8):
         cells[f"irqsync_fill_{n}"] = lambda n=n: physical.fill(n)
-    from irqsync.cells import flop, special, sync
+    from irqsync.cells import flop, pulse, special, sync
     cells.update(flop.cells())
     cells.update(sync.cells())
     cells.update(special.cells())
+    cells.update(pulse.cells())
     return cells
