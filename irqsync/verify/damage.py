@@ -114,3 +114,79 @@ def halve_liberty_delay(text: str, pin: str, related: str, table: str) -> str:
     halved = re.sub(r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?",
                     lambda m: f"{float(m.group()) / 2:.6g}", text[start + len("values ("):end])
     return text[:start + len("values (")] + halved + text[end:]
+
+
+def _rails(ly: db.Layout, cell: db.Cell) -> db.Region:
+    """Metal1 under the VDD / VSS labels (the rails and what is merged with them)."""
+    m1 = db.Region(cell.shapes(_layer(ly, "Metal1"))).merged()
+    pts = [_label_point(ly, cell, p) for p in ("VDD", "VSS")]
+    return m1.interacting(db.Region([db.Box(p, p).enlarged(1, 1) for p in pts]))
+
+
+def squeeze_metal1(ly: db.Layout, cell: db.Cell, space: float) -> tuple[db.Box, db.Box]:
+    """Move one signal Metal1 island (off the rails) right until it is SPACE um from the nearest
+    Metal1 in its band (its bbox's y range, to the right of it); the island with the smallest
+    such move is taken. Every Metal1 drawing shape of the island moves; returns (moved island's
+    box, box of the Metal1 it now faces within the band)."""
+    shapes = cell.shapes(_layer(ly, "Metal1"))
+    m1 = db.Region(shapes).merged()
+    gap = round(space / ly.dbu)
+    far = cell.bbox().right + 1
+    cands = []
+    for p in (m1 - _rails(ly, cell)).each():
+        a = p.bbox()
+        hits = (m1 - db.Region(p)) & db.Region(db.Box(a.right, a.bottom, far, a.top))
+        if not hits.is_empty() and hits.bbox().left - a.right > gap:
+            cands.append((hits.bbox().left - a.right, a.left, a.bottom, p, hits))
+    if not cands:
+        raise ValueError(f"{cell.name}: no Metal1 island with a neighbour to its right")
+    d, _, _, p, hits = min(cands, key=lambda t: t[:3])
+    t = db.Trans(d - gap, 0)
+    for s in [s for s in shapes.each() if not db.Region(p).interacting(db.Region(s.polygon)).is_empty()]:
+        s.transform(t)
+    return p.bbox().transformed(t), hits.bbox()
+
+
+def remove_only_gate_contact(ly: db.Layout, cell: db.Cell) -> db.Box:
+    """Delete the one Cont of a gate-poly island that has exactly one (the lowest-left such
+    island): that gate's node loses its only contact. Returns the removed contact's box."""
+    conts = cell.shapes(_layer(ly, "Cont"))
+    poly = db.Region(cell.shapes(_layer(ly, "GatPoly"))).merged()
+    cands = []
+    for p in poly.each():
+        on = [s for s in conts.each() if db.Region(p).interacting(db.Region(s.bbox())).count()]
+        if len(on) == 1:
+            cands.append((p.bbox().left, p.bbox().bottom, on[0]))
+    if not cands:
+        raise ValueError(f"{cell.name}: no gate with a single contact")
+    s = min(cands, key=lambda t: t[:2])[2]
+    box = s.bbox()
+    conts.erase(s)
+    return box
+
+
+def damaged_gds(src, out, edit) -> tuple:
+    """Read SRC, apply EDIT(layout, top) to the copy, write it to OUT; (OUT, what EDIT returned)."""
+    ly = db.Layout()
+    ly.read(str(src))
+    what = edit(ly, ly.top_cell())
+    ly.write(str(out))
+    return out, what
+
+
+def drc_tables(gds, top: str, run_dir, tables: tuple[str, ...], mp: int = 1) -> list:
+    """The kit's run_drc.py on GDS with only the rule TABLES (e.g. 'metal1'): a damage run costs
+    one table, not the whole deck. Returns drc.markers() of the report."""
+    import subprocess
+    from pathlib import Path
+
+    from . import drc
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [drc.kit_python(), str(drc.drc_script()), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density", *(f"--table={t}" for t in tables)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"run_drc.py wrote no .lyrdb (rc {p.returncode}):\n{(p.stdout + p.stderr)[-2000:]}")
+    return drc.markers(dbs[0])

@@ -1,0 +1,69 @@
+"""Issue 7, step 9: damaged copies of built cells, each required to be caught by the check named
+in the issue (the others of that list live in test_faults.py, test_grid.py, test_views.py and
+test_resim.py). Every test runs the same check on the undamaged copy first, so a catch is due to
+the damage alone; a damage that is not caught fails.
+
+- a Metal1 space cut to M1_b - 0.01 um: kit DRC (its metal1 table only, one cell);
+- the only contact of a gate node removed: kit LVS against the hand-written CDL;
+- D and CLK swapped on irqsync_sync2r_x1 (asymmetric): the functional simulation of the damaged
+  layout's Magic RC extraction (LVS of the same damage: test_faults.py).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from irqsync.char import function as fn
+from irqsync.kit import rules
+from irqsync.verify import damage, drc, lvs, pex
+
+ROOT = drc.ROOT
+
+
+def source(cell: str) -> Path:
+    gds = drc.GDS_DIR / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} missing: run make cells"
+    return gds
+
+
+def test_metal1_space_below_m1_b_caught_by_drc(tmp_path):
+    cell = "irqsync_dff_x1"
+    src = source(cell)
+    space = rules.rule("M1_b") - 0.01
+    good = damage.drc_tables(src, cell, tmp_path / "good", ("metal1",))
+    assert good == [], f"undamaged {cell} has metal1 markers: {good}"
+    (tmp_path / "bad").mkdir()
+    bad, (moved, facing) = damage.damaged_gds(src, tmp_path / "bad" / f"{cell}.gds",
+                                              lambda ly, c: damage.squeeze_metal1(ly, c, space))
+    ly = db.Layout()
+    ly.read(str(bad))
+    assert (facing.left - moved.right) * ly.dbu == pytest.approx(space), (moved, facing)
+    marks = damage.drc_tables(bad, cell, tmp_path / "bad_run", ("metal1",))
+    assert any(rule == "M1.b" for rule, _, _ in marks), f"M1.b not caught: {marks}"
+
+
+def test_only_contact_of_a_node_removed_caught_by_lvs(tmp_path):
+    cell = "irqsync_dff_x1"
+    src, cdl = source(cell), ROOT / "cells" / cell / f"{cell}.cdl"
+    ok, why = lvs.lvs_cell(src, cdl, cell, tmp_path / "good")
+    assert ok, f"undamaged {cell} must pass LVS: {why}"
+    (tmp_path / "bad").mkdir()
+    bad, box = damage.damaged_gds(src, tmp_path / "bad" / f"{cell}.gds", damage.remove_only_gate_contact)
+    ok, why = lvs.lvs_cell(bad, cdl, cell, tmp_path / "bad_run")
+    assert not ok, f"contact {box} removed from {cell} was not caught by LVS"
+    assert "don't match" in why, why
+
+
+def test_swapped_inputs_caught_by_extracted_simulation(tmp_path, monkeypatch):
+    cell = "irqsync_sync2r_x1"
+    src = source(cell)
+    (tmp_path / "bad").mkdir()
+    damage.damaged_gds(src, tmp_path / "bad" / f"{cell}.gds",
+                       lambda ly, c: damage.swap_pin_labels(ly, c, "D", "CLK"))
+    good = fn.check(pex.extract(cell, tmp_path / "good_pex"), cell, cell, "typ")
+    assert good.compared and not good.mismatches, fn.report(good)
+    monkeypatch.setattr(pex, "GDS_DIR", tmp_path / "bad")       # extract the damaged copy
+    bad = fn.check(pex.extract(cell, tmp_path / "bad_pex"), cell, cell, "typ")
+    assert bad.mismatches, f"D/CLK swap on {cell} not caught by the extracted simulation"
