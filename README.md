@@ -102,30 +102,46 @@ the row stays one short local net. A group-shared synchroniser would save its ar
 (about a third of the row), at the cost of a reset net fanning out over rows.
 
 **Floorplan.** One channel per 3.78 um row, rows mirrored in pairs so they share rails; every row is
-`tap | power column | trunk column | rstsync | sync | power column | tap` (sync before rstsync if that order is the one that routes), so the macro is a
-rectangle, a multiple of the 0.48 um site wide and of the row high. Every leaf cell carries its
-own ties; the taps close each row end.
+`tap | power column | trunk column | rstsync | sync | power column | tap` (sync before rstsync if
+that order is the one that routes), so the macro is a rectangle, a multiple of the 0.48 um site
+wide and of the row high. Every leaf cell carries its own ties; the taps close each row end. Where
+two neighbours' Metal1/Metal2 would come under the spacing rule across their shared edge (a pin's
+via landing may reach past a cell's boundary), fill sites go between them (`bank.gap_sites`).
 
 **Routing** (`bank.py`, `access.py`; all values from `irqsync.kit.rules`). CLK and RST_B run on
 Metal2 trunks on Metal2 tracks in the trunk column; in every row each net (CLK, RST_B, D[i], the
 row's synchronised reset, Q[i]) takes one horizontal Metal3 track, found by a small backtracking
 assignment that keeps every net's shapes a spacing apart. A leaf pin reaches its track through
-Via1 on its Metal1 net, a Metal2 jog kept a spacing clear of the cell's own Metal2, and Via2. Pins
+Via1 on its Metal1 net (with a Metal1 pad where the net is narrower than the via's enclosure; the
+pad must overlap the net, not merely sit near it), a Metal2 jog kept a spacing clear of the cell's own Metal2, and Via2. Pins
 sit on track intersections at the edges: `D[i]` on Metal3 at the left edge, `Q[i]` on Metal3 at the
 right edge, CLK and RST_B on Metal2 at the top edge. Power: the cells' Metal1 rails are joined by
 Metal2 straps (a VSS and a VDD strap in each power column, Via1 pairs on every rail of their net);
 the straps are the LEF's VDD/VSS pins, for the block's power grid to connect to. The LEF obstructs
 Metal1..Metal3 except around the pins; Metal4 and up stay free for the block.
 
-**Into an OpenROAD block** (ORFS, ihp-sg13g2; the settings of `../shared/recipes.md` section 4, not yet run with the bank):
+**Into an OpenROAD block** (ORFS, ihp-sg13g2; the settings of `../shared/recipes.md` section 4, not yet run with the 64x2 bank):
 ```make
 export ADDITIONAL_LEFS = $(IRQ)/macro/irqsync_bank_64x2l.lef
 export ADDITIONAL_GDS  = $(IRQ)/build/macro/irqsync_bank_64x2l.gds $(IRQ)/build/gds/irqsync_*.gds
+export ADDITIONAL_TYP_LIBS  = $(IRQ)/build/macro/irqsync_bank_64x2l__typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(IRQ)/build/macro/irqsync_bank_64x2l__slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(IRQ)/build/macro/irqsync_bank_64x2l__fast_1p32V_m40C.lib
 # instantiate irqsync_bank_64x2l in the RTL (its wrapper .v is the simulation model); place it with
 # MACRO_PLACEMENT_TCL, and connect its Metal2 VDD/VSS straps in the PDN:
 #   add_pdn_connect -grid <macro grid> -layers {Metal2 Metal5}
 ```
-A Liberty view of the bank (an ETM from the leaf characterisation) is not written yet.
+**Liberty** (`liberty.py`): `make macro` / `python -m irqsync.macro` also writes
+`build/macro/<bank>__<corner>.lib` for every corner whose leaf Liberty
+(`cells/<leaf>/<leaf>__<corner>.lib` of the sync and rstsync cells) exists, and prints a line for
+each corner left out. It is an extracted timing model: OpenSTA reads the leaf Liberty, links the
+wrapper and runs `write_timing_model`, giving CLK->Q[i] (`rising_edge`), setup/hold of D[i] and of
+RST_B (the reset synchroniser's recovery/removal seen at the port), and the clock tree path of CLK.
+The bank's reset-to-Q assertion path is not an arc of the model (it runs through two asynchronous
+pins; OpenSTA's ETM did not keep it on the stand-in). `python -m irqsync.macro.liberty` writes it
+for an already-built bank. Tested on stand-in leaf Liberty (the kit's `sg13g2_dfrbp_1` group renamed
+at test time, `tests/test_macro.py::test_liberty_etm_*`), with a damaged leaf (setup arc removed)
+that must show in the model; the test on our own leaf Liberty skips until those files exist.
 
 **Sign-off** (`tests/test_macro.py`; `IRQSYNC_QUICK=1` leaves out the 64-channel layouts): bad
 input, LEF pins on tracks at the edges, the committed LEF equal to a fresh build, kit DRC
