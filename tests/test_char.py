@@ -12,12 +12,15 @@ from __future__ import annotations
 import math
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from irqsync.char import measure as M
-from irqsync.char.bench import CORNERS, Cell
+from irqsync.char.bench import ASYNC_PINS, CORNERS, LIB_CORNER, Cell, stages
+from irqsync.char.run import flop_cells
+from irqsync.views.liberty import PULSE_FUNCTION
 from irqsync.verify import pex
 from irqsync.verify.drc import ROOT
 from irqsync.verify.lvs import subckt
@@ -65,6 +68,48 @@ def test_opensta_reads_liberty_without_warning(lib, tmp_path):
     assert r.returncode == 0, log
     assert not re.search(r"warning|error", log, re.I), log
     assert f"FOUND {cell}" in log
+
+
+def clocked_libs() -> list[Path]:
+    return [p for p in LIBS if p.name.split("__")[0] in flop_cells()]
+
+
+@pytest.mark.xfail(strict=True, reason="characterisation of the remaining clocked cells is running (session h3)")
+def test_every_clocked_cell_has_a_liberty_at_every_corner():
+    missing = [f"{c} {k}" for c in flop_cells() for k in CORNERS
+               if not (ROOT / "cells" / c / f"{c}__{LIB_CORNER[k]}.lib").exists()]
+    assert not missing, f"not characterised: {missing}"
+
+
+@pytest.mark.parametrize("lib", clocked_libs(), ids=[p.name for p in clocked_libs()])
+def test_clocked_liberty_has_ff_constraints_caps_power_leakage(lib):
+    """The groups STA and power analysis need, against the cell's own pins (from its CDL)."""
+    text = lib.read_text()
+    cell = lib.name.split("__")[0]
+    pins = cdl_pins(cell) - {"VDD", "VSS"}
+    n = stages(cell)
+    assert len(re.findall(r"^\s*ff \(IQ\d+, IQN\d+\) \{", text, re.M)) == n
+    assert len(re.findall(r'next_state : "[^"]+";', text)) == n
+    assert len(re.findall(r'clocked_on : "CLK";', text)) == n
+    async_pin = next((p for p in ASYNC_PINS if p in pins), None)
+    if async_pin:
+        kind, active = ASYNC_PINS[async_pin]
+        want = f'{kind} : "{"" if active else "!"}{async_pin}";'
+        assert text.count(want) == n, f"{cell}: expected {want} in every ff group"
+        a = text[text.index(f"pin ({async_pin})"):]
+        a = a[:a.index("\n    }")]
+        for check in ("recovery_rising", "removal_rising"):
+            assert f"timing_type : {check};" in a, f"{cell}: no {check} on {async_pin}"
+        assert f'related_pin : "{async_pin}"' in text and f"timing_type : {kind};" in text
+    for pin in pins:
+        block = text[text.index(f"pin ({pin})"):]
+        if 'direction : "input"' in block[:200]:
+            assert re.search(r"capacitance : [0-9.eE+-]+;", block[:300]), f"{cell}: {pin} has no capacitance"
+    assert "timing_type : setup_rising;" in text or "D" not in pins
+    assert "timing_type : rising_edge;" in text
+    assert "internal_power ()" in text and "rise_power (scalar)" in text
+    leak = float(re.search(r"^\s*cell_leakage_power : ([0-9.eE+-]+);", text, re.M).group(1))
+    assert leak > 0, f"{cell}: leakage {leak}"
 
 
 def test_every_characterised_corner_has_a_liberty():
@@ -126,3 +171,13 @@ def test_mtbf_grows_with_stages_by_the_resolution_time():
 def test_corners_match_the_kit_liberty_names():
     assert {k: v[1:] for k, v in CORNERS.items()} == {"typ": (1.2, 25.0), "slow": (1.08, 125.0),
                                                         "fast": (1.32, -40.0)}
+
+
+@pytest.mark.parametrize("cell", sorted(PULSE_FUNCTION))
+def test_pulse_output_function_matches_the_verilog_gate(cell):
+    """The Liberty's P function is the Verilog model's output primitive over its stages."""
+    v = (ROOT / "cells" / cell / f"{cell}.v").read_text()
+    inverted = {w: f"!IQ{k}" for w, k in re.findall(r"not \((\w+), q\[(\d)\]\);", v)}
+    gate, args = re.search(r"^\s*(xor|and) \(P, ([^)]*)\);", v, re.M).groups()
+    terms = [inverted.get(a.strip()) or re.sub(r"q\[(\d)\]", r"IQ\1", a.strip()) for a in args.split(",")]
+    assert PULSE_FUNCTION[cell] == "(" + {"xor": "^", "and": "&"}[gate].join(terms) + ")"

@@ -1,8 +1,9 @@
 """ngspice bench for any flop or synchroniser cell: pin roles, stimulus, deck, one run.
 
 A cell's pins are mapped by name (extracted netlists have Magic's port order): CLK is the clock,
-D or T the data input, Q/P the output, RESET_B / SET_B an active-low clear / preset; anything
-else (Q_N) is left open. An N-stage synchroniser (name "...sync<N>...") moves data from D to Q in
+D or T the data input, Q/P (RST_SYNC_B/RST_SYNC) the output, RESET_B / SET_B an active-low clear /
+preset, RST_B / RST the active-low clear / active-high preset of a reset synchroniser (whose data
+input is tied inside the cell: no data pin); anything else (Q_N) is left open. An N-stage synchroniser (name "...sync<N>...") moves data from D to Q in
 N rising edges; a flop is N = 1.
 
 Every experiment uses one clock: rising 50 % crossings at T_FIRST + k * period, falling half a
@@ -30,16 +31,26 @@ SLEW = 50e-12                        # default 20-80 % input slew
 CLOAD = 5e-15                        # default load on the output
 T_FIRST = 0.5e-9
 PERIOD = 2.0e-9                      # 500 MHz: the MTBF clock, also the energy clock
+# clock of the capture / async benches, shorter than PERIOD only to shorten each run: every later
+# stage's D (the stage before's Q, clock-to-Q after an edge) still settles more than SETTLED (0.8 ns)
+# before the next edge, at the slow corner too. Measured, slow: sync3r_x1 clock-to-Q 424 / 430 /
+# 434 ps at 1.25 / 1.5 / 2.0 ns (its 3rd stage's D then settles for less than SETTLED), and at 1.0 ns
+# rstsync3_h does not release. A slow clock ramp stretches it (bench_period) so each half period holds a
+# whole ramp.
+BENCH_PERIOD = 1.5e-9
+BENCH_PERIOD_MARGIN = 0.2e-9
 OPTS_TIMING = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"   # delay, constraints, power
 OPTS_META = ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9"     # every tau run
-MAXSTEP = {OPTS_TIMING: 5e-12, OPTS_META: 2e-12}
+# 10 ps: clock-to-Q of irqsync_sync2r_x1 (typ) moved 0.16 ps from 5 ps, at 0.65x the run time
+MAXSTEP = {OPTS_TIMING: 10e-12, OPTS_META: 2e-12}
 JOBS = int(os.environ.get("IRQSYNC_JOBS", os.cpu_count() or 4))
 _SLOTS = threading.BoundedSemaphore(JOBS)
 _count_lock = threading.Lock()
 RUNS = [0]                           # ngspice runs so far (progress display)
 
-DATA_PINS, OUT_PINS = ("D", "T"), ("Q", "P")
-ASYNC_PINS = {"RESET_B": "clear", "SET_B": "preset"}   # active low
+DATA_PINS, OUT_PINS = ("D", "T"), ("Q", "P", "RST_SYNC_B", "RST_SYNC")
+# async pin -> (what it does, active level)
+ASYNC_PINS = {"RESET_B": ("clear", 0), "SET_B": ("preset", 0), "RST_B": ("clear", 0), "RST": ("preset", 1)}
 
 
 def ramp(slew_2080: float) -> float:
@@ -47,11 +58,23 @@ def ramp(slew_2080: float) -> float:
     return slew_2080 / (SLEW_HI - SLEW_LO)
 
 
+def bench_period(slew_clk: float) -> float:
+    return max(BENCH_PERIOD, 2 * ramp(slew_clk) + BENCH_PERIOD_MARGIN)
+
+
 def kit_spice() -> Path:
     return stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
 
 
+# pulse cells: a 3-stage chain (reset 0) whose output P = f(q2, q3) is high for one clock after
+# stage 1 takes a new D; the D edges that make a pulse (togglesync: both, redge: the rising one)
+PULSE_STAGES = 3
+PULSE_D_EDGES = {"irqsync_togglesync": (1, 0), "irqsync_redge": (1,)}
+
+
 def stages(name: str) -> int:
+    if name in PULSE_D_EDGES:
+        return PULSE_STAGES
     m = re.search(r"sync(\d)", name)
     return int(m.group(1)) if m else 1
 
@@ -77,8 +100,8 @@ class Cell:
         self.out = next((p for p in OUT_PINS if p in up), None)
         self.async_pin = next((p for p in ASYNC_PINS if p in up), None)
         self.n = stages(self.name)
-        if "CLK" not in up or not self.data or not self.out:
-            raise ValueError(f"{self.name}: needs CLK, a data pin and an output pin, has {self.ports}")
+        if "CLK" not in up or not self.out or not (self.data or self.async_pin):
+            raise ValueError(f"{self.name}: needs CLK, a data or async pin and an output pin, has {self.ports}")
 
     @property
     def label(self) -> str:
@@ -87,7 +110,26 @@ class Cell:
     @property
     def reset_value(self) -> int | None:
         """Output value while the async pin is asserted."""
-        return None if not self.async_pin else (0 if ASYNC_PINS[self.async_pin] == "clear" else 1)
+        return None if not self.async_pin else (0 if ASYNC_PINS[self.async_pin][0] == "clear" else 1)
+
+    @property
+    def async_active(self) -> int | None:
+        """Logic level that asserts the async pin."""
+        return None if not self.async_pin else ASYNC_PINS[self.async_pin][1]
+
+    @property
+    def pulse(self) -> bool:
+        return self.name in PULSE_D_EDGES
+
+    @property
+    def d_edges(self) -> tuple[int, ...]:
+        """New D values whose capture reaches the output (setup/hold are measured for these)."""
+        return () if not self.data else PULSE_D_EDGES.get(self.name, (1, 0))
+
+    @property
+    def is_flop(self) -> bool:
+        """A single flop stage with a data pin: tau and max toggle belong to it."""
+        return self.n == 1 and self.data is not None
 
     def instance(self, nets: dict[str, str]) -> str:
         conn = [nets.get(p.upper(), p.lower() if p.upper() in ("VDD", "VSS") else f"nc_{p.lower()}")
@@ -146,12 +188,14 @@ class Deck:
 
     def text(self) -> str:
         vdd = self.vdd
-        nets = {"CLK": "clk", self.cell.data: "d", self.cell.out: "q", **self.nets}
+        nets = {"CLK": "clk", self.cell.out: "q", **self.nets}
+        if self.cell.data:
+            nets[self.cell.data] = "d"
         if self.cell.async_pin:
             nets.setdefault(self.cell.async_pin, "rn")
         srcs = [f"V{n} {n} 0 {pwl(p)}" for n, p in self.sources.items()]
-        if self.cell.async_pin and "rn" not in self.sources:
-            srcs.append(f"Vrn rn 0 {vdd}")
+        if self.cell.async_pin and "rn" not in self.sources:      # released
+            srcs.append(f"Vrn rn 0 {vdd * (1 - self.cell.async_active)}")
         return "\n".join([
             f"* irqsync bench {self.cell.label} {self.corner}",
             corner_header(self.corner), self.cell.body, self.extra, self.opts,

@@ -2,7 +2,11 @@
 max toggle rate, metastability tau, energy, leakage, pin capacitance.
 
 Edge numbering: edges 0 .. E-1 flush the old D value through all N stages, edge E = N samples the
-new value and edge L = E + N - 1 shows it on Q. Setup, hold and recovery pass when Q makes its
+new value and edge L = E + N - 1 shows it on Q. A cell with no data pin (reset synchroniser: its
+data is tied inside) captures the release of its async pin instead: asserted from t = 0 (which also
+initialises every stage), released before edge E = 1, its output changes at edge L = N. The capture
+and async benches clock at B.bench_period(clock slew); energy at the 500 MHz PERIOD. A search run
+ends shortly after the latest passing clock-to-Q (its limit): a later transition fails either way. Setup, hold and recovery pass when Q makes its
 transition at edge L within 10 % of its settled clock-to-Q (for N = 1 the classic push-out
 criterion; for N > 1 it amounts to "stage 1 captured at edge E"). Removal passes when Q keeps the
 reset value. Every search is a k-ary bisection over one monotonic pass/fail function.
@@ -17,13 +21,32 @@ import numpy as np
 from scipy import stats
 
 from irqsync.char import bench as B
-from irqsync.char.bench import CLOAD, PERIOD, SLEW, Cell, Deck, rising
+from irqsync.char.bench import CLOAD, PERIOD, SLEW, Cell, Deck, bench_period
+from irqsync.char.bench import rising as _rising
 
 PUSH_OUT = 1.10             # setup/hold/recovery criterion: clock-to-Q grows 10 %
 SETTLED = 0.8e-9            # D (or async release) this long before the edge counts as settled
-AFTER = {"typ": 1.5e-9, "slow": 2.5e-9, "fast": 1.2e-9}        # simulated time past edge L
+AFTER_LONG = {"typ": 1.5e-9, "slow": 2.5e-9, "fast": 1.2e-9}   # simulated time past the last edge
+# ... in the capture / recovery runs: the slowest clock-to-Q in the tables (0.4 ns slew, 20 fF) plus
+# its transition fit with room; clear arcs, tau brackets and leakage keep AFTER_LONG
+AFTER = {"typ": 1.0e-9, "slow": 1.6e-9, "fast": 0.8e-9}
+SEARCH_MARGIN = 0.15e-9     # a search run ends this long after its clock-to-Q limit
 AFTER_META = {"typ": 3.0e-9, "slow": 4.5e-9, "fast": 2.5e-9}   # ... in the tau runs
 F_CLK, F_DATA = 500e6, 100e6                                    # MTBF conditions
+
+
+def rising(k: int, slew_clk: float = SLEW) -> float:
+    """Rising edge k of the capture / async bench clock (its period depends on the clock slew)."""
+    return _rising(k, bench_period(slew_clk))
+
+
+def bench_clock(vdd: float, n_edges: int, slew: float) -> list[tuple[float, float]]:
+    return B.clock(vdd, n_edges, slew, bench_period(slew))
+
+
+def async_level(cell: Cell, vdd: float, asserted: bool) -> float:
+    """Voltage of the async pin asserted / released (RST is active high, the others low)."""
+    return vdd * (cell.async_active if asserted else 1 - cell.async_active)
 
 
 def _pool(n: int) -> ThreadPoolExecutor:
@@ -47,9 +70,17 @@ def search(ok, lo: float, hi: float, tol: float, k: int = 3) -> tuple[float, flo
 
 
 # ------------------------------------------------------------------ the capture experiment
+def release_edge(cell: Cell) -> int:
+    """Edge at which the output shows a new value that stage 1 took at edge 1."""
+    return 2 if cell.pulse else cell.n
+
+
 @dataclass
 class Capture:
-    """D goes v0 -> v1 at rising(E) - setup and, if hold is given, back at rising(E) + hold."""
+    """D goes 1 - d1 -> d1 at rising(E) - setup and, if hold is given, back at rising(E) + hold;
+    v1 is the output's new value, observed at edge L. For a chain d1 = v1. A pulse cell's output
+    rises at edge E + 1 and falls at E + 2 after a capture (d1: 1 by default, 0 for togglesync's T
+    falling, which pulses too)."""
     cell: Cell
     corner: str
     v1: int = 1
@@ -58,17 +89,27 @@ class Capture:
     cload: float = CLOAD
     after: float | None = None
     opts: str = B.OPTS_TIMING
+    d1: int | None = None
 
     @property
     def E(self) -> int:
-        return self.cell.n
+        return self.cell.n if self.cell.data else 1
 
     @property
     def L(self) -> int:
-        return 2 * self.cell.n - 1
+        if self.cell.pulse:
+            return self.E + (1 if self.v1 else 2)
+        return self.E + self.cell.n - 1
+
+    @property
+    def d_new(self) -> int:
+        return self.d1 if self.d1 is not None else (1 if self.cell.pulse else self.v1)
 
     def tend(self) -> float:
-        return rising(self.L) + (self.after or AFTER[self.corner])
+        return self.at(self.L) + (self.after or AFTER[self.corner])
+
+    def at(self, k: int) -> float:
+        return rising(k, self.slew_clk)
 
     def _meas(self, vdd: float, t0: float) -> list[str]:
         return [B.m_cross("tq", "q", vdd / 2), B.m_cross("t20", "q", B.SLEW_LO * vdd),
@@ -83,13 +124,19 @@ class Capture:
 
     def run(self, setup: float = SETTLED, hold: float | None = None) -> dict:
         vdd = B.CORNERS[self.corner][1]
-        v0, v1 = (1 - self.v1) * vdd, self.v1 * vdd
-        ch = [(rising(self.E) - setup, v1)] + ([(rising(self.E) + hold, v0)] if hold is not None else [])
-        t0 = rising(self.L) - B.ramp(self.slew_clk)
-        d = Deck(self.cell, self.corner, {"clk": B.clock(vdd, self.L + 1, self.slew_clk),
-                                          "d": B.steps(v0, ch, self.slew_d)},
-                 self.tend(), self.cload, self._meas(vdd, t0), opts=self.opts)
-        return self.result(d.run(), rising(self.L), vdd, self.v1)
+        srcs = {"clk": bench_clock(vdd, self.L + 1, self.slew_clk)}
+        if self.cell.data:
+            v0, v1 = (1 - self.d_new) * vdd, self.d_new * vdd
+            ch = [(self.at(self.E) - setup, v1)] + ([(self.at(self.E) + hold, v0)] if hold is not None else [])
+            srcs["d"] = B.steps(v0, ch, self.slew_d)
+        else:
+            if self.v1 == self.cell.reset_value or hold is not None:
+                raise ValueError(f"{self.cell.label}: only the release edge of its output, no hold")
+            srcs["rn"] = B.steps(async_level(self.cell, vdd, True),
+                                 [(self.at(self.E) - setup, async_level(self.cell, vdd, False))], self.slew_d)
+        t0 = self.at(self.L) - B.ramp(self.slew_clk)
+        d = Deck(self.cell, self.corner, srcs, self.tend(), self.cload, self._meas(vdd, t0), opts=self.opts)
+        return self.result(d.run(), self.at(self.L), vdd, self.v1)
 
 
 def clk_to_q(cell, corner, v1, slew_clk=SLEW, cload=CLOAD) -> dict:
@@ -102,9 +149,15 @@ def clk_to_q(cell, corner, v1, slew_clk=SLEW, cload=CLOAD) -> dict:
     return r
 
 
+def data_capture(cell, corner, d1, **kw) -> Capture:
+    """Capture of a new D = d1, seen on the output's rising edge for a pulse cell."""
+    return Capture(cell, corner, 1 if cell.pulse else d1, d1=d1, **kw)
+
+
 def setup_hold(cell, corner, v1, kind, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) -> float:
-    cap = Capture(cell, corner, v1, slew_clk, slew_d)
-    limit = PUSH_OUT * cap.run()["cq"]
+    """Setup or hold of a new D = v1."""
+    limit = PUSH_OUT * data_capture(cell, corner, v1, slew_clk=slew_clk, slew_d=slew_d).run()["cq"]
+    cap = data_capture(cell, corner, v1, slew_clk=slew_clk, slew_d=slew_d, after=limit + SEARCH_MARGIN)
 
     def ok(x):
         r = cap.run(setup=x) if kind == "setup" else cap.run(hold=x)
@@ -114,43 +167,51 @@ def setup_hold(cell, corner, v1, kind, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) ->
 
 
 # ------------------------------------------------------------------ asynchronous pin
-def async_deck(cell, corner, rn0, changes, slew_clk, slew_a, n_edges, tend, cload=CLOAD, meas=()):
-    """The async pin (net rn) starts at rn0 (V) and ramps through `changes`; D holds the non-reset value."""
+def async_deck(cell, corner, a0, changes, slew_clk, slew_a, n_edges, tend, cload=CLOAD, meas=()):
+    """The async pin (net rn) starts asserted if a0 and changes at each (t, asserted) of `changes`;
+    D (if any) holds the non-reset value."""
     vdd = B.CORNERS[corner][1]
-    srcs = {"clk": B.clock(vdd, n_edges, slew_clk), "d": [(0.0, vdd * (1 - cell.reset_value))],
-            "rn": B.steps(rn0, changes, slew_a)}
+    lvl = lambda a: async_level(cell, vdd, a)   # noqa: E731
+    srcs = {"clk": bench_clock(vdd, n_edges, slew_clk), "rn": B.steps(lvl(a0), [(t, lvl(a)) for t, a in changes], slew_a)}
+    if cell.data:
+        srcs["d"] = [(0.0, vdd * (1 - cell.reset_value))]
     return Deck(cell, corner, srcs, tend, cload, list(meas))
 
 
 def recovery_removal(cell, corner, kind, slew_clk=SLEW, slew_a=SLEW, tol=1e-12) -> float:
     """Async pin asserted from t=0, released at rising(1) -/+ x; D holds the non-reset value."""
     vdd = B.CORNERS[corner][1]
-    L = cell.n
-    tend = rising(L) + AFTER[corner]
+    L = release_edge(cell)
+    at = lambda k: rising(k, slew_clk)   # noqa: E731
     want_cap = 1 - cell.reset_value
 
-    def run(x):
-        d = async_deck(cell, corner, 0.0, [(rising(1) + x, vdd)], slew_clk, slew_a, L + 1, tend,
+    def run(x, after=AFTER[corner]):
+        d = async_deck(cell, corner, True, [(at(1) + x, False)], slew_clk, slew_a, L + 1, at(L) + after,
                        meas=[B.m_cross("tq", "q", vdd / 2)])
         r = d.run()
         captured = (r["qend"] > vdd / 2) == bool(want_cap)
-        return captured, r.get("tq", math.nan) - rising(L)
+        return captured, r.get("tq", math.nan) - at(L)
 
     if kind == "recovery":
         limit = PUSH_OUT * run(-SETTLED)[1]
-        return search(lambda s: (lambda c, q: c and q <= limit)(*run(-s)), -0.3e-9, 0.6e-9, tol, k=1)[1]
+        short = limit + SEARCH_MARGIN
+        return search(lambda s: (lambda c, q: c and q <= limit)(*run(-s, short)), -0.3e-9, 0.6e-9, tol, k=1)[1]
     return search(lambda h: not run(h)[0], -0.5e-9, 0.5e-9, tol, k=1)[1]
 
 
 def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD) -> dict:
-    """Async assertion -> Q: delay (50 %-50 %) and transition with the flop holding the other value."""
+    """Async assertion -> Q: delay (50 %-50 %) and transition with the flop holding the other value
+    (D, or the tied data, holds the non-reset value: N edges fill the chain with it). A pulse cell
+    is reset while its output pulses: D rises before edge N, the pulse runs from edge N + 1."""
     vdd = B.CORNERS[corner][1]
-    L = 2 * cell.n - 1
+    L = cell.n + 1 if cell.pulse else cell.n - 1
     ta = rising(L) + 0.8e-9
-    tend = ta + AFTER[corner]
-    d = async_deck(cell, corner, vdd, [(ta, 0.0)], SLEW, slew_a, L + 1, tend, cload,
+    tend = ta + AFTER_LONG[corner]
+    d = async_deck(cell, corner, False, [(ta, True)], SLEW, slew_a, L + 1, tend, cload,
                    [B.m_cross("tq", "q", vdd / 2), B.m_cross("t20", "q", B.SLEW_LO * vdd),
                     B.m_cross("t80", "q", B.SLEW_HI * vdd), B.m_integ("qdd", "VVDD", ta - B.ramp(slew_a), tend)])
+    if cell.pulse:
+        d.sources["d"] = B.steps(0.0, [(rising(cell.n) - SETTLED, vdd)], SLEW)
     r = d.run()
     if (r["qend"] > vdd / 2) != bool(cell.reset_value):
         raise RuntimeError(f"{cell.label} {corner}: async pin did not force Q")
@@ -164,8 +225,8 @@ def divides(cell, corner, period: float, n_edges: int = 8) -> bool:
     vdd = B.CORNERS[corner][1]
     slew = min(SLEW, (B.SLEW_HI - B.SLEW_LO) * period / 4)      # ramps fit a 50 % duty cycle
     _, inv = B.load_subckt(B.kit_spice(), "sg13g2_inv_1")
-    tend = rising(n_edges - 1, period) + period / 2
-    samples = [rising(k, period) - B.ramp(slew) / 2 - 1e-12 for k in range(2, n_edges)] + [tend - 1e-12]
+    tend = _rising(n_edges - 1, period) + period / 2
+    samples = [_rising(k, period) - B.ramp(slew) / 2 - 1e-12 for k in range(2, n_edges)] + [tend - 1e-12]
     d = Deck(cell, corner, {"clk": B.clock(vdd, n_edges, slew, period)}, tend, 0.0,
              [f".meas tran s{i} FIND v(q) AT={t!r}" for i, t in enumerate(samples)],
              extra=inv + "\nXFB d q vdd vss sg13g2_inv_1")
@@ -189,7 +250,7 @@ def tau(cell, corner, v1, offsets=None, k=3, tol=1e-16) -> dict:
     def captured(opts, after):
         cap = Capture(cell, corner, v1, after=after, opts=opts)
         return lambda s: cap.run(setup=s)["ok"]
-    lo, hi = search(captured(B.OPTS_TIMING, AFTER[corner]), -0.3e-9, 0.5e-9, 1e-12, k=1)
+    lo, hi = search(captured(B.OPTS_TIMING, AFTER_LONG[corner]), -0.3e-9, 0.5e-9, 1e-12, k=1)
     s_fail, s_pass = search(captured(B.OPTS_META, AFTER_META[corner]), lo - 2e-12, hi + 2e-12, tol, k=k)
     cap = Capture(cell, corner, v1, after=AFTER_META[corner], opts=B.OPTS_META)
     offs = np.array(offsets if offsets is not None else np.logspace(-15, -10, 11))
@@ -239,21 +300,21 @@ def energy(cell, corner, toggling: bool, n_cycles: int = 4) -> dict:
     Also the CLK/D pin charges (input capacitance) and, at the end, the leakage with CLK high."""
     vdd = B.CORNERS[corner][1]
     n = n_cycles + 2
-    t0, t1 = rising(1) - PERIOD / 4, rising(1 + n_cycles) - PERIOD / 4
+    t0, t1 = _rising(1) - PERIOD / 4, _rising(1 + n_cycles) - PERIOD / 4
     hold = 1.0e-9
-    tend = rising(n - 1) + AFTER[corner] + hold
-    d_changes = [(rising(k) + PERIOD / 2, vdd * ((k + 1) % 2)) for k in range(n - 1)] if toggling else []
+    tend = _rising(n - 1) + AFTER_LONG[corner] + hold
+    d_changes = [(_rising(k) + PERIOD / 2, vdd * ((k + 1) % 2)) for k in range(n - 1)] if toggling else []
     rc = B.ramp(SLEW)
     meas = [B.m_integ("qcyc", "VVDD", t0, t1), B.m_avg("ileak", "VVDD", tend - hold / 2, tend),
-            B.m_integ("qclkr", "Vclk", rising(2) - rc, rising(2) + rc),
-            B.m_integ("qclkf", "Vclk", rising(2) + PERIOD / 2 - rc, rising(2) + PERIOD / 2 + rc),
-            B.m_integ("qer", "VVDD", rising(2) - PERIOD / 4, rising(2) + PERIOD / 4),
-            B.m_integ("qef", "VVDD", rising(2) + PERIOD / 4, rising(2) + 3 * PERIOD / 4)]
+            B.m_integ("qclkr", "Vclk", _rising(2) - rc, _rising(2) + rc),
+            B.m_integ("qclkf", "Vclk", _rising(2) + PERIOD / 2 - rc, _rising(2) + PERIOD / 2 + rc),
+            B.m_integ("qer", "VVDD", _rising(2) - PERIOD / 4, _rising(2) + PERIOD / 4),
+            B.m_integ("qef", "VVDD", _rising(2) + PERIOD / 4, _rising(2) + 3 * PERIOD / 4)]
     if toggling:
-        td = rising(1) + PERIOD / 2
+        td = _rising(1) + PERIOD / 2
         meas.append(B.m_integ("qd", "Vd", td - rc, td + rc))
     out = {}
-    for dv in ([0] if toggling else [0, 1]):
+    for dv in ([0] if toggling or not cell.data else [0, 1]):    # no data pin: one static state
         srcs = {"clk": B.clock(vdd, n), "d": B.steps(vdd * dv, d_changes, SLEW)}
         out[dv] = Deck(cell, corner, srcs, tend, 0.0, meas).run()
     avg = lambda key: float(np.mean([-r[key] for r in out.values()]))   # noqa: E731
@@ -272,7 +333,7 @@ def async_cap(cell, corner) -> float:
     """Charge drawn by the async pin's release ramp, flop in its reset state, CLK low."""
     vdd = B.CORNERS[corner][1]
     ta, tr = 1.0e-9, 2.0e-9
-    d = async_deck(cell, corner, vdd, [(ta, 0.0), (tr, vdd)], SLEW, SLEW, 1, 3e-9, 0.0,
+    d = async_deck(cell, corner, False, [(ta, True), (tr, False)], SLEW, SLEW, 1, 3e-9, 0.0,
                    [B.m_integ("qa", "Vrn", tr - B.ramp(SLEW), tr + B.ramp(SLEW))])
     d.sources["clk"] = [(0.0, 0.0)]
     return abs(d.run()["qa"]) / vdd

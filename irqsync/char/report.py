@@ -107,18 +107,39 @@ def targets(ours: str) -> list[str]:
     return out + [""]
 
 
+def _pair(c: dict, a: str, b: str) -> str:
+    return f"{_ps(c.get(a))} / {_ps(c.get(b))}"
+
+
+def _tab0(c: dict, key: str):
+    """Nominal (first) entry of a Liberty table in the JSON, or None."""
+    t = c.get("tables", {}).get(key)
+    return t[0][0] if t else None
+
+
+def _fj(x):
+    return "–" if x is None else f"{x * 1e15:.2f}"
+
+
+def clocked_row(c: dict) -> str:
+    async_pin = c.get("async_pin") or "–"
+    return (f"| {c['cell']} | {area_um2(c['cell']):.2f} | {_pair(c, 'clkq_rise', 'clkq_fall')} | "
+            f"{_pair(c, 'setup_rise', 'setup_fall')} | {_pair(c, 'hold_rise', 'hold_fall')} | "
+            f"{async_pin}: {_ps(_tab0(c, 'async_delay'))} / {_ps(_tab0(c, 'recovery'))} / {_ps(_tab0(c, 'removal'))} | "
+            f"{_fj(c.get('energy_static'))} / {_fj(c.get('energy_toggling'))} | {c['leakage'] * 1e12:.0f} |")
+
+
 def sync_rows(corner: str) -> list[str]:
-    rows = []
-    for p in sorted(CHAR_DIR.glob(f"irqsync_sync*__{corner}.json")):
-        c = json.loads(p.read_text())
-        rows.append(f"| {c['cell']} | {area_um2(c['cell']):.2f} | {_ps(c['clkq_rise'])} / {_ps(c['clkq_fall'])} | "
-                    f"{_ps(c['setup_rise'])} / {_ps(c['setup_fall'])} | {c['energy_static'] * 1e15:.2f} / "
-                    f"{c['energy_toggling'] * 1e15:.2f} | {c['leakage'] * 1e12:.0f} |")
+    """Every characterised clocked cell at this corner, one row each."""
+    rows = [clocked_row(json.loads(p.read_text())) for p in sorted(CHAR_DIR.glob(f"irqsync_*__{corner}.json"))]
     if not rows:
         return []
-    return [f"Synchronisers at {corner} (clock-to-Q from the edge that brings D to Q; setup of stage 1):", "",
-            "| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | energy static / toggling (fJ) | leakage (pW) |",
-            "|---|---|---|---|---|---|", *rows, ""]
+    return [f"Every clocked cell at {corner} (clock-to-Q from the edge that brings D, or the reset "
+            "release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / "
+            "removal; 50 ps slews, 5 fF):", "",
+            "| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | "
+            "async (ps) | energy static / toggling (fJ) | leakage (pW) |",
+            "|---|---|---|---|---|---|---|---|", *rows, ""]
 
 
 def text(ours: str, produced_by: list[str], notes: list[str] = ()) -> str:

@@ -18,46 +18,96 @@ import math
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from itertools import product
 from pathlib import Path
 
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.verify.drc import ROOT
-from irqsync.verify.pex import KIT_REF, PEX_DIR, built_cells, extract
+from irqsync.verify.pex import KIT_REF, PEX_DIR, built_cells, extract, gds_of
 
 CHAR_DIR = ROOT / "build" / "char"
 # Liberty table axes (ns / pF), kept small to fit CI time; 20-80 % slews like the kit Liberty
 DELAY_SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)
 LOADS = (0.001e-12, 0.005e-12, 0.02e-12)
 CONSTR_SLEWS = (0.05e-9, 0.3e-9)
+# A synchroniser's D and a reset synchroniser's release are asynchronous by design (STA treats them
+# as false paths; the chain absorbs a violation), so their constraints are one value at the nominal
+# slews instead of a table: a quarter of the searches, which dominate the run time.
+CONSTR_SLEWS_ASYNC_INPUT = (B.SLEW,)
+CONSTR_TOL = 2e-12          # bisection tolerance of a table constraint (the Liberty keeps 1 ps digits)
+
+
+CLOCKED = ("dff_", "sync2", "sync3", "togglesync", "redge")   # name parts after the irqsync_ prefix
 
 
 def flop_cells() -> list[str]:
-    """Built cells with CLK, a data pin and an output (flops and synchronisers)."""
+    """Built clocked cells: flops, synchronisers, reset synchronisers, toggle / edge cells."""
     return [n for n in built_cells() if n.startswith("irqsync_") and
-            any(k in n for k in ("dff", "sync"))]
+            any(k in n.removeprefix("irqsync_") for k in CLOCKED)]
+
+
+def stale(cell: str) -> bool:
+    """No extraction yet, or the cell's GDS is newer than it (a layout changed since)."""
+    pex = PEX_DIR / f"{cell}.spice"
+    return not pex.exists() or gds_of(cell).stat().st_mtime > pex.stat().st_mtime
 
 
 def json_path(label: str, corner: str) -> Path:
     return CHAR_DIR / f"{label}__{corner}.json"
 
 
+def constr_slews(cell: B.Cell) -> tuple[float, ...]:
+    return CONSTR_SLEWS if cell.is_flop else CONSTR_SLEWS_ASYNC_INPUT
+
+
+def out_edges(cell: B.Cell) -> tuple[int, ...]:
+    """Output values reached from the clock: both, or (no data pin) only the released value."""
+    return (1, 0) if cell.data else (1 - cell.reset_value,)
+
+
+def constraint_donor(cell: B.Cell) -> str | None:
+    """The x1 sibling of an _x2 cell: their CDLs differ only in the last stage's output inverter
+    (two in parallel), while setup/hold of D and recovery/removal of the async pin are decided by
+    stage 1's master capturing or not (module docstring of measure.py), so the x2 takes the x1's
+    measured constraint tables at the same corner (if that JSON exists) instead of repeating the
+    searches. Its own nominal setup (both D edges) is still measured, as a check (report.py)."""
+    return cell.name[:-1] + "1" if cell.name.endswith("_x2") else None
+
+
+def _done(value) -> Future:
+    f = Future()
+    f.set_result(value)
+    return f
+
+
+def _donor_tables(cell: B.Cell, corner: str) -> dict | None:
+    donor = constraint_donor(cell)
+    p = json_path(donor, corner) if donor else None
+    if not (p and p.exists()):
+        return None
+    t = json.loads(p.read_text()).get("tables")
+    return t if t and tuple(t["constr_slews"]) == constr_slews(cell) else None
+
+
 def _tables(cell, corner, ex) -> dict:
-    """Futures of every Liberty table entry (submitted to ex)."""
-    f = {}
-    for v1, (i, s), (j, c) in product((1, 0), enumerate(DELAY_SLEWS), enumerate(LOADS)):
+    """Futures of every Liberty table entry (submitted to ex; constraints maybe from the donor)."""
+    f, cs, dt = {}, constr_slews(cell), _donor_tables(cell, corner)
+    for v1, (i, s), (j, c) in product(out_edges(cell), enumerate(DELAY_SLEWS), enumerate(LOADS)):
         f[("delay", v1, i, j)] = ex.submit(M.clk_to_q, cell, corner, v1, s, c)
-    for kind, v1, (i, sd), (j, sc) in product(("setup", "hold"), (1, 0), enumerate(CONSTR_SLEWS),
-                                              enumerate(CONSTR_SLEWS)):
-        f[(kind, v1, i, j)] = ex.submit(M.setup_hold, cell, corner, v1, kind, sc, sd)
+    if cell.data:
+        for kind, v1, (i, sd), (j, sc) in product(("setup", "hold"), cell.d_edges, enumerate(cs), enumerate(cs)):
+            f[(kind, v1, i, j)] = (_done(dt[f"{kind}_{'rise' if v1 else 'fall'}"][i][j]) if dt else
+                                   ex.submit(M.setup_hold, cell, corner, v1, kind, sc, sd, CONSTR_TOL))
     if cell.async_pin:
         for (i, s), (j, c) in product(enumerate(DELAY_SLEWS), enumerate(LOADS)):
             f[("clear", i, j)] = ex.submit(M.clear_arc, cell, corner, s, c)
-        for kind, (i, sa), (j, sc) in product(("recovery", "removal"), enumerate(CONSTR_SLEWS),
-                                              enumerate(CONSTR_SLEWS)):
-            f[(kind, i, j)] = ex.submit(M.recovery_removal, cell, corner, kind, sc, sa)
+        for kind, (i, sa), (j, sc) in product(("recovery", "removal"), enumerate(cs), enumerate(cs)):
+            f[(kind, i, j)] = (_done(dt[kind][i][j]) if dt else
+                               ex.submit(M.recovery_removal, cell, corner, kind, sc, sa, CONSTR_TOL))
+    if dt:
+        f["constraints_from"] = _done(constraint_donor(cell))
         f["cap_async"] = ex.submit(M.async_cap, cell, corner)
     return f
 
@@ -70,30 +120,33 @@ def _grid(f, key, n_i, n_j, field=None):
 def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges, ex) -> dict:
     """All measurements of one cell at one corner (submitted to the shared pool ex). With tables,
     the nominal setup/hold (50 ps slews) are the tables' first entries, not separate searches."""
-    f = {"cq1": ex.submit(M.clk_to_q, cell, corner, 1), "cq0": ex.submit(M.clk_to_q, cell, corner, 0),
-         "static": ex.submit(M.energy, cell, corner, False),
-         "toggling": ex.submit(M.energy, cell, corner, True)}
+    f = {f"cq{v1}": ex.submit(M.clk_to_q, cell, corner, v1) for v1 in out_edges(cell)}
+    f["static"] = ex.submit(M.energy, cell, corner, False)
+    if cell.data:
+        f["toggling"] = ex.submit(M.energy, cell, corner, True)
     tf = _tables(cell, corner, ex) if tables else {}
-    for v1, e in ((1, "rise"), (0, "fall")):
+    for v1, e in ((v, "rise" if v else "fall") for v in cell.d_edges):
         for kind in ("setup", "hold") if tables else ("setup",):
-            f[f"{kind}_{e}"] = tf.get((kind, v1, 0, 0)) or ex.submit(M.setup_hold, cell, corner, v1, kind)
-    if not quick:
+            own = kind == "setup" and "constraints_from" in tf      # the donor check
+            f[f"{kind}_{e}"] = (None if own else tf.get((kind, v1, 0, 0))) or ex.submit(
+                M.setup_hold, cell, corner, v1, kind)
+    if not quick and cell.is_flop:   # tau and max toggle belong to one flop stage
         f["toggle"] = ex.submit(M.max_toggle, cell, corner)
-        if cell.n == 1:          # tau is a property of one flop stage
-            for e in tau_edges:
-                f[f"tau_{e}"] = ex.submit(M.tau, cell, corner, int(e == "rise"))
+        for e in tau_edges:
+            f[f"tau_{e}"] = ex.submit(M.tau, cell, corner, int(e == "rise"))
     r = {k: v.result() for k, v in f.items()}
+    nan = {"cq": math.nan, "tr": math.nan}
     vdd = B.CORNERS[corner][1]
     out = {"cell": cell.name, "view": cell.view, "label": cell.label, "corner": corner, "vdd": vdd,
            "temp": B.CORNERS[corner][2], "stages": cell.n, "ports": cell.ports,
            "data_pin": cell.data, "out_pin": cell.out, "async_pin": cell.async_pin,
-           "clkq_rise": r["cq1"]["cq"], "clkq_fall": r["cq0"]["cq"],
-           "tran_rise": r["cq1"]["tr"], "tran_fall": r["cq0"]["tr"],
+           "clkq_rise": r.get("cq1", nan)["cq"], "clkq_fall": r.get("cq0", nan)["cq"],
+           "tran_rise": r.get("cq1", nan)["tr"], "tran_fall": r.get("cq0", nan)["tr"],
            **{k: r[k] for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") if k in r},
            "energy_static": r["static"]["e_per_clock"], "energy_toggling": r["toggling"]["e_per_clock"],
            "e_clk_rise": r["static"]["e_clk_rise"], "e_clk_fall": r["static"]["e_clk_fall"],
            "leakage": r["static"]["leakage"], "leakage_states": r["static"]["leak"],
-           "cap_clk": r["static"]["cap_clk"], "cap_d": r["toggling"]["cap_d"]}
+           "cap_clk": r["static"]["cap_clk"], "cap_d": r["toggling"]["cap_d"] if cell.data else None}
     if "toggle" in r:
         out["max_toggle"] = r["toggle"]
     taus = [r[k] for k in ("tau_rise", "tau_fall") if k in r]
@@ -105,13 +158,15 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
         out["tau"], out["T0"] = worst["tau"], worst["T0"]
         out["mtbf"] = {str(n): M.mtbf(worst["tau"], worst["T0"], n, t_su, t_cq) for n in (2, 3)}
     if tables:
-        nd, nl, nc = len(DELAY_SLEWS), len(LOADS), len(CONSTR_SLEWS)
-        t = {"delay_slews": DELAY_SLEWS, "loads": LOADS, "constr_slews": CONSTR_SLEWS}
-        for v1, e in ((1, "rise"), (0, "fall")):
+        cs = constr_slews(cell)
+        nd, nl, nc = len(DELAY_SLEWS), len(LOADS), len(cs)
+        t = {"delay_slews": DELAY_SLEWS, "loads": LOADS, "constr_slews": cs}
+        for v1 in out_edges(cell):
+            e = "rise" if v1 else "fall"
             t[f"cell_{e}"] = _grid(tf, ("delay", v1), nd, nl, "cq")
             t[f"{e}_transition"] = _grid(tf, ("delay", v1), nd, nl, "tr")
             t[f"{e}_power"] = _grid(tf, ("delay", v1), nd, nl, "internal")
-            for kind in ("setup", "hold"):
+            for kind in ("setup", "hold") if v1 in cell.d_edges else ():
                 t[f"{kind}_{e}"] = _grid(tf, (kind, v1), nc, nc)
         if cell.async_pin:
             for fld, name in (("delay", "async_delay"), ("tr", "async_transition"), ("internal", "async_power")):
@@ -120,6 +175,8 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
                 t[kind] = _grid(tf, (kind,), nc, nc)
             out["cap_async"] = tf["cap_async"].result()
         out["tables"] = t
+        if "constraints_from" in tf:
+            out["constraints_from"] = tf["constraints_from"].result()
     return out
 
 
@@ -164,7 +221,7 @@ class Progress:
 
 def run(cells: list[str], corners: list[str], ref: bool, ref_sch: bool, quick: bool, tau_edges,
         tables: bool = True) -> list[Path]:
-    need = [c for c in cells + ([KIT_REF] if ref else []) if not (PEX_DIR / f"{c}.spice").exists()]
+    need = [c for c in cells + ([KIT_REF] if ref else []) if stale(c)]
     for c in need:
         extract(c)
     jobs = [(B.Cell(c), tables) for c in cells]

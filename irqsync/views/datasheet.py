@@ -240,6 +240,19 @@ def plot_clkq(rec: dict, png: Path, title: str) -> bool:
     return True
 
 
+FLOP = "irqsync_dff_x1"      # the flop stage every synchroniser chain is built from
+
+
+def flop_tau_citation(char_dir: Path = CHAR) -> list[str]:
+    """Tau is a property of the resolving flop stage, run on irqsync_dff_x1 only (time): cite it."""
+    taus = [(w, r["tau"]) for w, r in tau_records(FLOP, char_dir) if "[" not in w]
+    if not taus:
+        return []
+    return [f"Tau was not run on this cell. Its stages are the {FLOP} stage (plus, in a synchroniser, "
+            "one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: "
+            + ", ".join(f"{t * 1e12:.1f} ps (`build/char/{w}`)" for w, t in taus) + f"; see `{FLOP}.md`."]
+
+
 def metastability_section(name: str, d: Path, char_dir: Path = CHAR, perf: Path = PERFORMANCE) -> list[str]:
     recs = tau_records(name, char_dir)
     out = []
@@ -254,6 +267,8 @@ def metastability_section(name: str, d: Path, char_dir: Path = CHAR, perf: Path 
                 f"Clock-to-Q against ln(offset) from `build/char/{plotted}`."]
     elif png.exists():
         png.unlink()                              # a plot whose data is gone would be stale
+    if not recs and name != FLOP:
+        out += flop_tau_citation(char_dir)
     rows = performance_rows(name, perf)
     if rows:
         out += ([""] if out else []) + [f"From `{_shown(perf)}`:", ""] + rows

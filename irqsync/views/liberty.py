@@ -9,6 +9,9 @@ Writes cells/<name>/<name>__<corner>.lib, e.g. irqsync_dff_x1__typ_1p20V_25C.lib
 
 An N-stage synchroniser is N ff groups (IQ1 <- D, IQ2 <- IQ1, ...) sharing CLK and the async pin;
 Q is the last one. Its setup/hold/recovery/removal are those of stage 1 seen at Q after N edges.
+A reset synchroniser has no data pin: IQ1's next state is the constant tied inside (the released
+value), and its output has only that edge from CLK and the other from the async pin (RST_B clears,
+RST presets, active high). Constraint tables are 1x1 where run.py measured them at the nominal slews.
 """
 from __future__ import annotations
 
@@ -25,6 +28,9 @@ from irqsync.verify.drc import GDS_DIR, ROOT, boundary, kit_gds
 from irqsync.verify.pex import PEX_DIR, built_cells, extract
 
 NS, PF, PW, PJ = 1e9, 1e12, 1e12, 1e12
+# the pulse cells' output as a function of their stages, as in their Verilog models (P = q2 XOR q3,
+# P = q2 AND NOT q3); test_char checks these against the Verilog's gate primitive
+PULSE_FUNCTION = {"irqsync_togglesync": "(IQ2^IQ3)", "irqsync_redge": "(IQ2&!IQ3)"}
 TIE_PINS = {"irqsync_tiehi": ("L_HI", "1"), "irqsync_tielo": ("L_LO", "0")}
 
 
@@ -99,21 +105,26 @@ def seq_cell(c: dict, area: float) -> list[str]:
     nd, nl, nc = len(t["delay_slews"]), len(t["loads"]), len(t["constr_slews"])
     dly, pwr, con = f"delay_{nd}x{nl}", f"power_{nd}x{nl}", f"constraint_{nc}x{nc}"
     D, Q, A, n = c["data_pin"], c["out_pin"], c["async_pin"], c["stages"]
-    preset = A == "SET_B"
+    kind, active = B.ASYNC_PINS[A] if A else (None, None)
+    preset = kind == "preset"
+    released = 1 - active if A else None
+    asserted = (A if active else f"!{A}") if A else None
     i6, i8 = " " * 6, " " * 8
     states = {k: float(v) for k, v in c["leakage_states"].items()}
     out = [f"  cell ({c['cell']}) {{", f"    area : {fmt(area)};",
            f"    cell_leakage_power : {fmt(c['leakage'] * PW)};"]
+    if c.get("constraints_from"):
+        out.insert(1, f"    /* setup/hold/recovery/removal measured on {c['constraints_from']}: same stage 1 */")
     pins = ["CLK", D] + ([A] if A else [])
-    for dv, w in sorted(states.items()):
-        vals = {"CLK": 1, D: int(dv), **({A: 1} if A else {})}
+    for dv, w in sorted(states.items()) if D else ():        # states of D; one state without D
+        vals = {"CLK": 1, D: int(dv), **({A: released} if A else {})}
         out += ["    leakage_power () {", f"      value : {fmt(w * PW)};",
                 f'      when : "{_when(pins, vals)}";', "    }"]
     for k in range(1, n + 1):
-        src = D if k == 1 else f"IQ{k - 1}"
+        src = f"IQ{k - 1}" if k > 1 else D or ("0" if preset else "1")   # no D: the tied released value
         out += [f"    ff (IQ{k}, IQN{k}) {{", f'      next_state : "{src}";', '      clocked_on : "CLK";']
         if A:
-            out.append(f'      {"preset" if preset else "clear"} : "!{A}";')
+            out.append(f'      {kind} : "{asserted}";')
         out.append("    }")
     # CLK
     out += ["    pin (CLK) {", '      direction : "input";', "      clock : true;",
@@ -122,45 +133,49 @@ def seq_cell(c: dict, area: float) -> list[str]:
             f"        fall_power (scalar) {{ values (\"{fmt(c['e_clk_fall'] * PJ)}\"); }}",
             "      }", "    }"]
     # D: setup / hold
-    out += [f"    pin ({D}) {{", '      direction : "input";', '      nextstate_type : "data";',
-            f"      capacitance : {fmt(c['cap_d'] * PF)};"]
-    for kind in ("setup", "hold"):
-        out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {kind}_rising;"]
-        for e in ("rise", "fall"):
-            out += table(f"{e}_constraint", con, t["constr_slews"], t["constr_slews"],
-                         t[f"{kind}_{e}"], NS, NS, NS, i8)
-        out.append(f"{i6}}}")
-    out.append("    }")
-    # async pin: recovery / removal of its release (a rising edge)
+    if D:
+        out += [f"    pin ({D}) {{", '      direction : "input";', '      nextstate_type : "data";',
+                f"      capacitance : {fmt(c['cap_d'] * PF)};"]
+        for ck in ("setup", "hold"):
+            out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {ck}_rising;"]
+            for e in ("rise", "fall"):
+                if f"{ck}_{e}" in t:          # a pulse cell: only the D edges that make a pulse
+                    out += table(f"{e}_constraint", con, t["constr_slews"], t["constr_slews"],
+                                 t[f"{ck}_{e}"], NS, NS, NS, i8)
+            out.append(f"{i6}}}")
+        out.append("    }")
+    # async pin: recovery / removal of its release (rising for active low, falling for RST)
     if A:
-        out += [f"    pin ({A}) {{", '      direction : "input";',
-                f'      nextstate_type : "{"preset" if preset else "clear"}";',
+        rel = "rise" if released else "fall"
+        out += [f"    pin ({A}) {{", '      direction : "input";', f'      nextstate_type : "{kind}";',
                 f"      capacitance : {fmt(c['cap_async'] * PF)};"]
-        for kind in ("recovery", "removal"):
-            out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {kind}_rising;",
-                    *table("rise_constraint", con, t["constr_slews"], t["constr_slews"], t[kind],
+        for ck in ("recovery", "removal"):
+            out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {ck}_rising;",
+                    *table(f"{rel}_constraint", con, t["constr_slews"], t["constr_slews"], t[ck],
                            NS, NS, NS, i8), f"{i6}}}"]
         out.append("    }")
     # Q
-    out += [f"    pin ({Q}) {{", '      direction : "output";', f'      function : "IQ{n}";',
+    out += [f"    pin ({Q}) {{", '      direction : "output";', f'      function : "{PULSE_FUNCTION.get(c["cell"], f"IQ{n}")}";',
             f"      max_capacitance : {fmt(max(t['loads']) * PF)};",
             f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_sense : non_unate;",
             f"{i8}timing_type : rising_edge;"]
-    for e in ("rise", "fall"):
+    edges = [e for e in ("rise", "fall") if f"cell_{e}" in t]     # no D: only the released edge
+    for e in edges:
         out += table(f"cell_{e}", dly, t["delay_slews"], t["loads"], t[f"cell_{e}"], NS, PF, NS, i8)
         out += table(f"{e}_transition", dly, t["delay_slews"], t["loads"], t[f"{e}_transition"],
                      NS, PF, NS, i8)
     out.append(f"{i6}}}")
     if A:
         e = "rise" if preset else "fall"
+        # asserting the pin drives the output to the reset value: same direction iff active high preset
+        sense = "positive_unate" if active == int(preset) else "negative_unate"
         out += [f"{i6}timing () {{", f'{i8}related_pin : "{A}";',
-                f"{i8}timing_sense : {'negative_unate' if preset else 'positive_unate'};",
-                f"{i8}timing_type : {'preset' if preset else 'clear'};",
+                f"{i8}timing_sense : {sense};", f"{i8}timing_type : {kind};",
                 *table(f"cell_{e}", dly, t["delay_slews"], t["loads"], t["async_delay"], NS, PF, NS, i8),
                 *table(f"{e}_transition", dly, t["delay_slews"], t["loads"], t["async_transition"],
                        NS, PF, NS, i8), f"{i6}}}"]
     out += [f"{i6}internal_power () {{", f'{i8}related_pin : "CLK";']
-    for e in ("rise", "fall"):
+    for e in edges:
         out += table(f"{e}_power", pwr, t["delay_slews"], t["loads"], t[f"{e}_power"], NS, PF, PJ, i8)
     out.append(f"{i6}}}")
     if A:
