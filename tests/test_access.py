@@ -10,12 +10,6 @@ from irqsync.kit import rules
 from irqsync.verify.access import pin_access, via_access
 from irqsync.verify.grid import RAILS, pin_shapes
 
-# Open defects (see the helper report): gap pins between two supply straps 0.35 um apart that end
-# 0.18 um below the gap track take no Via1 landing without a row-plan change; sync3s_x1's D strap
-# and Q strap find no common track phase within the shift slack. Any other failure fails the test.
-GAP_PINS = {"CLK", "RESET_B", "SET_B", "RST", "RST_B"}
-BLOCKED = {"irqsync_sync3s_x1": GAP_PINS | {"D"}}
-
 
 def _build(name, tmp_path):
     path = tmp_path / f"{name}.gds"
@@ -29,11 +23,7 @@ def _signal_cells():
 
 @pytest.mark.parametrize("name", _signal_cells())
 def test_every_signal_pin_takes_a_via(name, tmp_path):
-    fails = via_access(_build(name, tmp_path))
-    blocked = [f for f in fails if f.split()[2] in BLOCKED.get(name, GAP_PINS)]
-    assert [f for f in fails if f not in blocked] == []
-    if blocked:
-        pytest.xfail(f"known blocked gap pins: {blocked}")
+    assert via_access(_build(name, tmp_path)) == []
 
 
 def _trim(path, pin):

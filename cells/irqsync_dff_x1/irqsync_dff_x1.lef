@@ -10,7 +10,9 @@ MACRO irqsync_dff_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.880 1.600 8.380 1.780 ;
+        RECT 7.880 1.600 8.505 1.760 ;
+        RECT 8.055 1.535 8.505 1.600 ;
+        RECT 8.055 1.760 8.505 1.825 ;
     END
   END CLK
   PIN D
@@ -19,8 +21,8 @@ MACRO irqsync_dff_x1
     PORT
       LAYER Metal1 ;
         RECT 4.310 1.600 5.150 1.760 ;
-        RECT 4.935 1.535 5.150 1.600 ;
-        RECT 4.935 1.760 5.150 1.825 ;
+        RECT 4.455 1.535 5.150 1.600 ;
+        RECT 4.455 1.760 5.150 1.825 ;
         RECT 4.990 1.160 5.150 1.535 ;
         RECT 4.990 1.825 5.150 2.790 ;
     END
@@ -49,7 +51,7 @@ MACRO irqsync_dff_x1
         RECT 6.010 2.080 6.170 3.560 ;
         RECT 7.540 2.080 7.700 3.560 ;
         RECT 8.050 2.320 8.210 3.560 ;
-        RECT 9.070 2.320 9.230 3.560 ;
+        RECT 9.195 2.320 9.355 3.560 ;
     END
   END VDD
   PIN VSS
@@ -60,11 +62,14 @@ MACRO irqsync_dff_x1
         RECT 0.000 -0.220 10.080 0.220 ;
         RECT 0.690 0.220 0.850 1.420 ;
         RECT 1.710 0.220 1.870 1.420 ;
-        RECT 4.480 0.220 4.640 1.420 ;
+        RECT 4.430 1.195 4.690 1.355 ;
+        RECT 4.480 0.220 4.640 1.195 ;
         RECT 6.010 0.220 6.170 1.420 ;
-        RECT 7.540 0.220 7.700 1.420 ;
-        RECT 8.050 0.220 8.210 1.420 ;
-        RECT 9.070 0.220 9.230 1.420 ;
+        RECT 7.490 1.195 7.750 1.355 ;
+        RECT 7.540 0.220 7.700 1.195 ;
+        RECT 8.000 1.195 8.260 1.355 ;
+        RECT 8.050 0.220 8.210 1.195 ;
+        RECT 9.195 0.220 9.355 1.420 ;
     END
   END VSS
   OBS
@@ -96,32 +101,24 @@ MACRO irqsync_dff_x1
       RECT 7.005 1.060 7.215 1.350 ;
       RECT 7.030 0.740 7.190 1.060 ;
       RECT 7.030 1.350 7.190 2.790 ;
-      RECT 8.535 0.515 8.745 0.805 ;
-      RECT 8.560 0.805 8.720 2.580 ;
-      RECT 9.410 0.510 9.710 0.810 ;
-      RECT 9.555 2.975 9.765 3.265 ;
-      RECT 9.580 1.160 9.740 2.975 ;
+      RECT 8.660 0.515 8.870 0.805 ;
+      RECT 8.685 0.805 8.845 2.580 ;
+      RECT 9.535 0.510 9.835 0.810 ;
+      RECT 9.680 2.975 9.890 3.265 ;
+      RECT 9.705 1.160 9.865 2.975 ;
     LAYER Metal2 ;
-      RECT 0.670 1.605 0.870 1.650 ;
-      RECT 0.670 1.650 2.910 1.850 ;
-      RECT 0.670 1.850 0.870 1.895 ;
-      RECT 2.455 0.105 9.660 0.305 ;
+      RECT 0.625 1.650 2.955 1.850 ;
+      RECT 2.455 0.105 9.785 0.305 ;
       RECT 2.455 0.305 2.655 0.805 ;
       RECT 2.455 2.975 2.655 3.475 ;
-      RECT 2.455 3.475 9.760 3.675 ;
-      RECT 2.710 1.605 2.910 1.650 ;
-      RECT 2.710 1.850 2.910 1.895 ;
-      RECT 3.440 1.060 3.640 1.105 ;
-      RECT 3.440 1.105 7.210 1.305 ;
-      RECT 3.440 1.305 3.640 1.350 ;
+      RECT 2.455 3.475 9.885 3.675 ;
+      RECT 3.395 1.105 7.255 1.305 ;
       RECT 3.695 0.305 3.895 0.805 ;
       RECT 3.695 2.975 3.895 3.475 ;
       RECT 5.225 0.305 5.425 0.805 ;
       RECT 5.225 2.975 5.425 3.475 ;
-      RECT 7.010 1.060 7.210 1.105 ;
-      RECT 7.010 1.305 7.210 1.350 ;
-      RECT 8.540 0.305 8.740 0.805 ;
-      RECT 9.460 0.305 9.660 0.805 ;
-      RECT 9.560 2.975 9.760 3.475 ;
+      RECT 8.665 0.305 8.865 0.805 ;
+      RECT 9.585 0.305 9.785 0.805 ;
+      RECT 9.685 2.975 9.885 3.475 ;
   END
 END irqsync_dff_x1

@@ -11,6 +11,8 @@ MACRO irqsync_dff_x2
     PORT
       LAYER Metal1 ;
         RECT 8.520 1.600 9.020 1.780 ;
+        RECT 8.535 1.535 8.985 1.600 ;
+        RECT 8.535 1.780 8.985 1.825 ;
     END
   END CLK
   PIN D
@@ -18,12 +20,10 @@ MACRO irqsync_dff_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.950 1.600 5.865 1.760 ;
-        RECT 5.375 1.575 5.865 1.600 ;
-        RECT 5.375 1.760 5.865 1.785 ;
+        RECT 4.950 1.600 5.790 1.760 ;
+        RECT 5.175 1.535 5.790 1.600 ;
+        RECT 5.175 1.760 5.790 1.825 ;
         RECT 5.630 1.160 5.790 1.535 ;
-        RECT 5.630 1.535 5.865 1.575 ;
-        RECT 5.630 1.785 5.865 1.825 ;
         RECT 5.630 1.825 5.790 2.790 ;
     END
   END D
@@ -32,9 +32,9 @@ MACRO irqsync_dff_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.310 1.600 1.065 1.760 ;
-        RECT 0.615 1.535 1.065 1.600 ;
-        RECT 0.615 1.760 1.065 1.825 ;
+        RECT 0.310 1.600 0.980 1.760 ;
+        RECT 0.375 1.535 0.980 1.600 ;
+        RECT 0.375 1.760 0.980 1.825 ;
         RECT 0.820 1.160 0.980 1.535 ;
         RECT 0.820 1.825 0.980 2.790 ;
     END
@@ -61,13 +61,17 @@ MACRO irqsync_dff_x2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 10.560 0.220 ;
-        RECT 0.310 0.220 0.470 1.420 ;
+        RECT 0.260 1.195 0.520 1.355 ;
+        RECT 0.310 0.220 0.470 1.195 ;
         RECT 1.330 0.220 1.490 1.420 ;
         RECT 2.350 0.220 2.510 1.420 ;
-        RECT 5.120 0.220 5.280 1.420 ;
+        RECT 5.070 1.195 5.330 1.355 ;
+        RECT 5.120 0.220 5.280 1.195 ;
         RECT 6.650 0.220 6.810 1.420 ;
-        RECT 8.180 0.220 8.340 1.420 ;
-        RECT 8.690 0.220 8.850 1.420 ;
+        RECT 8.130 1.195 8.390 1.355 ;
+        RECT 8.180 0.220 8.340 1.195 ;
+        RECT 8.640 1.195 8.900 1.355 ;
+        RECT 8.690 0.220 8.850 1.195 ;
         RECT 9.710 0.220 9.870 1.420 ;
     END
   END VSS
@@ -106,26 +110,18 @@ MACRO irqsync_dff_x2
       RECT 9.175 0.515 9.385 0.805 ;
       RECT 9.200 0.805 9.360 2.580 ;
     LAYER Metal2 ;
-      RECT 1.310 1.605 1.510 1.650 ;
-      RECT 1.310 1.650 3.550 1.850 ;
-      RECT 1.310 1.850 1.510 1.895 ;
+      RECT 1.265 1.650 3.595 1.850 ;
       RECT 10.100 0.305 10.300 0.805 ;
       RECT 10.200 2.975 10.400 3.475 ;
       RECT 3.095 0.105 10.300 0.305 ;
       RECT 3.095 0.305 3.295 0.805 ;
       RECT 3.095 2.975 3.295 3.475 ;
       RECT 3.095 3.475 10.400 3.675 ;
-      RECT 3.350 1.605 3.550 1.650 ;
-      RECT 3.350 1.850 3.550 1.895 ;
-      RECT 4.080 1.060 4.280 1.105 ;
-      RECT 4.080 1.105 7.850 1.305 ;
-      RECT 4.080 1.305 4.280 1.350 ;
+      RECT 4.035 1.105 7.895 1.305 ;
       RECT 4.335 0.305 4.535 0.805 ;
       RECT 4.335 2.975 4.535 3.475 ;
       RECT 5.865 0.305 6.065 0.805 ;
       RECT 5.865 2.975 6.065 3.475 ;
-      RECT 7.650 1.060 7.850 1.105 ;
-      RECT 7.650 1.305 7.850 1.350 ;
       RECT 9.180 0.305 9.380 0.805 ;
   END
 END irqsync_dff_x2

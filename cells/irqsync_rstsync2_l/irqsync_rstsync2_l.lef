@@ -10,7 +10,9 @@ MACRO irqsync_rstsync2_l
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 18.410 1.600 18.910 1.780 ;
+        RECT 18.565 1.600 19.065 1.780 ;
+        RECT 18.615 1.535 19.065 1.600 ;
+        RECT 18.615 1.780 19.065 1.825 ;
     END
   END CLK
   PIN RST_B
@@ -18,7 +20,9 @@ MACRO irqsync_rstsync2_l
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 17.390 1.600 17.890 1.780 ;
+        RECT 17.390 1.600 18.045 1.760 ;
+        RECT 17.415 1.535 17.865 1.600 ;
+        RECT 17.415 1.760 17.865 1.825 ;
     END
   END RST_B
   PIN RST_SYNC_B
@@ -46,8 +50,8 @@ MACRO irqsync_rstsync2_l
         RECT 16.030 2.080 16.190 3.560 ;
         RECT 17.050 2.080 17.210 3.560 ;
         RECT 17.560 2.320 17.720 3.560 ;
-        RECT 18.580 2.080 18.740 3.560 ;
-        RECT 20.110 2.080 20.270 3.560 ;
+        RECT 18.735 2.080 18.895 3.560 ;
+        RECT 20.265 2.080 20.425 3.560 ;
         RECT 4.480 2.080 4.640 3.560 ;
         RECT 6.320 2.080 6.480 3.560 ;
         RECT 7.850 2.080 8.010 3.560 ;
@@ -66,11 +70,14 @@ MACRO irqsync_rstsync2_l
         RECT 12.660 0.220 12.820 1.420 ;
         RECT 14.500 0.220 14.660 1.420 ;
         RECT 16.030 0.220 16.190 1.420 ;
-        RECT 17.050 0.220 17.210 1.420 ;
-        RECT 17.560 0.220 17.720 1.420 ;
-        RECT 18.580 0.220 18.740 1.420 ;
-        RECT 19.600 0.220 19.760 1.420 ;
-        RECT 20.110 0.220 20.270 1.420 ;
+        RECT 17.000 1.195 17.260 1.355 ;
+        RECT 17.050 0.220 17.210 1.195 ;
+        RECT 17.510 1.195 17.770 1.355 ;
+        RECT 17.560 0.220 17.720 1.195 ;
+        RECT 18.685 1.195 18.945 1.355 ;
+        RECT 18.735 0.220 18.895 1.195 ;
+        RECT 19.755 0.220 19.915 1.420 ;
+        RECT 20.265 0.220 20.425 1.420 ;
         RECT 4.480 0.220 4.640 1.420 ;
         RECT 6.320 0.220 6.480 1.420 ;
         RECT 7.850 0.220 8.010 1.420 ;
@@ -117,22 +124,22 @@ MACRO irqsync_rstsync2_l
       RECT 16.540 0.580 16.870 0.740 ;
       RECT 16.540 0.740 16.700 1.420 ;
       RECT 16.540 1.895 16.700 2.790 ;
-      RECT 18.045 2.375 18.255 2.665 ;
-      RECT 18.070 1.160 18.230 2.375 ;
-      RECT 19.065 0.515 19.275 0.805 ;
-      RECT 19.090 0.805 19.250 1.600 ;
-      RECT 19.090 1.600 19.760 1.760 ;
-      RECT 19.275 2.970 19.575 3.270 ;
-      RECT 19.600 1.760 19.760 2.790 ;
+      RECT 18.200 2.375 18.410 2.665 ;
+      RECT 18.225 1.160 18.385 2.375 ;
+      RECT 19.220 0.515 19.430 0.805 ;
+      RECT 19.245 0.805 19.405 1.600 ;
+      RECT 19.245 1.600 19.915 1.760 ;
+      RECT 19.430 2.970 19.730 3.270 ;
+      RECT 19.755 1.760 19.915 2.790 ;
       RECT 2.220 1.160 2.380 2.580 ;
       RECT 2.405 0.510 2.705 0.810 ;
       RECT 2.405 2.970 2.705 3.270 ;
       RECT 2.705 1.605 2.915 1.895 ;
       RECT 2.730 1.160 2.890 1.605 ;
       RECT 2.730 1.895 2.890 2.580 ;
-      RECT 20.450 0.510 20.750 0.810 ;
-      RECT 20.595 2.975 20.805 3.265 ;
-      RECT 20.620 1.160 20.780 2.975 ;
+      RECT 20.605 0.510 20.905 0.810 ;
+      RECT 20.750 2.975 20.960 3.265 ;
+      RECT 20.775 1.160 20.935 2.975 ;
       RECT 3.435 1.605 3.645 1.895 ;
       RECT 3.460 1.160 3.620 1.605 ;
       RECT 3.460 1.895 3.620 2.580 ;
@@ -163,60 +170,30 @@ MACRO irqsync_rstsync2_l
       RECT 9.380 1.600 10.220 1.760 ;
       RECT 9.380 1.760 9.540 2.580 ;
     LAYER Metal2 ;
-      RECT 0.670 1.605 0.870 1.650 ;
-      RECT 0.670 1.650 2.910 1.850 ;
-      RECT 0.670 1.850 0.870 1.895 ;
+      RECT 0.625 1.650 2.955 1.850 ;
       RECT 10.635 0.305 10.835 0.805 ;
       RECT 10.635 2.975 10.835 3.475 ;
-      RECT 10.890 1.605 11.090 1.650 ;
-      RECT 10.890 1.850 11.090 1.895 ;
-      RECT 11.620 1.060 11.820 1.105 ;
-      RECT 11.620 1.105 15.700 1.305 ;
-      RECT 11.620 1.305 11.820 1.350 ;
+      RECT 11.575 1.105 15.745 1.305 ;
       RECT 11.875 0.305 12.075 0.805 ;
       RECT 11.875 2.975 12.075 3.475 ;
-      RECT 13.150 1.605 13.350 1.650 ;
-      RECT 13.150 1.650 16.720 1.850 ;
-      RECT 13.150 1.850 13.350 1.895 ;
+      RECT 13.105 1.650 16.765 1.850 ;
       RECT 13.405 0.305 13.605 0.805 ;
       RECT 13.405 2.975 13.605 3.475 ;
-      RECT 14.070 2.375 14.270 2.420 ;
-      RECT 14.070 2.620 14.270 2.665 ;
-      RECT 15.500 1.060 15.700 1.105 ;
-      RECT 15.500 1.305 15.700 1.350 ;
-      RECT 16.520 1.605 16.720 1.650 ;
-      RECT 16.520 1.850 16.720 1.895 ;
-      RECT 18.050 2.375 18.250 2.420 ;
-      RECT 18.050 2.620 18.250 2.665 ;
-      RECT 19.070 0.305 19.270 0.805 ;
-      RECT 19.325 2.620 19.525 3.265 ;
-      RECT 2.455 0.105 20.700 0.305 ;
+      RECT 19.225 0.305 19.425 0.805 ;
+      RECT 19.480 2.620 19.680 3.265 ;
+      RECT 2.455 0.105 20.855 0.305 ;
       RECT 2.455 0.305 2.655 0.805 ;
       RECT 2.455 2.975 2.655 3.475 ;
-      RECT 2.455 3.475 20.800 3.675 ;
-      RECT 2.710 1.605 2.910 1.650 ;
-      RECT 2.710 1.850 2.910 1.895 ;
-      RECT 20.500 0.305 20.700 0.805 ;
-      RECT 20.600 2.975 20.800 3.475 ;
-      RECT 3.440 1.605 3.640 1.650 ;
-      RECT 3.440 1.650 7.520 1.850 ;
-      RECT 3.440 1.850 3.640 1.895 ;
+      RECT 2.455 3.475 20.955 3.675 ;
+      RECT 20.655 0.305 20.855 0.805 ;
+      RECT 20.755 2.975 20.955 3.475 ;
+      RECT 3.395 1.650 7.565 1.850 ;
       RECT 3.695 0.305 3.895 0.805 ;
       RECT 3.695 2.975 3.895 3.475 ;
-      RECT 4.970 1.060 5.170 1.105 ;
-      RECT 4.970 1.105 8.540 1.305 ;
-      RECT 4.970 1.305 5.170 1.350 ;
+      RECT 4.925 1.105 8.585 1.305 ;
       RECT 5.225 0.305 5.425 0.805 ;
       RECT 5.225 2.975 5.425 3.475 ;
-      RECT 5.890 2.375 6.090 2.420 ;
-      RECT 5.890 2.420 19.525 2.620 ;
-      RECT 5.890 2.620 6.090 2.665 ;
-      RECT 7.320 1.605 7.520 1.650 ;
-      RECT 7.320 1.850 7.520 1.895 ;
-      RECT 8.340 1.060 8.540 1.105 ;
-      RECT 8.340 1.305 8.540 1.350 ;
-      RECT 8.850 1.605 9.050 1.650 ;
-      RECT 8.850 1.650 11.090 1.850 ;
-      RECT 8.850 1.850 9.050 1.895 ;
+      RECT 5.845 2.420 19.680 2.620 ;
+      RECT 8.805 1.650 11.135 1.850 ;
   END
 END irqsync_rstsync2_l

@@ -10,7 +10,9 @@ MACRO irqsync_rstsync3_l
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 26.590 1.600 27.090 1.780 ;
+        RECT 26.725 1.600 27.225 1.780 ;
+        RECT 26.775 1.535 27.225 1.600 ;
+        RECT 26.775 1.780 27.225 1.825 ;
     END
   END CLK
   PIN RST_B
@@ -18,7 +20,9 @@ MACRO irqsync_rstsync3_l
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 25.570 1.600 26.070 1.780 ;
+        RECT 25.570 1.600 26.205 1.760 ;
+        RECT 25.575 1.535 26.025 1.600 ;
+        RECT 25.575 1.760 26.025 1.825 ;
     END
   END RST_B
   PIN RST_SYNC_B
@@ -51,8 +55,8 @@ MACRO irqsync_rstsync3_l
         RECT 24.210 2.080 24.370 3.560 ;
         RECT 25.230 2.080 25.390 3.560 ;
         RECT 25.740 2.320 25.900 3.560 ;
-        RECT 26.760 2.080 26.920 3.560 ;
-        RECT 28.290 2.080 28.450 3.560 ;
+        RECT 26.895 2.080 27.055 3.560 ;
+        RECT 28.425 2.080 28.585 3.560 ;
         RECT 4.480 2.080 4.640 3.560 ;
         RECT 6.320 2.080 6.480 3.560 ;
         RECT 7.850 2.080 8.010 3.560 ;
@@ -76,11 +80,14 @@ MACRO irqsync_rstsync3_l
         RECT 20.840 0.220 21.000 1.420 ;
         RECT 22.680 0.220 22.840 1.420 ;
         RECT 24.210 0.220 24.370 1.420 ;
-        RECT 25.230 0.220 25.390 1.420 ;
-        RECT 25.740 0.220 25.900 1.420 ;
-        RECT 26.760 0.220 26.920 1.420 ;
-        RECT 27.780 0.220 27.940 1.420 ;
-        RECT 28.290 0.220 28.450 1.420 ;
+        RECT 25.180 1.195 25.440 1.355 ;
+        RECT 25.230 0.220 25.390 1.195 ;
+        RECT 25.690 1.195 25.950 1.355 ;
+        RECT 25.740 0.220 25.900 1.195 ;
+        RECT 26.845 1.195 27.105 1.355 ;
+        RECT 26.895 0.220 27.055 1.195 ;
+        RECT 27.915 0.220 28.075 1.420 ;
+        RECT 28.425 0.220 28.585 1.420 ;
         RECT 4.480 0.220 4.640 1.420 ;
         RECT 6.320 0.220 6.480 1.420 ;
         RECT 7.850 0.220 8.010 1.420 ;
@@ -168,16 +175,16 @@ MACRO irqsync_rstsync3_l
       RECT 24.720 0.580 25.050 0.740 ;
       RECT 24.720 0.740 24.880 1.420 ;
       RECT 24.720 1.895 24.880 2.790 ;
-      RECT 26.225 2.375 26.435 2.665 ;
-      RECT 26.250 1.160 26.410 2.375 ;
-      RECT 27.245 0.515 27.455 0.805 ;
-      RECT 27.270 0.805 27.430 1.600 ;
-      RECT 27.270 1.600 27.940 1.760 ;
-      RECT 27.455 2.970 27.755 3.270 ;
-      RECT 27.780 1.760 27.940 2.790 ;
-      RECT 28.630 0.510 28.930 0.810 ;
-      RECT 28.775 2.975 28.985 3.265 ;
-      RECT 28.800 1.160 28.960 2.975 ;
+      RECT 26.360 2.375 26.570 2.665 ;
+      RECT 26.385 1.160 26.545 2.375 ;
+      RECT 27.380 0.515 27.590 0.805 ;
+      RECT 27.405 0.805 27.565 1.600 ;
+      RECT 27.405 1.600 28.075 1.760 ;
+      RECT 27.590 2.970 27.890 3.270 ;
+      RECT 27.915 1.760 28.075 2.790 ;
+      RECT 28.765 0.510 29.065 0.810 ;
+      RECT 28.910 2.975 29.120 3.265 ;
+      RECT 28.935 1.160 29.095 2.975 ;
       RECT 3.435 1.605 3.645 1.895 ;
       RECT 3.460 1.160 3.620 1.605 ;
       RECT 3.460 1.895 3.620 2.580 ;
@@ -208,83 +215,39 @@ MACRO irqsync_rstsync3_l
       RECT 9.380 1.600 10.220 1.760 ;
       RECT 9.380 1.760 9.540 2.580 ;
     LAYER Metal2 ;
-      RECT 0.670 1.605 0.870 1.650 ;
-      RECT 0.670 1.650 2.910 1.850 ;
-      RECT 0.670 1.850 0.870 1.895 ;
+      RECT 0.625 1.650 2.955 1.850 ;
       RECT 10.635 0.305 10.835 0.805 ;
       RECT 10.635 2.975 10.835 3.475 ;
-      RECT 10.890 1.605 11.090 1.650 ;
-      RECT 10.890 1.850 11.090 1.895 ;
-      RECT 11.620 1.605 11.820 1.650 ;
-      RECT 11.620 1.650 15.700 1.850 ;
-      RECT 11.620 1.850 11.820 1.895 ;
+      RECT 11.575 1.650 15.745 1.850 ;
       RECT 11.875 0.305 12.075 0.805 ;
       RECT 11.875 2.975 12.075 3.475 ;
-      RECT 13.150 1.060 13.350 1.105 ;
-      RECT 13.150 1.105 16.720 1.305 ;
-      RECT 13.150 1.305 13.350 1.350 ;
+      RECT 13.105 1.105 16.765 1.305 ;
       RECT 13.405 0.305 13.605 0.805 ;
       RECT 13.405 2.975 13.605 3.475 ;
-      RECT 14.070 2.375 14.270 2.420 ;
-      RECT 14.070 2.620 14.270 2.665 ;
-      RECT 15.500 1.605 15.700 1.650 ;
-      RECT 15.500 1.850 15.700 1.895 ;
-      RECT 16.520 1.060 16.720 1.105 ;
-      RECT 16.520 1.305 16.720 1.350 ;
-      RECT 17.030 1.605 17.230 1.650 ;
-      RECT 17.030 1.650 19.270 1.850 ;
-      RECT 17.030 1.850 17.230 1.895 ;
+      RECT 16.985 1.650 19.315 1.850 ;
       RECT 18.815 0.305 19.015 0.805 ;
       RECT 18.815 2.975 19.015 3.475 ;
-      RECT 19.070 1.605 19.270 1.650 ;
-      RECT 19.070 1.850 19.270 1.895 ;
-      RECT 19.800 1.060 20.000 1.105 ;
-      RECT 19.800 1.105 23.880 1.305 ;
-      RECT 19.800 1.305 20.000 1.350 ;
-      RECT 2.455 0.105 28.880 0.305 ;
+      RECT 19.755 1.105 23.925 1.305 ;
+      RECT 2.455 0.105 29.015 0.305 ;
       RECT 2.455 0.305 2.655 0.805 ;
       RECT 2.455 2.975 2.655 3.475 ;
-      RECT 2.455 3.475 28.980 3.675 ;
-      RECT 2.710 1.605 2.910 1.650 ;
-      RECT 2.710 1.850 2.910 1.895 ;
+      RECT 2.455 3.475 29.115 3.675 ;
       RECT 20.055 0.305 20.255 0.805 ;
       RECT 20.055 2.975 20.255 3.475 ;
-      RECT 21.330 1.605 21.530 1.650 ;
-      RECT 21.330 1.650 24.900 1.850 ;
-      RECT 21.330 1.850 21.530 1.895 ;
+      RECT 21.285 1.650 24.945 1.850 ;
       RECT 21.585 0.305 21.785 0.805 ;
       RECT 21.585 2.975 21.785 3.475 ;
-      RECT 22.250 2.375 22.450 2.420 ;
-      RECT 22.250 2.620 22.450 2.665 ;
-      RECT 23.680 1.060 23.880 1.105 ;
-      RECT 23.680 1.305 23.880 1.350 ;
-      RECT 24.700 1.605 24.900 1.650 ;
-      RECT 24.700 1.850 24.900 1.895 ;
-      RECT 26.230 2.375 26.430 2.420 ;
-      RECT 26.230 2.620 26.430 2.665 ;
-      RECT 27.250 0.305 27.450 0.805 ;
-      RECT 27.505 2.620 27.705 3.265 ;
-      RECT 28.680 0.305 28.880 0.805 ;
-      RECT 28.780 2.975 28.980 3.475 ;
-      RECT 3.440 1.605 3.640 1.650 ;
-      RECT 3.440 1.650 7.520 1.850 ;
-      RECT 3.440 1.850 3.640 1.895 ;
+      RECT 27.385 0.305 27.585 0.805 ;
+      RECT 27.640 2.620 27.840 3.265 ;
+      RECT 28.815 0.305 29.015 0.805 ;
+      RECT 28.915 2.975 29.115 3.475 ;
+      RECT 3.395 1.650 7.565 1.850 ;
       RECT 3.695 0.305 3.895 0.805 ;
       RECT 3.695 2.975 3.895 3.475 ;
-      RECT 4.970 1.060 5.170 1.105 ;
-      RECT 4.970 1.105 8.540 1.305 ;
-      RECT 4.970 1.305 5.170 1.350 ;
+      RECT 4.925 1.105 8.585 1.305 ;
       RECT 5.225 0.305 5.425 0.805 ;
       RECT 5.225 2.975 5.425 3.475 ;
-      RECT 5.890 2.375 6.090 2.420 ;
-      RECT 5.890 2.420 27.705 2.620 ;
-      RECT 5.890 2.620 6.090 2.665 ;
-      RECT 7.320 1.605 7.520 1.650 ;
-      RECT 7.320 1.850 7.520 1.895 ;
-      RECT 8.340 1.060 8.540 1.105 ;
-      RECT 8.340 1.305 8.540 1.350 ;
-      RECT 8.850 1.605 9.050 1.650 ;
-      RECT 8.850 1.650 11.090 1.850 ;
-      RECT 8.850 1.850 9.050 1.895 ;
+      RECT 5.845 2.420 27.840 2.620 ;
+      RECT 8.805 1.650 11.135 1.850 ;
   END
 END irqsync_rstsync3_l

@@ -11,6 +11,8 @@ MACRO irqsync_sync2r_x1
     PORT
       LAYER Metal1 ;
         RECT 17.390 1.600 17.890 1.780 ;
+        RECT 17.415 1.535 17.865 1.600 ;
+        RECT 17.415 1.780 17.865 1.825 ;
     END
   END CLK
   PIN D
@@ -19,8 +21,8 @@ MACRO irqsync_sync2r_x1
     PORT
       LAYER Metal1 ;
         RECT 12.490 1.600 13.330 1.760 ;
-        RECT 13.095 1.535 13.330 1.600 ;
-        RECT 13.095 1.760 13.330 1.825 ;
+        RECT 12.615 1.535 13.330 1.600 ;
+        RECT 12.615 1.760 13.330 1.825 ;
         RECT 13.170 1.160 13.330 1.535 ;
         RECT 13.170 1.825 13.330 2.790 ;
     END
@@ -42,7 +44,9 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.370 1.600 16.870 1.780 ;
+        RECT 16.215 1.535 16.665 1.600 ;
+        RECT 16.215 1.600 16.870 1.780 ;
+        RECT 16.215 1.780 16.665 1.825 ;
     END
   END RESET_B
   PIN VDD
@@ -74,11 +78,15 @@ MACRO irqsync_sync2r_x1
         RECT 0.000 -0.220 20.160 0.220 ;
         RECT 0.690 0.220 0.850 1.420 ;
         RECT 1.710 0.220 1.870 1.420 ;
-        RECT 12.660 0.220 12.820 1.420 ;
+        RECT 12.610 1.195 12.870 1.355 ;
+        RECT 12.660 0.220 12.820 1.195 ;
         RECT 14.500 0.220 14.660 1.420 ;
-        RECT 16.030 0.220 16.190 1.420 ;
-        RECT 16.540 0.220 16.700 1.420 ;
-        RECT 17.560 0.220 17.720 1.420 ;
+        RECT 15.980 1.195 16.240 1.355 ;
+        RECT 16.030 0.220 16.190 1.195 ;
+        RECT 16.490 1.195 16.750 1.355 ;
+        RECT 16.540 0.220 16.700 1.195 ;
+        RECT 17.510 1.195 17.770 1.355 ;
+        RECT 17.560 0.220 17.720 1.195 ;
         RECT 18.580 0.220 18.740 1.420 ;
         RECT 19.090 0.220 19.250 1.420 ;
         RECT 4.480 0.220 4.640 1.420 ;
@@ -164,26 +172,14 @@ MACRO irqsync_sync2r_x1
       RECT 9.380 1.600 10.220 1.760 ;
       RECT 9.380 1.760 9.540 2.580 ;
     LAYER Metal2 ;
-      RECT 0.670 1.605 0.870 1.650 ;
-      RECT 0.670 1.650 2.910 1.850 ;
-      RECT 0.670 1.850 0.870 1.895 ;
+      RECT 0.625 1.650 2.955 1.850 ;
       RECT 10.635 0.305 10.835 0.805 ;
       RECT 10.635 2.975 10.835 3.475 ;
-      RECT 10.890 1.605 11.090 1.650 ;
-      RECT 10.890 1.850 11.090 1.895 ;
-      RECT 11.620 1.060 11.820 1.105 ;
-      RECT 11.620 1.105 15.700 1.305 ;
-      RECT 11.620 1.305 11.820 1.350 ;
+      RECT 11.575 1.105 15.745 1.305 ;
       RECT 11.875 0.305 12.075 0.805 ;
       RECT 11.875 2.975 12.075 3.475 ;
       RECT 13.405 0.305 13.605 0.805 ;
       RECT 13.405 2.975 13.605 3.475 ;
-      RECT 14.070 2.375 14.270 2.420 ;
-      RECT 14.070 2.620 14.270 2.665 ;
-      RECT 15.500 1.060 15.700 1.105 ;
-      RECT 15.500 1.305 15.700 1.350 ;
-      RECT 17.030 2.375 17.230 2.420 ;
-      RECT 17.030 2.620 17.230 2.665 ;
       RECT 18.050 0.305 18.250 0.805 ;
       RECT 18.305 2.620 18.505 3.265 ;
       RECT 19.480 0.305 19.680 0.805 ;
@@ -192,27 +188,13 @@ MACRO irqsync_sync2r_x1
       RECT 2.455 0.305 2.655 0.805 ;
       RECT 2.455 2.975 2.655 3.475 ;
       RECT 2.455 3.475 19.780 3.675 ;
-      RECT 2.710 1.605 2.910 1.650 ;
-      RECT 2.710 1.850 2.910 1.895 ;
-      RECT 3.440 1.605 3.640 1.650 ;
-      RECT 3.440 1.650 7.520 1.850 ;
-      RECT 3.440 1.850 3.640 1.895 ;
+      RECT 3.395 1.650 7.565 1.850 ;
       RECT 3.695 0.305 3.895 0.805 ;
       RECT 3.695 2.975 3.895 3.475 ;
-      RECT 4.970 1.060 5.170 1.105 ;
-      RECT 4.970 1.105 8.540 1.305 ;
-      RECT 4.970 1.305 5.170 1.350 ;
+      RECT 4.925 1.105 8.585 1.305 ;
       RECT 5.225 0.305 5.425 0.805 ;
       RECT 5.225 2.975 5.425 3.475 ;
-      RECT 5.890 2.375 6.090 2.420 ;
-      RECT 5.890 2.420 18.505 2.620 ;
-      RECT 5.890 2.620 6.090 2.665 ;
-      RECT 7.320 1.605 7.520 1.650 ;
-      RECT 7.320 1.850 7.520 1.895 ;
-      RECT 8.340 1.060 8.540 1.105 ;
-      RECT 8.340 1.305 8.540 1.350 ;
-      RECT 8.850 1.605 9.050 1.650 ;
-      RECT 8.850 1.650 11.090 1.850 ;
-      RECT 8.850 1.850 9.050 1.895 ;
+      RECT 5.845 2.420 18.505 2.620 ;
+      RECT 8.805 1.650 11.135 1.850 ;
   END
 END irqsync_sync2r_x1

@@ -11,6 +11,8 @@ MACRO irqsync_sync2r_x2
     PORT
       LAYER Metal1 ;
         RECT 17.900 1.600 18.400 1.780 ;
+        RECT 18.135 1.535 18.345 1.600 ;
+        RECT 18.135 1.780 18.345 1.825 ;
     END
   END CLK
   PIN D
@@ -19,8 +21,8 @@ MACRO irqsync_sync2r_x2
     PORT
       LAYER Metal1 ;
         RECT 13.000 1.600 13.840 1.760 ;
-        RECT 13.575 1.535 13.840 1.600 ;
-        RECT 13.575 1.760 13.840 1.825 ;
+        RECT 13.335 1.535 13.840 1.600 ;
+        RECT 13.335 1.760 13.840 1.825 ;
         RECT 13.680 1.160 13.840 1.535 ;
         RECT 13.680 1.825 13.840 2.790 ;
     END
@@ -31,8 +33,8 @@ MACRO irqsync_sync2r_x2
     PORT
       LAYER Metal1 ;
         RECT 0.180 1.600 0.850 1.760 ;
-        RECT 0.615 1.535 0.850 1.600 ;
-        RECT 0.615 1.760 0.850 1.825 ;
+        RECT 0.375 1.535 0.850 1.600 ;
+        RECT 0.375 1.760 0.850 1.825 ;
         RECT 0.690 1.160 0.850 1.535 ;
         RECT 0.690 1.825 0.850 2.790 ;
     END
@@ -42,7 +44,9 @@ MACRO irqsync_sync2r_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.880 1.600 17.380 1.780 ;
+        RECT 16.695 1.535 17.145 1.600 ;
+        RECT 16.695 1.600 17.380 1.780 ;
+        RECT 16.695 1.780 17.145 1.825 ;
     END
   END RESET_B
   PIN VDD
@@ -73,14 +77,19 @@ MACRO irqsync_sync2r_x2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 20.640 0.220 ;
-        RECT 0.180 0.220 0.340 1.420 ;
+        RECT 0.130 1.195 0.390 1.355 ;
+        RECT 0.180 0.220 0.340 1.195 ;
         RECT 1.200 0.220 1.360 1.420 ;
         RECT 10.400 0.220 10.560 1.420 ;
-        RECT 13.170 0.220 13.330 1.420 ;
+        RECT 13.120 1.195 13.380 1.355 ;
+        RECT 13.170 0.220 13.330 1.195 ;
         RECT 15.010 0.220 15.170 1.420 ;
-        RECT 16.540 0.220 16.700 1.420 ;
-        RECT 17.050 0.220 17.210 1.420 ;
-        RECT 18.070 0.220 18.230 1.420 ;
+        RECT 16.490 1.195 16.750 1.355 ;
+        RECT 16.540 0.220 16.700 1.195 ;
+        RECT 17.000 1.195 17.260 1.355 ;
+        RECT 17.050 0.220 17.210 1.195 ;
+        RECT 18.020 1.195 18.280 1.355 ;
+        RECT 18.070 0.220 18.230 1.195 ;
         RECT 19.090 0.220 19.250 1.420 ;
         RECT 19.600 0.220 19.760 1.420 ;
         RECT 2.220 0.220 2.380 1.420 ;
@@ -166,26 +175,14 @@ MACRO irqsync_sync2r_x2
       RECT 9.890 1.600 10.730 1.760 ;
       RECT 9.890 1.760 10.050 2.580 ;
     LAYER Metal2 ;
-      RECT 1.180 1.605 1.380 1.650 ;
-      RECT 1.180 1.650 3.420 1.850 ;
-      RECT 1.180 1.850 1.380 1.895 ;
+      RECT 1.135 1.650 3.465 1.850 ;
       RECT 11.145 0.305 11.345 0.805 ;
       RECT 11.145 2.975 11.345 3.475 ;
-      RECT 11.400 1.605 11.600 1.650 ;
-      RECT 11.400 1.850 11.600 1.895 ;
-      RECT 12.130 1.060 12.330 1.105 ;
-      RECT 12.130 1.105 16.210 1.305 ;
-      RECT 12.130 1.305 12.330 1.350 ;
+      RECT 12.085 1.105 16.255 1.305 ;
       RECT 12.385 0.305 12.585 0.805 ;
       RECT 12.385 2.975 12.585 3.475 ;
       RECT 13.915 0.305 14.115 0.805 ;
       RECT 13.915 2.975 14.115 3.475 ;
-      RECT 14.580 2.375 14.780 2.420 ;
-      RECT 14.580 2.620 14.780 2.665 ;
-      RECT 16.010 1.060 16.210 1.105 ;
-      RECT 16.010 1.305 16.210 1.350 ;
-      RECT 17.540 2.375 17.740 2.420 ;
-      RECT 17.540 2.620 17.740 2.665 ;
       RECT 18.560 0.305 18.760 0.805 ;
       RECT 18.815 2.620 19.015 3.265 ;
       RECT 19.990 0.305 20.190 0.805 ;
@@ -194,27 +191,13 @@ MACRO irqsync_sync2r_x2
       RECT 2.965 2.975 3.165 3.475 ;
       RECT 2.965 3.475 20.290 3.675 ;
       RECT 20.090 2.975 20.290 3.475 ;
-      RECT 3.220 1.605 3.420 1.650 ;
-      RECT 3.220 1.850 3.420 1.895 ;
-      RECT 3.950 1.605 4.150 1.650 ;
-      RECT 3.950 1.650 8.030 1.850 ;
-      RECT 3.950 1.850 4.150 1.895 ;
+      RECT 3.905 1.650 8.075 1.850 ;
       RECT 4.205 0.305 4.405 0.805 ;
       RECT 4.205 2.975 4.405 3.475 ;
-      RECT 5.480 1.060 5.680 1.105 ;
-      RECT 5.480 1.105 9.050 1.305 ;
-      RECT 5.480 1.305 5.680 1.350 ;
+      RECT 5.435 1.105 9.095 1.305 ;
       RECT 5.735 0.305 5.935 0.805 ;
       RECT 5.735 2.975 5.935 3.475 ;
-      RECT 6.400 2.375 6.600 2.420 ;
-      RECT 6.400 2.420 19.015 2.620 ;
-      RECT 6.400 2.620 6.600 2.665 ;
-      RECT 7.830 1.605 8.030 1.650 ;
-      RECT 7.830 1.850 8.030 1.895 ;
-      RECT 8.850 1.060 9.050 1.105 ;
-      RECT 8.850 1.305 9.050 1.350 ;
-      RECT 9.360 1.605 9.560 1.650 ;
-      RECT 9.360 1.650 11.600 1.850 ;
-      RECT 9.360 1.850 9.560 1.895 ;
+      RECT 6.355 2.420 19.015 2.620 ;
+      RECT 9.315 1.650 11.645 1.850 ;
   END
 END irqsync_sync2r_x2

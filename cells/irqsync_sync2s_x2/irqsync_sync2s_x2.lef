@@ -11,6 +11,8 @@ MACRO irqsync_sync2s_x2
     PORT
       LAYER Metal1 ;
         RECT 18.795 1.600 19.295 1.780 ;
+        RECT 18.855 1.535 19.065 1.600 ;
+        RECT 18.855 1.780 19.065 1.825 ;
     END
   END CLK
   PIN D
@@ -18,9 +20,9 @@ MACRO irqsync_sync2s_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.540 1.600 14.505 1.760 ;
-        RECT 14.055 1.535 14.505 1.600 ;
-        RECT 14.055 1.760 14.505 1.825 ;
+        RECT 13.540 1.600 14.380 1.760 ;
+        RECT 13.815 1.535 14.380 1.600 ;
+        RECT 13.815 1.760 14.380 1.825 ;
         RECT 14.220 1.160 14.380 1.535 ;
         RECT 14.220 1.825 14.380 2.790 ;
     END
@@ -30,9 +32,9 @@ MACRO irqsync_sync2s_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.365 1.600 1.065 1.760 ;
-        RECT 0.855 1.535 1.065 1.600 ;
-        RECT 0.855 1.760 1.065 1.825 ;
+        RECT 0.365 1.600 1.035 1.760 ;
+        RECT 0.375 1.535 1.035 1.600 ;
+        RECT 0.375 1.760 1.035 1.825 ;
         RECT 0.875 1.160 1.035 1.535 ;
         RECT 0.875 1.825 1.035 2.790 ;
     END
@@ -43,6 +45,8 @@ MACRO irqsync_sync2s_x2
     PORT
       LAYER Metal1 ;
         RECT 17.775 1.600 18.275 1.780 ;
+        RECT 17.895 1.535 18.105 1.600 ;
+        RECT 17.895 1.780 18.105 1.825 ;
     END
   END SET_B
   PIN VDD
@@ -73,14 +77,18 @@ MACRO irqsync_sync2s_x2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 21.600 0.220 ;
-        RECT 0.365 0.220 0.525 1.420 ;
+        RECT 0.315 1.195 0.575 1.355 ;
+        RECT 0.365 0.220 0.525 1.195 ;
         RECT 1.385 0.220 1.545 1.420 ;
         RECT 10.940 0.220 11.100 1.420 ;
-        RECT 13.710 0.220 13.870 1.420 ;
+        RECT 13.660 1.195 13.920 1.355 ;
+        RECT 13.710 0.220 13.870 1.195 ;
         RECT 15.240 0.220 15.400 1.420 ;
         RECT 16.770 0.220 16.930 1.420 ;
-        RECT 17.945 0.220 18.105 1.420 ;
-        RECT 18.965 0.220 19.125 1.420 ;
+        RECT 17.895 1.195 18.155 1.355 ;
+        RECT 17.945 0.220 18.105 1.195 ;
+        RECT 18.915 1.195 19.175 1.355 ;
+        RECT 18.965 0.220 19.125 1.195 ;
         RECT 19.985 0.220 20.145 1.420 ;
         RECT 2.405 0.220 2.565 1.420 ;
         RECT 20.495 0.220 20.655 1.420 ;
@@ -172,26 +180,14 @@ MACRO irqsync_sync2s_x2
       RECT 9.410 1.350 9.570 2.790 ;
       RECT 9.850 1.600 10.150 1.900 ;
     LAYER Metal2 ;
-      RECT 1.365 1.605 1.565 1.650 ;
-      RECT 1.365 1.650 3.605 1.850 ;
-      RECT 1.365 1.850 1.565 1.895 ;
+      RECT 1.320 1.650 3.650 1.850 ;
       RECT 11.685 0.305 11.885 0.805 ;
       RECT 11.685 2.975 11.885 3.475 ;
-      RECT 11.940 1.605 12.140 1.650 ;
-      RECT 11.940 1.850 12.140 1.895 ;
-      RECT 12.670 1.060 12.870 1.105 ;
-      RECT 12.670 1.105 16.440 1.305 ;
-      RECT 12.670 1.305 12.870 1.350 ;
+      RECT 12.625 1.105 16.485 1.305 ;
       RECT 12.925 0.305 13.125 0.805 ;
       RECT 12.925 2.975 13.125 3.475 ;
       RECT 14.455 0.305 14.655 0.805 ;
       RECT 14.455 2.975 14.655 3.475 ;
-      RECT 16.240 1.060 16.440 1.105 ;
-      RECT 16.240 1.305 16.440 1.350 ;
-      RECT 17.160 2.375 17.360 2.420 ;
-      RECT 17.160 2.620 17.360 2.665 ;
-      RECT 18.435 2.375 18.635 2.420 ;
-      RECT 18.435 2.620 18.635 2.665 ;
       RECT 19.455 0.305 19.655 0.805 ;
       RECT 19.710 2.620 19.910 3.265 ;
       RECT 20.885 0.305 21.085 0.805 ;
@@ -200,27 +196,13 @@ MACRO irqsync_sync2s_x2
       RECT 3.150 0.305 3.350 0.805 ;
       RECT 3.150 2.975 3.350 3.475 ;
       RECT 3.150 3.475 21.185 3.675 ;
-      RECT 3.405 1.605 3.605 1.650 ;
-      RECT 3.405 1.850 3.605 1.895 ;
-      RECT 4.135 1.605 4.335 1.650 ;
-      RECT 4.135 1.650 7.905 1.850 ;
-      RECT 4.135 1.850 4.335 1.895 ;
+      RECT 4.090 1.650 7.950 1.850 ;
       RECT 4.390 0.305 4.590 0.805 ;
       RECT 4.390 2.975 4.590 3.475 ;
-      RECT 5.665 1.060 5.865 1.105 ;
-      RECT 5.665 1.105 9.590 1.305 ;
-      RECT 5.665 1.305 5.865 1.350 ;
+      RECT 5.620 1.105 9.635 1.305 ;
       RECT 5.920 0.305 6.120 0.805 ;
       RECT 5.920 2.975 6.120 3.475 ;
-      RECT 7.705 1.605 7.905 1.650 ;
-      RECT 7.705 1.850 7.905 1.895 ;
-      RECT 8.625 2.375 8.825 2.420 ;
-      RECT 8.625 2.420 19.910 2.620 ;
-      RECT 8.625 2.620 8.825 2.665 ;
-      RECT 9.390 1.060 9.590 1.105 ;
-      RECT 9.390 1.305 9.590 1.350 ;
-      RECT 9.900 1.605 10.100 1.650 ;
-      RECT 9.900 1.650 12.140 1.850 ;
-      RECT 9.900 1.850 10.100 1.895 ;
+      RECT 8.580 2.420 19.910 2.620 ;
+      RECT 9.855 1.650 12.185 1.850 ;
   END
 END irqsync_sync2s_x2

@@ -11,6 +11,8 @@ MACRO irqsync_sync3r_x1
     PORT
       LAYER Metal1 ;
         RECT 25.570 1.600 26.070 1.780 ;
+        RECT 25.575 1.535 26.025 1.600 ;
+        RECT 25.575 1.780 26.025 1.825 ;
     END
   END CLK
   PIN D
@@ -19,8 +21,8 @@ MACRO irqsync_sync3r_x1
     PORT
       LAYER Metal1 ;
         RECT 20.670 1.600 21.510 1.760 ;
-        RECT 21.255 1.535 21.510 1.600 ;
-        RECT 21.255 1.760 21.510 1.825 ;
+        RECT 20.775 1.535 21.510 1.600 ;
+        RECT 20.775 1.760 21.510 1.825 ;
         RECT 21.350 1.160 21.510 1.535 ;
         RECT 21.350 1.825 21.510 2.790 ;
     END
@@ -42,7 +44,9 @@ MACRO irqsync_sync3r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 24.550 1.600 25.050 1.780 ;
+        RECT 24.375 1.535 24.825 1.600 ;
+        RECT 24.375 1.600 25.050 1.780 ;
+        RECT 24.375 1.780 24.825 1.825 ;
     END
   END RESET_B
   PIN VDD
@@ -84,11 +88,15 @@ MACRO irqsync_sync3r_x1
         RECT 16.030 0.220 16.190 1.420 ;
         RECT 17.050 0.220 17.210 1.420 ;
         RECT 18.070 0.220 18.230 1.420 ;
-        RECT 20.840 0.220 21.000 1.420 ;
+        RECT 20.790 1.195 21.050 1.355 ;
+        RECT 20.840 0.220 21.000 1.195 ;
         RECT 22.680 0.220 22.840 1.420 ;
-        RECT 24.210 0.220 24.370 1.420 ;
-        RECT 24.720 0.220 24.880 1.420 ;
-        RECT 25.740 0.220 25.900 1.420 ;
+        RECT 24.160 1.195 24.420 1.355 ;
+        RECT 24.210 0.220 24.370 1.195 ;
+        RECT 24.670 1.195 24.930 1.355 ;
+        RECT 24.720 0.220 24.880 1.195 ;
+        RECT 25.690 1.195 25.950 1.355 ;
+        RECT 25.740 0.220 25.900 1.195 ;
         RECT 26.760 0.220 26.920 1.420 ;
         RECT 27.270 0.220 27.430 1.420 ;
         RECT 4.480 0.220 4.640 1.420 ;
@@ -209,78 +217,38 @@ MACRO irqsync_sync3r_x1
       RECT 9.380 1.600 10.220 1.760 ;
       RECT 9.380 1.760 9.540 2.580 ;
     LAYER Metal2 ;
-      RECT 0.670 1.605 0.870 1.650 ;
-      RECT 0.670 1.650 2.910 1.850 ;
-      RECT 0.670 1.850 0.870 1.895 ;
+      RECT 0.625 1.650 2.955 1.850 ;
       RECT 10.635 0.305 10.835 0.805 ;
       RECT 10.635 2.975 10.835 3.475 ;
-      RECT 10.890 1.605 11.090 1.650 ;
-      RECT 10.890 1.850 11.090 1.895 ;
-      RECT 11.620 1.605 11.820 1.650 ;
-      RECT 11.620 1.650 15.700 1.850 ;
-      RECT 11.620 1.850 11.820 1.895 ;
+      RECT 11.575 1.650 15.745 1.850 ;
       RECT 11.875 0.305 12.075 0.805 ;
       RECT 11.875 2.975 12.075 3.475 ;
-      RECT 13.150 1.060 13.350 1.105 ;
-      RECT 13.150 1.105 16.720 1.305 ;
-      RECT 13.150 1.305 13.350 1.350 ;
+      RECT 13.105 1.105 16.765 1.305 ;
       RECT 13.405 0.305 13.605 0.805 ;
       RECT 13.405 2.975 13.605 3.475 ;
-      RECT 14.070 2.375 14.270 2.420 ;
-      RECT 14.070 2.620 14.270 2.665 ;
-      RECT 15.500 1.605 15.700 1.650 ;
-      RECT 15.500 1.850 15.700 1.895 ;
-      RECT 16.520 1.060 16.720 1.105 ;
-      RECT 16.520 1.305 16.720 1.350 ;
-      RECT 17.030 1.605 17.230 1.650 ;
-      RECT 17.030 1.650 19.270 1.850 ;
-      RECT 17.030 1.850 17.230 1.895 ;
+      RECT 16.985 1.650 19.315 1.850 ;
       RECT 18.815 0.305 19.015 0.805 ;
       RECT 18.815 2.975 19.015 3.475 ;
-      RECT 19.070 1.605 19.270 1.650 ;
-      RECT 19.070 1.850 19.270 1.895 ;
-      RECT 19.800 1.060 20.000 1.105 ;
-      RECT 19.800 1.105 23.880 1.305 ;
-      RECT 19.800 1.305 20.000 1.350 ;
+      RECT 19.755 1.105 23.925 1.305 ;
       RECT 2.455 0.105 27.860 0.305 ;
       RECT 2.455 0.305 2.655 0.805 ;
       RECT 2.455 2.975 2.655 3.475 ;
       RECT 2.455 3.475 27.960 3.675 ;
-      RECT 2.710 1.605 2.910 1.650 ;
-      RECT 2.710 1.850 2.910 1.895 ;
       RECT 20.055 0.305 20.255 0.805 ;
       RECT 20.055 2.975 20.255 3.475 ;
       RECT 21.585 0.305 21.785 0.805 ;
       RECT 21.585 2.975 21.785 3.475 ;
-      RECT 22.250 2.375 22.450 2.420 ;
-      RECT 22.250 2.620 22.450 2.665 ;
-      RECT 23.680 1.060 23.880 1.105 ;
-      RECT 23.680 1.305 23.880 1.350 ;
-      RECT 25.210 2.375 25.410 2.420 ;
-      RECT 25.210 2.620 25.410 2.665 ;
       RECT 26.230 0.305 26.430 0.805 ;
       RECT 26.485 2.620 26.685 3.265 ;
       RECT 27.660 0.305 27.860 0.805 ;
       RECT 27.760 2.975 27.960 3.475 ;
-      RECT 3.440 1.605 3.640 1.650 ;
-      RECT 3.440 1.650 7.520 1.850 ;
-      RECT 3.440 1.850 3.640 1.895 ;
+      RECT 3.395 1.650 7.565 1.850 ;
       RECT 3.695 0.305 3.895 0.805 ;
       RECT 3.695 2.975 3.895 3.475 ;
-      RECT 4.970 1.060 5.170 1.105 ;
-      RECT 4.970 1.105 8.540 1.305 ;
-      RECT 4.970 1.305 5.170 1.350 ;
+      RECT 4.925 1.105 8.585 1.305 ;
       RECT 5.225 0.305 5.425 0.805 ;
       RECT 5.225 2.975 5.425 3.475 ;
-      RECT 5.890 2.375 6.090 2.420 ;
-      RECT 5.890 2.420 26.685 2.620 ;
-      RECT 5.890 2.620 6.090 2.665 ;
-      RECT 7.320 1.605 7.520 1.650 ;
-      RECT 7.320 1.850 7.520 1.895 ;
-      RECT 8.340 1.060 8.540 1.105 ;
-      RECT 8.340 1.305 8.540 1.350 ;
-      RECT 8.850 1.605 9.050 1.650 ;
-      RECT 8.850 1.650 11.090 1.850 ;
-      RECT 8.850 1.850 9.050 1.895 ;
+      RECT 5.845 2.420 26.685 2.620 ;
+      RECT 8.805 1.650 11.135 1.850 ;
   END
 END irqsync_sync3r_x1

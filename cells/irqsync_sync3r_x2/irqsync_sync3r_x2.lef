@@ -11,6 +11,8 @@ MACRO irqsync_sync3r_x2
     PORT
       LAYER Metal1 ;
         RECT 26.080 1.600 26.580 1.780 ;
+        RECT 26.295 1.535 26.505 1.600 ;
+        RECT 26.295 1.780 26.505 1.825 ;
     END
   END CLK
   PIN D
@@ -18,9 +20,9 @@ MACRO irqsync_sync3r_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 21.180 1.600 22.185 1.760 ;
-        RECT 21.735 1.535 22.185 1.600 ;
-        RECT 21.735 1.760 22.185 1.825 ;
+        RECT 21.180 1.600 22.020 1.760 ;
+        RECT 21.495 1.535 22.020 1.600 ;
+        RECT 21.495 1.760 22.020 1.825 ;
         RECT 21.860 1.160 22.020 1.535 ;
         RECT 21.860 1.825 22.020 2.790 ;
     END
@@ -31,8 +33,8 @@ MACRO irqsync_sync3r_x2
     PORT
       LAYER Metal1 ;
         RECT 0.180 1.600 0.850 1.760 ;
-        RECT 0.615 1.535 0.850 1.600 ;
-        RECT 0.615 1.760 0.850 1.825 ;
+        RECT 0.375 1.535 0.850 1.600 ;
+        RECT 0.375 1.760 0.850 1.825 ;
         RECT 0.690 1.160 0.850 1.535 ;
         RECT 0.690 1.825 0.850 2.790 ;
     END
@@ -43,6 +45,8 @@ MACRO irqsync_sync3r_x2
     PORT
       LAYER Metal1 ;
         RECT 25.060 1.600 25.560 1.780 ;
+        RECT 25.095 1.535 25.545 1.600 ;
+        RECT 25.095 1.780 25.545 1.825 ;
     END
   END RESET_B
   PIN VDD
@@ -78,7 +82,8 @@ MACRO irqsync_sync3r_x2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 28.800 0.220 ;
-        RECT 0.180 0.220 0.340 1.420 ;
+        RECT 0.130 1.195 0.390 1.355 ;
+        RECT 0.180 0.220 0.340 1.195 ;
         RECT 1.200 0.220 1.360 1.420 ;
         RECT 10.400 0.220 10.560 1.420 ;
         RECT 13.170 0.220 13.330 1.420 ;
@@ -87,11 +92,15 @@ MACRO irqsync_sync3r_x2
         RECT 17.560 0.220 17.720 1.420 ;
         RECT 18.580 0.220 18.740 1.420 ;
         RECT 2.220 0.220 2.380 1.420 ;
-        RECT 21.350 0.220 21.510 1.420 ;
+        RECT 21.300 1.195 21.560 1.355 ;
+        RECT 21.350 0.220 21.510 1.195 ;
         RECT 23.190 0.220 23.350 1.420 ;
-        RECT 24.720 0.220 24.880 1.420 ;
-        RECT 25.230 0.220 25.390 1.420 ;
-        RECT 26.250 0.220 26.410 1.420 ;
+        RECT 24.670 1.195 24.930 1.355 ;
+        RECT 24.720 0.220 24.880 1.195 ;
+        RECT 25.180 1.195 25.440 1.355 ;
+        RECT 25.230 0.220 25.390 1.195 ;
+        RECT 26.200 1.195 26.460 1.355 ;
+        RECT 26.250 0.220 26.410 1.195 ;
         RECT 27.270 0.220 27.430 1.420 ;
         RECT 27.780 0.220 27.940 1.420 ;
         RECT 4.990 0.220 5.150 1.420 ;
@@ -211,78 +220,38 @@ MACRO irqsync_sync3r_x2
       RECT 9.890 1.600 10.730 1.760 ;
       RECT 9.890 1.760 10.050 2.580 ;
     LAYER Metal2 ;
-      RECT 1.180 1.605 1.380 1.650 ;
-      RECT 1.180 1.650 3.420 1.850 ;
-      RECT 1.180 1.850 1.380 1.895 ;
+      RECT 1.135 1.650 3.465 1.850 ;
       RECT 11.145 0.305 11.345 0.805 ;
       RECT 11.145 2.975 11.345 3.475 ;
-      RECT 11.400 1.605 11.600 1.650 ;
-      RECT 11.400 1.850 11.600 1.895 ;
-      RECT 12.130 1.605 12.330 1.650 ;
-      RECT 12.130 1.650 16.210 1.850 ;
-      RECT 12.130 1.850 12.330 1.895 ;
+      RECT 12.085 1.650 16.255 1.850 ;
       RECT 12.385 0.305 12.585 0.805 ;
       RECT 12.385 2.975 12.585 3.475 ;
-      RECT 13.660 1.060 13.860 1.105 ;
-      RECT 13.660 1.105 17.230 1.305 ;
-      RECT 13.660 1.305 13.860 1.350 ;
+      RECT 13.615 1.105 17.275 1.305 ;
       RECT 13.915 0.305 14.115 0.805 ;
       RECT 13.915 2.975 14.115 3.475 ;
-      RECT 14.580 2.375 14.780 2.420 ;
-      RECT 14.580 2.620 14.780 2.665 ;
-      RECT 16.010 1.605 16.210 1.650 ;
-      RECT 16.010 1.850 16.210 1.895 ;
-      RECT 17.030 1.060 17.230 1.105 ;
-      RECT 17.030 1.305 17.230 1.350 ;
-      RECT 17.540 1.605 17.740 1.650 ;
-      RECT 17.540 1.650 19.780 1.850 ;
-      RECT 17.540 1.850 17.740 1.895 ;
+      RECT 17.495 1.650 19.825 1.850 ;
       RECT 19.325 0.305 19.525 0.805 ;
       RECT 19.325 2.975 19.525 3.475 ;
-      RECT 19.580 1.605 19.780 1.650 ;
-      RECT 19.580 1.850 19.780 1.895 ;
       RECT 2.965 0.105 28.370 0.305 ;
       RECT 2.965 0.305 3.165 0.805 ;
       RECT 2.965 2.975 3.165 3.475 ;
       RECT 2.965 3.475 28.470 3.675 ;
-      RECT 20.310 1.060 20.510 1.105 ;
-      RECT 20.310 1.105 24.390 1.305 ;
-      RECT 20.310 1.305 20.510 1.350 ;
+      RECT 20.265 1.105 24.435 1.305 ;
       RECT 20.565 0.305 20.765 0.805 ;
       RECT 20.565 2.975 20.765 3.475 ;
       RECT 22.095 0.305 22.295 0.805 ;
       RECT 22.095 2.975 22.295 3.475 ;
-      RECT 22.760 2.375 22.960 2.420 ;
-      RECT 22.760 2.620 22.960 2.665 ;
-      RECT 24.190 1.060 24.390 1.105 ;
-      RECT 24.190 1.305 24.390 1.350 ;
-      RECT 25.720 2.375 25.920 2.420 ;
-      RECT 25.720 2.620 25.920 2.665 ;
       RECT 26.740 0.305 26.940 0.805 ;
       RECT 26.995 2.620 27.195 3.265 ;
       RECT 28.170 0.305 28.370 0.805 ;
       RECT 28.270 2.975 28.470 3.475 ;
-      RECT 3.220 1.605 3.420 1.650 ;
-      RECT 3.220 1.850 3.420 1.895 ;
-      RECT 3.950 1.605 4.150 1.650 ;
-      RECT 3.950 1.650 8.030 1.850 ;
-      RECT 3.950 1.850 4.150 1.895 ;
+      RECT 3.905 1.650 8.075 1.850 ;
       RECT 4.205 0.305 4.405 0.805 ;
       RECT 4.205 2.975 4.405 3.475 ;
-      RECT 5.480 1.060 5.680 1.105 ;
-      RECT 5.480 1.105 9.050 1.305 ;
-      RECT 5.480 1.305 5.680 1.350 ;
+      RECT 5.435 1.105 9.095 1.305 ;
       RECT 5.735 0.305 5.935 0.805 ;
       RECT 5.735 2.975 5.935 3.475 ;
-      RECT 6.400 2.375 6.600 2.420 ;
-      RECT 6.400 2.420 27.195 2.620 ;
-      RECT 6.400 2.620 6.600 2.665 ;
-      RECT 7.830 1.605 8.030 1.650 ;
-      RECT 7.830 1.850 8.030 1.895 ;
-      RECT 8.850 1.060 9.050 1.105 ;
-      RECT 8.850 1.305 9.050 1.350 ;
-      RECT 9.360 1.605 9.560 1.650 ;
-      RECT 9.360 1.650 11.600 1.850 ;
-      RECT 9.360 1.850 9.560 1.895 ;
+      RECT 6.355 2.420 27.195 2.620 ;
+      RECT 9.315 1.650 11.645 1.850 ;
   END
 END irqsync_sync3r_x2

@@ -30,6 +30,9 @@ BREAK = Plan([("|", 0)], {})
 # cp drives the T-gates of every stage; its rise opens the slaves' NMOS (Q rising), so its PMOS
 # is strong: clk->Q rise/fall of sync3r_x1 (schematic, typ) 255.9/206.3 ps at 0.75u, 237.0/210.5 at 1.2u
 CP_DRIVER = (0.50, 1.20)
+# without the input inverter, gB's pad (and Metal2 stub) sits this many pad offsets right, over c2,
+# so a via on the input pin finds Metal2 room left of the stub (see clock_gen)
+RB_PAD = 2
 
 
 def clock_gen(net: str, pin: str | None, inverter: bool = True) -> Plan:
@@ -49,9 +52,13 @@ def clock_gen(net: str, pin: str | None, inverter: bool = True) -> Plan:
     elif pin:
         isl.append((net, "c1", "LP"))
         g = geo()
-        pins.append((pin, "LP", "c1", "c1", 2 * g.cg - g.m1w / 2 - g.m1s))    # M1.b off c0 / c2
+        # from M1.b off c0 to where a Via1 on the pin (reached by a spur to the Metal1 track
+        # above the line) keeps its Metal2 pad Mn.b from gB's Metal2 stub, RB_PAD offsets right
+        stub = g.cg + RB_PAD * g.off - g.m2w / 2
+        right = stub - g.m2s - (g.v1 / 2 + g.m2cap) + g.v1 / 2 + g.v1c
+        pins.append((pin, "LP", "c1", "c1", (-(2 * g.cg - g.m1w / 2 - g.m1s), right)))
     cols += [("|", 0), c("c0", V), ("g", "gA", [("NP", "G", -1, None)]), c("c1", "cn", "~nx"),
-             ("g", "gB", [("NP", "T", 0, net)]), c("c2", V, "cn"),
+             ("g", "gB", [("NP", "T", 0 if inverter else RB_PAD, net)]), c("c2", V, "cn"),
              ("|", 0), c("vc", V), ("g", "Icp", [("NP", "B", "via", "cn")]), c("cp", "cp")]
     dev.update({"gA": Dev("CLK", "CLK", *BIG), "gB": Dev(net, net, *BIG), "Icp": Dev("cn", "cn", *CP_DRIVER)})
     pins.append(gap_pin("CLK", "c0", "c1"))

@@ -35,6 +35,7 @@ Fragments: `rename(plan, nets, tag)` prefixes ids and device names with `tag.` a
 from __future__ import annotations
 
 import collections
+import functools
 import math
 import re
 from dataclasses import dataclass, field
@@ -43,7 +44,7 @@ from pathlib import Path
 from irqsync.kit import rules
 import klayout.db as db
 
-from irqsync.layout.canvas import Canvas, rows, snap_up, to_dbu
+from irqsync.layout.canvas import Canvas, rows, snap_down, snap_up, to_dbu
 
 SUPPLY = "VSS"
 Dev = collections.namedtuple("Dev", "n p wn wp")
@@ -267,39 +268,69 @@ def _track_margin(x0: float, x1: float, phase: float, pitch: float) -> float:
     return max(min(phase + k * pitch - x0, x1 - phase - k * pitch) for k in range(k0, k0 + 3))
 
 
-def draw(plan: Plan, name: str) -> Canvas:
-    """Draw the plan as cell `name` (one row, rails, wells, ties from the canvas)."""
-    R, r, g = rows(), rules.rule, geo()
-    L, H = g.levels, R.height
-    cw, enc, gl, m1w, m1s, cap, pad, pe = g.cw, g.enc, g.gl, g.m1w, g.m1s, g.cap, g.pad, g.pe
-    term = terminals(plan)
-    devices(plan)                                                # validates the flanks
-    gates = {t[1]: t for t in plan.cols if t[0] == "g"}
+def _gap_pins(plan: Plan) -> list:
+    """Pins in the gap over a supply column (N row VSS) that does not carry the pin's net: their
+    Metal1 crosses that column's strap end (flop.gap_pin)."""
     ccols = {t[1]: t for t in plan.cols if t[0] == "c"}
-    xs, xend = _xs(plan, g)
-    sites = math.ceil((xend + cw / 2 + enc + R.edge_keepout) / R.site - 1e-9)
-    slack = sites * R.site - (xend + cw / 2 + enc + R.edge_keepout)
+    return [p for p in plan.pins if p[1] == "G" and p[2] in ccols and ccols[p[2]][2] == SUPPLY
+            and p[0] not in ccols[p[2]][2:4]]
 
-    def pad_x(dev, dx):
-        xg = xs[dev]
-        if dx == "via":
-            return round(xg + g.voff, 6)
-        if isinstance(dx, str):
-            return xs[dx]
-        return round(xg + dx * g.off, 6)
 
-    # --- pins: pick the shift (within the slack) that puts every narrow pin on a track
-    def pin_span(p, dx=0.0):
-        _, lvl, a, b, half = p
-        pts = [(pad_x(k, gates[k][2][-1][2]) if k in gates else xs[k]) + dx for k in (a, b)]
-        if isinstance(half, tuple):                 # explicit offsets from the two keys
-            return pts[0] + half[0], pts[1] + half[1]
-        if half is not None:
-            c0 = sum(pts) / 2
-            return c0 - half, c0 + half
-        e = (cw / 2 + cap) if (a == b and a in gates) else m1w / 2
-        return min(pts) - e, max(pts) + e
+def _supply_tops(plan: Plan, g: Geo) -> dict:
+    """Supply column at a pin in the gap -> the highest top edge of its N contacts such that its
+    strap, ended at that contact with side end caps (M1.c1 left and right, M1.c on top), keeps M1.b
+    from a Via1 landing of either orientation on the pin's track: the pin then owns a track
+    crossing. Those columns: the pin's key columns and the contact column left of them."""
+    cc = [t for t in plan.cols if t[0] == "c"]
+    idx = {t[1]: i for i, t in enumerate(cc)}
+    y = snap_down(g.levels["G"] - g.v1 / 2 - g.v1e - g.m1s)
+    out = {}
+    for p in plan.pins:
+        ks = [idx[k] for k in (p[2], p[3]) if k in idx]
+        if p[1] != "G" or not ks:
+            continue
+        for t in cc[max(0, min(ks) - 1):max(ks) + 1]:
+            if t[2] == SUPPLY:
+                out[t[1]] = y
+    return out
 
+
+def _pad_x(xs: dict, g: Geo, dev: str, dx) -> float:
+    xg = xs[dev]
+    if dx == "via":
+        return round(xg + g.voff, 6)
+    if isinstance(dx, str):
+        return xs[dx]
+    return round(xg + dx * g.off, 6)
+
+
+def _pin_span(p: tuple, xs: dict, gates: dict, g: Geo, dx: float = 0.0) -> tuple:
+    """x extent of pin spec `p` with the columns at `xs` shifted by dx."""
+    _, lvl, a, b, half = p
+    pts = [(_pad_x(xs, g, k, gates[k][2][-1][2]) if k in gates else xs[k]) + dx for k in (a, b)]
+    if isinstance(half, tuple):                 # explicit offsets from the two keys
+        return pts[0] + half[0], pts[1] + half[1]
+    if half is not None:
+        c0 = sum(pts) / 2
+        return c0 - half, c0 + half
+    e = (g.cw / 2 + g.cap) if (a == b and a in gates) else g.m1w / 2
+    return min(pts) - e, max(pts) + e
+
+
+def _gap_break(plan: Plan, g: Geo) -> int | None:
+    """Index of the break right before the leftmost gap pin's column (where extra space moves the
+    gap pins against the other pins), or None."""
+    keys = {p[2] for p in _gap_pins(plan)}
+    for i, t in enumerate(plan.cols):
+        if t[0] == "c" and t[1] in keys:
+            return i if i and plan.cols[i - 1][0] == "|" else None
+    return None
+
+
+def _shift(plan: Plan, g: Geo, xs: dict, gates: dict, ccols: dict, slack: float) -> tuple:
+    """(score, shift) of the best shift to the right within the slack: every narrow pin on a track, then
+    as many wide pins as possible holding a Via1 landing, pins on their own straps, margin."""
+    R = rows()
     pitch, phase = R.m2_pitch, R.m2_pitch / 2
     grid = rules.grid()
     steps = int(round(slack / grid, 6))
@@ -312,13 +343,54 @@ def draw(plan: Plan, name: str) -> Canvas:
         return max(sum(abs(_track_margin(x + dx, x + dx, ph, pitch)) <= tol for x in anchors)
                    for ph in (phase, phase + pitch / 2))
 
+    # a pin wide enough to hold a Via1 landing (short side across) holds it only if a track runs
+    # that far inside it
+    hw = g.v1 / 2 + g.v1c
+
     def score(i):
-        m = min([_track_margin(*pin_span(p, i * grid), phase, pitch) for p in plan.pins] or [0])
-        return m >= 0, on_strap(i * grid), m, -i
+        spans = [_pin_span(p, xs, gates, g, i * grid) for p in plan.pins]
+        m = min([_track_margin(a, b, phase, pitch) for a, b in spans] or [0])
+        wide = [_track_margin(a, b, phase, pitch) >= hw - 1e-9 for a, b in spans if b - a >= 2 * hw]
+        return (m >= 0, sum(wide) - len(wide), on_strap(i * grid), m, -i)
 
     best = max(score(i) for i in range(steps + 1))
-    sh = -best[-1] * grid
-    xs = {k: round(v + sh, 6) for k, v in xs.items()}
+    return best, -best[-1] * grid
+
+
+def _place(plan: Plan, g: Geo, gates: dict, ccols: dict) -> tuple[dict, int]:
+    """Column x (um) and the width in sites: the shift within the slack and, where the gap
+    pins cannot all hold a landing, extra space before them (the least that makes them)."""
+    R, at = rows(), _gap_break(plan, g)
+    grid = rules.grid()
+    extra = [0.0] if at is None else [round(k * grid, 6) for k in range(int(round(R.m2_pitch / grid)))]
+    best = None
+    for e in extra:
+        cols = plan.cols if not e else plan.cols[:at + 1] + [("+", e)] + plan.cols[at + 1:]
+        xs, xend = _xs(Plan(cols, plan.devices), g)
+        right = xend + g.cw / 2 + g.enc + R.edge_keepout
+        sites = math.ceil(right / R.site - 1e-9)
+        sc, sh = _shift(plan, g, xs, gates, ccols, sites * R.site - right)
+        key = (sc[:2], -sites, sc[2:])
+        if best is None or key > best[0]:
+            best = (key, {k: round(v + sh, 6) for k, v in xs.items()}, sites)
+        if sc[0] and sc[1] == 0 and e == 0:
+            break
+    return best[1], best[2]
+
+
+def draw(plan: Plan, name: str) -> Canvas:
+    """Draw the plan as cell `name` (one row, rails, wells, ties from the canvas)."""
+    R, r, g = rows(), rules.rule, geo()
+    L, H = g.levels, R.height
+    cw, enc, gl, m1w, m1s, cap, pad, pe = g.cw, g.enc, g.gl, g.m1w, g.m1s, g.cap, g.pad, g.pe
+    term = terminals(plan)
+    devices(plan)                                                # validates the flanks
+    gates = {t[1]: t for t in plan.cols if t[0] == "g"}
+    ccols = {t[1]: t for t in plan.cols if t[0] == "c"}
+    xs, sites = _place(plan, g, gates, ccols)
+    pin_span = functools.partial(_pin_span, xs=xs, gates=gates, g=g)
+    pad_x = functools.partial(_pad_x, xs, g)
+    pitch, phase = R.m2_pitch, R.m2_pitch / 2
 
     c = Canvas(name, sites)
     c.frame()
@@ -365,13 +437,20 @@ def draw(plan: Plan, name: str) -> Canvas:
         ext[k].append(L[lvl])
     e = cw / 2 + cap
     ymid = L["V"]
+    low = _supply_tops(plan, g)
     for k, t in ccols.items():
         xc = xs[k]
         nn, pn = (v if v and not v.startswith("~") else None for v in t[2:4])
         span = {}
         if nn:
-            lo, hi = contacts(xc, R.nmos_y[1] - wmin["N"][k], R.nmos_y[1])
+            y0, y1 = R.nmos_y[1] - wmin["N"][k], R.nmos_y[1]
+            if k in low:                            # one contact always fits
+                y1 = min(y1, max(low[k] + enc, y0 + cw + 2 * enc))
+            lo, hi = contacts(xc, y0, y1)
             span["N"] = [lo - e + m1w / 2, hi + e - m1w / 2]
+            if k in low:                            # strap ends at the contact, caps at the sides
+                span["N"][1] = hi + cw / 2 - m1w / 2
+                c.rect("Metal1", xc - e, hi - cw / 2, xc + e, hi + cw / 2)
         if pn:
             lo, hi = contacts(xc, R.pmos_y[0], R.pmos_y[0] + wmin["P"][k])
             span["P"] = [lo - e + m1w / 2, hi + e - m1w / 2]
@@ -434,7 +513,9 @@ def draw(plan: Plan, name: str) -> Canvas:
             s[0], s[1] = min(s[0], y), max(s[1], y)
             c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
             if abs(xp - xg) > pe:
-                c.rect("GatPoly", min(xg, xp) - gl / 2, y - gl / 2, max(xg, xp), y + gl / 2)
+                # a pad clear of the stripe is joined at its full height: no notch under Gat.b
+                hy = pe if abs(xp - xg) - pe > gl / 2 else gl / 2
+                c.rect("GatPoly", min(xg, xp) - gl / 2, y - hy, max(xg, xp), y + hy)
             c.cont(xp, y)
             if net:
                 c.rect("Metal1", xp - pad / 2, y - pad / 2, xp + pad / 2, y + pad / 2)
@@ -477,7 +558,10 @@ def draw(plan: Plan, name: str) -> Canvas:
         for xv, yv in pts:
             c.rect("Via1", xv - h, yv - h, xv + h, yv + h)
             c.rect("Metal1", xv - h - g.v1c, yv - h - g.v1e, xv + h + g.v1c, yv + h + g.v1e)
-            m2.insert(box(xv - h - g.m2e, yv - h - g.m2cap, xv + h + g.m2e, yv + h + g.m2cap))
+            # a via on the line takes its Metal2 end caps along it, so the line keeps its width
+            # (Metal2 above or below the line stays free for a via on the pin); else along its stub
+            ex, ey = (g.m2cap, g.m2e) if abs(yv - yl) < 1e-9 else (g.m2e, g.m2cap)
+            m2.insert(box(xv - h - ex, yv - h - ey, xv + h + ex, yv + h + ey))
             m2.insert(box(xv - w2, min(yl, yv), xv + w2, max(yl, yv)))
         m2.insert(box(min(p[0] for p in pts) - w2, yl - w2, max(p[0] for p in pts) + w2, yl + w2))
         c.cell.shapes(c.li("Metal2")).insert(m2.merged().sized(close).sized(-close))
@@ -500,30 +584,52 @@ def via_landing(c: Canvas, g: Geo, x0: float, x1: float, y: float, phase: float,
     [x0, x1] at y: per vertical track phase (`phase` and the one half a pitch off it, as the grid
     checker allows either), on the track nearest the strip centre where the landing keeps M1.b
     from other nets' Metal1 and a Via1's Metal2 pad keeps Mn.b from the cell's Metal2. The strip's
-    own net (straps it touches) may lie under the landing. None fits: nothing is added there
+    own net (straps it touches) may lie under the landing. Where no crossing on the strip's own
+    Metal1 track fits (e.g. the cell's Metal2 runs along it), a vertical Metal1 spur from the strip
+    to the next Metal1 track up or down takes the landing. None fits: nothing is added there
     (irqsync.verify.access reports the pin)."""
     for ph in (phase, phase + pitch / 2):
-        b = _landing(c, g, x0, x1, y, ph, pitch)
-        if b is not None:
-            c.cell.shapes(c.li("Metal1")).insert(b)
+        c.cell.shapes(c.li("Metal1")).insert(_landing(c, g, x0, x1, y, ph, pitch))
 
 
-def _landing(c: Canvas, g: Geo, x0: float, x1: float, y: float, phase: float, pitch: float):
+def _closed(own: db.Region, add: list, space: int) -> db.Region:
+    """`add` plus the Metal1 that fills any gap under `space` it leaves to its own net `own`
+    (e.g. between the landings of the two phases), so the net has no notch."""
+    a = db.Region()
+    for b in add:
+        a.insert(b)
+    d = space // 2
+    both = (own + a).merged()
+    fill = both.sized(d).sized(-d) - both
+    return a + fill.interacting(a.sized(space))
+
+
+def _landing(c: Canvas, g: Geo, x0: float, x1: float, y: float, phase: float, pitch: float) -> db.Region:
+    """The Metal1 of the first landing that fits (see via_landing), or an empty region."""
     from irqsync.verify.access import clear, landing_boxes, m2_pad_boxes
     m1 = db.Region(c.cell.shapes(c.li("Metal1"))).merged()
     m2 = db.Region(c.cell.shapes(c.li("Metal2"))).merged()
     own = m1.interacting(db.Region(box_um(x0, y - g.m1w / 2, x1, y + g.m1w / 2)))
     other = m1 - own
-    xm, yd = (x0 + x1) / 2, to_dbu(y)
+    xm, p1, h = (x0 + x1) / 2, rows().m1_pitch, g.m1w / 2
     ks = range(math.floor((x0 - phase) / pitch) - 1, math.ceil((x1 - phase) / pitch) + 2)
-    for k in sorted(ks, key=lambda k: abs(phase + k * pitch - xm)):
-        xd = to_dbu(phase + k * pitch)
-        if not any(clear(b, m2, to_dbu(g.m2s)) for b in m2_pad_boxes(xd, yd)):
-            continue
-        for b in landing_boxes(xd, yd):
-            if not db.Region(b).interacting(own).is_empty() and clear(b, other, to_dbu(g.m1s)):
-                return b
-    return None
+    xk = sorted((phase + k * pitch for k in ks), key=lambda x: abs(x - xm))
+    spurs = [x for x in xk if x0 <= x - h and x + h <= x1]
+    for yl, xcands in ((y, xk), (y - p1, spurs), (y + p1, spurs)):
+        for x in xcands:
+            xd, yd = to_dbu(x), to_dbu(yl)
+            if not any(clear(b, m2, to_dbu(g.m2s)) for b in m2_pad_boxes(xd, yd)):
+                continue
+            spur = [] if yl == y else [box_um(x - h, min(y, yl), x + h, max(y, yl))]
+            if not all(clear(s, other, to_dbu(g.m1s)) for s in spur):
+                continue
+            for b in landing_boxes(xd, yd):
+                if spur or not db.Region(b).interacting(own).is_empty():
+                    add = _closed(own, [b] + spur, to_dbu(g.m1s))
+                    if other.separation_check(add, to_dbu(g.m1s)).is_empty() and \
+                            other.interacting(add).is_empty():
+                        return add
+    return db.Region()
 
 
 def box_um(x0: float, y0: float, x1: float, y1: float) -> db.Box:
