@@ -160,6 +160,20 @@ def test_gap_sites_keep_metal_space_across_the_edge():
     assert gap_sites(leaf(rail, column), leaf(rail, touching), g, site) == 1
 
 
+def test_via1_pad_always_overlaps_its_pin_net():
+    """A Metal1 pad under a pin's Via1 must overlap the pin's net: one merely near it floats (the
+    bug that left rs/Q open in LVS and broke M1.b). Scan via points around a minimum-width column."""
+    from irqsync.macro.access import _pad, geo
+    from irqsync.macro.leaf import Leaf
+    g, w = geo(), round(rules.rule("M1_a") * 1000)
+    net = db.Box(1000, 1200, 1000 + w, 2800)
+    leaf = Leaf("x", Path("x"), None, db.Box(0, 0, 3000, g.row), db.Region(net), db.Region(),
+                {"P": db.Region(net)})
+    pads = [b for x in range(700, 1500, 10) for y in range(900, 3100, 10)
+            if (b := _pad(leaf, "P", db.Point(x, y), g)) is not None]
+    assert pads and all(not (db.Region(b) & db.Region(net)).is_empty() for b in pads)
+
+
 def test_committed_lef_is_current(leaves, worker_id):
     spec = Spec.make(64, 2)
     committed = ROOT / "macro" / f"{spec.name}.lef"
