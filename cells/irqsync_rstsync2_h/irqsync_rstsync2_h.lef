@@ -32,9 +32,7 @@ MACRO irqsync_rstsync2_h
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -0.145 1.575 0.370 1.785 ;
-        RECT 0.135 1.535 0.370 1.575 ;
-        RECT 0.135 1.785 0.370 1.825 ;
+        RECT 0.135 1.535 0.370 1.825 ;
         RECT 0.210 1.160 0.370 1.535 ;
         RECT 0.210 1.825 0.370 2.790 ;
     END

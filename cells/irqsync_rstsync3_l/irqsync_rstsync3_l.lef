@@ -30,9 +30,7 @@ MACRO irqsync_rstsync3_l
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -0.145 1.575 0.345 1.785 ;
-        RECT 0.135 1.535 0.345 1.575 ;
-        RECT 0.135 1.785 0.345 1.825 ;
+        RECT 0.135 1.535 0.345 1.825 ;
         RECT 0.180 1.160 0.340 1.535 ;
         RECT 0.180 1.825 0.340 2.790 ;
     END

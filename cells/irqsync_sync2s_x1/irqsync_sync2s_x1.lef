@@ -32,9 +32,7 @@ MACRO irqsync_sync2s_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -0.145 1.575 0.385 1.785 ;
-        RECT 0.135 1.535 0.385 1.575 ;
-        RECT 0.135 1.785 0.385 1.825 ;
+        RECT 0.135 1.535 0.385 1.825 ;
         RECT 0.225 1.160 0.385 1.535 ;
         RECT 0.225 1.825 0.385 2.790 ;
     END

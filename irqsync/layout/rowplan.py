@@ -615,6 +615,8 @@ def _landing(c: Canvas, g: Geo, x0: float, x1: float, y: float, phase: float, pi
     ks = range(math.floor((x0 - phase) / pitch) - 1, math.ceil((x1 - phase) / pitch) + 2)
     xk = sorted((phase + k * pitch for k in ks), key=lambda x: abs(x - xm))
     spurs = [x for x in xk if x0 <= x - h and x + h <= x1]
+    keep = to_dbu(rows().edge_keepout)          # a landing stays off the side edges (abutment)
+    inside = db.Box(keep, -10 ** 7, to_dbu(c.width) - keep, 10 ** 7)
     for yl, xcands in ((y, xk), (y - p1, spurs), (y + p1, spurs)):
         for x in xcands:
             xd, yd = to_dbu(x), to_dbu(yl)
@@ -624,6 +626,8 @@ def _landing(c: Canvas, g: Geo, x0: float, x1: float, y: float, phase: float, pi
             if not all(clear(s, other, to_dbu(g.m1s)) for s in spur):
                 continue
             for b in landing_boxes(xd, yd):
+                if not inside.contains(b.p1) or not inside.contains(b.p2):
+                    continue
                 if spur or not db.Region(b).interacting(own).is_empty():
                     add = _closed(own, [b] + spur, to_dbu(g.m1s))
                     if other.separation_check(add, to_dbu(g.m1s)).is_empty() and \

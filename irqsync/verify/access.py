@@ -3,8 +3,9 @@
 `via_access(gds)` returns one failure string per signal pin that has no via-ready track crossing
 (empty list = pass). A crossing (x on a vertical Metal2 track, y on a horizontal Metal1 track, at a
 track phase the grid checker accepts; one phase per cell, the one serving most pins) is via-ready when, in either orientation,
-  * the Via1 landing (V1.a plus V1.c / V1.c1 enclosures) lies inside the pin's own Metal1 and keeps
-    M1.b from the Metal1 of every other net, and
+  * the Via1 landing (V1.a plus V1.c / V1.c1 enclosures) lies inside the pin's own Metal1, keeps
+    M1.b from the Metal1 of every other net and half of M1.b from the cell's side edges (so it
+    cannot touch an abutting cell's Metal1), and
   * a Via1 with its Metal2 pad (V1.a plus Mn.c / Mn.c1) keeps Mn.b from all Metal2 of the cell.
 `python -m irqsync.verify.access a.gds ...` prints `ACCESS <cell> OK|FAIL: ...` per file.
 """
@@ -72,6 +73,9 @@ def pin_access(ly: db.Layout, cell: db.Cell) -> dict:
     m1 = _region(ly, cell, "Metal1")
     m2 = _region(ly, cell, "Metal2")
     m1s, m2s = u(r("M1_b")), u(r("Mn_b"))
+    # a landing keeps half of M1.b off the side edges, or it could touch a neighbour's Metal1
+    bnd = _region(ly, cell, "prBoundary", "boundary").bbox()
+    inside = db.Box(bnd.left + m1s // 2, bnd.bottom - 10 ** 7, bnd.right - m1s // 2, bnd.top + 10 ** 7)
     best = None
     for x0, y0 in _grid_phases(ly, cell, pins):
         out = {}
@@ -82,7 +86,8 @@ def pin_access(ly: db.Layout, cell: db.Cell) -> dict:
             b = own.bbox()
             for x in range(x0 + -(-(b.left - x0) // px) * px, b.right + 1, px):
                 for y in range(y0 + -(-(b.bottom - y0) // py) * py, b.top + 1, py):
-                    if any((db.Region(lb) - own).is_empty() and clear(lb, other, m1s)
+                    if any(inside.contains(lb.p1) and inside.contains(lb.p2) and
+                           (db.Region(lb) - own).is_empty() and clear(lb, other, m1s)
                            for lb in landing_boxes(x, y, ly.dbu)) and \
                             any(clear(pb, m2, m2s) for pb in m2_pad_boxes(x, y, ly.dbu)):
                         ok.append((x * ly.dbu, y * ly.dbu))
