@@ -2,7 +2,7 @@ MACRO irqsync_bank_64x2l
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irqsync_bank_64x2l 0 0 ;
-  SIZE 49.920 BY 241.920 ;
+  SIZE 49.440 BY 241.920 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -537,7 +537,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 0.320 49.920 0.520 ;
+        RECT 48.720 0.320 49.440 0.520 ;
     END
   END Q[0]
   PIN Q[1]
@@ -545,7 +545,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 4.100 49.920 4.300 ;
+        RECT 48.720 4.100 49.440 4.300 ;
     END
   END Q[1]
   PIN Q[2]
@@ -553,7 +553,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 7.880 49.920 8.080 ;
+        RECT 48.720 7.880 49.440 8.080 ;
     END
   END Q[2]
   PIN Q[3]
@@ -561,7 +561,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 11.660 49.920 11.860 ;
+        RECT 48.720 11.660 49.440 11.860 ;
     END
   END Q[3]
   PIN Q[4]
@@ -569,7 +569,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 15.440 49.920 15.640 ;
+        RECT 48.720 15.440 49.440 15.640 ;
     END
   END Q[4]
   PIN Q[5]
@@ -577,7 +577,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 19.220 49.920 19.420 ;
+        RECT 48.720 19.220 49.440 19.420 ;
     END
   END Q[5]
   PIN Q[6]
@@ -585,7 +585,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 23.000 49.920 23.200 ;
+        RECT 48.720 23.000 49.440 23.200 ;
     END
   END Q[6]
   PIN Q[7]
@@ -593,7 +593,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 26.780 49.920 26.980 ;
+        RECT 48.720 26.780 49.440 26.980 ;
     END
   END Q[7]
   PIN Q[8]
@@ -601,7 +601,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 30.560 49.920 30.760 ;
+        RECT 48.720 30.560 49.440 30.760 ;
     END
   END Q[8]
   PIN Q[9]
@@ -609,7 +609,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 34.340 49.920 34.540 ;
+        RECT 48.720 34.340 49.440 34.540 ;
     END
   END Q[9]
   PIN Q[10]
@@ -617,7 +617,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 38.120 49.920 38.320 ;
+        RECT 48.720 38.120 49.440 38.320 ;
     END
   END Q[10]
   PIN Q[11]
@@ -625,7 +625,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 41.900 49.920 42.100 ;
+        RECT 48.720 41.900 49.440 42.100 ;
     END
   END Q[11]
   PIN Q[12]
@@ -633,7 +633,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 45.680 49.920 45.880 ;
+        RECT 48.720 45.680 49.440 45.880 ;
     END
   END Q[12]
   PIN Q[13]
@@ -641,7 +641,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 49.460 49.920 49.660 ;
+        RECT 48.720 49.460 49.440 49.660 ;
     END
   END Q[13]
   PIN Q[14]
@@ -649,7 +649,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 53.240 49.920 53.440 ;
+        RECT 48.720 53.240 49.440 53.440 ;
     END
   END Q[14]
   PIN Q[15]
@@ -657,7 +657,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 57.020 49.920 57.220 ;
+        RECT 48.720 57.020 49.440 57.220 ;
     END
   END Q[15]
   PIN Q[16]
@@ -665,7 +665,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 60.800 49.920 61.000 ;
+        RECT 48.720 60.800 49.440 61.000 ;
     END
   END Q[16]
   PIN Q[17]
@@ -673,7 +673,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 64.580 49.920 64.780 ;
+        RECT 48.720 64.580 49.440 64.780 ;
     END
   END Q[17]
   PIN Q[18]
@@ -681,7 +681,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 68.360 49.920 68.560 ;
+        RECT 48.720 68.360 49.440 68.560 ;
     END
   END Q[18]
   PIN Q[19]
@@ -689,7 +689,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 72.140 49.920 72.340 ;
+        RECT 48.720 72.140 49.440 72.340 ;
     END
   END Q[19]
   PIN Q[20]
@@ -697,7 +697,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 75.920 49.920 76.120 ;
+        RECT 48.720 75.920 49.440 76.120 ;
     END
   END Q[20]
   PIN Q[21]
@@ -705,7 +705,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 79.700 49.920 79.900 ;
+        RECT 48.720 79.700 49.440 79.900 ;
     END
   END Q[21]
   PIN Q[22]
@@ -713,7 +713,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 83.480 49.920 83.680 ;
+        RECT 48.720 83.480 49.440 83.680 ;
     END
   END Q[22]
   PIN Q[23]
@@ -721,7 +721,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 87.260 49.920 87.460 ;
+        RECT 48.720 87.260 49.440 87.460 ;
     END
   END Q[23]
   PIN Q[24]
@@ -729,7 +729,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 91.040 49.920 91.240 ;
+        RECT 48.720 91.040 49.440 91.240 ;
     END
   END Q[24]
   PIN Q[25]
@@ -737,7 +737,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 94.820 49.920 95.020 ;
+        RECT 48.720 94.820 49.440 95.020 ;
     END
   END Q[25]
   PIN Q[26]
@@ -745,7 +745,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 98.600 49.920 98.800 ;
+        RECT 48.720 98.600 49.440 98.800 ;
     END
   END Q[26]
   PIN Q[27]
@@ -753,7 +753,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 102.380 49.920 102.580 ;
+        RECT 48.720 102.380 49.440 102.580 ;
     END
   END Q[27]
   PIN Q[28]
@@ -761,7 +761,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 106.160 49.920 106.360 ;
+        RECT 48.720 106.160 49.440 106.360 ;
     END
   END Q[28]
   PIN Q[29]
@@ -769,7 +769,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 109.940 49.920 110.140 ;
+        RECT 48.720 109.940 49.440 110.140 ;
     END
   END Q[29]
   PIN Q[30]
@@ -777,7 +777,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 113.720 49.920 113.920 ;
+        RECT 48.720 113.720 49.440 113.920 ;
     END
   END Q[30]
   PIN Q[31]
@@ -785,7 +785,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 117.500 49.920 117.700 ;
+        RECT 48.720 117.500 49.440 117.700 ;
     END
   END Q[31]
   PIN Q[32]
@@ -793,7 +793,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 121.280 49.920 121.480 ;
+        RECT 48.720 121.280 49.440 121.480 ;
     END
   END Q[32]
   PIN Q[33]
@@ -801,7 +801,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 125.060 49.920 125.260 ;
+        RECT 48.720 125.060 49.440 125.260 ;
     END
   END Q[33]
   PIN Q[34]
@@ -809,7 +809,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 128.840 49.920 129.040 ;
+        RECT 48.720 128.840 49.440 129.040 ;
     END
   END Q[34]
   PIN Q[35]
@@ -817,7 +817,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 132.620 49.920 132.820 ;
+        RECT 48.720 132.620 49.440 132.820 ;
     END
   END Q[35]
   PIN Q[36]
@@ -825,7 +825,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 136.400 49.920 136.600 ;
+        RECT 48.720 136.400 49.440 136.600 ;
     END
   END Q[36]
   PIN Q[37]
@@ -833,7 +833,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 140.180 49.920 140.380 ;
+        RECT 48.720 140.180 49.440 140.380 ;
     END
   END Q[37]
   PIN Q[38]
@@ -841,7 +841,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 143.960 49.920 144.160 ;
+        RECT 48.720 143.960 49.440 144.160 ;
     END
   END Q[38]
   PIN Q[39]
@@ -849,7 +849,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 147.740 49.920 147.940 ;
+        RECT 48.720 147.740 49.440 147.940 ;
     END
   END Q[39]
   PIN Q[40]
@@ -857,7 +857,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 151.520 49.920 151.720 ;
+        RECT 48.720 151.520 49.440 151.720 ;
     END
   END Q[40]
   PIN Q[41]
@@ -865,7 +865,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 155.300 49.920 155.500 ;
+        RECT 48.720 155.300 49.440 155.500 ;
     END
   END Q[41]
   PIN Q[42]
@@ -873,7 +873,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 159.080 49.920 159.280 ;
+        RECT 48.720 159.080 49.440 159.280 ;
     END
   END Q[42]
   PIN Q[43]
@@ -881,7 +881,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 162.860 49.920 163.060 ;
+        RECT 48.720 162.860 49.440 163.060 ;
     END
   END Q[43]
   PIN Q[44]
@@ -889,7 +889,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 166.640 49.920 166.840 ;
+        RECT 48.720 166.640 49.440 166.840 ;
     END
   END Q[44]
   PIN Q[45]
@@ -897,7 +897,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 170.420 49.920 170.620 ;
+        RECT 48.720 170.420 49.440 170.620 ;
     END
   END Q[45]
   PIN Q[46]
@@ -905,7 +905,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 174.200 49.920 174.400 ;
+        RECT 48.720 174.200 49.440 174.400 ;
     END
   END Q[46]
   PIN Q[47]
@@ -913,7 +913,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 177.980 49.920 178.180 ;
+        RECT 48.720 177.980 49.440 178.180 ;
     END
   END Q[47]
   PIN Q[48]
@@ -921,7 +921,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 181.760 49.920 181.960 ;
+        RECT 48.720 181.760 49.440 181.960 ;
     END
   END Q[48]
   PIN Q[49]
@@ -929,7 +929,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 185.540 49.920 185.740 ;
+        RECT 48.720 185.540 49.440 185.740 ;
     END
   END Q[49]
   PIN Q[50]
@@ -937,7 +937,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 189.320 49.920 189.520 ;
+        RECT 48.720 189.320 49.440 189.520 ;
     END
   END Q[50]
   PIN Q[51]
@@ -945,7 +945,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 193.100 49.920 193.300 ;
+        RECT 48.720 193.100 49.440 193.300 ;
     END
   END Q[51]
   PIN Q[52]
@@ -953,7 +953,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 196.880 49.920 197.080 ;
+        RECT 48.720 196.880 49.440 197.080 ;
     END
   END Q[52]
   PIN Q[53]
@@ -961,7 +961,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 200.660 49.920 200.860 ;
+        RECT 48.720 200.660 49.440 200.860 ;
     END
   END Q[53]
   PIN Q[54]
@@ -969,7 +969,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 204.440 49.920 204.640 ;
+        RECT 48.720 204.440 49.440 204.640 ;
     END
   END Q[54]
   PIN Q[55]
@@ -977,7 +977,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 208.220 49.920 208.420 ;
+        RECT 48.720 208.220 49.440 208.420 ;
     END
   END Q[55]
   PIN Q[56]
@@ -985,7 +985,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 212.000 49.920 212.200 ;
+        RECT 48.720 212.000 49.440 212.200 ;
     END
   END Q[56]
   PIN Q[57]
@@ -993,7 +993,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 215.780 49.920 215.980 ;
+        RECT 48.720 215.780 49.440 215.980 ;
     END
   END Q[57]
   PIN Q[58]
@@ -1001,7 +1001,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 219.560 49.920 219.760 ;
+        RECT 48.720 219.560 49.440 219.760 ;
     END
   END Q[58]
   PIN Q[59]
@@ -1009,7 +1009,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 223.340 49.920 223.540 ;
+        RECT 48.720 223.340 49.440 223.540 ;
     END
   END Q[59]
   PIN Q[60]
@@ -1017,7 +1017,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 227.120 49.920 227.320 ;
+        RECT 48.720 227.120 49.440 227.320 ;
     END
   END Q[60]
   PIN Q[61]
@@ -1025,7 +1025,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 230.900 49.920 231.100 ;
+        RECT 48.720 230.900 49.440 231.100 ;
     END
   END Q[61]
   PIN Q[62]
@@ -1033,7 +1033,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 234.680 49.920 234.880 ;
+        RECT 48.720 234.680 49.440 234.880 ;
     END
   END Q[62]
   PIN Q[63]
@@ -1041,7 +1041,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.200 238.460 49.920 238.660 ;
+        RECT 48.720 238.460 49.440 238.660 ;
     END
   END Q[63]
   PIN VDD
@@ -1050,7 +1050,7 @@ MACRO irqsync_bank_64x2l
     PORT
       LAYER Metal2 ;
         RECT 2.265 0.000 2.965 241.920 ;
-        RECT 47.865 0.000 48.565 241.920 ;
+        RECT 47.385 0.000 48.085 241.920 ;
     END
   END VDD
   PIN VSS
@@ -1059,275 +1059,275 @@ MACRO irqsync_bank_64x2l
     PORT
       LAYER Metal2 ;
         RECT 1.355 0.000 2.055 241.920 ;
-        RECT 46.955 0.000 47.655 241.920 ;
+        RECT 46.475 0.000 47.175 241.920 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 49.920 241.920 ;
+      RECT 0.000 0.000 49.440 241.920 ;
     LAYER Metal2 ;
       RECT 0.000 0.000 1.145 241.920 ;
-      RECT 3.175 0.000 46.745 240.990 ;
+      RECT 3.175 0.000 46.265 240.990 ;
       RECT 3.175 240.990 3.530 241.920 ;
-      RECT 4.630 240.990 46.745 241.920 ;
-      RECT 48.775 0.000 49.920 241.920 ;
+      RECT 4.630 240.990 46.265 241.920 ;
+      RECT 48.295 0.000 49.440 241.920 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 49.920 0.110 ;
-      RECT 0.000 0.110 48.990 0.730 ;
-      RECT 0.000 0.730 49.920 1.790 ;
-      RECT 0.000 100.690 49.920 102.170 ;
-      RECT 0.000 102.170 48.990 102.790 ;
-      RECT 0.000 102.790 49.920 103.430 ;
-      RECT 0.000 104.050 49.920 105.950 ;
-      RECT 0.000 105.950 48.990 106.570 ;
-      RECT 0.000 106.570 49.920 107.630 ;
-      RECT 0.000 108.250 49.920 109.730 ;
-      RECT 0.000 109.730 48.990 110.350 ;
-      RECT 0.000 11.450 48.990 12.070 ;
-      RECT 0.000 110.350 49.920 110.990 ;
-      RECT 0.000 111.610 49.920 113.510 ;
-      RECT 0.000 113.510 48.990 114.130 ;
-      RECT 0.000 114.130 49.920 115.190 ;
-      RECT 0.000 115.810 49.920 117.290 ;
-      RECT 0.000 117.290 48.990 117.910 ;
-      RECT 0.000 117.910 49.920 118.550 ;
-      RECT 0.000 119.170 49.920 121.070 ;
-      RECT 0.000 12.070 49.920 12.710 ;
-      RECT 0.000 121.070 48.990 121.690 ;
-      RECT 0.000 121.690 49.920 122.750 ;
-      RECT 0.000 123.370 49.920 124.850 ;
-      RECT 0.000 124.850 48.990 125.470 ;
-      RECT 0.000 125.470 49.920 126.110 ;
-      RECT 0.000 126.730 49.920 128.630 ;
-      RECT 0.000 128.630 48.990 129.250 ;
-      RECT 0.000 129.250 49.920 130.310 ;
-      RECT 0.000 13.330 49.920 15.230 ;
-      RECT 0.000 130.930 49.920 132.410 ;
-      RECT 0.000 132.410 48.990 133.030 ;
-      RECT 0.000 133.030 49.920 133.670 ;
-      RECT 0.000 134.290 49.920 136.190 ;
-      RECT 0.000 136.190 48.990 136.810 ;
-      RECT 0.000 136.810 49.920 137.870 ;
-      RECT 0.000 138.490 49.920 139.970 ;
-      RECT 0.000 139.970 48.990 140.590 ;
-      RECT 0.000 140.590 49.920 141.230 ;
-      RECT 0.000 141.850 49.920 143.750 ;
-      RECT 0.000 143.750 48.990 144.370 ;
-      RECT 0.000 144.370 49.920 145.430 ;
-      RECT 0.000 146.050 49.920 147.530 ;
-      RECT 0.000 147.530 48.990 148.150 ;
-      RECT 0.000 148.150 49.920 148.790 ;
-      RECT 0.000 149.410 49.920 151.310 ;
-      RECT 0.000 15.230 48.990 15.850 ;
-      RECT 0.000 15.850 49.920 16.910 ;
-      RECT 0.000 151.310 48.990 151.930 ;
-      RECT 0.000 151.930 49.920 152.990 ;
-      RECT 0.000 153.610 49.920 155.090 ;
-      RECT 0.000 155.090 48.990 155.710 ;
-      RECT 0.000 155.710 49.920 156.350 ;
-      RECT 0.000 156.970 49.920 158.870 ;
-      RECT 0.000 158.870 48.990 159.490 ;
-      RECT 0.000 159.490 49.920 160.550 ;
-      RECT 0.000 161.170 49.920 162.650 ;
-      RECT 0.000 162.650 48.990 163.270 ;
-      RECT 0.000 163.270 49.920 163.910 ;
-      RECT 0.000 164.530 49.920 166.430 ;
-      RECT 0.000 166.430 48.990 167.050 ;
-      RECT 0.000 167.050 49.920 168.110 ;
-      RECT 0.000 168.730 49.920 170.210 ;
-      RECT 0.000 17.530 49.920 19.010 ;
-      RECT 0.000 170.210 48.990 170.830 ;
-      RECT 0.000 170.830 49.920 171.470 ;
-      RECT 0.000 172.090 49.920 173.990 ;
-      RECT 0.000 173.990 48.990 174.610 ;
-      RECT 0.000 174.610 49.920 175.670 ;
-      RECT 0.000 176.290 49.920 177.770 ;
-      RECT 0.000 177.770 48.990 178.390 ;
-      RECT 0.000 178.390 49.920 179.030 ;
-      RECT 0.000 179.650 49.920 181.550 ;
-      RECT 0.000 181.550 48.990 182.170 ;
-      RECT 0.000 182.170 49.920 183.230 ;
-      RECT 0.000 183.850 49.920 185.330 ;
-      RECT 0.000 185.330 48.990 185.950 ;
-      RECT 0.000 185.950 49.920 186.590 ;
-      RECT 0.000 187.210 49.920 189.110 ;
-      RECT 0.000 189.110 48.990 189.730 ;
-      RECT 0.000 189.730 49.920 190.790 ;
-      RECT 0.000 19.010 48.990 19.630 ;
-      RECT 0.000 19.630 49.920 20.270 ;
-      RECT 0.000 191.410 49.920 192.890 ;
-      RECT 0.000 192.890 48.990 193.510 ;
-      RECT 0.000 193.510 49.920 194.150 ;
-      RECT 0.000 194.770 49.920 196.670 ;
-      RECT 0.000 196.670 48.990 197.290 ;
-      RECT 0.000 197.290 49.920 198.350 ;
-      RECT 0.000 198.970 49.920 200.450 ;
-      RECT 0.000 2.410 49.920 3.890 ;
-      RECT 0.000 20.890 49.920 22.790 ;
-      RECT 0.000 200.450 48.990 201.070 ;
-      RECT 0.000 201.070 49.920 201.710 ;
-      RECT 0.000 202.330 49.920 204.230 ;
-      RECT 0.000 204.230 48.990 204.850 ;
-      RECT 0.000 204.850 49.920 205.910 ;
-      RECT 0.000 206.530 49.920 208.010 ;
-      RECT 0.000 208.010 48.990 208.630 ;
-      RECT 0.000 208.630 49.920 209.270 ;
-      RECT 0.000 209.890 49.920 211.790 ;
-      RECT 0.000 211.790 48.990 212.410 ;
-      RECT 0.000 212.410 49.920 213.470 ;
-      RECT 0.000 214.090 49.920 215.570 ;
-      RECT 0.000 215.570 48.990 216.190 ;
-      RECT 0.000 216.190 49.920 216.830 ;
-      RECT 0.000 217.450 49.920 219.350 ;
-      RECT 0.000 219.350 48.990 219.970 ;
-      RECT 0.000 219.970 49.920 221.030 ;
-      RECT 0.000 22.790 48.990 23.410 ;
-      RECT 0.000 221.650 49.920 223.130 ;
-      RECT 0.000 223.130 48.990 223.750 ;
-      RECT 0.000 223.750 49.920 224.390 ;
-      RECT 0.000 225.010 49.920 226.910 ;
-      RECT 0.000 226.910 48.990 227.530 ;
-      RECT 0.000 227.530 49.920 228.590 ;
-      RECT 0.000 229.210 49.920 230.690 ;
-      RECT 0.000 23.410 49.920 24.470 ;
-      RECT 0.000 230.690 48.990 231.310 ;
-      RECT 0.000 231.310 49.920 231.950 ;
-      RECT 0.000 232.570 49.920 234.470 ;
-      RECT 0.000 234.470 48.990 235.090 ;
-      RECT 0.000 235.090 49.920 236.150 ;
-      RECT 0.000 236.770 49.920 238.250 ;
-      RECT 0.000 238.250 48.990 238.870 ;
-      RECT 0.000 238.870 49.920 239.510 ;
-      RECT 0.000 240.130 49.920 241.920 ;
-      RECT 0.000 25.090 49.920 26.570 ;
-      RECT 0.000 26.570 48.990 27.190 ;
-      RECT 0.000 27.190 49.920 27.830 ;
-      RECT 0.000 28.450 49.920 30.350 ;
-      RECT 0.000 3.890 48.990 4.510 ;
-      RECT 0.000 30.350 48.990 30.970 ;
-      RECT 0.000 30.970 49.920 32.030 ;
-      RECT 0.000 32.650 49.920 34.130 ;
-      RECT 0.000 34.130 48.990 34.750 ;
-      RECT 0.000 34.750 49.920 35.390 ;
-      RECT 0.000 36.010 49.920 37.910 ;
-      RECT 0.000 37.910 48.990 38.530 ;
-      RECT 0.000 38.530 49.920 39.590 ;
-      RECT 0.000 4.510 49.920 5.150 ;
-      RECT 0.000 40.210 49.920 41.690 ;
-      RECT 0.000 41.690 48.990 42.310 ;
-      RECT 0.000 42.310 49.920 42.950 ;
-      RECT 0.000 43.570 49.920 45.470 ;
-      RECT 0.000 45.470 48.990 46.090 ;
-      RECT 0.000 46.090 49.920 47.150 ;
-      RECT 0.000 47.770 49.920 49.250 ;
-      RECT 0.000 49.250 48.990 49.870 ;
-      RECT 0.000 49.870 49.920 50.510 ;
-      RECT 0.000 5.770 49.920 7.670 ;
-      RECT 0.000 51.130 49.920 53.030 ;
-      RECT 0.000 53.030 48.990 53.650 ;
-      RECT 0.000 53.650 49.920 54.710 ;
-      RECT 0.000 55.330 49.920 56.810 ;
-      RECT 0.000 56.810 48.990 57.430 ;
-      RECT 0.000 57.430 49.920 58.070 ;
-      RECT 0.000 58.690 49.920 60.590 ;
-      RECT 0.000 60.590 48.990 61.210 ;
-      RECT 0.000 61.210 49.920 62.270 ;
-      RECT 0.000 62.890 49.920 64.370 ;
-      RECT 0.000 64.370 48.990 64.990 ;
-      RECT 0.000 64.990 49.920 65.630 ;
-      RECT 0.000 66.250 49.920 68.150 ;
-      RECT 0.000 68.150 48.990 68.770 ;
-      RECT 0.000 68.770 49.920 69.830 ;
-      RECT 0.000 7.670 48.990 8.290 ;
-      RECT 0.000 70.450 49.920 71.930 ;
-      RECT 0.000 71.930 48.990 72.550 ;
-      RECT 0.000 72.550 49.920 73.190 ;
-      RECT 0.000 73.810 49.920 75.710 ;
-      RECT 0.000 75.710 48.990 76.330 ;
-      RECT 0.000 76.330 49.920 77.390 ;
-      RECT 0.000 78.010 49.920 79.490 ;
-      RECT 0.000 79.490 48.990 80.110 ;
-      RECT 0.000 8.290 49.920 9.350 ;
-      RECT 0.000 80.110 49.920 80.750 ;
-      RECT 0.000 81.370 49.920 83.270 ;
-      RECT 0.000 83.270 48.990 83.890 ;
-      RECT 0.000 83.890 49.920 84.950 ;
-      RECT 0.000 85.570 49.920 87.050 ;
-      RECT 0.000 87.050 48.990 87.670 ;
-      RECT 0.000 87.670 49.920 88.310 ;
-      RECT 0.000 88.930 49.920 90.830 ;
-      RECT 0.000 9.970 49.920 11.450 ;
-      RECT 0.000 90.830 48.990 91.450 ;
-      RECT 0.000 91.450 49.920 92.510 ;
-      RECT 0.000 93.130 49.920 94.610 ;
-      RECT 0.000 94.610 48.990 95.230 ;
-      RECT 0.000 95.230 49.920 95.870 ;
-      RECT 0.000 96.490 49.920 98.390 ;
-      RECT 0.000 98.390 48.990 99.010 ;
-      RECT 0.000 99.010 49.920 100.070 ;
-      RECT 0.930 1.790 49.920 2.410 ;
-      RECT 0.930 100.070 49.920 100.690 ;
-      RECT 0.930 103.430 49.920 104.050 ;
-      RECT 0.930 107.630 49.920 108.250 ;
-      RECT 0.930 110.990 49.920 111.610 ;
-      RECT 0.930 115.190 49.920 115.810 ;
-      RECT 0.930 118.550 49.920 119.170 ;
-      RECT 0.930 12.710 49.920 13.330 ;
-      RECT 0.930 122.750 49.920 123.370 ;
-      RECT 0.930 126.110 49.920 126.730 ;
-      RECT 0.930 130.310 49.920 130.930 ;
-      RECT 0.930 133.670 49.920 134.290 ;
-      RECT 0.930 137.870 49.920 138.490 ;
-      RECT 0.930 141.230 49.920 141.850 ;
-      RECT 0.930 145.430 49.920 146.050 ;
-      RECT 0.930 148.790 49.920 149.410 ;
-      RECT 0.930 152.990 49.920 153.610 ;
-      RECT 0.930 156.350 49.920 156.970 ;
-      RECT 0.930 16.910 49.920 17.530 ;
-      RECT 0.930 160.550 49.920 161.170 ;
-      RECT 0.930 163.910 49.920 164.530 ;
-      RECT 0.930 168.110 49.920 168.730 ;
-      RECT 0.930 171.470 49.920 172.090 ;
-      RECT 0.930 175.670 49.920 176.290 ;
-      RECT 0.930 179.030 49.920 179.650 ;
-      RECT 0.930 183.230 49.920 183.850 ;
-      RECT 0.930 186.590 49.920 187.210 ;
-      RECT 0.930 190.790 49.920 191.410 ;
-      RECT 0.930 194.150 49.920 194.770 ;
-      RECT 0.930 198.350 49.920 198.970 ;
-      RECT 0.930 20.270 49.920 20.890 ;
-      RECT 0.930 201.710 49.920 202.330 ;
-      RECT 0.930 205.910 49.920 206.530 ;
-      RECT 0.930 209.270 49.920 209.890 ;
-      RECT 0.930 213.470 49.920 214.090 ;
-      RECT 0.930 216.830 49.920 217.450 ;
-      RECT 0.930 221.030 49.920 221.650 ;
-      RECT 0.930 224.390 49.920 225.010 ;
-      RECT 0.930 228.590 49.920 229.210 ;
-      RECT 0.930 231.950 49.920 232.570 ;
-      RECT 0.930 236.150 49.920 236.770 ;
-      RECT 0.930 239.510 49.920 240.130 ;
-      RECT 0.930 24.470 49.920 25.090 ;
-      RECT 0.930 27.830 49.920 28.450 ;
-      RECT 0.930 32.030 49.920 32.650 ;
-      RECT 0.930 35.390 49.920 36.010 ;
-      RECT 0.930 39.590 49.920 40.210 ;
-      RECT 0.930 42.950 49.920 43.570 ;
-      RECT 0.930 47.150 49.920 47.770 ;
-      RECT 0.930 5.150 49.920 5.770 ;
-      RECT 0.930 50.510 49.920 51.130 ;
-      RECT 0.930 54.710 49.920 55.330 ;
-      RECT 0.930 58.070 49.920 58.690 ;
-      RECT 0.930 62.270 49.920 62.890 ;
-      RECT 0.930 65.630 49.920 66.250 ;
-      RECT 0.930 69.830 49.920 70.450 ;
-      RECT 0.930 73.190 49.920 73.810 ;
-      RECT 0.930 77.390 49.920 78.010 ;
-      RECT 0.930 80.750 49.920 81.370 ;
-      RECT 0.930 84.950 49.920 85.570 ;
-      RECT 0.930 88.310 49.920 88.930 ;
-      RECT 0.930 9.350 49.920 9.970 ;
-      RECT 0.930 92.510 49.920 93.130 ;
-      RECT 0.930 95.870 49.920 96.490 ;
+      RECT 0.000 0.000 49.440 0.110 ;
+      RECT 0.000 0.110 48.510 0.730 ;
+      RECT 0.000 0.730 49.440 1.790 ;
+      RECT 0.000 100.690 49.440 102.170 ;
+      RECT 0.000 102.170 48.510 102.790 ;
+      RECT 0.000 102.790 49.440 103.430 ;
+      RECT 0.000 104.050 49.440 105.950 ;
+      RECT 0.000 105.950 48.510 106.570 ;
+      RECT 0.000 106.570 49.440 107.630 ;
+      RECT 0.000 108.250 49.440 109.730 ;
+      RECT 0.000 109.730 48.510 110.350 ;
+      RECT 0.000 11.450 48.510 12.070 ;
+      RECT 0.000 110.350 49.440 110.990 ;
+      RECT 0.000 111.610 49.440 113.510 ;
+      RECT 0.000 113.510 48.510 114.130 ;
+      RECT 0.000 114.130 49.440 115.190 ;
+      RECT 0.000 115.810 49.440 117.290 ;
+      RECT 0.000 117.290 48.510 117.910 ;
+      RECT 0.000 117.910 49.440 118.550 ;
+      RECT 0.000 119.170 49.440 121.070 ;
+      RECT 0.000 12.070 49.440 12.710 ;
+      RECT 0.000 121.070 48.510 121.690 ;
+      RECT 0.000 121.690 49.440 122.750 ;
+      RECT 0.000 123.370 49.440 124.850 ;
+      RECT 0.000 124.850 48.510 125.470 ;
+      RECT 0.000 125.470 49.440 126.110 ;
+      RECT 0.000 126.730 49.440 128.630 ;
+      RECT 0.000 128.630 48.510 129.250 ;
+      RECT 0.000 129.250 49.440 130.310 ;
+      RECT 0.000 13.330 49.440 15.230 ;
+      RECT 0.000 130.930 49.440 132.410 ;
+      RECT 0.000 132.410 48.510 133.030 ;
+      RECT 0.000 133.030 49.440 133.670 ;
+      RECT 0.000 134.290 49.440 136.190 ;
+      RECT 0.000 136.190 48.510 136.810 ;
+      RECT 0.000 136.810 49.440 137.870 ;
+      RECT 0.000 138.490 49.440 139.970 ;
+      RECT 0.000 139.970 48.510 140.590 ;
+      RECT 0.000 140.590 49.440 141.230 ;
+      RECT 0.000 141.850 49.440 143.750 ;
+      RECT 0.000 143.750 48.510 144.370 ;
+      RECT 0.000 144.370 49.440 145.430 ;
+      RECT 0.000 146.050 49.440 147.530 ;
+      RECT 0.000 147.530 48.510 148.150 ;
+      RECT 0.000 148.150 49.440 148.790 ;
+      RECT 0.000 149.410 49.440 151.310 ;
+      RECT 0.000 15.230 48.510 15.850 ;
+      RECT 0.000 15.850 49.440 16.910 ;
+      RECT 0.000 151.310 48.510 151.930 ;
+      RECT 0.000 151.930 49.440 152.990 ;
+      RECT 0.000 153.610 49.440 155.090 ;
+      RECT 0.000 155.090 48.510 155.710 ;
+      RECT 0.000 155.710 49.440 156.350 ;
+      RECT 0.000 156.970 49.440 158.870 ;
+      RECT 0.000 158.870 48.510 159.490 ;
+      RECT 0.000 159.490 49.440 160.550 ;
+      RECT 0.000 161.170 49.440 162.650 ;
+      RECT 0.000 162.650 48.510 163.270 ;
+      RECT 0.000 163.270 49.440 163.910 ;
+      RECT 0.000 164.530 49.440 166.430 ;
+      RECT 0.000 166.430 48.510 167.050 ;
+      RECT 0.000 167.050 49.440 168.110 ;
+      RECT 0.000 168.730 49.440 170.210 ;
+      RECT 0.000 17.530 49.440 19.010 ;
+      RECT 0.000 170.210 48.510 170.830 ;
+      RECT 0.000 170.830 49.440 171.470 ;
+      RECT 0.000 172.090 49.440 173.990 ;
+      RECT 0.000 173.990 48.510 174.610 ;
+      RECT 0.000 174.610 49.440 175.670 ;
+      RECT 0.000 176.290 49.440 177.770 ;
+      RECT 0.000 177.770 48.510 178.390 ;
+      RECT 0.000 178.390 49.440 179.030 ;
+      RECT 0.000 179.650 49.440 181.550 ;
+      RECT 0.000 181.550 48.510 182.170 ;
+      RECT 0.000 182.170 49.440 183.230 ;
+      RECT 0.000 183.850 49.440 185.330 ;
+      RECT 0.000 185.330 48.510 185.950 ;
+      RECT 0.000 185.950 49.440 186.590 ;
+      RECT 0.000 187.210 49.440 189.110 ;
+      RECT 0.000 189.110 48.510 189.730 ;
+      RECT 0.000 189.730 49.440 190.790 ;
+      RECT 0.000 19.010 48.510 19.630 ;
+      RECT 0.000 19.630 49.440 20.270 ;
+      RECT 0.000 191.410 49.440 192.890 ;
+      RECT 0.000 192.890 48.510 193.510 ;
+      RECT 0.000 193.510 49.440 194.150 ;
+      RECT 0.000 194.770 49.440 196.670 ;
+      RECT 0.000 196.670 48.510 197.290 ;
+      RECT 0.000 197.290 49.440 198.350 ;
+      RECT 0.000 198.970 49.440 200.450 ;
+      RECT 0.000 2.410 49.440 3.890 ;
+      RECT 0.000 20.890 49.440 22.790 ;
+      RECT 0.000 200.450 48.510 201.070 ;
+      RECT 0.000 201.070 49.440 201.710 ;
+      RECT 0.000 202.330 49.440 204.230 ;
+      RECT 0.000 204.230 48.510 204.850 ;
+      RECT 0.000 204.850 49.440 205.910 ;
+      RECT 0.000 206.530 49.440 208.010 ;
+      RECT 0.000 208.010 48.510 208.630 ;
+      RECT 0.000 208.630 49.440 209.270 ;
+      RECT 0.000 209.890 49.440 211.790 ;
+      RECT 0.000 211.790 48.510 212.410 ;
+      RECT 0.000 212.410 49.440 213.470 ;
+      RECT 0.000 214.090 49.440 215.570 ;
+      RECT 0.000 215.570 48.510 216.190 ;
+      RECT 0.000 216.190 49.440 216.830 ;
+      RECT 0.000 217.450 49.440 219.350 ;
+      RECT 0.000 219.350 48.510 219.970 ;
+      RECT 0.000 219.970 49.440 221.030 ;
+      RECT 0.000 22.790 48.510 23.410 ;
+      RECT 0.000 221.650 49.440 223.130 ;
+      RECT 0.000 223.130 48.510 223.750 ;
+      RECT 0.000 223.750 49.440 224.390 ;
+      RECT 0.000 225.010 49.440 226.910 ;
+      RECT 0.000 226.910 48.510 227.530 ;
+      RECT 0.000 227.530 49.440 228.590 ;
+      RECT 0.000 229.210 49.440 230.690 ;
+      RECT 0.000 23.410 49.440 24.470 ;
+      RECT 0.000 230.690 48.510 231.310 ;
+      RECT 0.000 231.310 49.440 231.950 ;
+      RECT 0.000 232.570 49.440 234.470 ;
+      RECT 0.000 234.470 48.510 235.090 ;
+      RECT 0.000 235.090 49.440 236.150 ;
+      RECT 0.000 236.770 49.440 238.250 ;
+      RECT 0.000 238.250 48.510 238.870 ;
+      RECT 0.000 238.870 49.440 239.510 ;
+      RECT 0.000 240.130 49.440 241.920 ;
+      RECT 0.000 25.090 49.440 26.570 ;
+      RECT 0.000 26.570 48.510 27.190 ;
+      RECT 0.000 27.190 49.440 27.830 ;
+      RECT 0.000 28.450 49.440 30.350 ;
+      RECT 0.000 3.890 48.510 4.510 ;
+      RECT 0.000 30.350 48.510 30.970 ;
+      RECT 0.000 30.970 49.440 32.030 ;
+      RECT 0.000 32.650 49.440 34.130 ;
+      RECT 0.000 34.130 48.510 34.750 ;
+      RECT 0.000 34.750 49.440 35.390 ;
+      RECT 0.000 36.010 49.440 37.910 ;
+      RECT 0.000 37.910 48.510 38.530 ;
+      RECT 0.000 38.530 49.440 39.590 ;
+      RECT 0.000 4.510 49.440 5.150 ;
+      RECT 0.000 40.210 49.440 41.690 ;
+      RECT 0.000 41.690 48.510 42.310 ;
+      RECT 0.000 42.310 49.440 42.950 ;
+      RECT 0.000 43.570 49.440 45.470 ;
+      RECT 0.000 45.470 48.510 46.090 ;
+      RECT 0.000 46.090 49.440 47.150 ;
+      RECT 0.000 47.770 49.440 49.250 ;
+      RECT 0.000 49.250 48.510 49.870 ;
+      RECT 0.000 49.870 49.440 50.510 ;
+      RECT 0.000 5.770 49.440 7.670 ;
+      RECT 0.000 51.130 49.440 53.030 ;
+      RECT 0.000 53.030 48.510 53.650 ;
+      RECT 0.000 53.650 49.440 54.710 ;
+      RECT 0.000 55.330 49.440 56.810 ;
+      RECT 0.000 56.810 48.510 57.430 ;
+      RECT 0.000 57.430 49.440 58.070 ;
+      RECT 0.000 58.690 49.440 60.590 ;
+      RECT 0.000 60.590 48.510 61.210 ;
+      RECT 0.000 61.210 49.440 62.270 ;
+      RECT 0.000 62.890 49.440 64.370 ;
+      RECT 0.000 64.370 48.510 64.990 ;
+      RECT 0.000 64.990 49.440 65.630 ;
+      RECT 0.000 66.250 49.440 68.150 ;
+      RECT 0.000 68.150 48.510 68.770 ;
+      RECT 0.000 68.770 49.440 69.830 ;
+      RECT 0.000 7.670 48.510 8.290 ;
+      RECT 0.000 70.450 49.440 71.930 ;
+      RECT 0.000 71.930 48.510 72.550 ;
+      RECT 0.000 72.550 49.440 73.190 ;
+      RECT 0.000 73.810 49.440 75.710 ;
+      RECT 0.000 75.710 48.510 76.330 ;
+      RECT 0.000 76.330 49.440 77.390 ;
+      RECT 0.000 78.010 49.440 79.490 ;
+      RECT 0.000 79.490 48.510 80.110 ;
+      RECT 0.000 8.290 49.440 9.350 ;
+      RECT 0.000 80.110 49.440 80.750 ;
+      RECT 0.000 81.370 49.440 83.270 ;
+      RECT 0.000 83.270 48.510 83.890 ;
+      RECT 0.000 83.890 49.440 84.950 ;
+      RECT 0.000 85.570 49.440 87.050 ;
+      RECT 0.000 87.050 48.510 87.670 ;
+      RECT 0.000 87.670 49.440 88.310 ;
+      RECT 0.000 88.930 49.440 90.830 ;
+      RECT 0.000 9.970 49.440 11.450 ;
+      RECT 0.000 90.830 48.510 91.450 ;
+      RECT 0.000 91.450 49.440 92.510 ;
+      RECT 0.000 93.130 49.440 94.610 ;
+      RECT 0.000 94.610 48.510 95.230 ;
+      RECT 0.000 95.230 49.440 95.870 ;
+      RECT 0.000 96.490 49.440 98.390 ;
+      RECT 0.000 98.390 48.510 99.010 ;
+      RECT 0.000 99.010 49.440 100.070 ;
+      RECT 0.930 1.790 49.440 2.410 ;
+      RECT 0.930 100.070 49.440 100.690 ;
+      RECT 0.930 103.430 49.440 104.050 ;
+      RECT 0.930 107.630 49.440 108.250 ;
+      RECT 0.930 110.990 49.440 111.610 ;
+      RECT 0.930 115.190 49.440 115.810 ;
+      RECT 0.930 118.550 49.440 119.170 ;
+      RECT 0.930 12.710 49.440 13.330 ;
+      RECT 0.930 122.750 49.440 123.370 ;
+      RECT 0.930 126.110 49.440 126.730 ;
+      RECT 0.930 130.310 49.440 130.930 ;
+      RECT 0.930 133.670 49.440 134.290 ;
+      RECT 0.930 137.870 49.440 138.490 ;
+      RECT 0.930 141.230 49.440 141.850 ;
+      RECT 0.930 145.430 49.440 146.050 ;
+      RECT 0.930 148.790 49.440 149.410 ;
+      RECT 0.930 152.990 49.440 153.610 ;
+      RECT 0.930 156.350 49.440 156.970 ;
+      RECT 0.930 16.910 49.440 17.530 ;
+      RECT 0.930 160.550 49.440 161.170 ;
+      RECT 0.930 163.910 49.440 164.530 ;
+      RECT 0.930 168.110 49.440 168.730 ;
+      RECT 0.930 171.470 49.440 172.090 ;
+      RECT 0.930 175.670 49.440 176.290 ;
+      RECT 0.930 179.030 49.440 179.650 ;
+      RECT 0.930 183.230 49.440 183.850 ;
+      RECT 0.930 186.590 49.440 187.210 ;
+      RECT 0.930 190.790 49.440 191.410 ;
+      RECT 0.930 194.150 49.440 194.770 ;
+      RECT 0.930 198.350 49.440 198.970 ;
+      RECT 0.930 20.270 49.440 20.890 ;
+      RECT 0.930 201.710 49.440 202.330 ;
+      RECT 0.930 205.910 49.440 206.530 ;
+      RECT 0.930 209.270 49.440 209.890 ;
+      RECT 0.930 213.470 49.440 214.090 ;
+      RECT 0.930 216.830 49.440 217.450 ;
+      RECT 0.930 221.030 49.440 221.650 ;
+      RECT 0.930 224.390 49.440 225.010 ;
+      RECT 0.930 228.590 49.440 229.210 ;
+      RECT 0.930 231.950 49.440 232.570 ;
+      RECT 0.930 236.150 49.440 236.770 ;
+      RECT 0.930 239.510 49.440 240.130 ;
+      RECT 0.930 24.470 49.440 25.090 ;
+      RECT 0.930 27.830 49.440 28.450 ;
+      RECT 0.930 32.030 49.440 32.650 ;
+      RECT 0.930 35.390 49.440 36.010 ;
+      RECT 0.930 39.590 49.440 40.210 ;
+      RECT 0.930 42.950 49.440 43.570 ;
+      RECT 0.930 47.150 49.440 47.770 ;
+      RECT 0.930 5.150 49.440 5.770 ;
+      RECT 0.930 50.510 49.440 51.130 ;
+      RECT 0.930 54.710 49.440 55.330 ;
+      RECT 0.930 58.070 49.440 58.690 ;
+      RECT 0.930 62.270 49.440 62.890 ;
+      RECT 0.930 65.630 49.440 66.250 ;
+      RECT 0.930 69.830 49.440 70.450 ;
+      RECT 0.930 73.190 49.440 73.810 ;
+      RECT 0.930 77.390 49.440 78.010 ;
+      RECT 0.930 80.750 49.440 81.370 ;
+      RECT 0.930 84.950 49.440 85.570 ;
+      RECT 0.930 88.310 49.440 88.930 ;
+      RECT 0.930 9.350 49.440 9.970 ;
+      RECT 0.930 92.510 49.440 93.130 ;
+      RECT 0.930 95.870 49.440 96.490 ;
   END
 END irqsync_bank_64x2l

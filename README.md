@@ -151,16 +151,19 @@ set-valued model (`irqsync/macro/sim.py`): random data edges (some exactly on a 
 reset assert/release, Q checked at every falling edge and 1 ps after every assertion, seeded, at
 least 10,000 edges per size, 0 mismatches. Each checker is also run on a damaged copy and must fail.
 
-**Measured** (2026-12-16, leaves of commit bcce163, one core `taskset -c 7` on a loaded machine):
+**Measured** (2026-12-16, leaves of commit 1fa9422, one core `taskset -c 7` on a machine at load 15-25):
 
 | bank | size (um) | area (um2) | build GDS+LEF+V+CDL | kit DRC `--no_density` | kit LVS deep |
 |---|---|---|---|---|---|
-| 1x2 low | 49.92 x 3.78 | 188.7 | 5.7 s | 0 markers (208 s, mp 2) | match (19 s) |
-| 64x2 low | 49.92 x 241.92 | 12076.6 | 6.2 s | 0 markers (177 s) | match (24 s) |
-| 64x3 low | 58.08 x 241.92 | 14050.7 | 7.2 s (4.2-4.9 s on an idler core) | 0 markers (153 s) | match (29 s) |
+| 1x2 low | 49.44 x 3.78 | 186.9 | 5.7 s | 0 markers (mp 2) | match (25 s) |
+| 64x2 low | 49.44 x 241.92 | 11960.5 | 4.8 s | 0 markers (254 s) | match (32 s) |
+| 64x3 low | 57.60 x 241.92 | 13934.6 | 6.8 s (4.2-4.9 s at load 16) | 0 markers (214 s) | match (30 s) |
 
-A row of the 64x2 bank is 104 sites: rstsync2_l 44, sync2r_x1 42, 1 gap site between them (the
-sync's Q via landing reaches past its left edge), 2 taps, 2 power columns of 5, a trunk column of 3.
+A row of the 64x2 bank is 103 sites: rstsync2_l 44, sync2r_x1 42, 2 taps of 2, 2 power columns of
+5, a trunk column of 3; no gap site with these leaves (`gap_sites` gave 1 per row with the leaves
+of bcce163, whose Q via landing reached past the cell edge). Reproduce: `make cells macro`, then
+`tests/test_macro.py` (build time, DRC, LVS) or `irqsync.verify.drc.run_drc` / `lvs.run_lvs` on
+`build/macro/<bank>.gds` and `.cdl`.
 
 **Against the kit way** (`python -m irqsync.macro.compare --channels 64 --depth 2 --util U`):
 ORFS (synth, floorplan, global + detailed placement, aspect 1) of 64 channels x 2
@@ -169,10 +172,10 @@ synthesis; the resizer adds 150 `buf_1` on ports and the 128-sink reset net, 793
 
 | CORE_UTILIZATION | core area (um2) | 64x2 bank / core |
 |---|---|---|
-| 70 % | 9298.8 (98.40 x 94.50) | 1.30 |
-| 80 % | 8360.8 (92.16 x 90.72) | 1.44 |
+| 70 % | 9298.8 (98.40 x 94.50) | 1.29 |
+| 80 % | 8360.8 (92.16 x 90.72) | 1.43 |
 | 85 % | detailed placement fails (DPL-0036) | – |
 
 The bank is larger because it carries 64 reset synchronisers where the kit bank has one (a
-rstsync2_l row share is 44 of 104 sites); the sync channel cell alone (sync2r_x1, 76.2 um2) is
+rstsync2_l row share is 44 of 103 sites); the sync channel cell alone (sync2r_x1, 76.2 um2) is
 0.72x two `sg13g2_dfrbp_1` (105.2 um2). The ORFS core also needs no power columns or taps.
