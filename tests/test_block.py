@@ -52,7 +52,6 @@ def test_our_cells_in_final_netlist(run):
     assert flow.in_verilog(logic) == logic
 
 
-@pytest.mark.xfail(strict=True, reason="open (issue 6): no clocked cell of ours has Liberty at 3 corners, and CLK/RESET_B pins have no via access yet")
 def test_our_clocked_cells_on_timing_paths(run):
     _, s = run
     cells, _ = library.discover(ROOT / "cells", ROOT / "build" / "gds")
@@ -64,10 +63,16 @@ def test_our_clocked_cells_on_timing_paths(run):
             assert set(timed.get(n, {})) == {"launch", "capture"}, f"{n} not timed at {corner}"
 
 
-@pytest.mark.xfail(strict=True, reason="open (issue 6): no clocked cell of ours has Liberty at 3 corners, and CLK/RESET_B pins have no via access yet")
 def test_flow_exit_status(run):
     p, s = run
     assert p.returncode == 0 and s["pass"], p.stdout[-3000:]
+
+
+@pytest.mark.xfail(strict=True, reason="open (issue 6): most clocked cells have no typ/slow Liberty "
+                   "yet, so the flow leaves them out, and the bank has no Liberty (ETM) without them")
+def test_every_row_cell_and_the_bank_in_the_block(run):
+    _, s = run
+    assert s["left_out"] == {} and s["macro"].endswith("included"), (s["left_out"], s["macro"])
 
 
 # --- the parsers, on fixed inputs -------------------------------------------------------------
@@ -102,3 +107,17 @@ def test_reset_pins_get_the_reset_nets():
     assert rtl.net_for(P("RESET_B", "INPUT", "SIGNAL"), "x") == "rst_n"
     assert rtl.net_for(P("RST", "INPUT", "SIGNAL"), "x") == "rst"
     assert rtl.net_for(P("T", "INPUT", "SIGNAL"), "x") == "x"
+
+
+def test_pins_only_liberty_is_read_and_has_no_arcs(tmp_path):
+    """The stand-in of --pins_only_liberty: OpenSTA reads it, it has the LEF's signal pins and no
+    timing group, so it can never time a cell."""
+    lef = ROOT / "cells" / "irqsync_dff_x1" / "irqsync_dff_x1.lef"
+    kit = flow.flow_home() / "platforms" / "ihp-sg13g2" / "lib" / flow.KIT_LIB["typ"]
+    lib = library.pins_only_liberty("irqsync_dff_x1", lef, "typ", kit, tmp_path)
+    text = lib.read_text()
+    assert set(re.findall(r"pin \((\w+)\)", text)) == {"CLK", "D", "Q"} and "timing" not in text
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {lib}\nputs [get_name [get_lib_cells */irqsync_dff_x1]]\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
+    assert p.returncode == 0 and "irqsync_dff_x1" in p.stdout and "Error" not in p.stdout + p.stderr, p.stdout + p.stderr

@@ -13,6 +13,8 @@ export CORE_AREA = 20 20 120 120
 # few cells on a 100 um core: high target density packs them together, so global placement
 # converges quickly and kit cells end up abutting ours in the rows
 export PLACE_DENSITY = 0.60
+# our own PDN (pdn.tcl says why): rails fed from the core ring, no TopMetal stripes over the cells
+export PDN_TCL = $(BLOCK_SRC)pdn.tcl
 export MACRO_PLACE_HALO = 5 5
 # kit fill only (recipes section 4): our fill cells are instantiated in the RTL
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

@@ -1,6 +1,6 @@
 """`make block`: generate the block, run ORFS, then sign off the routed block.
 
-    python -m irqsync.block.flow [--cores N] [--skip_orfs]
+    python -m irqsync.block.flow [--cores N] [--skip_orfs] [--pins_only_liberty]
 
 Steps (each prints a progress line): views -> RTL + cells.mk -> ORFS (WORK_HOME build/orfs)
 -> OpenSTA typ and slow on 6_final.v + 6_final.spef -> write_cdl (kit CDL + ours) -> kit LVS (deep)
@@ -45,17 +45,17 @@ def results_dir() -> Path:
 
 def macro_views() -> tuple[library.Cell | None, str]:
     """Build the 2-channel bank (helper module irqsync.macro) into build/block/macro; use it only
-    if it has LEF, GDS, CDL and Liberty at all three corners (<name>__<corner>.lib beside them)."""
+    if it has LEF, GDS, CDL and Liberty at typ and slow (<name>__<corner>.lib beside them)."""
     cmd = [sys.executable, "-m", "irqsync.macro", "--channels", "2", "--depth", "2", "--reset", "low",
            "--out", str(MACRO_DIR.relative_to(ROOT))]
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     if p.returncode:
         return None, f"{MACRO} left out: `{' '.join(cmd[1:])}` failed: {(p.stderr or p.stdout).strip()[-200:]}"
     v = {k: MACRO_DIR / p.name for k, p in library.views(MACRO, ROOT, ROOT).items()}
-    lack = [k for k, p in v.items() if not p.exists()]
+    lack = library.lacking(v)
     if lack:
         return None, f"{MACRO} left out: no {', '.join(lack)} in {MACRO_DIR.relative_to(ROOT)}"
-    return library.Cell(MACRO, v["lef"], v["gds"], v["cdl"], {k: v[k] for k in library.CORNERS},
+    return library.Cell(MACRO, v["lef"], v["gds"], v["cdl"], library.liberty(v),
                         library.lef_pins(v["lef"].read_text(), MACRO)), f"{MACRO} included"
 
 
@@ -68,7 +68,7 @@ def cells_mk(cells) -> str:
         var("ADDITIONAL_LEFS", [c.lef for c in cells]),
         var("ADDITIONAL_TYP_LIBS", [c.libs["typ"] for c in cells]),
         var("ADDITIONAL_SLOW_LIBS", [c.libs["slow"] for c in cells]),
-        var("ADDITIONAL_FAST_LIBS", [c.libs["fast"] for c in cells]),
+        var("ADDITIONAL_FAST_LIBS", [c.libs["fast"] for c in cells if "fast" in c.libs]),
         var("ADDITIONAL_GDS", [c.gds for c in cells]),
         "export DONT_USE_CELLS += " + " ".join(c.name for c in cells) + "\n"])
 
@@ -202,11 +202,25 @@ def absent(s: dict, cells) -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cores", type=int, default=os.cpu_count())
+    ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))   # the cores we may use
     ap.add_argument("--skip_orfs", action="store_true", help="sign off the existing ORFS results")
+    ap.add_argument("--pins_only_liberty", action="store_true",
+                    help="a cell without typ/slow Liberty goes in with a pins-only Liberty (no arcs): "
+                         "checks placement, routing, DRC and LVS of every cell; the run never passes")
     a = ap.parse_args(argv)
     t_all = time.time()
-    cells, missing = library.discover(ROOT / "cells", ROOT / "build" / "gds")
+    stood_in: list[str] = []
+
+    def stand_in(name, lef, corner):
+        stood_in.append(name)
+        kit = flow_home() / "platforms" / "ihp-sg13g2" / "lib" / KIT_LIB[corner]
+        return library.pins_only_liberty(name, lef, corner, kit, BUILD / "pins_only")
+
+    cells, missing = library.discover(ROOT / "cells", ROOT / "build" / "gds",
+                                      stand_in if a.pins_only_liberty else None)
+    stood_in = sorted(set(stood_in))
+    if stood_in:
+        log(f"pins-only Liberty (no timing) for: {' '.join(stood_in)}")
     for n, lack in missing.items():
         log(f"{n} left out: no {', '.join(lack)}")
     if not cells:
@@ -225,7 +239,7 @@ def main(argv=None) -> int:
         (BUILD / "placed.json").write_text(json.dumps([c.name for c in placed]))
         log(f"RTL and cells.mk in {BUILD.relative_to(ROOT)}")
     s = {"cells": [c.name for c in cells], "left_out": missing, "macro": why, "cores": a.cores,
-         "clock_ns": clock_period(), "problems": []}
+         "clock_ns": clock_period(), "problems": [], "pins_only_liberty": stood_in}
     if not a.skip_orfs:
         log(f"ORFS on {a.cores} cores (log {BUILD.relative_to(ROOT)}/orfs.log)")
         try:
@@ -236,9 +250,11 @@ def main(argv=None) -> int:
             log(f"ORFS done in {s['orfs_s']:.0f} s")
     if not s.get("problems"):
         signoff(s, placed, a.cores)
+    if stood_in:
+        s["problems"].append(f"pins-only Liberty, not timed: {' '.join(stood_in)}")
     s["total_s"] = round(time.time() - t_all, 1)
     s["pass"] = not s["problems"]
-    (BUILD / f"summary_{a.cores}.json").write_text(json.dumps(s, indent=1))
+    (BUILD / f"summary_{a.cores}{'_pins_only' if a.pins_only_liberty else ''}.json").write_text(json.dumps(s, indent=1))
     report.write(sorted(BUILD.glob("summary_*.json")), ROOT / "reports" / "block.md")
     for pr in s["problems"]:
         log(f"problem: {pr}")

@@ -16,6 +16,10 @@ def timing_rows(s: dict) -> list[str]:
     return rows
 
 
+def liberty_kind(r: dict) -> str:
+    return f"pins-only for {len(r['pins_only_liberty'])}" if r.get("pins_only_liberty") else "characterised"
+
+
 def header(runs: list[dict], s: dict) -> list[str]:
     """What the block is, the runs table, the problems and which cells went in."""
     return [
@@ -31,13 +35,22 @@ def header(runs: list[dict], s: dict) -> list[str]:
         "",
         "## Runs",
         "",
-        "| cores | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |",
-        "|---|---|---|---|---|---|---|---|",
-        *[f"| {r['cores']} | {r.get('orfs_s', '-')} | {r['total_s']} | {r.get('lvs_s', '-')} | "
-          f"{r.get('drc_s', '-')} | {r.get('drc_errors', '-')} | {r.get('lvs', '-')} | "
+        "| cores | Liberty | cells of ours | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+        *[f"| {r['cores']} | {liberty_kind(r)} | {len(r['cells'])} | {r.get('orfs_s', '-')} | {r['total_s']} | "
+          f"{r.get('lvs_s', '-')} | {r.get('drc_s', '-')} | {r.get('drc_errors', '-')} | {r.get('lvs', '-')} | "
           f"{'yes' if r['pass'] else 'NO'} |" for r in runs],
         "",
-        f"Problems of the {s['cores']}-core run: " + ("none." if not s["problems"] else "; ".join(s["problems"]) + "."),
+        "A `pins-only` run (`--pins_only_liberty`) places every cell that has a LEF, giving those without",
+        "typ/slow Liberty a Liberty of pins and area only: it checks placement, routing, DRC and LVS of",
+        "all cells, never timing, and never passes.",
+        "",
+        "PDN (`irqsync/block/pdn.tcl`): Metal1 rails fed from the TopMetal1/TopMetal2 core ring only. The",
+        "platform's TopMetal stripes drop a via stack on every rail they cross, and its Metal2 pad shorted",
+        "the Metal2 clock lines our cells run beside their rails (pdngen ignores the cells' Metal2 OBS).",
+        "",
+        f"Problems of the detailed ({liberty_kind(s)}, {s['cores']}-core) run: "
+        + ("none." if not s["problems"] else "; ".join(s["problems"]) + "."),
         "",
         f"- Cells of ours: {', '.join(f'`{c}`' for c in s['cells'])}.",
         f"- Macro: {s['macro']}.",
@@ -83,6 +96,7 @@ def write(summaries: list[Path], out: Path) -> None:
     runs = [json.loads(p.read_text()) for p in summaries]
     if not runs:
         return
-    s = max(runs, key=lambda r: r["cores"])          # the detailed section: the widest run
+    # the detailed section: the widest run with real Liberty (else the widest run)
+    s = max(runs, key=lambda r: (not r.get("pins_only_liberty"), r["cores"]))
     lines = header(runs, s) + (block(s) if "sta_typ" in s else [])
     out.write_text("\n".join(lines))

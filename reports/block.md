@@ -10,25 +10,33 @@ Liberty and the SPEF, OpenROAD `write_cdl` (kit CDL + ours), the kit's KLayout L
 
 ## Runs
 
-| cores | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |
-|---|---|---|---|---|---|---|---|
-| 2 | 57.0 | 160.0 | 7.7 | 94.2 | 0 | netlists match | NO |
-| 8 | 126.2 | 260.8 | 15.7 | 109.1 | 0 | netlists match | NO |
+| cores | Liberty | cells of ours | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | characterised | 8 | 76.5 | 198.9 | 10.0 | 105.0 | 0 | netlists match | yes |
+| 2 | pins-only for 15 | 23 | 241.6 | 390.1 | 12.5 | 128.2 | 0 | netlists match | NO |
 
-Problems of the 8-core run: no clocked cell of ours in the block, so none is timed.
+A `pins-only` run (`--pins_only_liberty`) places every cell that has a LEF, giving those without
+typ/slow Liberty a Liberty of pins and area only: it checks placement, routing, DRC and LVS of
+all cells, never timing, and never passes.
 
-- Cells of ours: `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`.
-- Macro: irqsync_bank_2x2l left out: no typ, slow, fast in build/block/macro.
-- Left out (views missing): `irqsync_dff_x1` (no fast); `irqsync_dff_x2` (no typ, slow, fast); `irqsync_redge` (no lef, gds, typ, slow, fast); `irqsync_rstsync2_h` (no typ, slow, fast); `irqsync_rstsync2_l` (no typ, slow, fast); `irqsync_rstsync3_h` (no typ, slow, fast); `irqsync_rstsync3_l` (no typ, slow, fast); `irqsync_sync2r_x1` (no typ, slow, fast); `irqsync_sync2r_x2` (no typ, slow, fast); `irqsync_sync2s_x1` (no typ, slow, fast); `irqsync_sync2s_x2` (no typ, slow, fast); `irqsync_sync3r_x1` (no typ, slow, fast); `irqsync_sync3r_x2` (no typ, slow, fast); `irqsync_sync3s_x1` (no typ, slow, fast); `irqsync_sync3s_x2` (no typ, slow, fast); `irqsync_togglesync` (no lef, gds, typ, slow, fast).
+PDN (`irqsync/block/pdn.tcl`): Metal1 rails fed from the TopMetal1/TopMetal2 core ring only. The
+platform's TopMetal stripes drop a via stack on every rail they cross, and its Metal2 pad shorted
+the Metal2 clock lines our cells run beside their rails (pdngen ignores the cells' Metal2 OBS).
+
+Problems of the detailed (characterised, 2-core) run: none.
+
+- Cells of ours: `irqsync_dff_x1`, `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`.
+- Macro: irqsync_bank_2x2l left out: no typ, slow in build/block/macro.
+- Left out (views missing): `irqsync_dff_x2` (no typ, slow); `irqsync_redge` (no typ, slow); `irqsync_rstsync2_h` (no typ, slow); `irqsync_rstsync2_l` (no typ, slow); `irqsync_rstsync3_h` (no typ, slow); `irqsync_rstsync3_l` (no typ, slow); `irqsync_sync2r_x1` (no typ, slow); `irqsync_sync2r_x2` (no typ, slow); `irqsync_sync2s_x1` (no typ, slow); `irqsync_sync2s_x2` (no typ, slow); `irqsync_sync3r_x1` (no typ, slow); `irqsync_sync3r_x2` (no typ, slow); `irqsync_sync3s_x1` (no typ, slow); `irqsync_sync3s_x2` (no typ, slow); `irqsync_togglesync` (no typ, slow).
 
 ## Block
 
-- Instances in `6_final.def`: 17 cells (7 ours, 10 kit), plus 651 kit fill cells.
-- Design area 214.0 um^2, utilisation 2.0 % of the 100 um core (ORFS `6_report.log`).
-- Worst setup slack at a 2.0 ns clock: typ 0.969 ns, slow 0.656 ns; worst hold slack: typ 0.288 ns, slow 0.453 ns.
-- Row abutment (`6_final.def`): 2 of 7 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_xor2_1, `u_irqsync_tielo` | sg13g2_xor2_1.
+- Instances in `6_final.def`: 26 cells (8 ours, 18 kit), plus 645 kit fill cells.
+- Design area 457.0 um^2, utilisation 5.0 % of the 100 um core (ORFS `6_report.log`).
+- Worst setup slack at a 2.0 ns clock: typ 0.834 ns, slow 0.440 ns; worst hold slack: typ 0.198 ns, slow 0.316 ns.
+- Row abutment (`6_final.def`): 2 of 8 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_dff_x1` | -, `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_dfrbpq_1, `u_irqsync_tielo` | sg13g2_xor2_1.
 
-Masters in `6_final.def`: irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, sg13g2_buf_1 x2, sg13g2_buf_4 x3, sg13g2_dfrbpq_1 x2, sg13g2_fill_1 x9, sg13g2_fill_2 x9, sg13g2_fill_4 x6, sg13g2_fill_8 x627, sg13g2_xor2_1 x3.
+Masters in `6_final.def`: irqsync_dff_x1 x1, irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, sg13g2_buf_1 x4, sg13g2_buf_4 x3, sg13g2_dfrbpq_1 x5, sg13g2_fill_1 x11, sg13g2_fill_2 x17, sg13g2_fill_4 x12, sg13g2_fill_8 x605, sg13g2_xnor2_1 x2, sg13g2_xor2_1 x4.
 
 ## Our clocked cells on timing paths
 
@@ -37,4 +45,5 @@ CLK->Q arc) and captured by it (endpoint: its setup check), from `build/block/st
 
 | corner | cell | launch slack | capture slack |
 |---|---|---|---|
-| - | none | - | - |
+| typ | `irqsync_dff_x1` | 1.558 | 1.656 |
+| slow | `irqsync_dff_x1` | 1.276 | 1.461 |
