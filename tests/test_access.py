@@ -7,6 +7,7 @@ import pytest
 
 from irqsync.cells import registry
 from irqsync.kit import rules
+from irqsync.layout.canvas import rows
 from irqsync.verify.access import pin_access, via_access
 from irqsync.verify.grid import RAILS, pin_shapes
 
@@ -24,6 +25,24 @@ def _signal_cells():
 @pytest.mark.parametrize("name", _signal_cells())
 def test_every_signal_pin_takes_a_via(name, tmp_path):
     assert via_access(_build(name, tmp_path)) == []
+
+
+@pytest.mark.parametrize("name", _signal_cells())
+def test_metal1_keeps_off_the_side_edges(name, tmp_path):
+    """Besides the rails, no Metal1 comes within half of M1.b of a side edge (a landing there
+    touched an abutting kit cell's output in the routed block)."""
+    ly = db.Layout()
+    ly.read(str(_build(name, tmp_path)))
+    c = ly.top_cell()
+    m1 = db.Region(c.begin_shapes_rec(ly.find_layer(*rules.layer("Metal1")))).merged()
+    w = db.Region(c.begin_shapes_rec(ly.find_layer(*rules.layer("prBoundary", "boundary")))).bbox()
+    keep = round(rules.rule("M1_b") / 2 / ly.dbu)
+    big, r = 10 ** 7, round(rows().rail_w / 2 / ly.dbu)
+    edges = db.Region(db.Box(-big, -big, w.left + keep, big)) + db.Region(db.Box(w.right - keep, -big, big, big))
+    rails = db.Region(db.Box(-big, w.bottom - r, big, w.bottom + r)) + \
+        db.Region(db.Box(-big, w.top - r, big, w.top + r))             # the rails run edge to edge
+    assert ((m1 - rails) & edges).is_empty()
+    assert (m1 - db.Region(db.Box(w.left, -big, w.right, big))).is_empty()
 
 
 def _trim(path, pin):
