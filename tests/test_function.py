@@ -153,3 +153,20 @@ def test_fault_tie_and_leak(tmp_path):
     fill.write_text(cdl("irqsync_fill_1").read_text().replace(
         ".ENDS", "MNX VDD VDD VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1\n.ENDS"))
     assert fn.dc_check(fill, "irqsync_fill_1", "typ")["ileak"] > LEAK_MAX
+
+
+def test_run_stopped_early_is_never_compared(monkeypatch):
+    """ngspice that aborts before the end ('timestep too small') must not be compared on its last
+    values: the bench retries with half the step and raises when that stops early too."""
+    import numpy as np
+    b = fn.Bench(str(CDLS["irqsync_redge"]), "irqsync_redge", "irqsync_redge", "typ")
+    steps = []
+
+    def early(deck, raw=False):
+        steps.append(float(deck.split(".tran ")[1].split()[3]))
+        return "Timestep too small", {"time": np.array([0.0, b.t_end() / 2])}
+
+    monkeypatch.setattr(fn, "run_deck", early)
+    with pytest.raises(RuntimeError, match="ngspice stopped at"):
+        b.run()
+    assert steps == [fn.MAXSTEP, fn.MAXSTEP / 2]

@@ -201,23 +201,32 @@ class Bench:
         raise ValueError(f"{self.subckt}: port {port} is neither an input, output nor supply "
                          f"of {self.cell}")
 
-    def deck(self) -> str:
+    def t_end(self) -> float:
+        return edge_time(len(self.rows) - 1) + PERIOD / 4
+
+    def deck(self, maxstep: float = MAXSTEP) -> str:
         srcs = [f"V{p} {p.lower()} 0 PWL({pwl(pts)})" for p, pts in waves(self.rows, self.vdd).items()]
         loads = [f"CL{p} {p.lower()} 0 {CLOAD}" for p in self.model.outputs]
         save = " ".join(f"v({p.lower()})" for p in ["CLK", *self.rows[0].values, *self.model.outputs])
-        tend = edge_time(len(self.rows) - 1) + PERIOD / 4
         return "\n".join([
             f"* irqsync functional bench {self.cell} ({self.subckt}) {self.corner}",
             corner_header(self.corner), self.body, OPTS,
             f"VVDD vdd 0 {self.vdd}", "VVSS vss 0 0", *srcs, *loads,
             f"XDUT {' '.join(self._node(p) for p in self.ports)} {self.subckt}",
-            f".save {save}", f".tran 10p {tend!r} 0 {MAXSTEP!r}", ".end", ""])
+            f".save {save}", f".tran 10p {self.t_end()!r} 0 {maxstep!r}", ".end", ""])
 
     def run(self) -> Result:
-        log, vec = run_deck(self.deck(), raw=True)
-        if "time" not in vec:
-            raise RuntimeError(f"ngspice failed ({self.subckt} {self.corner}):\n{log[-3000:]}")
-        return self.compare(vec)
+        """Simulate and compare. A run ngspice aborted early ("timestep too small", seen now and
+        then at a PWL ramp) is never compared (its last values would stand for the rest): it is
+        run once more with half the maximum step, and is an error if that stops early too."""
+        for step in (MAXSTEP, MAXSTEP / 2):
+            log, vec = run_deck(self.deck(step), raw=True)
+            if "time" not in vec:
+                raise RuntimeError(f"ngspice failed ({self.subckt} {self.corner}):\n{log[-3000:]}")
+            if vec["time"][-1] >= self.t_end() - PERIOD / 1000:
+                return self.compare(vec)
+        raise RuntimeError(f"ngspice stopped at {vec['time'][-1] * 1e9:.3f} ns of "
+                           f"{self.t_end() * 1e9:.3f} ns ({self.subckt} {self.corner}):\n{log[-1500:]}")
 
     def level(self, v: float) -> Bit:
         return 1 if v > HIGH * self.vdd else 0 if v < LOW * self.vdd else None
