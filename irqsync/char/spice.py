@@ -114,7 +114,10 @@ def _env() -> dict[str, str]:
 
 
 def _spiceinit() -> str:
-    return (pdk_dir() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # ngspice sets its OpenMP thread count from `num_threads` (default: every core it may use),
+    # overriding OMP_NUM_THREADS; under `taskset -c 0,1` with other runs the idle thread spins and
+    # a functional bench took 63 s CPU instead of 7.4 s. One thread per run, as intended above.
+    return "set num_threads=1\n" + (pdk_dir() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
 
 
 def run_deck(deck: str, raw: bool = False, timeout: float = 1200) -> tuple[str, dict | None]:
