@@ -55,11 +55,11 @@ library (irqsync__slow_1p08V_125C) {
     area : 38.1024;
     cell_leakage_power : 1615.67;
     leakage_power () {
-      value : 1504.34;
+      value : 1504.35;
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 1726.99;
+      value : 1727;
       when : "CLK&D";
     }
     ff (IQ1, IQN1) {
@@ -69,16 +69,16 @@ library (irqsync__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00188393;
+      capacitance : 0.00187445;
       internal_power () {
-        rise_power (scalar) { values ("0.00578919"); }
-        fall_power (scalar) { values ("0.00776778"); }
+        rise_power (scalar) { values ("0.00575614"); }
+        fall_power (scalar) { values ("0.00786"); }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0046339;
+      capacitance : 0.00459751;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -86,16 +86,16 @@ library (irqsync__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.00390625, -0.107031", \
-            "0.141406, 0.04375" \
+            "-0.00390625, -0.108594", \
+            "0.141406, 0.0421875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.05, -0.01875", \
-            "0.188281, 0.111719" \
+            "0.05, -0.0203125", \
+            "0.188281, 0.110938" \
           );
         }
       }
@@ -106,15 +106,15 @@ library (irqsync__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.021875, 0.0507812", \
-            "-0.15, -0.0789063" \
+            "-0.021875, 0.0515625", \
+            "-0.150781, -0.0789063" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0734375, 0.172656", \
+            "0.0742187, 0.174219", \
             "-0.0296875, 0.0460938" \
           );
         }
@@ -132,36 +132,36 @@ library (irqsync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.29029, 0.33099, 0.44008", \
-            "0.3275, 0.36821, 0.4773", \
-            "0.45731, 0.49802, 0.60709" \
+            "0.29126, 0.33182, 0.44079", \
+            "0.32939, 0.36994, 0.47892", \
+            "0.460027, 0.500597, 0.609557" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04897, 0.08509, 0.21219", \
-            "0.04902, 0.0851, 0.21219", \
-            "0.04897, 0.08507, 0.21219" \
+            "0.0507, 0.08616, 0.21277", \
+            "0.0507, 0.08616, 0.21276", \
+            "0.05064, 0.08609, 0.21275" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.23793, 0.28099, 0.38756", \
-            "0.27495, 0.31799, 0.42455", \
-            "0.40329, 0.44611, 0.55262" \
+            "0.23885, 0.28166, 0.3881", \
+            "0.27672, 0.3195, 0.42594", \
+            "0.406027, 0.448587, 0.554967" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04994, 0.0855, 0.19146", \
-            "0.04992, 0.08548, 0.19146", \
-            "0.04981, 0.08542, 0.19142" \
+            "0.05111, 0.0863, 0.19203", \
+            "0.05109, 0.08628, 0.19202", \
+            "0.05085, 0.08615, 0.19198" \
           );
         }
       }
@@ -171,18 +171,18 @@ library (irqsync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0141731, 0.0142313, 0.0143341", \
-            "0.0140579, 0.0141162, 0.0142191", \
-            "0.0175458, 0.0176056, 0.0177083" \
+            "0.0141708, 0.0142248, 0.0143259", \
+            "0.0140862, 0.0141401, 0.0142411", \
+            "0.0250619, 0.0251173, 0.0252175" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0134455, 0.0135633, 0.0137009", \
-            "0.0133132, 0.0134301, 0.0135672", \
-            "0.0227663, 0.0228801, 0.0230213" \
+            "0.0134052, 0.0135214, 0.0136557", \
+            "0.0132989, 0.0134137, 0.0135476", \
+            "0.0356161, 0.0357189, 0.0359443" \
           );
         }
       }

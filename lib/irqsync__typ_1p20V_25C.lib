@@ -53,13 +53,13 @@ library (irqsync__typ_1p20V_25C) {
   }
   cell (irqsync_dff_x1) {
     area : 38.1024;
-    cell_leakage_power : 267.42;
+    cell_leakage_power : 267.433;
     leakage_power () {
-      value : 275.399;
+      value : 275.414;
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 259.44;
+      value : 259.452;
       when : "CLK&D";
     }
     ff (IQ1, IQN1) {
@@ -69,16 +69,16 @@ library (irqsync__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00210565;
+      capacitance : 0.00209438;
       internal_power () {
-        rise_power (scalar) { values ("0.0071984"); }
-        fall_power (scalar) { values ("0.00985416"); }
+        rise_power (scalar) { values ("0.0071806"); }
+        fall_power (scalar) { values ("0.0099527"); }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00573408;
+      capacitance : 0.00566636;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -86,16 +86,16 @@ library (irqsync__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0046875, -0.0796875", \
-            "0.139844, 0.0703125" \
+            "0.0046875, -0.0804687", \
+            "0.139844, 0.0695313" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0351563, -0.01875", \
-            "0.163281, 0.109375" \
+            "0.034375, -0.0203125", \
+            "0.164063, 0.109375" \
           );
         }
       }
@@ -106,16 +106,16 @@ library (irqsync__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0179687, 0.0351562", \
-            "-0.1375, -0.0929688" \
+            "-0.0179687, 0.0367188", \
+            "-0.139063, -0.0929688" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.046875, 0.124219", \
-            "-0.0421875, -0.0132812" \
+            "0.0476563, 0.125781", \
+            "-0.04375, -0.0140625" \
           );
         }
       }
@@ -132,36 +132,36 @@ library (irqsync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.18168, 0.20761, 0.27749", \
-            "0.21772, 0.24365, 0.31352", \
-            "0.31846, 0.34437, 0.41424" \
+            "0.18223, 0.20815, 0.27799", \
+            "0.21919, 0.24511, 0.31495", \
+            "0.320857, 0.346667, 0.416547" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0315, 0.05459, 0.13711", \
-            "0.03148, 0.05455, 0.13711", \
-            "0.03131, 0.05454, 0.13709" \
+            "0.03349, 0.05585, 0.13769", \
+            "0.03353, 0.05589, 0.13767", \
+            "0.0326, 0.05573, 0.13771" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.15041, 0.17738, 0.24307", \
-            "0.18598, 0.21291, 0.27858", \
-            "0.28657, 0.31343, 0.37916" \
+            "0.15083, 0.17758, 0.24321", \
+            "0.18729, 0.21404, 0.27965", \
+            "0.288727, 0.315447, 0.381107" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03141, 0.05336, 0.11748", \
-            "0.03134, 0.05335, 0.11746", \
-            "0.03176, 0.05354, 0.11758" \
+            "0.03297, 0.05429, 0.1181", \
+            "0.03291, 0.05425, 0.11804", \
+            "0.03315, 0.05426, 0.11815" \
           );
         }
       }
@@ -171,18 +171,18 @@ library (irqsync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0178322, 0.017895, 0.0180246", \
-            "0.0176935, 0.0177563, 0.0178861", \
-            "0.0183682, 0.0184367, 0.0185632" \
+            "0.0178429, 0.0179002, 0.0180281", \
+            "0.0177758, 0.0178333, 0.0179617", \
+            "0.0321149, 0.032193, 0.0323196" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0168132, 0.0169585, 0.0171376", \
-            "0.0165994, 0.0167425, 0.0169217", \
-            "0.0171437, 0.017272, 0.0174552" \
+            "0.0167728, 0.0169139, 0.0170878", \
+            "0.0166247, 0.016764, 0.01694", \
+            "0.0458438, 0.0459876, 0.0461897" \
           );
         }
       }

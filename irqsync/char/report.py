@@ -9,7 +9,7 @@ import json
 import math
 import sys
 
-from irqsync.char.bench import CORNERS
+from irqsync.char.bench import BENCH_PERIOD, CORNERS
 from irqsync.char.measure import F_CLK, F_DATA
 from irqsync.char.run import CHAR_DIR, json_path
 from irqsync.verify.drc import ROOT
@@ -142,6 +142,23 @@ def sync_rows(corner: str) -> list[str]:
             "|---|---|---|---|---|---|---|---|", *rows, ""]
 
 
+def donor_rows(corner: str) -> list[str]:
+    """x2 cells whose constraints come from their x1: own nominal setup against the x1's."""
+    rows = []
+    for p in sorted(CHAR_DIR.glob(f"irqsync_*__{corner}.json")):
+        c = json.loads(p.read_text())
+        if not c.get("constraints_from"):
+            continue
+        t = c["tables"]
+        rows.append(f"| {c['cell']} | {c['constraints_from']} | {_pair(c, 'setup_rise', 'setup_fall')} | "
+                    f"{_ps(t['setup_rise'][0][0])} / {_ps(t['setup_fall'][0][0])} |")
+    if not rows:
+        return []
+    return [f"Check of the x2 constraints taken from x1 at {corner} (setup at 50 ps slews):", "",
+            "| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |",
+            "|---|---|---|---|", *rows, ""]
+
+
 def text(ours: str, produced_by: list[str], notes: list[str] = ()) -> str:
     head = f"""# Performance: {ours} against {KIT_REF}
 
@@ -165,13 +182,22 @@ f_clk = {F_CLK / 1e6:.0f} MHz, f_data = {F_DATA / 1e6:.0f} MHz, t_r = (N-1)(T - 
 Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power with CLK high,
 averaged over Q = 0 and Q = 1.
 
+Liberty tables (every clocked cell, `python -m irqsync.char --quick --no-ref`): clock-to-Q, transition
+and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads;
+setup/hold (flops: 2 x 2 slews) and recovery/removal, bisection to 2 ps. Capture benches clock at
+{BENCH_PERIOD * 1e9:.2f} ns (longer for slow ramps), ngspice max step 10 ps (timing options). To fit the
+run time: a synchroniser's D and a reset synchroniser's release are asynchronous by design, so their
+constraints are one value at 50 ps slews, not a table; an `_x2` cell (its CDL differs from the `_x1`
+only in the output inverter) takes the `_x1`'s constraint tables and has its own nominal setup measured
+as a check (table below); tau and max toggle run on the flop only.
+
 """
     if produced_by:
         head += "The numbers below were produced by:\n\n```sh\n" + "\n".join(produced_by) + "\n```\n\n"
     head += "## Against the design targets (extracted netlists)\n\n"
     body = targets(ours) + ([f"Notes:\n"] + [f"- {n}" for n in notes] + [""] if notes else [])
     for corner in CORNERS:
-        body += corner_table(ours, corner) + sync_rows(corner)
+        body += corner_table(ours, corner) + sync_rows(corner) + donor_rows(corner)
     return head + "\n".join(body)
 
 

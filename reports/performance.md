@@ -20,13 +20,21 @@ f_clk = 500 MHz, f_data = 100 MHz, t_r = (N-1)(T - t_setup) - (N-2) t_clk→Q.
 Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power with CLK high,
 averaged over Q = 0 and Q = 1.
 
+Liberty tables (every clocked cell, `python -m irqsync.char --quick --no-ref`): clock-to-Q, transition
+and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads;
+setup/hold (flops: 2 x 2 slews) and recovery/removal, bisection to 2 ps. Capture benches clock at
+1.50 ns (longer for slow ramps), ngspice max step 10 ps (timing options). To fit the
+run time: a synchroniser's D and a reset synchroniser's release are asynchronous by design, so their
+constraints are one value at 50 ps slews, not a table; an `_x2` cell (its CDL differs from the `_x1`
+only in the output inverter) takes the `_x1`'s constraint tables and has its own nominal setup measured
+as a check (table below); tau and max toggle run on the flop only.
+
 The numbers below were produced by:
 
 ```sh
 python -m irqsync.verify.pex
-python -m irqsync.char --corner typ --corner slow --cells irqsync_dff_x1 --tau-edges rise --no-tables   # figures, ours + kit flop
-python -m irqsync.char --corner typ --cells irqsync_dff_x1 --no-ref --quick    # Liberty tables (typ)
-python -m irqsync.char --corner slow --cells irqsync_dff_x1 --no-ref --quick   # Liberty tables (slow)
+python -m irqsync.char --corner typ --corner slow --corner fast --cells irqsync_dff_x1 --no-ref --quick   # Liberty tables
+python -m irqsync.char --no-tables --corner typ --corner slow --cells irqsync_dff_x1 --tau-edges rise   # figures, ours + kit flop
 python -m irqsync.views.liberty irqsync_dff_x1; python -m irqsync.char.report
 ```
 
@@ -34,57 +42,75 @@ python -m irqsync.views.liberty irqsync_dff_x1; python -m irqsync.char.report
 
 | corner | tau ours/kit (target ≤ 0.70) | max toggle ours/kit (target ≥ 1.25) |
 |---|---|---|
-| typ | 0.538 (met) | 1.011 (missed) |
-| slow | 0.558 (met) | 1.036 (missed) |
+| typ | 0.538 (met) | 1.007 (missed) |
+| slow | 0.565 (met) | 1.031 (missed) |
 
 Notes:
 
-- Extraction of irqsync_dff_x1 taken 05:22 UTC; helper A's layout changed later (06:08 GDS). A re-extraction of that layout gave clock-to-Q 221.8 / 191.4 ps at typ against 221.1 / 190.8 ps here (0.3 %); the other figures were not re-run.
-- tau was run for D rising only (time); the fit holds 4 points (1e-15 .. 3.2e-14 s): past that the curve bends (slope falls from about 46 to 43 ps per ln unit by 1e-13 s, so the 1 ps residual cap stops it). The kit flop's fit does not meet the 1 ps cap even over 4 points (max residual 1.16 ps typ, 1.58 ps slow), so its tau is the 4-point slope.
-- Max toggle misses 1.25x: ours 1.011x (typ) and 1.036x (slow). The divide-by-two period is about clk->Q + inverter + the time to write the master. In our flop the write transmission gates must overpower an unclocked 2x cross-coupled pair (the feature that gives the low tau), and the slave opens only after two clock-buffer stages (CLK->cn->cp). Suggestions for helper A, not tried: a larger output inverter and slave TG (clock-to-Q), wider write TGs (0.75/1.1 um) against the 2x pair, or a weaker pair PMOS, then re-check tau; a single-inverter clock for the write TG NMOS gates.
-- Setup (10 % push-out criterion) of the kit flop is 184 ps typ / 314 ps slow in this bench, ours 5 / 35 ps (the kit Liberty's own setup at 18.6 ps slews is 112 ps; its balance point on the Magic RC netlist is ~142 ps, shared recipes section 8); this, not tau, makes most of the kit flop's short MTBF here (t_r = T - t_setup).
-- The kit flop's leakage here (5.2 nW typ, mostly the D=0 state: 8.3 nW) is about 9x the kit Liberty's cell_leakage_power (567 pW) with the same models; the kit netlist (not the extraction) gave 3.1 nW in a side check at typ. Ours: 267 pW.
+- Extraction of every cell taken 08:09 UTC; helper h2's layouts were rebuilt at 08:30 (VSS straps). irqsync_dff_x1's Liberty tables ran on the 08:09 extraction; its re-extraction (08:35, used for tau/toggle) gives clock-to-Q 222.5 / 191.6 ps at typ (50 ps, 5 fF) against 222.3 / 191.5 ps in the tables, and 416.8 / 381.3 vs 416.5 / 381.1 ps at the 0.4 ns / 20 fF corner (<= 0.1 %).
+- tau was run for D rising only (time); the fit holds 4 points (1e-15 .. 3.2e-14 s). Max residuals: ours 0.72 ps typ, 1.73 ps slow (over the 1 ps cap: the 4-point minimum fit is used); the kit flop 1.29 ps typ, 0.58 ps slow.
+- Max toggle misses 1.25x: ours 1.007x (typ) and 1.031x (slow); not redesigned this session (see the previous session's suggestions in git history of this file).
+- Setup (10 % push-out) of the kit flop is 184 ps typ / 313 ps slow in this bench, ours 4 / 34 ps (rise / fall); this, not tau alone, makes most of the kit flop's short MTBF here (t_r = T - t_setup).
+- Fast corner: the Liberty tables of irqsync_dff_x1 ran; tau / max toggle / the kit flop were not run at fast (time).
 
 ### typ (1.20 V, 25 °C)
 
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
 | area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 221.1 | 231.1 | 0.957 | – |
-| clk→Q fall (ps) | 190.8 | 214.9 | 0.888 | – |
-| setup, D rise / fall (ps) | 4.7 / 35.2 | 183.6 / 178.9 |  | – |
-| hold, D rise / fall (ps) | -18.0 / 46.9 | – |  | – |
-| max toggle (GHz) | 2.253 | 2.228 | 1.011 | – |
-| tau, worse of D rise/fall (ps) | 44.8 | 83.2 | 0.538 | – |
-| tau D rise / D fall (ps) | 44.8 / – | 83.2 / – |  | – |
-| fit of the worse: points, rms / max residual (ps) | 4 pts to 3e-14 s, 0.67 / 0.76 | 4 pts to 3e-14 s, 1.10 / 1.16 |  | – |
-| T0 (s) | 9.01e-10 | 4.49e-10 | 2.009 | – |
-| MTBF 2-stage | 10^3.9 y | 10^-5.4 y |  | – |
-| MTBF 3-stage | 10^20.8 y | 10^2.9 y |  | – |
-| energy/clock, D static (fJ) | 17.05 | 24.66 | 0.692 | – |
-| energy/clock, D toggling (fJ) | 40.78 | 61.16 | 0.667 | – |
-| leakage (pW) | 267 | 5234 | 0.051 | – |
-| CLK / D capacitance (fF) | 2.11 / 5.73 | 4.14 / 2.23 |  | – |
+| clk→Q rise (ps) | 222.5 | 231.4 | 0.961 | – |
+| clk→Q fall (ps) | 191.6 | 215.7 | 0.888 | – |
+| setup, D rise / fall (ps) | 3.9 / 34.4 | 183.6 / 178.1 |  | – |
+| hold, D rise / fall (ps) | -18.0 / 47.7 | – |  | – |
+| max toggle (GHz) | 2.236 | 2.220 | 1.007 | – |
+| tau, worse of D rise/fall (ps) | 45.0 | 83.5 | 0.538 | – |
+| tau D rise / D fall (ps) | 45.0 / – | 83.5 / – |  | – |
+| fit of the worse: points, rms / max residual (ps) | 4 pts to 3e-14 s, 0.57 / 0.72 | 4 pts to 3e-14 s, 0.91 / 1.29 |  | – |
+| T0 (s) | 9.00e-10 | 4.23e-10 | 2.130 | – |
+| MTBF 2-stage | 10^3.8 y | 10^-5.4 y |  | – |
+| MTBF 3-stage | 10^20.7 y | 10^2.9 y |  | – |
+| energy/clock, D static (fJ) | 17.16 | 24.63 | 0.697 | – |
+| energy/clock, D toggling (fJ) | 40.95 | 61.15 | 0.670 | – |
+| leakage (pW) | 267 | 5218 | 0.051 | – |
+| CLK / D capacitance (fF) | 2.15 / 5.69 | 4.13 / 2.23 |  | – |
+
+Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x1 | 38.10 | 222.5 / 191.6 | 3.9 / 34.4 | -18.0 / 47.7 | –: – / – / – | 17.16 / 40.95 | 267 |
 
 ### slow (1.08 V, 125 °C)
 
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
 | area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 344.9 | 352.1 | 0.980 | – |
-| clk→Q fall (ps) | 294.9 | 332.4 | 0.887 | – |
-| setup, D rise / fall (ps) | -3.9 / 50.0 | 314.1 / 291.4 |  | – |
-| hold, D rise / fall (ps) | -21.9 / 73.4 | – |  | – |
-| max toggle (GHz) | 1.461 | 1.409 | 1.036 | – |
-| tau, worse of D rise/fall (ps) | 84.7 | 151.9 | 0.558 | – |
-| tau D rise / D fall (ps) | 84.7 / – | 151.9 / – |  | – |
-| fit of the worse: points, rms / max residual (ps) | 4 pts to 3e-14 s, 0.71 / 0.75 | 4 pts to 3e-14 s, 1.57 / 1.58 |  | – |
-| T0 (s) | 5.72e-10 | 5.40e-10 | 1.060 | – |
+| clk→Q rise (ps) | 346.5 | 352.0 | 0.984 | – |
+| clk→Q fall (ps) | 296.3 | 332.5 | 0.891 | – |
+| setup, D rise / fall (ps) | -3.9 / 50.0 | 313.3 / 291.4 |  | – |
+| hold, D rise / fall (ps) | -21.9 / 74.2 | – |  | – |
+| max toggle (GHz) | 1.450 | 1.406 | 1.031 | – |
+| tau, worse of D rise/fall (ps) | 85.2 | 150.9 | 0.565 | – |
+| tau D rise / D fall (ps) | 85.2 / – | 150.9 / – |  | – |
+| fit of the worse: points, rms / max residual (ps) | 4 pts to 3e-14 s, 1.09 / 1.73 | 4 pts to 3e-14 s, 0.57 / 0.58 |  | – |
+| T0 (s) | 5.70e-10 | 5.65e-10 | 1.010 | – |
 | MTBF 2-stage | 10^-5.0 y | 10^-10.1 y |  | – |
-| MTBF 3-stage | 10^3.3 y | 10^-6.3 y |  | – |
-| energy/clock, D static (fJ) | 13.56 | 19.78 | 0.686 | – |
-| energy/clock, D toggling (fJ) | 32.34 | 48.88 | 0.662 | – |
-| leakage (pW) | 1616 | 7218 | 0.224 | – |
-| CLK / D capacitance (fF) | 1.88 / 4.63 | 3.77 / 2.10 |  | – |
+| MTBF 3-stage | 10^3.2 y | 10^-6.3 y |  | – |
+| energy/clock, D static (fJ) | 13.64 | 19.69 | 0.693 | – |
+| energy/clock, D toggling (fJ) | 32.44 | 48.79 | 0.665 | – |
+| leakage (pW) | 1616 | 7233 | 0.223 | – |
+| CLK / D capacitance (fF) | 1.93 / 4.63 | 3.76 / 2.09 |  | – |
+
+Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x1 | 38.10 | 346.5 / 296.3 | -3.9 / 50.0 | -21.9 / 74.2 | –: – / – / – | 13.64 / 32.44 | 1616 |
 
 _fast: not characterised yet._
+
+Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x1 | 38.10 | 153.1 / 131.6 | 4.7 / 26.6 | -15.6 / 31.3 | –: – / – / – | 21.29 / 51.81 | 445 |

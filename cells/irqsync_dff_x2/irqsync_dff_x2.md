@@ -6,9 +6,9 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | OUTPUT | SIGNAL | output | (0.310, 1.160) - (1.065, 2.790) |
-| CLK | INPUT | SIGNAL | input | (8.520, 1.600) - (9.020, 1.780) |
-| D | INPUT | SIGNAL | input | (4.950, 1.160) - (5.865, 2.790) |
+| Q | OUTPUT | SIGNAL | output | (0.310, 1.160) - (0.980, 2.790) |
+| CLK | INPUT | SIGNAL | input | (8.520, 1.535) - (9.020, 1.825) |
+| D | INPUT | SIGNAL | input | (4.950, 1.160) - (5.790, 2.790) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (10.560, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (10.560, 1.420) |
 
@@ -29,4 +29,4 @@ Not yet characterised: no `cells/irqsync_dff_x2/irqsync_dff_x2__typ_1p20V_25C.li
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.

@@ -6,9 +6,9 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| RST_SYNC_B | OUTPUT | SIGNAL | output | (-0.145, 1.160) - (0.345, 2.790) |
-| CLK | INPUT | SIGNAL | input | (18.410, 1.600) - (18.910, 1.780) |
-| RST_B | INPUT | SIGNAL | input | (17.390, 1.600) - (17.890, 1.780) |
+| RST_SYNC_B | OUTPUT | SIGNAL | output | (0.135, 1.160) - (0.345, 2.790) |
+| CLK | INPUT | SIGNAL | input | (18.565, 1.535) - (19.065, 1.825) |
+| RST_B | INPUT | SIGNAL | input | (17.390, 1.535) - (18.045, 1.825) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (21.120, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (21.120, 1.420) |
 
@@ -31,4 +31,4 @@ Not yet characterised: no `cells/irqsync_rstsync2_l/irqsync_rstsync2_l__typ_1p20
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.

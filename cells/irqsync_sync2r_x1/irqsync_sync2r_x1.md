@@ -6,10 +6,10 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | OUTPUT | SIGNAL | output | (-0.145, 1.160) - (0.345, 2.790) |
-| CLK | INPUT | SIGNAL | input | (17.390, 1.600) - (17.890, 1.780) |
+| Q | OUTPUT | SIGNAL | output | (0.135, 1.160) - (0.345, 2.790) |
+| CLK | INPUT | SIGNAL | input | (17.390, 1.535) - (17.890, 1.825) |
 | D | INPUT | SIGNAL | input | (12.490, 1.160) - (13.330, 2.790) |
-| RESET_B | INPUT | SIGNAL | input | (16.370, 1.600) - (16.870, 1.780) |
+| RESET_B | INPUT | SIGNAL | input | (16.215, 1.535) - (16.870, 1.825) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (20.160, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (20.160, 1.420) |
 
@@ -31,4 +31,4 @@ Not yet characterised: no `cells/irqsync_sync2r_x1/irqsync_sync2r_x1__typ_1p20V_
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
