@@ -188,6 +188,144 @@ library (irqsync__slow_1p08V_125C) {
       }
     }
   }
+  cell (irqsync_dff_x2) {
+    
+    area : 39.9168;
+    cell_leakage_power : 1813.54;
+    leakage_power () {
+      value : 1822.26;
+      when : "CLK&!D";
+    }
+    leakage_power () {
+      value : 1804.82;
+      when : "CLK&D";
+    }
+    ff (IQ1, IQN1) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00191844;
+      internal_power () {
+        rise_power (scalar) { values ("0.00575697"); }
+        fall_power (scalar) { values ("0.00788173"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      capacitance : 0.00461851;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.00390625, -0.108594", \
+            "0.141406, 0.0421875" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.05, -0.0203125", \
+            "0.188281, 0.110938" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.021875, 0.0515625", \
+            "-0.150781, -0.0789063" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0742187, 0.174219", \
+            "-0.0296875, 0.0460938" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.30582, 0.33381, 0.40282", \
+            "0.34396, 0.37195, 0.44095", \
+            "0.474917, 0.502907, 0.571927" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.05316, 0.07341, 0.13736", \
+            "0.05317, 0.0734, 0.13736", \
+            "0.05318, 0.07336, 0.13735" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.27028, 0.30071, 0.37403", \
+            "0.30817, 0.3386, 0.41191", \
+            "0.437267, 0.467627, 0.540837" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.05861, 0.07999, 0.13867", \
+            "0.05861, 0.07999, 0.13866", \
+            "0.05855, 0.07996, 0.1386" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.016251, 0.0163015, 0.0164444", \
+            "0.016167, 0.0162176, 0.0163605", \
+            "0.0271516, 0.0272043, 0.0273493" \
+          );
+        }
+        fall_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.0154803, 0.0155589, 0.0158101", \
+            "0.0153759, 0.0154532, 0.0157031", \
+            "0.0377437, 0.0378148, 0.0381083" \
+          );
+        }
+      }
+    }
+  }
   cell (irqsync_fill_1) {
     area : 1.8144;
     cell_leakage_power : 0;

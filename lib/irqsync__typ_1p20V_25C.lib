@@ -188,6 +188,144 @@ library (irqsync__typ_1p20V_25C) {
       }
     }
   }
+  cell (irqsync_dff_x2) {
+    
+    area : 39.9168;
+    cell_leakage_power : 307.266;
+    leakage_power () {
+      value : 329.763;
+      when : "CLK&!D";
+    }
+    leakage_power () {
+      value : 284.769;
+      when : "CLK&D";
+    }
+    ff (IQ1, IQN1) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00213871;
+      internal_power () {
+        rise_power (scalar) { values ("0.00717722"); }
+        fall_power (scalar) { values ("0.00998298"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      capacitance : 0.00567875;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0046875, -0.0804687", \
+            "0.139844, 0.0695313" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.034375, -0.0203125", \
+            "0.164063, 0.109375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.0179687, 0.0367188", \
+            "-0.139063, -0.0929688" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0476563, 0.125781", \
+            "-0.04375, -0.0140625" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.19122, 0.2088, 0.25276", \
+            "0.22819, 0.24578, 0.28974", \
+            "0.330307, 0.347787, 0.391807" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.0346, 0.0474, 0.08846", \
+            "0.0346, 0.04732, 0.0885", \
+            "0.03374, 0.04727, 0.08838" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.17156, 0.1907, 0.23665", \
+            "0.20802, 0.22714, 0.27309", \
+            "0.309707, 0.328787, 0.374647" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.03771, 0.05141, 0.08723", \
+            "0.03768, 0.05134, 0.08722", \
+            "0.03813, 0.05125, 0.08737" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.020576, 0.020601, 0.0207436", \
+            "0.0205074, 0.0205314, 0.0206748", \
+            "0.034837, 0.0348978, 0.0350549" \
+          );
+        }
+        fall_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.0195224, 0.0195792, 0.0198756", \
+            "0.0193727, 0.0194293, 0.0197251", \
+            "0.048761, 0.0487979, 0.0490279" \
+          );
+        }
+      }
+    }
+  }
   cell (irqsync_fill_1) {
     area : 1.8144;
     cell_leakage_power : 0;

@@ -106,9 +106,9 @@ def _tables(cell, corner, ex) -> dict:
         for kind, (i, sa), (j, sc) in product(("recovery", "removal"), enumerate(cs), enumerate(cs)):
             f[(kind, i, j)] = (_done(dt[kind][i][j]) if dt else
                                ex.submit(M.recovery_removal, cell, corner, kind, sc, sa, CONSTR_TOL))
+        f["cap_async"] = ex.submit(M.async_cap, cell, corner)
     if dt:
         f["constraints_from"] = _done(constraint_donor(cell))
-        f["cap_async"] = ex.submit(M.async_cap, cell, corner)
     return f
 
 

@@ -1,0 +1,191 @@
+library (irqsync_dff_x2__typ_1p20V_25C) {
+  comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : typ_1p20V_25C;
+  default_max_transition : 0.4;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4");
+    index_2 ("0.001, 0.005, 0.02");
+  }
+  power_lut_template (power_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4");
+    index_2 ("0.001, 0.005, 0.02");
+  }
+  lu_table_template (constraint_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  cell (irqsync_dff_x2) {
+    /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
+    area : 39.9168;
+    cell_leakage_power : 307.266;
+    leakage_power () {
+      value : 329.763;
+      when : "CLK&!D";
+    }
+    leakage_power () {
+      value : 284.769;
+      when : "CLK&D";
+    }
+    ff (IQ1, IQN1) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00213871;
+      internal_power () {
+        rise_power (scalar) { values ("0.00717722"); }
+        fall_power (scalar) { values ("0.00998298"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      capacitance : 0.00567875;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0046875, -0.0804687", \
+            "0.139844, 0.0695313" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.034375, -0.0203125", \
+            "0.164063, 0.109375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.0179687, 0.0367188", \
+            "-0.139063, -0.0929688" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0476563, 0.125781", \
+            "-0.04375, -0.0140625" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.19122, 0.2088, 0.25276", \
+            "0.22819, 0.24578, 0.28974", \
+            "0.330307, 0.347787, 0.391807" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.0346, 0.0474, 0.08846", \
+            "0.0346, 0.04732, 0.0885", \
+            "0.03374, 0.04727, 0.08838" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.17156, 0.1907, 0.23665", \
+            "0.20802, 0.22714, 0.27309", \
+            "0.309707, 0.328787, 0.374647" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.03771, 0.05141, 0.08723", \
+            "0.03768, 0.05134, 0.08722", \
+            "0.03813, 0.05125, 0.08737" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.020576, 0.020601, 0.0207436", \
+            "0.0205074, 0.0205314, 0.0206748", \
+            "0.034837, 0.0348978, 0.0350549" \
+          );
+        }
+        fall_power (power_3x3) {
+          index_1 ("0.02, 0.1, 0.4");
+          index_2 ("0.001, 0.005, 0.02");
+          values ( \
+            "0.0195224, 0.0195792, 0.0198756", \
+            "0.0193727, 0.0194293, 0.0197251", \
+            "0.048761, 0.0487979, 0.0490279" \
+          );
+        }
+      }
+    }
+  }
+}

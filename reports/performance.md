@@ -36,6 +36,7 @@ python -m irqsync.verify.pex
 python -m irqsync.char --corner typ --corner slow --corner fast --cells irqsync_dff_x1 --no-ref --quick   # Liberty tables
 python -m irqsync.char --no-tables --corner typ --corner slow --cells irqsync_dff_x1 --tau-edges rise   # figures, ours + kit flop
 python -m irqsync.views.liberty irqsync_dff_x1; python -m irqsync.char.report
+python -m irqsync.char --corner typ --corner slow --corner fast --cells irqsync_dff_x2 --no-ref --quick   # dff_x2 tables (constraints from dff_x1)
 ```
 
 ## Against the design targets (extracted netlists)
@@ -52,6 +53,7 @@ Notes:
 - Max toggle misses 1.25x: ours 1.007x (typ) and 1.031x (slow); not redesigned this session (see the previous session's suggestions in git history of this file).
 - Setup (10 % push-out) of the kit flop is 184 ps typ / 313 ps slow in this bench, ours 4 / 34 ps (rise / fall); this, not tau alone, makes most of the kit flop's short MTBF here (t_r = T - t_setup).
 - Fast corner: the Liberty tables of irqsync_dff_x1 ran; tau / max toggle / the kit flop were not run at fast (time).
+- Liberty this session: irqsync_dff_x1 and irqsync_dff_x2 at typ/slow/fast. The synchronisers, reset synchronisers and pulse cells are not characterised yet: their first run (sync2r_x1, rstsync2_l, 09:07-09:50 UTC) was lost to a bug (cap_async only requested for x2 cells; fixed) — see the session report.
 
 ### typ (1.20 V, 25 °C)
 
@@ -79,6 +81,13 @@ Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
 | irqsync_dff_x1 | 38.10 | 222.5 / 191.6 | 3.9 / 34.4 | -18.0 / 47.7 | –: – / – / – | 17.16 / 40.95 | 267 |
+| irqsync_dff_x2 | 39.92 | 222.9 / 204.6 | 5.5 / 33.6 | -18.0 / 47.7 | –: – / – / – | 17.16 / 43.75 | 307 |
+
+Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 5.5 / 33.6 | 4.7 / 34.4 |
 
 ### slow (1.08 V, 125 °C)
 
@@ -106,6 +115,13 @@ Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
 | irqsync_dff_x1 | 38.10 | 346.5 / 296.3 | -3.9 / 50.0 | -21.9 / 74.2 | –: – / – / – | 13.64 / 32.44 | 1616 |
+| irqsync_dff_x2 | 39.92 | 348.2 / 315.1 | -3.1 / 49.2 | -21.9 / 74.2 | –: – / – / – | 13.64 / 34.55 | 1814 |
+
+Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | -3.1 / 49.2 | -3.9 / 50.0 |
 
 _fast: not characterised yet._
 
@@ -114,3 +130,10 @@ Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
 | irqsync_dff_x1 | 38.10 | 153.1 / 131.6 | 4.7 / 26.6 | -15.6 / 31.3 | –: – / – / – | 21.29 / 51.81 | 445 |
+| irqsync_dff_x2 | 39.92 | 153.5 / 139.7 | 5.5 / 25.8 | -15.6 / 31.3 | –: – / – / – | 21.32 / 55.85 | 517 |
+
+Check of the x2 constraints taken from x1 at fast (setup at 50 ps slews):
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 5.5 / 25.8 | 4.7 / 26.6 |
