@@ -49,7 +49,7 @@ Every cell lives in `cells/<name>/`: the hand-written CDL `<name>.cdl`, and the 
 from the layout — `<name>.lef`, `<name>.v` (behavioural model with `specify`), `<name>__<corner>.lib`
 where characterised, and the one-page datasheet `<name>.md`. The generator is in `irqsync/cells/`
 (`physical.py` tap/tie/fill, `flop.py` the flop stage, `sync.py` the synchroniser chains, `special.py`
-reset synchronisers, toggle synchroniser, edge detector); `reports/cells.md` lists each cell's width,
+reset synchronisers, `pulse.py` toggle synchroniser and edge detector); `reports/cells.md` lists each cell's width,
 area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.
 
 | family | cells | circuit |
@@ -57,7 +57,7 @@ area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.
 | flop | `irqsync_dff_x1`, `_x2` | unclocked cross-coupled master pair written differentially by two transmission gates; slave and output inverter |
 | synchroniser | `irqsync_sync2r/3r/2s/3s_x1/_x2` | one shared clock generator (cn = NOR(CLK, rst)) and 2 or 3 flop stages; asynchronous reset/set by one NMOS per stage on a master node while the generator holds every master closed, so no device sits in the pair's loop |
 | reset synchroniser | `irqsync_rstsync2/3_l`, `_h` | asynchronous assert, release on the 2nd/3rd CLK edge |
-| pulse | `irqsync_togglesync`, `irqsync_redge` | 3-stage chain with an XOR / NOR output stage |
+| pulse | `irqsync_togglesync`, `irqsync_redge` | 3-stage chain; output gate left of stage 3: togglesync P = XOR(q2, q3) as a TG mux with local inverters, redge P = NOR2(!q2, q3) |
 | physical | `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`, `irqsync_fill_1/2/4/8` | ties under the rails in every cell, so taps are for row ends |
 
 Layout is drawn by `irqsync/layout/rowplan.py`: a cell is a plan of diffusion columns and gate columns
