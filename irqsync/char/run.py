@@ -143,7 +143,8 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
            "clkq_rise": r.get("cq1", nan)["cq"], "clkq_fall": r.get("cq0", nan)["cq"],
            "tran_rise": r.get("cq1", nan)["tr"], "tran_fall": r.get("cq0", nan)["tr"],
            **{k: r[k] for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") if k in r},
-           "energy_static": r["static"]["e_per_clock"], "energy_toggling": r["toggling"]["e_per_clock"],
+           "energy_static": r["static"]["e_per_clock"],
+           "energy_toggling": r["toggling"]["e_per_clock"] if cell.data else None,
            "e_clk_rise": r["static"]["e_clk_rise"], "e_clk_fall": r["static"]["e_clk_fall"],
            "leakage": r["static"]["leakage"], "leakage_states": r["static"]["leak"],
            "cap_clk": r["static"]["cap_clk"], "cap_d": r["toggling"]["cap_d"] if cell.data else None}
