@@ -74,7 +74,6 @@ def clocked_libs() -> list[Path]:
     return [p for p in LIBS if p.name.split("__")[0] in flop_cells()]
 
 
-@pytest.mark.xfail(strict=True, reason="only irqsync_dff_x1/_x2 (3 corners) and irqsync_rstsync2_l (typ) are characterised; the synchronisers, reset synchronisers and pulse cells need `python -m irqsync.char --quick --no-ref` (about 45 min per 3 cells x 3 corners on 3 loaded cores)")
 def test_every_clocked_cell_has_a_liberty_at_every_corner():
     missing = [f"{c} {k}" for c in flop_cells() for k in CORNERS
                if not (ROOT / "cells" / c / f"{c}__{LIB_CORNER[k]}.lib").exists()]

@@ -52,9 +52,9 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
   }
   cell (irqsync_dff_x1) {
     area : 38.1024;
-    cell_leakage_power : 1615.67;
+    cell_leakage_power : 1615.68;
     leakage_power () {
-      value : 1504.35;
+      value : 1504.36;
       when : "CLK&!D";
     }
     leakage_power () {
@@ -68,16 +68,16 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00187445;
+      capacitance : 0.00193302;
       internal_power () {
-        rise_power (scalar) { values ("0.00575614"); }
-        fall_power (scalar) { values ("0.00786"); }
+        rise_power (scalar) { values ("0.00575214"); }
+        fall_power (scalar) { values ("0.00788676"); }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00459751;
+      capacitance : 0.00463199;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;

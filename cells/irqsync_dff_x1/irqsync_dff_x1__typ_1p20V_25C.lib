@@ -52,13 +52,13 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
   }
   cell (irqsync_dff_x1) {
     area : 38.1024;
-    cell_leakage_power : 267.433;
+    cell_leakage_power : 267.436;
     leakage_power () {
-      value : 275.414;
+      value : 275.418;
       when : "CLK&!D";
     }
     leakage_power () {
-      value : 259.452;
+      value : 259.453;
       when : "CLK&D";
     }
     ff (IQ1, IQN1) {
@@ -68,16 +68,16 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00209438;
+      capacitance : 0.00215295;
       internal_power () {
-        rise_power (scalar) { values ("0.0071806"); }
-        fall_power (scalar) { values ("0.0099527"); }
+        rise_power (scalar) { values ("0.00717547"); }
+        fall_power (scalar) { values ("0.00998569"); }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00566636;
+      capacitance : 0.00569364;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;

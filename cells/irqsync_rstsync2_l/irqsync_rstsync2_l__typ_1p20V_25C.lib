@@ -83,7 +83,7 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.364453" \
+            "0.363574" \
           );
         }
       }

@@ -33,7 +33,7 @@ library (irqsync_tiehi__fast_1p32V_m40C) {
   default_operating_conditions : fast_1p32V_m40C;
   cell (irqsync_tiehi) {
     area : 5.4432;
-    cell_leakage_power : 26.9088;
+    cell_leakage_power : 26.9074;
     pin (L_HI) {
       direction : "output";
       function : "1";

@@ -33,7 +33,7 @@ library (irqsync_tiehi__slow_1p08V_125C) {
   default_operating_conditions : slow_1p08V_125C;
   cell (irqsync_tiehi) {
     area : 5.4432;
-    cell_leakage_power : 3.26907;
+    cell_leakage_power : 3.26617;
     pin (L_HI) {
       direction : "output";
       function : "1";

@@ -33,7 +33,7 @@ library (irqsync_tiehi__typ_1p20V_25C) {
   default_operating_conditions : typ_1p20V_25C;
   cell (irqsync_tiehi) {
     area : 5.4432;
-    cell_leakage_power : 9.85665;
+    cell_leakage_power : 9.86623;
     pin (L_HI) {
       direction : "output";
       function : "1";

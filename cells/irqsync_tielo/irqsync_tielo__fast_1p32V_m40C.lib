@@ -33,7 +33,7 @@ library (irqsync_tielo__fast_1p32V_m40C) {
   default_operating_conditions : fast_1p32V_m40C;
   cell (irqsync_tielo) {
     area : 5.4432;
-    cell_leakage_power : 65.1383;
+    cell_leakage_power : 65.1378;
     pin (L_LO) {
       direction : "output";
       function : "0";

@@ -33,7 +33,7 @@ library (irqsync_tielo__slow_1p08V_125C) {
   default_operating_conditions : slow_1p08V_125C;
   cell (irqsync_tielo) {
     area : 5.4432;
-    cell_leakage_power : 3.41871;
+    cell_leakage_power : 3.41845;
     pin (L_LO) {
       direction : "output";
       function : "0";

@@ -30,6 +30,9 @@ AFTER_LONG = {"typ": 1.5e-9, "slow": 2.5e-9, "fast": 1.2e-9}   # simulated time 
 # ... in the capture / recovery runs: the slowest clock-to-Q in the tables (0.4 ns slew, 20 fF) plus
 # its transition fit with room; clear arcs, tau brackets and leakage keep AFTER_LONG
 AFTER = {"typ": 1.0e-9, "slow": 1.6e-9, "fast": 0.8e-9}
+# an async release this long before the edge: the reset synchronisers' release passes the clock
+# generator (inverter, NOR2) first, and at slow rstsync2_l still missed edge 1 at -0.5 ns (-0.8 ns: caught)
+RELEASE_SPAN = 1.2e-9
 SEARCH_MARGIN = 0.15e-9     # a search run ends this long after its clock-to-Q limit
 AFTER_META = {"typ": 3.0e-9, "slow": 4.5e-9, "fast": 2.5e-9}   # ... in the tau runs
 F_CLK, F_DATA = 500e6, 100e6                                    # MTBF conditions
@@ -195,8 +198,8 @@ def recovery_removal(cell, corner, kind, slew_clk=SLEW, slew_a=SLEW, tol=1e-12) 
     if kind == "recovery":
         limit = PUSH_OUT * run(-SETTLED)[1]
         short = limit + SEARCH_MARGIN
-        return search(lambda s: (lambda c, q: c and q <= limit)(*run(-s, short)), -0.3e-9, 0.6e-9, tol, k=1)[1]
-    return search(lambda h: not run(h)[0], -0.5e-9, 0.5e-9, tol, k=1)[1]
+        return search(lambda s: (lambda c, q: c and q <= limit)(*run(-s, short)), -0.3e-9, RELEASE_SPAN, tol, k=1)[1]
+    return search(lambda h: not run(h)[0], -RELEASE_SPAN, 0.5e-9, tol, k=1)[1]
 
 
 def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD) -> dict:

@@ -29,16 +29,16 @@ From `irqsync_dff_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1p
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00209438 | - |
-| D | input | 0.00566636 | - |
+| CLK | input | 0.00215295 | - |
+| D | input | 0.00569364 | - |
 | Q | output | - | IQ1 |
 
-Leakage (cell_leakage_power): 267.433.
+Leakage (cell_leakage_power): 267.436.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0071806 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0099527 |
+|  -> CLK | internal_power | rise_power | - | - | 0.00717547 |
+|  -> CLK | internal_power | fall_power | - | - | 0.00998569 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0046875, -0.0804687 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.034375, -0.0203125 |
 | CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.0179687, 0.0367188 |
@@ -67,10 +67,22 @@ From `reports/performance.md`:
 |---|---|---|---|---|---|---|---|
 | irqsync_dff_x1 | 38.10 | 222.5 / 191.6 | 3.9 / 34.4 | -18.0 / 47.7 | –: – / – / – | 17.16 / 40.95 | 267 |
 
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 5.5 / 33.6 | 4.7 / 34.4 |
+
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
 | irqsync_dff_x1 | 38.10 | 346.5 / 296.3 | -3.9 / 50.0 | -21.9 / 74.2 | –: – / – / – | 13.64 / 32.44 | 1616 |
 
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | -3.1 / 49.2 | -3.9 / 50.0 |
+
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
 | irqsync_dff_x1 | 38.10 | 153.1 / 131.6 | 4.7 / 26.6 | -15.6 / 31.3 | –: – / – / – | 21.29 / 51.81 | 445 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 5.5 / 25.8 | 4.7 / 26.6 |

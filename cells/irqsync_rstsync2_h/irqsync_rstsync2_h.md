@@ -6,9 +6,9 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| RST_SYNC | OUTPUT | SIGNAL | output | (0.335, 1.160) - (0.825, 2.790) |
-| CLK | INPUT | SIGNAL | input | (18.560, 1.600) - (19.060, 1.780) |
-| RST | INPUT | SIGNAL | input | (19.070, 2.370) - (19.570, 2.670) |
+| RST_SYNC | OUTPUT | SIGNAL | output | (0.135, 1.160) - (0.370, 2.790) |
+| CLK | INPUT | SIGNAL | input | (18.130, 1.535) - (18.630, 1.825) |
+| RST | INPUT | SIGNAL | input | (18.640, 1.955) - (19.065, 2.670) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (21.120, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (21.120, 1.420) |
 
@@ -27,8 +27,43 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_rstsync2_h/irqsync_rstsync2_h__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_rstsync2_h__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.0026791 | - |
+| RST | input | 0.00751865 | - |
+| RST_SYNC | output | - | IQ2 |
+
+Leakage (cell_leakage_power): 5137.14.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.015318 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0203796 |
+| CLK -> RST | recovery_rising | fall_constraint | 0.05 | 0.05 | 0.283008 |
+| CLK -> RST | removal_rising | fall_constraint | 0.05 | 0.05 | -0.281934 |
+| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17333, 0.2004, 0.26647 |
+| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03291, 0.05449, 0.11819 |
+| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.22297, 0.24941, 0.31711 |
+| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03873, 0.05711, 0.1354 |
+| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0248574, 0.0250042, 0.0251795 |
+| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0853288, 0.0852697, 0.0852995 |
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync2_h | 79.83 | – / 214.6 | – / – | – / – | RST: 223.0 / 283.0 / -281.9 | 35.70 / – | 5137 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync2_h | 79.83 | – / 332.8 | – / – | – / – | RST: 410.9 / 435.4 / -433.0 | 28.19 / – | 6898 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync2_h | 79.83 | – / 147.9 | – / – | – / – | RST: 150.7 / 190.7 / -189.0 | 47.72 / – | 5508 |

@@ -27,8 +27,39 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_rstsync2_l/irqsync_rstsync2_l__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_rstsync2_l__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00269093 | - |
+| RST_B | input | 0.00212344 | - |
+| RST_SYNC_B | output | - | IQ2 |
+
+Leakage (cell_leakage_power): 5102.45.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.0151937 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0200273 |
+| CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.363574 |
+| CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.363281 |
+| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20098, 0.22692, 0.29675 |
+| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03298, 0.05549, 0.13737 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.37928, 0.40723, 0.47382 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03647, 0.05718, 0.119 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0255367, 0.0256109, 0.0257639 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.106728, 0.106781, 0.106952 |
 
 ## Metastability (tau, MTBF)
 
 Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync2_l | 79.83 | 241.2 / – | – / – | – / – | RST_B: 379.3 / 364.5 / -363.3 | 35.22 / – | 5102 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync2_l | 79.83 | 167.1 / – | – / – | – / – | RST_B: 249.6 / 246.7 / -244.1 | 47.41 / – | 5471 |

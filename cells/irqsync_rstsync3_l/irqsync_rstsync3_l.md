@@ -6,9 +6,9 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| RST_SYNC_B | OUTPUT | SIGNAL | output | (-0.145, 1.160) - (0.345, 2.790) |
-| CLK | INPUT | SIGNAL | input | (26.590, 1.600) - (27.090, 1.780) |
-| RST_B | INPUT | SIGNAL | input | (25.570, 1.600) - (26.070, 1.780) |
+| RST_SYNC_B | OUTPUT | SIGNAL | output | (0.135, 1.160) - (0.345, 2.790) |
+| CLK | INPUT | SIGNAL | input | (26.725, 1.535) - (27.225, 1.825) |
+| RST_B | INPUT | SIGNAL | input | (25.570, 1.535) - (26.205, 1.825) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (29.280, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (29.280, 1.420) |
 
@@ -27,8 +27,43 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_rstsync3_l/irqsync_rstsync3_l__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_rstsync3_l__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00264861 | - |
+| RST_B | input | 0.00203821 | - |
+| RST_SYNC_B | output | - | IQ3 |
+
+Leakage (cell_leakage_power): 5384.36.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.0210313 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0253525 |
+| CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.45 |
+| CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.447949 |
+| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.23738, 0.26376, 0.33374 |
+| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03405, 0.05648, 0.13751 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.41787, 0.44594, 0.51245 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03683, 0.05724, 0.11899 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0315194, 0.0315662, 0.0316819 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.167558, 0.167608, 0.167765 |
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync3_l | 110.68 | 278.0 / – | – / – | – / – | RST_B: 417.9 / 450.0 / -447.9 | 46.38 / – | 5384 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync3_l | 110.68 | 431.2 / – | – / – | – / – | RST_B: 714.4 / 694.6 / -692.0 | 42.62 / – | 9090 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync3_l | 110.68 | 191.1 / – | – / – | – / – | RST_B: 274.3 / 303.5 / -301.9 | 77.96 / – | 5953 |

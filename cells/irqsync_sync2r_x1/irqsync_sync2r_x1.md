@@ -27,8 +27,63 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_sync2r_x1/irqsync_sync2r_x1__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_sync2r_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00269126 | - |
+| D | input | 0.00452822 | - |
+| RESET_B | input | 0.0021357 | - |
+| Q | output | - | IQ2 |
+
+Leakage (cell_leakage_power): 5088.46.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.0152837 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0198127 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.0078125 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.01875 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0125 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.021875 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.316992 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.316406 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20032, 0.22627, 0.29608 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03268, 0.0555, 0.13738 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17258, 0.19966, 0.26562 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03287, 0.05456, 0.11807 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.37576, 0.40373, 0.4703 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03639, 0.0569, 0.11887 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0256765, 0.0257368, 0.0258592 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0248023, 0.0249216, 0.0250946 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.105451, 0.105509, 0.105683 |
 
 ## Metastability (tau, MTBF)
 
 Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | 76.20 | 240.6 / 213.9 | -7.8 / 18.8 | -12.5 / 21.9 | RESET_B: 375.8 / 317.0 / -316.4 | 36.40 / 106.88 | 5088 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2r_x2 | irqsync_sync2r_x1 | -8.6 / 18.8 | -7.8 / 18.8 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | 76.20 | 374.3 / 331.6 | -23.4 / 26.6 | -17.2 / 43.8 | RESET_B: 646.4 / 494.5 / -492.2 | 27.71 / 82.23 | 7231 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2r_x2 | irqsync_sync2r_x1 | -24.2 / 25.8 | -23.4 / 26.6 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | 76.20 | 166.7 / 147.4 | -4.7 / 14.1 | -10.9 / 14.1 | RESET_B: 247.3 / 213.3 / -210.9 | 47.14 / 139.00 | 5403 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2r_x2 | irqsync_sync2r_x1 | -4.7 / 14.1 | -4.7 / 14.1 |

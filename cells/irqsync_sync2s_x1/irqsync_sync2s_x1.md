@@ -6,10 +6,10 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | OUTPUT | SIGNAL | output | (-0.145, 1.160) - (0.345, 2.790) |
-| CLK | INPUT | SIGNAL | input | (18.100, 1.600) - (18.600, 1.780) |
-| D | INPUT | SIGNAL | input | (12.845, 1.160) - (13.785, 2.790) |
-| SET_B | INPUT | SIGNAL | input | (17.080, 1.600) - (17.580, 1.780) |
+| Q | OUTPUT | SIGNAL | output | (0.135, 1.160) - (0.385, 2.790) |
+| CLK | INPUT | SIGNAL | input | (18.145, 1.535) - (18.645, 1.825) |
+| D | INPUT | SIGNAL | input | (12.890, 1.160) - (13.730, 2.790) |
+| SET_B | INPUT | SIGNAL | input | (17.125, 1.535) - (17.625, 1.825) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (21.120, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (21.120, 1.420) |
 
@@ -27,8 +27,63 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_sync2s_x1/irqsync_sync2s_x1__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_sync2s_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00266463 | - |
+| D | input | 0.00451863 | - |
+| SET_B | input | 0.00217279 | - |
+| Q | output | - | IQ2 |
+
+Leakage (cell_leakage_power): 5089.28.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.0153517 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0198358 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.009375 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0203125 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0140625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.021875 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.308203 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306641 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20063, 0.2266, 0.29652 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03272, 0.0556, 0.13753 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17251, 0.19958, 0.26563 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03286, 0.05458, 0.11823 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.31681, 0.34341, 0.41108 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03964, 0.05752, 0.13555 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0257441, 0.0258044, 0.0259271 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0248608, 0.0249806, 0.0251537 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.103856, 0.103783, 0.103783 |
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x1 | 79.83 | 240.9 / 213.7 | -9.4 / 20.3 | -14.1 / 21.9 | SET_B: 316.8 / 308.2 / -306.6 | 36.49 / 107.34 | 5089 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -9.4 / 19.5 | -9.4 / 20.3 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x1 | 79.83 | 374.7 / 331.4 | -23.4 / 28.1 | -18.8 / 43.8 | SET_B: 557.9 / 480.5 / -478.5 | 29.60 / 86.14 | 7232 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -24.2 / 28.1 | -23.4 / 28.1 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x1 | 79.83 | 166.9 / 147.4 | -4.7 / 15.6 | -10.9 / 14.1 | SET_B: 210.1 / 209.8 / -207.0 | 45.60 / 139.53 | 5404 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -4.7 / 14.8 | -4.7 / 15.6 |

@@ -6,10 +6,10 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | OUTPUT | SIGNAL | output | (0.365, 1.160) - (1.065, 2.790) |
-| CLK | INPUT | SIGNAL | input | (18.795, 1.600) - (19.295, 1.780) |
-| D | INPUT | SIGNAL | input | (13.540, 1.160) - (14.505, 2.790) |
-| SET_B | INPUT | SIGNAL | input | (17.775, 1.600) - (18.275, 1.780) |
+| Q | OUTPUT | SIGNAL | output | (0.365, 1.160) - (1.035, 2.790) |
+| CLK | INPUT | SIGNAL | input | (18.795, 1.535) - (19.295, 1.825) |
+| D | INPUT | SIGNAL | input | (13.540, 1.160) - (14.380, 2.790) |
+| SET_B | INPUT | SIGNAL | input | (17.775, 1.535) - (18.275, 1.825) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (21.600, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (21.600, 1.420) |
 
@@ -27,8 +27,63 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_sync2s_x2/irqsync_sync2s_x2__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_sync2s_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00267005 | - |
+| D | input | 0.00450741 | - |
+| SET_B | input | 0.00215332 | - |
+| Q | output | - | IQ2 |
+
+Leakage (cell_leakage_power): 5129.16.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.0153516 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0198285 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.009375 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0203125 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0140625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.021875 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.308203 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306641 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.21011, 0.22764, 0.27163 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03432, 0.04723, 0.08835 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19394, 0.21313, 0.25932 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03846, 0.05157, 0.08772 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.33347, 0.35075, 0.39224 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03815, 0.0489, 0.08574 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0285214, 0.0285426, 0.0287183 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0276532, 0.0276926, 0.0279576 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.108096, 0.107946, 0.107836 |
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x2 | 81.65 | 241.9 / 227.3 | -9.4 / 19.5 | -14.1 / 21.9 | SET_B: 333.5 / 308.2 / -306.6 | 38.39 / 112.55 | 5129 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -9.4 / 19.5 | -9.4 / 20.3 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x2 | 81.65 | 377.3 / 351.1 | -24.2 / 28.1 | -18.8 / 43.8 | SET_B: 586.3 / 480.5 / -478.5 | 29.86 / 88.27 | 7430 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -24.2 / 28.1 | -23.4 / 28.1 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x2 | 81.65 | 167.6 / 155.9 | -4.7 / 14.8 | -10.9 / 14.1 | SET_B: 222.5 / 209.8 / -207.0 | 46.09 / 143.54 | 5476 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -4.7 / 14.8 | -4.7 / 15.6 |

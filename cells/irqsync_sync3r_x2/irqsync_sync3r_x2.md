@@ -7,9 +7,9 @@
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
 | Q | OUTPUT | SIGNAL | output | (0.180, 1.160) - (0.850, 2.790) |
-| CLK | INPUT | SIGNAL | input | (26.080, 1.600) - (26.580, 1.780) |
-| D | INPUT | SIGNAL | input | (21.180, 1.160) - (22.185, 2.790) |
-| RESET_B | INPUT | SIGNAL | input | (25.060, 1.600) - (25.560, 1.780) |
+| CLK | INPUT | SIGNAL | input | (26.080, 1.535) - (26.580, 1.825) |
+| D | INPUT | SIGNAL | input | (21.180, 1.160) - (22.020, 2.790) |
+| RESET_B | INPUT | SIGNAL | input | (25.060, 1.535) - (25.560, 1.825) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (28.800, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (28.800, 1.420) |
 
@@ -27,8 +27,63 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_sync3r_x2/irqsync_sync3r_x2__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_sync3r_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00262513 | - |
+| D | input | 0.00447804 | - |
+| RESET_B | input | 0.00203356 | - |
+| Q | output | - | IQ3 |
+
+Leakage (cell_leakage_power): 5414.29.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.0281896 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0251858 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.40166 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.24615, 0.26399, 0.3081 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03546, 0.04785, 0.08885 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.21229, 0.2311, 0.27665 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0371, 0.05068, 0.08668 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.43257, 0.45189, 0.49794 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03971, 0.05309, 0.08838 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0344258, 0.0344231, 0.034542 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0332563, 0.0332771, 0.0335537 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.169679, 0.169621, 0.16976 |
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3r_x2 | 108.86 | 278.3 / 245.4 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 432.6 / 401.7 / -401.5 | 56.09 / 165.06 | 5414 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -25.0 / 10.9 | -25.0 / 10.9 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3r_x2 | 108.86 | 432.3 / 379.5 | -46.9 / 16.4 | -6.2 / 68.8 | RESET_B: 737.9 / 630.2 / -628.9 | 39.80 / 119.53 | 8853 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -46.9 / 16.4 | -46.9 / 17.2 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3r_x2 | 108.86 | 191.3 / 168.2 | -15.6 / 8.6 | -3.1 / 25.0 | RESET_B: 284.5 / 268.4 / -267.0 | 67.91 / 226.59 | 5959 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -15.6 / 8.6 | -15.6 / 9.4 |

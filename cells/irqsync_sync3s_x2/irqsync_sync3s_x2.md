@@ -6,10 +6,10 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | OUTPUT | SIGNAL | output | (0.230, 1.160) - (0.900, 2.790) |
-| CLK | INPUT | SIGNAL | input | (27.195, 1.600) - (27.695, 1.780) |
-| D | INPUT | SIGNAL | input | (21.940, 1.160) - (22.905, 2.790) |
-| SET_B | INPUT | SIGNAL | input | (26.175, 1.600) - (26.675, 1.780) |
+| Q | OUTPUT | SIGNAL | output | (0.245, 1.160) - (0.915, 2.790) |
+| CLK | INPUT | SIGNAL | input | (27.210, 1.535) - (27.710, 1.825) |
+| D | INPUT | SIGNAL | input | (21.955, 1.160) - (22.795, 2.790) |
+| SET_B | INPUT | SIGNAL | input | (26.190, 1.535) - (26.690, 1.825) |
 | VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (29.760, 4.000) |
 | VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (29.760, 1.420) |
 
@@ -27,8 +27,63 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_sync3s_x2/irqsync_sync3s_x2__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_sync3s_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00264799 | - |
+| D | input | 0.00448864 | - |
+| SET_B | input | 0.00205995 | - |
+| Q | output | - | IQ3 |
+
+Leakage (cell_leakage_power): 5415.41.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.0274637 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0252583 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0125 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.00625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.382617 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.379883 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.24669, 0.26453, 0.30869 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03546, 0.04789, 0.08897 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.21229, 0.23105, 0.27664 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03705, 0.05066, 0.08679 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.36969, 0.38703, 0.42857 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0391, 0.04885, 0.08592 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0345586, 0.0345569, 0.0346748 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0333072, 0.0333314, 0.0336122 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.167066, 0.166915, 0.166764 |
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3s_x2 | 112.49 | 278.8 / 245.3 | -25.8 / 12.5 | -6.2 / 39.1 | SET_B: 369.7 / 382.6 / -379.9 | 54.24 / 177.90 | 5415 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -25.8 / 12.5 | -25.0 / 12.5 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3s_x2 | 112.49 | 433.1 / 379.4 | -47.7 / 18.8 | -9.4 / 68.8 | SET_B: 643.7 / 597.9 / -597.4 | 44.31 / 135.19 | 8854 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -47.7 / 18.8 | -46.9 / 18.8 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3s_x2 | 112.49 | 191.6 / 168.2 | -16.4 / 9.4 | -4.7 / 25.0 | SET_B: 245.6 / 256.6 / -255.4 | 70.45 / 231.98 | 5960 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -16.4 / 9.4 | -15.6 / 9.4 |

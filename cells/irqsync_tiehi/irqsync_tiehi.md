@@ -27,7 +27,7 @@ From `irqsync_tiehi__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW
 |---|---|---|---|
 | L_HI | output | - | 1 |
 
-Leakage (cell_leakage_power): 9.85665.
+Leakage (cell_leakage_power): 9.86623.
 
 ## Metastability (tau, MTBF)
 

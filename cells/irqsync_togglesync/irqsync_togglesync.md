@@ -27,8 +27,51 @@
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
-Not yet characterised: no `cells/irqsync_togglesync/irqsync_togglesync__typ_1p20V_25C.lib` (timing and power come from it).
+From `irqsync_togglesync__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
+
+| pin | direction | capacitance | function |
+|---|---|---|---|
+| CLK | input | 0.00264784 | - |
+| T | input | 0.00450659 | - |
+| RESET_B | input | 0.00204898 | - |
+| P | output | - | (IQ2^IQ3) |
+
+Leakage (cell_leakage_power): 5533.38.
+
+| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
+|---|---|---|---|---|---|
+|  -> CLK | internal_power | rise_power | - | - | 0.031375 |
+|  -> CLK | internal_power | fall_power | - | - | 0.0253316 |
+| CLK -> T | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
+| CLK -> T | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
+| CLK -> T | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
+| CLK -> T | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.403125 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
+| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.42234, 0.44565, 0.51189 |
+| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03213, 0.05298, 0.13552 |
+| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.37346, 0.39655, 0.45763 |
+| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03095, 0.04995, 0.1147 |
+| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.60895, 0.63283, 0.69395 |
+| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03359, 0.05198, 0.11499 |
+| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0475999, 0.0476626, 0.0478044 |
+| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0425297, 0.0426395, 0.0427928 |
+| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.128269, 0.128356, 0.128904 |
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_togglesync | 123.38 | 460.0 / 410.9 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 609.0 / 403.1 / -401.5 | 56.32 / 187.05 | 5533 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_togglesync | 123.38 | 728.1 / 645.8 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 1022.3 / 631.6 / -630.6 | 36.65 / 125.34 | 9521 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_togglesync | 123.38 | 309.6 / 277.2 | -15.6 / 7.8 | -3.1 / 25.0 | RESET_B: 397.2 / 269.8 / -267.0 | 58.22 / 216.04 | 6133 |
