@@ -45,7 +45,7 @@ xor: cells
 	@$(PY) -m irqsync.verify.xor
 
 test: cells
-	@$(PY) -m pytest -n $(NPROC) -q tests
+	@$(PY) -m pytest -n $(NPROC) --dist loadgroup -q tests
 
 clean:
 	rm -rf build

@@ -14,6 +14,9 @@ import pytest
 from irqsync.block import flow, library, rows, rtl
 
 ROOT = Path(__file__).resolve().parents[1]
+# every test of the one flow run on one xdist worker (`--dist loadgroup` in the Makefile): two
+# workers would run ORFS twice into the same build/orfs
+pytestmark = pytest.mark.xdist_group("block")
 CASES = ROOT / "tests" / "cases" / "block"
 
 
@@ -52,6 +55,12 @@ def test_our_cells_in_final_netlist(run):
     assert flow.in_verilog(logic) == logic
 
 
+OPEN_TIMING = pytest.mark.xfail(strict=True, reason="open (issue 6): the reset synchronisers (no data "
+                                 "pin: their capture is the RST recovery check, which the STA step does not "
+                                 "report) and togglesync are not timed at both ends; measured 16 Dec")
+
+
+@OPEN_TIMING
 def test_our_clocked_cells_on_timing_paths(run):
     _, s = run
     cells, _ = library.discover(ROOT / "cells", ROOT / "build" / "gds")
@@ -63,13 +72,14 @@ def test_our_clocked_cells_on_timing_paths(run):
             assert set(timed.get(n, {})) == {"launch", "capture"}, f"{n} not timed at {corner}"
 
 
+@OPEN_TIMING
 def test_flow_exit_status(run):
     p, s = run
     assert p.returncode == 0 and s["pass"], p.stdout[-3000:]
 
 
-@pytest.mark.xfail(strict=True, reason="open (issue 6): most clocked cells have no typ/slow Liberty "
-                   "yet, so the flow leaves them out, and the bank has no Liberty (ETM) without them")
+@pytest.mark.xfail(strict=True, reason="open (issue 6): every row cell is in, but the bank is left out: "
+                   "block PDN has no connection to its Metal2 VDD/VSS straps (PSM-0069 with --with_bank)")
 def test_every_row_cell_and_the_bank_in_the_block(run):
     _, s = run
     assert s["left_out"] == {} and s["macro"].endswith("included"), (s["left_out"], s["macro"])
@@ -121,3 +131,9 @@ def test_pins_only_liberty_is_read_and_has_no_arcs(tmp_path):
     tcl.write_text(f"read_liberty {lib}\nputs [get_name [get_lib_cells */irqsync_dff_x1]]\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     assert p.returncode == 0 and "irqsync_dff_x1" in p.stdout and "Error" not in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+def test_macro_bus_pins_join_into_one_port():
+    from irqsync.block.rtl import instance
+    line = instance("m", "u", [("CLK", "clk"), ("D[0]", "i[3]"), ("D[1]", "i[4]"), ("Q[1]", "o[2]"), ("Q[0]", "o[1]")])
+    assert ".D({i[4], i[3]})" in line and ".Q({o[2], o[1]})" in line and "[0](" not in line

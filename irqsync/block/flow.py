@@ -43,6 +43,11 @@ def results_dir() -> Path:
     return WORK / "results" / "ihp-sg13g2" / rtl.TOP / "base"
 
 
+# with the bank placed, ORFS stops at PSM-0069 "Check connectivity failed on VDD": pdn.tcl feeds the
+# Metal1 rails from the ring only and has no macro grid down to the bank's Metal2 VDD/VSS straps
+NO_BANK_PDN = "no PDN connection to its Metal2 VDD/VSS straps yet (ORFS: PSM-0069 on VDD); --with_bank"
+
+
 def macro_views() -> tuple[library.Cell | None, str]:
     """Build the 2-channel bank (helper module irqsync.macro) into build/block/macro; use it only
     if it has LEF, GDS, CDL and Liberty at typ and slow (<name>__<corner>.lib beside them)."""
@@ -207,6 +212,8 @@ def main(argv=None) -> int:
     ap.add_argument("--pins_only_liberty", action="store_true",
                     help="a cell without typ/slow Liberty goes in with a pins-only Liberty (no arcs): "
                          "checks placement, routing, DRC and LVS of every cell; the run never passes")
+    ap.add_argument("--with_bank", action="store_true",
+                    help=f"place {MACRO} too (fails today: the PDN does not reach its Metal2 straps)")
     a = ap.parse_args(argv)
     t_all = time.time()
     stood_in: list[str] = []
@@ -225,7 +232,7 @@ def main(argv=None) -> int:
         log(f"{n} left out: no {', '.join(lack)}")
     if not cells:
         raise SystemExit("no cell of ours has all its views")
-    macro, why = macro_views()
+    macro, why = macro_views() if a.with_bank else (None, f"{MACRO} left out: {NO_BANK_PDN}")
     log(why)
     if a.skip_orfs:      # sign off what the last ORFS run placed
         last = json.loads((BUILD / "placed.json").read_text())

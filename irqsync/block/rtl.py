@@ -28,8 +28,28 @@ def net_for(pin, data: str) -> str:
     return data
 
 
+BIT = re.compile(r"^(\w+)\[(\d+)\]$")
+
+
+def port_map(conns: list[tuple[str, str]]) -> list[tuple[str, str]]:
+    """LEF bus bits (`D[0]`, `D[1]` of a macro) joined into one port, MSB first: `.D({n1, n0})`."""
+    buses: dict[str, dict[int, str]] = {}
+    out = []
+    for p, n in conns:
+        m = BIT.match(p)
+        if not m:
+            out.append((p, n))
+            continue
+        if m[1] not in buses:
+            buses[m[1]] = {}
+            out.append((m[1], None))
+        buses[m[1]][int(m[2])] = n
+    return [(p, n if n is not None else "{" + ", ".join(v for _, v in sorted(buses[p].items(), reverse=True)) + "}")
+            for p, n in out]
+
+
 def instance(master: str, inst: str, conns: list[tuple[str, str]]) -> str:
-    body = ", ".join(f".{p}({n})" for p, n in conns)
+    body = ", ".join(f".{p}({n})" for p, n in port_map(conns))
     return f"  (* keep *) {master} {inst} ({body});"
 
 

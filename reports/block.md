@@ -14,6 +14,8 @@ Liberty and the SPEF, OpenROAD `write_cdl` (kit CDL + ours), the kit's KLayout L
 |---|---|---|---|---|---|---|---|---|---|
 | 2 | characterised | 8 | 76.5 | 198.9 | 10.0 | 105.0 | 0 | netlists match | yes |
 | 2 | pins-only for 15 | 23 | 241.6 | 390.1 | 12.5 | 128.2 | 0 | netlists match | NO |
+| 6 | characterised | 23 | - | 9.7 | - | - | - | - | NO |
+| 8 | characterised | 23 | 139.0 | 204.8 | 12.6 | 52.7 | 0 | netlists match | NO |
 
 A `pins-only` run (`--pins_only_liberty`) places every cell that has a LEF, giving those without
 typ/slow Liberty a Liberty of pins and area only: it checks placement, routing, DRC and LVS of
@@ -23,20 +25,19 @@ PDN (`irqsync/block/pdn.tcl`): Metal1 rails fed from the TopMetal1/TopMetal2 cor
 platform's TopMetal stripes drop a via stack on every rail they cross, and its Metal2 pad shorted
 the Metal2 clock lines our cells run beside their rails (pdngen ignores the cells' Metal2 OBS).
 
-Problems of the detailed (characterised, 2-core) run: none.
+Problems of the detailed (characterised, 8-core) run: not timed at both ends at typ and slow: irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l irqsync_togglesync.
 
-- Cells of ours: `irqsync_dff_x1`, `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`.
-- Macro: irqsync_bank_2x2l left out: no typ, slow in build/block/macro.
-- Left out (views missing): `irqsync_dff_x2` (no typ, slow); `irqsync_redge` (no typ, slow); `irqsync_rstsync2_h` (no typ, slow); `irqsync_rstsync2_l` (no typ, slow); `irqsync_rstsync3_h` (no typ, slow); `irqsync_rstsync3_l` (no typ, slow); `irqsync_sync2r_x1` (no typ, slow); `irqsync_sync2r_x2` (no typ, slow); `irqsync_sync2s_x1` (no typ, slow); `irqsync_sync2s_x2` (no typ, slow); `irqsync_sync3r_x1` (no typ, slow); `irqsync_sync3r_x2` (no typ, slow); `irqsync_sync3s_x1` (no typ, slow); `irqsync_sync3s_x2` (no typ, slow); `irqsync_togglesync` (no typ, slow).
+- Cells of ours: `irqsync_dff_x1`, `irqsync_dff_x2`, `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_redge`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync2r_x1`, `irqsync_sync2r_x2`, `irqsync_sync2s_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`, `irqsync_togglesync`.
+- Macro: irqsync_bank_2x2l left out: no PDN connection to its Metal2 VDD/VSS straps yet (ORFS: PSM-0069 on VDD); --with_bank.
 
 ## Block
 
-- Instances in `6_final.def`: 26 cells (8 ours, 18 kit), plus 645 kit fill cells.
-- Design area 457.0 um^2, utilisation 5.0 % of the 100 um core (ORFS `6_report.log`).
-- Worst setup slack at a 2.0 ns clock: typ 0.834 ns, slow 0.440 ns; worst hold slack: typ 0.198 ns, slow 0.316 ns.
-- Row abutment (`6_final.def`): 2 of 8 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_dff_x1` | -, `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_dfrbpq_1, `u_irqsync_tielo` | sg13g2_xor2_1.
+- Instances in `6_final.def`: 128 cells (23 ours, 105 kit), plus 477 kit fill cells.
+- Design area 3937.0 um^2, utilisation 42.0 % of the 100 um core (ORFS `6_report.log`).
+- Worst setup slack at a 2.0 ns clock: typ 0.370 ns, slow -0.288 ns; worst hold slack: typ 0.204 ns, slow 0.257 ns.
+- Row abutment (`6_final.def`): 13 of 23 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_dff_x1` | sg13g2_buf_1 sg13g2_dfrbpq_1, `u_irqsync_dff_x2` | sg13g2_dfrbpq_1, `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_redge` | sg13g2_xor2_1, `u_irqsync_rstsync2_h` | sg13g2_xor2_1, `u_irqsync_rstsync2_l` | -, `u_irqsync_rstsync3_h` | sg13g2_inv_1, `u_irqsync_rstsync3_l` | sg13g2_xor2_1, `u_irqsync_sync2r_x1` | -, `u_irqsync_sync2r_x2` | sg13g2_dfrbpq_1, `u_irqsync_sync2s_x1` | -, `u_irqsync_sync2s_x2` | sg13g2_xor2_1, `u_irqsync_sync3r_x1` | -, `u_irqsync_sync3r_x2` | sg13g2_dfrbpq_1, `u_irqsync_sync3s_x1` | sg13g2_xor2_1, `u_irqsync_sync3s_x2` | sg13g2_dfrbpq_1, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_xor2_1, `u_irqsync_tielo` | sg13g2_xnor2_1, `u_irqsync_togglesync` | -.
 
-Masters in `6_final.def`: irqsync_dff_x1 x1, irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, sg13g2_buf_1 x4, sg13g2_buf_4 x3, sg13g2_dfrbpq_1 x5, sg13g2_fill_1 x11, sg13g2_fill_2 x17, sg13g2_fill_4 x12, sg13g2_fill_8 x605, sg13g2_xnor2_1 x2, sg13g2_xor2_1 x4.
+Masters in `6_final.def`: irqsync_dff_x1 x1, irqsync_dff_x2 x1, irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_redge x1, irqsync_rstsync2_h x1, irqsync_rstsync2_l x1, irqsync_rstsync3_h x1, irqsync_rstsync3_l x1, irqsync_sync2r_x1 x1, irqsync_sync2r_x2 x1, irqsync_sync2s_x1 x1, irqsync_sync2s_x2 x1, irqsync_sync3r_x1 x1, irqsync_sync3r_x2 x1, irqsync_sync3s_x1 x1, irqsync_sync3s_x2 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, irqsync_togglesync x1, sg13g2_buf_1 x16, sg13g2_buf_4 x10, sg13g2_dfrbpq_1 x31, sg13g2_fill_1 x47, sg13g2_fill_2 x54, sg13g2_fill_4 x37, sg13g2_fill_8 x339, sg13g2_inv_1 x1, sg13g2_xnor2_1 x14, sg13g2_xor2_1 x33.
 
 ## Our clocked cells on timing paths
 
@@ -45,5 +46,27 @@ CLK->Q arc) and captured by it (endpoint: its setup check), from `build/block/st
 
 | corner | cell | launch slack | capture slack |
 |---|---|---|---|
-| typ | `irqsync_dff_x1` | 1.558 | 1.656 |
-| slow | `irqsync_dff_x1` | 1.276 | 1.461 |
+| typ | `irqsync_dff_x1` | 1.550 | 1.640 |
+| typ | `irqsync_dff_x2` | 1.549 | 1.637 |
+| typ | `irqsync_redge` | 1.379 | 0.921 |
+| typ | `irqsync_sync2r_x1` | 1.521 | 1.009 |
+| typ | `irqsync_sync2r_x2` | 1.541 | 1.008 |
+| typ | `irqsync_sync2s_x1` | 1.521 | 1.213 |
+| typ | `irqsync_sync2s_x2` | 1.552 | 1.065 |
+| typ | `irqsync_sync3r_x1` | 1.486 | 0.971 |
+| typ | `irqsync_sync3r_x2` | 1.497 | 0.922 |
+| typ | `irqsync_sync3s_x1` | 1.497 | 0.944 |
+| typ | `irqsync_sync3s_x2` | 1.484 | 0.943 |
+| typ | `irqsync_togglesync` | nan | 0.970 |
+| slow | `irqsync_dff_x1` | 1.264 | 1.434 |
+| slow | `irqsync_dff_x2` | 1.260 | 1.429 |
+| slow | `irqsync_redge` | 0.996 | 0.606 |
+| slow | `irqsync_sync2r_x1` | 1.222 | 0.745 |
+| slow | `irqsync_sync2r_x2` | 1.253 | 0.744 |
+| slow | `irqsync_sync2s_x1` | 1.219 | 1.057 |
+| slow | `irqsync_sync2s_x2` | 1.268 | 0.828 |
+| slow | `irqsync_sync3r_x1` | 1.165 | 0.678 |
+| slow | `irqsync_sync3r_x2` | 1.182 | 0.607 |
+| slow | `irqsync_sync3s_x1` | 1.186 | 0.642 |
+| slow | `irqsync_sync3s_x2` | 1.163 | 0.642 |
+| slow | `irqsync_togglesync` | nan | 0.676 |
