@@ -60,3 +60,10 @@ second thread spins. One bench deck (irqsync_sync2r_x1 schematic, typ):
 
 Fix (commit 1ae65a8): `irqsync/char/spice.py` writes `set num_threads=1` at the head of every run's
 `.spiceinit`; the bench's results are unchanged (same delays to 0.1 ps, same bits).
+
+## Run at commit 7f9144c (fresh clone, 8 cores, 10:37-10:44 UTC, quiet machine)
+
+`time bash .ci/run` in a fresh clone: **real 6 min 54 s**; pytest 370.8 s, 635 passed, 0 failed, 5 skipped,
+3 xfailed (strict: the bank in the block, and the block's timing of the reset synchronisers and togglesync).
+This run has every cell in the ORFS block with Liberty and the re-simulation of all 16 characterised cells;
+a 2-core time for it was not measured this session (the 2-core run above, at 1ae65a8, had fewer of both).
