@@ -27,6 +27,7 @@ from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.verify import pex
 from irqsync.verify.drc import ROOT
+from irqsync.views.datasheet import parse_liberty
 
 TOL = 0.10                       # issue 7: within 10 % of the table's interpolated value
 NS, PF = 1e-9, 1e-12             # Liberty units of the tables (time_unit 1ns, load 1pf)
@@ -34,54 +35,6 @@ CORNER_OF = {v: k for k, v in B.LIB_CORNER.items()}   # typ_1p20V_25C -> typ
 
 
 # ----------------------------------------------------------------------------- Liberty reading
-_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"\\]+')
-
-
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attrs: dict
-    groups: list
-
-
-def parse(text: str) -> Group:
-    """A Liberty file as nested groups (attributes: name -> string, complex attrs -> list)."""
-    toks = [t for t in _TOKEN.findall(re.sub(r"\\\n", " ", re.sub(r"/\*.*?\*/", "", text, flags=re.S)))]
-    pos = 0
-
-    def group(kind: str, name: str) -> Group:
-        nonlocal pos
-        g = Group(kind, name, {}, [])
-        while toks[pos] != "}":
-            key = toks[pos]
-            pos += 1
-            if toks[pos] == ":":
-                g.attrs[key] = toks[pos + 1].strip('"')
-                pos += 2
-            elif toks[pos] == "(":
-                args = []
-                pos += 1
-                while toks[pos] != ")":
-                    if toks[pos] != ",":
-                        args.append(toks[pos].strip('"'))
-                    pos += 1
-                pos += 1
-                if toks[pos] == "{":
-                    pos += 1
-                    g.groups.append(group(key, args[0] if args else ""))
-                    pos += 1
-                else:
-                    g.attrs[key] = args
-            if pos < len(toks) and toks[pos] == ";":
-                pos += 1
-        return g
-
-    i = toks.index("{")
-    pos = i + 1
-    return group(toks[0], toks[2].strip('"'))
-
-
 def floats(s: str) -> list[float]:
     return [float(x) for x in s.replace(",", " ").split()]
 
@@ -113,17 +66,18 @@ def arcs(lib: Path, text: str | None = None) -> list[Arc]:
     """Every delay arc (cell_rise/cell_fall) of the output pins in LIB; TEXT overrides the file."""
     corner = CORNER_OF.get(lib.stem.split("__")[-1])
     out = []
-    for cell in parse(text if text is not None else lib.read_text()).groups:
-        for pin in (g for g in cell.groups if g.kind == "pin" and g.attrs.get("direction") == "output"):
-            for t in (g for g in pin.groups if g.kind == "timing"):
-                kind = t.attrs.get("timing_type", "combinational")
+    sub = lambda g, kind: (h for h in g["groups"] if h["type"] == kind)   # noqa: E731
+    for cell in sub(parse_liberty(text if text is not None else lib.read_text()), "cell"):
+        for pin in (g for g in sub(cell, "pin") if g["attrs"].get("direction") == "output"):
+            for t in sub(pin, "timing"):
+                kind = t["attrs"].get("timing_type", "combinational")
                 if kind not in ("rising_edge", "clear", "preset"):
                     continue
-                for tab in (g for g in t.groups if g.kind in ("cell_rise", "cell_fall")):
-                    vals = tuple(tuple(x * NS for x in floats(r)) for r in tab.attrs["values"])
-                    out.append(Arc(lib, corner, pin.name, t.attrs["related_pin"], kind, tab.kind,
-                                   tuple(x * NS for x in floats(tab.attrs["index_1"][0])),
-                                   tuple(x * PF for x in floats(tab.attrs["index_2"][0])), vals))
+                for tab in (g for g in t["groups"] if g["type"] in ("cell_rise", "cell_fall")):
+                    vals = tuple(tuple(x * NS for x in floats(r)) for r in tab["attrs"]["values"])
+                    out.append(Arc(lib, corner, pin["args"][0], t["attrs"]["related_pin"], kind, tab["type"],
+                                   tuple(x * NS for x in floats(tab["attrs"]["index_1"][0])),
+                                   tuple(x * PF for x in floats(tab["attrs"]["index_2"][0])), vals))
     return out
 
 
