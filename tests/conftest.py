@@ -3,7 +3,19 @@ closing line `N passed, N failed`.  A check is a test function family (its name 
 parametrisation), named by its module; `cells` counts its distinct parameter ids."""
 from __future__ import annotations
 
+import shutil
 from collections import defaultdict
+
+import pytest
+
+
+def require(tool: str) -> str:
+    """Path of a command the test needs. A missing tool is an error with one clear line, never a
+    skip (.ci/run installs every tool it uses, or names what is missing)."""
+    path = shutil.which(tool)
+    if not path:
+        pytest.fail(f"{tool} not found on PATH: the test needs it (see README, set-up)", pytrace=False)
+    return path
 
 _ROWS: dict[str, dict] = defaultdict(lambda: {"ids": set(), "passed": 0, "failed": 0, "seconds": 0.0})
 
