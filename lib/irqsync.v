@@ -3,12 +3,18 @@
 // irqsync_dff_x1: rising-edge D flip-flop, no reset (single drive). Q <= D at posedge CLK.
 // Behavioural model of the circuit in irqsync_dff_x1.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_dff_x1 (Q, CLK, D);
 	output Q;
 	input CLK, D;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// any timing violation: the state is unknown, as in the kit's flops
+	/* verilator lint_on UNDRIVEN */
 	wire delayed_CLK, delayed_D;
 	reg iq;
 
@@ -25,16 +31,24 @@ module irqsync_dff_x1 (Q, CLK, D);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_dff_x2: rising-edge D flip-flop, no reset (double drive). Q <= D at posedge CLK.
 // Behavioural model of the circuit in irqsync_dff_x2.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_dff_x2 (Q, CLK, D);
 	output Q;
 	input CLK, D;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// any timing violation: the state is unknown, as in the kit's flops
+	/* verilator lint_on UNDRIVEN */
 	wire delayed_CLK, delayed_D;
 	reg iq;
 
@@ -51,69 +65,102 @@ module irqsync_dff_x2 (Q, CLK, D);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_fill_1: filler, 1 site, no logic.
 // Behavioural model of the circuit in irqsync_fill_1.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_fill_1 ();
 	specify
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_fill_2: filler, 2 sites, no logic.
 // Behavioural model of the circuit in irqsync_fill_2.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_fill_2 ();
 	specify
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_fill_4: filler, 4 sites, no logic.
 // Behavioural model of the circuit in irqsync_fill_4.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_fill_4 ();
 	specify
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_fill_8: filler, 8 sites, no logic.
 // Behavioural model of the circuit in irqsync_fill_8.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_fill_8 ();
 	specify
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_redge: rising-edge detector after a 3-stage synchroniser (reset by RESET_B=0); P = q2 AND NOT q3 is high for one CLK cycle after each rising edge of D.
 // Behavioural model of the circuit in irqsync_redge.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_redge (P, CLK, D, RESET_B);
 	output P;
 	input CLK, D, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_D;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_D, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_D};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	wire q3_b;
@@ -125,32 +172,41 @@ module irqsync_redge (P, CLK, D, RESET_B);
 		(negedge RESET_B => (P : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_reqack_ack: acknowledge side of the four-phase req/ack pair (reset by RESET_B=0): REQ (from the other clock) is synchronised by 2 stages, ACK is a third flop (follows REQ), VALID = q2 AND NOT ACK is high for one CLK cycle per new request.
 // Behavioural model of the circuit in irqsync_reqack_ack.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_reqack_ack (ACK, VALID, CLK, REQ, RESET_B);
 	output ACK, VALID;
 	input CLK, REQ, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_REQ;
-	reg [1:3] q;		// q[1] samples REQ first, q[3] = ACK
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_REQ;
+	reg [3:1] q;		// q[1] samples REQ first, q[3] = ACK
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_REQ, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, REQ from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_REQ};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	wire q3_b;
@@ -165,36 +221,45 @@ module irqsync_reqack_ack (ACK, VALID, CLK, REQ, RESET_B);
 		(negedge RESET_B => (VALID : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge REQ, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_REQ);
 		$setuphold (posedge CLK, negedge REQ, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_REQ);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_reqack_req: request side of the four-phase req/ack pair (reset by RESET_B=0): REQ is a flop of SEND; ACK (from the other clock) is synchronised by 2 stages to ACK_S.
 // Behavioural model of the circuit in irqsync_reqack_req.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
 // The sender's next-state logic is outside the cell: SEND = ~ACK_S & (REQ | start).
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_reqack_req (REQ, ACK_S, CLK, SEND, ACK, RESET_B);
 	output REQ, ACK_S;
 	input CLK, SEND, ACK, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold violation of ACK at stage 1: it goes metastable and resolves
 				// to 0 or 1 (the chain exists to absorb this), stage 2 is unharmed
 	reg notifier_s;		// setup/hold violation of SEND (a synchronous input): REQ is unknown
 	reg notifier_r;		// recovery/removal violation of RESET_B: stage 1 random, REQ unknown
-	wire delayed_CLK, delayed_RESET_B, delayed_SEND, delayed_ACK;
-	reg [1:2] a;		// the ACK synchroniser: a[1] samples ACK, a[2] = ACK_S
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_SEND, delayed_ACK;
+	reg [2:1] a;		// the ACK synchroniser: a[1] samples ACK, a[2] = ACK_S
 	reg r;			// the REQ flop
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) {a, r} <= 3'b000;
-		else if (delayed_RESET_B !== 1'b1) {a, r} <= 3'bxxx;
-		else {a, r} <= {delayed_ACK, a[1], delayed_SEND};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, SEND, ACK from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) {a, r} <= 3'b000;
+		else if (RESET_B !== 1'b1) {a, r} <= 3'bxxx;
+		else {a, r} <= {a[1], delayed_ACK, delayed_SEND};
 	always @(notifier) {a, r} <= 3'bxxx;
 	always @(notifier_1) a[1] <= ^$random;	// a random bit
 	always @(notifier_s) r <= 1'bx;
@@ -211,32 +276,40 @@ module irqsync_reqack_req (REQ, ACK_S, CLK, SEND, ACK, RESET_B);
 		$setuphold (posedge CLK, negedge SEND, 0.0, 0.0, notifier_s, , , delayed_CLK, delayed_SEND);
 		$setuphold (posedge CLK, posedge ACK, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_ACK);
 		$setuphold (posedge CLK, negedge ACK, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_ACK);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_r, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_r);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_rstsync2_h: reset synchroniser, active high. RST=1 asserts RST_SYNC=1 at once (no clock); after RST falls, RST_SYNC falls on the 2nd rising CLK edge.
 // Behavioural model of the circuit in irqsync_rstsync2_h.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_rstsync2_h (RST_SYNC, CLK, RST);
 	output RST_SYNC;
 	input CLK, RST;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RST;
-	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
-	always @(posedge delayed_CLK or posedge delayed_RST)
-		if (delayed_RST === 1'b1) q <= {2{1'b1}};
-		else if (delayed_RST !== 1'b0) q <= {2{1'bx}};
-		else q <= {1'b0, q[1]};
+	// CLK, RST raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	always @(posedge CLK or posedge RST)
+		if (RST === 1'b1) q <= {2{1'b1}};
+		else if (RST !== 1'b0) q <= {2{1'bx}};
+		else q <= {q[1], 1'b0};
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (RST_SYNC, q[2]);
@@ -244,32 +317,40 @@ module irqsync_rstsync2_h (RST_SYNC, CLK, RST);
 	specify
 		(posedge CLK => (RST_SYNC +: 1'b0)) = (0.0, 0.0);
 		(posedge RST => (RST_SYNC : 1'b1)) = (0.0, 0.0);
-		$recrem (negedge RST, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST, delayed_CLK);
+		$recrem (negedge RST, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (posedge RST, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_rstsync2_l: reset synchroniser, active low. RST_B=0 asserts RST_SYNC_B=0 at once (no clock); after RST_B rises, RST_SYNC_B rises on the 2nd rising CLK edge.
 // Behavioural model of the circuit in irqsync_rstsync2_l.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_rstsync2_l (RST_SYNC_B, CLK, RST_B);
 	output RST_SYNC_B;
 	input CLK, RST_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RST_B;
-	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RST_B)
-		if (delayed_RST_B === 1'b0) q <= {2{1'b0}};
-		else if (delayed_RST_B !== 1'b1) q <= {2{1'bx}};
-		else q <= {1'b1, q[1]};
+	// CLK, RST_B raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	always @(posedge CLK or negedge RST_B)
+		if (RST_B === 1'b0) q <= {2{1'b0}};
+		else if (RST_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {q[1], 1'b1};
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (RST_SYNC_B, q[2]);
@@ -277,32 +358,40 @@ module irqsync_rstsync2_l (RST_SYNC_B, CLK, RST_B);
 	specify
 		(posedge CLK => (RST_SYNC_B +: 1'b1)) = (0.0, 0.0);
 		(negedge RST_B => (RST_SYNC_B : 1'b0)) = (0.0, 0.0);
-		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST_B, delayed_CLK);
+		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RST_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_rstsync3_h: reset synchroniser, active high. RST=1 asserts RST_SYNC=1 at once (no clock); after RST falls, RST_SYNC falls on the 3rd rising CLK edge.
 // Behavioural model of the circuit in irqsync_rstsync3_h.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_rstsync3_h (RST_SYNC, CLK, RST);
 	output RST_SYNC;
 	input CLK, RST;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RST;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or posedge delayed_RST)
-		if (delayed_RST === 1'b1) q <= {3{1'b1}};
-		else if (delayed_RST !== 1'b0) q <= {3{1'bx}};
-		else q <= {1'b0, q[1:2]};
+	// CLK, RST raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	always @(posedge CLK or posedge RST)
+		if (RST === 1'b1) q <= {3{1'b1}};
+		else if (RST !== 1'b0) q <= {3{1'bx}};
+		else q <= {q[2:1], 1'b0};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (RST_SYNC, q[3]);
@@ -310,32 +399,40 @@ module irqsync_rstsync3_h (RST_SYNC, CLK, RST);
 	specify
 		(posedge CLK => (RST_SYNC +: 1'b0)) = (0.0, 0.0);
 		(posedge RST => (RST_SYNC : 1'b1)) = (0.0, 0.0);
-		$recrem (negedge RST, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST, delayed_CLK);
+		$recrem (negedge RST, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (posedge RST, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_rstsync3_l: reset synchroniser, active low. RST_B=0 asserts RST_SYNC_B=0 at once (no clock); after RST_B rises, RST_SYNC_B rises on the 3rd rising CLK edge.
 // Behavioural model of the circuit in irqsync_rstsync3_l.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_rstsync3_l (RST_SYNC_B, CLK, RST_B);
 	output RST_SYNC_B;
 	input CLK, RST_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RST_B;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RST_B)
-		if (delayed_RST_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RST_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {1'b1, q[1:2]};
+	// CLK, RST_B raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	always @(posedge CLK or negedge RST_B)
+		if (RST_B === 1'b0) q <= {3{1'b0}};
+		else if (RST_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], 1'b1};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (RST_SYNC_B, q[3]);
@@ -343,32 +440,41 @@ module irqsync_rstsync3_l (RST_SYNC_B, CLK, RST_B);
 	specify
 		(posedge CLK => (RST_SYNC_B +: 1'b1)) = (0.0, 0.0);
 		(negedge RST_B => (RST_SYNC_B : 1'b0)) = (0.0, 0.0);
-		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST_B, delayed_CLK);
+		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RST_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync2r_x1: 2-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 2 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync2r_x1.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync2r_x1 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_D;
-	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {2{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {2{1'bx}};
-		else q <= {delayed_D, q[1]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {2{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {q[1], delayed_D};
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[2]);
@@ -378,32 +484,41 @@ module irqsync_sync2r_x1 (Q, CLK, D, RESET_B);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync2r_x2: 2-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 2 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync2r_x2.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync2r_x2 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_D;
-	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {2{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {2{1'bx}};
-		else q <= {delayed_D, q[1]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {2{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {q[1], delayed_D};
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[2]);
@@ -413,32 +528,41 @@ module irqsync_sync2r_x2 (Q, CLK, D, RESET_B);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync2s_x1: 2-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 2 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync2s_x1.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync2s_x1 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_SET_B, delayed_D;
-	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_SET_B)
-		if (delayed_SET_B === 1'b0) q <= {2{1'b1}};
-		else if (delayed_SET_B !== 1'b1) q <= {2{1'bx}};
-		else q <= {delayed_D, q[1]};
+	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge SET_B)
+		if (SET_B === 1'b0) q <= {2{1'b1}};
+		else if (SET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {q[1], delayed_D};
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[2]);
@@ -448,32 +572,41 @@ module irqsync_sync2s_x1 (Q, CLK, D, SET_B);
 		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge SET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync2s_x2: 2-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 2 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync2s_x2.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync2s_x2 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_SET_B, delayed_D;
-	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_SET_B)
-		if (delayed_SET_B === 1'b0) q <= {2{1'b1}};
-		else if (delayed_SET_B !== 1'b1) q <= {2{1'bx}};
-		else q <= {delayed_D, q[1]};
+	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge SET_B)
+		if (SET_B === 1'b0) q <= {2{1'b1}};
+		else if (SET_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {q[1], delayed_D};
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[2]);
@@ -483,32 +616,41 @@ module irqsync_sync2s_x2 (Q, CLK, D, SET_B);
 		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge SET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync3r_x1: 3-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 3 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync3r_x1.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync3r_x1 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_D;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_D, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_D};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[3]);
@@ -518,32 +660,41 @@ module irqsync_sync3r_x1 (Q, CLK, D, RESET_B);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync3r_x1_dh: 3-stage synchroniser on two rows (double height, the circuit of irqsync_sync3r_x1), asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 3 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync3r_x1_dh.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync3r_x1_dh (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_D;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_D, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_D};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[3]);
@@ -553,32 +704,41 @@ module irqsync_sync3r_x1_dh (Q, CLK, D, RESET_B);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync3r_x2: 3-stage synchroniser, asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 3 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync3r_x2.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync3r_x2 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_D;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_D, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_D};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[3]);
@@ -588,32 +748,41 @@ module irqsync_sync3r_x2 (Q, CLK, D, RESET_B);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync3s_x1: 3-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 3 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync3s_x1.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync3s_x1 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_SET_B, delayed_D;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_SET_B)
-		if (delayed_SET_B === 1'b0) q <= {3{1'b1}};
-		else if (delayed_SET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_D, q[1:2]};
+	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge SET_B)
+		if (SET_B === 1'b0) q <= {3{1'b1}};
+		else if (SET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_D};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[3]);
@@ -623,32 +792,41 @@ module irqsync_sync3s_x1 (Q, CLK, D, SET_B);
 		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge SET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_sync3s_x2: 3-stage synchroniser, asynchronous active-low set. SET_B=0 presets every stage (Q=1) without a clock; else Q = D delayed by 3 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync3s_x2.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync3s_x2 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_SET_B, delayed_D;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_SET_B)
-		if (delayed_SET_B === 1'b0) q <= {3{1'b1}};
-		else if (delayed_SET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_D, q[1:2]};
+	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge SET_B)
+		if (SET_B === 1'b0) q <= {3{1'b1}};
+		else if (SET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_D};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[3]);
@@ -658,29 +836,41 @@ module irqsync_sync3s_x2 (Q, CLK, D, SET_B);
 		(negedge SET_B => (Q : 1'b1)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_SET_B, delayed_CLK);
+		$recrem (posedge SET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge SET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_tap: well and substrate tie, no logic.
 // Behavioural model of the circuit in irqsync_tap.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_tap ();
 	specify
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_tiehi: tie-high: L_HI = 1.
 // Behavioural model of the circuit in irqsync_tiehi.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_tiehi (L_HI);
 	output L_HI;
@@ -691,11 +881,17 @@ module irqsync_tiehi (L_HI);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_tielo: tie-low: L_LO = 0.
 // Behavioural model of the circuit in irqsync_tielo.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_tielo (L_LO);
 	output L_LO;
@@ -706,25 +902,34 @@ module irqsync_tielo (L_LO);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
 
 // irqsync_togglesync: toggle-synchroniser receiver. T passes a 3-stage chain (reset by RESET_B=0); P = q2 XOR q3 is high for one CLK cycle after each toggle of T.
 // Behavioural model of the circuit in irqsync_togglesync.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_togglesync (P, CLK, RESET_B, T);
 	output P;
 	input CLK, RESET_B, T;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_T;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_T;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_T, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, T from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_T};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	xor (P, q[2], q[3]);
@@ -734,10 +939,12 @@ module irqsync_togglesync (P, CLK, RESET_B, T);
 		(negedge RESET_B => (P : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge T, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_T);
 		$setuphold (posedge CLK, negedge T, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_T);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall

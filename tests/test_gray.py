@@ -7,12 +7,12 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from conftest import require
 from test_macro import leaves  # noqa: F401  (fixture: fresh leaf GDS of the bank's cells)
 
 from irqsync.macro import gray, views
@@ -21,8 +21,6 @@ from irqsync.verify import drc, lvs
 
 ROOT = drc.ROOT
 CASES = ROOT / "tests" / "cases" / "gray"
-IVERILOG, VVP = shutil.which("iverilog"), shutil.which("vvp")
-needs_iverilog = pytest.mark.skipif(not (IVERILOG and VVP), reason="Icarus Verilog not installed")
 INCS = 10_000
 
 
@@ -68,11 +66,11 @@ def test_python_gray_one_bit_per_step():
 
 def run_vvp(work_dir: Path, sources: list[Path], defines=(), params=()) -> str:
     work_dir.mkdir(parents=True, exist_ok=True)
-    cmd = [IVERILOG, "-g2012", "-gspecify", "-o", str(work_dir / "a.vvp")] + \
+    cmd = [require("iverilog"), "-g2012", "-gspecify", "-o", str(work_dir / "a.vvp")] + \
         [f"-D{d}" for d in defines] + [f"-P{p}" for p in params] + [str(s) for s in sources]
     c = subprocess.run(cmd, capture_output=True, text=True)
     assert c.returncode == 0, c.stderr
-    return subprocess.run([VVP, "-n", str(work_dir / "a.vvp")], capture_output=True, text=True,
+    return subprocess.run([require("vvp"), "-n", str(work_dir / "a.vvp")], capture_output=True, text=True,
                           check=True).stdout
 
 
@@ -84,7 +82,6 @@ def ref_bench(n: int) -> str:
         "endmodule", ""])
 
 
-@needs_iverilog
 @pytest.mark.parametrize("n", range(2, 9))
 def test_verilog_reference_exhaustive(n, worker_id):
     wd = work(worker_id) / f"ref{n}"
@@ -118,7 +115,6 @@ def pointer_run(spec, worker_id, seed: int, binary: int = 0, damage=None) -> dic
 POINTERS = [(4, 2, 1), (2, 3, 2), (8, 2, 3), (5, 3, 4)]
 
 
-@needs_iverilog
 @pytest.mark.parametrize("bits,depth,seed", POINTERS, ids=[f"{b}x{d}" for b, d, _ in POINTERS])
 def test_pointer_moves_at_most_one_step(bits, depth, seed, worker_id):
     r = pointer_run(gray.GraySpec.make(bits, depth), worker_id, seed)
@@ -132,7 +128,6 @@ def _swap_q01(text: str) -> str:
     return text.replace(".Q(Q[0])", ".Q(#)").replace(".Q(Q[1])", ".Q(Q[0])").replace(".Q(#)", ".Q(Q[1])")
 
 
-@needs_iverilog
 @pytest.mark.parametrize("fault", ["binary_pointer", "swapped_q"])
 def test_pointer_check_catches(fault, worker_id):
     """A binary pointer through the same synchroniser, or a wrapper with two Q bits swapped, jumps."""

@@ -14,11 +14,11 @@ from __future__ import annotations
 
 import random
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import require
 
 from irqsync.char import bench as B
 from irqsync.char import function as fn
@@ -28,8 +28,6 @@ from irqsync.views.liberty import lib_path
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("irqsync_reqack_req", "irqsync_reqack_ack")
 TB = ROOT / "tests" / "cases" / "reqack" / "tb_reqack.v"
-IVERILOG, VVP = shutil.which("iverilog"), shutil.which("vvp")
-needs_iverilog = pytest.mark.skipif(not (IVERILOG and VVP), reason="Icarus Verilog not installed")
 
 
 def model(cell: str) -> Path:
@@ -38,10 +36,10 @@ def model(cell: str) -> Path:
 
 def compile_run(sources: list[Path], work: Path, params=()) -> str:
     work.mkdir(parents=True, exist_ok=True)
-    c = subprocess.run([IVERILOG, "-g2012", "-gspecify", "-o", str(work / "a.vvp"),
+    c = subprocess.run([require("iverilog"), "-g2012", "-gspecify", "-o", str(work / "a.vvp"),
                         *[f"-P{p}" for p in params], *map(str, sources)], capture_output=True, text=True)
     assert c.returncode == 0, c.stderr
-    return subprocess.run([VVP, "-n", str(work / "a.vvp")], capture_output=True, text=True, check=True,
+    return subprocess.run([require("vvp"), "-n", str(work / "a.vvp")], capture_output=True, text=True, check=True,
                           timeout=300).stdout
 
 
@@ -92,7 +90,6 @@ def model_mismatches(cell: str, vfile: Path, rows, work: Path) -> list[str]:
             for p, g in zip(e, g) if e[p] is not None and g != str(e[p])]
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell", CELLS)
 def test_verilog_model_matches_cycle_model(cell, tmp_path):
     rows = random_rows(cell)
@@ -102,11 +99,10 @@ def test_verilog_model_matches_cycle_model(cell, tmp_path):
     assert model_mismatches(cell, model(cell), rows, tmp_path) == []
 
 
-DAMAGE = {"irqsync_reqack_req": ("{delayed_ACK, a[1], delayed_SEND}", "{delayed_SEND, a[1], delayed_ACK}"),
+DAMAGE = {"irqsync_reqack_req": ("{a[1], delayed_ACK, delayed_SEND}", "{a[1], delayed_SEND, delayed_ACK}"),
           "irqsync_reqack_ack": ("and (VALID, q[2], q3_b);", "buf (VALID, q[2]);")}
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell", CELLS)
 def test_verilog_check_catches_damaged_model(cell, tmp_path):
     old, new = DAMAGE[cell]
@@ -137,7 +133,6 @@ def handshake(work: Path, seed: int, n: int, badsend: int = 0, ack_model: Path |
     return {k: int(v) for k, v in (kv.split("=") for kv in m.group(1).split())}
 
 
-@needs_iverilog
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_four_phase_handshake_across_random_clocks(seed, tmp_path):
     r = handshake(tmp_path, seed, 5000)
@@ -147,13 +142,11 @@ def test_four_phase_handshake_across_random_clocks(seed, tmp_path):
     assert (r["order_err"], r["data_err"], r["valid_err"], r["x_err"]) == (0, 0, 0, 0)
 
 
-@needs_iverilog
 def test_handshake_check_catches_broken_sender(tmp_path):
     r = handshake(tmp_path, 1, 500, badsend=1)
     assert r["order_err"] > 0 and r["data_err"] > 0, r
 
 
-@needs_iverilog
 def test_handshake_check_catches_level_valid(tmp_path):
     old, new = DAMAGE["irqsync_reqack_ack"]
     bad = tmp_path / "irqsync_reqack_ack.v"

@@ -1,4 +1,5 @@
-"""Verilog models (Icarus Verilog), SDF back-annotation, the datasheet generator and the library merge.
+"""Verilog models (Icarus Verilog -gspecify), SDF back-annotation, the datasheet generator and the library
+merge. tests/test_models.py runs every model in Icarus (plain and -gspecify) and Verilator too.
 
 The sequential models are checked against an independent cycle-accurate reference written here
 from the agreed circuits (notes/circuits.md): a seeded random vector run per cell, compared at every
@@ -17,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from conftest import require
 
 from irqsync.kit import rules
 from irqsync.views import datasheet, merge
@@ -25,8 +27,6 @@ from irqsync.views.lef import pininfo
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BENCH = ROOT / "tests" / "cases" / "verilog"
-IVERILOG, VVP = shutil.which("iverilog"), shutil.which("vvp")
-needs_iverilog = pytest.mark.skipif(not (IVERILOG and VVP), reason="Icarus Verilog not installed")
 # iverilog parses $setuphold/$recrem/$width but does not run them; this is its only message for them
 TIMING_CHECK_NOTE = "Timing checks are not supported"
 
@@ -104,7 +104,7 @@ def data_inputs(vfile: Path) -> list[str]:
 
 
 def compile_sim(sources: list[Path], out: Path, incdir: Path | None = None) -> subprocess.CompletedProcess:
-    cmd = [IVERILOG, "-g2012", "-gspecify", "-o", str(out)] + (["-I", str(incdir)] if incdir else [])
+    cmd = [require("iverilog"), "-g2012", "-gspecify", "-o", str(out)] + (["-I", str(incdir)] if incdir else [])
     return subprocess.run(cmd + [str(s) for s in sources], capture_output=True, text=True, timeout=60)
 
 
@@ -124,7 +124,7 @@ def simulate(vfile: Path, steps: list[tuple[dict[str, int], int]], work: Path) -
         f"{''.join(str(s[p]) for p in reversed(ins)).rjust(2, '0')} {pulse}\n" for s, pulse in steps))
     r = compile_sim([BENCH / "tb_vectors.v", vfile], work / "sim.vvp", work)
     assert r.returncode == 0 and not unexpected_messages(r.stderr), r.stderr
-    run = subprocess.run([VVP, "-n", str(work / "sim.vvp"), f"+vectors={work / 'vectors.txt'}"],
+    run = subprocess.run([require("vvp"), "-n", str(work / "sim.vvp"), f"+vectors={work / 'vectors.txt'}"],
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     return [ln.strip() for ln in run.stdout.splitlines() if ln[:2] in ("A ", "B ")]
@@ -161,7 +161,6 @@ def test_every_cell_has_a_model():
     assert [c for c in ALL if not model(c).is_file()] == []
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell", ALL)
 def test_model_compiles_with_specify(cell, tmp_path):
     """Compiles under -gspecify (specify blocks elaborated); the only diagnostics allowed are
@@ -169,13 +168,18 @@ def test_model_compiles_with_specify(cell, tmp_path):
     r = compile_sim([model(cell)], tmp_path / "m.vvp")
     assert r.returncode == 0 and not unexpected_messages(r.stderr), r.stderr
     text = model(cell).read_text()
-    assert re.search(rf"^module {cell}\b", text, re.M) and "`celldefine" in text and "`timescale" in text
+    assert re.search(rf"^module {cell}\b", text, re.M) and "`celldefine" in text
+    # the time unit: `timescale for every simulator but Verilator (which keeps it past `resetall),
+    # undone at the end so the files read after this one keep theirs (test_models.py runs both)
+    assert "`ifndef VERILATOR\n`timescale 1ns/10ps\n`endif\n" in text and text.endswith("`resetall\n")
 
 
 @pytest.mark.parametrize("cell", sorted(SPECS))
 def test_specify_block_has_the_arcs_and_checks(cell):
     """What SDF annotates: the clock-to-output path, the async path, setup/hold on the data pin,
-    recovery/removal and pulse widths, each with a notifier."""
+    recovery/removal and pulse widths, each with a notifier. The flops take CLK and the data pin
+    from $setuphold's delayed signals (CLK raw without a data pin) and the async pin raw: Verilator
+    leaves the delayed signals of $recrem undriven (test_models.py shows the failure)."""
     spec, text = SPECS[cell], model(cell).read_text()
     body = re.search(r"specify(.*?)endspecify", text, re.S).group(1)
     assert re.search(r"\(posedge CLK => \(\w+ [+-]?: ", body)
@@ -188,8 +192,11 @@ def test_specify_block_has_the_arcs_and_checks(cell):
         a = spec.async_pin
         assert_edge, release = ("negedge", "posedge") if spec.active == 0 else ("posedge", "negedge")
         assert re.search(rf"\({assert_edge} {a} => \(\w+ : 1'b[01]\)\)", body)
-        assert re.search(rf"\$recrem \({release} {a}, posedge CLK,.*delayed_{a}, delayed_CLK\)", body)
+        assert re.search(rf"\$recrem \({release} {a}, posedge CLK, [^,]+, [^,]+, notifier\w*\);", body)
         assert re.search(rf"\$width \({assert_edge} {a},", body)
+        clk = "delayed_CLK" if isinstance(spec.data, str) else "CLK"
+        assert re.search(rf"^\talways @\(posedge {clk} or {assert_edge} {a}\)$", text, re.M)
+        assert f"delayed_{a}" not in text
 
 
 @pytest.mark.parametrize("cell", ALL)
@@ -198,18 +205,14 @@ def test_model_pins_match_cdl_and_lef(cell):
     leave out too) and the LEF."""
     ports = dict(datasheet.verilog_ports(model(cell).read_text()))
     cdl, lef = CELLS / cell / f"{cell}.cdl", CELLS / cell / f"{cell}.lef"
-    if not cdl.is_file() and not lef.is_file():
-        pytest.skip(f"{cell}: no CDL or LEF yet")
-    if cdl.is_file():
-        info = pininfo(cdl.read_text(), cell)
-        want = {p: {"I": "input", "O": "output"}[d] for p, d in info.items() if p not in ("VDD", "VSS")}
-        assert ports == want
-    if lef.is_file():
-        attrs = datasheet.lef_pin_attrs(lef.read_text())
-        assert {p: a["DIRECTION"].lower() for p, a in attrs.items() if a.get("USE") == "SIGNAL"} == ports
+    assert cdl.is_file() and lef.is_file(), f"{cell}: CDL or LEF missing"
+    info = pininfo(cdl.read_text(), cell)
+    want = {p: {"I": "input", "O": "output"}[d] for p, d in info.items() if p not in ("VDD", "VSS")}
+    assert ports == want
+    attrs = datasheet.lef_pin_attrs(lef.read_text())
+    assert {p: a["DIRECTION"].lower() for p, a in attrs.items() if a.get("USE") == "SIGNAL"} == ports
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell", sorted(SPECS))
 def test_model_matches_reference_on_random_vectors(cell, tmp_path):
     spec = SPECS[cell]
@@ -254,7 +257,6 @@ def _directed():
     return cases
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell,steps,want_b,want_a", _directed(), ids=[c[0] for c in _directed()])
 def test_directed_sequence(cell, steps, want_b, want_a, tmp_path):
     """rstsync: asserts with no clock, releases on the 2nd/3rd edge; sync: clears/presets with no
@@ -266,7 +268,6 @@ def test_directed_sequence(cell, steps, want_b, want_a, tmp_path):
     assert got == reference(SPECS[cell], steps)
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell", sorted(CONSTANT))
 def test_tie_levels(cell, tmp_path):
     pin, level = CONSTANT[cell]
@@ -274,7 +275,7 @@ def test_tie_levels(cell, tmp_path):
                                    f"initial #1 $display(\"Y %b\", y); endmodule\n")
     r = compile_sim([tmp_path / "tb.v", model(cell)], tmp_path / "t.vvp")
     assert r.returncode == 0, r.stderr
-    out = subprocess.run([VVP, "-n", str(tmp_path / "t.vvp")], capture_output=True, text=True).stdout
+    out = subprocess.run([require("vvp"), "-n", str(tmp_path / "t.vvp")], capture_output=True, text=True).stdout
     assert f"Y {level}" in out
 
 
@@ -285,12 +286,11 @@ FAULTS = [
     ("irqsync_togglesync", "xor (P, q[2], q[3]);", "xor (P, q[1], q[2]);", "pulse one clock early"),
     ("irqsync_redge", "and (P, q[2], q3_b);", "and (P, q[2], q[3]);", "level instead of edge"),
     ("irqsync_dff_x1", "always @(posedge delayed_CLK)", "always @(negedge delayed_CLK)", "falling-edge flop"),
-    ("irqsync_sync3s_x2", "posedge delayed_CLK or negedge delayed_SET_B", "posedge delayed_CLK",
+    ("irqsync_sync3s_x2", "posedge delayed_CLK or negedge SET_B", "posedge delayed_CLK",
      "set only synchronous"),
 ]
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell,good,bad,why", FAULTS, ids=[f[3] for f in FAULTS])
 def test_check_catches_a_wrong_model(cell, good, bad, why, tmp_path):
     text = model(cell).read_text()
@@ -321,7 +321,6 @@ SDF = """(DELAYFILE
 """
 
 
-@needs_iverilog
 def test_sdf_back_annotation(tmp_path):
     """iverilog's $sdf_annotate sets the specify paths' delays: 0 ps without the SDF, the SDF's
     310 ps (CLK->Q rise) and 190 ps (RESET_B->Q fall) with it, and no SDF error. iverilog does
@@ -332,7 +331,7 @@ def test_sdf_back_annotation(tmp_path):
     sdf.write_text(SDF)
 
     def delays(*args):
-        run = subprocess.run([VVP, "-n", str(tmp_path / "s.vvp"), *args], capture_output=True, text=True, timeout=60)
+        run = subprocess.run([require("vvp"), "-n", str(tmp_path / "s.vvp"), *args], capture_output=True, text=True, timeout=60)
         assert run.returncode == 0 and "SDF ERROR" not in run.stdout + run.stderr, run.stdout + run.stderr
         return dict(re.findall(r"^(\w+) (\d+)$", run.stdout, re.M))
 
@@ -411,15 +410,13 @@ def test_merge_liberty_one_library_group(tmp_path):
     assert len(re.findall(r"^library \(", text, re.M)) == 1
     assert re.findall(r"^\s*cell \((\w+)\)", text, re.M) == ["irqsync_dff_x1", "irqsync_tiehi"]
     assert text.count("lu_table_template (tmpl_2x2)") == 1 and text.count("nom_voltage") == 1
-    sta = shutil.which("sta")
-    if sta:     # OpenSTA reads the merged library without a warning
-        lib = tmp_path / "m.lib"
-        lib.write_text(text)
-        (tmp_path / "r.tcl").write_text(f"read_liberty {lib}\nputs [llength [get_lib_cells */*]]\n")
-        r = subprocess.run([sta, "-no_init", "-exit", str(tmp_path / "r.tcl")],
-                           capture_output=True, text=True, timeout=60)
-        assert "Warning" not in r.stdout + r.stderr and "Error" not in r.stdout + r.stderr, r.stdout + r.stderr
-        assert r.stdout.strip().splitlines()[-1] == "2"
+    lib = tmp_path / "m.lib"       # OpenSTA reads the merged library without a warning
+    lib.write_text(text)
+    (tmp_path / "r.tcl").write_text(f"read_liberty {lib}\nputs [llength [get_lib_cells */*]]\n")
+    r = subprocess.run([require("sta"), "-no_init", "-exit", str(tmp_path / "r.tcl")],
+                       capture_output=True, text=True, timeout=60)
+    assert "Warning" not in r.stdout + r.stderr and "Error" not in r.stdout + r.stderr, r.stdout + r.stderr
+    assert r.stdout.strip().splitlines()[-1] == "2"
 
 
 def test_merge_liberty_header_conflict_is_an_error(tmp_path):
@@ -447,8 +444,7 @@ def test_merged_views_of_the_repository(tmp_path):
         committed = merge.LIB / name
         if committed.is_file():
             assert len(text.encode()) <= merge.LIMIT and committed.read_text() == text, f"lib/{name} stale: make lib"
-    if IVERILOG:
-        v = tmp_path / "irqsync.v"
-        v.write_text(out["irqsync.v"])
-        r = compile_sim([v], tmp_path / "all.vvp")
-        assert r.returncode == 0 and not unexpected_messages(r.stderr), r.stderr
+    v = tmp_path / "irqsync.v"
+    v.write_text(out["irqsync.v"])
+    r = compile_sim([v], tmp_path / "all.vvp")
+    assert r.returncode == 0 and not unexpected_messages(r.stderr), r.stderr

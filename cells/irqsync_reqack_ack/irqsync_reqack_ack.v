@@ -1,21 +1,28 @@
 // irqsync_reqack_ack: acknowledge side of the four-phase req/ack pair (reset by RESET_B=0): REQ (from the other clock) is synchronised by 2 stages, ACK is a third flop (follows REQ), VALID = q2 AND NOT ACK is high for one CLK cycle per new request.
 // Behavioural model of the circuit in irqsync_reqack_ack.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_reqack_ack (ACK, VALID, CLK, REQ, RESET_B);
 	output ACK, VALID;
 	input CLK, REQ, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_REQ;
-	reg [1:3] q;		// q[1] samples REQ first, q[3] = ACK
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_REQ;
+	reg [3:1] q;		// q[1] samples REQ first, q[3] = ACK
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_REQ, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, REQ from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_REQ};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	wire q3_b;
@@ -30,10 +37,12 @@ module irqsync_reqack_ack (ACK, VALID, CLK, REQ, RESET_B);
 		(negedge RESET_B => (VALID : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge REQ, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_REQ);
 		$setuphold (posedge CLK, negedge REQ, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_REQ);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall

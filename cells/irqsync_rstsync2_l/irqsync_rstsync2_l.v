@@ -1,21 +1,27 @@
 // irqsync_rstsync2_l: reset synchroniser, active low. RST_B=0 asserts RST_SYNC_B=0 at once (no clock); after RST_B rises, RST_SYNC_B rises on the 2nd rising CLK edge.
 // Behavioural model of the circuit in irqsync_rstsync2_l.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_rstsync2_l (RST_SYNC_B, CLK, RST_B);
 	output RST_SYNC_B;
 	input CLK, RST_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RST_B;
-	reg [1:2] q;		// q[1] samples first, q[2] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RST_B)
-		if (delayed_RST_B === 1'b0) q <= {2{1'b0}};
-		else if (delayed_RST_B !== 1'b1) q <= {2{1'bx}};
-		else q <= {1'b1, q[1]};
+	// CLK, RST_B raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	always @(posedge CLK or negedge RST_B)
+		if (RST_B === 1'b0) q <= {2{1'b0}};
+		else if (RST_B !== 1'b1) q <= {2{1'bx}};
+		else q <= {q[1], 1'b1};
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (RST_SYNC_B, q[2]);
@@ -23,10 +29,12 @@ module irqsync_rstsync2_l (RST_SYNC_B, CLK, RST_B);
 	specify
 		(posedge CLK => (RST_SYNC_B +: 1'b1)) = (0.0, 0.0);
 		(negedge RST_B => (RST_SYNC_B : 1'b0)) = (0.0, 0.0);
-		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RST_B, delayed_CLK);
+		$recrem (posedge RST_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RST_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall

@@ -1,21 +1,28 @@
 // irqsync_sync3r_x1_dh: 3-stage synchroniser on two rows (double height, the circuit of irqsync_sync3r_x1), asynchronous active-low reset. RESET_B=0 clears every stage (Q=0) without a clock; else Q = D delayed by 3 rising CLK edges.
 // Behavioural model of the circuit in irqsync_sync3r_x1_dh.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_sync3r_x1_dh (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_D;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_D;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_D, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_D};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	buf (Q, q[3]);
@@ -25,10 +32,12 @@ module irqsync_sync3r_x1_dh (Q, CLK, D, RESET_B);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall

@@ -1,7 +1,11 @@
 // irqsync_tiehi: tie-high: L_HI = 1.
 // Behavioural model of the circuit in irqsync_tiehi.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_tiehi (L_HI);
 	output L_HI;
@@ -12,3 +16,5 @@ module irqsync_tiehi (L_HI);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall

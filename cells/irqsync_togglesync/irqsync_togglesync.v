@@ -1,21 +1,28 @@
 // irqsync_togglesync: toggle-synchroniser receiver. T passes a 3-stage chain (reset by RESET_B=0); P = q2 XOR q3 is high for one CLK cycle after each toggle of T.
 // Behavioural model of the circuit in irqsync_togglesync.cdl, with a specify block for SDF back-annotation
 // (delays and limits are 0 here; they come from the SDF). No power pins, as in the kit's models.
+// Run in Icarus Verilog 13.0 (with and without -gspecify) and Verilator 5.046 (--binary --timing): README.
+`ifndef VERILATOR
 `timescale 1ns/10ps
+`endif
+/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */ /* verilator lint_off SPECIFYIGN */ /* verilator lint_off MULTIDRIVEN */
 `celldefine
 module irqsync_togglesync (P, CLK, RESET_B, T);
 	output P;
 	input CLK, RESET_B, T;
+	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	wire delayed_CLK, delayed_RESET_B, delayed_T;
-	reg [1:3] q;		// q[1] samples first, q[3] is the last stage
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_CLK, delayed_T;
+	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
-	always @(posedge delayed_CLK or negedge delayed_RESET_B)
-		if (delayed_RESET_B === 1'b0) q <= {3{1'b0}};
-		else if (delayed_RESET_B !== 1'b1) q <= {3{1'bx}};
-		else q <= {delayed_T, q[1:2]};
+	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, T from $setuphold's
+	always @(posedge delayed_CLK or negedge RESET_B)
+		if (RESET_B === 1'b0) q <= {3{1'b0}};
+		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
+		else q <= {q[2:1], delayed_T};
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
 	xor (P, q[2], q[3]);
@@ -25,10 +32,12 @@ module irqsync_togglesync (P, CLK, RESET_B, T);
 		(negedge RESET_B => (P : 1'b0)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge T, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_T);
 		$setuphold (posedge CLK, negedge T, 0.0, 0.0, notifier_1, , , delayed_CLK, delayed_T);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1, , , delayed_RESET_B, delayed_CLK);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier_1);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
 		$width (negedge RESET_B, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
+/* verilator lint_restore */
+`resetall
