@@ -16,6 +16,10 @@ Two things OpenSTA does not do by itself, and why this module does them:
   has only a falling Q: positive_unate) or preset (only a rising Q: negative_unate), so a block
   STA treats the bank's reset like a kit flop's (async group, clear arcs off by default).
 
+And two things the model needs that OpenSTA does not write: `area` is the macro's LEF SIZE (OpenSTA
+writes the sum of the leaf cells' areas, without the taps, power columns, trunk and fill), and
+power (irqsync.macro.power: leakage and internal power summed from the leaf Liberty).
+
     python -m irqsync.macro.liberty --channels 64 --depth 2 --reset low [--corner typ ...]
 """
 from __future__ import annotations
@@ -25,9 +29,11 @@ import re
 import subprocess
 import sys
 import tempfile
+from decimal import Decimal
 from pathlib import Path
 
 from irqsync.char.bench import LIB_CORNER
+from irqsync.macro import power
 from irqsync.macro.leaf import CDL_DIR
 from irqsync.macro.spec import Spec
 
@@ -116,6 +122,88 @@ def async_types(text: str, reset_port: str) -> str:
     return "".join(out + [text[last:]])
 
 
+def lef_size(text: str, name: str) -> tuple[Decimal, Decimal]:
+    """(width, height) of MACRO name in a LEF text, as written (exact decimals)."""
+    m = re.search(rf"MACRO\s+{re.escape(name)}\s.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.S)
+    if not m:
+        raise LibertyError(f"no SIZE of MACRO {name} in the LEF")
+    return Decimal(m.group(1)), Decimal(m.group(2))
+
+
+def macro_area(spec: Spec, lef: Path) -> Decimal:
+    """Width x height of the bank's LEF (the one the tiler wrote beside the wrapper); without
+    one, of the LEF text the tiler writes from its plan on the default leaves (the same SIZE)."""
+    if Path(lef).is_file():
+        text = Path(lef).read_text()
+    else:
+        from irqsync.macro import bank, views
+        from irqsync.macro.leaf import LeafError, Leaves
+        try:
+            text = views.lef(bank.plan(spec, Leaves()))
+        except LeafError as e:
+            raise LibertyError(f"no LEF {lef}, and no plan of the bank: {e}") from None
+    w, h = lef_size(text, spec.name)
+    return w * h
+
+
+def _cell(text: str, spec: Spec) -> re.Match:
+    m = re.search(rf'cell\s*\(\s*"?{re.escape(spec.name)}"?\s*\)\s*\{{', text)
+    if not m:
+        raise LibertyError(f"no cell {spec.name} in the model")
+    return m
+
+
+def _area(text: str, spec: Spec) -> re.Match:
+    """The cell's area line (OpenSTA writes it without the closing ';')."""
+    m = re.compile(r"\n(\s*)area\s*:[^;\n]*;?").search(text, _cell(text, spec).end())
+    if not m:
+        raise LibertyError(f"no area in cell {spec.name}")
+    return m
+
+
+def with_area(text: str, spec: Spec, area: Decimal) -> str:
+    """The model's cell area set to `area`."""
+    m = _area(text, spec)
+    return f"{text[:m.start()]}\n{m.group(1)}area : {format(area.normalize(), 'f')};{text[m.end():]}"
+
+
+def into_pin(text: str, pin: str, lines: list[str]) -> str:
+    """Lines added at the end of a pin group of the model."""
+    m = re.search(rf'pin\s*\(\s*"?{re.escape(pin)}"?\s*\)\s*\{{', text)
+    if not m:
+        raise LibertyError(f"no pin {pin} in the model")
+    end = _braced(text, m)[1] - 1                          # the pin's closing brace
+    return text[:end].rstrip(" ") + "\n".join(lines) + "\n    " + text[end:]
+
+
+def with_power(text: str, spec: Spec, libs: list[Path]) -> str:
+    """The model with the bank's power (irqsync.macro.power): internal_power in the pins,
+    cell_leakage_power and the rules (a comment) after the area, the power templates and the
+    operating conditions in the library. libs: the reset synchroniser's and the channel's."""
+    p = power.bank_power(spec, dict(zip(("rst", "sync"), libs)), power.header_units(text))
+    names = power.template_names(p)
+    for (pin, rel), edges in sorted(p.groups.items(), key=str):
+        text = into_pin(text, pin, power.group_lines(rel, edges, names))
+    a = _area(text, spec).end()
+    rules = "\n       ".join(power.RULES.splitlines())
+    text = f"{text[:a]}\n    cell_leakage_power : {p.leakage:.10g};\n    /* {rules} */{text[a:]}"
+    line = text.rfind("\n", 0, _cell(text, spec).start()) + 1
+    head = power.templates(names) + ([] if "operating_conditions" in text[:line] else conditions(libs[-1]))
+    return text[:line] + "\n".join(head) + "\n\n" + text[line:]
+
+
+def conditions(leaf: Path) -> list[str]:
+    """The leaf library's operating_conditions group and default_operating_conditions, for the
+    model: OpenSTA takes the supply voltage of a cell's output switching power from them (the ETM
+    has none, so the bank's outputs would switch at 0 V). Both leaves are of the same corner."""
+    text = Path(leaf).read_text()
+    g = re.search(r"\n\s*operating_conditions\s*\([^)]*\)\s*\{", text)
+    d = re.search(r"\n\s*default_operating_conditions\s*:[^;]*;", text)
+    if not (g and d):
+        raise LibertyError(f"{leaf}: no operating_conditions for the model's supply voltage")
+    return [text[g.start() + 1:_braced(text, g)[1]], d.group().strip("\n")]
+
+
 def run_sta(tcl: str, cwd: Path) -> str:
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", dir=cwd, delete=False) as f:
         f.write(tcl)
@@ -134,12 +222,17 @@ def run_sta(tcl: str, cwd: Path) -> str:
 def write(spec: Spec, wrapper: Path, out: Path, corner: str, cells_dir: Path = CDL_DIR) -> Path:
     """The bank's Liberty at one corner (out/<bank>__<corner>.lib)."""
     lib = bank_lib_path(spec, corner, out)
+    libs = [p.resolve() for p in leaf_libs(spec, corner, cells_dir)]
     Path(out).mkdir(parents=True, exist_ok=True)
-    run_sta(script(spec, Path(wrapper).resolve(), [p.resolve() for p in leaf_libs(spec, corner, cells_dir)],
-                   lib.resolve()), Path(out))
+    run_sta(script(spec, Path(wrapper).resolve(), libs, lib.resolve()), Path(out))
     if not lib.is_file():
         raise LibertyError(f"sta wrote no {lib}")
-    lib.write_text(async_types(lib.read_text(), spec.reset_port))
+    text = with_area(async_types(lib.read_text(), spec.reset_port), spec,
+                     macro_area(spec, Path(wrapper).with_suffix(".lef")))
+    try:
+        lib.write_text(with_power(text, spec, libs))
+    except power.PowerError as e:
+        raise LibertyError(str(e)) from None
     return lib
 
 

@@ -193,7 +193,33 @@ the model had no RST_B->Q arc), and `write_timing_model` writes what it finds as
 `combinational` / `setup_rising` / `hold_rising` arcs; `liberty.async_types` gives the reset port
 back its meaning: `recovery_rising`/`removal_rising`, and `clear` (positive_unate; only Q falls, a
 reset-low bank) or `preset` (negative_unate, reset-high), so a block's STA treats the bank's reset
-like a kit flop's (async path group; clear arcs off unless enabled). `python -m irqsync.macro.liberty` writes it
+like a kit flop's (async path group; clear arcs off unless enabled). Two things the ETM lacks
+come from the tiler's and the leaves' own files. `area` is the LEF's SIZE, width x height, read from
+the LEF beside the wrapper (64x2 low: 11960.5248 um2; OpenSTA wrote the leaves' sum, 9986.452, without
+taps, power columns, trunk and fill). Power (`power.py`) is summed from the leaf Liberty over every
+leaf instance, in the leaf headers' units (leakage pW, energy V x pF = pJ): `cell_leakage_power` = the
+leaves' `cell_leakage_power` x instances (taps and fill have none; no `leakage_power` groups: the bank
+has no pg_pin and no state of its own to condition one on); `internal_power` of `CLK` = every leaf's
+CLK pin energy; of `Q[i]`, related to CLK = the channel leaf's Q-from-CLK tables (transition x load);
+of `RST_B`: fall (assert) = the leaves' asynchronous arcs (the reset synchroniser's output falls, Q[i]
+goes to its reset value), rise (release) = the reset synchroniser's clocked release of its output,
+over RST_B's transition, at which every reset-path table is read (the model has no inner-net or CLK
+transition for a RST_B event; the inner net's load is its leaf pins' capacitance, Q's the table's
+smallest); of `D[i]` = the channel leaf's D pin energy (none so far). A leaf pin with several `when`
+states counts the **mean over its states** (the bank cannot see a leaf's inner state; a default group
+without `when` beside them is left out); tables on different index points are summed on the union of
+their points (exact under linear interpolation). The leaf's `operating_conditions` are copied in, so
+the bank's outputs switch at the corner's voltage (OpenSTA took 0 V). Each bank Liberty states these
+rules in a comment. OpenSTA derives no activity for the model's Q (it has no function): a block
+annotates it (VCD/SAIF or `set_power_activity -pins`), else Q's internal and switching power count 0.
+`tests/test_bank_liberty.py`: area = LEF SIZE (the leaves' sum must fail), leakage = leaf sum (one
+leaf short must fail), and OpenSTA `report_power` of a design around the 2x2 low/high and 64x2 low
+banks at every corner equal, within 1e-5, to the sum the test computes from the leaf Liberty for the
+same activity (measured at most 1.4e-6; a doubled CLK, Q or RST_B energy must fail), also with leaf
+CLK pins of several `when` states with 1-D tables on different index points. Measured, 64x2 low, the
+test's activity (100 MHz clock, 0.05 ns; inputs 0.07 ns; 8 fF on each Q; per ns 0.02 on D, 0.004 on
+RST_B, 0.03 on Q): internal / switching / leakage 529.1 / 11.06 / 0.652 uW typ, 424.0 / 8.96 / 0.944
+uW slow, 662.5 / 13.38 / 0.696 uW fast. `python -m irqsync.macro.liberty` writes it
 for an already-built bank. Tested on stand-in leaf Liberty (the kit's `sg13g2_dfrbp_1` group renamed
 at test time, `tests/test_macro.py::test_liberty_etm_*`), with a damaged leaf (setup arc removed)
 that must show in the model; the test on our own leaf Liberty skips until those files exist.
