@@ -94,3 +94,9 @@ char: pex
 	@IRQSYNC_JOBS=$(NPROC) $(PY) -m irqsync.char
 	@$(PY) -m irqsync.views.liberty
 	@$(PY) -m irqsync.char.report
+
+# issue 14: tag HEAD v$(VERSION), refused (one line, exit 1) while reports/not_met.md in HEAD holds a row
+VERSION ?=
+.PHONY: release
+release: $(STAMP)
+	@$(PY) -m irqsync.release --version "$(VERSION)"

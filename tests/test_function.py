@@ -3,8 +3,8 @@ freshly built layout at typ and slow (issue 7 step 4), on its schematic (CDL) at
 the cells without logic, and fault tests showing each check can fail.
 
 The cells are those with a CDL in cells/*/ now: a logic cell is any cell that is not tap/tie/fill,
-and a logic cell without a model fails (KeyError), it is never skipped. A logic cell whose layout
-the library does not build yet is an expected failure (strict) of the extracted check.
+and a logic cell without a model fails (KeyError), one without a layout generator or a built layout
+fails the extracted check; nothing is skipped or xfailed.
 """
 from __future__ import annotations
 
@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import require
 from irqsync.cells import registry
 from irqsync.char import function as fn
 from irqsync.verify import pex
@@ -25,6 +26,12 @@ NOLOGIC = sorted(c for c in CDLS if PHYSICAL.match(c))
 CORNERS = ("typ", "slow")
 LEAK_MAX = 1e-9                # A: supply current of an unloaded tap/tie/fill
 TIE_MARGIN = 0.10              # tie output within 10 % of its rail with fn.TIE_LOAD drawn
+
+
+@pytest.fixture
+def spice():
+    """ngspice, which every simulating test runs: missing, one clear line."""
+    return require("ngspice")
 
 
 def cdl(cell: str) -> Path:
@@ -80,7 +87,7 @@ def test_vector_set_covers_the_cell(cell):
 # schematic run at slow cost ~5 min of CI time for no check the extracted run lacks
 @pytest.mark.parametrize("corner", ["typ"])
 @pytest.mark.parametrize("cell", LOGIC)
-def test_schematic_function(cell, corner):
+def test_schematic_function(cell, corner, spice):
     r = fn.check(cdl(cell), cell, cell, corner)
     print(fn.report(r))
     assert r.compared >= 40, f"{cell}: only {r.compared} bits compared"
@@ -90,20 +97,16 @@ def test_schematic_function(cell, corner):
 # ----------------------------------------------------------------------------- extracted function
 def extracted(cell: str, out: Path) -> Path:
     """Magic RC extraction (irqsync.verify.pex) of build/gds/<cell>.gds into OUT."""
+    require("magic")
     gds = pex.gds_of(cell)
     assert gds.is_file(), f"{gds} missing: run make cells"
     return pex.extract(cell, out)
 
 
-def built(cells: list[str]) -> list:
-    have = set(registry())
-    return [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=f"{c}: no layout generator yet"))
-            if c not in have else c for c in cells]
-
-
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", built(LOGIC))
-def test_extracted_function(cell, corner, tmp_path):
+@pytest.mark.parametrize("cell", LOGIC)
+def test_extracted_function(cell, corner, tmp_path, spice):
+    assert cell in registry(), f"{cell}: a CDL but no layout generator"
     r = fn.check(extracted(cell, tmp_path), cell, cell, corner)
     print(fn.report(r))
     assert r.compared >= 40, f"{cell}: only {r.compared} bits compared"
@@ -113,7 +116,7 @@ def test_extracted_function(cell, corner, tmp_path):
 # ----------------------------------------------------------------------------- tap / tie / fill
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", NOLOGIC)
-def test_dc_tap_tie_fill(cell, corner):
+def test_dc_tap_tie_fill(cell, corner, spice):
     r = fn.dc_check(cdl(cell), cell, corner)
     print(r)
     assert r["ileak"] < LEAK_MAX, f"{cell} {corner}: VDD-VSS current {r['ileak']:.3e} A"
@@ -124,17 +127,16 @@ def test_dc_tap_tie_fill(cell, corner):
 
 # ----------------------------------------------------------------------------- faults
 @pytest.mark.parametrize("cell", ["irqsync_sync2r_x1", "irqsync_redge"])
-def test_fault_d_clk_swapped_on_first_flop(cell, tmp_path):
+def test_fault_d_clk_swapped_on_first_flop(cell, tmp_path, spice):
     """D and CLK swapped on the first flop (the shared clock generator is the first flop's clock
     input, so the swap is on every device line): the undamaged cell passes, the damaged fails."""
-    if cell not in CDLS:
-        pytest.skip(f"{cell}: no CDL yet (cells/{cell}/{cell}.cdl)")
+    assert cell in CDLS, f"{cell}: no CDL (cells/{cell}/{cell}.cdl)"
     assert not fn.check(cdl(cell), cell, cell, "typ").mismatches
     bad = fn.check(damaged(cell, tmp_path, swap_nets("D", "CLK")), cell, cell, "typ")
     assert bad.mismatches, "D/CLK swap not caught"
 
 
-def test_fault_async_reset_device_removed_rstsync2_l(tmp_path):
+def test_fault_async_reset_device_removed_rstsync2_l(tmp_path, spice):
     """The reset pull-downs of the master nodes (MNR<i>) removed: the output no longer asserts
     without a clock, which the stopped-clock rows catch."""
     cell = "irqsync_rstsync2_l"
@@ -143,7 +145,7 @@ def test_fault_async_reset_device_removed_rstsync2_l(tmp_path):
     assert r.mismatches, "missing async reset not caught"
 
 
-def test_fault_tie_and_leak(tmp_path):
+def test_fault_tie_and_leak(tmp_path, spice):
     """tiehi with its pull-up removed fails the level; a fill with an always-on NMOS from VDD
     to VSS fails the leakage bound."""
     tie = damaged("irqsync_tiehi", tmp_path, lambda ln: "" if ln.startswith("MP0") else ln)

@@ -6,6 +6,7 @@ any cell is built. Every number is read from the kit via irqsync.kit.rules / fac
 """
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -79,6 +80,9 @@ def source(request, tmp_path):
 
 SOURCES = [SYNTH] + [str(p) for p in BUILT]
 IDS = [SYNTH] + [p.stem for p in BUILT]
+NO_PINS = re.compile(r"irqsync_(tap|fill_\d+)$")      # physical cells: rails only, no signal pin
+PINNED = [(s, i) for s, i in zip(SOURCES, IDS) if not NO_PINS.match(i)]
+BARE = [(s, i) for s, i in zip(SOURCES, IDS) if NO_PINS.match(i)]
 
 
 def _copy(src: Path, tmp_path: Path) -> tuple[db.Layout, Path]:
@@ -115,21 +119,49 @@ def _off_track_shift(ly: db.Layout, cell: db.Cell, pin: str):
     return None
 
 
-@pytest.mark.parametrize("source", SOURCES, ids=IDS, indirect=True)
+def signal_pins(ly: db.Layout, cell: db.Cell) -> list[str]:
+    return sorted(n for n in grid.pin_shapes(ly, cell) if n not in grid.RAILS)
+
+
+@pytest.mark.parametrize("source", [s for s, _ in BARE], ids=[i for _, i in BARE], indirect=True)
+def test_tap_and_fill_have_no_signal_pins(source):
+    path, top = source
+    ly = db.Layout()
+    ly.read(str(path))
+    assert signal_pins(ly, ly.cell(top)) == []
+
+
+def test_an_added_pin_on_a_fill_is_seen():
+    """The check above can fail: a fill with one labelled Metal1 pin added has that signal pin."""
+    from irqsync.cells import registry
+    canvas = registry()["irqsync_fill_1"]()
+    ly, cell = canvas.layout, canvas.cell
+    assert signal_pins(ly, cell) == []
+    b = db.Box(0, 1000, 160, 2000)
+    for purpose in ("drawing", "pin"):
+        cell.shapes(ly.layer(*rules.layer("Metal1", purpose))).insert(b)
+    cell.shapes(ly.layer(*rules.layer("Metal1", "text"))).insert(db.Text("X", b.center().x, b.center().y))
+    assert signal_pins(ly, cell) == ["X"]
+
+
+def test_every_cell_is_built():
+    """The parametrised checks run on build/gds: every generator's cell must be there (make cells)."""
+    from irqsync.cells import registry
+    missing = sorted(set(registry()) - {p.stem for p in BUILT})
+    assert not missing, f"not in build/gds: {', '.join(missing)} (make cells)"
+
+
+@pytest.mark.parametrize("source", [s for s, _ in PINNED], ids=[i for _, i in PINNED], indirect=True)
 def test_pin_off_track_fails(source, tmp_path):
     path, top = source
     assert grid.check_cell(path, top) == [], "undamaged cell must pass first"
     ly, dst = _copy(path, tmp_path)
     cell = ly.cell(top)
-    signal = sorted(n for n in grid.pin_shapes(ly, cell) if n not in grid.RAILS)
-    if not signal:
-        pytest.skip(f"{top}: no signal pins")
-    for name in signal:
-        shift = _off_track_shift(ly, cell, name)
-        if shift is not None:
-            break
-    else:
-        pytest.skip(f"{top}: every signal pin is at least half a pitch wide in both axes")
+    signal = signal_pins(ly, cell)
+    assert signal, f"{top}: no signal pins (only tap and fill may have none)"
+    shifts = [(n, s) for n in signal if (s := _off_track_shift(ly, cell, n)) is not None]
+    assert shifts, f"{top}: every signal pin is half a pitch wide or more in both axes: none to shift"
+    name, shift = shifts[0]
     assert damage.shift_pin(ly, cell, name, *shift) >= 3
     ly.write(str(dst))
     fails = grid.check_cell(dst, top)

@@ -4,7 +4,8 @@ simulation of the wrapper against the behavioural model in irqsync.macro.sim. Ea
 shown to fail on a damaged copy. Leaf GDS are built fresh from the cell generators into
 build/test_macro/<worker>/ (never into build/gds, which other work may be rewriting).
 
-Sizes: 1x2 always; 64x2 and 64x3 too unless IRQSYNC_QUICK=1 (their DRC takes minutes)."""
+Sizes: 1x2 always; 64x2 and 64x3 too unless IRQSYNC_QUICK=1 (their DRC takes minutes), which
+leaves them out of the parametrisation (nothing is skipped)."""
 from __future__ import annotations
 
 import os
@@ -17,17 +18,18 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import require
 from irqsync.kit import rules
 from irqsync.kit.rules import stdcell_dir
 from irqsync.macro import Spec, build, liberty, sim, views
 from irqsync.macro.bank import TAP, fill_cells
 from irqsync.macro.leaf import Leaves
+from irqsync.notmet import cell_group
 from irqsync.verify import drc, lvs
 
 ROOT = drc.ROOT
 QUICK = os.environ.get("IRQSYNC_QUICK") == "1"
 SIZES = [(1, 2)] + ([] if QUICK else [(64, 2), (64, 3)])
-BIG = pytest.mark.skipif(QUICK, reason="IRQSYNC_QUICK=1: 64-channel sign-off left out")
 
 
 def work(worker_id: str) -> Path:
@@ -82,8 +84,7 @@ def leaves(worker_id):
     gds.mkdir(parents=True, exist_ok=True)
     names = {n for c, d in SIZES for n in needed(Spec.make(c, d))}
     missing = sorted(n for n in names if n not in reg)
-    if missing:
-        pytest.skip(f"leaf cells without a generator yet: {', '.join(missing)}")
+    assert not missing, f"leaf cells without a generator: {', '.join(missing)}"
     for n in sorted(names):
         reg[n]().write(str(gds / f"{n}.gds"))
     return Leaves(gds)
@@ -237,12 +238,13 @@ def test_committed_lef_is_current(leaves, worker_id):
     assert committed.stat().st_size < 50_000
 
 
-@BIG
-def test_build_time_64x3(leaves, worker_id):
-    spec = Spec.make(64, 3)
+@pytest.mark.parametrize("channels,depth", SIZES[-1:], ids=[f"{c}x{d}" for c, d in SIZES[-1:]])
+def test_build_time(channels, depth, leaves, worker_id):
+    """The largest size built: 64x3, or 1x2 with IRQSYNC_QUICK=1."""
+    spec = Spec.make(channels, depth)
     s = built(spec, leaves, worker_id)["seconds"]
-    print(f"64x3 build (GDS, LEF, Verilog, CDL): {s:.1f} s")
-    assert s < 60, f"64x3 build took {s:.0f} s (target: seconds)"
+    print(f"{spec.name} build (GDS, LEF, Verilog, CDL): {s:.1f} s")
+    assert s < 60, f"{spec.name} build took {s:.0f} s (target: seconds)"
 
 
 # ------------------------------------------------------------------------------------ sign-off
@@ -278,10 +280,10 @@ def test_lvs_catches_swapped_channel_pins(leaves, worker_id):
 
 
 def models(spec: Spec) -> list[Path]:
+    require("iverilog")
     paths = [ROOT / "cells" / c / f"{c}.v" for c in (spec.sync_cell, spec.rstsync_cell)]
     missing = [str(p) for p in paths if not p.is_file()]
-    if missing:
-        pytest.skip(f"cell Verilog models not written yet: {', '.join(missing)}")
+    assert not missing, f"cell Verilog models missing: {', '.join(missing)}"
     return paths
 
 
@@ -311,9 +313,7 @@ def test_simulation_catches(fault, worker_id):
     if fault == "swapped_data":
         text = text.replace(".D(D[0])", ".D(#)").replace(".D(D[1])", ".D(D[0])").replace(".D(#)", ".D(D[1])")
     else:          # a 3-stage reset synchroniser where the wrapper expects 2: releases an edge late
-        other = ROOT / "cells" / "irqsync_rstsync3_l" / "irqsync_rstsync3_l.v"
-        if not other.is_file():
-            pytest.skip(f"{other} not written yet")
+        other, = models(Spec.make(4, 2, resetsync=3))[1:]
         mods[1] = wd / "late.v"
         mods[1].write_text(other.read_text().replace("irqsync_rstsync3_l", spec.rstsync_cell))
     wrapper = wd / "w.v"
@@ -323,16 +323,6 @@ def test_simulation_catches(fault, worker_id):
 
 
 # ------------------------------------------------------------------------------------ Liberty (ETM)
-
-def cell_group(text: str, name: str) -> str:
-    i = text.index(f"cell ({name})")
-    depth = 0
-    for k in range(text.index("{", i), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return text[i:k + 1]
-    raise ValueError(name)
-
 
 def standin_libs(spec: Spec, out: Path, drop: str = "") -> Path:
     """Stand-in leaf Liberty at typ, for the mechanism only: the kit's sg13g2_dfrbp_1 group renamed
@@ -353,6 +343,7 @@ def standin_libs(spec: Spec, out: Path, drop: str = "") -> Path:
 
 
 def etm_arcs(spec: Spec, cells_dir: Path, wd: Path, corner: str = "typ") -> dict[str, list[str]]:
+    require("sta")
     wd.mkdir(parents=True, exist_ok=True)
     wrapper = wd / f"{spec.name}.v"
     wrapper.write_text(views.verilog(spec, Leaves()))
@@ -412,9 +403,5 @@ def test_async_types_of_an_etm_arc():
 def test_liberty_of_bank_from_leaf_liberty(corner, reset, worker_id):
     """The bank's ETM at each corner from our own leaf Liberty (cells/<leaf>/<leaf>__<corner>.lib)."""
     spec = Spec.make(4, 2, reset)
-    try:
-        liberty.leaf_libs(spec, corner)
-    except liberty.LibertyError as e:
-        pytest.skip(str(e))
     arcs = etm_arcs(spec, liberty.CDL_DIR, work(worker_id) / f"etm_{corner}_{reset}", corner)
     assert not expect_arcs(spec, arcs), expect_arcs(spec, arcs)

@@ -1,6 +1,8 @@
 """Monte Carlo tau (irqsync.char.montecarlo): the search on a synthetic flop (no simulator), and a
 small run on the extracted irqsync_dff_x1 (nominal search + 2 mismatch samples, ~70 ngspice runs) whose checks fail
-if the mismatch models or the seeds do not take. The 200-sample runs are in reports/montecarlo.md."""
+if the mismatch models or the seeds do not take. The flop is built from its generator into the test's
+own folder and extracted there (never skipped, never read from build/). The 200-sample runs are in
+reports/montecarlo.md."""
 from __future__ import annotations
 
 import math
@@ -8,6 +10,8 @@ import math
 import numpy as np
 import pytest
 
+from conftest import require
+from irqsync.cells import registry
 from irqsync.char import montecarlo as MC
 from irqsync.verify import pex
 
@@ -65,11 +69,12 @@ def test_deck_uses_the_kit_mismatch_section_and_the_seed():
 
 @pytest.fixture(scope="module")
 def dff(tmp_path_factory):
-    gds = pex.gds_of("irqsync_dff_x1")
-    if not gds.exists():
-        pytest.skip("irqsync_dff_x1 not built (make cells)")
-    net = pex.extract("irqsync_dff_x1", tmp_path_factory.mktemp("pex"))
-    return MC.load_cell("irqsync_dff_x1", net)
+    require("magic")
+    require("ngspice")
+    out = tmp_path_factory.mktemp("dff")
+    gds = out / "irqsync_dff_x1.gds"
+    registry()["irqsync_dff_x1"]().write(str(gds))
+    return MC.load_cell("irqsync_dff_x1", pex.extract("irqsync_dff_x1", out, gds))
 
 
 def test_small_run_on_the_extracted_flop(dff):

@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from c4m.pdk import ihpsg13g2          # a dependency (pyproject.toml): imported, never skipped
 
 from irqsync.kit import m2pitch, rules
 
@@ -120,8 +121,7 @@ def test_facts_cli_missing_stdcell_dir(tmp_path):
 
 @pytest.fixture(scope="module")
 def prims():
-    tech = pytest.importorskip("c4m.pdk.ihpsg13g2").tech
-    return tech.primitives
+    return ihpsg13g2.tech.primitives
 
 
 def _enc(e):
@@ -169,5 +169,4 @@ def test_pdkmaster_cont_bottoms_are_activ_and_gatpoly(prims):
 
 
 def test_pdkmaster_grid():
-    tech = pytest.importorskip("c4m.pdk.ihpsg13g2").tech
-    assert math.isclose(tech.grid, rules.grid(), abs_tol=1e-12)
+    assert math.isclose(ihpsg13g2.tech.grid, rules.grid(), abs_tol=1e-12)

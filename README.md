@@ -10,7 +10,18 @@ make          # main job: creates .venv, installs the pinned packages, builds ev
 make test     # the tests: grid checker, rule reader, kit DRC / LVS / XOR sign-off and the fault tests
 ```
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`, then prints the list of figures not yet met and exits with the tests' status.
+
+**Figures not yet met** (`reports/not_met.md`): one table of every figure or gate not yet met, with
+cell(s), corner, measured value, target, how to reproduce it (or who measured it) and the issue.
+`.ci/run` prints it at its very end, after the test summary (`python -m irqsync.notmet`). Its
+clock-to-Q rows are held to the committed Liberty by `tests/test_notmet.py` (slow corner, 100 ps
+clock slew, 10 fF against the kit's `sg13g2_dfrbpq_1`, `_x2` cells 20 fF against `sg13g2_dfrbpq_2`:
+a cell that misses must have its row and value, one that meets must have none; `python -m
+irqsync.notmet --clkq` prints the rows); whoever meets another figure removes its row. Nothing is
+skipped or xfailed: `tests/conftest.py` fails the run on any skip or xfail, and a missing tool is
+one error line (`require`). `make release VERSION=x.y.z` tags HEAD `vx.y.z` only when the list as
+committed in HEAD holds no row; otherwise it prints one line with the count and exits 1.
 
 Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make clean`.
 
@@ -222,7 +233,7 @@ RST_B, 0.03 on Q): internal / switching / leakage 529.1 / 11.06 / 0.652 uW typ, 
 uW slow, 662.5 / 13.38 / 0.696 uW fast. `python -m irqsync.macro.liberty` writes it
 for an already-built bank. Tested on stand-in leaf Liberty (the kit's `sg13g2_dfrbp_1` group renamed
 at test time, `tests/test_macro.py::test_liberty_etm_*`), with a damaged leaf (setup arc removed)
-that must show in the model; the test on our own leaf Liberty skips until those files exist.
+that must show in the model; the same test runs on our own leaf Liberty at every corner.
 
 **Sign-off** (`tests/test_macro.py`; `IRQSYNC_QUICK=1` leaves out the 64-channel layouts): bad
 input, LEF pins on tracks at the edges, the committed LEF equal to a fresh build, kit DRC
