@@ -1,10 +1,12 @@
-"""Random asynchronous-edge simulation of a bank's Verilog wrapper (Icarus) against a behavioural
-model of what a synchroniser may do.
+"""Random asynchronous-edge simulation of a bank's Verilog wrapper against a behavioural model of
+what a synchroniser may do, in any of the three simulators the models are run in (`simulate`:
+Icarus plain, Icarus -gspecify, Verilator --binary --timing; tests/test_models.py uses it too).
 
 Stimulus (seeded): the clock runs with period P; every data line toggles at random times, a few
 exactly on a clock edge (the one case where the sample is undefined); the reset input is asserted
-and released at random times, some releases exactly on an edge. The testbench prints Q at every
-falling clock edge and 1 ps after every reset assertion.
+and released at random times, some releases exactly on an edge. The testbench reads them from a
+file (a Verilator build then does not grow with the run) and prints Q at every falling clock edge
+and 1 ps after every reset assertion.
 
 Model: each stage of the reset synchroniser and of every channel holds the *set* of values it may
 have. A sample taken on an edge where its input also changed may be either value (one cycle of
@@ -30,6 +32,61 @@ class Result:
     checks: int
     reset_checks: int       # of the checks, those 1 ps after a reset assertion (no clock edge between)
     mismatches: list
+    messages: str = ""      # what the simulator said while building the bench
+
+
+# --- the simulators ------------------------------------------------------------------------------
+
+SIMULATORS = ("icarus", "icarus-gspecify", "verilator")
+# As a user would run it: Verilator's warnings stay fatal (a model must build clean).
+VERILATOR_FLAGS = ["--binary", "--timing"]
+
+
+class SimError(RuntimeError):
+    """A bench that did not build or run; the message is the simulator's own output."""
+
+
+@dataclass
+class Run:
+    stdout: str
+    messages: str       # the build's warnings (stderr)
+
+
+def _tool(name: str) -> str:
+    path = shutil.which(name)
+    if path is None:
+        raise FileNotFoundError(f"{name} not found on PATH")
+    return path
+
+
+def _commands(simulator: str, sources: list[Path], top: str, work: Path, jobs: int) -> tuple[list[str], list[str]]:
+    """(build command, run command) of one bench."""
+    if simulator == "verilator":
+        obj = work / f"obj_{top}"
+        return ([_tool("verilator"), *VERILATOR_FLAGS, "--build-jobs", str(jobs), "--top-module", top,
+                 "-Mdir", str(obj), *map(str, sources)], [str(obj / f"V{top}")])
+    if simulator not in SIMULATORS:
+        raise ValueError(f"simulator {simulator!r}; allowed: {', '.join(SIMULATORS)}")
+    vvp = work / f"{top}.vvp"
+    flags = ["-gspecify"] if simulator == "icarus-gspecify" else []
+    return [_tool("iverilog"), *flags, "-s", top, "-o", str(vvp), *map(str, sources)], [_tool("vvp"), "-n", str(vvp)]
+
+
+def simulate(simulator: str, sources: list[Path], top: str, work: Path, plusargs=(), jobs: int = 2) -> Run:
+    """Build and run a bench; SimError (with the simulator's output) if either step fails.
+    jobs: parallel C++ compiles of a Verilator build."""
+    work.mkdir(parents=True, exist_ok=True)
+    build, run_ = _commands(simulator, sources, top, work, jobs)
+    b = subprocess.run(build, cwd=work, capture_output=True, text=True)
+    if b.returncode != 0:
+        raise SimError(f"{simulator} build of {top} failed:\n{b.stdout[-3000:]}{b.stderr[-3000:]}")
+    r = subprocess.run(run_ + list(plusargs), cwd=work, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise SimError(f"{simulator} run of {top} failed:\n{r.stdout[-3000:]}{r.stderr[-3000:]}")
+    return Run(r.stdout, b.stderr)
+
+
+# --- the bank bench ------------------------------------------------------------------------------
 
 
 def stimulus(spec: Spec, cycles: int, seed: int) -> list[tuple[int, str, int, int]]:
@@ -59,24 +116,33 @@ def stimulus(spec: Spec, cycles: int, seed: int) -> list[tuple[int, str, int, in
     return sorted(ev, key=lambda e: e[0])
 
 
-def testbench(spec: Spec, events, cycles: int) -> str:
-    n = spec.channels
-    lines = ["`timescale 1ps/1ps", "module tb;", f"\treg CLK = 0, {spec.reset_port} = 0;",
-             f"\treg [{n - 1}:0] D = 0;", f"\twire [{n - 1}:0] Q;", "\tinteger f;",
-             f"\t{spec.name} dut (.CLK(CLK), .{spec.reset_port}({spec.reset_port}), .D(D), .Q(Q));",
-             f"\talways #{PERIOD // 2} CLK = ~CLK;",
-             "\tinitial f = $fopen(\"q.txt\");",
-             "\talways @(negedge CLK) $fdisplay(f, \"C %0d %h\", $time, Q);",
-             f"\talways @(negedge {spec.reset_port}) begin #1 $fdisplay(f, \"R %0d %h\", $time, Q); end",
-             "\tinitial begin"]
-    t = 0
-    for time, kind, i, v in events:
-        if time > t:
-            lines.append(f"\t\t#{time - t};")
-            t = time
-        lines.append(f"\t\t{spec.reset_port} = {v};" if kind == "R" else f"\t\tD[{i}] = {v};")
-    lines += [f"\t\t#{cycles * PERIOD - t};", "\t\t$fclose(f);", "\t\t$finish;", "\tend", "endmodule"]
-    return "\n".join(lines) + "\n"
+def events_text(events) -> str:
+    """One line per event for the bench: time (ps), 0 = reset input | 1 = data line, channel, value."""
+    return "".join(f"{time} {int(kind == 'D')} {i} {v}\n" for time, kind, i, v in events)
+
+
+def testbench(spec: Spec, cycles: int) -> str:
+    """Reads +events=FILE; prints "C <time> <Q hex>" at every falling CLK edge and "R ..." 1 ps
+    after every reset assertion. Verilog-2001, clean under Verilator's default warnings."""
+    n, rst = spec.channels, spec.reset_port
+    return "\n".join([
+        "`timescale 1ps/1ps", "/* verilator lint_off ZERODLY */\t// every computed delay is > 0", "module tb;",
+        f"\treg CLK = 1'b0, {rst} = 1'b0;", f"\treg [{n - 1}:0] D = {n}'d0;", f"\twire [{n - 1}:0] Q;",
+        "\treg [63:0] t;", "\tinteger fd, kind, ch, v;", "\treg [1023:0] path;",
+        f"\t{spec.name} dut (.CLK(CLK), .{rst}({rst}), .D(D), .Q(Q));",
+        f"\talways #{PERIOD // 2} CLK = ~CLK;",
+        "\talways @(negedge CLK) $display(\"C %0d %h\", $time, Q);",
+        f"\talways @(negedge {rst}) begin #1 $display(\"R %0d %h\", $time, Q); end",
+        "\tinitial begin",
+        "\t\tif (!$value$plusargs(\"events=%s\", path)) $fatal(1, \"no +events=FILE\");",
+        "\t\tfd = $fopen(path, \"r\");",
+        "\t\tif (fd == 0) $fatal(1, \"cannot open %0s\", path);",
+        "\t\twhile ($fscanf(fd, \"%d %d %d %d\\n\", t, kind, ch, v) == 4) begin",
+        "\t\t\tif (t > $time) #(t - $time);",
+        f"\t\t\tif (kind == 0) {rst} = v[0]; else D[ch] = v[0];",
+        "\t\tend",
+        f"\t\t#({cycles * PERIOD} - $time);",
+        "\t\t$finish;", "\tend", "endmodule", ""])
 
 
 class Model:
@@ -154,16 +220,14 @@ def expected_check(spec: Spec, events, lines: list[str], cycles: int) -> tuple[i
     return checks, bad
 
 
-def run(spec: Spec, wrapper: Path, models: list[Path], work: Path, cycles: int, seed: int) -> Result:
-    if shutil.which("iverilog") is None:
-        raise FileNotFoundError("iverilog not found")
+def run(spec: Spec, wrapper: Path, models: list[Path], work: Path, cycles: int, seed: int,
+        simulator: str = "icarus", jobs: int = 2) -> Result:
     work.mkdir(parents=True, exist_ok=True)
     events = stimulus(spec, cycles, seed)
-    (work / "tb.v").write_text(testbench(spec, events, cycles))
-    subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(wrapper),
-                    *map(str, models)], check=True, capture_output=True, text=True)
-    subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, check=True, capture_output=True, text=True)
-    lines = (work / "q.txt").read_text().split("\n")
-    checks, bad = expected_check(spec, events, [ln for ln in lines if ln.strip()], cycles)
+    (work / "events.txt").write_text(events_text(events))
+    (work / "tb.v").write_text(testbench(spec, cycles))
+    out = simulate(simulator, [work / "tb.v", wrapper, *models], "tb", work, [f"+events={work / 'events.txt'}"], jobs)
+    lines = [ln for ln in out.stdout.splitlines() if ln[:2] in ("C ", "R ")]
+    checks, bad = expected_check(spec, events, lines, cycles)
     resets = sum(1 for ln in lines if ln.startswith("R "))
-    return Result(sum(1 for e in events if e[0] > 0), checks, resets, bad)
+    return Result(sum(1 for e in events if e[0] > 0), checks, resets, bad, out.messages)

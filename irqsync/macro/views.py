@@ -40,17 +40,29 @@ def ports(spec: Spec) -> list[str]:
         [f"Q[{i}]" for i in range(spec.channels)]
 
 
+# Time unit and lint scope as in the cell models (README, "Verilog models"): `timescale for Icarus
+# and the rest, undone by `resetall so it does not set the unit of the files read after this one;
+# hidden from Verilator, which keeps a `timescale past `resetall (the wrapper has no delays). OpenSTA
+# reads this file too: it skips the directive lines, and would not parse a timeunit declaration.
+VERILOG_HEAD = ["`ifndef VERILATOR", "`timescale 1ns/10ps", "`endif",
+                "/* verilator lint_save */ /* verilator lint_off TIMESCALEMOD */ /* verilator lint_off DECLFILENAME */"]
+VERILOG_TAIL = ["/* verilator lint_restore */", "`resetall"]
+SIMULATED_IN = ("// Simulators: Icarus Verilog 13.0 (iverilog, with or without -gspecify) and Verilator 5.046\n"
+              "// (verilator --binary --timing; -Wall clean), with the cell models of lib/irqsync.v.")
+
+
 def verilog(spec: Spec, leaves: Leaves) -> str:
     n = spec.channels
     lines = [f"// {spec.name}: {n} synchroniser channels ({spec.sync_cell}), each with its own",
-             f"// reset synchroniser ({spec.rstsync_cell}); written by irqsync.macro.",
+             f"// reset synchroniser ({spec.rstsync_cell}); written by irqsync.macro.", SIMULATED_IN,
+             *VERILOG_HEAD,
              f"module {spec.name} (CLK, {spec.reset_port}, D, Q);",
              f"\tinput CLK, {spec.reset_port};", f"\tinput [{n - 1}:0] D;", f"\toutput [{n - 1}:0] Q;",
              f"\twire [{n - 1}:0] rs;\t// per-channel synchronised reset"]
     for inst, cell, conn in connections(spec, leaves):
         pins = ", ".join(f".{p}({net})" for p, net in conn.items() if not net.startswith("nc_"))
         lines.append(f"\t{cell} {inst} ({pins});")
-    lines.append("endmodule")
+    lines += ["endmodule", *VERILOG_TAIL]
     return "\n".join(lines) + "\n"
 
 

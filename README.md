@@ -102,6 +102,28 @@ both orders and mirrored rows, the kit's KLayout LVS (`--run_mode=deep`) against
 and the XOR of Activ/GatPoly/Metal1 against every kit cell. Named faults (`tests/test_faults.py`): the
 reset input's contacts removed in `rstsync2_l/_h` and D/CLK swapped on `sync2r_x1` are caught by LVS.
 
+**Verilog models** (`cells/<name>/<name>.v`, merged into `lib/irqsync.v`; the bank and Gray wrappers
+the tiler writes). They run the same in Icarus Verilog 13.0 (`iverilog`, with or without `-gspecify`)
+and Verilator 5.046 (`verilator --binary --timing`, its warnings left fatal; also clean under
+`verilator --lint-only -Wall`). The flops take CLK and the data pin from `$setuphold`'s delayed signals
+(copies of the pins where timing checks are not run) and the asynchronous pin raw (the reset
+synchronisers, with no data pin, take CLK raw too): Verilator 5.046 does not drive the delayed signals
+of `$recrem`, and a flop clocked from them stays in reset for ever. `$setuphold`, `$recrem` and
+`$width` keep their notifiers for a simulator that runs them (SDF). **Time unit:** each model and
+wrapper starts with `` `timescale 1ns/10ps `` and ends with `` `resetall ``, so a file read after it keeps
+its own unit (and `` `default_nettype `` is back to `wire`); Verilator keeps a `` `timescale `` past
+`` `resetall ``, so it does not see that line (`` `ifndef VERILATOR ``): the models have no delay of
+their own and take the unit of the files around them. A bench without `` `timescale `` therefore
+behaves the same read before or after `lib/irqsync.v`. Verilator lint pragmas in the models are
+bracketed by `lint_save`/`lint_restore` and cover only what Verilator cannot use: a module without a
+`` `timescale `` (TIMESCALEMOD), the merged file's name (DECLFILENAME), path delays (SPECIFYIGN), the
+notifier blocks (MULTIDRIVEN) and the notifiers themselves (UNDRIVEN). `tests/test_models.py` runs
+all 26 models side by side in one bench (one build per simulator) against the cycle model of
+`irqsync/char/function.py`, and the 64x2 low, 2x3 high and Gray 4x2 wrappers against
+`irqsync/macro/sim.py`, in all three; a model restored to clocking from `$recrem`'s delayed signals
+fails it under Verilator. Measured: `pytest -n 2 tests/test_models.py`, 73 tests in 64 s
+(Verilator builds dominate; machine at load 12).
+
 ## The tiler: a synchroniser bank as a macro (`irqsync/macro/`)
 
 ```sh
