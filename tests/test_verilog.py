@@ -434,6 +434,20 @@ def test_merge_places_big_files_outside_git(tmp_path):
     assert not (lib / "a.lib").exists()
 
 
+@pytest.mark.parametrize("damage", ["no_resetall", "timescale_seen_by_verilator"])
+def test_merge_refuses_a_model_that_sets_later_files_time_unit(damage, tmp_path):
+    """tests/test_models.py shows what each of these does to a bench read after the library."""
+    d = _cell_copy(tmp_path)
+    v = d / f"{d.name}.v"
+    text = v.read_text()
+    assert merge.merged(d.parent)["irqsync.v"]
+    v.write_text(text.replace("`resetall\n", "") if damage == "no_resetall" else
+                 text.replace("`ifndef VERILATOR\n`timescale 1ns/10ps\n`endif\n", "`timescale 1ns/10ps\n"))
+    assert v.read_text() != text
+    with pytest.raises(merge.MergeError, match="time unit"):
+        merge.merged(d.parent)
+
+
 def test_merged_views_of_the_repository(tmp_path):
     """Every per-cell view merges; each merged file has one entry per cell view; a committed merged
     file equals the regenerated one (else run make lib)."""

@@ -4,7 +4,7 @@
                                   CoreSite comes from the kit, a second definition would clash)
     lib/irqsync__<corner>.lib     one library group per corner: the cells' headers unified (equal
                                   attributes, templates merged by name), their cell groups concatenated
-    lib/irqsync.v                 every Verilog model
+    lib/irqsync.v                 every Verilog model (each leaves the time unit of what follows alone)
     lib/irqsync.cdl               every subckt
 
 Every committed file stays under 50 KB, so a merged file that is larger is written to build/lib/
@@ -58,6 +58,21 @@ def merge_lef(files: list[Path]) -> str:
 def merge_text(files: list[Path], comment: str, what: str) -> str:
     head = f"{comment} {LIBRARY}: merged by irqsync.views.merge from cells/*/*.{what}\n"
     return head + "".join("\n" + f.read_text().rstrip() + "\n" for f in files)
+
+
+def leaks_time_unit(text: str) -> bool:
+    """A model sets the time unit of the files read after it: a `timescale that Verilator sees
+    (Verilator keeps it past `resetall), or no `resetall at its end (Icarus and the others)."""
+    bare = text.count("`timescale") != text.count("`ifndef VERILATOR\n`timescale")
+    return bare or not text.rstrip().endswith("`resetall")
+
+
+def merge_verilog(files: list[Path]) -> str:
+    for f in files:
+        if leaks_time_unit(f.read_text()):
+            raise MergeError(f"{f}: would set the time unit of the files after it "
+                             "(`timescale under `ifndef VERILATOR, `resetall at the end)")
+    return merge_text(files, "//", "v")
 
 
 # --- Liberty -------------------------------------------------------------------------------------
@@ -183,7 +198,7 @@ def merged(cells_dir: Path = CELLS) -> dict[str, str]:
     if lefs := views("lef", cells_dir):
         out[f"{LIBRARY}.lef"] = merge_lef(lefs)
     if vs := views("v", cells_dir):
-        out[f"{LIBRARY}.v"] = merge_text(vs, "//", "v")
+        out[f"{LIBRARY}.v"] = merge_verilog(vs)
     if cdls := views("cdl", cells_dir):
         out[f"{LIBRARY}.cdl"] = merge_text(cdls, "*", "cdl")
     for corner, libs in corners(cells_dir).items():
