@@ -122,7 +122,7 @@ all 26 models side by side in one bench (one build per simulator) against the cy
 `irqsync/char/function.py`, and the 64x2 low, 2x3 high and Gray 4x2 wrappers against
 `irqsync/macro/sim.py`, in all three; a model restored to clocking from `$recrem`'s delayed signals
 fails it under Verilator. Measured: `pytest -n 2 tests/test_models.py`, 73 tests in 64-70 s wall
-(14 Verilator builds of 8-10 s each dominate; machine at load 5-12).
+(12 Verilator builds of 8-10 s each dominate; machine at load 5-12).
 
 ## The tiler: a synchroniser bank as a macro (`irqsync/macro/`)
 
