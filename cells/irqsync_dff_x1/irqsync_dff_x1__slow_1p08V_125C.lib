@@ -1,5 +1,18 @@
 library (irqsync_dff_x1__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,38 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
   }
   cell (irqsync_dff_x1) {
     area : 38.1024;
-    cell_leakage_power : 1666.82;
+    cell_leakage_power : 1852.56;
+    leakage_power () {
+      value : 1579.3;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1783.98;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2042.49;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1822.83;
+      when : "!CLK&D&Q";
+    }
     leakage_power () {
       value : 1523.99;
-      when : "CLK&!D";
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 2189.27;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2068.91;
+      when : "CLK&D&!Q";
     }
     leakage_power () {
       value : 1809.66;
-      when : "CLK&D";
+      when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -68,16 +109,35 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0031333;
+      capacitance : 0.00335022;
+      rise_capacitance : 0.00334956;
+      fall_capacitance : 0.00335022;
       internal_power () {
-        rise_power (scalar) { values ("0.00616217"); }
-        fall_power (scalar) { values ("0.00941151"); }
+        when : "!((D)^(IQ1))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00620323, 0.00605404, 0.00602914");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00949487, 0.00934837, 0.00937133");
+        }
+      }
+      internal_power () {
+        when : "!(!((D)^(IQ1)))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00949487, 0.00934837, 0.00937133");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00473618;
+      capacitance : 0.0322028;
+      rise_capacitance : 0.0322028;
+      fall_capacitance : 0.0278262;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -105,16 +165,16 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.03125, 0.0171875", \
-            "-0.160937, -0.114062" \
+            "0.04375, 0.125", \
+            "-0.0484375, -0.003125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.04375, 0.125", \
-            "-0.0484375, -0.003125" \
+            "-0.03125, 0.0171875", \
+            "-0.160937, -0.114062" \
           );
         }
       }
@@ -131,8 +191,8 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.22713, 0.26481, 0.37172", \
-            "0.26477, 0.30246, 0.40935", \
+            "0.226993, 0.264683, 0.371583", \
+            "0.264767, 0.302467, 0.409357", \
             "0.369397, 0.407077, 0.513957" \
           );
         }
@@ -140,8 +200,8 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04631, 0.08161, 0.21113", \
-            "0.04626, 0.08166, 0.21117", \
+            "0.04629, 0.08161, 0.21114", \
+            "0.04627, 0.08167, 0.21116", \
             "0.04639, 0.08137, 0.21112" \
           );
         }
@@ -149,8 +209,8 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.19139, 0.23207, 0.33557", \
-            "0.22851, 0.26915, 0.37263", \
+            "0.191323, 0.232003, 0.335493", \
+            "0.228507, 0.269147, 0.372627", \
             "0.331657, 0.372037, 0.475617" \
           );
         }
@@ -158,8 +218,8 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04839, 0.08232, 0.18898", \
-            "0.0484, 0.08221, 0.18892", \
+            "0.0484, 0.08232, 0.18897", \
+            "0.04841, 0.08221, 0.18892", \
             "0.04825, 0.08238, 0.18899" \
           );
         }
@@ -170,18 +230,18 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.013537, 0.0136026, 0.0137132", \
-            "0.013379, 0.0134458, 0.0135559", \
-            "0.0249607, 0.0250303, 0.0251388" \
+            "0.0135312, 0.0135969, 0.0137074", \
+            "0.0133848, 0.0134515, 0.0135617", \
+            "0.0134614, 0.0135311, 0.0136398" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0133764, 0.0135096, 0.0136363", \
-            "0.0131552, 0.0132903, 0.0134201", \
-            "0.0360991, 0.0362193, 0.0363526" \
+            "0.0133703, 0.0135035, 0.0136302", \
+            "0.013161, 0.0132961, 0.013426", \
+            "0.0130377, 0.0131588, 0.0132939" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_redge__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_redge__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_redge__slow_1p08V_125C) {
   }
   cell (irqsync_redge) {
     area : 114.307;
-    cell_leakage_power : 10887.6;
+    cell_leakage_power : 5567.23;
     leakage_power () {
-      value : 8742.74;
-      when : "CLK&!D&RESET_B";
+      value : 4668.14;
+      when : "!CLK&!D&!P&!RESET_B";
     }
     leakage_power () {
-      value : 13032.5;
-      when : "CLK&D&RESET_B";
+      value : 5561.84;
+      when : "!CLK&!D&!P&RESET_B";
+    }
+    leakage_power () {
+      value : 5558.3;
+      when : "!CLK&!D&P&RESET_B";
+    }
+    leakage_power () {
+      value : 5213.06;
+      when : "!CLK&D&!P&!RESET_B";
+    }
+    leakage_power () {
+      value : 5848.88;
+      when : "!CLK&D&!P&RESET_B";
+    }
+    leakage_power () {
+      value : 5845.35;
+      when : "!CLK&D&P&RESET_B";
+    }
+    leakage_power () {
+      value : 4509.99;
+      when : "CLK&!D&!P&!RESET_B";
+    }
+    leakage_power () {
+      value : 6005.88;
+      when : "CLK&!D&!P&RESET_B";
+    }
+    leakage_power () {
+      value : 6184.64;
+      when : "CLK&!D&P&RESET_B";
+    }
+    leakage_power () {
+      value : 5054.91;
+      when : "CLK&D&!P&!RESET_B";
+    }
+    leakage_power () {
+      value : 6088.54;
+      when : "CLK&D&!P&RESET_B";
+    }
+    leakage_power () {
+      value : 6267.3;
+      when : "CLK&D&P&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_redge__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0024476;
+      capacitance : 0.00279908;
+      rise_capacitance : 0.00279908;
+      fall_capacitance : 0.00275038;
       internal_power () {
-        rise_power (scalar) { values ("0.0326435"); }
-        fall_power (scalar) { values ("0.0158556"); }
+        when : "!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167428, 0.0166873, 0.0165907");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0199258, 0.0199626, 0.0198917");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0199258, 0.0199626, 0.0198917");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00437785;
+      capacitance : 0.0326851;
+      rise_capacitance : 0.0326851;
+      fall_capacitance : 0.0282791;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -103,7 +179,7 @@ library (irqsync_redge__slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
+        fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
@@ -115,7 +191,9 @@ library (irqsync_redge__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00184757;
+      capacitance : 0.00217293;
+      rise_capacitance : 0.00217289;
+      fall_capacitance : 0.00217293;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -151,36 +229,36 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.54555, 0.58167, 0.70977", \
-            "0.58222, 0.6183, 0.74643", \
-            "0.711847, 0.747937, 0.876057" \
+            "0.549133, 0.585333, 0.713433", \
+            "0.587567, 0.623867, 0.751867", \
+            "0.728867, 0.765067, 0.893167" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0451, 0.08914, 0.26283", \
-            "0.04527, 0.08903, 0.26284", \
-            "0.0453, 0.08905, 0.26285" \
+            "0.0454, 0.0893, 0.2628", \
+            "0.0454, 0.0893, 0.2628", \
+            "0.0454, 0.0893, 0.2628" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.4886, 0.52998, 0.67465", \
-            "0.52525, 0.56665, 0.71133", \
-            "0.654913, 0.696323, 0.841033" \
+            "0.492167, 0.533567, 0.678367", \
+            "0.530633, 0.572033, 0.716833", \
+            "0.671933, 0.713333, 0.858133" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0632, 0.11323, 0.30486", \
-            "0.06327, 0.11325, 0.30487", \
-            "0.06327, 0.11325, 0.30486" \
+            "0.0632, 0.1132, 0.3048", \
+            "0.0632, 0.1131, 0.3048", \
+            "0.0632, 0.1132, 0.3048" \
           );
         }
       }
@@ -192,9 +270,9 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.89927, 0.94204, 1.08687", \
-            "0.93682, 0.97961, 1.12446", \
-            "1.07593, 1.11871, 1.26363" \
+            "0.98852, 1.03131, 1.17625", \
+            "1.02603, 1.06882, 1.21377", \
+            "1.16326, 1.20605, 1.35098" \
           );
         }
         fall_transition (delay_3x3) {
@@ -202,8 +280,8 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.04867, 0.0969, 0.28756", \
-            "0.04871, 0.09693, 0.28757", \
-            "0.04867, 0.0969, 0.28756" \
+            "0.04872, 0.09693, 0.28757", \
+            "0.04866, 0.0969, 0.28756" \
           );
         }
       }
@@ -213,18 +291,18 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0351557, 0.0352495, 0.0353188", \
-            "0.0462766, 0.0463701, 0.0464365", \
-            "0.078057, 0.0781504, 0.0781941" \
+            "0.0334828, 0.0335767, 0.0336457", \
+            "0.0334275, 0.0335213, 0.0335871", \
+            "0.0333637, 0.0334585, 0.0334973" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.029789, 0.029892, 0.0300304", \
-            "0.0404784, 0.0405292, 0.0406969", \
-            "0.0724805, 0.0729191, 0.086191" \
+            "0.0282107, 0.0282745, 0.028343", \
+            "0.0281627, 0.0282261, 0.0282933", \
+            "0.028087, 0.0281503, 0.0282137" \
           );
         }
       }
@@ -234,9 +312,9 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.10601, 0.106315, 0.11683", \
-            "0.106132, 0.108543, 0.125251", \
-            "0.138225, 0.143187, 0.160961" \
+            "0.160942, 0.161144, 0.161351", \
+            "0.160897, 0.1611, 0.161312", \
+            "0.160837, 0.161049, 0.161329" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_reqack_ack__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
   }
   cell (irqsync_reqack_ack) {
     area : 114.307;
-    cell_leakage_power : 10889.6;
+    cell_leakage_power : 5685.2;
     leakage_power () {
-      value : 8742.73;
-      when : "CLK&!REQ&RESET_B";
+      value : 4874.61;
+      when : "!ACK&!CLK&!REQ&!RESET_B";
     }
     leakage_power () {
-      value : 13036.4;
-      when : "CLK&REQ&RESET_B";
+      value : 5712.67;
+      when : "!ACK&!CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 5417.19;
+      when : "!ACK&!CLK&REQ&!RESET_B";
+    }
+    leakage_power () {
+      value : 5991.54;
+      when : "!ACK&!CLK&REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 4715.7;
+      when : "!ACK&CLK&!REQ&!RESET_B";
+    }
+    leakage_power () {
+      value : 6131.1;
+      when : "!ACK&CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 5258.28;
+      when : "!ACK&CLK&REQ&!RESET_B";
+    }
+    leakage_power () {
+      value : 6211.42;
+      when : "!ACK&CLK&REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 5607.56;
+      when : "ACK&!CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 5894.58;
+      when : "ACK&!CLK&REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 6162.54;
+      when : "ACK&CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 6245.2;
+      when : "ACK&CLK&REQ&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "REQ";
@@ -79,16 +136,35 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00244804;
+      capacitance : 0.00279909;
+      rise_capacitance : 0.00279909;
+      fall_capacitance : 0.00275038;
       internal_power () {
-        rise_power (scalar) { values ("0.020943"); }
-        fall_power (scalar) { values ("0.0157233"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167433, 0.0166878, 0.0165912");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0199259, 0.0199627, 0.0198918");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0199259, 0.0199627, 0.0198918");
+        }
       }
     }
     pin (REQ) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00437648;
+      capacitance : 0.0326841;
+      rise_capacitance : 0.0326841;
+      fall_capacitance : 0.0282781;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.06875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.06875" \
+            "-0.00625" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00184825;
+      capacitance : 0.0021736;
+      rise_capacitance : 0.00217357;
+      fall_capacitance : 0.0021736;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.41074, 0.44535, 0.55076", \
-            "0.44741, 0.48203, 0.58744", \
-            "0.577073, 0.611703, 0.717113" \
+            "0.414367, 0.448967, 0.554367", \
+            "0.452833, 0.487433, 0.592833", \
+            "0.594133, 0.628733, 0.734233" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.07714, 0.11154, 0.24122", \
-            "0.07718, 0.11143, 0.24119", \
-            "0.07717, 0.11142, 0.24119" \
+            "0.0774, 0.1116, 0.2412", \
+            "0.0773, 0.1116, 0.2412", \
+            "0.0774, 0.1116, 0.2412" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.3386, 0.37476, 0.4765", \
-            "0.37606, 0.41221, 0.51395", \
-            "0.506623, 0.542733, 0.644433" \
+            "0.339467, 0.375667, 0.477367", \
+            "0.377833, 0.414033, 0.515733", \
+            "0.518033, 0.554133, 0.655833" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0819, 0.11197, 0.21539", \
-            "0.08191, 0.11194, 0.2154", \
-            "0.08189, 0.11195, 0.21539" \
+            "0.0821, 0.1121, 0.2155", \
+            "0.0821, 0.1122, 0.2155", \
+            "0.0821, 0.1122, 0.2156" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.74532, 0.78311, 0.88781", \
-            "0.78287, 0.82067, 0.92536", \
-            "0.92197, 0.95976, 1.06446" \
+            "0.82857, 0.86663, 0.97113", \
+            "0.86607, 0.90414, 1.00864", \
+            "1.00323, 1.04128, 1.14579" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.09007, 0.11982, 0.21903", \
-            "0.09011, 0.11982, 0.21905", \
-            "0.09009, 0.11984, 0.21906" \
+            "0.0912, 0.12008, 0.2194", \
+            "0.0912, 0.12005, 0.2194", \
+            "0.09116, 0.12012, 0.21936" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.030101, 0.0300969, 0.0301306", \
-            "0.0408079, 0.0408032, 0.0408358", \
-            "0.0728044, 0.0728003, 0.072833" \
+            "0.0285361, 0.0285325, 0.0285656", \
+            "0.0284882, 0.0284846, 0.0285166", \
+            "0.0284127, 0.0284106, 0.0284405" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.027883, 0.0279492, 0.0280543", \
-            "0.0390026, 0.0390773, 0.0392043", \
-            "0.0716952, 0.0717624, 0.0718642" \
+            "0.0271207, 0.0271917, 0.0273032", \
+            "0.0270631, 0.0271336, 0.0272451", \
+            "0.0269134, 0.0269861, 0.0270926" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.151101, 0.150702, 0.15084", \
-            "0.151066, 0.150668, 0.150807", \
-            "0.166387, 0.165993, 0.166156" \
+            "0.181898, 0.181635, 0.181769", \
+            "0.181853, 0.18159, 0.181724", \
+            "0.181734, 0.181465, 0.1816" \
           );
         }
       }
@@ -267,36 +345,36 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.54616, 0.58225, 0.71034", \
-            "0.58282, 0.61888, 0.74701", \
-            "0.712457, 0.748497, 0.876637" \
+            "0.549733, 0.585933, 0.714033", \
+            "0.588167, 0.624367, 0.752467", \
+            "0.729567, 0.765667, 0.893767" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04595, 0.08998, 0.26363", \
-            "0.04583, 0.08988, 0.26364", \
-            "0.04587, 0.08984, 0.26365" \
+            "0.0462, 0.0901, 0.2636", \
+            "0.0461, 0.09, 0.2636", \
+            "0.046, 0.09, 0.2636" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.49843, 0.54002, 0.6849", \
-            "0.53509, 0.57669, 0.72158", \
-            "0.664753, 0.706363, 0.851283" \
+            "0.502067, 0.543667, 0.688667", \
+            "0.540533, 0.582133, 0.727133", \
+            "0.681833, 0.723433, 0.868433" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.06471, 0.1146, 0.30606", \
-            "0.06478, 0.11462, 0.30607", \
-            "0.06479, 0.11462, 0.30607" \
+            "0.0648, 0.1146, 0.3061", \
+            "0.0649, 0.1145, 0.306", \
+            "0.0648, 0.1146, 0.306" \
           );
         }
       }
@@ -308,18 +386,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.89998, 0.94267, 1.08746", \
-            "0.93753, 0.98023, 1.12505", \
-            "1.07665, 1.11934, 1.26422" \
+            "0.98924, 1.03193, 1.17684", \
+            "1.02675, 1.06945, 1.21436", \
+            "1.16397, 1.20667, 1.35157" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04944, 0.09769, 0.28836", \
-            "0.04945, 0.0977, 0.28837", \
-            "0.04944, 0.09769, 0.28837" \
+            "0.04944, 0.0977, 0.28837", \
+            "0.04947, 0.09771, 0.28838", \
+            "0.04943, 0.0977, 0.28836" \
           );
         }
       }
@@ -329,18 +407,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0352313, 0.0353236, 0.035392", \
-            "0.0463522, 0.0464443, 0.0465097", \
-            "0.0781324, 0.0782242, 0.0782664" \
+            "0.0335581, 0.0336504, 0.0337186", \
+            "0.0335028, 0.0335951, 0.0336599", \
+            "0.0334391, 0.0335324, 0.0335693" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0301479, 0.0302572, 0.0304069", \
-            "0.0408364, 0.0408938, 0.0410756", \
-            "0.0728397, 0.0733037, 0.0866409" \
+            "0.0285688, 0.0286395, 0.0287183", \
+            "0.0285207, 0.0285913, 0.0286687", \
+            "0.0284453, 0.0285155, 0.0285889" \
           );
         }
       }
@@ -350,9 +428,9 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.106015, 0.106324, 0.116902", \
-            "0.106151, 0.108609, 0.125326", \
-            "0.138305, 0.143263, 0.161034" \
+            "0.160946, 0.161147, 0.161352", \
+            "0.160903, 0.161103, 0.161313", \
+            "0.160842, 0.161052, 0.16133" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_reqack_ack__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
   }
   cell (irqsync_reqack_ack) {
     area : 114.307;
-    cell_leakage_power : 7489.97;
+    cell_leakage_power : 984.632;
     leakage_power () {
-      value : 5483.86;
-      when : "CLK&!REQ&RESET_B";
+      value : 935.704;
+      when : "!ACK&!CLK&!REQ&!RESET_B";
     }
     leakage_power () {
-      value : 9496.09;
-      when : "CLK&REQ&RESET_B";
+      value : 1053.19;
+      when : "!ACK&!CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 999.27;
+      when : "!ACK&!CLK&REQ&!RESET_B";
+    }
+    leakage_power () {
+      value : 1045.94;
+      when : "!ACK&!CLK&REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 893.271;
+      when : "!ACK&CLK&!REQ&!RESET_B";
+    }
+    leakage_power () {
+      value : 1018.39;
+      when : "!ACK&CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 956.83;
+      when : "!ACK&CLK&REQ&!RESET_B";
+    }
+    leakage_power () {
+      value : 1006.56;
+      when : "!ACK&CLK&REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 992.815;
+      when : "ACK&!CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 985.561;
+      when : "ACK&!CLK&REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 969.939;
+      when : "ACK&CLK&!REQ&RESET_B";
+    }
+    leakage_power () {
+      value : 958.116;
+      when : "ACK&CLK&REQ&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "REQ";
@@ -79,16 +136,35 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00264864;
+      capacitance : 0.00293291;
+      rise_capacitance : 0.00293291;
+      fall_capacitance : 0.00293034;
       internal_power () {
-        rise_power (scalar) { values ("0.0288645"); }
-        fall_power (scalar) { values ("0.0253434"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0209502, 0.0208972, 0.0209033");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0256055, 0.0255646, 0.0255492");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0256055, 0.0255646, 0.0255492");
+        }
       }
     }
     pin (REQ) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00447676;
+      capacitance : 0.0429361;
+      rise_capacitance : 0.0429361;
+      fall_capacitance : 0.0346827;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0046875" \
+            "0.0390625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0390625" \
+            "-0.0046875" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00204683;
+      capacitance : 0.00226865;
+      rise_capacitance : 0.00226818;
+      fall_capacitance : 0.00226865;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.25999, 0.28202, 0.34954", \
-            "0.29747, 0.31952, 0.38705", \
-            "0.422923, 0.444953, 0.512513" \
+            "0.260167, 0.282167, 0.349667", \
+            "0.297633, 0.319633, 0.387233", \
+            "0.424033, 0.446133, 0.513633" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05194, 0.07364, 0.15799", \
-            "0.05197, 0.0736, 0.15802", \
-            "0.0514, 0.07375, 0.15807" \
+            "0.0519, 0.0736, 0.158", \
+            "0.052, 0.0736, 0.158", \
+            "0.0516, 0.0738, 0.1581" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.21396, 0.23622, 0.29851", \
-            "0.25132, 0.27359, 0.33587", \
-            "0.375923, 0.398183, 0.460503" \
+            "0.214067, 0.236367, 0.298667", \
+            "0.251333, 0.273633, 0.335933", \
+            "0.376433, 0.398633, 0.461033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05258, 0.07074, 0.13272", \
-            "0.05259, 0.07065, 0.13274", \
-            "0.05294, 0.07092, 0.13271" \
+            "0.0527, 0.0708, 0.1328", \
+            "0.0527, 0.0708, 0.1329", \
+            "0.0531, 0.071, 0.1329" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.43807, 0.46162, 0.52601", \
-            "0.47401, 0.49756, 0.56195", \
-            "0.6017, 0.62527, 0.68962" \
+            "0.49758, 0.52128, 0.58559", \
+            "0.53346, 0.55716, 0.62147", \
+            "0.65534, 0.67906, 0.74336" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0588, 0.07619, 0.1354", \
-            "0.05887, 0.07618, 0.1354", \
-            "0.059, 0.07615, 0.13538" \
+            "0.05951, 0.07647, 0.13563", \
+            "0.05956, 0.07646, 0.13564", \
+            "0.05938, 0.07648, 0.13563" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0357319, 0.0357312, 0.0358046", \
-            "0.0358676, 0.0358666, 0.0359386", \
-            "0.0929977, 0.0929942, 0.093048" \
+            "0.0357461, 0.0357455, 0.0358187", \
+            "0.0357107, 0.0357095, 0.0357811", \
+            "0.0358553, 0.0358531, 0.0359081" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0339961, 0.0340975, 0.0342276", \
-            "0.0340031, 0.0341035, 0.0342256", \
-            "0.0914705, 0.0915574, 0.091687" \
+            "0.0340261, 0.034128, 0.0342593", \
+            "0.0339556, 0.0340571, 0.0341873", \
+            "0.0338959, 0.0339851, 0.0341147" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.173479, 0.172922, 0.173174", \
-            "0.173429, 0.172873, 0.173549", \
-            "0.206776, 0.211973, 0.233832" \
+            "0.217084, 0.216662, 0.216848", \
+            "0.216978, 0.216553, 0.216743", \
+            "0.217584, 0.217171, 0.217364" \
           );
         }
       }
@@ -267,36 +345,36 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.34393, 0.367, 0.44836", \
-            "0.38145, 0.40453, 0.48589", \
-            "0.506787, 0.529977, 0.611377" \
+            "0.344133, 0.367133, 0.448533", \
+            "0.381567, 0.404667, 0.486067", \
+            "0.507867, 0.531167, 0.612467" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03092, 0.05852, 0.17027", \
-            "0.03073, 0.05852, 0.17026", \
-            "0.03154, 0.05886, 0.17021" \
+            "0.031, 0.0585, 0.1703", \
+            "0.0307, 0.0585, 0.1702", \
+            "0.0315, 0.0588, 0.1702" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.31287, 0.33766, 0.42298", \
-            "0.3504, 0.37515, 0.46047", \
-            "0.475793, 0.500583, 0.585903" \
+            "0.313067, 0.337767, 0.423167", \
+            "0.350533, 0.375333, 0.460633", \
+            "0.476933, 0.501733, 0.587033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04079, 0.06941, 0.18147", \
-            "0.04059, 0.06935, 0.1815", \
-            "0.04082, 0.06935, 0.18156" \
+            "0.0408, 0.0694, 0.1815", \
+            "0.0406, 0.0694, 0.1815", \
+            "0.0407, 0.0693, 0.1816" \
           );
         }
       }
@@ -308,18 +386,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.53427, 0.55987, 0.6451", \
-            "0.57019, 0.59581, 0.68103", \
-            "0.69786, 0.72355, 0.80874" \
+            "0.59675, 0.62236, 0.70762", \
+            "0.63264, 0.65823, 0.7435", \
+            "0.7546, 0.78026, 0.86549" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03083, 0.05834, 0.17032", \
-            "0.03095, 0.05838, 0.17032", \
-            "0.03116, 0.05856, 0.17032" \
+            "0.03083, 0.05854, 0.17032", \
+            "0.03096, 0.05846, 0.17033", \
+            "0.03116, 0.05861, 0.17032" \
           );
         }
       }
@@ -329,18 +407,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0421873, 0.0423032, 0.04237", \
-            "0.0423085, 0.0424242, 0.0424774", \
-            "0.100037, 0.100156, 0.100108" \
+            "0.0422051, 0.042321, 0.042388", \
+            "0.0421607, 0.0422764, 0.0423296", \
+            "0.0423356, 0.0424531, 0.0424025" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0357726, 0.0358648, 0.0359791", \
-            "0.0359088, 0.0360121, 0.0362028", \
-            "0.0930403, 0.093133, 0.0941384" \
+            "0.0357868, 0.0358788, 0.0359819", \
+            "0.0357512, 0.0358429, 0.0359449", \
+            "0.0358966, 0.0359882, 0.0360857" \
           );
         }
       }
@@ -350,9 +428,9 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.122358, 0.122616, 0.123358", \
-            "0.122297, 0.122556, 0.125527", \
-            "0.159586, 0.165738, 0.187696" \
+            "0.193748, 0.194006, 0.194273", \
+            "0.193643, 0.193901, 0.194167", \
+            "0.194401, 0.194659, 0.194926" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_reqack_req__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -58,14 +75,54 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
   }
   cell (irqsync_reqack_req) {
     area : 107.05;
-    cell_leakage_power : 8512.47;
+    cell_leakage_power : 4889.36;
     leakage_power () {
-      value : 8230.11;
-      when : "CLK&!ACK&RESET_B";
+      value : 4156.19;
+      when : "!ACK&!ACK_S&!CLK&!RESET_B&!SEND";
     }
     leakage_power () {
-      value : 8794.83;
-      when : "CLK&ACK&RESET_B";
+      value : 4958.49;
+      when : "!ACK&!ACK_S&!CLK&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 3998.05;
+      when : "!ACK&!ACK_S&CLK&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5180.66;
+      when : "!ACK&!ACK_S&CLK&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 4887.55;
+      when : "!ACK&ACK_S&!CLK&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5240.44;
+      when : "!ACK&ACK_S&CLK&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 4701.12;
+      when : "ACK&!ACK_S&!CLK&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5245.67;
+      when : "ACK&!ACK_S&!CLK&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 4542.96;
+      when : "ACK&!ACK_S&CLK&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5263.31;
+      when : "ACK&!ACK_S&CLK&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5174.74;
+      when : "ACK&ACK_S&!CLK&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5323.1;
+      when : "ACK&ACK_S&CLK&RESET_B&!SEND";
     }
     ff (IQ1, IQN1) {
       next_state : "ACK";
@@ -85,16 +142,35 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00245122;
+      capacitance : 0.00280176;
+      rise_capacitance : 0.00280176;
+      fall_capacitance : 0.00275298;
       internal_power () {
-        rise_power (scalar) { values ("0.0211409"); }
-        fall_power (scalar) { values ("0.0154635"); }
+        when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167473, 0.0166878, 0.0165905");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198541, 0.0199148, 0.0198439");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198541, 0.0199148, 0.0198439");
+        }
       }
     }
     pin (ACK) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0044067;
+      capacitance : 0.0327232;
+      rise_capacitance : 0.0327232;
+      fall_capacitance : 0.0283153;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -120,14 +196,14 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.06875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.06875" \
+            "-0.00625" \
           );
         }
       }
@@ -135,7 +211,9 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     pin (SEND) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00438984;
+      capacitance : 0.0326797;
+      rise_capacitance : 0.0326797;
+      fall_capacitance : 0.0282741;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -163,16 +241,16 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0015625, 0.090625", \
-            "-0.0140625, 0.0734375" \
+            "0.126562, 0.226562", \
+            "0.0203125, 0.101562" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.126562, 0.226562", \
-            "0.0203125, 0.101562" \
+            "-0.0015625, 0.090625", \
+            "-0.0140625, 0.0734375" \
           );
         }
       }
@@ -180,7 +258,9 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00185717;
+      capacitance : 0.00218146;
+      rise_capacitance : 0.00218092;
+      fall_capacitance : 0.00218146;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -216,36 +296,36 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.38242, 0.42305, 0.53232", \
-            "0.41911, 0.45972, 0.56899", \
-            "0.54889, 0.5895, 0.69877" \
+            "0.38595, 0.4266, 0.53588", \
+            "0.42442, 0.46507, 0.57435", \
+            "0.5657, 0.6063, 0.7156" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05403, 0.08917, 0.21499", \
-            "0.05408, 0.08927, 0.21502", \
-            "0.05407, 0.08927, 0.21502" \
+            "0.054, 0.08915, 0.21503", \
+            "0.054, 0.08919, 0.21503", \
+            "0.054, 0.0893, 0.215" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.31169, 0.35356, 0.4598", \
-            "0.3492, 0.39106, 0.4973", \
-            "0.47998, 0.52178, 0.62796" \
+            "0.31262, 0.35448, 0.46072", \
+            "0.35101, 0.39287, 0.49911", \
+            "0.4912, 0.533, 0.6392" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05343, 0.08792, 0.19362", \
-            "0.05343, 0.08794, 0.19363", \
-            "0.05342, 0.0879, 0.1936" \
+            "0.05337, 0.08785, 0.19359", \
+            "0.05335, 0.08782, 0.19357", \
+            "0.0533, 0.0878, 0.1935" \
           );
         }
       }
@@ -257,18 +337,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.71084, 0.75458, 0.86251", \
-            "0.74841, 0.79213, 0.90006", \
-            "0.88748, 0.93122, 1.03915" \
+            "0.79474, 0.83866, 0.94659", \
+            "0.83224, 0.87617, 0.9841", \
+            "0.96935, 1.01324, 1.12117" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05862, 0.09245, 0.19569", \
-            "0.05851, 0.09243, 0.19572", \
-            "0.05862, 0.09245, 0.19569" \
+            "0.05893, 0.0927, 0.19593", \
+            "0.05904, 0.09271, 0.19591", \
+            "0.0588, 0.09273, 0.19593" \
           );
         }
       }
@@ -278,18 +358,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.026994, 0.0270391, 0.0271309", \
-            "0.0380312, 0.0380764, 0.0381684", \
-            "0.0698622, 0.069908, 0.0700005" \
+            "0.025428, 0.0254736, 0.0255651", \
+            "0.02537, 0.0254157, 0.0255072", \
+            "0.0253029, 0.0253533, 0.0254467" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0252644, 0.0253613, 0.0254973", \
-            "0.0360709, 0.0361702, 0.0363166", \
-            "0.0692262, 0.0693183, 0.0694498" \
+            "0.0246972, 0.0247942, 0.0249297", \
+            "0.0246295, 0.0247261, 0.0248614", \
+            "0.0244835, 0.0245737, 0.0247059" \
           );
         }
       }
@@ -299,9 +379,9 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0987571, 0.09881, 0.098934", \
-            "0.098715, 0.0987677, 0.0988917", \
-            "0.113454, 0.113511, 0.113647" \
+            "0.123784, 0.123837, 0.12396", \
+            "0.12374, 0.123793, 0.123915", \
+            "0.123628, 0.123678, 0.123798" \
           );
         }
       }
@@ -318,36 +398,36 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.37825, 0.41916, 0.52815", \
-            "0.4152, 0.45612, 0.56512", \
-            "0.544547, 0.585477, 0.694457" \
+            "0.381353, 0.422243, 0.531213", \
+            "0.419807, 0.460687, 0.569667", \
+            "0.560967, 0.601867, 0.710857" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05118, 0.0865, 0.2124", \
-            "0.051, 0.08646, 0.21236", \
-            "0.05085, 0.08639, 0.21234" \
+            "0.05133, 0.08645, 0.21241", \
+            "0.05132, 0.08642, 0.2124", \
+            "0.05123, 0.08641, 0.21238" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.30335, 0.34526, 0.45079", \
-            "0.34105, 0.38295, 0.48847", \
-            "0.472267, 0.514107, 0.619567" \
+            "0.304823, 0.346743, 0.452263", \
+            "0.343227, 0.385137, 0.490657", \
+            "0.483437, 0.525297, 0.630757" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0501, 0.08473, 0.19056", \
-            "0.05013, 0.08473, 0.19057", \
-            "0.05003, 0.08472, 0.19052" \
+            "0.04992, 0.08471, 0.19049", \
+            "0.04986, 0.08471, 0.19048", \
+            "0.04983, 0.08467, 0.19046" \
           );
         }
       }
@@ -359,18 +439,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.68876, 0.73271, 0.84018", \
-            "0.72633, 0.77025, 0.87773", \
-            "0.86543, 0.90938, 1.01685" \
+            "0.78998, 0.83395, 0.94148", \
+            "0.82749, 0.87145, 0.97898", \
+            "0.96439, 1.00841, 1.11592" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05508, 0.08944, 0.19268", \
-            "0.05503, 0.08943, 0.19266", \
-            "0.05508, 0.08944, 0.19267" \
+            "0.05519, 0.08959, 0.19281", \
+            "0.05514, 0.08957, 0.19279", \
+            "0.05528, 0.08955, 0.19282" \
           );
         }
       }
@@ -380,18 +460,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0254442, 0.0254912, 0.0255857", \
-            "0.0293394, 0.0293864, 0.0294748", \
-            "0.050804, 0.0508533, 0.0510137" \
+            "0.0253943, 0.0254408, 0.0255349", \
+            "0.0253391, 0.0253856, 0.0254795", \
+            "0.0252778, 0.0253298, 0.025425" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0243546, 0.0244554, 0.0245927", \
-            "0.0292705, 0.029373, 0.0295201", \
-            "0.0639447, 0.0640412, 0.0641745" \
+            "0.0242957, 0.0243975, 0.0245352", \
+            "0.0242339, 0.0243354, 0.0244729", \
+            "0.0240727, 0.0241695, 0.0243064" \
           );
         }
       }
@@ -401,9 +481,9 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.051938, 0.0519964, 0.052125", \
-            "0.0518905, 0.0519518, 0.0520832", \
-            "0.0662405, 0.0663039, 0.0664456" \
+            "0.0707632, 0.0708226, 0.0709508", \
+            "0.0707265, 0.0707857, 0.070914", \
+            "0.0706414, 0.0706971, 0.0708242" \
           );
         }
       }

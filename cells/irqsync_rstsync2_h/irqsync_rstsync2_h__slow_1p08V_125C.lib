@@ -1,5 +1,18 @@
 library (irqsync_rstsync2_h__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
   }
   cell (irqsync_rstsync2_h) {
     area : 79.8336;
-    cell_leakage_power : 6898.31;
+    cell_leakage_power : 3474.75;
+    leakage_power () {
+      value : 3287.39;
+      when : "!CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 3504.61;
+      when : "!CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 3694.68;
+      when : "!CLK&RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 3110.55;
+      when : "CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 3714.76;
+      when : "CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 3536.53;
+      when : "CLK&RST&RST_SYNC";
+    }
     ff (IQ1, IQN1) {
       next_state : "0";
       clocked_on : "CLK";
@@ -66,16 +107,35 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00246859;
+      capacitance : 0.00279013;
+      rise_capacitance : 0.00279013;
+      fall_capacitance : 0.00277366;
       internal_power () {
-        rise_power (scalar) { values ("0.0131101"); }
-        fall_power (scalar) { values ("0.0150789"); }
+        when : "RST|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0123048, 0.0122297, 0.0121234");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0158593, 0.0159195, 0.0158484");
+        }
+      }
+      internal_power () {
+        when : "!(RST|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0158593, 0.0159195, 0.0158484");
+        }
       }
     }
     pin (RST) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00720948;
+      capacitance : 0.00835737;
+      rise_capacitance : 0.00835737;
+      fall_capacitance : 0.00797862;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -111,18 +171,18 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.27501, 0.31819, 0.42533", \
-            "0.31329, 0.35648, 0.46361", \
-            "0.448843, 0.491883, 0.598973" \
+            "0.275147, 0.318347, 0.425477", \
+            "0.313373, 0.356563, 0.463693", \
+            "0.450773, 0.493823, 0.600923" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05135, 0.08673, 0.19229", \
-            "0.05109, 0.08671, 0.19232", \
-            "0.0514, 0.08677, 0.19232" \
+            "0.05111, 0.08671, 0.19232", \
+            "0.05108, 0.08672, 0.19233", \
+            "0.05133, 0.08672, 0.19228" \
           );
         }
       }
@@ -134,9 +194,9 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.4109, 0.45147, 0.55661", \
-            "0.45385, 0.49447, 0.5996", \
-            "0.64124, 0.68187, 0.78689" \
+            "0.51955, 0.55998, 0.66506", \
+            "0.5586, 0.59904, 0.70412", \
+            "0.70777, 0.74828, 0.85336" \
           );
         }
         rise_transition (delay_3x3) {
@@ -155,9 +215,9 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0199182, 0.0200275, 0.0201628", \
-            "0.023315, 0.0234238, 0.0235614", \
-            "0.0576409, 0.0577434, 0.0578786" \
+            "0.0199271, 0.0200376, 0.0201754", \
+            "0.0198522, 0.0199621, 0.0200997", \
+            "0.0196786, 0.0197811, 0.0199176" \
           );
         }
       }
@@ -167,9 +227,9 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0769849, 0.0769377, 0.0769524", \
-            "0.0778505, 0.0778044, 0.0778168", \
-            "0.0960284, 0.0959794, 0.0959785" \
+            "0.11124, 0.111209, 0.111235", \
+            "0.111204, 0.111173, 0.111198", \
+            "0.113214, 0.113179, 0.113198" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync2_h__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
   }
   cell (irqsync_rstsync2_h) {
     area : 79.8336;
-    cell_leakage_power : 5137.14;
+    cell_leakage_power : 620.213;
+    leakage_power () {
+      value : 665.834;
+      when : "!CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 667.469;
+      when : "!CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 627.893;
+      when : "!CLK&RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 560.576;
+      when : "CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 614.066;
+      when : "CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 585.439;
+      when : "CLK&RST&RST_SYNC";
+    }
     ff (IQ1, IQN1) {
       next_state : "0";
       clocked_on : "CLK";
@@ -66,16 +107,35 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0026791;
+      capacitance : 0.00292892;
+      rise_capacitance : 0.00292739;
+      fall_capacitance : 0.00292892;
       internal_power () {
-        rise_power (scalar) { values ("0.015318"); }
-        fall_power (scalar) { values ("0.0203796"); }
+        when : "RST|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0153457, 0.0152826, 0.0153641");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0203662, 0.0203548, 0.0203656");
+        }
+      }
+      internal_power () {
+        when : "!(RST|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0203662, 0.0203548, 0.0203656");
+        }
       }
     }
     pin (RST) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00751865;
+      capacitance : 0.00871533;
+      rise_capacitance : 0.00871533;
+      fall_capacitance : 0.00843092;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -111,18 +171,18 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.17333, 0.2004, 0.26647", \
-            "0.21061, 0.23764, 0.30368", \
-            "0.327973, 0.354903, 0.421093" \
+            "0.173397, 0.200467, 0.266507", \
+            "0.210613, 0.237633, 0.303683", \
+            "0.328003, 0.354943, 0.421123" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03291, 0.05449, 0.11819", \
-            "0.03299, 0.05463, 0.11834", \
-            "0.03292, 0.05498, 0.11846" \
+            "0.03282, 0.05463, 0.1183", \
+            "0.03298, 0.05463, 0.11834", \
+            "0.03291, 0.05498, 0.11846" \
           );
         }
       }
@@ -134,9 +194,9 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.22297, 0.24941, 0.31711", \
-            "0.26716, 0.29353, 0.36123", \
-            "0.46157, 0.4881, 0.55562" \
+            "0.28925, 0.31532, 0.38295", \
+            "0.32853, 0.35463, 0.42227", \
+            "0.48213, 0.50861, 0.57621" \
           );
         }
         rise_transition (delay_3x3) {
@@ -155,9 +215,9 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0248574, 0.0250042, 0.0251795", \
-            "0.0248578, 0.0249772, 0.0251526", \
-            "0.0737135, 0.0738493, 0.0740258" \
+            "0.0249416, 0.0250598, 0.0252332", \
+            "0.0248602, 0.0249796, 0.025155", \
+            "0.0248486, 0.0249848, 0.0251626" \
           );
         }
       }
@@ -167,9 +227,9 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0853288, 0.0852697, 0.0852995", \
-            "0.0882322, 0.0881669, 0.0881855", \
-            "0.117171, 0.11709, 0.117059" \
+            "0.127752, 0.127709, 0.127747", \
+            "0.128608, 0.128562, 0.128599", \
+            "0.137533, 0.137473, 0.137486" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync2_l__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
   }
   cell (irqsync_rstsync2_l) {
     area : 79.8336;
-    cell_leakage_power : 5471.03;
+    cell_leakage_power : 1257.31;
+    leakage_power () {
+      value : 1368.96;
+      when : "!CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1391.53;
+      when : "!CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1342.29;
+      when : "!CLK&RST_B&RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1307.57;
+      when : "CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1104.03;
+      when : "CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1029.45;
+      when : "CLK&RST_B&RST_SYNC_B";
+    }
     ff (IQ1, IQN1) {
       next_state : "1";
       clocked_on : "CLK";
@@ -66,16 +107,35 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00291819;
+      capacitance : 0.00308611;
+      rise_capacitance : 0.0030854;
+      fall_capacitance : 0.00308611;
       internal_power () {
-        rise_power (scalar) { values ("0.01874"); }
-        fall_power (scalar) { values ("0.0253612"); }
+        when : "!RST_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0186639, 0.0186005, 0.0197708");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0253907, 0.0253154, 0.026235");
+        }
+      }
+      internal_power () {
+        when : "!(!RST_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0253907, 0.0253154, 0.026235");
+        }
       }
     }
     pin (RST_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00233423;
+      capacitance : 0.00237059;
+      rise_capacitance : 0.00236954;
+      fall_capacitance : 0.00237059;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -111,8 +171,8 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.13573, 0.15357, 0.19963", \
-            "0.17068, 0.18834, 0.23446", \
+            "0.135727, 0.153567, 0.199627", \
+            "0.170683, 0.188343, 0.234453", \
             "0.258483, 0.276323, 0.322363" \
           );
         }
@@ -120,9 +180,9 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02415, 0.03904, 0.09021", \
-            "0.02406, 0.03842, 0.09047", \
-            "0.02406, 0.03901, 0.09024" \
+            "0.02416, 0.03904, 0.0902", \
+            "0.02406, 0.03843, 0.09048", \
+            "0.02407, 0.03901, 0.09025" \
           );
         }
       }
@@ -134,18 +194,18 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.2496, 0.26807, 0.31243", \
-            "0.28315, 0.30173, 0.3461", \
-            "0.37604, 0.39455, 0.43892" \
+            "0.28117, 0.29972, 0.34409", \
+            "0.31436, 0.33298, 0.37741", \
+            "0.40246, 0.42108, 0.46547" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02605, 0.03905, 0.08126", \
-            "0.02568, 0.03938, 0.08102", \
-            "0.02528, 0.03936, 0.08108" \
+            "0.0262, 0.03906, 0.08138", \
+            "0.02578, 0.03964, 0.08112", \
+            "0.02581, 0.03938, 0.08121" \
           );
         }
       }
@@ -155,9 +215,9 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0319055, 0.0319391, 0.032047", \
-            "0.0319109, 0.0319246, 0.0320429", \
-            "0.0954669, 0.0955511, 0.0955745" \
+            "0.0319055, 0.0319395, 0.0320512", \
+            "0.0319198, 0.0319337, 0.0320518", \
+            "0.0333843, 0.0334081, 0.0334368" \
           );
         }
       }
@@ -167,9 +227,9 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.13356, 0.133517, 0.133635", \
-            "0.13402, 0.134066, 0.13414", \
-            "0.157385, 0.164318, 0.190703" \
+            "0.172206, 0.172245, 0.172275", \
+            "0.172199, 0.172242, 0.172288", \
+            "0.177324, 0.177471, 0.177499" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync2_l__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
   }
   cell (irqsync_rstsync2_l) {
     area : 79.8336;
-    cell_leakage_power : 7524.42;
+    cell_leakage_power : 3907.18;
+    leakage_power () {
+      value : 3781.99;
+      when : "!CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 4095.96;
+      when : "!CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 3962.8;
+      when : "!CLK&RST_B&RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 3623.84;
+      when : "CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 4192.57;
+      when : "CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 3785.95;
+      when : "CLK&RST_B&RST_SYNC_B";
+    }
     ff (IQ1, IQN1) {
       next_state : "1";
       clocked_on : "CLK";
@@ -66,16 +107,35 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00247657;
+      capacitance : 0.00279918;
+      rise_capacitance : 0.00279918;
+      fall_capacitance : 0.00277893;
       internal_power () {
-        rise_power (scalar) { values ("0.0127404"); }
-        fall_power (scalar) { values ("0.0150835"); }
+        when : "!RST_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0121895, 0.0121255, 0.0120176");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0156102, 0.0156584, 0.0155859");
+        }
+      }
+      internal_power () {
+        when : "!(!RST_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0156102, 0.0156584, 0.0155859");
+        }
       }
     }
     pin (RST_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.0018946;
+      capacitance : 0.00217483;
+      rise_capacitance : 0.00217473;
+      fall_capacitance : 0.00217483;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -111,18 +171,18 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.32026, 0.36086, 0.46982", \
-            "0.3582, 0.39878, 0.50774", \
-            "0.492263, 0.532883, 0.641853" \
+            "0.320997, 0.361577, 0.470537", \
+            "0.359343, 0.399933, 0.508893", \
+            "0.497983, 0.538573, 0.647543" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04978, 0.08559, 0.21226", \
-            "0.04986, 0.08564, 0.21229", \
-            "0.04954, 0.08558, 0.21222" \
+            "0.04987, 0.08561, 0.21229", \
+            "0.04986, 0.08559, 0.21228", \
+            "0.04985, 0.08564, 0.21228" \
           );
         }
       }
@@ -134,18 +194,18 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.65212, 0.69623, 0.80343", \
-            "0.68953, 0.73365, 0.84098", \
-            "0.82687, 0.87101, 0.97851" \
+            "0.70917, 0.7534, 0.86097", \
+            "0.74651, 0.79074, 0.89831", \
+            "0.88051, 0.92472, 1.0323" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05552, 0.08968, 0.19295", \
-            "0.05552, 0.08963, 0.19297", \
-            "0.05555, 0.08975, 0.193" \
+            "0.05595, 0.08993, 0.19324", \
+            "0.05591, 0.08992, 0.19323", \
+            "0.05582, 0.08976, 0.1932" \
           );
         }
       }
@@ -155,9 +215,9 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0204156, 0.0204742, 0.0205798", \
-            "0.0251994, 0.0252579, 0.0253587", \
-            "0.0575535, 0.057613, 0.0577138" \
+            "0.0204138, 0.0204722, 0.020573", \
+            "0.0203516, 0.0204098, 0.0205107", \
+            "0.0202944, 0.0203566, 0.0204578" \
           );
         }
       }
@@ -167,9 +227,9 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.093515, 0.09357, 0.0944442", \
-            "0.0934632, 0.0935212, 0.0972094", \
-            "0.112667, 0.117461, 0.135174" \
+            "0.114818, 0.114871, 0.114997", \
+            "0.114742, 0.114795, 0.114922", \
+            "0.114598, 0.114651, 0.114776" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync2_l__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
   }
   cell (irqsync_rstsync2_l) {
     area : 79.8336;
-    cell_leakage_power : 5102.45;
+    cell_leakage_power : 698.033;
+    leakage_power () {
+      value : 745.874;
+      when : "!CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 754.803;
+      when : "!CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 694.13;
+      when : "!CLK&RST_B&RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 703.435;
+      when : "CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 701.091;
+      when : "CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 588.869;
+      when : "CLK&RST_B&RST_SYNC_B";
+    }
     ff (IQ1, IQN1) {
       next_state : "1";
       clocked_on : "CLK";
@@ -66,16 +107,35 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00269093;
+      capacitance : 0.00293436;
+      rise_capacitance : 0.00293379;
+      fall_capacitance : 0.00293436;
       internal_power () {
-        rise_power (scalar) { values ("0.0151937"); }
-        fall_power (scalar) { values ("0.0200273"); }
+        when : "!RST_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0151876, 0.0151532, 0.0152124");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0200465, 0.0200179, 0.0200299");
+        }
+      }
+      internal_power () {
+        when : "!(!RST_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0200465, 0.0200179, 0.0200299");
+        }
       }
     }
     pin (RST_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00212344;
+      capacitance : 0.00227015;
+      rise_capacitance : 0.00226846;
+      fall_capacitance : 0.00227015;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -111,9 +171,9 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.20098, 0.22692, 0.29675", \
-            "0.23857, 0.26452, 0.33435", \
-            "0.355993, 0.382063, 0.451863" \
+            "0.201057, 0.226987, 0.296817", \
+            "0.238583, 0.264523, 0.334353", \
+            "0.356183, 0.382243, 0.452043" \
           );
         }
         rise_transition (delay_3x3) {
@@ -121,8 +181,8 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.03298, 0.05549, 0.13737", \
-            "0.03304, 0.05555, 0.13733", \
-            "0.03255, 0.05548, 0.13725" \
+            "0.03304, 0.05555, 0.13734", \
+            "0.03254, 0.05548, 0.13725" \
           );
         }
       }
@@ -134,18 +194,18 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.37928, 0.40723, 0.47382", \
-            "0.41517, 0.44313, 0.50972", \
-            "0.53658, 0.56452, 0.6311" \
+            "0.42273, 0.45069, 0.51728", \
+            "0.4586, 0.48654, 0.55314", \
+            "0.5738, 0.60182, 0.66842" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03647, 0.05718, 0.119", \
-            "0.03655, 0.05713, 0.11897", \
-            "0.03636, 0.05719, 0.11902" \
+            "0.03647, 0.05718, 0.11917", \
+            "0.03656, 0.05724, 0.11919", \
+            "0.03679, 0.05719, 0.11904" \
           );
         }
       }
@@ -155,9 +215,9 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0255367, 0.0256109, 0.0257639", \
-            "0.0255691, 0.0256291, 0.0257526", \
-            "0.0743136, 0.0743983, 0.074535" \
+            "0.0255847, 0.025644, 0.0257666", \
+            "0.025555, 0.025615, 0.0257384", \
+            "0.0257294, 0.0258145, 0.0259513" \
           );
         }
       }
@@ -167,9 +227,9 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.106728, 0.106781, 0.106952", \
-            "0.10666, 0.106714, 0.10696", \
-            "0.126958, 0.132857, 0.154764" \
+            "0.136453, 0.136506, 0.136669", \
+            "0.136343, 0.136396, 0.136558", \
+            "0.137288, 0.13734, 0.137501" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync3_h__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
   }
   cell (irqsync_rstsync3_h) {
     area : 112.493;
-    cell_leakage_power : 5997.99;
+    cell_leakage_power : 1586.21;
+    leakage_power () {
+      value : 1848.42;
+      when : "!CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 1841.44;
+      when : "!CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 1504.22;
+      when : "!CLK&RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 1430.84;
+      when : "CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 1449.55;
+      when : "CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 1442.78;
+      when : "CLK&RST&RST_SYNC";
+    }
     ff (IQ1, IQN1) {
       next_state : "0";
       clocked_on : "CLK";
@@ -71,16 +112,35 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00289431;
+      capacitance : 0.00312331;
+      rise_capacitance : 0.00312331;
+      fall_capacitance : 0.0031184;
       internal_power () {
-        rise_power (scalar) { values ("0.0378777"); }
-        fall_power (scalar) { values ("0.0330756"); }
+        when : "RST|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0259355, 0.0259393, 0.0269021");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0331168, 0.0330376, 0.0337669");
+        }
+      }
+      internal_power () {
+        when : "!(RST|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0331168, 0.0330376, 0.0337669");
+        }
       }
     }
     pin (RST) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.010684;
+      capacitance : 0.0121223;
+      rise_capacitance : 0.0121223;
+      fall_capacitance : 0.011643;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -118,7 +178,7 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           values ( \
             "0.1295, 0.14681, 0.19012", \
             "0.16444, 0.18192, 0.22519", \
-            "0.2618, 0.2794, 0.32298" \
+            "0.2618, 0.2794, 0.323" \
           );
         }
         fall_transition (delay_3x3) {
@@ -127,7 +187,7 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           values ( \
             "0.02271, 0.03667, 0.07986", \
             "0.02314, 0.03672, 0.07977", \
-            "0.02403, 0.03762, 0.08019" \
+            "0.024, 0.0376, 0.0802" \
           );
         }
       }
@@ -139,16 +199,16 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.15093, 0.16924, 0.21396", \
-            "0.19593, 0.21441, 0.25908", \
-            "0.39594, 0.41455, 0.45903" \
+            "0.21765, 0.2359, 0.28039", \
+            "0.25385, 0.27214, 0.31664", \
+            "0.40509, 0.42375, 0.4683" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03008, 0.04168, 0.08929", \
+            "0.03008, 0.04167, 0.08929", \
             "0.02964, 0.04193, 0.08914", \
             "0.03045, 0.04265, 0.08943" \
           );
@@ -160,9 +220,9 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.037955, 0.0380757, 0.0381683", \
-            "0.0379194, 0.0380571, 0.0381889", \
-            "0.114941, 0.115006, 0.115058" \
+            "0.037955, 0.0380757, 0.0381682", \
+            "0.0379174, 0.0380551, 0.0381869", \
+            "0.0390052, 0.0390713, 0.0391253" \
           );
         }
       }
@@ -172,9 +232,9 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.166201, 0.165836, 0.165845", \
-            "0.178827, 0.178593, 0.178407", \
-            "0.278342, 0.278449, 0.27804" \
+            "0.266365, 0.265847, 0.266053", \
+            "0.269231, 0.268664, 0.268899", \
+            "0.303765, 0.303506, 0.30329" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync3_h__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
   }
   cell (irqsync_rstsync3_h) {
     area : 112.493;
-    cell_leakage_power : 8253.98;
+    cell_leakage_power : 4858.54;
+    leakage_power () {
+      value : 4598.63;
+      when : "!CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 4891.85;
+      when : "!CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 5152.74;
+      when : "!CLK&RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 4416.64;
+      when : "CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 5096.83;
+      when : "CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 4994.58;
+      when : "CLK&RST&RST_SYNC";
+    }
     ff (IQ1, IQN1) {
       next_state : "0";
       clocked_on : "CLK";
@@ -71,16 +112,35 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00248031;
+      capacitance : 0.00282815;
+      rise_capacitance : 0.00282815;
+      fall_capacitance : 0.00278281;
       internal_power () {
-        rise_power (scalar) { values ("0.0220033"); }
-        fall_power (scalar) { values ("0.0151454"); }
+        when : "RST|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0168585, 0.0167978, 0.0167006");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0203044, 0.0203505, 0.0202795");
+        }
+      }
+      internal_power () {
+        when : "!(RST|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0203044, 0.0203505, 0.0202795");
+        }
       }
     }
     pin (RST) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00993639;
+      capacitance : 0.0111847;
+      rise_capacitance : 0.0111847;
+      fall_capacitance : 0.0105886;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -116,18 +176,18 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.30507, 0.34706, 0.4529", \
-            "0.34264, 0.38463, 0.49046", \
-            "0.47333, 0.51525, 0.62102" \
+            "0.30609, 0.34809, 0.45391", \
+            "0.34449, 0.38648, 0.49229", \
+            "0.4848, 0.5267, 0.6325" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04991, 0.08486, 0.19091", \
-            "0.04998, 0.08487, 0.19091", \
-            "0.0499, 0.08485, 0.19089" \
+            "0.04975, 0.08481, 0.19093", \
+            "0.04979, 0.08479, 0.19094", \
+            "0.0498, 0.0848, 0.1909" \
           );
         }
       }
@@ -139,9 +199,9 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.41113, 0.4517, 0.55669", \
-            "0.45414, 0.49476, 0.59974", \
-            "0.6416, 0.68223, 0.7871" \
+            "0.56035, 0.60068, 0.70553", \
+            "0.59926, 0.63959, 0.74444", \
+            "0.74543, 0.78585, 0.89072" \
           );
         }
         rise_transition (delay_3x3) {
@@ -149,7 +209,7 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.05861, 0.08737, 0.20883", \
-            "0.05888, 0.0872, 0.20884", \
+            "0.05887, 0.0872, 0.20885", \
             "0.05871, 0.08741, 0.20892" \
           );
         }
@@ -160,9 +220,9 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0250021, 0.0251034, 0.0252406", \
-            "0.0361413, 0.0362444, 0.0363919", \
-            "0.0696657, 0.0697622, 0.0698958" \
+            "0.0244338, 0.0245358, 0.0246737", \
+            "0.0243697, 0.0244713, 0.0246091", \
+            "0.0242275, 0.0243235, 0.0244603" \
           );
         }
       }
@@ -172,9 +232,9 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.118174, 0.118126, 0.11814", \
-            "0.119453, 0.119407, 0.119419", \
-            "0.147212, 0.147163, 0.147162" \
+            "0.179965, 0.179932, 0.179956", \
+            "0.179917, 0.179885, 0.179909", \
+            "0.182128, 0.1821, 0.182123" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync3_h__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
   }
   cell (irqsync_rstsync3_h) {
     area : 112.493;
-    cell_leakage_power : 5439.7;
+    cell_leakage_power : 862.847;
+    leakage_power () {
+      value : 930.975;
+      when : "!CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 926.614;
+      when : "!CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 856.272;
+      when : "!CLK&RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 800.949;
+      when : "CLK&!RST&!RST_SYNC";
+    }
+    leakage_power () {
+      value : 848.45;
+      when : "CLK&!RST&RST_SYNC";
+    }
+    leakage_power () {
+      value : 813.823;
+      when : "CLK&RST&RST_SYNC";
+    }
     ff (IQ1, IQN1) {
       next_state : "0";
       clocked_on : "CLK";
@@ -71,16 +112,35 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00267872;
+      capacitance : 0.00296715;
+      rise_capacitance : 0.00296715;
+      fall_capacitance : 0.00296378;
       internal_power () {
-        rise_power (scalar) { values ("0.0213089"); }
-        fall_power (scalar) { values ("0.0258475"); }
+        when : "RST|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.021078, 0.0210134, 0.0210199");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0261122, 0.0260828, 0.026067");
+        }
+      }
+      internal_power () {
+        when : "!(RST|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0261122, 0.0260828, 0.026067");
+        }
       }
     }
     pin (RST) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.010263;
+      capacitance : 0.0117903;
+      rise_capacitance : 0.0117903;
+      fall_capacitance : 0.0112127;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -116,18 +176,18 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.19233, 0.21864, 0.28373", \
-            "0.22964, 0.2559, 0.32099", \
-            "0.35419, 0.38064, 0.44574" \
+            "0.19238, 0.21868, 0.28378", \
+            "0.22969, 0.25596, 0.32105", \
+            "0.3547, 0.3811, 0.4462" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03233, 0.0535, 0.11731", \
+            "0.03237, 0.05349, 0.1173", \
             "0.0325, 0.05341, 0.11729", \
-            "0.03243, 0.05365, 0.11724" \
+            "0.0325, 0.0536, 0.1173" \
           );
         }
       }
@@ -139,16 +199,16 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.22321, 0.24963, 0.31725", \
-            "0.26748, 0.29382, 0.36144", \
-            "0.46187, 0.4884, 0.55584" \
+            "0.31544, 0.34144, 0.40882", \
+            "0.35394, 0.37996, 0.44734", \
+            "0.49908, 0.5252, 0.5927" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03859, 0.05707, 0.1354", \
+            "0.0386, 0.05708, 0.1354", \
             "0.0388, 0.05742, 0.13539", \
             "0.03926, 0.0575, 0.13556" \
           );
@@ -160,9 +220,9 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0305305, 0.0306572, 0.0308383", \
-            "0.0305736, 0.0307025, 0.0308833", \
-            "0.0887876, 0.0888991, 0.0890698" \
+            "0.0305855, 0.0307123, 0.0308934", \
+            "0.0305065, 0.0306353, 0.0308164", \
+            "0.0304525, 0.0305657, 0.0307376" \
           );
         }
       }
@@ -172,9 +232,9 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.131054, 0.130996, 0.131024", \
-            "0.135617, 0.135551, 0.135568", \
-            "0.18359, 0.18351, 0.183478" \
+            "0.207872, 0.20784, 0.207877", \
+            "0.209008, 0.208973, 0.20901", \
+            "0.217214, 0.217165, 0.217193" \
           );
         }
       }

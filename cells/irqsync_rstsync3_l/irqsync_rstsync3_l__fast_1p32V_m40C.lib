@@ -1,5 +1,18 @@
 library (irqsync_rstsync3_l__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
   }
   cell (irqsync_rstsync3_l) {
     area : 110.678;
-    cell_leakage_power : 5953.35;
+    cell_leakage_power : 1747.94;
+    leakage_power () {
+      value : 1863.01;
+      when : "!CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1928.56;
+      when : "!CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1887.84;
+      when : "!CLK&RST_B&RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1801.63;
+      when : "CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1536.34;
+      when : "CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1470.27;
+      when : "CLK&RST_B&RST_SYNC_B";
+    }
     ff (IQ1, IQN1) {
       next_state : "1";
       clocked_on : "CLK";
@@ -71,16 +112,35 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00287185;
+      capacitance : 0.00309105;
+      rise_capacitance : 0.00309105;
+      fall_capacitance : 0.00308539;
       internal_power () {
-        rise_power (scalar) { values ("0.0393576"); }
-        fall_power (scalar) { values ("0.0324522"); }
+        when : "!RST_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0255225, 0.0255999, 0.0264982");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0325339, 0.0324216, 0.033188");
+        }
+      }
+      internal_power () {
+        when : "!(!RST_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0325339, 0.0324216, 0.033188");
+        }
       }
     }
     pin (RST_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00226061;
+      capacitance : 0.00237244;
+      rise_capacitance : 0.00236664;
+      fall_capacitance : 0.00237244;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -118,7 +178,7 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           values ( \
             "0.15964, 0.17756, 0.22385", \
             "0.19476, 0.21285, 0.25909", \
-            "0.29347, 0.31138, 0.35747" \
+            "0.2935, 0.3114, 0.3575" \
           );
         }
         rise_transition (delay_3x3) {
@@ -127,7 +187,7 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           values ( \
             "0.02511, 0.0393, 0.09071", \
             "0.02493, 0.03973, 0.09044", \
-            "0.02488, 0.039, 0.09051" \
+            "0.0249, 0.039, 0.0905" \
           );
         }
       }
@@ -139,18 +199,18 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.27428, 0.29291, 0.33725", \
-            "0.30814, 0.32667, 0.37104", \
-            "0.41291, 0.43156, 0.47591" \
+            "0.31615, 0.33488, 0.3793", \
+            "0.35002, 0.36869, 0.41307", \
+            "0.44772, 0.46635, 0.51078" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02582, 0.03913, 0.08124", \
-            "0.02614, 0.03944, 0.08131", \
-            "0.02583, 0.03949, 0.08111" \
+            "0.02603, 0.0397, 0.08125", \
+            "0.02645, 0.03944, 0.08148", \
+            "0.02632, 0.0397, 0.08149" \
           );
         }
       }
@@ -160,9 +220,9 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0393398, 0.0393142, 0.0394024", \
-            "0.0394413, 0.0393877, 0.0394812", \
-            "0.115463, 0.115434, 0.115518" \
+            "0.0393397, 0.0393141, 0.0394023", \
+            "0.0394354, 0.0393818, 0.0394753", \
+            "0.0407406, 0.0407109, 0.0407957" \
           );
         }
       }
@@ -172,9 +232,9 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.209632, 0.209727, 0.209764", \
-            "0.209961, 0.209785, 0.210106", \
-            "0.244878, 0.2519, 0.278216" \
+            "0.275191, 0.275332, 0.275282", \
+            "0.275456, 0.275575, 0.275522", \
+            "0.28131, 0.281264, 0.281354" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_rstsync3_l__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,7 +69,31 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
   }
   cell (irqsync_rstsync3_l) {
     area : 110.678;
-    cell_leakage_power : 5384.36;
+    cell_leakage_power : 945.426;
+    leakage_power () {
+      value : 988.778;
+      when : "!CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 1013.93;
+      when : "!CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 959.035;
+      when : "!CLK&RST_B&RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 946.337;
+      when : "CLK&!RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 935.461;
+      when : "CLK&RST_B&!RST_SYNC_B";
+    }
+    leakage_power () {
+      value : 829.02;
+      when : "CLK&RST_B&RST_SYNC_B";
+    }
     ff (IQ1, IQN1) {
       next_state : "1";
       clocked_on : "CLK";
@@ -71,16 +112,35 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00264861;
+      capacitance : 0.00293749;
+      rise_capacitance : 0.00293749;
+      fall_capacitance : 0.00292845;
       internal_power () {
-        rise_power (scalar) { values ("0.0210313"); }
-        fall_power (scalar) { values ("0.0253525"); }
+        when : "!RST_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.02076, 0.0207194, 0.0207197");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0256577, 0.0256085, 0.0255919");
+        }
+      }
+      internal_power () {
+        when : "!(!RST_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0256577, 0.0256085, 0.0255919");
+        }
       }
     }
     pin (RST_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00203821;
+      capacitance : 0.00226704;
+      rise_capacitance : 0.00226603;
+      fall_capacitance : 0.00226704;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -116,18 +176,18 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.23738, 0.26376, 0.33374", \
-            "0.27484, 0.30122, 0.37119", \
-            "0.40027, 0.42657, 0.49655" \
+            "0.2375, 0.26387, 0.33385", \
+            "0.27498, 0.30137, 0.37134", \
+            "0.4014, 0.4277, 0.4977" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03405, 0.05648, 0.13751", \
-            "0.03404, 0.05641, 0.13753", \
-            "0.034, 0.05626, 0.13762" \
+            "0.03407, 0.05649, 0.1375", \
+            "0.03402, 0.05641, 0.13753", \
+            "0.0338, 0.0563, 0.1376" \
           );
         }
       }
@@ -139,18 +199,18 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.41787, 0.44594, 0.51245", \
-            "0.4538, 0.48188, 0.54839", \
-            "0.58197, 0.61005, 0.67653" \
+            "0.47621, 0.50438, 0.57092", \
+            "0.5121, 0.54027, 0.6068", \
+            "0.63468, 0.66285, 0.7294" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03683, 0.05724, 0.11899", \
-            "0.03681, 0.05716, 0.11894", \
-            "0.03654, 0.05709, 0.11893" \
+            "0.03706, 0.05726, 0.11909", \
+            "0.03691, 0.05728, 0.1191", \
+            "0.03716, 0.05748, 0.11921" \
           );
         }
       }
@@ -160,9 +220,9 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0315194, 0.0315662, 0.0316819", \
-            "0.0316439, 0.0316901, 0.0318047", \
-            "0.0896381, 0.0896857, 0.0897973" \
+            "0.0315328, 0.0315796, 0.0316954", \
+            "0.0314891, 0.0315354, 0.03165", \
+            "0.0316386, 0.0316868, 0.0317983" \
           );
         }
       }
@@ -172,9 +232,9 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.167558, 0.167608, 0.167765", \
-            "0.167492, 0.16754, 0.167696", \
-            "0.184922, 0.184967, 0.185138" \
+            "0.218114, 0.218156, 0.218311", \
+            "0.218, 0.218041, 0.218196", \
+            "0.21879, 0.218839, 0.219" \
           );
         }
       }

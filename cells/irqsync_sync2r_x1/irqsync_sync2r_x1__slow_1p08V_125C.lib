@@ -1,5 +1,18 @@
 library (irqsync_sync2r_x1__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
   }
   cell (irqsync_sync2r_x1) {
     area : 76.2048;
-    cell_leakage_power : 7231.49;
+    cell_leakage_power : 3654.81;
     leakage_power () {
-      value : 6948.73;
-      when : "CLK&!D&RESET_B";
+      value : 2921.68;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 7514.24;
-      when : "CLK&D&RESET_B";
+      value : 3721.28;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3650.34;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3466.6;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 4008.76;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3937.8;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 2763.53;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 3948.61;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4008.39;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3308.44;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 4031.26;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4091.05;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -74,16 +131,35 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00247797;
+      capacitance : 0.00279933;
+      rise_capacitance : 0.00279933;
+      fall_capacitance : 0.00278116;
       internal_power () {
-        rise_power (scalar) { values ("0.0128956"); }
-        fall_power (scalar) { values ("0.0148191"); }
+        when : "!RESET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0122474, 0.0121776, 0.0120714");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154457, 0.0154962, 0.0154254");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154457, 0.0154962, 0.0154254");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0044171;
+      capacitance : 0.0327248;
+      rise_capacitance : 0.0327248;
+      fall_capacitance : 0.0283053;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -109,14 +185,14 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0171875" \
+            "0.04375" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.04375" \
+            "-0.0171875" \
           );
         }
       }
@@ -124,7 +200,9 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00190284;
+      capacitance : 0.00217887;
+      rise_capacitance : 0.00217659;
+      fall_capacitance : 0.00217887;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -132,7 +210,7 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.494531" \
+            "0.493945" \
           );
         }
       }
@@ -143,7 +221,7 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.492187" \
+            "-0.492773" \
           );
         }
       }
@@ -160,36 +238,36 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.31923, 0.3598, 0.46877", \
-            "0.35715, 0.39774, 0.50671", \
-            "0.49123, 0.53183, 0.64081" \
+            "0.31993, 0.36051, 0.46947", \
+            "0.35829, 0.39886, 0.50782", \
+            "0.4968, 0.5374, 0.6464" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0498, 0.08555, 0.21227", \
-            "0.04977, 0.08562, 0.21228", \
-            "0.04966, 0.08556, 0.21225" \
+            "0.04981, 0.08562, 0.21228", \
+            "0.04983, 0.08562, 0.21228", \
+            "0.0497, 0.0856, 0.2123" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.27384, 0.31705, 0.424", \
-            "0.31209, 0.35527, 0.46222", \
-            "0.44748, 0.49054, 0.59745" \
+            "0.27396, 0.31714, 0.4241", \
+            "0.31218, 0.35536, 0.46231", \
+            "0.4494, 0.4924, 0.5993" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05113, 0.08672, 0.19207", \
-            "0.05127, 0.08663, 0.19201", \
-            "0.05141, 0.08675, 0.19207" \
+            "0.05129, 0.08664, 0.192", \
+            "0.05126, 0.08662, 0.192", \
+            "0.0514, 0.0866, 0.192" \
           );
         }
       }
@@ -201,18 +279,18 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.64644, 0.6906, 0.79816", \
-            "0.68385, 0.72801, 0.83556", \
-            "0.82083, 0.86495, 0.97252" \
+            "0.70456, 0.74883, 0.85639", \
+            "0.74187, 0.78615, 0.8937", \
+            "0.87519, 0.91949, 1.02702" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05555, 0.08962, 0.19302", \
-            "0.05561, 0.08966, 0.19303", \
-            "0.0555, 0.08947, 0.19298" \
+            "0.05586, 0.08978, 0.19317", \
+            "0.05584, 0.08986, 0.19318", \
+            "0.05603, 0.09005, 0.19322" \
           );
         }
       }
@@ -222,18 +300,18 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0204862, 0.0205448, 0.0206457", \
-            "0.0251677, 0.0252266, 0.0253279", \
-            "0.0571434, 0.057203, 0.0573039" \
+            "0.0204784, 0.0205373, 0.0206384", \
+            "0.0204106, 0.0204693, 0.0205704", \
+            "0.0203605, 0.0204223, 0.0205235" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0198487, 0.0199598, 0.0200982", \
-            "0.0230511, 0.0231597, 0.0232971", \
-            "0.0567435, 0.0568463, 0.0569813" \
+            "0.0198584, 0.0199687, 0.0201063", \
+            "0.0197767, 0.0198864, 0.0200238", \
+            "0.0196059, 0.019709, 0.0198454" \
           );
         }
       }
@@ -243,9 +321,9 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0924475, 0.0925037, 0.0926349", \
-            "0.0923901, 0.0924461, 0.0925772", \
-            "0.103047, 0.103106, 0.103252" \
+            "0.109602, 0.109657, 0.109785", \
+            "0.109528, 0.109582, 0.109711", \
+            "0.109371, 0.109423, 0.109551" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync2r_x1__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
   }
   cell (irqsync_sync2r_x1) {
     area : 76.2048;
-    cell_leakage_power : 5088.46;
+    cell_leakage_power : 648.87;
     leakage_power () {
-      value : 5104.99;
-      when : "CLK&!D&RESET_B";
+      value : 605.248;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 5071.94;
-      when : "CLK&D&RESET_B";
+      value : 702.753;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 673.344;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 668.803;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 695.619;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 666.205;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 562.814;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 660.974;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 643.492;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 626.368;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 649.152;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 631.665;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -74,16 +131,35 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00269126;
+      capacitance : 0.00293541;
+      rise_capacitance : 0.00293409;
+      fall_capacitance : 0.00293541;
       internal_power () {
-        rise_power (scalar) { values ("0.0152837"); }
-        fall_power (scalar) { values ("0.0198127"); }
+        when : "!RESET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0152938, 0.0152464, 0.0153217");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198185, 0.0197967, 0.0198103");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198185, 0.0197967, 0.0198103");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00452822;
+      capacitance : 0.0429802;
+      rise_capacitance : 0.0429802;
+      fall_capacitance : 0.0347016;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -109,14 +185,14 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0125" \
+            "0.021875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.021875" \
+            "-0.0125" \
           );
         }
       }
@@ -124,7 +200,9 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.0021357;
+      capacitance : 0.00227718;
+      rise_capacitance : 0.00227022;
+      fall_capacitance : 0.00227718;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -132,7 +210,7 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.316992" \
+            "0.316699" \
           );
         }
       }
@@ -143,7 +221,7 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.316406" \
+            "-0.315137" \
           );
         }
       }
@@ -160,36 +238,36 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.20032, 0.22627, 0.29608", \
-            "0.23791, 0.26388, 0.33371", \
-            "0.35519, 0.38125, 0.45105" \
+            "0.20042, 0.22635, 0.29618", \
+            "0.23792, 0.26389, 0.33372", \
+            "0.3554, 0.3814, 0.4512" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03268, 0.0555, 0.13738", \
+            "0.03299, 0.05549, 0.13735", \
             "0.03301, 0.05557, 0.1373", \
-            "0.03249, 0.0554, 0.13726" \
+            "0.0325, 0.0554, 0.1372" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.17258, 0.19966, 0.26562", \
+            "0.17268, 0.19975, 0.26569", \
             "0.20993, 0.23694, 0.30289", \
-            "0.32682, 0.35377, 0.41987" \
+            "0.3269, 0.3538, 0.4199" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03287, 0.05456, 0.11807", \
+            "0.03295, 0.05462, 0.11816", \
             "0.03308, 0.05458, 0.11818", \
-            "0.03305, 0.0549, 0.11825" \
+            "0.033, 0.0549, 0.1183" \
           );
         }
       }
@@ -201,18 +279,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.37576, 0.40373, 0.4703", \
-            "0.41167, 0.43963, 0.50619", \
-            "0.53199, 0.55995, 0.62651" \
+            "0.41964, 0.44767, 0.51428", \
+            "0.45548, 0.48353, 0.55014", \
+            "0.56963, 0.59764, 0.66421" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03639, 0.0569, 0.11887", \
-            "0.03619, 0.05692, 0.11892", \
-            "0.03628, 0.05691, 0.1189" \
+            "0.03668, 0.05741, 0.11915", \
+            "0.03679, 0.05738, 0.11912", \
+            "0.03645, 0.05719, 0.11915" \
           );
         }
       }
@@ -222,18 +300,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0256765, 0.0257368, 0.0258592", \
-            "0.0257036, 0.0257647, 0.0258888", \
-            "0.0737858, 0.0738703, 0.0740069" \
+            "0.025715, 0.025775, 0.0258983", \
+            "0.0256814, 0.0257425, 0.0258665", \
+            "0.0258746, 0.0259594, 0.0260959" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0248023, 0.0249216, 0.0250946", \
-            "0.0247702, 0.0248909, 0.0250672", \
-            "0.072645, 0.0727802, 0.072954" \
+            "0.024855, 0.0249736, 0.0251477", \
+            "0.0247652, 0.024886, 0.0250622", \
+            "0.0247608, 0.0248964, 0.0250721" \
           );
         }
       }
@@ -243,9 +321,9 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.105451, 0.105509, 0.105683", \
-            "0.105384, 0.105444, 0.105693", \
-            "0.126034, 0.131927, 0.15383" \
+            "0.130146, 0.130196, 0.130355", \
+            "0.130049, 0.130097, 0.130255", \
+            "0.13069, 0.13075, 0.130914" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync2r_x2__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
   cell (irqsync_sync2r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2r_x1: same stage 1 */
     area : 78.0192;
-    cell_leakage_power : 5475.32;
+    cell_leakage_power : 1225.02;
     leakage_power () {
-      value : 5540.1;
-      when : "CLK&!D&RESET_B";
+      value : 1333.8;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 5410.54;
-      when : "CLK&D&RESET_B";
+      value : 1403.68;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1320.35;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1333.29;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1299.24;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1215.91;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1272.4;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1121.44;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1043.37;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1271.89;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1081.49;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1003.41;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -75,16 +132,35 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00288981;
+      capacitance : 0.00305944;
+      rise_capacitance : 0.00305856;
+      fall_capacitance : 0.00305944;
       internal_power () {
-        rise_power (scalar) { values ("0.0189093"); }
-        fall_power (scalar) { values ("0.025065"); }
+        when : "!RESET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.018851, 0.0187565, 0.019969");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0250814, 0.025019, 0.0259376");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0250814, 0.025019, 0.0259376");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00487717;
+      capacitance : 0.0520196;
+      rise_capacitance : 0.0520196;
+      fall_capacitance : 0.0426258;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -110,14 +186,14 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0109375" \
+            "0.0140625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0140625" \
+            "-0.0109375" \
           );
         }
       }
@@ -125,7 +201,9 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00235038;
+      capacitance : 0.00239542;
+      rise_capacitance : 0.00237987;
+      fall_capacitance : 0.00239542;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -133,7 +211,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.213281" \
+            "0.212695" \
           );
         }
       }
@@ -144,7 +222,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.210938" \
+            "-0.212207" \
           );
         }
       }
@@ -163,7 +241,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           values ( \
             "0.14202, 0.1538, 0.18351", \
             "0.17673, 0.18864, 0.21828", \
-            "0.26499, 0.27678, 0.30648" \
+            "0.265, 0.2768, 0.3065" \
           );
         }
         rise_transition (delay_3x3) {
@@ -172,7 +250,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           values ( \
             "0.02477, 0.03338, 0.0604", \
             "0.02451, 0.03331, 0.06007", \
-            "0.02482, 0.03332, 0.06004" \
+            "0.0248, 0.0333, 0.06" \
           );
         }
         cell_fall (delay_3x3) {
@@ -181,7 +259,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           values ( \
             "0.1303, 0.14256, 0.17299", \
             "0.16464, 0.17701, 0.20742", \
-            "0.25359, 0.2659, 0.2964" \
+            "0.2536, 0.2659, 0.2964" \
           );
         }
         fall_transition (delay_3x3) {
@@ -190,7 +268,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           values ( \
             "0.02655, 0.03477, 0.05938", \
             "0.02599, 0.03478, 0.05919", \
-            "0.02731, 0.03567, 0.05994" \
+            "0.0274, 0.0357, 0.06" \
           );
         }
       }
@@ -202,18 +280,18 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.25944, 0.27201, 0.30224", \
-            "0.29302, 0.30545, 0.33595", \
-            "0.38444, 0.39692, 0.42738" \
+            "0.29218, 0.30459, 0.33508", \
+            "0.32537, 0.33791, 0.36836", \
+            "0.41218, 0.42461, 0.4551" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.028, 0.03604, 0.06016", \
-            "0.02727, 0.03609, 0.05997", \
-            "0.02717, 0.03575, 0.05989" \
+            "0.028, 0.03638, 0.06033", \
+            "0.02743, 0.0362, 0.05997", \
+            "0.02761, 0.03635, 0.06031" \
           );
         }
       }
@@ -224,17 +302,17 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.0359338, 0.0356172, 0.0359311", \
-            "0.0359132, 0.0356624, 0.0359193", \
-            "0.0986027, 0.0983009, 0.098439" \
+            "0.0359128, 0.035662, 0.0359189", \
+            "0.0375152, 0.0372134, 0.037352" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0348356, 0.0344825, 0.0348083", \
-            "0.0347419, 0.0344256, 0.0346381", \
-            "0.0976197, 0.0971586, 0.0972836" \
+            "0.0348356, 0.0344824, 0.0348083", \
+            "0.0347417, 0.0344253, 0.034638", \
+            "0.0360724, 0.0356121, 0.0357397" \
           );
         }
       }
@@ -244,9 +322,9 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.136959, 0.136887, 0.136642", \
-            "0.137541, 0.137192, 0.137281", \
-            "0.165169, 0.171464, 0.197725" \
+            "0.169809, 0.16946, 0.16944", \
+            "0.16985, 0.169642, 0.169569", \
+            "0.174413, 0.174063, 0.173936" \
           );
         }
       }

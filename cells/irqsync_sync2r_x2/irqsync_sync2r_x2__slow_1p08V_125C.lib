@@ -1,5 +1,18 @@
 library (irqsync_sync2r_x2__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
   cell (irqsync_sync2r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2r_x1: same stage 1 */
     area : 78.0192;
-    cell_leakage_power : 7429.41;
+    cell_leakage_power : 3892.65;
     leakage_power () {
-      value : 7266.76;
-      when : "CLK&!D&RESET_B";
+      value : 3239.55;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 7592.07;
-      when : "CLK&D&RESET_B";
+      value : 4039.16;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3728.13;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3784.46;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 4326.6;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4015.56;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3081.4;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 4266.48;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4086.17;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3626.32;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 4349.14;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4168.83;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -75,16 +132,35 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00245078;
+      capacitance : 0.00277227;
+      rise_capacitance : 0.00277227;
+      fall_capacitance : 0.00275404;
       internal_power () {
-        rise_power (scalar) { values ("0.0128993"); }
-        fall_power (scalar) { values ("0.0148176"); }
+        when : "!RESET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0122525, 0.0121828, 0.0120757");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154428, 0.0154931, 0.015422");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154428, 0.0154931, 0.015422");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00438585;
+      capacitance : 0.0326905;
+      rise_capacitance : 0.0326905;
+      fall_capacitance : 0.0282719;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -110,14 +186,14 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0171875" \
+            "0.04375" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.04375" \
+            "-0.0171875" \
           );
         }
       }
@@ -125,7 +201,9 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00191189;
+      capacitance : 0.00218757;
+      rise_capacitance : 0.00218529;
+      fall_capacitance : 0.00218757;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -133,7 +211,7 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.494531" \
+            "0.493945" \
           );
         }
       }
@@ -144,7 +222,7 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.492187" \
+            "-0.492773" \
           );
         }
       }
@@ -161,36 +239,36 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.33442, 0.36234, 0.43134", \
-            "0.37238, 0.4003, 0.46928", \
-            "0.50661, 0.53452, 0.60353" \
+            "0.33513, 0.36305, 0.43204", \
+            "0.37348, 0.4014, 0.4704", \
+            "0.5122, 0.5401, 0.6091" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05253, 0.07283, 0.13696", \
-            "0.05255, 0.073, 0.13691", \
-            "0.05265, 0.07288, 0.13693" \
+            "0.05245, 0.07296, 0.13693", \
+            "0.05247, 0.07294, 0.13695", \
+            "0.0526, 0.073, 0.1369" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.30618, 0.33674, 0.41033", \
-            "0.34439, 0.37495, 0.44856", \
-            "0.47964, 0.51014, 0.58366" \
+            "0.30627, 0.33683, 0.41044", \
+            "0.34448, 0.37504, 0.44865", \
+            "0.4815, 0.512, 0.5856" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05912, 0.08043, 0.1389", \
-            "0.05922, 0.08051, 0.13898", \
-            "0.05884, 0.08024, 0.13904" \
+            "0.05923, 0.08051, 0.13898", \
+            "0.05922, 0.08051, 0.13897", \
+            "0.059, 0.0804, 0.1391" \
           );
         }
       }
@@ -202,18 +280,18 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.6749, 0.70543, 0.77887", \
-            "0.7123, 0.74283, 0.81627", \
-            "0.84926, 0.87978, 0.9532" \
+            "0.73583, 0.76644, 0.83986", \
+            "0.77314, 0.80376, 0.87718", \
+            "0.90642, 0.93703, 1.01044" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.06107, 0.08194, 0.14014", \
-            "0.06114, 0.08199, 0.14014", \
-            "0.06095, 0.08188, 0.1401" \
+            "0.0615, 0.08228, 0.14041", \
+            "0.06155, 0.08231, 0.1404", \
+            "0.06155, 0.0823, 0.14025" \
           );
         }
       }
@@ -223,18 +301,18 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0225919, 0.0226494, 0.0227998", \
-            "0.027283, 0.0273387, 0.0274895", \
-            "0.0592354, 0.0592944, 0.0594468" \
+            "0.0225829, 0.0226392, 0.0227897", \
+            "0.0225151, 0.0225716, 0.022722", \
+            "0.0224643, 0.0225237, 0.0226788" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0219553, 0.0220262, 0.0222626", \
-            "0.0251459, 0.0252145, 0.0254474", \
-            "0.0588453, 0.0589111, 0.0591355" \
+            "0.0219649, 0.0220353, 0.022271", \
+            "0.0218831, 0.0219526, 0.0221876", \
+            "0.0217112, 0.0217772, 0.0220048" \
           );
         }
       }
@@ -244,9 +322,9 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0952196, 0.0952326, 0.0953837", \
-            "0.095162, 0.0951748, 0.0953263", \
-            "0.10578, 0.105797, 0.105963" \
+            "0.112649, 0.112659, 0.112805", \
+            "0.112576, 0.112585, 0.112731", \
+            "0.112414, 0.112423, 0.112569" \
           );
         }
       }

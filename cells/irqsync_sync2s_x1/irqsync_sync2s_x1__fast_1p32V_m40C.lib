@@ -1,5 +1,18 @@
 library (irqsync_sync2s_x1__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
   }
   cell (irqsync_sync2s_x1) {
     area : 79.8336;
-    cell_leakage_power : 5404.06;
+    cell_leakage_power : 1142.03;
     leakage_power () {
-      value : 5451.23;
-      when : "CLK&!D&SET_B";
+      value : 1313.02;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5356.89;
-      when : "CLK&D&SET_B";
+      value : 1266.93;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1277.24;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1200.97;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1187.53;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1165.18;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1030.79;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1205.54;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 990.077;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 990.83;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1126.15;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 950.116;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -74,16 +131,35 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00289019;
+      capacitance : 0.00306021;
+      rise_capacitance : 0.0030593;
+      fall_capacitance : 0.00306021;
       internal_power () {
-        rise_power (scalar) { values ("0.018984"); }
-        fall_power (scalar) { values ("0.0250982"); }
+        when : "!SET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0189263, 0.0188318, 0.0200423");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.025114, 0.0250527, 0.0259718");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.025114, 0.0250527, 0.0259718");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00489738;
+      capacitance : 0.0520895;
+      rise_capacitance : 0.0520895;
+      fall_capacitance : 0.0426782;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -109,14 +185,14 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0109375" \
+            "0.0140625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0140625" \
+            "-0.0109375" \
           );
         }
       }
@@ -124,7 +200,9 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00236898;
+      capacitance : 0.0024073;
+      rise_capacitance : 0.0023929;
+      fall_capacitance : 0.0024073;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -132,7 +210,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.209766" \
+            "0.208301" \
           );
         }
       }
@@ -143,7 +221,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.207031" \
+            "-0.207227" \
           );
         }
       }
@@ -162,7 +240,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           values ( \
             "0.1355, 0.15335, 0.19947", \
             "0.17044, 0.1881, 0.23429", \
-            "0.2581, 0.27594, 0.32204" \
+            "0.2581, 0.2759, 0.322" \
           );
         }
         rise_transition (delay_3x3) {
@@ -171,7 +249,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           values ( \
             "0.0242, 0.03908, 0.09033", \
             "0.02403, 0.03848, 0.09059", \
-            "0.02413, 0.03905, 0.09037" \
+            "0.0241, 0.039, 0.0903" \
           );
         }
         cell_fall (delay_3x3) {
@@ -180,7 +258,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           values ( \
             "0.11608, 0.13394, 0.17787", \
             "0.15073, 0.16847, 0.21238", \
-            "0.23841, 0.25654, 0.30079" \
+            "0.2384, 0.2565, 0.3008" \
           );
         }
         fall_transition (delay_3x3) {
@@ -189,7 +267,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           values ( \
             "0.02322, 0.0375, 0.08034", \
             "0.02322, 0.03709, 0.08064", \
-            "0.0243, 0.03849, 0.08079" \
+            "0.0243, 0.0385, 0.0808" \
           );
         }
       }
@@ -201,18 +279,18 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.21011, 0.22866, 0.27336", \
-            "0.24343, 0.26207, 0.30678", \
-            "0.33015, 0.34855, 0.39306" \
+            "0.26167, 0.28017, 0.32486", \
+            "0.29461, 0.31319, 0.3579", \
+            "0.37895, 0.39732, 0.44201" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0307, 0.04164, 0.08958", \
-            "0.02998, 0.04208, 0.08949", \
-            "0.02975, 0.04166, 0.08943" \
+            "0.0307, 0.04163, 0.08957", \
+            "0.02999, 0.04208, 0.08948", \
+            "0.03047, 0.04176, 0.08946" \
           );
         }
       }
@@ -223,17 +301,17 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.0322448, 0.0322785, 0.0323912", \
-            "0.0322579, 0.0322708, 0.032389", \
-            "0.0941256, 0.094151, 0.0941833" \
+            "0.0322575, 0.0322704, 0.0323887", \
+            "0.0337389, 0.0337641, 0.0337965" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0308888, 0.031103, 0.0312464", \
-            "0.0307887, 0.0309259, 0.0311366", \
-            "0.0945062, 0.0945725, 0.0946983" \
+            "0.0308888, 0.0311029, 0.0312464", \
+            "0.0307886, 0.0309258, 0.0311364", \
+            "0.0320631, 0.0321301, 0.0322583" \
           );
         }
       }
@@ -243,9 +321,9 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.131216, 0.13086, 0.130788", \
-            "0.131739, 0.131504, 0.131343", \
-            "0.148969, 0.148921, 0.149065" \
+            "0.186141, 0.185999, 0.185831", \
+            "0.186226, 0.18594, 0.185876", \
+            "0.190732, 0.190455, 0.190333" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync2s_x1__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
   }
   cell (irqsync_sync2s_x1) {
     area : 79.8336;
-    cell_leakage_power : 7232.28;
+    cell_leakage_power : 3783.07;
     leakage_power () {
-      value : 7094.49;
-      when : "CLK&!D&SET_B";
+      value : 3795.39;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 7370.08;
-      when : "CLK&D&SET_B";
+      value : 3749.94;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 3724.45;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 3971.91;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 3370.32;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 3900.95;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 4022.72;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 3591.79;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 3934.59;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 4105.37;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 3212.17;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 4017.24;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -74,16 +131,35 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00245141;
+      capacitance : 0.00277312;
+      rise_capacitance : 0.00277312;
+      fall_capacitance : 0.00275443;
       internal_power () {
-        rise_power (scalar) { values ("0.0129639"); }
-        fall_power (scalar) { values ("0.0148245"); }
+        when : "!SET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0123018, 0.0122321, 0.0121254");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154655, 0.0155154, 0.0154445");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154655, 0.0155154, 0.0154445");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00440746;
+      capacitance : 0.0326163;
+      rise_capacitance : 0.0326163;
+      fall_capacitance : 0.0281475;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -109,14 +185,14 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.01875" \
+            "0.04375" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.04375" \
+            "-0.01875" \
           );
         }
       }
@@ -124,7 +200,9 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00193478;
+      capacitance : 0.00220024;
+      rise_capacitance : 0.00219799;
+      fall_capacitance : 0.00220024;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -132,7 +210,7 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.480469" \
+            "0.480762" \
           );
         }
       }
@@ -143,7 +221,7 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.478516" \
+            "-0.479492" \
           );
         }
       }
@@ -160,36 +238,36 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.31965, 0.36028, 0.46942", \
-            "0.35758, 0.39821, 0.50736", \
-            "0.49165, 0.5323, 0.64146" \
+            "0.32035, 0.36097, 0.47011", \
+            "0.3587, 0.39933, 0.50846", \
+            "0.4973, 0.5379, 0.6471" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04987, 0.08574, 0.2125", \
-            "0.04988, 0.08582, 0.21252", \
-            "0.04969, 0.08574, 0.21246" \
+            "0.04991, 0.0858, 0.21252", \
+            "0.04991, 0.08579, 0.21252", \
+            "0.0499, 0.0858, 0.2125" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.27366, 0.31686, 0.42397", \
-            "0.3119, 0.35507, 0.46219", \
-            "0.44729, 0.49034, 0.59742" \
+            "0.27377, 0.31695, 0.42408", \
+            "0.312, 0.35517, 0.46229", \
+            "0.4492, 0.4923, 0.5994" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05111, 0.08679, 0.19236", \
+            "0.05129, 0.08673, 0.1923", \
             "0.05127, 0.08672, 0.1923", \
-            "0.05138, 0.08683, 0.19236" \
+            "0.0514, 0.0867, 0.1923" \
           );
         }
       }
@@ -201,9 +279,9 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.55786, 0.59864, 0.70374", \
-            "0.59526, 0.63603, 0.74114", \
-            "0.73044, 0.77118, 0.87628" \
+            "0.67541, 0.71612, 0.82124", \
+            "0.71269, 0.75341, 0.85853", \
+            "0.8453, 0.88603, 0.99116" \
           );
         }
         rise_transition (delay_3x3) {
@@ -211,8 +289,8 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.05978, 0.08775, 0.20902", \
-            "0.05985, 0.08774, 0.209", \
-            "0.05955, 0.08797, 0.20904" \
+            "0.05985, 0.08773, 0.209", \
+            "0.05956, 0.08798, 0.20904" \
           );
         }
       }
@@ -222,18 +300,18 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0205455, 0.0206039, 0.0207047", \
-            "0.0250197, 0.0250784, 0.0251794", \
-            "0.0567237, 0.0567833, 0.056884" \
+            "0.0205403, 0.0205988, 0.0206998", \
+            "0.0204726, 0.020531, 0.020632", \
+            "0.0204212, 0.0204831, 0.0205842" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0199055, 0.0200165, 0.0201546", \
-            "0.0233564, 0.0234649, 0.0236021", \
-            "0.0574539, 0.0575569, 0.0576918" \
+            "0.0199139, 0.0200242, 0.0201615", \
+            "0.0198323, 0.0199419, 0.020079", \
+            "0.0196613, 0.0197645, 0.0199008" \
           );
         }
       }
@@ -243,9 +321,9 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0914182, 0.0913655, 0.091381", \
-            "0.0913701, 0.0913205, 0.0914393", \
-            "0.108599, 0.108638, 0.108769" \
+            "0.12565, 0.125607, 0.125619", \
+            "0.125567, 0.125523, 0.125535", \
+            "0.125477, 0.125432, 0.125442" \
           );
         }
       }

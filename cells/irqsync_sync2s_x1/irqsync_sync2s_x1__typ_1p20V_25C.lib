@@ -1,5 +1,18 @@
 library (irqsync_sync2s_x1__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
   }
   cell (irqsync_sync2s_x1) {
     area : 79.8336;
-    cell_leakage_power : 5089.28;
+    cell_leakage_power : 648.394;
     leakage_power () {
-      value : 5125.5;
-      when : "CLK&!D&SET_B";
+      value : 714.523;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5053.07;
-      when : "CLK&D&SET_B";
+      value : 676.274;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 685.115;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 689.726;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 589.058;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 660.314;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 672.739;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 633.836;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 631.713;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 660.915;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 546.623;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 619.889;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -74,16 +131,35 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00266463;
+      capacitance : 0.00290903;
+      rise_capacitance : 0.00290772;
+      fall_capacitance : 0.00290903;
       internal_power () {
-        rise_power (scalar) { values ("0.0153517"); }
-        fall_power (scalar) { values ("0.0198358"); }
+        when : "!SET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0153612, 0.015314, 0.0153884");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198426, 0.0198208, 0.0198338");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198426, 0.0198208, 0.0198338");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00451863;
+      capacitance : 0.0429544;
+      rise_capacitance : 0.0429544;
+      fall_capacitance : 0.0346212;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -109,14 +185,14 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0140625" \
+            "0.021875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.021875" \
+            "-0.0140625" \
           );
         }
       }
@@ -124,7 +200,9 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00217279;
+      capacitance : 0.00229802;
+      rise_capacitance : 0.00229148;
+      fall_capacitance : 0.00229802;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -132,7 +210,7 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.308203" \
+            "0.309375" \
           );
         }
       }
@@ -143,7 +221,7 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.306641" \
+            "-0.306836" \
           );
         }
       }
@@ -160,36 +238,36 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.20063, 0.2266, 0.29652", \
-            "0.23818, 0.26416, 0.33409", \
-            "0.35548, 0.38157, 0.45147" \
+            "0.20067, 0.22663, 0.29656", \
+            "0.23819, 0.26417, 0.3341", \
+            "0.3557, 0.3817, 0.4516" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03272, 0.0556, 0.13753", \
+            "0.03302, 0.05557, 0.13751", \
             "0.03306, 0.05566, 0.13747", \
-            "0.03256, 0.05554, 0.1374" \
+            "0.0325, 0.0555, 0.1374" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.17251, 0.19958, 0.26563", \
-            "0.20981, 0.2368, 0.30284", \
-            "0.32677, 0.35369, 0.41988" \
+            "0.17256, 0.1996, 0.26564", \
+            "0.20981, 0.2368, 0.30285", \
+            "0.3268, 0.3537, 0.4199" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03286, 0.05458, 0.11823", \
-            "0.03307, 0.0546, 0.11836", \
-            "0.03302, 0.05492, 0.11842" \
+            "0.03294, 0.05465, 0.11834", \
+            "0.03307, 0.05461, 0.11836", \
+            "0.033, 0.0549, 0.1184" \
           );
         }
       }
@@ -201,18 +279,18 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.31681, 0.34341, 0.41108", \
-            "0.35276, 0.37935, 0.44702", \
-            "0.46884, 0.49529, 0.56298" \
+            "0.3894, 0.41583, 0.4835", \
+            "0.42524, 0.4517, 0.51935", \
+            "0.537, 0.56341, 0.6311" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03964, 0.05752, 0.13555", \
-            "0.03952, 0.05753, 0.13556", \
-            "0.03938, 0.05797, 0.13552" \
+            "0.03964, 0.05751, 0.13554", \
+            "0.03951, 0.05753, 0.13556", \
+            "0.03939, 0.05798, 0.13552" \
           );
         }
       }
@@ -222,18 +300,18 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0257441, 0.0258044, 0.0259271", \
-            "0.0257815, 0.0258422, 0.025966", \
-            "0.0732666, 0.0733512, 0.0734876" \
+            "0.0257934, 0.025853, 0.025976", \
+            "0.0257596, 0.0258203, 0.025944", \
+            "0.0259498, 0.0260346, 0.0261712" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0248608, 0.0249806, 0.0251537", \
-            "0.0248376, 0.0249588, 0.025135", \
-            "0.073485, 0.0736201, 0.0737936" \
+            "0.0249226, 0.0250414, 0.0252155", \
+            "0.0248324, 0.0249536, 0.0251298", \
+            "0.0248291, 0.0249647, 0.02514" \
           );
         }
       }
@@ -243,9 +321,9 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.103856, 0.103783, 0.103783", \
-            "0.103793, 0.103721, 0.103722", \
-            "0.111748, 0.11167, 0.111661" \
+            "0.146489, 0.146431, 0.146453", \
+            "0.146387, 0.146329, 0.146351", \
+            "0.147163, 0.147112, 0.147133" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync2s_x2__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
   cell (irqsync_sync2s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2s_x1: same stage 1 */
     area : 81.648;
-    cell_leakage_power : 7430.17;
+    cell_leakage_power : 3940.93;
     leakage_power () {
-      value : 7412.48;
-      when : "CLK&!D&SET_B";
+      value : 4113.3;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 7447.85;
-      when : "CLK&D&SET_B";
+      value : 3827.78;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 3802.29;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 4289.79;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 3448.17;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 3978.78;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 4340.63;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 3669.63;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 4012.43;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 4423.28;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 3290.01;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 4095.09;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -75,16 +132,35 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00245679;
+      capacitance : 0.00277854;
+      rise_capacitance : 0.00277854;
+      fall_capacitance : 0.00275983;
       internal_power () {
-        rise_power (scalar) { values ("0.0129596"); }
-        fall_power (scalar) { values ("0.0148229"); }
+        when : "!SET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0123004, 0.0122308, 0.0121232");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154611, 0.015511, 0.0154396");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0154611, 0.015511, 0.0154396");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00439618;
+      capacitance : 0.0326022;
+      rise_capacitance : 0.0326022;
+      fall_capacitance : 0.0281343;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -110,14 +186,14 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.01875" \
+            "0.04375" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.04375" \
+            "-0.01875" \
           );
         }
       }
@@ -125,7 +201,9 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00191521;
+      capacitance : 0.00218048;
+      rise_capacitance : 0.00217827;
+      fall_capacitance : 0.00218048;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -133,7 +211,7 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.480469" \
+            "0.480762" \
           );
         }
       }
@@ -144,7 +222,7 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.478516" \
+            "-0.479492" \
           );
         }
       }
@@ -161,36 +239,36 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.33497, 0.36285, 0.43193", \
-            "0.37291, 0.4008, 0.46987", \
-            "0.50716, 0.53502, 0.60411" \
+            "0.33565, 0.36354, 0.43261", \
+            "0.37401, 0.4019, 0.47097", \
+            "0.5127, 0.5406, 0.6097" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05273, 0.07304, 0.13727", \
-            "0.05266, 0.07317, 0.13724", \
-            "0.05287, 0.0731, 0.13721" \
+            "0.05268, 0.07311, 0.13727", \
+            "0.05271, 0.07309, 0.13727", \
+            "0.0527, 0.0732, 0.1372" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.30606, 0.33656, 0.41022", \
-            "0.34427, 0.37477, 0.44843", \
-            "0.47951, 0.50995, 0.58353" \
+            "0.30615, 0.33665, 0.41033", \
+            "0.34437, 0.37487, 0.44853", \
+            "0.4814, 0.5119, 0.5855" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05927, 0.08061, 0.13918", \
             "0.05933, 0.08065, 0.13927", \
-            "0.05894, 0.08036, 0.13932" \
+            "0.05933, 0.08065, 0.13927", \
+            "0.0591, 0.0806, 0.1394" \
           );
         }
       }
@@ -202,18 +280,18 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.58626, 0.61335, 0.67786", \
-            "0.62367, 0.65075, 0.71528", \
-            "0.75847, 0.78544, 0.85" \
+            "0.70421, 0.73124, 0.79574", \
+            "0.74149, 0.76854, 0.83304", \
+            "0.87404, 0.90108, 0.96561" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05917, 0.07485, 0.1322", \
-            "0.05932, 0.07487, 0.13223", \
-            "0.05949, 0.07487, 0.13212" \
+            "0.05918, 0.07485, 0.13221", \
+            "0.05931, 0.07487, 0.13222", \
+            "0.05951, 0.07487, 0.13212" \
           );
         }
       }
@@ -223,18 +301,18 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0226646, 0.0227218, 0.0228718", \
-            "0.0271426, 0.0271985, 0.0273486", \
-            "0.058823, 0.058882, 0.0590341" \
+            "0.0226576, 0.022714, 0.0228641", \
+            "0.0225899, 0.0226465, 0.0227965", \
+            "0.0225384, 0.0225976, 0.0227526" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0220122, 0.0220841, 0.0223203", \
-            "0.025443, 0.0255126, 0.0257455", \
-            "0.05955, 0.0596168, 0.0598412" \
+            "0.0220206, 0.0220917, 0.0223275", \
+            "0.0219387, 0.0220091, 0.0222441", \
+            "0.0217666, 0.0218337, 0.0220612" \
           );
         }
       }
@@ -244,9 +322,9 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0949188, 0.0948358, 0.0947678", \
-            "0.0949479, 0.0948748, 0.0948953", \
-            "0.114152, 0.114107, 0.114248" \
+            "0.129166, 0.129087, 0.129019", \
+            "0.129082, 0.129003, 0.128935", \
+            "0.128988, 0.128909, 0.128842" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync2s_x2__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
   cell (irqsync_sync2s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2s_x1: same stage 1 */
     area : 81.648;
-    cell_leakage_power : 5129.16;
+    cell_leakage_power : 683.412;
     leakage_power () {
-      value : 5179.96;
-      when : "CLK&!D&SET_B";
+      value : 768.877;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5078.35;
-      when : "CLK&D&SET_B";
+      value : 701.626;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 710.467;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 744.075;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 614.416;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 685.659;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 727.096;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 659.189;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 657.062;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 715.268;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 571.98;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 645.232;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -75,16 +132,35 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00267005;
+      capacitance : 0.00291444;
+      rise_capacitance : 0.00291316;
+      fall_capacitance : 0.00291444;
       internal_power () {
-        rise_power (scalar) { values ("0.0153516"); }
-        fall_power (scalar) { values ("0.0198285"); }
+        when : "!SET_B|(!((IQ1)^(IQ2)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0153592, 0.0153118, 0.015385");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198371, 0.0198149, 0.019827");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ1)^(IQ2))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198371, 0.0198149, 0.019827");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00450741;
+      capacitance : 0.0429392;
+      rise_capacitance : 0.0429392;
+      fall_capacitance : 0.0346067;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -110,14 +186,14 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0140625" \
+            "0.021875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.021875" \
+            "-0.0140625" \
           );
         }
       }
@@ -125,7 +201,9 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00215332;
+      capacitance : 0.00227826;
+      rise_capacitance : 0.00227176;
+      fall_capacitance : 0.00227826;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -133,7 +211,7 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.308203" \
+            "0.309375" \
           );
         }
       }
@@ -144,7 +222,7 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.306641" \
+            "-0.306836" \
           );
         }
       }
@@ -161,36 +239,36 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.21011, 0.22764, 0.27163", \
-            "0.24762, 0.26516, 0.30916", \
-            "0.36544, 0.38305, 0.427" \
+            "0.21011, 0.22763, 0.27163", \
+            "0.24763, 0.26517, 0.30917", \
+            "0.3656, 0.3832, 0.4272" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03432, 0.04723, 0.08835", \
+            "0.03433, 0.04718, 0.08839", \
             "0.03433, 0.04698, 0.08847", \
-            "0.03397, 0.04692, 0.08849" \
+            "0.034, 0.0469, 0.0885" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.19394, 0.21313, 0.25932", \
+            "0.19394, 0.21312, 0.2593", \
             "0.23116, 0.25033, 0.29648", \
-            "0.34826, 0.36748, 0.41361" \
+            "0.3483, 0.3675, 0.4136" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03846, 0.05157, 0.08772", \
+            "0.03843, 0.0516, 0.0877", \
             "0.03819, 0.05169, 0.0876", \
-            "0.03827, 0.05175, 0.08771" \
+            "0.0383, 0.0517, 0.0878" \
           );
         }
       }
@@ -202,18 +280,18 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.33347, 0.35075, 0.39224", \
-            "0.36945, 0.38667, 0.42818", \
-            "0.48455, 0.50192, 0.54345" \
+            "0.40569, 0.423, 0.46444", \
+            "0.44157, 0.45887, 0.50029", \
+            "0.55318, 0.5705, 0.61196" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03815, 0.0489, 0.08574", \
-            "0.03814, 0.04876, 0.08578", \
-            "0.03901, 0.0491, 0.08574" \
+            "0.03815, 0.04889, 0.08574", \
+            "0.03815, 0.04875, 0.08578", \
+            "0.03901, 0.0491, 0.08575" \
           );
         }
       }
@@ -223,18 +301,18 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0285214, 0.0285426, 0.0287183", \
-            "0.0285704, 0.0285946, 0.0287741", \
-            "0.0760687, 0.07614, 0.0763246" \
+            "0.0285781, 0.0285998, 0.0287766", \
+            "0.0285482, 0.0285724, 0.0287519", \
+            "0.0287784, 0.0288497, 0.0290346" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0276532, 0.0276926, 0.0279576", \
-            "0.0276362, 0.027672, 0.0279374", \
-            "0.0762679, 0.0762805, 0.0765353" \
+            "0.0277192, 0.0277574, 0.0280218", \
+            "0.0276311, 0.0276667, 0.0279323", \
+            "0.0276174, 0.0276301, 0.0278868" \
           );
         }
       }
@@ -244,9 +322,9 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.108096, 0.107946, 0.107836", \
-            "0.108041, 0.10789, 0.107785", \
-            "0.128158, 0.127921, 0.127823" \
+            "0.150652, 0.150539, 0.150439", \
+            "0.150548, 0.150434, 0.150334", \
+            "0.151362, 0.151235, 0.151158" \
           );
         }
       }

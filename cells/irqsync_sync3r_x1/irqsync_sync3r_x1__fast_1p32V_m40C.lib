@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x1__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
   }
   cell (irqsync_sync3r_x1) {
     area : 107.05;
-    cell_leakage_power : 5887.07;
+    cell_leakage_power : 1645.32;
     leakage_power () {
-      value : 5929.65;
-      when : "CLK&!D&RESET_B";
+      value : 1732.11;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 5844.49;
-      when : "CLK&D&RESET_B";
+      value : 1855.95;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1820.17;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1731.59;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1751.28;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1715.48;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1670.72;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1484.31;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1453.79;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1670.21;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1444.35;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1413.83;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00287057;
+      capacitance : 0.0030887;
+      rise_capacitance : 0.00308711;
+      fall_capacitance : 0.0030887;
       internal_power () {
-        rise_power (scalar) { values ("0.0317675"); }
-        fall_power (scalar) { values ("0.0322282"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0257719, 0.0258137, 0.0267534");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0322904, 0.0321935, 0.0329493");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0322904, 0.0321935, 0.0329493");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00476688;
+      capacitance : 0.0520529;
+      rise_capacitance : 0.0520529;
+      fall_capacitance : 0.042687;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.003125" \
+            "0.025" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.025" \
+            "-0.003125" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00227792;
+      capacitance : 0.00237955;
+      rise_capacitance : 0.00237792;
+      fall_capacitance : 0.00237955;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.15923, 0.17716, 0.22345", \
-            "0.19437, 0.21246, 0.25867", \
-            "0.292943, 0.310833, 0.356943" \
+            "0.159267, 0.177167, 0.223467", \
+            "0.194333, 0.212433, 0.258633", \
+            "0.292933, 0.310833, 0.356933" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02507, 0.03938, 0.09069", \
-            "0.02496, 0.0397, 0.09045", \
-            "0.02495, 0.039, 0.09053" \
+            "0.0251, 0.0394, 0.0906", \
+            "0.0249, 0.0397, 0.0905", \
+            "0.025, 0.039, 0.0906" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.12891, 0.14626, 0.18952", \
-            "0.16389, 0.18137, 0.2246", \
-            "0.260753, 0.278433, 0.321973" \
+            "0.128867, 0.146267, 0.189567", \
+            "0.163933, 0.181333, 0.224633", \
+            "0.260733, 0.278433, 0.322033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02261, 0.03676, 0.07974", \
-            "0.02321, 0.03661, 0.07976", \
-            "0.02379, 0.03775, 0.08012" \
+            "0.0227, 0.0368, 0.0797", \
+            "0.0232, 0.0366, 0.0797", \
+            "0.0238, 0.0378, 0.0801" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.27216, 0.29071, 0.33505", \
-            "0.3058, 0.32444, 0.36882", \
-            "0.40982, 0.4284, 0.47272" \
+            "0.31432, 0.33306, 0.37746", \
+            "0.34813, 0.36677, 0.41121", \
+            "0.4447, 0.46346, 0.50789" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02623, 0.03916, 0.08133", \
-            "0.02567, 0.03966, 0.08119", \
-            "0.02621, 0.03906, 0.08132" \
+            "0.02623, 0.03938, 0.0814", \
+            "0.02642, 0.03969, 0.08148", \
+            "0.02622, 0.03992, 0.08133" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0395906, 0.039562, 0.0396495", \
-            "0.0396942, 0.0396424, 0.0397386", \
-            "0.11481, 0.114783, 0.114858" \
+            "0.0395905, 0.0395619, 0.0396494", \
+            "0.0396974, 0.0396455, 0.0397418", \
+            "0.0410149, 0.0409878, 0.0410637" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0377804, 0.0378994, 0.0379945", \
-            "0.0377422, 0.0378818, 0.0380213", \
-            "0.113531, 0.113595, 0.113652" \
+            "0.0377802, 0.0378994, 0.0379945", \
+            "0.0377495, 0.037889, 0.0380285", \
+            "0.038823, 0.0388887, 0.0389477" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.207826, 0.207987, 0.207967", \
-            "0.208094, 0.208082, 0.208259", \
-            "0.23055, 0.23069, 0.230645" \
+            "0.264727, 0.264833, 0.264808", \
+            "0.264929, 0.264867, 0.264977", \
+            "0.27018, 0.270139, 0.270252" \
           );
         }
       }

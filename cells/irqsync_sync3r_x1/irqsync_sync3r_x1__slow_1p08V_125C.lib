@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x1__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
   }
   cell (irqsync_sync3r_x1) {
     area : 107.05;
-    cell_leakage_power : 8654.94;
+    cell_leakage_power : 5127.4;
     leakage_power () {
-      value : 8229.83;
-      when : "CLK&!D&RESET_B";
+      value : 4156.2;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 9080.04;
-      when : "CLK&D&RESET_B";
+      value : 5214.52;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5143.59;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4701.11;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5501.66;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5430.7;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3998.05;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5638.78;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5698.56;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4542.96;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5721.43;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5781.22;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00245118;
+      capacitance : 0.00280179;
+      rise_capacitance : 0.00280179;
+      fall_capacitance : 0.00275366;
       internal_power () {
-        rise_power (scalar) { values ("0.0208235"); }
-        fall_power (scalar) { values ("0.0156979"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167186, 0.0166629, 0.016566");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198209, 0.0198575, 0.0197862");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198209, 0.0198575, 0.0197862");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00440677;
+      capacitance : 0.0327232;
+      rise_capacitance : 0.0327232;
+      fall_capacitance : 0.0283156;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.06875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.06875" \
+            "-0.00625" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00185639;
+      capacitance : 0.00218143;
+      rise_capacitance : 0.00218141;
+      fall_capacitance : 0.00218143;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.37532, 0.41632, 0.52545", \
-            "0.41201, 0.453, 0.56213", \
-            "0.541973, 0.582973, 0.692103" \
+            "0.378867, 0.419867, 0.528967", \
+            "0.417333, 0.458333, 0.567433", \
+            "0.558633, 0.599633, 0.708733" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05101, 0.08649, 0.21248", \
-            "0.05123, 0.08653, 0.21246", \
-            "0.05123, 0.08653, 0.21246" \
+            "0.0513, 0.0867, 0.2125", \
+            "0.0513, 0.0867, 0.2125", \
+            "0.0514, 0.0867, 0.2126" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.30377, 0.34574, 0.45143", \
-            "0.34129, 0.38326, 0.48894", \
-            "0.472173, 0.514073, 0.619693" \
+            "0.304667, 0.346667, 0.452367", \
+            "0.343133, 0.385033, 0.490733", \
+            "0.483333, 0.525233, 0.630833" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05011, 0.08485, 0.19074", \
-            "0.05016, 0.08485, 0.19075", \
-            "0.05008, 0.08483, 0.19071" \
+            "0.05, 0.0848, 0.1907", \
+            "0.0499, 0.0848, 0.1907", \
+            "0.0499, 0.0848, 0.1907" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.70878, 0.75307, 0.86048", \
-            "0.74635, 0.79062, 0.89803", \
-            "0.88545, 0.92973, 1.03714" \
+            "0.79078, 0.83525, 0.94267", \
+            "0.82832, 0.87275, 0.98018", \
+            "0.96542, 1.00992, 1.11733" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05595, 0.08992, 0.19309", \
-            "0.05591, 0.08992, 0.19308", \
-            "0.05596, 0.08992, 0.19309" \
+            "0.05645, 0.09037, 0.1933", \
+            "0.05637, 0.09033, 0.1933", \
+            "0.0566, 0.0904, 0.19336" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0265434, 0.0265921, 0.0266881", \
-            "0.0371987, 0.0372481, 0.0373442", \
-            "0.0694547, 0.0695047, 0.0696015" \
+            "0.025181, 0.0252282, 0.0253234", \
+            "0.0251341, 0.0251811, 0.0252762", \
+            "0.0250656, 0.0251166, 0.0252121" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.024843, 0.024944, 0.0250809", \
-            "0.0355099, 0.0356126, 0.0357598", \
-            "0.0686787, 0.0687749, 0.0689082" \
+            "0.0243195, 0.0244213, 0.024559", \
+            "0.0242603, 0.0243617, 0.0244993", \
+            "0.0241087, 0.0242056, 0.0243426" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.145298, 0.145353, 0.145482", \
-            "0.14526, 0.145314, 0.145444", \
-            "0.160523, 0.160584, 0.160725" \
+            "0.175987, 0.176043, 0.176172", \
+            "0.17594, 0.175996, 0.176123", \
+            "0.175806, 0.175859, 0.175985" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x1__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
   }
   cell (irqsync_sync3r_x1) {
     area : 107.05;
-    cell_leakage_power : 5374.45;
+    cell_leakage_power : 917.246;
     leakage_power () {
-      value : 5395.19;
-      when : "CLK&!D&RESET_B";
+      value : 848.141;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 5353.71;
-      when : "CLK&D&RESET_B";
+      value : 980.407;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 950.996;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 911.701;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 973.18;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 943.769;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 805.702;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 945.601;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 928.119;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 869.265;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 933.778;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 916.292;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0026514;
+      capacitance : 0.00293539;
+      rise_capacitance : 0.00293539;
+      fall_capacitance : 0.00293301;
       internal_power () {
-        rise_power (scalar) { values ("0.0211676"); }
-        fall_power (scalar) { values ("0.0251926"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0209191, 0.0208672, 0.0208745");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0254763, 0.025435, 0.02542");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0254763, 0.025435, 0.02542");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00450704;
+      capacitance : 0.0429783;
+      rise_capacitance : 0.0429783;
+      fall_capacitance : 0.0347229;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0046875" \
+            "0.0390625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0390625" \
+            "-0.0046875" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00205451;
+      capacitance : 0.0022765;
+      rise_capacitance : 0.00227602;
+      fall_capacitance : 0.0022765;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.23674, 0.26311, 0.33307", \
-            "0.27422, 0.30059, 0.37055", \
-            "0.399573, 0.425853, 0.495833" \
+            "0.236867, 0.263267, 0.333167", \
+            "0.274333, 0.300733, 0.370733", \
+            "0.400633, 0.426933, 0.496933" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03393, 0.05642, 0.13751", \
-            "0.03404, 0.0563, 0.13753", \
-            "0.03403, 0.05622, 0.1376" \
+            "0.034, 0.0565, 0.1375", \
+            "0.034, 0.0564, 0.1375", \
+            "0.0339, 0.0562, 0.1376" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.19146, 0.21774, 0.28277", \
-            "0.22884, 0.25508, 0.3201", \
-            "0.353053, 0.379513, 0.444543" \
+            "0.191567, 0.217867, 0.282867", \
+            "0.228933, 0.255133, 0.320133", \
+            "0.353533, 0.380033, 0.445033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0325, 0.05343, 0.11717", \
-            "0.03257, 0.05336, 0.11713", \
-            "0.03215, 0.05371, 0.11718" \
+            "0.0325, 0.0534, 0.1172", \
+            "0.0325, 0.0534, 0.1172", \
+            "0.0323, 0.0537, 0.1172" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.41443, 0.44249, 0.50897", \
-            "0.45038, 0.47843, 0.54491", \
-            "0.57811, 0.60609, 0.6726" \
+            "0.47327, 0.50146, 0.56797", \
+            "0.50916, 0.53732, 0.60385", \
+            "0.63105, 0.65925, 0.72577" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03639, 0.05708, 0.119", \
-            "0.03642, 0.05708, 0.11904", \
-            "0.03644, 0.05729, 0.1191" \
+            "0.03678, 0.05743, 0.11922", \
+            "0.03679, 0.05753, 0.11925", \
+            "0.03674, 0.05739, 0.11916" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0316586, 0.0317057, 0.0318209", \
-            "0.0317866, 0.0318326, 0.0319468", \
-            "0.0891192, 0.0891673, 0.0892795" \
+            "0.0316721, 0.0317191, 0.0318346", \
+            "0.0316364, 0.0316826, 0.0317969", \
+            "0.03178, 0.0318281, 0.0319398" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0304242, 0.0305532, 0.0307345", \
-            "0.0304291, 0.0305592, 0.03074", \
-            "0.0876317, 0.0877411, 0.0879119" \
+            "0.0304427, 0.0305714, 0.0307529", \
+            "0.030372, 0.0305021, 0.030683", \
+            "0.0303122, 0.0304232, 0.0305951" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.166098, 0.166141, 0.1663", \
-            "0.16603, 0.166074, 0.166232", \
-            "0.184102, 0.184148, 0.184322" \
+            "0.209578, 0.209618, 0.209776", \
+            "0.20947, 0.209512, 0.20967", \
+            "0.210112, 0.210168, 0.210332" \
           );
         }
       }

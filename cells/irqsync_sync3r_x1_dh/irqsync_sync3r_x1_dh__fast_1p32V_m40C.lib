@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
   }
   cell (irqsync_sync3r_x1_dh) {
     area : 137.894;
-    cell_leakage_power : 5889.31;
+    cell_leakage_power : 1645.31;
     leakage_power () {
-      value : 5931.59;
-      when : "CLK&!D&RESET_B";
+      value : 1731.99;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 5847.04;
-      when : "CLK&D&RESET_B";
+      value : 1855.83;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1820.05;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1731.46;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1751.89;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1716.1;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1670.64;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1484.16;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1453.64;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1670.06;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1444.2;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 1413.67;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00286515;
+      capacitance : 0.00308886;
+      rise_capacitance : 0.00308886;
+      fall_capacitance : 0.00308722;
       internal_power () {
-        rise_power (scalar) { values ("0.0323431"); }
-        fall_power (scalar) { values ("0.0335512"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.025406, 0.0254502, 0.026377");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0336173, 0.0335238, 0.0342611");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0336173, 0.0335238, 0.0342611");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00473321;
+      capacitance : 0.0522497;
+      rise_capacitance : 0.0522497;
+      fall_capacitance : 0.042687;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.003125" \
+            "0.0265625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0265625" \
+            "-0.003125" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00224552;
+      capacitance : 0.00237176;
+      rise_capacitance : 0.00236761;
+      fall_capacitance : 0.00237176;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.16197, 0.18003, 0.22652", \
-            "0.19723, 0.21535, 0.26189", \
-            "0.297223, 0.315383, 0.361743" \
+            "0.161967, 0.180067, 0.226567", \
+            "0.197233, 0.215333, 0.261933", \
+            "0.297233, 0.315433, 0.361733" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02517, 0.0396, 0.09117", \
-            "0.02529, 0.03998, 0.09113", \
-            "0.02523, 0.03946, 0.09099" \
+            "0.0252, 0.0395, 0.0912", \
+            "0.0253, 0.04, 0.0911", \
+            "0.0253, 0.0395, 0.091" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.13268, 0.15034, 0.19408", \
-            "0.16787, 0.18546, 0.22922", \
-            "0.266283, 0.284273, 0.328283" \
+            "0.132667, 0.150367, 0.194067", \
+            "0.167833, 0.185433, 0.229233", \
+            "0.266333, 0.284333, 0.328333" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02371, 0.03714, 0.08064", \
-            "0.0233, 0.03747, 0.08058", \
-            "0.02468, 0.03822, 0.08086" \
+            "0.0237, 0.0371, 0.0807", \
+            "0.0233, 0.0375, 0.0806", \
+            "0.0246, 0.0382, 0.0808" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.28286, 0.30157, 0.3463", \
-            "0.31662, 0.33533, 0.38012", \
-            "0.42405, 0.4428, 0.48757" \
+            "0.32437, 0.34323, 0.38802", \
+            "0.3583, 0.37704, 0.42185", \
+            "0.45844, 0.47717, 0.52197" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02646, 0.03949, 0.08192", \
-            "0.02618, 0.04007, 0.08196", \
-            "0.02618, 0.04011, 0.08179" \
+            "0.02647, 0.0401, 0.08195", \
+            "0.02692, 0.0401, 0.08216", \
+            "0.02694, 0.0401, 0.08217" \
           );
         }
       }
@@ -227,9 +305,9 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0392675, 0.0392598, 0.0393524", \
-            "0.0394036, 0.0393673, 0.0394524", \
-            "0.115746, 0.115668, 0.115805" \
+            "0.0392674, 0.0392597, 0.0393522", \
+            "0.0394041, 0.0393677, 0.0394528", \
+            "0.0405883, 0.0405097, 0.0406474" \
           );
         }
         fall_power (power_3x3) {
@@ -237,8 +315,8 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.0378771, 0.0379606, 0.0381168", \
-            "0.0378774, 0.0379879, 0.038086", \
-            "0.115221, 0.115271, 0.115371" \
+            "0.0378839, 0.0379944, 0.0380923", \
+            "0.0389329, 0.0389836, 0.0390856" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.211501, 0.211599, 0.21158", \
-            "0.211713, 0.211828, 0.211769", \
-            "0.246761, 0.253852, 0.280071" \
+            "0.267406, 0.267696, 0.267576", \
+            "0.267605, 0.267592, 0.267722", \
+            "0.272727, 0.272717, 0.272845" \
           );
         }
       }

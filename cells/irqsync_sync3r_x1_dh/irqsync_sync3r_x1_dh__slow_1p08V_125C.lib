@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
   }
   cell (irqsync_sync3r_x1_dh) {
     area : 137.894;
-    cell_leakage_power : 8659.58;
+    cell_leakage_power : 5127.52;
     leakage_power () {
-      value : 8234.44;
-      when : "CLK&!D&RESET_B";
+      value : 4156.17;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 9084.73;
-      when : "CLK&D&RESET_B";
+      value : 5214.48;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5143.52;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4701.09;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5502.65;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5431.71;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 3997.98;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5638.69;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5698.5;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4542.9;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5721.36;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5781.17;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00244675;
+      capacitance : 0.00280098;
+      rise_capacitance : 0.00280098;
+      fall_capacitance : 0.00274625;
       internal_power () {
-        rise_power (scalar) { values ("0.0211607"); }
-        fall_power (scalar) { values ("0.0159723"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.016468, 0.0164144, 0.0163216");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0206919, 0.0207328, 0.0206643");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0206919, 0.0207328, 0.0206643");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00439015;
+      capacitance : 0.032745;
+      rise_capacitance : 0.032745;
+      fall_capacitance : 0.0282914;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.071875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.071875" \
+            "-0.00625" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00183454;
+      capacitance : 0.00217194;
+      rise_capacitance : 0.00217194;
+      fall_capacitance : 0.00217155;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.3828, 0.42402, 0.53367", \
-            "0.41948, 0.46076, 0.5704", \
-            "0.547713, 0.589003, 0.698633" \
+            "0.387367, 0.428767, 0.538367", \
+            "0.425933, 0.467233, 0.576933", \
+            "0.567733, 0.609033, 0.718633" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05233, 0.08759, 0.21344", \
-            "0.0524, 0.08768, 0.21347", \
-            "0.05237, 0.08776, 0.21349" \
+            "0.0521, 0.0877, 0.2134", \
+            "0.0522, 0.0877, 0.2135", \
+            "0.0524, 0.0878, 0.2134" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.31442, 0.35705, 0.46388", \
-            "0.35195, 0.39458, 0.50141", \
-            "0.481013, 0.523563, 0.630343" \
+            "0.316067, 0.358767, 0.465567", \
+            "0.354533, 0.397233, 0.504033", \
+            "0.495233, 0.537833, 0.644633" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05178, 0.08664, 0.19249", \
-            "0.05169, 0.0866, 0.19246", \
-            "0.0518, 0.08661, 0.19245" \
+            "0.0515, 0.0866, 0.1924", \
+            "0.0515, 0.0866, 0.1925", \
+            "0.0516, 0.0866, 0.1925" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.7372, 0.78183, 0.89018", \
-            "0.77482, 0.81943, 0.92779", \
-            "0.91425, 0.95887, 1.06723" \
+            "0.81905, 0.86386, 0.97221", \
+            "0.85664, 0.90143, 1.00979", \
+            "0.99457, 1.03939, 1.14774" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0572, 0.09108, 0.19463", \
-            "0.05723, 0.09111, 0.19461", \
-            "0.05721, 0.09109, 0.19462" \
+            "0.05781, 0.09151, 0.19486", \
+            "0.05775, 0.0915, 0.19487", \
+            "0.05781, 0.0915, 0.19489" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0273461, 0.027392, 0.0274847", \
-            "0.0385733, 0.0386198, 0.0387137", \
-            "0.0704737, 0.0705209, 0.0706155" \
+            "0.0249785, 0.0250273, 0.0251213", \
+            "0.0249336, 0.0249828, 0.0250768", \
+            "0.0248607, 0.0249121, 0.0250084" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0254546, 0.0255522, 0.0256915", \
-            "0.0373703, 0.0374695, 0.0376192", \
-            "0.0700901, 0.0701825, 0.0703176" \
+            "0.024365, 0.0244609, 0.0245999", \
+            "0.0243086, 0.0244039, 0.0245427", \
+            "0.0241664, 0.0242584, 0.0243923" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.147799, 0.147852, 0.147979", \
-            "0.147766, 0.147817, 0.147946", \
-            "0.162721, 0.16278, 0.162916" \
+            "0.178146, 0.1782, 0.178325", \
+            "0.17811, 0.178164, 0.17829", \
+            "0.177995, 0.178044, 0.178169" \
           );
         }
       }

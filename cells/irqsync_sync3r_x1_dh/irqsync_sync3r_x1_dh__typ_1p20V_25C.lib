@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
   }
   cell (irqsync_sync3r_x1_dh) {
     area : 137.894;
-    cell_leakage_power : 5378.44;
+    cell_leakage_power : 917.229;
     leakage_power () {
-      value : 5398.97;
-      when : "CLK&!D&RESET_B";
+      value : 848.097;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 5357.91;
-      when : "CLK&D&RESET_B";
+      value : 980.342;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 950.941;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 911.623;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 973.386;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 943.979;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 805.606;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 945.539;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 928.072;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 869.217;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 933.703;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 916.244;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00264546;
+      capacitance : 0.00293518;
+      rise_capacitance : 0.00293518;
+      fall_capacitance : 0.00293123;
       internal_power () {
-        rise_power (scalar) { values ("0.0317961"); }
-        fall_power (scalar) { values ("0.0261849"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.020614, 0.0205608, 0.0205639");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0265601, 0.0265223, 0.0265069");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0265601, 0.0265223, 0.0265069");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00449017;
+      capacitance : 0.0430747;
+      rise_capacitance : 0.0430747;
+      fall_capacitance : 0.0347047;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.003125" \
+            "0.040625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.040625" \
+            "-0.003125" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.0020254;
+      capacitance : 0.00226705;
+      rise_capacitance : 0.00226669;
+      fall_capacitance : 0.00226705;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.2415, 0.26794, 0.33824", \
-            "0.27891, 0.30536, 0.37566", \
-            "0.405163, 0.431713, 0.502003" \
+            "0.241567, 0.268067, 0.338367", \
+            "0.279133, 0.305533, 0.375833", \
+            "0.406633, 0.433133, 0.503433" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03459, 0.05691, 0.13825", \
-            "0.03466, 0.05702, 0.13824", \
-            "0.03451, 0.05705, 0.13809" \
+            "0.0346, 0.0569, 0.1383", \
+            "0.0347, 0.057, 0.1382", \
+            "0.0346, 0.0571, 0.1381" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.19795, 0.22467, 0.29046", \
-            "0.23522, 0.26196, 0.32774", \
-            "0.360893, 0.387643, 0.453413" \
+            "0.197967, 0.224667, 0.290467", \
+            "0.235333, 0.262033, 0.327833", \
+            "0.361633, 0.388333, 0.454133" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03341, 0.05455, 0.11827", \
-            "0.03323, 0.0544, 0.1182", \
-            "0.03341, 0.05471, 0.11839" \
+            "0.0334, 0.0545, 0.1183", \
+            "0.0333, 0.0544, 0.1182", \
+            "0.0333, 0.0547, 0.1184" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.43158, 0.45976, 0.52688", \
-            "0.4675, 0.4957, 0.56284", \
-            "0.59668, 0.62491, 0.69205" \
+            "0.48991, 0.51829, 0.58544", \
+            "0.5258, 0.55419, 0.62134", \
+            "0.65003, 0.67843, 0.74552" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03709, 0.05804, 0.12011", \
-            "0.03719, 0.05808, 0.12013", \
-            "0.03736, 0.0581, 0.12012" \
+            "0.03776, 0.0584, 0.12029", \
+            "0.03787, 0.05839, 0.12028", \
+            "0.03743, 0.05813, 0.1202" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0314174, 0.0314645, 0.0315811", \
-            "0.0315823, 0.0316288, 0.0317454", \
-            "0.0901645, 0.090216, 0.0903302" \
+            "0.0314144, 0.0314615, 0.0315781", \
+            "0.0313793, 0.0314257, 0.0315424", \
+            "0.0315199, 0.0315713, 0.0316864" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0305148, 0.0306269, 0.030803", \
-            "0.030524, 0.0306377, 0.030814", \
-            "0.0891576, 0.0892645, 0.0894367" \
+            "0.0305161, 0.0306282, 0.0308044", \
+            "0.0304422, 0.0305557, 0.030732", \
+            "0.0303673, 0.0304732, 0.030646" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.169115, 0.169176, 0.169357", \
-            "0.169057, 0.16912, 0.169464", \
-            "0.197802, 0.203678, 0.22557" \
+            "0.212102, 0.212164, 0.212327", \
+            "0.212008, 0.212069, 0.212231", \
+            "0.212533, 0.212585, 0.212743" \
           );
         }
       }

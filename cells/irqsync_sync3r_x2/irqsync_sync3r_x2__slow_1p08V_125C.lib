@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x2__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
   cell (irqsync_sync3r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3r_x1: same stage 1 */
     area : 108.864;
-    cell_leakage_power : 8852.81;
+    cell_leakage_power : 5365.23;
     leakage_power () {
-      value : 8547.8;
-      when : "CLK&!D&RESET_B";
+      value : 4474.06;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 9157.81;
-      when : "CLK&D&RESET_B";
+      value : 5532.39;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5221.36;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5018.98;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5819.5;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5508.46;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4315.91;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 5956.64;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5776.33;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 4860.83;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 6039.29;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 5858.99;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -80,16 +137,35 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00242425;
+      capacitance : 0.00277494;
+      rise_capacitance : 0.00277494;
+      fall_capacitance : 0.00272682;
       internal_power () {
-        rise_power (scalar) { values ("0.0208107"); }
-        fall_power (scalar) { values ("0.015712"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167227, 0.0166672, 0.0165697");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198178, 0.0198544, 0.019783");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198178, 0.0198544, 0.019783");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00437753;
+      capacitance : 0.0326866;
+      rise_capacitance : 0.0326866;
+      fall_capacitance : 0.0282802;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -115,14 +191,14 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.06875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.06875" \
+            "-0.00625" \
           );
         }
       }
@@ -130,7 +206,9 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00183499;
+      capacitance : 0.00216041;
+      rise_capacitance : 0.00216035;
+      fall_capacitance : 0.00216041;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -166,36 +244,36 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.39037, 0.41848, 0.48764", \
-            "0.42702, 0.45516, 0.52432", \
-            "0.557093, 0.585223, 0.654403" \
+            "0.393867, 0.421967, 0.491167", \
+            "0.432333, 0.460433, 0.529633", \
+            "0.573633, 0.601833, 0.670933" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05422, 0.0741, 0.13739", \
-            "0.05415, 0.07413, 0.13744", \
-            "0.05415, 0.07412, 0.13743" \
+            "0.0542, 0.0741, 0.1374", \
+            "0.054, 0.0741, 0.1374", \
+            "0.0542, 0.0741, 0.1375" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.33529, 0.36524, 0.4381", \
-            "0.37279, 0.40273, 0.47559", \
-            "0.503473, 0.533383, 0.606173" \
+            "0.336267, 0.366167, 0.439067", \
+            "0.374633, 0.404533, 0.477433", \
+            "0.514633, 0.544533, 0.617333" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05775, 0.07909, 0.13808", \
-            "0.05773, 0.07907, 0.13808", \
-            "0.05772, 0.07905, 0.13807" \
+            "0.0578, 0.0791, 0.138", \
+            "0.0578, 0.0791, 0.138", \
+            "0.0577, 0.079, 0.1381" \
           );
         }
       }
@@ -207,18 +285,18 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.73792, 0.76849, 0.84186", \
-            "0.77547, 0.80605, 0.87941", \
-            "0.91454, 0.94512, 1.01849" \
+            "0.82222, 0.85287, 0.92625", \
+            "0.85972, 0.89037, 0.96376", \
+            "0.99683, 1.0275, 1.10089" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.06147, 0.08216, 0.14021", \
-            "0.06146, 0.08216, 0.14017", \
-            "0.06147, 0.08216, 0.14021" \
+            "0.06181, 0.08243, 0.1407", \
+            "0.06177, 0.08244, 0.14072", \
+            "0.06196, 0.08253, 0.1406" \
           );
         }
       }
@@ -228,18 +306,18 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0286581, 0.0286934, 0.0288226", \
-            "0.0392945, 0.0393291, 0.0394591", \
-            "0.0715506, 0.0715857, 0.0717173" \
+            "0.0272871, 0.0273244, 0.0274517", \
+            "0.0272401, 0.0272778, 0.0274051", \
+            "0.0271724, 0.027212, 0.0273441" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0269589, 0.0270253, 0.0272509", \
-            "0.0376172, 0.0376848, 0.0379221", \
-            "0.070785, 0.0708485, 0.0710661" \
+            "0.0264408, 0.0265078, 0.0267349", \
+            "0.0263811, 0.0264476, 0.0266741", \
+            "0.0262254, 0.0262894, 0.026514" \
           );
         }
       }
@@ -249,9 +327,9 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.148119, 0.148128, 0.148279", \
-            "0.148081, 0.14809, 0.148241", \
-            "0.163309, 0.163322, 0.163485" \
+            "0.179021, 0.179028, 0.179169", \
+            "0.178973, 0.17898, 0.17912", \
+            "0.178836, 0.17884, 0.178984" \
           );
         }
       }

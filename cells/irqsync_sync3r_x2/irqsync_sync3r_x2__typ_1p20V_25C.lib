@@ -1,5 +1,18 @@
 library (irqsync_sync3r_x2__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
   cell (irqsync_sync3r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3r_x1: same stage 1 */
     area : 108.864;
-    cell_leakage_power : 5414.29;
+    cell_leakage_power : 961.875;
     leakage_power () {
-      value : 5449.62;
-      when : "CLK&!D&RESET_B";
+      value : 902.459;
+      when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 5378.96;
-      when : "CLK&D&RESET_B";
+      value : 1034.71;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 976.265;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 966.015;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 1027.47;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 969.027;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 860.01;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 999.909;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 953.388;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 923.588;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 988.084;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 941.568;
+      when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -80,16 +137,35 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00262513;
+      capacitance : 0.00290855;
+      rise_capacitance : 0.00290855;
+      fall_capacitance : 0.00290617;
       internal_power () {
-        rise_power (scalar) { values ("0.0281896"); }
-        fall_power (scalar) { values ("0.0251858"); }
+        when : "!RESET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.020924, 0.0208721, 0.0208788");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0254725, 0.0254309, 0.0254155");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0254725, 0.0254309, 0.0254155");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00447804;
+      capacitance : 0.0429388;
+      rise_capacitance : 0.0429388;
+      fall_capacitance : 0.0346848;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -115,14 +191,14 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0046875" \
+            "0.0390625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0390625" \
+            "-0.0046875" \
           );
         }
       }
@@ -130,7 +206,9 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00203356;
+      capacitance : 0.00225545;
+      rise_capacitance : 0.00225498;
+      fall_capacitance : 0.00225545;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -166,36 +244,36 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.24615, 0.26399, 0.3081", \
-            "0.28363, 0.30148, 0.34558", \
-            "0.409123, 0.426893, 0.471013" \
+            "0.246267, 0.264067, 0.308267", \
+            "0.283733, 0.301633, 0.345733", \
+            "0.410233, 0.428033, 0.472133" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03546, 0.04785, 0.08885", \
-            "0.03545, 0.04806, 0.08883", \
-            "0.03526, 0.04808, 0.08858" \
+            "0.0355, 0.0479, 0.0889", \
+            "0.0354, 0.0481, 0.0888", \
+            "0.0352, 0.0482, 0.0885" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.21229, 0.2311, 0.27665", \
-            "0.24963, 0.26843, 0.31396", \
-            "0.374343, 0.393073, 0.438563" \
+            "0.212367, 0.231167, 0.276767", \
+            "0.249633, 0.268433, 0.314033", \
+            "0.374833, 0.393533, 0.439033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0371, 0.05068, 0.08668", \
-            "0.03704, 0.05068, 0.0867", \
-            "0.03745, 0.05037, 0.08683" \
+            "0.0371, 0.0506, 0.0867", \
+            "0.037, 0.0507, 0.0867", \
+            "0.0374, 0.0503, 0.0868" \
           );
         }
       }
@@ -207,18 +285,18 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.43257, 0.45189, 0.49794", \
-            "0.46851, 0.48781, 0.53387", \
-            "0.59615, 0.61547, 0.66158" \
+            "0.49225, 0.51165, 0.55774", \
+            "0.52813, 0.54751, 0.59362", \
+            "0.65003, 0.66943, 0.71554" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03971, 0.05309, 0.08838", \
-            "0.03987, 0.05306, 0.08839", \
-            "0.04023, 0.05295, 0.08856" \
+            "0.0402, 0.05339, 0.08864", \
+            "0.04035, 0.05335, 0.08868", \
+            "0.04023, 0.05341, 0.08863" \
           );
         }
       }
@@ -228,18 +306,18 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0344258, 0.0344231, 0.034542", \
-            "0.0345589, 0.0345541, 0.0346753", \
-            "0.0918761, 0.0918732, 0.0920184" \
+            "0.034439, 0.0344365, 0.0345553", \
+            "0.0344041, 0.0343996, 0.0345203", \
+            "0.03455, 0.0345466, 0.0346871" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0332563, 0.0332771, 0.0335537", \
-            "0.0332566, 0.0332778, 0.0335558", \
-            "0.0904537, 0.0904692, 0.0907154" \
+            "0.0332746, 0.0332953, 0.0335717", \
+            "0.0331996, 0.0332207, 0.0334988", \
+            "0.0331367, 0.0331519, 0.0334004" \
           );
         }
       }
@@ -249,9 +327,9 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.169679, 0.169621, 0.16976", \
-            "0.169613, 0.169554, 0.169694", \
-            "0.201656, 0.207372, 0.229244" \
+            "0.213313, 0.213248, 0.213379", \
+            "0.213208, 0.213142, 0.213274", \
+            "0.213868, 0.213796, 0.213946" \
           );
         }
       }

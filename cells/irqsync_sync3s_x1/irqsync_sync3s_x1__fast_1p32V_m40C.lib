@@ -1,5 +1,18 @@
 library (irqsync_sync3s_x1__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
   }
   cell (irqsync_sync3s_x1) {
     area : 112.493;
-    cell_leakage_power : 5888.07;
+    cell_leakage_power : 1646.18;
     leakage_power () {
-      value : 5939.82;
-      when : "CLK&!D&SET_B";
+      value : 1861.02;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5836.32;
-      when : "CLK&D&SET_B";
+      value : 1772.92;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1825.24;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1748.72;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1693.53;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1712.93;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1489.38;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1711.53;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1448.67;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1449.43;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1632.13;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1408.72;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0028427;
+      capacitance : 0.00306037;
+      rise_capacitance : 0.00305761;
+      fall_capacitance : 0.00306037;
       internal_power () {
-        rise_power (scalar) { values ("0.0259589"); }
-        fall_power (scalar) { values ("0.032296"); }
+        when : "!SET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0259426, 0.0259846, 0.0269207");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0323584, 0.0322618, 0.0330145");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0323584, 0.0322618, 0.0330145");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00476083;
+      capacitance : 0.0520921;
+      rise_capacitance : 0.0520921;
+      fall_capacitance : 0.0427105;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0046875" \
+            "0.025" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.025" \
+            "-0.0046875" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.0023121;
+      capacitance : 0.0024007;
+      rise_capacitance : 0.00240058;
+      fall_capacitance : 0.0024007;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.15958, 0.17751, 0.22388", \
-            "0.1947, 0.2128, 0.25911", \
-            "0.293363, 0.311273, 0.357453" \
+            "0.159567, 0.177467, 0.223867", \
+            "0.194733, 0.212833, 0.259133", \
+            "0.293333, 0.311333, 0.357433" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0251, 0.03934, 0.09079", \
-            "0.02493, 0.03976, 0.09054", \
-            "0.02489, 0.03903, 0.0906" \
+            "0.0251, 0.0393, 0.0908", \
+            "0.0249, 0.0397, 0.0905", \
+            "0.0249, 0.039, 0.0906" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.12893, 0.14626, 0.18957", \
-            "0.16391, 0.18139, 0.22465", \
-            "0.260893, 0.278543, 0.322123" \
+            "0.128967, 0.146267, 0.189567", \
+            "0.163933, 0.181433, 0.224633", \
+            "0.260933, 0.278533, 0.322133" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02259, 0.03674, 0.07981", \
-            "0.02319, 0.03661, 0.07982", \
-            "0.0238, 0.03773, 0.08018" \
+            "0.0226, 0.0368, 0.0798", \
+            "0.0231, 0.0366, 0.0798", \
+            "0.0239, 0.0378, 0.0802" \
           );
         }
       }
@@ -206,17 +284,17 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.2334, 0.25201, 0.29665", \
-            "0.26714, 0.2857, 0.3304", \
-            "0.36771, 0.38613, 0.43072" \
+            "0.29813, 0.31663, 0.36123", \
+            "0.3319, 0.35039, 0.39497", \
+            "0.42579, 0.4443, 0.48892" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03102, 0.0419, 0.08968", \
-            "0.03068, 0.0424, 0.08945", \
+            "0.03102, 0.0419, 0.08967", \
+            "0.03068, 0.04239, 0.08946", \
             "0.03081, 0.04238, 0.08953" \
           );
         }
@@ -227,9 +305,9 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0397731, 0.0397473, 0.0398354", \
-            "0.03988, 0.0398269, 0.0399206", \
-            "0.114328, 0.114298, 0.114382" \
+            "0.0397729, 0.0397472, 0.0398352", \
+            "0.039883, 0.0398301, 0.0399238", \
+            "0.0411837, 0.0411539, 0.0412377" \
           );
         }
         fall_power (power_3x3) {
@@ -237,8 +315,8 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.037946, 0.0380658, 0.0381605", \
-            "0.0379086, 0.0380486, 0.0381877", \
-            "0.114683, 0.114748, 0.114804" \
+            "0.0379158, 0.0380557, 0.0381949", \
+            "0.0389883, 0.0390542, 0.0391124" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.205846, 0.205626, 0.205436", \
-            "0.206282, 0.20615, 0.205858", \
-            "0.224832, 0.224693, 0.224376" \
+            "0.299018, 0.298837, 0.298655", \
+            "0.29917, 0.298956, 0.298845", \
+            "0.303919, 0.303842, 0.30355" \
           );
         }
       }

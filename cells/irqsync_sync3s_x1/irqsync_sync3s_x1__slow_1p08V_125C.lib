@@ -1,5 +1,18 @@
 library (irqsync_sync3s_x1__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
   }
   cell (irqsync_sync3s_x1) {
     area : 112.493;
-    cell_leakage_power : 8656.01;
+    cell_leakage_power : 5331.04;
     leakage_power () {
-      value : 8448.25;
-      when : "CLK&!D&SET_B";
+      value : 5288.69;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 8863.77;
-      when : "CLK&D&SET_B";
+      value : 5210.46;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5217.76;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 5464.89;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 4830.84;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5393.93;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 5712.96;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 5052.31;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5624.83;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 5795.61;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 4672.69;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5707.48;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00242229;
+      capacitance : 0.00277349;
+      rise_capacitance : 0.00277349;
+      fall_capacitance : 0.00272523;
       internal_power () {
-        rise_power (scalar) { values ("0.0314472"); }
-        fall_power (scalar) { values ("0.0157814"); }
+        when : "!SET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0168321, 0.0167765, 0.0166794");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198665, 0.0199029, 0.0198317");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198665, 0.0199029, 0.0198317");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00440742;
+      capacitance : 0.0326226;
+      rise_capacitance : 0.0326226;
+      fall_capacitance : 0.0281665;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.009375" \
+            "0.06875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.06875" \
+            "-0.009375" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00188477;
+      capacitance : 0.00220463;
+      rise_capacitance : 0.00220449;
+      fall_capacitance : 0.00220463;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.37618, 0.41725, 0.52656", \
-            "0.41285, 0.45391, 0.56322", \
-            "0.542723, 0.583783, 0.693103" \
+            "0.379767, 0.420767, 0.530067", \
+            "0.418233, 0.459233, 0.568533", \
+            "0.559533, 0.600533, 0.709833" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05102, 0.08667, 0.21268", \
-            "0.05114, 0.08663, 0.21267", \
-            "0.05116, 0.08663, 0.21266" \
+            "0.0514, 0.0868, 0.2127", \
+            "0.0515, 0.0868, 0.2128", \
+            "0.0515, 0.0867, 0.2127" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.30375, 0.34573, 0.45157", \
-            "0.34125, 0.38323, 0.48905", \
-            "0.472033, 0.513943, 0.619703" \
+            "0.304767, 0.346667, 0.452567", \
+            "0.343133, 0.385133, 0.490933", \
+            "0.483333, 0.525233, 0.631033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05006, 0.08487, 0.19094", \
-            "0.05012, 0.08487, 0.19095", \
-            "0.05006, 0.08486, 0.19092" \
+            "0.0499, 0.0848, 0.1909", \
+            "0.0498, 0.0848, 0.1909", \
+            "0.0498, 0.0848, 0.1909" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.61568, 0.65656, 0.76147", \
-            "0.65321, 0.69409, 0.79902", \
-            "0.79178, 0.83265, 0.93758" \
+            "0.76245, 0.80313, 0.90804", \
+            "0.79991, 0.8406, 0.94552", \
+            "0.93671, 0.97743, 1.08235" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05987, 0.08802, 0.20911", \
-            "0.06007, 0.08795, 0.2091", \
-            "0.0598, 0.08809, 0.20911" \
+            "0.05985, 0.08803, 0.20911", \
+            "0.06006, 0.08795, 0.20911", \
+            "0.05982, 0.08809, 0.20911" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0266512, 0.0266991, 0.0267948", \
-            "0.0370669, 0.0371156, 0.0372115", \
-            "0.069166, 0.0692155, 0.0693119" \
+            "0.0253014, 0.025348, 0.025443", \
+            "0.0252544, 0.0253011, 0.0253959", \
+            "0.0251844, 0.0252356, 0.0253311" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0250379, 0.0251388, 0.0252758", \
-            "0.0362192, 0.036322, 0.0364692", \
-            "0.0694911, 0.0695873, 0.0697205" \
+            "0.0244308, 0.0245326, 0.0246702", \
+            "0.0243715, 0.024473, 0.0246105", \
+            "0.0242203, 0.0243172, 0.024454" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.142952, 0.142896, 0.142912", \
-            "0.142925, 0.142874, 0.143029", \
-            "0.1647, 0.164742, 0.164874" \
+            "0.200881, 0.20084, 0.200849", \
+            "0.200825, 0.200784, 0.200793", \
+            "0.200676, 0.200632, 0.200638" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync3s_x1__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
   }
   cell (irqsync_sync3s_x1) {
     area : 112.493;
-    cell_leakage_power : 5375.48;
+    cell_leakage_power : 916.693;
     leakage_power () {
-      value : 5425.62;
-      when : "CLK&!D&SET_B";
+      value : 992.162;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5325.35;
-      when : "CLK&D&SET_B";
+      value : 918.948;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 962.75;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 967.286;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 831.745;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 937.87;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 957.362;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 876.516;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 916.332;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 945.537;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 789.298;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 904.511;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -79,16 +136,35 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00262285;
+      capacitance : 0.00290728;
+      rise_capacitance : 0.00290728;
+      fall_capacitance : 0.00290474;
       internal_power () {
-        rise_power (scalar) { values ("0.0213155"); }
-        fall_power (scalar) { values ("0.0252412"); }
+        when : "!SET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0210598, 0.0210075, 0.0210131");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0255328, 0.0254915, 0.0254759");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0255328, 0.0254915, 0.0254759");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00450707;
+      capacitance : 0.0429594;
+      rise_capacitance : 0.0429594;
+      fall_capacitance : 0.03465;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.0390625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0390625" \
+            "-0.00625" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00208769;
+      capacitance : 0.00229953;
+      rise_capacitance : 0.00229898;
+      fall_capacitance : 0.00229953;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.23734, 0.26374, 0.33382", \
-            "0.27475, 0.30115, 0.37122", \
-            "0.400153, 0.426473, 0.496553" \
+            "0.237367, 0.263767, 0.333867", \
+            "0.274933, 0.301333, 0.371333", \
+            "0.401233, 0.427633, 0.497633" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03403, 0.05653, 0.13761", \
-            "0.03404, 0.05644, 0.13764", \
-            "0.03401, 0.0563, 0.13773" \
+            "0.034, 0.0565, 0.1376", \
+            "0.034, 0.0564, 0.1377", \
+            "0.0339, 0.0563, 0.1378" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.19148, 0.21773, 0.28284", \
-            "0.22884, 0.25508, 0.32018", \
-            "0.353133, 0.379583, 0.444683" \
+            "0.191567, 0.217867, 0.282967", \
+            "0.228933, 0.255133, 0.320233", \
+            "0.353633, 0.380133, 0.445133" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03255, 0.05339, 0.11724", \
-            "0.03253, 0.05336, 0.11726", \
-            "0.03213, 0.0537, 0.11729" \
+            "0.0324, 0.0535, 0.1173", \
+            "0.0325, 0.0534, 0.1172", \
+            "0.0323, 0.0536, 0.1173" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.35335, 0.3799, 0.44752", \
-            "0.38932, 0.41583, 0.48346", \
-            "0.51422, 0.54091, 0.60845" \
+            "0.44451, 0.4708, 0.53832", \
+            "0.48041, 0.50667, 0.5742", \
+            "0.60099, 0.6273, 0.69483" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03925, 0.05794, 0.13557", \
-            "0.03947, 0.05803, 0.13554", \
-            "0.0402, 0.05786, 0.1356" \
+            "0.03925, 0.05795, 0.13558", \
+            "0.03948, 0.05803, 0.13553", \
+            "0.04019, 0.05786, 0.1356" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0318248, 0.0318716, 0.0319874", \
-            "0.0319355, 0.0319818, 0.0320962", \
-            "0.0887552, 0.088803, 0.0889146" \
+            "0.0318211, 0.031868, 0.0319837", \
+            "0.0317856, 0.031832, 0.0319465", \
+            "0.0319279, 0.0319762, 0.0320876" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0305167, 0.0306481, 0.0308293", \
-            "0.0305694, 0.0306996, 0.0308802", \
-            "0.088573, 0.0886825, 0.0888533" \
+            "0.0305801, 0.030709, 0.0308903", \
+            "0.0305087, 0.0306389, 0.0308197", \
+            "0.0304481, 0.0305593, 0.0307313" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.162924, 0.162836, 0.162816", \
-            "0.162854, 0.162767, 0.162746", \
-            "0.177829, 0.177745, 0.17772" \
+            "0.235104, 0.235045, 0.235056", \
+            "0.234988, 0.234928, 0.234938", \
+            "0.235668, 0.235614, 0.235628" \
           );
         }
       }

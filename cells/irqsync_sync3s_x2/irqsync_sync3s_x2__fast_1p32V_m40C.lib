@@ -1,5 +1,18 @@
 library (irqsync_sync3s_x2__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
   cell (irqsync_sync3s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3s_x1: same stage 1 */
     area : 112.493;
-    cell_leakage_power : 5960.19;
+    cell_leakage_power : 1710.29;
     leakage_power () {
-      value : 6035.78;
-      when : "CLK&!D&SET_B";
+      value : 1956.84;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5884.6;
-      when : "CLK&D&SET_B";
+      value : 1821.18;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1873.51;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1844.49;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1741.78;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1761.16;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1585.19;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1759.78;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1496.93;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1545.23;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 1680.39;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 1456.98;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -80,16 +137,35 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00286793;
+      capacitance : 0.0030863;
+      rise_capacitance : 0.00308348;
+      fall_capacitance : 0.0030863;
       internal_power () {
-        rise_power (scalar) { values ("0.0340054"); }
-        fall_power (scalar) { values ("0.0322958"); }
+        when : "!SET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0258995, 0.025942, 0.0268768");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0323583, 0.0322611, 0.0330137");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0323583, 0.0322611, 0.0330137");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0047468;
+      capacitance : 0.0520709;
+      rise_capacitance : 0.0520709;
+      fall_capacitance : 0.0426895;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -115,14 +191,14 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0046875" \
+            "0.025" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.025" \
+            "-0.0046875" \
           );
         }
       }
@@ -130,7 +206,9 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00228438;
+      capacitance : 0.00237277;
+      rise_capacitance : 0.00237238;
+      fall_capacitance : 0.00237277;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -166,36 +244,36 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.16607, 0.1781, 0.20796", \
-            "0.20144, 0.21335, 0.24324", \
-            "0.300213, 0.312243, 0.341903" \
+            "0.166067, 0.178067, 0.207967", \
+            "0.201433, 0.213333, 0.243233", \
+            "0.300233, 0.312233, 0.341933" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02548, 0.03404, 0.06048", \
-            "0.02554, 0.03418, 0.0609", \
-            "0.02549, 0.03398, 0.06053" \
+            "0.0254, 0.034, 0.0605", \
+            "0.0256, 0.0342, 0.0609", \
+            "0.0255, 0.034, 0.0606" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.14269, 0.15473, 0.18479", \
-            "0.17774, 0.1898, 0.21981", \
-            "0.275643, 0.287773, 0.317923" \
+            "0.142667, 0.154767, 0.184767", \
+            "0.177733, 0.189833, 0.219833", \
+            "0.275633, 0.287833, 0.317933" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02563, 0.03432, 0.05898", \
-            "0.02588, 0.03438, 0.05863", \
-            "0.02635, 0.03511, 0.05904" \
+            "0.0257, 0.0343, 0.059", \
+            "0.0258, 0.0343, 0.0587", \
+            "0.0264, 0.0352, 0.059" \
           );
         }
       }
@@ -207,17 +285,17 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.24563, 0.25748, 0.28583", \
-            "0.27957, 0.29131, 0.3196", \
-            "0.37937, 0.3911, 0.41936" \
+            "0.31016, 0.322, 0.35014", \
+            "0.34375, 0.35557, 0.38385", \
+            "0.4378, 0.44957, 0.47774" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02926, 0.03655, 0.05988", \
-            "0.02992, 0.0363, 0.05958", \
+            "0.02925, 0.03655, 0.05988", \
+            "0.02991, 0.0363, 0.05957", \
             "0.03004, 0.03638, 0.05963" \
           );
         }
@@ -228,18 +306,18 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0435209, 0.0432412, 0.0434178", \
-            "0.0436796, 0.0433046, 0.0435357", \
-            "0.117934, 0.117591, 0.117563" \
+            "0.0435208, 0.0432411, 0.0434177", \
+            "0.0436829, 0.0433079, 0.043539", \
+            "0.0448312, 0.0444873, 0.0444594" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0418202, 0.0416154, 0.0418089", \
-            "0.0417854, 0.0416118, 0.0418465", \
-            "0.118723, 0.118399, 0.11847" \
+            "0.0418202, 0.0416152, 0.0418089", \
+            "0.0417925, 0.0416189, 0.0418536", \
+            "0.043039, 0.0427155, 0.0427902" \
           );
         }
       }
@@ -249,9 +327,9 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.212111, 0.211443, 0.211065", \
-            "0.212511, 0.211644, 0.211444", \
-            "0.244769, 0.243532, 0.243283" \
+            "0.305082, 0.304528, 0.304177", \
+            "0.305251, 0.304553, 0.304323", \
+            "0.309945, 0.309176, 0.308975" \
           );
         }
       }

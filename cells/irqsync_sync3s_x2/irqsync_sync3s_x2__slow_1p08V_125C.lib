@@ -1,5 +1,18 @@
 library (irqsync_sync3s_x2__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
   cell (irqsync_sync3s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3s_x1: same stage 1 */
     area : 112.493;
-    cell_leakage_power : 8853.94;
+    cell_leakage_power : 5488.88;
     leakage_power () {
-      value : 8766.28;
-      when : "CLK&!D&SET_B";
+      value : 5606.61;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 8941.6;
-      when : "CLK&D&SET_B";
+      value : 5288.27;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5295.58;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 5782.76;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 4908.66;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5471.73;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 6030.87;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 5130.13;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5702.65;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 6113.52;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 4750.51;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 5785.3;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -80,16 +137,35 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00244816;
+      capacitance : 0.00279939;
+      rise_capacitance : 0.00279939;
+      fall_capacitance : 0.00275112;
       internal_power () {
-        rise_power (scalar) { values ("0.0321662"); }
-        fall_power (scalar) { values ("0.0161298"); }
+        when : "!SET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0168037, 0.0167481, 0.0166506");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198663, 0.0199026, 0.0198312");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0198663, 0.0199026, 0.0198312");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00438767;
+      capacitance : 0.0326019;
+      rise_capacitance : 0.0326019;
+      fall_capacitance : 0.0281459;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -115,14 +191,14 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.009375" \
+            "0.06875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.06875" \
+            "-0.009375" \
           );
         }
       }
@@ -130,7 +206,9 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00185693;
+      capacitance : 0.00217669;
+      rise_capacitance : 0.00217651;
+      fall_capacitance : 0.00217669;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -166,36 +244,36 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.39115, 0.41927, 0.48852", \
-            "0.4278, 0.45592, 0.52519", \
-            "0.557783, 0.585913, 0.655173" \
+            "0.394667, 0.422767, 0.492067", \
+            "0.433133, 0.461233, 0.530533", \
+            "0.574433, 0.602633, 0.671833" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05429, 0.07424, 0.1376", \
-            "0.05426, 0.0742, 0.13761", \
-            "0.05425, 0.07419, 0.1376" \
+            "0.0541, 0.0742, 0.1376", \
+            "0.0542, 0.0742, 0.1377", \
+            "0.0543, 0.0741, 0.1377" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.33525, 0.36517, 0.43811", \
-            "0.37272, 0.40265, 0.47557", \
-            "0.503313, 0.533203, 0.606053" \
+            "0.336267, 0.366167, 0.439067", \
+            "0.374633, 0.404533, 0.477433", \
+            "0.514633, 0.544533, 0.617433" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05774, 0.07912, 0.13826", \
-            "0.05771, 0.07909, 0.13825", \
-            "0.0577, 0.07907, 0.13825" \
+            "0.0578, 0.0791, 0.1383", \
+            "0.0578, 0.0791, 0.1383", \
+            "0.0577, 0.0791, 0.1382" \
           );
         }
       }
@@ -207,9 +285,9 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.64365, 0.67076, 0.73524", \
-            "0.68117, 0.70833, 0.77279", \
-            "0.81959, 0.84667, 0.91117" \
+            "0.79096, 0.81793, 0.8824", \
+            "0.82847, 0.85541, 0.91989", \
+            "0.96518, 0.99222, 1.05669" \
           );
         }
         rise_transition (delay_3x3) {
@@ -217,8 +295,8 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02");
           values ( \
             "0.05961, 0.07501, 0.1323", \
-            "0.05946, 0.07494, 0.13231", \
-            "0.05973, 0.07505, 0.1323" \
+            "0.05946, 0.07495, 0.13232", \
+            "0.05974, 0.07504, 0.1323" \
           );
         }
       }
@@ -228,18 +306,18 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0287311, 0.0287667, 0.028895", \
-            "0.0391202, 0.0391549, 0.039284", \
-            "0.0712228, 0.0712581, 0.0713888" \
+            "0.0273801, 0.027418, 0.0275445", \
+            "0.0273332, 0.0273712, 0.027498", \
+            "0.0272652, 0.0273042, 0.0274365" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0271207, 0.0271876, 0.0274132", \
-            "0.0382838, 0.038352, 0.0385897", \
-            "0.0715594, 0.0716232, 0.071841" \
+            "0.0265225, 0.02659, 0.0268172", \
+            "0.0264628, 0.0265297, 0.0267564", \
+            "0.0263074, 0.0263718, 0.0265966" \
           );
         }
       }
@@ -249,9 +327,9 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.146382, 0.146294, 0.14622", \
-            "0.146464, 0.146389, 0.146436", \
-            "0.170152, 0.170144, 0.170283" \
+            "0.204306, 0.204224, 0.204151", \
+            "0.204249, 0.204168, 0.204095", \
+            "0.204097, 0.204017, 0.203948" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_sync3s_x2__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,14 +70,54 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
   cell (irqsync_sync3s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3s_x1: same stage 1 */
     area : 112.493;
-    cell_leakage_power : 5415.41;
+    cell_leakage_power : 951.691;
     leakage_power () {
-      value : 5480.14;
-      when : "CLK&!D&SET_B";
+      value : 1046.52;
+      when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5350.69;
-      when : "CLK&D&SET_B";
+      value : 944.273;
+      when : "!CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 988.076;
+      when : "!CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1021.62;
+      when : "!CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 857.057;
+      when : "!CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 963.184;
+      when : "!CLK&D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 1011.71;
+      when : "CLK&!D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 901.837;
+      when : "CLK&!D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 941.656;
+      when : "CLK&!D&Q&SET_B";
+    }
+    leakage_power () {
+      value : 999.895;
+      when : "CLK&D&!Q&SET_B";
+    }
+    leakage_power () {
+      value : 814.626;
+      when : "CLK&D&Q&!SET_B";
+    }
+    leakage_power () {
+      value : 929.832;
+      when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
       next_state : "D";
@@ -80,16 +137,35 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00264799;
+      capacitance : 0.00293316;
+      rise_capacitance : 0.00293316;
+      fall_capacitance : 0.00293062;
       internal_power () {
-        rise_power (scalar) { values ("0.0274637"); }
-        fall_power (scalar) { values ("0.0252583"); }
+        when : "!SET_B|(!((IQ2)^(IQ3)))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0210244, 0.0209722, 0.0209773");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0255324, 0.0254908, 0.0254747");
+        }
+      }
+      internal_power () {
+        when : "!(!SET_B|(!((IQ2)^(IQ3))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0255324, 0.0254908, 0.0254747");
+        }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00448864;
+      capacitance : 0.0429383;
+      rise_capacitance : 0.0429383;
+      fall_capacitance : 0.0346293;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -115,14 +191,14 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.0390625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0390625" \
+            "-0.00625" \
           );
         }
       }
@@ -130,7 +206,9 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00205995;
+      capacitance : 0.0022716;
+      rise_capacitance : 0.00227105;
+      fall_capacitance : 0.0022716;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -166,36 +244,36 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.24669, 0.26453, 0.30869", \
-            "0.28411, 0.30196, 0.34611", \
-            "0.409653, 0.427433, 0.471603" \
+            "0.246767, 0.264567, 0.308767", \
+            "0.284233, 0.302133, 0.346233", \
+            "0.410733, 0.428533, 0.472733" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03546, 0.04789, 0.08897", \
-            "0.03552, 0.04805, 0.08897", \
-            "0.03527, 0.04821, 0.08869" \
+            "0.0354, 0.0479, 0.089", \
+            "0.0356, 0.0481, 0.089", \
+            "0.0352, 0.0483, 0.0887" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.21229, 0.23105, 0.27664", \
-            "0.24961, 0.26839, 0.31395", \
-            "0.374393, 0.393113, 0.438623" \
+            "0.212367, 0.231167, 0.276767", \
+            "0.249633, 0.268433, 0.314033", \
+            "0.374933, 0.393633, 0.439133" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03705, 0.05066, 0.08679", \
-            "0.03703, 0.05069, 0.08679", \
-            "0.03743, 0.05036, 0.08692" \
+            "0.0371, 0.0507, 0.0867", \
+            "0.037, 0.0507, 0.0868", \
+            "0.0374, 0.0503, 0.087" \
           );
         }
       }
@@ -207,17 +285,17 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.36969, 0.38703, 0.42857", \
-            "0.40561, 0.42298, 0.46452", \
-            "0.53015, 0.5475, 0.58899" \
+            "0.46042, 0.47759, 0.51901", \
+            "0.49625, 0.51346, 0.55489", \
+            "0.61687, 0.63406, 0.67549" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0391, 0.04885, 0.08592", \
-            "0.03914, 0.049, 0.08586", \
+            "0.03909, 0.04885, 0.08592", \
+            "0.03915, 0.04901, 0.08586", \
             "0.03851, 0.04919, 0.08594" \
           );
         }
@@ -228,18 +306,18 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0345586, 0.0345569, 0.0346748", \
-            "0.0346742, 0.0346704, 0.0347902", \
-            "0.0914648, 0.0914616, 0.0916044" \
+            "0.034555, 0.0345533, 0.0346711", \
+            "0.0345199, 0.0345162, 0.0346357", \
+            "0.0346636, 0.0346602, 0.0347981" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0333072, 0.0333314, 0.0336122", \
-            "0.0333593, 0.0333815, 0.03366", \
-            "0.091348, 0.0913646, 0.0916112" \
+            "0.0333745, 0.0333964, 0.0336733", \
+            "0.0332989, 0.0333211, 0.0335996", \
+            "0.0332356, 0.0332518, 0.0335008" \
           );
         }
       }
@@ -249,9 +327,9 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.167066, 0.166915, 0.166764", \
-            "0.167004, 0.166852, 0.166703", \
-            "0.19443, 0.194216, 0.19419" \
+            "0.239142, 0.239017, 0.238914", \
+            "0.239028, 0.238902, 0.238799", \
+            "0.239747, 0.239614, 0.239536" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_togglesync__fast_1p32V_m40C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
   }
   cell (irqsync_togglesync) {
     area : 123.379;
-    cell_leakage_power : 6133.15;
+    cell_leakage_power : 1868.44;
     leakage_power () {
-      value : 6146.29;
-      when : "CLK&!T&RESET_B";
+      value : 1947.61;
+      when : "!CLK&!P&!RESET_B&!T";
     }
     leakage_power () {
-      value : 6120.02;
-      when : "CLK&T&RESET_B";
+      value : 1947.1;
+      when : "!CLK&!P&!RESET_B&T";
+    }
+    leakage_power () {
+      value : 2072.01;
+      when : "!CLK&!P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1967.2;
+      when : "!CLK&!P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 2058.03;
+      when : "!CLK&P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1953.23;
+      when : "!CLK&P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 1886.23;
+      when : "CLK&!P&!RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1885.7;
+      when : "CLK&!P&!RESET_B&T";
+    }
+    leakage_power () {
+      value : 1687.69;
+      when : "CLK&!P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1647.73;
+      when : "CLK&!P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 1704.33;
+      when : "CLK&P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1664.37;
+      when : "CLK&P&RESET_B&T";
     }
     ff (IQ1, IQN1) {
       next_state : "T";
@@ -79,16 +136,35 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00286834;
+      capacitance : 0.00308767;
+      rise_capacitance : 0.00308767;
+      fall_capacitance : 0.00308673;
       internal_power () {
-        rise_power (scalar) { values ("0.0258172"); }
-        fall_power (scalar) { values ("0.0323983"); }
+        when : "!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0258018, 0.0258433, 0.0267775");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0324606, 0.0323645, 0.0331168");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0324606, 0.0323645, 0.0331168");
+        }
       }
     }
     pin (T) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00475833;
+      capacitance : 0.0520495;
+      rise_capacitance : 0.0520495;
+      fall_capacitance : 0.0426848;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.003125" \
+            "0.025" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.025" \
+            "-0.003125" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00227242;
+      capacitance : 0.00237538;
+      rise_capacitance : 0.00237243;
+      fall_capacitance : 0.00237538;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.28032, 0.29611, 0.33935", \
-            "0.31539, 0.33141, 0.37465", \
-            "0.414167, 0.430157, 0.473407" \
+            "0.280333, 0.296133, 0.339333", \
+            "0.315367, 0.331367, 0.374667", \
+            "0.414167, 0.430167, 0.473467" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02341, 0.03688, 0.08834", \
-            "0.0236, 0.03702, 0.08857", \
-            "0.02378, 0.03678, 0.08858" \
+            "0.0234, 0.0369, 0.0883", \
+            "0.0236, 0.037, 0.0885", \
+            "0.0238, 0.0368, 0.0886" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.24827, 0.26366, 0.30432", \
-            "0.28352, 0.29898, 0.33962", \
-            "0.381053, 0.396353, 0.437023" \
+            "0.248267, 0.263667, 0.304367", \
+            "0.283533, 0.298933, 0.339633", \
+            "0.381033, 0.396333, 0.437033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02159, 0.03458, 0.07814", \
-            "0.02241, 0.03457, 0.07815", \
-            "0.02206, 0.0345, 0.0779" \
+            "0.0216, 0.0345, 0.0782", \
+            "0.0224, 0.0346, 0.0782", \
+            "0.0221, 0.0345, 0.0779" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.39721, 0.41324, 0.45397", \
-            "0.43111, 0.44696, 0.48772", \
-            "0.53468, 0.55071, 0.59144" \
+            "0.442, 0.4578, 0.49857", \
+            "0.47558, 0.49158, 0.53233", \
+            "0.57244, 0.58841, 0.62912" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.02396, 0.03575, 0.07841", \
-            "0.02387, 0.03586, 0.07821", \
-            "0.02393, 0.03572, 0.07841" \
+            "0.02396, 0.03606, 0.0784", \
+            "0.02388, 0.03586, 0.0784", \
+            "0.02402, 0.03587, 0.07841" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0593286, 0.0592997, 0.0594809", \
-            "0.0593881, 0.059371, 0.059549", \
-            "0.135044, 0.135035, 0.135205" \
+            "0.0593286, 0.0592995, 0.0594809", \
+            "0.059383, 0.0593658, 0.0595439", \
+            "0.0606537, 0.0606446, 0.0608148" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0530963, 0.0531765, 0.0533441", \
-            "0.0532175, 0.0532962, 0.053465", \
-            "0.12801, 0.128105, 0.128254" \
+            "0.0530962, 0.0531763, 0.053344", \
+            "0.0532204, 0.0532991, 0.0534678", \
+            "0.0543341, 0.0544282, 0.0545772" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.16029, 0.160335, 0.160519", \
-            "0.160563, 0.160603, 0.160798", \
-            "0.209026, 0.21611, 0.242586" \
+            "0.252521, 0.252591, 0.252772", \
+            "0.252659, 0.252727, 0.252908", \
+            "0.257799, 0.257858, 0.258036" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_togglesync__slow_1p08V_125C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_togglesync__slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_togglesync__slow_1p08V_125C) {
   }
   cell (irqsync_togglesync) {
     area : 123.379;
-    cell_leakage_power : 9520.87;
+    cell_leakage_power : 5891.68;
     leakage_power () {
-      value : 8921.78;
-      when : "CLK&!T&RESET_B";
+      value : 4847.11;
+      when : "!CLK&!P&!RESET_B&!T";
     }
     leakage_power () {
-      value : 10120;
-      when : "CLK&T&RESET_B";
+      value : 5392.03;
+      when : "!CLK&!P&!RESET_B&T";
+    }
+    leakage_power () {
+      value : 5937.86;
+      when : "!CLK&!P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 6224.85;
+      when : "!CLK&!P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 6022.24;
+      when : "!CLK&P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 6309.19;
+      when : "!CLK&P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 4688.96;
+      when : "CLK&!P&!RESET_B&!T";
+    }
+    leakage_power () {
+      value : 5233.88;
+      when : "CLK&!P&!RESET_B&T";
+    }
+    leakage_power () {
+      value : 6225.4;
+      when : "CLK&!P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 6308.05;
+      when : "CLK&!P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 6713.94;
+      when : "CLK&P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 6796.59;
+      when : "CLK&P&RESET_B&T";
     }
     ff (IQ1, IQN1) {
       next_state : "T";
@@ -79,16 +136,35 @@ library (irqsync_togglesync__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00244865;
+      capacitance : 0.00279976;
+      rise_capacitance : 0.00279976;
+      fall_capacitance : 0.00275098;
       internal_power () {
-        rise_power (scalar) { values ("0.020945"); }
-        fall_power (scalar) { values ("0.0157079"); }
+        when : "!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167378, 0.0166822, 0.0165856");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0199351, 0.0199718, 0.0199012");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0199351, 0.0199718, 0.0199012");
+        }
       }
     }
     pin (T) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00440541;
+      capacitance : 0.0327208;
+      rise_capacitance : 0.0327208;
+      fall_capacitance : 0.0283137;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.00625" \
+            "0.06875" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.06875" \
+            "-0.00625" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_togglesync__slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00185067;
+      capacitance : 0.00217588;
+      rise_capacitance : 0.00217585;
+      fall_capacitance : 0.00217588;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.67783, 0.71425, 0.81788", \
-            "0.71448, 0.7509, 0.85454", \
-            "0.844107, 0.880517, 0.984167" \
+            "0.681533, 0.717933, 0.821533", \
+            "0.719967, 0.756367, 0.860067", \
+            "0.861267, 0.897667, 1.00137" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04877, 0.08173, 0.20998", \
-            "0.0485, 0.08171, 0.20996", \
-            "0.04851, 0.0817, 0.20995" \
+            "0.049, 0.0815, 0.2099", \
+            "0.049, 0.0814, 0.21", \
+            "0.0488, 0.0815, 0.2099" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.59508, 0.63198, 0.73158", \
-            "0.63173, 0.66862, 0.76822", \
-            "0.761403, 0.798293, 0.897893" \
+            "0.598767, 0.635567, 0.735267", \
+            "0.637233, 0.674133, 0.773733", \
+            "0.778533, 0.815433, 0.915033" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.04792, 0.07924, 0.1872", \
-            "0.04813, 0.07914, 0.1872", \
-            "0.04817, 0.07915, 0.18721" \
+            "0.0482, 0.0794, 0.1872", \
+            "0.0482, 0.0794, 0.1872", \
+            "0.0483, 0.0794, 0.1873" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "1.02233, 1.0603, 1.16", \
-            "1.05988, 1.09787, 1.19756", \
-            "1.19901, 1.23698, 1.33668" \
+            "1.11222, 1.15019, 1.2499", \
+            "1.14972, 1.18771, 1.28741", \
+            "1.28691, 1.3249, 1.42462" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.05212, 0.08203, 0.1878", \
-            "0.05211, 0.08196, 0.18778", \
-            "0.05212, 0.08202, 0.1878" \
+            "0.05212, 0.08203, 0.18781", \
+            "0.05212, 0.08197, 0.18778", \
+            "0.05211, 0.08212, 0.18783" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0396735, 0.0397336, 0.0398468", \
-            "0.0507857, 0.050846, 0.0509582", \
-            "0.0825804, 0.0826408, 0.0827432" \
+            "0.0379888, 0.0380484, 0.0381615", \
+            "0.0379334, 0.037993, 0.038105", \
+            "0.0378693, 0.0379299, 0.0380284" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0356329, 0.0357189, 0.0358464", \
-            "0.0463544, 0.0464403, 0.0466322", \
-            "0.0791831, 0.0831119, 0.100381" \
+            "0.0337988, 0.0338855, 0.0340042", \
+            "0.0337521, 0.0338388, 0.0339574", \
+            "0.0336819, 0.0337678, 0.0338863" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.110948, 0.112646, 0.128707", \
-            "0.114945, 0.119749, 0.137498", \
-            "0.147456, 0.152254, 0.17" \
+            "0.165813, 0.165887, 0.166021", \
+            "0.16577, 0.165843, 0.165978", \
+            "0.165723, 0.165796, 0.165932" \
           );
         }
       }

@@ -1,5 +1,18 @@
 library (irqsync_togglesync__typ_1p20V_25C) {
   comment : "irqsync-macro: characterised with ngspice on Magic RC extractions by python -m irqsync.char, then python -m irqsync.views.liberty";
+  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after
+     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of
+     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and
+     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads
+     what README.md (Input capacitance) shows beside the kit Liberty's figures.
+     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per
+     combination of input levels and output value, the mean over the hidden stage values that
+     share it; cell_leakage_power is the mean over those states.
+     Internal power: supply energy of the event from the start of its input ramp, less the
+     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
+     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
+     edges that switch no output (its when), its fall_power every falling edge.
+     Async arcs (clear / preset): the worse of CLK high and CLK low. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -44,6 +57,10 @@ library (irqsync_togglesync__typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.4");
     index_2 ("0.001, 0.005, 0.02");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.4");
+  }
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -52,14 +69,54 @@ library (irqsync_togglesync__typ_1p20V_25C) {
   }
   cell (irqsync_togglesync) {
     area : 123.379;
-    cell_leakage_power : 5533.38;
+    cell_leakage_power : 1057.69;
     leakage_power () {
-      value : 5531.99;
-      when : "CLK&!T&RESET_B";
+      value : 983.7;
+      when : "!CLK&!P&!RESET_B&!T";
     }
     leakage_power () {
-      value : 5534.78;
-      when : "CLK&T&RESET_B";
+      value : 1047.26;
+      when : "!CLK&!P&!RESET_B&T";
+    }
+    leakage_power () {
+      value : 1104.87;
+      when : "!CLK&!P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1097.59;
+      when : "!CLK&!P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 1112.34;
+      when : "!CLK&P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1105.06;
+      when : "!CLK&P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 941.263;
+      when : "CLK&!P&!RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1004.83;
+      when : "CLK&!P&!RESET_B&T";
+    }
+    leakage_power () {
+      value : 1044.29;
+      when : "CLK&!P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1032.46;
+      when : "CLK&!P&RESET_B&T";
+    }
+    leakage_power () {
+      value : 1115.24;
+      when : "CLK&P&RESET_B&!T";
+    }
+    leakage_power () {
+      value : 1103.41;
+      when : "CLK&P&RESET_B&T";
     }
     ff (IQ1, IQN1) {
       next_state : "T";
@@ -79,16 +136,35 @@ library (irqsync_togglesync__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00264784;
+      capacitance : 0.0029336;
+      rise_capacitance : 0.0029336;
+      fall_capacitance : 0.00293101;
       internal_power () {
-        rise_power (scalar) { values ("0.031375"); }
-        fall_power (scalar) { values ("0.0253316"); }
+        when : "!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0209428, 0.0208897, 0.0208951");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0256165, 0.0255756, 0.0255602");
+        }
+      }
+      internal_power () {
+        when : "!(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))))";
+        rise_power (scalar) { values ("0"); }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0256165, 0.0255756, 0.0255602");
+        }
       }
     }
     pin (T) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00450659;
+      capacitance : 0.0429752;
+      rise_capacitance : 0.0429752;
+      fall_capacitance : 0.034721;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -114,14 +190,14 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "-0.0046875" \
+            "0.0390625" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.05");
           index_2 ("0.05");
           values ( \
-            "0.0390625" \
+            "-0.0046875" \
           );
         }
       }
@@ -129,7 +205,9 @@ library (irqsync_togglesync__typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00204898;
+      capacitance : 0.00227093;
+      rise_capacitance : 0.00227047;
+      fall_capacitance : 0.00227093;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -165,36 +243,36 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.42234, 0.44565, 0.51189", \
-            "0.45984, 0.48315, 0.54937", \
-            "0.585277, 0.608647, 0.674917" \
+            "0.422533, 0.445833, 0.512033", \
+            "0.459967, 0.483267, 0.549467", \
+            "0.586367, 0.609767, 0.676067" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03213, 0.05298, 0.13552", \
-            "0.0323, 0.05291, 0.13554", \
-            "0.0321, 0.05307, 0.13556" \
+            "0.0321, 0.053, 0.1355", \
+            "0.0323, 0.0529, 0.1356", \
+            "0.0323, 0.053, 0.1356" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.37346, 0.39655, 0.45763", \
-            "0.41097, 0.43404, 0.49512", \
-            "0.536373, 0.559503, 0.620553" \
+            "0.373567, 0.396667, 0.457767", \
+            "0.411133, 0.434233, 0.495233", \
+            "0.537533, 0.560633, 0.621733" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03095, 0.04995, 0.1147", \
-            "0.03117, 0.04975, 0.11471", \
-            "0.03125, 0.05017, 0.11469" \
+            "0.031, 0.05, 0.1147", \
+            "0.0311, 0.0498, 0.1147", \
+            "0.0313, 0.0501, 0.1147" \
           );
         }
       }
@@ -206,18 +284,18 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.60895, 0.63283, 0.69395", \
-            "0.64488, 0.66877, 0.72988", \
-            "0.77262, 0.79647, 0.8576" \
+            "0.67197, 0.69574, 0.75688", \
+            "0.70783, 0.73163, 0.79276", \
+            "0.82979, 0.85357, 0.91472" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.03359, 0.05198, 0.11499", \
-            "0.03366, 0.05199, 0.11497", \
-            "0.03342, 0.05191, 0.11494" \
+            "0.03378, 0.05198, 0.11499", \
+            "0.03377, 0.052, 0.11499", \
+            "0.03374, 0.05191, 0.11498" \
           );
         }
       }
@@ -227,18 +305,18 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0475999, 0.0476626, 0.0478044", \
-            "0.0477187, 0.0477817, 0.0479197", \
-            "0.105463, 0.10553, 0.105596" \
+            "0.0476172, 0.0476798, 0.0478217", \
+            "0.0475698, 0.0476328, 0.0477707", \
+            "0.0477432, 0.0478093, 0.0478739" \
           );
         }
         fall_power (power_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.0425297, 0.0426395, 0.0427928", \
-            "0.0426833, 0.0427932, 0.0429474", \
-            "0.0999452, 0.100054, 0.101107" \
+            "0.0425434, 0.042653, 0.0428063", \
+            "0.042507, 0.0426167, 0.0427702", \
+            "0.042655, 0.042764, 0.0429179" \
           );
         }
       }
@@ -248,9 +326,9 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02");
           values ( \
-            "0.128269, 0.128356, 0.128904", \
-            "0.12821, 0.128298, 0.132301", \
-            "0.170969, 0.176795, 0.198738" \
+            "0.199837, 0.199925, 0.200095", \
+            "0.19973, 0.199819, 0.19999", \
+            "0.200498, 0.20058, 0.20075" \
           );
         }
       }

@@ -225,6 +225,7 @@ class Deck:
     extra: str = ""                                  # extra elements (e.g. a feedback inverter)
     nets: dict[str, str] = field(default_factory=dict)
     opts: str = OPTS_TIMING
+    maxstep: float | None = None                     # default: MAXSTEP of the option set
 
     @property
     def vdd(self) -> float:
@@ -246,7 +247,7 @@ class Deck:
             f"VVDD vdd 0 {vdd}", "VVSS vss 0 0", *srcs,
             f"CL q 0 {self.cload!r}" if self.cload > 0 else "",
             self.cell.instance(nets),
-            f".tran 1p {self.tend + 1e-12!r} 0 {MAXSTEP[self.opts]!r}",
+            f".tran 1p {self.tend + 1e-12!r} 0 {self.maxstep or MAXSTEP[self.opts]!r}",
             f".meas tran qend FIND v(q) AT={self.tend!r}",
             *self.meas, ".end", ""])
 

@@ -16,6 +16,7 @@ from __future__ import annotations
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from itertools import product
 
 import numpy as np
 from scipy import stats
@@ -93,6 +94,7 @@ class Capture:
     after: float | None = None
     opts: str = B.OPTS_TIMING
     d1: int | None = None
+    period: float | None = None      # default bench_period(slew_clk)
 
     @property
     def E(self) -> int:
@@ -111,8 +113,12 @@ class Capture:
     def tend(self) -> float:
         return self.at(self.L) + (self.after or AFTER[self.corner])
 
+    @property
+    def P(self) -> float:
+        return self.period or bench_period(self.slew_clk)
+
     def at(self, k: int) -> float:
-        return rising(k, self.slew_clk)
+        return _rising(k, self.P)
 
     def _meas(self, vdd: float, t0: float) -> list[str]:
         return [B.m_cross("tq", "q", vdd / 2), B.m_cross("t20", "q", B.SLEW_LO * vdd),
@@ -127,7 +133,13 @@ class Capture:
 
     def run(self, setup: float = SETTLED, hold: float | None = None) -> dict:
         vdd = B.CORNERS[self.corner][1]
-        srcs = {"clk": bench_clock(vdd, self.L + 1, self.slew_clk)}
+        return self.result(self.deck(setup, hold).run(), self.at(self.L), vdd, self.v1)
+
+    def deck(self, setup: float = SETTLED, hold: float | None = None) -> Deck:
+        """D (or the async pin) reaches its new value `setup` before edge E and, with `hold`, leaves it
+        `hold` after edge E."""
+        vdd = B.CORNERS[self.corner][1]
+        srcs = {"clk": B.clock(vdd, self.L + 1, self.slew_clk, self.P)}
         if self.cell.data:
             v0, v1 = (1 - self.d_new) * vdd, self.d_new * vdd
             ch = [(self.at(self.E) - setup, v1)] + ([(self.at(self.E) + hold, v0)] if hold is not None else [])
@@ -137,14 +149,30 @@ class Capture:
                 raise ValueError(f"{self.cell.label}: only the release edge of its output, no hold")
             srcs["rn"] = B.steps(async_level(self.cell, vdd, True),
                                  [(self.at(self.E) - setup, async_level(self.cell, vdd, False))], self.slew_d)
-        t0 = self.at(self.L) - B.ramp(self.slew_clk)
-        d = Deck(self.cell, self.corner, srcs, self.tend(), self.cload, self._meas(vdd, t0), opts=self.opts)
-        return self.result(d.run(), self.at(self.L), vdd, self.v1)
+        # the event's energy from the start of its clock ramp: a full ramp earlier would take in the
+        # tail of the previous falling clock edge at slow ramps (bench_period leaves 0.1 ns between)
+        t0 = self.at(self.L) - B.ramp(self.slew_clk) / 2
+        return Deck(self.cell, self.corner, srcs, self.tend(), self.cload, self._meas(vdd, t0), opts=self.opts)
+
+
+# The activity a clock edge starts lasts beyond its ramp: the clock generator, then the masters that
+# open and take the stage before. Measured on irqsync_sync2r_x1 at typ with 0.4 ns clock ramps, the
+# falling edge before the measured one still drew 6.6 fJ between 0.1 and 0.2 ns after its ramp
+# ended (0.1 ns slews: up to 0.45 ns after the ramp's middle). The energy bench leaves this much
+# between a falling ramp's end and the next rising ramp's start, so an event's window holds its own
+# edge only (slow corner: about twice the typ delays).
+EDGE_ACTIVITY = 1.2e-9
+
+
+def energy_period(slew_clk: float) -> float:
+    """Clock period of the event-energy benches: each half holds a ramp and EDGE_ACTIVITY."""
+    return max(bench_period(slew_clk), 2 * (B.ramp(slew_clk) + EDGE_ACTIVITY))
 
 
 def clk_to_q(cell, corner, v1, slew_clk=SLEW, cload=CLOAD) -> dict:
-    """Settled clock-to-Q, output transition (20-80 %) and supply energy of the edge."""
-    r = Capture(cell, corner, v1, slew_clk=slew_clk, cload=cload).run()
+    """Settled clock-to-Q, output transition (20-80 %) and supply energy of the edge (the clock
+    period leaves every earlier edge's activity outside the window, energy_period)."""
+    r = Capture(cell, corner, v1, slew_clk=slew_clk, cload=cload, period=energy_period(slew_clk)).run()
     if not r["ok"]:
         raise RuntimeError(f"{cell.label} {corner}: did not capture a settled D={v1}")
     vdd = B.CORNERS[corner][1]
@@ -157,8 +185,28 @@ def data_capture(cell, corner, d1, **kw) -> Capture:
     return Capture(cell, corner, 1 if cell.pulse else d1, d1=d1, **kw)
 
 
+def captured_value(kind: str, d_edge: str) -> int:
+    """The D value a setup or hold constraint of a Liberty D edge protects. Liberty names a
+    constraint by the constrained pin's own edge: a setup rise_constraint is D rising *before* the
+    clock edge (a new 1 must be captured), a hold rise_constraint is D rising *after* it (the old 0
+    must still be captured). So hold rise keeps a 0 and hold fall keeps a 1."""
+    rising = d_edge == "rise"
+    return int(rising) if kind == "setup" else int(not rising)
+
+
+def constraint_edges(cell: Cell, kind: str) -> tuple[str, ...]:
+    """Liberty D edges of a setup or hold table: those whose protected value reaches the output."""
+    return tuple(e for e in ("rise", "fall") if captured_value(kind, e) in cell.d_edges)
+
+
+def setup_hold_edge(cell, corner, kind, d_edge, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) -> float:
+    """Setup or hold constraint of the Liberty D edge d_edge ("rise" / "fall")."""
+    return setup_hold(cell, corner, captured_value(kind, d_edge), kind, slew_clk, slew_d, tol)
+
+
 def setup_hold(cell, corner, v1, kind, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) -> float:
-    """Setup or hold of a new D = v1."""
+    """Setup or hold of a new D = v1: setup moves D's edge to v1 before the clock edge, hold moves
+    D's edge away from v1 (to 1 - v1) after it; see captured_value for the Liberty edge."""
     limit = PUSH_OUT * data_capture(cell, corner, v1, slew_clk=slew_clk, slew_d=slew_d).run()["cq"]
     cap = data_capture(cell, corner, v1, slew_clk=slew_clk, slew_d=slew_d, after=limit + SEARCH_MARGIN)
 
@@ -202,17 +250,21 @@ def recovery_removal(cell, corner, kind, slew_clk=SLEW, slew_a=SLEW, tol=1e-12) 
     return search(lambda h: not run(h)[0], -RELEASE_SPAN, 0.5e-9, tol, k=1)[1]
 
 
-def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD) -> dict:
+def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD, clk: int = 1) -> dict:
     """Async assertion -> Q: delay (50 %-50 %) and transition with the flop holding the other value
-    (D, or the tied data, holds the non-reset value: N edges fill the chain with it). A pulse cell
-    is reset while its output pulses: D rises before edge N, the pulse runs from edge N + 1."""
+    (D, or the tied data, holds the non-reset value: N edges fill the chain with it), CLK high
+    (clk=1) or low after its last edge (clk=0: the clear pulls another latch of each stage). A
+    pulse cell is reset while its output pulses: D rises before edge N, the pulse runs from edge N + 1."""
     vdd = B.CORNERS[corner][1]
     L = cell.n + 1 if cell.pulse else cell.n - 1
-    ta = rising(L) + 0.8e-9
+    t_fall = rising(L) + bench_period(SLEW) / 2
+    ta = (rising(L) if clk else t_fall) + EDGE_ACTIVITY     # the clock edge's activity is over
     tend = ta + AFTER_LONG[corner]
     d = async_deck(cell, corner, False, [(ta, True)], SLEW, slew_a, L + 1, tend, cload,
                    [B.m_cross("tq", "q", vdd / 2), B.m_cross("t20", "q", B.SLEW_LO * vdd),
-                    B.m_cross("t80", "q", B.SLEW_HI * vdd), B.m_integ("qdd", "VVDD", ta - B.ramp(slew_a), tend)])
+                    B.m_cross("t80", "q", B.SLEW_HI * vdd), B.m_integ("qdd", "VVDD", ta - B.ramp(slew_a) / 2, tend)])
+    if not clk:
+        d.sources["clk"] = d.sources["clk"] + B.edge(t_fall, vdd, 0.0, SLEW)
     if cell.pulse:
         d.sources["d"] = B.steps(0.0, [(rising(cell.n) - SETTLED, vdd)], SLEW)
     r = d.run()
@@ -220,6 +272,12 @@ def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD) -> dict:
         raise RuntimeError(f"{cell.label} {corner}: async pin did not force Q")
     e = -r["qdd"] * vdd - (cload * vdd * vdd if cell.reset_value else 0.0)
     return {"delay": r["tq"] - ta, "tr": abs(r["t80"] - r["t20"]), "internal": e}
+
+
+def clear_arc_worst(cell, corner, slew_a=SLEW, cload=CLOAD) -> dict:
+    """The async arc a user can rely on: each figure the worse (larger) of CLK high and CLK low."""
+    both = [clear_arc(cell, corner, slew_a, cload, clk) for clk in (1, 0)]
+    return {k: max(r[k] for r in both) for k in both[0]}
 
 
 # ------------------------------------------------------------------ divide-by-two
@@ -331,45 +389,223 @@ def mtbf(tau_s: float, T0: float, n_stages: int, t_su: float, t_cq: float,
 
 
 # ------------------------------------------------------------------ power
-def energy(cell, corner, toggling: bool, n_cycles: int = 4) -> dict:
-    """Supply energy per clock at 500 MHz, no load; D static (= Q) or D toggling every cycle.
-    Also the CLK/D pin charges (input capacitance) and, at the end, the leakage with CLK high."""
+def energy(cell, corner, toggling: bool, slew: float = SLEW, period: float = PERIOD, n_cycles: int = 4) -> dict:
+    """Supply energy per clock (500 MHz by default), no load; D static (= Q) or D toggling every
+    cycle; and the energy of one rising and one falling clock edge with D static, which switch no
+    stage (the CLK pin's own internal power, measured at energy_period(slew) so that each edge's
+    activity ends inside its window). Each edge's window runs from the start of its ramp to the
+    start of the next ramp, so the two windows partition a cycle. The measured edge lies past the
+    chain's depth: a reset synchroniser (data tied inside, state unknown at t = 0) has filled every
+    stage with its released value before it."""
     vdd = B.CORNERS[corner][1]
-    n = n_cycles + 2
-    t0, t1 = _rising(1) - PERIOD / 4, _rising(1 + n_cycles) - PERIOD / 4
-    hold = 1.0e-9
-    tend = _rising(n - 1) + AFTER_LONG[corner] + hold
-    d_changes = [(_rising(k) + PERIOD / 2, vdd * ((k + 1) % 2)) for k in range(n - 1)] if toggling else []
-    rc = B.ramp(SLEW)
-    meas = [B.m_integ("qcyc", "VVDD", t0, t1), B.m_avg("ileak", "VVDD", tend - hold / 2, tend),
-            B.m_integ("qclkr", "Vclk", _rising(2) - rc, _rising(2) + rc),
-            B.m_integ("qclkf", "Vclk", _rising(2) + PERIOD / 2 - rc, _rising(2) + PERIOD / 2 + rc),
-            B.m_integ("qer", "VVDD", _rising(2) - PERIOD / 4, _rising(2) + PERIOD / 4),
-            B.m_integ("qef", "VVDD", _rising(2) + PERIOD / 4, _rising(2) + 3 * PERIOD / 4)]
-    if toggling:
-        td = _rising(1) + PERIOD / 2
-        meas.append(B.m_integ("qd", "Vd", td - rc, td + rc))
-    out = {}
+    k = max(2, cell.n + 1)
+    n = max(n_cycles + 2, k + 2)
+    at = lambda j: _rising(j, period)   # noqa: E731
+    t0, t1 = at(1) - period / 4, at(1 + n_cycles) - period / 4
+    tend = at(n - 1) + AFTER_LONG[corner]
+    d_changes = [(at(j) + period / 2, vdd * ((j + 1) % 2)) for j in range(n - 1)] if toggling else []
+    h = B.ramp(slew) / 2
+    rk = at(k)
+    meas = [B.m_integ("qcyc", "VVDD", t0, t1), B.m_integ("qer", "VVDD", rk - h, rk + period / 2 - h),
+            B.m_integ("qef", "VVDD", rk + period / 2 - h, rk + period - h)]
+    runs = []
     for dv in ([0] if toggling or not cell.data else [0, 1]):    # no data pin: one static state
-        srcs = {"clk": B.clock(vdd, n), "d": B.steps(vdd * dv, d_changes, SLEW)}
-        out[dv] = Deck(cell, corner, srcs, tend, 0.0, meas).run()
-    avg = lambda key: float(np.mean([-r[key] for r in out.values()]))   # noqa: E731
-    res = {"e_per_clock": avg("qcyc") * vdd / n_cycles,
-           "cap_clk": (abs(avg("qclkr")) + abs(avg("qclkf"))) / (2 * vdd),
-           "e_clk_rise": avg("qer") * vdd, "e_clk_fall": avg("qef") * vdd}
-    if toggling:
-        res["cap_d"] = abs(out[0]["qd"]) / vdd
-    else:
-        res["leak"] = {str(dv): -r["ileak"] * vdd for dv, r in out.items()}
-        res["leakage"] = float(np.mean(list(res["leak"].values())))
-    return res
+        srcs = {"clk": B.clock(vdd, n, slew, period), "d": B.steps(vdd * dv, d_changes, SLEW)}
+        runs.append(Deck(cell, corner, srcs, tend, 0.0, meas).run())
+    avg = lambda key: float(np.mean([-r[key] * vdd for r in runs]))   # noqa: E731
+    return {"e_per_clock": avg("qcyc") / n_cycles, "e_clk_rise": avg("qer"), "e_clk_fall": avg("qef")}
 
 
-def async_cap(cell, corner) -> float:
-    """Charge drawn by the async pin's release ramp, flop in its reset state, CLK low."""
+def clk_energy(cell, corner, slew: float) -> dict:
+    """The CLK pin's own energy per rising / falling edge at one clock slew (see energy)."""
+    return energy(cell, corner, False, slew, energy_period(slew))
+
+
+# A static state of a cell, set up by a short stimulus: the async pin asserted until LOAD_RELEASE
+# (every stage known), then loading edges from edge LOAD_FIRST on (the release leads the first by
+# more than RELEASE_SPAN), then CLK, D and the async pin at their final levels.
+LOAD_RELEASE = 0.2e-9
+LOAD_FIRST = 2
+# Leakage is read this long after the state is set: internal nodes behind off transistors settle by
+# leakage currents. Measured on irqsync_sync2r_x1 (CLK high, D = Q = 1): 5088 pW 2.5 ns after the
+# last edge (what the Liberty held before), 562.04 / 562.05 / 562.06 pW at 0.1 / 1 / 10 ms (typ);
+# slow 3778.71 / 3778.73 / 3778.72, fast 924.26 / 924.30 / 924.28 pW.
+LEAK_WAIT = 1e-3
+# a pin's charge is integrated over its ramp and this long after it: the nodes it drives settle
+CAP_SETTLE = 0.3e-9
+
+
+@dataclass(frozen=True)
+class State:
+    """load: D at each loading edge (the first value ends in the last stage), or for a cell with
+    no data pin (1,) * k: k edges after the release; clk, d: final levels; asserted: the async pin
+    asserted at the end (every stage forced)."""
+    load: tuple
+    clk: int
+    d: int | None
+    asserted: bool = False
+
+
+def loads(cell: Cell) -> list[tuple]:
+    """Every stored state a stimulus can reach: any data for a chain; 0..N edges after release
+    for a reset synchroniser (its stages fill from stage 1 on)."""
+    return [tuple(x) for x in product((0, 1), repeat=cell.n)] if cell.data else [(1,) * k for k in range(cell.n + 1)]
+
+
+def leak_states(cell: Cell) -> list[State]:
+    ds = (0, 1) if cell.data else (None,)
+    out = [State(ld, c, d) for ld in loads(cell) for c in (0, 1) for d in ds]
+    if cell.async_pin:
+        out += [State(loads(cell)[0], c, d, True) for c in (0, 1) for d in ds]
+    return out
+
+
+def _pwl(v0: float, changes) -> list[tuple[float, float]]:
+    """PWL from v0 through (t50, v, 20-80 % slew) changes in time order."""
+    pts, cur = [(0.0, v0)], v0
+    for t, v, s in sorted(changes):
+        if v != cur:
+            pts += B.edge(t, cur, v, s)
+            cur = v
+    return pts
+
+
+def state_stimulus(cell: Cell, vdd: float, st: State) -> tuple[dict[str, tuple[float, list]], float]:
+    """(net -> (initial level, changes)) that put the cell into state st, and when it is there."""
+    P = bench_period(SLEW)
+    edges = [rising(LOAD_FIRST + k) for k in range(len(st.load))]
+    t_state = rising(LOAD_FIRST + len(edges))
+    clk = []
+    for i, t in enumerate(edges):
+        clk.append((t, vdd, SLEW))
+        if i < len(edges) - 1 or not st.clk:
+            clk.append((t + P / 2, 0.0, SLEW))
+    src = {"clk": (0.0 if edges else st.clk * vdd, clk)}
+    if cell.data:
+        ch = [(edges[i] + P / 4, st.load[i + 1] * vdd, SLEW) for i in range(len(edges) - 1)]
+        src["d"] = (st.load[0] * vdd, ch + [(edges[-1] + P / 4, st.d * vdd, SLEW)])
+    if cell.async_pin:
+        lvl = lambda a: async_level(cell, vdd, a)   # noqa: E731
+        ch = [(LOAD_RELEASE, lvl(False), SLEW)]
+        if st.asserted:
+            ch.append((t_state - 0.4 * P, lvl(True), SLEW))
+        src["rn"] = (lvl(True), ch)
+    return src, t_state + EDGE_ACTIVITY
+
+
+def pin_levels(cell: Cell, st: State, q: int) -> dict[str, int]:
+    """The Liberty `when` of a state: every input pin's level and the output's."""
+    out = {"CLK": st.clk}
+    if cell.data:
+        out[cell.data] = st.d
+    if cell.async_pin:
+        out[cell.async_pin] = cell.async_active if st.asserted else 1 - cell.async_active
+    out.update({p: v for p, v in (cell.arc.ties if cell.arc else ())})
+    out[cell.out] = q
+    return out
+
+
+def logic(v: float, vdd: float, what: str) -> int:
+    if 0.1 * vdd < v < 0.9 * vdd:
+        raise RuntimeError(f"{what}: output at {v:.3f} V, not a logic level")
+    return int(v > vdd / 2)
+
+
+# "Timestep too small" comes and goes with the step sequence (recipes.md section 8): a run that is
+# no point of a search (leakage, pin charge) is retried with the metastability options, then with
+# trapezoidal integration (irqsync_reqack_ack typ, one leakage state: gear failed at 6 ns with 3
+# maximum steps; both retries ran, 999.00 / 999.10 pW)
+RETRY_OPTS = (B.OPTS_META, B.OPTS_TIMING.replace("method=gear", "method=trap"))
+
+
+def run_retrying(d: Deck) -> dict:
+    """d.run(), retried with other options where ngspice gave up. Only for runs that are no point
+    of a search or sweep: there one option set holds throughout."""
+    d.maxstep = d.maxstep or B.MAXSTEP[d.opts]
+    for opts in (d.opts,) + RETRY_OPTS:
+        d.opts = opts
+        try:
+            return d.run()
+        except RuntimeError:
+            if opts == RETRY_OPTS[-1]:
+                raise
+    raise AssertionError("unreachable")
+
+
+def leakage_state(cell: Cell, corner: str, st: State, wait: float = LEAK_WAIT) -> dict:
+    """Supply power (W) in state st once settled: the mean over the last tenth of `wait`."""
     vdd = B.CORNERS[corner][1]
-    ta, tr = 1.0e-9, 2.0e-9
-    d = async_deck(cell, corner, False, [(ta, True), (tr, False)], SLEW, SLEW, 1, 3e-9, 0.0,
-                   [B.m_integ("qa", "Vrn", tr - B.ramp(SLEW), tr + B.ramp(SLEW))])
-    d.sources["clk"] = [(0.0, 0.0)]
-    return abs(d.run()["qa"]) / vdd
+    src, _ = state_stimulus(cell, vdd, st)
+    d = Deck(cell, corner, {n: _pwl(v0, ch) for n, (v0, ch) in src.items()}, wait, 0.0,
+             [B.m_avg("ileak", "VVDD", 0.9 * wait, wait)], maxstep=wait / 200)
+    r = run_retrying(d)
+    q = logic(r["qend"], vdd, f"{cell.label} {corner} {st}")
+    return {"pins": pin_levels(cell, st, q), "power": -r["ileak"] * vdd}
+
+
+def leakage(cell: Cell, corner: str, ex=None) -> dict:
+    """Leakage per state like the kit's: one value per combination of pin levels (inputs and
+    output), the mean over the hidden stage values that share it; the cell's leakage is the mean
+    over those pin states."""
+    with _pool(8) if ex is None else _nullpool(ex) as pool:
+        runs = list(pool.map(lambda st: leakage_state(cell, corner, st), leak_states(cell)))
+    groups: dict[tuple, list[float]] = {}
+    for r in runs:
+        groups.setdefault(tuple(sorted(r["pins"].items())), []).append(r["power"])
+    states = [{"pins": dict(k), "power": float(np.mean(v))} for k, v in sorted(groups.items())]
+    return {"leakage": float(np.mean([s["power"] for s in states])), "leakage_states": states}
+
+
+class _nullpool:
+    """A caller's pool used as a context manager without shutting it down."""
+
+    def __init__(self, ex):
+        self.ex = ex
+
+    def __enter__(self):
+        return self.ex
+
+    def __exit__(self, *a):
+        return False
+
+
+def cap_states(cell: Cell, pin: str) -> list[State]:
+    """States in which a pin is probed: the probe pin starts at its low level (CLK, D) or
+    released (async pin); the others take both levels; stored values both ways."""
+    stored = [ld for ld in loads(cell) if len(set(ld)) <= 1]          # all 0 / all 1 (rstsync: 0, N)
+    ds = (0, 1) if cell.data else (None,)
+    if pin == "CLK":
+        out = [State(ld, 0, d) for ld in stored for d in ds]
+        return out + ([State(stored[0], 0, d, True) for d in ds] if cell.async_pin else [])
+    if pin == cell.data:
+        out = [State(ld, c, 0) for ld in stored for c in (0, 1)]
+        return out + ([State(stored[0], c, 0, True) for c in (0, 1)] if cell.async_pin else [])
+    return [State(ld, c, d) for ld in stored for c in (0, 1) for d in ds]   # async pin, released
+
+
+def pin_charge(cell: Cell, corner: str, pin: str, st: State, slew: float) -> dict:
+    """Charge a driver delivers to `pin` on its rising and on its falling ramp (20-80 % slew
+    `slew`) in state st, over the ramp and CAP_SETTLE after it, as capacitance Q / VDD (F). The
+    pin leaves its state level at t1 and comes back half a bench period later (or later still, so
+    that the two integration windows do not overlap)."""
+    vdd = B.CORNERS[corner][1]
+    src, t1 = state_stimulus(cell, vdd, st)
+    net = {"CLK": "clk", cell.data: "d", cell.async_pin: "rn"}[pin]
+    h = B.ramp(slew) / 2
+    t2 = t1 + max(bench_period(SLEW) / 2, 2 * h + CAP_SETTLE + 0.1e-9)    # the windows stay apart
+    v0, ch = src[net]
+    level = ch[-1][1] if ch else v0
+    src[net] = (v0, ch + [(t1, vdd - level, slew), (t2, level, slew)])
+    meas = [B.m_integ(f"q{k}", f"V{net}", t - h, t + h + CAP_SETTLE) for k, t in ((1, t1), (2, t2))]
+    r = run_retrying(Deck(cell, corner, {n: _pwl(a, c) for n, (a, c) in src.items()},
+                          t2 + h + CAP_SETTLE + 10e-12, 0.0, meas))
+    # a source's current is positive flowing out of the circuit: a rising ramp delivers -q
+    up, down = ("q1", "q2") if level < vdd / 2 else ("q2", "q1")
+    return {"rise": -r[up] / vdd, "fall": r[down] / vdd}
+
+
+def pin_cap(cell: Cell, corner: str, pin: str, slew: float, ex=None) -> dict:
+    """Input capacitance of `pin` at one slew: the worst (largest) charge over its states."""
+    with _pool(8) if ex is None else _nullpool(ex) as pool:
+        runs = list(pool.map(lambda st: pin_charge(cell, corner, pin, st, slew), cap_states(cell, pin)))
+    return {e: max(r[e] for r in runs) for e in ("rise", "fall")}

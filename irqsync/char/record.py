@@ -36,7 +36,7 @@ from irqsync.verify.drc import ROOT
 REL = 1e-3
 # what the Liberty of a sequential cell is made of (views/liberty.py seq_cell and header)
 IDENTITY = ("cell", "label", "corner", "vdd", "temp", "stages", "data_pin", "out_pin", "async_pin")
-MEASURED = ("leakage", "leakage_states", "cap_clk", "cap_d", "cap_async", "e_clk_rise", "e_clk_fall",
+MEASURED = ("leakage", "leakage_states", "cap_clk", "cap_d", "cap_async", "pin_caps", "clk_power",
             "tables", "constraints_from")
 BISECTED = ("setup_", "hold_", "recovery", "removal")      # table names found by a search
 

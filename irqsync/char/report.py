@@ -195,11 +195,14 @@ ln(offset) on the longest run of consecutive offsets whose residuals all stay un
 region; the smallest offsets first among equal runs); the worse of the D edges is used.
 T0 = 2 exp(a / tau) (both sides of the balance point). MTBF = exp(t_r / tau) / (T0 f_clk f_data) with
 f_clk = {F_CLK / 1e6:.0f} MHz, f_data = {F_DATA / 1e6:.0f} MHz, t_r = (N-1)(T - t_setup) - (N-2) t_clk→Q.
-Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power with CLK high,
-averaged over Q = 0 and Q = 1.
+Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power 1 ms after
+the state is set (settled), the mean over the pin states (README, Liberty: how each entry is measured).
+Capacitance: the worst-state charge a driver delivers over the pin's ramp, worst of the 0.02 / 0.1 /
+0.4 ns slews. Hold "D rise" is D rising after the clock edge (Liberty's hold rise_constraint).
 
 Liberty tables (every clocked cell, `python -m irqsync.char --quick --no-ref`): clock-to-Q, transition
-and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads;
+and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads
+(the worse of CLK high and CLK low);
 setup/hold (flops: 2 x 2 slews) and recovery/removal, bisection to 2 ps. Capture benches clock at
 {BENCH_PERIOD * 1e9:.2f} ns (longer for slow ramps), ngspice max step 10 ps (timing options). To fit the
 run time: a synchroniser's D and a reset synchroniser's release are asynchronous by design, so their

@@ -78,6 +78,24 @@ def constraint_donor(name: str) -> str | None:
     return name[:-1] + "1" if name.endswith("_x2") else None
 
 
+def input_pins(cell: B.Cell) -> list[str]:
+    return ["CLK"] + [p for p in (cell.data, cell.async_pin) if p]
+
+
+# record key of each input pin's worst capacitance (what reports and datasheets show)
+CAP_KEY = {"CLK": "cap_clk", "data": "cap_d", "async": "cap_async"}
+
+
+def pin_caps(cell: B.Cell, r: dict) -> dict:
+    """Every input pin's capacitance per clock slew (worst state, rise and fall) and, per pin, the
+    worst over slews and edges (its Liberty `capacitance`)."""
+    caps = {p: {e: [r[("cap", p, i)][e] for i in range(len(DELAY_SLEWS))] for e in ("rise", "fall")}
+            for p in input_pins(cell)}
+    role = {"CLK": "CLK", cell.data: "data", cell.async_pin: "async"}
+    worst = {CAP_KEY[role[p]]: max(max(c["rise"]), max(c["fall"])) for p, c in caps.items()}
+    return {"pin_caps": {"slews": DELAY_SLEWS, **caps}, "cap_d": None, **worst}
+
+
 def _done(value) -> Future:
     f = Future()
     f.set_result(value)
@@ -96,17 +114,16 @@ def _tables(cell, corner, ex) -> dict:
     f, cs, dt = {}, constr_slews(cell), _donor_tables(cell, corner)
     for v1, (i, s), (j, c) in product(out_edges(cell), enumerate(DELAY_SLEWS), enumerate(LOADS)):
         f[("delay", v1, i, j)] = ex.submit(M.clk_to_q, cell, corner, v1, s, c)
-    if cell.data:
-        for kind, v1, (i, sd), (j, sc) in product(("setup", "hold"), cell.d_edges, enumerate(cs), enumerate(cs)):
-            f[(kind, v1, i, j)] = (_done(dt[f"{kind}_{'rise' if v1 else 'fall'}"][i][j]) if dt else
-                                   ex.submit(M.setup_hold, cell, corner, v1, kind, sc, sd, CONSTR_TOL))
+    for kind in ("setup", "hold") if cell.data else ():
+        for e, (i, sd), (j, sc) in product(M.constraint_edges(cell, kind), enumerate(cs), enumerate(cs)):
+            f[(kind, e, i, j)] = (_done(dt[f"{kind}_{e}"][i][j]) if dt else
+                                  ex.submit(M.setup_hold_edge, cell, corner, kind, e, sc, sd, CONSTR_TOL))
     if cell.async_pin:
         for (i, s), (j, c) in product(enumerate(DELAY_SLEWS), enumerate(LOADS)):
-            f[("clear", i, j)] = ex.submit(M.clear_arc, cell, corner, s, c)
+            f[("clear", i, j)] = ex.submit(M.clear_arc_worst, cell, corner, s, c)
         for kind, (i, sa), (j, sc) in product(cell.release_checks, enumerate(cs), enumerate(cs)):
             f[(kind, i, j)] = (_done(dt[kind][i][j]) if dt else
                                ex.submit(M.recovery_removal, cell, corner, kind, sc, sa, CONSTR_TOL))
-        f["cap_async"] = ex.submit(M.async_cap, cell, corner)
     if dt:
         f["constraints_from"] = _done(constraint_donor(cell.name))
     return f
@@ -122,14 +139,20 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
     the nominal setup/hold (50 ps slews) are the tables' first entries, not separate searches."""
     f = {f"cq{v1}": ex.submit(M.clk_to_q, cell, corner, v1) for v1 in out_edges(cell)}
     f["static"] = ex.submit(M.energy, cell, corner, False)
+    for i, s in enumerate(DELAY_SLEWS):
+        f[("clk_energy", i)] = ex.submit(M.clk_energy, cell, corner, s)
     if cell.data:
         f["toggling"] = ex.submit(M.energy, cell, corner, True)
+    f["leakage"] = ex.submit(M.leakage, cell, corner, ex)
+    for pin in input_pins(cell):
+        for i, s in enumerate(DELAY_SLEWS):
+            f[("cap", pin, i)] = ex.submit(M.pin_cap, cell, corner, pin, s, ex)
     tf = _tables(cell, corner, ex) if tables else {}
-    for v1, e in ((v, "rise" if v else "fall") for v in cell.d_edges):
-        for kind in ("setup", "hold") if tables else ("setup",):
+    for kind in ("setup", "hold") if tables else ("setup",):
+        for e in M.constraint_edges(cell, kind) if cell.data else ():
             own = kind == "setup" and "constraints_from" in tf      # the donor check
-            f[f"{kind}_{e}"] = (None if own else tf.get((kind, v1, 0, 0))) or ex.submit(
-                M.setup_hold, cell, corner, v1, kind)
+            f[f"{kind}_{e}"] = (None if own else tf.get((kind, e, 0, 0))) or ex.submit(
+                M.setup_hold_edge, cell, corner, kind, e)
     if not quick and cell.is_flop:   # tau and max toggle belong to one flop stage
         f["toggle"] = ex.submit(M.max_toggle, cell, corner)
         for e in tau_edges:
@@ -145,9 +168,9 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
            **{k: r[k] for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") if k in r},
            "energy_static": r["static"]["e_per_clock"],
            "energy_toggling": r["toggling"]["e_per_clock"] if cell.data else None,
-           "e_clk_rise": r["static"]["e_clk_rise"], "e_clk_fall": r["static"]["e_clk_fall"],
-           "leakage": r["static"]["leakage"], "leakage_states": r["static"]["leak"],
-           "cap_clk": r["static"]["cap_clk"], "cap_d": r["toggling"]["cap_d"] if cell.data else None}
+           **r["leakage"], **pin_caps(cell, r),
+           "clk_power": {"slews": DELAY_SLEWS, **{e: [r[("clk_energy", i)][f"e_clk_{e}"]
+                                                        for i in range(len(DELAY_SLEWS))] for e in ("rise", "fall")}}}
     if "toggle" in r:
         out["max_toggle"] = r["toggle"]
     taus = [r[k] for k in ("tau_rise", "tau_fall") if k in r]
@@ -167,14 +190,14 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
             t[f"cell_{e}"] = _grid(tf, ("delay", v1), nd, nl, "cq")
             t[f"{e}_transition"] = _grid(tf, ("delay", v1), nd, nl, "tr")
             t[f"{e}_power"] = _grid(tf, ("delay", v1), nd, nl, "internal")
-            for kind in ("setup", "hold") if v1 in cell.d_edges else ():
-                t[f"{kind}_{e}"] = _grid(tf, (kind, v1), nc, nc)
+        for kind in ("setup", "hold") if cell.data else ():
+            for e in M.constraint_edges(cell, kind):
+                t[f"{kind}_{e}"] = _grid(tf, (kind, e), nc, nc)
         if cell.async_pin:
             for fld, name in (("delay", "async_delay"), ("tr", "async_transition"), ("internal", "async_power")):
                 t[name] = _grid(tf, ("clear",), nd, nl, fld)
             for kind in cell.release_checks:
                 t[kind] = _grid(tf, (kind,), nc, nc)
-            out["cap_async"] = tf["cap_async"].result()
         out["tables"] = t
         if "constraints_from" in tf:
             out["constraints_from"] = tf["constraints_from"].result()

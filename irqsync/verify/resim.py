@@ -8,7 +8,7 @@ The point differs from commit to commit: corner, arc and the (slew, load) positi
 table's range are drawn from sha256("<commit>:<cell>"). Arcs are the delay and transition tables
 of the output pin: CLK -> out (cell_rise / cell_fall / rise_transition / fall_transition,
 timing_type rising_edge) and the async clear / preset arc. The simulations are
-irqsync.char.measure's own benches (clk_to_q, clear_arc), not a copy; a transition is their
+irqsync.char.measure's own benches (clk_to_q, clear_arc_worst), not a copy; a transition is their
 20-80 % output slew, as written to the Liberty.
 """
 from __future__ import annotations
@@ -137,7 +137,7 @@ def simulate(cell: B.Cell, p: Point) -> float:
     if a.kind == "rising_edge":
         r = M.clk_to_q(cell, a.corner, int("rise" in a.table), p.slew, p.load)
         return r["tr" if slew else "cq"]
-    return M.clear_arc(cell, a.corner, p.slew, p.load)["tr" if slew else "delay"]
+    return M.clear_arc_worst(cell, a.corner, p.slew, p.load)["tr" if slew else "delay"]
 
 
 def bench_arc(name: str, out: str) -> B.Arc | None:

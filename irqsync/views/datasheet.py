@@ -122,6 +122,8 @@ def liberty_tables(cell: dict) -> tuple[list[list[str]], list[list[str]]]:
         for t in (g for g in p["groups"] if g["type"] in ("timing", "internal_power")):
             ta = t["attrs"]
             kind = ta.get("timing_type", "combinational") if t["type"] == "timing" else "internal_power"
+            if "when" in ta:
+                kind += f" when {ta['when']}"
             for tbl in t["groups"]:
                 vals = tbl["attrs"].get("values")
                 if not vals:

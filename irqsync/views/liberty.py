@@ -17,6 +17,7 @@ RST presets, active high). Constraint tables are 1x1 where run.py measured them 
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -65,6 +66,7 @@ def header(lib_name: str, corner: str, t: dict | None) -> list[str]:
     out = [f"library ({lib_name}) {{",
            '  comment : "irqsync-macro: characterised with ngspice on Magic RC extractions '
            'by python -m irqsync.char, then python -m irqsync.views.liberty";',
+           *METHOD,
            "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
            '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
            '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
@@ -89,8 +91,27 @@ def header(lib_name: str, corner: str, t: dict | None) -> list[str]:
                 "  }", f"  power_lut_template (power_{nd}x{nl}) {{",
                 "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
                 f'    index_1 ("{vec(t["delay_slews"], NS)}");', f'    index_2 ("{vec(t["loads"], PF)}");',
-                "  }"] + constraint_template(t["constr_slews"])
+                "  }", f"  power_lut_template (passive_power_{nd}) {{", "    variable_1 : input_transition_time;",
+                f'    index_1 ("{vec(t["delay_slews"], NS)}");', "  }"] + constraint_template(t["constr_slews"])
     return out
+
+
+# How the entries a user cannot re-derive were measured (irqsync/char/measure.py), in the header
+METHOD = [
+    "  /* Input capacitance: the charge a driver delivers to the pin over its ramp and 0.3 ns after",
+    "     it, divided by VDD, at each table slew (index_1 of the delay tables), in every state of",
+    "     the other inputs and the stored values; capacitance is the worst (largest) of all, rise_ and",
+    "     fall_capacitance the worst of each edge. On the kit's sg13g2_dfrbp_1 the same method reads",
+    "     what README.md (Input capacitance) shows beside the kit Liberty's figures.",
+    "     Leakage: supply power 1 ms after the state is set (settled), one leakage_power per",
+    "     combination of input levels and output value, the mean over the hidden stage values that",
+    "     share it; cell_leakage_power is the mean over those states.",
+    "     Internal power: supply energy of the event from the start of its input ramp, less the",
+    "     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the",
+    "     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only",
+    "     edges that switch no output (its when), its fall_power every falling edge.",
+    "     Async arcs (clear / preset): the worse of CLK high and CLK low. */",
+]
 
 
 def constraint_template(cs) -> list[str]:
@@ -133,12 +154,58 @@ def _ffs(c: dict, first: int = 1) -> list[str]:
     return out
 
 
+def capacitance(c: dict, pin: str) -> list[str]:
+    """A pin's capacitance (worst of both edges) and rise_/fall_capacitance (worst of each)."""
+    pc = c["pin_caps"][pin]
+    rise, fall = max(pc["rise"]), max(pc["fall"])
+    return [f"      capacitance : {fmt(max(rise, fall) * PF)};", f"      rise_capacitance : {fmt(rise * PF)};",
+            f"      fall_capacitance : {fmt(fall * PF)};"]
+
+
+def stage_sources(c: dict, first: int = 1) -> dict[str, str]:
+    """IQk -> what it takes at a rising CLK edge (the ff groups' next_state, see _ffs)."""
+    D, n, preset = c["data_pin"], c["stages"], _async(c)[2]
+    return {f"IQ{k}": f"IQ{k - 1}" if k > first else D or ("0" if preset else "1")
+            for k in range(first, first + n)}
+
+
+def after_edge(function: str, src: dict[str, str]) -> str:
+    """An output function of the stages as it reads after a rising CLK edge."""
+    return re.sub(r"\bIQ\d+\b", lambda m: src.get(m.group(0), m.group(0)), function)
+
+
+def quiet_edge(outputs: list[tuple[str, dict[str, str]]], asserted: str | None) -> str:
+    """`when` of a rising CLK edge that switches no output: the async pin asserted, or every output
+    function the same before and after the edge."""
+    same = "&".join(f"!(({after_edge(f, src)})^({f}))" for f, src in outputs)
+    return f"{asserted}|({same})" if asserted else same
+
+
+def _clk_pin(c: dict, outputs: list[tuple[str, dict[str, str]]]) -> list[str]:
+    """CLK: capacitance, and internal power over the clock slew: rise_power only on edges that
+    switch no output (the output arcs hold the others whole), fall_power on every falling edge."""
+    t, p = c["tables"], c["clk_power"]
+    tmpl, i6, i8 = f"passive_power_{len(p['slews'])}", " " * 6, " " * 8
+    quiet = quiet_edge(outputs, _async(c)[4])
+
+    def power(edge: str, vals) -> list[str]:
+        return [f"{i8}{edge}_power ({tmpl}) {{", f'{i8}  index_1 ("{vec(p["slews"], NS)}");',
+                f'{i8}  values ("{vec(vals, PJ)}");', f"{i8}}}"]
+    out = ["    pin (CLK) {", '      direction : "input";', "      clock : true;", *capacitance(c, "CLK")]
+    out += [f"{i6}internal_power () {{", f'{i8}when : "{quiet}";', *power("rise", p["rise"]),
+            *power("fall", p["fall"]), f"{i6}}}"]
+    out += [f"{i6}internal_power () {{", f'{i8}when : "!({quiet})";', f'{i8}rise_power (scalar) {{ values ("0"); }}',
+            *power("fall", p["fall"]), f"{i6}}}"]
+    assert t["delay_slews"] == p["slews"], "CLK power measured at other slews than the tables'"
+    return out + ["    }"]
+
+
 def _data_pin(c: dict) -> list[str]:
     """The data pin with its setup / hold tables."""
     t, D, i6, i8 = c["tables"], c["data_pin"], " " * 6, " " * 8
     con = _templates(t)[2]
     out = [f"    pin ({D}) {{", '      direction : "input";', '      nextstate_type : "data";',
-           f"      capacitance : {fmt(c['cap_d'] * PF)};"]
+           *capacitance(c, D)]
     for ck in ("setup", "hold"):
         out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {ck}_rising;"]
         for e in ("rise", "fall"):
@@ -156,7 +223,7 @@ def _async_pin(c: dict) -> list[str]:
     con = _templates(t)[2]
     rel = "rise" if released else "fall"
     out = [f"    pin ({A}) {{", '      direction : "input";', f'      nextstate_type : "{kind}";',
-           f"      capacitance : {fmt(c['cap_async'] * PF)};"]
+           *capacitance(c, A)]
     for ck in ("recovery", "removal"):
         out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {ck}_rising;",
                 *table(f"{rel}_constraint", con, t["constr_slews"], t["constr_slews"], t[ck],
@@ -206,25 +273,19 @@ def seq_cell(c: dict | list[dict], area: float) -> list[str]:
     recs = c if isinstance(c, list) else [c]
     arcs = B.ARCS.get(recs[0]["cell"], (None,)) if isinstance(c, list) else (None,)
     c = recs[0]
-    D, A = c["data_pin"], c["async_pin"]
-    released = _async(c)[3]
-    states = {k: float(v) for k, v in c["leakage_states"].items()}
+    A = c["async_pin"]
     out = [f"  cell ({c['cell']}) {{", f"    area : {fmt(area)};",
            f"    cell_leakage_power : {fmt(c['leakage'] * PW)};"]
     if c.get("constraints_from"):
         out.insert(1, f"    /* setup/hold/recovery/removal measured on {c['constraints_from']}: same stage 1 */")
-    pins = ["CLK", D] + ([A] if A else [])
-    for dv, w in sorted(states.items()) if D else ():        # states of D; one state without D
-        vals = {"CLK": 1, D: int(dv), **({A: released} if A else {})}
-        out += ["    leakage_power () {", f"      value : {fmt(w * PW)};",
-                f'      when : "{_when(pins, vals)}";', "    }"]
-    for first, r in sorted({(a.first if a else 1): r for r, a in reversed(list(zip(recs, arcs)))}.items()):
+    for st in c["leakage_states"]:
+        out += ["    leakage_power () {", f"      value : {fmt(st['power'] * PW)};",
+                f'      when : "{_when(list(st["pins"]), st["pins"])}";', "    }"]
+    chains = sorted({(a.first if a else 1): r for r, a in reversed(list(zip(recs, arcs)))}.items())
+    for first, r in chains:
         out += _ffs(r, first)      # once per chain (arcs through the same stages share them)
-    out += ["    pin (CLK) {", '      direction : "input";', "      clock : true;",
-            f"      capacitance : {fmt(c['cap_clk'] * PF)};", "      internal_power () {",
-            f"        rise_power (scalar) {{ values (\"{fmt(c['e_clk_rise'] * PJ)}\"); }}",
-            f"        fall_power (scalar) {{ values (\"{fmt(c['e_clk_fall'] * PJ)}\"); }}",
-            "      }", "    }"]
+    outputs = [(output_function(r, a), stage_sources(r, a.first if a else 1)) for r, a in zip(recs, arcs)]
+    out += _clk_pin(c, outputs)
     first_of_pin: dict[str, dict] = {}
     for r in recs:
         if r["data_pin"]:
@@ -234,9 +295,14 @@ def seq_cell(c: dict | list[dict], area: float) -> list[str]:
     if A:
         out += _async_pin(c)
     for r, a in zip(recs, arcs):
-        last = (a.first if a else 1) + r["stages"] - 1
-        out += _out_pin(r, (a and a.function) or PULSE_FUNCTION.get(r["cell"], f"IQ{last}"))
+        out += _out_pin(r, output_function(r, a))
     return out + ["  }"]
+
+
+def output_function(r: dict, a) -> str:
+    """The Liberty function of an arc's output: its last stage, or the pulse/arc function."""
+    last = (a.first if a else 1) + r["stages"] - 1
+    return (a and a.function) or PULSE_FUNCTION.get(r["cell"], f"IQ{last}")
 
 
 # ------------------------------------------------------------------ physical-only cells

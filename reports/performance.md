@@ -23,27 +23,20 @@ ln(offset) on the longest run of consecutive offsets whose residuals all stay un
 region; the smallest offsets first among equal runs); the worse of the D edges is used.
 T0 = 2 exp(a / tau) (both sides of the balance point). MTBF = exp(t_r / tau) / (T0 f_clk f_data) with
 f_clk = 500 MHz, f_data = 100 MHz, t_r = (N-1)(T - t_setup) - (N-2) t_clk→Q.
-Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power with CLK high,
-averaged over Q = 0 and Q = 1.
+Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power 1 ms after
+the state is set (settled), the mean over the pin states (README, Liberty: how each entry is measured).
+Capacitance: the worst-state charge a driver delivers over the pin's ramp, worst of the 0.02 / 0.1 /
+0.4 ns slews. Hold "D rise" is D rising after the clock edge (Liberty's hold rise_constraint).
 
 Liberty tables (every clocked cell, `python -m irqsync.char --quick --no-ref`): clock-to-Q, transition
-and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads;
+and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads
+(the worse of CLK high and CLK low);
 setup/hold (flops: 2 x 2 slews) and recovery/removal, bisection to 2 ps. Capture benches clock at
 1.50 ns (longer for slow ramps), ngspice max step 10 ps (timing options). To fit the
 run time: a synchroniser's D and a reset synchroniser's release are asynchronous by design, so their
 constraints are one value at 50 ps slews, not a table; an `_x2` cell (its CDL differs from the `_x1`
 only in the output inverter) takes the `_x1`'s constraint tables and has its own nominal setup measured
 as a check (table below); tau and max toggle run on the flop only.
-
-The numbers below were produced by:
-
-```sh
-python -m irqsync.verify.pex   # (python -m irqsync.char extracts stale cells itself)
-IRQSYNC_JOBS=3 OMP_NUM_THREADS=1 PDK=ihp-sg13g2 python -m irqsync.char --quick --no-ref --corner typ --corner slow --corner fast --cells irqsync_dff_x1   # then the same with --cells irqsync_dff_x2 (Liberty tables)
-IRQSYNC_JOBS=3 OMP_NUM_THREADS=1 PDK=ihp-sg13g2 python -m irqsync.char --no-tables --corner typ --corner slow --corner fast --cells irqsync_dff_x1 --tau-edges rise,fall   # tau, max toggle, with the kit flop
-IRQSYNC_JOBS=3 OMP_NUM_THREADS=1 PDK=ihp-sg13g2 python -m irqsync.char.toggle --corner typ --corner slow --corner fast   # both divide-by-two rules
-python -m irqsync.views.liberty irqsync_dff_x1 irqsync_dff_x2; python -m irqsync.char.report --produced-by ... --note ...
-```
 
 ## Against the design targets (extracted netlists)
 
@@ -53,21 +46,15 @@ python -m irqsync.views.liberty irqsync_dff_x1 irqsync_dff_x2; python -m irqsync
 | slow | 0.560 (met) | 1.329 (met) |
 | fast (no target) | 0.509 | 1.313 |
 
-Notes:
-
-- irqsync_dff_x1/_x2 re-sized for toggle rate (reports/flop_sizing.md, appended at the end) and re-characterised at three corners; the kit flop's tau and max toggle re-run in the same invocation. The other cells' rows come from their earlier runs (unchanged layouts).
-- Max toggle now uses the held rule in both directions (see the bench paragraph; the single-run rule before gave the kit 2.220 / 1.406 GHz at typ / slow, and its result depended on the flop's power-up state). The first flop under the held rule: 1.074x typ, 1.072x slow.
-- The new sizing moved setup (typ D rise / fall 3.9 / 34.4 -> 25.0 / 46.1 ps) and hold (-18.0 / 47.7 -> -25.0 / 28.1 ps): the faster clock buffer closes the write TGs sooner after CLK rises.
-
 ### typ (1.20 V, 25 °C)
 
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
 | area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 182.4 | 231.4 | 0.788 | – |
-| clk→Q fall (ps) | 161.7 | 215.7 | 0.749 | – |
-| setup, D rise / fall (ps) | 25.0 / 46.1 | 183.6 / 178.1 |  | – |
-| hold, D rise / fall (ps) | -25.0 / 28.1 | – |  | – |
+| clk→Q rise (ps) | 182.4 | 231.5 | 0.788 | – |
+| clk→Q fall (ps) | 161.7 | 215.8 | 0.749 | – |
+| setup, D rise / fall (ps) | 25.0 / 46.9 | 183.6 / 178.1 |  | – |
+| hold, D rise / fall (ps) | 28.1 / -25.0 | – |  | – |
 | max toggle (GHz) | 2.721 | 2.082 | 1.307 | – |
 | max toggle, cycled rule (GHz) | 3.377 | 2.314 | 1.460 | – |
 | tau, worse of D rise/fall (ps) | 44.5 | 82.2 | 0.542 | – |
@@ -78,34 +65,34 @@ Notes:
 | MTBF 3-stage | 10^21.5 y | 10^3.1 y |  | – |
 | energy/clock, D static (fJ) | 19.47 | 24.63 | 0.791 | – |
 | energy/clock, D toggling (fJ) | 41.55 | 61.15 | 0.679 | – |
-| leakage (pW) | 275 | 5218 | 0.053 | – |
-| CLK / D capacitance (fF) | 3.40 / 6.14 | 4.13 / 2.23 |  | – |
+| leakage (pW) | 319 | 489 | 0.652 | – |
+| CLK / D capacitance (fF) | 3.51 / 42.42 | 4.25 / 2.43 |  | – |
 
 Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 182.4 / 161.7 | 25.0 / 46.1 | -25.0 / 28.1 | –: – / – / – | 19.47 / 41.55 | 275 |
-| irqsync_dff_x2 | 39.92 | 184.3 / 176.0 | 25.8 / 44.5 | -25.0 / 28.1 | –: – / – / – | 19.48 / 44.35 | 313 |
-| irqsync_redge | 114.31 | 381.0 / 345.8 | -25.0 / – | -4.7 / – | RESET_B: 533.8 / 403.1 / -401.5 | 48.12 / 168.68 | 5447 |
-| irqsync_reqack_ack | 114.31 | 296.3 / 250.5 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 438.1 / 403.1 / -401.5 | 58.73 / 168.99 | 7490 |
-| irqsync_reqack_ack | 114.31 | 381.3 / 352.0 | – / – | – / – | RESET_B: 534.3 / – / – | 58.73 / 168.99 | 7490 |
-| irqsync_reqack_req | 107.05 | 281.5 / 236.8 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 416.1 / 401.7 / -399.8 | 47.91 / 126.01 | 5378 |
-| irqsync_reqack_req | 107.05 | 279.0 / 232.1 | -21.9 / 20.3 | -3.1 / 79.7 | RESET_B: 403.8 / – / – | 46.57 / 78.09 | 5382 |
-| irqsync_rstsync2_h | 79.83 | – / 214.6 | – / – | – / – | RST: 223.0 / 283.0 / -281.9 | 35.70 / – | 5137 |
-| irqsync_rstsync2_l | 79.83 | 241.2 / – | – / – | – / – | RST_B: 379.3 / 363.6 / -363.3 | 35.22 / – | 5102 |
-| irqsync_rstsync3_h | 112.49 | – / 232.8 | – / – | – / – | RST: 223.2 / 347.5 / -345.0 | 47.16 / – | 5440 |
-| irqsync_rstsync3_l | 110.68 | 278.0 / – | – / – | – / – | RST_B: 417.9 / 450.0 / -447.9 | 46.38 / – | 5384 |
-| irqsync_sync2r_x1 | 76.20 | 240.6 / 213.9 | -7.8 / 18.8 | -12.5 / 21.9 | RESET_B: 375.8 / 317.0 / -316.4 | 36.40 / 106.88 | 5088 |
-| irqsync_sync2r_x2 | 78.02 | 241.6 / 227.4 | -8.6 / 18.8 | -12.5 / 21.9 | RESET_B: 393.5 / 317.0 / -316.4 | 36.75 / 108.99 | 5128 |
-| irqsync_sync2s_x1 | 79.83 | 240.9 / 213.7 | -9.4 / 20.3 | -14.1 / 21.9 | SET_B: 316.8 / 308.2 / -306.6 | 36.49 / 107.34 | 5089 |
-| irqsync_sync2s_x2 | 81.65 | 241.9 / 227.3 | -9.4 / 19.5 | -14.1 / 21.9 | SET_B: 333.5 / 308.2 / -306.6 | 38.39 / 112.55 | 5129 |
-| irqsync_sync3r_x1 | 107.05 | 277.4 / 232.0 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 414.4 / 401.7 / -401.5 | 47.55 / 162.96 | 5374 |
-| irqsync_sync3r_x1_dh | 137.89 | 282.2 / 238.9 | -26.6 / 9.4 | -3.1 / 40.6 | RESET_B: 431.6 / 417.8 / -416.4 | 62.45 / 176.54 | 5378 |
-| irqsync_sync3r_x2 | 108.86 | 278.3 / 245.4 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 432.6 / 401.7 / -401.5 | 56.09 / 165.06 | 5414 |
-| irqsync_sync3s_x1 | 112.49 | 278.0 / 232.0 | -25.0 / 12.5 | -6.2 / 39.1 | SET_B: 353.4 / 382.6 / -379.9 | 46.56 / 161.21 | 5375 |
-| irqsync_sync3s_x2 | 112.49 | 278.8 / 245.3 | -25.8 / 12.5 | -6.2 / 39.1 | SET_B: 369.7 / 382.6 / -379.9 | 54.24 / 177.90 | 5415 |
-| irqsync_togglesync | 123.38 | 460.0 / 410.9 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 609.0 / 403.1 / -401.5 | 56.32 / 187.05 | 5533 |
+| irqsync_dff_x1 | 38.10 | 182.4 / 161.7 | 25.0 / 46.9 | 28.1 / -25.0 | –: – / – / – | 19.47 / 41.55 | 319 |
+| irqsync_dff_x2 | 39.92 | 184.3 / 176.0 | 25.8 / 44.5 | 28.1 / -25.0 | –: – / – / – | 19.48 / 44.35 | 356 |
+| irqsync_redge | 114.31 | 381.1 / 345.9 | -25.0 / – | – / -4.7 | RESET_B: 596.3 / 403.1 / -401.5 | 48.12 / 168.68 | 996 |
+| irqsync_reqack_ack | 114.31 | 296.4 / 250.6 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 497.6 / 403.1 / -401.5 | 58.73 / 168.99 | 985 |
+| irqsync_reqack_ack | 114.31 | 381.4 / 352.1 | – / – | – / – | RESET_B: 596.8 / – / – | 58.73 / 168.99 | 996 |
+| irqsync_reqack_req | 107.05 | 281.6 / 236.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 476.0 / 401.7 / -399.8 | 47.91 / 126.01 | 890 |
+| irqsync_reqack_req | 107.05 | 279.0 / 232.1 | -21.9 / 20.3 | 79.7 / -3.1 | RESET_B: 475.8 / – / – | 46.57 / 78.09 | 864 |
+| irqsync_rstsync2_h | 79.83 | – / 214.6 | – / – | – / – | RST: 289.2 / 283.0 / -281.9 | 35.70 / – | 620 |
+| irqsync_rstsync2_l | 79.83 | 241.2 / – | – / – | – / – | RST_B: 422.7 / 363.6 / -363.3 | 35.22 / – | 698 |
+| irqsync_rstsync3_h | 112.49 | – / 232.9 | – / – | – / – | RST: 315.4 / 347.5 / -345.0 | 47.16 / – | 863 |
+| irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 476.2 / 450.0 / -447.9 | 46.38 / – | 945 |
+| irqsync_sync2r_x1 | 76.20 | 240.6 / 213.9 | -7.8 / 18.8 | 21.9 / -12.5 | RESET_B: 419.6 / 316.7 / -315.1 | 36.40 / 106.88 | 649 |
+| irqsync_sync2r_x2 | 78.02 | 241.6 / 227.4 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 438.6 / 316.7 / -315.1 | 36.75 / 108.99 | 693 |
+| irqsync_sync2s_x1 | 79.83 | 240.9 / 213.7 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 389.4 / 309.4 / -306.8 | 36.49 / 107.34 | 648 |
+| irqsync_sync2s_x2 | 81.65 | 241.9 / 227.3 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 405.7 / 309.4 / -306.8 | 38.39 / 112.55 | 683 |
+| irqsync_sync3r_x1 | 107.05 | 277.5 / 232.1 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 473.3 / 401.7 / -401.5 | 47.55 / 162.96 | 917 |
+| irqsync_sync3r_x1_dh | 137.89 | 282.3 / 239.0 | -26.6 / 9.4 | 40.6 / -3.1 | RESET_B: 489.9 / 417.8 / -416.4 | 62.45 / 176.54 | 917 |
+| irqsync_sync3r_x2 | 108.86 | 278.4 / 245.4 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 492.2 / 401.7 / -401.5 | 56.09 / 165.06 | 962 |
+| irqsync_sync3s_x1 | 112.49 | 278.1 / 232.1 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 444.5 / 382.6 / -379.9 | 46.56 / 161.21 | 917 |
+| irqsync_sync3s_x2 | 112.49 | 278.9 / 245.4 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 460.4 / 382.6 / -379.9 | 54.24 / 177.90 | 952 |
+| irqsync_togglesync | 123.38 | 460.0 / 411.0 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 672.0 / 403.1 / -401.5 | 56.32 / 187.05 | 1058 |
 
 Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 
@@ -125,7 +112,7 @@ Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 | clk→Q rise (ps) | 279.1 | 352.0 | 0.793 | – |
 | clk→Q fall (ps) | 246.2 | 332.5 | 0.741 | – |
 | setup, D rise / fall (ps) | 34.4 / 68.8 | 313.3 / 291.4 |  | – |
-| hold, D rise / fall (ps) | -31.3 / 43.8 | – |  | – |
+| hold, D rise / fall (ps) | 43.8 / -31.3 | – |  | – |
 | max toggle (GHz) | 1.802 | 1.356 | 1.329 | – |
 | max toggle, cycled rule (GHz) | 2.133 | 1.433 | 1.489 | – |
 | tau, worse of D rise/fall (ps) | 85.0 | 151.7 | 0.560 | – |
@@ -136,34 +123,34 @@ Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 | MTBF 3-stage | 10^3.6 y | 10^-6.3 y |  | – |
 | energy/clock, D static (fJ) | 15.57 | 19.69 | 0.791 | – |
 | energy/clock, D toggling (fJ) | 32.95 | 48.79 | 0.675 | – |
-| leakage (pW) | 1667 | 7233 | 0.230 | – |
-| CLK / D capacitance (fF) | 3.13 / 4.74 | 3.76 / 2.09 |  | – |
+| leakage (pW) | 1853 | 2595 | 0.714 | – |
+| CLK / D capacitance (fF) | 3.35 / 32.20 | 4.05 / 2.34 |  | – |
 
 Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 279.1 / 246.2 | 34.4 / 68.8 | -31.3 / 43.8 | –: – / – / – | 15.57 / 32.95 | 1667 |
-| irqsync_dff_x2 | 39.92 | 283.4 / 267.1 | 35.9 / 66.4 | -31.3 / 43.8 | –: – / – / – | 15.58 / 35.08 | 1863 |
-| irqsync_redge | 114.31 | 595.5 / 543.8 | -46.9 / – | -6.2 / – | RESET_B: 899.3 / 631.6 / -630.6 | 47.91 / 137.93 | 10888 |
-| irqsync_reqack_ack | 114.31 | 459.2 / 389.0 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 745.3 / 631.6 / -630.6 | 40.10 / 122.46 | 10890 |
-| irqsync_reqack_ack | 114.31 | 596.0 / 553.9 | – / – | – / – | RESET_B: 900.0 / – / – | 40.10 / 122.46 | 10890 |
-| irqsync_reqack_req | 107.05 | 436.9 / 367.8 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 710.8 / 628.7 / -627.2 | 36.60 / 95.37 | 8512 |
-| irqsync_reqack_req | 107.05 | 433.3 / 359.7 | -42.2 / 32.8 | -1.6 / 126.6 | RESET_B: 688.8 / – / – | 36.68 / 61.41 | 8370 |
-| irqsync_rstsync2_h | 79.83 | – / 332.8 | – / – | – / – | RST: 410.9 / 435.4 / -433.0 | 28.19 / – | 6898 |
-| irqsync_rstsync2_l | 79.83 | 375.3 / – | – / – | – / – | RST_B: 652.1 / 556.9 / -555.9 | 31.92 / – | 7524 |
-| irqsync_rstsync3_h | 112.49 | – / 361.4 | – / – | – / – | RST: 411.1 / 533.5 / -531.0 | 37.15 / – | 8254 |
-| irqsync_rstsync3_l | 110.68 | 431.2 / – | – / – | – / – | RST_B: 714.4 / 694.6 / -692.0 | 42.62 / – | 9090 |
-| irqsync_sync2r_x1 | 76.20 | 374.3 / 331.6 | -23.4 / 26.6 | -17.2 / 43.8 | RESET_B: 646.4 / 494.5 / -492.2 | 27.71 / 82.23 | 7231 |
-| irqsync_sync2r_x2 | 78.02 | 376.8 / 351.3 | -24.2 / 25.8 | -17.2 / 43.8 | RESET_B: 674.9 / 494.5 / -492.2 | 27.72 / 83.82 | 7429 |
-| irqsync_sync2s_x1 | 79.83 | 374.7 / 331.4 | -23.4 / 28.1 | -18.8 / 43.8 | SET_B: 557.9 / 480.5 / -478.5 | 29.60 / 86.14 | 7232 |
-| irqsync_sync2s_x2 | 81.65 | 377.3 / 351.1 | -24.2 / 28.1 | -18.8 / 43.8 | SET_B: 586.3 / 480.5 / -478.5 | 29.86 / 88.27 | 7430 |
-| irqsync_sync3r_x1 | 107.05 | 430.2 / 360.0 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 708.8 / 630.2 / -628.9 | 36.52 / 118.48 | 8655 |
-| irqsync_sync3r_x1_dh | 137.89 | 438.0 / 371.5 | -50.0 / 15.6 | -6.2 / 71.9 | RESET_B: 737.2 / 656.5 / -655.5 | 40.31 / 119.00 | 8660 |
-| irqsync_sync3r_x2 | 108.86 | 432.3 / 379.5 | -46.9 / 16.4 | -6.2 / 68.8 | RESET_B: 737.9 / 630.2 / -628.9 | 39.80 / 119.53 | 8853 |
-| irqsync_sync3s_x1 | 112.49 | 431.1 / 360.0 | -46.9 / 18.8 | -9.4 / 68.8 | SET_B: 615.7 / 597.9 / -597.4 | 44.07 / 133.64 | 8656 |
-| irqsync_sync3s_x2 | 112.49 | 433.1 / 379.4 | -47.7 / 18.8 | -9.4 / 68.8 | SET_B: 643.7 / 597.9 / -597.4 | 44.31 / 135.19 | 8854 |
-| irqsync_togglesync | 123.38 | 728.1 / 645.8 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 1022.3 / 631.6 / -630.6 | 36.65 / 125.34 | 9521 |
+| irqsync_dff_x1 | 38.10 | 279.1 / 246.2 | 34.4 / 68.8 | 43.8 / -31.3 | –: – / – / – | 15.57 / 32.95 | 1853 |
+| irqsync_dff_x2 | 39.92 | 283.4 / 267.1 | 35.9 / 66.4 | 43.8 / -31.3 | –: – / – / – | 15.58 / 35.08 | 2048 |
+| irqsync_redge | 114.31 | 599.9 / 548.2 | -46.9 / – | – / -6.2 | RESET_B: 988.5 / 631.6 / -630.6 | 47.91 / 137.93 | 5567 |
+| irqsync_reqack_ack | 114.31 | 463.6 / 390.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 828.6 / 631.6 / -630.6 | 40.10 / 122.46 | 5685 |
+| irqsync_reqack_ack | 114.31 | 600.5 / 558.3 | – / – | – / – | RESET_B: 989.2 / – / – | 40.10 / 122.46 | 5722 |
+| irqsync_reqack_req | 107.05 | 441.2 / 369.1 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 794.7 / 628.7 / -627.2 | 36.60 / 95.37 | 4889 |
+| irqsync_reqack_req | 107.05 | 436.9 / 361.4 | -42.2 / 32.8 | 126.6 / -1.6 | RESET_B: 790.0 / – / – | 36.68 / 61.41 | 4651 |
+| irqsync_rstsync2_h | 79.83 | – / 332.9 | – / – | – / – | RST: 519.5 / 435.4 / -433.0 | 28.19 / – | 3475 |
+| irqsync_rstsync2_l | 79.83 | 376.1 / – | – / – | – / – | RST_B: 709.2 / 556.9 / -555.9 | 31.92 / – | 3907 |
+| irqsync_rstsync3_h | 112.49 | – / 362.7 | – / – | – / – | RST: 560.3 / 533.5 / -531.0 | 37.15 / – | 4859 |
+| irqsync_rstsync3_l | 110.68 | 435.5 / – | – / – | – / – | RST_B: 795.3 / 694.6 / -692.0 | 42.62 / – | 5292 |
+| irqsync_sync2r_x1 | 76.20 | 375.1 / 331.7 | -23.4 / 26.6 | 43.8 / -17.2 | RESET_B: 704.6 / 493.9 / -492.8 | 27.71 / 82.23 | 3655 |
+| irqsync_sync2r_x2 | 78.02 | 377.6 / 351.4 | -24.2 / 25.8 | 43.8 / -17.2 | RESET_B: 735.8 / 493.9 / -492.8 | 27.72 / 83.82 | 3893 |
+| irqsync_sync2s_x1 | 79.83 | 375.5 / 331.5 | -23.4 / 28.1 | 43.8 / -18.8 | SET_B: 675.4 / 480.8 / -479.5 | 29.60 / 86.14 | 3783 |
+| irqsync_sync2s_x2 | 81.65 | 378.1 / 351.2 | -24.2 / 28.1 | 43.8 / -18.8 | SET_B: 704.2 / 480.8 / -479.5 | 29.86 / 88.27 | 3941 |
+| irqsync_sync3r_x1 | 107.05 | 434.5 / 361.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 790.8 / 630.2 / -628.9 | 36.52 / 118.48 | 5127 |
+| irqsync_sync3r_x1_dh | 137.89 | 443.4 / 373.4 | -50.0 / 15.6 | 71.9 / -6.2 | RESET_B: 819.0 / 656.5 / -655.5 | 40.31 / 119.00 | 5128 |
+| irqsync_sync3r_x2 | 108.86 | 436.7 / 380.8 | -46.9 / 16.4 | 68.8 / -6.2 | RESET_B: 822.2 / 630.2 / -628.9 | 39.80 / 119.53 | 5365 |
+| irqsync_sync3s_x1 | 112.49 | 435.4 / 361.4 | -46.9 / 18.8 | 68.8 / -9.4 | SET_B: 762.4 / 597.9 / -597.4 | 44.07 / 133.64 | 5331 |
+| irqsync_sync3s_x2 | 112.49 | 437.5 / 380.8 | -47.7 / 18.8 | 68.8 / -9.4 | SET_B: 791.0 / 597.9 / -597.4 | 44.31 / 135.19 | 5489 |
+| irqsync_togglesync | 123.38 | 732.5 / 650.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 1112.2 / 631.6 / -630.6 | 36.65 / 125.34 | 5892 |
 
 Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 
@@ -180,10 +167,10 @@ Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
 | area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 126.3 | 156.8 | 0.805 | – |
+| clk→Q rise (ps) | 126.3 | 156.8 | 0.806 | – |
 | clk→Q fall (ps) | 110.9 | 150.1 | 0.739 | – |
-| setup, D rise / fall (ps) | 19.5 / 35.9 | 122.7 / 107.0 |  | – |
-| hold, D rise / fall (ps) | -21.9 / 18.8 | – |  | – |
+| setup, D rise / fall (ps) | 20.3 / 35.9 | 122.7 / 107.0 |  | – |
+| hold, D rise / fall (ps) | 18.8 / -21.9 | – |  | – |
 | max toggle (GHz) | 4.006 | 3.052 | 1.313 | – |
 | max toggle, cycled rule (GHz) | 5.089 | 3.578 | 1.422 | – |
 | tau, worse of D rise/fall (ps) | 22.4 | 44.0 | 0.509 | – |
@@ -194,34 +181,34 @@ Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 | MTBF 3-stage | 10^58.4 y | 10^20.4 y |  | – |
 | energy/clock, D static (fJ) | 23.73 | 30.12 | 0.788 | – |
 | energy/clock, D toggling (fJ) | 52.00 | 75.82 | 0.686 | – |
-| leakage (pW) | 447 | 5454 | 0.082 | – |
-| CLK / D capacitance (fF) | 3.60 / 9.99 | 4.38 / 2.35 |  | – |
+| leakage (pW) | 528 | 924 | 0.571 | – |
+| CLK / D capacitance (fF) | 3.68 / 51.45 | 4.47 / 2.53 |  | – |
 
 Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 126.3 / 110.9 | 19.5 / 35.9 | -21.9 / 18.8 | –: – / – / – | 23.73 / 52.00 | 447 |
-| irqsync_dff_x2 | 39.92 | 127.6 / 119.6 | 20.3 / 34.4 | -21.9 / 18.8 | –: – / – / – | 23.75 / 55.97 | 517 |
-| irqsync_redge | 114.31 | 258.0 / 236.2 | -15.6 / – | -3.1 / – | RESET_B: 350.4 / 269.8 / -267.0 | 60.20 / 215.08 | 5983 |
-| irqsync_reqack_ack | 114.31 | 203.8 / 172.4 | -15.6 / 7.8 | -3.1 / 25.0 | RESET_B: 288.6 / 269.8 / -267.0 | 68.58 / 231.83 | 5983 |
-| irqsync_reqack_ack | 114.31 | 258.2 / 240.3 | – / – | – / – | RESET_B: 350.7 / – / – | 68.58 / 231.83 | 5983 |
-| irqsync_reqack_req | 107.05 | 193.3 / 162.6 | -15.6 / 9.4 | -3.1 / 25.0 | RESET_B: 273.6 / 268.4 / -267.0 | 59.73 / 163.54 | 5889 |
-| irqsync_reqack_req | 107.05 | 191.4 / 160.6 | -14.1 / 14.1 | -1.6 / 54.7 | RESET_B: 267.4 / – / – | 61.42 / 101.80 | 5890 |
-| irqsync_rstsync2_h | 79.83 | – / 147.9 | – / – | – / – | RST: 150.7 / 190.7 / -189.0 | 47.72 / – | 5508 |
-| irqsync_rstsync2_l | 79.83 | 167.1 / – | – / – | – / – | RST_B: 249.6 / 246.4 / -245.4 | 47.41 / – | 5471 |
-| irqsync_rstsync3_h | 112.49 | – / 160.2 | – / – | – / – | RST: 150.9 / 233.2 / -232.1 | 77.97 / – | 5998 |
-| irqsync_rstsync3_l | 110.68 | 191.1 / – | – / – | – / – | RST_B: 274.3 / 303.5 / -301.9 | 77.96 / – | 5953 |
-| irqsync_sync2r_x1 | 76.20 | 166.7 / 147.4 | -4.7 / 14.1 | -10.9 / 14.1 | RESET_B: 247.3 / 213.3 / -210.9 | 47.14 / 139.00 | 5403 |
-| irqsync_sync2r_x2 | 78.02 | 167.4 / 156.0 | -4.7 / 14.1 | -10.9 / 14.1 | RESET_B: 259.4 / 213.3 / -210.9 | 48.15 / 143.01 | 5475 |
-| irqsync_sync2s_x1 | 79.83 | 166.9 / 147.4 | -4.7 / 15.6 | -10.9 / 14.1 | SET_B: 210.1 / 209.8 / -207.0 | 45.60 / 139.53 | 5404 |
-| irqsync_sync2s_x2 | 81.65 | 167.6 / 155.9 | -4.7 / 14.8 | -10.9 / 14.1 | SET_B: 222.5 / 209.8 / -207.0 | 46.09 / 143.54 | 5476 |
-| irqsync_sync3r_x1 | 107.05 | 190.7 / 159.7 | -15.6 / 9.4 | -3.1 / 25.0 | RESET_B: 272.2 / 268.4 / -267.0 | 67.38 / 223.49 | 5887 |
-| irqsync_sync3r_x1_dh | 137.89 | 193.5 / 163.7 | -17.2 / 7.8 | -3.1 / 26.6 | RESET_B: 282.9 / 277.1 / -275.3 | 68.98 / 206.59 | 5889 |
-| irqsync_sync3r_x2 | 108.86 | 191.3 / 168.2 | -15.6 / 8.6 | -3.1 / 25.0 | RESET_B: 284.5 / 268.4 / -267.0 | 67.91 / 226.59 | 5959 |
-| irqsync_sync3s_x1 | 112.49 | 191.0 / 159.7 | -15.6 / 9.4 | -4.7 / 25.0 | SET_B: 233.4 / 256.6 / -255.4 | 59.75 / 208.69 | 5888 |
-| irqsync_sync3s_x2 | 112.49 | 191.6 / 168.2 | -16.4 / 9.4 | -4.7 / 25.0 | SET_B: 245.6 / 256.6 / -255.4 | 70.45 / 231.98 | 5960 |
-| irqsync_togglesync | 123.38 | 309.6 / 277.2 | -15.6 / 7.8 | -3.1 / 25.0 | RESET_B: 397.2 / 269.8 / -267.0 | 58.22 / 216.04 | 6133 |
+| irqsync_dff_x1 | 38.10 | 126.3 / 110.9 | 20.3 / 35.9 | 18.8 / -21.9 | –: – / – / – | 23.73 / 52.00 | 528 |
+| irqsync_dff_x2 | 39.92 | 127.6 / 119.6 | 20.3 / 34.4 | 18.8 / -21.9 | –: – / – / – | 23.75 / 55.97 | 596 |
+| irqsync_redge | 114.31 | 257.9 / 236.3 | -15.6 / – | – / -3.1 | RESET_B: 394.9 / 269.8 / -267.0 | 60.20 / 215.08 | 1779 |
+| irqsync_reqack_ack | 114.31 | 203.8 / 172.4 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 331.3 / 269.8 / -267.0 | 68.58 / 231.83 | 1759 |
+| irqsync_reqack_ack | 114.31 | 258.2 / 240.3 | – / – | – / – | RESET_B: 395.2 / – / – | 68.58 / 231.83 | 1779 |
+| irqsync_reqack_req | 107.05 | 193.4 / 162.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 316.4 / 268.4 / -267.0 | 59.73 / 163.54 | 1627 |
+| irqsync_reqack_req | 107.05 | 191.4 / 160.6 | -14.1 / 14.1 | 54.7 / -1.6 | RESET_B: 316.8 / – / – | 61.42 / 101.80 | 1609 |
+| irqsync_rstsync2_h | 79.83 | – / 147.9 | – / – | – / – | RST: 199.1 / 190.7 / -189.0 | 47.72 / – | 1119 |
+| irqsync_rstsync2_l | 79.83 | 167.1 / – | – / – | – / – | RST_B: 281.2 / 246.4 / -245.4 | 47.41 / – | 1257 |
+| irqsync_rstsync3_h | 112.49 | – / 160.2 | – / – | – / – | RST: 217.6 / 233.2 / -232.1 | 77.97 / – | 1586 |
+| irqsync_rstsync3_l | 110.68 | 191.1 / – | – / – | – / – | RST_B: 316.1 / 303.5 / -301.9 | 77.96 / – | 1748 |
+| irqsync_sync2r_x1 | 76.20 | 166.7 / 147.4 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 279.3 / 212.7 / -212.2 | 47.14 / 139.00 | 1145 |
+| irqsync_sync2r_x2 | 78.02 | 167.4 / 156.0 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 292.2 / 212.7 / -212.2 | 48.15 / 143.01 | 1225 |
+| irqsync_sync2s_x1 | 79.83 | 166.9 / 147.4 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 261.7 / 208.3 / -207.2 | 45.60 / 139.53 | 1142 |
+| irqsync_sync2s_x2 | 81.65 | 167.6 / 155.9 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 273.8 / 208.3 / -207.2 | 46.09 / 143.54 | 1206 |
+| irqsync_sync3r_x1 | 107.05 | 190.7 / 159.7 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 314.3 / 268.4 / -267.0 | 67.38 / 223.49 | 1645 |
+| irqsync_sync3r_x1_dh | 137.89 | 193.5 / 163.7 | -17.2 / 7.8 | 26.6 / -3.1 | RESET_B: 324.4 / 277.1 / -275.3 | 68.98 / 206.59 | 1645 |
+| irqsync_sync3r_x2 | 108.86 | 191.3 / 168.2 | -15.6 / 8.6 | 25.0 / -3.1 | RESET_B: 327.3 / 268.4 / -267.0 | 67.91 / 226.59 | 1725 |
+| irqsync_sync3s_x1 | 112.49 | 191.1 / 159.7 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 298.1 / 256.6 / -255.4 | 59.75 / 208.69 | 1646 |
+| irqsync_sync3s_x2 | 112.49 | 191.6 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 310.2 / 256.6 / -255.4 | 70.45 / 231.98 | 1710 |
+| irqsync_togglesync | 123.38 | 309.6 / 277.2 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.0 / 269.8 / -267.0 | 58.22 / 216.04 | 1868 |
 
 Check of the x2 constraints taken from x1 at fast (setup at 50 ps slews):
 

@@ -30,25 +30,27 @@ From `irqsync_dff_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1p
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00338351 | - |
-| D | input | 0.00611826 | - |
+| CLK | input | 0.00349307 | - |
+| D | input | 0.0424038 | - |
 | Q | output | - | IQ1 |
 
-Leakage (cell_leakage_power): 312.991.
+Leakage (cell_leakage_power): 355.609.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.00762454 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0118565 |
+|  -> CLK | internal_power when !((D)^(IQ1)) | rise_power | - | 0.02, 0.1, 0.4 | 0.00778592, 0.00739496, 0.00784148 |
+|  -> CLK | internal_power when !((D)^(IQ1)) | fall_power | - | 0.02, 0.1, 0.4 | 0.0120106, 0.011828, 0.01231 |
+|  -> CLK | internal_power when !(!((D)^(IQ1))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!((D)^(IQ1))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0120106, 0.011828, 0.01231 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.025, -0.0375 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.046875, 0.009375 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, 0.0078125 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.028125, 0.0859375 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.15377, 0.1703, 0.21229 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03224, 0.04479, 0.08598 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.14389, 0.16216, 0.20608 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.028125, 0.0859375 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.025, 0.0078125 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.153773, 0.170303, 0.212293 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03223, 0.0448, 0.08597 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.143883, 0.162163, 0.206073 |
 | CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03699, 0.04925, 0.08451 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0198398, 0.0198934, 0.0200821 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0198398, 0.0198934, 0.020082 |
 | CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0194446, 0.0195406, 0.0198817 |
 
 ## Metastability (tau, MTBF)
@@ -59,24 +61,24 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 39.92 | 176.8 / 162.4 | 26.6 / 46.9 | -23.4 / 31.3 | –: – / – / – | 20.18 / 45.68 | 319 |
+| irqsync_dff_x2 | 39.92 | 184.3 / 176.0 | 25.8 / 44.5 | 28.1 / -25.0 | –: – / – / – | 19.48 / 44.35 | 356 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 26.6 / 46.9 | 26.6 / 48.4 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 25.8 / 44.5 | 25.0 / 46.9 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 39.92 | 270.1 / 245.9 | 38.3 / 71.1 | -29.7 / 48.4 | –: – / – / – | 16.12 / 36.15 | 1889 |
+| irqsync_dff_x2 | 39.92 | 283.4 / 267.1 | 35.9 / 66.4 | 43.8 / -31.3 | –: – / – / – | 15.58 / 35.08 | 2048 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 38.3 / 71.1 | 37.5 / 71.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 35.9 / 66.4 | 34.4 / 68.8 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 39.92 | 122.8 / 111.1 | 21.1 / 35.9 | -20.3 / 21.9 | –: – / – / – | 24.64 / 57.48 | 541 |
+| irqsync_dff_x2 | 39.92 | 127.6 / 119.6 | 20.3 / 34.4 | 18.8 / -21.9 | –: – / – / – | 23.75 / 55.97 | 596 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 21.1 / 35.9 | 20.3 / 37.5 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 20.3 / 34.4 | 20.3 / 35.9 |

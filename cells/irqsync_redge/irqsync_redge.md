@@ -32,45 +32,47 @@ From `irqsync_redge__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00264799 | - |
-| D | input | 0.0044776 | - |
-| RESET_B | input | 0.00204616 | - |
+| CLK | input | 0.00293291 | - |
+| D | input | 0.0429371 | - |
+| RESET_B | input | 0.00226797 | - |
 | P | output | - | (IQ2&!IQ3) |
 
-Leakage (cell_leakage_power): 5446.81.
+Leakage (cell_leakage_power): 996.29.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0212069 |
-|  -> CLK | internal_power | fall_power | - | - | 0.025305 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209457, 0.0208926, 0.0208987 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256022, 0.0255613, 0.0255459 |
+|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256022, 0.0255613, 0.0255459 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.403125 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.34354, 0.36665, 0.448 |
-| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03033, 0.05801, 0.16977 |
-| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.30682, 0.33147, 0.41665 |
-| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03988, 0.06851, 0.18083 |
-| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.53382, 0.5595, 0.64475 |
-| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03052, 0.05794, 0.16985 |
-| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0420949, 0.0422122, 0.0422802 |
-| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0353324, 0.0354169, 0.0355186 |
-| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.122352, 0.122614, 0.123348 |
+| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.343733, 0.366833, 0.448133 |
+| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0304, 0.058, 0.1697 |
+| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.306967, 0.331667, 0.416767 |
+| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0399, 0.0685, 0.1808 |
+| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.59631, 0.62199, 0.70727 |
+| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03052, 0.05804, 0.16985 |
+| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0421126, 0.0422298, 0.0422982 |
+| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0353465, 0.0354308, 0.0355212 |
+| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.193741, 0.194003, 0.19427 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 381.0 / 345.8 | -25.0 / – | -4.7 / – | RESET_B: 533.8 / 403.1 / -401.5 | 48.12 / 168.68 | 5447 |
+| irqsync_redge | 114.31 | 381.1 / 345.9 | -25.0 / – | – / -4.7 | RESET_B: 596.3 / 403.1 / -401.5 | 48.12 / 168.68 | 996 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 595.5 / 543.8 | -46.9 / – | -6.2 / – | RESET_B: 899.3 / 631.6 / -630.6 | 47.91 / 137.93 | 10888 |
+| irqsync_redge | 114.31 | 599.9 / 548.2 | -46.9 / – | – / -6.2 | RESET_B: 988.5 / 631.6 / -630.6 | 47.91 / 137.93 | 5567 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 258.0 / 236.2 | -15.6 / – | -3.1 / – | RESET_B: 350.4 / 269.8 / -267.0 | 60.20 / 215.08 | 5983 |
+| irqsync_redge | 114.31 | 257.9 / 236.3 | -15.6 / – | – / -3.1 | RESET_B: 394.9 / 269.8 / -267.0 | 60.20 / 215.08 | 1779 |

@@ -30,59 +30,62 @@ From `irqsync_reqack_ack__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00264864 | - |
-| REQ | input | 0.00447676 | - |
-| RESET_B | input | 0.00204683 | - |
+| CLK | input | 0.00293291 | - |
+| REQ | input | 0.0429361 | - |
+| RESET_B | input | 0.00226865 | - |
 | ACK | output | - | IQ3 |
 | VALID | output | - | (IQ2&!IQ3) |
 
-Leakage (cell_leakage_power): 7489.97.
+Leakage (cell_leakage_power): 984.632.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0288645 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0253434 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209502, 0.0208972, 0.0209033 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256055, 0.0255646, 0.0255492 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256055, 0.0255646, 0.0255492 |
 | CLK -> REQ | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
 | CLK -> REQ | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> REQ | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> REQ | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> REQ | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> REQ | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.403125 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> ACK | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.25999, 0.28202, 0.34954 |
-| CLK -> ACK | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.05194, 0.07364, 0.15799 |
-| CLK -> ACK | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.21396, 0.23622, 0.29851 |
-| CLK -> ACK | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.05258, 0.07074, 0.13272 |
-| RESET_B -> ACK | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.43807, 0.46162, 0.52601 |
-| RESET_B -> ACK | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0588, 0.07619, 0.1354 |
-| CLK -> ACK | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0357319, 0.0357312, 0.0358046 |
-| CLK -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0339961, 0.0340975, 0.0342276 |
-| RESET_B -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.173479, 0.172922, 0.173174 |
-| CLK -> VALID | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.34393, 0.367, 0.44836 |
-| CLK -> VALID | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03092, 0.05852, 0.17027 |
-| CLK -> VALID | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.31287, 0.33766, 0.42298 |
-| CLK -> VALID | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.04079, 0.06941, 0.18147 |
-| RESET_B -> VALID | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.53427, 0.55987, 0.6451 |
-| RESET_B -> VALID | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03083, 0.05834, 0.17032 |
-| CLK -> VALID | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0421873, 0.0423032, 0.04237 |
-| CLK -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0357726, 0.0358648, 0.0359791 |
-| RESET_B -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.122358, 0.122616, 0.123358 |
+| CLK -> ACK | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.260167, 0.282167, 0.349667 |
+| CLK -> ACK | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0519, 0.0736, 0.158 |
+| CLK -> ACK | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.214067, 0.236367, 0.298667 |
+| CLK -> ACK | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0527, 0.0708, 0.1328 |
+| RESET_B -> ACK | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.49758, 0.52128, 0.58559 |
+| RESET_B -> ACK | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.05951, 0.07647, 0.13563 |
+| CLK -> ACK | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0357461, 0.0357455, 0.0358187 |
+| CLK -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0340261, 0.034128, 0.0342593 |
+| RESET_B -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.217084, 0.216662, 0.216848 |
+| CLK -> VALID | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.344133, 0.367133, 0.448533 |
+| CLK -> VALID | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.031, 0.0585, 0.1703 |
+| CLK -> VALID | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.313067, 0.337767, 0.423167 |
+| CLK -> VALID | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0408, 0.0694, 0.1815 |
+| RESET_B -> VALID | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.59675, 0.62236, 0.70762 |
+| RESET_B -> VALID | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03083, 0.05854, 0.17032 |
+| CLK -> VALID | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0422051, 0.042321, 0.042388 |
+| CLK -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0357868, 0.0358788, 0.0359819 |
+| RESET_B -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.193748, 0.194006, 0.194273 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 25.5 ps (`build/char/irqsync_dff_x1__fast.json`), 89.3 ps (`build/char/irqsync_dff_x1__slow.json`), 46.4 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 296.3 / 250.5 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 438.1 / 403.1 / -401.5 | 58.73 / 168.99 | 7490 |
-| irqsync_reqack_ack | 114.31 | 381.3 / 352.0 | – / – | – / – | RESET_B: 534.3 / – / – | 58.73 / 168.99 | 7490 |
+| irqsync_reqack_ack | 114.31 | 296.4 / 250.6 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 497.6 / 403.1 / -401.5 | 58.73 / 168.99 | 985 |
+| irqsync_reqack_ack | 114.31 | 381.4 / 352.1 | – / – | – / – | RESET_B: 596.8 / – / – | 58.73 / 168.99 | 996 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 459.2 / 389.0 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 745.3 / 631.6 / -630.6 | 40.10 / 122.46 | 10890 |
-| irqsync_reqack_ack | 114.31 | 596.0 / 553.9 | – / – | – / – | RESET_B: 900.0 / – / – | 40.10 / 122.46 | 10890 |
+| irqsync_reqack_ack | 114.31 | 463.6 / 390.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 828.6 / 631.6 / -630.6 | 40.10 / 122.46 | 5685 |
+| irqsync_reqack_ack | 114.31 | 600.5 / 558.3 | – / – | – / – | RESET_B: 989.2 / – / – | 40.10 / 122.46 | 5722 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 258.2 / 240.3 | – / – | – / – | RESET_B: 350.7 / – / – | 68.58 / 231.83 | 5983 |
+| irqsync_reqack_ack | 114.31 | 203.8 / 172.4 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 331.3 / 269.8 / -267.0 | 68.58 / 231.83 | 1759 |
+| irqsync_reqack_ack | 114.31 | 258.2 / 240.3 | – / – | – / – | RESET_B: 395.2 / – / – | 68.58 / 231.83 | 1779 |

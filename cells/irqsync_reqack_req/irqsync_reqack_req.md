@@ -31,60 +31,67 @@ From `irqsync_reqack_req__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00265124 | - |
-| ACK | input | 0.00450693 | - |
-| SEND | input | 0.00449057 | - |
-| RESET_B | input | 0.00205647 | - |
+| CLK | input | 0.00294261 | - |
+| ACK | input | 0.0429782 | - |
+| SEND | input | 0.0429269 | - |
+| RESET_B | input | 0.00228463 | - |
 | ACK_S | output | - | IQ2 |
 | REQ | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5378.45.
+Leakage (cell_leakage_power): 890.474.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0211976 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0252725 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209606, 0.0209004, 0.0209082 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255188, 0.0255097, 0.0254947 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255188, 0.0255097, 0.0254947 |
 | CLK -> ACK | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
 | CLK -> ACK | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> ACK | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> ACK | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> ACK | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> ACK | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
 | CLK -> SEND | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.021875, -0.125 |
 | CLK -> SEND | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0203125, -0.0625 |
-| CLK -> SEND | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.003125, 0.0828125 |
-| CLK -> SEND | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0796875, 0.171875 |
+| CLK -> SEND | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0796875, 0.171875 |
+| CLK -> SEND | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.003125, 0.0828125 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.40166 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.399805 |
-| CLK -> ACK_S | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.24117, 0.26719, 0.33726 |
-| CLK -> ACK_S | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03563, 0.05797, 0.13926 |
-| CLK -> ACK_S | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19624, 0.2225, 0.28791 |
-| CLK -> ACK_S | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0344, 0.0552, 0.11887 |
-| RESET_B -> ACK_S | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.41615, 0.44386, 0.51068 |
-| RESET_B -> ACK_S | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0384, 0.05853, 0.12059 |
-| CLK -> ACK_S | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0319622, 0.0320075, 0.0321206 |
-| CLK -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0308971, 0.0310123, 0.0311858 |
-| RESET_B -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.113327, 0.113369, 0.113535 |
-| CLK -> REQ | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.23856, 0.26484, 0.33472 |
-| CLK -> REQ | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03408, 0.05638, 0.13743 |
-| CLK -> REQ | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.1917, 0.21796, 0.28288 |
-| CLK -> REQ | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03245, 0.0534, 0.11705 |
-| RESET_B -> REQ | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.40383, 0.43162, 0.49811 |
-| RESET_B -> REQ | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03583, 0.0567, 0.11874 |
-| CLK -> REQ | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0319585, 0.0320052, 0.0321211 |
-| CLK -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0304174, 0.030546, 0.0307273 |
-| RESET_B -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0600818, 0.060147, 0.0603308 |
+| CLK -> ACK_S | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.24133, 0.26734, 0.33742 |
+| CLK -> ACK_S | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03562, 0.05795, 0.13927 |
+| CLK -> ACK_S | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19636, 0.22261, 0.28802 |
+| CLK -> ACK_S | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03439, 0.05519, 0.11887 |
+| RESET_B -> ACK_S | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47605, 0.50387, 0.57071 |
+| RESET_B -> ACK_S | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03864, 0.05878, 0.12071 |
+| CLK -> ACK_S | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0319801, 0.0320254, 0.0321385 |
+| CLK -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0309169, 0.0310319, 0.0312053 |
+| RESET_B -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.14807, 0.148111, 0.14826 |
+| CLK -> REQ | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.238523, 0.264803, 0.334693 |
+| CLK -> REQ | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03407, 0.05638, 0.13744 |
+| CLK -> REQ | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.191663, 0.217913, 0.282843 |
+| CLK -> REQ | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03246, 0.05339, 0.11705 |
+| RESET_B -> REQ | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47584, 0.50368, 0.57023 |
+| RESET_B -> REQ | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03608, 0.05676, 0.11875 |
+| CLK -> REQ | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0319572, 0.032004, 0.0321198 |
+| CLK -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0304164, 0.0305452, 0.0307265 |
+| RESET_B -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0855199, 0.085566, 0.0857244 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 25.5 ps (`build/char/irqsync_dff_x1__fast.json`), 89.3 ps (`build/char/irqsync_dff_x1__slow.json`), 46.4 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_req | 107.05 | 281.5 / 236.8 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 416.1 / 401.7 / -399.8 | 47.91 / 126.01 | 5378 |
-| irqsync_reqack_req | 107.05 | 279.0 / 232.1 | -21.9 / 20.3 | -3.1 / 79.7 | RESET_B: 403.8 / – / – | 46.57 / 78.09 | 5382 |
+| irqsync_reqack_req | 107.05 | 281.6 / 236.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 476.0 / 401.7 / -399.8 | 47.91 / 126.01 | 890 |
+| irqsync_reqack_req | 107.05 | 279.0 / 232.1 | -21.9 / 20.3 | 79.7 / -3.1 | RESET_B: 475.8 / – / – | 46.57 / 78.09 | 864 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_req | 107.05 | 436.9 / 367.8 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 710.8 / 628.7 / -627.2 | 36.60 / 95.37 | 8512 |
-| irqsync_reqack_req | 107.05 | 433.3 / 359.7 | -42.2 / 32.8 | -1.6 / 126.6 | RESET_B: 688.8 / – / – | 36.68 / 61.41 | 8370 |
+| irqsync_reqack_req | 107.05 | 441.2 / 369.1 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 794.7 / 628.7 / -627.2 | 36.60 / 95.37 | 4889 |
+| irqsync_reqack_req | 107.05 | 436.9 / 361.4 | -42.2 / 32.8 | 126.6 / -1.6 | RESET_B: 790.0 / – / – | 36.68 / 61.41 | 4651 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_reqack_req | 107.05 | 193.4 / 162.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 316.4 / 268.4 / -267.0 | 59.73 / 163.54 | 1627 |
+| irqsync_reqack_req | 107.05 | 191.4 / 160.6 | -14.1 / 14.1 | 54.7 / -1.6 | RESET_B: 316.8 / – / – | 61.42 / 101.80 | 1609 |

@@ -31,39 +31,41 @@ From `irqsync_rstsync2_h__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.0026791 | - |
-| RST | input | 0.00751865 | - |
+| CLK | input | 0.00292892 | - |
+| RST | input | 0.00871533 | - |
 | RST_SYNC | output | - | IQ2 |
 
-Leakage (cell_leakage_power): 5137.14.
+Leakage (cell_leakage_power): 620.213.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.015318 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0203796 |
+|  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0153457, 0.0152826, 0.0153641 |
+|  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0203662, 0.0203548, 0.0203656 |
+|  -> CLK | internal_power when !(RST|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(RST|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0203662, 0.0203548, 0.0203656 |
 | CLK -> RST | recovery_rising | fall_constraint | 0.05 | 0.05 | 0.283008 |
 | CLK -> RST | removal_rising | fall_constraint | 0.05 | 0.05 | -0.281934 |
-| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17333, 0.2004, 0.26647 |
-| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03291, 0.05449, 0.11819 |
-| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.22297, 0.24941, 0.31711 |
+| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.173397, 0.200467, 0.266507 |
+| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03282, 0.05463, 0.1183 |
+| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.28925, 0.31532, 0.38295 |
 | RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03873, 0.05711, 0.1354 |
-| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0248574, 0.0250042, 0.0251795 |
-| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0853288, 0.0852697, 0.0852995 |
+| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0249416, 0.0250598, 0.0252332 |
+| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.127752, 0.127709, 0.127747 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 214.6 | – / – | – / – | RST: 223.0 / 283.0 / -281.9 | 35.70 / – | 5137 |
+| irqsync_rstsync2_h | 79.83 | – / 214.6 | – / – | – / – | RST: 289.2 / 283.0 / -281.9 | 35.70 / – | 620 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 332.8 | – / – | – / – | RST: 410.9 / 435.4 / -433.0 | 28.19 / – | 6898 |
+| irqsync_rstsync2_h | 79.83 | – / 332.9 | – / – | – / – | RST: 519.5 / 435.4 / -433.0 | 28.19 / – | 3475 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 147.9 | – / – | – / – | RST: 150.7 / 190.7 / -189.0 | 47.72 / – | 5508 |
+| irqsync_rstsync2_h | 79.83 | – / 147.9 | – / – | – / – | RST: 199.1 / 190.7 / -189.0 | 47.72 / – | 1119 |

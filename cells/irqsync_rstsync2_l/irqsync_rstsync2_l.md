@@ -31,35 +31,41 @@ From `irqsync_rstsync2_l__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00269093 | - |
-| RST_B | input | 0.00212344 | - |
+| CLK | input | 0.00293436 | - |
+| RST_B | input | 0.00227015 | - |
 | RST_SYNC_B | output | - | IQ2 |
 
-Leakage (cell_leakage_power): 5102.45.
+Leakage (cell_leakage_power): 698.033.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0151937 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0200273 |
+|  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0151876, 0.0151532, 0.0152124 |
+|  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0200465, 0.0200179, 0.0200299 |
+|  -> CLK | internal_power when !(!RST_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RST_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0200465, 0.0200179, 0.0200299 |
 | CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.363574 |
 | CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.363281 |
-| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20098, 0.22692, 0.29675 |
+| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.201057, 0.226987, 0.296817 |
 | CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03298, 0.05549, 0.13737 |
-| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.37928, 0.40723, 0.47382 |
-| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03647, 0.05718, 0.119 |
-| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0255367, 0.0256109, 0.0257639 |
-| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.106728, 0.106781, 0.106952 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.42273, 0.45069, 0.51728 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03647, 0.05718, 0.11917 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0255847, 0.025644, 0.0257666 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.136453, 0.136506, 0.136669 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 241.2 / – | – / – | – / – | RST_B: 379.3 / 364.5 / -363.3 | 35.22 / – | 5102 |
+| irqsync_rstsync2_l | 79.83 | 241.2 / – | – / – | – / – | RST_B: 422.7 / 363.6 / -363.3 | 35.22 / – | 698 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 167.1 / – | – / – | – / – | RST_B: 249.6 / 246.7 / -244.1 | 47.41 / – | 5471 |
+| irqsync_rstsync2_l | 79.83 | 376.1 / – | – / – | – / – | RST_B: 709.2 / 556.9 / -555.9 | 31.92 / – | 3907 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_rstsync2_l | 79.83 | 167.1 / – | – / – | – / – | RST_B: 281.2 / 246.4 / -245.4 | 47.41 / – | 1257 |

@@ -31,39 +31,41 @@ From `irqsync_rstsync3_h__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00267872 | - |
-| RST | input | 0.010263 | - |
+| CLK | input | 0.00296715 | - |
+| RST | input | 0.0117903 | - |
 | RST_SYNC | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5439.7.
+Leakage (cell_leakage_power): 862.847.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0213089 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0258475 |
+|  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.021078, 0.0210134, 0.0210199 |
+|  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0261122, 0.0260828, 0.026067 |
+|  -> CLK | internal_power when !(RST|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(RST|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0261122, 0.0260828, 0.026067 |
 | CLK -> RST | recovery_rising | fall_constraint | 0.05 | 0.05 | 0.347461 |
 | CLK -> RST | removal_rising | fall_constraint | 0.05 | 0.05 | -0.34502 |
-| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19233, 0.21864, 0.28373 |
-| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03233, 0.0535, 0.11731 |
-| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.22321, 0.24963, 0.31725 |
-| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03859, 0.05707, 0.1354 |
-| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305305, 0.0306572, 0.0308383 |
-| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.131054, 0.130996, 0.131024 |
+| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19238, 0.21868, 0.28378 |
+| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03237, 0.05349, 0.1173 |
+| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.31544, 0.34144, 0.40882 |
+| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0386, 0.05708, 0.1354 |
+| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305855, 0.0307123, 0.0308934 |
+| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.207872, 0.20784, 0.207877 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 232.8 | – / – | – / – | RST: 223.2 / 347.5 / -345.0 | 47.16 / – | 5440 |
+| irqsync_rstsync3_h | 112.49 | – / 232.9 | – / – | – / – | RST: 315.4 / 347.5 / -345.0 | 47.16 / – | 863 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 361.4 | – / – | – / – | RST: 411.1 / 533.5 / -531.0 | 37.15 / – | 8254 |
+| irqsync_rstsync3_h | 112.49 | – / 362.7 | – / – | – / – | RST: 560.3 / 533.5 / -531.0 | 37.15 / – | 4859 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 160.2 | – / – | – / – | RST: 150.9 / 233.2 / -232.1 | 77.97 / – | 5998 |
+| irqsync_rstsync3_h | 112.49 | – / 160.2 | – / – | – / – | RST: 217.6 / 233.2 / -232.1 | 77.97 / – | 1586 |

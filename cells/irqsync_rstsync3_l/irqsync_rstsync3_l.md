@@ -31,39 +31,41 @@ From `irqsync_rstsync3_l__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00264861 | - |
-| RST_B | input | 0.00203821 | - |
+| CLK | input | 0.00293749 | - |
+| RST_B | input | 0.00226704 | - |
 | RST_SYNC_B | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5384.36.
+Leakage (cell_leakage_power): 945.426.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0210313 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0253525 |
+|  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.02076, 0.0207194, 0.0207197 |
+|  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256577, 0.0256085, 0.0255919 |
+|  -> CLK | internal_power when !(!RST_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RST_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256577, 0.0256085, 0.0255919 |
 | CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.45 |
 | CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.447949 |
-| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.23738, 0.26376, 0.33374 |
-| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03405, 0.05648, 0.13751 |
-| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.41787, 0.44594, 0.51245 |
-| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03683, 0.05724, 0.11899 |
-| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0315194, 0.0315662, 0.0316819 |
-| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.167558, 0.167608, 0.167765 |
+| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.2375, 0.26387, 0.33385 |
+| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03407, 0.05649, 0.1375 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47621, 0.50438, 0.57092 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03706, 0.05726, 0.11909 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0315328, 0.0315796, 0.0316954 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.218114, 0.218156, 0.218311 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 278.0 / – | – / – | – / – | RST_B: 417.9 / 450.0 / -447.9 | 46.38 / – | 5384 |
+| irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 476.2 / 450.0 / -447.9 | 46.38 / – | 945 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 431.2 / – | – / – | – / – | RST_B: 714.4 / 694.6 / -692.0 | 42.62 / – | 9090 |
+| irqsync_rstsync3_l | 110.68 | 435.5 / – | – / – | – / – | RST_B: 795.3 / 694.6 / -692.0 | 42.62 / – | 5292 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 191.1 / – | – / – | – / – | RST_B: 274.3 / 303.5 / -301.9 | 77.96 / – | 5953 |
+| irqsync_rstsync3_l | 110.68 | 191.1 / – | – / – | – / – | RST_B: 316.1 / 303.5 / -301.9 | 77.96 / – | 1748 |

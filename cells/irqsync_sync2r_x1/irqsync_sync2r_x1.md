@@ -31,42 +31,44 @@ From `irqsync_sync2r_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00269126 | - |
-| D | input | 0.00452822 | - |
-| RESET_B | input | 0.0021357 | - |
+| CLK | input | 0.00293541 | - |
+| D | input | 0.0429802 | - |
+| RESET_B | input | 0.00227718 | - |
 | Q | output | - | IQ2 |
 
-Leakage (cell_leakage_power): 5088.46.
+Leakage (cell_leakage_power): 648.87.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0152837 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0198127 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0152938, 0.0152464, 0.0153217 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198185, 0.0197967, 0.0198103 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198185, 0.0197967, 0.0198103 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.0078125 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.01875 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0125 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.316992 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.316406 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20032, 0.22627, 0.29608 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03268, 0.0555, 0.13738 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17258, 0.19966, 0.26562 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03287, 0.05456, 0.11807 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.37576, 0.40373, 0.4703 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03639, 0.0569, 0.11887 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0256765, 0.0257368, 0.0258592 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0248023, 0.0249216, 0.0250946 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.105451, 0.105509, 0.105683 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0125 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.316699 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.315137 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20042, 0.22635, 0.29618 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03299, 0.05549, 0.13735 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17268, 0.19975, 0.26569 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03295, 0.05462, 0.11816 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.41964, 0.44767, 0.51428 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03668, 0.05741, 0.11915 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.025715, 0.025775, 0.0258983 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.024855, 0.0249736, 0.0251477 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.130146, 0.130196, 0.130355 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x1 | 76.20 | 240.6 / 213.9 | -7.8 / 18.8 | -12.5 / 21.9 | RESET_B: 375.8 / 317.0 / -316.4 | 36.40 / 106.88 | 5088 |
+| irqsync_sync2r_x1 | 76.20 | 240.6 / 213.9 | -7.8 / 18.8 | 21.9 / -12.5 | RESET_B: 419.6 / 316.7 / -315.1 | 36.40 / 106.88 | 649 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x1 | 76.20 | 374.3 / 331.6 | -23.4 / 26.6 | -17.2 / 43.8 | RESET_B: 646.4 / 494.5 / -492.2 | 27.71 / 82.23 | 7231 |
+| irqsync_sync2r_x1 | 76.20 | 375.1 / 331.7 | -23.4 / 26.6 | 43.8 / -17.2 | RESET_B: 704.6 / 493.9 / -492.8 | 27.71 / 82.23 | 3655 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x1 | 76.20 | 166.7 / 147.4 | -4.7 / 14.1 | -10.9 / 14.1 | RESET_B: 247.3 / 213.3 / -210.9 | 47.14 / 139.00 | 5403 |
+| irqsync_sync2r_x1 | 76.20 | 166.7 / 147.4 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 279.3 / 212.7 / -212.2 | 47.14 / 139.00 | 1145 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -31,42 +31,44 @@ From `irqsync_sync2r_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00266409 | - |
-| D | input | 0.00449717 | - |
-| RESET_B | input | 0.00214497 | - |
+| CLK | input | 0.00290833 | - |
+| D | input | 0.0429444 | - |
+| RESET_B | input | 0.00228586 | - |
 | Q | output | - | IQ2 |
 
-Leakage (cell_leakage_power): 5128.4.
+Leakage (cell_leakage_power): 693.491.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0152916 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0198074 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0152998, 0.0152524, 0.0153263 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198149, 0.0197927, 0.0198053 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198149, 0.0197927, 0.0198053 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.0078125 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.01875 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0125 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.316992 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.316406 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20971, 0.22727, 0.27121 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03419, 0.04717, 0.08816 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19395, 0.21318, 0.25935 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03843, 0.05142, 0.08758 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.39353, 0.41283, 0.45892 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03962, 0.05299, 0.08827 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0284368, 0.0284566, 0.0286312 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0275921, 0.0276312, 0.0278962 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.108991, 0.108928, 0.109092 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0125 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.316699 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.315137 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20979, 0.22733, 0.27128 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03424, 0.04699, 0.08823 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19403, 0.21325, 0.25942 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03838, 0.05153, 0.08755 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.43862, 0.45796, 0.5041 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.04036, 0.05305, 0.08865 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.028485, 0.0285066, 0.0286844 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0276518, 0.0276889, 0.0279529 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.133914, 0.133866, 0.134004 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x2 | 78.02 | 241.6 / 227.4 | -8.6 / 18.8 | -12.5 / 21.9 | RESET_B: 393.5 / 317.0 / -316.4 | 36.75 / 108.99 | 5128 |
+| irqsync_sync2r_x2 | 78.02 | 241.6 / 227.4 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 438.6 / 316.7 / -315.1 | 36.75 / 108.99 | 693 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x2 | 78.02 | 376.8 / 351.3 | -24.2 / 25.8 | -17.2 / 43.8 | RESET_B: 674.9 / 494.5 / -492.2 | 27.72 / 83.82 | 7429 |
+| irqsync_sync2r_x2 | 78.02 | 377.6 / 351.4 | -24.2 / 25.8 | 43.8 / -17.2 | RESET_B: 735.8 / 493.9 / -492.8 | 27.72 / 83.82 | 3893 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x2 | 78.02 | 167.4 / 156.0 | -4.7 / 14.1 | -10.9 / 14.1 | RESET_B: 259.4 / 213.3 / -210.9 | 48.15 / 143.01 | 5475 |
+| irqsync_sync2r_x2 | 78.02 | 167.4 / 156.0 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 292.2 / 212.7 / -212.2 | 48.15 / 143.01 | 1225 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -31,42 +31,44 @@ From `irqsync_sync2s_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00266463 | - |
-| D | input | 0.00451863 | - |
-| SET_B | input | 0.00217279 | - |
+| CLK | input | 0.00290903 | - |
+| D | input | 0.0429544 | - |
+| SET_B | input | 0.00229802 | - |
 | Q | output | - | IQ2 |
 
-Leakage (cell_leakage_power): 5089.28.
+Leakage (cell_leakage_power): 648.394.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0153517 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0198358 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0153612, 0.015314, 0.0153884 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198426, 0.0198208, 0.0198338 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198426, 0.0198208, 0.0198338 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.009375 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0203125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0140625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.308203 |
-| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306641 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20063, 0.2266, 0.29652 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03272, 0.0556, 0.13753 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17251, 0.19958, 0.26563 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03286, 0.05458, 0.11823 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.31681, 0.34341, 0.41108 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03964, 0.05752, 0.13555 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0257441, 0.0258044, 0.0259271 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0248608, 0.0249806, 0.0251537 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.103856, 0.103783, 0.103783 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0140625 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.309375 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306836 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20067, 0.22663, 0.29656 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03302, 0.05557, 0.13751 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17256, 0.1996, 0.26564 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03294, 0.05465, 0.11834 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.3894, 0.41583, 0.4835 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03964, 0.05751, 0.13554 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0257934, 0.025853, 0.025976 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0249226, 0.0250414, 0.0252155 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.146489, 0.146431, 0.146453 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x1 | 79.83 | 240.9 / 213.7 | -9.4 / 20.3 | -14.1 / 21.9 | SET_B: 316.8 / 308.2 / -306.6 | 36.49 / 107.34 | 5089 |
+| irqsync_sync2s_x1 | 79.83 | 240.9 / 213.7 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 389.4 / 309.4 / -306.8 | 36.49 / 107.34 | 648 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x1 | 79.83 | 374.7 / 331.4 | -23.4 / 28.1 | -18.8 / 43.8 | SET_B: 557.9 / 480.5 / -478.5 | 29.60 / 86.14 | 7232 |
+| irqsync_sync2s_x1 | 79.83 | 375.5 / 331.5 | -23.4 / 28.1 | 43.8 / -18.8 | SET_B: 675.4 / 480.8 / -479.5 | 29.60 / 86.14 | 3783 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x1 | 79.83 | 166.9 / 147.4 | -4.7 / 15.6 | -10.9 / 14.1 | SET_B: 210.1 / 209.8 / -207.0 | 45.60 / 139.53 | 5404 |
+| irqsync_sync2s_x1 | 79.83 | 166.9 / 147.4 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 261.7 / 208.3 / -207.2 | 45.60 / 139.53 | 1142 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -31,42 +31,44 @@ From `irqsync_sync2s_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00267005 | - |
-| D | input | 0.00450741 | - |
-| SET_B | input | 0.00215332 | - |
+| CLK | input | 0.00291444 | - |
+| D | input | 0.0429392 | - |
+| SET_B | input | 0.00227826 | - |
 | Q | output | - | IQ2 |
 
-Leakage (cell_leakage_power): 5129.16.
+Leakage (cell_leakage_power): 683.412.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0153516 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0198285 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0153592, 0.0153118, 0.015385 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198371, 0.0198149, 0.019827 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198371, 0.0198149, 0.019827 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.009375 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0203125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0140625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.308203 |
-| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306641 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.21011, 0.22764, 0.27163 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03432, 0.04723, 0.08835 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19394, 0.21313, 0.25932 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03846, 0.05157, 0.08772 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.33347, 0.35075, 0.39224 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03815, 0.0489, 0.08574 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0285214, 0.0285426, 0.0287183 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0276532, 0.0276926, 0.0279576 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.108096, 0.107946, 0.107836 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0140625 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.309375 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306836 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.21011, 0.22763, 0.27163 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03433, 0.04718, 0.08839 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19394, 0.21312, 0.2593 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03843, 0.0516, 0.0877 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.40569, 0.423, 0.46444 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03815, 0.04889, 0.08574 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0285781, 0.0285998, 0.0287766 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0277192, 0.0277574, 0.0280218 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.150652, 0.150539, 0.150439 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 241.9 / 227.3 | -9.4 / 19.5 | -14.1 / 21.9 | SET_B: 333.5 / 308.2 / -306.6 | 38.39 / 112.55 | 5129 |
+| irqsync_sync2s_x2 | 81.65 | 241.9 / 227.3 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 405.7 / 309.4 / -306.8 | 38.39 / 112.55 | 683 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 377.3 / 351.1 | -24.2 / 28.1 | -18.8 / 43.8 | SET_B: 586.3 / 480.5 / -478.5 | 29.86 / 88.27 | 7430 |
+| irqsync_sync2s_x2 | 81.65 | 378.1 / 351.2 | -24.2 / 28.1 | 43.8 / -18.8 | SET_B: 704.2 / 480.8 / -479.5 | 29.86 / 88.27 | 3941 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 167.6 / 155.9 | -4.7 / 14.8 | -10.9 / 14.1 | SET_B: 222.5 / 209.8 / -207.0 | 46.09 / 143.54 | 5476 |
+| irqsync_sync2s_x2 | 81.65 | 167.6 / 155.9 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 273.8 / 208.3 / -207.2 | 46.09 / 143.54 | 1206 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -31,42 +31,44 @@ From `irqsync_sync3r_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.0026514 | - |
-| D | input | 0.00450704 | - |
-| RESET_B | input | 0.00205451 | - |
+| CLK | input | 0.00293539 | - |
+| D | input | 0.0429783 | - |
+| RESET_B | input | 0.0022765 | - |
 | Q | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5374.45.
+Leakage (cell_leakage_power): 917.246.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0211676 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0251926 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209191, 0.0208672, 0.0208745 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0254763, 0.025435, 0.02542 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0254763, 0.025435, 0.02542 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.40166 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.23674, 0.26311, 0.33307 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03393, 0.05642, 0.13751 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19146, 0.21774, 0.28277 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0325, 0.05343, 0.11717 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.41443, 0.44249, 0.50897 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03639, 0.05708, 0.119 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0316586, 0.0317057, 0.0318209 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0304242, 0.0305532, 0.0307345 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.166098, 0.166141, 0.1663 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.236867, 0.263267, 0.333167 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.034, 0.0565, 0.1375 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.191567, 0.217867, 0.282867 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0325, 0.0534, 0.1172 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47327, 0.50146, 0.56797 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03678, 0.05743, 0.11922 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0316721, 0.0317191, 0.0318346 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0304427, 0.0305714, 0.0307529 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.209578, 0.209618, 0.209776 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 277.4 / 232.0 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 414.4 / 401.7 / -401.5 | 47.55 / 162.96 | 5374 |
+| irqsync_sync3r_x1 | 107.05 | 277.5 / 232.1 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 473.3 / 401.7 / -401.5 | 47.55 / 162.96 | 917 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 430.2 / 360.0 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 708.8 / 630.2 / -628.9 | 36.52 / 118.48 | 8655 |
+| irqsync_sync3r_x1 | 107.05 | 434.5 / 361.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 790.8 / 630.2 / -628.9 | 36.52 / 118.48 | 5127 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 190.7 / 159.7 | -15.6 / 9.4 | -3.1 / 25.0 | RESET_B: 272.2 / 268.4 / -267.0 | 67.38 / 223.49 | 5887 |
+| irqsync_sync3r_x1 | 107.05 | 190.7 / 159.7 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 314.3 / 268.4 / -267.0 | 67.38 / 223.49 | 1645 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

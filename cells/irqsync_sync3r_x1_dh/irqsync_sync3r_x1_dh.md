@@ -30,32 +30,34 @@ From `irqsync_sync3r_x1_dh__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leak
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00264546 | - |
-| D | input | 0.00449017 | - |
-| RESET_B | input | 0.0020254 | - |
+| CLK | input | 0.00293518 | - |
+| D | input | 0.0430747 | - |
+| RESET_B | input | 0.00226705 | - |
 | Q | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5378.44.
+Leakage (cell_leakage_power): 917.229.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0317961 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0261849 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.020614, 0.0205608, 0.0205639 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0265601, 0.0265223, 0.0265069 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0265601, 0.0265223, 0.0265069 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.0265625 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.009375 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.003125 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.040625 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.040625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.003125 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.417773 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.416406 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.2415, 0.26794, 0.33824 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03459, 0.05691, 0.13825 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19795, 0.22467, 0.29046 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03341, 0.05455, 0.11827 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.43158, 0.45976, 0.52688 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03709, 0.05804, 0.12011 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0314174, 0.0314645, 0.0315811 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305148, 0.0306269, 0.030803 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.169115, 0.169176, 0.169357 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.241567, 0.268067, 0.338367 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0346, 0.0569, 0.1383 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.197967, 0.224667, 0.290467 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0334, 0.0545, 0.1183 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.48991, 0.51829, 0.58544 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03776, 0.0584, 0.12029 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0314144, 0.0314615, 0.0315781 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305161, 0.0306282, 0.0308044 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.212102, 0.212164, 0.212327 |
 
 ## Metastability (tau, MTBF)
 
@@ -65,12 +67,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1_dh | 137.89 | 282.2 / 238.9 | -26.6 / 9.4 | -3.1 / 40.6 | RESET_B: 431.6 / 417.8 / -416.4 | 62.45 / 176.54 | 5378 |
+| irqsync_sync3r_x1_dh | 137.89 | 282.3 / 239.0 | -26.6 / 9.4 | 40.6 / -3.1 | RESET_B: 489.9 / 417.8 / -416.4 | 62.45 / 176.54 | 917 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1_dh | 137.89 | 438.0 / 371.5 | -50.0 / 15.6 | -6.2 / 71.9 | RESET_B: 737.2 / 656.5 / -655.5 | 40.31 / 119.00 | 8660 |
+| irqsync_sync3r_x1_dh | 137.89 | 443.4 / 373.4 | -50.0 / 15.6 | 71.9 / -6.2 | RESET_B: 819.0 / 656.5 / -655.5 | 40.31 / 119.00 | 5128 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1_dh | 137.89 | 193.5 / 163.7 | -17.2 / 7.8 | -3.1 / 26.6 | RESET_B: 282.9 / 277.1 / -275.3 | 68.98 / 206.59 | 5889 |
+| irqsync_sync3r_x1_dh | 137.89 | 193.5 / 163.7 | -17.2 / 7.8 | 26.6 / -3.1 | RESET_B: 324.4 / 277.1 / -275.3 | 68.98 / 206.59 | 1645 |

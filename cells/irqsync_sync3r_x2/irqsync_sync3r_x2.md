@@ -31,42 +31,44 @@ From `irqsync_sync3r_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00262513 | - |
-| D | input | 0.00447804 | - |
-| RESET_B | input | 0.00203356 | - |
+| CLK | input | 0.00290855 | - |
+| D | input | 0.0429388 | - |
+| RESET_B | input | 0.00225545 | - |
 | Q | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5414.29.
+Leakage (cell_leakage_power): 961.875.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0281896 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0251858 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.020924, 0.0208721, 0.0208788 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0254725, 0.0254309, 0.0254155 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0254725, 0.0254309, 0.0254155 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.40166 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.24615, 0.26399, 0.3081 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03546, 0.04785, 0.08885 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.21229, 0.2311, 0.27665 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0371, 0.05068, 0.08668 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.43257, 0.45189, 0.49794 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03971, 0.05309, 0.08838 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0344258, 0.0344231, 0.034542 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0332563, 0.0332771, 0.0335537 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.169679, 0.169621, 0.16976 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.246267, 0.264067, 0.308267 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0355, 0.0479, 0.0889 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.212367, 0.231167, 0.276767 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0371, 0.0506, 0.0867 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.49225, 0.51165, 0.55774 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0402, 0.05339, 0.08864 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.034439, 0.0344365, 0.0345553 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0332746, 0.0332953, 0.0335717 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.213313, 0.213248, 0.213379 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x2 | 108.86 | 278.3 / 245.4 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 432.6 / 401.7 / -401.5 | 56.09 / 165.06 | 5414 |
+| irqsync_sync3r_x2 | 108.86 | 278.4 / 245.4 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 492.2 / 401.7 / -401.5 | 56.09 / 165.06 | 962 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x2 | 108.86 | 432.3 / 379.5 | -46.9 / 16.4 | -6.2 / 68.8 | RESET_B: 737.9 / 630.2 / -628.9 | 39.80 / 119.53 | 8853 |
+| irqsync_sync3r_x2 | 108.86 | 436.7 / 380.8 | -46.9 / 16.4 | 68.8 / -6.2 | RESET_B: 822.2 / 630.2 / -628.9 | 39.80 / 119.53 | 5365 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x2 | 108.86 | 191.3 / 168.2 | -15.6 / 8.6 | -3.1 / 25.0 | RESET_B: 284.5 / 268.4 / -267.0 | 67.91 / 226.59 | 5959 |
+| irqsync_sync3r_x2 | 108.86 | 191.3 / 168.2 | -15.6 / 8.6 | 25.0 / -3.1 | RESET_B: 327.3 / 268.4 / -267.0 | 67.91 / 226.59 | 1725 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -31,42 +31,44 @@ From `irqsync_sync3s_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00262285 | - |
-| D | input | 0.00450707 | - |
-| SET_B | input | 0.00208769 | - |
+| CLK | input | 0.00290728 | - |
+| D | input | 0.0429594 | - |
+| SET_B | input | 0.00229953 | - |
 | Q | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5375.48.
+Leakage (cell_leakage_power): 916.693.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0213155 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0252412 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0210598, 0.0210075, 0.0210131 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255328, 0.0254915, 0.0254759 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255328, 0.0254915, 0.0254759 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.00625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.00625 |
 | CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.382617 |
 | CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.379883 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.23734, 0.26374, 0.33382 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03403, 0.05653, 0.13761 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19148, 0.21773, 0.28284 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03255, 0.05339, 0.11724 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.35335, 0.3799, 0.44752 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03925, 0.05794, 0.13557 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0318248, 0.0318716, 0.0319874 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305167, 0.0306481, 0.0308293 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.162924, 0.162836, 0.162816 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.237367, 0.263767, 0.333867 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.034, 0.0565, 0.1376 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.191567, 0.217867, 0.282967 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0324, 0.0535, 0.1173 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.44451, 0.4708, 0.53832 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03925, 0.05795, 0.13558 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0318211, 0.031868, 0.0319837 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305801, 0.030709, 0.0308903 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.235104, 0.235045, 0.235056 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 278.0 / 232.0 | -25.0 / 12.5 | -6.2 / 39.1 | SET_B: 353.4 / 382.6 / -379.9 | 46.56 / 161.21 | 5375 |
+| irqsync_sync3s_x1 | 112.49 | 278.1 / 232.1 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 444.5 / 382.6 / -379.9 | 46.56 / 161.21 | 917 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 431.1 / 360.0 | -46.9 / 18.8 | -9.4 / 68.8 | SET_B: 615.7 / 597.9 / -597.4 | 44.07 / 133.64 | 8656 |
+| irqsync_sync3s_x1 | 112.49 | 435.4 / 361.4 | -46.9 / 18.8 | 68.8 / -9.4 | SET_B: 762.4 / 597.9 / -597.4 | 44.07 / 133.64 | 5331 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 191.0 / 159.7 | -15.6 / 9.4 | -4.7 / 25.0 | SET_B: 233.4 / 256.6 / -255.4 | 59.75 / 208.69 | 5888 |
+| irqsync_sync3s_x1 | 112.49 | 191.1 / 159.7 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 298.1 / 256.6 / -255.4 | 59.75 / 208.69 | 1646 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -31,42 +31,44 @@ From `irqsync_sync3s_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00264799 | - |
-| D | input | 0.00448864 | - |
-| SET_B | input | 0.00205995 | - |
+| CLK | input | 0.00293316 | - |
+| D | input | 0.0429383 | - |
+| SET_B | input | 0.0022716 | - |
 | Q | output | - | IQ3 |
 
-Leakage (cell_leakage_power): 5415.41.
+Leakage (cell_leakage_power): 951.691.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.0274637 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0252583 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0210244, 0.0209722, 0.0209773 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255324, 0.0254908, 0.0254747 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255324, 0.0254908, 0.0254747 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | -0.00625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.00625 |
 | CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.382617 |
 | CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.379883 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.24669, 0.26453, 0.30869 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03546, 0.04789, 0.08897 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.21229, 0.23105, 0.27664 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03705, 0.05066, 0.08679 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.36969, 0.38703, 0.42857 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0391, 0.04885, 0.08592 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0345586, 0.0345569, 0.0346748 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0333072, 0.0333314, 0.0336122 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.167066, 0.166915, 0.166764 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.246767, 0.264567, 0.308767 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0354, 0.0479, 0.089 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.212367, 0.231167, 0.276767 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0371, 0.0507, 0.0867 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.46042, 0.47759, 0.51901 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03909, 0.04885, 0.08592 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.034555, 0.0345533, 0.0346711 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0333745, 0.0333964, 0.0336733 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.239142, 0.239017, 0.238914 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 278.8 / 245.3 | -25.8 / 12.5 | -6.2 / 39.1 | SET_B: 369.7 / 382.6 / -379.9 | 54.24 / 177.90 | 5415 |
+| irqsync_sync3s_x2 | 112.49 | 278.9 / 245.4 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 460.4 / 382.6 / -379.9 | 54.24 / 177.90 | 952 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -74,7 +76,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 433.1 / 379.4 | -47.7 / 18.8 | -9.4 / 68.8 | SET_B: 643.7 / 597.9 / -597.4 | 44.31 / 135.19 | 8854 |
+| irqsync_sync3s_x2 | 112.49 | 437.5 / 380.8 | -47.7 / 18.8 | 68.8 / -9.4 | SET_B: 791.0 / 597.9 / -597.4 | 44.31 / 135.19 | 5489 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -82,7 +84,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 191.6 / 168.2 | -16.4 / 9.4 | -4.7 / 25.0 | SET_B: 245.6 / 256.6 / -255.4 | 70.45 / 231.98 | 5960 |
+| irqsync_sync3s_x2 | 112.49 | 191.6 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 310.2 / 256.6 / -255.4 | 70.45 / 231.98 | 1710 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

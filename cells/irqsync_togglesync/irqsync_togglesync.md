@@ -31,47 +31,49 @@ From `irqsync_togglesync__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 
 | pin | direction | capacitance | function |
 |---|---|---|---|
-| CLK | input | 0.00264784 | - |
-| T | input | 0.00450659 | - |
-| RESET_B | input | 0.00204898 | - |
+| CLK | input | 0.0029336 | - |
+| T | input | 0.0429752 | - |
+| RESET_B | input | 0.00227093 | - |
 | P | output | - | (IQ2^IQ3) |
 
-Leakage (cell_leakage_power): 5533.38.
+Leakage (cell_leakage_power): 1057.69.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power | rise_power | - | - | 0.031375 |
-|  -> CLK | internal_power | fall_power | - | - | 0.0253316 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209428, 0.0208897, 0.0208951 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256165, 0.0255756, 0.0255602 |
+|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))) | rise_power | - | - | 0 |
+|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256165, 0.0255756, 0.0255602 |
 | CLK -> T | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
 | CLK -> T | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> T | hold_rising | rise_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> T | hold_rising | fall_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> T | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
+| CLK -> T | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.403125 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.42234, 0.44565, 0.51189 |
-| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03213, 0.05298, 0.13552 |
-| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.37346, 0.39655, 0.45763 |
-| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03095, 0.04995, 0.1147 |
-| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.60895, 0.63283, 0.69395 |
-| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03359, 0.05198, 0.11499 |
-| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0475999, 0.0476626, 0.0478044 |
-| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0425297, 0.0426395, 0.0427928 |
-| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.128269, 0.128356, 0.128904 |
+| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.422533, 0.445833, 0.512033 |
+| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0321, 0.053, 0.1355 |
+| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.373567, 0.396667, 0.457767 |
+| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.031, 0.05, 0.1147 |
+| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.67197, 0.69574, 0.75688 |
+| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03378, 0.05198, 0.11499 |
+| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0476172, 0.0476798, 0.0478217 |
+| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0425434, 0.042653, 0.0428063 |
+| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.199837, 0.199925, 0.200095 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 85.2 ps (`build/char/irqsync_dff_x1__slow.json`), 45.0 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 460.0 / 410.9 | -25.0 / 10.9 | -4.7 / 39.1 | RESET_B: 609.0 / 403.1 / -401.5 | 56.32 / 187.05 | 5533 |
+| irqsync_togglesync | 123.38 | 460.0 / 411.0 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 672.0 / 403.1 / -401.5 | 56.32 / 187.05 | 1058 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 728.1 / 645.8 | -46.9 / 17.2 | -6.2 / 68.8 | RESET_B: 1022.3 / 631.6 / -630.6 | 36.65 / 125.34 | 9521 |
+| irqsync_togglesync | 123.38 | 732.5 / 650.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 1112.2 / 631.6 / -630.6 | 36.65 / 125.34 | 5892 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 309.6 / 277.2 | -15.6 / 7.8 | -3.1 / 25.0 | RESET_B: 397.2 / 269.8 / -267.0 | 58.22 / 216.04 | 6133 |
+| irqsync_togglesync | 123.38 | 309.6 / 277.2 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.0 / 269.8 / -267.0 | 58.22 / 216.04 | 1868 |
