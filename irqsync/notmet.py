@@ -26,7 +26,7 @@ FIGURE = "clock-to-Q"
 CORNER = "slow_1p08V_125C"
 SLEW = 0.1e-9                                # s
 KIT_FLOP = {1: ("sg13g2_dfrbpq_1", 10e-15), 2: ("sg13g2_dfrbpq_2", 20e-15)}   # drive -> (flop, load)
-TOL_PS = 0.05                                # half the 0.1 ps the list prints
+TOL_PS = 0.005                               # half the 0.01 ps the list prints
 DELAYS = ("cell_rise", "cell_fall")
 
 
@@ -135,8 +135,8 @@ def clkq_figures(cells_dir: Path = CELLS, kit_text: str | None = None) -> dict[s
 def clkq_row(cell: str, f: Clkq) -> str:
     """The list's row for a cell that misses the target."""
     return (f"| {FIGURE} | {cell} | {CORNER}, CLK slew {SLEW * 1e12:.0f} ps, {f.load * 1e15:.0f} fF "
-            f"| {f.measured:.1f} ps ({f.measured / f.target:.2f}x) "
-            f"| <= {f.target:.1f} ps ({f.kit}, kit Liberty) "
+            f"| {f.measured:.2f} ps ({f.measured / f.target:.2f}x) "
+            f"| <= {f.target:.2f} ps ({f.kit}, kit Liberty) "
             f"| `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |")
 
 

@@ -124,6 +124,47 @@ all 26 models side by side in one bench (one build per simulator) against the cy
 fails it under Verilator. Measured: `pytest -n 2 tests/test_models.py`, 73 tests in 64-70 s wall
 (12 Verilator builds of 8-10 s each dominate; machine at load 5-12).
 
+**Liberty: how each entry is measured** (`irqsync/char/measure.py`, ngspice on the Magic RC extraction;
+the method is also in each Liberty's header comment; `tests/test_liberty_entries.py` holds each rule):
+- *Delay, transition*: clock (or async pin) 50 % to output 50 %, output 20-80 %, over 3 clock slews x
+  3 loads.
+- *Setup / hold* are named by D's own edge, as Liberty defines them: `rise_constraint` of
+  `setup_rising` is D rising before the clock edge (a new 1 captured), of `hold_rising` D rising
+  after it (the old 0 still captured). Criterion: clock-to-Q within 10 % of its settled value.
+- *Input capacitance*, the same on every pin: the charge a driver delivers over the pin's ramp and
+  0.3 ns after it, over VDD, at each table slew (0.02 / 0.1 / 0.4 ns), in every state of the other
+  inputs and the stored values; `capacitance` is the worst of all, `rise_`/`fall_capacitance` the
+  worst of each edge. Our D pins are large: with CLK low, D writes the unclocked master pair through
+  its transmission gates and must overpower it, so a slow D ramp delivers more charge
+  (`irqsync_sync2r_x1` typ 16 / 22 / 43 fF at 0.02 / 0.1 / 0.4 ns; CLK high 4.4 fF). The method on
+  the kit's `sg13g2_dfrbp_1` (`python -m irqsync.char.pincap --corner typ`, fF):
+
+  | pin | kit Liberty capacitance (rise / fall) | ours, kit netlist (rise / fall) | ours, kit GDS extracted |
+  |---|---|---|---|
+  | CLK | 2.80 (2.97 / 2.54) | 3.75 / 3.75 | 4.25 / 4.25 |
+  | D | 1.55 (1.42 / 1.68) | 1.72 / 1.72 | 2.43 / 2.43 |
+  | RESET_B | 5.13 (5.21 / 5.07) | 4.41 / 4.67 | 8.61 / 8.86 |
+
+  On the kit's own netlist it reads 0.86-1.34x the kit Liberty (the worst state, where the kit's
+  figure is nearer a typical one); the extraction adds the pins' wiring.
+- *Leakage*: supply power 1 ms after the state is set (settled: `irqsync_sync2r_x1` 562.04 / 562.05 /
+  562.06 pW at 0.1 / 1 / 10 ms; 2.5 ns after the last edge it read 5088 pW), one `leakage_power` per
+  combination of input levels and output value that a stimulus reaches (12 for a synchroniser with
+  reset: CLK x D x Q released, CLK x D asserted; 8 for the flop; 6 for a reset synchroniser), each the
+  mean over the hidden stage values that share it; `cell_leakage_power` is the mean of the states.
+- *Internal power*: the supply energy of the event from the start of its input ramp, less the load's
+  C VDD^2 on a rising output, at each table slew and load; the clock period of these runs leaves
+  1.2 ns after each ramp (`measure.EDGE_ACTIVITY`) so that no earlier edge's activity falls into the
+  window (it did, and made the 0.4 ns rows 1.8-2.8x high). The output arcs hold the whole energy of a
+  clock edge that switches them. The CLK pin's `rise_power` (a table over the clock slew) holds only
+  edges that switch no output: its `when` is "the async pin asserted, or every output function the
+  same after the edge" (in the stage variables IQ1..IQn, which OpenSTA evaluates); on the other edges
+  it is 0. Its `fall_power` holds every falling edge.
+- *Async arcs* (clear / preset): each delay, transition and energy the worse of CLK high and CLK low
+  (CLK low is 8-10 % slower on `irqsync_sync2r_x1`).
+- A run that is no point of a search (leakage, pin charge) is retried with other solver options where
+  ngspice stops with "timestep too small"; searches keep one option set throughout.
+
 ## The tiler: a synchroniser bank as a macro (`irqsync/macro/`)
 
 ```sh
@@ -251,8 +292,11 @@ banks at every corner equal, within 1e-5, to the sum the test computes from the 
 same activity (measured at most 1.4e-6; a doubled CLK, Q or RST_B energy must fail), also with leaf
 CLK pins of several `when` states with 1-D tables on different index points. Measured, 64x2 low, the
 test's activity (100 MHz clock, 0.05 ns; inputs 0.07 ns; 8 fF on each Q; per ns 0.02 on D, 0.004 on
-RST_B, 0.03 on Q): internal / switching / leakage 529.1 / 11.06 / 0.652 uW typ, 424.0 / 8.96 / 0.944
-uW slow, 662.5 / 13.38 / 0.696 uW fast. `python -m irqsync.macro.liberty` writes it
+RST_B, 0.03 on Q), on the leaf Liberty of issue 14 (settled leakage, CLK power with its `when`,
+internal power flat with slew; the run before them gave 529.1 / 11.06 / 0.652 uW typ):
+internal / switching / leakage 438.6 / 11.06 / 0.0862 uW typ, 347.2 / 8.958 / 0.484 uW slow,
+550.4 / 13.38 / 0.1538 uW fast (`python` with `tests/test_bank_liberty.report_power` on `make macro`'s
+Liberty). `python -m irqsync.macro.liberty` writes it
 for an already-built bank. Tested on stand-in leaf Liberty (the kit's `sg13g2_dfrbp_1` group renamed
 at test time, `tests/test_macro.py::test_liberty_etm_*`), with a damaged leaf (setup arc removed)
 that must show in the model; the same test runs on our own leaf Liberty at every corner.
