@@ -10,6 +10,26 @@ git clone <repo> /tmp/h5ci && cd /tmp/h5ci && PDK=ihp-sg13g2 /usr/bin/time -f "W
 ```
 (`.ci/run` = `make test`: creates `.venv`, builds every cell, `pytest -n $(nproc)`; `nproc` is 2 under taskset.)
 
+## Run at commit 6f2f99d (issue 14: re-characterised Liberty, three-simulator models, no skips)
+
+`git clone /work/main /tmp/cc && cd /tmp/cc && HOME=/tmp/emptyhome CI=true taskset -c 0,1 bash .ci/run`,
+the session's other jobs finished (other cores idle).
+
+**real 15 min 3 s** including venv creation and `make cells`; pytest 871 s. Result: 1170 passed,
+0 failed (no skip or xfail: they fail the run now), exit 0, the not-met list printed last.
+Checks over 40 s (summed over both workers):
+
+| check | cells | seconds |
+|---|---|---|
+| function: extracted_function (typ and slow) | 38 | 311.5 |
+| block: block_drc_clean (ORFS + kit DRC/LVS, 26 cells of ours + bank) | 1 | 238.1 |
+| liberty_record: one_cell_rerun_matches_its_record (now with leakage states, pin charges, CLK power) | 1 | 206.1 |
+| signoff: lvs | 26 | 138.2 |
+| function: schematic_function | 19 | 132.4 |
+| signoff: drc_sheet | 1 | 107.4 |
+| macro: drc_zero (1x2, 64x2, 64x3) | 3 | 106.3 |
+| resim: resimulated_arc_matches_liberty | 19 | 43.0 |
+
 ## Run at commit f8dcf97 (fresh clone, 14:49-15:08 UTC, the session's last code change)
 
 `git clone /work/main /tmp/c4 && cd /tmp/c4 && time taskset -c 0,1 bash .ci/run`, with the other
