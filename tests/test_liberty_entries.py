@@ -20,8 +20,8 @@ import pytest
 
 from irqsync.char import bench as B
 from irqsync.char import measure as M
+from irqsync.char.pincap import kit_liberty_caps
 from irqsync.char.run import flop_cells
-from irqsync.kit.rules import stdcell_dir
 from irqsync.verify import pex
 from irqsync.verify.drc import ROOT
 from irqsync.views.datasheet import parse_liberty
@@ -300,19 +300,11 @@ def test_async_arc_is_the_worse_of_clk_high_and_low(tmp_path):
 
 
 # ------------------------------------------------------------------ input capacitance on the kit flop
-def kit_caps(corner: str = "typ") -> dict[str, float]:
-    text = (stdcell_dir() / "lib" / f"sg13g2_stdcell_{B.LIB_CORNER[corner]}.lib").read_text()
-    i = text.index("cell (sg13g2_dfrbp_1)")
-    block = text[i:text.index("cell (", i + 10)]
-    return {p: float(re.search(rf"pin \({p}\) \{{.*?\bcapacitance : ([0-9.eE+-]+);", block, re.S).group(1)) * 1e-12
-            for p in ("CLK", "D", "RESET_B")}
-
-
 @pytest.mark.parametrize("pin_name", ["CLK", "D", "RESET_B"])
 def test_pin_capacitance_method_reads_the_kit_flop(pin_name):
     """The method (worst state, charge over the ramp) on the kit flop's own netlist lands within
     a factor 0.7..1.4 of the kit Liberty's capacitance: a factor-2 error in it would show."""
     cell = B.Cell("sg13g2_dfrbp_1", "sch")
     ours = M.pin_cap(cell, "typ", pin_name, 0.1e-9)
-    kit = kit_caps()[pin_name]
+    kit = kit_liberty_caps("typ")[pin_name]["capacitance"]
     assert 0.7 < max(ours.values()) / kit < 1.4, (pin_name, ours, kit)

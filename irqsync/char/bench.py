@@ -190,12 +190,14 @@ def edge(t50: float, v0: float, v1: float, slew: float) -> list[tuple[float, flo
     return [(t50 - h, v0), (t50 + h, v1)]
 
 
-def steps(v0: float, changes: list[tuple[float, float]], slew: float) -> list[tuple[float, float]]:
-    """PWL of a signal starting at v0 and ramping to each (t50, v) in time order."""
+def steps(v0: float, changes: list[tuple], slew: float) -> list[tuple[float, float]]:
+    """PWL of a signal starting at v0 and ramping to each (t50, v) or (t50, v, its own slew) in
+    time order; a change to the level the signal already has adds nothing."""
     pts, cur = [(0.0, v0)], v0
-    for t, v in sorted(changes):
-        pts += edge(t, cur, v, slew)
-        cur = v
+    for t, v, *own in sorted(changes):
+        if v != cur:
+            pts += edge(t, cur, v, own[0] if own else slew)
+            cur = v
     return pts
 
 

@@ -14,6 +14,7 @@ reset value. Every search is a k-ary bisection over one monotonic pass/fail func
 from __future__ import annotations
 
 import math
+from contextlib import nullcontext
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from itertools import product
@@ -460,16 +461,6 @@ def leak_states(cell: Cell) -> list[State]:
     return out
 
 
-def _pwl(v0: float, changes) -> list[tuple[float, float]]:
-    """PWL from v0 through (t50, v, 20-80 % slew) changes in time order."""
-    pts, cur = [(0.0, v0)], v0
-    for t, v, s in sorted(changes):
-        if v != cur:
-            pts += B.edge(t, cur, v, s)
-            cur = v
-    return pts
-
-
 def state_stimulus(cell: Cell, vdd: float, st: State) -> tuple[dict[str, tuple[float, list]], float]:
     """(net -> (initial level, changes)) that put the cell into state st, and when it is there."""
     P = bench_period(SLEW)
@@ -536,7 +527,7 @@ def leakage_state(cell: Cell, corner: str, st: State, wait: float = LEAK_WAIT) -
     """Supply power (W) in state st once settled: the mean over the last tenth of `wait`."""
     vdd = B.CORNERS[corner][1]
     src, _ = state_stimulus(cell, vdd, st)
-    d = Deck(cell, corner, {n: _pwl(v0, ch) for n, (v0, ch) in src.items()}, wait, 0.0,
+    d = Deck(cell, corner, {n: B.steps(v0, ch, SLEW) for n, (v0, ch) in src.items()}, wait, 0.0,
              [B.m_avg("ileak", "VVDD", 0.9 * wait, wait)], maxstep=wait / 200)
     r = run_retrying(d)
     q = logic(r["qend"], vdd, f"{cell.label} {corner} {st}")
@@ -547,26 +538,13 @@ def leakage(cell: Cell, corner: str, ex=None) -> dict:
     """Leakage per state like the kit's: one value per combination of pin levels (inputs and
     output), the mean over the hidden stage values that share it; the cell's leakage is the mean
     over those pin states."""
-    with _pool(8) if ex is None else _nullpool(ex) as pool:
+    with _pool(8) if ex is None else nullcontext(ex) as pool:
         runs = list(pool.map(lambda st: leakage_state(cell, corner, st), leak_states(cell)))
     groups: dict[tuple, list[float]] = {}
     for r in runs:
         groups.setdefault(tuple(sorted(r["pins"].items())), []).append(r["power"])
     states = [{"pins": dict(k), "power": float(np.mean(v))} for k, v in sorted(groups.items())]
     return {"leakage": float(np.mean([s["power"] for s in states])), "leakage_states": states}
-
-
-class _nullpool:
-    """A caller's pool used as a context manager without shutting it down."""
-
-    def __init__(self, ex):
-        self.ex = ex
-
-    def __enter__(self):
-        return self.ex
-
-    def __exit__(self, *a):
-        return False
 
 
 def cap_states(cell: Cell, pin: str) -> list[State]:
@@ -597,7 +575,7 @@ def pin_charge(cell: Cell, corner: str, pin: str, st: State, slew: float) -> dic
     level = ch[-1][1] if ch else v0
     src[net] = (v0, ch + [(t1, vdd - level, slew), (t2, level, slew)])
     meas = [B.m_integ(f"q{k}", f"V{net}", t - h, t + h + CAP_SETTLE) for k, t in ((1, t1), (2, t2))]
-    r = run_retrying(Deck(cell, corner, {n: _pwl(a, c) for n, (a, c) in src.items()},
+    r = run_retrying(Deck(cell, corner, {n: B.steps(a, c, SLEW) for n, (a, c) in src.items()},
                           t2 + h + CAP_SETTLE + 10e-12, 0.0, meas))
     # a source's current is positive flowing out of the circuit: a rising ramp delivers -q
     up, down = ("q1", "q2") if level < vdd / 2 else ("q2", "q1")
@@ -606,6 +584,6 @@ def pin_charge(cell: Cell, corner: str, pin: str, st: State, slew: float) -> dic
 
 def pin_cap(cell: Cell, corner: str, pin: str, slew: float, ex=None) -> dict:
     """Input capacitance of `pin` at one slew: the worst (largest) charge over its states."""
-    with _pool(8) if ex is None else _nullpool(ex) as pool:
+    with _pool(8) if ex is None else nullcontext(ex) as pool:
         runs = list(pool.map(lambda st: pin_charge(cell, corner, pin, st, slew), cap_states(cell, pin)))
     return {e: max(r[e] for r in runs) for e in ("rise", "fall")}

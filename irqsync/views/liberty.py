@@ -142,11 +142,11 @@ def _async(c: dict):
 
 def _ffs(c: dict, first: int = 1) -> list[str]:
     """ff groups IQ<first>.. of a chain of c's stages."""
-    D, A, n = c["data_pin"], c["async_pin"], c["stages"]
-    kind, _, preset, _, asserted = _async(c)
+    A = c["async_pin"]
+    kind, _, _, _, asserted = _async(c)
     out = []
-    for k in range(first, first + n):
-        src = f"IQ{k - 1}" if k > first else D or ("0" if preset else "1")   # no D: the tied released value
+    for q, src in stage_sources(c, first).items():
+        k = q.removeprefix("IQ")
         out += [f"    ff (IQ{k}, IQN{k}) {{", f'      next_state : "{src}";', '      clocked_on : "CLK";']
         if A:
             out.append(f'      {kind} : "{asserted}";')
@@ -163,7 +163,8 @@ def capacitance(c: dict, pin: str) -> list[str]:
 
 
 def stage_sources(c: dict, first: int = 1) -> dict[str, str]:
-    """IQk -> what it takes at a rising CLK edge (the ff groups' next_state, see _ffs)."""
+    """IQk -> what it takes at a rising CLK edge (its ff group's next_state): the stage before,
+    or for the first stage the data pin (no data pin: the tied released value)."""
     D, n, preset = c["data_pin"], c["stages"], _async(c)[2]
     return {f"IQ{k}": f"IQ{k - 1}" if k > first else D or ("0" if preset else "1")
             for k in range(first, first + n)}
