@@ -12,14 +12,16 @@
 module irqsync_dff_x1 (Q, CLK, D);
 	output Q;
 	input CLK, D;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// any timing violation: the state is unknown, as in the kit's flops
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg iq;
 
 	always @(posedge delayed_CLK) iq <= delayed_D;
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) iq <= 1'bx;
+`endif
 	buf (Q, iq);
 
 	specify
@@ -46,14 +48,16 @@ endmodule
 module irqsync_dff_x2 (Q, CLK, D);
 	output Q;
 	input CLK, D;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// any timing violation: the state is unknown, as in the kit's flops
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg iq;
 
 	always @(posedge delayed_CLK) iq <= delayed_D;
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) iq <= 1'bx;
+`endif
 	buf (Q, iq);
 
 	specify
@@ -148,21 +152,24 @@ endmodule
 module irqsync_redge (P, CLK, D, RESET_B);
 	output P;
 	input CLK, D, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {3{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	wire q3_b;
 	not (q3_b, q[3]);
 	and (P, q[2], q3_b);
@@ -194,21 +201,24 @@ endmodule
 module irqsync_reqack_ack (ACK, VALID, CLK, REQ, RESET_B);
 	output ACK, VALID;
 	input CLK, REQ, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_REQ;
 	reg [3:1] q;		// q[1] samples REQ first, q[3] = ACK
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, REQ from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {3{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_REQ};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	wire q3_b;
 	buf (ACK, q[3]);
 	not (q3_b, q[3]);
@@ -244,26 +254,29 @@ endmodule
 module irqsync_reqack_req (REQ, ACK_S, CLK, SEND, ACK, RESET_B);
 	output REQ, ACK_S;
 	input CLK, SEND, ACK, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold violation of ACK at stage 1: it goes metastable and resolves
 				// to 0 or 1 (the chain exists to absorb this), stage 2 is unharmed
 	reg notifier_s;		// setup/hold violation of SEND (a synchronous input): REQ is unknown
 	reg notifier_r;		// recovery/removal violation of RESET_B: stage 1 random, REQ unknown
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_SEND, delayed_ACK;
 	reg [2:1] a;		// the ACK synchroniser: a[1] samples ACK, a[2] = ACK_S
 	reg r;			// the REQ flop
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, SEND, ACK from $setuphold's
+	initial #0 if (RESET_B === 1'b0) {a, r} = 3'b000;	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) {a, r} <= 3'b000;
 		else if (RESET_B !== 1'b1) {a, r} <= 3'bxxx;
 		else {a, r} <= {a[1], delayed_ACK, delayed_SEND};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) {a, r} <= 3'bxxx;
 	always @(notifier_1) a[1] <= ^$random;	// a random bit
 	always @(notifier_s) r <= 1'bx;
 	always @(notifier_r) begin a[1] <= ^$random; r <= 1'bx; end
+`endif
 	buf (REQ, r);
 	buf (ACK_S, a[2]);
 
@@ -298,20 +311,23 @@ endmodule
 module irqsync_rstsync2_h (RST_SYNC, CLK, RST);
 	output RST_SYNC;
 	input CLK, RST;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// CLK, RST raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	initial #0 if (RST === 1'b1) q = {2{1'b1}};	// held from time 0: no edge
 	always @(posedge CLK or posedge RST)
 		if (RST === 1'b1) q <= {2{1'b1}};
 		else if (RST !== 1'b0) q <= {2{1'bx}};
 		else q <= {q[1], 1'b0};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (RST_SYNC, q[2]);
 
 	specify
@@ -339,20 +355,23 @@ endmodule
 module irqsync_rstsync2_l (RST_SYNC_B, CLK, RST_B);
 	output RST_SYNC_B;
 	input CLK, RST_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// CLK, RST_B raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	initial #0 if (RST_B === 1'b0) q = {2{1'b0}};	// held from time 0: no edge
 	always @(posedge CLK or negedge RST_B)
 		if (RST_B === 1'b0) q <= {2{1'b0}};
 		else if (RST_B !== 1'b1) q <= {2{1'bx}};
 		else q <= {q[1], 1'b1};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (RST_SYNC_B, q[2]);
 
 	specify
@@ -380,20 +399,23 @@ endmodule
 module irqsync_rstsync3_h (RST_SYNC, CLK, RST);
 	output RST_SYNC;
 	input CLK, RST;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// CLK, RST raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	initial #0 if (RST === 1'b1) q = {3{1'b1}};	// held from time 0: no edge
 	always @(posedge CLK or posedge RST)
 		if (RST === 1'b1) q <= {3{1'b1}};
 		else if (RST !== 1'b0) q <= {3{1'bx}};
 		else q <= {q[2:1], 1'b0};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (RST_SYNC, q[3]);
 
 	specify
@@ -421,20 +443,23 @@ endmodule
 module irqsync_rstsync3_l (RST_SYNC_B, CLK, RST_B);
 	output RST_SYNC_B;
 	input CLK, RST_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// CLK, RST_B raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	initial #0 if (RST_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge CLK or negedge RST_B)
 		if (RST_B === 1'b0) q <= {3{1'b0}};
 		else if (RST_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], 1'b1};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (RST_SYNC_B, q[3]);
 
 	specify
@@ -462,21 +487,24 @@ endmodule
 module irqsync_sync2r_x1 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {2{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {2{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {2{1'bx}};
 		else q <= {q[1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[2]);
 
 	specify
@@ -506,21 +534,24 @@ endmodule
 module irqsync_sync2r_x2 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {2{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {2{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {2{1'bx}};
 		else q <= {q[1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[2]);
 
 	specify
@@ -550,21 +581,24 @@ endmodule
 module irqsync_sync2s_x1 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (SET_B === 1'b0) q = {2{1'b1}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge SET_B)
 		if (SET_B === 1'b0) q <= {2{1'b1}};
 		else if (SET_B !== 1'b1) q <= {2{1'bx}};
 		else q <= {q[1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[2]);
 
 	specify
@@ -594,21 +628,24 @@ endmodule
 module irqsync_sync2s_x2 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (SET_B === 1'b0) q = {2{1'b1}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge SET_B)
 		if (SET_B === 1'b0) q <= {2{1'b1}};
 		else if (SET_B !== 1'b1) q <= {2{1'bx}};
 		else q <= {q[1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[2]);
 
 	specify
@@ -638,21 +675,24 @@ endmodule
 module irqsync_sync3r_x1 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {3{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[3]);
 
 	specify
@@ -682,21 +722,24 @@ endmodule
 module irqsync_sync3r_x1_dh (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {3{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[3]);
 
 	specify
@@ -726,21 +769,24 @@ endmodule
 module irqsync_sync3r_x2 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {3{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[3]);
 
 	specify
@@ -770,21 +816,24 @@ endmodule
 module irqsync_sync3s_x1 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (SET_B === 1'b0) q = {3{1'b1}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge SET_B)
 		if (SET_B === 1'b0) q <= {3{1'b1}};
 		else if (SET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[3]);
 
 	specify
@@ -814,21 +863,24 @@ endmodule
 module irqsync_sync3s_x2 (Q, CLK, D, SET_B);
 	output Q;
 	input CLK, D, SET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or SET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// SET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (SET_B === 1'b0) q = {3{1'b1}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge SET_B)
 		if (SET_B === 1'b0) q <= {3{1'b1}};
 		else if (SET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[3]);
 
 	specify
@@ -917,21 +969,24 @@ endmodule
 module irqsync_togglesync (P, CLK, RESET_B, T);
 	output P;
 	input CLK, RESET_B, T;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_T;
 	reg [3:1] q;		// q[1] samples first, q[3] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, T from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {3{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_T};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	xor (P, q[2], q[3]);
 
 	specify

@@ -256,6 +256,67 @@ def test_verilator_catches_recrem_clocked_flops(tmp_path):
     assert failing == {f"u_{c}_recrem" for c in DAMAGED}, bad[:5]
 
 
+# --- reset held from time zero ------------------------------------------------------------------
+
+ASYNC = [c for c in CELLS if reference(c) and getattr(reference(c), "force", None)]
+
+
+def held_bench(duts: list[Dut]) -> str:
+    """Every DUT's async pin tied to a supply net at its asserted level, its other inputs and clock
+    to supply0: no edge ever comes, in any simulator or language mode (a `reg rst_n = 0` gives a
+    time-0 edge in Icarus's Verilog-2005 mode and none with -g2012); the outputs printed at 1 ns."""
+    lines = ["`timescale 1ns/10ps", "module tb_held;", "\tsupply0 lo, clk;", "\tsupply1 hi;"]
+    for d in duts:
+        pin, active, _ = reference(d.ref_cell).force
+        pins = [".CLK(clk)"] + [f".{p}({('hi' if active else 'lo') if p == pin else 'lo'})" for p in d.inputs]
+        pins += [f".{p}({d.inst}_{p})" for p in d.outputs]
+        lines += [f"\twire {', '.join(f'{d.inst}_{p}' for p in d.outputs)};", f"\t{d.module} {d.inst} ({', '.join(pins)});"]
+    shown = " ".join(f"{d.inst}.{p}=%b" for d in duts for p in d.outputs)
+    args = ", ".join(f"{d.inst}_{p}" for d in duts for p in d.outputs)
+    return "\n".join(lines + [f'\tinitial #1 $display("{shown}", {args});', "endmodule", ""])
+
+
+def held_mismatches(simulator: str, duts: list[Dut], sources: list[Path], work: Path) -> list[str]:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "tb_held.v").write_text(held_bench(duts))
+    out = sim.simulate(simulator, [work / "tb_held.v", *sources], "tb_held", work, (), JOBS).stdout
+    got = dict(re.findall(r"(\S+)=(\S)", out))
+    bad = []
+    for d in duts:
+        ref = reference(d.ref_cell)
+        forced = (ref.force[2],) * ref.stages
+        for p in d.outputs:
+            want = str(ref.outputs[p](forced))
+            if got.get(f"{d.inst}.{p}") != want:
+                bad.append(f"{simulator} {d.inst}.{p}: {got.get(f'{d.inst}.{p}')}, want {want}")
+    return bad
+
+
+@pytest.mark.parametrize("simulator", sim.SIMULATORS)
+def test_reset_held_from_time_zero_shows_at_once(simulator, tmp_path):
+    """A user's bench that declares its reset asserted (`reg rst_n = 0`) gives no edge: every cell
+    with an async pin must still show its reset value before the first clock. (Under Verilator the
+    notifier blocks woke once at time 0 and a set cell read 0; in Icarus -g2012 every output was x.)"""
+    needs(simulator)
+    duts = [dut(f"u_{c}", model(c), c) for c in ASYNC]
+    assert len(duts) == 17
+    assert held_mismatches(simulator, duts, [model(c) for c in ASYNC], tmp_path) == []
+
+
+@pytest.mark.parametrize("simulator", sim.SIMULATORS)
+def test_reset_held_check_catches_a_model_without_the_time_zero_reset(simulator, tmp_path):
+    """sync2s_x1 without its `initial #0` line fails the check in every simulator."""
+    needs(simulator)
+    cell = "irqsync_sync2s_x1"
+    text = model(cell).read_text()
+    damaged = re.sub(r"\n\tinitial #0 [^\n]*", "", text)
+    assert damaged != text
+    copy = tmp_path / f"{cell}_late.v"
+    copy.write_text(re.sub(rf"\b{cell}\b", f"{cell}_late", damaged))
+    bad = held_mismatches(simulator, [dut("u_late", copy, cell)], [copy], tmp_path / "run")
+    assert bad, "a set cell whose reset is held from time 0 must show 1 before any clock"
+
+
 # --- the wrappers --------------------------------------------------------------------------------
 
 WRAPPERS = [(Spec.make(64, 2, "low"), 2000), (Spec.make(2, 3, "high"), 15000), (gray.GraySpec.make(4, 2), 7500)]

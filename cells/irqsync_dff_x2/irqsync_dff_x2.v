@@ -10,14 +10,16 @@
 module irqsync_dff_x2 (Q, CLK, D);
 	output Q;
 	input CLK, D;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// any timing violation: the state is unknown, as in the kit's flops
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg iq;
 
 	always @(posedge delayed_CLK) iq <= delayed_D;
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) iq <= 1'bx;
+`endif
 	buf (Q, iq);
 
 	specify

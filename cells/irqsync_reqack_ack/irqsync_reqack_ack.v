@@ -10,21 +10,24 @@
 module irqsync_reqack_ack (ACK, VALID, CLK, REQ, RESET_B);
 	output ACK, VALID;
 	input CLK, REQ, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_REQ;
 	reg [3:1] q;		// q[1] samples REQ first, q[3] = ACK
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, REQ from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {3{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {3{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {3{1'bx}};
 		else q <= {q[2:1], delayed_REQ};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {3{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	wire q3_b;
 	buf (ACK, q[3]);
 	not (q3_b, q[3]);

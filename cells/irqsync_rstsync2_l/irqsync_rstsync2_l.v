@@ -10,20 +10,23 @@
 module irqsync_rstsync2_l (RST_SYNC_B, CLK, RST_B);
 	output RST_SYNC_B;
 	input CLK, RST_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RST_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// CLK, RST_B raw: no data pin (no $setuphold), and Verilator leaves $recrem's delayed signals undriven
+	initial #0 if (RST_B === 1'b0) q = {2{1'b0}};	// held from time 0: no edge
 	always @(posedge CLK or negedge RST_B)
 		if (RST_B === 1'b0) q <= {2{1'b0}};
 		else if (RST_B !== 1'b1) q <= {2{1'bx}};
 		else q <= {q[1], 1'b1};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (RST_SYNC_B, q[2]);
 
 	specify

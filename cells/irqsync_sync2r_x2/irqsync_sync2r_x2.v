@@ -10,21 +10,24 @@
 module irqsync_sync2r_x2 (Q, CLK, D, RESET_B);
 	output Q;
 	input CLK, D, RESET_B;
-	/* verilator lint_off UNDRIVEN */	// the timing checks drive the notifiers; Verilator runs none
+	/* verilator lint_off UNDRIVEN */ /* verilator lint_off UNUSEDSIGNAL */	// the timing checks drive the notifiers; Verilator runs none
 	reg notifier;		// clock or RESET_B pulse too narrow: every stage is unknown
 	reg notifier_1;		// setup/hold or recovery/removal violation at stage 1: it goes metastable and
 				// resolves to 0 or 1 (the chain exists to absorb this), later stages are unharmed
-	/* verilator lint_on UNDRIVEN */
+	/* verilator lint_on UNDRIVEN */ /* verilator lint_on UNUSEDSIGNAL */
 	wire delayed_CLK, delayed_D;
 	reg [2:1] q;		// q[1] samples first, q[2] is the last stage
 
 	// RESET_B raw: Verilator leaves $recrem's delayed signals undriven; CLK, D from $setuphold's
+	initial #0 if (RESET_B === 1'b0) q = {2{1'b0}};	// held from time 0: no edge
 	always @(posedge delayed_CLK or negedge RESET_B)
 		if (RESET_B === 1'b0) q <= {2{1'b0}};
 		else if (RESET_B !== 1'b1) q <= {2{1'bx}};
 		else q <= {q[1], delayed_D};
+`ifndef VERILATOR	// no timing checks; it would wake these at time 0 (README)
 	always @(notifier) q <= {2{1'bx}};
 	always @(notifier_1) q[1] <= ^$random;	// a random bit
+`endif
 	buf (Q, q[2]);
 
 	specify

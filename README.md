@@ -117,7 +117,14 @@ their own and take the unit of the files around them. A bench without `` `timesc
 behaves the same read before or after `lib/irqsync.v`. Verilator lint pragmas in the models are
 bracketed by `lint_save`/`lint_restore` and cover only what Verilator cannot use: a module without a
 `` `timescale `` (TIMESCALEMOD), the merged file's name (DECLFILENAME), path delays (SPECIFYIGN), the
-notifier blocks (MULTIDRIVEN) and the notifiers themselves (UNDRIVEN). `tests/test_models.py` runs
+notifier blocks (MULTIDRIVEN) and the notifiers themselves (UNDRIVEN, and UNUSEDSIGNAL under
+Verilator, which does not see the notifier blocks: it runs no timing check, and it woke them once at
+time 0, overwriting a reset held from the start). **Reset held from time 0:** a bench that declares
+its reset asserted (`reg rst_n = 0`, or a supply net) gives the models no edge (none at all under
+Icarus `-g2012` and Verilator); each model with an async pin takes it at once (`initial #0`), so Q
+shows its reset value before the first clock in all three simulators
+(`tests/test_models.py::test_reset_held_from_time_zero_shows_at_once`; before this a set cell read
+0 under Verilator and every output x under Icarus `-g2012`). `tests/test_models.py` runs
 all 26 models side by side in one bench (one build per simulator) against the cycle model of
 `irqsync/char/function.py`, and the 64x2 low, 2x3 high and Gray 4x2 wrappers against
 `irqsync/macro/sim.py`, in all three; a model restored to clocking from `$recrem`'s delayed signals
