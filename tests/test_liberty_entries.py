@@ -115,13 +115,16 @@ def power_tables(lib: Path):
                 yield f"{p['args'][0]} {ip['attrs'].get('when', '')} {t['type']}", idx, rows
 
 
-def clk_edge_energy(lib: Path, tmp_path: Path, slew: float, period: float) -> dict:
-    """The CLK pin's quiet-edge energies (pJ) of a Liberty's cell, simulated on a fresh extraction."""
+def clk_edge_energy(lib: Path, tmp_path: Path, slew: float, activity: float) -> dict:
+    """The CLK pin's group energies (pJ) of a Liberty's cell, simulated on a fresh extraction with
+    ACTIVITY (s) of window after each edge's ramp instead of measure.EDGE_ACTIVITY."""
     name, corner = lib.stem.split("__")[0], next(k for k, v in B.LIB_CORNER.items() if lib.stem.endswith(v))
     arc = B.ARCS[name][0] if name in B.ARCS else None
     cell = B.Cell(name, arc=arc, netlist=pex.extract(name, tmp_path))
-    e = M.energy(cell, corner, False, slew, period)
-    return {"rise_power": e["e_clk_rise"] * 1e12, "fall_power": e["e_clk_fall"] * 1e12}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(M, "EDGE_ACTIVITY", activity)
+        e = M.clk_power(cell, corner, slew)
+    return {k: v * 1e12 for k, v in e.items()}
 
 
 @pytest.mark.parametrize("lib", clocked_libs(), ids=lambda p: p.name)
@@ -129,8 +132,8 @@ def test_internal_power_is_flat_with_the_clock_slew(lib, tmp_path):
     """Every CLK-related power table: the 0.4 ns row within 20 % of the 0.1 ns row, unless a
     measurement says otherwise: a CLK pin row that grows more (short-circuit current in the clock
     inverters of a slow ramp, irqsync_dff_x1 fast +21.5 %) must be re-simulated with three times
-    the clock period and agree within 2 %, which a window that takes in another edge's energy
-    (the old defect) would not."""
+    the window after each edge and agree within 2 %, which a window that takes in another edge's
+    energy (the old defect) would not."""
     tables = list(power_tables(lib))
     assert len(tables) >= 4, f"{lib.name}: expected CLK-pin and output-arc power tables"
     bad = [(label, idx, rows) for label, idx, rows in tables if rows_apart(idx, rows) > FLAT]
@@ -138,10 +141,11 @@ def test_internal_power_is_flat_with_the_clock_slew(lib, tmp_path):
     assert not arcs, f"{lib.name}: 0.4 ns row more than {FLAT:.0%} off the 0.1 ns row: {arcs}"
     if bad:
         slew = 0.4e-9
-        long = clk_edge_energy(lib, tmp_path, slew, 3 * M.energy_period(slew))
+        long = clk_edge_energy(lib, tmp_path, slew, 3 * M.EDGE_ACTIVITY)
         for label, idx, rows in bad:
             got = rows[idx.index(0.4)][0]
-            want = long[label.split()[-1]]
+            edge = label.split()[-1].removesuffix("_power")
+            want = long["fall_active" if edge == "fall" and " !(" in label else edge]
             assert got == pytest.approx(want, rel=0.02), (lib.name, label, got, want)
 
 
@@ -307,4 +311,4 @@ def test_pin_capacitance_method_reads_the_kit_flop(pin_name):
     cell = B.Cell("sg13g2_dfrbp_1", "sch")
     ours = M.pin_cap(cell, "typ", pin_name, 0.1e-9)
     kit = kit_liberty_caps("typ")[pin_name]["capacitance"]
-    assert 0.7 < max(ours.values()) / kit < 1.4, (pin_name, ours, kit)
+    assert 0.7 < max(ours["rise"], ours["fall"]) / kit < 1.4, (pin_name, ours, kit)

@@ -11,8 +11,24 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,17 +61,17 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
@@ -66,6 +82,10 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x1) {
     area : 38.1024;
@@ -109,18 +129,34 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00368289;
+      capacitance : 0.00368376;
       rise_capacitance : 0.00368289;
-      fall_capacitance : 0.00367122;
+      fall_capacitance : 0.00368376;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.173177;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0833333, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0874837, 0.5");
+        }
+      }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00935249, 0.00933057, 0.0113409");
+          values ("0.00939985, 0.00933057, 0.0113409");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0148675, 0.0150299, 0.0172919");
+          values ("0.0148482, 0.0150223, 0.01729");
         }
       }
       internal_power () {
@@ -128,7 +164,7 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0148675, 0.0150299, 0.0172919");
+          values ("0.0293874, 0.0299044, 0.0346798");
         }
       }
     }
@@ -137,7 +173,8 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0514538;
       rise_capacitance : 0.0514538;
-      fall_capacitance : 0.0421536;
+      fall_capacitance : 0.0421586;
+      max_transition : 0.188249;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -178,70 +215,92 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000662904, 0.00304029, 0.0178023");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0275122, 0.0421128, 0.0933576");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00192206, -0.00161899, 0.000407865");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00562616, 0.00637944, 0.00849714");
+        }
+      }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0977333, 0.114203, 0.159103", \
-            "0.126367, 0.143077, 0.187917", \
-            "0.176837, 0.193527, 0.238347" \
+            "0.0972833, 0.113513, 0.159103, 0.369923", \
+            "0.125597, 0.141837, 0.187917, 0.398777", \
+            "0.175837, 0.192067, 0.238347, 0.449147" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0227, 0.03693, 0.08954", \
-            "0.0225, 0.03714, 0.08935", \
-            "0.02317, 0.03696, 0.08959" \
+            "0.0196, 0.03481, 0.08954, 0.39097", \
+            "0.01959, 0.03479, 0.08935, 0.39099", \
+            "0.01953, 0.03476, 0.08959, 0.39099" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0822833, 0.0991033, 0.141383", \
-            "0.111427, 0.128017, 0.170307", \
-            "0.161617, 0.178377, 0.220897" \
+            "0.0826833, 0.0994633, 0.141383, 0.323083", \
+            "0.110417, 0.127117, 0.170307, 0.352067", \
+            "0.161047, 0.177767, 0.220897, 0.402787" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02183, 0.0352, 0.07892", \
-            "0.02173, 0.03515, 0.0789", \
-            "0.02224, 0.03613, 0.07903" \
+            "0.01943, 0.03376, 0.07892, 0.32186", \
+            "0.01939, 0.03373, 0.0789, 0.32185", \
+            "0.02003, 0.03419, 0.07903, 0.32189" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0212259, 0.0212422, 0.021362", \
-            "0.0211766, 0.0212016, 0.0214818", \
-            "0.0234815, 0.0235113, 0.0237156" \
+            "0.0211977, 0.0212535, 0.0213621, 0.0215173", \
+            "0.0211463, 0.021205, 0.0214819, 0.0216599", \
+            "0.0233693, 0.0234329, 0.0237158, 0.0238366" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.020568, 0.0207519, 0.0209217", \
-            "0.020404, 0.0205803, 0.0206943", \
-            "0.022351, 0.0225263, 0.0226521" \
+            "0.0206081, 0.0207773, 0.0209219, 0.0210147", \
+            "0.0203149, 0.0204702, 0.0206944, 0.0207988", \
+            "0.0222054, 0.0223108, 0.0226523, 0.0227975" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,17 +61,17 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
@@ -66,6 +82,10 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x1) {
     area : 38.1024;
@@ -109,18 +129,34 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00335022;
+      capacitance : 0.00336165;
       rise_capacitance : 0.00334956;
-      fall_capacitance : 0.00335022;
+      fall_capacitance : 0.00336165;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.354167;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0833333, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.18571, 0.5");
+        }
+      }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00620323, 0.00605404, 0.00602914");
+          values ("0.00626028, 0.00605404, 0.00602914");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00949487, 0.00934837, 0.00937133");
+          values ("0.00947053, 0.00934349, 0.00937011");
         }
       }
       internal_power () {
@@ -128,7 +164,7 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00949487, 0.00934837, 0.00937133");
+          values ("0.0183217, 0.0181822, 0.0188254");
         }
       }
     }
@@ -137,7 +173,8 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0322028;
       rise_capacitance : 0.0322028;
-      fall_capacitance : 0.0278262;
+      fall_capacitance : 0.0278311;
+      max_transition : 0.337073;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -178,70 +215,92 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000236118, 0.000414611, 0.00291372");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0164822, 0.0201586, 0.0351747");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00103849, -0.00115252, -0.00102494");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00388626, 0.00391358, 0.0040628");
+        }
+      }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0407668;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.226993, 0.264683, 0.371583", \
-            "0.264767, 0.302467, 0.409357", \
-            "0.369397, 0.407077, 0.513957" \
+            "0.227973, 0.265543, 0.371583, 0.888353", \
+            "0.264217, 0.301797, 0.409357, 0.926127", \
+            "0.368687, 0.406267, 0.513957, 1.0307" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04629, 0.08161, 0.21114", \
-            "0.04627, 0.08167, 0.21116", \
-            "0.04639, 0.08137, 0.21112" \
+            "0.04479, 0.08069, 0.21114, 0.93861", \
+            "0.04479, 0.08069, 0.21116, 0.93863", \
+            "0.04474, 0.08066, 0.21112, 0.93862" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.191323, 0.232003, 0.335493", \
-            "0.228507, 0.269147, 0.372627", \
-            "0.331657, 0.372037, 0.475617" \
+            "0.192553, 0.233303, 0.335493, 0.792613", \
+            "0.228277, 0.268997, 0.372627, 0.829737", \
+            "0.331187, 0.371737, 0.475617, 0.932847" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0484, 0.08232, 0.18897", \
-            "0.04841, 0.08221, 0.18892", \
-            "0.04825, 0.08238, 0.18899" \
+            "0.04731, 0.08168, 0.18897, 0.78594", \
+            "0.04728, 0.08166, 0.18892, 0.78594", \
+            "0.04734, 0.08175, 0.18899, 0.78595" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0135312, 0.0135969, 0.0137074", \
-            "0.0133848, 0.0134515, 0.0135617", \
-            "0.0134614, 0.0135311, 0.0136398" \
+            "0.0135976, 0.0136645, 0.0137079, 0.0130648", \
+            "0.0133699, 0.0134373, 0.0135621, 0.0128401", \
+            "0.013453, 0.0135224, 0.0136403, 0.0126544" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0133703, 0.0135035, 0.0136302", \
-            "0.013161, 0.0132961, 0.013426", \
-            "0.0130377, 0.0131588, 0.0132939" \
+            "0.0134285, 0.0135603, 0.0136306, 0.0136847", \
+            "0.0131572, 0.0132875, 0.0134265, 0.0134813", \
+            "0.0130232, 0.0131401, 0.0132944, 0.0133622" \
           );
         }
       }

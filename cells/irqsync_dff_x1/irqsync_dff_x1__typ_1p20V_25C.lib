@@ -11,8 +11,24 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,17 +61,17 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
@@ -66,6 +82,10 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x1) {
     area : 38.1024;
@@ -109,18 +129,34 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00350534;
+      capacitance : 0.00351275;
       rise_capacitance : 0.00350534;
-      fall_capacitance : 0.00350505;
+      fall_capacitance : 0.00351275;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.238281;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0833333, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.12207, 0.5");
+        }
+      }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00779019, 0.00739312, 0.00784328");
+          values ("0.0078282, 0.00739312, 0.00784328");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0119973, 0.0118165, 0.012301");
+          values ("0.0119668, 0.0118104, 0.0122995");
         }
       }
       internal_power () {
@@ -128,7 +164,7 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0119973, 0.0118165, 0.012301");
+          values ("0.0232441, 0.0231542, 0.0251207");
         }
       }
     }
@@ -137,7 +173,8 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0424156;
       rise_capacitance : 0.0424156;
-      fall_capacitance : 0.0341785;
+      fall_capacitance : 0.0341834;
+      max_transition : 0.232518;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -178,70 +215,92 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000457724, 0.0013214, 0.00747394");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0210133, 0.0287792, 0.0568744");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145777, -0.00148417, -0.000967949");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00452291, 0.00493876, 0.00547912");
+        }
+      }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0646893;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.144093, 0.168323, 0.236723", \
-            "0.178757, 0.202977, 0.271347", \
-            "0.254737, 0.278957, 0.347277" \
+            "0.144273, 0.168283, 0.236723, 0.567703", \
+            "0.178337, 0.202347, 0.271347, 0.602317", \
+            "0.253677, 0.277697, 0.347277, 0.678257" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03029, 0.05317, 0.13654", \
-            "0.03119, 0.05299, 0.13646", \
-            "0.0308, 0.05314, 0.13652" \
+            "0.0284, 0.05159, 0.13654, 0.60816", \
+            "0.02839, 0.05158, 0.13646, 0.60814", \
+            "0.02836, 0.05156, 0.13652, 0.60817" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.122423, 0.147883, 0.211523", \
-            "0.156267, 0.181657, 0.245297", \
-            "0.232177, 0.257427, 0.321167" \
+            "0.123233, 0.148753, 0.211523, 0.484843", \
+            "0.156487, 0.181947, 0.245297, 0.518627", \
+            "0.231567, 0.256927, 0.321167, 0.594637" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03089, 0.05189, 0.11598", \
-            "0.03113, 0.05167, 0.11593", \
-            "0.03163, 0.05187, 0.11601" \
+            "0.02954, 0.05078, 0.11598, 0.47238", \
+            "0.02947, 0.05073, 0.11593, 0.47237", \
+            "0.02975, 0.05094, 0.11601, 0.47241" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0170387, 0.0171175, 0.0172612", \
-            "0.0166992, 0.0167838, 0.0169246", \
-            "0.0173635, 0.0174527, 0.0175453" \
+            "0.0170402, 0.0171176, 0.0172613, 0.0171648", \
+            "0.0167713, 0.01685, 0.0169247, 0.0167916", \
+            "0.0172856, 0.0173677, 0.0175456, 0.017316" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0167383, 0.0169114, 0.0170795", \
-            "0.0162932, 0.0164358, 0.0165922", \
-            "0.0165942, 0.0167357, 0.0169094" \
+            "0.0167476, 0.0169128, 0.0170796, 0.0171536", \
+            "0.0163517, 0.0165122, 0.0165923, 0.0166656", \
+            "0.0165638, 0.0166988, 0.0169094, 0.0170111" \
           );
         }
       }

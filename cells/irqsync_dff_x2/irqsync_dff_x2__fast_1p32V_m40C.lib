@@ -11,8 +11,24 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,17 +61,17 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
@@ -66,6 +82,10 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
@@ -110,18 +130,34 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00367141;
+      capacitance : 0.00368691;
       rise_capacitance : 0.00367141;
-      fall_capacitance : 0.00365923;
+      fall_capacitance : 0.00368691;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.173177;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0833333, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0874837, 0.5");
+        }
+      }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00936315, 0.00932938, 0.0113375");
+          values ("0.00941835, 0.00932938, 0.0113375");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0149031, 0.015038, 0.0173023");
+          values ("0.0148666, 0.0150304, 0.0173004");
         }
       }
       internal_power () {
@@ -129,7 +165,7 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0149031, 0.015038, 0.0173023");
+          values ("0.0294111, 0.0299177, 0.03469");
         }
       }
     }
@@ -138,7 +174,8 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.051442;
       rise_capacitance : 0.051442;
-      fall_capacitance : 0.0421414;
+      fall_capacitance : 0.0421464;
+      max_transition : 0.187801;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -179,70 +216,92 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000670177, 0.00304373, 0.0178025");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0274394, 0.0421063, 0.0933511");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00191745, -0.00161532, 0.000411231");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00561989, 0.00637232, 0.00849126");
+        }
+      }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.104243, 0.115443, 0.143783", \
-            "0.133087, 0.144267, 0.172677", \
-            "0.184127, 0.195247, 0.223607" \
+            "0.104023, 0.115073, 0.143783, 0.254263", \
+            "0.132447, 0.143497, 0.172677, 0.283147", \
+            "0.183037, 0.194087, 0.223607, 0.334017" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02357, 0.03168, 0.0583", \
-            "0.02393, 0.03143, 0.05852", \
-            "0.0238, 0.03176, 0.05868" \
+            "0.02124, 0.02979, 0.0583, 0.20328", \
+            "0.02124, 0.02978, 0.05852, 0.20327", \
+            "0.02119, 0.02975, 0.05868, 0.20322" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0960333, 0.107793, 0.136843", \
-            "0.124817, 0.136647, 0.165697", \
-            "0.176067, 0.187767, 0.216777" \
+            "0.0966033, 0.108363, 0.136843, 0.237143", \
+            "0.124377, 0.136117, 0.165697, 0.266087", \
+            "0.175547, 0.187237, 0.216777, 0.317247" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02537, 0.03345, 0.05715", \
-            "0.02496, 0.03318, 0.05729", \
-            "0.0255, 0.03363, 0.0577" \
+            "0.02339, 0.03188, 0.05715, 0.17348", \
+            "0.02334, 0.03185, 0.05729, 0.17344", \
+            "0.02365, 0.03213, 0.0577, 0.17356" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.024969, 0.0248082, 0.0250577", \
-            "0.0249838, 0.024785, 0.0251529", \
-            "0.0272616, 0.0270522, 0.0273806" \
+            "0.0249819, 0.0249038, 0.0250578, 0.0255367", \
+            "0.024918, 0.0248421, 0.025153, 0.0256054", \
+            "0.0271298, 0.0270584, 0.0273808, 0.0278032" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244146, 0.0242384, 0.024531", \
-            "0.024208, 0.0240339, 0.0243036", \
-            "0.0261893, 0.0259806, 0.026244" \
+            "0.0244523, 0.0243235, 0.0245311, 0.0248894", \
+            "0.0241696, 0.0240355, 0.0243037, 0.0246856", \
+            "0.0260778, 0.0258985, 0.0262442, 0.0266334" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,17 +61,17 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
@@ -66,6 +82,10 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
@@ -110,18 +130,34 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00333828;
+      capacitance : 0.00334962;
       rise_capacitance : 0.00333781;
-      fall_capacitance : 0.00333828;
+      fall_capacitance : 0.00334962;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.354167;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0833333, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.18571, 0.5");
+        }
+      }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00620148, 0.00605471, 0.00602843");
+          values ("0.00625986, 0.00605471, 0.00602843");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00950538, 0.00935763, 0.00937945");
+          values ("0.00948063, 0.00935266, 0.0093782");
         }
       }
       internal_power () {
@@ -129,7 +165,7 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00950538, 0.00935763, 0.00937945");
+          values ("0.018334, 0.0181932, 0.0188336");
         }
       }
     }
@@ -138,7 +174,8 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0321911;
       rise_capacitance : 0.0321911;
-      fall_capacitance : 0.0278152;
+      fall_capacitance : 0.0278201;
+      max_transition : 0.336856;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -179,70 +216,92 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000239913, 0.000416767, 0.00291589");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0164768, 0.0201548, 0.0351717");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00103611, -0.00114948, -0.00102273");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00388261, 0.00390862, 0.00405852");
+        }
+      }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0805594;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.242963, 0.268993, 0.334803", \
-            "0.280787, 0.306797, 0.372627", \
-            "0.385957, 0.411987, 0.477797" \
+            "0.244053, 0.270033, 0.334803, 0.602053", \
+            "0.280337, 0.306327, 0.372627, 0.639857", \
+            "0.385247, 0.411237, 0.477797, 0.745007" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04997, 0.06918, 0.13341", \
-            "0.0501, 0.06911, 0.13338", \
-            "0.04983, 0.06891, 0.13332" \
+            "0.04879, 0.06803, 0.13341, 0.48558", \
+            "0.04879, 0.06802, 0.13338, 0.48558", \
+            "0.04877, 0.068, 0.13332, 0.48556" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.223863, 0.252823, 0.322943", \
-            "0.261147, 0.290097, 0.360197", \
-            "0.364387, 0.393317, 0.463337" \
+            "0.225183, 0.254153, 0.322943, 0.570343", \
+            "0.261047, 0.289997, 0.360197, 0.607617", \
+            "0.364147, 0.393027, 0.463337, 0.710837" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0568, 0.07665, 0.13438", \
-            "0.0566, 0.07661, 0.1344", \
-            "0.05666, 0.0768, 0.13444" \
+            "0.05594, 0.07604, 0.13438, 0.41973", \
+            "0.05594, 0.07603, 0.1344, 0.41972", \
+            "0.05595, 0.07606, 0.13444, 0.41971" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0156616, 0.0157243, 0.0158895", \
-            "0.0155146, 0.0155771, 0.0157437", \
-            "0.0155926, 0.0156645, 0.015833" \
+            "0.0157225, 0.0157881, 0.0158899, 0.0161525", \
+            "0.0154934, 0.0155592, 0.0157442, 0.0160056", \
+            "0.0155694, 0.0156373, 0.0158336, 0.0160844" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0154255, 0.0155277, 0.0157971", \
-            "0.0152196, 0.0153229, 0.0155955", \
-            "0.0151097, 0.015201, 0.0154538" \
+            "0.0154844, 0.0155831, 0.0157976, 0.0160406", \
+            "0.0152198, 0.0153181, 0.015596, 0.015842", \
+            "0.0150979, 0.0151876, 0.0154543, 0.0157108" \
           );
         }
       }

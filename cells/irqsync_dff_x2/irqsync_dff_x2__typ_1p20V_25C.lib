@@ -11,8 +11,24 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,17 +61,17 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
@@ -66,6 +82,10 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
@@ -110,18 +130,34 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00349307;
+      capacitance : 0.00350083;
       rise_capacitance : 0.00349232;
-      fall_capacitance : 0.00349307;
+      fall_capacitance : 0.00350083;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.238281;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0833333, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.12207, 0.5");
+        }
+      }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00778592, 0.00739496, 0.00784148");
+          values ("0.0078245, 0.00739496, 0.00784148");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0120106, 0.011828, 0.01231");
+          values ("0.0119796, 0.0118218, 0.0123085");
         }
       }
       internal_power () {
@@ -129,7 +165,7 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0120106, 0.011828, 0.01231");
+          values ("0.0232586, 0.0231666, 0.0251293");
         }
       }
     }
@@ -138,7 +174,8 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0424038;
       rise_capacitance : 0.0424038;
-      fall_capacitance : 0.0341668;
+      fall_capacitance : 0.0341717;
+      max_transition : 0.232334;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -179,70 +216,92 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000462183, 0.00132413, 0.00747556");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0210055, 0.028774, 0.0568697");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145554, -0.0014822, -0.000965437");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00451933, 0.00493271, 0.0054737");
+        }
+      }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.153773, 0.170303, 0.212293", \
-            "0.188547, 0.204967, 0.246987", \
-            "0.264897, 0.281387, 0.323397" \
+            "0.154093, 0.170503, 0.212293, 0.383413", \
+            "0.188227, 0.204637, 0.246987, 0.418087", \
+            "0.263977, 0.280387, 0.323397, 0.494457" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03223, 0.0448, 0.08597", \
-            "0.03275, 0.04472, 0.08607", \
-            "0.03244, 0.0448, 0.0857" \
+            "0.03064, 0.04314, 0.08597, 0.31423", \
+            "0.03063, 0.04313, 0.08607, 0.31423", \
+            "0.03062, 0.04312, 0.0857, 0.31425" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.143883, 0.162163, 0.206073", \
-            "0.177837, 0.196037, 0.239937", \
-            "0.253947, 0.272117, 0.315917" \
+            "0.144823, 0.163083, 0.206073, 0.356633", \
+            "0.178177, 0.196407, 0.239937, 0.390497", \
+            "0.253467, 0.271647, 0.315917, 0.466587" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03699, 0.04925, 0.08451", \
-            "0.03658, 0.04916, 0.08453", \
-            "0.03664, 0.04952, 0.08445" \
+            "0.03557, 0.04821, 0.08451, 0.25493", \
+            "0.03553, 0.04819, 0.08453, 0.25493", \
+            "0.03565, 0.04833, 0.08445, 0.255" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0198398, 0.0198934, 0.020082", \
-            "0.0195082, 0.019549, 0.0197312", \
-            "0.0200347, 0.0201614, 0.0202709" \
+            "0.0198186, 0.0198736, 0.0200821, 0.020418", \
+            "0.0195436, 0.0195996, 0.0197314, 0.0200604", \
+            "0.0200494, 0.0201086, 0.020271, 0.020628" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0194446, 0.0195406, 0.0198817", \
-            "0.0190211, 0.0191, 0.0194028", \
-            "0.0193938, 0.0194568, 0.0197323" \
+            "0.0194761, 0.0195503, 0.0198818, 0.020197", \
+            "0.0190913, 0.0191641, 0.0194029, 0.0197092", \
+            "0.0193183, 0.0193717, 0.0197324, 0.0200778" \
           );
         }
       }

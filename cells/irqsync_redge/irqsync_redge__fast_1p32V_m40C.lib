@@ -11,8 +11,24 @@ library (irqsync_redge__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_redge__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_redge) {
     area : 114.307;
@@ -136,18 +156,34 @@ library (irqsync_redge__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0030866;
+      capacitance : 0.00309547;
       rise_capacitance : 0.0030866;
-      fall_capacitance : 0.00308606;
+      fall_capacitance : 0.00309547;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.485677;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.106852, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.242432, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0258051, 0.0258462, 0.0267815");
+          values ("0.0358464, 0.035848, 0.036691");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0324433, 0.0323471, 0.0330996");
+          values ("0.0523632, 0.0522392, 0.0540653");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_redge__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0324433, 0.0323471, 0.0330996");
+          values ("0.115123, 0.115044, 0.119319");
         }
       }
     }
@@ -164,27 +200,91 @@ library (irqsync_redge__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520094;
       rise_capacitance : 0.0520094;
-      fall_capacitance : 0.042645;
+      fall_capacitance : 0.04265;
+      max_transition : 0.192052;
+      /* the setup / hold edges a pulse cannot show: measured on irqsync_togglesync */
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0078125, -0.0578125", \
+            "0.121875, 0.0734375" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.003125" \
+            "0.025, 0.107812", \
+            "-0.101562, -0.0359375" \
           );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.003125, 0.065625", \
+            "-0.115625, -0.0671875" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000875755, 0.00323036, 0.0179749");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0277371, 0.0424746, 0.0936996");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00194585, -0.00161022, 0.000416068");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557534, 0.00638174, 0.00849728");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00190242, -0.00160785, 0.000429654");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557449, 0.00640073, 0.00850509");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00193719, -0.00161072, 0.00041587");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00556751, 0.00638304, 0.00849713");
         }
       }
     }
@@ -192,73 +292,111 @@ library (irqsync_redge__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00237224;
-      rise_capacitance : 0.00236815;
+      rise_capacitance : 0.00237053;
       fall_capacitance : 0.00237224;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.269824" \
+            "0.269824, 0.30498", \
+            "0.35625, 0.391406" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.266992" \
+            "-0.266992, -0.303516", \
+            "-0.35498, -0.389844" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.228369, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0373356, 0.0371082, 0.0378023");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0646967, 0.0648413, 0.0661885");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000437656, -0.00055618, 0.000182084");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0176484, 0.0178319, 0.0188608");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (P) {
       direction : "output";
       function : "(IQ2&!IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0744447;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.229733, 0.244533, 0.295733", \
-            "0.264967, 0.279767, 0.330767", \
-            "0.363767, 0.378367, 0.429667" \
+            "0.228833, 0.243833, 0.295733, 0.565933", \
+            "0.262767, 0.277767, 0.330767, 0.601067", \
+            "0.361567, 0.376567, 0.429667, 0.699967" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0224, 0.0388, 0.1089", \
-            "0.0226, 0.0386, 0.1088", \
-            "0.022, 0.0384, 0.1089" \
+            "0.0189, 0.0372, 0.1089, 0.4919", \
+            "0.0189, 0.0372, 0.1088, 0.4919", \
+            "0.0189, 0.0371, 0.1089, 0.4919" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.206467, 0.222767, 0.278767", \
-            "0.241733, 0.258033, 0.314033", \
-            "0.340133, 0.356333, 0.412433" \
+            "0.206067, 0.222367, 0.278767, 0.569967", \
+            "0.240033, 0.256233, 0.314033, 0.605233", \
+            "0.338733, 0.354933, 0.412433, 0.703633" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0289, 0.0475, 0.1224", \
-            "0.029, 0.0479, 0.1224", \
-            "0.0286, 0.0473, 0.1224" \
+            "0.0266, 0.0464, 0.1224, 0.5303", \
+            "0.0266, 0.0464, 0.1224, 0.5303", \
+            "0.0266, 0.0464, 0.1224, 0.5303" \
           );
         }
       }
@@ -266,55 +404,55 @@ library (irqsync_redge__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.39487, 0.41182, 0.4678", \
-            "0.42851, 0.44549, 0.50158", \
-            "0.52533, 0.54244, 0.59841" \
+            "0.39503, 0.41214, 0.4678, 0.7588", \
+            "0.4275, 0.44461, 0.50158, 0.7926", \
+            "0.52364, 0.54075, 0.59841, 0.8895" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02228, 0.03983, 0.11402", \
-            "0.02219, 0.03968, 0.11402", \
-            "0.022, 0.03959, 0.11403" \
+            "0.01922, 0.0384, 0.11402, 0.52181", \
+            "0.01922, 0.0384, 0.11402, 0.5218", \
+            "0.01922, 0.03841, 0.11403, 0.52181" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0525241, 0.0525698, 0.0528554", \
-            "0.052581, 0.0527303, 0.0529126", \
-            "0.0538322, 0.0540091, 0.0541915" \
+            "0.0524253, 0.0525887, 0.0528594, 0.0526957", \
+            "0.0522972, 0.0524608, 0.0529179, 0.0527208", \
+            "0.0536369, 0.0538004, 0.0542127, 0.0538784" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0440245, 0.0441219, 0.0442407", \
-            "0.0441331, 0.0441609, 0.0443515", \
-            "0.0453732, 0.0455197, 0.0456639" \
+            "0.044015, 0.0441243, 0.0442574, 0.0443814", \
+            "0.0438963, 0.0440058, 0.0443692, 0.0444873", \
+            "0.0451911, 0.0453015, 0.0456864, 0.0457189" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.24493, 0.2454, 0.245634", \
-            "0.24508, 0.245548, 0.24571", \
-            "0.250248, 0.250723, 0.251022" \
+            "0.245686, 0.246024, 0.245657, 0.245808", \
+            "0.245396, 0.245729, 0.24571, 0.245998", \
+            "0.250459, 0.250797, 0.251023, 0.251213" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_redge__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_redge__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_redge) {
     area : 114.307;
@@ -138,16 +158,32 @@ library (irqsync_redge__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00279908;
       rise_capacitance : 0.00279908;
-      fall_capacitance : 0.00275038;
+      fall_capacitance : 0.00276632;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.14062;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.214762, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.568929, 0.632812");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167428, 0.0166873, 0.0165907");
+          values ("0.0230198, 0.0229393, 0.0228468");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199258, 0.0199626, 0.0198917");
+          values ("0.0316109, 0.0316802, 0.0316263");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_redge__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199258, 0.0199626, 0.0198917");
+          values ("0.06925, 0.0693067, 0.0692347");
         }
       }
     }
@@ -164,27 +200,91 @@ library (irqsync_redge__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326851;
       rise_capacitance : 0.0326851;
-      fall_capacitance : 0.0282791;
+      fall_capacitance : 0.0282838;
+      max_transition : 0.344649;
+      /* the setup / hold edges a pulse cannot show: measured on irqsync_togglesync */
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.0953125, -0.0078125" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0171875, -0.071875", \
+            "0.151563, 0.0703125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "0.06875, 0.178125", \
+            "-0.05, 0.0390625" \
           );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.00625, 0.084375", \
+            "-0.0125, 0.075" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000404449, 0.000535987, 0.00304377");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167132, 0.0203669, 0.0353806");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101683, -0.00114308, -0.00101397");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385697, 0.00391922, 0.00406763");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101198, -0.00113146, -0.000992266");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386758, 0.00393779, 0.00408084");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101739, -0.00114229, -0.00101415");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385792, 0.00391911, 0.00406743");
         }
       }
     }
@@ -192,73 +292,111 @@ library (irqsync_redge__slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00217293;
-      rise_capacitance : 0.00217289;
+      rise_capacitance : 0.0021729;
       fall_capacitance : 0.00217293;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.631641" \
+            "0.631641, 0.636035", \
+            "0.748828, 0.753223" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.630566" \
+            "-0.630566, -0.633887", \
+            "-0.746777, -0.751758" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.579508, 0.642187");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0230934, 0.0230023, 0.0228767");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.041075, 0.0410349, 0.0409225");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0001108, -0.000197949, -0.000259006");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0113432, 0.0113117, 0.0112989");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (P) {
       direction : "output";
       function : "(IQ2&!IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0274086;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.549133, 0.585333, 0.713433", \
-            "0.587567, 0.623867, 0.751867", \
-            "0.728867, 0.765067, 0.893167" \
+            "0.549533, 0.585833, 0.713433, 1.38973", \
+            "0.586667, 0.623067, 0.751867, 1.42827", \
+            "0.727667, 0.763967, 0.893167, 1.56957" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0454, 0.0893, 0.2628", \
-            "0.0454, 0.0893, 0.2628", \
-            "0.0454, 0.0893, 0.2628" \
+            "0.0438, 0.0887, 0.2628, 1.1933", \
+            "0.0437, 0.0887, 0.2628, 1.1933", \
+            "0.0438, 0.0887, 0.2628, 1.1933" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.492167, 0.533567, 0.678367", \
-            "0.530633, 0.572033, 0.716833", \
-            "0.671933, 0.713333, 0.858133" \
+            "0.493067, 0.534467, 0.678367, 1.33297", \
+            "0.530233, 0.571733, 0.716833, 1.41393", \
+            "0.671233, 0.712733, 0.858133, 1.60603" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0632, 0.1132, 0.3048", \
-            "0.0632, 0.1131, 0.3048", \
-            "0.0632, 0.1132, 0.3048" \
+            "0.0623, 0.1129, 0.3048, 1.3328", \
+            "0.0624, 0.1128, 0.3048, 1.3328", \
+            "0.0624, 0.1128, 0.3048, 1.3328" \
           );
         }
       }
@@ -266,55 +404,55 @@ library (irqsync_redge__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.98852, 1.03131, 1.17625", \
-            "1.02603, 1.06882, 1.21377", \
-            "1.16326, 1.20605, 1.35098" \
+            "0.98966, 1.03268, 1.17629, 1.9214", \
+            "1.02592, 1.06894, 1.2138, 1.9596", \
+            "1.16272, 1.20574, 1.351, 2.0989" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04867, 0.0969, 0.28756", \
-            "0.04872, 0.09693, 0.28757", \
-            "0.04866, 0.0969, 0.28756" \
+            "0.04769, 0.09666, 0.28756, 1.3144", \
+            "0.04769, 0.09665, 0.28757, 1.3144", \
+            "0.0477, 0.09665, 0.28756, 1.3144" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0334828, 0.0335767, 0.0336457", \
-            "0.0334275, 0.0335213, 0.0335871", \
-            "0.0333637, 0.0334585, 0.0334973" \
+            "0.0335231, 0.0336204, 0.0336554, 0.0277042", \
+            "0.0334276, 0.0335249, 0.0335996, 0.0271771", \
+            "0.0333581, 0.0334554, 0.0335342, 0.0250646" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0282107, 0.0282745, 0.028343", \
-            "0.0281627, 0.0282261, 0.0282933", \
-            "0.028087, 0.0281503, 0.0282137" \
+            "0.0282559, 0.028323, 0.0283566, 0.0358584", \
+            "0.028166, 0.0282329, 0.0283074, 0.0347597", \
+            "0.0280841, 0.0281512, 0.0282304, 0.0306879" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.160942, 0.161144, 0.161351", \
-            "0.160897, 0.1611, 0.161312", \
-            "0.160837, 0.161049, 0.161329" \
+            "0.161131, 0.161338, 0.161367, 0.164743", \
+            "0.161039, 0.161241, 0.161301, 0.165297", \
+            "0.160931, 0.161095, 0.161132, 0.168112" \
           );
         }
       }

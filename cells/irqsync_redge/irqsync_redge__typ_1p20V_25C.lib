@@ -11,8 +11,24 @@ library (irqsync_redge__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_redge__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_redge) {
     area : 114.307;
@@ -136,18 +156,34 @@ library (irqsync_redge__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00293291;
+      capacitance : 0.00294277;
       rise_capacitance : 0.00293291;
-      fall_capacitance : 0.00293034;
+      fall_capacitance : 0.00294277;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.736979;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.142822, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.368327, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0209457, 0.0208926, 0.0208987");
+          values ("0.02886, 0.02877, 0.0287765");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256022, 0.0255613, 0.0255459");
+          values ("0.0407459, 0.0407532, 0.0408994");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_redge__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256022, 0.0255613, 0.0255459");
+          values ("0.0894868, 0.0894805, 0.0899239");
         }
       }
     }
@@ -164,101 +200,203 @@ library (irqsync_redge__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0429371;
       rise_capacitance : 0.0429371;
-      fall_capacitance : 0.0346837;
+      fall_capacitance : 0.0346886;
+      max_transition : 0.236842;
+      /* the setup / hold edges a pulse cannot show: measured on irqsync_togglesync */
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.025" \
+            "-0.025, -0.126562", \
+            "0.1125, 0.01875" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "0.0109375, -0.071875", \
+            "0.1375, 0.0671875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "0.0390625, 0.142187", \
+            "-0.0984375, -0.0046875" \
           );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
+          values ( \
+            "-0.0046875, 0.08125", \
+            "-0.13125, -0.059375" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000653962, 0.00145206, 0.0076139");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0212826, 0.0290371, 0.0571562");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145703, -0.001476, -0.00096096");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00448981, 0.00494258, 0.00547916");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00143732, -0.00147007, -0.000944463");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00449489, 0.00496055, 0.00548881");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145306, -0.00147668, -0.000960996");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00448687, 0.00494406, 0.00547914");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00226797;
-      rise_capacitance : 0.00226751;
+      capacitance : 0.0022689;
+      rise_capacitance : 0.0022689;
       fall_capacitance : 0.00226797;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.403125" \
+            "0.403125, 0.426563", \
+            "0.511523, 0.534961" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.401465" \
+            "-0.401465, -0.426367", \
+            "-0.509375, -0.532617" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.341781, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0295468, 0.0294027, 0.0293435");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0515939, 0.0515309, 0.0516575");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000253019, -0.000382187, -0.000331041");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0143334, 0.0142973, 0.0144709");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (P) {
       direction : "output";
       function : "(IQ2&!IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0489039;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.343733, 0.366833, 0.448133", \
-            "0.381167, 0.404267, 0.485667", \
-            "0.507467, 0.530767, 0.612167" \
+            "0.343333, 0.366533, 0.448133, 0.878033", \
+            "0.379467, 0.402667, 0.485667, 0.915467", \
+            "0.505667, 0.528967, 0.612167, 1.04197" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0304, 0.058, 0.1697", \
-            "0.0304, 0.0581, 0.1698", \
-            "0.0312, 0.0584, 0.1697" \
+            "0.0283, 0.0573, 0.1697, 0.7701", \
+            "0.0283, 0.0573, 0.1698, 0.7701", \
+            "0.0283, 0.0573, 0.1697, 0.7701" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.306967, 0.331667, 0.416767", \
-            "0.344433, 0.369133, 0.454333", \
-            "0.470933, 0.495533, 0.580733" \
+            "0.307367, 0.331967, 0.416767, 0.855867", \
+            "0.343533, 0.368133, 0.454333, 0.895733", \
+            "0.469633, 0.494333, 0.580733, 1.02393" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0399, 0.0685, 0.1808", \
-            "0.0399, 0.0686, 0.1808", \
-            "0.0397, 0.0684, 0.1808" \
+            "0.0382, 0.0678, 0.1808, 0.7874", \
+            "0.0382, 0.0678, 0.1808, 0.7875", \
+            "0.0382, 0.0677, 0.1808, 0.7875" \
           );
         }
       }
@@ -266,55 +404,55 @@ library (irqsync_redge__typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.59631, 0.62199, 0.70727", \
-            "0.6322, 0.65787, 0.74315", \
-            "0.75416, 0.77988, 0.86514" \
+            "0.59696, 0.62283, 0.70727, 1.1499", \
+            "0.63156, 0.65744, 0.74315, 1.1858", \
+            "0.75299, 0.77887, 0.86514, 1.3079" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03052, 0.05804, 0.16985", \
-            "0.03063, 0.05797, 0.16986", \
-            "0.03077, 0.05815, 0.16985" \
+            "0.02879, 0.05746, 0.16986, 0.77616", \
+            "0.02879, 0.05745, 0.16986, 0.7761", \
+            "0.02879, 0.05746, 0.16985, 0.7761" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0421126, 0.0422298, 0.0422982", \
-            "0.042068, 0.0421852, 0.0422401", \
-            "0.0422429, 0.0423619, 0.0423156" \
+            "0.0421385, 0.0422692, 0.0423168, 0.0399792", \
+            "0.0419941, 0.042125, 0.0422694, 0.0396504", \
+            "0.0421727, 0.0423037, 0.0424648, 0.0386412" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0353465, 0.0354308, 0.0355212", \
-            "0.0353128, 0.0353962, 0.0354853", \
-            "0.0354618, 0.035544, 0.0356286" \
+            "0.0354, 0.0354884, 0.0355376, 0.0362825", \
+            "0.0352634, 0.0353519, 0.035503, 0.0360822", \
+            "0.0354176, 0.0355066, 0.035652, 0.035826" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.193741, 0.194003, 0.19427", \
-            "0.193637, 0.193897, 0.194165", \
-            "0.194394, 0.194656, 0.194924" \
+            "0.194096, 0.19437, 0.19429, 0.194538", \
+            "0.193886, 0.194156, 0.194166, 0.194476", \
+            "0.194545, 0.194818, 0.194918, 0.195482" \
           );
         }
       }

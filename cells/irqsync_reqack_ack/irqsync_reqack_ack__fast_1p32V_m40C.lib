@@ -11,8 +11,24 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,78 +61,98 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_reqack_ack) {
     area : 114.307;
-    cell_leakage_power : 1758.64;
+    cell_leakage_power : 1763.41;
     leakage_power () {
       value : 1867.36;
-      when : "!ACK&!CLK&!REQ&!RESET_B";
+      when : "!ACK&!CLK&!REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1999.7;
-      when : "!ACK&!CLK&!REQ&RESET_B";
+      value : 1971.71;
+      when : "!ACK&!CLK&!REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 2027.7;
+      when : "!ACK&!CLK&!REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 1866.85;
-      when : "!ACK&!CLK&REQ&!RESET_B";
+      when : "!ACK&!CLK&REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1894.96;
-      when : "!ACK&!CLK&REQ&RESET_B";
+      value : 1866.97;
+      when : "!ACK&!CLK&REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 1922.94;
+      when : "!ACK&!CLK&REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 1805.98;
-      when : "!ACK&CLK&!REQ&!RESET_B";
+      when : "!ACK&CLK&!REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1628.06;
-      when : "!ACK&CLK&!REQ&RESET_B";
+      value : 1584.76;
+      when : "!ACK&CLK&!REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 1671.36;
+      when : "!ACK&CLK&!REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 1805.46;
-      when : "!ACK&CLK&REQ&!RESET_B";
+      when : "!ACK&CLK&REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1588.1;
-      when : "!ACK&CLK&REQ&RESET_B";
+      value : 1544.81;
+      when : "!ACK&CLK&REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 1631.4;
+      when : "!ACK&CLK&REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 1881.16;
-      when : "ACK&!CLK&!REQ&RESET_B";
+      when : "ACK&!CLK&!REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 1776.42;
-      when : "ACK&!CLK&REQ&RESET_B";
+      when : "ACK&!CLK&REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 1514.78;
-      when : "ACK&CLK&!REQ&RESET_B";
+      when : "ACK&CLK&!REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 1474.82;
-      when : "ACK&CLK&REQ&RESET_B";
+      when : "ACK&CLK&REQ&RESET_B&!VALID";
     }
     ff (IQ1, IQN1) {
       next_state : "REQ";
@@ -136,18 +172,34 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0030866;
+      capacitance : 0.00309547;
       rise_capacitance : 0.0030866;
-      fall_capacitance : 0.00308606;
+      fall_capacitance : 0.00309547;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.486979;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.105469, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.242432, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0258059, 0.025847, 0.0267823");
+          values ("0.0318685, 0.0318508, 0.0326435");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0324434, 0.0323473, 0.0330997");
+          values ("0.0443049, 0.0442119, 0.0457104");
         }
       }
       internal_power () {
@@ -155,7 +207,7 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0324434, 0.0323473, 0.0330997");
+          values ("0.109021, 0.108905, 0.112953");
         }
       }
     }
@@ -164,115 +216,202 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520084;
       rise_capacitance : 0.0520084;
-      fall_capacitance : 0.0426439;
+      fall_capacitance : 0.042649;
+      max_transition : 0.192042;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0078125" \
+            "0.0078125, -0.0578125", \
+            "0.121875, 0.0734375" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.025" \
+            "0.025, 0.107812", \
+            "-0.101562, -0.0359375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.003125" \
+            "-0.003125, 0.065625", \
+            "-0.115625, -0.0671875" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00087605, 0.00323067, 0.0179752");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0277364, 0.0424739, 0.0936989");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00194556, -0.00160991, 0.000416385");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557491, 0.00638129, 0.00849684");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00190212, -0.00160753, 0.000429988");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557407, 0.00640028, 0.00850466");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0019369, -0.00161041, 0.000416187");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0055671, 0.00638261, 0.00849669");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00237292;
-      rise_capacitance : 0.00237147;
+      capacitance : 0.00237522;
+      rise_capacitance : 0.00237522;
       fall_capacitance : 0.00237292;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.269824" \
+            "0.269824, 0.30498", \
+            "0.35625, 0.391406" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.266992" \
+            "-0.266992, -0.303516", \
+            "-0.35498, -0.389844" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.228369, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0373355, 0.0371081, 0.0378021");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0646982, 0.0648428, 0.06619");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00043806, -0.000556596, 0.000181658");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0176492, 0.0178327, 0.0188617");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (ACK) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0981211;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.175467, 0.190267, 0.234567", \
-            "0.210833, 0.225533, 0.269833", \
-            "0.309433, 0.324233, 0.368333" \
+            "0.175767, 0.190367, 0.234567, 0.445567", \
+            "0.209733, 0.224433, 0.269833, 0.480733", \
+            "0.308433, 0.323133, 0.368333, 0.579333" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0378, 0.0516, 0.1048", \
-            "0.0377, 0.0518, 0.1048", \
-            "0.0375, 0.0511, 0.1047" \
+            "0.035, 0.0497, 0.1048, 0.407", \
+            "0.035, 0.0497, 0.1048, 0.4071", \
+            "0.035, 0.0497, 0.1047, 0.4071" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.144467, 0.158867, 0.200367", \
-            "0.179433, 0.194033, 0.235433", \
-            "0.276933, 0.291533, 0.333133" \
+            "0.144767, 0.159467, 0.200367, 0.383467", \
+            "0.178433, 0.193133, 0.235433, 0.418433", \
+            "0.276033, 0.290833, 0.333133, 0.516333" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0375, 0.0495, 0.0912", \
-            "0.0374, 0.0493, 0.0915", \
-            "0.0385, 0.0504, 0.0917" \
+            "0.0361, 0.0481, 0.0912, 0.3334", \
+            "0.0361, 0.0481, 0.0915, 0.3334", \
+            "0.0369, 0.0487, 0.0917, 0.3335" \
           );
         }
       }
@@ -280,55 +419,55 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.33126, 0.34699, 0.38966", \
-            "0.3651, 0.38072, 0.42343", \
-            "0.46181, 0.47733, 0.52007" \
+            "0.33272, 0.34844, 0.38966, 0.57317", \
+            "0.36518, 0.38091, 0.42343, 0.60692", \
+            "0.46114, 0.47684, 0.52007, 0.70357" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04241, 0.05336, 0.09357", \
-            "0.04277, 0.05358, 0.09352", \
-            "0.04264, 0.05357, 0.09346" \
+            "0.04145, 0.05221, 0.09357, 0.33362", \
+            "0.04146, 0.05221, 0.09352, 0.33363", \
+            "0.04143, 0.05221, 0.09346, 0.33358" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0444579, 0.0444221, 0.0446697", \
-            "0.0446205, 0.0446029, 0.0447607", \
-            "0.0458407, 0.0458194, 0.0460192" \
+            "0.0444733, 0.0444794, 0.0446877, 0.0464086", \
+            "0.044368, 0.0443742, 0.0447802, 0.0465049", \
+            "0.0456636, 0.0456717, 0.0460452, 0.0477629" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0422413, 0.0424775, 0.0426203", \
-            "0.0423493, 0.0425172, 0.0425795", \
-            "0.0432749, 0.0434774, 0.0435209" \
+            "0.0423909, 0.0424851, 0.0426233, 0.0427469", \
+            "0.0422107, 0.0423034, 0.0425825, 0.0427287", \
+            "0.0432282, 0.0432939, 0.0435249, 0.0437288" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.2735, 0.273647, 0.273797", \
-            "0.273668, 0.2739, 0.27393", \
-            "0.278985, 0.279189, 0.279129" \
+            "0.274767, 0.274281, 0.273797, 0.273963", \
+            "0.274489, 0.273999, 0.273932, 0.274102", \
+            "0.279315, 0.278816, 0.279129, 0.279311" \
           );
         }
       }
@@ -336,45 +475,45 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
     pin (VALID) {
       direction : "output";
       function : "(IQ2&!IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0743467;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.230033, 0.244833, 0.295933", \
-            "0.265267, 0.279967, 0.330967", \
-            "0.363967, 0.378667, 0.429867" \
+            "0.229133, 0.244033, 0.295933, 0.566133", \
+            "0.263067, 0.277967, 0.330967, 0.601267", \
+            "0.361867, 0.376767, 0.429867, 0.700167" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0227, 0.039, 0.1092", \
-            "0.0227, 0.0389, 0.1092", \
-            "0.0223, 0.0387, 0.1092" \
+            "0.0192, 0.0375, 0.1092, 0.4922", \
+            "0.0192, 0.0375, 0.1092, 0.4922", \
+            "0.0192, 0.0375, 0.1092, 0.4922" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.210367, 0.226767, 0.282767", \
-            "0.245533, 0.262033, 0.318033", \
-            "0.343833, 0.360233, 0.416433" \
+            "0.209967, 0.226267, 0.282767, 0.574067", \
+            "0.243933, 0.260233, 0.318033, 0.609333", \
+            "0.342633, 0.358933, 0.416433, 0.707733" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03, 0.0483, 0.1228", \
-            "0.0296, 0.0481, 0.1229", \
-            "0.0287, 0.048, 0.1229" \
+            "0.0273, 0.047, 0.1228, 0.5307", \
+            "0.0273, 0.047, 0.1229, 0.5308", \
+            "0.0273, 0.047, 0.1229, 0.5307" \
           );
         }
       }
@@ -382,55 +521,55 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.39515, 0.41207, 0.46802", \
-            "0.42883, 0.44574, 0.50181", \
-            "0.52563, 0.54269, 0.59864" \
+            "0.39532, 0.41238, 0.46802, 0.7591", \
+            "0.42779, 0.44485, 0.50181, 0.7928", \
+            "0.52393, 0.54099, 0.59864, 0.8897" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02254, 0.04013, 0.11433", \
-            "0.02238, 0.03996, 0.11434", \
-            "0.02218, 0.03984, 0.11435" \
+            "0.0195, 0.03871, 0.11433, 0.52212", \
+            "0.0195, 0.03871, 0.11433, 0.52212", \
+            "0.01951, 0.0387, 0.11435, 0.52212" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0526338, 0.0526816, 0.0529647", \
-            "0.0526903, 0.0528417, 0.0530218", \
-            "0.0539471, 0.0541215, 0.0543004" \
+            "0.0525381, 0.0526992, 0.0529688, 0.0528026", \
+            "0.0524099, 0.0525712, 0.0530272, 0.0528277", \
+            "0.0537496, 0.0539109, 0.0543222, 0.0539854" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0445627, 0.0446643, 0.0447979", \
-            "0.0446597, 0.0447652, 0.0448983", \
-            "0.0459002, 0.0460522, 0.0462102" \
+            "0.0445394, 0.0446578, 0.0448147, 0.0449504", \
+            "0.0444208, 0.0445393, 0.0449162, 0.0450463", \
+            "0.045716, 0.0458354, 0.0462329, 0.0463643" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.244988, 0.245403, 0.245635", \
-            "0.24509, 0.24555, 0.245711", \
-            "0.250257, 0.250727, 0.251024" \
+            "0.245694, 0.24603, 0.245659, 0.245809", \
+            "0.245404, 0.245733, 0.245711, 0.245999", \
+            "0.250467, 0.250803, 0.251024, 0.251214" \
           );
         }
       }

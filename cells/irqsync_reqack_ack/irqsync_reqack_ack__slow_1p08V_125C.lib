@@ -11,8 +11,24 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,78 +61,98 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_reqack_ack) {
     area : 114.307;
-    cell_leakage_power : 5685.2;
+    cell_leakage_power : 5766.82;
     leakage_power () {
       value : 4874.61;
-      when : "!ACK&!CLK&!REQ&!RESET_B";
+      when : "!ACK&!CLK&!REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 5712.67;
-      when : "!ACK&!CLK&!REQ&RESET_B";
+      value : 5666.41;
+      when : "!ACK&!CLK&!REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 5758.93;
+      when : "!ACK&!CLK&!REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 5417.19;
-      when : "!ACK&!CLK&REQ&!RESET_B";
+      when : "!ACK&!CLK&REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 5991.54;
-      when : "!ACK&!CLK&REQ&RESET_B";
+      value : 5945.3;
+      when : "!ACK&!CLK&REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 6037.78;
+      when : "!ACK&!CLK&REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 4715.7;
-      when : "!ACK&CLK&!REQ&!RESET_B";
+      when : "!ACK&CLK&!REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 6131.1;
-      when : "!ACK&CLK&!REQ&RESET_B";
+      value : 5882.75;
+      when : "!ACK&CLK&!REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 6379.45;
+      when : "!ACK&CLK&!REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 5258.28;
-      when : "!ACK&CLK&REQ&!RESET_B";
+      when : "!ACK&CLK&REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 6211.42;
-      when : "!ACK&CLK&REQ&RESET_B";
+      value : 5963.07;
+      when : "!ACK&CLK&REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 6459.77;
+      when : "!ACK&CLK&REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 5607.56;
-      when : "ACK&!CLK&!REQ&RESET_B";
+      when : "ACK&!CLK&!REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 5894.58;
-      when : "ACK&!CLK&REQ&RESET_B";
+      when : "ACK&!CLK&REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 6162.54;
-      when : "ACK&CLK&!REQ&RESET_B";
+      when : "ACK&CLK&!REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 6245.2;
-      when : "ACK&CLK&REQ&RESET_B";
+      when : "ACK&CLK&REQ&RESET_B&!VALID";
     }
     ff (IQ1, IQN1) {
       next_state : "REQ";
@@ -138,16 +174,32 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00279909;
       rise_capacitance : 0.00279909;
-      fall_capacitance : 0.00275038;
+      fall_capacitance : 0.00276632;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.14193;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213379, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.567546, 0.632812");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167433, 0.0166878, 0.0165912");
+          values ("0.0205162, 0.0204368, 0.020351");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199259, 0.0199627, 0.0198918");
+          values ("0.0268377, 0.0269092, 0.0268574");
         }
       }
       internal_power () {
@@ -155,7 +207,7 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199259, 0.0199627, 0.0198918");
+          values ("0.0655419, 0.0655993, 0.0655294");
         }
       }
     }
@@ -164,41 +216,90 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326841;
       rise_capacitance : 0.0326841;
-      fall_capacitance : 0.0282781;
+      fall_capacitance : 0.0282829;
+      max_transition : 0.34463;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.0953125, -0.0078125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875" \
+            "0.0171875, -0.071875", \
+            "0.151563, 0.0703125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.06875" \
+            "0.06875, 0.178125", \
+            "-0.05, 0.0375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "-0.00625, 0.084375", \
+            "-0.0125, 0.0765625" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000404793, 0.000536358, 0.00304423");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167129, 0.0203665, 0.0353803");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101641, -0.0011426, -0.00101339");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385693, 0.0039192, 0.00406771");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101164, -0.00113109, -0.000991826");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0038674, 0.00393764, 0.00408073");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101696, -0.00114182, -0.00101357");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385788, 0.00391909, 0.00406752");
         }
       }
     }
@@ -206,73 +307,111 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.0021736;
-      rise_capacitance : 0.00217357;
+      rise_capacitance : 0.00217358;
       fall_capacitance : 0.0021736;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.631641" \
+            "0.631641, 0.636035", \
+            "0.748828, 0.753223" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.630566" \
+            "-0.630566, -0.633887", \
+            "-0.746777, -0.751758" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.579508, 0.642187");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0230935, 0.0230024, 0.0228769");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0410762, 0.0410362, 0.0409239");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000110842, -0.000197971, -0.000258931");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.011344, 0.0113125, 0.0112998");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (ACK) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0373528;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.414367, 0.448967, 0.554367", \
-            "0.452833, 0.487433, 0.592833", \
-            "0.594133, 0.628733, 0.734233" \
+            "0.415467, 0.450067, 0.554367, 1.07117", \
+            "0.452733, 0.487333, 0.592833, 1.10973", \
+            "0.593633, 0.628333, 0.734233, 1.25103" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0774, 0.1116, 0.2412", \
-            "0.0773, 0.1116, 0.2412", \
-            "0.0774, 0.1116, 0.2412" \
+            "0.0761, 0.1108, 0.2412, 0.9733", \
+            "0.076, 0.1109, 0.2412, 0.9732", \
+            "0.076, 0.1109, 0.2412, 0.9732" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.339467, 0.375667, 0.477367", \
-            "0.377833, 0.414033, 0.515733", \
-            "0.518033, 0.554133, 0.655833" \
+            "0.340767, 0.376967, 0.477367, 0.936567", \
+            "0.377833, 0.414133, 0.515733, 0.974933", \
+            "0.517733, 0.553933, 0.655833, 1.11503" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0821, 0.1121, 0.2155", \
-            "0.0821, 0.1122, 0.2155", \
-            "0.0821, 0.1122, 0.2156" \
+            "0.0818, 0.1118, 0.2155, 0.8104", \
+            "0.0818, 0.1118, 0.2155, 0.8104", \
+            "0.0819, 0.1118, 0.2156, 0.8105" \
           );
         }
       }
@@ -280,55 +419,55 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.82857, 0.86663, 0.97113", \
-            "0.86607, 0.90414, 1.00864", \
-            "1.00323, 1.04128, 1.14579" \
+            "0.83036, 0.86852, 0.97116, 1.43128", \
+            "0.86661, 0.90477, 1.00866, 1.46878", \
+            "1.00335, 1.0415, 1.14581, 1.60593" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0912, 0.12008, 0.2194", \
-            "0.0912, 0.12005, 0.2194", \
-            "0.09116, 0.12012, 0.21936" \
+            "0.09079, 0.11966, 0.21942, 0.81054", \
+            "0.09079, 0.11967, 0.21942, 0.81054", \
+            "0.0908, 0.11968, 0.21938, 0.81056" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0285361, 0.0285325, 0.0285656", \
-            "0.0284882, 0.0284846, 0.0285166", \
-            "0.0284127, 0.0284106, 0.0284405" \
+            "0.0285817, 0.0285818, 0.0285808, 0.0276404", \
+            "0.0284916, 0.0284917, 0.0285326, 0.027446", \
+            "0.0284098, 0.02841, 0.0284611, 0.0266987" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0271207, 0.0271917, 0.0273032", \
-            "0.0270631, 0.0271336, 0.0272451", \
-            "0.0269134, 0.0269861, 0.0270926" \
+            "0.0271625, 0.0272377, 0.0273063, 0.0273791", \
+            "0.0270688, 0.0271439, 0.0272482, 0.0273211", \
+            "0.0269147, 0.0269876, 0.027096, 0.027171" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.181898, 0.181635, 0.181769", \
-            "0.181853, 0.18159, 0.181724", \
-            "0.181734, 0.181465, 0.1816" \
+            "0.182107, 0.181827, 0.181774, 0.181939", \
+            "0.182025, 0.181743, 0.181723, 0.181877", \
+            "0.181863, 0.181557, 0.181532, 0.181689" \
           );
         }
       }
@@ -336,45 +475,45 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
     pin (VALID) {
       direction : "output";
       function : "(IQ2&!IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0273081;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.549733, 0.585933, 0.714033", \
-            "0.588167, 0.624367, 0.752467", \
-            "0.729567, 0.765667, 0.893767" \
+            "0.550133, 0.586333, 0.714033, 1.39033", \
+            "0.587367, 0.623567, 0.752467, 1.42887", \
+            "0.728267, 0.764567, 0.893767, 1.57017" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0462, 0.0901, 0.2636", \
-            "0.0461, 0.09, 0.2636", \
-            "0.046, 0.09, 0.2636" \
+            "0.0445, 0.0895, 0.2636, 1.1941", \
+            "0.0445, 0.0895, 0.2636, 1.1941", \
+            "0.0445, 0.0894, 0.2636, 1.1942" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.502067, 0.543667, 0.688667", \
-            "0.540533, 0.582133, 0.727133", \
-            "0.681833, 0.723433, 0.868433" \
+            "0.502867, 0.544567, 0.688667, 1.34377", \
+            "0.540133, 0.581733, 0.727133, 1.42453", \
+            "0.681133, 0.722733, 0.868433, 1.61643" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0648, 0.1146, 0.3061", \
-            "0.0649, 0.1145, 0.306", \
-            "0.0648, 0.1146, 0.306" \
+            "0.0639, 0.1143, 0.3061, 1.334", \
+            "0.0639, 0.1143, 0.306, 1.334", \
+            "0.0639, 0.1142, 0.306, 1.334" \
           );
         }
       }
@@ -382,55 +521,55 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.98924, 1.03193, 1.17684", \
-            "1.02675, 1.06945, 1.21436", \
-            "1.16397, 1.20667, 1.35157" \
+            "0.99039, 1.03331, 1.17688, 1.922", \
+            "1.02664, 1.06956, 1.21439, 1.9602", \
+            "1.16345, 1.20637, 1.3516, 2.0995" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04944, 0.0977, 0.28837", \
-            "0.04947, 0.09771, 0.28838", \
-            "0.04943, 0.0977, 0.28836" \
+            "0.04843, 0.09742, 0.28841, 1.3152", \
+            "0.04844, 0.09742, 0.28841, 1.3152", \
+            "0.04843, 0.09743, 0.28837, 1.3152" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0335581, 0.0336504, 0.0337186", \
-            "0.0335028, 0.0335951, 0.0336599", \
-            "0.0334391, 0.0335324, 0.0335693" \
+            "0.0335985, 0.0336942, 0.0337284, 0.027756", \
+            "0.033503, 0.0335988, 0.0336727, 0.0272279", \
+            "0.0334335, 0.0335292, 0.0336071, 0.0251089" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0285688, 0.0286395, 0.0287183", \
-            "0.0285207, 0.0285913, 0.0286687", \
-            "0.0284453, 0.0285155, 0.0285889" \
+            "0.0286143, 0.0286881, 0.028732, 0.0363083", \
+            "0.0285242, 0.0285981, 0.028683, 0.0351875", \
+            "0.0284423, 0.0285163, 0.028606, 0.0310764" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.160946, 0.161147, 0.161352", \
-            "0.160903, 0.161103, 0.161313", \
-            "0.160842, 0.161052, 0.16133" \
+            "0.161136, 0.161341, 0.161368, 0.164756", \
+            "0.161044, 0.161244, 0.161302, 0.165311", \
+            "0.160936, 0.161097, 0.161134, 0.168134" \
           );
         }
       }

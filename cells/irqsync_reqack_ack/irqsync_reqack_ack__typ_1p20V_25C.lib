@@ -11,8 +11,24 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,78 +61,98 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_reqack_ack) {
     area : 114.307;
-    cell_leakage_power : 984.632;
+    cell_leakage_power : 996.228;
     leakage_power () {
       value : 935.704;
-      when : "!ACK&!CLK&!REQ&!RESET_B";
+      when : "!ACK&!CLK&!REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1053.19;
-      when : "!ACK&!CLK&!REQ&RESET_B";
+      value : 1043.67;
+      when : "!ACK&!CLK&!REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 1062.71;
+      when : "!ACK&!CLK&!REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 999.27;
-      when : "!ACK&!CLK&REQ&!RESET_B";
+      when : "!ACK&!CLK&REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1045.94;
-      when : "!ACK&!CLK&REQ&RESET_B";
+      value : 1036.42;
+      when : "!ACK&!CLK&REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 1055.45;
+      when : "!ACK&!CLK&REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 893.271;
-      when : "!ACK&CLK&!REQ&!RESET_B";
+      when : "!ACK&CLK&!REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1018.39;
-      when : "!ACK&CLK&!REQ&RESET_B";
+      value : 977.127;
+      when : "!ACK&CLK&!REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 1059.64;
+      when : "!ACK&CLK&!REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 956.83;
-      when : "!ACK&CLK&REQ&!RESET_B";
+      when : "!ACK&CLK&REQ&!RESET_B&!VALID";
     }
     leakage_power () {
-      value : 1006.56;
-      when : "!ACK&CLK&REQ&RESET_B";
+      value : 965.304;
+      when : "!ACK&CLK&REQ&RESET_B&!VALID";
+    }
+    leakage_power () {
+      value : 1047.82;
+      when : "!ACK&CLK&REQ&RESET_B&VALID";
     }
     leakage_power () {
       value : 992.815;
-      when : "ACK&!CLK&!REQ&RESET_B";
+      when : "ACK&!CLK&!REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 985.561;
-      when : "ACK&!CLK&REQ&RESET_B";
+      when : "ACK&!CLK&REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 969.939;
-      when : "ACK&CLK&!REQ&RESET_B";
+      when : "ACK&CLK&!REQ&RESET_B&!VALID";
     }
     leakage_power () {
       value : 958.116;
-      when : "ACK&CLK&REQ&RESET_B";
+      when : "ACK&CLK&REQ&RESET_B&!VALID";
     }
     ff (IQ1, IQN1) {
       next_state : "REQ";
@@ -136,18 +172,34 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00293291;
+      capacitance : 0.00294277;
       rise_capacitance : 0.00293291;
-      fall_capacitance : 0.00293034;
+      fall_capacitance : 0.00294277;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.738281;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.142822, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.368327, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0209502, 0.0208972, 0.0209033");
+          values ("0.0256898, 0.0256038, 0.0256088");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256055, 0.0255646, 0.0255492");
+          values ("0.0345639, 0.0345742, 0.0346909");
         }
       }
       internal_power () {
@@ -155,7 +207,7 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256055, 0.0255646, 0.0255492");
+          values ("0.0846852, 0.0846789, 0.085087");
         }
       }
     }
@@ -164,115 +216,202 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0429361;
       rise_capacitance : 0.0429361;
-      fall_capacitance : 0.0346827;
+      fall_capacitance : 0.0346877;
+      max_transition : 0.23683;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.025" \
+            "-0.025, -0.126562", \
+            "0.1125, 0.01875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0109375" \
+            "0.0109375, -0.071875", \
+            "0.1375, 0.0671875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0390625" \
+            "0.0390625, 0.142187", \
+            "-0.0984375, -0.0046875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, 0.08125", \
+            "-0.13125, -0.059375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000654223, 0.00145234, 0.0076142");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.021282, 0.0290365, 0.0571556");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145681, -0.00147576, -0.000960708");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00448946, 0.0049422, 0.00547879");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00143707, -0.00146981, -0.000944184");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00449452, 0.00496019, 0.00548845");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145284, -0.00147644, -0.000960744");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00448652, 0.00494369, 0.00547878");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00226865;
-      rise_capacitance : 0.00226818;
+      capacitance : 0.00226958;
+      rise_capacitance : 0.00226958;
       fall_capacitance : 0.00226865;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.403125" \
+            "0.403125, 0.426563", \
+            "0.511523, 0.534961" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.401465" \
+            "-0.401465, -0.426367", \
+            "-0.509375, -0.532617" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.341781, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0295466, 0.0294026, 0.0293434");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0515952, 0.0515321, 0.0516588");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000253354, -0.00038253, -0.000331387");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.014334, 0.0142979, 0.0144715");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (ACK) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0608529;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.260167, 0.282167, 0.349667", \
-            "0.297633, 0.319633, 0.387233", \
-            "0.424033, 0.446133, 0.513633" \
+            "0.260867, 0.282867, 0.349667, 0.680767", \
+            "0.297033, 0.319033, 0.387233, 0.718233", \
+            "0.423233, 0.445233, 0.513633, 0.844733" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0519, 0.0736, 0.158", \
-            "0.052, 0.0736, 0.158", \
-            "0.0516, 0.0738, 0.1581" \
+            "0.0499, 0.0725, 0.158, 0.6318", \
+            "0.0499, 0.0725, 0.158, 0.6317", \
+            "0.0499, 0.0725, 0.1581, 0.6317" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.214067, 0.236367, 0.298667", \
-            "0.251333, 0.273633, 0.335933", \
-            "0.376433, 0.398633, 0.461033" \
+            "0.214967, 0.237367, 0.298667, 0.573367", \
+            "0.250933, 0.273433, 0.335933, 0.610633", \
+            "0.375833, 0.398233, 0.461033, 0.735833" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0527, 0.0708, 0.1328", \
-            "0.0527, 0.0708, 0.1329", \
-            "0.0531, 0.071, 0.1329" \
+            "0.0521, 0.0701, 0.1328, 0.4879", \
+            "0.052, 0.0701, 0.1329, 0.4878", \
+            "0.0522, 0.0703, 0.1329, 0.4879" \
           );
         }
       }
@@ -280,55 +419,55 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.49758, 0.52128, 0.58559", \
-            "0.53346, 0.55716, 0.62147", \
-            "0.65534, 0.67906, 0.74336" \
+            "0.49914, 0.523, 0.58559, 0.861", \
+            "0.53374, 0.5576, 0.62147, 0.89689", \
+            "0.65509, 0.67893, 0.74336, 1.01878" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05951, 0.07647, 0.13563", \
-            "0.05956, 0.07646, 0.13564", \
-            "0.05938, 0.07648, 0.13563" \
+            "0.05877, 0.07576, 0.13565, 0.48809", \
+            "0.05877, 0.07576, 0.13566, 0.48809", \
+            "0.05876, 0.07578, 0.13564, 0.48809" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0357461, 0.0357455, 0.0358187", \
-            "0.0357107, 0.0357095, 0.0357811", \
-            "0.0358553, 0.0358531, 0.0359081" \
+            "0.0357971, 0.0357985, 0.0358385, 0.0362004", \
+            "0.0356604, 0.035662, 0.0358031, 0.0360972", \
+            "0.0358151, 0.0358176, 0.0359484, 0.0359292" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0340261, 0.034128, 0.0342593", \
-            "0.0339556, 0.0340571, 0.0341873", \
-            "0.0338959, 0.0339851, 0.0341147" \
+            "0.0340973, 0.0341915, 0.0342619, 0.0343628", \
+            "0.0339416, 0.0340355, 0.03419, 0.034292", \
+            "0.033888, 0.0339727, 0.0341182, 0.0342332" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.217084, 0.216662, 0.216848", \
-            "0.216978, 0.216553, 0.216743", \
-            "0.217584, 0.217171, 0.217364" \
+            "0.217429, 0.216997, 0.21685, 0.217028", \
+            "0.217236, 0.216804, 0.216743, 0.216925", \
+            "0.217778, 0.217342, 0.217361, 0.217578" \
           );
         }
       }
@@ -336,45 +475,45 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
     pin (VALID) {
       direction : "output";
       function : "(IQ2&!IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0488032;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.344133, 0.367133, 0.448533", \
-            "0.381567, 0.404667, 0.486067", \
-            "0.507867, 0.531167, 0.612467" \
+            "0.343633, 0.366933, 0.448533, 0.878333", \
+            "0.379867, 0.403067, 0.486067, 0.915867", \
+            "0.506067, 0.529267, 0.612467, 1.04237" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.031, 0.0585, 0.1703", \
-            "0.0307, 0.0585, 0.1702", \
-            "0.0315, 0.0588, 0.1702" \
+            "0.0288, 0.0578, 0.1703, 0.7706", \
+            "0.0288, 0.0578, 0.1702, 0.7706", \
+            "0.0288, 0.0579, 0.1702, 0.7706" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.313067, 0.337767, 0.423167", \
-            "0.350533, 0.375333, 0.460633", \
-            "0.476933, 0.501733, 0.587033" \
+            "0.313367, 0.338167, 0.423167, 0.862367", \
+            "0.349533, 0.374333, 0.460633, 0.902133", \
+            "0.475733, 0.500533, 0.587033, 1.03033" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0408, 0.0694, 0.1815", \
-            "0.0406, 0.0694, 0.1815", \
-            "0.0407, 0.0693, 0.1816" \
+            "0.0392, 0.0687, 0.1815, 0.7881", \
+            "0.0392, 0.0687, 0.1815, 0.7882", \
+            "0.0392, 0.0686, 0.1816, 0.7882" \
           );
         }
       }
@@ -382,55 +521,55 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.59675, 0.62236, 0.70762", \
-            "0.63264, 0.65823, 0.7435", \
-            "0.7546, 0.78026, 0.86549" \
+            "0.5974, 0.6232, 0.70762, 1.1503", \
+            "0.632, 0.65781, 0.7435, 1.1862", \
+            "0.75343, 0.77924, 0.86549, 1.3082" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03083, 0.05854, 0.17032", \
-            "0.03096, 0.05846, 0.17033", \
-            "0.03116, 0.05861, 0.17032" \
+            "0.02922, 0.0579, 0.17031, 0.7766", \
+            "0.02922, 0.05791, 0.17032, 0.7766", \
+            "0.02922, 0.05791, 0.17033, 0.7766" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0422051, 0.042321, 0.042388", \
-            "0.0421607, 0.0422764, 0.0423296", \
-            "0.0423356, 0.0424531, 0.0424025" \
+            "0.0422317, 0.0423605, 0.042407, 0.0400596", \
+            "0.0420874, 0.0422164, 0.0423595, 0.0397296", \
+            "0.0422659, 0.0423949, 0.0425549, 0.0387156" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0357868, 0.0358788, 0.0359819", \
-            "0.0357512, 0.0358429, 0.0359449", \
-            "0.0358966, 0.0359882, 0.0360857" \
+            "0.0358402, 0.035937, 0.0359986, 0.0367597", \
+            "0.0357035, 0.0358004, 0.0359628, 0.036555", \
+            "0.0358578, 0.0359552, 0.0361097, 0.0362921" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.193748, 0.194006, 0.194273", \
-            "0.193643, 0.193901, 0.194167", \
-            "0.194401, 0.194659, 0.194926" \
+            "0.194104, 0.194374, 0.194291, 0.19454", \
+            "0.193894, 0.19416, 0.194167, 0.194477", \
+            "0.194552, 0.194821, 0.194921, 0.195485" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,21 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
-  }
-  lu_table_template (constraint_1x1) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
   }
   lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
@@ -73,56 +83,172 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
   }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
+  }
   cell (irqsync_reqack_req) {
     area : 107.05;
-    cell_leakage_power : 1627.22;
+    cell_leakage_power : 1585.16;
     leakage_power () {
       value : 1732.12;
-      when : "!ACK&!ACK_S&!CLK&!RESET_B&!SEND";
+      when : "!ACK&!ACK_S&!CLK&!REQ&!RESET_B&!SEND";
     }
     leakage_power () {
-      value : 1836.45;
-      when : "!ACK&!ACK_S&!CLK&RESET_B&!SEND";
+      value : 1731.59;
+      when : "!ACK&!ACK_S&!CLK&!REQ&!RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1836.44;
+      when : "!ACK&!ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1753.99;
+      when : "!ACK&!ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1822.63;
+      when : "!ACK&!ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1696.25;
+      when : "!ACK&!ACK_S&!CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 1670.73;
-      when : "!ACK&!ACK_S&CLK&!RESET_B&!SEND";
+      when : "!ACK&!ACK_S&CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1670.2;
+      when : "!ACK&!ACK_S&CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
       value : 1449.51;
-      when : "!ACK&!ACK_S&CLK&RESET_B&!SEND";
+      when : "!ACK&!ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1448.99;
+      when : "!ACK&!ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1471.58;
+      when : "!ACK&!ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1392.17;
+      when : "!ACK&!ACK_S&CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 1800.67;
-      when : "!ACK&ACK_S&!CLK&RESET_B&!SEND";
+      when : "!ACK&ACK_S&!CLK&!REQ&RESET_B&!SEND";
     }
     leakage_power () {
-      value : 1418.99;
-      when : "!ACK&ACK_S&CLK&RESET_B&!SEND";
+      value : 1718.23;
+      when : "!ACK&ACK_S&!CLK&!REQ&RESET_B&SEND";
     }
     leakage_power () {
-      value : 1731.61;
-      when : "ACK&!ACK_S&!CLK&!RESET_B&!SEND";
+      value : 1786.86;
+      when : "!ACK&ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1660.49;
+      when : "!ACK&ACK_S&!CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1418.98;
+      when : "!ACK&ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1418.47;
+      when : "!ACK&ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1441.05;
+      when : "!ACK&ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1361.65;
+      when : "!ACK&ACK_S&CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1731.6;
+      when : "ACK&!ACK_S&!CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1731.08;
+      when : "ACK&!ACK_S&!CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
       value : 1731.79;
-      when : "ACK&!ACK_S&!CLK&RESET_B&!SEND";
+      when : "ACK&!ACK_S&!CLK&!REQ&RESET_B&!SEND";
     }
     leakage_power () {
-      value : 1670.22;
-      when : "ACK&!ACK_S&CLK&!RESET_B&!SEND";
+      value : 1649.39;
+      when : "ACK&!ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1717.95;
+      when : "ACK&!ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1591.64;
+      when : "ACK&!ACK_S&!CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1670.21;
+      when : "ACK&!ACK_S&CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1669.69;
+      when : "ACK&!ACK_S&CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
       value : 1409.55;
-      when : "ACK&!ACK_S&CLK&RESET_B&!SEND";
+      when : "ACK&!ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1409.04;
+      when : "ACK&!ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1431.62;
+      when : "ACK&!ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1352.22;
+      when : "ACK&!ACK_S&CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 1696.02;
-      when : "ACK&ACK_S&!CLK&RESET_B&!SEND";
+      when : "ACK&ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1613.63;
+      when : "ACK&ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1682.18;
+      when : "ACK&ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1555.88;
+      when : "ACK&ACK_S&!CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 1379.03;
-      when : "ACK&ACK_S&CLK&RESET_B&!SEND";
+      when : "ACK&ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1378.51;
+      when : "ACK&ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 1401.09;
+      when : "ACK&ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 1321.7;
+      when : "ACK&ACK_S&CLK&REQ&RESET_B&SEND";
     }
     ff (IQ1, IQN1) {
       next_state : "ACK";
@@ -142,18 +268,34 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00309291;
+      capacitance : 0.00309796;
       rise_capacitance : 0.00309291;
-      fall_capacitance : 0.00308752;
+      fall_capacitance : 0.00309796;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.484375;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.106852, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.242432, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0258308, 0.02585, 0.026801");
+          values ("0.0231035, 0.0231127, 0.023779");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0323467, 0.032292, 0.0330403");
+          values ("0.0308579, 0.0307718, 0.0317101");
         }
       }
       internal_power () {
@@ -161,7 +303,7 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0323467, 0.032292, 0.0330403");
+          values ("0.0901023, 0.0899786, 0.0932401");
         }
       }
     }
@@ -170,41 +312,90 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520527;
       rise_capacitance : 0.0520527;
-      fall_capacitance : 0.0426861;
+      fall_capacitance : 0.0426912;
+      max_transition : 0.194803;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.009375" \
+            "0.009375, -0.0578125", \
+            "0.121875, 0.075" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.025" \
+            "0.025, 0.10625", \
+            "-0.101562, -0.0359375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.003125" \
+            "-0.003125, 0.065625", \
+            "-0.117188, -0.06875" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000793179, 0.00321599, 0.017954");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0277683, 0.0425067, 0.0937345");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00201736, -0.00161761, 0.000407571");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00559194, 0.00641095, 0.00851403");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00198133, -0.00162177, 0.00041026");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00558851, 0.00641375, 0.00851777");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00200862, -0.00161812, 0.000407374");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00558406, 0.00641227, 0.00851388");
         }
       }
     }
@@ -213,7 +404,8 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0519947;
       rise_capacitance : 0.0519947;
-      fall_capacitance : 0.0426237;
+      fall_capacitance : 0.0426287;
+      max_transition : 0.192071;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -254,78 +446,160 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000867225, 0.00322279, 0.01799");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0277292, 0.0424111, 0.0936348");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00195334, -0.00161703, 0.000410223");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00563328, 0.00638034, 0.00849951");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00191815, -0.00161459, 0.000414436");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00563172, 0.00638291, 0.00850182");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00194465, -0.00161757, 0.000410024");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00562533, 0.00638166, 0.00849936");
+        }
+      }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00239909;
-      rise_capacitance : 0.00237787;
+      rise_capacitance : 0.00237911;
       fall_capacitance : 0.00239909;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.268359" \
+            "0.268359, 0.30498", \
+            "0.354785, 0.389941" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.266992" \
+            "-0.266992, -0.303516", \
+            "-0.35332, -0.388184" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.225098, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0371959, 0.0369645, 0.0376846");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0645287, 0.0646495, 0.0660022");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000436831, -0.000552332, 0.000185435");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0175511, 0.01771, 0.0187449");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (ACK_S) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.16214, 0.1799, 0.22622", \
-            "0.19731, 0.21512, 0.26148", \
-            "0.2959, 0.3137, 0.3599" \
+            "0.16272, 0.18018, 0.22622, 0.43738", \
+            "0.19666, 0.21412, 0.26148, 0.47263", \
+            "0.2952, 0.3127, 0.3599, 0.5711" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02588, 0.04025, 0.09181", \
-            "0.02619, 0.04064, 0.09176", \
-            "0.0259, 0.04, 0.0917" \
+            "0.02302, 0.03831, 0.09181, 0.39203", \
+            "0.02302, 0.0383, 0.09176, 0.392", \
+            "0.023, 0.0383, 0.0917, 0.3921" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.13198, 0.14929, 0.19278", \
-            "0.16699, 0.18432, 0.22782", \
-            "0.2641, 0.2816, 0.3254" \
+            "0.13273, 0.14999, 0.19278, 0.37545", \
+            "0.16647, 0.18372, 0.22782, 0.41049", \
+            "0.2637, 0.2811, 0.3254, 0.5082" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02423, 0.03764, 0.08112", \
-            "0.02384, 0.03808, 0.08091", \
-            "0.0252, 0.0384, 0.0813" \
+            "0.02176, 0.03621, 0.08112, 0.323", \
+            "0.02174, 0.03621, 0.08091, 0.32298", \
+            "0.0227, 0.0369, 0.0813, 0.323" \
           );
         }
       }
@@ -333,55 +607,55 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31639, 0.33486, 0.37944", \
-            "0.35023, 0.36864, 0.41318", \
-            "0.44655, 0.46495, 0.50955" \
+            "0.31831, 0.33664, 0.37944, 0.5626", \
+            "0.35076, 0.36909, 0.41318, 0.59634", \
+            "0.44644, 0.46476, 0.50955, 0.69271" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02709, 0.04071, 0.08239", \
-            "0.0274, 0.04054, 0.08252", \
-            "0.02712, 0.04079, 0.08247" \
+            "0.02476, 0.03891, 0.08239, 0.32313", \
+            "0.02475, 0.03891, 0.08252, 0.32315", \
+            "0.02476, 0.03889, 0.08247, 0.32316" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0399575, 0.0399542, 0.0400414", \
-            "0.0400475, 0.0400099, 0.040091", \
-            "0.0413458, 0.0412845, 0.0414015" \
+            "0.0399289, 0.0399359, 0.0400443, 0.0401953", \
+            "0.0397998, 0.039807, 0.0400941, 0.0402389", \
+            "0.0411196, 0.0411313, 0.0414055, 0.041551" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0383579, 0.0384156, 0.0385798", \
-            "0.0383155, 0.0384379, 0.038549", \
-            "0.0393875, 0.0393943, 0.039518" \
+            "0.0383192, 0.0384127, 0.0385827, 0.0387149", \
+            "0.0381289, 0.0382211, 0.0385521, 0.0386934", \
+            "0.0391859, 0.0392332, 0.039522, 0.0396843" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.186831, 0.186895, 0.186921", \
-            "0.187015, 0.186974, 0.187074", \
-            "0.190467, 0.190419, 0.19053" \
+            "0.18735, 0.187363, 0.186944, 0.187102", \
+            "0.187119, 0.187115, 0.187074, 0.187229", \
+            "0.190246, 0.190234, 0.190531, 0.190691" \
           );
         }
       }
@@ -389,45 +663,45 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
     pin (REQ) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.160113, 0.177923, 0.224013", \
-            "0.195187, 0.213187, 0.259237", \
-            "0.294577, 0.312417, 0.358277" \
+            "0.160693, 0.178223, 0.224013, 0.434883", \
+            "0.194637, 0.212157, 0.259237, 0.470127", \
+            "0.293907, 0.311397, 0.358277, 0.569257" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0249, 0.03898, 0.09049", \
-            "0.02473, 0.03951, 0.0902", \
-            "0.0247, 0.03878, 0.09023" \
+            "0.02167, 0.03693, 0.09049, 0.39083", \
+            "0.02168, 0.03693, 0.0902, 0.39088", \
+            "0.02157, 0.03686, 0.09023, 0.39088" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.129823, 0.147193, 0.190483", \
-            "0.164757, 0.182297, 0.225547", \
-            "0.262537, 0.280237, 0.323817" \
+            "0.130523, 0.147913, 0.190483, 0.372893", \
+            "0.164287, 0.181667, 0.225547, 0.407937", \
+            "0.262157, 0.279777, 0.323817, 0.506367" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02291, 0.03673, 0.07993", \
-            "0.02321, 0.03689, 0.07977", \
-            "0.0243, 0.03764, 0.08027" \
+            "0.02057, 0.03507, 0.07993, 0.322", \
+            "0.02057, 0.03506, 0.07977, 0.32198", \
+            "0.02164, 0.03589, 0.08027, 0.32207" \
           );
         }
       }
@@ -435,55 +709,55 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.3168, 0.3353, 0.37965", \
-            "0.35065, 0.36909, 0.41341", \
-            "0.44518, 0.46367, 0.50802" \
+            "0.31832, 0.33666, 0.37965, 0.56228", \
+            "0.35076, 0.3691, 0.41341, 0.59602", \
+            "0.44482, 0.46316, 0.50802, 0.69065" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02551, 0.03944, 0.08089", \
-            "0.02565, 0.03881, 0.08113", \
-            "0.02552, 0.03942, 0.08093" \
+            "0.02316, 0.03748, 0.08089, 0.32199", \
+            "0.02317, 0.03748, 0.08113, 0.32201", \
+            "0.02316, 0.03749, 0.08093, 0.32198" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0525439, 0.0525246, 0.052616", \
-            "0.0525545, 0.0525041, 0.0525972", \
-            "0.0540023, 0.0539702, 0.0540694" \
+            "0.0523313, 0.0523406, 0.0526189, 0.0527802", \
+            "0.0521723, 0.052182, 0.0526002, 0.0527578", \
+            "0.053574, 0.0535876, 0.0540734, 0.0542282" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.050417, 0.0505569, 0.0506301", \
-            "0.0503499, 0.0505487, 0.050612", \
-            "0.0515836, 0.0516527, 0.0517036" \
+            "0.0502088, 0.0503056, 0.0506331, 0.0507689", \
+            "0.0499957, 0.0500911, 0.0506151, 0.0507621", \
+            "0.0511703, 0.0512153, 0.0517076, 0.0518748" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.135619, 0.135705, 0.135765", \
-            "0.135951, 0.135988, 0.136051", \
-            "0.147432, 0.147543, 0.147618" \
+            "0.136772, 0.136768, 0.135707, 0.135907", \
+            "0.136806, 0.136801, 0.136015, 0.136216", \
+            "0.148012, 0.148008, 0.147618, 0.147819" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,21 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
-  }
-  lu_table_template (constraint_1x1) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
   }
   lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
@@ -73,56 +83,172 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
   }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
+  }
   cell (irqsync_reqack_req) {
     area : 107.05;
-    cell_leakage_power : 4889.36;
+    cell_leakage_power : 5289.3;
     leakage_power () {
-      value : 4156.19;
-      when : "!ACK&!ACK_S&!CLK&!RESET_B&!SEND";
+      value : 4156.2;
+      when : "!ACK&!ACK_S&!CLK&!REQ&!RESET_B&!SEND";
     }
     leakage_power () {
-      value : 4958.49;
-      when : "!ACK&!ACK_S&!CLK&RESET_B&!SEND";
+      value : 4701.11;
+      when : "!ACK&!ACK_S&!CLK&!REQ&!RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 4958.48;
+      when : "!ACK&!ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5458.16;
+      when : "!ACK&!ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5099.73;
+      when : "!ACK&!ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5175.05;
+      when : "!ACK&!ACK_S&!CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 3998.05;
-      when : "!ACK&!ACK_S&CLK&!RESET_B&!SEND";
+      when : "!ACK&!ACK_S&CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 4542.97;
+      when : "!ACK&!ACK_S&CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
       value : 5180.66;
-      when : "!ACK&!ACK_S&CLK&RESET_B&!SEND";
+      when : "!ACK&!ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5725.58;
+      when : "!ACK&!ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5856.8;
+      when : "!ACK&!ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5477.19;
+      when : "!ACK&!ACK_S&CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 4887.55;
-      when : "!ACK&ACK_S&!CLK&RESET_B&!SEND";
+      when : "!ACK&ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5387.24;
+      when : "!ACK&ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5028.8;
+      when : "!ACK&ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5104.13;
+      when : "!ACK&ACK_S&!CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 5240.44;
-      when : "!ACK&ACK_S&CLK&RESET_B&!SEND";
+      when : "!ACK&ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5785.36;
+      when : "!ACK&ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5916.59;
+      when : "!ACK&ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5536.97;
+      when : "!ACK&ACK_S&CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 4701.12;
-      when : "ACK&!ACK_S&!CLK&!RESET_B&!SEND";
+      when : "ACK&!ACK_S&!CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5246.03;
+      when : "ACK&!ACK_S&!CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
       value : 5245.67;
-      when : "ACK&!ACK_S&!CLK&RESET_B&!SEND";
+      when : "ACK&!ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5745.24;
+      when : "ACK&!ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5386.86;
+      when : "ACK&!ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5462.14;
+      when : "ACK&!ACK_S&!CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 4542.96;
-      when : "ACK&!ACK_S&CLK&!RESET_B&!SEND";
+      when : "ACK&!ACK_S&CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5087.89;
+      when : "ACK&!ACK_S&CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
       value : 5263.31;
-      when : "ACK&!ACK_S&CLK&RESET_B&!SEND";
+      when : "ACK&!ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5808.24;
+      when : "ACK&!ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5939.46;
+      when : "ACK&!ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5559.84;
+      when : "ACK&!ACK_S&CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 5174.74;
-      when : "ACK&ACK_S&!CLK&RESET_B&!SEND";
+      when : "ACK&ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5674.33;
+      when : "ACK&ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5315.93;
+      when : "ACK&ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5391.22;
+      when : "ACK&ACK_S&!CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
       value : 5323.1;
-      when : "ACK&ACK_S&CLK&RESET_B&!SEND";
+      when : "ACK&ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5868.02;
+      when : "ACK&ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 5999.24;
+      when : "ACK&ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 5619.63;
+      when : "ACK&ACK_S&CLK&REQ&RESET_B&SEND";
     }
     ff (IQ1, IQN1) {
       next_state : "ACK";
@@ -144,16 +270,32 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00280176;
       rise_capacitance : 0.00280176;
-      fall_capacitance : 0.00275298;
+      fall_capacitance : 0.0027689;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.13672;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.214762, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.567546, 0.632812");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167473, 0.0166878, 0.0165905");
+          values ("0.0149179, 0.0148648, 0.0147867");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198541, 0.0199148, 0.0198439");
+          values ("0.0188528, 0.0189042, 0.0188544");
         }
       }
       internal_power () {
@@ -161,7 +303,7 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198541, 0.0199148, 0.0198439");
+          values ("0.0542203, 0.0542523, 0.0541803");
         }
       }
     }
@@ -170,41 +312,90 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0327232;
       rise_capacitance : 0.0327232;
-      fall_capacitance : 0.0283153;
+      fall_capacitance : 0.0283201;
+      max_transition : 0.349891;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.0953125, -0.0078125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875" \
+            "0.0171875, -0.0703125", \
+            "0.151563, 0.071875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.06875" \
+            "0.06875, 0.178125", \
+            "-0.05, 0.0375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "-0.00625, 0.084375", \
+            "-0.0140625, 0.075" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000346506, 0.000520446, 0.00302322");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167308, 0.0203834, 0.0353959");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106418, -0.00114842, -0.0010196");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386878, 0.00393873, 0.00407876");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106847, -0.00114675, -0.00101151");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387349, 0.00394289, 0.00408516");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106481, -0.00114761, -0.00101978");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386979, 0.0039386, 0.00407857");
         }
       }
     }
@@ -213,7 +404,8 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326797;
       rise_capacitance : 0.0326797;
-      fall_capacitance : 0.0282741;
+      fall_capacitance : 0.0282789;
+      max_transition : 0.344584;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -254,78 +446,160 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00039173, 0.000521968, 0.00302983");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.016703, 0.0203168, 0.0353293");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102209, -0.00114864, -0.00101975");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00389431, 0.0039177, 0.00406751");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102692, -0.00114287, -0.00101208");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00389909, 0.00392169, 0.00407263");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102274, -0.00114783, -0.00101993");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00389533, 0.00391758, 0.00406731");
+        }
+      }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00218146;
-      rise_capacitance : 0.00218092;
+      capacitance : 0.0021833;
+      rise_capacitance : 0.0021833;
       fall_capacitance : 0.00218146;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.628711" \
+            "0.628711, 0.633105", \
+            "0.745898, 0.750293" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.627246" \
+            "-0.627246, -0.632227", \
+            "-0.745117, -0.748437" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.568604, 0.63125");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0230045, 0.022913, 0.0227869");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0409608, 0.0409058, 0.040793");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000110457, -0.00019615, -0.000259452");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0112773, 0.0112292, 0.011218");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (ACK_S) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0403911;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.38595, 0.4266, 0.53588", \
-            "0.42442, 0.46507, 0.57435", \
-            "0.5657, 0.6063, 0.7156" \
+            "0.38719, 0.42775, 0.53588, 1.05294", \
+            "0.4244, 0.46496, 0.57435, 1.09141", \
+            "0.5653, 0.6059, 0.7156, 1.2327" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.054, 0.08915, 0.21503", \
-            "0.054, 0.08919, 0.21503", \
-            "0.054, 0.0893, 0.215" \
+            "0.05252, 0.08828, 0.21503, 0.94072", \
+            "0.05252, 0.08828, 0.21503, 0.94068", \
+            "0.0525, 0.0883, 0.215, 0.9407" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31262, 0.35448, 0.46072", \
-            "0.35101, 0.39287, 0.49911", \
-            "0.4912, 0.533, 0.6392" \
+            "0.31394, 0.35589, 0.46072, 0.91949", \
+            "0.35108, 0.39302, 0.49911, 0.95788", \
+            "0.4909, 0.5328, 0.6392, 1.098" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05337, 0.08785, 0.19359", \
-            "0.05335, 0.08782, 0.19357", \
-            "0.0533, 0.0878, 0.1935" \
+            "0.05235, 0.08728, 0.19359, 0.78812", \
+            "0.05235, 0.08728, 0.19357, 0.78815", \
+            "0.0524, 0.0873, 0.1935, 0.7881" \
           );
         }
       }
@@ -333,55 +607,55 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.79474, 0.83866, 0.94659", \
-            "0.83224, 0.87617, 0.9841", \
-            "0.96935, 1.01324, 1.12117" \
+            "0.79667, 0.84066, 0.94661, 1.40643", \
+            "0.83291, 0.8769, 0.98411, 1.44394", \
+            "0.96959, 1.01357, 1.12119, 1.58102" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05893, 0.0927, 0.19593", \
-            "0.05904, 0.09271, 0.19591", \
-            "0.0588, 0.09273, 0.19593" \
+            "0.05807, 0.09212, 0.19593, 0.78833", \
+            "0.05807, 0.09213, 0.19591, 0.78833", \
+            "0.05807, 0.09212, 0.19593, 0.78832" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.025428, 0.0254736, 0.0255651", \
-            "0.02537, 0.0254157, 0.0255072", \
-            "0.0253029, 0.0253533, 0.0254467" \
+            "0.0254681, 0.0255178, 0.0255682, 0.0245203", \
+            "0.0253722, 0.0254218, 0.0255104, 0.0243389", \
+            "0.0253018, 0.0253518, 0.0254505, 0.0236995" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0246972, 0.0247942, 0.0249297", \
-            "0.0246295, 0.0247261, 0.0248614", \
-            "0.0244835, 0.0245737, 0.0247059" \
+            "0.0247388, 0.0248355, 0.0249327, 0.0250222", \
+            "0.0246366, 0.0247332, 0.0248644, 0.0249544", \
+            "0.0244823, 0.0245762, 0.0247091, 0.0248022" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.123784, 0.123837, 0.12396", \
-            "0.12374, 0.123793, 0.123915", \
-            "0.123628, 0.123678, 0.123798" \
+            "0.12393, 0.123998, 0.123976, 0.124117", \
+            "0.12385, 0.123906, 0.123914, 0.124055", \
+            "0.123704, 0.123735, 0.123739, 0.123884" \
           );
         }
       }
@@ -389,45 +663,45 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     pin (REQ) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0406725;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.381353, 0.422243, 0.531213", \
-            "0.419807, 0.460687, 0.569667", \
-            "0.560967, 0.601867, 0.710857" \
+            "0.382553, 0.423363, 0.531213, 1.04688", \
+            "0.419747, 0.460557, 0.569667, 1.08608", \
+            "0.560587, 0.601407, 0.710857, 1.2276" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05133, 0.08645, 0.21241", \
-            "0.05132, 0.08642, 0.2124", \
-            "0.05123, 0.08641, 0.21238" \
+            "0.04958, 0.0855, 0.21241, 0.93836", \
+            "0.04959, 0.0855, 0.2124, 0.93836", \
+            "0.04958, 0.08549, 0.21238, 0.93834" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.304823, 0.346743, 0.452263", \
-            "0.343227, 0.385137, 0.490657", \
-            "0.483437, 0.525297, 0.630757" \
+            "0.306133, 0.348123, 0.452263, 0.910333", \
+            "0.343287, 0.385267, 0.490657, 0.948727", \
+            "0.483177, 0.525097, 0.630757, 1.08885" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04992, 0.08471, 0.19049", \
-            "0.04986, 0.08471, 0.19048", \
-            "0.04983, 0.08467, 0.19046" \
+            "0.04899, 0.0841, 0.19049, 0.78595", \
+            "0.04899, 0.08409, 0.19048, 0.78595", \
+            "0.04898, 0.08408, 0.19046, 0.78595" \
           );
         }
       }
@@ -435,55 +709,55 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.78998, 0.83395, 0.94148", \
-            "0.82749, 0.87145, 0.97898", \
-            "0.96439, 1.00841, 1.11592" \
+            "0.79177, 0.83583, 0.9415, 1.40036", \
+            "0.82802, 0.87207, 0.979, 1.43786", \
+            "0.96455, 1.0086, 1.11594, 1.5748" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05519, 0.08959, 0.19281", \
-            "0.05514, 0.08957, 0.19279", \
-            "0.05528, 0.08955, 0.19282" \
+            "0.05421, 0.08887, 0.19281, 0.78602", \
+            "0.05421, 0.08888, 0.1928, 0.78602", \
+            "0.0542, 0.08888, 0.19282, 0.78602" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0253943, 0.0254408, 0.0255349", \
-            "0.0253391, 0.0253856, 0.0254795", \
-            "0.0252778, 0.0253298, 0.025425" \
+            "0.0254334, 0.025485, 0.0255379, 0.024422", \
+            "0.0253418, 0.0253935, 0.0254826, 0.0243151", \
+            "0.0252759, 0.0253279, 0.0254287, 0.0237265" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0242957, 0.0243975, 0.0245352", \
-            "0.0242339, 0.0243354, 0.0244729", \
-            "0.0240727, 0.0241695, 0.0243064" \
+            "0.0243357, 0.0244376, 0.0245381, 0.0246254", \
+            "0.0242395, 0.0243413, 0.0244759, 0.0245634", \
+            "0.0240721, 0.0241709, 0.0243096, 0.0244017" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0707632, 0.0708226, 0.0709508", \
-            "0.0707265, 0.0707857, 0.070914", \
-            "0.0706414, 0.0706971, 0.0708242" \
+            "0.0708613, 0.0709203, 0.070952, 0.0710913", \
+            "0.0707902, 0.0708452, 0.0709093, 0.071052", \
+            "0.0706737, 0.0707121, 0.0707705, 0.0709072" \
           );
         }
       }

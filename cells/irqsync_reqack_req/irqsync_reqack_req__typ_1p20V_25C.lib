@@ -11,8 +11,24 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,21 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
-  }
-  lu_table_template (constraint_1x1) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
   }
   lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
@@ -73,56 +83,172 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
     index_1 ("0.05, 0.3");
     index_2 ("0.05, 0.3");
   }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
+  }
   cell (irqsync_reqack_req) {
     area : 107.05;
-    cell_leakage_power : 890.474;
+    cell_leakage_power : 917.522;
     leakage_power () {
-      value : 848.147;
-      when : "!ACK&!ACK_S&!CLK&!RESET_B&!SEND";
+      value : 848.143;
+      when : "!ACK&!ACK_S&!CLK&!REQ&!RESET_B&!SEND";
     }
     leakage_power () {
-      value : 956.108;
-      when : "!ACK&!ACK_S&!CLK&RESET_B&!SEND";
+      value : 911.704;
+      when : "!ACK&!ACK_S&!CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
-      value : 805.706;
-      when : "!ACK&!ACK_S&CLK&!RESET_B&!SEND";
+      value : 956.109;
+      when : "!ACK&!ACK_S&!CLK&!REQ&RESET_B&!SEND";
     }
     leakage_power () {
-      value : 889.575;
-      when : "!ACK&!ACK_S&CLK&RESET_B&!SEND";
+      value : 986.005;
+      when : "!ACK&!ACK_S&!CLK&!REQ&RESET_B&SEND";
     }
     leakage_power () {
-      value : 926.695;
-      when : "!ACK&ACK_S&!CLK&RESET_B&!SEND";
+      value : 963.73;
+      when : "!ACK&!ACK_S&!CLK&REQ&RESET_B&!SEND";
     }
     leakage_power () {
-      value : 872.083;
-      when : "!ACK&ACK_S&CLK&RESET_B&!SEND";
+      value : 919.564;
+      when : "!ACK&!ACK_S&!CLK&REQ&RESET_B&SEND";
     }
     leakage_power () {
-      value : 911.714;
-      when : "ACK&!ACK_S&!CLK&!RESET_B&!SEND";
+      value : 805.704;
+      when : "!ACK&!ACK_S&CLK&!REQ&!RESET_B&!SEND";
     }
     leakage_power () {
-      value : 948.887;
-      when : "ACK&!ACK_S&!CLK&RESET_B&!SEND";
+      value : 869.268;
+      when : "!ACK&!ACK_S&CLK&!REQ&!RESET_B&SEND";
     }
     leakage_power () {
-      value : 869.274;
-      when : "ACK&!ACK_S&CLK&!RESET_B&!SEND";
+      value : 889.574;
+      when : "!ACK&!ACK_S&CLK&!REQ&RESET_B&!SEND";
     }
     leakage_power () {
-      value : 877.75;
-      when : "ACK&!ACK_S&CLK&RESET_B&!SEND";
+      value : 953.133;
+      when : "!ACK&!ACK_S&CLK&!REQ&RESET_B&SEND";
     }
     leakage_power () {
-      value : 919.48;
-      when : "ACK&ACK_S&!CLK&RESET_B&!SEND";
+      value : 972.602;
+      when : "!ACK&!ACK_S&CLK&REQ&RESET_B&!SEND";
     }
     leakage_power () {
-      value : 860.264;
-      when : "ACK&ACK_S&CLK&RESET_B&!SEND";
+      value : 885.396;
+      when : "!ACK&!ACK_S&CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 926.696;
+      when : "!ACK&ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 956.603;
+      when : "!ACK&ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 934.322;
+      when : "!ACK&ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 890.163;
+      when : "!ACK&ACK_S&!CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 872.082;
+      when : "!ACK&ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 935.651;
+      when : "!ACK&ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 955.12;
+      when : "!ACK&ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 867.914;
+      when : "!ACK&ACK_S&CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 911.704;
+      when : "ACK&!ACK_S&!CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 975.267;
+      when : "ACK&!ACK_S&!CLK&!REQ&!RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 948.889;
+      when : "ACK&!ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 978.789;
+      when : "ACK&!ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 956.506;
+      when : "ACK&!ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 912.349;
+      when : "ACK&!ACK_S&!CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 869.267;
+      when : "ACK&!ACK_S&CLK&!REQ&!RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 932.826;
+      when : "ACK&!ACK_S&CLK&!REQ&!RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 877.748;
+      when : "ACK&!ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 941.309;
+      when : "ACK&!ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 960.781;
+      when : "ACK&!ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 873.567;
+      when : "ACK&!ACK_S&CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 919.483;
+      when : "ACK&ACK_S&!CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 949.393;
+      when : "ACK&ACK_S&!CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 927.105;
+      when : "ACK&ACK_S&!CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 882.951;
+      when : "ACK&ACK_S&!CLK&REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 860.262;
+      when : "ACK&ACK_S&CLK&!REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 923.822;
+      when : "ACK&ACK_S&CLK&!REQ&RESET_B&SEND";
+    }
+    leakage_power () {
+      value : 943.288;
+      when : "ACK&ACK_S&CLK&REQ&RESET_B&!SEND";
+    }
+    leakage_power () {
+      value : 856.081;
+      when : "ACK&ACK_S&CLK&REQ&RESET_B&SEND";
     }
     ff (IQ1, IQN1) {
       next_state : "ACK";
@@ -142,18 +268,34 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00294261;
+      capacitance : 0.00294552;
       rise_capacitance : 0.00294261;
-      fall_capacitance : 0.00293309;
+      fall_capacitance : 0.00294552;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.735677;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.142822, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.368327, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0209606, 0.0209004, 0.0209082");
+          values ("0.0186624, 0.0186106, 0.0186147");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0255188, 0.0255097, 0.0254947");
+          values ("0.024238, 0.0242267, 0.0242839");
         }
       }
       internal_power () {
@@ -161,7 +303,7 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0255188, 0.0255097, 0.0254947");
+          values ("0.0700269, 0.0699908, 0.0703002");
         }
       }
     }
@@ -170,41 +312,90 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0429782;
       rise_capacitance : 0.0429782;
-      fall_capacitance : 0.0347223;
+      fall_capacitance : 0.0347273;
+      max_transition : 0.240349;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.025" \
+            "-0.025, -0.126562", \
+            "0.1125, 0.01875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0109375" \
+            "0.0109375, -0.071875", \
+            "0.1375, 0.0671875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0390625" \
+            "0.0390625, 0.142187", \
+            "-0.1, -0.0046875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, 0.08125", \
+            "-0.13125, -0.059375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000586039, 0.00143713, 0.00759436");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0213071, 0.0290606, 0.0571805");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00151524, -0.00148116, -0.00096724");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00450517, 0.00496751, 0.0054936");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00150319, -0.00148292, -0.000962191");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00450633, 0.00497065, 0.0054982");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0015113, -0.00148187, -0.000967276");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00450233, 0.00496901, 0.00549359");
         }
       }
     }
@@ -213,7 +404,8 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0429269;
       rise_capacitance : 0.0429269;
-      fall_capacitance : 0.03467;
+      fall_capacitance : 0.034675;
+      max_transition : 0.236807;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -254,78 +446,160 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000643996, 0.00144347, 0.00761311");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0212732, 0.0289831, 0.0570977");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00146368, -0.00148207, -0.000966708");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00453437, 0.00494014, 0.00548028");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145232, -0.00147837, -0.000961053");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00453696, 0.00494312, 0.00548367");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145979, -0.00148279, -0.000966744");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00453155, 0.00494165, 0.00548027");
+        }
+      }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00228463;
-      rise_capacitance : 0.002276;
+      rise_capacitance : 0.00227839;
       fall_capacitance : 0.00228463;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.40166" \
+            "0.40166, 0.425098", \
+            "0.508594, 0.533496" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.399805" \
+            "-0.399805, -0.424707", \
+            "-0.507715, -0.530957" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.335238, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0294373, 0.0292924, 0.02923");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0514549, 0.0513735, 0.0514994");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000252198, -0.000379329, -0.000330017");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0142526, 0.0141962, 0.0143732");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (ACK_S) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0643475;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.24133, 0.26734, 0.33742", \
-            "0.27881, 0.30483, 0.37491", \
-            "0.405, 0.4311, 0.5012" \
+            "0.24226, 0.26812, 0.33742, 0.66864", \
+            "0.27843, 0.30428, 0.37491, 0.70612", \
+            "0.4045, 0.4303, 0.5012, 0.8324" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03562, 0.05795, 0.13927", \
-            "0.03568, 0.05808, 0.13925", \
-            "0.0357, 0.0581, 0.1391" \
+            "0.03342, 0.05648, 0.13927, 0.60961", \
+            "0.03343, 0.05648, 0.13925, 0.60961", \
+            "0.0334, 0.0565, 0.1391, 0.6096" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.19636, 0.22261, 0.28802", \
-            "0.23367, 0.25993, 0.32532", \
-            "0.3586, 0.3848, 0.4503" \
+            "0.19748, 0.22376, 0.28802, 0.56265", \
+            "0.23352, 0.25979, 0.32532, 0.59994", \
+            "0.3582, 0.3845, 0.4503, 0.7249" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03439, 0.05519, 0.11887", \
-            "0.0344, 0.05525, 0.11894", \
-            "0.0344, 0.0556, 0.119" \
+            "0.03276, 0.05432, 0.11887, 0.47391", \
+            "0.03274, 0.05431, 0.11894, 0.47389", \
+            "0.0331, 0.0545, 0.119, 0.4739" \
           );
         }
       }
@@ -333,55 +607,55 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.47605, 0.50387, 0.57071", \
-            "0.51194, 0.53975, 0.60658", \
-            "0.63369, 0.6615, 0.72835" \
+            "0.47792, 0.50573, 0.57071, 0.84609", \
+            "0.51252, 0.54033, 0.60658, 0.88197", \
+            "0.63373, 0.66154, 0.72835, 1.00373" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03864, 0.05878, 0.12071", \
-            "0.03851, 0.05878, 0.12075", \
-            "0.03871, 0.05893, 0.12076" \
+            "0.03693, 0.05798, 0.12071, 0.47413", \
+            "0.03694, 0.05798, 0.12075, 0.47412", \
+            "0.03693, 0.05796, 0.12076, 0.47413" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0319801, 0.0320254, 0.0321385", \
-            "0.0319282, 0.031973, 0.0320858", \
-            "0.0320903, 0.0321377, 0.0322469" \
+            "0.0320192, 0.0320698, 0.0321413, 0.0319368", \
+            "0.0318743, 0.0319248, 0.0320888, 0.0318288", \
+            "0.0320465, 0.0320992, 0.0322536, 0.0317304" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0309169, 0.0310319, 0.0312053", \
-            "0.0308299, 0.0309468, 0.0311213", \
-            "0.030764, 0.030876, 0.0310448" \
+            "0.0309797, 0.0310966, 0.0312079, 0.0313208", \
+            "0.0308137, 0.0309302, 0.031124, 0.0312382", \
+            "0.0307692, 0.0308712, 0.0310482, 0.0311774" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.14807, 0.148111, 0.14826", \
-            "0.147982, 0.148022, 0.148171", \
-            "0.148316, 0.148368, 0.148523" \
+            "0.148316, 0.14839, 0.148278, 0.148439", \
+            "0.148142, 0.148201, 0.148171, 0.148336", \
+            "0.148399, 0.148453, 0.148522, 0.14871" \
           );
         }
       }
@@ -389,45 +663,45 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
     pin (REQ) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0646345;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.238523, 0.264803, 0.334693", \
-            "0.275957, 0.302267, 0.372147", \
-            "0.402267, 0.428537, 0.498397" \
+            "0.239503, 0.265533, 0.334693, 0.665673", \
+            "0.275667, 0.301697, 0.372147, 0.703127", \
+            "0.401687, 0.427717, 0.498397, 0.829397" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03407, 0.05638, 0.13744", \
-            "0.03396, 0.05636, 0.13742", \
-            "0.03365, 0.05612, 0.13751" \
+            "0.03158, 0.0547, 0.13744, 0.60798", \
+            "0.03158, 0.0547, 0.13742, 0.60797", \
+            "0.03154, 0.05466, 0.13751, 0.60798" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.191663, 0.217913, 0.282843", \
-            "0.228977, 0.255197, 0.320117", \
-            "0.353647, 0.380077, 0.445007" \
+            "0.192693, 0.219003, 0.282843, 0.556523", \
+            "0.228747, 0.255057, 0.320117, 0.594017", \
+            "0.353417, 0.379697, 0.445007, 0.719087" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03246, 0.05339, 0.11705", \
-            "0.03255, 0.0533, 0.11701", \
-            "0.03231, 0.05363, 0.11704" \
+            "0.03069, 0.05234, 0.11705, 0.47246", \
+            "0.03068, 0.05233, 0.11701, 0.47244", \
+            "0.031, 0.05252, 0.11704, 0.47243" \
           );
         }
       }
@@ -435,55 +709,55 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.47584, 0.50368, 0.57023", \
-            "0.51172, 0.53956, 0.6061", \
-            "0.63259, 0.66043, 0.72697" \
+            "0.47742, 0.50527, 0.57023, 0.84483", \
+            "0.51202, 0.53986, 0.6061, 0.8807", \
+            "0.63243, 0.66027, 0.72697, 1.00158" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03608, 0.05676, 0.11875", \
-            "0.03589, 0.05678, 0.11878", \
-            "0.0361, 0.05692, 0.11878" \
+            "0.03446, 0.05586, 0.11875, 0.47252", \
+            "0.03446, 0.05586, 0.11877, 0.47251", \
+            "0.03446, 0.05586, 0.11878, 0.47251" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0319572, 0.032004, 0.0321198", \
-            "0.0319052, 0.031952, 0.032067", \
-            "0.0320574, 0.0321067, 0.0322178" \
+            "0.0319913, 0.0320435, 0.0321226, 0.0319344", \
+            "0.0318508, 0.0319032, 0.0320701, 0.0318276", \
+            "0.0320174, 0.032072, 0.0322241, 0.0317244" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0304164, 0.0305452, 0.0307265", \
-            "0.0303396, 0.0304697, 0.0306505", \
-            "0.0302771, 0.0303882, 0.03056" \
+            "0.0304819, 0.0306049, 0.0307291, 0.0308986", \
+            "0.0303234, 0.0304462, 0.0306533, 0.0308104", \
+            "0.0302732, 0.03038, 0.0305634, 0.0306989" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0855199, 0.085566, 0.0857244", \
-            "0.0854538, 0.0854993, 0.0856579", \
-            "0.0855052, 0.0855638, 0.0857291" \
+            "0.0856714, 0.0857326, 0.0857246, 0.0859181", \
+            "0.0855248, 0.0855822, 0.0856544, 0.0858383", \
+            "0.0855307, 0.0855919, 0.0857285, 0.0859362" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_rstsync2_h) {
     area : 79.8336;
@@ -109,16 +129,32 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00279013;
       rise_capacitance : 0.00279013;
-      fall_capacitance : 0.00277366;
+      fall_capacitance : 0.00278703;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.9375;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.18986, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.472087, 0.537109");
+        }
+      }
       internal_power () {
         when : "RST|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0123048, 0.0122297, 0.0121234");
+          values ("0.0117649, 0.0116781, 0.0115708");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0158593, 0.0159195, 0.0158484");
+          values ("0.0189899, 0.0190642, 0.0190206");
         }
       }
       internal_power () {
@@ -126,7 +162,7 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0158593, 0.0159195, 0.0158484");
+          values ("0.0395614, 0.0396194, 0.0395766");
         }
       }
     }
@@ -135,54 +171,92 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
       nextstate_type : "preset";
       capacitance : 0.00835737;
       rise_capacitance : 0.00835737;
-      fall_capacitance : 0.00797862;
+      fall_capacitance : 0.00798744;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.435352" \
+            "0.435352, 0.429492", \
+            "0.530566, 0.527637" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.433008" \
+            "-0.433008, -0.428027", \
+            "-0.529297, -0.525977" \
           );
         }
+      }
+      timing () {
+        related_pin : "RST";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.477002, 0.740625");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0417882, 0.0417559, 0.0434763");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0397488, 0.0396373, 0.0396121");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00117549, -0.00119258, -0.0011956");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00120679, 0.00121071, 0.00121148");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (RST_SYNC) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0409932;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.275147, 0.318347, 0.425477", \
-            "0.313373, 0.356563, 0.463693", \
-            "0.450773, 0.493823, 0.600923" \
+            "0.276447, 0.319737, 0.425477, 0.884027", \
+            "0.313433, 0.356713, 0.463693, 0.922243", \
+            "0.450533, 0.493703, 0.600923, 1.05953" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05111, 0.08671, 0.19232", \
-            "0.05108, 0.08672, 0.19233", \
-            "0.05133, 0.08672, 0.19228" \
+            "0.05035, 0.0862, 0.19232, 0.7861", \
+            "0.05035, 0.08619, 0.19233, 0.7861", \
+            "0.0503, 0.08617, 0.19228, 0.78611" \
           );
         }
       }
@@ -190,46 +264,46 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
         related_pin : "RST";
         timing_sense : positive_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.51955, 0.55998, 0.66506", \
-            "0.5586, 0.59904, 0.70412", \
-            "0.70777, 0.74828, 0.85336" \
+            "0.52205, 0.56213, 0.66506, 1.18101", \
+            "0.55986, 0.59994, 0.70412, 1.22007", \
+            "0.70889, 0.74902, 0.85336, 1.36928" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05865, 0.08744, 0.20883", \
-            "0.0588, 0.08726, 0.20886", \
-            "0.05868, 0.0875, 0.20892" \
+            "0.05693, 0.08593, 0.20883, 0.93707", \
+            "0.05695, 0.08595, 0.20886, 0.93708", \
+            "0.05715, 0.08605, 0.20892, 0.93708" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0199271, 0.0200376, 0.0201754", \
-            "0.0198522, 0.0199621, 0.0200997", \
-            "0.0196786, 0.0197811, 0.0199176" \
+            "0.0199715, 0.0200809, 0.020178, 0.0202582", \
+            "0.0198569, 0.0199662, 0.0201024, 0.0201829", \
+            "0.0196847, 0.0197886, 0.0199205, 0.0200075" \
           );
         }
       }
       internal_power () {
         related_pin : "RST";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.11124, 0.111209, 0.111235", \
-            "0.111204, 0.111173, 0.111198", \
-            "0.113214, 0.113179, 0.113198" \
+            "0.111416, 0.111339, 0.111191, 0.11117", \
+            "0.111353, 0.111312, 0.111199, 0.111161", \
+            "0.113356, 0.11332, 0.113196, 0.113074" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_rstsync3_h) {
     area : 112.493;
@@ -112,18 +132,34 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00312331;
+      capacitance : 0.00312893;
       rise_capacitance : 0.00312331;
-      fall_capacitance : 0.0031184;
+      fall_capacitance : 0.00312893;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.480469;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.106852, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.242432, 0.5");
+        }
+      }
       internal_power () {
         when : "RST|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0259355, 0.0259393, 0.0269021");
+          values ("0.0281787, 0.0281445, 0.0288925");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0331168, 0.0330376, 0.0337669");
+          values ("0.0484086, 0.0483224, 0.0498762");
         }
       }
       internal_power () {
@@ -131,7 +167,7 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0331168, 0.0330376, 0.0337669");
+          values ("0.0786992, 0.0785091, 0.0812467");
         }
       }
     }
@@ -140,54 +176,92 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
       nextstate_type : "preset";
       capacitance : 0.0121223;
       rise_capacitance : 0.0121223;
-      fall_capacitance : 0.011643;
+      fall_capacitance : 0.0116182;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.233203" \
+            "0.233203, 0.261035", \
+            "0.321094, 0.343066" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.232129" \
+            "-0.232129, -0.260352", \
+            "-0.320117, -0.341699" \
           );
         }
+      }
+      timing () {
+        related_pin : "RST";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.222917, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0744912, 0.0756982, 0.0950261");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0793111, 0.0791164, 0.0825483");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00223256, -0.00226847, -0.00227715");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00229603, 0.00228392, 0.0022829");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2&IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (RST_SYNC) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.1295, 0.14681, 0.19012", \
-            "0.16444, 0.18192, 0.22519", \
-            "0.2618, 0.2794, 0.323" \
+            "0.13021, 0.14752, 0.19012, 0.37249", \
+            "0.16396, 0.18126, 0.22519, 0.40754", \
+            "0.2614, 0.279, 0.323, 0.5055" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02271, 0.03667, 0.07986", \
-            "0.02314, 0.03672, 0.07977", \
-            "0.024, 0.0376, 0.0802" \
+            "0.0204, 0.03495, 0.07986, 0.32197", \
+            "0.02041, 0.03494, 0.07977, 0.32196", \
+            "0.0214, 0.0357, 0.0802, 0.3221" \
           );
         }
       }
@@ -195,46 +269,46 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
         related_pin : "RST";
         timing_sense : positive_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.21765, 0.2359, 0.28039", \
-            "0.25385, 0.27214, 0.31664", \
-            "0.40509, 0.42375, 0.4683" \
+            "0.22088, 0.23825, 0.28039, 0.49052", \
+            "0.25572, 0.2731, 0.31664, 0.52678", \
+            "0.40704, 0.42482, 0.4683, 0.67823" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03008, 0.04167, 0.08929", \
-            "0.02964, 0.04193, 0.08914", \
-            "0.03045, 0.04265, 0.08943" \
+            "0.02691, 0.03862, 0.08929, 0.39029", \
+            "0.02703, 0.0387, 0.08914, 0.39029", \
+            "0.02812, 0.03942, 0.08943, 0.3903" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.037955, 0.0380757, 0.0381682", \
-            "0.0379174, 0.0380551, 0.0381869", \
-            "0.0390052, 0.0390713, 0.0391253" \
+            "0.0379256, 0.0380234, 0.0381712, 0.0383075", \
+            "0.0377395, 0.037836, 0.03819, 0.0383372", \
+            "0.038805, 0.0388522, 0.0391293, 0.0392973" \
           );
         }
       }
       internal_power () {
         related_pin : "RST";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.266365, 0.265847, 0.266053", \
-            "0.269231, 0.268664, 0.268899", \
-            "0.303765, 0.303506, 0.30329" \
+            "0.267775, 0.267593, 0.266053, 0.266158", \
+            "0.269519, 0.269338, 0.268899, 0.268999", \
+            "0.304296, 0.304044, 0.30329, 0.303304" \
           );
         }
       }

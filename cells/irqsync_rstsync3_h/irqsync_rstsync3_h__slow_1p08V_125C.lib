@@ -11,8 +11,24 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_rstsync3_h) {
     area : 112.493;
@@ -114,16 +134,32 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00282815;
       rise_capacitance : 0.00282815;
-      fall_capacitance : 0.00278281;
+      fall_capacitance : 0.00279901;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.1276;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.214762, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.566162, 0.632812");
+        }
+      }
       internal_power () {
         when : "RST|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0168585, 0.0167978, 0.0167006");
+          values ("0.0182207, 0.0181382, 0.0180304");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0203044, 0.0203505, 0.0202795");
+          values ("0.0290584, 0.0291359, 0.0290808");
         }
       }
       internal_power () {
@@ -131,7 +167,7 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0203044, 0.0203505, 0.0202795");
+          values ("0.0471243, 0.0471681, 0.0470996");
         }
       }
     }
@@ -140,54 +176,92 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
       nextstate_type : "preset";
       capacitance : 0.0111847;
       rise_capacitance : 0.0111847;
-      fall_capacitance : 0.0105886;
+      fall_capacitance : 0.0106007;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.533496" \
+            "0.533496, 0.524707", \
+            "0.631641, 0.625781" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.530957" \
+            "-0.530957, -0.522656", \
+            "-0.630566, -0.623926" \
           );
         }
+      }
+      timing () {
+        related_pin : "RST";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.514079, 0.778906");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0504406, 0.050383, 0.0514322");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0475794, 0.0474886, 0.0474176");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00150246, -0.00152588, -0.0015294");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00154138, 0.00154938, 0.00155048");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2&IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (RST_SYNC) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0409935;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.30609, 0.34809, 0.45391", \
-            "0.34449, 0.38648, 0.49229", \
-            "0.4848, 0.5267, 0.6325" \
+            "0.30741, 0.34947, 0.45391, 0.91225", \
+            "0.34455, 0.38661, 0.49229, 0.95064", \
+            "0.4845, 0.5265, 0.6325, 1.0909" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04975, 0.08481, 0.19093", \
-            "0.04979, 0.08479, 0.19094", \
-            "0.0498, 0.0848, 0.1909" \
+            "0.04901, 0.08425, 0.19093, 0.78603", \
+            "0.049, 0.08425, 0.19094, 0.786", \
+            "0.049, 0.0842, 0.1909, 0.786" \
           );
         }
       }
@@ -195,46 +269,46 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
         related_pin : "RST";
         timing_sense : positive_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.56035, 0.60068, 0.70553", \
-            "0.59926, 0.63959, 0.74444", \
-            "0.74543, 0.78585, 0.89072" \
+            "0.56283, 0.6028, 0.70556, 1.22166", \
+            "0.60046, 0.64044, 0.74447, 1.26058", \
+            "0.74644, 0.78646, 0.89077, 1.40687" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05861, 0.08737, 0.20883", \
-            "0.05887, 0.0872, 0.20885", \
-            "0.05871, 0.08741, 0.20892" \
+            "0.05696, 0.08586, 0.20883, 0.93707", \
+            "0.05698, 0.08587, 0.20885, 0.93707", \
+            "0.05718, 0.08598, 0.20892, 0.93707" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244338, 0.0245358, 0.0246737", \
-            "0.0243697, 0.0244713, 0.0246091", \
-            "0.0242275, 0.0243235, 0.0244603" \
+            "0.0244771, 0.0245786, 0.0246767, 0.0247652", \
+            "0.024376, 0.0244774, 0.0246121, 0.0247009", \
+            "0.0242261, 0.0243247, 0.0244635, 0.0245565" \
           );
         }
       }
       internal_power () {
         related_pin : "RST";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.179965, 0.179932, 0.179956", \
-            "0.179917, 0.179885, 0.179909", \
-            "0.182128, 0.1821, 0.182123" \
+            "0.180153, 0.180127, 0.179967, 0.179928", \
+            "0.180098, 0.180073, 0.179918, 0.179861", \
+            "0.182294, 0.182252, 0.182094, 0.181947" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_rstsync3_l) {
     area : 110.678;
@@ -112,18 +132,34 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00309105;
+      capacitance : 0.00309581;
       rise_capacitance : 0.00309105;
-      fall_capacitance : 0.00308539;
+      fall_capacitance : 0.00309581;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.486979;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.105469, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.246582, 0.5");
+        }
+      }
       internal_power () {
         when : "!RST_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0255225, 0.0255999, 0.0264982");
+          values ("0.029127, 0.0291381, 0.0298991");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0325339, 0.0324216, 0.033188");
+          values ("0.0478744, 0.0478673, 0.0492725");
         }
       }
       internal_power () {
@@ -131,7 +167,7 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0325339, 0.0324216, 0.033188");
+          values ("0.0777502, 0.0776736, 0.0802308");
         }
       }
     }
@@ -139,55 +175,93 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00237244;
-      rise_capacitance : 0.00236664;
+      rise_capacitance : 0.0023693;
       fall_capacitance : 0.00237244;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.303516" \
+            "0.303516, 0.325488", \
+            "0.391406, 0.413379" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.301855" \
+            "-0.301855, -0.323437", \
+            "-0.389844, -0.411426" \
           );
         }
+      }
+      timing () {
+        related_pin : "RST_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.224007, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0762808, 0.0761925, 0.0769873");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0922762, 0.0924417, 0.0948246");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000463641, -0.000552996, 0.000173752");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0180814, 0.0182639, 0.0192816");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (RST_SYNC_B) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.15964, 0.17756, 0.22385", \
-            "0.19476, 0.21285, 0.25909", \
-            "0.2935, 0.3114, 0.3575" \
+            "0.16024, 0.17787, 0.22385, 0.43479", \
+            "0.19419, 0.21182, 0.25909, 0.47005", \
+            "0.2928, 0.3104, 0.3575, 0.5685" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02511, 0.0393, 0.09071", \
-            "0.02493, 0.03973, 0.09044", \
-            "0.0249, 0.039, 0.0905" \
+            "0.02185, 0.03718, 0.09071, 0.39085", \
+            "0.02185, 0.03719, 0.09044, 0.39088", \
+            "0.0217, 0.0371, 0.0905, 0.3909" \
           );
         }
       }
@@ -195,46 +269,46 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
         related_pin : "RST_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31615, 0.33488, 0.3793", \
-            "0.35002, 0.36869, 0.41307", \
-            "0.44772, 0.46635, 0.51078" \
+            "0.31808, 0.33666, 0.3793, 0.56235", \
+            "0.35056, 0.36914, 0.41307, 0.59612", \
+            "0.44754, 0.46612, 0.51078, 0.69383" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02603, 0.0397, 0.08125", \
-            "0.02645, 0.03944, 0.08148", \
-            "0.02632, 0.0397, 0.08149" \
+            "0.02374, 0.03786, 0.08125, 0.32214", \
+            "0.02375, 0.03785, 0.08148, 0.32219", \
+            "0.02374, 0.03786, 0.08149, 0.32219" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0393397, 0.0393141, 0.0394023", \
-            "0.0394354, 0.0393818, 0.0394753", \
-            "0.0407406, 0.0407109, 0.0407957" \
+            "0.0393096, 0.0393146, 0.0394052, 0.0395657", \
+            "0.0391842, 0.0391893, 0.0394783, 0.039637", \
+            "0.0404741, 0.0404841, 0.0407996, 0.0409543" \
           );
         }
       }
       internal_power () {
         related_pin : "RST_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.275191, 0.275332, 0.275282", \
-            "0.275456, 0.275575, 0.275522", \
-            "0.28131, 0.281264, 0.281354" \
+            "0.275954, 0.275941, 0.275282, 0.275477", \
+            "0.275654, 0.27564, 0.275524, 0.275714", \
+            "0.281072, 0.281057, 0.281354, 0.281547" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_rstsync3_l) {
     area : 110.678;
@@ -114,16 +134,32 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.0028001;
       rise_capacitance : 0.0028001;
-      fall_capacitance : 0.00275169;
+      fall_capacitance : 0.00276709;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.13802;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213379, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.566162, 0.632812");
+        }
+      }
       internal_power () {
         when : "!RST_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0166208, 0.0165707, 0.0164748");
+          values ("0.018766, 0.0186876, 0.0186269");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199498, 0.0199837, 0.019911");
+          values ("0.0287424, 0.0288185, 0.0287606");
         }
       }
       internal_power () {
@@ -131,63 +167,101 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199498, 0.0199837, 0.019911");
+          values ("0.0469028, 0.0469391, 0.0468618");
         }
       }
     }
     pin (RST_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00217131;
-      rise_capacitance : 0.00217085;
+      capacitance : 0.00217325;
+      rise_capacitance : 0.00217325;
       fall_capacitance : 0.00217131;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.694629" \
+            "0.694629, 0.678516", \
+            "0.811816, 0.795703" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.691992" \
+            "-0.691992, -0.677051", \
+            "-0.809863, -0.793262" \
           );
         }
+      }
+      timing () {
+        related_pin : "RST_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.570785, 0.635352");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0454149, 0.045341, 0.0452225");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0589111, 0.0588687, 0.0587337");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0001287, -0.000196153, -0.000258342");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0116349, 0.0116015, 0.0115875");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (RST_SYNC_B) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0406599;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.37992, 0.4209, 0.53001", \
-            "0.4184, 0.45938, 0.56849", \
-            "0.5597, 0.6007, 0.7098" \
+            "0.38112, 0.42203, 0.53001, 1.04683", \
+            "0.41834, 0.45925, 0.56849, 1.0853", \
+            "0.5593, 0.6002, 0.7098, 1.2266" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05148, 0.08669, 0.21254", \
-            "0.0515, 0.08668, 0.21255", \
-            "0.0515, 0.0866, 0.2125" \
+            "0.04976, 0.08568, 0.21254, 0.93836", \
+            "0.04976, 0.08567, 0.21255, 0.93835", \
+            "0.0498, 0.0856, 0.2125, 0.9384" \
           );
         }
       }
@@ -195,46 +269,46 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
         related_pin : "RST_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.79529, 0.83973, 0.94716", \
-            "0.83281, 0.87726, 0.98469", \
-            "0.97023, 1.01465, 1.12209" \
+            "0.79723, 0.84173, 0.94718, 1.4069", \
+            "0.83349, 0.87799, 0.9847, 1.44443", \
+            "0.97049, 1.01499, 1.12211, 1.58183" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05629, 0.09008, 0.19337", \
-            "0.05641, 0.09015, 0.19338", \
-            "0.05634, 0.09006, 0.19335" \
+            "0.0554, 0.08951, 0.19336, 0.78631", \
+            "0.05541, 0.08951, 0.19338, 0.78632", \
+            "0.0554, 0.08952, 0.19335, 0.78631" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0251119, 0.0251586, 0.0252534", \
-            "0.0250589, 0.0251055, 0.0252002", \
-            "0.0249965, 0.0250478, 0.0251433" \
+            "0.0251569, 0.0252086, 0.0252567, 0.0242471", \
+            "0.0250623, 0.0251139, 0.0252034, 0.0240721", \
+            "0.0249928, 0.0250449, 0.0251472, 0.0234511" \
           );
         }
       }
       internal_power () {
         related_pin : "RST_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.183051, 0.183104, 0.183233", \
-            "0.183004, 0.183057, 0.183184", \
-            "0.182859, 0.182912, 0.183036" \
+            "0.183252, 0.183309, 0.183236, 0.183402", \
+            "0.183168, 0.183224, 0.183183, 0.183336", \
+            "0.182983, 0.183016, 0.182971, 0.183126" \
           );
         }
       }

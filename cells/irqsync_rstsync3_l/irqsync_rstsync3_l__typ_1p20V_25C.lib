@@ -11,8 +11,24 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_rstsync3_l) {
     area : 110.678;
@@ -112,18 +132,34 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00293749;
+      capacitance : 0.0029408;
       rise_capacitance : 0.00293749;
-      fall_capacitance : 0.00292845;
+      fall_capacitance : 0.0029408;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.736979;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.142822, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.371094, 0.5");
+        }
+      }
       internal_power () {
         when : "!RST_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.02076, 0.0207194, 0.0207197");
+          values ("0.0234835, 0.0234052, 0.0234812");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256577, 0.0256085, 0.0255919");
+          values ("0.0373169, 0.0373249, 0.0374183");
         }
       }
       internal_power () {
@@ -131,63 +167,101 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256577, 0.0256085, 0.0255919");
+          values ("0.0607204, 0.0606736, 0.060884");
         }
       }
     }
     pin (RST_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00226704;
-      rise_capacitance : 0.00226603;
+      capacitance : 0.00226841;
+      rise_capacitance : 0.00226841;
       fall_capacitance : 0.00226704;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.45" \
+            "0.45, 0.454395", \
+            "0.558398, 0.562793" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.447949" \
+            "-0.447949, -0.45293", \
+            "-0.555859, -0.56084" \
           );
         }
+      }
+      timing () {
+        related_pin : "RST_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.335238, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0591889, 0.0590659, 0.0590278");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0733705, 0.0732934, 0.0736793");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000274378, -0.000378716, -0.00033169");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0146927, 0.0146551, 0.0148255");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (RST_SYNC_B) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0646259;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.2375, 0.26387, 0.33385", \
-            "0.27498, 0.30137, 0.37134", \
-            "0.4014, 0.4277, 0.4977" \
+            "0.23853, 0.26462, 0.33385, 0.66486", \
+            "0.2747, 0.3008, 0.37134, 0.70234", \
+            "0.4008, 0.4269, 0.4977, 0.8287" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03407, 0.05649, 0.1375", \
-            "0.03402, 0.05641, 0.13753", \
-            "0.0338, 0.0563, 0.1376" \
+            "0.03169, 0.05482, 0.1375, 0.60797", \
+            "0.03169, 0.05481, 0.13753, 0.60796", \
+            "0.0316, 0.0548, 0.1376, 0.608" \
           );
         }
       }
@@ -195,46 +269,46 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
         related_pin : "RST_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.47621, 0.50438, 0.57092", \
-            "0.5121, 0.54027, 0.6068", \
-            "0.63468, 0.66285, 0.7294" \
+            "0.47807, 0.50624, 0.57092, 0.84616", \
+            "0.51269, 0.54085, 0.6068, 0.88204", \
+            "0.63475, 0.66292, 0.7294, 1.00464" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03706, 0.05726, 0.11909", \
-            "0.03691, 0.05728, 0.1191", \
-            "0.03716, 0.05748, 0.11921" \
+            "0.03533, 0.05635, 0.11909, 0.47279", \
+            "0.03532, 0.05635, 0.1191, 0.47279", \
+            "0.03533, 0.05636, 0.11921, 0.47281" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0315328, 0.0315796, 0.0316954", \
-            "0.0314891, 0.0315354, 0.03165", \
-            "0.0316386, 0.0316868, 0.0317983" \
+            "0.0315761, 0.0316283, 0.031698, 0.0315108", \
+            "0.0314342, 0.0314864, 0.031653, 0.0314112", \
+            "0.0315967, 0.0316511, 0.0318044, 0.0313068" \
           );
         }
       }
       internal_power () {
         related_pin : "RST_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.218114, 0.218156, 0.218311", \
-            "0.218, 0.218041, 0.218196", \
-            "0.21879, 0.218839, 0.219" \
+            "0.218486, 0.218542, 0.218312, 0.218485", \
+            "0.218285, 0.21834, 0.218197, 0.21837", \
+            "0.21895, 0.219004, 0.218998, 0.219172" \
           );
         }
       }

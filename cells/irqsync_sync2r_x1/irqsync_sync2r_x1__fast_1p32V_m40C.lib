@@ -11,8 +11,24 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
     area : 76.2048;
@@ -131,18 +151,34 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00308652;
+      capacitance : 0.00309691;
       rise_capacitance : 0.00308567;
-      fall_capacitance : 0.00308652;
+      fall_capacitance : 0.00309691;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.397135;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0957845, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.199544, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0188437, 0.0187483, 0.0199638");
+          values ("0.0183454, 0.0182853, 0.0191339");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0250851, 0.0250237, 0.0259442");
+          values ("0.0248239, 0.0247689, 0.0259747");
         }
       }
       internal_power () {
@@ -150,7 +186,7 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0250851, 0.0250237, 0.0259442");
+          values ("0.0749933, 0.0749576, 0.0786019");
         }
       }
     }
@@ -159,41 +195,90 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520561;
       rise_capacitance : 0.0520561;
-      fall_capacitance : 0.0426615;
+      fall_capacitance : 0.0426666;
+      max_transition : 0.194927;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, -0.075", \
+            "0.11875, 0.0640625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625" \
+            "0.0140625, -0.040625", \
+            "0.126562, 0.0890625" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625" \
+            "0.0140625, 0.084375", \
+            "-0.109375, -0.05625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0109375" \
+            "-0.0109375, 0.046875", \
+            "-0.121875, -0.0828125" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000745675, 0.00320867, 0.0179602");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.027756, 0.0424783, 0.0936877");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0020251, -0.00161778, 0.000406977");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00559577, 0.00640921, 0.00851186");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00198719, -0.00162204, 0.00040968");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00559058, 0.00641208, 0.00851576");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00201489, -0.00161792, 0.000406737");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00558702, 0.00641012, 0.0085117");
         }
       }
     }
@@ -201,73 +286,111 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00238657;
-      rise_capacitance : 0.00237132;
+      rise_capacitance : 0.00237373;
       fall_capacitance : 0.00238657;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.212695" \
+            "0.212695, 0.256641", \
+            "0.290332, 0.331348" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.212207" \
+            "-0.212207, -0.255371", \
+            "-0.288574, -0.330078" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.200016, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0284065, 0.0281115, 0.0291011");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0512169, 0.0512968, 0.0530046");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000472105, -0.000562854, 0.000302132");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0132805, 0.0134872, 0.0146282");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.13535, 0.15318, 0.19923", \
-            "0.17029, 0.18793, 0.23404", \
-            "0.2579, 0.2757, 0.3218" \
+            "0.13565, 0.1531, 0.19923, 0.41017", \
+            "0.16935, 0.1868, 0.23404, 0.44495", \
+            "0.2572, 0.2746, 0.3218, 0.5327" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02419, 0.03901, 0.09025", \
-            "0.02395, 0.03842, 0.09047", \
-            "0.0241, 0.0389, 0.0902" \
+            "0.02099, 0.03659, 0.09025, 0.39088", \
+            "0.02098, 0.03659, 0.09047, 0.39086", \
+            "0.0209, 0.0366, 0.0902, 0.3909" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.11615, 0.13402, 0.17791", \
-            "0.15078, 0.16855, 0.21241", \
-            "0.2384, 0.2566, 0.3008" \
+            "0.11688, 0.13469, 0.17791, 0.36037", \
+            "0.15026, 0.16804, 0.21241, 0.39486", \
+            "0.2381, 0.2561, 0.3008, 0.4834" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02322, 0.03749, 0.08024", \
-            "0.02324, 0.03709, 0.08054", \
-            "0.0243, 0.0385, 0.0807" \
+            "0.02084, 0.03571, 0.08024, 0.32195", \
+            "0.02083, 0.0357, 0.08054, 0.32199", \
+            "0.0218, 0.0366, 0.0807, 0.322" \
           );
         }
       }
@@ -275,55 +398,55 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.27927, 0.29778, 0.34221", \
-            "0.31241, 0.33105, 0.37545", \
-            "0.39918, 0.4177, 0.46209" \
+            "0.28118, 0.29968, 0.34221, 0.52509", \
+            "0.31328, 0.33177, 0.37545, 0.55832", \
+            "0.39973, 0.41822, 0.46209, 0.64497" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02617, 0.03947, 0.08137", \
-            "0.02584, 0.03944, 0.08122", \
-            "0.02621, 0.03924, 0.08137" \
+            "0.02349, 0.03773, 0.08137, 0.3221", \
+            "0.02349, 0.03773, 0.08121, 0.32206", \
+            "0.02349, 0.03771, 0.08137, 0.32209" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0321491, 0.0321821, 0.0322951", \
-            "0.032164, 0.0321759, 0.0322942", \
-            "0.0336472, 0.0336723, 0.0337067" \
+            "0.0321148, 0.0321534, 0.0322979, 0.0324562", \
+            "0.0319979, 0.0320372, 0.032297, 0.0324509", \
+            "0.0334612, 0.0335036, 0.0337104, 0.0338659" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0308076, 0.0310205, 0.0311637", \
-            "0.0307035, 0.0308409, 0.0310522", \
-            "0.031984, 0.0320505, 0.0321783" \
+            "0.0308071, 0.030918, 0.0311665, 0.031306", \
+            "0.0305951, 0.0307031, 0.031055, 0.0311949", \
+            "0.0318063, 0.0318597, 0.032182, 0.03235" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.164469, 0.16441, 0.164522", \
-            "0.16449, 0.164493, 0.164608", \
-            "0.168887, 0.16889, 0.169027" \
+            "0.165044, 0.165055, 0.164546, 0.164741", \
+            "0.164809, 0.164799, 0.164608, 0.164813", \
+            "0.169328, 0.169312, 0.169029, 0.169228" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
     area : 76.2048;
@@ -133,16 +153,32 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00279933;
       rise_capacitance : 0.00279933;
-      fall_capacitance : 0.00278116;
+      fall_capacitance : 0.00279694;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.934896;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.188477, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.472087, 0.535156");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0122474, 0.0121776, 0.0120714");
+          values ("0.0118761, 0.0118167, 0.0117332");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154457, 0.0154962, 0.0154254");
+          values ("0.0152117, 0.0152549, 0.0152112");
         }
       }
       internal_power () {
@@ -150,7 +186,7 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154457, 0.0154962, 0.0154254");
+          values ("0.0454038, 0.0454247, 0.0453857");
         }
       }
     }
@@ -159,115 +195,202 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0327248;
       rise_capacitance : 0.0327248;
-      fall_capacitance : 0.0283053;
+      fall_capacitance : 0.0283102;
+      max_transition : 0.349808;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0234375" \
+            "-0.0234375, -0.13125", \
+            "0.11875, 0.0140625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0265625" \
+            "0.0265625, -0.0578125", \
+            "0.160937, 0.0796875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.04375" \
+            "0.04375, 0.153125", \
+            "-0.0984375, 0.009375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0171875" \
+            "-0.0171875, 0.0703125", \
+            "-0.11875, -0.034375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000318628, 0.000509026, 0.00302286");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167188, 0.0203733, 0.035375");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106878, -0.00114974, -0.00102201");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386447, 0.00393604, 0.00407539");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0010732, -0.00114829, -0.00101399");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386903, 0.00394017, 0.0040818");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106855, -0.00114907, -0.0010222");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386517, 0.0039361, 0.0040752");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00217887;
-      rise_capacitance : 0.00217659;
+      capacitance : 0.0021789;
+      rise_capacitance : 0.0021789;
       fall_capacitance : 0.00217887;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.493945" \
+            "0.493945, 0.507129", \
+            "0.609668, 0.622852" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.492773" \
+            "-0.492773, -0.506055", \
+            "-0.608984, -0.620605" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.514079, 0.566992");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0176339, 0.01752, 0.0173968");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0324646, 0.03239, 0.0322836");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000121774, -0.000222151, -0.000268942");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0085635, 0.00850245, 0.00851585");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0406803;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31993, 0.36051, 0.46947", \
-            "0.35829, 0.39886, 0.50782", \
-            "0.4968, 0.5374, 0.6464" \
+            "0.32096, 0.36152, 0.46947, 0.9862", \
+            "0.35805, 0.3986, 0.50782, 1.02455", \
+            "0.4963, 0.5369, 0.6464, 1.1631" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04981, 0.08562, 0.21228", \
-            "0.04983, 0.08562, 0.21228", \
-            "0.0497, 0.0856, 0.2123" \
+            "0.04812, 0.08469, 0.21228, 0.93836", \
+            "0.04812, 0.08469, 0.21228, 0.9384", \
+            "0.0481, 0.0847, 0.2123, 0.9383" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.27396, 0.31714, 0.4241", \
-            "0.31218, 0.35536, 0.46231", \
-            "0.4494, 0.4924, 0.5993" \
+            "0.27526, 0.31854, 0.4241, 0.88247", \
+            "0.31224, 0.35551, 0.46231, 0.92068", \
+            "0.4491, 0.4923, 0.5993, 1.0578" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05129, 0.08664, 0.192", \
-            "0.05126, 0.08662, 0.192", \
-            "0.0514, 0.0866, 0.192" \
+            "0.05038, 0.08611, 0.192, 0.78602", \
+            "0.05036, 0.0861, 0.192, 0.78606", \
+            "0.0503, 0.0861, 0.192, 0.7861" \
           );
         }
       }
@@ -275,55 +398,55 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.70456, 0.74883, 0.85639", \
-            "0.74187, 0.78615, 0.8937", \
-            "0.87519, 0.91949, 1.02702" \
+            "0.70659, 0.75093, 0.85639, 1.31577", \
+            "0.74264, 0.78698, 0.8937, 1.35308", \
+            "0.87553, 0.91987, 1.02702, 1.4864" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05586, 0.08978, 0.19317", \
-            "0.05584, 0.08986, 0.19318", \
-            "0.05603, 0.09005, 0.19322" \
+            "0.05493, 0.08933, 0.19317, 0.78617", \
+            "0.05493, 0.08932, 0.19318, 0.78617", \
+            "0.05493, 0.08932, 0.19322, 0.78618" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0204784, 0.0205373, 0.0206384", \
-            "0.0204106, 0.0204693, 0.0205704", \
-            "0.0203605, 0.0204223, 0.0205235" \
+            "0.0205242, 0.0205879, 0.0206412, 0.0197888", \
+            "0.0204116, 0.0204754, 0.0205732, 0.0196182", \
+            "0.0203648, 0.0204295, 0.0205266, 0.0190987" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0198584, 0.0199687, 0.0201063", \
-            "0.0197767, 0.0198864, 0.0200238", \
-            "0.0196059, 0.019709, 0.0198454" \
+            "0.0199028, 0.0200124, 0.020109, 0.020189", \
+            "0.0197812, 0.0198907, 0.0200264, 0.0201069", \
+            "0.0196124, 0.0197164, 0.0198483, 0.0199354" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.109602, 0.109657, 0.109785", \
-            "0.109528, 0.109582, 0.109711", \
-            "0.109371, 0.109423, 0.109551" \
+            "0.109766, 0.109838, 0.109801, 0.109944", \
+            "0.109657, 0.109716, 0.109712, 0.109854", \
+            "0.10948, 0.109533, 0.109544, 0.109686" \
           );
         }
       }

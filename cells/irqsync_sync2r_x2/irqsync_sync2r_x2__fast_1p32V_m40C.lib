@@ -11,8 +11,24 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2r_x1: same stage 1 */
@@ -132,18 +152,34 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00305944;
+      capacitance : 0.00306979;
       rise_capacitance : 0.00305856;
-      fall_capacitance : 0.00305944;
+      fall_capacitance : 0.00306979;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.397135;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0957845, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.199544, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.018851, 0.0187565, 0.019969");
+          values ("0.0183514, 0.018292, 0.0191383");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0250814, 0.025019, 0.0259376");
+          values ("0.0248197, 0.024764, 0.0259688");
         }
       }
       internal_power () {
@@ -151,7 +187,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0250814, 0.025019, 0.0259376");
+          values ("0.0749795, 0.0749433, 0.0785893");
         }
       }
     }
@@ -160,41 +196,90 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520196;
       rise_capacitance : 0.0520196;
-      fall_capacitance : 0.0426258;
+      fall_capacitance : 0.0426308;
+      max_transition : 0.194539;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, -0.075", \
+            "0.11875, 0.0640625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625" \
+            "0.0140625, -0.040625", \
+            "0.126562, 0.0890625" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625" \
+            "0.0140625, 0.084375", \
+            "-0.109375, -0.05625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0109375" \
+            "-0.0109375, 0.046875", \
+            "-0.121875, -0.0828125" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000754354, 0.00322229, 0.0179707");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0277372, 0.0424581, 0.093665");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00201718, -0.00160938, 0.000416465");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557939, 0.00639162, 0.00849503");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00197953, -0.00161361, 0.000419117");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557462, 0.00639443, 0.00849889");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00200703, -0.00160952, 0.000416225");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0055707, 0.00639251, 0.00849486");
         }
       }
     }
@@ -202,73 +287,111 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00239542;
-      rise_capacitance : 0.00237987;
+      rise_capacitance : 0.0023823;
       fall_capacitance : 0.00239542;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.212695" \
+            "0.212695, 0.256641", \
+            "0.290332, 0.331348" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.212207" \
+            "-0.212207, -0.255371", \
+            "-0.288574, -0.330078" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.200016, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0284025, 0.0281066, 0.0290888");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0512031, 0.0512824, 0.0529894");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000475197, -0.000565656, 0.000299979");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.013261, 0.0134684, 0.01461");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.14202, 0.1538, 0.18351", \
-            "0.17673, 0.18864, 0.21828", \
-            "0.265, 0.2768, 0.3065" \
+            "0.14221, 0.15396, 0.18351, 0.29472", \
+            "0.17593, 0.18768, 0.21828, 0.32951", \
+            "0.2641, 0.2758, 0.3065, 0.4176" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02477, 0.03338, 0.0604", \
-            "0.02451, 0.03331, 0.06007", \
-            "0.0248, 0.0333, 0.06" \
+            "0.02233, 0.03141, 0.0604, 0.2034", \
+            "0.02233, 0.03141, 0.06007, 0.20342", \
+            "0.0223, 0.0314, 0.06, 0.2034" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.1303, 0.14256, 0.17299", \
-            "0.16464, 0.17701, 0.20742", \
-            "0.2536, 0.2659, 0.2964" \
+            "0.13106, 0.14338, 0.17299, 0.27485", \
+            "0.16439, 0.1767, 0.20742, 0.30926", \
+            "0.2531, 0.2655, 0.2964, 0.3984" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02655, 0.03477, 0.05938", \
-            "0.02599, 0.03478, 0.05919", \
-            "0.0274, 0.0357, 0.06" \
+            "0.02445, 0.03348, 0.05938, 0.17427", \
+            "0.02444, 0.03348, 0.05919, 0.17433", \
+            "0.0252, 0.0341, 0.06, 0.1745" \
           );
         }
       }
@@ -276,55 +399,55 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.29218, 0.30459, 0.33508", \
-            "0.32537, 0.33791, 0.36836", \
-            "0.41218, 0.42461, 0.4551" \
+            "0.29402, 0.30648, 0.33508, 0.43734", \
+            "0.32611, 0.33857, 0.36836, 0.47059", \
+            "0.41258, 0.42503, 0.4551, 0.55734" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.028, 0.03638, 0.06033", \
-            "0.02743, 0.0362, 0.05997", \
-            "0.02761, 0.03635, 0.06031" \
+            "0.02596, 0.03473, 0.06033, 0.17464", \
+            "0.02596, 0.03472, 0.05997, 0.17464", \
+            "0.02593, 0.0347, 0.06031, 0.17464" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0359338, 0.0356172, 0.0359311", \
-            "0.0359128, 0.035662, 0.0359189", \
-            "0.0375152, 0.0372134, 0.037352" \
+            "0.0359296, 0.0357989, 0.0359338, 0.0362908", \
+            "0.0358124, 0.0356824, 0.0359217, 0.0363", \
+            "0.0372764, 0.0371489, 0.0373557, 0.0377573" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0348356, 0.0344824, 0.0348083", \
-            "0.0347417, 0.0344253, 0.034638", \
-            "0.0360724, 0.0356121, 0.0357397" \
+            "0.0348231, 0.0345973, 0.034811, 0.0351891", \
+            "0.0346026, 0.0343765, 0.0346408, 0.0350063", \
+            "0.0358381, 0.0355541, 0.0357434, 0.0361304" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.169809, 0.16946, 0.16944", \
-            "0.16985, 0.169642, 0.169569", \
-            "0.174413, 0.174063, 0.173936" \
+            "0.170434, 0.170114, 0.169466, 0.169881", \
+            "0.170197, 0.169858, 0.169569, 0.169962", \
+            "0.174742, 0.174394, 0.173938, 0.174299" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2r_x1: same stage 1 */
@@ -134,16 +154,32 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00277227;
       rise_capacitance : 0.00277227;
-      fall_capacitance : 0.00275404;
+      fall_capacitance : 0.00276979;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.934896;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.188477, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.472087, 0.535156");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0122525, 0.0121828, 0.0120757");
+          values ("0.0118804, 0.0118211, 0.011737");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154428, 0.0154931, 0.015422");
+          values ("0.0152089, 0.0152521, 0.0152081");
         }
       }
       internal_power () {
@@ -151,7 +187,7 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154428, 0.0154931, 0.015422");
+          values ("0.0453933, 0.0454141, 0.0453754");
         }
       }
     }
@@ -160,115 +196,202 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326905;
       rise_capacitance : 0.0326905;
-      fall_capacitance : 0.0282719;
+      fall_capacitance : 0.0282768;
+      max_transition : 0.349092;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0234375" \
+            "-0.0234375, -0.13125", \
+            "0.11875, 0.0140625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0265625" \
+            "0.0265625, -0.0578125", \
+            "0.160937, 0.0796875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.04375" \
+            "0.04375, 0.153125", \
+            "-0.0984375, 0.009375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0171875" \
+            "-0.0171875, 0.0703125", \
+            "-0.11875, -0.034375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000324139, 0.000514901, 0.00302949");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167058, 0.0203603, 0.0353615");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106373, -0.00114396, -0.00101593");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385231, 0.00392451, 0.00406398");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106847, -0.00114263, -0.00100813");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0038568, 0.00392848, 0.00407016");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106349, -0.0011433, -0.00101611");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.003853, 0.00392459, 0.00406378");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00218757;
-      rise_capacitance : 0.00218529;
+      capacitance : 0.0021876;
+      rise_capacitance : 0.0021876;
       fall_capacitance : 0.00218757;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.493945" \
+            "0.493945, 0.507129", \
+            "0.609668, 0.622852" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.492773" \
+            "-0.492773, -0.506055", \
+            "-0.608984, -0.620605" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.514079, 0.566992");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0176315, 0.0175174, 0.0173942");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.032455, 0.0323802, 0.0322739");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000123448, -0.000223898, -0.000270421");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0085509, 0.00848978, 0.00850354");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0803758;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.33513, 0.36305, 0.43204", \
-            "0.37348, 0.4014, 0.4704", \
-            "0.5122, 0.5401, 0.6091" \
+            "0.33627, 0.36416, 0.43204, 0.70024", \
+            "0.37336, 0.40125, 0.4704, 0.7386", \
+            "0.5118, 0.5397, 0.6091, 0.8773" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05245, 0.07296, 0.13693", \
-            "0.05247, 0.07294, 0.13695", \
-            "0.0526, 0.073, 0.1369" \
+            "0.0515, 0.07202, 0.13693, 0.48546", \
+            "0.05149, 0.07202, 0.13695, 0.48547", \
+            "0.0515, 0.072, 0.1369, 0.4855" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.30627, 0.33683, 0.41044", \
-            "0.34448, 0.37504, 0.44865", \
-            "0.4815, 0.512, 0.5856" \
+            "0.30767, 0.33825, 0.41044, 0.66091", \
+            "0.34464, 0.37522, 0.44865, 0.69911", \
+            "0.4814, 0.5119, 0.5856, 0.8361" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05923, 0.08051, 0.13898", \
-            "0.05922, 0.08051, 0.13897", \
-            "0.059, 0.0804, 0.1391" \
+            "0.05837, 0.07984, 0.13898, 0.42123", \
+            "0.05836, 0.07983, 0.13897, 0.42123", \
+            "0.0583, 0.0799, 0.1391, 0.4212" \
           );
         }
       }
@@ -276,55 +399,55 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.73583, 0.76644, 0.83986", \
-            "0.77314, 0.80376, 0.87718", \
-            "0.90642, 0.93703, 1.01044" \
+            "0.73787, 0.76853, 0.83986, 1.09124", \
+            "0.77392, 0.80457, 0.87718, 1.12855", \
+            "0.90674, 0.93739, 1.01044, 1.26181" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0615, 0.08228, 0.14041", \
-            "0.06155, 0.08231, 0.1404", \
-            "0.06155, 0.0823, 0.14025" \
+            "0.06075, 0.08166, 0.1404, 0.42171", \
+            "0.06076, 0.08165, 0.14039, 0.42172", \
+            "0.06075, 0.08165, 0.14025, 0.42171" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0225829, 0.0226392, 0.0227897", \
-            "0.0225151, 0.0225716, 0.022722", \
-            "0.0224643, 0.0225237, 0.0226788" \
+            "0.0226262, 0.0226843, 0.0227924, 0.0230515", \
+            "0.0225138, 0.0225718, 0.0227248, 0.0229824", \
+            "0.0224689, 0.0225276, 0.0226818, 0.0229338" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0219649, 0.0220353, 0.022271", \
-            "0.0218831, 0.0219526, 0.0221876", \
-            "0.0217112, 0.0217772, 0.0220048" \
+            "0.0220101, 0.0220783, 0.0222737, 0.0225514", \
+            "0.021888, 0.0219563, 0.0221903, 0.0224684", \
+            "0.0217159, 0.021782, 0.0220078, 0.0222877" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.112649, 0.112659, 0.112805", \
-            "0.112576, 0.112585, 0.112731", \
-            "0.112414, 0.112423, 0.112569" \
+            "0.11281, 0.112835, 0.112821, 0.113142", \
+            "0.1127, 0.112713, 0.112731, 0.113053", \
+            "0.11252, 0.112526, 0.112563, 0.112884" \
           );
         }
       }

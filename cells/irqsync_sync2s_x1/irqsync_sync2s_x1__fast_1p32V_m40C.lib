@@ -11,8 +11,24 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2s_x1) {
     area : 79.8336;
@@ -131,18 +151,34 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00306021;
+      capacitance : 0.00307056;
       rise_capacitance : 0.0030593;
-      fall_capacitance : 0.00306021;
+      fall_capacitance : 0.00307056;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.394531;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0957845, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.200928, 0.5");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0189263, 0.0188318, 0.0200423");
+          values ("0.0184096, 0.0183493, 0.0191949");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.025114, 0.0250527, 0.0259718");
+          values ("0.0249586, 0.0248972, 0.0261032");
         }
       }
       internal_power () {
@@ -150,7 +186,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.025114, 0.0250527, 0.0259718");
+          values ("0.0752515, 0.0752177, 0.0788634");
         }
       }
     }
@@ -159,41 +195,90 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520895;
       rise_capacitance : 0.0520895;
-      fall_capacitance : 0.0426782;
+      fall_capacitance : 0.0426833;
+      max_transition : 0.192507;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, -0.0765625", \
+            "0.11875, 0.0640625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.015625" \
+            "0.015625, -0.0390625", \
+            "0.128125, 0.0890625" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625" \
+            "0.0140625, 0.0859375", \
+            "-0.109375, -0.05625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0109375" \
+            "-0.0109375, 0.0453125", \
+            "-0.123438, -0.084375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000555404, 0.00295771, 0.0175518");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0289252, 0.0436138, 0.0949293");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0020144, -0.00161821, 0.000407984");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557922, 0.00640473, 0.00850659");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00198667, -0.00162137, 0.000410851");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00558532, 0.0064064, 0.00851046");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00200548, -0.001618, 0.00040774");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557196, 0.00640525, 0.00850642");
         }
       }
     }
@@ -201,73 +286,111 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "preset";
       capacitance : 0.0024073;
-      rise_capacitance : 0.0023929;
+      rise_capacitance : 0.00239534;
       fall_capacitance : 0.0024073;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.208301" \
+            "0.208301, 0.256641", \
+            "0.284473, 0.331348" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.207227" \
+            "-0.207227, -0.255371", \
+            "-0.283594, -0.330078" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213102, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0393223, 0.0391393, 0.0399353");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0572097, 0.0572988, 0.0593147");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000472825, -0.000552477, 0.000332263");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0126525, 0.0128753, 0.0140276");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.1355, 0.15335, 0.19947", \
-            "0.17044, 0.1881, 0.23429", \
-            "0.2581, 0.2759, 0.322" \
+            "0.1358, 0.15326, 0.19947, 0.41046", \
+            "0.1695, 0.18697, 0.23429, 0.44525", \
+            "0.2573, 0.2748, 0.322, 0.533" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0242, 0.03908, 0.09033", \
-            "0.02403, 0.03848, 0.09059", \
-            "0.0241, 0.039, 0.0903" \
+            "0.02101, 0.03666, 0.09033, 0.39091", \
+            "0.02102, 0.03666, 0.09059, 0.39089", \
+            "0.021, 0.0366, 0.0903, 0.3909" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.11608, 0.13394, 0.17787", \
-            "0.15073, 0.16847, 0.21238", \
-            "0.2384, 0.2565, 0.3008" \
+            "0.11681, 0.1346, 0.17787, 0.36041", \
+            "0.1502, 0.16797, 0.21238, 0.39492", \
+            "0.2381, 0.2561, 0.3008, 0.4835" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02322, 0.0375, 0.08034", \
-            "0.02322, 0.03709, 0.08064", \
-            "0.0243, 0.0385, 0.0808" \
+            "0.02083, 0.03572, 0.08034, 0.32199", \
+            "0.02081, 0.03572, 0.08064, 0.32204", \
+            "0.0218, 0.0365, 0.0808, 0.3221" \
           );
         }
       }
@@ -275,55 +398,55 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.26167, 0.28017, 0.32486", \
-            "0.29461, 0.31319, 0.3579", \
-            "0.37895, 0.39732, 0.44201" \
+            "0.26488, 0.28256, 0.32486, 0.53485", \
+            "0.29687, 0.31454, 0.3579, 0.56792", \
+            "0.38011, 0.39783, 0.44201, 0.65195" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0307, 0.04163, 0.08957", \
-            "0.02999, 0.04208, 0.08948", \
-            "0.03047, 0.04176, 0.08946" \
+            "0.02757, 0.03905, 0.08957, 0.39027", \
+            "0.02758, 0.03906, 0.08949, 0.3903", \
+            "0.02795, 0.0393, 0.08946, 0.39029" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0322448, 0.0322785, 0.0323912", \
-            "0.0322575, 0.0322704, 0.0323887", \
-            "0.0337389, 0.0337641, 0.0337965" \
+            "0.0322095, 0.032248, 0.0323939, 0.0325512", \
+            "0.0320918, 0.032131, 0.0323915, 0.0325459", \
+            "0.0335518, 0.0335941, 0.0338002, 0.0339557" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0308888, 0.0311029, 0.0312464", \
-            "0.0307886, 0.0309258, 0.0311364", \
-            "0.0320631, 0.0321301, 0.0322583" \
+            "0.0308881, 0.0309995, 0.0312492, 0.0313884", \
+            "0.0306761, 0.030785, 0.0311392, 0.0312789", \
+            "0.0318858, 0.0319399, 0.0322621, 0.03243" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.186141, 0.185999, 0.185831", \
-            "0.186226, 0.18594, 0.185876", \
-            "0.190732, 0.190455, 0.190333" \
+            "0.186809, 0.186614, 0.185855, 0.185937", \
+            "0.186557, 0.18634, 0.185877, 0.185954", \
+            "0.190883, 0.190646, 0.190333, 0.190395" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2s_x1) {
     area : 79.8336;
@@ -133,16 +153,32 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00277312;
       rise_capacitance : 0.00277312;
-      fall_capacitance : 0.00275443;
+      fall_capacitance : 0.00277019;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.927083;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.188477, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.47347, 0.537109");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0123018, 0.0122321, 0.0121254");
+          values ("0.0119182, 0.011859, 0.0117751");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154655, 0.0155154, 0.0154445");
+          values ("0.015307, 0.0153496, 0.0153059");
         }
       }
       internal_power () {
@@ -150,7 +186,7 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154655, 0.0155154, 0.0154445");
+          values ("0.0456153, 0.0456356, 0.0455961");
         }
       }
     }
@@ -159,115 +195,202 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326163;
       rise_capacitance : 0.0326163;
-      fall_capacitance : 0.0281475;
+      fall_capacitance : 0.0281523;
+      max_transition : 0.345277;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0234375" \
+            "-0.0234375, -0.132812", \
+            "0.117188, 0.0125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.028125" \
+            "0.028125, -0.0546875", \
+            "0.1625, 0.08125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.04375" \
+            "0.04375, 0.153125", \
+            "-0.0984375, 0.009375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.01875" \
+            "-0.01875, 0.0671875", \
+            "-0.115625, -0.0328125" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000196946, 0.000370357, 0.00282897");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0175683, 0.0212, 0.0362008");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106896, -0.00114924, -0.0010214");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386152, 0.00393299, 0.0040727");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00107306, -0.00114801, -0.00101359");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386469, 0.00393638, 0.00407794");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106819, -0.00114877, -0.0010216");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386178, 0.0039332, 0.00407251");
         }
       }
     }
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00220024;
-      rise_capacitance : 0.00219799;
+      capacitance : 0.00220032;
+      rise_capacitance : 0.00220032;
       fall_capacitance : 0.00220024;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.480762" \
+            "0.480762, 0.505664", \
+            "0.59502, 0.619922" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.479492" \
+            "-0.479492, -0.502734", \
+            "-0.594043, -0.618945" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.547884, 0.608008");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0244582, 0.0243408, 0.0242193");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.037805, 0.0377243, 0.0376494");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000116684, -0.000219365, -0.000262249");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0081439, 0.00808123, 0.00809954");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0406621;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.32035, 0.36097, 0.47011", \
-            "0.3587, 0.39933, 0.50846", \
-            "0.4973, 0.5379, 0.6471" \
+            "0.32137, 0.36198, 0.47011, 0.98691", \
+            "0.35846, 0.39907, 0.50846, 1.02527", \
+            "0.4967, 0.5374, 0.6471, 1.1638" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04991, 0.0858, 0.21252", \
-            "0.04991, 0.08579, 0.21252", \
-            "0.0499, 0.0858, 0.2125" \
+            "0.04822, 0.08487, 0.21252, 0.93841", \
+            "0.04822, 0.08487, 0.21252, 0.93841", \
+            "0.0482, 0.0848, 0.2125, 0.9384" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.27377, 0.31695, 0.42408", \
-            "0.312, 0.35517, 0.46229", \
-            "0.4492, 0.4923, 0.5994" \
+            "0.27507, 0.31835, 0.42408, 0.88262", \
+            "0.31206, 0.35533, 0.46229, 0.92084", \
+            "0.449, 0.4921, 0.5994, 1.058" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05129, 0.08673, 0.1923", \
-            "0.05127, 0.08672, 0.1923", \
-            "0.0514, 0.0867, 0.1923" \
+            "0.05037, 0.0862, 0.1923, 0.78612", \
+            "0.05035, 0.08619, 0.1923, 0.78607", \
+            "0.0504, 0.0861, 0.1923, 0.7861" \
           );
         }
       }
@@ -275,55 +398,55 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.67541, 0.71612, 0.82124", \
-            "0.71269, 0.75341, 0.85853", \
-            "0.8453, 0.88603, 0.99116" \
+            "0.67802, 0.7183, 0.82124, 1.33709", \
+            "0.71404, 0.75432, 0.85853, 1.37438", \
+            "0.84617, 0.88646, 0.99116, 1.507" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05978, 0.08775, 0.20902", \
-            "0.05985, 0.08773, 0.209", \
-            "0.05956, 0.08798, 0.20904" \
+            "0.05787, 0.08645, 0.20902, 0.9371", \
+            "0.05787, 0.08645, 0.209, 0.9371", \
+            "0.05789, 0.08646, 0.20904, 0.93709" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0205403, 0.0205988, 0.0206998", \
-            "0.0204726, 0.020531, 0.020632", \
-            "0.0204212, 0.0204831, 0.0205842" \
+            "0.0205858, 0.0206494, 0.0207026, 0.0198482", \
+            "0.0204731, 0.0205368, 0.0206347, 0.0196776", \
+            "0.0204256, 0.0204901, 0.0205874, 0.019156" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0199139, 0.0200242, 0.0201615", \
-            "0.0198323, 0.0199419, 0.020079", \
-            "0.0196613, 0.0197645, 0.0199008" \
+            "0.019958, 0.0200677, 0.0201642, 0.0202442", \
+            "0.0198367, 0.0199462, 0.0200817, 0.0201622", \
+            "0.0196678, 0.0197718, 0.0199038, 0.0199908" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.12565, 0.125607, 0.125619", \
-            "0.125567, 0.125523, 0.125535", \
-            "0.125477, 0.125432, 0.125442" \
+            "0.125806, 0.125778, 0.125634, 0.125527", \
+            "0.125685, 0.125645, 0.125535, 0.125405", \
+            "0.125572, 0.125526, 0.125439, 0.125205" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2s_x1: same stage 1 */
@@ -132,18 +152,34 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00306564;
+      capacitance : 0.00307598;
       rise_capacitance : 0.00306473;
-      fall_capacitance : 0.00306564;
+      fall_capacitance : 0.00307598;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.394531;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.0957845, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.200928, 0.5");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0189238, 0.01883, 0.020038");
+          values ("0.0184078, 0.0183482, 0.0191917");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0251079, 0.0250457, 0.0259629");
+          values ("0.0249519, 0.0248895, 0.0260948");
         }
       }
       internal_power () {
@@ -151,7 +187,7 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0251079, 0.0250457, 0.0259629");
+          values ("0.0752263, 0.075192, 0.0788387");
         }
       }
     }
@@ -160,41 +196,90 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520733;
       rise_capacitance : 0.0520733;
-      fall_capacitance : 0.0426623;
+      fall_capacitance : 0.0426674;
+      max_transition : 0.19237;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, -0.0765625", \
+            "0.11875, 0.0640625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.015625" \
+            "0.015625, -0.0390625", \
+            "0.128125, 0.0890625" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625" \
+            "0.0140625, 0.0859375", \
+            "-0.109375, -0.05625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0109375" \
+            "-0.0109375, 0.0453125", \
+            "-0.123438, -0.084375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000561295, 0.00296197, 0.0175572");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0289113, 0.0435985, 0.0949116");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00201119, -0.00161432, 0.000412224");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557387, 0.0063983, 0.00850038");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00198295, -0.00161744, 0.000415118");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557956, 0.0064, 0.00850429");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00200215, -0.00161412, 0.00041198");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00556649, 0.00639883, 0.00850021");
         }
       }
     }
@@ -202,73 +287,111 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "preset";
       capacitance : 0.00238756;
-      rise_capacitance : 0.00237319;
+      rise_capacitance : 0.00237559;
       fall_capacitance : 0.00238756;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.208301" \
+            "0.208301, 0.256641", \
+            "0.284473, 0.331348" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.207227" \
+            "-0.207227, -0.255371", \
+            "-0.283594, -0.330078" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213102, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0393083, 0.0391254, 0.0399186");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0571951, 0.0572829, 0.0592992");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000472864, -0.000552215, 0.000333124");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0126416, 0.0128643, 0.0140168");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.14221, 0.15398, 0.18372", \
-            "0.17694, 0.18883, 0.2185", \
-            "0.2652, 0.277, 0.3067" \
+            "0.14241, 0.15414, 0.18372, 0.29504", \
+            "0.17613, 0.18787, 0.2185, 0.32983", \
+            "0.2643, 0.276, 0.3067, 0.418" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02487, 0.03346, 0.06052", \
-            "0.02468, 0.03338, 0.06024", \
-            "0.0249, 0.0334, 0.0601" \
+            "0.02241, 0.0315, 0.06052, 0.20352", \
+            "0.02241, 0.03149, 0.06024, 0.20353", \
+            "0.0223, 0.0314, 0.0601, 0.2036" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.13025, 0.14249, 0.17292", \
-            "0.1646, 0.17694, 0.20736", \
-            "0.2536, 0.2659, 0.2964" \
+            "0.131, 0.1433, 0.17292, 0.27489", \
+            "0.16434, 0.17663, 0.20736, 0.30931", \
+            "0.2531, 0.2655, 0.2964, 0.3985" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02658, 0.03482, 0.05947", \
-            "0.02601, 0.03481, 0.05929", \
-            "0.0274, 0.0357, 0.06" \
+            "0.02448, 0.03352, 0.05947, 0.17442", \
+            "0.02448, 0.03351, 0.05929, 0.17449", \
+            "0.0252, 0.0341, 0.06, 0.1746" \
           );
         }
       }
@@ -276,55 +399,55 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.27378, 0.28556, 0.31388", \
-            "0.30694, 0.31878, 0.34694", \
-            "0.39103, 0.40277, 0.43107" \
+            "0.27689, 0.28824, 0.31388, 0.42232", \
+            "0.30887, 0.32022, 0.34694, 0.45539", \
+            "0.39215, 0.40352, 0.43107, 0.53944" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02886, 0.0363, 0.05968", \
-            "0.02893, 0.03568, 0.05945", \
-            "0.02948, 0.03617, 0.05955" \
+            "0.02646, 0.03341, 0.05968, 0.20146", \
+            "0.02646, 0.03342, 0.05946, 0.20144", \
+            "0.02679, 0.03367, 0.05955, 0.2015" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0360491, 0.0357341, 0.0360476", \
-            "0.036025, 0.0357757, 0.0360311", \
-            "0.0376189, 0.0373256, 0.0374607" \
+            "0.0360418, 0.0359127, 0.0360503, 0.0364056", \
+            "0.0359238, 0.0357954, 0.0360339, 0.0364122", \
+            "0.0373842, 0.0372586, 0.0374642, 0.0378668" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0349137, 0.0345647, 0.0348905", \
-            "0.0348211, 0.0345102, 0.0347214", \
-            "0.0361453, 0.0356907, 0.0358203" \
+            "0.0348988, 0.0346779, 0.0348933, 0.0352704", \
+            "0.0346785, 0.0344571, 0.0347243, 0.0350896", \
+            "0.0359118, 0.0356327, 0.035824, 0.0362112" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.192393, 0.191701, 0.191457", \
-            "0.192402, 0.19188, 0.191478", \
-            "0.196972, 0.196217, 0.196087" \
+            "0.192981, 0.192593, 0.191479, 0.19142", \
+            "0.192728, 0.192319, 0.191478, 0.191459", \
+            "0.197087, 0.196658, 0.196087, 0.195957" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync2s_x1: same stage 1 */
@@ -134,16 +154,32 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00277854;
       rise_capacitance : 0.00277854;
-      fall_capacitance : 0.00275983;
+      fall_capacitance : 0.00277561;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.927083;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.188477, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.47347, 0.537109");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0123004, 0.0122308, 0.0121232");
+          values ("0.0119173, 0.0118581, 0.0117737");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154611, 0.015511, 0.0154396");
+          values ("0.0153024, 0.0153449, 0.0153009");
         }
       }
       internal_power () {
@@ -151,7 +187,7 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0154611, 0.015511, 0.0154396");
+          values ("0.0455979, 0.0456181, 0.0455791");
         }
       }
     }
@@ -160,115 +196,202 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326022;
       rise_capacitance : 0.0326022;
-      fall_capacitance : 0.0281343;
+      fall_capacitance : 0.0281392;
+      max_transition : 0.344985;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0234375" \
+            "-0.0234375, -0.132812", \
+            "0.117188, 0.0125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.028125" \
+            "0.028125, -0.0546875", \
+            "0.1625, 0.08125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.04375" \
+            "0.04375, 0.153125", \
+            "-0.0984375, 0.009375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.01875" \
+            "-0.01875, 0.0671875", \
+            "-0.115625, -0.0328125" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000199615, 0.000373274, 0.0028324");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0175591, 0.0211907, 0.0361912");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106681, -0.00114656, -0.00101869");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385736, 0.00392869, 0.00406847");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00107063, -0.00114519, -0.00101065");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0038606, 0.00393226, 0.00407393");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00106604, -0.0011461, -0.00101888");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385763, 0.0039289, 0.00406827");
         }
       }
     }
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00218048;
-      rise_capacitance : 0.00217827;
+      capacitance : 0.00218057;
+      rise_capacitance : 0.00218057;
       fall_capacitance : 0.00218048;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.480762" \
+            "0.480762, 0.505664", \
+            "0.59502, 0.619922" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.479492" \
+            "-0.479492, -0.502734", \
+            "-0.594043, -0.618945" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.547884, 0.608008");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0244494, 0.0243318, 0.0242102");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0377938, 0.0377132, 0.0376379");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000116401, -0.00021911, -0.000261834");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00813637, 0.00807368, 0.00809207");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0803249;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.33565, 0.36354, 0.43261", \
-            "0.37401, 0.4019, 0.47097", \
-            "0.5127, 0.5406, 0.6097" \
+            "0.3368, 0.36465, 0.43261, 0.701", \
+            "0.37389, 0.40174, 0.47097, 0.73936", \
+            "0.5123, 0.5402, 0.6097, 0.8781" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05268, 0.07311, 0.13727", \
-            "0.05271, 0.07309, 0.13727", \
-            "0.0527, 0.0732, 0.1372" \
+            "0.05167, 0.07223, 0.13727, 0.48569", \
+            "0.05168, 0.07222, 0.13727, 0.48569", \
+            "0.0516, 0.0722, 0.1372, 0.4856" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.30615, 0.33665, 0.41033", \
-            "0.34437, 0.37487, 0.44853", \
-            "0.4814, 0.5119, 0.5855" \
+            "0.30755, 0.33808, 0.41033, 0.66109", \
+            "0.34452, 0.37505, 0.44853, 0.69929", \
+            "0.4813, 0.5118, 0.5855, 0.8363" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05933, 0.08065, 0.13927", \
-            "0.05933, 0.08065, 0.13927", \
-            "0.0591, 0.0806, 0.1394" \
+            "0.05848, 0.07998, 0.13927, 0.42157", \
+            "0.05847, 0.07998, 0.13927, 0.42157", \
+            "0.0584, 0.0799, 0.1394, 0.4215" \
           );
         }
       }
@@ -276,55 +399,55 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.70421, 0.73124, 0.79574", \
-            "0.74149, 0.76854, 0.83304", \
-            "0.87404, 0.90108, 0.96561" \
+            "0.70671, 0.73346, 0.79575, 1.05925", \
+            "0.74273, 0.76948, 0.83304, 1.09654", \
+            "0.87483, 0.90158, 0.96561, 1.22911" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05918, 0.07485, 0.13221", \
-            "0.05931, 0.07487, 0.13222", \
-            "0.05951, 0.07487, 0.13212" \
+            "0.05778, 0.07333, 0.1322, 0.48165", \
+            "0.05778, 0.07332, 0.13222, 0.48165", \
+            "0.0578, 0.07335, 0.13212, 0.48166" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0226576, 0.022714, 0.0228641", \
-            "0.0225899, 0.0226465, 0.0227965", \
-            "0.0225384, 0.0225976, 0.0227526" \
+            "0.0227011, 0.0227591, 0.0228668, 0.023125", \
+            "0.0225885, 0.0226466, 0.0227993, 0.0230569", \
+            "0.0225428, 0.0226016, 0.0227556, 0.0230072" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0220206, 0.0220917, 0.0223275", \
-            "0.0219387, 0.0220091, 0.0222441", \
-            "0.0217666, 0.0218337, 0.0220612" \
+            "0.0220654, 0.0221347, 0.0223302, 0.0226074", \
+            "0.0219435, 0.0220128, 0.0222469, 0.0225245", \
+            "0.0217714, 0.0218385, 0.0220642, 0.0223437" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.129166, 0.129087, 0.129019", \
-            "0.129082, 0.129003, 0.128935", \
-            "0.128988, 0.128909, 0.128842" \
+            "0.129315, 0.12925, 0.129034, 0.129184", \
+            "0.129194, 0.129117, 0.128936, 0.129085", \
+            "0.129079, 0.128997, 0.128839, 0.128988" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3r_x1) {
     area : 107.05;
@@ -136,18 +156,34 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0030887;
+      capacitance : 0.00309796;
       rise_capacitance : 0.00308711;
-      fall_capacitance : 0.0030887;
+      fall_capacitance : 0.00309796;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.485677;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.105469, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.241048, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0257719, 0.0258137, 0.0267534");
+          values ("0.0359442, 0.0359366, 0.0367748");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0322904, 0.0321935, 0.0329493");
+          values ("0.0544533, 0.054385, 0.0562663");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0322904, 0.0321935, 0.0329493");
+          values ("0.112167, 0.112026, 0.116269");
         }
       }
     }
@@ -164,41 +200,90 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520529;
       rise_capacitance : 0.0520529;
-      fall_capacitance : 0.042687;
+      fall_capacitance : 0.0426921;
+      max_transition : 0.192405;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.009375" \
+            "0.009375, -0.0578125", \
+            "0.121875, 0.075" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.025" \
+            "0.025, 0.10625", \
+            "-0.101562, -0.0359375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.003125" \
+            "-0.003125, 0.065625", \
+            "-0.117188, -0.06875" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000860814, 0.00321669, 0.0179538");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.027768, 0.0425061, 0.0937351");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00195221, -0.00161754, 0.000407603");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00559161, 0.00639944, 0.00851401");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00191479, -0.00162194, 0.0004118");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00558637, 0.00641402, 0.00851633");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0019434, -0.00161803, 0.000407402");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00558365, 0.00640073, 0.00851387");
         }
       }
     }
@@ -206,73 +291,111 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00237955;
-      rise_capacitance : 0.00237792;
+      rise_capacitance : 0.00237905;
       fall_capacitance : 0.00237955;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.268359" \
+            "0.268359, 0.30498", \
+            "0.354785, 0.391406" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.266992" \
+            "-0.266992, -0.303516", \
+            "-0.35332, -0.389844" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.228369, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0371633, 0.0369317, 0.0376437");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0646547, 0.064801, 0.0661546");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000436044, -0.000554556, 0.000183431");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0176575, 0.0178409, 0.0188695");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.159267, 0.177167, 0.223467", \
-            "0.194333, 0.212433, 0.258633", \
-            "0.292933, 0.310833, 0.356933" \
+            "0.159867, 0.177467, 0.223467, 0.434367", \
+            "0.193833, 0.211433, 0.258633, 0.469633", \
+            "0.292233, 0.309833, 0.356933, 0.567933" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0251, 0.0394, 0.0906", \
-            "0.0249, 0.0397, 0.0905", \
-            "0.025, 0.039, 0.0906" \
+            "0.0218, 0.0371, 0.0906, 0.3909", \
+            "0.0218, 0.0371, 0.0905, 0.3909", \
+            "0.0218, 0.0371, 0.0906, 0.3909" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.128867, 0.146267, 0.189567", \
-            "0.163933, 0.181333, 0.224633", \
-            "0.260733, 0.278433, 0.322033" \
+            "0.129667, 0.146967, 0.189567, 0.371867", \
+            "0.163433, 0.180733, 0.224633, 0.406833", \
+            "0.260433, 0.278033, 0.322033, 0.504433" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0227, 0.0368, 0.0797", \
-            "0.0232, 0.0366, 0.0797", \
-            "0.0238, 0.0378, 0.0801" \
+            "0.0204, 0.0349, 0.0797, 0.3219", \
+            "0.0204, 0.035, 0.0797, 0.3219", \
+            "0.0214, 0.0358, 0.0801, 0.322" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31432, 0.33306, 0.37746", \
-            "0.34813, 0.36677, 0.41121", \
-            "0.4447, 0.46346, 0.50789" \
+            "0.31622, 0.33484, 0.37746, 0.56051", \
+            "0.34869, 0.3673, 0.41121, 0.59426", \
+            "0.44468, 0.46329, 0.50789, 0.69096" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02623, 0.03938, 0.0814", \
-            "0.02642, 0.03969, 0.08148", \
-            "0.02622, 0.03992, 0.08133" \
+            "0.02377, 0.03793, 0.0814, 0.32218", \
+            "0.02378, 0.03794, 0.08148, 0.32221", \
+            "0.02378, 0.03792, 0.08132, 0.32218" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0395905, 0.0395619, 0.0396494", \
-            "0.0396974, 0.0396455, 0.0397418", \
-            "0.0410149, 0.0409878, 0.0410637" \
+            "0.0395549, 0.0395607, 0.0396523, 0.0398125", \
+            "0.0394382, 0.0394438, 0.0397448, 0.0399036", \
+            "0.0407377, 0.0407484, 0.0410676, 0.041221" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0377802, 0.0378994, 0.0379945", \
-            "0.0377495, 0.037889, 0.0380285", \
-            "0.038823, 0.0388887, 0.0389477" \
+            "0.0377549, 0.037853, 0.0379974, 0.0381343", \
+            "0.0375766, 0.0376732, 0.0380316, 0.0381792", \
+            "0.0386368, 0.0386839, 0.0389516, 0.0391216" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.264727, 0.264833, 0.264808", \
-            "0.264929, 0.264867, 0.264977", \
-            "0.27018, 0.270139, 0.270252" \
+            "0.265385, 0.265373, 0.264808, 0.265002", \
+            "0.265105, 0.26509, 0.264977, 0.26517", \
+            "0.269941, 0.269927, 0.270253, 0.270451" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3r_x1) {
     area : 107.05;
@@ -138,16 +158,32 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00280179;
       rise_capacitance : 0.00280179;
-      fall_capacitance : 0.00275366;
+      fall_capacitance : 0.00276959;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.13802;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213379, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.566162, 0.630859");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167186, 0.0166629, 0.016566");
+          values ("0.0230761, 0.022995, 0.0229058");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198209, 0.0198575, 0.0197862");
+          values ("0.0329445, 0.0330122, 0.0329515");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198209, 0.0198575, 0.0197862");
+          values ("0.0672903, 0.0673466, 0.0672756");
         }
       }
     }
@@ -164,41 +200,90 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0327232;
       rise_capacitance : 0.0327232;
-      fall_capacitance : 0.0283156;
+      fall_capacitance : 0.0283204;
+      max_transition : 0.345381;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.0953125, -0.0078125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875" \
+            "0.0171875, -0.071875", \
+            "0.151563, 0.0703125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.06875" \
+            "0.06875, 0.178125", \
+            "-0.053125, 0.0375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "-0.00625, 0.084375", \
+            "-0.0140625, 0.0734375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000390857, 0.000520728, 0.00302337");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.016731, 0.0203837, 0.0353964");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102131, -0.00114813, -0.00101959");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386924, 0.00393043, 0.00407875");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102509, -0.00114625, -0.0010114");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387405, 0.00394289, 0.00408441");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102187, -0.00114733, -0.00101977");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387021, 0.00393031, 0.00407854");
         }
       }
     }
@@ -206,73 +291,111 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00218143;
-      rise_capacitance : 0.00218141;
+      rise_capacitance : 0.00218143;
       fall_capacitance : 0.00218143;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.630176" \
+            "0.630176, 0.633105", \
+            "0.747363, 0.751758" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.628906" \
+            "-0.628906, -0.632227", \
+            "-0.745117, -0.750098" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.579508, 0.642187");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0229819, 0.0228908, 0.0227648");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0410442, 0.041004, 0.0408913");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000110212, -0.000197383, -0.000258713");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0113488, 0.0113171, 0.0113041");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0406558;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.378867, 0.419867, 0.528967", \
-            "0.417333, 0.458333, 0.567433", \
-            "0.558633, 0.599633, 0.708733" \
+            "0.380067, 0.420967, 0.528967, 1.04577", \
+            "0.417233, 0.458133, 0.567433, 1.08423", \
+            "0.558233, 0.599133, 0.708733, 1.22553" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0513, 0.0867, 0.2125", \
-            "0.0513, 0.0867, 0.2125", \
-            "0.0514, 0.0867, 0.2126" \
+            "0.0497, 0.0856, 0.2125, 0.9384", \
+            "0.0497, 0.0857, 0.2125, 0.9384", \
+            "0.0497, 0.0856, 0.2126, 0.9384" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.304667, 0.346667, 0.452367", \
-            "0.343133, 0.385033, 0.490733", \
-            "0.483333, 0.525233, 0.630833" \
+            "0.305967, 0.348067, 0.452367, 0.910567", \
+            "0.343133, 0.385233, 0.490733, 0.948933", \
+            "0.483033, 0.525033, 0.630833, 1.08903" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05, 0.0848, 0.1907", \
-            "0.0499, 0.0848, 0.1907", \
-            "0.0499, 0.0848, 0.1907" \
+            "0.049, 0.0842, 0.1907, 0.786", \
+            "0.049, 0.0842, 0.1907, 0.786", \
+            "0.0491, 0.0842, 0.1907, 0.786" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.79078, 0.83525, 0.94267", \
-            "0.82832, 0.87275, 0.98018", \
-            "0.96542, 1.00992, 1.11733" \
+            "0.7927, 0.83726, 0.94269, 1.40245", \
+            "0.82895, 0.87351, 0.9802, 1.43995", \
+            "0.9657, 1.01025, 1.11735, 1.5771" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05645, 0.09037, 0.1933", \
-            "0.05637, 0.09033, 0.1933", \
-            "0.0566, 0.0904, 0.19336" \
+            "0.05547, 0.08965, 0.19331, 0.78633", \
+            "0.05548, 0.08965, 0.19331, 0.78633", \
+            "0.05548, 0.08966, 0.19336, 0.78634" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.025181, 0.0252282, 0.0253234", \
-            "0.0251341, 0.0251811, 0.0252762", \
-            "0.0250656, 0.0251166, 0.0252121" \
+            "0.0252265, 0.0252784, 0.0253265, 0.0243194", \
+            "0.0251374, 0.0251894, 0.0252795, 0.024152", \
+            "0.0250613, 0.0251137, 0.0252158, 0.0235246" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0243195, 0.0244213, 0.024559", \
-            "0.0242603, 0.0243617, 0.0244993", \
-            "0.0241087, 0.0242056, 0.0243426" \
+            "0.0243626, 0.0244644, 0.0245619, 0.02465", \
+            "0.0242664, 0.0243681, 0.0245023, 0.0245907", \
+            "0.0241083, 0.0242071, 0.0243458, 0.0244386" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.175987, 0.176043, 0.176172", \
-            "0.17594, 0.175996, 0.176123", \
-            "0.175806, 0.175859, 0.175985" \
+            "0.176179, 0.176237, 0.176175, 0.176329", \
+            "0.176096, 0.176151, 0.176122, 0.176266", \
+            "0.175924, 0.175958, 0.175919, 0.176054" \
           );
         }
       }

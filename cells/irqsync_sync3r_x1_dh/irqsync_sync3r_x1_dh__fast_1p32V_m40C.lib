@@ -11,8 +11,24 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3r_x1_dh) {
     area : 137.894;
@@ -136,18 +156,34 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00308886;
+      capacitance : 0.00309767;
       rise_capacitance : 0.00308886;
-      fall_capacitance : 0.00308722;
+      fall_capacitance : 0.00309767;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.496094;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.106852, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.247965, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.025406, 0.0254502, 0.026377");
+          values ("0.03557, 0.0355696, 0.03639");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0336173, 0.0335238, 0.0342611");
+          values ("0.0556408, 0.0556086, 0.0574014");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0336173, 0.0335238, 0.0342611");
+          values ("0.114035, 0.114051, 0.117948");
         }
       }
     }
@@ -164,41 +200,90 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0522497;
       rise_capacitance : 0.0522497;
-      fall_capacitance : 0.042687;
+      fall_capacitance : 0.042692;
+      max_transition : 0.190879;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0171875" \
+            "-0.0171875, -0.0984375", \
+            "0.109375, 0.04375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0078125" \
+            "0.0078125, -0.059375", \
+            "0.121875, 0.0734375" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0265625" \
+            "0.0265625, 0.107812", \
+            "-0.101562, -0.034375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.003125" \
+            "-0.003125, 0.0671875", \
+            "-0.115625, -0.0671875" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000909736, 0.00327552, 0.0181203");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0276662, 0.0424669, 0.0938486");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0019517, -0.00161631, 0.000413871");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557464, 0.00638363, 0.00850279");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00191419, -0.00162101, 0.000418058");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00556967, 0.00639844, 0.00850512");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00194341, -0.00161683, 0.000413671");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00556706, 0.00638491, 0.00850266");
         }
       }
     }
@@ -206,73 +291,111 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00237176;
-      rise_capacitance : 0.00236761;
+      rise_capacitance : 0.00236981;
       fall_capacitance : 0.00237176;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.277148" \
+            "0.277148, 0.31377", \
+            "0.366504, 0.403125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.275293" \
+            "-0.275293, -0.311816", \
+            "-0.364941, -0.401465" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.22946, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0385571, 0.0384039, 0.0390611");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0661028, 0.0662524, 0.0675704");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000425789, -0.000545234, 0.000153181");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0192645, 0.0194497, 0.0204337");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.161967, 0.180067, 0.226567", \
-            "0.197233, 0.215333, 0.261933", \
-            "0.297233, 0.315433, 0.361733" \
+            "0.162567, 0.180267, 0.226567, 0.437667", \
+            "0.196633, 0.214333, 0.261933, 0.473033", \
+            "0.296633, 0.314433, 0.361733, 0.573033" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0252, 0.0395, 0.0912", \
-            "0.0253, 0.04, 0.0911", \
-            "0.0253, 0.0395, 0.091" \
+            "0.0222, 0.0376, 0.0912, 0.3912", \
+            "0.0222, 0.0377, 0.0911, 0.3912", \
+            "0.0222, 0.0376, 0.091, 0.3913" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.132667, 0.150367, 0.194067", \
-            "0.167833, 0.185433, 0.229233", \
-            "0.266333, 0.284333, 0.328333" \
+            "0.133467, 0.151067, 0.194067, 0.376867", \
+            "0.167333, 0.184833, 0.229233, 0.412033", \
+            "0.266033, 0.283833, 0.328333, 0.511233" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0237, 0.0371, 0.0807", \
-            "0.0233, 0.0375, 0.0806", \
-            "0.0246, 0.0382, 0.0808" \
+            "0.021, 0.0357, 0.0807, 0.3226", \
+            "0.021, 0.0357, 0.0806, 0.3226", \
+            "0.022, 0.0365, 0.0808, 0.3226" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.32437, 0.34323, 0.38802", \
-            "0.3583, 0.37704, 0.42185", \
-            "0.45844, 0.47717, 0.52197" \
+            "0.3263, 0.34502, 0.38802, 0.57153", \
+            "0.35884, 0.37756, 0.42185, 0.60536", \
+            "0.45821, 0.47692, 0.52197, 0.70548" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02647, 0.0401, 0.08195", \
-            "0.02692, 0.0401, 0.08216", \
-            "0.02694, 0.0401, 0.08217" \
+            "0.02425, 0.03839, 0.08195, 0.32277", \
+            "0.02423, 0.03839, 0.08216, 0.32281", \
+            "0.02423, 0.03837, 0.08217, 0.32281" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0392674, 0.0392597, 0.0393522", \
-            "0.0394041, 0.0393677, 0.0394528", \
-            "0.0405883, 0.0405097, 0.0406474" \
+            "0.0392493, 0.0392551, 0.039355, 0.0395182", \
+            "0.039134, 0.0391398, 0.0394559, 0.0396119", \
+            "0.0404181, 0.0404284, 0.0406514, 0.0408065" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0378771, 0.0379606, 0.0381168", \
-            "0.0378839, 0.0379944, 0.0380923", \
-            "0.0389329, 0.0389836, 0.0390856" \
+            "0.0378465, 0.0379367, 0.0381198, 0.0382593", \
+            "0.0376723, 0.0377612, 0.0380953, 0.0382383", \
+            "0.0387161, 0.038758, 0.0390896, 0.0392602" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.267406, 0.267696, 0.267576", \
-            "0.267605, 0.267592, 0.267722", \
-            "0.272727, 0.272717, 0.272845" \
+            "0.268143, 0.268126, 0.267576, 0.267783", \
+            "0.267878, 0.267858, 0.267722, 0.267922", \
+            "0.272511, 0.272492, 0.272847, 0.273045" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3r_x1_dh) {
     area : 137.894;
@@ -138,16 +158,32 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00280098;
       rise_capacitance : 0.00280098;
-      fall_capacitance : 0.00274625;
+      fall_capacitance : 0.00276226;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.16667;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.217529, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.579997, 0.644531");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.016468, 0.0164144, 0.0163216");
+          values ("0.0228236, 0.0227429, 0.0226561");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0206919, 0.0207328, 0.0206643");
+          values ("0.0337656, 0.0338374, 0.0337774");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0206919, 0.0207328, 0.0206643");
+          values ("0.0686845, 0.0687452, 0.0686726");
         }
       }
     }
@@ -164,115 +200,202 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.032745;
       rise_capacitance : 0.032745;
-      fall_capacitance : 0.0282914;
+      fall_capacitance : 0.0282961;
+      max_transition : 0.34336;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.05" \
+            "-0.05, -0.154687", \
+            "0.0921875, -0.009375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.015625" \
+            "0.015625, -0.071875", \
+            "0.151563, 0.0703125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.071875" \
+            "0.071875, 0.179688", \
+            "-0.0359375, 0.053125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "-0.00625, 0.084375", \
+            "0.0015625, 0.0921875" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000400723, 0.000533383, 0.00304856");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0166622, 0.0203254, 0.0353567");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102339, -0.00114882, -0.0010207");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385424, 0.0039197, 0.0040676");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0010274, -0.00114714, -0.0010125");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385914, 0.00393233, 0.00407327");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102402, -0.00114807, -0.00102088");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0038552, 0.00391958, 0.00406741");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00217194;
-      rise_capacitance : 0.00217194;
+      capacitance : 0.00217198;
+      rise_capacitance : 0.00217198;
       fall_capacitance : 0.00217155;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.656543" \
+            "0.656543, 0.659473", \
+            "0.77373, 0.778125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.655469" \
+            "-0.655469, -0.658789", \
+            "-0.77168, -0.77666" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.586051, 0.653125");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0238826, 0.0237974, 0.0236746");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0420445, 0.0420109, 0.0418989");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000105801, -0.000189865, -0.000254574");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.012423, 0.0123968, 0.0123778");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0405623;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.387367, 0.428767, 0.538367", \
-            "0.425933, 0.467233, 0.576933", \
-            "0.567733, 0.609033, 0.718633" \
+            "0.388667, 0.429867, 0.538367, 1.05547", \
+            "0.425933, 0.467133, 0.576933, 1.09403", \
+            "0.567333, 0.608533, 0.718633, 1.23573" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0521, 0.0877, 0.2134", \
-            "0.0522, 0.0877, 0.2135", \
-            "0.0524, 0.0878, 0.2134" \
+            "0.0507, 0.0868, 0.2134, 0.9391", \
+            "0.0507, 0.0867, 0.2135, 0.939", \
+            "0.0507, 0.0868, 0.2134, 0.9391" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.316067, 0.358767, 0.465567", \
-            "0.354533, 0.397233, 0.504033", \
-            "0.495233, 0.537833, 0.644633" \
+            "0.317467, 0.360167, 0.465567, 0.924567", \
+            "0.354633, 0.397333, 0.504033, 0.963033", \
+            "0.495033, 0.537633, 0.644633, 1.10363" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0515, 0.0866, 0.1924", \
-            "0.0515, 0.0866, 0.1925", \
-            "0.0516, 0.0866, 0.1925" \
+            "0.0507, 0.086, 0.1924, 0.7869", \
+            "0.0506, 0.0861, 0.1925, 0.7869", \
+            "0.0506, 0.086, 0.1925, 0.7869" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.81905, 0.86386, 0.97221", \
-            "0.85664, 0.90143, 1.00979", \
-            "0.99457, 1.03939, 1.14774" \
+            "0.82101, 0.86586, 0.97224, 1.43266", \
+            "0.85733, 0.90219, 1.00982, 1.47024", \
+            "0.99487, 1.03973, 1.14776, 1.60818" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05781, 0.09151, 0.19486", \
-            "0.05775, 0.0915, 0.19487", \
-            "0.05781, 0.0915, 0.19489" \
+            "0.05669, 0.09076, 0.19486, 0.78724", \
+            "0.05669, 0.09077, 0.19487, 0.78723", \
+            "0.05669, 0.09077, 0.19488, 0.78724" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0249785, 0.0250273, 0.0251213", \
-            "0.0249336, 0.0249828, 0.0250768", \
-            "0.0248607, 0.0249121, 0.0250084" \
+            "0.0250213, 0.0250728, 0.0251245, 0.024084", \
+            "0.0249358, 0.0249872, 0.0250801, 0.0239144", \
+            "0.024858, 0.0249099, 0.0250123, 0.0232664" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.024365, 0.0244609, 0.0245999", \
-            "0.0243086, 0.0244039, 0.0245427", \
-            "0.0241664, 0.0242584, 0.0243923" \
+            "0.0244084, 0.0245063, 0.0246028, 0.0246947", \
+            "0.0243157, 0.0244135, 0.0245457, 0.0246378", \
+            "0.0241613, 0.0242568, 0.0243956, 0.0244898" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.178146, 0.1782, 0.178325", \
-            "0.17811, 0.178164, 0.17829", \
-            "0.177995, 0.178044, 0.178169" \
+            "0.178326, 0.178381, 0.17833, 0.178468", \
+            "0.178255, 0.178307, 0.178286, 0.17844", \
+            "0.178109, 0.178131, 0.178078, 0.178228" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3r_x1: same stage 1 */
@@ -137,18 +157,34 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00306183;
+      capacitance : 0.00307108;
       rise_capacitance : 0.00306009;
-      fall_capacitance : 0.00306183;
+      fall_capacitance : 0.00307108;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.485677;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.105469, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.241048, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0257776, 0.0258199, 0.0267579");
+          values ("0.0359492, 0.035942, 0.0367791");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0322861, 0.0321886, 0.0329438");
+          values ("0.0544442, 0.0543749, 0.0562563");
         }
       }
       internal_power () {
@@ -156,7 +192,7 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0322861, 0.0321886, 0.0329438");
+          values ("0.112147, 0.112005, 0.116252");
         }
       }
     }
@@ -165,41 +201,90 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520114;
       rise_capacitance : 0.0520114;
-      fall_capacitance : 0.0426464;
+      fall_capacitance : 0.0426514;
+      max_transition : 0.192063;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.009375" \
+            "0.009375, -0.0578125", \
+            "0.121875, 0.075" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.025" \
+            "0.025, 0.10625", \
+            "-0.101562, -0.0359375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.003125" \
+            "-0.003125, 0.065625", \
+            "-0.117188, -0.06875" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000868096, 0.00322442, 0.0179657");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0277354, 0.0424721, 0.0936962");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00194592, -0.00161035, 0.000416031");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0055754, 0.0063818, 0.0084972");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00190863, -0.00161472, 0.00042019");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0055705, 0.00639628, 0.00849948");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00193713, -0.00161082, 0.000415832");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00556747, 0.0063831, 0.00849705");
         }
       }
     }
@@ -207,73 +292,111 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00235842;
-      rise_capacitance : 0.0023573;
+      rise_capacitance : 0.00235798;
       fall_capacitance : 0.00235842;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.268359" \
+            "0.268359, 0.30498", \
+            "0.354785, 0.391406" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.266992" \
+            "-0.266992, -0.303516", \
+            "-0.35332, -0.389844" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.228369, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0371736, 0.036942, 0.0376552");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0646314, 0.0647763, 0.0661283");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000423933, -0.000542001, 0.000196155");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0176383, 0.0178212, 0.0188501");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.165767, 0.177767, 0.207667", \
-            "0.201133, 0.213033, 0.242933", \
-            "0.299833, 0.311833, 0.341533" \
+            "0.166467, 0.178267, 0.207667, 0.318867", \
+            "0.200333, 0.212233, 0.242933, 0.354133", \
+            "0.299133, 0.310933, 0.341533, 0.452833" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0255, 0.034, 0.0604", \
-            "0.0255, 0.0342, 0.0609", \
-            "0.0253, 0.034, 0.0604" \
+            "0.0231, 0.032, 0.0604, 0.2035", \
+            "0.0231, 0.032, 0.0609, 0.2034", \
+            "0.023, 0.0319, 0.0604, 0.2034" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.142667, 0.154767, 0.184767", \
-            "0.177733, 0.189833, 0.219833", \
-            "0.275533, 0.287733, 0.317833" \
+            "0.143467, 0.155567, 0.184767, 0.286467", \
+            "0.177233, 0.189233, 0.219833, 0.321433", \
+            "0.275133, 0.287233, 0.317833, 0.419533" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0257, 0.0343, 0.059", \
-            "0.0259, 0.0343, 0.0586", \
-            "0.0264, 0.0352, 0.059" \
+            "0.0239, 0.0329, 0.059, 0.1742", \
+            "0.0239, 0.0329, 0.0586, 0.1742", \
+            "0.0246, 0.0336, 0.059, 0.1743" \
           );
         }
       }
@@ -281,55 +404,55 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.32733, 0.33988, 0.37041", \
-            "0.36113, 0.37359, 0.40414", \
-            "0.45796, 0.47041, 0.50092" \
+            "0.32915, 0.34165, 0.37041, 0.47286", \
+            "0.36161, 0.37412, 0.40414, 0.5066", \
+            "0.45768, 0.47017, 0.50092, 0.60336" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02775, 0.03635, 0.06031", \
-            "0.02823, 0.0366, 0.06054", \
-            "0.02843, 0.03636, 0.06037" \
+            "0.02622, 0.03491, 0.06031, 0.17486", \
+            "0.02622, 0.03491, 0.06054, 0.17487", \
+            "0.0262, 0.0349, 0.06037, 0.17482" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.043379, 0.0430395, 0.0432771", \
-            "0.0435464, 0.0431661, 0.043397", \
-            "0.044687, 0.0443549, 0.0443256" \
+            "0.0434093, 0.0432311, 0.04328, 0.043597", \
+            "0.0432935, 0.0431152, 0.0434, 0.0436946", \
+            "0.0445904, 0.0444167, 0.0443294, 0.0447018" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0417025, 0.0414946, 0.0416869", \
-            "0.0416741, 0.041497, 0.0417311", \
-            "0.0429226, 0.0425957, 0.0426699" \
+            "0.0417562, 0.0415392, 0.0416898, 0.0421138", \
+            "0.0415688, 0.0413516, 0.0417342, 0.0421583", \
+            "0.0426532, 0.0423795, 0.0426739, 0.0430881" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.270077, 0.26971, 0.269644", \
-            "0.270252, 0.269933, 0.269862", \
-            "0.275537, 0.275162, 0.275205" \
+            "0.270758, 0.270406, 0.269644, 0.270034", \
+            "0.270477, 0.270123, 0.269862, 0.270271", \
+            "0.275343, 0.274989, 0.275207, 0.275608" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3r_x1: same stage 1 */
@@ -139,16 +159,32 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00277494;
       rise_capacitance : 0.00277494;
-      fall_capacitance : 0.00272682;
+      fall_capacitance : 0.00274273;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.13802;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213379, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.566162, 0.630859");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167227, 0.0166672, 0.0165697");
+          values ("0.0230798, 0.0229988, 0.0229093");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198178, 0.0198544, 0.019783");
+          values ("0.032938, 0.0330056, 0.0329448");
         }
       }
       internal_power () {
@@ -156,7 +192,7 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198178, 0.0198544, 0.019783");
+          values ("0.0672745, 0.0673307, 0.0672597");
         }
       }
     }
@@ -165,41 +201,90 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326866;
       rise_capacitance : 0.0326866;
-      fall_capacitance : 0.0282802;
+      fall_capacitance : 0.0282849;
+      max_transition : 0.344677;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.0953125, -0.0078125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875" \
+            "0.0171875, -0.071875", \
+            "0.151563, 0.0703125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.06875" \
+            "0.06875, 0.178125", \
+            "-0.053125, 0.0375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "-0.00625, 0.084375", \
+            "-0.0140625, 0.0734375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000395318, 0.000525912, 0.00302983");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167085, 0.0203616, 0.0353738");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101734, -0.00114318, -0.00101433");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385689, 0.00391889, 0.00406726");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102138, -0.00114144, -0.00100636");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386159, 0.00393116, 0.0040727");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101789, -0.00114239, -0.00101451");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00385785, 0.00391878, 0.00406706");
         }
       }
     }
@@ -207,73 +292,111 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00216041;
-      rise_capacitance : 0.00216035;
+      rise_capacitance : 0.00216036;
       fall_capacitance : 0.00216041;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.630176" \
+            "0.630176, 0.633105", \
+            "0.747363, 0.751758" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.628906" \
+            "-0.628906, -0.632227", \
+            "-0.745117, -0.750098" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.579508, 0.642187");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.022989, 0.0228983, 0.0227724");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0410285, 0.0409881, 0.0408754");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000101797, -0.000188676, -0.000249843");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0113362, 0.0113043, 0.0112914");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0803448;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.393867, 0.421967, 0.491167", \
-            "0.432333, 0.460433, 0.529633", \
-            "0.573633, 0.601833, 0.670933" \
+            "0.395067, 0.423167, 0.491167, 0.759367", \
+            "0.432333, 0.460433, 0.529633, 0.797833", \
+            "0.573333, 0.601433, 0.670933, 0.939233" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0542, 0.0741, 0.1374", \
-            "0.054, 0.0741, 0.1374", \
-            "0.0542, 0.0741, 0.1375" \
+            "0.0529, 0.0732, 0.1374, 0.4855", \
+            "0.053, 0.0731, 0.1374, 0.4855", \
+            "0.053, 0.0732, 0.1375, 0.4855" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.336267, 0.366167, 0.439067", \
-            "0.374633, 0.404533, 0.477433", \
-            "0.514633, 0.544533, 0.617333" \
+            "0.337567, 0.367567, 0.439067, 0.689167", \
+            "0.374733, 0.404733, 0.477433, 0.727533", \
+            "0.514433, 0.544333, 0.617333, 0.867533" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0578, 0.0791, 0.138", \
-            "0.0578, 0.0791, 0.138", \
-            "0.0577, 0.079, 0.1381" \
+            "0.0569, 0.0785, 0.138, 0.4211", \
+            "0.0568, 0.0784, 0.138, 0.4211", \
+            "0.0568, 0.0784, 0.1381, 0.421" \
           );
         }
       }
@@ -281,55 +404,55 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.82222, 0.85287, 0.92625", \
-            "0.85972, 0.89037, 0.96376", \
-            "0.99683, 1.0275, 1.10089" \
+            "0.82413, 0.85483, 0.92628, 1.17809", \
+            "0.86037, 0.89107, 0.96378, 1.2156", \
+            "0.99709, 1.02779, 1.10091, 1.35272" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.06181, 0.08243, 0.1407", \
-            "0.06177, 0.08244, 0.14072", \
-            "0.06196, 0.08253, 0.1406" \
+            "0.06118, 0.08188, 0.14069, 0.42209", \
+            "0.06118, 0.08188, 0.14072, 0.4221", \
+            "0.06118, 0.08188, 0.1406, 0.42211" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0272871, 0.0273244, 0.0274517", \
-            "0.0272401, 0.0272778, 0.0274051", \
-            "0.0271724, 0.027212, 0.0273441" \
+            "0.0273295, 0.0273693, 0.0274548, 0.027715", \
+            "0.0272406, 0.0272804, 0.0274082, 0.0276674", \
+            "0.0271668, 0.0272068, 0.0273474, 0.0276016" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0264408, 0.0265078, 0.0267349", \
-            "0.0263811, 0.0264476, 0.0266741", \
-            "0.0262254, 0.0262894, 0.026514" \
+            "0.0264834, 0.0265495, 0.0267379, 0.0270244", \
+            "0.0263866, 0.0264527, 0.0266772, 0.0269637", \
+            "0.0262228, 0.0262877, 0.0265173, 0.0268035" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.179021, 0.179028, 0.179169", \
-            "0.178973, 0.17898, 0.17912", \
-            "0.178836, 0.17884, 0.178984" \
+            "0.17921, 0.179216, 0.179172, 0.179508", \
+            "0.179126, 0.179131, 0.179119, 0.179441", \
+            "0.178952, 0.178935, 0.178919, 0.179232" \
           );
         }
       }

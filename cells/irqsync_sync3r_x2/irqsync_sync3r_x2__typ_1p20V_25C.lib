@@ -11,8 +11,24 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3r_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3r_x1: same stage 1 */
@@ -137,18 +157,34 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00290855;
+      capacitance : 0.00291855;
       rise_capacitance : 0.00290855;
-      fall_capacitance : 0.00290617;
+      fall_capacitance : 0.00291855;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.736979;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.141439, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.366943, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.020924, 0.0208721, 0.0208788");
+          values ("0.0289211, 0.0288349, 0.0288596");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0254725, 0.0254309, 0.0254155");
+          values ("0.0424721, 0.0424795, 0.0426404");
         }
       }
       internal_power () {
@@ -156,7 +192,7 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0254725, 0.0254309, 0.0254155");
+          values ("0.0869842, 0.0869759, 0.0874165");
         }
       }
     }
@@ -165,115 +201,202 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0429388;
       rise_capacitance : 0.0429388;
-      fall_capacitance : 0.0346848;
+      fall_capacitance : 0.0346898;
+      max_transition : 0.23686;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.025" \
+            "-0.025, -0.126562", \
+            "0.1125, 0.01875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0109375" \
+            "0.0109375, -0.071875", \
+            "0.1375, 0.0671875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0390625" \
+            "0.0390625, 0.142187", \
+            "-0.1, -0.0046875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, 0.08125", \
+            "-0.13125, -0.059375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000646376, 0.0014444, 0.00760319");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0212796, 0.0290337, 0.0571515");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145776, -0.00147598, -0.000961001");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00449057, 0.00494243, 0.00547909");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00144498, -0.0014779, -0.000955379");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00449083, 0.00495534, 0.00548246");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145366, -0.0014767, -0.000961039");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00448751, 0.00494394, 0.00547908");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00225545;
-      rise_capacitance : 0.00225498;
+      capacitance : 0.00225638;
+      rise_capacitance : 0.00225638;
       fall_capacitance : 0.00225545;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.40166" \
+            "0.40166, 0.426563", \
+            "0.510059, 0.533496" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.401465" \
+            "-0.401465, -0.424707", \
+            "-0.507715, -0.532617" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.341781, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0294181, 0.0292739, 0.0292116");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0515396, 0.051476, 0.0516022");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000241688, -0.000370461, -0.000319369");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0143249, 0.0142885, 0.014462");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.246267, 0.264067, 0.308267", \
-            "0.283733, 0.301633, 0.345733", \
-            "0.410233, 0.428033, 0.472133" \
+            "0.247267, 0.264967, 0.308267, 0.480067", \
+            "0.283433, 0.301233, 0.345733, 0.517533", \
+            "0.409633, 0.427333, 0.472133, 0.643933" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0355, 0.0479, 0.0889", \
-            "0.0354, 0.0481, 0.0888", \
-            "0.0352, 0.0482, 0.0885" \
+            "0.0334, 0.0465, 0.0889, 0.3143", \
+            "0.0334, 0.0465, 0.0888, 0.3142", \
+            "0.0335, 0.0464, 0.0885, 0.3142" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.212367, 0.231167, 0.276767", \
-            "0.249633, 0.268433, 0.314033", \
-            "0.374833, 0.393533, 0.439033" \
+            "0.213467, 0.232367, 0.276767, 0.429167", \
+            "0.249533, 0.268333, 0.314033, 0.466433", \
+            "0.374233, 0.393133, 0.439033, 0.591533" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0371, 0.0506, 0.0867", \
-            "0.037, 0.0507, 0.0867", \
-            "0.0374, 0.0503, 0.0868" \
+            "0.0361, 0.0496, 0.0867, 0.256", \
+            "0.0361, 0.0496, 0.0867, 0.256", \
+            "0.0362, 0.0497, 0.0868, 0.256" \
           );
         }
       }
@@ -281,55 +404,55 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.49225, 0.51165, 0.55774", \
-            "0.52813, 0.54751, 0.59362", \
-            "0.65003, 0.66943, 0.71554" \
+            "0.49401, 0.51345, 0.55774, 0.71137", \
+            "0.52861, 0.54805, 0.59362, 0.74726", \
+            "0.64998, 0.66942, 0.71554, 0.86917" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0402, 0.05339, 0.08864", \
-            "0.04035, 0.05335, 0.08868", \
-            "0.04023, 0.05341, 0.08863" \
+            "0.03932, 0.05233, 0.08864, 0.25682", \
+            "0.03932, 0.05233, 0.08868, 0.25683", \
+            "0.03932, 0.05232, 0.08863, 0.25681" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.034439, 0.0344365, 0.0345553", \
-            "0.0344041, 0.0343996, 0.0345203", \
-            "0.03455, 0.0345466, 0.0346871" \
+            "0.0344824, 0.0344929, 0.0345578, 0.034884", \
+            "0.0343476, 0.0343582, 0.034523, 0.0348504", \
+            "0.0345098, 0.0345227, 0.0346903, 0.0350196" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0332746, 0.0332953, 0.0335717", \
-            "0.0331996, 0.0332207, 0.0334988", \
-            "0.0331367, 0.0331519, 0.0334004" \
+            "0.0333328, 0.0333604, 0.0335744, 0.0339408", \
+            "0.033172, 0.0331994, 0.0335016, 0.033868", \
+            "0.0331195, 0.033135, 0.0334039, 0.0337766" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.213313, 0.213248, 0.213379", \
-            "0.213208, 0.213142, 0.213274", \
-            "0.213868, 0.213796, 0.213946" \
+            "0.21365, 0.213587, 0.213379, 0.213782", \
+            "0.213454, 0.21339, 0.213274, 0.213677", \
+            "0.213988, 0.213924, 0.213943, 0.214351" \
           );
         }
       }

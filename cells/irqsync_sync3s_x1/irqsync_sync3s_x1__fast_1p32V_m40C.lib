@@ -11,8 +11,24 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3s_x1) {
     area : 112.493;
@@ -136,18 +156,34 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00306037;
+      capacitance : 0.0030698;
       rise_capacitance : 0.00305761;
-      fall_capacitance : 0.00306037;
+      fall_capacitance : 0.0030698;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.484375;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.105469, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.242432, 0.5");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0259426, 0.0259846, 0.0269207");
+          values ("0.0361018, 0.0360983, 0.036935");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0323584, 0.0322618, 0.0330145");
+          values ("0.0547335, 0.0546661, 0.0565433");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0323584, 0.0322618, 0.0330145");
+          values ("0.112627, 0.112475, 0.116723");
         }
       }
     }
@@ -164,115 +200,202 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520921;
       rise_capacitance : 0.0520921;
-      fall_capacitance : 0.0427105;
+      fall_capacitance : 0.0427156;
+      max_transition : 0.190335;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.009375" \
+            "0.009375, -0.05625", \
+            "0.123438, 0.075" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.025" \
+            "0.025, 0.107812", \
+            "-0.101562, -0.0359375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, 0.0640625", \
+            "-0.117188, -0.0703125" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000676307, 0.00295601, 0.017546");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0289295, 0.0436344, 0.094968");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00194068, -0.00161981, 0.000406905");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557746, 0.00640072, 0.00851359");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00191525, -0.00162264, 0.000411267");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0055856, 0.00641362, 0.00851587");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00193307, -0.00161988, 0.0004067");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557094, 0.00640158, 0.00851345");
         }
       }
     }
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.0024007;
-      rise_capacitance : 0.00240058;
+      capacitance : 0.00240225;
+      rise_capacitance : 0.00240225;
       fall_capacitance : 0.0024007;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.256641" \
+            "0.256641, 0.303516", \
+            "0.341602, 0.388477" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.255371" \
+            "-0.255371, -0.301855", \
+            "-0.340039, -0.388184" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.246908, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.048533, 0.0483773, 0.0491065");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0720917, 0.0722292, 0.0739418");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000441772, -0.000559592, 0.000199071");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0170141, 0.0171974, 0.0182433");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2&IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.159567, 0.177467, 0.223867", \
-            "0.194733, 0.212833, 0.259133", \
-            "0.293333, 0.311333, 0.357433" \
+            "0.160167, 0.177867, 0.223867, 0.434867", \
+            "0.194133, 0.211733, 0.259133, 0.470133", \
+            "0.292633, 0.310333, 0.357433, 0.568533" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0251, 0.0393, 0.0908", \
-            "0.0249, 0.0397, 0.0905", \
-            "0.0249, 0.039, 0.0906" \
+            "0.0219, 0.0372, 0.0908, 0.3909", \
+            "0.0219, 0.0372, 0.0905, 0.3909", \
+            "0.0218, 0.0371, 0.0906, 0.3909" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.128967, 0.146267, 0.189567", \
-            "0.163933, 0.181433, 0.224633", \
-            "0.260933, 0.278533, 0.322133" \
+            "0.129667, 0.146967, 0.189567, 0.371967", \
+            "0.163433, 0.180733, 0.224633, 0.407033", \
+            "0.260633, 0.278133, 0.322133, 0.504633" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0226, 0.0368, 0.0798", \
-            "0.0231, 0.0366, 0.0798", \
-            "0.0239, 0.0378, 0.0802" \
+            "0.0204, 0.0349, 0.0798, 0.3219", \
+            "0.0204, 0.035, 0.0798, 0.3219", \
+            "0.0214, 0.0357, 0.0802, 0.322" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.29813, 0.31663, 0.36123", \
-            "0.3319, 0.35039, 0.39497", \
-            "0.42579, 0.4443, 0.48892" \
+            "0.30142, 0.31903, 0.36123, 0.57131", \
+            "0.33384, 0.35145, 0.39497, 0.60503", \
+            "0.4273, 0.44496, 0.48892, 0.69898" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03102, 0.0419, 0.08967", \
-            "0.03068, 0.04239, 0.08946", \
-            "0.03081, 0.04238, 0.08953" \
+            "0.0279, 0.03926, 0.08968, 0.39031", \
+            "0.02792, 0.03926, 0.08946, 0.3903", \
+            "0.02824, 0.03947, 0.08952, 0.3903" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0397729, 0.0397472, 0.0398352", \
-            "0.039883, 0.0398301, 0.0399238", \
-            "0.0411837, 0.0411539, 0.0412377" \
+            "0.0397379, 0.0397432, 0.0398381, 0.0399986", \
+            "0.0396207, 0.039626, 0.0399268, 0.0400858", \
+            "0.0409167, 0.040927, 0.0412417, 0.0413952" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.037946, 0.0380658, 0.0381605", \
-            "0.0379158, 0.0380557, 0.0381949", \
-            "0.0389883, 0.0390542, 0.0391124" \
+            "0.0379199, 0.0380184, 0.0381634, 0.0383002", \
+            "0.0377418, 0.0378389, 0.0381979, 0.0383455", \
+            "0.0387998, 0.0388475, 0.0391164, 0.0392861" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.299018, 0.298837, 0.298655", \
-            "0.29917, 0.298956, 0.298845", \
-            "0.303919, 0.303842, 0.30355" \
+            "0.29978, 0.299563, 0.298655, 0.298728", \
+            "0.299464, 0.299249, 0.298845, 0.298919", \
+            "0.303999, 0.303769, 0.303551, 0.303607" \
           );
         }
       }

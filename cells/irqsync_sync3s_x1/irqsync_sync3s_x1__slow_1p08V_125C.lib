@@ -11,8 +11,24 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3s_x1) {
     area : 112.493;
@@ -138,16 +158,32 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00277349;
       rise_capacitance : 0.00277349;
-      fall_capacitance : 0.00272523;
+      fall_capacitance : 0.00274114;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.13411;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213379, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.568929, 0.632812");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0168321, 0.0167765, 0.0166794");
+          values ("0.0231825, 0.0231015, 0.0230116");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198665, 0.0199029, 0.0198317");
+          values ("0.0331437, 0.0332112, 0.0331505");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198665, 0.0199029, 0.0198317");
+          values ("0.0676322, 0.0676884, 0.0676173");
         }
       }
     }
@@ -164,41 +200,90 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326226;
       rise_capacitance : 0.0326226;
-      fall_capacitance : 0.0281665;
+      fall_capacitance : 0.0281713;
+      max_transition : 0.341089;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.09375, -0.009375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.01875" \
+            "0.01875, -0.0671875", \
+            "0.154687, 0.0734375" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.06875" \
+            "0.06875, 0.178125", \
+            "-0.05, 0.0390625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.009375" \
+            "-0.009375, 0.0796875", \
+            "-0.0109375, 0.0765625" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000267176, 0.00038063, 0.00282903");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.017576, 0.0212059, 0.0362173");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102181, -0.001148, -0.0010194");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387062, 0.0039312, 0.0040801");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102545, -0.00114678, -0.00101185");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387374, 0.00394271, 0.00408418");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102182, -0.00114742, -0.00101959");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387113, 0.00393125, 0.00407991");
         }
       }
     }
@@ -206,73 +291,111 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "preset";
       capacitance : 0.00220463;
-      rise_capacitance : 0.00220449;
+      rise_capacitance : 0.0022045;
       fall_capacitance : 0.00220463;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.597949" \
+            "0.597949, 0.618457", \
+            "0.715137, 0.735645" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.597363" \
+            "-0.597363, -0.617285", \
+            "-0.713574, -0.735156" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.630762, 0.690039");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0299548, 0.0298615, 0.0297386");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0473552, 0.0473111, 0.0471963");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000109572, -0.000198763, -0.000257773");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0109168, 0.0108839, 0.010874");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2&IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0406395;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.379767, 0.420767, 0.530067", \
-            "0.418233, 0.459233, 0.568533", \
-            "0.559533, 0.600533, 0.709833" \
+            "0.380967, 0.421867, 0.530067, 1.04697", \
+            "0.418133, 0.459133, 0.568533, 1.08543", \
+            "0.559133, 0.600033, 0.709833, 1.22673" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0514, 0.0868, 0.2127", \
-            "0.0515, 0.0868, 0.2128", \
-            "0.0515, 0.0867, 0.2127" \
+            "0.0497, 0.0858, 0.2127, 0.9384", \
+            "0.0497, 0.0858, 0.2128, 0.9384", \
+            "0.0498, 0.0857, 0.2127, 0.9384" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.304767, 0.346667, 0.452567", \
-            "0.343133, 0.385133, 0.490933", \
-            "0.483333, 0.525233, 0.631033" \
+            "0.306067, 0.348067, 0.452567, 0.910867", \
+            "0.343233, 0.385233, 0.490933, 0.949233", \
+            "0.483133, 0.525133, 0.631033, 1.08943" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0499, 0.0848, 0.1909", \
-            "0.0498, 0.0848, 0.1909", \
-            "0.0498, 0.0848, 0.1909" \
+            "0.0489, 0.0843, 0.1909, 0.786", \
+            "0.049, 0.0842, 0.1909, 0.786", \
+            "0.049, 0.0842, 0.1909, 0.7861" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.76245, 0.80313, 0.90804", \
-            "0.79991, 0.8406, 0.94552", \
-            "0.93671, 0.97743, 1.08235" \
+            "0.76496, 0.80526, 0.90806, 1.42405", \
+            "0.80118, 0.84148, 0.94554, 1.46153", \
+            "0.9376, 0.9779, 1.08237, 1.59836" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05985, 0.08803, 0.20911", \
-            "0.06006, 0.08795, 0.20911", \
-            "0.05982, 0.08809, 0.20911" \
+            "0.05838, 0.08665, 0.20911, 0.93707", \
+            "0.05838, 0.08666, 0.2091, 0.93707", \
+            "0.05839, 0.08666, 0.20912, 0.93706" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0253014, 0.025348, 0.025443", \
-            "0.0252544, 0.0253011, 0.0253959", \
-            "0.0251844, 0.0252356, 0.0253311" \
+            "0.0253462, 0.0253978, 0.0254461, 0.024435", \
+            "0.0252572, 0.0253089, 0.025399, 0.0242676", \
+            "0.0251804, 0.0252325, 0.0253347, 0.023638" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244308, 0.0245326, 0.0246702", \
-            "0.0243715, 0.024473, 0.0246105", \
-            "0.0242203, 0.0243172, 0.024454" \
+            "0.0244734, 0.0245753, 0.0246732, 0.0247615", \
+            "0.0243777, 0.0244794, 0.0246135, 0.0247022", \
+            "0.0242195, 0.0243185, 0.0244574, 0.0245502" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.200881, 0.20084, 0.200849", \
-            "0.200825, 0.200784, 0.200793", \
-            "0.200676, 0.200632, 0.200638" \
+            "0.201072, 0.201031, 0.200853, 0.200693", \
+            "0.200979, 0.200938, 0.200794, 0.200598", \
+            "0.200794, 0.200732, 0.200589, 0.200254" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,38 +61,42 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3s_x1: same stage 1 */
     area : 112.493;
-    cell_leakage_power : 1710.29;
+    cell_leakage_power : 1710.28;
     leakage_power () {
       value : 1956.84;
       when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 1821.18;
+      value : 1821.17;
       when : "!CLK&!D&Q&!SET_B";
     }
     leakage_power () {
@@ -84,15 +104,15 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
       when : "!CLK&!D&Q&SET_B";
     }
     leakage_power () {
-      value : 1844.49;
+      value : 1844.48;
       when : "!CLK&D&!Q&SET_B";
     }
     leakage_power () {
-      value : 1741.78;
+      value : 1741.77;
       when : "!CLK&D&Q&!SET_B";
     }
     leakage_power () {
-      value : 1761.16;
+      value : 1761.15;
       when : "!CLK&D&Q&SET_B";
     }
     leakage_power () {
@@ -116,7 +136,7 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
       when : "CLK&D&Q&!SET_B";
     }
     leakage_power () {
-      value : 1456.98;
+      value : 1456.97;
       when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
@@ -137,18 +157,34 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0030863;
+      capacitance : 0.00309572;
       rise_capacitance : 0.00308348;
-      fall_capacitance : 0.0030863;
+      fall_capacitance : 0.00309572;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.484375;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.105469, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.242432, 0.5");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0258995, 0.025942, 0.0268768");
+          values ("0.0360661, 0.0360625, 0.0368991");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0323583, 0.0322611, 0.0330137");
+          values ("0.0547213, 0.054653, 0.0565301");
         }
       }
       internal_power () {
@@ -156,7 +192,7 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0323583, 0.0322611, 0.0330137");
+          values ("0.112584, 0.112429, 0.116681");
         }
       }
     }
@@ -165,115 +201,202 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520709;
       rise_capacitance : 0.0520709;
-      fall_capacitance : 0.0426895;
+      fall_capacitance : 0.0426945;
+      max_transition : 0.190136;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.009375" \
+            "0.009375, -0.05625", \
+            "0.123438, 0.075" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.025" \
+            "0.025, 0.107812", \
+            "-0.101562, -0.0359375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, 0.0640625", \
+            "-0.117188, -0.0703125" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000678462, 0.00296017, 0.0175503");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0289234, 0.0436275, 0.0949596");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00193772, -0.00161565, 0.000411894");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00556731, 0.00638875, 0.00850238");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00191181, -0.00161847, 0.000416297");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00557509, 0.00640169, 0.00850469");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00193002, -0.00161572, 0.00041169");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0055607, 0.00638961, 0.00850223");
         }
       }
     }
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.00237277;
-      rise_capacitance : 0.00237238;
+      capacitance : 0.00237427;
+      rise_capacitance : 0.00237427;
       fall_capacitance : 0.00237277;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.256641" \
+            "0.256641, 0.303516", \
+            "0.341602, 0.388477" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.255371" \
+            "-0.255371, -0.301855", \
+            "-0.340039, -0.388184" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.246908, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0485384, 0.0483821, 0.0491116");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.072021, 0.072158, 0.0738698");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000431599, -0.000549199, 0.00021024");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0169893, 0.0171722, 0.0182182");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2&IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.166067, 0.178067, 0.207967", \
-            "0.201433, 0.213333, 0.243233", \
-            "0.300233, 0.312233, 0.341933" \
+            "0.166767, 0.178567, 0.207967, 0.319267", \
+            "0.200633, 0.212533, 0.243233, 0.354633", \
+            "0.299533, 0.311333, 0.341933, 0.453333" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0254, 0.034, 0.0605", \
-            "0.0256, 0.0342, 0.0609", \
-            "0.0255, 0.034, 0.0606" \
+            "0.0231, 0.032, 0.0605, 0.2035", \
+            "0.0231, 0.032, 0.0609, 0.2036", \
+            "0.023, 0.0321, 0.0606, 0.2035" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.142667, 0.154767, 0.184767", \
-            "0.177733, 0.189833, 0.219833", \
-            "0.275633, 0.287833, 0.317933" \
+            "0.143467, 0.155567, 0.184767, 0.286567", \
+            "0.177233, 0.189233, 0.219833, 0.321533", \
+            "0.275233, 0.287333, 0.317933, 0.419733" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0257, 0.0343, 0.059", \
-            "0.0258, 0.0343, 0.0587", \
-            "0.0264, 0.0352, 0.059" \
+            "0.0239, 0.0328, 0.059, 0.1743", \
+            "0.0238, 0.0329, 0.0587, 0.1744", \
+            "0.0246, 0.0335, 0.059, 0.1744" \
           );
         }
       }
@@ -281,55 +404,55 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31016, 0.322, 0.35014", \
-            "0.34375, 0.35557, 0.38385", \
-            "0.4378, 0.44957, 0.47774" \
+            "0.31314, 0.32449, 0.35014, 0.45866", \
+            "0.34557, 0.35692, 0.38385, 0.49238", \
+            "0.43905, 0.45042, 0.47774, 0.58624" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02925, 0.03655, 0.05988", \
-            "0.02991, 0.0363, 0.05957", \
-            "0.03004, 0.03638, 0.05963" \
+            "0.02673, 0.0336, 0.05988, 0.20151", \
+            "0.02673, 0.0336, 0.05958, 0.20153", \
+            "0.02702, 0.03383, 0.05962, 0.20155" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0435208, 0.0432411, 0.0434177", \
-            "0.0436829, 0.0433079, 0.043539", \
-            "0.0448312, 0.0444873, 0.0444594" \
+            "0.0435514, 0.0433734, 0.0434206, 0.0437382", \
+            "0.0434354, 0.0432572, 0.043542, 0.0438372", \
+            "0.0447287, 0.0445554, 0.0444633, 0.0448338" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0418202, 0.0416152, 0.0418089", \
-            "0.0417925, 0.0416189, 0.0418536", \
-            "0.043039, 0.0427155, 0.0427902" \
+            "0.0418734, 0.0416589, 0.0418118, 0.0422358", \
+            "0.0416863, 0.0414718, 0.0418567, 0.0422807", \
+            "0.0427685, 0.0424975, 0.0427943, 0.043208" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.305082, 0.304528, 0.304177", \
-            "0.305251, 0.304553, 0.304323", \
-            "0.309945, 0.309176, 0.308975" \
+            "0.305787, 0.305375, 0.304177, 0.304156", \
+            "0.305472, 0.30506, 0.304323, 0.304195", \
+            "0.31003, 0.309602, 0.308975, 0.308931" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3s_x1: same stage 1 */
@@ -92,7 +112,7 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
       when : "!CLK&D&Q&!SET_B";
     }
     leakage_power () {
-      value : 5471.73;
+      value : 5471.72;
       when : "!CLK&D&Q&SET_B";
     }
     leakage_power () {
@@ -100,11 +120,11 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
       when : "CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 5130.13;
+      value : 5130.12;
       when : "CLK&!D&Q&!SET_B";
     }
     leakage_power () {
-      value : 5702.65;
+      value : 5702.64;
       when : "CLK&!D&Q&SET_B";
     }
     leakage_power () {
@@ -112,7 +132,7 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
       when : "CLK&D&!Q&SET_B";
     }
     leakage_power () {
-      value : 4750.51;
+      value : 4750.5;
       when : "CLK&D&Q&!SET_B";
     }
     leakage_power () {
@@ -139,16 +159,32 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00279939;
       rise_capacitance : 0.00279939;
-      fall_capacitance : 0.00275112;
+      fall_capacitance : 0.00276706;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.13411;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213379, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.568929, 0.632812");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0168037, 0.0167481, 0.0166506");
+          values ("0.023159, 0.0230781, 0.022988");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198663, 0.0199026, 0.0198312");
+          values ("0.0331362, 0.0332037, 0.0331429");
         }
       }
       internal_power () {
@@ -156,7 +192,7 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0198663, 0.0199026, 0.0198312");
+          values ("0.0676049, 0.0676612, 0.0675902");
         }
       }
     }
@@ -165,41 +201,90 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0326019;
       rise_capacitance : 0.0326019;
-      fall_capacitance : 0.0281459;
+      fall_capacitance : 0.0281507;
+      max_transition : 0.3407;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.09375, -0.009375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.01875" \
+            "0.01875, -0.0671875", \
+            "0.154687, 0.0734375" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.06875" \
+            "0.06875, 0.178125", \
+            "-0.05, 0.0390625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.009375" \
+            "-0.009375, 0.0796875", \
+            "-0.0109375, 0.0765625" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000269735, 0.000383403, 0.00283217");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0175714, 0.0212013, 0.0362126");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101991, -0.00114531, -0.0010166");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386203, 0.00392314, 0.00407205");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102338, -0.00114394, -0.00100881");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386524, 0.00393482, 0.00407636");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00101993, -0.00114474, -0.00101678");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386254, 0.00392321, 0.00407186");
         }
       }
     }
@@ -207,73 +292,111 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "preset";
       capacitance : 0.00217669;
-      rise_capacitance : 0.00217651;
+      rise_capacitance : 0.00217652;
       fall_capacitance : 0.00217669;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.597949" \
+            "0.597949, 0.618457", \
+            "0.715137, 0.735645" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.597363" \
+            "-0.597363, -0.617285", \
+            "-0.713574, -0.735156" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.630762, 0.690039");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0299589, 0.0298657, 0.0297427");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0473075, 0.0472632, 0.0471482");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000102536, -0.000191542, -0.000250458");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0109001, 0.0108669, 0.0108572");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2&IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0802989;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.394667, 0.422767, 0.492067", \
-            "0.433133, 0.461233, 0.530533", \
-            "0.574433, 0.602633, 0.671833" \
+            "0.395867, 0.423967, 0.492067, 0.760467", \
+            "0.433133, 0.461233, 0.530533, 0.798933", \
+            "0.574133, 0.602233, 0.671833, 0.940333" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0541, 0.0742, 0.1376", \
-            "0.0542, 0.0742, 0.1377", \
-            "0.0543, 0.0741, 0.1377" \
+            "0.0531, 0.0732, 0.1376, 0.4856", \
+            "0.053, 0.0733, 0.1377, 0.4856", \
+            "0.053, 0.0732, 0.1377, 0.4857" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.336267, 0.366167, 0.439067", \
-            "0.374633, 0.404533, 0.477433", \
-            "0.514633, 0.544533, 0.617433" \
+            "0.337567, 0.367567, 0.439067, 0.689467", \
+            "0.374733, 0.404733, 0.477433, 0.727933", \
+            "0.514433, 0.544433, 0.617433, 0.867833" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0578, 0.0791, 0.1383", \
-            "0.0578, 0.0791, 0.1383", \
-            "0.0577, 0.0791, 0.1382" \
+            "0.0569, 0.0785, 0.1383, 0.4214", \
+            "0.0569, 0.0784, 0.1383, 0.4213", \
+            "0.0569, 0.0784, 0.1382, 0.4213" \
           );
         }
       }
@@ -281,55 +404,55 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.79096, 0.81793, 0.8824", \
-            "0.82847, 0.85541, 0.91989", \
-            "0.96518, 0.99222, 1.05669" \
+            "0.7934, 0.82017, 0.88242, 1.14614", \
+            "0.82962, 0.85639, 0.9199, 1.18362", \
+            "0.96602, 0.99279, 1.05671, 1.32043" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05961, 0.07501, 0.1323", \
-            "0.05946, 0.07495, 0.13232", \
-            "0.05974, 0.07504, 0.1323" \
+            "0.05814, 0.07346, 0.1323, 0.48176", \
+            "0.05814, 0.07346, 0.13231, 0.48176", \
+            "0.05815, 0.07347, 0.1323, 0.48176" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0273801, 0.027418, 0.0275445", \
-            "0.0273332, 0.0273712, 0.027498", \
-            "0.0272652, 0.0273042, 0.0274365" \
+            "0.0274227, 0.0274622, 0.0275477, 0.0278068", \
+            "0.0273338, 0.0273735, 0.0275012, 0.0277592", \
+            "0.0272594, 0.0272994, 0.0274399, 0.0276944" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0265225, 0.02659, 0.0268172", \
-            "0.0264628, 0.0265297, 0.0267564", \
-            "0.0263074, 0.0263718, 0.0265966" \
+            "0.0265648, 0.0266314, 0.0268202, 0.0271066", \
+            "0.0264682, 0.0265347, 0.0267595, 0.027046", \
+            "0.0263046, 0.0263699, 0.0266, 0.0268861" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.204306, 0.204224, 0.204151", \
-            "0.204249, 0.204168, 0.204095", \
-            "0.204097, 0.204017, 0.203948" \
+            "0.20449, 0.204411, 0.204157, 0.204312", \
+            "0.204398, 0.204317, 0.204097, 0.204238", \
+            "0.204214, 0.204112, 0.203896, 0.204031" \
           );
         }
       }

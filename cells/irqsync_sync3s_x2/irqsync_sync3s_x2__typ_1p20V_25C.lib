@@ -11,8 +11,24 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,42 +61,46 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync3s_x2) {
     /* setup/hold/recovery/removal measured on irqsync_sync3s_x1: same stage 1 */
     area : 112.493;
-    cell_leakage_power : 951.691;
+    cell_leakage_power : 951.687;
     leakage_power () {
-      value : 1046.52;
+      value : 1046.51;
       when : "!CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 944.273;
+      value : 944.269;
       when : "!CLK&!D&Q&!SET_B";
     }
     leakage_power () {
-      value : 988.076;
+      value : 988.071;
       when : "!CLK&!D&Q&SET_B";
     }
     leakage_power () {
@@ -88,11 +108,11 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
       when : "!CLK&D&!Q&SET_B";
     }
     leakage_power () {
-      value : 857.057;
+      value : 857.055;
       when : "!CLK&D&Q&!SET_B";
     }
     leakage_power () {
-      value : 963.184;
+      value : 963.179;
       when : "!CLK&D&Q&SET_B";
     }
     leakage_power () {
@@ -100,23 +120,23 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
       when : "CLK&!D&!Q&SET_B";
     }
     leakage_power () {
-      value : 901.837;
+      value : 901.836;
       when : "CLK&!D&Q&!SET_B";
     }
     leakage_power () {
-      value : 941.656;
+      value : 941.652;
       when : "CLK&!D&Q&SET_B";
     }
     leakage_power () {
-      value : 999.895;
+      value : 999.89;
       when : "CLK&D&!Q&SET_B";
     }
     leakage_power () {
-      value : 814.626;
+      value : 814.619;
       when : "CLK&D&Q&!SET_B";
     }
     leakage_power () {
-      value : 929.832;
+      value : 929.828;
       when : "CLK&D&Q&SET_B";
     }
     ff (IQ1, IQN1) {
@@ -137,18 +157,34 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00293316;
+      capacitance : 0.00294306;
       rise_capacitance : 0.00293316;
-      fall_capacitance : 0.00293062;
+      fall_capacitance : 0.00294306;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.734375;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.142822, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.366943, 0.5");
+        }
+      }
       internal_power () {
         when : "!SET_B|(!((IQ2)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0210244, 0.0209722, 0.0209773");
+          values ("0.0290193, 0.0289327, 0.0289559");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0255324, 0.0254908, 0.0254747");
+          values ("0.0427038, 0.0427099, 0.0428698");
         }
       }
       internal_power () {
@@ -156,7 +192,7 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0255324, 0.0254908, 0.0254747");
+          values ("0.0873609, 0.087351, 0.087789");
         }
       }
     }
@@ -165,115 +201,202 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0429383;
       rise_capacitance : 0.0429383;
-      fall_capacitance : 0.0346293;
+      fall_capacitance : 0.0346342;
+      max_transition : 0.234347;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.025" \
+            "-0.025, -0.126562", \
+            "0.1125, 0.01875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0125" \
+            "0.0125, -0.06875", \
+            "0.139063, 0.06875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0390625" \
+            "0.0390625, 0.142187", \
+            "-0.1, -0.0046875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "-0.00625, 0.078125", \
+            "-0.132812, -0.0609375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000469, 0.00123802, 0.00728594");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0222848, 0.030007, 0.0581653");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145501, -0.0014804, -0.000964294");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00448819, 0.00494816, 0.00548357");
+        }
+      }
+      internal_power () {
+        when : "CLK&SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0014474, -0.00148088, -0.000958485");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0044945, 0.00495999, 0.0054869");
+        }
+      }
+      internal_power () {
+        when : "CLK&!SET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145072, -0.00148103, -0.000964336");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00448481, 0.00494962, 0.00548354");
         }
       }
     }
     pin (SET_B) {
       direction : "input";
       nextstate_type : "preset";
-      capacitance : 0.0022716;
-      rise_capacitance : 0.00227105;
+      capacitance : 0.00227254;
+      rise_capacitance : 0.00227254;
       fall_capacitance : 0.0022716;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.382617" \
+            "0.382617, 0.422168", \
+            "0.488086, 0.529102" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.379883" \
+            "-0.379883, -0.419727", \
+            "-0.487793, -0.527637" \
           );
         }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.36141, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0382455, 0.0381009, 0.0380552");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0580075, 0.0579358, 0.0581548");
+        }
+      }
+      internal_power () {
+        when : "CLK&IQ1&IQ2&IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000245638, -0.000375972, -0.00031781");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0137494, 0.0137483, 0.0139286");
+        }
+      }
+      internal_power () {
+        when : "!(IQ1&IQ2&IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.246767, 0.264567, 0.308767", \
-            "0.284233, 0.302133, 0.346233", \
-            "0.410733, 0.428533, 0.472733" \
+            "0.247767, 0.265467, 0.308767, 0.480767", \
+            "0.283933, 0.301633, 0.346233, 0.518233", \
+            "0.410133, 0.427933, 0.472733, 0.644633" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0354, 0.0479, 0.089", \
-            "0.0356, 0.0481, 0.089", \
-            "0.0352, 0.0483, 0.0887" \
+            "0.0335, 0.0465, 0.089, 0.3143", \
+            "0.0335, 0.0465, 0.089, 0.3143", \
+            "0.0334, 0.0465, 0.0887, 0.3143" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.212367, 0.231167, 0.276767", \
-            "0.249633, 0.268433, 0.314033", \
-            "0.374933, 0.393633, 0.439133" \
+            "0.213467, 0.232367, 0.276767, 0.429367", \
+            "0.249533, 0.268333, 0.314033, 0.466633", \
+            "0.374333, 0.393133, 0.439133, 0.591733" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0371, 0.0507, 0.0867", \
-            "0.037, 0.0507, 0.0868", \
-            "0.0374, 0.0503, 0.087" \
+            "0.036, 0.0496, 0.0867, 0.2561", \
+            "0.0361, 0.0496, 0.0868, 0.2561", \
+            "0.0362, 0.0497, 0.087, 0.2561" \
           );
         }
       }
@@ -281,55 +404,55 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.46042, 0.47759, 0.51901", \
-            "0.49625, 0.51346, 0.55489", \
-            "0.61687, 0.63406, 0.67549" \
+            "0.46305, 0.47991, 0.51901, 0.68798", \
+            "0.49764, 0.5145, 0.55489, 0.72385", \
+            "0.61776, 0.63463, 0.67549, 0.84445" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03909, 0.04885, 0.08592", \
-            "0.03915, 0.04901, 0.08586", \
-            "0.03851, 0.04919, 0.08594" \
+            "0.03659, 0.04679, 0.08592, 0.31192", \
+            "0.03659, 0.04679, 0.08586, 0.31191", \
+            "0.03669, 0.04686, 0.08594, 0.31192" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.034555, 0.0345533, 0.0346711", \
-            "0.0345199, 0.0345162, 0.0346357", \
-            "0.0346636, 0.0346602, 0.0347981" \
+            "0.0345984, 0.034609, 0.0346738, 0.034998", \
+            "0.0344638, 0.0344742, 0.0346385, 0.0349656", \
+            "0.0346243, 0.0346372, 0.0348013, 0.03513" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0333745, 0.0333964, 0.0336733", \
-            "0.0332989, 0.0333211, 0.0335996", \
-            "0.0332356, 0.0332518, 0.0335008" \
+            "0.033432, 0.0334606, 0.033676, 0.034042", \
+            "0.0332716, 0.0333002, 0.0336024, 0.0339684", \
+            "0.0332186, 0.0332352, 0.0335042, 0.0338767" \
           );
         }
       }
       internal_power () {
         related_pin : "SET_B";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.239142, 0.239017, 0.238914", \
-            "0.239028, 0.238902, 0.238799", \
-            "0.239747, 0.239614, 0.239536" \
+            "0.239479, 0.239358, 0.238914, 0.239096", \
+            "0.239262, 0.239143, 0.238799, 0.238982", \
+            "0.239917, 0.239795, 0.239534, 0.239719" \
           );
         }
       }

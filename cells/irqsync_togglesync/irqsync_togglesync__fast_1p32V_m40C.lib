@@ -11,8 +11,24 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
   }
   default_operating_conditions : fast_1p32V_m40C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_togglesync) {
     area : 123.379;
@@ -136,18 +156,34 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00308767;
+      capacitance : 0.00309616;
       rise_capacitance : 0.00308767;
-      fall_capacitance : 0.00308673;
+      fall_capacitance : 0.00309616;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.486979;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.105469, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.242432, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0258018, 0.0258433, 0.0267775");
+          values ("0.0472925, 0.0472856, 0.0482939");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0324606, 0.0323645, 0.0331168");
+          values ("0.0724102, 0.072317, 0.0749345");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0324606, 0.0323645, 0.0331168");
+          values ("0.0900207, 0.0899083, 0.0932051");
         }
       }
     }
@@ -164,41 +200,90 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
       nextstate_type : "data";
       capacitance : 0.0520495;
       rise_capacitance : 0.0520495;
-      fall_capacitance : 0.0426848;
+      fall_capacitance : 0.0426898;
+      max_transition : 0.192387;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625" \
+            "-0.015625, -0.096875", \
+            "0.109375, 0.0453125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0078125" \
+            "0.0078125, -0.0578125", \
+            "0.121875, 0.0734375" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.025" \
+            "0.025, 0.107812", \
+            "-0.101562, -0.0359375" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.003125" \
+            "-0.003125, 0.065625", \
+            "-0.115625, -0.0671875" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00086158, 0.00321598, 0.017954");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0277654, 0.0425031, 0.0937316");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00195306, -0.00161781, 0.000407847");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00559082, 0.00639824, 0.00851301");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.0019152, -0.00162202, 0.000412093");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00558526, 0.00641269, 0.00851538");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00194429, -0.00161829, 0.000407649");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0055829, 0.00639954, 0.00851286");
         }
       }
     }
@@ -206,73 +291,111 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00237538;
-      rise_capacitance : 0.00237243;
+      rise_capacitance : 0.00237348;
       fall_capacitance : 0.00237538;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.269824" \
+            "0.269824, 0.306445", \
+            "0.35625, 0.391406" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.266992" \
+            "-0.266992, -0.303516", \
+            "-0.35498, -0.389844" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.228369, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0373563, 0.0371305, 0.0378215");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0647104, 0.064854, 0.0661987");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000434611, -0.000552792, 0.000185309");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0176543, 0.0178375, 0.0188662");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (P) {
       direction : "output";
       function : "(IQ2^IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.1;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.280333, 0.296133, 0.339333", \
-            "0.315367, 0.331367, 0.374667", \
-            "0.414167, 0.430167, 0.473467" \
+            "0.279733, 0.295233, 0.339333, 0.548633", \
+            "0.313667, 0.329167, 0.374667, 0.583867", \
+            "0.412467, 0.428067, 0.473467, 0.682667" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0234, 0.0369, 0.0883", \
-            "0.0236, 0.037, 0.0885", \
-            "0.0238, 0.0368, 0.0886" \
+            "0.0204, 0.0346, 0.0883, 0.39", \
+            "0.0203, 0.0346, 0.0885, 0.39", \
+            "0.0204, 0.0345, 0.0886, 0.3901" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.248267, 0.263667, 0.304367", \
-            "0.283533, 0.298933, 0.339633", \
-            "0.381033, 0.396333, 0.437033" \
+            "0.246967, 0.262167, 0.304367, 0.485867", \
+            "0.280933, 0.296133, 0.339633, 0.521233", \
+            "0.379633, 0.394833, 0.437033, 0.618633" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0216, 0.0345, 0.0782", \
-            "0.0224, 0.0346, 0.0782", \
-            "0.0221, 0.0345, 0.0779" \
+            "0.0195, 0.0326, 0.0782, 0.3223", \
+            "0.0195, 0.0326, 0.0782, 0.3224", \
+            "0.0195, 0.0326, 0.0779, 0.3224" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.442, 0.4578, 0.49857", \
-            "0.47558, 0.49158, 0.53233", \
-            "0.57244, 0.58841, 0.62912" \
+            "0.44287, 0.45857, 0.49857, 0.6798", \
+            "0.47534, 0.49104, 0.53233, 0.7136", \
+            "0.57143, 0.58713, 0.62912, 0.8104" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02396, 0.03606, 0.0784", \
-            "0.02388, 0.03586, 0.0784", \
-            "0.02402, 0.03587, 0.07841" \
+            "0.02126, 0.03395, 0.07841, 0.3228", \
+            "0.02126, 0.03394, 0.0784, 0.32273", \
+            "0.02126, 0.03395, 0.0784, 0.32277" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0593286, 0.0592995, 0.0594809", \
-            "0.059383, 0.0593658, 0.0595439", \
-            "0.0606537, 0.0606446, 0.0608148" \
+            "0.059183, 0.0592403, 0.059484, 0.0596165", \
+            "0.0590555, 0.0591128, 0.0595472, 0.0596719", \
+            "0.0604058, 0.0604638, 0.0608226, 0.0609312" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0530962, 0.0531763, 0.053344", \
-            "0.0532204, 0.0532991, 0.0534678", \
-            "0.0543341, 0.0544282, 0.0545772" \
+            "0.0530154, 0.0531299, 0.0533469, 0.0534976", \
+            "0.0528989, 0.0530132, 0.0534708, 0.0536192", \
+            "0.0541975, 0.0543121, 0.0545811, 0.054728" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.252521, 0.252591, 0.252772", \
-            "0.252659, 0.252727, 0.252908", \
-            "0.257799, 0.257858, 0.258036" \
+            "0.253267, 0.253334, 0.252796, 0.252933", \
+            "0.252978, 0.253039, 0.252908, 0.253066", \
+            "0.258001, 0.258068, 0.258038, 0.258196" \
           );
         }
       }

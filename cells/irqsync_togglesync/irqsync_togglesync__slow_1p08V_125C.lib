@@ -11,8 +11,24 @@ library (irqsync_togglesync__slow_1p08V_125C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_togglesync__slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_togglesync) {
     area : 123.379;
@@ -138,16 +158,32 @@ library (irqsync_togglesync__slow_1p08V_125C) {
       clock : true;
       capacitance : 0.00279976;
       rise_capacitance : 0.00279976;
-      fall_capacitance : 0.00275098;
+      fall_capacitance : 0.00276693;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 1.14193;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.213379, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.568929, 0.632812");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167378, 0.0166822, 0.0165856");
+          values ("0.030133, 0.0300519, 0.0299748");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199351, 0.0199718, 0.0199012");
+          values ("0.0436225, 0.0436904, 0.0436321");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_togglesync__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0199351, 0.0199718, 0.0199012");
+          values ("0.054226, 0.0542822, 0.0542082");
         }
       }
     }
@@ -164,41 +200,90 @@ library (irqsync_togglesync__slow_1p08V_125C) {
       nextstate_type : "data";
       capacitance : 0.0327208;
       rise_capacitance : 0.0327208;
-      fall_capacitance : 0.0283137;
+      fall_capacitance : 0.0283185;
+      max_transition : 0.34534;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875" \
+            "-0.046875, -0.153125", \
+            "0.0953125, -0.0078125" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875" \
+            "0.0171875, -0.071875", \
+            "0.151563, 0.0703125" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.06875" \
+            "0.06875, 0.178125", \
+            "-0.05, 0.0390625" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625" \
+            "-0.00625, 0.084375", \
+            "-0.0109375, 0.0765625" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000391596, 0.000521777, 0.00302488");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0167302, 0.0203825, 0.0353957");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102107, -0.00114759, -0.00101853");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00386919, 0.00393036, 0.00407898");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102432, -0.00114549, -0.00101001");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387403, 0.00394302, 0.00408498");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00102167, -0.00114679, -0.00101871");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00387018, 0.00393024, 0.00407878");
         }
       }
     }
@@ -206,73 +291,111 @@ library (irqsync_togglesync__slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "clear";
       capacitance : 0.00217588;
-      rise_capacitance : 0.00217585;
+      rise_capacitance : 0.00217586;
       fall_capacitance : 0.00217588;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.631641" \
+            "0.631641, 0.636035", \
+            "0.748828, 0.753223" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.630566" \
+            "-0.630566, -0.633887", \
+            "-0.748437, -0.751758" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.579508, 0.643555");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0231069, 0.023016, 0.0228907");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0410835, 0.0410435, 0.040931");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000108562, -0.000195481, -0.00025647");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0113472, 0.0113155, 0.0113028");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (P) {
       direction : "output";
       function : "(IQ2^IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0408533;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.681533, 0.717933, 0.821533", \
-            "0.719967, 0.756367, 0.860067", \
-            "0.861267, 0.897667, 1.00137" \
+            "0.682233, 0.718533, 0.821533, 1.33643", \
+            "0.719467, 0.755667, 0.860067, 1.37487", \
+            "0.860367, 0.896667, 1.00137, 1.51617" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.049, 0.0815, 0.2099", \
-            "0.049, 0.0814, 0.21", \
-            "0.0488, 0.0815, 0.2099" \
+            "0.0472, 0.0806, 0.2099, 0.9389", \
+            "0.0472, 0.0807, 0.21, 0.9389", \
+            "0.0472, 0.0807, 0.2099, 0.9389" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.598767, 0.635567, 0.735267", \
-            "0.637233, 0.674133, 0.773733", \
-            "0.778533, 0.815433, 0.915033" \
+            "0.599067, 0.635867, 0.735267, 1.17737", \
+            "0.636233, 0.673133, 0.773733, 1.22343", \
+            "0.777233, 0.814133, 0.915033, 1.37163" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0482, 0.0794, 0.1872", \
-            "0.0482, 0.0794, 0.1872", \
-            "0.0483, 0.0794, 0.1873" \
+            "0.047, 0.0786, 0.1872, 0.7873", \
+            "0.047, 0.0785, 0.1872, 0.7873", \
+            "0.047, 0.0785, 0.1873, 0.7872" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_togglesync__slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "1.11222, 1.15019, 1.2499", \
-            "1.14972, 1.18771, 1.28741", \
-            "1.28691, 1.3249, 1.42462" \
+            "1.11375, 1.15173, 1.24993, 1.706", \
+            "1.15001, 1.18798, 1.28744, 1.7436", \
+            "1.28681, 1.32478, 1.4246, 1.881" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05212, 0.08203, 0.18781", \
-            "0.05212, 0.08197, 0.18778", \
-            "0.05211, 0.08212, 0.18783" \
+            "0.0509, 0.08128, 0.18781, 0.7886", \
+            "0.05089, 0.08128, 0.18778, 0.7886", \
+            "0.05089, 0.08128, 0.18781, 0.7885" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0379888, 0.0380484, 0.0381615", \
-            "0.0379334, 0.037993, 0.038105", \
-            "0.0378693, 0.0379299, 0.0380284" \
+            "0.0380265, 0.0380891, 0.0381667, 0.0358474", \
+            "0.0379311, 0.0379938, 0.0381113, 0.0355363", \
+            "0.0378623, 0.0379251, 0.0380476, 0.0342846" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0337988, 0.0338855, 0.0340042", \
-            "0.0337521, 0.0338388, 0.0339574", \
-            "0.0336819, 0.0337678, 0.0338863" \
+            "0.0338379, 0.0339269, 0.0340076, 0.0384596", \
+            "0.0337494, 0.0338383, 0.0339608, 0.0372126", \
+            "0.0336733, 0.0337623, 0.03389, 0.0347313" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.165813, 0.165887, 0.166021", \
-            "0.16577, 0.165843, 0.165978", \
-            "0.165723, 0.165796, 0.165932" \
+            "0.165997, 0.166073, 0.166041, 0.1671", \
+            "0.165905, 0.165975, 0.165975, 0.167255", \
+            "0.165809, 0.165829, 0.165795, 0.168232" \
           );
         }
       }

@@ -11,8 +11,24 @@ library (irqsync_togglesync__typ_1p20V_25C) {
      Internal power: supply energy of the event from the start of its input ramp, less the
      load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the
      whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only
-     edges that switch no output (its when), its fall_power every falling edge.
-     Async arcs (clear / preset): the worse of CLK high and CLK low. */
+     edges that switch no output (its when), its fall_power the falling edges, each group the
+     mean over the reachable states (stages, inputs) its when holds in.
+     Async arcs (clear / preset): the worse of CLK high and CLK low.
+     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per
+     when (CLK and async levels for a data pin; for the async pin, where every stage already
+     holds the reset value, so that no edge of it switches an output), mean over stored values.
+     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)
+     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every
+     such phase that wide, a new value reaching the output at its edge within 10 % of its
+     settled clock-to-Q; the async pin's active pulse resets every stage (the output then
+     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at
+     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled
+     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.
+     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the
+     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data
+     pin: its capacitance), linear between table slews; the top slew where it never does.
+     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input
+     slew, every arc) reaches default_max_transition, linear between table loads. */
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -45,27 +61,31 @@ library (irqsync_togglesync__typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   default_max_transition : 0.4;
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
-  power_lut_template (power_3x3) {
+  power_lut_template (power_3x4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.001, 0.005, 0.02");
+    index_2 ("0.001, 0.005, 0.02, 0.1");
   }
   power_lut_template (passive_power_3) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.1, 0.4");
   }
-  lu_table_template (constraint_1x1) {
+  lu_table_template (constraint_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.05");
-    index_2 ("0.05");
+    index_1 ("0.05, 0.3");
+    index_2 ("0.05, 0.3");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.05, 0.3");
   }
   cell (irqsync_togglesync) {
     area : 123.379;
@@ -136,18 +156,34 @@ library (irqsync_togglesync__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0029336;
+      capacitance : 0.00294344;
       rise_capacitance : 0.0029336;
-      fall_capacitance : 0.00293101;
+      fall_capacitance : 0.00294344;
+      max_transition : 0.4;
+      minimum_period () {
+        constraint : 0.738281;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.142822, 0.5");
+        }
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.368327, 0.5");
+        }
+      }
       internal_power () {
         when : "!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0209428, 0.0208897, 0.0208951");
+          values ("0.0378191, 0.0377327, 0.037818");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256165, 0.0255756, 0.0255602");
+          values ("0.0563233, 0.0563297, 0.0565831");
         }
       }
       internal_power () {
@@ -155,7 +191,7 @@ library (irqsync_togglesync__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256165, 0.0255756, 0.0255602");
+          values ("0.0700009, 0.0699917, 0.0703015");
         }
       }
     }
@@ -164,115 +200,202 @@ library (irqsync_togglesync__typ_1p20V_25C) {
       nextstate_type : "data";
       capacitance : 0.0429752;
       rise_capacitance : 0.0429752;
-      fall_capacitance : 0.034721;
+      fall_capacitance : 0.0347259;
+      max_transition : 0.237296;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.025" \
+            "-0.025, -0.126562", \
+            "0.1125, 0.01875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0109375" \
+            "0.0109375, -0.071875", \
+            "0.1375, 0.0671875" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.0390625" \
+            "0.0390625, 0.142187", \
+            "-0.0984375, -0.0046875" \
           );
         }
-        fall_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875" \
+            "-0.0046875, 0.08125", \
+            "-0.13125, -0.059375" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.000640927, 0.00143739, 0.00759422");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.021305, 0.0290579, 0.0571785");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00146306, -0.00148147, -0.000967196");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00450526, 0.0049567, 0.00549259");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00144953, -0.00148341, -0.000961511");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00450457, 0.0049697, 0.00549602");
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.00145902, -0.0014822, -0.000967232");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.00450228, 0.0049582, 0.00549257");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00227093;
-      rise_capacitance : 0.00227047;
+      capacitance : 0.00227186;
+      rise_capacitance : 0.00227186;
       fall_capacitance : 0.00227093;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "0.403125" \
+            "0.403125, 0.428027", \
+            "0.511523, 0.534961" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_1x1) {
-          index_1 ("0.05");
-          index_2 ("0.05");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.3");
+          index_2 ("0.05, 0.3");
           values ( \
-            "-0.401465" \
+            "-0.401465, -0.426367", \
+            "-0.509375, -0.532617" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_2) {
+          index_1 ("0.05, 0.3");
+          values ("0.341781, 0.5");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0295632, 0.0294194, 0.0293609");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0516041, 0.0515408, 0.0516668");
+        }
+      }
+      internal_power () {
+        when : "CLK&!IQ1&!IQ2&!IQ3";
+        rise_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("-0.000250507, -0.000379367, -0.000328279");
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.02, 0.1, 0.4");
+          values ("0.0143382, 0.0143018, 0.0144753");
+        }
+      }
+      internal_power () {
+        when : "!(!IQ1&!IQ2&!IQ3)";
+        rise_power (scalar) { values ("0"); }
+        fall_power (scalar) { values ("0"); }
       }
     }
     pin (P) {
       direction : "output";
       function : "(IQ2^IQ3)";
-      max_capacitance : 0.02;
+      max_capacitance : 0.0648041;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_3x3) {
+        cell_rise (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.422533, 0.445833, 0.512033", \
-            "0.459967, 0.483267, 0.549467", \
-            "0.586367, 0.609767, 0.676067" \
+            "0.422633, 0.445733, 0.512033, 0.841333", \
+            "0.458767, 0.481867, 0.549467, 0.878867", \
+            "0.584967, 0.608067, 0.676067, 1.00537" \
           );
         }
-        rise_transition (delay_3x3) {
+        rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0321, 0.053, 0.1355", \
-            "0.0323, 0.0529, 0.1356", \
-            "0.0323, 0.053, 0.1356" \
+            "0.0298, 0.0515, 0.1355, 0.6077", \
+            "0.0297, 0.0514, 0.1356, 0.6076", \
+            "0.0298, 0.0514, 0.1356, 0.6076" \
           );
         }
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.373567, 0.396667, 0.457767", \
-            "0.411133, 0.434233, 0.495233", \
-            "0.537533, 0.560633, 0.621733" \
+            "0.373167, 0.396267, 0.457767, 0.730667", \
+            "0.409433, 0.432433, 0.495233, 0.768333", \
+            "0.535533, 0.558533, 0.621733, 0.894933" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.031, 0.05, 0.1147", \
-            "0.0311, 0.0498, 0.1147", \
-            "0.0313, 0.0501, 0.1147" \
+            "0.0294, 0.0488, 0.1147, 0.4731", \
+            "0.0293, 0.0488, 0.1147, 0.4731", \
+            "0.0294, 0.0488, 0.1147, 0.4732" \
           );
         }
       }
@@ -280,55 +403,55 @@ library (irqsync_togglesync__typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_3x3) {
+        cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.67197, 0.69574, 0.75688", \
-            "0.70783, 0.73163, 0.79276", \
-            "0.82979, 0.85357, 0.91472" \
+            "0.67318, 0.69691, 0.75688, 1.0297", \
+            "0.70778, 0.73152, 0.79276, 1.0656", \
+            "0.82918, 0.85292, 0.91472, 1.1875" \
           );
         }
-        fall_transition (delay_3x3) {
+        fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03378, 0.05198, 0.11499", \
-            "0.03377, 0.052, 0.11499", \
-            "0.03374, 0.05191, 0.11498" \
+            "0.03195, 0.05061, 0.11499, 0.47386", \
+            "0.03194, 0.0506, 0.11499, 0.4739", \
+            "0.03195, 0.0506, 0.11498, 0.4739" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (power_3x3) {
+        rise_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0476172, 0.0476798, 0.0478217", \
-            "0.0475698, 0.0476328, 0.0477707", \
-            "0.0477432, 0.0478093, 0.0478739" \
+            "0.0476423, 0.0477175, 0.0478284, 0.0472824", \
+            "0.0474983, 0.0475735, 0.0477814, 0.0471288", \
+            "0.0476815, 0.0477569, 0.0479579, 0.046806" \
           );
         }
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0425434, 0.042653, 0.0428063", \
-            "0.042507, 0.0426167, 0.0427702", \
-            "0.042655, 0.042764, 0.0429179" \
+            "0.0425783, 0.0426914, 0.0428089, 0.043115", \
+            "0.0424436, 0.0425568, 0.0427729, 0.0430052", \
+            "0.0426048, 0.0427181, 0.0429217, 0.0430546" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (power_3x3) {
+        fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
-          index_2 ("0.001, 0.005, 0.02");
+          index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.199837, 0.199925, 0.200095", \
-            "0.19973, 0.199819, 0.19999", \
-            "0.200498, 0.20058, 0.20075" \
+            "0.200196, 0.200285, 0.200114, 0.200244", \
+            "0.199987, 0.200071, 0.19999, 0.200143", \
+            "0.200633, 0.20072, 0.200747, 0.200942" \
           );
         }
       }

@@ -201,6 +201,18 @@ def steps(v0: float, changes: list[tuple], slew: float) -> list[tuple[float, flo
     return pts
 
 
+def clock_phases(vdd: float, n_edges: int, slew: float, period: float, high: float,
+                 t0: float = T_FIRST) -> list[tuple[float, float]]:
+    """Rising edges 0..n_edges-1 at t0 + k * period, each falling `high` later but the last (CLK
+    stays high after it). Each phase holds at least one whole ramp (full swing)."""
+    ch = []
+    for k in range(n_edges):
+        ch.append((t0 + k * period, vdd))
+        if k < n_edges - 1:
+            ch.append((t0 + k * period + high, 0.0))
+    return steps(0.0, ch, slew)
+
+
 def clock(vdd: float, n_edges: int, slew: float = SLEW, period: float = PERIOD) -> list[tuple[float, float]]:
     """Rising edges 0..n_edges-1; falling half a period after each but the last."""
     ch = []

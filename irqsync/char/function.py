@@ -70,21 +70,37 @@ class Model:
         pins = [self.data] if isinstance(self.data, str) else []
         return pins + [f for f in self.feeds if f] + ([self.force[0]] if self.force else [])
 
-    def run(self, rows: list["Row"]) -> list[dict[str, Bit]]:
-        """Expected outputs just before each row's (scheduled) rising edge."""
+    def forced(self, values: dict[str, int]) -> bool:
+        return bool(self.force) and values[self.force[0]] == self.force[1]
+
+    def step(self, q: list[Bit], values: dict[str, int]) -> list[Bit]:
+        """The stages after one rising edge from q, the inputs at VALUES (forced: every stage at
+        the forced value)."""
+        if self.forced(values):
+            return [self.force[2]] * self.stages
+        d = values[self.data] if isinstance(self.data, str) else self.data
+        fed = [values[f] if f else None for f in self.feeds]
+        return [d] + [f if f is not None else prev for f, prev in
+                      zip(fed + [None] * (self.stages - 1 - len(fed)), q[:-1])]
+
+    def output(self, q: list[Bit]) -> dict[str, Bit]:
+        return {p: (None if None in q else f(tuple(q))) for p, f in self.outputs.items()}
+
+    def walk(self, rows: list["Row"]) -> list[list[Bit]]:
+        """The stages just before each row's (scheduled) rising edge, and after the last row."""
         q: list[Bit] = [None] * self.stages
         out = []
         for row in rows:
-            forced = self.force and row.values[self.force[0]] == self.force[1]
-            if forced:
+            if self.forced(row.values):
                 q = [self.force[2]] * self.stages
-            out.append({p: (None if None in q else f(tuple(q))) for p, f in self.outputs.items()})
-            if row.clk and not forced:
-                d = row.values[self.data] if isinstance(self.data, str) else self.data
-                fed = [row.values[f] if f else None for f in self.feeds]
-                q = [d] + [f if f is not None else prev for f, prev in
-                           zip(fed + [None] * (self.stages - 1 - len(fed)), q[:-1])]
-        return out
+            out.append(q)
+            if row.clk:
+                q = self.step(q, row.values)
+        return out + [q]
+
+    def run(self, rows: list["Row"]) -> list[dict[str, Bit]]:
+        """Expected outputs just before each row's (scheduled) rising edge."""
+        return [self.output(q) for q in self.walk(rows)[:-1]]
 
 
 def model_for(cell: str) -> Model:
@@ -92,6 +108,8 @@ def model_for(cell: str) -> Model:
     last = lambda q: q[-1]  # noqa: E731
     if re.fullmatch(r"irqsync_dff_x\d+", cell):
         return Model(1, "D", None, {"Q": last})
+    if cell == "sg13g2_dfrbp_1":          # the kit's reference flop (its CLK power, for the report)
+        return Model(1, "D", ("RESET_B", 0, 0), {"Q": last, "Q_N": lambda q: 1 - q[-1]})
     if m := re.fullmatch(r"irqsync_sync(\d)([rs])_x\d+(?:_dh)?", cell):   # _dh: double height
         force = ("RESET_B", 0, 0) if m.group(2) == "r" else ("SET_B", 0, 1)
         return Model(int(m.group(1)), "D", force, {"Q": last})

@@ -23,7 +23,8 @@ import numpy as np
 from scipy import stats
 
 from irqsync.char import bench as B
-from irqsync.char.bench import CLOAD, PERIOD, SLEW, Cell, Deck, bench_period
+from irqsync.char import function as F
+from irqsync.char.bench import CLOAD, PERIOD, SLEW, T_FIRST, Cell, Deck, bench_period
 from irqsync.char.bench import rising as _rising
 
 PUSH_OUT = 1.10             # setup/hold/recovery criterion: clock-to-Q grows 10 %
@@ -36,6 +37,23 @@ AFTER = {"typ": 1.0e-9, "slow": 1.6e-9, "fast": 0.8e-9}
 # generator (inverter, NOR2) first, and at slow rstsync2_l still missed edge 1 at -0.5 ns (-0.8 ns: caught)
 RELEASE_SPAN = 1.2e-9
 SEARCH_MARGIN = 0.15e-9     # a search run ends this long after its clock-to-Q limit
+# a larger load stretches the output ramp: the runs at it last longer (x1 at slow: 9.4 ps of 20-80 %
+# transition per fF, so 0.1 pF needs about 1 ns more than the 20 fF the AFTER figures were set for)
+LOAD_SETTLE = 12e-12 / 1e-15
+# The 10 ps max step puts up to 2.5 ps (8 %) into a 30 ps output transition, read by linear
+# interpolation between time points (irqsync_sync2r_x1 typ, 1 fF: 32.99 ps at 10 ps, 30.53 at 2 ps,
+# 30.45 at 0.5 ps; clock-to-Q 200.4 / 201.1 / 201.1 ps; tighter reltol or trtol did not help), as
+# the independent bench (irqsync.verify.xbench) showed. A 2 ps max step everywhere costs 3.5x; a
+# source with a corner every GRID_STEP over the output's window (ngspice steps onto every PWL
+# corner) gives the same 30.46 ps at 1.5x. Only for loads up to GRID_LOAD: a larger load's
+# transition (137 ps at 20 fF) carries the same couple of ps as a small fraction.
+GRID_STEP, GRID_LOAD = 2e-12, 5e-15
+
+
+def time_grid(t0: float, t1: float) -> str:
+    """A 0 V source whose PWL corners make ngspice step at most GRID_STEP from t0 to t1."""
+    n = int((t1 - t0) / GRID_STEP) + 1
+    return "Vgrid tgrid 0 PWL(" + " ".join(f"{t0 + k * GRID_STEP!r} 0" for k in range(n)) + ")"
 AFTER_META = {"typ": 3.0e-9, "slow": 4.5e-9, "fast": 2.5e-9}   # ... in the tau runs
 F_CLK, F_DATA = 500e6, 100e6                                    # MTBF conditions
 
@@ -96,6 +114,8 @@ class Capture:
     opts: str = B.OPTS_TIMING
     d1: int | None = None
     period: float | None = None      # default bench_period(slew_clk)
+    high: float | None = None        # the clock's high phase (default half the period)
+    grid: bool = False               # time_grid over the output's window (a table point)
 
     @property
     def E(self) -> int:
@@ -112,7 +132,7 @@ class Capture:
         return self.d1 if self.d1 is not None else (1 if self.cell.pulse else self.v1)
 
     def tend(self) -> float:
-        return self.at(self.L) + (self.after or AFTER[self.corner])
+        return self.at(self.L) + (self.after or AFTER[self.corner] + self.cload * LOAD_SETTLE)
 
     @property
     def P(self) -> float:
@@ -140,7 +160,8 @@ class Capture:
         """D (or the async pin) reaches its new value `setup` before edge E and, with `hold`, leaves it
         `hold` after edge E."""
         vdd = B.CORNERS[self.corner][1]
-        srcs = {"clk": B.clock(vdd, self.L + 1, self.slew_clk, self.P)}
+        srcs = {"clk": B.clock(vdd, self.L + 1, self.slew_clk, self.P) if self.high is None else
+                B.clock_phases(vdd, self.L + 1, self.slew_clk, self.P, self.high)}
         if self.cell.data:
             v0, v1 = (1 - self.d_new) * vdd, self.d_new * vdd
             ch = [(self.at(self.E) - setup, v1)] + ([(self.at(self.E) + hold, v0)] if hold is not None else [])
@@ -153,7 +174,8 @@ class Capture:
         # the event's energy from the start of its clock ramp: a full ramp earlier would take in the
         # tail of the previous falling clock edge at slow ramps (bench_period leaves 0.1 ns between)
         t0 = self.at(self.L) - B.ramp(self.slew_clk) / 2
-        return Deck(self.cell, self.corner, srcs, self.tend(), self.cload, self._meas(vdd, t0), opts=self.opts)
+        return Deck(self.cell, self.corner, srcs, self.tend(), self.cload, self._meas(vdd, t0), opts=self.opts,
+                    extra=time_grid(self.at(self.L), self.tend()) if self.grid else "")
 
 
 # The activity a clock edge starts lasts beyond its ramp: the clock generator, then the masters that
@@ -173,7 +195,8 @@ def energy_period(slew_clk: float) -> float:
 def clk_to_q(cell, corner, v1, slew_clk=SLEW, cload=CLOAD) -> dict:
     """Settled clock-to-Q, output transition (20-80 %) and supply energy of the edge (the clock
     period leaves every earlier edge's activity outside the window, energy_period)."""
-    r = Capture(cell, corner, v1, slew_clk=slew_clk, cload=cload, period=energy_period(slew_clk)).run()
+    r = Capture(cell, corner, v1, slew_clk=slew_clk, cload=cload, period=energy_period(slew_clk),
+                grid=cload <= GRID_LOAD).run()
     if not r["ok"]:
         raise RuntimeError(f"{cell.label} {corner}: did not capture a settled D={v1}")
     vdd = B.CORNERS[corner][1]
@@ -245,7 +268,10 @@ def recovery_removal(cell, corner, kind, slew_clk=SLEW, slew_a=SLEW, tol=1e-12) 
         return captured, r.get("tq", math.nan) - at(L)
 
     if kind == "recovery":
-        limit = PUSH_OUT * run(-SETTLED)[1]
+        captured, cq = run(-SETTLED)
+        if not captured:        # SETTLED ahead still misses recovery (irqsync_rstsync3_l slow, 0.3 ns
+            captured, cq = run(-(bench_period(slew_clk) - 0.1e-9))    # clock slew): right after edge 0
+        limit = PUSH_OUT * cq
         short = limit + SEARCH_MARGIN
         return search(lambda s: (lambda c, q: c and q <= limit)(*run(-s, short)), -0.3e-9, RELEASE_SPAN, tol, k=1)[1]
     return search(lambda h: not run(h)[0], -RELEASE_SPAN, 0.5e-9, tol, k=1)[1]
@@ -259,11 +285,15 @@ def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD, clk: int = 1) -> dict:
     vdd = B.CORNERS[corner][1]
     L = cell.n + 1 if cell.pulse else cell.n - 1
     t_fall = rising(L) + bench_period(SLEW) / 2
-    ta = (rising(L) if clk else t_fall) + EDGE_ACTIVITY     # the clock edge's activity is over
-    tend = ta + AFTER_LONG[corner]
+    # the clock edge's activity is over, and the output it moved has charged its load (CLK high,
+    # 0.1 pF: 1.2 ns after the edge it still drew 18 fJ, found by the independent bench)
+    ta = (rising(L) if clk else t_fall) + EDGE_ACTIVITY + cload * LOAD_SETTLE
+    tend = ta + AFTER_LONG[corner] + cload * LOAD_SETTLE
     d = async_deck(cell, corner, False, [(ta, True)], SLEW, slew_a, L + 1, tend, cload,
                    [B.m_cross("tq", "q", vdd / 2), B.m_cross("t20", "q", B.SLEW_LO * vdd),
                     B.m_cross("t80", "q", B.SLEW_HI * vdd), B.m_integ("qdd", "VVDD", ta - B.ramp(slew_a) / 2, tend)])
+    if cload <= GRID_LOAD:
+        d.extra = time_grid(ta, tend)
     if not clk:
         d.sources["clk"] = d.sources["clk"] + B.edge(t_fall, vdd, 0.0, SLEW)
     if cell.pulse:
@@ -279,6 +309,157 @@ def clear_arc_worst(cell, corner, slew_a=SLEW, cload=CLOAD) -> dict:
     """The async arc a user can rely on: each figure the worse (larger) of CLK high and CLK low."""
     both = [clear_arc(cell, corner, slew_a, cload, clk) for clk in (1, 0)]
     return {k: max(r[k] for r in both) for k in both[0]}
+
+
+# ------------------------------------------------------------------ pulse widths, minimum period
+def capture_values(cell: Cell) -> tuple[int, ...]:
+    """The new values a capture experiment moves to the output: each D value that reaches it, or
+    (no data pin) the released value."""
+    return cell.d_edges if cell.data else (1 - cell.reset_value,)
+
+
+def _capture(cell: Cell, corner: str, v: int, **kw) -> Capture:
+    return data_capture(cell, corner, v, **kw) if cell.data else Capture(cell, corner, v, **kw)
+
+
+def _change_before(cell: Cell, period: float) -> float:
+    """How long before the capturing edge the new value arrives in a pulse-width run: mid-cycle for
+    D; for a release (no data pin) just after the edge before, so recovery is met however short
+    the measured phase is (recovery reaches 0.7 ns at slow)."""
+    return period / 2 if cell.data else period - 0.1e-9
+
+
+def narrowest(ok, lo: float, hi: float, tol: float) -> float:
+    """The smallest x in [lo, hi] with ok(x) (monotonic), lo itself if it passes."""
+    return lo if ok(lo) else search(ok, lo, hi, tol, k=1)[1]
+
+
+def settled_cq(cell: Cell, corner: str, v: int, slew: float = SLEW) -> float:
+    """Clock-to-Q of a capture settled long before its edge. A release (no data pin) that SETTLED
+    ahead of the edge still misses recovery (irqsync_rstsync3_l slow, 0.3 ns clock slew) comes
+    right after the edge before instead."""
+    cap = _capture(cell, corner, v, slew_clk=slew)
+    r = cap.run()
+    if not r["ok"] and not cell.data:
+        r = cap.run(setup=_change_before(cell, cap.P))
+    if not r["ok"]:
+        raise RuntimeError(f"{cell.label} {corner}: no settled capture of {v} at {slew:g} s clock slew")
+    return r["cq"]
+
+
+def mpw_clock(cell: Cell, corner: str, level: int, slew: float = SLEW, tol: float = 1e-12) -> float:
+    """Narrowest CLK high (level 1, Liberty rise_constraint) or low (level 0, fall_constraint)
+    phase, 50 % to 50 %, at which a new settled value still reaches the output at its edge with
+    clock-to-Q within PUSH_OUT of its settled value. Every such phase of the clock has the width,
+    the other phases are a whole bench period long; the worse of the capture values. A pulse is
+    full swing, so at least one whole ramp wide (as the kit's Liberty: its widths at slow slews
+    are the ramp): a cell that works at that width gets it."""
+    long = bench_period(slew)
+    worst = 0.0
+    for v in capture_values(cell):
+        limit = PUSH_OUT * settled_cq(cell, corner, v, slew)
+
+        def ok(w, v=v, limit=limit):
+            cap = _capture(cell, corner, v, slew_clk=slew, period=w + long, high=w if level else long,
+                           after=limit + SEARCH_MARGIN)
+            r = cap.run(setup=_change_before(cell, cap.P))
+            return r["ok"] and r["cq"] <= limit
+        worst = max(worst, narrowest(ok, B.ramp(slew), long, tol))
+    return worst
+
+
+def predicted(cell: Cell, d: int | None, edges: list[int | None]) -> list[int | None]:
+    """The output after each rising edge of a run that starts with every stage forced to its reset
+    value (a cell without async pin: unknown), from the cycle model (irqsync.char.function): the
+    data pin at each edge's value in EDGES (None: a cell without data pin), tied pins at their level."""
+    model = F.model_for(cell.name)
+    ties = dict(cell.arc.ties) if cell.arc else {}
+    force = model.force
+
+    def row(clk, dv, forced):
+        vals = {p: ties.get(p, dv if dv is not None else 0) for p in model.inputs}
+        if force:
+            vals[force[0]] = force[1] if forced else 1 - force[1]
+        return F.Row(clk, "L", vals)
+    rows = [row(0, d, True)] + [row(1, dv, False) for dv in edges] + [row(0, d, False)]
+    return [o[cell.out] for o in model.run(rows)][1:]      # after 0, 1, .. len(edges) edges
+
+
+def _asserted_pulse(cell, corner, w, clk, slew_a) -> bool:
+    """An async pulse of width w (50 % to 50 %) with CLK held at clk, the cell holding the
+    non-reset value in every stage; then N - 1 rising edges with the data at the non-reset value:
+    the output must follow the cycle model from every stage reset, sampled before each edge and
+    at the end (a stage the pulse missed shows at the output within N - 1 edges)."""
+    vdd = B.CORNERS[corner][1]
+    keep = 1 - cell.reset_value
+    st = State((keep,) * cell.n if cell.data else (1,) * cell.n, clk, keep if cell.data else None)
+    src, t_p = state_stimulus(cell, vdd, st)
+    lvl = lambda a: async_level(cell, vdd, a)   # noqa: E731
+    v0, ch = src["rn"]
+    src["rn"] = (v0, ch + [(t_p, lvl(True), slew_a), (t_p + w, lvl(False), slew_a)])
+    P = bench_period(SLEW)
+    edges = [t_p + w + RELEASE_SPAN + j * P for j in range(cell.n - 1)]
+    v0c, chc = src["clk"]
+    if clk and edges:
+        chc = chc + [(edges[0] - P / 2, 0.0, SLEW)]
+    for j, t in enumerate(edges):
+        chc = chc + [(t, vdd, SLEW)] + ([(t + P / 2, 0.0, SLEW)] if j < len(edges) - 1 else [])
+    src["clk"] = (v0c, chc)
+    tend = (edges[-1] if edges else t_p + w) + AFTER_LONG[corner]
+    samples = [t - B.ramp(SLEW) / 2 - 1e-12 for t in edges] + [tend]
+    dv = keep if cell.data else None
+    want = predicted(cell, dv, [dv] * len(edges))          # before edge j: after j edges; the end
+    d = Deck(cell, corner, {n: B.steps(a, c, SLEW) for n, (a, c) in src.items()}, tend, CLOAD,
+             [f".meas tran s{i} FIND v(q) AT={t!r}" for i, t in enumerate(samples)])
+    r = d.run()
+    return all(want_i is None or (r[f"s{i}"] > vdd / 2) == bool(want_i) for i, want_i in enumerate(want))
+
+
+def mpw_async(cell: Cell, corner: str, slew_a: float = SLEW, tol: float = 1e-12) -> float:
+    """Narrowest active (full-swing) pulse of the async pin that resets every stage
+    (_asserted_pulse); the worse of CLK held high and held low."""
+    return max(narrowest(lambda w, clk=clk: _asserted_pulse(cell, corner, w, clk, slew_a), B.ramp(slew_a),
+                         RELEASE_SPAN, tol) for clk in (1, 0))
+
+
+MIN_PERIOD_EDGES = 8
+
+
+def _runs_at(cell: Cell, corner: str, period: float, cq_limit: float) -> bool:
+    """A 50 %-duty clock of this period, the data toggling at every falling edge (a cell without
+    data pin: released before the first edge): after each rising edge the output, sampled cq_limit
+    later, holds the cycle model's value."""
+    vdd = B.CORNERS[corner][1]
+    n_edges = cell.n + MIN_PERIOD_EDGES
+    t0 = LOAD_RELEASE + RELEASE_SPAN if cell.async_pin else T_FIRST
+    at = lambda k: t0 + k * period   # noqa: E731
+    srcs = {"clk": B.clock_phases(vdd, n_edges, SLEW, period, period / 2, t0)}
+    dv = [k % 2 for k in range(n_edges)] if cell.data else [None] * n_edges
+    if cell.data:
+        srcs["d"] = B.steps(0.0, [(at(k - 1) + period / 2, dv[k] * vdd) for k in range(1, n_edges)], SLEW)
+    if cell.async_pin:
+        srcs["rn"] = B.steps(async_level(cell, vdd, True), [(LOAD_RELEASE, async_level(cell, vdd, False))], SLEW)
+    samples = [at(k) + cq_limit for k in range(n_edges)]
+    want = predicted(cell, dv[0], dv)[1:] if cell.async_pin else _unforced(cell, dv)
+    d = Deck(cell, corner, srcs, samples[-1] + 1e-12, CLOAD,
+             [f".meas tran s{i} FIND v(q) AT={t!r}" for i, t in enumerate(samples)])
+    r = d.run()
+    return all(w is None or (r[f"s{i}"] > vdd / 2) == bool(w) for i, w in enumerate(want[:n_edges]))
+
+
+def _unforced(cell: Cell, dv: list) -> list:
+    """predicted() for a cell without async pin: the stages start unknown."""
+    model = F.model_for(cell.name)
+    rows = [F.Row(1, "L", {p: v for p in model.inputs}) for v in dv] + [F.Row(0, "L", {p: 0 for p in model.inputs})]
+    return [o[cell.out] for o in model.run(rows)][1:]
+
+
+def min_period(cell: Cell, corner: str, tol: float = 1e-12) -> float:
+    """Shortest clock period at which the cell keeps up (_runs_at); the sample waits PUSH_OUT
+    times the settled clock-to-Q (the worse capture value; an output that only pulses, like
+    irqsync_reqack_ack's VALID, its pulse after a new 1)."""
+    cq = max(settled_cq(cell, corner, v) for v in capture_values(cell) or (1,))   # a pulse: new 1
+    return narrowest(lambda p: _runs_at(cell, corner, p, PUSH_OUT * cq), 2 * B.ramp(SLEW), bench_period(SLEW), tol)
 
 
 # ------------------------------------------------------------------ divide-by-two
@@ -392,34 +573,25 @@ def mtbf(tau_s: float, T0: float, n_stages: int, t_su: float, t_cq: float,
 # ------------------------------------------------------------------ power
 def energy(cell, corner, toggling: bool, slew: float = SLEW, period: float = PERIOD, n_cycles: int = 4) -> dict:
     """Supply energy per clock (500 MHz by default), no load; D static (= Q) or D toggling every
-    cycle; and the energy of one rising and one falling clock edge with D static, which switch no
-    stage (the CLK pin's own internal power, measured at energy_period(slew) so that each edge's
-    activity ends inside its window). Each edge's window runs from the start of its ramp to the
-    start of the next ramp, so the two windows partition a cycle. The measured edge lies past the
-    chain's depth: a reset synchroniser (data tied inside, state unknown at t = 0) has filled every
-    stage with its released value before it."""
+    cycle, over n_cycles cycles past the chain's depth: a reset synchroniser (data tied inside,
+    state unknown at t = 0) has filled every stage with its released value before them."""
     vdd = B.CORNERS[corner][1]
     k = max(2, cell.n + 1)
-    n = max(n_cycles + 2, k + 2)
+    n = max(cell.n + n_cycles + 1, k + 2)
     at = lambda j: _rising(j, period)   # noqa: E731
-    t0, t1 = at(1) - period / 4, at(1 + n_cycles) - period / 4
+    # from edge N on: before it the stages still flush the state the DC solution left (the window
+    # from edge 1 read sync3r_x1_dh static 62.45 fJ against 47.21 in steady state: the
+    # independent bench, irqsync.verify.xbench.figures)
+    t0, t1 = at(cell.n) - period / 4, at(cell.n + n_cycles) - period / 4
     tend = at(n - 1) + AFTER_LONG[corner]
     d_changes = [(at(j) + period / 2, vdd * ((j + 1) % 2)) for j in range(n - 1)] if toggling else []
-    h = B.ramp(slew) / 2
-    rk = at(k)
-    meas = [B.m_integ("qcyc", "VVDD", t0, t1), B.m_integ("qer", "VVDD", rk - h, rk + period / 2 - h),
-            B.m_integ("qef", "VVDD", rk + period / 2 - h, rk + period - h)]
+    meas = [B.m_integ("qcyc", "VVDD", t0, t1)]
     runs = []
     for dv in ([0] if toggling or not cell.data else [0, 1]):    # no data pin: one static state
         srcs = {"clk": B.clock(vdd, n, slew, period), "d": B.steps(vdd * dv, d_changes, SLEW)}
         runs.append(Deck(cell, corner, srcs, tend, 0.0, meas).run())
     avg = lambda key: float(np.mean([-r[key] * vdd for r in runs]))   # noqa: E731
-    return {"e_per_clock": avg("qcyc") / n_cycles, "e_clk_rise": avg("qer"), "e_clk_fall": avg("qef")}
-
-
-def clk_energy(cell, corner, slew: float) -> dict:
-    """The CLK pin's own energy per rising / falling edge at one clock slew (see energy)."""
-    return energy(cell, corner, False, slew, energy_period(slew))
+    return {"e_per_clock": avg("qcyc") / n_cycles}
 
 
 # A static state of a cell, set up by a short stimulus: the async pin asserted until LOAD_RELEASE
@@ -445,6 +617,9 @@ class State:
     clk: int
     d: int | None
     asserted: bool = False
+    # a cell with several paths (bench.ARCS): the arc's otherwise tied inputs driven instead, each
+    # (pin, level at the loading edges, final level), so the other path's stages and pins vary too
+    other: tuple = ()
 
 
 def loads(cell: Cell) -> list[tuple]:
@@ -453,12 +628,25 @@ def loads(cell: Cell) -> list[tuple]:
     return [tuple(x) for x in product((0, 1), repeat=cell.n)] if cell.data else [(1,) * k for k in range(cell.n + 1)]
 
 
+def others(cell: Cell) -> list[tuple]:
+    """Every way to drive the arc's tied inputs in a leakage state: each at 0/1 at the loading
+    edges and 0/1 at the end (a cell without ties: only the empty way)."""
+    pins = [p for p, _ in cell.arc.ties] if cell.arc else []
+    return [tuple(zip(pins, lv, fv)) for lv in product((0, 1), repeat=len(pins))
+            for fv in product((0, 1), repeat=len(pins))]
+
+
 def leak_states(cell: Cell) -> list[State]:
     ds = (0, 1) if cell.data else (None,)
-    out = [State(ld, c, d) for ld in loads(cell) for c in (0, 1) for d in ds]
+    out = [State(ld, c, d, False, o) for ld in loads(cell) for c in (0, 1) for d in ds for o in others(cell)]
     if cell.async_pin:
-        out += [State(loads(cell)[0], c, d, True) for c in (0, 1) for d in ds]
+        out += [State(loads(cell)[0], c, d, True, o) for c in (0, 1) for d in ds for o in others(cell)]
     return out
+
+
+def other_nets(st: State) -> dict[str, str]:
+    """Instance pin -> net of the inputs a state drives instead of the arc's ties."""
+    return {p: f"x{p.lower()}" for p, _, _ in st.other}
 
 
 def state_stimulus(cell: Cell, vdd: float, st: State) -> tuple[dict[str, tuple[float, list]], float]:
@@ -481,17 +669,23 @@ def state_stimulus(cell: Cell, vdd: float, st: State) -> tuple[dict[str, tuple[f
         if st.asserted:
             ch.append((t_state - 0.4 * P, lvl(True), SLEW))
         src["rn"] = (lvl(True), ch)
+    for p, lv, fv in st.other:
+        src[other_nets(st)[p]] = (lv * vdd, [(edges[-1] + P / 4, fv * vdd, SLEW)] if edges else [])
     return src, t_state + EDGE_ACTIVITY
 
 
 def pin_levels(cell: Cell, st: State, q: int) -> dict[str, int]:
-    """The Liberty `when` of a state: every input pin's level and the output's."""
+    """The Liberty `when` of a state: every input pin's level and every output's (the measured
+    output q; the others of a cell with several paths from the cycle model)."""
     out = {"CLK": st.clk}
     if cell.data:
         out[cell.data] = st.d
     if cell.async_pin:
         out[cell.async_pin] = cell.async_active if st.asserted else 1 - cell.async_active
     out.update({p: v for p, v in (cell.arc.ties if cell.arc else ())})
+    out.update({p: fv for p, _, fv in st.other})
+    if cell.arc:
+        out.update(F.model_for(cell.name).output(state_stages(cell, st)))
     out[cell.out] = q
     return out
 
@@ -528,7 +722,7 @@ def leakage_state(cell: Cell, corner: str, st: State, wait: float = LEAK_WAIT) -
     vdd = B.CORNERS[corner][1]
     src, _ = state_stimulus(cell, vdd, st)
     d = Deck(cell, corner, {n: B.steps(v0, ch, SLEW) for n, (v0, ch) in src.items()}, wait, 0.0,
-             [B.m_avg("ileak", "VVDD", 0.9 * wait, wait)], maxstep=wait / 200)
+             [B.m_avg("ileak", "VVDD", 0.9 * wait, wait)], nets=other_nets(st), maxstep=wait / 200)
     r = run_retrying(d)
     q = logic(r["qend"], vdd, f"{cell.label} {corner} {st}")
     return {"pins": pin_levels(cell, st, q), "power": -r["ileak"] * vdd}
@@ -547,6 +741,65 @@ def leakage(cell: Cell, corner: str, ex=None) -> dict:
     return {"leakage": float(np.mean([s["power"] for s in states])), "leakage_states": states}
 
 
+def model_values(cell: Cell, d: int | None, asserted: bool, other: dict | None = None) -> dict[str, int]:
+    """Input levels of the cycle model (irqsync.char.function): data pins at d, the arc's tied
+    pins at their level (or OTHER's), the async pin asserted or released."""
+    model = F.model_for(cell.name)
+    ties = {**(dict(cell.arc.ties) if cell.arc else {}), **(other or {})}
+    vals = {p: ties.get(p, d if d is not None else 0) for p in model.inputs}
+    if model.force:
+        vals[model.force[0]] = model.force[1] if asserted else 1 - model.force[1]
+    return vals
+
+
+def state_stages(cell: Cell, st: State) -> list:
+    """The stages (IQ1..) a state stimulus leaves, from the cycle model: the async pin asserted
+    first, then the loading edges with D at each load value."""
+    model = F.model_for(cell.name)
+    at_load = {p: lv for p, lv, _ in st.other}
+    rows = ([F.Row(0, "L", model_values(cell, 0, True, at_load))] if cell.async_pin else [])
+    rows += [F.Row(1, "L", model_values(cell, v if cell.data else None, False, at_load)) for v in st.load]
+    if st.asserted:
+        rows.append(F.Row(0, "L", model_values(cell, st.d, True)))
+    return model.walk(rows)[-1]
+
+
+def quiet(cell: Cell, q: list, vals: dict[str, int]) -> bool:
+    """A rising CLK edge from stages q switches no output of the cell (or the async pin holds it):
+    the `when` of the CLK pin's rise_power (views/liberty.py quiet_edge says the same in IQ terms)."""
+    model = F.model_for(cell.name)
+    return model.forced(vals) or model.output(q) == model.output(model.step(q, vals))
+
+
+def clk_states(cell: Cell) -> list[State]:
+    """Every reachable state (stored values, D, the async pin) at each CLK level."""
+    ds = (0, 1) if cell.data else (None,)
+    out = [State(ld, c, d) for ld in loads(cell) for c in (0, 1) for d in ds]
+    return out + ([State(loads(cell)[0], c, d, True) for c in (0, 1) for d in ds] if cell.async_pin else [])
+
+
+def clk_power(cell: Cell, corner: str, slew: float, ex=None) -> dict:
+    """The CLK pin's own edge energies at one clock slew (J), the inputs held: in each reachable
+    state the next CLK edge (pin_charge on CLK: its first edge, rising from CLK low, falling from
+    CLK high), the mean over the states where a rising edge would switch no output (`quiet`: the
+    group with the quiet `when`, rise and fall) and, for the falling edge, over the others
+    (`fall_active`: there a master takes a new value at the falling edge; their rising edge's
+    energy is the output arcs')."""
+    sts = clk_states(cell)
+    with _pool(8) if ex is None else nullcontext(ex) as pool:
+        runs = list(pool.map(lambda st: pin_charge(cell, corner, "CLK", st, slew), sts))
+    rise, fall, fall_active = [], [], []
+    for st, r in zip(sts, runs):
+        vals = model_values(cell, st.d, st.asserted)
+        calm = quiet(cell, state_stages(cell, st), vals)
+        if not st.clk:
+            if calm:
+                rise.append(r["e_rise"])
+        else:
+            (fall if calm else fall_active).append(r["e_fall"])
+    return {"rise": float(np.mean(rise)), "fall": float(np.mean(fall)), "fall_active": float(np.mean(fall_active))}
+
+
 def cap_states(cell: Cell, pin: str) -> list[State]:
     """States in which a pin is probed: the probe pin starts at its low level (CLK, D) or
     released (async pin); the others take both levels; stored values both ways."""
@@ -563,27 +816,36 @@ def cap_states(cell: Cell, pin: str) -> list[State]:
 
 def pin_charge(cell: Cell, corner: str, pin: str, st: State, slew: float) -> dict:
     """Charge a driver delivers to `pin` on its rising and on its falling ramp (20-80 % slew
-    `slew`) in state st, over the ramp and CAP_SETTLE after it, as capacitance Q / VDD (F). The
-    pin leaves its state level at t1 and comes back half a bench period later (or later still, so
-    that the two integration windows do not overlap)."""
+    `slew`) in state st, over the ramp and CAP_SETTLE after it, as capacitance Q / VDD (F); and
+    the supply (VDD) energy of each edge from the start of its ramp to EDGE_ACTIVITY after its
+    end (the pin's internal power: CLK static, so no output switches for a data pin; for the async
+    pin, only where the stages already hold the reset value). The pin leaves its state level at t1
+    and comes back when the first edge's energy window has closed."""
     vdd = B.CORNERS[corner][1]
     src, t1 = state_stimulus(cell, vdd, st)
     net = {"CLK": "clk", cell.data: "d", cell.async_pin: "rn"}[pin]
     h = B.ramp(slew) / 2
-    t2 = t1 + max(bench_period(SLEW) / 2, 2 * h + CAP_SETTLE + 0.1e-9)    # the windows stay apart
+    t2 = t1 + max(bench_period(SLEW) / 2, 2 * h + EDGE_ACTIVITY + 0.1e-9)    # the windows stay apart
     v0, ch = src[net]
     level = ch[-1][1] if ch else v0
     src[net] = (v0, ch + [(t1, vdd - level, slew), (t2, level, slew)])
-    meas = [B.m_integ(f"q{k}", f"V{net}", t - h, t + h + CAP_SETTLE) for k, t in ((1, t1), (2, t2))]
+    meas = [m for k, t in ((1, t1), (2, t2)) for m in
+            (B.m_integ(f"q{k}", f"V{net}", t - h, t + h + CAP_SETTLE),
+             B.m_integ(f"e{k}", "VVDD", t - h, t + h + EDGE_ACTIVITY))]
     r = run_retrying(Deck(cell, corner, {n: B.steps(a, c, SLEW) for n, (a, c) in src.items()},
-                          t2 + h + CAP_SETTLE + 10e-12, 0.0, meas))
+                          t2 + h + EDGE_ACTIVITY + 10e-12, 0.0, meas))
     # a source's current is positive flowing out of the circuit: a rising ramp delivers -q
-    up, down = ("q1", "q2") if level < vdd / 2 else ("q2", "q1")
-    return {"rise": -r[up] / vdd, "fall": r[down] / vdd}
+    up, down = (1, 2) if level < vdd / 2 else (2, 1)
+    return {"rise": -r[f"q{up}"] / vdd, "fall": r[f"q{down}"] / vdd,
+            "e_rise": -r[f"e{up}"] * vdd, "e_fall": -r[f"e{down}"] * vdd}
 
 
 def pin_cap(cell: Cell, corner: str, pin: str, slew: float, ex=None) -> dict:
-    """Input capacitance of `pin` at one slew: the worst (largest) charge over its states."""
+    """Input capacitance of `pin` at one slew: the worst (largest) charge over its states; and
+    each state's edge energies (State fields with e_rise / e_fall, J)."""
+    states = cap_states(cell, pin)
     with _pool(8) if ex is None else nullcontext(ex) as pool:
-        runs = list(pool.map(lambda st: pin_charge(cell, corner, pin, st, slew), cap_states(cell, pin)))
-    return {e: max(r[e] for r in runs) for e in ("rise", "fall")}
+        runs = list(pool.map(lambda st: pin_charge(cell, corner, pin, st, slew), states))
+    return {**{e: max(r[e] for r in runs) for e in ("rise", "fall")},
+            "energy": [{"load": list(st.load), "clk": st.clk, "d": st.d, "asserted": st.asserted,
+                        "rise": r["e_rise"], "fall": r["e_fall"]} for st, r in zip(states, runs)]}

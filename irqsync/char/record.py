@@ -18,7 +18,8 @@ printed digit of a measurement (irqsync_sync2r_x2 typ: a fall transition 51.41 v
 relative). ngspice itself is deterministic: irqsync_dff_x2 fast and irqsync_sync3s_x2 typ re-ran to
 the identical record. Hence:
 - every measured number agrees to REL (relative); one printed digit of ngspice is at most 1e-4;
-- a bisected constraint (setup / hold / recovery / removal) agrees to the search's final step,
+- a bisected figure (setup / hold / recovery / removal, pulse widths, minimum period) agrees to
+  the search's final step,
   given by the caller (run.CONSTR_TOL): a pass/fail decision right at the threshold may flip;
 - every key, string, integer and table size is equal.
 A layout change is larger: the pin-access via landings moved irqsync_dff_x1's transitions by 7e-3
@@ -37,8 +38,9 @@ REL = 1e-3
 # what the Liberty of a sequential cell is made of (views/liberty.py seq_cell and header)
 IDENTITY = ("cell", "label", "corner", "vdd", "temp", "stages", "data_pin", "out_pin", "async_pin")
 MEASURED = ("leakage", "leakage_states", "cap_clk", "cap_d", "cap_async", "pin_caps", "clk_power",
-            "tables", "constraints_from")
-BISECTED = ("setup_", "hold_", "recovery", "removal")      # table names found by a search
+            "pin_power", "tables", "constraints_from")
+# table names found by a search
+BISECTED = ("setup_", "hold_", "recovery", "removal", "mpw_", "min_period")
 
 
 def path(label: str, corner: str, root: Path = ROOT) -> Path:

@@ -183,7 +183,7 @@ make pex char        # = python -m irqsync.verify.pex; python -m irqsync.char; p
 Bench (irqsync/char/bench.py, measure.py): 50 ps 20-80 % input slews, 5 fF on Q; clock-to-Q at 50 %.
 Setup / hold: bisection (1 ps) to where clock-to-Q grows 10 %. Max toggle: Q → kit `sg13g2_inv_1` →
 D, highest clock that still divides by two (bisection, 2 ps in period; clock ramps shortened to a
-quarter period above 1.2 GHz). "Divides" (the held rule): Q full-level (> 70 % / < 30 % VDD) and
+quarter period above 3 GHz). "Divides" (the held rule): Q full-level (> 70 % / < 30 % VDD) and
 alternating before every rising edge, and after the last edge, with CLK then held high, still half a
 period later, for the last edge in both directions (two runs, 8 and 9 edges): the master must have
 been written far enough at each edge to resolve on its own. The cycled rule (own row, `python -m
@@ -195,20 +195,19 @@ ln(offset) on the longest run of consecutive offsets whose residuals all stay un
 region; the smallest offsets first among equal runs); the worse of the D edges is used.
 T0 = 2 exp(a / tau) (both sides of the balance point). MTBF = exp(t_r / tau) / (T0 f_clk f_data) with
 f_clk = {F_CLK / 1e6:.0f} MHz, f_data = {F_DATA / 1e6:.0f} MHz, t_r = (N-1)(T - t_setup) - (N-2) t_clk→Q.
-Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power 1 ms after
+Energy: supply energy per clock at 500 MHz, no load, over 4 cycles from the N-th edge on (the stages past their power-up state). Leakage: supply power 1 ms after
 the state is set (settled), the mean over the pin states (README, Liberty: how each entry is measured).
 Capacitance: the worst-state charge a driver delivers over the pin's ramp, worst of the 0.02 / 0.1 /
 0.4 ns slews. Hold "D rise" is D rising after the clock edge (Liberty's hold rise_constraint).
 
 Liberty tables (every clocked cell, `python -m irqsync.char --quick --no-ref`): clock-to-Q, transition
-and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads
-(the worse of CLK high and CLK low);
-setup/hold (flops: 2 x 2 slews) and recovery/removal, bisection to 2 ps. Capture benches clock at
-{BENCH_PERIOD * 1e9:.2f} ns (longer for slow ramps), ngspice max step 10 ps (timing options). To fit the
-run time: a synchroniser's D and a reset synchroniser's release are asynchronous by design, so their
-constraints are one value at 50 ps slews, not a table; an `_x2` cell (its CDL differs from the `_x1`
-only in the output inverter) takes the `_x1`'s constraint tables and has its own nominal setup measured
-as a check (table below); tau and max toggle run on the flop only.
+and internal energy over 3 clock slews x 4 loads (a 2 ps time grid over the output edge up to 5 fF); the async pin's assertion arc
+over 3 slews x 4 loads (the worse of CLK high and CLK low); setup/hold and recovery/removal over 2 x 2
+slews, min_pulse_width over 2 slews and minimum_period, bisection to 2 ps. Capture benches clock at
+{BENCH_PERIOD * 1e9:.2f} ns (longer for slow ramps), ngspice max step 10 ps (timing options) in the
+searches. To fit the run time an `_x2` cell (its CDL differs from the `_x1` only in the output
+inverter) takes the `_x1`'s bisected tables and has its own nominal setup measured as a check (table
+below); tau and max toggle run on the flop only.
 
 """
     if produced_by:

@@ -22,6 +22,8 @@ from concurrent.futures import Future, ThreadPoolExecutor
 from itertools import product
 from pathlib import Path
 
+import numpy as np
+
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char import record
@@ -31,12 +33,13 @@ from irqsync.verify.pex import KIT_REF, PEX_DIR, built_cells, extract, gds_of
 CHAR_DIR = ROOT / "build" / "char"
 # Liberty table axes (ns / pF), kept small to fit CI time; 20-80 % slews like the kit Liberty
 DELAY_SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)
-LOADS = (0.001e-12, 0.005e-12, 0.02e-12)
+# the top load reaches past every output's max_capacitance (the load where its transition reaches
+# the top slew, 0.4 ns: x1 cells about 40-70 fF), so STA reads it inside the table
+LOADS = (0.001e-12, 0.005e-12, 0.02e-12, 0.1e-12)
+# setup / hold / recovery / removal and the pulse widths, for every clocked cell: a table over the
+# data (or async) pin's slew x the clock's slew (a synchroniser's too: a user's STA times the path
+# into it like any other, and the kit gives its flops tables)
 CONSTR_SLEWS = (0.05e-9, 0.3e-9)
-# A synchroniser's D and a reset synchroniser's release are asynchronous by design (STA treats them
-# as false paths; the chain absorbs a violation), so their constraints are one value at the nominal
-# slews instead of a table: a quarter of the searches, which dominate the run time.
-CONSTR_SLEWS_ASYNC_INPUT = (B.SLEW,)
 CONSTR_TOL = 2e-12          # bisection tolerance of a table constraint (the Liberty keeps 1 ps digits)
 
 
@@ -60,7 +63,7 @@ def json_path(label: str, corner: str) -> Path:
 
 
 def constr_slews(cell: B.Cell) -> tuple[float, ...]:
-    return CONSTR_SLEWS if cell.is_flop else CONSTR_SLEWS_ASYNC_INPUT
+    return CONSTR_SLEWS
 
 
 def out_edges(cell: B.Cell) -> tuple[int, ...]:
@@ -71,8 +74,9 @@ def out_edges(cell: B.Cell) -> tuple[int, ...]:
 def constraint_donor(name: str) -> str | None:
     """The x1 sibling of an _x2 cell: their CDLs differ only in the last stage's output inverter
     (two in parallel), while setup/hold of D and recovery/removal of the async pin are decided by
-    stage 1's master capturing or not (module docstring of measure.py), so the x2 takes the x1's
-    measured constraint tables at the same corner (from the x1's committed record, written first
+    stage 1's master capturing or not (module docstring of measure.py), and the pulse widths and
+    the minimum period by the clock generator and the stages' latches, so the x2 takes the x1's
+    bisected tables (record.BISECTED) at the same corner (from the x1's committed record, written first
     when both run together) instead of repeating the searches. Its own nominal setup (both D
     edges) is still measured, as a check (report.py)."""
     return name[:-1] + "1" if name.endswith("_x2") else None
@@ -96,6 +100,43 @@ def pin_caps(cell: B.Cell, r: dict) -> dict:
     return {"pin_caps": {"slews": DELAY_SLEWS, **caps}, "cap_d": None, **worst}
 
 
+def clk_power_record(r: dict) -> dict:
+    """The CLK pin's energies per clock slew (measure.clk_power): rise / fall of the quiet group,
+    fall_active of the other."""
+    return {"slews": DELAY_SLEWS, **{e: [r[("clk_power", i)][e] for i in range(len(DELAY_SLEWS))]
+                                     for e in ("rise", "fall", "fall_active")}}
+
+
+def power_groups(cell: B.Cell, pin: str, runs: list[dict]) -> list[dict]:
+    """One `when` group of a data or async pin's own edge energies (run per state and slew):
+    the data pin's grouped by the CLK and async pin levels (mean over the stored values); the async
+    pin's measured where every stage already holds the reset value (an edge there switches no
+    output: where the assertion switches one, its energy is the output's async arc), grouped by
+    the CLK level."""
+    reset_load = [cell.reset_value] * cell.n if cell.data else []    # State.load of every stage reset
+    groups: dict[tuple, list[dict]] = {}
+    for e in runs:
+        if pin == cell.async_pin and e["load"] != reset_load:
+            continue
+        key = (e["clk"], e["asserted"]) if pin == cell.data else (e["clk"],)
+        groups.setdefault(key, []).append(e)
+    return [{"clk": k[0], "asserted": k[1] if len(k) > 1 else False,
+             **{edge: float(np.mean([e[edge] for e in g])) for edge in ("rise", "fall")}}
+            for k, g in sorted(groups.items())]
+
+
+def pin_power(cell: B.Cell, r: dict) -> dict:
+    """Per data / async pin: its `when` groups, each edge's energy at every table slew."""
+    out = {}
+    for pin in (p for p in (cell.data, cell.async_pin) if p):
+        per_slew = [power_groups(cell, pin, r[("cap", pin, i)]["energy"]) for i in range(len(DELAY_SLEWS))]
+        out[pin] = {"slews": DELAY_SLEWS,
+                    "groups": [{"clk": g["clk"], "asserted": g["asserted"],
+                                **{e: [ps[k][e] for ps in per_slew] for e in ("rise", "fall")}}
+                               for k, g in enumerate(per_slew[0])]}
+    return out
+
+
 def _done(value) -> Future:
     f = Future()
     f.set_result(value)
@@ -109,21 +150,50 @@ def _donor_tables(cell: B.Cell, corner: str) -> dict | None:
     return t if t and tuple(t["constr_slews"]) == constr_slews(cell) else None
 
 
-def _tables(cell, corner, ex) -> dict:
-    """Futures of every Liberty table entry (submitted to ex; constraints maybe from the donor)."""
-    f, cs, dt = {}, constr_slews(cell), _donor_tables(cell, corner)
+def _arc_futures(cell, corner, ex) -> dict:
+    """Futures of the delay, transition and energy tables: the clock arcs and the async arc."""
+    f = {}
     for v1, (i, s), (j, c) in product(out_edges(cell), enumerate(DELAY_SLEWS), enumerate(LOADS)):
         f[("delay", v1, i, j)] = ex.submit(M.clk_to_q, cell, corner, v1, s, c)
+    if cell.async_pin:
+        for (i, s), (j, c) in product(enumerate(DELAY_SLEWS), enumerate(LOADS)):
+            f[("clear", i, j)] = ex.submit(M.clear_arc_worst, cell, corner, s, c)
+    return f
+
+
+def _arc_tables(cell, tf) -> dict:
+    """The record's delay, transition and energy tables from _arc_futures' results."""
+    nd, nl, t = len(DELAY_SLEWS), len(LOADS), {}
+    for v1 in out_edges(cell):
+        e = "rise" if v1 else "fall"
+        t[f"cell_{e}"] = _grid(tf, ("delay", v1), nd, nl, "cq")
+        t[f"{e}_transition"] = _grid(tf, ("delay", v1), nd, nl, "tr")
+        t[f"{e}_power"] = _grid(tf, ("delay", v1), nd, nl, "internal")
+    if cell.async_pin:
+        for fld, name in (("delay", "async_delay"), ("tr", "async_transition"), ("internal", "async_power")):
+            t[name] = _grid(tf, ("clear",), nd, nl, fld)
+    return t
+
+
+def _tables(cell, corner, ex) -> dict:
+    """Futures of every Liberty table entry (submitted to ex; constraints maybe from the donor)."""
+    f, cs, dt = _arc_futures(cell, corner, ex), constr_slews(cell), _donor_tables(cell, corner)
     for kind in ("setup", "hold") if cell.data else ():
         for e, (i, sd), (j, sc) in product(M.constraint_edges(cell, kind), enumerate(cs), enumerate(cs)):
             f[(kind, e, i, j)] = (_done(dt[f"{kind}_{e}"][i][j]) if dt else
                                   ex.submit(M.setup_hold_edge, cell, corner, kind, e, sc, sd, CONSTR_TOL))
     if cell.async_pin:
-        for (i, s), (j, c) in product(enumerate(DELAY_SLEWS), enumerate(LOADS)):
-            f[("clear", i, j)] = ex.submit(M.clear_arc_worst, cell, corner, s, c)
         for kind, (i, sa), (j, sc) in product(cell.release_checks, enumerate(cs), enumerate(cs)):
             f[(kind, i, j)] = (_done(dt[kind][i][j]) if dt else
                                ex.submit(M.recovery_removal, cell, corner, kind, sc, sa, CONSTR_TOL))
+    for i, s in enumerate(cs):           # pulse widths over the pin's own slew
+        for kind, level in (("mpw_high", 1), ("mpw_low", 0)):
+            f[(kind, i)] = (_done(dt[kind][i]) if dt else
+                            ex.submit(M.mpw_clock, cell, corner, level, s, CONSTR_TOL) if M.capture_values(cell)
+                            else _done(0.0))
+        if cell.async_pin:
+            f[("mpw_async", i)] = _done(dt["mpw_async"][i]) if dt else ex.submit(M.mpw_async, cell, corner, s, CONSTR_TOL)
+    f["min_period"] = _done(dt["min_period"]) if dt else ex.submit(M.min_period, cell, corner, CONSTR_TOL)
     if dt:
         f["constraints_from"] = _done(constraint_donor(cell.name))
     return f
@@ -140,7 +210,7 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
     f = {f"cq{v1}": ex.submit(M.clk_to_q, cell, corner, v1) for v1 in out_edges(cell)}
     f["static"] = ex.submit(M.energy, cell, corner, False)
     for i, s in enumerate(DELAY_SLEWS):
-        f[("clk_energy", i)] = ex.submit(M.clk_energy, cell, corner, s)
+        f[("clk_power", i)] = ex.submit(M.clk_power, cell, corner, s, ex)
     if cell.data:
         f["toggling"] = ex.submit(M.energy, cell, corner, True)
     f["leakage"] = ex.submit(M.leakage, cell, corner, ex)
@@ -168,9 +238,8 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
            **{k: r[k] for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") if k in r},
            "energy_static": r["static"]["e_per_clock"],
            "energy_toggling": r["toggling"]["e_per_clock"] if cell.data else None,
-           **r["leakage"], **pin_caps(cell, r),
-           "clk_power": {"slews": DELAY_SLEWS, **{e: [r[("clk_energy", i)][f"e_clk_{e}"]
-                                                        for i in range(len(DELAY_SLEWS))] for e in ("rise", "fall")}}}
+           **r["leakage"], **pin_caps(cell, r), "pin_power": pin_power(cell, r),
+           "clk_power": clk_power_record(r)}
     if "toggle" in r:
         out["max_toggle"] = r["toggle"]
     taus = [r[k] for k in ("tau_rise", "tau_fall") if k in r]
@@ -183,21 +252,17 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
         out["mtbf"] = {str(n): M.mtbf(worst["tau"], worst["T0"], n, t_su, t_cq) for n in (2, 3)}
     if tables:
         cs = constr_slews(cell)
-        nd, nl, nc = len(DELAY_SLEWS), len(LOADS), len(cs)
-        t = {"delay_slews": DELAY_SLEWS, "loads": LOADS, "constr_slews": cs}
-        for v1 in out_edges(cell):
-            e = "rise" if v1 else "fall"
-            t[f"cell_{e}"] = _grid(tf, ("delay", v1), nd, nl, "cq")
-            t[f"{e}_transition"] = _grid(tf, ("delay", v1), nd, nl, "tr")
-            t[f"{e}_power"] = _grid(tf, ("delay", v1), nd, nl, "internal")
+        nc = len(cs)
+        t = {"delay_slews": DELAY_SLEWS, "loads": LOADS, "constr_slews": cs, **_arc_tables(cell, tf)}
         for kind in ("setup", "hold") if cell.data else ():
             for e in M.constraint_edges(cell, kind):
                 t[f"{kind}_{e}"] = _grid(tf, (kind, e), nc, nc)
         if cell.async_pin:
-            for fld, name in (("delay", "async_delay"), ("tr", "async_transition"), ("internal", "async_power")):
-                t[name] = _grid(tf, ("clear",), nd, nl, fld)
             for kind in cell.release_checks:
                 t[kind] = _grid(tf, (kind,), nc, nc)
+        for kind in ("mpw_high", "mpw_low") + (("mpw_async",) if cell.async_pin else ()):
+            t[kind] = [tf[(kind, i)].result() * 1.0 for i in range(nc)]
+        t["min_period"] = tf["min_period"].result() * 1.0
         out["tables"] = t
         if "constraints_from" in tf:
             out["constraints_from"] = tf["constraints_from"].result()
@@ -281,6 +346,52 @@ def run(cells: list[str], corners: list[str], ref: bool, ref_sch: bool, quick: b
     return written
 
 
+def _clk_power_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
+    r = {("clk_power", i): M.clk_power(cell, corner, s, ex) for i, s in enumerate(DELAY_SLEWS)}
+    return {"clk_power": clk_power_record(r)}
+
+
+def _arc_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
+    """The delay / transition / energy tables into the record's tables, and (build/char) the
+    nominal clock-to-Q and transition the report shows."""
+    t = _arc_tables(cell, _arc_futures(cell, corner, ex))
+    nominal = {v1: M.clk_to_q(cell, corner, v1) for v1 in out_edges(cell)}
+    return {"tables": {**rec["tables"], **t},
+            **{f"{k}_{e}": nominal[v1][f] for v1, e in ((1, "rise"), (0, "fall")) if v1 in nominal
+               for k, f in (("clkq", "cq"), ("tran", "tr"))}}
+
+
+def _energy_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
+    """Energy per clock (build/char, the report), D static and toggling."""
+    f = {"energy_static": ex.submit(M.energy, cell, corner, False)}
+    if cell.data:
+        f["energy_toggling"] = ex.submit(M.energy, cell, corner, True)
+    return {k: v.result()["e_per_clock"] for k, v in f.items()}
+
+
+# record fields a changed method can measure again on its own (refresh), as characterise does
+REFRESH = {"clk_power": _clk_power_fields, "arcs": _arc_fields, "energy": _energy_fields,
+           "leakage": lambda cell, corner, ex, rec: M.leakage(cell, corner, ex)}
+
+
+def refresh(cells: list[str], corners: list[str], fields: list[str]) -> list[Path]:
+    """Measure FIELDS (REFRESH) again for the committed records of CELLS at CORNERS and write them
+    into those records and into build/char: what a change of one method needs, without repeating
+    the searches."""
+    todo = [(lb, c) for lb, c in record.committed() if lb.split("@")[0] in cells and c in corners]
+    with ThreadPoolExecutor(4096) as ex:
+        def one(label, corner):
+            name, _, out = label.partition("@")
+            cell = B.Cell(name, arc=next((a for a in B.ARCS.get(name, ()) if a.out == out), None))
+            rec = record.load(label, corner)
+            new = {k: v for f in fields for k, v in REFRESH[f](cell, corner, ex, rec).items()}
+            p = json_path(label, corner)
+            if p.exists():
+                p.write_text(json.dumps({**json.loads(p.read_text()), **new}, indent=1))
+            return record.write({**rec, **new})
+        return [f.result() for f in [ex.submit(one, *t) for t in todo]]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", action="append", choices=list(B.CORNERS))
@@ -290,8 +401,14 @@ def main(argv=None) -> int:
     ap.add_argument("--quick", action="store_true", help="no toggle and tau searches")
     ap.add_argument("--no-tables", action="store_true", help="no Liberty tables (report figures only)")
     ap.add_argument("--tau-edges", default="rise,fall", help="D edges for tau: rise, fall or rise,fall")
+    ap.add_argument("--refresh", nargs="+", choices=sorted(REFRESH),
+                    help="only measure these record fields again, into the committed records")
     a = ap.parse_args(argv)
     cells = a.cells if a.cells is not None else flop_cells()
+    if a.refresh:
+        for p in refresh(cells, a.corner or list(B.CORNERS), a.refresh):
+            print(f"RECORD {p.relative_to(ROOT)}")
+        return 0
     for p in run(cells, a.corner or list(B.CORNERS), not a.no_ref, a.ref_sch, a.quick,
                  a.tau_edges.split(","), not a.no_tables):
         print(f"CHAR {p.relative_to(ROOT)}")

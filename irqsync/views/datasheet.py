@@ -118,7 +118,8 @@ def liberty_tables(cell: dict) -> tuple[list[list[str]], list[list[str]]]:
     for p in (g for g in cell["groups"] if g["type"] == "pin"):
         name = p["args"][0]
         a = p["attrs"]
-        pins.append([name, a.get("direction", ""), a.get("capacitance", "-"), a.get("function", "-")])
+        limit = a.get("max_transition") or a.get("max_capacitance") or "-"
+        pins.append([name, a.get("direction", ""), a.get("capacitance", "-"), limit, a.get("function", "-")])
         for t in (g for g in p["groups"] if g["type"] in ("timing", "internal_power")):
             ta = t["attrs"]
             kind = ta.get("timing_type", "combinational") if t["type"] == "timing" else "internal_power"
@@ -152,11 +153,16 @@ def liberty_section(path: Path, name: str) -> list[str]:
     units = (f"time {la.get('time_unit', '?')}, capacitance {' '.join(la.get('capacitive_load_unit', ['?']))}, "
              f"leakage {la.get('leakage_power_unit', '?')}")
     pins, arcs = liberty_tables(cell)
-    out = [f"From `{path.name}` ({units}).", "", "| pin | direction | capacitance | function |",
-           "|---|---|---|---|"] + ["| " + " | ".join(r) + " |" for r in pins]
+    out = [f"From `{path.name}` ({units}).", "",
+           "| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |",
+           "|---|---|---|---|---|"] + ["| " + " | ".join(r) + " |" for r in pins]
     leak = cell["attrs"].get("cell_leakage_power")
     if leak:
         out += ["", f"Leakage (cell_leakage_power): {leak}."]
+    periods = [g["attrs"]["constraint"] for p in cell["groups"] if p["type"] == "pin"
+               for g in p["groups"] if g["type"] == "minimum_period"]
+    if periods:
+        out += ["", f"Minimum clock period (minimum_period): {periods[0]}."]
     if arcs:
         out += ["", "| arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |",
                 "|---|---|---|---|---|---|"] + ["| " + " | ".join(r) + " |" for r in arcs]

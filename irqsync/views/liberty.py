@@ -109,8 +109,24 @@ METHOD = [
     "     Internal power: supply energy of the event from the start of its input ramp, less the",
     "     load's C VDD^2 on a rising output, at each table slew and load. The output arcs hold the",
     "     whole energy of a clock edge that switches them; the CLK pin's own rise_power holds only",
-    "     edges that switch no output (its when), its fall_power every falling edge.",
-    "     Async arcs (clear / preset): the worse of CLK high and CLK low. */",
+    "     edges that switch no output (its when), its fall_power the falling edges, each group the",
+    "     mean over the reachable states (stages, inputs) its when holds in.",
+    "     Async arcs (clear / preset): the worse of CLK high and CLK low.",
+    "     Data and async pins' internal power: the supply energy of the pin's edge, CLK static, per",
+    "     when (CLK and async levels for a data pin; for the async pin, where every stage already",
+    "     holds the reset value, so that no edge of it switches an output), mean over stored values.",
+    "     min_pulse_width: the narrowest full-swing pulse (so at least one ramp, slew / 0.6, wide)",
+    "     after which the cell still works: CLK high (rise_constraint) or low (fall_constraint), every",
+    "     such phase that wide, a new value reaching the output at its edge within 10 % of its",
+    "     settled clock-to-Q; the async pin's active pulse resets every stage (the output then",
+    "     follows the cycle model for N - 1 edges). minimum_period: the shortest 50 %-duty clock at",
+    "     which the output, D toggling every cycle, holds the cycle model's value 1.1 x the settled",
+    "     clock-to-Q after each edge. Both the worse of the capture values and of CLK high / low.",
+    "     max_transition (inputs): the slew at which the pin's figure reaches 2x its value at the",
+    "     fastest table slew (CLK: clock-to-Q at 5 fF, async pin: its assertion delay at 5 fF, data",
+    "     pin: its capacitance), linear between table slews; the top slew where it never does.",
+    "     max_capacitance (outputs): the load at which the output's 20-80 % transition (worst input",
+    "     slew, every arc) reaches default_max_transition, linear between table loads. */",
 ]
 
 
@@ -118,7 +134,63 @@ def constraint_template(cs) -> list[str]:
     n = len(cs)
     return [f"  lu_table_template (constraint_{n}x{n}) {{",
             "    variable_1 : constrained_pin_transition;", "    variable_2 : related_pin_transition;",
-            f'    index_1 ("{vec(cs, NS)}");', f'    index_2 ("{vec(cs, NS)}");', "  }"]
+            f'    index_1 ("{vec(cs, NS)}");', f'    index_2 ("{vec(cs, NS)}");', "  }",
+            f"  lu_table_template (mpw_{n}) {{", "    variable_1 : constrained_pin_transition;",
+            f'    index_1 ("{vec(cs, NS)}");', "  }"]
+
+
+# ------------------------------------------------------------------ measured limits
+MAX_TRAN_FACTOR = 2.0       # an input's figure may grow this much over its fastest-slew value
+
+
+def slew_limit(slews, figure) -> float:
+    """An input pin's max_transition: the slew at which its figure (per table slew) first reaches
+    MAX_TRAN_FACTOR x its value at the fastest slew (linear between table slews); the top slew
+    where it never does."""
+    limit = MAX_TRAN_FACTOR * figure[0]
+    for s0, s1, f0, f1 in zip(slews, slews[1:], figure, figure[1:]):
+        if f1 >= limit:
+            return s0 + (limit - f0) / (f1 - f0) * (s1 - s0)
+    return slews[-1]
+
+
+def load_limit(loads, transition, max_tran: float) -> float:
+    """An output's max_capacitance from one transition table (rows over input slew): the load at
+    which its worst row first reaches max_tran (linear between table loads, as STA reads it); the
+    top load where it never does."""
+    worst = [max(col) for col in zip(*transition)]
+    for c0, c1, f0, f1 in zip(loads, loads[1:], worst, worst[1:]):
+        if f1 >= max_tran:
+            return c0 + (max_tran - f0) / (f1 - f0) * (c1 - c0)
+    return loads[-1]
+
+
+def nominal_column(t: dict) -> int:
+    """Index of the nominal load (bench.CLOAD, 5 fF) in the delay tables."""
+    return min(range(len(t["loads"])), key=lambda j: abs(t["loads"][j] - B.CLOAD))
+
+
+def max_transition(c: dict, pin: str) -> float:
+    """max_transition of an input pin: CLK by clock-to-Q (worse edge, 5 fF), the async pin by its
+    assertion delay (5 fF), a data pin by its capacitance (worse edge)."""
+    t, j = c["tables"], nominal_column(c["tables"])
+    slews = t["delay_slews"]
+    if pin == "CLK":
+        fig = [max(t[f"cell_{e}"][i][j] for e in ("rise", "fall") if f"cell_{e}" in t) for i in range(len(slews))]
+    elif pin == c["async_pin"]:
+        fig = [row[j] for row in t["async_delay"]]
+    else:
+        pc = c["pin_caps"][pin]
+        slews, fig = c["pin_caps"]["slews"], [max(r, f) for r, f in zip(pc["rise"], pc["fall"])]
+    return slew_limit(slews, fig)
+
+
+def max_capacitance(c: dict) -> float:
+    """max_capacitance of the output: the smallest load_limit over its transition tables, against
+    the top slew of the tables (default_max_transition)."""
+    t = c["tables"]
+    tables = [t[k] for k in ("rise_transition", "fall_transition", "async_transition") if k in t]
+    return min(load_limit(t["loads"], tab, max(t["delay_slews"])) for tab in tables)
 
 
 # ------------------------------------------------------------------ sequential cells
@@ -182,31 +254,79 @@ def quiet_edge(outputs: list[tuple[str, dict[str, str]]], asserted: str | None) 
     return f"{asserted}|({same})" if asserted else same
 
 
-def _clk_pin(c: dict, outputs: list[tuple[str, dict[str, str]]]) -> list[str]:
-    """CLK: capacitance, and internal power over the clock slew: rise_power only on edges that
-    switch no output (the output arcs hold the others whole), fall_power on every falling edge."""
+def passive_power(edge: str, slews, vals, ind: str) -> list[str]:
+    """A rise_ / fall_power table over the pin's own slew."""
+    return [f"{ind}{edge}_power (passive_power_{len(slews)}) {{", f'{ind}  index_1 ("{vec(slews, NS)}");',
+            f'{ind}  values ("{vec(vals, PJ)}");', f"{ind}}}"]
+
+
+def mpw(related: str, tables: dict[str, list[float]], cs) -> list[str]:
+    """A min_pulse_width timing group: rise_constraint = the high pulse, fall_constraint = the
+    low pulse, over the pin's own slew."""
+    i6, i8 = " " * 6, " " * 8
+    out = [f"{i6}timing () {{", f'{i8}related_pin : "{related}";', f"{i8}timing_type : min_pulse_width;"]
+    for edge, vals in tables.items():
+        out += [f"{i8}{edge}_constraint (mpw_{len(cs)}) {{", f'{i8}  index_1 ("{vec(cs, NS)}");',
+                f'{i8}  values ("{vec(vals, NS)}");', f"{i8}}}"]
+    return out + [f"{i6}}}"]
+
+
+def worst(recs: list[dict], key: str):
+    """A bisected table (list over slews, or a number) of a cell's arcs: the worst (largest) entry."""
+    vals = [r["tables"][key] for r in recs if key in r["tables"]]
+    return max(vals) if not isinstance(vals[0], list) else [max(x) for x in zip(*vals)]
+
+
+def _clk_pin(recs: list[dict], outputs: list[tuple[str, dict[str, str]]]) -> list[str]:
+    """CLK: capacitance, its measured max_transition (the worst arc), minimum_period and pulse
+    widths (the worst arc), and internal power over the clock slew, each group the mean over the
+    reachable states its `when` holds in: rise_power only on edges that switch no output (the
+    output arcs hold the others whole); fall_power of the falling edge, where the masters take
+    the value the next rising edge will show (the other group: the larger energy)."""
+    c = recs[0]
     t, p = c["tables"], c["clk_power"]
-    tmpl, i6, i8 = f"passive_power_{len(p['slews'])}", " " * 6, " " * 8
+    i6, i8 = " " * 6, " " * 8
     quiet = quiet_edge(outputs, _async(c)[4])
 
     def power(edge: str, vals) -> list[str]:
-        return [f"{i8}{edge}_power ({tmpl}) {{", f'{i8}  index_1 ("{vec(p["slews"], NS)}");',
-                f'{i8}  values ("{vec(vals, PJ)}");', f"{i8}}}"]
-    out = ["    pin (CLK) {", '      direction : "input";', "      clock : true;", *capacitance(c, "CLK")]
+        return passive_power(edge, p["slews"], vals, i8)
+    out = ["    pin (CLK) {", '      direction : "input";', "      clock : true;", *capacitance(c, "CLK"),
+           f"      max_transition : {fmt(min(max_transition(r, 'CLK') for r in recs) * NS)};",
+           f"{i6}minimum_period () {{", f"{i8}constraint : {fmt(worst(recs, 'min_period') * NS)};", f"{i6}}}",
+           *mpw("CLK", {"rise": worst(recs, "mpw_high"), "fall": worst(recs, "mpw_low")}, t["constr_slews"])]
     out += [f"{i6}internal_power () {{", f'{i8}when : "{quiet}";', *power("rise", p["rise"]),
             *power("fall", p["fall"]), f"{i6}}}"]
     out += [f"{i6}internal_power () {{", f'{i8}when : "!({quiet})";', f'{i8}rise_power (scalar) {{ values ("0"); }}',
-            *power("fall", p["fall"]), f"{i6}}}"]
+            *power("fall", p["fall_active"]), f"{i6}}}"]
     assert t["delay_slews"] == p["slews"], "CLK power measured at other slews than the tables'"
     return out + ["    }"]
 
 
+# A pulse cell whose output cannot show a captured D edge (irqsync_redge: a falling D makes no
+# pulse) takes that edge's setup / hold from the cell with the same stage 1 (the CDLs' stage-1 lines
+# are equal but for the pin name, and the edges both cells show measure equal:
+# tests/test_liberty_limits.py)
+EDGE_DONOR = {"irqsync_redge": "irqsync_togglesync"}
+
+
+def constraint_tables(c: dict) -> dict:
+    """The record's tables, with the setup / hold tables of the D edges the cell cannot show taken
+    from its EDGE_DONOR's record at the same corner."""
+    donor = EDGE_DONOR.get(c["cell"])
+    d = record.load(donor, c["corner"]) if donor else None
+    extra = {k: v for k, v in (d["tables"] if d else {}).items()
+             if k.startswith(("setup_", "hold_")) and k not in c["tables"]}
+    return {**c["tables"], **extra}
+
+
 def _data_pin(c: dict) -> list[str]:
     """The data pin with its setup / hold tables."""
-    t, D, i6, i8 = c["tables"], c["data_pin"], " " * 6, " " * 8
+    t, D, i6, i8 = constraint_tables(c), c["data_pin"], " " * 6, " " * 8
     con = _templates(t)[2]
     out = [f"    pin ({D}) {{", '      direction : "input";', '      nextstate_type : "data";',
-           *capacitance(c, D)]
+           *capacitance(c, D), f"      max_transition : {fmt(max_transition(c, D) * NS)};"]
+    if c["cell"] in EDGE_DONOR:
+        out.append(f"      /* the setup / hold edges a pulse cannot show: measured on {EDGE_DONOR[c['cell']]} */")
     for ck in ("setup", "hold"):
         out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {ck}_rising;"]
         for e in ("rise", "fall"):
@@ -214,21 +334,51 @@ def _data_pin(c: dict) -> list[str]:
                 out += table(f"{e}_constraint", con, t["constr_slews"], t["constr_slews"],
                              t[f"{ck}_{e}"], NS, NS, NS, i8)
         out.append(f"{i6}}}")
-    return out + ["    }"]
+    return out + pin_power(c, D, lambda g: _levels(c, g)) + ["    }"]
 
 
-def _async_pin(c: dict) -> list[str]:
-    """The async pin: recovery / removal of its release (rising for active low, falling for RST)."""
+def _levels(c: dict, g: dict) -> str:
+    """`when` of a data pin's power group: the CLK level and the async pin's."""
+    A, active = c["async_pin"], _async(c)[1]
+    parts = ["CLK" if g["clk"] else "!CLK"]
+    if A:
+        parts.append(A if (active if g["asserted"] else 1 - active) else f"!{A}")
+    return "&".join(parts)
+
+
+def pin_power(c: dict, pin: str, when) -> list[str]:
+    """The internal_power groups of a data or async pin (record pin_power), one per `when`."""
+    p, i6, i8 = c["pin_power"][pin], " " * 6, " " * 8
+    out = []
+    for g in p["groups"]:
+        out += [f"{i6}internal_power () {{", f'{i8}when : "{when(g)}";',
+                *passive_power("rise", p["slews"], g["rise"], i8),
+                *passive_power("fall", p["slews"], g["fall"], i8), f"{i6}}}"]
+    return out
+
+
+def _async_pin(recs: list[dict], stages: list[str]) -> list[str]:
+    """The async pin: max_transition, recovery / removal of its release (rising for active low,
+    falling for RST), the active pulse's min_pulse_width (the worst arc) and its own internal
+    power: where every stage holds the reset value (STAGES: the cell's ff variables) no edge of it
+    switches an output, so both edges count there, per CLK level; elsewhere its assertion is an
+    output's async arc (energy there) and a release cannot happen: 0."""
+    c = recs[0]
     t, A, i6, i8 = c["tables"], c["async_pin"], " " * 6, " " * 8
-    kind, _, _, released, _ = _async(c)
+    kind, active, preset, released, _ = _async(c)
     con = _templates(t)[2]
     rel = "rise" if released else "fall"
     out = [f"    pin ({A}) {{", '      direction : "input";', f'      nextstate_type : "{kind}";',
-           *capacitance(c, A)]
+           *capacitance(c, A), f"      max_transition : {fmt(max_transition(c, A) * NS)};"]
     for ck in ("recovery", "removal"):
         out += [f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_type : {ck}_rising;",
                 *table(f"{rel}_constraint", con, t["constr_slews"], t["constr_slews"], t[ck],
                        NS, NS, NS, i8), f"{i6}}}"]
+    out += mpw(A, {"rise" if active else "fall": worst(recs, "mpw_async")}, t["constr_slews"])
+    reset = "&".join(q if preset else f"!{q}" for q in stages)
+    out += pin_power(c, A, lambda g: f"{'CLK' if g['clk'] else '!CLK'}&{reset}")
+    out += [f"{i6}internal_power () {{", f'{i8}when : "!({reset})";', f'{i8}rise_power (scalar) {{ values ("0"); }}',
+            f'{i8}fall_power (scalar) {{ values ("0"); }}', f"{i6}}}"]
     return out + ["    }"]
 
 
@@ -237,7 +387,7 @@ def _out_pin(c: dict, function: str) -> list[str]:
     dly, pwr, _ = _templates(t)
     kind, active, preset, _, _ = _async(c)
     out = [f"    pin ({Q}) {{", '      direction : "output";', f'      function : "{function}";',
-           f"      max_capacitance : {fmt(max(t['loads']) * PF)};",
+           f"      max_capacitance : {fmt(max_capacitance(c) * PF)};",
            f"{i6}timing () {{", f'{i8}related_pin : "CLK";', f"{i8}timing_sense : non_unate;",
            f"{i8}timing_type : rising_edge;"]
     edges = [e for e in ("rise", "fall") if f"cell_{e}" in t]     # no D: only the released edge
@@ -286,7 +436,7 @@ def seq_cell(c: dict | list[dict], area: float) -> list[str]:
     for first, r in chains:
         out += _ffs(r, first)      # once per chain (arcs through the same stages share them)
     outputs = [(output_function(r, a), stage_sources(r, a.first if a else 1)) for r, a in zip(recs, arcs)]
-    out += _clk_pin(c, outputs)
+    out += _clk_pin(recs, outputs)
     first_of_pin: dict[str, dict] = {}
     for r in recs:
         if r["data_pin"]:
@@ -294,7 +444,8 @@ def seq_cell(c: dict | list[dict], area: float) -> list[str]:
     for r in first_of_pin.values():
         out += _data_pin(r)
     if A:
-        out += _async_pin(c)
+        stages = [q for first, r in chains for q in stage_sources(r, first)]
+        out += _async_pin(recs, stages)
     for r, a in zip(recs, arcs):
         out += _out_pin(r, output_function(r, a))
     return out + ["  }"]

@@ -1,0 +1,320 @@
+"""Issue 15, point 3: the figures of reports/performance.md and the datasheets (clock-to-Q, setup,
+max toggle, energy per clock, tau, T0, MTBF) re-derived by the independent bench
+(irqsync.verify.xbench.figures) for irqsync_dff_x1, one synchroniser drawn from the commit hash and
+the kit flop's tau and max toggle (the targets' divisor), at typ, against the committed Markdown.
+
+Damaged copies of the committed report (a number x2 or x0.5, a pair swapped, the better D edge's
+tau taken for the worse) must fail the same check; the undamaged report passes. The reader and
+the fit are also held on frozen inputs (tests/cases/xbench/figures_*).
+
+Replay a run's draw with IRQSYNC_XBENCH_SEED=<commit>; the verdicts are printed (pytest -s).
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from irqsync.verify.xbench import figures as F
+from conftest import require
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "xbench"
+CORNER = "typ"
+# one xdist worker runs the one (expensive) measurement every live test reads
+pytestmark = pytest.mark.xdist_group("xbench_figures")
+# ngspice runs of the whole check, counted (never timed): 349 measured with irqsync_sync2r_x1 drawn
+# (dff 180: 56 per tau edge, 21 + 12 max toggle, 15 per setup edge; synchroniser 35; kit flop 134)
+RUN_BUDGET = 400
+
+
+# ----------------------------------------------------------------------------- reader (frozen input)
+def frozen_report() -> str:
+    return (CASES / "figures_performance.md").read_text()
+
+
+def test_reader_finds_every_figure_of_the_flop():
+    shown = [s for s in F.report_figures(frozen_report(), "irqsync_dff_x1") if s.corner == "typ"]
+    got = {(s.key, s.site): s.value for s in shown}
+    assert got[("clkq_rise", "quantity table")] == pytest.approx(182.4e-12)
+    assert got[("setup_fall", "quantity table")] == pytest.approx(46.9e-12)
+    assert got[("max_toggle_cycled", "quantity table")] == pytest.approx(3.377e9)
+    assert got[("T0", "quantity table")] == pytest.approx(4.12e-10)
+    assert got[("mtbf3", "quantity table")] == pytest.approx(10 ** 21.5 * F.YEAR)
+    assert got[("energy_toggling", "clocked-cell table")] == pytest.approx(41.55e-15)
+    assert {k for k, _ in got} == {k for keys in F.QUANTITY_ROWS.values() for k in keys}
+    assert sum(1 for _, site in got if site == "clocked-cell table") == 6
+
+
+def test_reader_spans_point_at_the_numbers_and_other_rows_are_not_taken():
+    text = frozen_report()
+    lines = text.splitlines()
+    for cell in ("irqsync_dff_x1", "sg13g2_dfrbp_1", "irqsync_sync2r_x1", "irqsync_rstsync3_h"):
+        for s in F.report_figures(text, cell):
+            assert lines[s.line][s.start:s.end] == s.text
+    kit = {s.key: s.value for s in F.report_figures(text, "sg13g2_dfrbp_1") if s.corner == "typ"}
+    assert kit["tau_rise"] == pytest.approx(82.2e-12) and kit["tau_fall"] == pytest.approx(75.0e-12)
+    rst = {s.key: s.value for s in F.report_figures(text, "irqsync_rstsync3_h")}
+    assert rst == {"clkq_rise": None, "clkq_fall": pytest.approx(232.9e-12), "setup_rise": None,
+                   "setup_fall": None, "energy_static": pytest.approx(47.16e-15), "energy_toggling": None}
+    # a cell with two rows (two arcs) reads its first; the slow table is its own corner
+    ack = [s for s in F.report_figures(text, "irqsync_reqack_ack") if s.key == "clkq_rise"]
+    assert [s.value for s in ack] == [pytest.approx(296.4e-12)]
+    slow = {s.key: s.value for s in F.report_figures(text, "irqsync_dff_x1") if s.corner == "slow"}
+    assert slow["clkq_rise"] == pytest.approx(279.1e-12)
+
+
+def test_reader_targets_and_pool_of_cells():
+    text = frozen_report()
+    assert F.report_pair(text) == ("irqsync_dff_x1", "sg13g2_dfrbp_1")
+    ratios = {(s.key, s.corner): s.value for s in F.report_ratios(text)}
+    assert ratios[("tau_ratio", "typ")] == pytest.approx(0.542)
+    assert ratios[("max_toggle_ratio", "fast")] == pytest.approx(1.313)
+    assert F.report_cells(text, "typ") == ["irqsync_dff_x1", "irqsync_reqack_ack", "irqsync_rstsync3_h",
+                                           "irqsync_sync2r_x1", "irqsync_togglesync"]
+    # pulse cells and the req/ack pair are no plain chain; the flop is one stage
+    assert F.synchronisers(text, "typ") == ["irqsync_rstsync3_h", "irqsync_sync2r_x1"]
+
+
+def test_datasheet_reader():
+    shown = F.datasheet_figures((CASES / "figures_datasheet.md").read_text(), "irqsync_dff_x1")
+    typ = {s.key: s.value for s in shown if s.corner == "typ"}
+    assert typ["tau"] == pytest.approx(4.453e-11) and typ["T0"] == pytest.approx(4.117e-10)
+    assert typ["tau_rise"] == pytest.approx(4.451e-11) and typ["T0_rise"] == pytest.approx(4.826e-10)
+    assert typ["balance_fall"] == pytest.approx(3.296e-11)
+    assert typ["max_toggle"] == pytest.approx(2.721e9) and typ["setup_fall"] == pytest.approx(4.688e-11)
+    assert "tran_rise" not in typ and "hold_rise" not in typ
+    lines = (CASES / "figures_datasheet.md").read_text().splitlines()
+    assert all(lines[s.line][s.start:s.end] == s.text for s in shown)
+
+
+def test_numbers_and_their_printing():
+    assert F.number("–", 1e-12) is None
+    assert F.number("10^-5.3 y", 1.0) == pytest.approx(10 ** -5.3 * F.YEAR)
+    s = next(x for x in F.report_figures(frozen_report(), "irqsync_dff_x1") if x.key == "mtbf2")
+    assert F.format_like(s, s.value * 2) == "10^4.5 y"
+    t0 = next(x for x in F.report_figures(frozen_report(), "irqsync_dff_x1") if x.key == "T0")
+    assert F.format_like(t0, t0.value / 2) == "2.06e-10"
+    cq = next(x for x in F.report_figures(frozen_report(), "irqsync_dff_x1") if x.key == "clkq_rise")
+    text = F.edit(frozen_report(), [(cq, F.format_like(cq, cq.value * 2))])
+    again = next(x for x in F.report_figures(text, "irqsync_dff_x1") if x.key == "clkq_rise" and x.site == cq.site)
+    assert again.text == "364.8" and again.value == pytest.approx(2 * cq.value)
+    assert F.half_unit(cq) == pytest.approx(0.05e-12) and F.half_unit(t0) == pytest.approx(0.005e-10)
+    assert F.half_unit(s) == pytest.approx(0.05)
+
+
+def test_report_mtbf_follows_from_its_own_inputs():
+    """The formula as the report states it, on the frozen report's printed inputs."""
+    got = {s.key: s for s in F.report_figures(frozen_report(), "irqsync_dff_x1")
+           if s.corner == "typ" and s.site == "quantity table"}
+    v = lambda k: got[k].value   # noqa: E731
+    for n in (2, 3):
+        m = F.mtbf(v("tau"), v("T0"), n, max(v("setup_rise"), v("setup_fall")), max(v("clkq_rise"), v("clkq_fall")))
+        assert math.log10(m / F.YEAR) == pytest.approx(math.log10(v(f"mtbf{n}") / F.YEAR), abs=0.1)
+
+
+# ----------------------------------------------------------------------------- fit (frozen curves)
+def test_fit_recovers_a_straight_line_and_leaves_the_bend_out():
+    offs = np.array(F.TAU_OFFSETS)
+    cq = -1e-9 - 44e-12 * np.log(offs)
+    r = F.fit_tau(offs, cq)
+    assert r["tau"] == pytest.approx(44e-12, rel=1e-9) and r["n_fit"] == 19
+    assert r["T0"] == pytest.approx(2 * math.exp(-1e-9 / 44e-12), rel=1e-6)
+    bent = np.where(offs > 1e-12, cq[12] + 0.3 * (cq - cq[12]), cq)      # settles past 1e-12 s
+    r = F.fit_tau(offs, bent)
+    assert r["fit_upto"] == pytest.approx(offs[12], rel=1e-9) and r["tau"] == pytest.approx(44e-12, rel=1e-3)
+
+
+def test_fit_takes_the_smallest_offsets_among_equal_runs():
+    x = np.arange(10.0)
+    y = np.where(x < 5, -2 * x, -10 - 1 * (x - 5)) * 1e-12        # two straight runs of 5
+    y[5] += 3e-12
+    assert F.linear_region(x, y) == (0, 5)
+
+
+def test_balance_bracket_decides_the_fit_window():
+    """The measured curves of irqsync_dff_x1 (typ, D rise): with the balance bisected to 1e-17 s
+    (bracket 9e-18 s) the smallest offsets are long by up to 4 ps and the longest straight run
+    moves to 1e-14 .. 1e-12 s (tau 40.6 ps); bisected to 1e-18 s the fit takes 1e-16 .. 1e-14 s
+    (44.4 ps, the report's window). Why BALANCE_TOL is 1e-18 s."""
+    c = json.loads((CASES / "figures_tau_curves.json").read_text())
+    coarse = F.fit_tau(c["offsets"], c["rise_bracket_9e-18"]["clkq"])
+    fine = F.fit_tau(c["offsets"], c["rise"]["clkq"])
+    assert coarse["fit_from"] == pytest.approx(1e-14, rel=1e-6) and coarse["tau"] == pytest.approx(40.6e-12, rel=0.01)
+    assert fine["fit_from"] == pytest.approx(1e-16, rel=1e-6) and fine["tau"] == pytest.approx(44.4e-12, rel=0.01)
+    assert c["rise"]["bracket"] <= F.BALANCE_TOL < c["rise_bracket_9e-18"]["bracket"]
+
+
+# ----------------------------------------------------------------------------- cell model, stimulus, decks
+def test_chains_from_liberty():
+    def chain(cell):
+        return F.chain_at(cell, CORNER, Path("unused.spice"))
+    dff, s2, rst, kit = map(chain, ("irqsync_dff_x1", "irqsync_sync2r_x1", "irqsync_rstsync2_h", "sg13g2_dfrbp_1"))
+    assert (dff.stages, dff.data, dff.out, dff.is_flop) == (1, "D", "Q", True)
+    assert (s2.stages, s2.async_pin, s2.async_active, s2.reset_value) == (2, "RESET_B", 0, 1 - 1)
+    assert (rst.stages, rst.data, rst.tied, rst.out, rst.reset_value) == (2, None, 0, "RST_SYNC", 1)
+    assert rst.level(False) == 0.0 and rst.level(True) == rst.vdd         # RST: active high
+    assert (kit.out, kit.open_pins, kit.is_flop) == ("Q", ("Q_N",), True)
+    for cell in ("irqsync_togglesync", "irqsync_reqack_ack"):
+        with pytest.raises(ValueError, match="not a plain chain"):
+            chain(cell)
+
+
+def test_clock_edges_cross_the_threshold_on_time():
+    ch = F.chain_at("irqsync_dff_x1", CORNER, Path("unused.spice"))
+    full = F.full_ramp(ch.thresholds)
+    assert full == pytest.approx(F.SLEW / 0.6)
+    clk = F.clocked(ch, 3, 1.5e-9, {"D": 1}).sources(ch.vdd, ch.thresholds)
+    pts = clk["CLK"]
+    ups = [(a, b) for a, b in zip(pts, pts[1:]) if b[1] > a[1]]
+    assert [0.5 * (a[0] + b[0]) for a, b in ups] == pytest.approx([F.at(k, 1.5e-9) for k in range(3)])
+    assert pts[-1][1] == ch.vdd and clk["D"] == ch.vdd     # CLK stays high after the last edge
+
+
+def test_deck_keeps_every_digit_of_the_data_edge(tmp_path):
+    ch = F.chain_at("irqsync_dff_x1", CORNER, ROOT / "build" / "pex" / "irqsync_dff_x1.spice"
+                    if (ROOT / "build" / "pex" / "irqsync_dff_x1.spice").exists() else _extract(tmp_path))
+    a, b = (F.Capture(ch, 1).deck(17.36e-12 + d) for d in (0.0, 1e-18))
+    ta, tb = (F.exact_sources(F.XS.render(d), d) for d in (a, b))
+    assert ta != tb and ta.count("\n") == F.XS.render(a).count("\n")
+    vd = re.search(r"^VD D 0 PWL\((.*)\)$", tb, re.M).group(1).split()
+    assert float(vd[2]) == pytest.approx(2e-9 - 17.36e-12 - 1e-18 - F.full_ramp(ch.thresholds) / 2, abs=1e-21)
+
+
+def _extract(tmp_path) -> Path:
+    from irqsync.verify import pex
+    require("magic")
+    return pex.extract("irqsync_dff_x1", tmp_path)
+
+
+def test_draw_is_deterministic_and_reaches_every_cell():
+    cells = F.synchronisers((ROOT / "reports" / "performance.md").read_text(), CORNER)
+    assert "irqsync_sync2r_x1" in cells and "irqsync_dff_x1" not in cells
+    assert F.draw("abc", cells) == F.draw("abc", cells)
+    assert set(F.draw(f"{k:040x}", cells) for k in range(200)) == set(cells)
+
+
+def test_no_code_from_the_characterisation():
+    src = (ROOT / "irqsync" / "verify" / "xbench" / "figures.py").read_text()
+    assert not re.search(r"^\s*(from|import)\s+irqsync\.(char|views)\b", src, re.M)
+
+
+# ----------------------------------------------------------------------------- live: the independent bench
+@pytest.fixture(scope="module")
+def check(tmp_path_factory):
+    """The whole check once: (verdicts, measured figures per cell: ours, the drawn synchroniser,
+    the kit flop; the committed report's text)."""
+    require("ngspice")
+    require("magic")
+    lines = []
+    verdicts, measured = F.check_figures(tmp_path_factory.mktemp("xbench_figures"), corner=CORNER, log=lines.append)
+    print("\n".join(lines))
+    return verdicts, measured, F.REPORT.read_text()
+
+
+def _cells(measured):
+    return list(measured)
+
+
+def test_figures_match_the_committed_report(check):
+    verdicts, measured, _ = check
+    bad = [v.line() for v in verdicts if not v.ok]
+    assert not bad, "\n".join(bad)
+    ours, sync, kit = _cells(measured)
+    judged = {(v.shown.cell, v.shown.key) for v in verdicts}
+    want = {"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "max_toggle", "max_toggle_cycled", "tau",
+            "tau_rise", "tau_fall", "T0", "mtbf2", "mtbf3", "energy_static", "energy_toggling",
+            "T0_rise", "T0_fall", "balance_rise", "balance_fall", "tau_ratio", "max_toggle_ratio"}
+    assert {(ours, k) for k in want} <= judged
+    assert {(kit, k) for k in ("tau", "tau_rise", "tau_fall", "T0", "max_toggle")} <= judged
+    sync_keys = {k for c, k in judged if c == sync}
+    assert {"energy_static"} | ({"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "energy_toggling"}
+                                if "setup_rise" in measured[sync] else set()) <= sync_keys
+    assert len(sync_keys) >= 2
+
+
+def test_run_count_within_budget(check):
+    _, measured, _ = check
+    runs = sum(m["cost"]["runs"] for m in measured.values())
+    print({c: m["cost"] for c, m in measured.items()})
+    assert runs <= RUN_BUDGET, f"{runs} ngspice runs, budget {RUN_BUDGET}"
+
+
+# damages that cannot move their number past twice its limit, and why (the test lists them)
+UNRESOLVABLE = {
+    "x0.5": ("setup",),            # a setup under 14 ps halved moves less than 2 x 3.5 ps
+    "x2": ("setup",),              # ... under 7 ps doubled
+    "swapped": ("tau", "T0"),       # the flop's two D edges tie at typ (44.51 / 44.53 ps)
+    "better edge": ("tau",),        # ... so the better one is the worse to 0.05 %
+}
+
+
+@pytest.mark.parametrize("kind", ["x2", "x0.5", "swapped", "better edge"])
+def test_damaged_report_fails(check, kind):
+    """Every damage of the report or a datasheet that moves a shown number by more than twice its
+    limit (it must fail if the undamaged one passes) makes the check fail. Smaller ones are
+    listed; only the families in UNRESOLVABLE may have them."""
+    _, measured, text = check
+    missed, small, judged, off = [], [], [], []
+    failing = lambda vs: {(v.shown.key, v.shown.site) for v in vs if not v.ok}   # noqa: E731
+    for cell, m in measured.items():
+        ds = F.datasheet_text(cell)
+        before = failing(F.judge(F.shown_figures(text, cell, CORNER, ds), m))   # caught: a new failure
+        for d, verdicts in F.damaged_checks(text, cell, CORNER, m, ds):
+            if d.kind != kind:
+                continue
+            if d.moved <= 2:
+                small.append(f"{d.name} moves {d.moved:.2f} limits")
+                continue
+            if (d.shown.key, d.shown.site) in before:     # off already: test_figures_match_... fails
+                off.append(d.name)
+                continue
+            judged.append(d.name)
+            if failing(verdicts) <= before:
+                missed.append(d.name)
+    print(f"{kind}: {len(judged)} damaged copies judged; below resolution: {small}; off undamaged: {off}")
+    assert judged and not missed, f"damage not caught: {missed}"
+    assert all(F.family(x.split()[1]) in UNRESOLVABLE[kind] for x in small), small
+    if kind == "better edge":      # the kit flop's edges differ by 9 %: its damage is judged
+        assert any(x.startswith("sg13g2_") for x in judged), judged
+
+
+def test_damaged_ratio_fails(check):
+    _, measured, text = check
+    ours, _, kit = _cells(measured)
+    shown = [s for s in F.report_ratios(text) if s.corner == CORNER]
+    assert all(v.ok for v in F.judge_ratios(shown, measured[ours], measured[kit]))
+    for d in F.damages(text, shown, measured[ours]):
+        again = [s for s in F.report_ratios(d.text) if s.corner == CORNER]
+        assert not all(v.ok for v in F.judge_ratios(again, measured[ours], measured[kit])), d.name
+
+
+@pytest.mark.parametrize("key", ["clkq_rise", "setup_fall", "max_toggle", "energy_static", "tau_rise"])
+def test_tolerance_edges_both_sides(check, key):
+    """A shown value just inside the limit passes and just past it fails, above and below the
+    independent value (the comparison itself, on this run's measured values of the flop)."""
+    _, measured, _ = check
+    ours = next(iter(measured.values()))
+    mine = ours[key]["tau"] if isinstance(ours[key], dict) else ours[key]
+    lim = F.TOLERANCES[F.family(key)].limit(mine)
+    for side in (1, -1):
+        for frac, ok in ((0.99, True), (1.01, False)):
+            s = F.Shown(key, mine + side * frac * lim, "c", CORNER, "synthetic", 0, 0, 0, "0", 1.0)
+            assert F.simple(s, mine).ok is ok, (key, side, frac)
+
+
+def test_t0_edges_both_sides(check):
+    """T0 is judged by the clock-to-Q it predicts at the fit window's centre: 0.99 / 1.01 of the
+    3 ps limit either way."""
+    _, measured, _ = check
+    rec = next(iter(measured.values()))["tau_rise"]
+    d = F.fit_centre(rec)
+    for side in (1, -1):
+        for frac, ok in ((0.99, True), (1.01, False)):
+            shift = side * frac * F.TOLERANCES["T0"].abs         # clock-to-Q at d moves by shift
+            T0 = rec["T0"] * math.exp(shift / rec["tau"])
+            assert F.t0_matches(rec["tau"], T0, rec) is ok

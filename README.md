@@ -32,7 +32,7 @@ Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `m
 | `irqsync/kit/` | kit rules read from the kit's own files (`rules.py`), kit cell geometry measured from its GDS/LEF (`facts.py`), Metal2 pitch derived from the rules (`m2pitch.py`) |
 | `irqsync/layout/` | the 3.78 um row canvas on `klayout.db`: rails, wells, pSD, ties, diffusion columns, gates, contacts, Metal1 |
 | `irqsync/cells/` | cell generators, one module per family (`physical.py`: tap, tie, fill; `flop.py`: flops and synchronisers) |
-| `irqsync/verify/` | grid checker, kit DRC sheet, kit LVS, XOR against every kit cell, damage helpers for fault tests |
+| `irqsync/verify/` | grid checker, kit DRC sheet, kit LVS, XOR against every kit cell, damage helpers for fault tests; `xbench/`: the independent bench (every Liberty entry type and the reported figures re-simulated by code that shares nothing with `irqsync/char`) |
 | `irqsync/char/` | ngspice benches on Magic RC extractions: clock-to-Q, setup, max toggle, tau, energy, leakage; the functional check against a cycle model (`function.py`) |
 | `irqsync/views/` | LEF, Liberty, datasheet, merge into `lib/`, `reports/cells.md` |
 | `irqsync/macro/`, `irqsync/block/` | the tiler (bank macro) and the ORFS block flow |
@@ -48,6 +48,7 @@ Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `m
 | `PDKMaster` + `c4m-pdk-ihpsg13g2` | a second, independent source of the SG13G2 rule values: a test checks every value we could take from it equals the kit JSON's |
 | `c4m-flexcell` | installed and evaluated, not used for layout: its SG13G2 canvas is 5.31 um tall and cannot reach 3.78 um (`../shared/recipes.md` section 6), so `irqsync/layout/canvas.py` on `klayout.db` stands in for it |
 | `numpy`, `scipy`, `matplotlib` | characterisation fits (tau) and plots |
+| `liberty-parser` (`liberty.parser`) | the independent bench's Liberty reader (`irqsync/verify/xbench/liberty.py`); our own writer and the older checks use none of it |
 | `pytest`, `pytest-xdist` | the test runner, parallel across cores |
 
 The kit's own tools are used where they lie: KLayout DRC/LVS decks (`run_drc.py`, `run_lvs.py`, run with
@@ -137,7 +138,8 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
   3 loads.
 - *Setup / hold* are named by D's own edge, as Liberty defines them: `rise_constraint` of
   `setup_rising` is D rising before the clock edge (a new 1 captured), of `hold_rising` D rising
-  after it (the old 0 still captured). Criterion: clock-to-Q within 10 % of its settled value.
+  after it (the old 0 still captured). Criterion: clock-to-Q within 10 % of its settled value, 5 fF
+  on the output (as in the pulse-width and minimum-period runs).
 - *Input capacitance*, the same on every pin: the charge a driver delivers over the pin's ramp and
   0.3 ns after it, over VDD, at each table slew (0.02 / 0.1 / 0.4 ns), in every state of the other
   inputs and the stored values; `capacitance` is the worst of all, `rise_`/`fall_capacitance` the
@@ -166,11 +168,107 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
   clock edge that switches them. The CLK pin's `rise_power` (a table over the clock slew) holds only
   edges that switch no output: its `when` is "the async pin asserted, or every output function the
   same after the edge" (in the stage variables IQ1..IQn, which OpenSTA evaluates); on the other edges
-  it is 0. Its `fall_power` holds every falling edge.
+  it is 0. Its `fall_power` holds the falling edges. Each group's value is the mean, over the
+  reachable states (stored values, D, the async pin) in which its `when` holds, of the energy of
+  that CLK edge with the inputs held (`measure.clk_power`). A falling edge in the other group is
+  one where a master takes a new value (D changed while CLK was high): `irqsync_dff_x1` typ 0.1 ns
+  23.2 fJ there against 11.8 fJ in the quiet group (issue 15: the independent bench found that
+  both groups had carried the quiet edge's energy).
 - *Async arcs* (clear / preset): each delay, transition and energy the worse of CLK high and CLK low
   (CLK low is 8-10 % slower on `irqsync_sync2r_x1`).
+- *Data and async pins' own internal power* (issue 15): the supply (VDD) energy of the pin's edge,
+  from the start of its ramp to 1.2 ns after its end, CLK static (the same runs as the pin charge).
+  A data pin has one group per `when` of the CLK and async pin levels (mean over the stored
+  values): with CLK low its edge writes the unclocked master pair, so there it is large
+  (`irqsync_sync2r_x1` typ, 0.1 ns: D fall 29.0 fJ with CLK low, 5.0 fJ with CLK high; a rising D
+  returns charge to VDD through the gate capacitances: -1.5 fJ with CLK high). The async pin's
+  edges are measured where every stage already holds the reset value (`when` "every IQ at reset",
+  per CLK level), where neither edge switches an output; elsewhere its assertion is the output's
+  async arc, whose energy the output's `internal_power` holds, and a release cannot happen: 0.
+- *Setup / hold / recovery / removal* of every clocked cell are tables over the data (or async)
+  pin's slew x the clock slew (0.05 / 0.3 ns), synchronisers and reset synchronisers included (they
+  were one value at 50 ps before issue 15).
+- *min_pulse_width* (a `timing_type : min_pulse_width` group on the pin itself, over its own slew,
+  as the kit's): the narrowest full-swing pulse after which the cell still works. CLK high
+  (`rise_constraint`) and low (`fall_constraint`): every such phase of the clock is that wide (the
+  other phases a bench period), and a new value still reaches the output at its edge within 10 %
+  of its settled clock-to-Q; the worse of the capture values. The async pin's active pulse
+  (`fall_constraint` for an active-low pin): the cell holds the non-reset value in every stage, the
+  pulse, then N - 1 clock edges with the data at the non-reset value: the output must follow the
+  cycle model (`irqsync.char.function`) from every stage reset, so a stage the pulse missed shows;
+  the worse of CLK high and low. A full-swing pulse is at least one ramp (slew / 0.6) wide: a cell
+  that works at that width gets it, as the kit's Liberty does (its widths at 0.52 ns and up are its
+  ramps).
+- *minimum_period* (`minimum_period () { constraint }` in pin CLK; OpenSTA 3.1.0 reads it without a
+  warning): the shortest 50 %-duty clock (50 ps slews) at which, the data toggling every cycle (a
+  reset synchroniser: released before the first edge), the output holds the cycle model's value
+  1.1 x its settled clock-to-Q after every edge. It follows the low pulse width: with D toggling the
+  master must be written in every low phase.
+- *max_transition* (every input pin), a degradation limit: the slew at which the pin's figure
+  reaches 2x its value at the fastest table slew (0.02 ns), linear between table slews, else the top
+  slew (0.4 ns, `default_max_transition`: nothing is characterised beyond it). The figure: CLK its
+  clock-to-Q (worse edge, 5 fF), the async pin its assertion delay (5 fF), a data pin its
+  capacitance: a slow D ramp fights the master pair longer and loads its driver more (D of the
+  synchronisers: about 0.24 ns at typ).
+- *max_capacitance* (every output): the load at which the output's 20-80 % transition (the worst
+  input slew, every arc of the output) reaches `default_max_transition` (0.4 ns), linear between
+  table loads, so a net at the limit still drives an input inside the characterised slews; the
+  load axis runs to 0.1 pF so that the limit lies inside the table (x1 outputs about 65 fF at typ).
 - A run that is no point of a search (leakage, pin charge) is retried with other solver options where
   ngspice stops with "timestep too small"; searches keep one option set throughout.
+
+## The independent bench (`irqsync/verify/xbench/`, issue 15)
+
+A second bench that shares no code with `irqsync/char` (a test greps its imports): its own Liberty
+reader on the PyPI package liberty-parser (`liberty.py`), deck writer and ngspice runner
+(`spice.py`), stimulus (`stimulus.py`), measurements (`simulate.py`, `figures.py`) and judge
+(`compare.py`). What a cell is comes from its Liberty alone (pins, `clock : true`, the ff groups'
+next_state / clear / preset, output functions, units, thresholds, corner) and the netlist's
+`.subckt` line, so a wrong number cannot be confirmed by the code that wrote it. It simulates the
+same kind of netlist (a fresh Magic RC extraction) with the kit's models, each entry by the
+definition above, written from scratch.
+
+```sh
+python -m irqsync.verify.xbench --files                          # file-level checks, every clocked cell
+python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ --jobs 4   # one point per entry (drawn from HEAD)
+python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ --all      # every index point
+python -m irqsync.verify.xbench --kit --corners typ slow fast    # the kit validation fixture (below)
+python -m irqsync.verify.xbench.figures                          # the reported figures (below)
+```
+
+- **Every entry type** of a characterised cell's Liberty: cell_rise/fall and rise/fall_transition
+  of the clock arcs and the async (clear / preset) arcs, setup/hold/recovery/removal rise and fall,
+  min_pulse_width (CLK high and low, the async pin's pulse), minimum_period, capacitance and
+  rise_/fall_capacitance, internal_power (outputs from CLK and from the async pin, the CLK pin's
+  `when` groups, the data and async pins' groups), leakage_power per state and
+  cell_leakage_power, max_capacitance, max_transition. `compare.TOLERANCE` states each limit
+  (|Liberty - simulated| <= abs + rel x |simulated|) and why; every one catches a factor 2, a
+  swapped edge and a swapped setup/hold on our tables' magnitudes (`tests/test_xbench_liberty.py`
+  has, per tolerance, a case just inside that passes and just past it that fails on each side).
+- **Damaged copies** of a Liberty (`compare.DAMAGES`, applied to the text and read back through the
+  reader, the path a real file takes): a value x2 and x0.5, rise and fall swapped, setup and hold
+  (recovery and removal) swapped, and a max taken for a min (the entry that is a worst case over
+  conditions replaced by the best condition's value, from the bench's own per-condition
+  measurement, `simulate.simulate_conditions`): each must fail, the undamaged file passes.
+- **File-level checks, every clocked cell every CI run** (`compare.check_file`): every entry type
+  present, constraint tables over two slews on each axis, senses (clear / preset arcs against the
+  ff functions, rising_edge non_unate), monotonic tables where physics says so, limits inside the
+  tables, cell_leakage_power the mean of the states.
+- **In CI** (`tests/test_xbench.py`): the cell drawn from the commit hash, one point of every entry
+  type (its index drawn from the same hash). The full set: `python -m irqsync.verify.xbench --all`.
+- **Validated first on the kit's `sg13g2_dfrbp_1`** against the kit's own Liberty
+  (`tests/cases/xbench/kit_sg13g2_dfrbp_1__<corner>.json`, `tests/test_xbench_kit.py`; every entry type the
+  kit gives the cell, three corners, on the kit's spice netlist in the kit's energy convention: the
+  mean of the VDD and VSS energies, no load energy taken off, which its output tables' C VDD^2 / 2
+  per load shows). The test checks that the fixture's kit numbers are the kit Liberty's, that each
+  entry type lies in a stated band (another netlist and characteriser: looser than ours against
+  ours) and that no type sits near 2, 0.5 or a flipped sign, and re-simulates points drawn from
+  the commit hash against the fixture.
+- **Reported figures** (`figures.py`, `tests/test_xbench_figures.py`): tau (per D edge), T0,
+  clock-to-Q, max toggle (held and cycled rules), energy per clock, setup and MTBF of
+  `reports/performance.md` and the datasheets, re-derived for `irqsync_dff_x1`, the kit flop and one
+  synchroniser drawn from the commit hash, against what the committed Markdown says (read by label,
+  not by today's numbers), each with its damage cases.
 
 ## The tiler: a synchroniser bank as a macro (`irqsync/macro/`)
 

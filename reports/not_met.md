@@ -16,30 +16,26 @@ Other rows are kept by hand: whoever meets a figure removes its row in the same 
 
 | figure or gate | cell(s) | corner / condition | measured | target | how to reproduce / source | issue |
 |---|---|---|---|---|---|---|
-| clock-to-Q | irqsync_dff_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 338.10 ps (1.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_dff_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 337.65 ps (1.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_dff_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 372.63 ps (1.06x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_redge | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 666.53 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_reqack_ack | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 667.07 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_reqack_req | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 501.50 ps (1.53x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_rstsync2_h | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 392.27 ps (1.20x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_rstsync2_l | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 436.25 ps (1.33x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_rstsync3_h | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 421.75 ps (1.29x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_rstsync3_l | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 495.75 ps (1.51x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_sync2r_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 435.18 ps (1.33x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_redge | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 666.00 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_reqack_ack | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 666.53 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_reqack_req | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 501.42 ps (1.53x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_rstsync2_h | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 392.37 ps (1.20x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_rstsync2_l | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 436.08 ps (1.33x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_rstsync3_h | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 421.84 ps (1.29x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_rstsync3_l | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 495.66 ps (1.51x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_sync2r_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 435.01 ps (1.33x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_sync2r_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 470.40 ps (1.34x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_sync2s_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 435.71 ps (1.33x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_sync2s_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 435.53 ps (1.33x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_sync2s_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 470.97 ps (1.34x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_sync3r_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 494.70 ps (1.51x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_sync3r_x1_dh | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 503.80 ps (1.54x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_sync3r_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 494.57 ps (1.51x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_sync3r_x1_dh | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 503.73 ps (1.53x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_sync3r_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 529.63 ps (1.51x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_sync3s_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 495.67 ps (1.51x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_sync3s_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 495.60 ps (1.51x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_sync3s_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 530.53 ps (1.51x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_togglesync | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 790.93 ps (2.41x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_togglesync | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 790.47 ps (2.41x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | stage-1 tau | every synchroniser, reset synchroniser, pulse and handshake cell (17, `irqsync_sync3r_x1_dh` included) | typ, slow; extracted | not measured: no report gives a synchroniser's own tau (`reports/performance.md`: "tau and max toggle run on the flop only", `irqsync_dff_x1`) | <= 0.5x `sg13g2_dfrbp_1`'s tau in the same run, with MTBF at 100/250/500/1000 MHz | `reports/performance.md` (read for this list) | 14, 17 |
-| min_pulse_width, minimum_period | every clocked cell | every corner | 0 of 78 committed Liberty files have either | CLK high/low and the async pin's pulse, measured | `grep -l min_pulse_width cells/*/*.lib` (run for this list); issue 15 | 15 |
-| max_transition, max_capacitance from a measured limit | every characterised cell | every corner | the table edges (`default_max_transition : 0.4`, output `max_capacitance : 0.02`), no measured limit | limits from a stated degradation criterion | committed Liberty (read for this list); issue 15 | 15 |
-| internal_power on D and the async pin; constraint tables | every clocked cell | every corner | no input pin but CLK has internal_power (read with `parse_liberty` over `cells/*/*.lib`, for this list); the synchronisers', pulse, handshake and reset synchronisers' setup/hold/recovery/removal are one value (`constraint_1x1`), the flops' 2x2 (the kit's 4x4) | internal_power on every input; tables over D slew x CLK slew | committed Liberty (read for this list); issue 15 | 15 |
-| independent bench in CI | every characterised cell and entry type | every corner | none: `irqsync/verify/resim.py` re-simulates clock-to-Q and transition only, with `irqsync.char.measure` | a second bench sharing no code, every entry type, damage cases that fail | issue 15 | 15 |
 | no Metal2 in a row cell | every logic cell | layout | 19 cells carry Metal2 and Via1 (18 of 25 single-height cells, and `irqsync_sync3r_x1_dh`) | 0 single-height cells with a shape on Metal2 or above | `grep -l 'LAYER Metal2' cells/*/*.lef` (19 files, run for this list); issue 16 | 16 |
 | block on the platform's own PDN | `irqsync_sync2r_x1` (and every cell with in-cell Metal2) | ORFS, platform `pdn.tcl` (TopMetal1/TopMetal2 stripes) | kit LVS fails: `cn` shorted to VSS in the 5 of 8 instances under a TopMetal1 stripe (32-bit, 8-deep Gray FIFO) | LVS match with every cell type under a stripe | issue 16 (filed by a session, tried as a new user) | 16 |
 | pins on the platform's tracks | every logic cell | ORFS `MAKE_TRACKS` as installed | the library needs its own `irqsync/block/make_tracks.tcl` (the platform's Metal2 pitch gave an M1.b at a `irqsync_sync3r_x1` pin) | every pin reachable on the platform's grid | README (the block); issue 16 | 16 |

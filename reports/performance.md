@@ -11,7 +11,7 @@ make pex char        # = python -m irqsync.verify.pex; python -m irqsync.char; p
 Bench (irqsync/char/bench.py, measure.py): 50 ps 20-80 % input slews, 5 fF on Q; clock-to-Q at 50 %.
 Setup / hold: bisection (1 ps) to where clock-to-Q grows 10 %. Max toggle: Q → kit `sg13g2_inv_1` →
 D, highest clock that still divides by two (bisection, 2 ps in period; clock ramps shortened to a
-quarter period above 1.2 GHz). "Divides" (the held rule): Q full-level (> 70 % / < 30 % VDD) and
+quarter period above 3 GHz). "Divides" (the held rule): Q full-level (> 70 % / < 30 % VDD) and
 alternating before every rising edge, and after the last edge, with CLK then held high, still half a
 period later, for the last edge in both directions (two runs, 8 and 9 edges): the master must have
 been written far enough at each edge to resolve on its own. The cycled rule (own row, `python -m
@@ -23,27 +23,26 @@ ln(offset) on the longest run of consecutive offsets whose residuals all stay un
 region; the smallest offsets first among equal runs); the worse of the D edges is used.
 T0 = 2 exp(a / tau) (both sides of the balance point). MTBF = exp(t_r / tau) / (T0 f_clk f_data) with
 f_clk = 500 MHz, f_data = 100 MHz, t_r = (N-1)(T - t_setup) - (N-2) t_clk→Q.
-Energy: supply energy per clock at 500 MHz, no load, over 4 cycles. Leakage: supply power 1 ms after
+Energy: supply energy per clock at 500 MHz, no load, over 4 cycles from the N-th edge on (the stages past their power-up state). Leakage: supply power 1 ms after
 the state is set (settled), the mean over the pin states (README, Liberty: how each entry is measured).
 Capacitance: the worst-state charge a driver delivers over the pin's ramp, worst of the 0.02 / 0.1 /
 0.4 ns slews. Hold "D rise" is D rising after the clock edge (Liberty's hold rise_constraint).
 
 Liberty tables (every clocked cell, `python -m irqsync.char --quick --no-ref`): clock-to-Q, transition
-and internal energy over 3 clock slews x 3 loads; the async pin's assertion arc over 3 slews x 3 loads
-(the worse of CLK high and CLK low);
-setup/hold (flops: 2 x 2 slews) and recovery/removal, bisection to 2 ps. Capture benches clock at
-1.50 ns (longer for slow ramps), ngspice max step 10 ps (timing options). To fit the
-run time: a synchroniser's D and a reset synchroniser's release are asynchronous by design, so their
-constraints are one value at 50 ps slews, not a table; an `_x2` cell (its CDL differs from the `_x1`
-only in the output inverter) takes the `_x1`'s constraint tables and has its own nominal setup measured
-as a check (table below); tau and max toggle run on the flop only.
+and internal energy over 3 clock slews x 4 loads (a 2 ps time grid over the output edge up to 5 fF); the async pin's assertion arc
+over 3 slews x 4 loads (the worse of CLK high and CLK low); setup/hold and recovery/removal over 2 x 2
+slews, min_pulse_width over 2 slews and minimum_period, bisection to 2 ps. Capture benches clock at
+1.50 ns (longer for slow ramps), ngspice max step 10 ps (timing options) in the
+searches. To fit the run time an `_x2` cell (its CDL differs from the `_x1` only in the output
+inverter) takes the `_x1`'s bisected tables and has its own nominal setup measured as a check (table
+below); tau and max toggle run on the flop only.
 
 ## Against the design targets (extracted netlists)
 
 | corner | tau ours/kit (target ≤ 0.70) | max toggle ours/kit (target ≥ 1.25) |
 |---|---|---|
-| typ | 0.542 (met) | 1.307 (met) |
-| slow | 0.560 (met) | 1.329 (met) |
+| typ | 0.540 (met) | 1.307 (met) |
+| slow | 0.562 (met) | 1.329 (met) |
 | fast (no target) | 0.509 | 1.313 |
 
 ### typ (1.20 V, 25 °C)
@@ -51,48 +50,48 @@ as a check (table below); tau and max toggle run on the flop only.
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
 | area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 182.4 | 231.5 | 0.788 | – |
-| clk→Q fall (ps) | 161.7 | 215.8 | 0.749 | – |
-| setup, D rise / fall (ps) | 25.0 / 46.9 | 183.6 / 178.1 |  | – |
+| clk→Q rise (ps) | 181.4 | 230.8 | 0.786 | – |
+| clk→Q fall (ps) | 161.6 | 214.5 | 0.754 | – |
+| setup, D rise / fall (ps) | 25.0 / 46.1 | 183.6 / 178.1 |  | – |
 | hold, D rise / fall (ps) | 28.1 / -25.0 | – |  | – |
 | max toggle (GHz) | 2.721 | 2.082 | 1.307 | – |
 | max toggle, cycled rule (GHz) | 3.377 | 2.314 | 1.460 | – |
-| tau, worse of D rise/fall (ps) | 44.5 | 82.2 | 0.542 | – |
-| tau D rise / D fall (ps) | 44.5 / 44.5 | 82.2 / 75.0 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.57 / 0.97 | 7 pts 5e-16 .. 5e-14 s, 0.52 / 0.78 |  | – |
-| T0 (s) | 4.12e-10 | 4.95e-10 | 0.832 | – |
+| tau, worse of D rise/fall (ps) | 44.5 | 82.5 | 0.540 | – |
+| tau D rise / D fall (ps) | 44.5 / 44.5 | 82.5 / 74.9 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.57 / 0.97 | 7 pts 2e-16 .. 2e-14 s, 0.66 / 0.99 |  | – |
+| T0 (s) | 4.12e-10 | 4.74e-10 | 0.869 | – |
 | MTBF 2-stage | 10^4.2 y | 10^-5.3 y |  | – |
-| MTBF 3-stage | 10^21.5 y | 10^3.1 y |  | – |
+| MTBF 3-stage | 10^21.5 y | 10^3.0 y |  | – |
 | energy/clock, D static (fJ) | 19.47 | 24.63 | 0.791 | – |
 | energy/clock, D toggling (fJ) | 41.55 | 61.15 | 0.679 | – |
 | leakage (pW) | 319 | 489 | 0.652 | – |
-| CLK / D capacitance (fF) | 3.51 / 42.42 | 4.25 / 2.43 |  | – |
+| CLK / D capacitance (fF) | 3.51 / 42.42 | 4.25 / 2.44 |  | – |
 
 Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 182.4 / 161.7 | 25.0 / 46.9 | 28.1 / -25.0 | –: – / – / – | 19.47 / 41.55 | 319 |
-| irqsync_dff_x2 | 39.92 | 184.3 / 176.0 | 25.8 / 44.5 | 28.1 / -25.0 | –: – / – / – | 19.48 / 44.35 | 356 |
-| irqsync_redge | 114.31 | 381.1 / 345.9 | -25.0 / – | – / -4.7 | RESET_B: 596.3 / 403.1 / -401.5 | 48.12 / 168.68 | 996 |
-| irqsync_reqack_ack | 114.31 | 296.4 / 250.6 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 497.6 / 403.1 / -401.5 | 58.73 / 168.99 | 985 |
-| irqsync_reqack_ack | 114.31 | 381.4 / 352.1 | – / – | – / – | RESET_B: 596.8 / – / – | 58.73 / 168.99 | 996 |
-| irqsync_reqack_req | 107.05 | 281.6 / 236.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 476.0 / 401.7 / -399.8 | 47.91 / 126.01 | 890 |
-| irqsync_reqack_req | 107.05 | 279.0 / 232.1 | -21.9 / 20.3 | 79.7 / -3.1 | RESET_B: 475.8 / – / – | 46.57 / 78.09 | 864 |
-| irqsync_rstsync2_h | 79.83 | – / 214.6 | – / – | – / – | RST: 289.2 / 283.0 / -281.9 | 35.70 / – | 620 |
-| irqsync_rstsync2_l | 79.83 | 241.2 / – | – / – | – / – | RST_B: 422.7 / 363.6 / -363.3 | 35.22 / – | 698 |
-| irqsync_rstsync3_h | 112.49 | – / 232.9 | – / – | – / – | RST: 315.4 / 347.5 / -345.0 | 47.16 / – | 863 |
-| irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 476.2 / 450.0 / -447.9 | 46.38 / – | 945 |
-| irqsync_sync2r_x1 | 76.20 | 240.6 / 213.9 | -7.8 / 18.8 | 21.9 / -12.5 | RESET_B: 419.6 / 316.7 / -315.1 | 36.40 / 106.88 | 649 |
-| irqsync_sync2r_x2 | 78.02 | 241.6 / 227.4 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 438.6 / 316.7 / -315.1 | 36.75 / 108.99 | 693 |
-| irqsync_sync2s_x1 | 79.83 | 240.9 / 213.7 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 389.4 / 309.4 / -306.8 | 36.49 / 107.34 | 648 |
-| irqsync_sync2s_x2 | 81.65 | 241.9 / 227.3 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 405.7 / 309.4 / -306.8 | 38.39 / 112.55 | 683 |
-| irqsync_sync3r_x1 | 107.05 | 277.5 / 232.1 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 473.3 / 401.7 / -401.5 | 47.55 / 162.96 | 917 |
-| irqsync_sync3r_x1_dh | 137.89 | 282.3 / 239.0 | -26.6 / 9.4 | 40.6 / -3.1 | RESET_B: 489.9 / 417.8 / -416.4 | 62.45 / 176.54 | 917 |
-| irqsync_sync3r_x2 | 108.86 | 278.4 / 245.4 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 492.2 / 401.7 / -401.5 | 56.09 / 165.06 | 962 |
-| irqsync_sync3s_x1 | 112.49 | 278.1 / 232.1 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 444.5 / 382.6 / -379.9 | 46.56 / 161.21 | 917 |
-| irqsync_sync3s_x2 | 112.49 | 278.9 / 245.4 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 460.4 / 382.6 / -379.9 | 54.24 / 177.90 | 952 |
-| irqsync_togglesync | 123.38 | 460.0 / 411.0 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 672.0 / 403.1 / -401.5 | 56.32 / 187.05 | 1058 |
+| irqsync_dff_x1 | 38.10 | 181.4 / 161.6 | 25.0 / 46.1 | 28.1 / -25.0 | –: – / – / – | 19.47 / 41.55 | 319 |
+| irqsync_dff_x2 | 39.92 | 183.7 / 176.0 | 25.8 / 44.5 | 28.1 / -25.0 | –: – / – / – | 19.48 / 44.35 | 356 |
+| irqsync_redge | 114.31 | 380.0 / 345.4 | -25.0 / – | – / -4.7 | RESET_B: 597.0 / 403.1 / -401.5 | 46.51 / 185.28 | 996 |
+| irqsync_reqack_ack | 114.31 | 296.4 / 250.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 499.1 / 403.1 / -401.5 | 46.52 / 185.65 | 996 |
+| irqsync_reqack_ack | 114.31 | 380.3 / 351.7 | – / – | – / – | RESET_B: 597.4 / – / – | 46.52 / 185.65 | 996 |
+| irqsync_reqack_req | 107.05 | 281.6 / 237.2 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 477.9 / 401.7 / -399.8 | 46.47 / 128.51 | 918 |
+| irqsync_reqack_req | 107.05 | 279.0 / 232.4 | -21.9 / 20.3 | 79.7 / -3.1 | RESET_B: 477.4 / – / – | 46.57 / 78.09 | 921 |
+| irqsync_rstsync2_h | 79.83 | – / 214.9 | – / – | – / – | RST: 292.2 / 283.0 / -281.9 | 35.70 / – | 620 |
+| irqsync_rstsync2_l | 79.83 | 240.9 / – | – / – | – / – | RST_B: 424.6 / 363.6 / -363.3 | 35.22 / – | 698 |
+| irqsync_rstsync3_h | 112.49 | – / 233.2 | – / – | – / – | RST: 318.3 / 347.5 / -345.0 | 47.16 / – | 863 |
+| irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 478.1 / 450.0 / -447.9 | 46.38 / – | 945 |
+| irqsync_sync2r_x1 | 76.20 | 240.3 / 214.2 | -7.8 / 18.8 | 21.9 / -12.5 | RESET_B: 421.6 / 316.7 / -315.1 | 35.10 / 109.26 | 649 |
+| irqsync_sync2r_x2 | 78.02 | 241.5 / 227.8 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 440.5 / 316.7 / -315.1 | 35.10 / 112.09 | 693 |
+| irqsync_sync2s_x1 | 79.83 | 240.6 / 214.1 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 392.3 / 309.4 / -306.8 | 35.19 / 109.71 | 648 |
+| irqsync_sync2s_x2 | 81.65 | 241.8 / 227.7 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 408.4 / 309.4 / -306.8 | 35.18 / 112.54 | 683 |
+| irqsync_sync3r_x1 | 107.05 | 277.5 / 232.4 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 475.1 / 401.7 / -401.5 | 46.36 / 177.86 | 917 |
+| irqsync_sync3r_x1_dh | 137.89 | 282.3 / 239.3 | -26.6 / 9.4 | 40.6 / -3.1 | RESET_B: 491.8 / 417.8 / -416.4 | 47.14 / 179.50 | 917 |
+| irqsync_sync3r_x2 | 108.86 | 278.5 / 245.8 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 494.0 / 401.7 / -401.5 | 46.36 / 180.67 | 962 |
+| irqsync_sync3s_x1 | 112.49 | 278.0 / 232.4 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 447.3 / 382.6 / -379.9 | 46.56 / 178.69 | 917 |
+| irqsync_sync3s_x2 | 112.49 | 279.0 / 245.8 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 463.0 / 382.6 / -379.9 | 46.52 / 181.43 | 952 |
+| irqsync_togglesync | 123.38 | 459.1 / 409.7 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 673.2 / 403.1 / -401.5 | 46.52 / 190.12 | 1058 |
 
 Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 
@@ -109,48 +108,48 @@ Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
 | area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 279.1 | 352.0 | 0.793 | – |
-| clk→Q fall (ps) | 246.2 | 332.5 | 0.741 | – |
+| clk→Q rise (ps) | 279.0 | 352.1 | 0.792 | – |
+| clk→Q fall (ps) | 246.7 | 332.3 | 0.742 | – |
 | setup, D rise / fall (ps) | 34.4 / 68.8 | 313.3 / 291.4 |  | – |
 | hold, D rise / fall (ps) | 43.8 / -31.3 | – |  | – |
 | max toggle (GHz) | 1.802 | 1.356 | 1.329 | – |
 | max toggle, cycled rule (GHz) | 2.133 | 1.433 | 1.489 | – |
-| tau, worse of D rise/fall (ps) | 85.0 | 151.7 | 0.560 | – |
-| tau D rise / D fall (ps) | 82.9 / 85.0 | 151.7 / 142.1 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.43 / 0.75 | 7 pts 1e-16 .. 1e-14 s, 0.54 / 0.80 |  | – |
-| T0 (s) | 3.14e-10 | 5.29e-10 | 0.593 | – |
+| tau, worse of D rise/fall (ps) | 85.0 | 151.3 | 0.562 | – |
+| tau D rise / D fall (ps) | 82.9 / 85.0 | 151.3 / 142.1 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.43 / 0.75 | 6 pts 5e-16 .. 2e-14 s, 0.62 / 0.84 |  | – |
+| T0 (s) | 3.14e-10 | 5.47e-10 | 0.574 | – |
 | MTBF 2-stage | 10^-4.8 y | 10^-10.1 y |  | – |
 | MTBF 3-stage | 10^3.6 y | 10^-6.3 y |  | – |
 | energy/clock, D static (fJ) | 15.57 | 19.69 | 0.791 | – |
 | energy/clock, D toggling (fJ) | 32.95 | 48.79 | 0.675 | – |
 | leakage (pW) | 1853 | 2595 | 0.714 | – |
-| CLK / D capacitance (fF) | 3.35 / 32.20 | 4.05 / 2.34 |  | – |
+| CLK / D capacitance (fF) | 3.36 / 32.20 | 4.06 / 2.35 |  | – |
 
 Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 279.1 / 246.2 | 34.4 / 68.8 | 43.8 / -31.3 | –: – / – / – | 15.57 / 32.95 | 1853 |
-| irqsync_dff_x2 | 39.92 | 283.4 / 267.1 | 35.9 / 66.4 | 43.8 / -31.3 | –: – / – / – | 15.58 / 35.08 | 2048 |
-| irqsync_redge | 114.31 | 599.9 / 548.2 | -46.9 / – | – / -6.2 | RESET_B: 988.5 / 631.6 / -630.6 | 47.91 / 137.93 | 5567 |
-| irqsync_reqack_ack | 114.31 | 463.6 / 390.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 828.6 / 631.6 / -630.6 | 40.10 / 122.46 | 5685 |
-| irqsync_reqack_ack | 114.31 | 600.5 / 558.3 | – / – | – / – | RESET_B: 989.2 / – / – | 40.10 / 122.46 | 5722 |
-| irqsync_reqack_req | 107.05 | 441.2 / 369.1 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 794.7 / 628.7 / -627.2 | 36.60 / 95.37 | 4889 |
-| irqsync_reqack_req | 107.05 | 436.9 / 361.4 | -42.2 / 32.8 | 126.6 / -1.6 | RESET_B: 790.0 / – / – | 36.68 / 61.41 | 4651 |
-| irqsync_rstsync2_h | 79.83 | – / 332.9 | – / – | – / – | RST: 519.5 / 435.4 / -433.0 | 28.19 / – | 3475 |
-| irqsync_rstsync2_l | 79.83 | 376.1 / – | – / – | – / – | RST_B: 709.2 / 556.9 / -555.9 | 31.92 / – | 3907 |
-| irqsync_rstsync3_h | 112.49 | – / 362.7 | – / – | – / – | RST: 560.3 / 533.5 / -531.0 | 37.15 / – | 4859 |
-| irqsync_rstsync3_l | 110.68 | 435.5 / – | – / – | – / – | RST_B: 795.3 / 694.6 / -692.0 | 42.62 / – | 5292 |
-| irqsync_sync2r_x1 | 76.20 | 375.1 / 331.7 | -23.4 / 26.6 | 43.8 / -17.2 | RESET_B: 704.6 / 493.9 / -492.8 | 27.71 / 82.23 | 3655 |
-| irqsync_sync2r_x2 | 78.02 | 377.6 / 351.4 | -24.2 / 25.8 | 43.8 / -17.2 | RESET_B: 735.8 / 493.9 / -492.8 | 27.72 / 83.82 | 3893 |
-| irqsync_sync2s_x1 | 79.83 | 375.5 / 331.5 | -23.4 / 28.1 | 43.8 / -18.8 | SET_B: 675.4 / 480.8 / -479.5 | 29.60 / 86.14 | 3783 |
-| irqsync_sync2s_x2 | 81.65 | 378.1 / 351.2 | -24.2 / 28.1 | 43.8 / -18.8 | SET_B: 704.2 / 480.8 / -479.5 | 29.86 / 88.27 | 3941 |
-| irqsync_sync3r_x1 | 107.05 | 434.5 / 361.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 790.8 / 630.2 / -628.9 | 36.52 / 118.48 | 5127 |
-| irqsync_sync3r_x1_dh | 137.89 | 443.4 / 373.4 | -50.0 / 15.6 | 71.9 / -6.2 | RESET_B: 819.0 / 656.5 / -655.5 | 40.31 / 119.00 | 5128 |
-| irqsync_sync3r_x2 | 108.86 | 436.7 / 380.8 | -46.9 / 16.4 | 68.8 / -6.2 | RESET_B: 822.2 / 630.2 / -628.9 | 39.80 / 119.53 | 5365 |
-| irqsync_sync3s_x1 | 112.49 | 435.4 / 361.4 | -46.9 / 18.8 | 68.8 / -9.4 | SET_B: 762.4 / 597.9 / -597.4 | 44.07 / 133.64 | 5331 |
-| irqsync_sync3s_x2 | 112.49 | 437.5 / 380.8 | -47.7 / 18.8 | 68.8 / -9.4 | SET_B: 791.0 / 597.9 / -597.4 | 44.31 / 135.19 | 5489 |
-| irqsync_togglesync | 123.38 | 732.5 / 650.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 1112.2 / 631.6 / -630.6 | 36.65 / 125.34 | 5892 |
+| irqsync_dff_x1 | 38.10 | 279.0 / 246.7 | 34.4 / 68.8 | 43.8 / -31.3 | –: – / – / – | 15.57 / 32.95 | 1853 |
+| irqsync_dff_x2 | 39.92 | 283.5 / 267.6 | 35.9 / 66.4 | 43.8 / -31.3 | –: – / – / – | 15.58 / 35.08 | 2048 |
+| irqsync_redge | 114.31 | 599.6 / 548.3 | -46.9 / – | – / -6.2 | RESET_B: 989.7 / 631.6 / -630.6 | 36.65 / 144.85 | 5567 |
+| irqsync_reqack_ack | 114.31 | 463.9 / 390.9 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 830.4 / 631.6 / -630.6 | 36.65 / 145.16 | 5767 |
+| irqsync_reqack_ack | 114.31 | 600.2 / 558.4 | – / – | – / – | RESET_B: 990.4 / – / – | 36.65 / 145.16 | 5767 |
+| irqsync_reqack_req | 107.05 | 441.6 / 369.7 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 796.7 / 628.7 / -627.2 | 36.60 / 100.63 | 5289 |
+| irqsync_reqack_req | 107.05 | 437.2 / 361.9 | -42.2 / 32.8 | 126.6 / -1.6 | RESET_B: 791.8 / – / – | 36.68 / 61.41 | 5180 |
+| irqsync_rstsync2_h | 79.83 | – / 333.5 | – / – | – / – | RST: 522.0 / 435.4 / -433.0 | 28.19 / – | 3475 |
+| irqsync_rstsync2_l | 79.83 | 376.4 / – | – / – | – / – | RST_B: 711.2 / 556.9 / -555.9 | 27.82 / – | 3907 |
+| irqsync_rstsync3_h | 112.49 | – / 363.3 | – / – | – / – | RST: 562.8 / 533.5 / -531.0 | 37.15 / – | 4859 |
+| irqsync_rstsync3_l | 110.68 | 435.9 / – | – / – | – / – | RST_B: 797.2 / 694.6 / -692.0 | 36.55 / – | 5292 |
+| irqsync_sync2r_x1 | 76.20 | 375.3 / 332.3 | -23.4 / 26.6 | 43.8 / -17.2 | RESET_B: 706.6 / 493.9 / -492.8 | 27.71 / 85.75 | 3655 |
+| irqsync_sync2r_x2 | 78.02 | 377.9 / 352.0 | -24.2 / 25.8 | 43.8 / -17.2 | RESET_B: 737.9 / 493.9 / -492.8 | 27.72 / 87.87 | 3893 |
+| irqsync_sync2s_x1 | 79.83 | 375.8 / 332.1 | -23.4 / 28.1 | 43.8 / -18.8 | SET_B: 678.0 / 480.8 / -479.5 | 27.79 / 86.15 | 3783 |
+| irqsync_sync2s_x2 | 81.65 | 378.4 / 351.8 | -24.2 / 28.1 | 43.8 / -18.8 | SET_B: 706.7 / 480.8 / -479.5 | 27.78 / 88.27 | 3941 |
+| irqsync_sync3r_x1 | 107.05 | 434.8 / 361.9 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 792.7 / 630.2 / -628.9 | 36.52 / 139.01 | 5127 |
+| irqsync_sync3r_x1_dh | 137.89 | 443.8 / 374.0 | -50.0 / 15.6 | 71.9 / -6.2 | RESET_B: 821.0 / 656.5 / -655.5 | 37.13 / 140.32 | 5128 |
+| irqsync_sync3r_x2 | 108.86 | 437.1 / 381.4 | -46.9 / 16.4 | 68.8 / -6.2 | RESET_B: 824.1 / 630.2 / -628.9 | 36.52 / 141.13 | 5365 |
+| irqsync_sync3s_x1 | 112.49 | 435.8 / 362.0 | -46.9 / 18.8 | 68.8 / -9.4 | SET_B: 765.0 / 597.9 / -597.4 | 36.68 / 139.71 | 5331 |
+| irqsync_sync3s_x2 | 112.49 | 437.9 / 381.4 | -47.7 / 18.8 | 68.8 / -9.4 | SET_B: 793.4 / 597.9 / -597.4 | 36.65 / 141.79 | 5489 |
+| irqsync_togglesync | 123.38 | 732.3 / 649.8 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 1113.8 / 631.6 / -630.6 | 36.65 / 148.79 | 5892 |
 
 Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 
@@ -167,48 +166,48 @@ Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
 | area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 126.3 | 156.8 | 0.806 | – |
-| clk→Q fall (ps) | 110.9 | 150.1 | 0.739 | – |
-| setup, D rise / fall (ps) | 20.3 / 35.9 | 122.7 / 107.0 |  | – |
+| clk→Q rise (ps) | 125.6 | 156.8 | 0.801 | – |
+| clk→Q fall (ps) | 111.2 | 149.2 | 0.745 | – |
+| setup, D rise / fall (ps) | 19.5 / 35.9 | 122.7 / 107.0 |  | – |
 | hold, D rise / fall (ps) | 18.8 / -21.9 | – |  | – |
 | max toggle (GHz) | 4.006 | 3.052 | 1.313 | – |
 | max toggle, cycled rule (GHz) | 5.089 | 3.578 | 1.422 | – |
 | tau, worse of D rise/fall (ps) | 22.4 | 44.0 | 0.509 | – |
-| tau D rise / D fall (ps) | 22.4 / 22.4 | 44.0 / 41.7 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 6 pts 5e-15 .. 2e-13 s, 0.44 / 0.84 | 6 pts 1e-14 .. 5e-13 s, 0.36 / 0.54 |  | – |
-| T0 (s) | 1.54e-09 | 8.08e-10 | 1.905 | – |
+| tau D rise / D fall (ps) | 22.4 / 22.4 | 44.0 / 41.9 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 6 pts 5e-15 .. 2e-13 s, 0.44 / 0.84 | 6 pts 1e-14 .. 5e-13 s, 0.37 / 0.55 |  | – |
+| T0 (s) | 1.54e-09 | 8.05e-10 | 1.912 | – |
 | MTBF 2-stage | 10^22.7 y | 10^3.4 y |  | – |
 | MTBF 3-stage | 10^58.4 y | 10^20.4 y |  | – |
 | energy/clock, D static (fJ) | 23.73 | 30.12 | 0.788 | – |
 | energy/clock, D toggling (fJ) | 52.00 | 75.82 | 0.686 | – |
 | leakage (pW) | 528 | 924 | 0.571 | – |
-| CLK / D capacitance (fF) | 3.68 / 51.45 | 4.47 / 2.53 |  | – |
+| CLK / D capacitance (fF) | 3.68 / 51.45 | 4.47 / 2.55 |  | – |
 
 Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 126.3 / 110.9 | 20.3 / 35.9 | 18.8 / -21.9 | –: – / – / – | 23.73 / 52.00 | 528 |
-| irqsync_dff_x2 | 39.92 | 127.6 / 119.6 | 20.3 / 34.4 | 18.8 / -21.9 | –: – / – / – | 23.75 / 55.97 | 596 |
-| irqsync_redge | 114.31 | 257.9 / 236.3 | -15.6 / – | – / -3.1 | RESET_B: 394.9 / 269.8 / -267.0 | 60.20 / 215.08 | 1779 |
-| irqsync_reqack_ack | 114.31 | 203.8 / 172.4 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 331.3 / 269.8 / -267.0 | 68.58 / 231.83 | 1759 |
-| irqsync_reqack_ack | 114.31 | 258.2 / 240.3 | – / – | – / – | RESET_B: 395.2 / – / – | 68.58 / 231.83 | 1779 |
-| irqsync_reqack_req | 107.05 | 193.4 / 162.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 316.4 / 268.4 / -267.0 | 59.73 / 163.54 | 1627 |
-| irqsync_reqack_req | 107.05 | 191.4 / 160.6 | -14.1 / 14.1 | 54.7 / -1.6 | RESET_B: 316.8 / – / – | 61.42 / 101.80 | 1609 |
-| irqsync_rstsync2_h | 79.83 | – / 147.9 | – / – | – / – | RST: 199.1 / 190.7 / -189.0 | 47.72 / – | 1119 |
-| irqsync_rstsync2_l | 79.83 | 167.1 / – | – / – | – / – | RST_B: 281.2 / 246.4 / -245.4 | 47.41 / – | 1257 |
-| irqsync_rstsync3_h | 112.49 | – / 160.2 | – / – | – / – | RST: 217.6 / 233.2 / -232.1 | 77.97 / – | 1586 |
-| irqsync_rstsync3_l | 110.68 | 191.1 / – | – / – | – / – | RST_B: 316.1 / 303.5 / -301.9 | 77.96 / – | 1748 |
-| irqsync_sync2r_x1 | 76.20 | 166.7 / 147.4 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 279.3 / 212.7 / -212.2 | 47.14 / 139.00 | 1145 |
-| irqsync_sync2r_x2 | 78.02 | 167.4 / 156.0 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 292.2 / 212.7 / -212.2 | 48.15 / 143.01 | 1225 |
-| irqsync_sync2s_x1 | 79.83 | 166.9 / 147.4 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 261.7 / 208.3 / -207.2 | 45.60 / 139.53 | 1142 |
-| irqsync_sync2s_x2 | 81.65 | 167.6 / 155.9 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 273.8 / 208.3 / -207.2 | 46.09 / 143.54 | 1206 |
-| irqsync_sync3r_x1 | 107.05 | 190.7 / 159.7 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 314.3 / 268.4 / -267.0 | 67.38 / 223.49 | 1645 |
-| irqsync_sync3r_x1_dh | 137.89 | 193.5 / 163.7 | -17.2 / 7.8 | 26.6 / -3.1 | RESET_B: 324.4 / 277.1 / -275.3 | 68.98 / 206.59 | 1645 |
-| irqsync_sync3r_x2 | 108.86 | 191.3 / 168.2 | -15.6 / 8.6 | 25.0 / -3.1 | RESET_B: 327.3 / 268.4 / -267.0 | 67.91 / 226.59 | 1725 |
-| irqsync_sync3s_x1 | 112.49 | 191.1 / 159.7 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 298.1 / 256.6 / -255.4 | 59.75 / 208.69 | 1646 |
-| irqsync_sync3s_x2 | 112.49 | 191.6 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 310.2 / 256.6 / -255.4 | 70.45 / 231.98 | 1710 |
-| irqsync_togglesync | 123.38 | 309.6 / 277.2 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.0 / 269.8 / -267.0 | 58.22 / 216.04 | 1868 |
+| irqsync_dff_x1 | 38.10 | 125.6 / 111.2 | 19.5 / 35.9 | 18.8 / -21.9 | –: – / – / – | 23.73 / 52.00 | 528 |
+| irqsync_dff_x2 | 39.92 | 127.2 / 120.2 | 20.3 / 34.4 | 18.8 / -21.9 | –: – / – / – | 23.75 / 55.97 | 596 |
+| irqsync_redge | 114.31 | 256.4 / 235.0 | -15.6 / – | – / -3.1 | RESET_B: 395.0 / 269.8 / -267.0 | 58.20 / 236.26 | 1779 |
+| irqsync_reqack_ack | 114.31 | 203.1 / 172.1 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 332.7 / 269.8 / -267.0 | 58.20 / 236.66 | 1763 |
+| irqsync_reqack_ack | 114.31 | 256.6 / 239.0 | – / – | – / – | RESET_B: 395.3 / – / – | 58.20 / 236.66 | 1763 |
+| irqsync_reqack_req | 107.05 | 192.8 / 162.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 318.3 / 268.4 / -267.0 | 58.16 / 163.60 | 1585 |
+| irqsync_reqack_req | 107.05 | 190.9 / 160.5 | -14.1 / 14.1 | 54.7 / -1.6 | RESET_B: 318.3 / – / – | 61.42 / 101.80 | 1615 |
+| irqsync_rstsync2_h | 79.83 | – / 147.7 | – / – | – / – | RST: 202.5 / 190.7 / -189.0 | 44.69 / – | 1119 |
+| irqsync_rstsync2_l | 79.83 | 166.1 / – | – / – | – / – | RST_B: 283.0 / 246.4 / -245.4 | 44.10 / – | 1257 |
+| irqsync_rstsync3_h | 112.49 | – / 160.1 | – / – | – / – | RST: 220.9 / 233.2 / -232.1 | 59.00 / – | 1586 |
+| irqsync_rstsync3_l | 110.68 | 190.5 / – | – / – | – / – | RST_B: 318.1 / 303.5 / -301.9 | 77.96 / – | 1748 |
+| irqsync_sync2r_x1 | 76.20 | 165.7 / 147.2 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 281.2 / 212.7 / -212.2 | 43.97 / 139.00 | 1145 |
+| irqsync_sync2r_x2 | 78.02 | 166.6 / 155.9 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 294.0 / 212.7 / -212.2 | 43.97 / 143.02 | 1225 |
+| irqsync_sync2s_x1 | 79.83 | 165.9 / 147.1 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 264.9 / 208.3 / -207.2 | 44.08 / 139.53 | 1142 |
+| irqsync_sync2s_x2 | 81.65 | 166.8 / 155.8 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 276.9 / 208.3 / -207.2 | 44.07 / 143.54 | 1206 |
+| irqsync_sync3r_x1 | 107.05 | 190.1 / 159.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 316.2 / 268.4 / -267.0 | 58.02 / 226.98 | 1645 |
+| irqsync_sync3r_x1_dh | 137.89 | 193.0 / 163.7 | -17.2 / 7.8 | 26.6 / -3.1 | RESET_B: 326.3 / 277.1 / -275.3 | 58.98 / 228.88 | 1645 |
+| irqsync_sync3r_x2 | 108.86 | 190.9 / 168.2 | -15.6 / 8.6 | 25.0 / -3.1 | RESET_B: 329.1 / 268.4 / -267.0 | 58.02 / 231.09 | 1725 |
+| irqsync_sync3s_x1 | 112.49 | 190.5 / 159.6 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 301.4 / 256.6 / -255.4 | 58.25 / 227.97 | 1646 |
+| irqsync_sync3s_x2 | 112.49 | 191.2 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 313.1 / 256.6 / -255.4 | 58.21 / 232.00 | 1710 |
+| irqsync_togglesync | 123.38 | 307.8 / 274.9 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.9 / 269.8 / -267.0 | 58.22 / 242.61 | 1868 |
 
 Check of the x2 constraints taken from x1 at fast (setup at 50 ps slews):
 

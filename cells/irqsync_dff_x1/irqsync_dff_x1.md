@@ -28,40 +28,48 @@
 
 From `irqsync_dff_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00350534 | - |
-| D | input | 0.0424156 | - |
-| Q | output | - | IQ1 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00351275 | 0.4 | - |
+| D | input | 0.0424156 | 0.232518 | - |
+| Q | output | - | 0.0646893 | IQ1 |
 
 Leakage (cell_leakage_power): 318.624.
 
+Minimum clock period (minimum_period): 0.238281.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !((D)^(IQ1)) | rise_power | - | 0.02, 0.1, 0.4 | 0.00779019, 0.00739312, 0.00784328 |
-|  -> CLK | internal_power when !((D)^(IQ1)) | fall_power | - | 0.02, 0.1, 0.4 | 0.0119973, 0.0118165, 0.012301 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.0833333, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.12207, 0.5 |
+|  -> CLK | internal_power when !((D)^(IQ1)) | rise_power | - | 0.02, 0.1, 0.4 | 0.0078282, 0.00739312, 0.00784328 |
+|  -> CLK | internal_power when !((D)^(IQ1)) | fall_power | - | 0.02, 0.1, 0.4 | 0.0119668, 0.0118104, 0.0122995 |
 |  -> CLK | internal_power when !(!((D)^(IQ1))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!((D)^(IQ1))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0119973, 0.0118165, 0.012301 |
+|  -> CLK | internal_power when !(!((D)^(IQ1))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0232441, 0.0231542, 0.0251207 |
 | CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.025, -0.0375 |
 | CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.046875, 0.009375 |
 | CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.028125, 0.0859375 |
 | CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.025, 0.0078125 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.144093, 0.168323, 0.236723 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03029, 0.05317, 0.13654 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.122423, 0.147883, 0.211523 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03089, 0.05189, 0.11598 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0170387, 0.0171175, 0.0172612 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0167383, 0.0169114, 0.0170795 |
+|  -> D | internal_power when !CLK | rise_power | - | 0.02, 0.1, 0.4 | 0.000457724, 0.0013214, 0.00747394 |
+|  -> D | internal_power when !CLK | fall_power | - | 0.02, 0.1, 0.4 | 0.0210133, 0.0287792, 0.0568744 |
+|  -> D | internal_power when CLK | rise_power | - | 0.02, 0.1, 0.4 | -0.00145777, -0.00148417, -0.000967949 |
+|  -> D | internal_power when CLK | fall_power | - | 0.02, 0.1, 0.4 | 0.00452291, 0.00493876, 0.00547912 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.144273, 0.168283, 0.236723, 0.567703 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0284, 0.05159, 0.13654, 0.60816 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.123233, 0.148753, 0.211523, 0.484843 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.02954, 0.05078, 0.11598, 0.47238 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0170402, 0.0171176, 0.0172613, 0.0171648 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0167476, 0.0169128, 0.0170796, 0.0171536 |
 
 ## Metastability (tau, MTBF)
 
-- `build/char/irqsync_dff_x1__fast.json`: vdd = 1.32, temp = -40, stages = 1, clkq_rise = 1.263e-10, clkq_fall = 1.109e-10, tran_rise = 3.681e-11, tran_fall = 3.534e-11, setup_rise = 2.031e-11, setup_fall = 3.594e-11, hold_rise = 1.875e-11, hold_fall = -2.188e-11, energy_static = 2.373e-14, energy_toggling = 5.2e-14, leakage = 5.277e-10, cap_d = 5.145e-14, cap_clk = 3.683e-15, max_toggle = 4.006e+09, tau = 2.239e-11, T0 = 1.538e-09
+- `build/char/irqsync_dff_x1__fast.json`: vdd = 1.32, temp = -40, stages = 1, clkq_rise = 1.256e-10, clkq_fall = 1.112e-10, tran_rise = 3.48e-11, tran_fall = 3.374e-11, setup_rise = 1.953e-11, setup_fall = 3.594e-11, hold_rise = 1.875e-11, hold_fall = -2.188e-11, energy_static = 2.373e-14, energy_toggling = 5.2e-14, leakage = 5.277e-10, cap_d = 5.145e-14, cap_clk = 3.684e-15, max_toggle = 4.006e+09, tau = 2.239e-11, T0 = 1.538e-09
 - `build/char/irqsync_dff_x1__fast.json[tau_rise]`: balance = 1.479e-11, bracket = 4.56e-18, tau = 2.237e-11, tau_stderr = 2.077e-13, a = -4.579e-10, r2 = 0.9997, n_fit = 6, fit_from = 1e-14, fit_upto = 4.642e-13, resid_rms = 5.446e-13, resid_max = 6.643e-13, T0 = 2.567e-09
 - `build/char/irqsync_dff_x1__fast.json[tau_fall]`: balance = 2.673e-11, bracket = 4.56e-18, tau = 2.239e-11, tau_stderr = 1.665e-13, a = -4.698e-10, r2 = 0.9998, n_fit = 6, fit_from = 4.642e-15, fit_upto = 2.154e-13, resid_rms = 4.365e-13, resid_max = 8.422e-13, T0 = 1.538e-09
-- `build/char/irqsync_dff_x1__slow.json`: vdd = 1.08, temp = 125, stages = 1, clkq_rise = 2.791e-10, clkq_fall = 2.462e-10, tran_rise = 8.166e-11, tran_fall = 8.219e-11, setup_rise = 3.438e-11, setup_fall = 6.875e-11, hold_rise = 4.375e-11, hold_fall = -3.125e-11, energy_static = 1.557e-14, energy_toggling = 3.295e-14, leakage = 1.853e-09, cap_d = 3.22e-14, cap_clk = 3.35e-15, max_toggle = 1.802e+09, tau = 8.502e-11, T0 = 3.136e-10
+- `build/char/irqsync_dff_x1__slow.json`: vdd = 1.08, temp = 125, stages = 1, clkq_rise = 2.79e-10, clkq_fall = 2.467e-10, tran_rise = 8.069e-11, tran_fall = 8.168e-11, setup_rise = 3.438e-11, setup_fall = 6.875e-11, hold_rise = 4.375e-11, hold_fall = -3.125e-11, energy_static = 1.557e-14, energy_toggling = 3.295e-14, leakage = 1.853e-09, cap_d = 3.22e-14, cap_clk = 3.362e-15, max_toggle = 1.802e+09, tau = 8.502e-11, T0 = 3.136e-10
 - `build/char/irqsync_dff_x1__slow.json[tau_rise]`: balance = 1.809e-11, bracket = 4.56e-18, tau = 8.292e-11, tau_stderr = 6.499e-13, a = -1.821e-09, r2 = 0.9999, n_fit = 4, fit_from = 4.642e-14, fit_upto = 4.642e-13, resid_rms = 7.887e-13, resid_max = 8.46e-13, T0 = 5.767e-10
 - `build/char/irqsync_dff_x1__slow.json[tau_fall]`: balance = 4.59e-11, bracket = 4.56e-18, tau = 8.502e-11, tau_stderr = 8.122e-14, a = -1.92e-09, r2 = 1, n_fit = 9, fit_from = 1e-16, fit_upto = 4.642e-14, resid_rms = 4.259e-13, resid_max = 7.509e-13, T0 = 3.136e-10
-- `build/char/irqsync_dff_x1__typ.json`: vdd = 1.2, temp = 25, stages = 1, clkq_rise = 1.824e-10, clkq_fall = 1.617e-10, tran_rise = 5.303e-11, tran_fall = 5.156e-11, setup_rise = 2.5e-11, setup_fall = 4.688e-11, hold_rise = 2.812e-11, hold_fall = -2.5e-11, energy_static = 1.947e-14, energy_toggling = 4.155e-14, leakage = 3.186e-10, cap_d = 4.242e-14, cap_clk = 3.505e-15, max_toggle = 2.721e+09, tau = 4.453e-11, T0 = 4.117e-10
+- `build/char/irqsync_dff_x1__typ.json`: vdd = 1.2, temp = 25, stages = 1, clkq_rise = 1.814e-10, clkq_fall = 1.616e-10, tran_rise = 5.159e-11, tran_fall = 5.077e-11, setup_rise = 2.5e-11, setup_fall = 4.609e-11, hold_rise = 2.812e-11, hold_fall = -2.5e-11, energy_static = 1.947e-14, energy_toggling = 4.155e-14, leakage = 3.186e-10, cap_d = 4.242e-14, cap_clk = 3.513e-15, max_toggle = 2.721e+09, tau = 4.453e-11, T0 = 4.117e-10
 - `build/char/irqsync_dff_x1__typ.json[tau_rise]`: balance = 1.736e-11, bracket = 4.56e-18, tau = 4.451e-11, tau_stderr = 1.344e-13, a = -9.857e-10, r2 = 1, n_fit = 7, fit_from = 1e-16, fit_upto = 1e-14, resid_rms = 4.613e-13, resid_max = 7.425e-13, T0 = 4.826e-10
 - `build/char/irqsync_dff_x1__typ.json[tau_fall]`: balance = 3.296e-11, bracket = 4.56e-18, tau = 4.453e-11, tau_stderr = 1.078e-13, a = -9.932e-10, r2 = 1, n_fit = 9, fit_from = 1e-16, fit_upto = 4.642e-14, resid_rms = 5.653e-13, resid_max = 9.718e-13, T0 = 4.117e-10
 
@@ -73,7 +81,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 182.4 / 161.7 | 25.0 / 46.9 | 28.1 / -25.0 | –: – / – / – | 19.47 / 41.55 | 319 |
+| irqsync_dff_x1 | 38.10 | 181.4 / 161.6 | 25.0 / 46.1 | 28.1 / -25.0 | –: – / – / – | 19.47 / 41.55 | 319 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -81,7 +89,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 279.1 / 246.2 | 34.4 / 68.8 | 43.8 / -31.3 | –: – / – / – | 15.57 / 32.95 | 1853 |
+| irqsync_dff_x1 | 38.10 | 279.0 / 246.7 | 34.4 / 68.8 | 43.8 / -31.3 | –: – / – / – | 15.57 / 32.95 | 1853 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -89,7 +97,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 126.3 / 110.9 | 20.3 / 35.9 | 18.8 / -21.9 | –: – / – / – | 23.73 / 52.00 | 528 |
+| irqsync_dff_x1 | 38.10 | 125.6 / 111.2 | 19.5 / 35.9 | 18.8 / -21.9 | –: – / – / – | 23.73 / 52.00 | 528 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

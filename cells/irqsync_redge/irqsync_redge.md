@@ -30,34 +30,55 @@
 
 From `irqsync_redge__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293291 | - |
-| D | input | 0.0429371 | - |
-| RESET_B | input | 0.00226797 | - |
-| P | output | - | (IQ2&!IQ3) |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294277 | 0.4 | - |
+| D | input | 0.0429371 | 0.236842 | - |
+| RESET_B | input | 0.0022689 | 0.4 | - |
+| P | output | - | 0.0489039 | (IQ2&!IQ3) |
 
 Leakage (cell_leakage_power): 996.29.
 
+Minimum clock period (minimum_period): 0.736979.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209457, 0.0208926, 0.0208987 |
-|  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256022, 0.0255613, 0.0255459 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.02886, 0.02877, 0.0287765 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0407459, 0.0407532, 0.0408994 |
 |  -> CLK | internal_power when !(!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256022, 0.0255613, 0.0255459 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.403125 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.343733, 0.366833, 0.448133 |
-| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0304, 0.058, 0.1697 |
-| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.306967, 0.331667, 0.416767 |
-| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0399, 0.0685, 0.1808 |
-| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.59631, 0.62199, 0.70727 |
-| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03052, 0.05804, 0.16985 |
-| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0421126, 0.0422298, 0.0422982 |
-| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0353465, 0.0354308, 0.0355212 |
-| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.193741, 0.194003, 0.19427 |
+|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0894868, 0.0894805, 0.0899239 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0109375, -0.071875 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0046875, 0.08125 |
+|  -> D | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000653962, 0.00145206, 0.0076139 |
+|  -> D | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212826, 0.0290371, 0.0571562 |
+|  -> D | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145703, -0.001476, -0.00096096 |
+|  -> D | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448981, 0.00494258, 0.00547916 |
+|  -> D | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00143732, -0.00147007, -0.000944463 |
+|  -> D | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449489, 0.00496055, 0.00548881 |
+|  -> D | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145306, -0.00147668, -0.000960996 |
+|  -> D | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448687, 0.00494406, 0.00547914 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.403125, 0.426563 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.401465, -0.426367 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.341781, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0295468, 0.0294027, 0.0293435 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0515939, 0.0515309, 0.0516575 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000253019, -0.000382187, -0.000331041 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0143334, 0.0142973, 0.0144709 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
+| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.343333, 0.366533, 0.448133, 0.878033 |
+| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0283, 0.0573, 0.1697, 0.7701 |
+| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.307367, 0.331967, 0.416767, 0.855867 |
+| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0382, 0.0678, 0.1808, 0.7874 |
+| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.59696, 0.62283, 0.70727, 1.1499 |
+| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.02879, 0.05746, 0.16986, 0.77616 |
+| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0421385, 0.0422692, 0.0423168, 0.0399792 |
+| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0354, 0.0354884, 0.0355376, 0.0362825 |
+| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.194096, 0.19437, 0.19429, 0.194538 |
 
 ## Metastability (tau, MTBF)
 
@@ -67,12 +88,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 381.1 / 345.9 | -25.0 / – | – / -4.7 | RESET_B: 596.3 / 403.1 / -401.5 | 48.12 / 168.68 | 996 |
+| irqsync_redge | 114.31 | 380.0 / 345.4 | -25.0 / – | – / -4.7 | RESET_B: 597.0 / 403.1 / -401.5 | 46.51 / 185.28 | 996 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 599.9 / 548.2 | -46.9 / – | – / -6.2 | RESET_B: 988.5 / 631.6 / -630.6 | 47.91 / 137.93 | 5567 |
+| irqsync_redge | 114.31 | 599.6 / 548.3 | -46.9 / – | – / -6.2 | RESET_B: 989.7 / 631.6 / -630.6 | 36.65 / 144.85 | 5567 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 257.9 / 236.3 | -15.6 / – | – / -3.1 | RESET_B: 394.9 / 269.8 / -267.0 | 60.20 / 215.08 | 1779 |
+| irqsync_redge | 114.31 | 256.4 / 235.0 | -15.6 / – | – / -3.1 | RESET_B: 395.0 / 269.8 / -267.0 | 58.20 / 236.26 | 1779 |

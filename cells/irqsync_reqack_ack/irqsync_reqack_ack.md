@@ -28,46 +28,65 @@
 
 From `irqsync_reqack_ack__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293291 | - |
-| REQ | input | 0.0429361 | - |
-| RESET_B | input | 0.00226865 | - |
-| ACK | output | - | IQ3 |
-| VALID | output | - | (IQ2&!IQ3) |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294277 | 0.4 | - |
+| REQ | input | 0.0429361 | 0.23683 | - |
+| RESET_B | input | 0.00226958 | 0.4 | - |
+| ACK | output | - | 0.0608529 | IQ3 |
+| VALID | output | - | 0.0488032 | (IQ2&!IQ3) |
 
-Leakage (cell_leakage_power): 984.632.
+Leakage (cell_leakage_power): 996.228.
+
+Minimum clock period (minimum_period): 0.738281.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209502, 0.0208972, 0.0209033 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256055, 0.0255646, 0.0255492 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0256898, 0.0256038, 0.0256088 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0345639, 0.0345742, 0.0346909 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256055, 0.0255646, 0.0255492 |
-| CLK -> REQ | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> REQ | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> REQ | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
-| CLK -> REQ | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.403125 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> ACK | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.260167, 0.282167, 0.349667 |
-| CLK -> ACK | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0519, 0.0736, 0.158 |
-| CLK -> ACK | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.214067, 0.236367, 0.298667 |
-| CLK -> ACK | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0527, 0.0708, 0.1328 |
-| RESET_B -> ACK | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.49758, 0.52128, 0.58559 |
-| RESET_B -> ACK | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.05951, 0.07647, 0.13563 |
-| CLK -> ACK | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0357461, 0.0357455, 0.0358187 |
-| CLK -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0340261, 0.034128, 0.0342593 |
-| RESET_B -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.217084, 0.216662, 0.216848 |
-| CLK -> VALID | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.344133, 0.367133, 0.448533 |
-| CLK -> VALID | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.031, 0.0585, 0.1703 |
-| CLK -> VALID | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.313067, 0.337767, 0.423167 |
-| CLK -> VALID | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0408, 0.0694, 0.1815 |
-| RESET_B -> VALID | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.59675, 0.62236, 0.70762 |
-| RESET_B -> VALID | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03083, 0.05854, 0.17032 |
-| CLK -> VALID | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0422051, 0.042321, 0.042388 |
-| CLK -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0357868, 0.0358788, 0.0359819 |
-| RESET_B -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.193748, 0.194006, 0.194273 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0846852, 0.0846789, 0.085087 |
+| CLK -> REQ | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
+| CLK -> REQ | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0109375, -0.071875 |
+| CLK -> REQ | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
+| CLK -> REQ | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0046875, 0.08125 |
+|  -> REQ | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000654223, 0.00145234, 0.0076142 |
+|  -> REQ | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.021282, 0.0290365, 0.0571556 |
+|  -> REQ | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145681, -0.00147576, -0.000960708 |
+|  -> REQ | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448946, 0.0049422, 0.00547879 |
+|  -> REQ | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00143707, -0.00146981, -0.000944184 |
+|  -> REQ | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449452, 0.00496019, 0.00548845 |
+|  -> REQ | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145284, -0.00147644, -0.000960744 |
+|  -> REQ | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448652, 0.00494369, 0.00547878 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.403125, 0.426563 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.401465, -0.426367 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.341781, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0295466, 0.0294026, 0.0293434 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0515952, 0.0515321, 0.0516588 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000253354, -0.00038253, -0.000331387 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.014334, 0.0142979, 0.0144715 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
+| CLK -> ACK | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.260867, 0.282867, 0.349667, 0.680767 |
+| CLK -> ACK | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0499, 0.0725, 0.158, 0.6318 |
+| CLK -> ACK | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.214967, 0.237367, 0.298667, 0.573367 |
+| CLK -> ACK | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0521, 0.0701, 0.1328, 0.4879 |
+| RESET_B -> ACK | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.49914, 0.523, 0.58559, 0.861 |
+| RESET_B -> ACK | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.05877, 0.07576, 0.13565, 0.48809 |
+| CLK -> ACK | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0357971, 0.0357985, 0.0358385, 0.0362004 |
+| CLK -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0340973, 0.0341915, 0.0342619, 0.0343628 |
+| RESET_B -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.217429, 0.216997, 0.21685, 0.217028 |
+| CLK -> VALID | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.343633, 0.366933, 0.448533, 0.878333 |
+| CLK -> VALID | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0288, 0.0578, 0.1703, 0.7706 |
+| CLK -> VALID | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.313367, 0.338167, 0.423167, 0.862367 |
+| CLK -> VALID | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0392, 0.0687, 0.1815, 0.7881 |
+| RESET_B -> VALID | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.5974, 0.6232, 0.70762, 1.1503 |
+| RESET_B -> VALID | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.02922, 0.0579, 0.17031, 0.7766 |
+| CLK -> VALID | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0422317, 0.0423605, 0.042407, 0.0400596 |
+| CLK -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0358402, 0.035937, 0.0359986, 0.0367597 |
+| RESET_B -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.194104, 0.194374, 0.194291, 0.19454 |
 
 ## Metastability (tau, MTBF)
 
@@ -77,15 +96,15 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 296.4 / 250.6 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 497.6 / 403.1 / -401.5 | 58.73 / 168.99 | 985 |
-| irqsync_reqack_ack | 114.31 | 381.4 / 352.1 | – / – | – / – | RESET_B: 596.8 / – / – | 58.73 / 168.99 | 996 |
+| irqsync_reqack_ack | 114.31 | 296.4 / 250.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 499.1 / 403.1 / -401.5 | 46.52 / 185.65 | 996 |
+| irqsync_reqack_ack | 114.31 | 380.3 / 351.7 | – / – | – / – | RESET_B: 597.4 / – / – | 46.52 / 185.65 | 996 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 463.6 / 390.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 828.6 / 631.6 / -630.6 | 40.10 / 122.46 | 5685 |
-| irqsync_reqack_ack | 114.31 | 600.5 / 558.3 | – / – | – / – | RESET_B: 989.2 / – / – | 40.10 / 122.46 | 5722 |
+| irqsync_reqack_ack | 114.31 | 463.9 / 390.9 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 830.4 / 631.6 / -630.6 | 36.65 / 145.16 | 5767 |
+| irqsync_reqack_ack | 114.31 | 600.2 / 558.4 | – / – | – / – | RESET_B: 990.4 / – / – | 36.65 / 145.16 | 5767 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 203.8 / 172.4 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 331.3 / 269.8 / -267.0 | 68.58 / 231.83 | 1759 |
-| irqsync_reqack_ack | 114.31 | 258.2 / 240.3 | – / – | – / – | RESET_B: 395.2 / – / – | 68.58 / 231.83 | 1779 |
+| irqsync_reqack_ack | 114.31 | 203.1 / 172.1 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 332.7 / 269.8 / -267.0 | 58.20 / 236.66 | 1763 |
+| irqsync_reqack_ack | 114.31 | 256.6 / 239.0 | – / – | – / – | RESET_B: 395.3 / – / – | 58.20 / 236.66 | 1763 |

@@ -29,51 +29,78 @@
 
 From `irqsync_reqack_req__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00294261 | - |
-| ACK | input | 0.0429782 | - |
-| SEND | input | 0.0429269 | - |
-| RESET_B | input | 0.00228463 | - |
-| ACK_S | output | - | IQ2 |
-| REQ | output | - | IQ3 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294552 | 0.4 | - |
+| ACK | input | 0.0429782 | 0.240349 | - |
+| SEND | input | 0.0429269 | 0.236807 | - |
+| RESET_B | input | 0.00228463 | 0.4 | - |
+| ACK_S | output | - | 0.0643475 | IQ2 |
+| REQ | output | - | 0.0646345 | IQ3 |
 
-Leakage (cell_leakage_power): 890.474.
+Leakage (cell_leakage_power): 917.522.
+
+Minimum clock period (minimum_period): 0.735677.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209606, 0.0209004, 0.0209082 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255188, 0.0255097, 0.0254947 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0186624, 0.0186106, 0.0186147 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.024238, 0.0242267, 0.0242839 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255188, 0.0255097, 0.0254947 |
-| CLK -> ACK | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> ACK | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> ACK | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
-| CLK -> ACK | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0700269, 0.0699908, 0.0703002 |
+| CLK -> ACK | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
+| CLK -> ACK | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0109375, -0.071875 |
+| CLK -> ACK | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
+| CLK -> ACK | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0046875, 0.08125 |
+|  -> ACK | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000586039, 0.00143713, 0.00759436 |
+|  -> ACK | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0213071, 0.0290606, 0.0571805 |
+|  -> ACK | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151524, -0.00148116, -0.00096724 |
+|  -> ACK | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450517, 0.00496751, 0.0054936 |
+|  -> ACK | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00150319, -0.00148292, -0.000962191 |
+|  -> ACK | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450633, 0.00497065, 0.0054982 |
+|  -> ACK | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.0015113, -0.00148187, -0.000967276 |
+|  -> ACK | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450233, 0.00496901, 0.00549359 |
 | CLK -> SEND | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.021875, -0.125 |
 | CLK -> SEND | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0203125, -0.0625 |
 | CLK -> SEND | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0796875, 0.171875 |
 | CLK -> SEND | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.003125, 0.0828125 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.40166 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.399805 |
-| CLK -> ACK_S | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.24133, 0.26734, 0.33742 |
-| CLK -> ACK_S | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03562, 0.05795, 0.13927 |
-| CLK -> ACK_S | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19636, 0.22261, 0.28802 |
-| CLK -> ACK_S | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03439, 0.05519, 0.11887 |
-| RESET_B -> ACK_S | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47605, 0.50387, 0.57071 |
-| RESET_B -> ACK_S | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03864, 0.05878, 0.12071 |
-| CLK -> ACK_S | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0319801, 0.0320254, 0.0321385 |
-| CLK -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0309169, 0.0310319, 0.0312053 |
-| RESET_B -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.14807, 0.148111, 0.14826 |
-| CLK -> REQ | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.238523, 0.264803, 0.334693 |
-| CLK -> REQ | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03407, 0.05638, 0.13744 |
-| CLK -> REQ | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.191663, 0.217913, 0.282843 |
-| CLK -> REQ | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03246, 0.05339, 0.11705 |
-| RESET_B -> REQ | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47584, 0.50368, 0.57023 |
-| RESET_B -> REQ | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03608, 0.05676, 0.11875 |
-| CLK -> REQ | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0319572, 0.032004, 0.0321198 |
-| CLK -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0304164, 0.0305452, 0.0307265 |
-| RESET_B -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0855199, 0.085566, 0.0857244 |
+|  -> SEND | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000643996, 0.00144347, 0.00761311 |
+|  -> SEND | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212732, 0.0289831, 0.0570977 |
+|  -> SEND | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146368, -0.00148207, -0.000966708 |
+|  -> SEND | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453437, 0.00494014, 0.00548028 |
+|  -> SEND | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145232, -0.00147837, -0.000961053 |
+|  -> SEND | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453696, 0.00494312, 0.00548367 |
+|  -> SEND | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145979, -0.00148279, -0.000966744 |
+|  -> SEND | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453155, 0.00494165, 0.00548027 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.40166, 0.425098 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.399805, -0.424707 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.335238, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0294373, 0.0292924, 0.02923 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0514549, 0.0513735, 0.0514994 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000252198, -0.000379329, -0.000330017 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0142526, 0.0141962, 0.0143732 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
+| CLK -> ACK_S | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.24226, 0.26812, 0.33742, 0.66864 |
+| CLK -> ACK_S | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03342, 0.05648, 0.13927, 0.60961 |
+| CLK -> ACK_S | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.19748, 0.22376, 0.28802, 0.56265 |
+| CLK -> ACK_S | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03276, 0.05432, 0.11887, 0.47391 |
+| RESET_B -> ACK_S | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47792, 0.50573, 0.57071, 0.84609 |
+| RESET_B -> ACK_S | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03693, 0.05798, 0.12071, 0.47413 |
+| CLK -> ACK_S | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0320192, 0.0320698, 0.0321413, 0.0319368 |
+| CLK -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0309797, 0.0310966, 0.0312079, 0.0313208 |
+| RESET_B -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.148316, 0.14839, 0.148278, 0.148439 |
+| CLK -> REQ | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.239503, 0.265533, 0.334693, 0.665673 |
+| CLK -> REQ | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03158, 0.0547, 0.13744, 0.60798 |
+| CLK -> REQ | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.192693, 0.219003, 0.282843, 0.556523 |
+| CLK -> REQ | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03069, 0.05234, 0.11705, 0.47246 |
+| RESET_B -> REQ | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47742, 0.50527, 0.57023, 0.84483 |
+| RESET_B -> REQ | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03446, 0.05586, 0.11875, 0.47252 |
+| CLK -> REQ | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0319913, 0.0320435, 0.0321226, 0.0319344 |
+| CLK -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0304819, 0.0306049, 0.0307291, 0.0308986 |
+| RESET_B -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0856714, 0.0857326, 0.0857246, 0.0859181 |
 
 ## Metastability (tau, MTBF)
 
@@ -83,15 +110,15 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_req | 107.05 | 281.6 / 236.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 476.0 / 401.7 / -399.8 | 47.91 / 126.01 | 890 |
-| irqsync_reqack_req | 107.05 | 279.0 / 232.1 | -21.9 / 20.3 | 79.7 / -3.1 | RESET_B: 475.8 / – / – | 46.57 / 78.09 | 864 |
+| irqsync_reqack_req | 107.05 | 281.6 / 237.2 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 477.9 / 401.7 / -399.8 | 46.47 / 128.51 | 918 |
+| irqsync_reqack_req | 107.05 | 279.0 / 232.4 | -21.9 / 20.3 | 79.7 / -3.1 | RESET_B: 477.4 / – / – | 46.57 / 78.09 | 921 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_req | 107.05 | 441.2 / 369.1 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 794.7 / 628.7 / -627.2 | 36.60 / 95.37 | 4889 |
-| irqsync_reqack_req | 107.05 | 436.9 / 361.4 | -42.2 / 32.8 | 126.6 / -1.6 | RESET_B: 790.0 / – / – | 36.68 / 61.41 | 4651 |
+| irqsync_reqack_req | 107.05 | 441.6 / 369.7 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 796.7 / 628.7 / -627.2 | 36.60 / 100.63 | 5289 |
+| irqsync_reqack_req | 107.05 | 437.2 / 361.9 | -42.2 / 32.8 | 126.6 / -1.6 | RESET_B: 791.8 / – / – | 36.68 / 61.41 | 5180 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_req | 107.05 | 193.4 / 162.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 316.4 / 268.4 / -267.0 | 59.73 / 163.54 | 1627 |
-| irqsync_reqack_req | 107.05 | 191.4 / 160.6 | -14.1 / 14.1 | 54.7 / -1.6 | RESET_B: 316.8 / – / – | 61.42 / 101.80 | 1609 |
+| irqsync_reqack_req | 107.05 | 192.8 / 162.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 318.3 / 268.4 / -267.0 | 58.16 / 163.60 | 1585 |
+| irqsync_reqack_req | 107.05 | 190.9 / 160.5 | -14.1 / 14.1 | 54.7 / -1.6 | RESET_B: 318.3 / – / – | 61.42 / 101.80 | 1615 |

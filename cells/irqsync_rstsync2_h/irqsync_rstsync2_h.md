@@ -29,28 +29,39 @@
 
 From `irqsync_rstsync2_h__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00292892 | - |
-| RST | input | 0.00871533 | - |
-| RST_SYNC | output | - | IQ2 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294061 | 0.4 | - |
+| RST | input | 0.00871533 | 0.4 | - |
+| RST_SYNC | output | - | 0.0648534 | IQ2 |
 
 Leakage (cell_leakage_power): 620.213.
 
+Minimum clock period (minimum_period): 0.60026.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0153457, 0.0152826, 0.0153641 |
-|  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0203662, 0.0203548, 0.0203656 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.127604, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.301921, 0.5 |
+|  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0146655, 0.0145844, 0.0145939 |
+|  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0244737, 0.0244806, 0.0246598 |
 |  -> CLK | internal_power when !(RST|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(RST|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0203662, 0.0203548, 0.0203656 |
-| CLK -> RST | recovery_rising | fall_constraint | 0.05 | 0.05 | 0.283008 |
-| CLK -> RST | removal_rising | fall_constraint | 0.05 | 0.05 | -0.281934 |
-| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.173397, 0.200467, 0.266507 |
-| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03282, 0.05463, 0.1183 |
-| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.28925, 0.31532, 0.38295 |
-| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03873, 0.05711, 0.1354 |
-| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0249416, 0.0250598, 0.0252332 |
-| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.127752, 0.127709, 0.127747 |
+|  -> CLK | internal_power when !(RST|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0509057, 0.0508841, 0.051441 |
+| CLK -> RST | recovery_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.283008, 0.303516 |
+| CLK -> RST | removal_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.281934, -0.301855 |
+| RST -> RST | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.276351, 0.551953 |
+|  -> RST | internal_power when !CLK&IQ1&IQ2 | rise_power | - | 0.02, 0.1, 0.4 | 0.0492072, 0.0496709, 0.0568873 |
+|  -> RST | internal_power when !CLK&IQ1&IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0510679, 0.050917, 0.0517129 |
+|  -> RST | internal_power when CLK&IQ1&IQ2 | rise_power | - | 0.02, 0.1, 0.4 | -0.00145213, -0.00146719, -0.00147338 |
+|  -> RST | internal_power when CLK&IQ1&IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.00148878, 0.00147786, 0.00147697 |
+|  -> RST | internal_power when !(IQ1&IQ2) | rise_power | - | - | 0 |
+|  -> RST | internal_power when !(IQ1&IQ2) | fall_power | - | - | 0 |
+| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.174427, 0.201557, 0.266507, 0.540977 |
+| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03147, 0.05368, 0.1183, 0.47258 |
+| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.29223, 0.31779, 0.38295, 0.71338 |
+| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03616, 0.0551, 0.1354, 0.60722 |
+| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0249836, 0.0251171, 0.0252359, 0.0253393 |
+| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.128189, 0.128098, 0.127692, 0.127792 |
 
 ## Metastability (tau, MTBF)
 
@@ -60,12 +71,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 214.6 | – / – | – / – | RST: 289.2 / 283.0 / -281.9 | 35.70 / – | 620 |
+| irqsync_rstsync2_h | 79.83 | – / 214.9 | – / – | – / – | RST: 292.2 / 283.0 / -281.9 | 35.70 / – | 620 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 332.9 | – / – | – / – | RST: 519.5 / 435.4 / -433.0 | 28.19 / – | 3475 |
+| irqsync_rstsync2_h | 79.83 | – / 333.5 | – / – | – / – | RST: 522.0 / 435.4 / -433.0 | 28.19 / – | 3475 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 147.9 | – / – | – / – | RST: 199.1 / 190.7 / -189.0 | 47.72 / – | 1119 |
+| irqsync_rstsync2_h | 79.83 | – / 147.7 | – / – | – / – | RST: 202.5 / 190.7 / -189.0 | 44.69 / – | 1119 |

@@ -29,28 +29,39 @@
 
 From `irqsync_rstsync2_l__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293436 | - |
-| RST_B | input | 0.00227015 | - |
-| RST_SYNC_B | output | - | IQ2 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294662 | 0.4 | - |
+| RST_B | input | 0.00227082 | 0.4 | - |
+| RST_SYNC_B | output | - | 0.0646441 | IQ2 |
 
 Leakage (cell_leakage_power): 698.033.
 
+Minimum clock period (minimum_period): 0.606771.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0151876, 0.0151532, 0.0152124 |
-|  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0200465, 0.0200179, 0.0200299 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.119303, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.304687, 0.5 |
+|  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0150162, 0.0149568, 0.0150402 |
+|  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0242793, 0.0242796, 0.0244388 |
 |  -> CLK | internal_power when !(!RST_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RST_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0200465, 0.0200179, 0.0200299 |
-| CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.363574 |
-| CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.363281 |
-| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.201057, 0.226987, 0.296817 |
-| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03298, 0.05549, 0.13737 |
-| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.42273, 0.45069, 0.51728 |
-| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03647, 0.05718, 0.11917 |
-| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0255847, 0.025644, 0.0257666 |
-| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.136453, 0.136506, 0.136669 |
+|  -> CLK | internal_power when !(!RST_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0506663, 0.050647, 0.0511488 |
+| CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.363574, 0.376758 |
+| CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.363281, -0.374902 |
+| RST_B -> RST_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.292708, 0.5 |
+|  -> RST_B | internal_power when !CLK&!IQ1&!IQ2 | rise_power | - | 0.02, 0.1, 0.4 | 0.049121, 0.0489749, 0.0489754 |
+|  -> RST_B | internal_power when !CLK&!IQ1&!IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0593854, 0.0592942, 0.0599035 |
+|  -> RST_B | internal_power when CLK&!IQ1&!IQ2 | rise_power | - | 0.02, 0.1, 0.4 | -0.00029653, -0.000416555, -0.000318906 |
+|  -> RST_B | internal_power when CLK&!IQ1&!IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0111573, 0.0111142, 0.0113348 |
+|  -> RST_B | internal_power when !(!IQ1&!IQ2) | rise_power | - | - | 0 |
+|  -> RST_B | internal_power when !(!IQ1&!IQ2) | fall_power | - | - | 0 |
+| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.201717, 0.227537, 0.296817, 0.627777 |
+| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03049, 0.05406, 0.13737, 0.60799 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.42457, 0.45259, 0.51728, 0.79225 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03496, 0.05612, 0.11917, 0.47264 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0256361, 0.025707, 0.0257693, 0.0256176 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.136768, 0.136842, 0.136687, 0.13687 |
 
 ## Metastability (tau, MTBF)
 
@@ -60,12 +71,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 241.2 / – | – / – | – / – | RST_B: 422.7 / 363.6 / -363.3 | 35.22 / – | 698 |
+| irqsync_rstsync2_l | 79.83 | 240.9 / – | – / – | – / – | RST_B: 424.6 / 363.6 / -363.3 | 35.22 / – | 698 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 376.1 / – | – / – | – / – | RST_B: 709.2 / 556.9 / -555.9 | 31.92 / – | 3907 |
+| irqsync_rstsync2_l | 79.83 | 376.4 / – | – / – | – / – | RST_B: 711.2 / 556.9 / -555.9 | 27.82 / – | 3907 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 167.1 / – | – / – | – / – | RST_B: 281.2 / 246.4 / -245.4 | 47.41 / – | 1257 |
+| irqsync_rstsync2_l | 79.83 | 166.1 / – | – / – | – / – | RST_B: 283.0 / 246.4 / -245.4 | 44.10 / – | 1257 |

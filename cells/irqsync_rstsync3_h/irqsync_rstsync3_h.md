@@ -29,28 +29,39 @@
 
 From `irqsync_rstsync3_h__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00296715 | - |
-| RST | input | 0.0117903 | - |
-| RST_SYNC | output | - | IQ3 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00297633 | 0.4 | - |
+| RST | input | 0.0117903 | 0.4 | - |
+| RST_SYNC | output | - | 0.0648526 | IQ3 |
 
 Leakage (cell_leakage_power): 862.847.
 
+Minimum clock period (minimum_period): 0.723958.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.021078, 0.0210134, 0.0210199 |
-|  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0261122, 0.0260828, 0.026067 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.364176, 0.5 |
+|  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0227866, 0.0226934, 0.0226402 |
+|  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0375146, 0.0375281, 0.0376398 |
 |  -> CLK | internal_power when !(RST|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(RST|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0261122, 0.0260828, 0.026067 |
-| CLK -> RST | recovery_rising | fall_constraint | 0.05 | 0.05 | 0.347461 |
-| CLK -> RST | removal_rising | fall_constraint | 0.05 | 0.05 | -0.34502 |
-| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19238, 0.21868, 0.28378 |
-| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03237, 0.05349, 0.1173 |
-| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.31544, 0.34144, 0.40882 |
-| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0386, 0.05708, 0.1354 |
-| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305855, 0.0307123, 0.0308934 |
-| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.207872, 0.20784, 0.207877 |
+|  -> CLK | internal_power when !(RST|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0608321, 0.0607972, 0.0610208 |
+| CLK -> RST | recovery_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.347461, 0.360645 |
+| CLK -> RST | removal_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.34502, -0.358301 |
+| RST -> RST | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.300342, 0.572461 |
+|  -> RST | internal_power when !CLK&IQ1&IQ2&IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0596653, 0.0600512, 0.0647266 |
+|  -> RST | internal_power when !CLK&IQ1&IQ2&IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0613504, 0.0612001, 0.061593 |
+|  -> RST | internal_power when CLK&IQ1&IQ2&IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.00185459, -0.00188076, -0.00188842 |
+|  -> RST | internal_power when CLK&IQ1&IQ2&IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.00190266, 0.00189361, 0.00189253 |
+|  -> RST | internal_power when !(IQ1&IQ2&IQ3) | rise_power | - | - | 0 |
+|  -> RST | internal_power when !(IQ1&IQ2&IQ3) | fall_power | - | - | 0 |
+| CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.19342, 0.21977, 0.28378, 0.55801 |
+| CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03068, 0.05242, 0.1173, 0.47252 |
+| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.31834, 0.34368, 0.40882, 0.73935 |
+| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03615, 0.05506, 0.1354, 0.60722 |
+| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0306554, 0.0307783, 0.0308962, 0.0310097 |
+| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.208685, 0.208652, 0.207878, 0.207968 |
 
 ## Metastability (tau, MTBF)
 
@@ -60,12 +71,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 232.9 | – / – | – / – | RST: 315.4 / 347.5 / -345.0 | 47.16 / – | 863 |
+| irqsync_rstsync3_h | 112.49 | – / 233.2 | – / – | – / – | RST: 318.3 / 347.5 / -345.0 | 47.16 / – | 863 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 362.7 | – / – | – / – | RST: 560.3 / 533.5 / -531.0 | 37.15 / – | 4859 |
+| irqsync_rstsync3_h | 112.49 | – / 363.3 | – / – | – / – | RST: 562.8 / 533.5 / -531.0 | 37.15 / – | 4859 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 160.2 | – / – | – / – | RST: 217.6 / 233.2 / -232.1 | 77.97 / – | 1586 |
+| irqsync_rstsync3_h | 112.49 | – / 160.1 | – / – | – / – | RST: 220.9 / 233.2 / -232.1 | 59.00 / – | 1586 |

@@ -29,28 +29,39 @@
 
 From `irqsync_rstsync3_l__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293749 | - |
-| RST_B | input | 0.00226704 | - |
-| RST_SYNC_B | output | - | IQ3 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.0029408 | 0.4 | - |
+| RST_B | input | 0.00226841 | 0.4 | - |
+| RST_SYNC_B | output | - | 0.0646259 | IQ3 |
 
 Leakage (cell_leakage_power): 945.426.
 
+Minimum clock period (minimum_period): 0.736979.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.02076, 0.0207194, 0.0207197 |
-|  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256577, 0.0256085, 0.0255919 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.371094, 0.5 |
+|  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0234835, 0.0234052, 0.0234812 |
+|  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0373169, 0.0373249, 0.0374183 |
 |  -> CLK | internal_power when !(!RST_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RST_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256577, 0.0256085, 0.0255919 |
-| CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.45 |
-| CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.447949 |
-| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.2375, 0.26387, 0.33385 |
-| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03407, 0.05649, 0.1375 |
-| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47621, 0.50438, 0.57092 |
-| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03706, 0.05726, 0.11909 |
-| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0315328, 0.0315796, 0.0316954 |
-| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.218114, 0.218156, 0.218311 |
+|  -> CLK | internal_power when !(!RST_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0607204, 0.0606736, 0.060884 |
+| CLK -> RST_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.45, 0.454395 |
+| CLK -> RST_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.447949, -0.45293 |
+| RST_B -> RST_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.335238, 0.5 |
+|  -> RST_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0591889, 0.0590659, 0.0590278 |
+|  -> RST_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0733705, 0.0732934, 0.0736793 |
+|  -> RST_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000274378, -0.000378716, -0.00033169 |
+|  -> RST_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0146927, 0.0146551, 0.0148255 |
+|  -> RST_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
+|  -> RST_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
+| CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.23853, 0.26462, 0.33385, 0.66486 |
+| CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03169, 0.05482, 0.1375, 0.60797 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47807, 0.50624, 0.57092, 0.84616 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03533, 0.05635, 0.11909, 0.47279 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0315761, 0.0316283, 0.031698, 0.0315108 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.218486, 0.218542, 0.218312, 0.218485 |
 
 ## Metastability (tau, MTBF)
 
@@ -60,12 +71,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 476.2 / 450.0 / -447.9 | 46.38 / – | 945 |
+| irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 478.1 / 450.0 / -447.9 | 46.38 / – | 945 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 435.5 / – | – / – | – / – | RST_B: 795.3 / 694.6 / -692.0 | 42.62 / – | 5292 |
+| irqsync_rstsync3_l | 110.68 | 435.9 / – | – / – | – / – | RST_B: 797.2 / 694.6 / -692.0 | 36.55 / – | 5292 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 191.1 / – | – / – | – / – | RST_B: 316.1 / 303.5 / -301.9 | 77.96 / – | 1748 |
+| irqsync_rstsync3_l | 110.68 | 190.5 / – | – / – | – / – | RST_B: 318.1 / 303.5 / -301.9 | 77.96 / – | 1748 |

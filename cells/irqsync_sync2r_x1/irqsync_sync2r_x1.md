@@ -29,36 +29,55 @@
 
 From `irqsync_sync2r_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293541 | - |
-| D | input | 0.0429802 | - |
-| RESET_B | input | 0.00227718 | - |
-| Q | output | - | IQ2 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294772 | 0.4 | - |
+| D | input | 0.0429802 | 0.240337 | - |
+| RESET_B | input | 0.00227718 | 0.4 | - |
+| Q | output | - | 0.0646446 | IQ2 |
 
 Leakage (cell_leakage_power): 648.87.
 
+Minimum clock period (minimum_period): 0.604167.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0152938, 0.0152464, 0.0153217 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198185, 0.0197967, 0.0198103 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.124837, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.301921, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0148268, 0.0147841, 0.014834 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0195282, 0.0195109, 0.0196657 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198185, 0.0197967, 0.0198103 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.0078125 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.01875 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0125 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.316699 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.315137 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20042, 0.22635, 0.29618 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03299, 0.05549, 0.13735 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17268, 0.19975, 0.26569 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03295, 0.05462, 0.11816 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.41964, 0.44767, 0.51428 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03668, 0.05741, 0.11915 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.025715, 0.025775, 0.0258983 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.024855, 0.0249736, 0.0251477 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.130146, 0.130196, 0.130355 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0585261, 0.0584764, 0.0592258 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.0078125, -0.103125 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.01875, -0.053125 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.021875, 0.117188 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0125, 0.0609375 |
+|  -> D | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000553493, 0.00143205, 0.0075993 |
+|  -> D | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212943, 0.0290468, 0.0571478 |
+|  -> D | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00152224, -0.0014808, -0.000967672 |
+|  -> D | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450504, 0.00496496, 0.00549192 |
+|  -> D | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00150888, -0.00148301, -0.000962684 |
+|  -> D | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450471, 0.00496838, 0.00549656 |
+|  -> D | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151625, -0.00148175, -0.000967728 |
+|  -> D | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450038, 0.00496674, 0.0054919 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.316699, 0.350391 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.315137, -0.34834 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.299251, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2 | rise_power | - | 0.02, 0.1, 0.4 | 0.0225074, 0.0223387, 0.0223317 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0407744, 0.0406785, 0.0408635 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2 | rise_power | - | 0.02, 0.1, 0.4 | -0.000271347, -0.0004148, -0.000313768 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0108155, 0.0107528, 0.0109809 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.20108, 0.22689, 0.29618, 0.62714 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03046, 0.05405, 0.13735, 0.60798 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.17373, 0.20087, 0.26569, 0.54002 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0315, 0.05364, 0.11816, 0.47252 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.42156, 0.44962, 0.51428, 0.78927 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.035, 0.05622, 0.11915, 0.47268 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.025769, 0.0258406, 0.0259008, 0.0257496 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0248989, 0.0250322, 0.0251502, 0.0252538 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.130418, 0.130494, 0.130374, 0.130555 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,7 +87,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x1 | 76.20 | 240.6 / 213.9 | -7.8 / 18.8 | 21.9 / -12.5 | RESET_B: 419.6 / 316.7 / -315.1 | 36.40 / 106.88 | 649 |
+| irqsync_sync2r_x1 | 76.20 | 240.3 / 214.2 | -7.8 / 18.8 | 21.9 / -12.5 | RESET_B: 421.6 / 316.7 / -315.1 | 35.10 / 109.26 | 649 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -76,7 +95,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x1 | 76.20 | 375.1 / 331.7 | -23.4 / 26.6 | 43.8 / -17.2 | RESET_B: 704.6 / 493.9 / -492.8 | 27.71 / 82.23 | 3655 |
+| irqsync_sync2r_x1 | 76.20 | 375.3 / 332.3 | -23.4 / 26.6 | 43.8 / -17.2 | RESET_B: 706.6 / 493.9 / -492.8 | 27.71 / 85.75 | 3655 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -84,7 +103,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x1 | 76.20 | 166.7 / 147.4 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 279.3 / 212.7 / -212.2 | 47.14 / 139.00 | 1145 |
+| irqsync_sync2r_x1 | 76.20 | 165.7 / 147.2 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 281.2 / 212.7 / -212.2 | 43.97 / 139.00 | 1145 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -29,36 +29,55 @@
 
 From `irqsync_sync2r_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00290833 | - |
-| D | input | 0.0429444 | - |
-| RESET_B | input | 0.00228586 | - |
-| Q | output | - | IQ2 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00292059 | 0.4 | - |
+| D | input | 0.0429444 | 0.239865 | - |
+| RESET_B | input | 0.00228586 | 0.4 | - |
+| Q | output | - | 0.1 | IQ2 |
 
 Leakage (cell_leakage_power): 693.491.
 
+Minimum clock period (minimum_period): 0.604167.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0152998, 0.0152524, 0.0153263 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198149, 0.0197927, 0.0198053 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.124837, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.301921, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0148318, 0.014789, 0.014838 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0195245, 0.0195069, 0.019661 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198149, 0.0197927, 0.0198053 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.0078125 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.01875 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0125 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.316699 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.315137 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20979, 0.22733, 0.27128 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03424, 0.04699, 0.08823 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19403, 0.21325, 0.25942 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03838, 0.05153, 0.08755 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.43862, 0.45796, 0.5041 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.04036, 0.05305, 0.08865 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.028485, 0.0285066, 0.0286844 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0276518, 0.0276889, 0.0279529 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.133914, 0.133866, 0.134004 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0585123, 0.0584624, 0.0592131 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.0078125, -0.103125 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.01875, -0.053125 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.021875, 0.117188 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0125, 0.0609375 |
+|  -> D | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000559941, 0.00143941, 0.00760767 |
+|  -> D | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212784, 0.0290308, 0.0571303 |
+|  -> D | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151627, -0.00147443, -0.00096049 |
+|  -> D | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448999, 0.00494966, 0.00547748 |
+|  -> D | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00150319, -0.0014766, -0.000955541 |
+|  -> D | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449001, 0.00495301, 0.00548209 |
+|  -> D | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151031, -0.00147536, -0.000960546 |
+|  -> D | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448531, 0.00495143, 0.00547746 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.316699, 0.350391 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.315137, -0.34834 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.299251, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2 | rise_power | - | 0.02, 0.1, 0.4 | 0.0225043, 0.0223353, 0.0223285 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0407627, 0.0406665, 0.0408508 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2 | rise_power | - | 0.02, 0.1, 0.4 | -0.000273872, -0.000417422, -0.000316054 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0107995, 0.0107367, 0.0109652 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.21051, 0.22805, 0.27128, 0.44311 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0323, 0.04556, 0.08823, 0.31417 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.19523, 0.21448, 0.25942, 0.41214 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03705, 0.05059, 0.08755, 0.25612 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.4405, 0.45989, 0.5041, 0.65746 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03901, 0.05213, 0.08865, 0.25654 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0285281, 0.0285668, 0.028687, 0.0290232 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0277087, 0.0277352, 0.0279554, 0.0283033 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.134191, 0.134152, 0.134023, 0.134423 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,7 +87,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x2 | 78.02 | 241.6 / 227.4 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 438.6 / 316.7 / -315.1 | 36.75 / 108.99 | 693 |
+| irqsync_sync2r_x2 | 78.02 | 241.5 / 227.8 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 440.5 / 316.7 / -315.1 | 35.10 / 112.09 | 693 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -76,7 +95,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x2 | 78.02 | 377.6 / 351.4 | -24.2 / 25.8 | 43.8 / -17.2 | RESET_B: 735.8 / 493.9 / -492.8 | 27.72 / 83.82 | 3893 |
+| irqsync_sync2r_x2 | 78.02 | 377.9 / 352.0 | -24.2 / 25.8 | 43.8 / -17.2 | RESET_B: 737.9 / 493.9 / -492.8 | 27.72 / 87.87 | 3893 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -84,7 +103,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2r_x2 | 78.02 | 167.4 / 156.0 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 292.2 / 212.7 / -212.2 | 48.15 / 143.01 | 1225 |
+| irqsync_sync2r_x2 | 78.02 | 166.6 / 155.9 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 294.0 / 212.7 / -212.2 | 43.97 / 143.02 | 1225 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

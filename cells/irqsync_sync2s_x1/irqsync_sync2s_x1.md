@@ -29,36 +29,55 @@
 
 From `irqsync_sync2s_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00290903 | - |
-| D | input | 0.0429544 | - |
-| SET_B | input | 0.00229802 | - |
-| Q | output | - | IQ2 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00292131 | 0.4 | - |
+| D | input | 0.0429544 | 0.237474 | - |
+| SET_B | input | 0.00229802 | 0.4 | - |
+| Q | output | - | 0.0646307 | IQ2 |
 
 Leakage (cell_leakage_power): 648.394.
 
+Minimum clock period (minimum_period): 0.598958.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0153612, 0.015314, 0.0153884 |
-|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198426, 0.0198208, 0.0198338 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.127604, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.303304, 0.5 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0148788, 0.0148359, 0.0148857 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0196387, 0.0196201, 0.0197752 |
 |  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198426, 0.0198208, 0.0198338 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.009375 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0203125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0140625 |
-| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.309375 |
-| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306836 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.20067, 0.22663, 0.29656 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03302, 0.05557, 0.13751 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.17256, 0.1996, 0.26564 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03294, 0.05465, 0.11834 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.3894, 0.41583, 0.4835 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03964, 0.05751, 0.13554 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0257934, 0.025853, 0.025976 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0249226, 0.0250414, 0.0252155 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.146489, 0.146431, 0.146453 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0587607, 0.0587102, 0.0594564 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.009375, -0.103125 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0203125, -0.0515625 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.021875, 0.117188 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0140625, 0.0578125 |
+|  -> D | internal_power when !CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000380449, 0.00123023, 0.00728722 |
+|  -> D | internal_power when !CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0222835, 0.0300046, 0.0581452 |
+|  -> D | internal_power when !CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151688, -0.00148193, -0.00096716 |
+|  -> D | internal_power when !CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449376, 0.00496109, 0.0054874 |
+|  -> D | internal_power when CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00150856, -0.00148276, -0.00096205 |
+|  -> D | internal_power when CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449914, 0.00496333, 0.00549194 |
+|  -> D | internal_power when CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.0015109, -0.0014827, -0.000967222 |
+|  -> D | internal_power when CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448891, 0.00496273, 0.00548736 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.309375, 0.350391 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.306836, -0.35 |
+| SET_B -> SET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.310156, 0.5 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2 | rise_power | - | 0.02, 0.1, 0.4 | 0.0311021, 0.0309327, 0.0309445 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0461009, 0.0459944, 0.0463144 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2 | rise_power | - | 0.02, 0.1, 0.4 | -0.00026803, -0.000413969, -0.000301854 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0102604, 0.0102325, 0.0104703 |
+|  -> SET_B | internal_power when !(IQ1&IQ2) | rise_power | - | - | 0 |
+|  -> SET_B | internal_power when !(IQ1&IQ2) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.20133, 0.22717, 0.29656, 0.62756 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03051, 0.05416, 0.13751, 0.60801 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.1736, 0.20073, 0.26564, 0.54011 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03149, 0.05368, 0.11834, 0.4726 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.39229, 0.41805, 0.4835, 0.81388 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03693, 0.05555, 0.13555, 0.60723 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.025846, 0.0259172, 0.0259786, 0.0258264 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0249666, 0.0251002, 0.025218, 0.0253213 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.146777, 0.14674, 0.146472, 0.146536 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,7 +87,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x1 | 79.83 | 240.9 / 213.7 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 389.4 / 309.4 / -306.8 | 36.49 / 107.34 | 648 |
+| irqsync_sync2s_x1 | 79.83 | 240.6 / 214.1 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 392.3 / 309.4 / -306.8 | 35.19 / 109.71 | 648 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -76,7 +95,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x1 | 79.83 | 375.5 / 331.5 | -23.4 / 28.1 | 43.8 / -18.8 | SET_B: 675.4 / 480.8 / -479.5 | 29.60 / 86.14 | 3783 |
+| irqsync_sync2s_x1 | 79.83 | 375.8 / 332.1 | -23.4 / 28.1 | 43.8 / -18.8 | SET_B: 678.0 / 480.8 / -479.5 | 27.79 / 86.15 | 3783 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -84,7 +103,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x1 | 79.83 | 166.9 / 147.4 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 261.7 / 208.3 / -207.2 | 45.60 / 139.53 | 1142 |
+| irqsync_sync2s_x1 | 79.83 | 165.9 / 147.1 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 264.9 / 208.3 / -207.2 | 44.08 / 139.53 | 1142 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -29,36 +29,55 @@
 
 From `irqsync_sync2s_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00291444 | - |
-| D | input | 0.0429392 | - |
-| SET_B | input | 0.00227826 | - |
-| Q | output | - | IQ2 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00292672 | 0.4 | - |
+| D | input | 0.0429392 | 0.237279 | - |
+| SET_B | input | 0.00227826 | 0.4 | - |
+| Q | output | - | 0.1 | IQ2 |
 
 Leakage (cell_leakage_power): 683.412.
 
+Minimum clock period (minimum_period): 0.598958.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0153592, 0.0153118, 0.015385 |
-|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198371, 0.0198149, 0.019827 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.127604, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.303304, 0.5 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0148774, 0.0148345, 0.0148834 |
+|  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0196328, 0.0196139, 0.0197685 |
 |  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0198371, 0.0198149, 0.019827 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.009375 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0203125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.021875 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0140625 |
-| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.309375 |
-| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.306836 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.21011, 0.22763, 0.27163 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03433, 0.04718, 0.08839 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.19394, 0.21312, 0.2593 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03843, 0.0516, 0.0877 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.40569, 0.423, 0.46444 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03815, 0.04889, 0.08574 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0285781, 0.0285998, 0.0287766 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0277192, 0.0277574, 0.0280218 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.150652, 0.150539, 0.150439 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ1)^(IQ2)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0587379, 0.0586871, 0.0594352 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.009375, -0.103125 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0203125, -0.0515625 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.021875, 0.117188 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0140625, 0.0578125 |
+|  -> D | internal_power when !CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000383452, 0.00123377, 0.00729159 |
+|  -> D | internal_power when !CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0222722, 0.0299929, 0.0581322 |
+|  -> D | internal_power when !CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151452, -0.00147881, -0.000963851 |
+|  -> D | internal_power when !CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448926, 0.00495548, 0.0054821 |
+|  -> D | internal_power when CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.0015058, -0.00147965, -0.000958723 |
+|  -> D | internal_power when CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449424, 0.0049578, 0.00548668 |
+|  -> D | internal_power when CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00150846, -0.00147959, -0.000963911 |
+|  -> D | internal_power when CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448433, 0.00495715, 0.00548208 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.309375, 0.350391 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.306836, -0.35 |
+| SET_B -> SET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.310156, 0.5 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2 | rise_power | - | 0.02, 0.1, 0.4 | 0.0310909, 0.0309209, 0.0309325 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0460879, 0.0459816, 0.0463006 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2 | rise_power | - | 0.02, 0.1, 0.4 | -0.00026789, -0.000413956, -0.000301409 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2 | fall_power | - | 0.02, 0.1, 0.4 | 0.0102512, 0.0102232, 0.010461 |
+|  -> SET_B | internal_power when !(IQ1&IQ2) | rise_power | - | - | 0 |
+|  -> SET_B | internal_power when !(IQ1&IQ2) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.21084, 0.22836, 0.27163, 0.44357 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03241, 0.04569, 0.08839, 0.31433 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.19514, 0.21435, 0.2593, 0.41222 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03711, 0.05067, 0.0877, 0.25634 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.40845, 0.42533, 0.46444, 0.63328 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03628, 0.04662, 0.08574, 0.31186 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0286208, 0.0286598, 0.028779, 0.0291156 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0277753, 0.0278039, 0.0280243, 0.0283715 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.150954, 0.150851, 0.150458, 0.150653 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,7 +87,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 241.9 / 227.3 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 405.7 / 309.4 / -306.8 | 38.39 / 112.55 | 683 |
+| irqsync_sync2s_x2 | 81.65 | 241.8 / 227.7 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 408.4 / 309.4 / -306.8 | 35.18 / 112.54 | 683 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -76,7 +95,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 378.1 / 351.2 | -24.2 / 28.1 | 43.8 / -18.8 | SET_B: 704.2 / 480.8 / -479.5 | 29.86 / 88.27 | 3941 |
+| irqsync_sync2s_x2 | 81.65 | 378.4 / 351.8 | -24.2 / 28.1 | 43.8 / -18.8 | SET_B: 706.7 / 480.8 / -479.5 | 27.78 / 88.27 | 3941 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -84,7 +103,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 167.6 / 155.9 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 273.8 / 208.3 / -207.2 | 46.09 / 143.54 | 1206 |
+| irqsync_sync2s_x2 | 81.65 | 166.8 / 155.8 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 276.9 / 208.3 / -207.2 | 44.07 / 143.54 | 1206 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -29,36 +29,55 @@
 
 From `irqsync_sync3r_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293539 | - |
-| D | input | 0.0429783 | - |
-| RESET_B | input | 0.0022765 | - |
-| Q | output | - | IQ3 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294543 | 0.4 | - |
+| D | input | 0.0429783 | 0.237325 | - |
+| RESET_B | input | 0.00227743 | 0.4 | - |
+| Q | output | - | 0.0646259 | IQ3 |
 
 Leakage (cell_leakage_power): 917.246.
 
+Minimum clock period (minimum_period): 0.736979.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209191, 0.0208672, 0.0208745 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0254763, 0.025435, 0.02542 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.141439, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.366943, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0289167, 0.0288305, 0.0288558 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0424804, 0.042488, 0.0426493 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0254763, 0.025435, 0.02542 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.40166 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.236867, 0.263267, 0.333167 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.034, 0.0565, 0.1375 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.191567, 0.217867, 0.282867 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0325, 0.0534, 0.1172 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.47327, 0.50146, 0.56797 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03678, 0.05743, 0.11922 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0316721, 0.0317191, 0.0318346 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0304427, 0.0305714, 0.0307529 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.209578, 0.209618, 0.209776 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.087004, 0.086996, 0.0874357 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0109375, -0.071875 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0046875, 0.08125 |
+|  -> D | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000640968, 0.00143753, 0.0075941 |
+|  -> D | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.021307, 0.0290605, 0.0571812 |
+|  -> D | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146236, -0.0014813, -0.000967216 |
+|  -> D | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450587, 0.00495787, 0.00549359 |
+|  -> D | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00144941, -0.00148327, -0.000961568 |
+|  -> D | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450587, 0.00497088, 0.00549698 |
+|  -> D | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145826, -0.00148202, -0.000967252 |
+|  -> D | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450282, 0.00495938, 0.00549356 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.40166, 0.426563 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.401465, -0.424707 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.341781, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0294094, 0.0292651, 0.0292032 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0515587, 0.0514954, 0.0516217 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000251647, -0.000380743, -0.000329721 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.014341, 0.0143048, 0.0144782 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.237867, 0.263967, 0.333167, 0.664167 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0317, 0.0548, 0.1375, 0.608 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.192567, 0.218967, 0.282867, 0.556967 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0307, 0.0524, 0.1172, 0.4724 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.4751, 0.50331, 0.56797, 0.84322 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03538, 0.05646, 0.11922, 0.4728 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0317146, 0.0317671, 0.0318372, 0.03165 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0305141, 0.0306372, 0.0307555, 0.0308688 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.209916, 0.209972, 0.209776, 0.209951 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,7 +87,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 277.5 / 232.1 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 473.3 / 401.7 / -401.5 | 47.55 / 162.96 | 917 |
+| irqsync_sync3r_x1 | 107.05 | 277.5 / 232.4 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 475.1 / 401.7 / -401.5 | 46.36 / 177.86 | 917 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -76,7 +95,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 434.5 / 361.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 790.8 / 630.2 / -628.9 | 36.52 / 118.48 | 5127 |
+| irqsync_sync3r_x1 | 107.05 | 434.8 / 361.9 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 792.7 / 630.2 / -628.9 | 36.52 / 139.01 | 5127 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -84,7 +103,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 190.7 / 159.7 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 314.3 / 268.4 / -267.0 | 67.38 / 223.49 | 1645 |
+| irqsync_sync3r_x1 | 107.05 | 190.1 / 159.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 316.2 / 268.4 / -267.0 | 58.02 / 226.98 | 1645 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

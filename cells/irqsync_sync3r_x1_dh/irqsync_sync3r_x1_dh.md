@@ -28,36 +28,55 @@
 
 From `irqsync_sync3r_x1_dh__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293518 | - |
-| D | input | 0.0430747 | - |
-| RESET_B | input | 0.00226705 | - |
-| Q | output | - | IQ3 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294367 | 0.4 | - |
+| D | input | 0.0430747 | 0.235559 | - |
+| RESET_B | input | 0.00226802 | 0.4 | - |
+| Q | output | - | 0.0645257 | IQ3 |
 
 Leakage (cell_leakage_power): 917.229.
 
+Minimum clock period (minimum_period): 0.755208.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.020614, 0.0205608, 0.0205639 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0265601, 0.0265223, 0.0265069 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.145589, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.375244, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0286076, 0.0285193, 0.0285412 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.043494, 0.0435007, 0.0436251 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0265601, 0.0265223, 0.0265069 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.0265625 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.009375 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.040625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.003125 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.417773 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.416406 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.241567, 0.268067, 0.338367 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0346, 0.0569, 0.1383 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.197967, 0.224667, 0.290467 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0334, 0.0545, 0.1183 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.48991, 0.51829, 0.58544 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03776, 0.0584, 0.12029 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0314144, 0.0314615, 0.0315781 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305161, 0.0306282, 0.0308044 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.212102, 0.212164, 0.212327 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0887093, 0.0886993, 0.0890461 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.0265625, -0.129687 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.009375, -0.075 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.040625, 0.14375 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.003125, 0.0828125 |
+|  -> D | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000664802, 0.0014717, 0.00766633 |
+|  -> D | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212198, 0.0290032, 0.0571756 |
+|  -> D | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146485, -0.00148354, -0.000967204 |
+|  -> D | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0045307, 0.00494248, 0.00548077 |
+|  -> D | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145157, -0.0014856, -0.000961561 |
+|  -> D | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453065, 0.00495569, 0.00548416 |
+|  -> D | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146118, -0.00148418, -0.000967242 |
+|  -> D | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0045274, 0.00494393, 0.00548075 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.417773, 0.441211 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.416406, -0.439648 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.346143, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0305116, 0.0303723, 0.0303323 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0527688, 0.0527118, 0.0528153 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000243728, -0.00036937, -0.000331925 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0156687, 0.0156368, 0.0157948 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.242467, 0.268767, 0.338367, 0.669567 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0323, 0.0554, 0.1383, 0.6085 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.199067, 0.225767, 0.290467, 0.565267 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0317, 0.0536, 0.1183, 0.4733 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.49178, 0.52018, 0.58544, 0.86127 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03613, 0.05717, 0.12029, 0.47354 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0314605, 0.0315127, 0.0315809, 0.031386 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0305764, 0.0306941, 0.030807, 0.0309228 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.212449, 0.212501, 0.212327, 0.212512 |
 
 ## Metastability (tau, MTBF)
 
@@ -67,12 +86,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1_dh | 137.89 | 282.3 / 239.0 | -26.6 / 9.4 | 40.6 / -3.1 | RESET_B: 489.9 / 417.8 / -416.4 | 62.45 / 176.54 | 917 |
+| irqsync_sync3r_x1_dh | 137.89 | 282.3 / 239.3 | -26.6 / 9.4 | 40.6 / -3.1 | RESET_B: 491.8 / 417.8 / -416.4 | 47.14 / 179.50 | 917 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1_dh | 137.89 | 443.4 / 373.4 | -50.0 / 15.6 | 71.9 / -6.2 | RESET_B: 819.0 / 656.5 / -655.5 | 40.31 / 119.00 | 5128 |
+| irqsync_sync3r_x1_dh | 137.89 | 443.8 / 374.0 | -50.0 / 15.6 | 71.9 / -6.2 | RESET_B: 821.0 / 656.5 / -655.5 | 37.13 / 140.32 | 5128 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1_dh | 137.89 | 193.5 / 163.7 | -17.2 / 7.8 | 26.6 / -3.1 | RESET_B: 324.4 / 277.1 / -275.3 | 68.98 / 206.59 | 1645 |
+| irqsync_sync3r_x1_dh | 137.89 | 193.0 / 163.7 | -17.2 / 7.8 | 26.6 / -3.1 | RESET_B: 326.3 / 277.1 / -275.3 | 58.98 / 228.88 | 1645 |

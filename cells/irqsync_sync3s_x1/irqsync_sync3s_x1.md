@@ -29,36 +29,55 @@
 
 From `irqsync_sync3s_x1__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00290728 | - |
-| D | input | 0.0429594 | - |
-| SET_B | input | 0.00229953 | - |
-| Q | output | - | IQ3 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00291713 | 0.4 | - |
+| D | input | 0.0429594 | 0.234603 | - |
+| SET_B | input | 0.00230052 | 0.4 | - |
+| Q | output | - | 0.0646108 | IQ3 |
 
 Leakage (cell_leakage_power): 916.693.
 
+Minimum clock period (minimum_period): 0.734375.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0210598, 0.0210075, 0.0210131 |
-|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255328, 0.0254915, 0.0254759 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.366943, 0.5 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0290485, 0.0289619, 0.0289855 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0427135, 0.0427197, 0.0428799 |
 |  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255328, 0.0254915, 0.0254759 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.00625 |
-| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.382617 |
-| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.379883 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.237367, 0.263767, 0.333867 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.034, 0.0565, 0.1376 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.191567, 0.217867, 0.282967 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0324, 0.0535, 0.1173 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.44451, 0.4708, 0.53832 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03925, 0.05795, 0.13558 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0318211, 0.031868, 0.0319837 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0305801, 0.030709, 0.0308903 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.235104, 0.235045, 0.235056 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0873961, 0.0873863, 0.0878232 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0125, -0.06875 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.00625, 0.078125 |
+|  -> D | internal_power when !CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000466365, 0.00123474, 0.00728242 |
+|  -> D | internal_power when !CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0222902, 0.0300127, 0.0581718 |
+|  -> D | internal_power when !CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145706, -0.00148345, -0.00096788 |
+|  -> D | internal_power when !CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449736, 0.00495881, 0.00549337 |
+|  -> D | internal_power when CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00144974, -0.0014839, -0.0009621 |
+|  -> D | internal_power when CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450394, 0.00497057, 0.00549668 |
+|  -> D | internal_power when CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145282, -0.00148406, -0.000967924 |
+|  -> D | internal_power when CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00449406, 0.00496025, 0.00549335 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.382617, 0.422168 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.379883, -0.419727 |
+| SET_B -> SET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.36141, 0.5 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2&IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0382408, 0.0380962, 0.0380505 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2&IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0580663, 0.0579949, 0.0582144 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2&IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000254127, -0.00038471, -0.000326801 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2&IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0137701, 0.0137693, 0.0139495 |
+|  -> SET_B | internal_power when !(IQ1&IQ2&IQ3) | rise_power | - | - | 0 |
+|  -> SET_B | internal_power when !(IQ1&IQ2&IQ3) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.238467, 0.264567, 0.333867, 0.664967 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0317, 0.0549, 0.1376, 0.608 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.192567, 0.218967, 0.282967, 0.557167 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0307, 0.0524, 0.1173, 0.4725 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.44727, 0.47294, 0.53832, 0.86878 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03733, 0.05574, 0.13557, 0.60721 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0318637, 0.0319159, 0.0319865, 0.0317988 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0306506, 0.0307739, 0.030893, 0.0310062 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.23543, 0.235376, 0.235056, 0.235092 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,7 +87,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 278.1 / 232.1 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 444.5 / 382.6 / -379.9 | 46.56 / 161.21 | 917 |
+| irqsync_sync3s_x1 | 112.49 | 278.0 / 232.4 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 447.3 / 382.6 / -379.9 | 46.56 / 178.69 | 917 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -76,7 +95,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 435.4 / 361.4 | -46.9 / 18.8 | 68.8 / -9.4 | SET_B: 762.4 / 597.9 / -597.4 | 44.07 / 133.64 | 5331 |
+| irqsync_sync3s_x1 | 112.49 | 435.8 / 362.0 | -46.9 / 18.8 | 68.8 / -9.4 | SET_B: 765.0 / 597.9 / -597.4 | 36.68 / 139.71 | 5331 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -84,7 +103,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 191.1 / 159.7 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 298.1 / 256.6 / -255.4 | 59.75 / 208.69 | 1646 |
+| irqsync_sync3s_x1 | 112.49 | 190.5 / 159.6 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 301.4 / 256.6 / -255.4 | 58.25 / 227.97 | 1646 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -29,36 +29,55 @@
 
 From `irqsync_sync3s_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.00293316 | - |
-| D | input | 0.0429383 | - |
-| SET_B | input | 0.0022716 | - |
-| Q | output | - | IQ3 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294306 | 0.4 | - |
+| D | input | 0.0429383 | 0.234347 | - |
+| SET_B | input | 0.00227254 | 0.4 | - |
+| Q | output | - | 0.1 | IQ3 |
 
-Leakage (cell_leakage_power): 951.691.
+Leakage (cell_leakage_power): 951.687.
+
+Minimum clock period (minimum_period): 0.734375.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0210244, 0.0209722, 0.0209773 |
-|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255324, 0.0254908, 0.0254747 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.366943, 0.5 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0290193, 0.0289327, 0.0289559 |
+|  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0427038, 0.0427099, 0.0428698 |
 |  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0255324, 0.0254908, 0.0254747 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0125 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05 | -0.00625 |
-| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.382617 |
-| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.379883 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.246767, 0.264567, 0.308767 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0354, 0.0479, 0.089 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.212367, 0.231167, 0.276767 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0371, 0.0507, 0.0867 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.46042, 0.47759, 0.51901 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03909, 0.04885, 0.08592 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.034555, 0.0345533, 0.0346711 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0333745, 0.0333964, 0.0336733 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.239142, 0.239017, 0.238914 |
+|  -> CLK | internal_power when !(!SET_B|(!((IQ2)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0873609, 0.087351, 0.087789 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0125, -0.06875 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.00625, 0.078125 |
+|  -> D | internal_power when !CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000469, 0.00123802, 0.00728594 |
+|  -> D | internal_power when !CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0222848, 0.030007, 0.0581653 |
+|  -> D | internal_power when !CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145501, -0.0014804, -0.000964294 |
+|  -> D | internal_power when !CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448819, 0.00494816, 0.00548357 |
+|  -> D | internal_power when CLK&SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.0014474, -0.00148088, -0.000958485 |
+|  -> D | internal_power when CLK&SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0044945, 0.00495999, 0.0054869 |
+|  -> D | internal_power when CLK&!SET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145072, -0.00148103, -0.000964336 |
+|  -> D | internal_power when CLK&!SET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00448481, 0.00494962, 0.00548354 |
+| CLK -> SET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.382617, 0.422168 |
+| CLK -> SET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.379883, -0.419727 |
+| SET_B -> SET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.36141, 0.5 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2&IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0382455, 0.0381009, 0.0380552 |
+|  -> SET_B | internal_power when !CLK&IQ1&IQ2&IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0580075, 0.0579358, 0.0581548 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2&IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000245638, -0.000375972, -0.00031781 |
+|  -> SET_B | internal_power when CLK&IQ1&IQ2&IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0137494, 0.0137483, 0.0139286 |
+|  -> SET_B | internal_power when !(IQ1&IQ2&IQ3) | rise_power | - | - | 0 |
+|  -> SET_B | internal_power when !(IQ1&IQ2&IQ3) | fall_power | - | - | 0 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.247767, 0.265467, 0.308767, 0.480767 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0335, 0.0465, 0.089, 0.3143 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.213467, 0.232367, 0.276767, 0.429367 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.036, 0.0496, 0.0867, 0.2561 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.46305, 0.47991, 0.51901, 0.68798 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03659, 0.04679, 0.08592, 0.31192 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0345984, 0.034609, 0.0346738, 0.034998 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.033432, 0.0334606, 0.033676, 0.034042 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.239479, 0.239358, 0.238914, 0.239096 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,7 +87,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 278.9 / 245.4 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 460.4 / 382.6 / -379.9 | 54.24 / 177.90 | 952 |
+| irqsync_sync3s_x2 | 112.49 | 279.0 / 245.8 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 463.0 / 382.6 / -379.9 | 46.52 / 181.43 | 952 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -76,7 +95,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 437.5 / 380.8 | -47.7 / 18.8 | 68.8 / -9.4 | SET_B: 791.0 / 597.9 / -597.4 | 44.31 / 135.19 | 5489 |
+| irqsync_sync3s_x2 | 112.49 | 437.9 / 381.4 | -47.7 / 18.8 | 68.8 / -9.4 | SET_B: 793.4 / 597.9 / -597.4 | 36.65 / 141.79 | 5489 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
@@ -84,7 +103,7 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 191.6 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 310.2 / 256.6 / -255.4 | 70.45 / 231.98 | 1710 |
+| irqsync_sync3s_x2 | 112.49 | 191.2 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 313.1 / 256.6 / -255.4 | 58.21 / 232.00 | 1710 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|

@@ -21,8 +21,8 @@ Subckt `irqsync_tap VDD VSS`: 0 transistors (0 NMOS, 0 PMOS), total W 0.00 um NM
 
 From `irqsync_tap__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
 
 Leakage (cell_leakage_power): 0.
 

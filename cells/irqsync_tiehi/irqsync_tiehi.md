@@ -23,9 +23,9 @@
 
 From `irqsync_tiehi__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| L_HI | output | - | 1 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| L_HI | output | - | - | 1 |
 
 Leakage (cell_leakage_power): 9.86623.
 

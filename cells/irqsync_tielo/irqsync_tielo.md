@@ -23,9 +23,9 @@
 
 From `irqsync_tielo__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| L_LO | output | - | 0 |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| L_LO | output | - | - | 0 |
 
 Leakage (cell_leakage_power): 16.8313.
 

@@ -29,36 +29,55 @@
 
 From `irqsync_togglesync__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1pW).
 
-| pin | direction | capacitance | function |
-|---|---|---|---|
-| CLK | input | 0.0029336 | - |
-| T | input | 0.0429752 | - |
-| RESET_B | input | 0.00227093 | - |
-| P | output | - | (IQ2^IQ3) |
+| pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
+|---|---|---|---|---|
+| CLK | input | 0.00294344 | 0.4 | - |
+| T | input | 0.0429752 | 0.237296 | - |
+| RESET_B | input | 0.00227186 | 0.4 | - |
+| P | output | - | 0.0648041 | (IQ2^IQ3) |
 
 Leakage (cell_leakage_power): 1057.69.
 
+Minimum clock period (minimum_period): 0.738281.
+
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-|  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0209428, 0.0208897, 0.0208951 |
-|  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256165, 0.0255756, 0.0255602 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0378191, 0.0377327, 0.037818 |
+|  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0563233, 0.0563297, 0.0565831 |
 |  -> CLK | internal_power when !(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0256165, 0.0255756, 0.0255602 |
-| CLK -> T | setup_rising | rise_constraint | 0.05 | 0.05 | -0.025 |
-| CLK -> T | setup_rising | fall_constraint | 0.05 | 0.05 | 0.0109375 |
-| CLK -> T | hold_rising | rise_constraint | 0.05 | 0.05 | 0.0390625 |
-| CLK -> T | hold_rising | fall_constraint | 0.05 | 0.05 | -0.0046875 |
-| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05 | 0.403125 |
-| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05 | -0.401465 |
-| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02 | 0.422533, 0.445833, 0.512033 |
-| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02 | 0.0321, 0.053, 0.1355 |
-| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.373567, 0.396667, 0.457767 |
-| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.031, 0.05, 0.1147 |
-| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02 | 0.67197, 0.69574, 0.75688 |
-| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02 | 0.03378, 0.05198, 0.11499 |
-| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02 | 0.0476172, 0.0476798, 0.0478217 |
-| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.0425434, 0.042653, 0.0428063 |
-| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02 | 0.199837, 0.199925, 0.200095 |
+|  -> CLK | internal_power when !(!RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3))))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0700009, 0.0699917, 0.0703015 |
+| CLK -> T | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
+| CLK -> T | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0109375, -0.071875 |
+| CLK -> T | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
+| CLK -> T | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0046875, 0.08125 |
+|  -> T | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000640927, 0.00143739, 0.00759422 |
+|  -> T | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.021305, 0.0290579, 0.0571785 |
+|  -> T | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146306, -0.00148147, -0.000967196 |
+|  -> T | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450526, 0.0049567, 0.00549259 |
+|  -> T | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00144953, -0.00148341, -0.000961511 |
+|  -> T | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450457, 0.0049697, 0.00549602 |
+|  -> T | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145902, -0.0014822, -0.000967232 |
+|  -> T | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450228, 0.0049582, 0.00549257 |
+| CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.403125, 0.428027 |
+| CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.401465, -0.426367 |
+| RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.341781, 0.5 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0295632, 0.0294194, 0.0293609 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0516041, 0.0515408, 0.0516668 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000250507, -0.000379367, -0.000328279 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0143382, 0.0143018, 0.0144753 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
+|  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
+| CLK -> P | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.422633, 0.445733, 0.512033, 0.841333 |
+| CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0298, 0.0515, 0.1355, 0.6077 |
+| CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.373167, 0.396267, 0.457767, 0.730667 |
+| CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0294, 0.0488, 0.1147, 0.4731 |
+| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.67318, 0.69691, 0.75688, 1.0297 |
+| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03195, 0.05061, 0.11499, 0.47386 |
+| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0476423, 0.0477175, 0.0478284, 0.0472824 |
+| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0425783, 0.0426914, 0.0428089, 0.043115 |
+| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.200196, 0.200285, 0.200114, 0.200244 |
 
 ## Metastability (tau, MTBF)
 
@@ -68,12 +87,12 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 460.0 / 411.0 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 672.0 / 403.1 / -401.5 | 56.32 / 187.05 | 1058 |
+| irqsync_togglesync | 123.38 | 459.1 / 409.7 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 673.2 / 403.1 / -401.5 | 46.52 / 190.12 | 1058 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 732.5 / 650.3 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 1112.2 / 631.6 / -630.6 | 36.65 / 125.34 | 5892 |
+| irqsync_togglesync | 123.38 | 732.3 / 649.8 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 1113.8 / 631.6 / -630.6 | 36.65 / 148.79 | 5892 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 309.6 / 277.2 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.0 / 269.8 / -267.0 | 58.22 / 216.04 | 1868 |
+| irqsync_togglesync | 123.38 | 307.8 / 274.9 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.9 / 269.8 / -267.0 | 58.22 / 242.61 | 1868 |
