@@ -184,7 +184,7 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.105469, 0.5");
+          values ("0.106852, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");

@@ -184,11 +184,11 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.213379, 0.5");
+          values ("0.214762, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.567546, 0.632812");
+          values ("0.568929, 0.632812");
         }
       }
       internal_power () {

@@ -356,7 +356,7 @@ def mpw_clock(cell: Cell, corner: str, level: int, slew: float = SLEW, tol: floa
     are the ramp): a cell that works at that width gets it."""
     long = bench_period(slew)
     worst = 0.0
-    for v in capture_values(cell):
+    for v in capture_values(cell) or (1,):        # an output that only pulses: its pulse after a new 1
         limit = PUSH_OUT * settled_cq(cell, corner, v, slew)
 
         def ok(w, v=v, limit=limit):

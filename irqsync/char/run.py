@@ -188,9 +188,7 @@ def _tables(cell, corner, ex) -> dict:
                                ex.submit(M.recovery_removal, cell, corner, kind, sc, sa, CONSTR_TOL))
     for i, s in enumerate(cs):           # pulse widths over the pin's own slew
         for kind, level in (("mpw_high", 1), ("mpw_low", 0)):
-            f[(kind, i)] = (_done(dt[kind][i]) if dt else
-                            ex.submit(M.mpw_clock, cell, corner, level, s, CONSTR_TOL) if M.capture_values(cell)
-                            else _done(0.0))
+            f[(kind, i)] = _done(dt[kind][i]) if dt else ex.submit(M.mpw_clock, cell, corner, level, s, CONSTR_TOL)
         if cell.async_pin:
             f[("mpw_async", i)] = _done(dt["mpw_async"][i]) if dt else ex.submit(M.mpw_async, cell, corner, s, CONSTR_TOL)
     f["min_period"] = _done(dt["min_period"]) if dt else ex.submit(M.min_period, cell, corner, CONSTR_TOL)

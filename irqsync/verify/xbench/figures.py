@@ -461,8 +461,8 @@ def mtbf(tau: float, T0: float, n_stages: int, t_setup: float, t_cq: float,
     return math.exp(t_r / tau) / (T0 * f_clk * f_data)
 
 
-from irqsync.verify.xbench.shown import (QUANTITY_ROWS, YEAR, Shown, datasheet_figures, report_cells,  # noqa: E402,F401
-                                         report_figures, report_pair, report_ratios)
+from irqsync.verify.xbench.shown import (QUANTITY_ROWS, YEAR, Shown, datasheet_figures, number,  # noqa: E402,F401
+                                         report_cells, report_figures, report_pair, report_ratios)
 
 
 # ----------------------------------------------------------------------------- judging

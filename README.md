@@ -254,8 +254,17 @@ python -m irqsync.verify.xbench.figures                          # the reported 
   present, constraint tables over two slews on each axis, senses (clear / preset arcs against the
   ff functions, rising_edge non_unate), monotonic tables where physics says so, limits inside the
   tables, cell_leakage_power the mean of the states.
-- **In CI** (`tests/test_xbench.py`): the cell drawn from the commit hash, one point of every entry
-  type (its index drawn from the same hash). The full set: `python -m irqsync.verify.xbench --all`.
+- **In CI** (`tests/test_xbench.py`): the cell and the corner drawn from the commit hash, one point
+  of every entry type (its index drawn from the same hash; `IRQSYNC_XBENCH_SEED` replays a draw;
+  one cell at all three corners is ~24 min of one core, so `EVERY_CORNER` is off in CI), and the
+  "max for min" damage on the drawn cell's worst-case entries. Measured one core, typ:
+  `irqsync_sync2r_x1` 63 tests in 440-480 s, `irqsync_dff_x1` 39 in 105-115 s. The full set:
+  `python -m irqsync.verify.xbench --all`.
+- **Conditioning of a constraint:** where a setup/hold value is set by a gradual push-out (slow data
+  ramp: clock-to-Q moves ~0.1-0.2 ps per ps there), 0.5 ps of clock-to-Q between the benches is
+  several ps of time; the bench measures the slope at its threshold and `compare` widens the time
+  tolerance by 0.5 ps / slope, capped at 0.4 x the value (so x2, x0.5 and an opposite-sign swap
+  still fail; `compare.widening` lists what a flat point cannot see).
 - **Validated first on the kit's `sg13g2_dfrbp_1`** against the kit's own Liberty
   (`tests/cases/xbench/kit_sg13g2_dfrbp_1__<corner>.json`, `tests/test_xbench_kit.py`; every entry type the
   kit gives the cell, three corners, on the kit's spice netlist in the kit's energy convention: the
