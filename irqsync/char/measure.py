@@ -373,14 +373,7 @@ def predicted(cell: Cell, d: int | None, edges: list[int | None]) -> list[int | 
     value (a cell without async pin: unknown), from the cycle model (irqsync.char.function): the
     data pin at each edge's value in EDGES (None: a cell without data pin), tied pins at their level."""
     model = F.model_for(cell.name)
-    ties = dict(cell.arc.ties) if cell.arc else {}
-    force = model.force
-
-    def row(clk, dv, forced):
-        vals = {p: ties.get(p, dv if dv is not None else 0) for p in model.inputs}
-        if force:
-            vals[force[0]] = force[1] if forced else 1 - force[1]
-        return F.Row(clk, "L", vals)
+    row = lambda clk, dv, forced: F.Row(clk, "L", model_values(cell, dv, forced))   # noqa: E731
     rows = [row(0, d, True)] + [row(1, dv, False) for dv in edges] + [row(0, d, False)]
     return [o[cell.out] for o in model.run(rows)][1:]      # after 0, 1, .. len(edges) edges
 
@@ -440,18 +433,11 @@ def _runs_at(cell: Cell, corner: str, period: float, cq_limit: float) -> bool:
     if cell.async_pin:
         srcs["rn"] = B.steps(async_level(cell, vdd, True), [(LOAD_RELEASE, async_level(cell, vdd, False))], SLEW)
     samples = [at(k) + cq_limit for k in range(n_edges)]
-    want = predicted(cell, dv[0], dv)[1:] if cell.async_pin else _unforced(cell, dv)
+    want = predicted(cell, dv[0], dv)[1:]
     d = Deck(cell, corner, srcs, samples[-1] + 1e-12, CLOAD,
              [f".meas tran s{i} FIND v(q) AT={t!r}" for i, t in enumerate(samples)])
     r = d.run()
     return all(w is None or (r[f"s{i}"] > vdd / 2) == bool(w) for i, w in enumerate(want[:n_edges]))
-
-
-def _unforced(cell: Cell, dv: list) -> list:
-    """predicted() for a cell without async pin: the stages start unknown."""
-    model = F.model_for(cell.name)
-    rows = [F.Row(1, "L", {p: v for p in model.inputs}) for v in dv] + [F.Row(0, "L", {p: 0 for p in model.inputs})]
-    return [o[cell.out] for o in model.run(rows)][1:]
 
 
 def min_period(cell: Cell, corner: str, tol: float = 1e-12) -> float:

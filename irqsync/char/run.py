@@ -62,10 +62,6 @@ def json_path(label: str, corner: str) -> Path:
     return CHAR_DIR / f"{label}__{corner}.json"
 
 
-def constr_slews(cell: B.Cell) -> tuple[float, ...]:
-    return CONSTR_SLEWS
-
-
 def out_edges(cell: B.Cell) -> tuple[int, ...]:
     """Output values reached from the clock: both, or (no data pin) only the released value."""
     return (1, 0) if cell.data else (1 - cell.reset_value,)
@@ -147,7 +143,7 @@ def _donor_tables(cell: B.Cell, corner: str) -> dict | None:
     donor = constraint_donor(cell.name)
     rec = record.load(donor, corner) if donor else None
     t = rec and rec.get("tables")
-    return t if t and tuple(t["constr_slews"]) == constr_slews(cell) else None
+    return t if t and tuple(t["constr_slews"]) == CONSTR_SLEWS else None
 
 
 def _arc_futures(cell, corner, ex) -> dict:
@@ -177,7 +173,7 @@ def _arc_tables(cell, tf) -> dict:
 
 def _tables(cell, corner, ex) -> dict:
     """Futures of every Liberty table entry (submitted to ex; constraints maybe from the donor)."""
-    f, cs, dt = _arc_futures(cell, corner, ex), constr_slews(cell), _donor_tables(cell, corner)
+    f, cs, dt = _arc_futures(cell, corner, ex), CONSTR_SLEWS, _donor_tables(cell, corner)
     for kind in ("setup", "hold") if cell.data else ():
         for e, (i, sd), (j, sc) in product(M.constraint_edges(cell, kind), enumerate(cs), enumerate(cs)):
             f[(kind, e, i, j)] = (_done(dt[f"{kind}_{e}"][i][j]) if dt else
@@ -249,7 +245,7 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
         out["tau"], out["T0"] = worst["tau"], worst["T0"]
         out["mtbf"] = {str(n): M.mtbf(worst["tau"], worst["T0"], n, t_su, t_cq) for n in (2, 3)}
     if tables:
-        cs = constr_slews(cell)
+        cs = CONSTR_SLEWS
         nc = len(cs)
         t = {"delay_slews": DELAY_SLEWS, "loads": LOADS, "constr_slews": cs, **_arc_tables(cell, tf)}
         for kind in ("setup", "hold") if cell.data else ():
