@@ -80,15 +80,20 @@ def test_full_swing_pulse_floor_is_the_ramp():
     assert 0.3e-9 <= x <= 0.3e-9 + 1e-12
 
 
-def test_low_pulse_width_gate_at_its_limit(tmp_path):
-    """On the extracted flop (typ): the measured narrowest low phase passes, 4 ps narrower fails."""
+@pytest.mark.parametrize("level", [1, 0], ids=["high", "low"])
+def test_clock_pulse_width_gate_at_its_limit(tmp_path, level):
+    """On the extracted flop (typ): the measured narrowest high / low phase passes, 4 ps narrower
+    fails. Both lie above the full-swing floor: the high phase of the measured edge is narrow too
+    (with that edge held high, the flop's high width read the floor, 83 ps, against the independent
+    bench's 93.6 ps)."""
     cell = B.Cell("irqsync_dff_x1", netlist=pex.extract("irqsync_dff_x1", tmp_path))
-    w = M.mpw_clock(cell, "typ", 0, tol=2e-12)
+    w = M.mpw_clock(cell, "typ", level, tol=2e-12)
     long = M.bench_period(B.SLEW)
     limit = M.PUSH_OUT * M._capture(cell, "typ", 1).run()["cq"]
 
     def ok(width, v):
-        cap = M._capture(cell, "typ", v, period=width + long, high=long, after=limit + M.SEARCH_MARGIN)
+        cap = M._capture(cell, "typ", v, period=width + long, high=width if level else long,
+                         after=limit + M.SEARCH_MARGIN)
         r = cap.run(setup=M._change_before(cell, cap.P))
         lim = M.PUSH_OUT * M._capture(cell, "typ", v).run()["cq"]
         return r["ok"] and r["cq"] <= lim
@@ -97,17 +102,32 @@ def test_low_pulse_width_gate_at_its_limit(tmp_path):
     assert not all(ok(w - 4e-12, v) for v in (1, 0))
 
 
+def test_a_capture_is_a_move_after_its_edge():
+    """Capture.result: the output must end at the new value and cross VDD/2 after the measured
+    edge; one that crossed before it (a flush that failed) is no capture, nor a wrong end value."""
+    cap = M.Capture(B.Cell("irqsync_dff_x1", "sch"), "typ")
+    t, vdd = 5e-9, 1.2
+    assert cap.result({"qend": 1.2, "tq": t + 1e-15}, t, vdd, 1)["ok"]
+    assert not cap.result({"qend": 1.2, "tq": t - 1e-15}, t, vdd, 1)["ok"]
+    assert not cap.result({"qend": 1.2}, t, vdd, 1)["ok"]
+    assert not cap.result({"qend": 0.0, "tq": t + 1e-15}, t, vdd, 1)["ok"]
+    assert cap.result({"qend": 0.0, "tq": t + 1e-15}, t, vdd, 0)["ok"]
+
+
 # ------------------------------------------------------------------ pin power groups
 def test_async_pin_power_only_where_every_stage_is_reset():
     cell = B.Cell("irqsync_sync2r_x1", "sch")
-    runs = [{"load": [0, 0], "clk": 0, "d": 0, "asserted": False, "rise": 1.0, "fall": 2.0},
-            {"load": [1, 1], "clk": 0, "d": 0, "asserted": False, "rise": 50.0, "fall": 60.0},
-            {"load": [0, 0], "clk": 1, "d": 1, "asserted": False, "rise": 3.0, "fall": 4.0},
-            {"load": [0, 0], "clk": 1, "d": 0, "asserted": False, "rise": 5.0, "fall": 6.0}]
+    runs = [{"load": [0, 0], "stages": [0, 0], "clk": 0, "d": 0, "asserted": False, "rise": 1.0, "fall": 2.0},
+            {"load": [1, 1], "stages": [1, 1], "clk": 0, "d": 0, "asserted": False, "rise": 50.0, "fall": 60.0},
+            {"load": [0, 0], "stages": [0, 0], "clk": 1, "d": 1, "asserted": False, "rise": 3.0, "fall": 4.0},
+            {"load": [0, 0], "stages": [0, 0], "clk": 1, "d": 0, "asserted": False, "rise": 5.0, "fall": 6.0},
+            {"load": [0, 0], "stages": [0, 1], "clk": 1, "d": 0, "asserted": False, "rise": 70.0, "fall": 80.0}]
+    # the last run: the arc's own load at reset, another stage not (irqsync_reqack_req's REQ
+    # flop holding SEND = 1 in the ACK path's runs): not a state of the async pin's group
     g = R.power_groups(cell, "RESET_B", runs)
     assert [(x["clk"], x["rise"], x["fall"]) for x in g] == [(0, 1.0, 2.0), (1, 4.0, 5.0)]
     d = R.power_groups(cell, "D", runs)           # the data pin keeps every state, by CLK level
-    assert [(x["clk"], x["rise"]) for x in d] == [(0, 25.5), (1, 4.0)]
+    assert [(x["clk"], x["rise"]) for x in d] == [(0, 25.5), (1, 26.0)]
 
 
 # ------------------------------------------------------------------ a pulse cell's unseen D edges
@@ -129,3 +149,20 @@ def test_redge_takes_only_what_its_donor_measures_equally():
         assert shared and all(close(own[k], donor[k]) for k in shared), (corner, shared)
         taken = L.constraint_tables(record.load("irqsync_redge", corner))
         assert {"setup_fall", "hold_rise"} <= set(taken) and taken["setup_fall"] == donor["setup_fall"]
+
+
+# ------------------------------------------------------------------ a cell with several paths
+def test_a_path_flushes_every_chain_and_probes_every_tied_level():
+    """irqsync_reqack_req's 1-stage REQ path: its benches flush the 2-stage ACK chain too (else
+    ACK_S moved in REQ's clock arc: 52 fJ against the independent bench's 40), and its pin and CLK
+    energies are means over both levels of the tied ACK, at the loading edges and after them."""
+    ack, req = (B.Cell("irqsync_reqack_req", "sch", arc=a) for a in B.ARCS["irqsync_reqack_req"])
+    assert (req.n, req.flush, M.Capture(req, "typ").E, M.Capture(req, "typ").L) == (1, 2, 2, 2)
+    assert (ack.n, ack.flush, M.Capture(ack, "typ").L) == (2, 2, 3)
+    solo = B.Cell("irqsync_dff_x1", "sch")
+    assert (solo.flush, M.Capture(solo, "typ").E) == (1, 1)
+    for states in (M.cap_states(req, "RESET_B"), M.clk_states(req)):
+        tied = {st.other for st in states}
+        assert tied == {(("ACK", lv, fv),) for lv in (0, 1) for fv in (0, 1)}
+        assert len(states) == 4 * len({(st.load, st.clk, st.d, st.asserted) for st in states})
+    assert {st.other for st in M.cap_states(solo, "CLK")} == {()}

@@ -289,18 +289,18 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0211977, 0.0212535, 0.0213621, 0.0215173", \
-            "0.0211463, 0.021205, 0.0214819, 0.0216599", \
-            "0.0233693, 0.0234329, 0.0237158, 0.0238366" \
+            "0.0211977, 0.0212535, 0.0213624, 0.0215305", \
+            "0.0211463, 0.0212051, 0.0214822, 0.0216757", \
+            "0.0233694, 0.023433, 0.0237162, 0.0238564" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0206081, 0.0207773, 0.0209219, 0.0210147", \
-            "0.0203149, 0.0204702, 0.0206944, 0.0207988", \
-            "0.0222054, 0.0223108, 0.0226523, 0.0227975" \
+            "0.0206082, 0.0207775, 0.0209223, 0.0210165", \
+            "0.0203149, 0.0204703, 0.0206948, 0.0208006", \
+            "0.0222054, 0.0223109, 0.0226525, 0.0227993" \
           );
         }
       }

@@ -141,7 +141,7 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0833333, 0.5");
+          values ("0.142822, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0135976, 0.0136645, 0.0137079, 0.0130648", \
-            "0.0133699, 0.0134373, 0.0135621, 0.0128401", \
-            "0.013453, 0.0135224, 0.0136403, 0.0126544" \
+            "0.0135977, 0.0136648, 0.0137092, 0.0138208", \
+            "0.01337, 0.0134376, 0.0135635, 0.0136739", \
+            "0.0134531, 0.0135228, 0.0136416, 0.0137506" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0134285, 0.0135603, 0.0136306, 0.0136847", \
-            "0.0131572, 0.0132875, 0.0134265, 0.0134813", \
-            "0.0130232, 0.0131401, 0.0132944, 0.0133622" \
+            "0.0134286, 0.0135606, 0.0136318, 0.0136911", \
+            "0.0131572, 0.0132878, 0.0134275, 0.0134878", \
+            "0.0130232, 0.0131405, 0.0132954, 0.0133691" \
           );
         }
       }

@@ -141,7 +141,7 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0833333, 0.5");
+          values ("0.0930176, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0170402, 0.0171176, 0.0172613, 0.0171648", \
-            "0.0167713, 0.01685, 0.0169247, 0.0167916", \
-            "0.0172856, 0.0173677, 0.0175456, 0.017316" \
+            "0.0170404, 0.0171178, 0.0172614, 0.0174048", \
+            "0.0167713, 0.0168502, 0.0169249, 0.0170652", \
+            "0.0172856, 0.0173678, 0.0175457, 0.0176832" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0167476, 0.0169128, 0.0170796, 0.0171536", \
-            "0.0163517, 0.0165122, 0.0165923, 0.0166656", \
-            "0.0165638, 0.0166988, 0.0169094, 0.0170111" \
+            "0.0167476, 0.0169129, 0.0170797, 0.0171547", \
+            "0.0163517, 0.0165124, 0.0165925, 0.0166668", \
+            "0.0165638, 0.0166988, 0.0169097, 0.0170123" \
           );
         }
       }

@@ -290,18 +290,18 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0249819, 0.0249038, 0.0250578, 0.0255367", \
-            "0.024918, 0.0248421, 0.025153, 0.0256054", \
-            "0.0271298, 0.0270584, 0.0273808, 0.0278032" \
+            "0.0249819, 0.0249038, 0.0250581, 0.0255394", \
+            "0.024918, 0.0248423, 0.0251534, 0.0256067", \
+            "0.0271298, 0.0270585, 0.027381, 0.0278058" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244523, 0.0243235, 0.0245311, 0.0248894", \
-            "0.0241696, 0.0240355, 0.0243037, 0.0246856", \
-            "0.0260778, 0.0258985, 0.0262442, 0.0266334" \
+            "0.0244523, 0.0243235, 0.0245315, 0.0248916", \
+            "0.0241696, 0.0240356, 0.0243041, 0.0246877", \
+            "0.0260778, 0.0258987, 0.0262446, 0.0266356" \
           );
         }
       }

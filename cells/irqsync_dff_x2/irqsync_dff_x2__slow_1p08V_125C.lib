@@ -142,7 +142,7 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0833333, 0.5");
+          values ("0.142822, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -290,18 +290,18 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0157225, 0.0157881, 0.0158899, 0.0161525", \
-            "0.0154934, 0.0155592, 0.0157442, 0.0160056", \
-            "0.0155694, 0.0156373, 0.0158336, 0.0160844" \
+            "0.0157226, 0.0157884, 0.0158914, 0.0161611", \
+            "0.0154935, 0.0155597, 0.0157456, 0.0160142", \
+            "0.0155695, 0.0156376, 0.015835, 0.0160942" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0154844, 0.0155831, 0.0157976, 0.0160406", \
-            "0.0152198, 0.0153181, 0.015596, 0.015842", \
-            "0.0150979, 0.0151876, 0.0154543, 0.0157108" \
+            "0.0154845, 0.0155835, 0.0157989, 0.0160476", \
+            "0.0152199, 0.0153184, 0.0155974, 0.015849", \
+            "0.0150979, 0.0151879, 0.0154557, 0.0157178" \
           );
         }
       }

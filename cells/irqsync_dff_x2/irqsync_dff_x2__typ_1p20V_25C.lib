@@ -142,7 +142,7 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0833333, 0.5");
+          values ("0.0930176, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -290,18 +290,18 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0198186, 0.0198736, 0.0200821, 0.020418", \
-            "0.0195436, 0.0195996, 0.0197314, 0.0200604", \
-            "0.0200494, 0.0201086, 0.020271, 0.020628" \
+            "0.0198186, 0.0198737, 0.0200824, 0.0204192", \
+            "0.0195436, 0.0195997, 0.0197316, 0.0200616", \
+            "0.0200494, 0.0201086, 0.0202712, 0.0206292" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0194761, 0.0195503, 0.0198818, 0.020197", \
-            "0.0190913, 0.0191641, 0.0194029, 0.0197092", \
-            "0.0193183, 0.0193717, 0.0197324, 0.0200778" \
+            "0.0194761, 0.0195503, 0.0198821, 0.0201983", \
+            "0.0190913, 0.0191642, 0.0194032, 0.0197105", \
+            "0.0193183, 0.0193718, 0.0197327, 0.0200791" \
           );
         }
       }

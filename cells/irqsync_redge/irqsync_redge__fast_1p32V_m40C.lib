@@ -168,7 +168,7 @@ library (irqsync_redge__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.106852, 0.5");
+          values ("0.116536, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -410,16 +410,16 @@ library (irqsync_redge__fast_1p32V_m40C) {
           values ( \
             "0.39503, 0.41214, 0.4678, 0.7588", \
             "0.4275, 0.44461, 0.50158, 0.7926", \
-            "0.52364, 0.54075, 0.59841, 0.8895" \
+            "0.52364, 0.54075, 0.5984, 0.8895" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.01922, 0.0384, 0.11402, 0.52181", \
-            "0.01922, 0.0384, 0.11402, 0.5218", \
-            "0.01922, 0.03841, 0.11403, 0.52181" \
+            "0.01921, 0.0384, 0.11403, 0.5218", \
+            "0.01922, 0.0384, 0.11403, 0.5218", \
+            "0.01922, 0.0384, 0.11407, 0.5218" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_redge__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0524253, 0.0525887, 0.0528594, 0.0526957", \
-            "0.0522972, 0.0524608, 0.0529179, 0.0527208", \
-            "0.0536369, 0.0538004, 0.0542127, 0.0538784" \
+            "0.0524258, 0.0525909, 0.0528656, 0.0529386", \
+            "0.0522977, 0.052463, 0.0529242, 0.0530033", \
+            "0.0536377, 0.0538033, 0.0542201, 0.0543114" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.044015, 0.0441243, 0.0442574, 0.0443814", \
-            "0.0438963, 0.0440058, 0.0443692, 0.0444873", \
-            "0.0451911, 0.0453015, 0.0456864, 0.0457189" \
+            "0.0440175, 0.0441353, 0.0442865, 0.0444406", \
+            "0.0438991, 0.0440174, 0.0443995, 0.0445475", \
+            "0.0451946, 0.0453153, 0.0457206, 0.0457826" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_redge__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.245686, 0.246024, 0.245657, 0.245808", \
-            "0.245396, 0.245729, 0.24571, 0.245998", \
-            "0.250459, 0.250797, 0.251023, 0.251213" \
+            "0.245663, 0.246002, 0.245636, 0.245814", \
+            "0.245391, 0.245729, 0.245711, 0.246003", \
+            "0.250459, 0.250799, 0.251024, 0.251214" \
           );
         }
       }

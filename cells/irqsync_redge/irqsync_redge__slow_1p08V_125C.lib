@@ -168,7 +168,7 @@ library (irqsync_redge__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.214762, 0.5");
+          values ("0.241048, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -408,18 +408,18 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.98966, 1.03268, 1.17629, 1.9214", \
-            "1.02592, 1.06894, 1.2138, 1.9596", \
-            "1.16272, 1.20574, 1.351, 2.0989" \
+            "0.98967, 1.0327, 1.1763, 1.9306", \
+            "1.02593, 1.06895, 1.2138, 1.9681", \
+            "1.16273, 1.20576, 1.351, 2.1053" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04769, 0.09666, 0.28756, 1.3144", \
-            "0.04769, 0.09665, 0.28757, 1.3144", \
-            "0.0477, 0.09665, 0.28756, 1.3144" \
+            "0.04769, 0.09665, 0.28756, 1.3144", \
+            "0.04769, 0.09666, 0.28757, 1.3144", \
+            "0.0477, 0.09665, 0.28757, 1.3144" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0335231, 0.0336204, 0.0336554, 0.0277042", \
-            "0.0334276, 0.0335249, 0.0335996, 0.0271771", \
-            "0.0333581, 0.0334554, 0.0335342, 0.0250646" \
+            "0.0335236, 0.033623, 0.0336651, 0.0337241", \
+            "0.0334282, 0.0335275, 0.0336098, 0.033669", \
+            "0.0333586, 0.0334582, 0.0335477, 0.0336064" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0282559, 0.028323, 0.0283566, 0.0358584", \
-            "0.028166, 0.0282329, 0.0283074, 0.0347597", \
-            "0.0280841, 0.0281512, 0.0282304, 0.0306879" \
+            "0.0282579, 0.0283321, 0.0283867, 0.0359888", \
+            "0.0281679, 0.0282422, 0.0283383, 0.0349007", \
+            "0.0280864, 0.0281616, 0.0282645, 0.0308613" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_redge__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.161131, 0.161338, 0.161367, 0.164743", \
-            "0.161039, 0.161241, 0.161301, 0.165297", \
-            "0.160931, 0.161095, 0.161132, 0.168112" \
+            "0.161118, 0.161327, 0.161356, 0.16147", \
+            "0.161034, 0.16124, 0.161303, 0.161418", \
+            "0.160894, 0.161033, 0.161112, 0.161228" \
           );
         }
       }

@@ -168,7 +168,7 @@ library (irqsync_redge__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.156657, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -408,18 +408,18 @@ library (irqsync_redge__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.59696, 0.62283, 0.70727, 1.1499", \
-            "0.63156, 0.65744, 0.74315, 1.1858", \
-            "0.75299, 0.77887, 0.86514, 1.3079" \
+            "0.59695, 0.62283, 0.7073, 1.1502", \
+            "0.63156, 0.65744, 0.7432, 1.186", \
+            "0.75299, 0.77887, 0.8651, 1.308" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02879, 0.05746, 0.16986, 0.77616", \
+            "0.02878, 0.05746, 0.16985, 0.7762", \
             "0.02879, 0.05745, 0.16986, 0.7761", \
-            "0.02879, 0.05746, 0.16985, 0.7761" \
+            "0.02879, 0.05745, 0.16985, 0.7761" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_redge__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0421385, 0.0422692, 0.0423168, 0.0399792", \
-            "0.0419941, 0.042125, 0.0422694, 0.0396504", \
-            "0.0421727, 0.0423037, 0.0424648, 0.0386412" \
+            "0.042139, 0.0422712, 0.0423233, 0.0423768", \
+            "0.0419946, 0.0421272, 0.0422764, 0.04233", \
+            "0.0421733, 0.0423061, 0.0424774, 0.0425328" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0354, 0.0354884, 0.0355376, 0.0362825", \
-            "0.0352634, 0.0353519, 0.035503, 0.0360822", \
-            "0.0354176, 0.0355066, 0.035652, 0.035826" \
+            "0.0354025, 0.0354991, 0.0355676, 0.0363552", \
+            "0.035266, 0.035363, 0.035534, 0.0361574", \
+            "0.0354208, 0.0355201, 0.0356878, 0.0359117" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_redge__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.194096, 0.19437, 0.19429, 0.194538", \
-            "0.193886, 0.194156, 0.194166, 0.194476", \
-            "0.194545, 0.194818, 0.194918, 0.195482" \
+            "0.194077, 0.194352, 0.194272, 0.1944", \
+            "0.193883, 0.194156, 0.194166, 0.194294", \
+            "0.194544, 0.194818, 0.19492, 0.195047" \
           );
         }
       }

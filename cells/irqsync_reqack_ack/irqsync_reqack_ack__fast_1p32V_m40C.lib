@@ -184,7 +184,7 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.106852, 0.5");
+          values ("0.116536, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -423,18 +423,18 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.33272, 0.34844, 0.38966, 0.57317", \
-            "0.36518, 0.38091, 0.42343, 0.60692", \
-            "0.46114, 0.47684, 0.52007, 0.70357" \
+            "0.33273, 0.34844, 0.38966, 0.5732", \
+            "0.36519, 0.38091, 0.42343, 0.6069", \
+            "0.46114, 0.47684, 0.52007, 0.7036" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04145, 0.05221, 0.09357, 0.33362", \
-            "0.04146, 0.05221, 0.09352, 0.33363", \
-            "0.04143, 0.05221, 0.09346, 0.33358" \
+            "0.04146, 0.05221, 0.09357, 0.3336", \
+            "0.04145, 0.05221, 0.09352, 0.3336", \
+            "0.04143, 0.05221, 0.09346, 0.3336" \
           );
         }
       }
@@ -444,18 +444,18 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0444733, 0.0444794, 0.0446877, 0.0464086", \
-            "0.044368, 0.0443742, 0.0447802, 0.0465049", \
-            "0.0456636, 0.0456717, 0.0460452, 0.0477629" \
+            "0.0444759, 0.0444907, 0.0447182, 0.046497", \
+            "0.0443707, 0.0443859, 0.0448118, 0.0466", \
+            "0.0456671, 0.0456861, 0.0460811, 0.047883" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0423909, 0.0424851, 0.0426233, 0.0427469", \
-            "0.0422107, 0.0423034, 0.0425825, 0.0427287", \
-            "0.0432282, 0.0432939, 0.0435249, 0.0437288" \
+            "0.0423914, 0.0424874, 0.0426295, 0.0427615", \
+            "0.0422112, 0.0423057, 0.0425889, 0.0427436", \
+            "0.0432289, 0.0432968, 0.0435321, 0.0437441" \
           );
         }
       }
@@ -465,9 +465,9 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.274767, 0.274281, 0.273797, 0.273963", \
-            "0.274489, 0.273999, 0.273932, 0.274102", \
-            "0.279315, 0.278816, 0.279129, 0.279311" \
+            "0.274769, 0.274304, 0.273798, 0.273971", \
+            "0.27449, 0.274, 0.273933, 0.274109", \
+            "0.279316, 0.278817, 0.27913, 0.279319" \
           );
         }
       }
@@ -527,16 +527,16 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
           values ( \
             "0.39532, 0.41238, 0.46802, 0.7591", \
             "0.42779, 0.44485, 0.50181, 0.7928", \
-            "0.52393, 0.54099, 0.59864, 0.8897" \
+            "0.52393, 0.54099, 0.5986, 0.8897" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0195, 0.03871, 0.11433, 0.52212", \
-            "0.0195, 0.03871, 0.11433, 0.52212", \
-            "0.01951, 0.0387, 0.11435, 0.52212" \
+            "0.0195, 0.03871, 0.11433, 0.5222", \
+            "0.0195, 0.03871, 0.11434, 0.5221", \
+            "0.0195, 0.0387, 0.11438, 0.5221" \
           );
         }
       }
@@ -546,18 +546,18 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0525381, 0.0526992, 0.0529688, 0.0528026", \
-            "0.0524099, 0.0525712, 0.0530272, 0.0528277", \
-            "0.0537496, 0.0539109, 0.0543222, 0.0539854" \
+            "0.0525386, 0.0527014, 0.052975, 0.0530482", \
+            "0.0524105, 0.0525735, 0.0530335, 0.0531115", \
+            "0.0537504, 0.0539138, 0.0543296, 0.054421" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0445394, 0.0446578, 0.0448147, 0.0449504", \
-            "0.0444208, 0.0445393, 0.0449162, 0.0450463", \
-            "0.045716, 0.0458354, 0.0462329, 0.0463643" \
+            "0.0445421, 0.0446689, 0.044844, 0.0450098", \
+            "0.0444235, 0.0445509, 0.0449465, 0.0451066", \
+            "0.0457194, 0.0458494, 0.0462672, 0.0464284" \
           );
         }
       }
@@ -567,9 +567,9 @@ library (irqsync_reqack_ack__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.245694, 0.24603, 0.245659, 0.245809", \
-            "0.245404, 0.245733, 0.245711, 0.245999", \
-            "0.250467, 0.250803, 0.251024, 0.251214" \
+            "0.24567, 0.246006, 0.245637, 0.245816", \
+            "0.2454, 0.245734, 0.245713, 0.246004", \
+            "0.250467, 0.250804, 0.251026, 0.251216" \
           );
         }
       }

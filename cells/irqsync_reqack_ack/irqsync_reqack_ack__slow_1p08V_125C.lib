@@ -184,7 +184,7 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.214762, 0.5");
+          values ("0.241048, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -423,18 +423,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.83036, 0.86852, 0.97116, 1.43128", \
-            "0.86661, 0.90477, 1.00866, 1.46878", \
-            "1.00335, 1.0415, 1.14581, 1.60593" \
+            "0.83037, 0.86853, 0.97116, 1.4313", \
+            "0.86662, 0.90478, 1.00867, 1.4689", \
+            "1.00335, 1.04151, 1.14582, 1.606" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.09079, 0.11966, 0.21942, 0.81054", \
-            "0.09079, 0.11967, 0.21942, 0.81054", \
-            "0.0908, 0.11968, 0.21938, 0.81056" \
+            "0.09079, 0.11968, 0.21946, 0.8107", \
+            "0.09079, 0.11968, 0.21947, 0.8107", \
+            "0.0908, 0.1197, 0.21942, 0.8107" \
           );
         }
       }
@@ -444,18 +444,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0285817, 0.0285818, 0.0285808, 0.0276404", \
-            "0.0284916, 0.0284917, 0.0285326, 0.027446", \
-            "0.0284098, 0.02841, 0.0284611, 0.0266987" \
+            "0.0285836, 0.0285911, 0.0286128, 0.0291535", \
+            "0.0284936, 0.0285012, 0.0285656, 0.0291071", \
+            "0.0284121, 0.0284208, 0.0284979, 0.0290412" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0271625, 0.0272377, 0.0273063, 0.0273791", \
-            "0.0270688, 0.0271439, 0.0272482, 0.0273211", \
-            "0.0269147, 0.0269876, 0.027096, 0.027171" \
+            "0.0271631, 0.0272401, 0.0273145, 0.0274115", \
+            "0.0270693, 0.0271462, 0.0272565, 0.0273541", \
+            "0.0269152, 0.0269903, 0.0271048, 0.0272076" \
           );
         }
       }
@@ -465,9 +465,9 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.182107, 0.181827, 0.181774, 0.181939", \
-            "0.182025, 0.181743, 0.181723, 0.181877", \
-            "0.181863, 0.181557, 0.181532, 0.181689" \
+            "0.182107, 0.181844, 0.18178, 0.181945", \
+            "0.182024, 0.181743, 0.181728, 0.181894", \
+            "0.181844, 0.18152, 0.181526, 0.181688" \
           );
         }
       }
@@ -525,18 +525,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.99039, 1.03331, 1.17688, 1.922", \
-            "1.02664, 1.06956, 1.21439, 1.9602", \
-            "1.16345, 1.20637, 1.3516, 2.0995" \
+            "0.9904, 1.03333, 1.1769, 1.9312", \
+            "1.02665, 1.06958, 1.2144, 1.9687", \
+            "1.16346, 1.20639, 1.3516, 2.1059" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04843, 0.09742, 0.28841, 1.3152", \
-            "0.04844, 0.09742, 0.28841, 1.3152", \
-            "0.04843, 0.09743, 0.28837, 1.3152" \
+            "0.04843, 0.09742, 0.2884, 1.3152", \
+            "0.04844, 0.09742, 0.2884, 1.3152", \
+            "0.04843, 0.09743, 0.2884, 1.3151" \
           );
         }
       }
@@ -546,18 +546,18 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0335985, 0.0336942, 0.0337284, 0.027756", \
-            "0.033503, 0.0335988, 0.0336727, 0.0272279", \
-            "0.0334335, 0.0335292, 0.0336071, 0.0251089" \
+            "0.033599, 0.0336968, 0.0337382, 0.0337964", \
+            "0.0335035, 0.0336014, 0.0336829, 0.0337414", \
+            "0.0334341, 0.0335319, 0.0336208, 0.0336787" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0286143, 0.0286881, 0.028732, 0.0363083", \
-            "0.0285242, 0.0285981, 0.028683, 0.0351875", \
-            "0.0284423, 0.0285163, 0.028606, 0.0310764" \
+            "0.0286162, 0.0286973, 0.0287625, 0.0364434", \
+            "0.0285263, 0.0286075, 0.0287141, 0.035334", \
+            "0.0284446, 0.0285269, 0.0286403, 0.0312582" \
           );
         }
       }
@@ -567,9 +567,9 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.161136, 0.161341, 0.161368, 0.164756", \
-            "0.161044, 0.161244, 0.161302, 0.165311", \
-            "0.160936, 0.161097, 0.161134, 0.168134" \
+            "0.161123, 0.161329, 0.161357, 0.161471", \
+            "0.16104, 0.161243, 0.161304, 0.161418", \
+            "0.160899, 0.161036, 0.161113, 0.161228" \
           );
         }
       }

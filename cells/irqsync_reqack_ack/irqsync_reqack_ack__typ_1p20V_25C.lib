@@ -184,7 +184,7 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.156657, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -423,18 +423,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.49914, 0.523, 0.58559, 0.861", \
-            "0.53374, 0.5576, 0.62147, 0.89689", \
-            "0.65509, 0.67893, 0.74336, 1.01878" \
+            "0.49914, 0.52299, 0.58559, 0.8611", \
+            "0.53375, 0.5576, 0.62147, 0.8969", \
+            "0.65509, 0.67893, 0.74336, 1.0188" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05877, 0.07576, 0.13565, 0.48809", \
-            "0.05877, 0.07576, 0.13566, 0.48809", \
-            "0.05876, 0.07578, 0.13564, 0.48809" \
+            "0.05877, 0.07577, 0.13568, 0.4882", \
+            "0.05878, 0.07578, 0.13569, 0.4882", \
+            "0.05877, 0.07579, 0.13567, 0.4882" \
           );
         }
       }
@@ -444,18 +444,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0357971, 0.0357985, 0.0358385, 0.0362004", \
-            "0.0356604, 0.035662, 0.0358031, 0.0360972", \
-            "0.0358151, 0.0358176, 0.0359484, 0.0359292" \
+            "0.0357996, 0.0358094, 0.0358708, 0.0367236", \
+            "0.035663, 0.0356735, 0.0358367, 0.03669", \
+            "0.0358183, 0.0358316, 0.0359878, 0.0368424" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0340973, 0.0341915, 0.0342619, 0.0343628", \
-            "0.0339416, 0.0340355, 0.03419, 0.034292", \
-            "0.033888, 0.0339727, 0.0341182, 0.0342332" \
+            "0.0340978, 0.0341935, 0.0342678, 0.0343764", \
+            "0.0339422, 0.0340375, 0.034196, 0.0343057", \
+            "0.0338886, 0.0339752, 0.0341249, 0.0342478" \
           );
         }
       }
@@ -465,9 +465,9 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.217429, 0.216997, 0.21685, 0.217028", \
-            "0.217236, 0.216804, 0.216743, 0.216925", \
-            "0.217778, 0.217342, 0.217361, 0.217578" \
+            "0.217429, 0.217016, 0.216854, 0.217034", \
+            "0.217236, 0.216804, 0.216746, 0.216926", \
+            "0.217777, 0.21734, 0.217361, 0.217543" \
           );
         }
       }
@@ -525,18 +525,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.5974, 0.6232, 0.70762, 1.1503", \
-            "0.632, 0.65781, 0.7435, 1.1862", \
-            "0.75343, 0.77924, 0.86549, 1.3082" \
+            "0.5974, 0.6232, 0.7076, 1.1505", \
+            "0.632, 0.65781, 0.7435, 1.1864", \
+            "0.75343, 0.77924, 0.8655, 1.3084" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02922, 0.0579, 0.17031, 0.7766", \
+            "0.02922, 0.05791, 0.17031, 0.7766", \
             "0.02922, 0.05791, 0.17032, 0.7766", \
-            "0.02922, 0.05791, 0.17033, 0.7766" \
+            "0.02922, 0.05791, 0.17032, 0.7766" \
           );
         }
       }
@@ -546,18 +546,18 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0422317, 0.0423605, 0.042407, 0.0400596", \
-            "0.0420874, 0.0422164, 0.0423595, 0.0397296", \
-            "0.0422659, 0.0423949, 0.0425549, 0.0387156" \
+            "0.0422322, 0.0423625, 0.0424135, 0.0424668", \
+            "0.0420878, 0.0422184, 0.0423666, 0.04242", \
+            "0.0422665, 0.0423974, 0.0425677, 0.042624" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0358402, 0.035937, 0.0359986, 0.0367597", \
-            "0.0357035, 0.0358004, 0.0359628, 0.036555", \
-            "0.0358578, 0.0359552, 0.0361097, 0.0362921" \
+            "0.0358426, 0.0359477, 0.0360287, 0.0368336", \
+            "0.035706, 0.0358117, 0.035994, 0.0366316", \
+            "0.035861, 0.0359689, 0.0361457, 0.0363797" \
           );
         }
       }
@@ -567,9 +567,9 @@ library (irqsync_reqack_ack__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.194104, 0.194374, 0.194291, 0.19454", \
-            "0.193894, 0.19416, 0.194167, 0.194477", \
-            "0.194552, 0.194821, 0.194921, 0.195485" \
+            "0.194084, 0.194356, 0.194273, 0.194401", \
+            "0.19389, 0.19416, 0.194167, 0.194296", \
+            "0.194551, 0.194821, 0.194921, 0.195048" \
           );
         }
       }

@@ -280,7 +280,7 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.106852, 0.5");
+          values ("0.11377, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -291,11 +291,11 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0231035, 0.0231127, 0.023779");
+          values ("0.0168294, 0.0168277, 0.0173194");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0308579, 0.0307718, 0.0317101");
+          values ("0.023733, 0.0236653, 0.0243707");
         }
       }
       internal_power () {
@@ -303,7 +303,7 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0901023, 0.0899786, 0.0932401");
+          values ("0.0751009, 0.0749807, 0.0776236");
         }
       }
     }
@@ -380,11 +380,11 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00198133, -0.00162177, 0.00041026");
+          values ("-0.00196669, -0.00162177, 0.000409461");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00558851, 0.00641375, 0.00851777");
+          values ("0.00558851, 0.00641088, 0.00851849");
         }
       }
       internal_power () {
@@ -413,7 +413,7 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0140625, -0.096875", \
+            "-0.0140625, -0.0953125", \
             "0.110938, 0.0453125" \
           );
         }
@@ -421,8 +421,8 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625, -0.053125", \
-            "0.128125, 0.078125" \
+            "0.0140625, -0.0515625", \
+            "0.129688, 0.0796875" \
           );
         }
       }
@@ -441,7 +441,7 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0015625, 0.0671875", \
+            "-0.003125, 0.065625", \
             "-0.115625, -0.0671875" \
           );
         }
@@ -472,7 +472,7 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00191815, -0.00161459, 0.000414436");
+          values ("-0.00190347, -0.00161459, 0.000414436");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
@@ -494,9 +494,9 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00239909;
+      capacitance : 0.00239924;
       rise_capacitance : 0.00237911;
-      fall_capacitance : 0.00239909;
+      fall_capacitance : 0.00239924;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -545,11 +545,11 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000436831, -0.000552332, 0.000185435");
+          values ("-0.000436831, -0.00055087, 0.00018507");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0175511, 0.01771, 0.0187449");
+          values ("0.0175534, 0.01771, 0.018745");
         }
       }
       internal_power () {
@@ -611,8 +611,8 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31831, 0.33664, 0.37944, 0.5626", \
-            "0.35076, 0.36909, 0.41318, 0.59634", \
+            "0.31831, 0.33663, 0.37944, 0.5626", \
+            "0.35077, 0.36909, 0.41318, 0.59634", \
             "0.44644, 0.46476, 0.50955, 0.69271" \
           );
         }
@@ -620,8 +620,8 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02476, 0.03891, 0.08239, 0.32313", \
-            "0.02475, 0.03891, 0.08252, 0.32315", \
+            "0.02476, 0.03891, 0.0824, 0.32313", \
+            "0.02476, 0.03891, 0.08252, 0.32315", \
             "0.02476, 0.03889, 0.08247, 0.32316" \
           );
         }
@@ -632,18 +632,18 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0399289, 0.0399359, 0.0400443, 0.0401953", \
-            "0.0397998, 0.039807, 0.0400941, 0.0402389", \
-            "0.0411196, 0.0411313, 0.0414055, 0.041551" \
+            "0.0399293, 0.0399381, 0.0400503, 0.0402283", \
+            "0.0398004, 0.0398092, 0.0401001, 0.0402758", \
+            "0.0411204, 0.0411341, 0.0414126, 0.0416038" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0383192, 0.0384127, 0.0385827, 0.0387149", \
-            "0.0381289, 0.0382211, 0.0385521, 0.0386934", \
-            "0.0391859, 0.0392332, 0.039522, 0.0396843" \
+            "0.0383197, 0.0384149, 0.0385887, 0.0387292", \
+            "0.0381295, 0.0382235, 0.0385583, 0.0387078", \
+            "0.0391866, 0.0392362, 0.0395291, 0.0396993" \
           );
         }
       }
@@ -653,9 +653,9 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.18735, 0.187363, 0.186944, 0.187102", \
-            "0.187119, 0.187115, 0.187074, 0.187229", \
-            "0.190246, 0.190234, 0.190531, 0.190691" \
+            "0.18735, 0.187362, 0.186923, 0.187109", \
+            "0.187125, 0.187111, 0.187076, 0.187235", \
+            "0.190245, 0.190236, 0.190533, 0.190698" \
           );
         }
       }
@@ -672,36 +672,36 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.160693, 0.178223, 0.224013, 0.434883", \
-            "0.194637, 0.212157, 0.259237, 0.470127", \
-            "0.293907, 0.311397, 0.358277, 0.569257" \
+            "0.160967, 0.178557, 0.224457, 0.435367", \
+            "0.194893, 0.212483, 0.259683, 0.470603", \
+            "0.293503, 0.311063, 0.358073, 0.569083" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02167, 0.03693, 0.09049, 0.39083", \
-            "0.02168, 0.03693, 0.0902, 0.39088", \
-            "0.02157, 0.03686, 0.09023, 0.39088" \
+            "0.02179, 0.0371, 0.09065, 0.39085", \
+            "0.02179, 0.0371, 0.09041, 0.39088", \
+            "0.02169, 0.03704, 0.0904, 0.39089" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.130523, 0.147913, 0.190483, 0.372893", \
-            "0.164287, 0.181667, 0.225547, 0.407937", \
-            "0.262157, 0.279777, 0.323817, 0.506367" \
+            "0.129727, 0.147027, 0.189527, 0.371757", \
+            "0.163463, 0.180763, 0.224593, 0.406803", \
+            "0.260543, 0.278053, 0.322003, 0.504383" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02057, 0.03507, 0.07993, 0.322", \
-            "0.02057, 0.03506, 0.07977, 0.32198", \
-            "0.02164, 0.03589, 0.08027, 0.32207" \
+            "0.02041, 0.03492, 0.07968, 0.3219", \
+            "0.0204, 0.03491, 0.07968, 0.32192", \
+            "0.02144, 0.0357, 0.08005, 0.32199" \
           );
         }
       }
@@ -713,18 +713,18 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31832, 0.33666, 0.37965, 0.56228", \
-            "0.35076, 0.3691, 0.41341, 0.59602", \
-            "0.44482, 0.46316, 0.50802, 0.69065" \
+            "0.31854, 0.33687, 0.37985, 0.56247", \
+            "0.35097, 0.3693, 0.4136, 0.59621", \
+            "0.44502, 0.46335, 0.5082, 0.69083" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02316, 0.03748, 0.08089, 0.32199", \
-            "0.02317, 0.03748, 0.08113, 0.32201", \
-            "0.02316, 0.03749, 0.08093, 0.32198" \
+            "0.02306, 0.03743, 0.08088, 0.32194", \
+            "0.02306, 0.03743, 0.08111, 0.32198", \
+            "0.02307, 0.03743, 0.08094, 0.32197" \
           );
         }
       }
@@ -734,18 +734,18 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0523313, 0.0523406, 0.0526189, 0.0527802", \
-            "0.0521723, 0.052182, 0.0526002, 0.0527578", \
-            "0.053574, 0.0535876, 0.0540734, 0.0542282" \
+            "0.0399275, 0.0399341, 0.040052, 0.0402389", \
+            "0.0398049, 0.0398121, 0.0400842, 0.0402706", \
+            "0.0411139, 0.0411263, 0.0414304, 0.0416302" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0502088, 0.0503056, 0.0506331, 0.0507689", \
-            "0.0499957, 0.0500911, 0.0506151, 0.0507621", \
-            "0.0511703, 0.0512153, 0.0517076, 0.0518748" \
+            "0.0377177, 0.0378175, 0.0379753, 0.0381201", \
+            "0.037537, 0.0376356, 0.0379987, 0.0381543", \
+            "0.0385967, 0.0386462, 0.0389181, 0.0390959" \
           );
         }
       }
@@ -755,9 +755,9 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.136772, 0.136768, 0.135707, 0.135907", \
-            "0.136806, 0.136801, 0.136015, 0.136216", \
-            "0.148012, 0.148008, 0.147618, 0.147819" \
+            "0.107975, 0.107994, 0.107752, 0.107981", \
+            "0.107805, 0.107798, 0.107881, 0.108083", \
+            "0.109383, 0.10938, 0.109669, 0.109876" \
           );
         }
       }

@@ -280,7 +280,7 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.214762, 0.5");
+          values ("0.234131, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -291,11 +291,11 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0149179, 0.0148648, 0.0147867");
+          values ("0.0109034, 0.0108515, 0.0107869");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0188528, 0.0189042, 0.0188544");
+          values ("0.0144696, 0.0145307, 0.0144945");
         }
       }
       internal_power () {
@@ -303,7 +303,7 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0542203, 0.0542523, 0.0541803");
+          values ("0.0453568, 0.0453853, 0.0453119");
         }
       }
     }
@@ -380,11 +380,11 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00106847, -0.00114675, -0.00101151");
+          values ("-0.00107282, -0.00114675, -0.00101142");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00387349, 0.00394289, 0.00408516");
+          values ("0.00387349, 0.00394086, 0.00408567");
         }
       }
       internal_power () {
@@ -413,7 +413,7 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0421875, -0.15", \
+            "-0.0421875, -0.148437", \
             "0.0984375, -0.0046875" \
           );
         }
@@ -442,7 +442,7 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_2 ("0.05, 0.3");
           values ( \
             "-0.0015625, 0.090625", \
-            "-0.0140625, 0.0734375" \
+            "-0.0140625, 0.075" \
           );
         }
       }
@@ -472,7 +472,7 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00102692, -0.00114287, -0.00101208");
+          values ("-0.00103132, -0.00114287, -0.00101208");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
@@ -545,11 +545,11 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000110457, -0.00019615, -0.000259452");
+          values ("-0.000110457, -0.000195224, -0.000259683");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0112773, 0.0112292, 0.011218");
+          values ("0.0112766, 0.0112292, 0.0112178");
         }
       }
       internal_power () {
@@ -611,18 +611,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.79667, 0.84066, 0.94661, 1.40643", \
-            "0.83291, 0.8769, 0.98411, 1.44394", \
-            "0.96959, 1.01357, 1.12119, 1.58102" \
+            "0.79667, 0.84067, 0.94661, 1.4065", \
+            "0.83292, 0.87691, 0.98412, 1.444", \
+            "0.96959, 1.01358, 1.1212, 1.581" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05807, 0.09212, 0.19593, 0.78833", \
-            "0.05807, 0.09213, 0.19591, 0.78833", \
-            "0.05807, 0.09212, 0.19593, 0.78832" \
+            "0.05807, 0.09213, 0.19592, 0.78829", \
+            "0.05807, 0.09213, 0.19591, 0.7883", \
+            "0.05807, 0.09212, 0.19593, 0.7883" \
           );
         }
       }
@@ -632,18 +632,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0254681, 0.0255178, 0.0255682, 0.0245203", \
-            "0.0253722, 0.0254218, 0.0255104, 0.0243389", \
-            "0.0253018, 0.0253518, 0.0254505, 0.0236995" \
+            "0.0254687, 0.0255202, 0.0255766, 0.025718", \
+            "0.0253727, 0.0254243, 0.0255188, 0.0256608", \
+            "0.0253023, 0.0253544, 0.0254594, 0.0256014" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0247388, 0.0248355, 0.0249327, 0.0250222", \
-            "0.0246366, 0.0247332, 0.0248644, 0.0249544", \
-            "0.0244823, 0.0245762, 0.0247091, 0.0248022" \
+            "0.0247393, 0.0248377, 0.0249405, 0.0250503", \
+            "0.0246372, 0.0247356, 0.0248724, 0.0249828", \
+            "0.0244828, 0.0245786, 0.0247174, 0.024832" \
           );
         }
       }
@@ -653,9 +653,9 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.12393, 0.123998, 0.123976, 0.124117", \
-            "0.12385, 0.123906, 0.123914, 0.124055", \
-            "0.123704, 0.123735, 0.123739, 0.123884" \
+            "0.12393, 0.124, 0.123966, 0.124128", \
+            "0.123852, 0.123902, 0.123917, 0.124064", \
+            "0.123685, 0.123703, 0.123736, 0.123881" \
           );
         }
       }
@@ -663,7 +663,7 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     pin (REQ) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.0406725;
+      max_capacitance : 0.0406733;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -672,36 +672,36 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.382553, 0.423363, 0.531213, 1.04688", \
-            "0.419747, 0.460557, 0.569667, 1.08608", \
-            "0.560587, 0.601407, 0.710857, 1.2276" \
+            "0.382557, 0.423367, 0.531217, 1.04799", \
+            "0.419743, 0.460563, 0.569663, 1.08643", \
+            "0.560593, 0.601403, 0.710853, 1.2276" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04958, 0.0855, 0.21241, 0.93836", \
-            "0.04959, 0.0855, 0.2124, 0.93836", \
-            "0.04958, 0.08549, 0.21238, 0.93834" \
+            "0.04959, 0.0855, 0.2124, 0.93835", \
+            "0.04959, 0.08549, 0.2124, 0.93836", \
+            "0.04958, 0.08549, 0.21237, 0.93835" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.306133, 0.348123, 0.452263, 0.910333", \
-            "0.343287, 0.385267, 0.490657, 0.948727", \
-            "0.483177, 0.525097, 0.630757, 1.08885" \
+            "0.306137, 0.348117, 0.452267, 0.910327", \
+            "0.343283, 0.385263, 0.490653, 0.948723", \
+            "0.483173, 0.525093, 0.630753, 1.08885" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04899, 0.0841, 0.19049, 0.78595", \
-            "0.04899, 0.08409, 0.19048, 0.78595", \
-            "0.04898, 0.08408, 0.19046, 0.78595" \
+            "0.049, 0.0841, 0.1905, 0.78595", \
+            "0.04899, 0.0841, 0.19047, 0.78595", \
+            "0.04898, 0.08407, 0.19045, 0.78594" \
           );
         }
       }
@@ -713,18 +713,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.79177, 0.83583, 0.9415, 1.40036", \
-            "0.82802, 0.87207, 0.979, 1.43786", \
-            "0.96455, 1.0086, 1.11594, 1.5748" \
+            "0.79178, 0.83584, 0.9415, 1.4004", \
+            "0.82802, 0.87208, 0.979, 1.4379", \
+            "0.96455, 1.00861, 1.11594, 1.5748" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05421, 0.08887, 0.19281, 0.78602", \
-            "0.05421, 0.08888, 0.1928, 0.78602", \
-            "0.0542, 0.08888, 0.19282, 0.78602" \
+            "0.05421, 0.08887, 0.19281, 0.78606", \
+            "0.05421, 0.08888, 0.19279, 0.7861", \
+            "0.05421, 0.08888, 0.19282, 0.786" \
           );
         }
       }
@@ -734,18 +734,18 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0254334, 0.025485, 0.0255379, 0.024422", \
-            "0.0253418, 0.0253935, 0.0254826, 0.0243151", \
-            "0.0252759, 0.0253279, 0.0254287, 0.0237265" \
+            "0.0254338, 0.0254872, 0.0255459, 0.025691", \
+            "0.0253423, 0.0253959, 0.0254908, 0.025636", \
+            "0.0252764, 0.0253305, 0.0254372, 0.025582" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0243357, 0.0244376, 0.0245381, 0.0246254", \
-            "0.0242395, 0.0243413, 0.0244759, 0.0245634", \
-            "0.0240721, 0.0241709, 0.0243096, 0.0244017" \
+            "0.0243363, 0.0244399, 0.024546, 0.0246534", \
+            "0.02424, 0.0243434, 0.0244839, 0.0245917", \
+            "0.0240727, 0.0241734, 0.024318, 0.0244312" \
           );
         }
       }
@@ -755,9 +755,9 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0708613, 0.0709203, 0.070952, 0.0710913", \
-            "0.0707902, 0.0708452, 0.0709093, 0.071052", \
-            "0.0706737, 0.0707121, 0.0707705, 0.0709072" \
+            "0.0708615, 0.0709358, 0.0709556, 0.0711275", \
+            "0.0707894, 0.0708445, 0.0709126, 0.0710699", \
+            "0.0706562, 0.0706838, 0.0707672, 0.0709247" \
           );
         }
       }

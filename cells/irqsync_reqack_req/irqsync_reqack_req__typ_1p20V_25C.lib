@@ -280,7 +280,7 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.15389, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -291,11 +291,11 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0186624, 0.0186106, 0.0186147");
+          values ("0.0136146, 0.0135653, 0.0135614");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.024238, 0.0242267, 0.0242839");
+          values ("0.0186234, 0.0186253, 0.0186709");
         }
       }
       internal_power () {
@@ -303,7 +303,7 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0700269, 0.0699908, 0.0703002");
+          values ("0.0585045, 0.0584704, 0.0587039");
         }
       }
     }
@@ -380,11 +380,11 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00150319, -0.00148292, -0.000962191");
+          values ("-0.00149939, -0.00148292, -0.000962503");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00450633, 0.00497065, 0.0054982");
+          values ("0.00450633, 0.00496823, 0.0054988");
         }
       }
       internal_power () {
@@ -472,7 +472,7 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00145232, -0.00147837, -0.000961053");
+          values ("-0.00144856, -0.00147837, -0.000961053");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
@@ -494,9 +494,9 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00228463;
+      capacitance : 0.0022869;
       rise_capacitance : 0.00227839;
-      fall_capacitance : 0.00228463;
+      fall_capacitance : 0.0022869;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -545,11 +545,11 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000252198, -0.000379329, -0.000330017");
+          values ("-0.000252198, -0.000378153, -0.000330311");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0142526, 0.0141962, 0.0143732");
+          values ("0.0142344, 0.0141962, 0.0143734");
         }
       }
       internal_power () {
@@ -611,18 +611,18 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.47792, 0.50573, 0.57071, 0.84609", \
-            "0.51252, 0.54033, 0.60658, 0.88197", \
-            "0.63373, 0.66154, 0.72835, 1.00373" \
+            "0.47792, 0.50573, 0.57071, 0.8461", \
+            "0.51251, 0.54033, 0.60658, 0.88198", \
+            "0.63373, 0.66154, 0.72835, 1.00374" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03693, 0.05798, 0.12071, 0.47413", \
-            "0.03694, 0.05798, 0.12075, 0.47412", \
-            "0.03693, 0.05796, 0.12076, 0.47413" \
+            "0.03693, 0.05798, 0.12071, 0.47417", \
+            "0.03694, 0.05798, 0.12075, 0.47409", \
+            "0.03693, 0.05796, 0.12077, 0.47413" \
           );
         }
       }
@@ -632,18 +632,18 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0320192, 0.0320698, 0.0321413, 0.0319368", \
-            "0.0318743, 0.0319248, 0.0320888, 0.0318288", \
-            "0.0320465, 0.0320992, 0.0322536, 0.0317304" \
+            "0.0320196, 0.0320717, 0.032147, 0.0323088", \
+            "0.0318748, 0.0319268, 0.0320947, 0.032256", \
+            "0.0320471, 0.0321016, 0.0322602, 0.0324204" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0309797, 0.0310966, 0.0312079, 0.0313208", \
-            "0.0308137, 0.0309302, 0.031124, 0.0312382", \
-            "0.0307692, 0.0308712, 0.0310482, 0.0311774" \
+            "0.0309802, 0.0310986, 0.0312137, 0.0313338", \
+            "0.0308143, 0.0309324, 0.0311299, 0.0312512", \
+            "0.0307698, 0.0308737, 0.0310548, 0.0311911" \
           );
         }
       }
@@ -653,9 +653,9 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.148316, 0.14839, 0.148278, 0.148439", \
-            "0.148142, 0.148201, 0.148171, 0.148336", \
-            "0.148399, 0.148453, 0.148522, 0.14871" \
+            "0.148316, 0.14839, 0.14826, 0.148435", \
+            "0.148146, 0.148198, 0.148172, 0.148328", \
+            "0.148398, 0.148451, 0.148522, 0.14868" \
           );
         }
       }
@@ -663,7 +663,7 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
     pin (REQ) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.0646345;
+      max_capacitance : 0.0646353;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -672,36 +672,36 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.239503, 0.265533, 0.334693, 0.665673", \
-            "0.275667, 0.301697, 0.372147, 0.703127", \
-            "0.401687, 0.427717, 0.498397, 0.829397" \
+            "0.239497, 0.265527, 0.334687, 0.665677", \
+            "0.275663, 0.301693, 0.372143, 0.703133", \
+            "0.401683, 0.427713, 0.498393, 0.829393" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03158, 0.0547, 0.13744, 0.60798", \
-            "0.03158, 0.0547, 0.13742, 0.60797", \
-            "0.03154, 0.05466, 0.13751, 0.60798" \
+            "0.03159, 0.0547, 0.13743, 0.60798", \
+            "0.03158, 0.05471, 0.13743, 0.60797", \
+            "0.03153, 0.05467, 0.1375, 0.60798" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.192693, 0.219003, 0.282843, 0.556523", \
-            "0.228747, 0.255057, 0.320117, 0.594017", \
-            "0.353417, 0.379697, 0.445007, 0.719087" \
+            "0.192687, 0.219007, 0.282847, 0.556867", \
+            "0.228743, 0.255053, 0.320113, 0.594143", \
+            "0.353413, 0.379703, 0.445003, 0.719093" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03069, 0.05234, 0.11705, 0.47246", \
-            "0.03068, 0.05233, 0.11701, 0.47244", \
-            "0.031, 0.05252, 0.11704, 0.47243" \
+            "0.03068, 0.05233, 0.11705, 0.47245", \
+            "0.03067, 0.05233, 0.117, 0.47245", \
+            "0.03101, 0.05253, 0.11703, 0.47243" \
           );
         }
       }
@@ -713,18 +713,18 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.47742, 0.50527, 0.57023, 0.84483", \
-            "0.51202, 0.53986, 0.6061, 0.8807", \
-            "0.63243, 0.66027, 0.72697, 1.00158" \
+            "0.47742, 0.50527, 0.57023, 0.84484", \
+            "0.51201, 0.53986, 0.6061, 0.88071", \
+            "0.63243, 0.66027, 0.72697, 1.00159" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03446, 0.05586, 0.11875, 0.47252", \
-            "0.03446, 0.05586, 0.11877, 0.47251", \
-            "0.03446, 0.05586, 0.11878, 0.47251" \
+            "0.03446, 0.05586, 0.11875, 0.47255", \
+            "0.03446, 0.05586, 0.11878, 0.4725", \
+            "0.03446, 0.05586, 0.11879, 0.47252" \
           );
         }
       }
@@ -734,18 +734,18 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0319913, 0.0320435, 0.0321226, 0.0319344", \
-            "0.0318508, 0.0319032, 0.0320701, 0.0318276", \
-            "0.0320174, 0.032072, 0.0322241, 0.0317244" \
+            "0.0319919, 0.0320458, 0.0321283, 0.0322956", \
+            "0.0318516, 0.0319055, 0.0320759, 0.0322428", \
+            "0.0320182, 0.0320747, 0.0322307, 0.0323952" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0304819, 0.0306049, 0.0307291, 0.0308986", \
-            "0.0303234, 0.0304462, 0.0306533, 0.0308104", \
-            "0.0302732, 0.03038, 0.0305634, 0.0306989" \
+            "0.0304823, 0.030607, 0.0307349, 0.0308551", \
+            "0.0303241, 0.0304486, 0.0306593, 0.0307801", \
+            "0.030274, 0.0303828, 0.03057, 0.0307069" \
           );
         }
       }
@@ -755,9 +755,9 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0856714, 0.0857326, 0.0857246, 0.0859181", \
-            "0.0855248, 0.0855822, 0.0856544, 0.0858383", \
-            "0.0855307, 0.0855919, 0.0857285, 0.0859362" \
+            "0.0856715, 0.085751, 0.0857254, 0.08592", \
+            "0.0855246, 0.0855823, 0.0856552, 0.0858318", \
+            "0.0855301, 0.0855905, 0.0857281, 0.0859063" \
           );
         }
       }

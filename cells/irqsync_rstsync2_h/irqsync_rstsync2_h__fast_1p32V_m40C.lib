@@ -139,7 +139,7 @@ library (irqsync_rstsync2_h__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0957845, 0.5");
+          values ("0.101318, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -270,14 +270,14 @@ library (irqsync_rstsync2_h__fast_1p32V_m40C) {
           values ( \
             "0.20251, 0.22003, 0.26215, 0.47224", \
             "0.23777, 0.25531, 0.29876, 0.50883", \
-            "0.40153, 0.41934, 0.4628, 0.67253" \
+            "0.40153, 0.41933, 0.4628, 0.67253" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02693, 0.03865, 0.08941, 0.3903", \
+            "0.02693, 0.03864, 0.08941, 0.3903", \
             "0.02704, 0.03872, 0.08914, 0.39029", \
             "0.02811, 0.03943, 0.08967, 0.39029" \
           );
@@ -289,9 +289,9 @@ library (irqsync_rstsync2_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0309082, 0.0310191, 0.0312655, 0.031405", \
-            "0.030707, 0.0308153, 0.0311833, 0.0313245", \
-            "0.0319045, 0.0319581, 0.032284, 0.0324525" \
+            "0.0309087, 0.0310212, 0.0312713, 0.0314177", \
+            "0.0307076, 0.0308175, 0.0311892, 0.0313373", \
+            "0.0319052, 0.031961, 0.0322909, 0.0324658" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (irqsync_rstsync2_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.164456, 0.164196, 0.163137, 0.16324", \
-            "0.165894, 0.165685, 0.165112, 0.16521", \
-            "0.198513, 0.198249, 0.197607, 0.197592" \
+            "0.164456, 0.164196, 0.163205, 0.163247", \
+            "0.16588, 0.165698, 0.165114, 0.165216", \
+            "0.198515, 0.198251, 0.197607, 0.197603" \
           );
         }
       }

@@ -139,7 +139,7 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.18986, 0.5");
+          values ("0.205078, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -236,7 +236,7 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
     pin (RST_SYNC) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.0409932;
+      max_capacitance : 0.040992;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -268,18 +268,18 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.52205, 0.56213, 0.66506, 1.18101", \
-            "0.55986, 0.59994, 0.70412, 1.22007", \
-            "0.70889, 0.74902, 0.85336, 1.36928" \
+            "0.52205, 0.56213, 0.66506, 1.181", \
+            "0.55986, 0.59994, 0.70412, 1.2201", \
+            "0.70889, 0.74902, 0.85336, 1.3693" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05693, 0.08593, 0.20883, 0.93707", \
-            "0.05695, 0.08595, 0.20886, 0.93708", \
-            "0.05715, 0.08605, 0.20892, 0.93708" \
+            "0.05693, 0.08593, 0.20883, 0.93708", \
+            "0.05695, 0.08595, 0.20886, 0.9371", \
+            "0.05715, 0.08606, 0.20892, 0.93712" \
           );
         }
       }
@@ -289,9 +289,9 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0199715, 0.0200809, 0.020178, 0.0202582", \
-            "0.0198569, 0.0199662, 0.0201024, 0.0201829", \
-            "0.0196847, 0.0197886, 0.0199205, 0.0200075" \
+            "0.0199719, 0.0200829, 0.0201848, 0.020281", \
+            "0.0198573, 0.0199682, 0.0201093, 0.020206", \
+            "0.0196853, 0.0197909, 0.0199277, 0.0200318" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (irqsync_rstsync2_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.111416, 0.111339, 0.111191, 0.11117", \
-            "0.111353, 0.111312, 0.111199, 0.111161", \
-            "0.113356, 0.11332, 0.113196, 0.113074" \
+            "0.111416, 0.111339, 0.111239, 0.111333", \
+            "0.111345, 0.111321, 0.111202, 0.11134", \
+            "0.113357, 0.113319, 0.113199, 0.113334" \
           );
         }
       }

@@ -139,7 +139,7 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.127604, 0.5");
+          values ("0.137288, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -270,7 +270,7 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           values ( \
             "0.29223, 0.31779, 0.38295, 0.71338", \
             "0.32975, 0.35532, 0.42227, 0.75268", \
-            "0.48353, 0.50932, 0.57621, 0.90656" \
+            "0.48352, 0.50932, 0.57621, 0.90656" \
           );
         }
         rise_transition (delay_3x4) {
@@ -279,7 +279,7 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           values ( \
             "0.03616, 0.0551, 0.1354, 0.60722", \
             "0.03622, 0.05514, 0.13539, 0.6072", \
-            "0.03688, 0.05554, 0.13555, 0.60722" \
+            "0.03689, 0.05554, 0.13555, 0.60721" \
           );
         }
       }
@@ -289,9 +289,9 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0249836, 0.0251171, 0.0252359, 0.0253393", \
-            "0.0247913, 0.0249238, 0.0251576, 0.0252629", \
-            "0.0247702, 0.024883, 0.0251658, 0.025292" \
+            "0.0249841, 0.025119, 0.0252414, 0.0253513", \
+            "0.0247918, 0.0249258, 0.0251633, 0.0252751", \
+            "0.0247708, 0.0248855, 0.0251722, 0.0253048" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (irqsync_rstsync2_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.128189, 0.128098, 0.127692, 0.127792", \
-            "0.12871, 0.128659, 0.128599, 0.128687", \
-            "0.137743, 0.137684, 0.137486, 0.137506" \
+            "0.12819, 0.128096, 0.127747, 0.127854", \
+            "0.128699, 0.128671, 0.128599, 0.128759", \
+            "0.137746, 0.137684, 0.137486, 0.137635" \
           );
         }
       }

@@ -139,7 +139,7 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0916341, 0.5");
+          values ("0.097168, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -268,7 +268,7 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.28305, 0.30151, 0.34409, 0.52696", \
+            "0.28306, 0.30151, 0.34409, 0.52696", \
             "0.31522, 0.33368, 0.37741, 0.56029", \
             "0.40305, 0.42151, 0.46547, 0.64833" \
           );
@@ -279,7 +279,7 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           values ( \
             "0.02346, 0.03765, 0.08138, 0.32209", \
             "0.02346, 0.03766, 0.08112, 0.32205", \
-            "0.02347, 0.03766, 0.08121, 0.32206" \
+            "0.02346, 0.03766, 0.08121, 0.32206" \
           );
         }
       }
@@ -289,9 +289,9 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.031875, 0.0319127, 0.032054, 0.032212", \
-            "0.0317671, 0.0318055, 0.0320547, 0.0322093", \
-            "0.0331926, 0.0332346, 0.0334405, 0.0335953" \
+            "0.0318754, 0.0319148, 0.0320595, 0.0322397", \
+            "0.0317676, 0.0318078, 0.0320606, 0.0322397", \
+            "0.0331932, 0.0332373, 0.0334472, 0.0336389" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (irqsync_rstsync2_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.172845, 0.172857, 0.172298, 0.172492", \
-            "0.172594, 0.172585, 0.172288, 0.17249", \
-            "0.177795, 0.177779, 0.1775, 0.177708" \
+            "0.172846, 0.172858, 0.172276, 0.172498", \
+            "0.172599, 0.172582, 0.172289, 0.172495", \
+            "0.177791, 0.177779, 0.1775, 0.177713" \
           );
         }
       }

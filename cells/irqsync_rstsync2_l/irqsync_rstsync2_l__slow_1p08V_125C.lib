@@ -139,7 +139,7 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.174642, 0.5");
+          values ("0.187093, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -268,18 +268,18 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.7112, 0.75549, 0.86097, 1.31957", \
-            "0.74727, 0.79156, 0.89831, 1.35698", \
-            "0.88083, 0.92512, 1.0323, 1.49117" \
+            "0.7112, 0.75549, 0.86097, 1.3203", \
+            "0.74727, 0.79156, 0.89831, 1.3577", \
+            "0.88083, 0.92512, 1.0323, 1.4917" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05487, 0.0892, 0.19324, 0.78619", \
-            "0.05487, 0.0892, 0.19323, 0.78618", \
-            "0.05487, 0.0892, 0.1932, 0.78616" \
+            "0.05487, 0.0892, 0.19324, 0.78614", \
+            "0.05487, 0.0892, 0.19323, 0.7862", \
+            "0.05487, 0.0892, 0.1932, 0.7861" \
           );
         }
       }
@@ -289,9 +289,9 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0204591, 0.0205226, 0.0205758, 0.0197208", \
-            "0.0203526, 0.0204161, 0.0205135, 0.0195556", \
-            "0.0202978, 0.0203621, 0.020461, 0.0190285" \
+            "0.0204595, 0.0205248, 0.0205831, 0.0207155", \
+            "0.020353, 0.0204183, 0.0205209, 0.0206539", \
+            "0.0202983, 0.0203645, 0.0204687, 0.0205999" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (irqsync_rstsync2_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.114992, 0.115064, 0.115014, 0.115425", \
-            "0.114881, 0.11494, 0.114923, 0.115409", \
-            "0.114717, 0.114769, 0.114769, 0.115669" \
+            "0.114992, 0.115064, 0.115002, 0.115171", \
+            "0.114884, 0.114938, 0.114926, 0.11508", \
+            "0.114713, 0.114766, 0.114772, 0.114926" \
           );
         }
       }

@@ -139,7 +139,7 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.119303, 0.5");
+          values ("0.127604, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -268,18 +268,18 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.42457, 0.45259, 0.51728, 0.79225", \
-            "0.45907, 0.48709, 0.55314, 0.82811", \
-            "0.57405, 0.60207, 0.66842, 0.9434" \
+            "0.42457, 0.45259, 0.51728, 0.79227", \
+            "0.45907, 0.48709, 0.55314, 0.82812", \
+            "0.57405, 0.60207, 0.66842, 0.94341" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03496, 0.05612, 0.11917, 0.47264", \
-            "0.03496, 0.05612, 0.11919, 0.47266", \
-            "0.03497, 0.05612, 0.11904, 0.47266" \
+            "0.03496, 0.05612, 0.11917, 0.47265", \
+            "0.03496, 0.05612, 0.11919, 0.4727", \
+            "0.03497, 0.05612, 0.11904, 0.47262" \
           );
         }
       }
@@ -289,9 +289,9 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0256361, 0.025707, 0.0257693, 0.0256176", \
-            "0.0254778, 0.025549, 0.0257412, 0.025542", \
-            "0.0256884, 0.0257618, 0.0259556, 0.0255564" \
+            "0.0256366, 0.0257089, 0.0257747, 0.0259308", \
+            "0.0254783, 0.025551, 0.0257467, 0.025902", \
+            "0.025689, 0.0257641, 0.025962, 0.0261192" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (irqsync_rstsync2_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.136768, 0.136842, 0.136687, 0.13687", \
-            "0.136536, 0.136595, 0.136558, 0.136741", \
-            "0.137588, 0.137644, 0.137501, 0.137705" \
+            "0.136768, 0.136842, 0.136669, 0.136866", \
+            "0.13654, 0.136591, 0.136558, 0.136735", \
+            "0.137587, 0.137644, 0.137501, 0.13768" \
           );
         }
       }

@@ -144,7 +144,7 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.106852, 0.5");
+          values ("0.11377, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -273,18 +273,18 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.22088, 0.23825, 0.28039, 0.49052", \
-            "0.25572, 0.2731, 0.31664, 0.52678", \
-            "0.40704, 0.42482, 0.4683, 0.67823" \
+            "0.22089, 0.23825, 0.28039, 0.4905", \
+            "0.25572, 0.2731, 0.31664, 0.5268", \
+            "0.40704, 0.42482, 0.4683, 0.6782" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02691, 0.03862, 0.08929, 0.39029", \
-            "0.02703, 0.0387, 0.08914, 0.39029", \
-            "0.02812, 0.03942, 0.08943, 0.3903" \
+            "0.02691, 0.03863, 0.08929, 0.39033", \
+            "0.02703, 0.0387, 0.08914, 0.3903", \
+            "0.02813, 0.03942, 0.08943, 0.3903" \
           );
         }
       }
@@ -294,9 +294,9 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0379256, 0.0380234, 0.0381712, 0.0383075", \
-            "0.0377395, 0.037836, 0.03819, 0.0383372", \
-            "0.038805, 0.0388522, 0.0391293, 0.0392973" \
+            "0.0379261, 0.0380256, 0.0381773, 0.0383218", \
+            "0.03774, 0.0378383, 0.0381963, 0.0383517", \
+            "0.0388058, 0.0388553, 0.0391365, 0.0393124" \
           );
         }
       }
@@ -306,9 +306,9 @@ library (irqsync_rstsync3_h__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.267775, 0.267593, 0.266053, 0.266158", \
-            "0.269519, 0.269338, 0.268899, 0.268999", \
-            "0.304296, 0.304044, 0.30329, 0.303304" \
+            "0.267775, 0.267511, 0.266054, 0.266166", \
+            "0.269522, 0.269338, 0.2689, 0.269007", \
+            "0.304296, 0.304042, 0.303291, 0.303316" \
           );
         }
       }

@@ -144,7 +144,7 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.214762, 0.5");
+          values ("0.232747, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -241,7 +241,7 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
     pin (RST_SYNC) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.0409935;
+      max_capacitance : 0.0409926;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -273,18 +273,18 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.56283, 0.6028, 0.70556, 1.22166", \
-            "0.60046, 0.64044, 0.74447, 1.26058", \
-            "0.74644, 0.78646, 0.89077, 1.40687" \
+            "0.56283, 0.60281, 0.70556, 1.2217", \
+            "0.60047, 0.64045, 0.74448, 1.2606", \
+            "0.74646, 0.78649, 0.89078, 1.4069" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05696, 0.08586, 0.20883, 0.93707", \
-            "0.05698, 0.08587, 0.20885, 0.93707", \
-            "0.05718, 0.08598, 0.20892, 0.93707" \
+            "0.05696, 0.08586, 0.20883, 0.9371", \
+            "0.05699, 0.08587, 0.20885, 0.9371", \
+            "0.05717, 0.08598, 0.20892, 0.9371" \
           );
         }
       }
@@ -294,9 +294,9 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244771, 0.0245786, 0.0246767, 0.0247652", \
-            "0.024376, 0.0244774, 0.0246121, 0.0247009", \
-            "0.0242261, 0.0243247, 0.0244635, 0.0245565" \
+            "0.0244777, 0.024581, 0.0246846, 0.0247931", \
+            "0.0243765, 0.0244798, 0.0246201, 0.0247292", \
+            "0.0242267, 0.0243273, 0.0244719, 0.0245861" \
           );
         }
       }
@@ -306,9 +306,9 @@ library (irqsync_rstsync3_h__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.180153, 0.180127, 0.179967, 0.179928", \
-            "0.180098, 0.180073, 0.179918, 0.179861", \
-            "0.182294, 0.182252, 0.182094, 0.181947" \
+            "0.180155, 0.180078, 0.179971, 0.180113", \
+            "0.180101, 0.180079, 0.179924, 0.180065", \
+            "0.182285, 0.182239, 0.182097, 0.182237" \
           );
         }
       }

@@ -144,7 +144,7 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.15389, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -241,7 +241,7 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
     pin (RST_SYNC) {
       direction : "output";
       function : "IQ3";
-      max_capacitance : 0.0648526;
+      max_capacitance : 0.0648546;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -273,18 +273,18 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31834, 0.34368, 0.40882, 0.73935", \
-            "0.35535, 0.3807, 0.44734, 0.77787", \
-            "0.50039, 0.52598, 0.5927, 0.92317" \
+            "0.31834, 0.34368, 0.40882, 0.7393", \
+            "0.35535, 0.3807, 0.44734, 0.7779", \
+            "0.50039, 0.52598, 0.5927, 0.9232" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03615, 0.05506, 0.1354, 0.60722", \
-            "0.03622, 0.05509, 0.13539, 0.60722", \
-            "0.03689, 0.0555, 0.13556, 0.60721" \
+            "0.03615, 0.05506, 0.1354, 0.6072", \
+            "0.03622, 0.05509, 0.13539, 0.6072", \
+            "0.03689, 0.0555, 0.13556, 0.6072" \
           );
         }
       }
@@ -294,9 +294,9 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0306554, 0.0307783, 0.0308962, 0.0310097", \
-            "0.030492, 0.0306145, 0.0308191, 0.0309336", \
-            "0.0304526, 0.0305594, 0.0307411, 0.0308708" \
+            "0.0306559, 0.0307804, 0.0309019, 0.0310228", \
+            "0.0304925, 0.0306167, 0.0308251, 0.0309467", \
+            "0.0304534, 0.030562, 0.0307477, 0.0308846" \
           );
         }
       }
@@ -306,9 +306,9 @@ library (irqsync_rstsync3_h__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.208685, 0.208652, 0.207878, 0.207968", \
-            "0.209278, 0.209245, 0.20901, 0.209089", \
-            "0.217537, 0.217487, 0.217192, 0.217206" \
+            "0.208685, 0.208583, 0.207878, 0.208038", \
+            "0.209279, 0.209245, 0.209011, 0.20917", \
+            "0.217535, 0.217487, 0.217192, 0.217345" \
           );
         }
       }

@@ -144,7 +144,7 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.105469, 0.5");
+          values ("0.11377, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -273,18 +273,18 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31808, 0.33666, 0.3793, 0.56235", \
-            "0.35056, 0.36914, 0.41307, 0.59612", \
-            "0.44754, 0.46612, 0.51078, 0.69383" \
+            "0.31808, 0.33666, 0.3793, 0.5623", \
+            "0.35057, 0.36914, 0.41307, 0.5961", \
+            "0.44754, 0.46612, 0.51078, 0.6938" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02374, 0.03786, 0.08125, 0.32214", \
-            "0.02375, 0.03785, 0.08148, 0.32219", \
-            "0.02374, 0.03786, 0.08149, 0.32219" \
+            "0.02374, 0.03786, 0.08125, 0.3221", \
+            "0.02375, 0.03785, 0.08148, 0.3222", \
+            "0.02374, 0.03786, 0.08149, 0.3222" \
           );
         }
       }
@@ -294,9 +294,9 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0393096, 0.0393146, 0.0394052, 0.0395657", \
-            "0.0391842, 0.0391893, 0.0394783, 0.039637", \
-            "0.0404741, 0.0404841, 0.0407996, 0.0409543" \
+            "0.03931, 0.0393169, 0.0394111, 0.0395974", \
+            "0.0391847, 0.0391916, 0.0394844, 0.0396726", \
+            "0.0404748, 0.040487, 0.0408067, 0.0410058" \
           );
         }
       }
@@ -306,9 +306,9 @@ library (irqsync_rstsync3_l__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.275954, 0.275941, 0.275282, 0.275477", \
-            "0.275654, 0.27564, 0.275524, 0.275714", \
-            "0.281072, 0.281057, 0.281354, 0.281547" \
+            "0.275955, 0.275963, 0.275283, 0.275485", \
+            "0.275656, 0.27564, 0.275525, 0.275722", \
+            "0.281074, 0.281058, 0.281355, 0.281553" \
           );
         }
       }

@@ -144,7 +144,7 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.213379, 0.5");
+          values ("0.231364, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -273,18 +273,18 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.79723, 0.84173, 0.94718, 1.4069", \
-            "0.83349, 0.87799, 0.9847, 1.44443", \
-            "0.97049, 1.01499, 1.12211, 1.58183" \
+            "0.79723, 0.84174, 0.94718, 1.4069", \
+            "0.8335, 0.87801, 0.98471, 1.4444", \
+            "0.97049, 1.015, 1.12211, 1.5818" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0554, 0.08951, 0.19336, 0.78631", \
-            "0.05541, 0.08951, 0.19338, 0.78632", \
-            "0.0554, 0.08952, 0.19335, 0.78631" \
+            "0.05541, 0.08951, 0.19336, 0.7863", \
+            "0.05541, 0.08951, 0.19338, 0.7863", \
+            "0.05541, 0.08952, 0.19335, 0.7863" \
           );
         }
       }
@@ -294,9 +294,9 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0251569, 0.0252086, 0.0252567, 0.0242471", \
-            "0.0250623, 0.0251139, 0.0252034, 0.0240721", \
-            "0.0249928, 0.0250449, 0.0251472, 0.0234511" \
+            "0.0251574, 0.025211, 0.0252651, 0.0254124", \
+            "0.0250627, 0.0251164, 0.025212, 0.0253595", \
+            "0.0249934, 0.0250475, 0.0251561, 0.0253022" \
           );
         }
       }
@@ -306,9 +306,9 @@ library (irqsync_rstsync3_l__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.183252, 0.183309, 0.183236, 0.183402", \
-            "0.183168, 0.183224, 0.183183, 0.183336", \
-            "0.182983, 0.183016, 0.182971, 0.183126" \
+            "0.183253, 0.183326, 0.18324, 0.183401", \
+            "0.183169, 0.183224, 0.183186, 0.183347", \
+            "0.182965, 0.182981, 0.182967, 0.183126" \
           );
         }
       }

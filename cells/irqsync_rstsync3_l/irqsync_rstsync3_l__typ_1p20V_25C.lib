@@ -144,7 +144,7 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.152507, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -273,18 +273,18 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.47807, 0.50624, 0.57092, 0.84616", \
-            "0.51269, 0.54085, 0.6068, 0.88204", \
-            "0.63475, 0.66292, 0.7294, 1.00464" \
+            "0.47807, 0.50624, 0.57092, 0.8462", \
+            "0.51269, 0.54085, 0.6068, 0.882", \
+            "0.63475, 0.66292, 0.7294, 1.0046" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03533, 0.05635, 0.11909, 0.47279", \
-            "0.03532, 0.05635, 0.1191, 0.47279", \
-            "0.03533, 0.05636, 0.11921, 0.47281" \
+            "0.03533, 0.05634, 0.11909, 0.4728", \
+            "0.03532, 0.05635, 0.1191, 0.4728", \
+            "0.03533, 0.05636, 0.11921, 0.4728" \
           );
         }
       }
@@ -294,9 +294,9 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0315761, 0.0316283, 0.031698, 0.0315108", \
-            "0.0314342, 0.0314864, 0.031653, 0.0314112", \
-            "0.0315967, 0.0316511, 0.0318044, 0.0313068" \
+            "0.0315766, 0.0316302, 0.0317038, 0.0318708", \
+            "0.0314347, 0.0314885, 0.0316588, 0.0318264", \
+            "0.0315973, 0.0316536, 0.031811, 0.0319764" \
           );
         }
       }
@@ -306,9 +306,9 @@ library (irqsync_rstsync3_l__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.218486, 0.218542, 0.218312, 0.218485", \
-            "0.218285, 0.21834, 0.218197, 0.21837", \
-            "0.21895, 0.219004, 0.218998, 0.219172" \
+            "0.218486, 0.21856, 0.218312, 0.218489", \
+            "0.218285, 0.21834, 0.218197, 0.218374", \
+            "0.218948, 0.219001, 0.218998, 0.219175" \
           );
         }
       }

@@ -163,7 +163,7 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0957845, 0.5");
+          values ("0.101318, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -411,8 +411,8 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02349, 0.03773, 0.08137, 0.3221", \
-            "0.02349, 0.03773, 0.08121, 0.32206", \
+            "0.02349, 0.03774, 0.08137, 0.3221", \
+            "0.02349, 0.03773, 0.08122, 0.32206", \
             "0.02349, 0.03771, 0.08137, 0.32209" \
           );
         }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0321148, 0.0321534, 0.0322979, 0.0324562", \
-            "0.0319979, 0.0320372, 0.032297, 0.0324509", \
-            "0.0334612, 0.0335036, 0.0337104, 0.0338659" \
+            "0.0321152, 0.0321555, 0.0323034, 0.0324826", \
+            "0.0319984, 0.0320393, 0.0323026, 0.0324812", \
+            "0.0334619, 0.0335064, 0.0337172, 0.0339095" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0308071, 0.030918, 0.0311665, 0.031306", \
-            "0.0305951, 0.0307031, 0.031055, 0.0311949", \
-            "0.0318063, 0.0318597, 0.032182, 0.03235" \
+            "0.0308076, 0.0309199, 0.0311722, 0.0313186", \
+            "0.0305956, 0.0307053, 0.0310608, 0.0312076", \
+            "0.031807, 0.0318624, 0.0321889, 0.0323632" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.165044, 0.165055, 0.164546, 0.164741", \
-            "0.164809, 0.164799, 0.164608, 0.164813", \
-            "0.169328, 0.169312, 0.169029, 0.169228" \
+            "0.165045, 0.165057, 0.164523, 0.164745", \
+            "0.164814, 0.164797, 0.164609, 0.164818", \
+            "0.169324, 0.169312, 0.169029, 0.169233" \
           );
         }
       }

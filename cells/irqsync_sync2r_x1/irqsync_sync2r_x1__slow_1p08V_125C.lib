@@ -163,7 +163,7 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.188477, 0.5");
+          values ("0.203695, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -402,8 +402,8 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.70659, 0.75093, 0.85639, 1.31577", \
-            "0.74264, 0.78698, 0.8937, 1.35308", \
+            "0.70659, 0.75093, 0.85639, 1.3158", \
+            "0.74264, 0.78698, 0.8937, 1.3531", \
             "0.87553, 0.91987, 1.02702, 1.4864" \
           );
         }
@@ -411,9 +411,9 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05493, 0.08933, 0.19317, 0.78617", \
-            "0.05493, 0.08932, 0.19318, 0.78617", \
-            "0.05493, 0.08932, 0.19322, 0.78618" \
+            "0.05493, 0.08933, 0.19317, 0.78622", \
+            "0.05493, 0.08933, 0.19318, 0.7862", \
+            "0.05493, 0.08932, 0.19322, 0.7862" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0205242, 0.0205879, 0.0206412, 0.0197888", \
-            "0.0204116, 0.0204754, 0.0205732, 0.0196182", \
-            "0.0203648, 0.0204295, 0.0205266, 0.0190987" \
+            "0.0205246, 0.0205901, 0.0206484, 0.0207814", \
+            "0.020412, 0.0204776, 0.0205806, 0.0207133", \
+            "0.0203653, 0.0204318, 0.0205344, 0.0206647" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0199028, 0.0200124, 0.020109, 0.020189", \
-            "0.0197812, 0.0198907, 0.0200264, 0.0201069", \
-            "0.0196124, 0.0197164, 0.0198483, 0.0199354" \
+            "0.0199032, 0.0200145, 0.0201158, 0.0202121", \
+            "0.0197817, 0.0198927, 0.0200334, 0.0201302", \
+            "0.0196129, 0.0197185, 0.0198557, 0.0199599" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.109766, 0.109838, 0.109801, 0.109944", \
-            "0.109657, 0.109716, 0.109712, 0.109854", \
-            "0.10948, 0.109533, 0.109544, 0.109686" \
+            "0.109767, 0.109839, 0.109788, 0.109958", \
+            "0.109659, 0.109713, 0.109714, 0.109868", \
+            "0.109476, 0.109529, 0.109547, 0.1097" \
           );
         }
       }

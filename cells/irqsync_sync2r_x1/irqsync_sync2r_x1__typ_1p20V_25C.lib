@@ -163,7 +163,7 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.124837, 0.5");
+          values ("0.135905, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -402,18 +402,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.42156, 0.44962, 0.51428, 0.78927", \
-            "0.45605, 0.48411, 0.55014, 0.82513", \
-            "0.56989, 0.59794, 0.66421, 0.93919" \
+            "0.42156, 0.44962, 0.51428, 0.78928", \
+            "0.45605, 0.48411, 0.55014, 0.82514", \
+            "0.56989, 0.59794, 0.66421, 0.9392" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.035, 0.05622, 0.11915, 0.47268", \
-            "0.03501, 0.05622, 0.11912, 0.47268", \
-            "0.035, 0.05621, 0.11915, 0.47266" \
+            "0.03501, 0.05622, 0.11915, 0.47268", \
+            "0.03501, 0.05622, 0.11912, 0.4727", \
+            "0.035, 0.0562, 0.11915, 0.47263" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.025769, 0.0258406, 0.0259008, 0.0257496", \
-            "0.0256027, 0.0256742, 0.0258692, 0.0256704", \
-            "0.0258341, 0.0259078, 0.0261002, 0.0257028" \
+            "0.0257695, 0.0258424, 0.0259062, 0.0260616", \
+            "0.0256031, 0.0256762, 0.0258748, 0.0260304", \
+            "0.0258346, 0.0259102, 0.0261066, 0.0262632" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0248989, 0.0250322, 0.0251502, 0.0252538", \
-            "0.0246971, 0.0248298, 0.0250649, 0.0251701", \
-            "0.0246828, 0.0247956, 0.0250753, 0.0252006" \
+            "0.0248993, 0.0250342, 0.0251557, 0.0252658", \
+            "0.0246976, 0.0248318, 0.0250704, 0.0251822", \
+            "0.0246834, 0.024798, 0.0250817, 0.0252133" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.130418, 0.130494, 0.130374, 0.130555", \
-            "0.130198, 0.130256, 0.130255, 0.130439", \
-            "0.131021, 0.131076, 0.130914, 0.131119" \
+            "0.130418, 0.130494, 0.130356, 0.130552", \
+            "0.130201, 0.130253, 0.130255, 0.130432", \
+            "0.13102, 0.131076, 0.130915, 0.131094" \
           );
         }
       }

@@ -164,7 +164,7 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0957845, 0.5");
+          values ("0.101318, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -424,18 +424,18 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0359296, 0.0357989, 0.0359338, 0.0362908", \
-            "0.0358124, 0.0356824, 0.0359217, 0.0363", \
-            "0.0372764, 0.0371489, 0.0373557, 0.0377573" \
+            "0.0359301, 0.0358009, 0.0359394, 0.0363026", \
+            "0.0358129, 0.0356845, 0.0359275, 0.0363119", \
+            "0.0372771, 0.0371517, 0.0373625, 0.0377705" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0348231, 0.0345973, 0.034811, 0.0351891", \
-            "0.0346026, 0.0343765, 0.0346408, 0.0350063", \
-            "0.0358381, 0.0355541, 0.0357434, 0.0361304" \
+            "0.0348236, 0.0345994, 0.0348167, 0.035202", \
+            "0.0346031, 0.0343786, 0.0346467, 0.0350192", \
+            "0.0358388, 0.0355568, 0.0357504, 0.036144" \
           );
         }
       }
@@ -445,9 +445,9 @@ library (irqsync_sync2r_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.170434, 0.170114, 0.169466, 0.169881", \
-            "0.170197, 0.169858, 0.169569, 0.169962", \
-            "0.174742, 0.174394, 0.173938, 0.174299" \
+            "0.170434, 0.170115, 0.169442, 0.169887", \
+            "0.170203, 0.169854, 0.16957, 0.169967", \
+            "0.174739, 0.174396, 0.173938, 0.174305" \
           );
         }
       }

@@ -164,7 +164,7 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.188477, 0.5");
+          values ("0.203695, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -403,18 +403,18 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.73787, 0.76853, 0.83986, 1.09124", \
-            "0.77392, 0.80457, 0.87718, 1.12855", \
-            "0.90674, 0.93739, 1.01044, 1.26181" \
+            "0.73787, 0.76853, 0.83986, 1.0912", \
+            "0.77392, 0.80457, 0.87718, 1.1286", \
+            "0.90674, 0.9374, 1.01044, 1.2618" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.06075, 0.08166, 0.1404, 0.42171", \
-            "0.06076, 0.08165, 0.14039, 0.42172", \
-            "0.06075, 0.08165, 0.14025, 0.42171" \
+            "0.06075, 0.08166, 0.1404, 0.42167", \
+            "0.06076, 0.08165, 0.14039, 0.42176", \
+            "0.06075, 0.08165, 0.14024, 0.4217" \
           );
         }
       }
@@ -424,18 +424,18 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0226262, 0.0226843, 0.0227924, 0.0230515", \
-            "0.0225138, 0.0225718, 0.0227248, 0.0229824", \
-            "0.0224689, 0.0225276, 0.0226818, 0.0229338" \
+            "0.0226268, 0.0226865, 0.0227998, 0.0230774", \
+            "0.0225142, 0.0225741, 0.0227323, 0.0230105", \
+            "0.0224694, 0.02253, 0.0226896, 0.022964" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0220101, 0.0220783, 0.0222737, 0.0225514", \
-            "0.021888, 0.0219563, 0.0221903, 0.0224684", \
-            "0.0217159, 0.021782, 0.0220078, 0.0222877" \
+            "0.0220105, 0.0220805, 0.0222807, 0.0225748", \
+            "0.0218885, 0.0219585, 0.0221976, 0.022492", \
+            "0.0217164, 0.0217842, 0.0220154, 0.0223117" \
           );
         }
       }
@@ -445,9 +445,9 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.11281, 0.112835, 0.112821, 0.113142", \
-            "0.1127, 0.112713, 0.112731, 0.113053", \
-            "0.11252, 0.112526, 0.112563, 0.112884" \
+            "0.11281, 0.112836, 0.112808, 0.113157", \
+            "0.112703, 0.112711, 0.112735, 0.113067", \
+            "0.112517, 0.112523, 0.112565, 0.112898" \
           );
         }
       }

@@ -164,7 +164,7 @@ library (irqsync_sync2r_x2__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.124837, 0.5");
+          values ("0.135905, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -413,7 +413,7 @@ library (irqsync_sync2r_x2__typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
             "0.03901, 0.05213, 0.08865, 0.25654", \
-            "0.03901, 0.05213, 0.08865, 0.25653", \
+            "0.039, 0.05214, 0.08865, 0.25653", \
             "0.03898, 0.05212, 0.08846, 0.25652" \
           );
         }
@@ -424,18 +424,18 @@ library (irqsync_sync2r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0285281, 0.0285668, 0.028687, 0.0290232", \
-            "0.0283618, 0.0284006, 0.0286624, 0.028998", \
-            "0.0285941, 0.0286352, 0.0289456, 0.0292704" \
+            "0.0285284, 0.0285688, 0.0286924, 0.0290364", \
+            "0.0283622, 0.0284027, 0.028668, 0.0290112", \
+            "0.0285947, 0.0286375, 0.0289519, 0.0292836" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0277087, 0.0277352, 0.0279554, 0.0283033", \
-            "0.027504, 0.0275304, 0.0278662, 0.0282179", \
-            "0.0274895, 0.0275006, 0.0278207, 0.0281921" \
+            "0.0277092, 0.0277372, 0.027961, 0.0283154", \
+            "0.0275045, 0.0275324, 0.0278718, 0.0282301", \
+            "0.0274901, 0.027503, 0.027827, 0.0282049" \
           );
         }
       }
@@ -445,9 +445,9 @@ library (irqsync_sync2r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.134191, 0.134152, 0.134023, 0.134423", \
-            "0.13397, 0.133915, 0.133904, 0.134304", \
-            "0.1348, 0.13474, 0.13458, 0.134987" \
+            "0.134191, 0.134152, 0.134005, 0.134425", \
+            "0.133974, 0.133912, 0.133906, 0.134308", \
+            "0.134798, 0.134741, 0.13458, 0.134989" \
           );
         }
       }

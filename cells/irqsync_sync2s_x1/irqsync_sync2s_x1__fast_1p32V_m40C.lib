@@ -163,7 +163,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0957845, 0.5");
+          values ("0.101318, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -412,7 +412,7 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
             "0.02757, 0.03905, 0.08957, 0.39027", \
-            "0.02758, 0.03906, 0.08949, 0.3903", \
+            "0.02758, 0.03906, 0.08948, 0.3903", \
             "0.02795, 0.0393, 0.08946, 0.39029" \
           );
         }
@@ -423,18 +423,18 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0322095, 0.032248, 0.0323939, 0.0325512", \
-            "0.0320918, 0.032131, 0.0323915, 0.0325459", \
-            "0.0335518, 0.0335941, 0.0338002, 0.0339557" \
+            "0.03221, 0.03225, 0.0323994, 0.0325789", \
+            "0.0320924, 0.0321332, 0.0323972, 0.0325763", \
+            "0.0335524, 0.0335969, 0.0338069, 0.0339992" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0308881, 0.0309995, 0.0312492, 0.0313884", \
-            "0.0306761, 0.030785, 0.0311392, 0.0312789", \
-            "0.0318858, 0.0319399, 0.0322621, 0.03243" \
+            "0.0308885, 0.0310017, 0.0312548, 0.0314011", \
+            "0.0306767, 0.0307872, 0.0311451, 0.0312915", \
+            "0.0318864, 0.0319427, 0.0322689, 0.0324432" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.186809, 0.186614, 0.185855, 0.185937", \
-            "0.186557, 0.18634, 0.185877, 0.185954", \
-            "0.190883, 0.190646, 0.190333, 0.190395" \
+            "0.18681, 0.186614, 0.185832, 0.185944", \
+            "0.186562, 0.186336, 0.185877, 0.185963", \
+            "0.190879, 0.190646, 0.190335, 0.190407" \
           );
         }
       }

@@ -163,7 +163,7 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.188477, 0.5");
+          values ("0.203695, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -402,18 +402,18 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.67802, 0.7183, 0.82124, 1.33709", \
-            "0.71404, 0.75432, 0.85853, 1.37438", \
-            "0.84617, 0.88646, 0.99116, 1.507" \
+            "0.67802, 0.7183, 0.82124, 1.3371", \
+            "0.71404, 0.75432, 0.85853, 1.3744", \
+            "0.84618, 0.88646, 0.99116, 1.507" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05787, 0.08645, 0.20902, 0.9371", \
-            "0.05787, 0.08645, 0.209, 0.9371", \
-            "0.05789, 0.08646, 0.20904, 0.93709" \
+            "0.05787, 0.08645, 0.20902, 0.93709", \
+            "0.05787, 0.08644, 0.209, 0.93709", \
+            "0.0579, 0.08646, 0.20904, 0.93712" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0205858, 0.0206494, 0.0207026, 0.0198482", \
-            "0.0204731, 0.0205368, 0.0206347, 0.0196776", \
-            "0.0204256, 0.0204901, 0.0205874, 0.019156" \
+            "0.0205862, 0.0206514, 0.0207098, 0.0208418", \
+            "0.0204736, 0.020539, 0.0206419, 0.0207738", \
+            "0.020426, 0.0204924, 0.020595, 0.0207252" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.019958, 0.0200677, 0.0201642, 0.0202442", \
-            "0.0198367, 0.0199462, 0.0200817, 0.0201622", \
-            "0.0196678, 0.0197718, 0.0199038, 0.0199908" \
+            "0.0199584, 0.0200697, 0.0201712, 0.0202678", \
+            "0.0198371, 0.0199484, 0.0200889, 0.0201861", \
+            "0.0196683, 0.019774, 0.0199112, 0.0200159" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.125806, 0.125778, 0.125634, 0.125527", \
-            "0.125685, 0.125645, 0.125535, 0.125405", \
-            "0.125572, 0.125526, 0.125439, 0.125205" \
+            "0.125806, 0.125779, 0.125622, 0.12577", \
+            "0.125688, 0.125643, 0.125538, 0.125671", \
+            "0.125569, 0.125525, 0.125442, 0.125574" \
           );
         }
       }

@@ -163,7 +163,7 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.127604, 0.5");
+          values ("0.135905, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -411,9 +411,9 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03693, 0.05555, 0.13555, 0.60723", \
+            "0.03693, 0.05555, 0.13555, 0.60726", \
             "0.03692, 0.05555, 0.13556, 0.60724", \
-            "0.03709, 0.05565, 0.13552, 0.60722" \
+            "0.03709, 0.05565, 0.13552, 0.60721" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.025846, 0.0259172, 0.0259786, 0.0258264", \
-            "0.0256795, 0.0257509, 0.0259466, 0.0257472", \
-            "0.0259091, 0.0259828, 0.0261755, 0.0257772" \
+            "0.0258464, 0.0259192, 0.025984, 0.0261396", \
+            "0.02568, 0.0257528, 0.0259522, 0.0261072", \
+            "0.0259097, 0.025985, 0.0261818, 0.0263388" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0249666, 0.0251002, 0.025218, 0.0253213", \
-            "0.0247652, 0.0248981, 0.0251324, 0.0252376", \
-            "0.0247504, 0.0248633, 0.0251432, 0.0252683" \
+            "0.0249671, 0.0251022, 0.0252235, 0.0253334", \
+            "0.0247657, 0.0249001, 0.0251381, 0.0252498", \
+            "0.0247508, 0.0248657, 0.0251496, 0.0252811" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.146777, 0.14674, 0.146472, 0.146536", \
-            "0.14653, 0.146478, 0.146351, 0.1464", \
-            "0.147536, 0.147478, 0.147133, 0.147128" \
+            "0.146777, 0.14674, 0.146454, 0.146627", \
+            "0.146533, 0.146474, 0.146351, 0.146506", \
+            "0.147535, 0.147478, 0.147134, 0.147288" \
           );
         }
       }

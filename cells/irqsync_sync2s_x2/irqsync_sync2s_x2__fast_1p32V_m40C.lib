@@ -164,7 +164,7 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0957845, 0.5");
+          values ("0.101318, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -413,7 +413,7 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
             "0.02646, 0.03341, 0.05968, 0.20146", \
-            "0.02646, 0.03342, 0.05946, 0.20144", \
+            "0.02645, 0.03341, 0.05945, 0.20144", \
             "0.02679, 0.03367, 0.05955, 0.2015" \
           );
         }
@@ -424,18 +424,18 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0360418, 0.0359127, 0.0360503, 0.0364056", \
-            "0.0359238, 0.0357954, 0.0360339, 0.0364122", \
-            "0.0373842, 0.0372586, 0.0374642, 0.0378668" \
+            "0.0360422, 0.0359147, 0.0360559, 0.0364175", \
+            "0.0359243, 0.0357975, 0.0360397, 0.0364241", \
+            "0.0373849, 0.0372614, 0.037471, 0.03788" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0348988, 0.0346779, 0.0348933, 0.0352704", \
-            "0.0346785, 0.0344571, 0.0347243, 0.0350896", \
-            "0.0359118, 0.0356327, 0.035824, 0.0362112" \
+            "0.0348993, 0.0346801, 0.034899, 0.0352833", \
+            "0.034679, 0.0344594, 0.0347303, 0.0351026", \
+            "0.0359124, 0.0356355, 0.0358309, 0.0362249" \
           );
         }
       }
@@ -445,9 +445,9 @@ library (irqsync_sync2s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.192981, 0.192593, 0.191479, 0.19142", \
-            "0.192728, 0.192319, 0.191478, 0.191459", \
-            "0.197087, 0.196658, 0.196087, 0.195957" \
+            "0.192981, 0.192593, 0.191458, 0.191425", \
+            "0.192733, 0.192315, 0.191479, 0.191463", \
+            "0.197084, 0.196658, 0.196089, 0.195962" \
           );
         }
       }

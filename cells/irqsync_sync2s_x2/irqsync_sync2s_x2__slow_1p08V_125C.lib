@@ -164,7 +164,7 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.188477, 0.5");
+          values ("0.203695, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -403,18 +403,18 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.70671, 0.73346, 0.79575, 1.05925", \
-            "0.74273, 0.76948, 0.83304, 1.09654", \
-            "0.87483, 0.90158, 0.96561, 1.22911" \
+            "0.70671, 0.73346, 0.79575, 1.0593", \
+            "0.74273, 0.76948, 0.83304, 1.0965", \
+            "0.87483, 0.90158, 0.96561, 1.2291" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05778, 0.07333, 0.1322, 0.48165", \
-            "0.05778, 0.07332, 0.13222, 0.48165", \
-            "0.0578, 0.07335, 0.13212, 0.48166" \
+            "0.05778, 0.07332, 0.1322, 0.48168", \
+            "0.05778, 0.07332, 0.13222, 0.48169", \
+            "0.05781, 0.07334, 0.13212, 0.48165" \
           );
         }
       }
@@ -424,18 +424,18 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0227011, 0.0227591, 0.0228668, 0.023125", \
-            "0.0225885, 0.0226466, 0.0227993, 0.0230569", \
-            "0.0225428, 0.0226016, 0.0227556, 0.0230072" \
+            "0.0227015, 0.0227611, 0.0228741, 0.0231509", \
+            "0.022589, 0.0226488, 0.0228066, 0.0230839", \
+            "0.0225433, 0.0226039, 0.0227633, 0.0230375" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0220654, 0.0221347, 0.0223302, 0.0226074", \
-            "0.0219435, 0.0220128, 0.0222469, 0.0225245", \
-            "0.0217714, 0.0218385, 0.0220642, 0.0223437" \
+            "0.0220659, 0.0221368, 0.0223374, 0.0226315", \
+            "0.021944, 0.0220149, 0.0222542, 0.0225486", \
+            "0.0217719, 0.0218407, 0.0220719, 0.0223682" \
           );
         }
       }
@@ -445,9 +445,9 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.129315, 0.12925, 0.129034, 0.129184", \
-            "0.129194, 0.129117, 0.128936, 0.129085", \
-            "0.129079, 0.128997, 0.128839, 0.128988" \
+            "0.129316, 0.129251, 0.129022, 0.129199", \
+            "0.129197, 0.129115, 0.128938, 0.1291", \
+            "0.129077, 0.128996, 0.128842, 0.129003" \
           );
         }
       }

@@ -164,7 +164,7 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.127604, 0.5");
+          values ("0.135905, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -412,7 +412,7 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03628, 0.04662, 0.08574, 0.31186", \
+            "0.03628, 0.04661, 0.08574, 0.31186", \
             "0.03628, 0.04662, 0.08578, 0.31185", \
             "0.03645, 0.04674, 0.08575, 0.31183" \
           );
@@ -424,18 +424,18 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0286208, 0.0286598, 0.028779, 0.0291156", \
-            "0.0284545, 0.0284936, 0.0287544, 0.0290904", \
-            "0.028685, 0.0287264, 0.0290377, 0.0293616" \
+            "0.0286212, 0.0286618, 0.0287844, 0.0291276", \
+            "0.028455, 0.0284957, 0.0287599, 0.0291024", \
+            "0.0286856, 0.0287288, 0.0290441, 0.0293748" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0277753, 0.0278039, 0.0280243, 0.0283715", \
-            "0.027571, 0.0275994, 0.0279349, 0.0282859", \
-            "0.0275557, 0.0275688, 0.02789, 0.0282608" \
+            "0.0277758, 0.0278059, 0.0280298, 0.0283837", \
+            "0.0275714, 0.0276014, 0.0279406, 0.0282982", \
+            "0.0275563, 0.0275713, 0.0278965, 0.0282737" \
           );
         }
       }
@@ -445,9 +445,9 @@ library (irqsync_sync2s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.150954, 0.150851, 0.150458, 0.150653", \
-            "0.150707, 0.150588, 0.150335, 0.150529", \
-            "0.151704, 0.151579, 0.151158, 0.151356" \
+            "0.150954, 0.150851, 0.15044, 0.150656", \
+            "0.15071, 0.150584, 0.150335, 0.150532", \
+            "0.151703, 0.151579, 0.151158, 0.151358" \
           );
         }
       }

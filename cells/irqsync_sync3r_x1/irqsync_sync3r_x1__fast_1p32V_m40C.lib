@@ -168,11 +168,11 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.105469, 0.5");
+          values ("0.112386, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.241048, 0.5");
+          values ("0.242432, 0.5");
         }
       }
       internal_power () {
@@ -407,18 +407,18 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31622, 0.33484, 0.37746, 0.56051", \
-            "0.34869, 0.3673, 0.41121, 0.59426", \
-            "0.44468, 0.46329, 0.50789, 0.69096" \
+            "0.31623, 0.33484, 0.37746, 0.5605", \
+            "0.34869, 0.3673, 0.41121, 0.5943", \
+            "0.44468, 0.46329, 0.50789, 0.691" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02377, 0.03793, 0.0814, 0.32218", \
-            "0.02378, 0.03794, 0.08148, 0.32221", \
-            "0.02378, 0.03792, 0.08132, 0.32218" \
+            "0.02379, 0.03794, 0.0814, 0.3222", \
+            "0.02378, 0.03794, 0.08148, 0.3223", \
+            "0.02378, 0.03793, 0.08133, 0.3221" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0395549, 0.0395607, 0.0396523, 0.0398125", \
-            "0.0394382, 0.0394438, 0.0397448, 0.0399036", \
-            "0.0407377, 0.0407484, 0.0410676, 0.041221" \
+            "0.0395554, 0.0395628, 0.0396582, 0.0398442", \
+            "0.0394387, 0.0394461, 0.0397509, 0.0399392", \
+            "0.0407385, 0.0407512, 0.0410747, 0.0412724" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0377549, 0.037853, 0.0379974, 0.0381343", \
-            "0.0375766, 0.0376732, 0.0380316, 0.0381792", \
-            "0.0386368, 0.0386839, 0.0389516, 0.0391216" \
+            "0.0377554, 0.0378552, 0.0380035, 0.0381484", \
+            "0.0375771, 0.0376756, 0.0380378, 0.0381935", \
+            "0.0386375, 0.038687, 0.0389587, 0.0391365" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.265385, 0.265373, 0.264808, 0.265002", \
-            "0.265105, 0.26509, 0.264977, 0.26517", \
-            "0.269941, 0.269927, 0.270253, 0.270451" \
+            "0.265386, 0.265395, 0.264809, 0.265008", \
+            "0.265106, 0.265092, 0.264978, 0.265176", \
+            "0.269943, 0.269928, 0.270254, 0.270457" \
           );
         }
       }

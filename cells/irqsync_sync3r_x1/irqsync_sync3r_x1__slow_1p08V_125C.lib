@@ -168,7 +168,7 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.213379, 0.5");
+          values ("0.231364, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.7927, 0.83726, 0.94269, 1.40245", \
-            "0.82895, 0.87351, 0.9802, 1.43995", \
-            "0.9657, 1.01025, 1.11735, 1.5771" \
+            "0.79271, 0.83727, 0.9427, 1.4024", \
+            "0.82896, 0.87352, 0.9802, 1.44", \
+            "0.9657, 1.01026, 1.11735, 1.5771" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05547, 0.08965, 0.19331, 0.78633", \
-            "0.05548, 0.08965, 0.19331, 0.78633", \
-            "0.05548, 0.08966, 0.19336, 0.78634" \
+            "0.05548, 0.08965, 0.19331, 0.7863", \
+            "0.05548, 0.08965, 0.1933, 0.7863", \
+            "0.05548, 0.08966, 0.19335, 0.7863" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0252265, 0.0252784, 0.0253265, 0.0243194", \
-            "0.0251374, 0.0251894, 0.0252795, 0.024152", \
-            "0.0250613, 0.0251137, 0.0252158, 0.0235246" \
+            "0.0252271, 0.0252809, 0.025335, 0.0254815", \
+            "0.025138, 0.0251919, 0.025288, 0.0254351", \
+            "0.0250618, 0.0251163, 0.0252248, 0.0253714" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0243626, 0.0244644, 0.0245619, 0.02465", \
-            "0.0242664, 0.0243681, 0.0245023, 0.0245907", \
-            "0.0241083, 0.0242071, 0.0243458, 0.0244386" \
+            "0.0243631, 0.0244666, 0.0245698, 0.024678", \
+            "0.024267, 0.0243704, 0.0245102, 0.0246189", \
+            "0.0241088, 0.0242096, 0.0243541, 0.0244682" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.176179, 0.176237, 0.176175, 0.176329", \
-            "0.176096, 0.176151, 0.176122, 0.176266", \
-            "0.175924, 0.175958, 0.175919, 0.176054" \
+            "0.17618, 0.176253, 0.176178, 0.176337", \
+            "0.176096, 0.176151, 0.176125, 0.176284", \
+            "0.175906, 0.175921, 0.175914, 0.176072" \
           );
         }
       }

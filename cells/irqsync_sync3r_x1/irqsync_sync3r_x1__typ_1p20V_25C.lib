@@ -168,7 +168,7 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.141439, 0.5");
+          values ("0.152507, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,16 +407,16 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.4751, 0.50331, 0.56797, 0.84322", \
+            "0.4751, 0.50331, 0.56797, 0.8432", \
             "0.5097, 0.53791, 0.60385, 0.8791", \
-            "0.63107, 0.65928, 0.72577, 1.00102" \
+            "0.63107, 0.65928, 0.72577, 1.001" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03538, 0.05646, 0.11922, 0.4728", \
+            "0.03538, 0.05647, 0.11922, 0.4728", \
             "0.03538, 0.05646, 0.11925, 0.4728", \
             "0.03537, 0.05646, 0.11916, 0.4728" \
           );
@@ -428,18 +428,18 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0317146, 0.0317671, 0.0318372, 0.03165", \
-            "0.0315794, 0.0316319, 0.0317999, 0.0315576", \
-            "0.0317408, 0.0317956, 0.0319459, 0.0314496" \
+            "0.031715, 0.031769, 0.0318428, 0.03201", \
+            "0.0315799, 0.0316339, 0.0318056, 0.0319716", \
+            "0.0317414, 0.0317981, 0.0319524, 0.032118" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0305141, 0.0306372, 0.0307555, 0.0308688", \
-            "0.0303565, 0.0304792, 0.0306858, 0.0307997", \
-            "0.0303088, 0.0304156, 0.0305984, 0.0307283" \
+            "0.0305146, 0.0306392, 0.0307613, 0.0308816", \
+            "0.030357, 0.0304813, 0.0306917, 0.0308128", \
+            "0.0303094, 0.0304181, 0.0306052, 0.030742" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.209916, 0.209972, 0.209776, 0.209951", \
-            "0.20972, 0.209777, 0.20967, 0.209845", \
-            "0.210253, 0.210308, 0.21033, 0.210506" \
+            "0.209916, 0.20999, 0.209777, 0.209954", \
+            "0.20972, 0.209777, 0.209671, 0.209849", \
+            "0.210252, 0.210306, 0.21033, 0.21051" \
           );
         }
       }

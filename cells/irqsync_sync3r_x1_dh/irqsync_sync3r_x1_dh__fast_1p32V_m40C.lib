@@ -168,7 +168,7 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.106852, 0.5");
+          values ("0.115153, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.3263, 0.34502, 0.38802, 0.57153", \
-            "0.35884, 0.37756, 0.42185, 0.60536", \
-            "0.45821, 0.47692, 0.52197, 0.70548" \
+            "0.3263, 0.34502, 0.38802, 0.5715", \
+            "0.35884, 0.37756, 0.42185, 0.6054", \
+            "0.45821, 0.47692, 0.52197, 0.7055" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02425, 0.03839, 0.08195, 0.32277", \
-            "0.02423, 0.03839, 0.08216, 0.32281", \
-            "0.02423, 0.03837, 0.08217, 0.32281" \
+            "0.02424, 0.03839, 0.08195, 0.3228", \
+            "0.02424, 0.03839, 0.08216, 0.3228", \
+            "0.02424, 0.03837, 0.08217, 0.3228" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0392493, 0.0392551, 0.039355, 0.0395182", \
-            "0.039134, 0.0391398, 0.0394559, 0.0396119", \
-            "0.0404181, 0.0404284, 0.0406514, 0.0408065" \
+            "0.0392498, 0.0392572, 0.0393609, 0.0395498", \
+            "0.0391346, 0.0391421, 0.0394619, 0.0396475", \
+            "0.0404188, 0.0404312, 0.0406584, 0.0408593" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0378465, 0.0379367, 0.0381198, 0.0382593", \
-            "0.0376723, 0.0377612, 0.0380953, 0.0382383", \
-            "0.0387161, 0.038758, 0.0390896, 0.0392602" \
+            "0.037847, 0.0379389, 0.0381258, 0.0382734", \
+            "0.0376728, 0.0377635, 0.0381015, 0.0382525", \
+            "0.0387168, 0.0387609, 0.0390968, 0.039275" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3r_x1_dh__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.268143, 0.268126, 0.267576, 0.267783", \
-            "0.267878, 0.267858, 0.267722, 0.267922", \
-            "0.272511, 0.272492, 0.272847, 0.273045" \
+            "0.268145, 0.26815, 0.267577, 0.26779", \
+            "0.267879, 0.26786, 0.267724, 0.267928", \
+            "0.272514, 0.272494, 0.272848, 0.273051" \
           );
         }
       }

@@ -168,11 +168,11 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.217529, 0.5");
+          values ("0.239665, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.579997, 0.644531");
+          values ("0.582764, 0.646484");
         }
       }
       internal_power () {
@@ -407,18 +407,18 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.82101, 0.86586, 0.97224, 1.43266", \
-            "0.85733, 0.90219, 1.00982, 1.47024", \
-            "0.99487, 1.03973, 1.14776, 1.60818" \
+            "0.82102, 0.86588, 0.97225, 1.4327", \
+            "0.85734, 0.9022, 1.00982, 1.4702", \
+            "0.99488, 1.03974, 1.14777, 1.6082" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05669, 0.09076, 0.19486, 0.78724", \
-            "0.05669, 0.09077, 0.19487, 0.78723", \
-            "0.05669, 0.09077, 0.19488, 0.78724" \
+            "0.05669, 0.09077, 0.19486, 0.7872", \
+            "0.05669, 0.09077, 0.19487, 0.7872", \
+            "0.05669, 0.09076, 0.19489, 0.7872" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0250213, 0.0250728, 0.0251245, 0.024084", \
-            "0.0249358, 0.0249872, 0.0250801, 0.0239144", \
-            "0.024858, 0.0249099, 0.0250123, 0.0232664" \
+            "0.0250219, 0.0250752, 0.025133, 0.0252796", \
+            "0.0249362, 0.0249897, 0.0250887, 0.0252353", \
+            "0.0248586, 0.0249125, 0.0250212, 0.0251683" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244084, 0.0245063, 0.0246028, 0.0246947", \
-            "0.0243157, 0.0244135, 0.0245457, 0.0246378", \
-            "0.0241613, 0.0242568, 0.0243956, 0.0244898" \
+            "0.0244089, 0.0245085, 0.0246107, 0.0247227", \
+            "0.0243162, 0.0244159, 0.0245537, 0.0246661", \
+            "0.0241619, 0.0242593, 0.024404, 0.0245196" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.178326, 0.178381, 0.17833, 0.178468", \
-            "0.178255, 0.178307, 0.178286, 0.17844", \
-            "0.178109, 0.178131, 0.178078, 0.178228" \
+            "0.178327, 0.178399, 0.178334, 0.178493", \
+            "0.178254, 0.178306, 0.17829, 0.178449", \
+            "0.178083, 0.17808, 0.178067, 0.178226" \
           );
         }
       }

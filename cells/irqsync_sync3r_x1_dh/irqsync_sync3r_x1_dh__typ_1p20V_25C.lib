@@ -168,7 +168,7 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.145589, 0.5");
+          values ("0.156657, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.49178, 0.52018, 0.58544, 0.86127", \
-            "0.52643, 0.55483, 0.62134, 0.89718", \
-            "0.65013, 0.67853, 0.74552, 1.02137" \
+            "0.49178, 0.52018, 0.58544, 0.8613", \
+            "0.52643, 0.55483, 0.62134, 0.8972", \
+            "0.65013, 0.67853, 0.74552, 1.0214" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03613, 0.05717, 0.12029, 0.47354", \
-            "0.03613, 0.05717, 0.12028, 0.47354", \
-            "0.03613, 0.05717, 0.1202, 0.47354" \
+            "0.03613, 0.05717, 0.12029, 0.4736", \
+            "0.03613, 0.05717, 0.12028, 0.4736", \
+            "0.03613, 0.05716, 0.1202, 0.4736" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0314605, 0.0315127, 0.0315809, 0.031386", \
-            "0.0313295, 0.0313816, 0.0315454, 0.0312948", \
-            "0.0314834, 0.0315377, 0.031693, 0.0311772" \
+            "0.0314609, 0.0315148, 0.0315865, 0.0317544", \
+            "0.03133, 0.0313836, 0.0315511, 0.0317196", \
+            "0.031484, 0.0315401, 0.0316996, 0.031866" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0305764, 0.0306941, 0.030807, 0.0309228", \
-            "0.0304243, 0.0305417, 0.0307348, 0.0308515", \
-            "0.0303749, 0.0304777, 0.0306493, 0.0307823" \
+            "0.0305768, 0.0306961, 0.0308128, 0.0309356", \
+            "0.0304248, 0.0305438, 0.0307406, 0.0308646", \
+            "0.0303755, 0.0304802, 0.0306559, 0.030796" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3r_x1_dh__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.212449, 0.212501, 0.212327, 0.212512", \
-            "0.212272, 0.212323, 0.212231, 0.212419", \
-            "0.212706, 0.212756, 0.212738, 0.212947" \
+            "0.212449, 0.21252, 0.212328, 0.212508", \
+            "0.21227, 0.212323, 0.212232, 0.212412", \
+            "0.212704, 0.212754, 0.21274, 0.212918" \
           );
         }
       }

@@ -169,11 +169,11 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.105469, 0.5");
+          values ("0.112386, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.241048, 0.5");
+          values ("0.242432, 0.5");
         }
       }
       internal_power () {
@@ -408,18 +408,18 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.32915, 0.34165, 0.37041, 0.47286", \
+            "0.32915, 0.34165, 0.37041, 0.4729", \
             "0.36161, 0.37412, 0.40414, 0.5066", \
-            "0.45768, 0.47017, 0.50092, 0.60336" \
+            "0.45768, 0.47017, 0.50092, 0.6034" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02622, 0.03491, 0.06031, 0.17486", \
-            "0.02622, 0.03491, 0.06054, 0.17487", \
-            "0.0262, 0.0349, 0.06037, 0.17482" \
+            "0.02622, 0.03491, 0.06031, 0.1749", \
+            "0.02622, 0.03491, 0.06054, 0.1749", \
+            "0.0262, 0.0349, 0.06037, 0.1748" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0434093, 0.0432311, 0.04328, 0.043597", \
-            "0.0432935, 0.0431152, 0.0434, 0.0436946", \
-            "0.0445904, 0.0444167, 0.0443294, 0.0447018" \
+            "0.0434098, 0.0432332, 0.043286, 0.0436115", \
+            "0.043294, 0.0431174, 0.0434061, 0.0437092", \
+            "0.0445911, 0.0444196, 0.0443364, 0.0447176" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0417562, 0.0415392, 0.0416898, 0.0421138", \
-            "0.0415688, 0.0413516, 0.0417342, 0.0421583", \
-            "0.0426532, 0.0423795, 0.0426739, 0.0430881" \
+            "0.0417567, 0.0415415, 0.041696, 0.0421283", \
+            "0.0415693, 0.041354, 0.0417405, 0.0421729", \
+            "0.0426538, 0.0423826, 0.0426811, 0.0431033" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_sync3r_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.270758, 0.270406, 0.269644, 0.270034", \
-            "0.270477, 0.270123, 0.269862, 0.270271", \
-            "0.275343, 0.274989, 0.275207, 0.275608" \
+            "0.27076, 0.270428, 0.269646, 0.27004", \
+            "0.270479, 0.270125, 0.269863, 0.270278", \
+            "0.275344, 0.27499, 0.275208, 0.275615" \
           );
         }
       }

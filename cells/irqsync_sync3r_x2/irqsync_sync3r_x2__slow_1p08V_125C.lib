@@ -169,7 +169,7 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.213379, 0.5");
+          values ("0.231364, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -408,18 +408,18 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.82413, 0.85483, 0.92628, 1.17809", \
-            "0.86037, 0.89107, 0.96378, 1.2156", \
-            "0.99709, 1.02779, 1.10091, 1.35272" \
+            "0.82413, 0.85484, 0.92628, 1.1781", \
+            "0.86038, 0.89109, 0.96378, 1.2156", \
+            "0.9971, 1.0278, 1.10091, 1.3527" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.06118, 0.08188, 0.14069, 0.42209", \
-            "0.06118, 0.08188, 0.14072, 0.4221", \
-            "0.06118, 0.08188, 0.1406, 0.42211" \
+            "0.06117, 0.08188, 0.1407, 0.4221", \
+            "0.06117, 0.08188, 0.14072, 0.4221", \
+            "0.06117, 0.08188, 0.14059, 0.4221" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0273295, 0.0273693, 0.0274548, 0.027715", \
-            "0.0272406, 0.0272804, 0.0274082, 0.0276674", \
-            "0.0271668, 0.0272068, 0.0273474, 0.0276016" \
+            "0.02733, 0.0273716, 0.0274633, 0.0277484", \
+            "0.0272412, 0.0272829, 0.0274169, 0.027702", \
+            "0.0271673, 0.0272095, 0.0273565, 0.0276404" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0264834, 0.0265495, 0.0267379, 0.0270244", \
-            "0.0263866, 0.0264527, 0.0266772, 0.0269637", \
-            "0.0262228, 0.0262877, 0.0265173, 0.0268035" \
+            "0.026484, 0.0265519, 0.026746, 0.0270526", \
+            "0.0263871, 0.026455, 0.0266854, 0.0269921", \
+            "0.0262234, 0.0262903, 0.026526, 0.0268323" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_sync3r_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.17921, 0.179216, 0.179172, 0.179508", \
-            "0.179126, 0.179131, 0.179119, 0.179441", \
-            "0.178952, 0.178935, 0.178919, 0.179232" \
+            "0.17921, 0.179234, 0.179176, 0.179513", \
+            "0.179126, 0.179131, 0.179122, 0.17946", \
+            "0.178933, 0.178899, 0.178914, 0.179252" \
           );
         }
       }

@@ -169,7 +169,7 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.141439, 0.5");
+          values ("0.152507, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -408,18 +408,18 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.49401, 0.51345, 0.55774, 0.71137", \
-            "0.52861, 0.54805, 0.59362, 0.74726", \
-            "0.64998, 0.66942, 0.71554, 0.86917" \
+            "0.49401, 0.51345, 0.55774, 0.7114", \
+            "0.52861, 0.54805, 0.59362, 0.7473", \
+            "0.64998, 0.66942, 0.71554, 0.8692" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03932, 0.05233, 0.08864, 0.25682", \
-            "0.03932, 0.05233, 0.08868, 0.25683", \
-            "0.03932, 0.05232, 0.08863, 0.25681" \
+            "0.03932, 0.05233, 0.08864, 0.2568", \
+            "0.03932, 0.05233, 0.08868, 0.2568", \
+            "0.03932, 0.05232, 0.08863, 0.2568" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0344824, 0.0344929, 0.0345578, 0.034884", \
-            "0.0343476, 0.0343582, 0.034523, 0.0348504", \
-            "0.0345098, 0.0345227, 0.0346903, 0.0350196" \
+            "0.0344828, 0.034495, 0.0345635, 0.0348972", \
+            "0.0343481, 0.0343602, 0.0345288, 0.0348636", \
+            "0.0345103, 0.0345252, 0.0346968, 0.035034" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0333328, 0.0333604, 0.0335744, 0.0339408", \
-            "0.033172, 0.0331994, 0.0335016, 0.033868", \
-            "0.0331195, 0.033135, 0.0334039, 0.0337766" \
+            "0.0333332, 0.0333624, 0.0335802, 0.0339539", \
+            "0.0331724, 0.0332016, 0.0335076, 0.0338812", \
+            "0.0331201, 0.0331376, 0.0334105, 0.0337903" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_sync3r_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.21365, 0.213587, 0.213379, 0.213782", \
-            "0.213454, 0.21339, 0.213274, 0.213677", \
-            "0.213988, 0.213924, 0.213943, 0.214351" \
+            "0.21365, 0.213605, 0.21338, 0.213786", \
+            "0.213454, 0.21339, 0.213275, 0.21368", \
+            "0.213986, 0.213922, 0.213944, 0.214355" \
           );
         }
       }

@@ -168,7 +168,7 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.105469, 0.5");
+          values ("0.112386, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.30142, 0.31903, 0.36123, 0.57131", \
-            "0.33384, 0.35145, 0.39497, 0.60503", \
-            "0.4273, 0.44496, 0.48892, 0.69898" \
+            "0.30142, 0.31902, 0.36123, 0.5713", \
+            "0.33384, 0.35145, 0.39497, 0.605", \
+            "0.4273, 0.44496, 0.48892, 0.699" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0279, 0.03926, 0.08968, 0.39031", \
+            "0.02791, 0.03925, 0.08967, 0.3903", \
             "0.02792, 0.03926, 0.08946, 0.3903", \
-            "0.02824, 0.03947, 0.08952, 0.3903" \
+            "0.02824, 0.03946, 0.08952, 0.3903" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0397379, 0.0397432, 0.0398381, 0.0399986", \
-            "0.0396207, 0.039626, 0.0399268, 0.0400858", \
-            "0.0409167, 0.040927, 0.0412417, 0.0413952" \
+            "0.0397385, 0.0397453, 0.0398441, 0.0400303", \
+            "0.0396213, 0.0396282, 0.0399329, 0.0401201", \
+            "0.0409175, 0.0409298, 0.0412487, 0.041448" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0379199, 0.0380184, 0.0381634, 0.0383002", \
-            "0.0377418, 0.0378389, 0.0381979, 0.0383455", \
-            "0.0387998, 0.0388475, 0.0391164, 0.0392861" \
+            "0.0379204, 0.0380206, 0.0381695, 0.0383145", \
+            "0.0377424, 0.0378412, 0.0382041, 0.0383599", \
+            "0.0388006, 0.0388504, 0.0391235, 0.039301" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3s_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.29978, 0.299563, 0.298655, 0.298728", \
-            "0.299464, 0.299249, 0.298845, 0.298919", \
-            "0.303999, 0.303769, 0.303551, 0.303607" \
+            "0.29978, 0.299587, 0.298657, 0.298738", \
+            "0.299466, 0.299249, 0.298847, 0.298931", \
+            "0.303995, 0.30377, 0.303552, 0.303621" \
           );
         }
       }

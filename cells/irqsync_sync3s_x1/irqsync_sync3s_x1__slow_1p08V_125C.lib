@@ -168,7 +168,7 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.213379, 0.5");
+          values ("0.231364, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.76496, 0.80526, 0.90806, 1.42405", \
-            "0.80118, 0.84148, 0.94554, 1.46153", \
-            "0.9376, 0.9779, 1.08237, 1.59836" \
+            "0.76496, 0.80527, 0.90806, 1.4241", \
+            "0.80118, 0.84149, 0.94554, 1.4616", \
+            "0.9376, 0.97791, 1.08237, 1.5984" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05838, 0.08665, 0.20911, 0.93707", \
-            "0.05838, 0.08666, 0.2091, 0.93707", \
-            "0.05839, 0.08666, 0.20912, 0.93706" \
+            "0.05839, 0.08665, 0.20911, 0.9371", \
+            "0.05838, 0.08665, 0.2091, 0.9371", \
+            "0.05839, 0.08665, 0.20912, 0.9371" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0253462, 0.0253978, 0.0254461, 0.024435", \
-            "0.0252572, 0.0253089, 0.025399, 0.0242676", \
-            "0.0251804, 0.0252325, 0.0253347, 0.023638" \
+            "0.0253466, 0.0254003, 0.0254543, 0.0256003", \
+            "0.0252577, 0.0253113, 0.0254074, 0.0255539", \
+            "0.025181, 0.0252352, 0.0253436, 0.0254891" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244734, 0.0245753, 0.0246732, 0.0247615", \
-            "0.0243777, 0.0244794, 0.0246135, 0.0247022", \
-            "0.0242195, 0.0243185, 0.0244574, 0.0245502" \
+            "0.024474, 0.0245777, 0.0246812, 0.0247903", \
+            "0.0243782, 0.0244818, 0.0246217, 0.0247312", \
+            "0.0242202, 0.024321, 0.0244659, 0.0245807" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3s_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.201072, 0.201031, 0.200853, 0.200693", \
-            "0.200979, 0.200938, 0.200794, 0.200598", \
-            "0.200794, 0.200732, 0.200589, 0.200254" \
+            "0.201073, 0.201048, 0.200857, 0.200993", \
+            "0.20098, 0.200939, 0.200798, 0.200933", \
+            "0.200777, 0.200709, 0.200589, 0.200724" \
           );
         }
       }

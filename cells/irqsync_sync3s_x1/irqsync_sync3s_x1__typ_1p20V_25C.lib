@@ -168,7 +168,7 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.152507, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.44727, 0.47294, 0.53832, 0.86878", \
-            "0.48186, 0.50753, 0.5742, 0.90465", \
-            "0.60199, 0.62769, 0.69483, 1.02528" \
+            "0.44727, 0.47294, 0.53832, 0.8688", \
+            "0.48186, 0.50753, 0.5742, 0.9047", \
+            "0.602, 0.62768, 0.69483, 1.0253" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03733, 0.05574, 0.13557, 0.60721", \
-            "0.03733, 0.05574, 0.13554, 0.60721", \
-            "0.03741, 0.0558, 0.13561, 0.60721" \
+            "0.03732, 0.05574, 0.13557, 0.6073", \
+            "0.03733, 0.05574, 0.13554, 0.6072", \
+            "0.03741, 0.0558, 0.13561, 0.6073" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0318637, 0.0319159, 0.0319865, 0.0317988", \
-            "0.0317286, 0.0317808, 0.0319495, 0.0317076", \
-            "0.0318883, 0.0319428, 0.0320938, 0.031596" \
+            "0.0318641, 0.0319178, 0.0319921, 0.03216", \
+            "0.0317291, 0.0317828, 0.0319553, 0.0321216", \
+            "0.0318889, 0.0319452, 0.0321004, 0.0322656" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0306506, 0.0307739, 0.030893, 0.0310062", \
-            "0.0304936, 0.0306163, 0.0308225, 0.0309365", \
-            "0.0304452, 0.0305521, 0.0307346, 0.0308644" \
+            "0.0306511, 0.0307759, 0.0308988, 0.0310193", \
+            "0.030494, 0.0306185, 0.0308284, 0.0309496", \
+            "0.0304458, 0.0305546, 0.0307412, 0.0308782" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_sync3s_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.23543, 0.235376, 0.235056, 0.235092", \
-            "0.235214, 0.235162, 0.234938, 0.234959", \
-            "0.235867, 0.235812, 0.235628, 0.235574" \
+            "0.23543, 0.235396, 0.235057, 0.235206", \
+            "0.235214, 0.235162, 0.23494, 0.235088", \
+            "0.235866, 0.235811, 0.235628, 0.23578" \
           );
         }
       }

@@ -169,7 +169,7 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.105469, 0.5");
+          values ("0.112386, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -408,18 +408,18 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.31314, 0.32449, 0.35014, 0.45866", \
-            "0.34557, 0.35692, 0.38385, 0.49238", \
-            "0.43905, 0.45042, 0.47774, 0.58624" \
+            "0.31314, 0.32449, 0.35014, 0.4587", \
+            "0.34557, 0.35692, 0.38385, 0.4924", \
+            "0.43905, 0.45042, 0.47774, 0.5862" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02673, 0.0336, 0.05988, 0.20151", \
-            "0.02673, 0.0336, 0.05958, 0.20153", \
-            "0.02702, 0.03383, 0.05962, 0.20155" \
+            "0.02673, 0.0336, 0.05987, 0.2015", \
+            "0.02673, 0.03361, 0.05957, 0.2015", \
+            "0.02702, 0.03384, 0.05962, 0.2016" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0435514, 0.0433734, 0.0434206, 0.0437382", \
-            "0.0434354, 0.0432572, 0.043542, 0.0438372", \
-            "0.0447287, 0.0445554, 0.0444633, 0.0448338" \
+            "0.0435519, 0.0433756, 0.0434265, 0.0437527", \
+            "0.0434359, 0.0432594, 0.0435481, 0.0438504", \
+            "0.0447294, 0.0445582, 0.0444703, 0.0448483" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0418734, 0.0416589, 0.0418118, 0.0422358", \
-            "0.0416863, 0.0414718, 0.0418567, 0.0422807", \
-            "0.0427685, 0.0424975, 0.0427943, 0.043208" \
+            "0.041874, 0.0416612, 0.041818, 0.0422503", \
+            "0.0416869, 0.0414741, 0.041863, 0.0422953", \
+            "0.0427692, 0.0425004, 0.0428015, 0.0432233" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_sync3s_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.305787, 0.305375, 0.304177, 0.304156", \
-            "0.305472, 0.30506, 0.304323, 0.304195", \
-            "0.31003, 0.309602, 0.308975, 0.308931" \
+            "0.305787, 0.305397, 0.304178, 0.304162", \
+            "0.305473, 0.30506, 0.304325, 0.304202", \
+            "0.310026, 0.309603, 0.308976, 0.308938" \
           );
         }
       }

@@ -169,7 +169,7 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.213379, 0.5");
+          values ("0.231364, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -408,18 +408,18 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.7934, 0.82017, 0.88242, 1.14614", \
-            "0.82962, 0.85639, 0.9199, 1.18362", \
-            "0.96602, 0.99279, 1.05671, 1.32043" \
+            "0.7934, 0.82018, 0.88242, 1.1461", \
+            "0.82962, 0.8564, 0.9199, 1.1836", \
+            "0.96603, 0.9928, 1.05671, 1.3204" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05814, 0.07346, 0.1323, 0.48176", \
-            "0.05814, 0.07346, 0.13231, 0.48176", \
-            "0.05815, 0.07347, 0.1323, 0.48176" \
+            "0.05814, 0.07346, 0.1323, 0.4817", \
+            "0.05814, 0.07346, 0.13231, 0.4818", \
+            "0.05815, 0.07347, 0.1323, 0.4817" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0274227, 0.0274622, 0.0275477, 0.0278068", \
-            "0.0273338, 0.0273735, 0.0275012, 0.0277592", \
-            "0.0272594, 0.0272994, 0.0274399, 0.0276944" \
+            "0.0274233, 0.0274646, 0.027556, 0.0278402", \
+            "0.0273344, 0.0273759, 0.0275097, 0.0277927", \
+            "0.02726, 0.027302, 0.0274487, 0.0277322" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0265648, 0.0266314, 0.0268202, 0.0271066", \
-            "0.0264682, 0.0265347, 0.0267595, 0.027046", \
-            "0.0263046, 0.0263699, 0.0266, 0.0268861" \
+            "0.0265653, 0.0266338, 0.0268285, 0.0271356", \
+            "0.0264687, 0.0265372, 0.0267678, 0.0270752", \
+            "0.0263051, 0.0263725, 0.0266087, 0.0269157" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.20449, 0.204411, 0.204157, 0.204312", \
-            "0.204398, 0.204317, 0.204097, 0.204238", \
-            "0.204214, 0.204112, 0.203896, 0.204031" \
+            "0.204492, 0.204428, 0.204162, 0.204318", \
+            "0.204398, 0.204318, 0.204102, 0.204257", \
+            "0.204197, 0.204088, 0.203895, 0.204052" \
           );
         }
       }

@@ -169,7 +169,7 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.152507, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -408,18 +408,18 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.46305, 0.47991, 0.51901, 0.68798", \
-            "0.49764, 0.5145, 0.55489, 0.72385", \
-            "0.61776, 0.63463, 0.67549, 0.84445" \
+            "0.46305, 0.47991, 0.51901, 0.688", \
+            "0.49764, 0.5145, 0.55489, 0.7239", \
+            "0.61776, 0.63463, 0.67549, 0.8445" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03659, 0.04679, 0.08592, 0.31192", \
-            "0.03659, 0.04679, 0.08586, 0.31191", \
-            "0.03669, 0.04686, 0.08594, 0.31192" \
+            "0.0366, 0.04679, 0.08592, 0.3119", \
+            "0.0366, 0.04679, 0.08586, 0.3119", \
+            "0.03669, 0.04686, 0.08595, 0.312" \
           );
         }
       }
@@ -429,18 +429,18 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0345984, 0.034609, 0.0346738, 0.034998", \
-            "0.0344638, 0.0344742, 0.0346385, 0.0349656", \
-            "0.0346243, 0.0346372, 0.0348013, 0.03513" \
+            "0.0345989, 0.0346109, 0.0346794, 0.0350112", \
+            "0.0344642, 0.0344762, 0.0346442, 0.0349788", \
+            "0.0346249, 0.0346397, 0.0348078, 0.0351444" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.033432, 0.0334606, 0.033676, 0.034042", \
-            "0.0332716, 0.0333002, 0.0336024, 0.0339684", \
-            "0.0332186, 0.0332352, 0.0335042, 0.0338767" \
+            "0.0334325, 0.0334626, 0.0336818, 0.0340552", \
+            "0.033272, 0.0333023, 0.0336084, 0.0339817", \
+            "0.0332192, 0.0332377, 0.033511, 0.0338906" \
           );
         }
       }
@@ -450,9 +450,9 @@ library (irqsync_sync3s_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.239479, 0.239358, 0.238914, 0.239096", \
-            "0.239262, 0.239143, 0.238799, 0.238982", \
-            "0.239917, 0.239795, 0.239534, 0.239719" \
+            "0.239479, 0.239377, 0.238915, 0.2391", \
+            "0.239263, 0.239143, 0.2388, 0.238986", \
+            "0.239917, 0.239794, 0.239534, 0.239723" \
           );
         }
       }

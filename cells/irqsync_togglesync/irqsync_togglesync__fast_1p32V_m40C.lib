@@ -168,7 +168,7 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.105469, 0.5");
+          values ("0.11792, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -409,16 +409,16 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           values ( \
             "0.44287, 0.45857, 0.49857, 0.6798", \
             "0.47534, 0.49104, 0.53233, 0.7136", \
-            "0.57143, 0.58713, 0.62912, 0.8104" \
+            "0.57143, 0.58713, 0.6291, 0.8104" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02126, 0.03395, 0.07841, 0.3228", \
-            "0.02126, 0.03394, 0.0784, 0.32273", \
-            "0.02126, 0.03395, 0.0784, 0.32277" \
+            "0.02126, 0.03394, 0.0784, 0.3228", \
+            "0.02126, 0.03394, 0.0784, 0.3227", \
+            "0.02126, 0.03394, 0.0784, 0.3228" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.059183, 0.0592403, 0.059484, 0.0596165", \
-            "0.0590555, 0.0591128, 0.0595472, 0.0596719", \
-            "0.0604058, 0.0604638, 0.0608226, 0.0609312" \
+            "0.0591834, 0.0592425, 0.05949, 0.059664", \
+            "0.059056, 0.059115, 0.0595535, 0.0597274", \
+            "0.0604065, 0.0604667, 0.0608298, 0.0610183" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0530154, 0.0531299, 0.0533469, 0.0534976", \
-            "0.0528989, 0.0530132, 0.0534708, 0.0536192", \
-            "0.0541975, 0.0543121, 0.0545811, 0.054728" \
+            "0.053016, 0.0531321, 0.0533531, 0.0535127", \
+            "0.0528993, 0.0530154, 0.0534772, 0.0536344", \
+            "0.0541981, 0.054315, 0.0545883, 0.0547437" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_togglesync__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.253267, 0.253334, 0.252796, 0.252933", \
-            "0.252978, 0.253039, 0.252908, 0.253066", \
-            "0.258001, 0.258068, 0.258038, 0.258196" \
+            "0.253245, 0.253312, 0.252775, 0.25294", \
+            "0.252973, 0.25304, 0.252909, 0.253074", \
+            "0.258001, 0.258069, 0.258039, 0.258203" \
           );
         }
       }

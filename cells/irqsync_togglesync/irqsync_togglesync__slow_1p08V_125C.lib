@@ -168,7 +168,7 @@ library (irqsync_togglesync__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.213379, 0.5");
+          values ("0.254883, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "1.11375, 1.15173, 1.24993, 1.706", \
-            "1.15001, 1.18798, 1.28744, 1.7436", \
-            "1.28681, 1.32478, 1.4246, 1.881" \
+            "1.11376, 1.15175, 1.2499, 1.7067", \
+            "1.15002, 1.188, 1.2874, 1.7442", \
+            "1.28682, 1.3248, 1.4247, 1.8814" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0509, 0.08128, 0.18781, 0.7886", \
-            "0.05089, 0.08128, 0.18778, 0.7886", \
-            "0.05089, 0.08128, 0.18781, 0.7885" \
+            "0.05089, 0.08128, 0.1878, 0.7885", \
+            "0.05089, 0.08128, 0.1878, 0.7886", \
+            "0.05089, 0.08128, 0.18782, 0.7886" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0380265, 0.0380891, 0.0381667, 0.0358474", \
-            "0.0379311, 0.0379938, 0.0381113, 0.0355363", \
-            "0.0378623, 0.0379251, 0.0380476, 0.0342846" \
+            "0.038027, 0.0380917, 0.0381762, 0.0383141", \
+            "0.0379318, 0.0379966, 0.0381209, 0.0382579", \
+            "0.037863, 0.037928, 0.0380584, 0.0381964" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0338379, 0.0339269, 0.0340076, 0.0384596", \
-            "0.0337494, 0.0338383, 0.0339608, 0.0372126", \
-            "0.0336733, 0.0337623, 0.03389, 0.0347313" \
+            "0.0338385, 0.0339295, 0.0340168, 0.0384967", \
+            "0.03375, 0.033841, 0.0339702, 0.0372505", \
+            "0.0336739, 0.0337651, 0.0338997, 0.0347728" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_togglesync__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.165997, 0.166073, 0.166041, 0.1671", \
-            "0.165905, 0.165975, 0.165975, 0.167255", \
-            "0.165809, 0.165829, 0.165795, 0.168232" \
+            "0.165984, 0.166062, 0.166031, 0.166154", \
+            "0.165901, 0.165974, 0.165979, 0.166101", \
+            "0.165764, 0.165767, 0.165785, 0.165907" \
           );
         }
       }

@@ -168,7 +168,7 @@ library (irqsync_togglesync__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.163574, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
@@ -407,18 +407,18 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.67318, 0.69691, 0.75688, 1.0297", \
-            "0.70778, 0.73152, 0.79276, 1.0656", \
-            "0.82918, 0.85292, 0.91472, 1.1875" \
+            "0.67318, 0.69691, 0.7569, 1.0297", \
+            "0.70778, 0.73152, 0.7928, 1.0656", \
+            "0.82918, 0.85292, 0.9147, 1.1875" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03195, 0.05061, 0.11499, 0.47386", \
-            "0.03194, 0.0506, 0.11499, 0.4739", \
-            "0.03195, 0.0506, 0.11498, 0.4739" \
+            "0.03195, 0.05061, 0.11499, 0.4739", \
+            "0.03195, 0.0506, 0.115, 0.4739", \
+            "0.03195, 0.0506, 0.115, 0.4739" \
           );
         }
       }
@@ -428,18 +428,18 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0476423, 0.0477175, 0.0478284, 0.0472824", \
-            "0.0474983, 0.0475735, 0.0477814, 0.0471288", \
-            "0.0476815, 0.0477569, 0.0479579, 0.046806" \
+            "0.0476428, 0.0477194, 0.0478343, 0.047982", \
+            "0.0474988, 0.0475756, 0.0477875, 0.0479352", \
+            "0.0476821, 0.0477594, 0.0479656, 0.048114" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0425783, 0.0426914, 0.0428089, 0.043115", \
-            "0.0424436, 0.0425568, 0.0427729, 0.0430052", \
-            "0.0426048, 0.0427181, 0.0429217, 0.0430546" \
+            "0.0425786, 0.0426935, 0.0428147, 0.0431287", \
+            "0.042444, 0.0425588, 0.0427788, 0.0430192", \
+            "0.0426054, 0.0427206, 0.0429283, 0.0430693" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (irqsync_togglesync__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.200196, 0.200285, 0.200114, 0.200244", \
-            "0.199987, 0.200071, 0.19999, 0.200143", \
-            "0.200633, 0.20072, 0.200747, 0.200942" \
+            "0.200178, 0.200267, 0.200096, 0.200231", \
+            "0.199984, 0.200071, 0.199991, 0.200124", \
+            "0.200633, 0.200719, 0.200747, 0.200881" \
           );
         }
       }

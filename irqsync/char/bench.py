@@ -169,6 +169,14 @@ class Cell:
         return () if not self.data else PULSE_D_EDGES.get(self.name, (1, 0))
 
     @property
+    def flush(self) -> int:
+        """Clock edges that fill every chain of the cell with the data at hand: the arc's own depth,
+        or for a cell with several paths the deepest one (irqsync_reqack_req's 1-stage REQ path
+        switched ACK_S too when only its own one edge flushed: the 2-stage ACK chain still held
+        its start-up value, 12 fJ more in REQ's clock arc, found by the independent bench)."""
+        return max([self.n] + [a.stages for a in ARCS.get(self.name, ())])
+
+    @property
     def is_flop(self) -> bool:
         """A single flop stage with a data pin: tau and max toggle belong to it."""
         return self.n == 1 and self.data is not None
@@ -203,13 +211,13 @@ def steps(v0: float, changes: list[tuple], slew: float) -> list[tuple[float, flo
 
 def clock_phases(vdd: float, n_edges: int, slew: float, period: float, high: float,
                  t0: float = T_FIRST) -> list[tuple[float, float]]:
-    """Rising edges 0..n_edges-1 at t0 + k * period, each falling `high` later but the last (CLK
-    stays high after it). Each phase holds at least one whole ramp (full swing)."""
+    """Rising edges 0..n_edges-1 at t0 + k * period, each falling `high` later, the last one too: a
+    narrow high phase is tested at the edge whose output is measured (with the last edge held high,
+    irqsync_dff_x1 passed at any width, its only narrow phase being the flush edge's; the independent
+    bench found it). Each phase holds at least one whole ramp (full swing)."""
     ch = []
     for k in range(n_edges):
-        ch.append((t0 + k * period, vdd))
-        if k < n_edges - 1:
-            ch.append((t0 + k * period + high, 0.0))
+        ch += [(t0 + k * period, vdd), (t0 + k * period + high, 0.0)]
     return steps(0.0, ch, slew)
 
 

@@ -1,7 +1,8 @@
 """Flop / synchroniser measurements on the bench: clock-to-Q, setup/hold, recovery/removal, clear,
 max toggle rate, metastability tau, energy, leakage, pin capacitance.
 
-Edge numbering: edges 0 .. E-1 flush the old D value through all N stages, edge E = N samples the
+Edge numbering: edges 0 .. E-1 flush the old D value through all N stages, edge E = N (for a
+cell with several paths, the deepest path's N: Cell.flush, so that no other chain still moves) samples the
 new value and edge L = E + N - 1 shows it on Q. A cell with no data pin (reset synchroniser: its
 data is tied inside) captures the release of its async pin instead: asserted from t = 0 (which also
 initialises every stage), released before edge E = 1, its output changes at edge L = N. The capture
@@ -16,7 +17,7 @@ from __future__ import annotations
 import math
 from contextlib import nullcontext
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import product
 
 import numpy as np
@@ -37,9 +38,12 @@ AFTER = {"typ": 1.0e-9, "slow": 1.6e-9, "fast": 0.8e-9}
 # generator (inverter, NOR2) first, and at slow rstsync2_l still missed edge 1 at -0.5 ns (-0.8 ns: caught)
 RELEASE_SPAN = 1.2e-9
 SEARCH_MARGIN = 0.15e-9     # a search run ends this long after its clock-to-Q limit
-# a larger load stretches the output ramp: the runs at it last longer (x1 at slow: 9.4 ps of 20-80 %
-# transition per fF, so 0.1 pF needs about 1 ns more than the 20 fF the AFTER figures were set for)
-LOAD_SETTLE = 12e-12 / 1e-15
+# a larger load stretches the output ramp: the runs at it last longer. The energy window must hold
+# the output's settling, about five of its 20-80 % transitions past the 80 % crossing (an RC tail
+# leaves 20 % there and a quarter of that after each further transition): x1 at slow has 9.4 ps of
+# transition per fF, so 50 ps/fF. At 12 ps/fF the window ended early: irqsync_dff_x1 slow, Q rise
+# at 0.4 ns / 0.1 pF read 12.65 fJ, 13.75 at 40 ps/fF, 13.76 at 80 (the independent bench: 13.74)
+LOAD_SETTLE = 50e-12 / 1e-15
 # The 10 ps max step puts up to 2.5 ps (8 %) into a 30 ps output transition, read by linear
 # interpolation between time points (irqsync_sync2r_x1 typ, 1 fF: 32.99 ps at 10 ps, 30.53 at 2 ps,
 # 30.45 at 0.5 ps; clock-to-Q 200.4 / 201.1 / 201.1 ps; tighter reltol or trtol did not help), as
@@ -119,7 +123,7 @@ class Capture:
 
     @property
     def E(self) -> int:
-        return self.cell.n if self.cell.data else 1
+        return self.cell.flush if self.cell.data else 1
 
     @property
     def L(self) -> int:
@@ -146,7 +150,10 @@ class Capture:
                 B.m_cross("t80", "q", B.SLEW_HI * vdd), B.m_integ("qdd", "VVDD", t0, self.tend())]
 
     def result(self, r: dict, t_ref: float, vdd: float, want: int) -> dict:
-        ok = (r["qend"] > vdd / 2) == bool(want) and "tq" in r
+        # the output ends at the new value and made its (last) move after the measured edge: one
+        # already there before it is a flush that failed, not a capture (irqsync_sync3r_x1_dh slow
+        # passed a 141 ps CLK high phase that way, clock-to-Q -8 ns, while 142-200 ps failed)
+        ok = (r["qend"] > vdd / 2) == bool(want) and r.get("tq", -math.inf) > t_ref
         out = {"ok": ok, "cq": r["tq"] - t_ref if ok else math.nan,
                "tr": abs(r["t80"] - r["t20"]) if ok and "t80" in r and "t20" in r else math.nan,
                "energy": -r.get("qdd", math.nan) * vdd}
@@ -279,11 +286,11 @@ def recovery_removal(cell, corner, kind, slew_clk=SLEW, slew_a=SLEW, tol=1e-12) 
 
 def clear_arc(cell, corner, slew_a=SLEW, cload=CLOAD, clk: int = 1) -> dict:
     """Async assertion -> Q: delay (50 %-50 %) and transition with the flop holding the other value
-    (D, or the tied data, holds the non-reset value: N edges fill the chain with it), CLK high
+    (D, or the tied data, holds the non-reset value: Cell.flush edges fill every chain), CLK high
     (clk=1) or low after its last edge (clk=0: the clear pulls another latch of each stage). A
     pulse cell is reset while its output pulses: D rises before edge N, the pulse runs from edge N + 1."""
     vdd = B.CORNERS[corner][1]
-    L = cell.n + 1 if cell.pulse else cell.n - 1
+    L = cell.n + 1 if cell.pulse else cell.flush - 1
     t_fall = rising(L) + bench_period(SLEW) / 2
     # the clock edge's activity is over, and the output it moved has charged its load (CLK high,
     # 0.1 pF: 1.2 ns after the edge it still drew 18 fJ, found by the independent bench)
@@ -757,11 +764,18 @@ def quiet(cell: Cell, q: list, vals: dict[str, int]) -> bool:
     return model.forced(vals) or model.output(q) == model.output(model.step(q, vals))
 
 
+def with_others(cell: Cell, states: list[State]) -> list[State]:
+    """Each state with every way of driving the arc's tied inputs (others): a `when` that does not
+    name a pin holds at both its levels, and STA's group is the mean over them."""
+    return [replace(st, other=o) for st in states for o in others(cell)]
+
+
 def clk_states(cell: Cell) -> list[State]:
-    """Every reachable state (stored values, D, the async pin) at each CLK level."""
+    """Every reachable state (stored values, D, the async pin, the arc's tied inputs) at each CLK level."""
     ds = (0, 1) if cell.data else (None,)
     out = [State(ld, c, d) for ld in loads(cell) for c in (0, 1) for d in ds]
-    return out + ([State(loads(cell)[0], c, d, True) for c in (0, 1) for d in ds] if cell.async_pin else [])
+    out += [State(loads(cell)[0], c, d, True) for c in (0, 1) for d in ds] if cell.async_pin else []
+    return with_others(cell, out)
 
 
 def clk_power(cell: Cell, corner: str, slew: float, ex=None) -> dict:
@@ -776,7 +790,7 @@ def clk_power(cell: Cell, corner: str, slew: float, ex=None) -> dict:
         runs = list(pool.map(lambda st: pin_charge(cell, corner, "CLK", st, slew), sts))
     rise, fall, fall_active = [], [], []
     for st, r in zip(sts, runs):
-        vals = model_values(cell, st.d, st.asserted)
+        vals = model_values(cell, st.d, st.asserted, {p: fv for p, _, fv in st.other})
         calm = quiet(cell, state_stages(cell, st), vals)
         if not st.clk:
             if calm:
@@ -788,16 +802,19 @@ def clk_power(cell: Cell, corner: str, slew: float, ex=None) -> dict:
 
 def cap_states(cell: Cell, pin: str) -> list[State]:
     """States in which a pin is probed: the probe pin starts at its low level (CLK, D) or
-    released (async pin); the others take both levels; stored values both ways."""
+    released (async pin); the others take both levels (the arc's tied inputs too); stored values
+    both ways."""
     stored = [ld for ld in loads(cell) if len(set(ld)) <= 1]          # all 0 / all 1 (rstsync: 0, N)
     ds = (0, 1) if cell.data else (None,)
     if pin == "CLK":
         out = [State(ld, 0, d) for ld in stored for d in ds]
-        return out + ([State(stored[0], 0, d, True) for d in ds] if cell.async_pin else [])
-    if pin == cell.data:
+        out += [State(stored[0], 0, d, True) for d in ds] if cell.async_pin else []
+    elif pin == cell.data:
         out = [State(ld, c, 0) for ld in stored for c in (0, 1)]
-        return out + ([State(stored[0], c, 0, True) for c in (0, 1)] if cell.async_pin else [])
-    return [State(ld, c, d) for ld in stored for c in (0, 1) for d in ds]   # async pin, released
+        out += [State(stored[0], c, 0, True) for c in (0, 1)] if cell.async_pin else []
+    else:
+        out = [State(ld, c, d) for ld in stored for c in (0, 1) for d in ds]   # async pin, released
+    return with_others(cell, out)
 
 
 def pin_charge(cell: Cell, corner: str, pin: str, st: State, slew: float) -> dict:
@@ -834,4 +851,5 @@ def pin_cap(cell: Cell, corner: str, pin: str, slew: float, ex=None) -> dict:
         runs = list(pool.map(lambda st: pin_charge(cell, corner, pin, st, slew), states))
     return {**{e: max(r[e] for r in runs) for e in ("rise", "fall")},
             "energy": [{"load": list(st.load), "clk": st.clk, "d": st.d, "asserted": st.asserted,
-                        "rise": r["e_rise"], "fall": r["e_fall"]} for st, r in zip(states, runs)]}
+                        "stages": state_stages(cell, st), "rise": r["e_rise"], "fall": r["e_fall"]}
+                       for st, r in zip(states, runs)]}

@@ -25,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from irqsync.char import bench as B
+from irqsync.char import function as F
 from irqsync.char import measure as M
 from irqsync.char import record
 from irqsync.verify.drc import ROOT
@@ -109,10 +110,10 @@ def power_groups(cell: B.Cell, pin: str, runs: list[dict]) -> list[dict]:
     pin's measured where every stage already holds the reset value (an edge there switches no
     output: where the assertion switches one, its energy is the output's async arc), grouped by
     the CLK level."""
-    reset_load = [cell.reset_value] * cell.n if cell.data else []    # State.load of every stage reset
+    forced = F.model_for(cell.name).force
     groups: dict[tuple, list[dict]] = {}
-    for e in runs:
-        if pin == cell.async_pin and e["load"] != reset_load:
+    for e in runs:       # every stage of the cell at reset (of a cell with several paths, theirs too)
+        if pin == cell.async_pin and any(v != forced[2] for v in e["stages"]):
             continue
         key = (e["clk"], e["asserted"]) if pin == cell.data else (e["clk"],)
         groups.setdefault(key, []).append(e)
@@ -363,9 +364,23 @@ def _energy_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
     return {k: v.result()["e_per_clock"] for k, v in f.items()}
 
 
+def _pulse_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
+    """The CLK pulse widths and the minimum period into the record's tables (an _x2 cell: its
+    donor's, refreshed first, as characterise takes them)."""
+    cs, t = CONSTR_SLEWS, rec["tables"]
+    dt = _donor_tables(cell, corner)
+    if dt:
+        return {"tables": {**t, **{k: dt[k] for k in ("mpw_high", "mpw_low", "min_period")}}}
+    f = {(kind, i): ex.submit(M.mpw_clock, cell, corner, level, s, CONSTR_TOL)
+         for i, s in enumerate(cs) for kind, level in (("mpw_high", 1), ("mpw_low", 0))}
+    f["min_period"] = ex.submit(M.min_period, cell, corner, CONSTR_TOL)
+    new = {kind: [f[(kind, i)].result() * 1.0 for i in range(len(cs))] for kind in ("mpw_high", "mpw_low")}
+    return {"tables": {**t, **new, "min_period": f["min_period"].result() * 1.0}}
+
+
 # record fields a changed method can measure again on its own (refresh), as characterise does
 REFRESH = {"clk_power": _clk_power_fields, "arcs": _arc_fields, "energy": _energy_fields,
-           "leakage": lambda cell, corner, ex, rec: M.leakage(cell, corner, ex)}
+           "leakage": lambda cell, corner, ex, rec: M.leakage(cell, corner, ex), "pulses": _pulse_fields}
 
 
 def refresh(cells: list[str], corners: list[str], fields: list[str]) -> list[Path]:
@@ -378,12 +393,16 @@ def refresh(cells: list[str], corners: list[str], fields: list[str]) -> list[Pat
             name, _, out = label.partition("@")
             cell = B.Cell(name, arc=next((a for a in B.ARCS.get(name, ()) if a.out == out), None))
             rec = record.load(label, corner)
-            new = {k: v for f in fields for k, v in REFRESH[f](cell, corner, ex, rec).items()}
+            new = {}
+            for f in fields:     # one after the other: each sees the tables the one before wrote
+                new.update(REFRESH[f](cell, corner, ex, {**rec, **new}))
             p = json_path(label, corner)
             if p.exists():
                 p.write_text(json.dumps({**json.loads(p.read_text()), **new}, indent=1))
             return record.write({**rec, **new})
-        return [f.result() for f in [ex.submit(one, *t) for t in todo]]
+        # the donors (x1) first: an _x2 cell's bisected tables are theirs (constraint_donor)
+        wave = lambda x2: [ex.submit(one, lb, c) for lb, c in todo if lb.endswith("_x2") == x2]   # noqa: E731
+        return [f.result() for f in wave(False)] + [f.result() for f in wave(True)]
 
 
 def main(argv=None) -> int:

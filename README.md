@@ -162,7 +162,9 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
   reset: CLK x D x Q released, CLK x D asserted; 8 for the flop; 6 for a reset synchroniser), each the
   mean over the hidden stage values that share it; `cell_leakage_power` is the mean of the states.
 - *Internal power*: the supply energy of the event from the start of its input ramp, less the load's
-  C VDD^2 on a rising output, at each table slew and load; the clock period of these runs leaves
+  C VDD^2 on a rising output, at each table slew and load, the window holding about five of the
+  output's 20-80 % transitions after it crosses 80 % (`measure.LOAD_SETTLE`: at 0.1 pF, slow, a
+  shorter one read `irqsync_dff_x1`'s Q rise 8 % low); the clock period of these runs leaves
   1.2 ns after each ramp (`measure.EDGE_ACTIVITY`) so that no earlier edge's activity falls into the
   window (it did, and made the 0.4 ns rows 1.8-2.8x high). The output arcs hold the whole energy of a
   clock edge that switches them. The CLK pin's `rise_power` (a table over the clock slew) holds only
@@ -190,9 +192,12 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
   were one value at 50 ps before issue 15).
 - *min_pulse_width* (a `timing_type : min_pulse_width` group on the pin itself, over its own slew,
   as the kit's): the narrowest full-swing pulse after which the cell still works. CLK high
-  (`rise_constraint`) and low (`fall_constraint`): every such phase of the clock is that wide (the
-  other phases a bench period), and a new value still reaches the output at its edge within 10 %
-  of its settled clock-to-Q; the worse of the capture values. The async pin's active pulse
+  (`rise_constraint`) and low (`fall_constraint`): every such phase of the clock is that wide, the
+  high phase of the edge whose output is measured too (the other phases a bench period), and a new
+  value still reaches the output at its edge (its move after that edge: an output already at the
+  value is a flush that failed) within 10 % of its settled clock-to-Q; the worse of the capture
+  values. (Until the independent bench found it, that last edge stayed high: the flop's only
+  narrow high phase was a flush edge's, and its high width read the 83 ps floor, not 92 ps.) The async pin's active pulse
   (`fall_constraint` for an active-low pin): the cell holds the non-reset value in every stage, the
   pulse, then N - 1 clock edges with the data at the non-reset value: the output must follow the
   cycle model (`irqsync.char.function`) from every stage reset, so a stage the pulse missed shows;
@@ -488,7 +493,11 @@ sampled as a random old/new level. Measured (`pytest -s tests/test_reqack.py -k 
 per run; a sender that ignores ACK_S and a VALID that is a level both fail it.
 Characterisation runs per arc (`bench.ARCS`: req ACK->ACK_S and SEND->REQ, ack REQ->ACK and
 REQ->VALID, labels `<cell>@<pin>`, the other inputs tied low) and `views/liberty.py` joins the arcs
-into one cell group (ff IQ1..IQ3; REQ = IQ3 <- SEND).
+into one cell group (ff IQ1..IQ3; REQ = IQ3 <- SEND). Each arc's bench flushes every chain of the
+cell (`Cell.flush`: the 1-stage REQ path clocks twice, so the ACK chain is at rest when REQ moves),
+and its leakage, pin and CLK energies take the tied inputs at both levels too (`measure.others`),
+as a `when` that does not name them means (the independent bench found REQ's clock arc 30 % high
+and RESET_B's group 15-23 % low before).
 
 ## Monte Carlo spread of tau (`irqsync/char/montecarlo.py`, `reports/montecarlo.md`)
 

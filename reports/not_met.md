@@ -51,5 +51,3 @@ Other rows are kept by hand: whoever meets a figure removes its row in the same 
 | the 64-channel bank in a block in CI | `irqsync_bank_64x2l` | typ, slow | not run: the CI block holds a 2x2 bank; bank power against ngspice not measured | placed, routed, timed, signed off; power within 15 % of ngspice | issue 20; `tests/test_block.py` | 20 |
 | six Liberty corners | every characterised cell | typ/fast/slow at 1.5 V | 3 of the kit's 6 corners (no `typ_1p50V_25C`, `fast_1p65V_m40C`, `slow_1p35V_125C`) | all 6, OpenSTA reads each | `ls cells/*/*.lib` (run for this list); issue 21 | 21 |
 | library growth | reset synchronisers; drop-ins; symbols | – | rstsync in one drive (no `_x2`, `_x4`); no drop-in RTL for pulp `sync`, `prim_flop_2sync`, `la_dsync`/`la_drsync`/`la_rsync`; no xschem symbols, no power-pin Verilog, no layout images in the datasheets | as issue 21 lists | issue 21 | 21 |
-| independent bench agrees on every entry: CLK high pulse | `irqsync_reqack_ack`, `irqsync_dff_x1` (so far) | typ, CLK min_pulse_width rise_constraint, 50 ps slew | Liberty 142.8 / 83.3 ps (ours: captures at that width with settled clock-to-Q; 83.3 ps is the full-swing floor), independent bench 157.8 / 93.6 ps: a systematic 10-15 ps between the two high-pulse benches, not yet traced; `tests/test_xbench.py` fails when its draw lands on such a point | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack irqsync_dff_x1 --corners typ --all` (session of issue 15) | 15 |
-| independent bench agrees on every entry: output energy at 0.1 pF, slow | `irqsync_dff_x1` (so far) | slow, Q<-CLK internal_power rise at (0.4 ns, 0.1 pF) | Liberty 12.65 fJ, independent bench 13.74 fJ (limit 0.75 fJ): the char bench's window (`measure.LOAD_SETTLE`, 1.2 ns more at 0.1 pF) ends before a slow 0.1 pF output has settled | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 --corners slow --all` (session of issue 15) | 15 |

@@ -43,7 +43,7 @@ Minimum clock period (minimum_period): 0.736979.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.156657, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
 |  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.02886, 0.02877, 0.0287765 |
 |  -> CLK | internal_power when !RESET_B|(!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0407459, 0.0407532, 0.0408994 |
@@ -74,26 +74,12 @@ Minimum clock period (minimum_period): 0.736979.
 | CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0283, 0.0573, 0.1697, 0.7701 |
 | CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.307367, 0.331967, 0.416767, 0.855867 |
 | CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0382, 0.0678, 0.1808, 0.7874 |
-| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.59696, 0.62283, 0.70727, 1.1499 |
-| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.02879, 0.05746, 0.16986, 0.77616 |
-| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0421385, 0.0422692, 0.0423168, 0.0399792 |
-| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0354, 0.0354884, 0.0355376, 0.0362825 |
-| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.194096, 0.19437, 0.19429, 0.194538 |
+| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.59695, 0.62283, 0.7073, 1.1502 |
+| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.02878, 0.05746, 0.16985, 0.7762 |
+| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.042139, 0.0422712, 0.0423233, 0.0423768 |
+| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0354025, 0.0354991, 0.0355676, 0.0363552 |
+| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.194077, 0.194352, 0.194272, 0.1944 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 380.0 / 345.4 | -25.0 / – | – / -4.7 | RESET_B: 597.0 / 403.1 / -401.5 | 46.51 / 185.28 | 996 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 599.6 / 548.3 | -46.9 / – | – / -6.2 | RESET_B: 989.7 / 631.6 / -630.6 | 36.65 / 144.85 | 5567 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_redge | 114.31 | 256.4 / 235.0 | -15.6 / – | – / -3.1 | RESET_B: 395.0 / 269.8 / -267.0 | 58.20 / 236.26 | 1779 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

@@ -42,7 +42,7 @@ Minimum clock period (minimum_period): 0.738281.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.156657, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
 |  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0256898, 0.0256038, 0.0256088 |
 |  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))&!(((IQ1&!IQ2))^((IQ2&!IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0345639, 0.0345742, 0.0346909 |
@@ -73,38 +73,21 @@ Minimum clock period (minimum_period): 0.738281.
 | CLK -> ACK | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0499, 0.0725, 0.158, 0.6318 |
 | CLK -> ACK | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.214967, 0.237367, 0.298667, 0.573367 |
 | CLK -> ACK | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0521, 0.0701, 0.1328, 0.4879 |
-| RESET_B -> ACK | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.49914, 0.523, 0.58559, 0.861 |
-| RESET_B -> ACK | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.05877, 0.07576, 0.13565, 0.48809 |
-| CLK -> ACK | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0357971, 0.0357985, 0.0358385, 0.0362004 |
-| CLK -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0340973, 0.0341915, 0.0342619, 0.0343628 |
-| RESET_B -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.217429, 0.216997, 0.21685, 0.217028 |
+| RESET_B -> ACK | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.49914, 0.52299, 0.58559, 0.8611 |
+| RESET_B -> ACK | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.05877, 0.07577, 0.13568, 0.4882 |
+| CLK -> ACK | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0357996, 0.0358094, 0.0358708, 0.0367236 |
+| CLK -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0340978, 0.0341935, 0.0342678, 0.0343764 |
+| RESET_B -> ACK | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.217429, 0.217016, 0.216854, 0.217034 |
 | CLK -> VALID | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.343633, 0.366933, 0.448533, 0.878333 |
 | CLK -> VALID | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0288, 0.0578, 0.1703, 0.7706 |
 | CLK -> VALID | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.313367, 0.338167, 0.423167, 0.862367 |
 | CLK -> VALID | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0392, 0.0687, 0.1815, 0.7881 |
-| RESET_B -> VALID | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.5974, 0.6232, 0.70762, 1.1503 |
-| RESET_B -> VALID | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.02922, 0.0579, 0.17031, 0.7766 |
-| CLK -> VALID | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0422317, 0.0423605, 0.042407, 0.0400596 |
-| CLK -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0358402, 0.035937, 0.0359986, 0.0367597 |
-| RESET_B -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.194104, 0.194374, 0.194291, 0.19454 |
+| RESET_B -> VALID | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.5974, 0.6232, 0.7076, 1.1505 |
+| RESET_B -> VALID | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.02922, 0.05791, 0.17031, 0.7766 |
+| CLK -> VALID | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0422322, 0.0423625, 0.0424135, 0.0424668 |
+| CLK -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0358426, 0.0359477, 0.0360287, 0.0368336 |
+| RESET_B -> VALID | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.194084, 0.194356, 0.194273, 0.194401 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 296.4 / 250.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 499.1 / 403.1 / -401.5 | 46.52 / 185.65 | 996 |
-| irqsync_reqack_ack | 114.31 | 380.3 / 351.7 | – / – | – / – | RESET_B: 597.4 / – / – | 46.52 / 185.65 | 996 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 463.9 / 390.9 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 830.4 / 631.6 / -630.6 | 36.65 / 145.16 | 5767 |
-| irqsync_reqack_ack | 114.31 | 600.2 / 558.4 | – / – | – / – | RESET_B: 990.4 / – / – | 36.65 / 145.16 | 5767 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_reqack_ack | 114.31 | 203.1 / 172.1 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 332.7 / 269.8 / -267.0 | 58.20 / 236.66 | 1763 |
-| irqsync_reqack_ack | 114.31 | 256.6 / 239.0 | – / – | – / – | RESET_B: 395.3 / – / – | 58.20 / 236.66 | 1763 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

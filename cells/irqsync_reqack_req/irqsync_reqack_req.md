@@ -34,9 +34,9 @@ From `irqsync_reqack_req__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 | CLK | input | 0.00294552 | 0.4 | - |
 | ACK | input | 0.0429782 | 0.240349 | - |
 | SEND | input | 0.0429269 | 0.236807 | - |
-| RESET_B | input | 0.00228463 | 0.4 | - |
+| RESET_B | input | 0.0022869 | 0.4 | - |
 | ACK_S | output | - | 0.0643475 | IQ2 |
-| REQ | output | - | 0.0646345 | IQ3 |
+| REQ | output | - | 0.0646353 | IQ3 |
 
 Leakage (cell_leakage_power): 917.522.
 
@@ -44,12 +44,12 @@ Minimum clock period (minimum_period): 0.735677.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.15389, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0186624, 0.0186106, 0.0186147 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.024238, 0.0242267, 0.0242839 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0136146, 0.0135653, 0.0135614 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0186234, 0.0186253, 0.0186709 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0700269, 0.0699908, 0.0703002 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0585045, 0.0584704, 0.0587039 |
 | CLK -> ACK | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
 | CLK -> ACK | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0109375, -0.071875 |
 | CLK -> ACK | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
@@ -58,8 +58,8 @@ Minimum clock period (minimum_period): 0.735677.
 |  -> ACK | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0213071, 0.0290606, 0.0571805 |
 |  -> ACK | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151524, -0.00148116, -0.00096724 |
 |  -> ACK | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450517, 0.00496751, 0.0054936 |
-|  -> ACK | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00150319, -0.00148292, -0.000962191 |
-|  -> ACK | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450633, 0.00497065, 0.0054982 |
+|  -> ACK | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00149939, -0.00148292, -0.000962503 |
+|  -> ACK | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450633, 0.00496823, 0.0054988 |
 |  -> ACK | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.0015113, -0.00148187, -0.000967276 |
 |  -> ACK | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450233, 0.00496901, 0.00549359 |
 | CLK -> SEND | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.021875, -0.125 |
@@ -70,7 +70,7 @@ Minimum clock period (minimum_period): 0.735677.
 |  -> SEND | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212732, 0.0289831, 0.0570977 |
 |  -> SEND | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146368, -0.00148207, -0.000966708 |
 |  -> SEND | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453437, 0.00494014, 0.00548028 |
-|  -> SEND | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145232, -0.00147837, -0.000961053 |
+|  -> SEND | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00144856, -0.00147837, -0.000961053 |
 |  -> SEND | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453696, 0.00494312, 0.00548367 |
 |  -> SEND | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145979, -0.00148279, -0.000966744 |
 |  -> SEND | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453155, 0.00494165, 0.00548027 |
@@ -79,32 +79,30 @@ Minimum clock period (minimum_period): 0.735677.
 | RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.335238, 0.5 |
 |  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0294373, 0.0292924, 0.02923 |
 |  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0514549, 0.0513735, 0.0514994 |
-|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000252198, -0.000379329, -0.000330017 |
-|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0142526, 0.0141962, 0.0143732 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000252198, -0.000378153, -0.000330311 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0142344, 0.0141962, 0.0143734 |
 |  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
 |  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
 | CLK -> ACK_S | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.24226, 0.26812, 0.33742, 0.66864 |
 | CLK -> ACK_S | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03342, 0.05648, 0.13927, 0.60961 |
 | CLK -> ACK_S | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.19748, 0.22376, 0.28802, 0.56265 |
 | CLK -> ACK_S | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03276, 0.05432, 0.11887, 0.47391 |
-| RESET_B -> ACK_S | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47792, 0.50573, 0.57071, 0.84609 |
-| RESET_B -> ACK_S | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03693, 0.05798, 0.12071, 0.47413 |
-| CLK -> ACK_S | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0320192, 0.0320698, 0.0321413, 0.0319368 |
-| CLK -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0309797, 0.0310966, 0.0312079, 0.0313208 |
-| RESET_B -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.148316, 0.14839, 0.148278, 0.148439 |
-| CLK -> REQ | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.239503, 0.265533, 0.334693, 0.665673 |
-| CLK -> REQ | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03158, 0.0547, 0.13744, 0.60798 |
-| CLK -> REQ | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.192693, 0.219003, 0.282843, 0.556523 |
-| CLK -> REQ | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03069, 0.05234, 0.11705, 0.47246 |
-| RESET_B -> REQ | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47742, 0.50527, 0.57023, 0.84483 |
-| RESET_B -> REQ | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03446, 0.05586, 0.11875, 0.47252 |
-| CLK -> REQ | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0319913, 0.0320435, 0.0321226, 0.0319344 |
-| CLK -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0304819, 0.0306049, 0.0307291, 0.0308986 |
-| RESET_B -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0856714, 0.0857326, 0.0857246, 0.0859181 |
+| RESET_B -> ACK_S | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47792, 0.50573, 0.57071, 0.8461 |
+| RESET_B -> ACK_S | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03693, 0.05798, 0.12071, 0.47417 |
+| CLK -> ACK_S | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0320196, 0.0320717, 0.032147, 0.0323088 |
+| CLK -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0309802, 0.0310986, 0.0312137, 0.0313338 |
+| RESET_B -> ACK_S | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.148316, 0.14839, 0.14826, 0.148435 |
+| CLK -> REQ | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.239497, 0.265527, 0.334687, 0.665677 |
+| CLK -> REQ | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03159, 0.0547, 0.13743, 0.60798 |
+| CLK -> REQ | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.192687, 0.219007, 0.282847, 0.556867 |
+| CLK -> REQ | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03068, 0.05233, 0.11705, 0.47245 |
+| RESET_B -> REQ | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47742, 0.50527, 0.57023, 0.84484 |
+| RESET_B -> REQ | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03446, 0.05586, 0.11875, 0.47255 |
+| CLK -> REQ | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0319919, 0.0320458, 0.0321283, 0.0322956 |
+| CLK -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0304823, 0.030607, 0.0307349, 0.0308551 |
+| RESET_B -> REQ | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0856715, 0.085751, 0.0857254, 0.08592 |
 
 ## Metastability (tau, MTBF)
-
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
 
 From `reports/performance.md`:
 
@@ -121,4 +119,4 @@ From `reports/performance.md`:
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
 | irqsync_reqack_req | 107.05 | 192.8 / 162.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 318.3 / 268.4 / -267.0 | 58.16 / 163.60 | 1585 |
-| irqsync_reqack_req | 107.05 | 190.9 / 160.5 | -14.1 / 14.1 | 54.7 / -1.6 | RESET_B: 318.3 / – / – | 61.42 / 101.80 | 1615 |
+| irqsync_reqack_req | 107.05 | 191.2 / 159.6 | -14.1 / 14.1 | 54.7 / -3.1 | RESET_B: 318.5 / – / – | 61.42 / 101.80 | 1615 |

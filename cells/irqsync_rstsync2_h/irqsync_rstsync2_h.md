@@ -41,7 +41,7 @@ Minimum clock period (minimum_period): 0.60026.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.127604, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.137288, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.301921, 0.5 |
 |  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0146655, 0.0145844, 0.0145939 |
 |  -> CLK | internal_power when RST|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0244737, 0.0244806, 0.0246598 |
@@ -60,23 +60,9 @@ Minimum clock period (minimum_period): 0.60026.
 | CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03147, 0.05368, 0.1183, 0.47258 |
 | RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.29223, 0.31779, 0.38295, 0.71338 |
 | RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03616, 0.0551, 0.1354, 0.60722 |
-| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0249836, 0.0251171, 0.0252359, 0.0253393 |
-| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.128189, 0.128098, 0.127692, 0.127792 |
+| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0249841, 0.025119, 0.0252414, 0.0253513 |
+| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.12819, 0.128096, 0.127747, 0.127854 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 214.9 | – / – | – / – | RST: 292.2 / 283.0 / -281.9 | 35.70 / – | 620 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 333.5 | – / – | – / – | RST: 522.0 / 435.4 / -433.0 | 28.19 / – | 3475 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_h | 79.83 | – / 147.7 | – / – | – / – | RST: 202.5 / 190.7 / -189.0 | 44.69 / – | 1119 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

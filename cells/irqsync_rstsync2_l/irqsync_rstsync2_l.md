@@ -41,7 +41,7 @@ Minimum clock period (minimum_period): 0.606771.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.119303, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.127604, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.304687, 0.5 |
 |  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0150162, 0.0149568, 0.0150402 |
 |  -> CLK | internal_power when !RST_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0242793, 0.0242796, 0.0244388 |
@@ -58,25 +58,11 @@ Minimum clock period (minimum_period): 0.606771.
 |  -> RST_B | internal_power when !(!IQ1&!IQ2) | fall_power | - | - | 0 |
 | CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.201717, 0.227537, 0.296817, 0.627777 |
 | CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03049, 0.05406, 0.13737, 0.60799 |
-| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.42457, 0.45259, 0.51728, 0.79225 |
-| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03496, 0.05612, 0.11917, 0.47264 |
-| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0256361, 0.025707, 0.0257693, 0.0256176 |
-| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.136768, 0.136842, 0.136687, 0.13687 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.42457, 0.45259, 0.51728, 0.79227 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03496, 0.05612, 0.11917, 0.47265 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0256366, 0.0257089, 0.0257747, 0.0259308 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.136768, 0.136842, 0.136669, 0.136866 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 240.9 / – | – / – | – / – | RST_B: 424.6 / 363.6 / -363.3 | 35.22 / – | 698 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 376.4 / – | – / – | – / – | RST_B: 711.2 / 556.9 / -555.9 | 27.82 / – | 3907 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync2_l | 79.83 | 166.1 / – | – / – | – / – | RST_B: 283.0 / 246.4 / -245.4 | 44.10 / – | 1257 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

@@ -33,7 +33,7 @@ From `irqsync_rstsync3_h__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 |---|---|---|---|---|
 | CLK | input | 0.00297633 | 0.4 | - |
 | RST | input | 0.0117903 | 0.4 | - |
-| RST_SYNC | output | - | 0.0648526 | IQ3 |
+| RST_SYNC | output | - | 0.0648546 | IQ3 |
 
 Leakage (cell_leakage_power): 862.847.
 
@@ -41,7 +41,7 @@ Minimum clock period (minimum_period): 0.723958.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.15389, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.364176, 0.5 |
 |  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0227866, 0.0226934, 0.0226402 |
 |  -> CLK | internal_power when RST|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0375146, 0.0375281, 0.0376398 |
@@ -58,25 +58,11 @@ Minimum clock period (minimum_period): 0.723958.
 |  -> RST | internal_power when !(IQ1&IQ2&IQ3) | fall_power | - | - | 0 |
 | CLK -> RST_SYNC | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.19342, 0.21977, 0.28378, 0.55801 |
 | CLK -> RST_SYNC | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03068, 0.05242, 0.1173, 0.47252 |
-| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.31834, 0.34368, 0.40882, 0.73935 |
-| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03615, 0.05506, 0.1354, 0.60722 |
-| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0306554, 0.0307783, 0.0308962, 0.0310097 |
-| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.208685, 0.208652, 0.207878, 0.207968 |
+| RST -> RST_SYNC | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.31834, 0.34368, 0.40882, 0.7393 |
+| RST -> RST_SYNC | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03615, 0.05506, 0.1354, 0.6072 |
+| CLK -> RST_SYNC | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0306559, 0.0307804, 0.0309019, 0.0310228 |
+| RST -> RST_SYNC | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.208685, 0.208583, 0.207878, 0.208038 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 233.2 | – / – | – / – | RST: 318.3 / 347.5 / -345.0 | 47.16 / – | 863 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 363.3 | – / – | – / – | RST: 562.8 / 533.5 / -531.0 | 37.15 / – | 4859 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_h | 112.49 | – / 160.1 | – / – | – / – | RST: 220.9 / 233.2 / -232.1 | 59.00 / – | 1586 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

@@ -41,7 +41,7 @@ Minimum clock period (minimum_period): 0.736979.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.152507, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.371094, 0.5 |
 |  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0234835, 0.0234052, 0.0234812 |
 |  -> CLK | internal_power when !RST_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0373169, 0.0373249, 0.0374183 |
@@ -58,25 +58,11 @@ Minimum clock period (minimum_period): 0.736979.
 |  -> RST_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
 | CLK -> RST_SYNC_B | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.23853, 0.26462, 0.33385, 0.66486 |
 | CLK -> RST_SYNC_B | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03169, 0.05482, 0.1375, 0.60797 |
-| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47807, 0.50624, 0.57092, 0.84616 |
-| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03533, 0.05635, 0.11909, 0.47279 |
-| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0315761, 0.0316283, 0.031698, 0.0315108 |
-| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.218486, 0.218542, 0.218312, 0.218485 |
+| RST_B -> RST_SYNC_B | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.47807, 0.50624, 0.57092, 0.8462 |
+| RST_B -> RST_SYNC_B | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03533, 0.05634, 0.11909, 0.4728 |
+| CLK -> RST_SYNC_B | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0315766, 0.0316302, 0.0317038, 0.0318708 |
+| RST_B -> RST_SYNC_B | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.218486, 0.21856, 0.218312, 0.218489 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 478.1 / 450.0 / -447.9 | 46.38 / – | 945 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 435.9 / – | – / – | – / – | RST_B: 797.2 / 694.6 / -692.0 | 36.55 / – | 5292 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_rstsync3_l | 110.68 | 190.5 / – | – / – | – / – | RST_B: 318.1 / 303.5 / -301.9 | 77.96 / – | 1748 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

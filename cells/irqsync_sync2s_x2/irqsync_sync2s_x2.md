@@ -42,7 +42,7 @@ Minimum clock period (minimum_period): 0.598958.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.127604, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.135905, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.303304, 0.5 |
 |  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0148774, 0.0148345, 0.0148834 |
 |  -> CLK | internal_power when !SET_B|(!((IQ1)^(IQ2))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0196328, 0.0196139, 0.0197685 |
@@ -74,37 +74,11 @@ Minimum clock period (minimum_period): 0.598958.
 | CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.19514, 0.21435, 0.2593, 0.41222 |
 | CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03711, 0.05067, 0.0877, 0.25634 |
 | SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.40845, 0.42533, 0.46444, 0.63328 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03628, 0.04662, 0.08574, 0.31186 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0286208, 0.0286598, 0.028779, 0.0291156 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0277753, 0.0278039, 0.0280243, 0.0283715 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.150954, 0.150851, 0.150458, 0.150653 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03628, 0.04661, 0.08574, 0.31186 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0286212, 0.0286618, 0.0287844, 0.0291276 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0277758, 0.0278059, 0.0280298, 0.0283837 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.150954, 0.150851, 0.15044, 0.150656 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 241.8 / 227.7 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 408.4 / 309.4 / -306.8 | 35.18 / 112.54 | 683 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -9.4 / 19.5 | -9.4 / 20.3 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 378.4 / 351.8 | -24.2 / 28.1 | 43.8 / -18.8 | SET_B: 706.7 / 480.8 / -479.5 | 27.78 / 88.27 | 3941 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -24.2 / 28.1 | -23.4 / 28.1 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync2s_x2 | 81.65 | 166.8 / 155.8 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 276.9 / 208.3 / -207.2 | 44.07 / 143.54 | 1206 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -4.7 / 14.8 | -4.7 / 15.6 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

@@ -42,7 +42,7 @@ Minimum clock period (minimum_period): 0.736979.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.141439, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.152507, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.366943, 0.5 |
 |  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0289167, 0.0288305, 0.0288558 |
 |  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0424804, 0.042488, 0.0426493 |
@@ -73,38 +73,12 @@ Minimum clock period (minimum_period): 0.736979.
 | CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0317, 0.0548, 0.1375, 0.608 |
 | CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.192567, 0.218967, 0.282867, 0.556967 |
 | CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0307, 0.0524, 0.1172, 0.4724 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.4751, 0.50331, 0.56797, 0.84322 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03538, 0.05646, 0.11922, 0.4728 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0317146, 0.0317671, 0.0318372, 0.03165 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0305141, 0.0306372, 0.0307555, 0.0308688 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.209916, 0.209972, 0.209776, 0.209951 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.4751, 0.50331, 0.56797, 0.8432 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03538, 0.05647, 0.11922, 0.4728 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.031715, 0.031769, 0.0318428, 0.03201 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0305146, 0.0306392, 0.0307613, 0.0308816 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.209916, 0.20999, 0.209777, 0.209954 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 277.5 / 232.4 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 475.1 / 401.7 / -401.5 | 46.36 / 177.86 | 917 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -25.0 / 10.9 | -25.0 / 10.9 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 434.8 / 361.9 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 792.7 / 630.2 / -628.9 | 36.52 / 139.01 | 5127 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -46.9 / 16.4 | -46.9 / 17.2 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x1 | 107.05 | 190.1 / 159.6 | -15.6 / 9.4 | 25.0 / -3.1 | RESET_B: 316.2 / 268.4 / -267.0 | 58.02 / 226.98 | 1645 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -15.6 / 8.6 | -15.6 / 9.4 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

@@ -42,7 +42,7 @@ Minimum clock period (minimum_period): 0.736979.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.141439, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.152507, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.366943, 0.5 |
 |  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0289211, 0.0288349, 0.0288596 |
 |  -> CLK | internal_power when !RESET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0424721, 0.0424795, 0.0426404 |
@@ -73,38 +73,12 @@ Minimum clock period (minimum_period): 0.736979.
 | CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0334, 0.0465, 0.0889, 0.3143 |
 | CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.213467, 0.232367, 0.276767, 0.429167 |
 | CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0361, 0.0496, 0.0867, 0.256 |
-| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.49401, 0.51345, 0.55774, 0.71137 |
-| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03932, 0.05233, 0.08864, 0.25682 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0344824, 0.0344929, 0.0345578, 0.034884 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0333328, 0.0333604, 0.0335744, 0.0339408 |
-| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.21365, 0.213587, 0.213379, 0.213782 |
+| RESET_B -> Q | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.49401, 0.51345, 0.55774, 0.7114 |
+| RESET_B -> Q | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03932, 0.05233, 0.08864, 0.2568 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0344828, 0.034495, 0.0345635, 0.0348972 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0333332, 0.0333624, 0.0335802, 0.0339539 |
+| RESET_B -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.21365, 0.213605, 0.21338, 0.213786 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x2 | 108.86 | 278.5 / 245.8 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 494.0 / 401.7 / -401.5 | 46.36 / 180.67 | 962 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -25.0 / 10.9 | -25.0 / 10.9 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x2 | 108.86 | 437.1 / 381.4 | -46.9 / 16.4 | 68.8 / -6.2 | RESET_B: 824.1 / 630.2 / -628.9 | 36.52 / 141.13 | 5365 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -46.9 / 16.4 | -46.9 / 17.2 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3r_x2 | 108.86 | 190.9 / 168.2 | -15.6 / 8.6 | 25.0 / -3.1 | RESET_B: 329.1 / 268.4 / -267.0 | 58.02 / 231.09 | 1725 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3r_x2 | irqsync_sync3r_x1 | -15.6 / 8.6 | -15.6 / 9.4 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

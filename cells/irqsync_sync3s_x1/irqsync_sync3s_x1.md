@@ -42,7 +42,7 @@ Minimum clock period (minimum_period): 0.734375.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.152507, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.366943, 0.5 |
 |  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0290485, 0.0289619, 0.0289855 |
 |  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0427135, 0.0427197, 0.0428799 |
@@ -73,38 +73,12 @@ Minimum clock period (minimum_period): 0.734375.
 | CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0317, 0.0549, 0.1376, 0.608 |
 | CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.192567, 0.218967, 0.282967, 0.557167 |
 | CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0307, 0.0524, 0.1173, 0.4725 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.44727, 0.47294, 0.53832, 0.86878 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03733, 0.05574, 0.13557, 0.60721 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0318637, 0.0319159, 0.0319865, 0.0317988 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0306506, 0.0307739, 0.030893, 0.0310062 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.23543, 0.235376, 0.235056, 0.235092 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.44727, 0.47294, 0.53832, 0.8688 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03732, 0.05574, 0.13557, 0.6073 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0318641, 0.0319178, 0.0319921, 0.03216 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0306511, 0.0307759, 0.0308988, 0.0310193 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.23543, 0.235396, 0.235057, 0.235206 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 278.0 / 232.4 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 447.3 / 382.6 / -379.9 | 46.56 / 178.69 | 917 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -25.8 / 12.5 | -25.0 / 12.5 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 435.8 / 362.0 | -46.9 / 18.8 | 68.8 / -9.4 | SET_B: 765.0 / 597.9 / -597.4 | 36.68 / 139.71 | 5331 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -47.7 / 18.8 | -46.9 / 18.8 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x1 | 112.49 | 190.5 / 159.6 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 301.4 / 256.6 / -255.4 | 58.25 / 227.97 | 1646 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -16.4 / 9.4 | -15.6 / 9.4 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

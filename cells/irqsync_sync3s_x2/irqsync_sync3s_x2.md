@@ -42,7 +42,7 @@ Minimum clock period (minimum_period): 0.734375.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.152507, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.366943, 0.5 |
 |  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0290193, 0.0289327, 0.0289559 |
 |  -> CLK | internal_power when !SET_B|(!((IQ2)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0427038, 0.0427099, 0.0428698 |
@@ -73,38 +73,12 @@ Minimum clock period (minimum_period): 0.734375.
 | CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0335, 0.0465, 0.089, 0.3143 |
 | CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.213467, 0.232367, 0.276767, 0.429367 |
 | CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.036, 0.0496, 0.0867, 0.2561 |
-| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.46305, 0.47991, 0.51901, 0.68798 |
-| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03659, 0.04679, 0.08592, 0.31192 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0345984, 0.034609, 0.0346738, 0.034998 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.033432, 0.0334606, 0.033676, 0.034042 |
-| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.239479, 0.239358, 0.238914, 0.239096 |
+| SET_B -> Q | preset | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.46305, 0.47991, 0.51901, 0.688 |
+| SET_B -> Q | preset | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0366, 0.04679, 0.08592, 0.3119 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0345989, 0.0346109, 0.0346794, 0.0350112 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0334325, 0.0334626, 0.0336818, 0.0340552 |
+| SET_B -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.239479, 0.239377, 0.238915, 0.2391 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 279.0 / 245.8 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 463.0 / 382.6 / -379.9 | 46.52 / 181.43 | 952 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -25.8 / 12.5 | -25.0 / 12.5 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 437.9 / 381.4 | -47.7 / 18.8 | 68.8 / -9.4 | SET_B: 793.4 / 597.9 / -597.4 | 36.65 / 141.79 | 5489 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -47.7 / 18.8 | -46.9 / 18.8 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_sync3s_x2 | 112.49 | 191.2 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 313.1 / 256.6 / -255.4 | 58.21 / 232.00 | 1710 |
-
-| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
-|---|---|---|---|
-| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -16.4 / 9.4 | -15.6 / 9.4 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.

@@ -42,7 +42,7 @@ Minimum clock period (minimum_period): 0.738281.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.142822, 0.5 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.163574, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
 |  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0378191, 0.0377327, 0.037818 |
 |  -> CLK | internal_power when !RESET_B|(!(((IQ1^IQ2))^((IQ2^IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0563233, 0.0563297, 0.0565831 |
@@ -73,26 +73,12 @@ Minimum clock period (minimum_period): 0.738281.
 | CLK -> P | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0298, 0.0515, 0.1355, 0.6077 |
 | CLK -> P | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.373167, 0.396267, 0.457767, 0.730667 |
 | CLK -> P | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0294, 0.0488, 0.1147, 0.4731 |
-| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.67318, 0.69691, 0.75688, 1.0297 |
-| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03195, 0.05061, 0.11499, 0.47386 |
-| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0476423, 0.0477175, 0.0478284, 0.0472824 |
-| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0425783, 0.0426914, 0.0428089, 0.043115 |
-| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.200196, 0.200285, 0.200114, 0.200244 |
+| RESET_B -> P | clear | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.67318, 0.69691, 0.7569, 1.0297 |
+| RESET_B -> P | clear | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03195, 0.05061, 0.11499, 0.4739 |
+| CLK -> P | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0476428, 0.0477194, 0.0478343, 0.047982 |
+| CLK -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0425786, 0.0426935, 0.0428147, 0.0431287 |
+| RESET_B -> P | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.200178, 0.200267, 0.200096, 0.200231 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
-
-From `reports/performance.md`:
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 459.1 / 409.7 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 673.2 / 403.1 / -401.5 | 46.52 / 190.12 | 1058 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 732.3 / 649.8 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 1113.8 / 631.6 / -630.6 | 36.65 / 148.79 | 5892 |
-
-| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|
-| irqsync_togglesync | 123.38 | 307.8 / 274.9 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.9 / 269.8 / -267.0 | 58.22 / 242.61 | 1868 |
+Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
