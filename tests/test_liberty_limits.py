@@ -166,3 +166,12 @@ def test_a_path_flushes_every_chain_and_probes_every_tied_level():
         assert tied == {(("ACK", lv, fv),) for lv in (0, 1) for fv in (0, 1)}
         assert len(states) == 4 * len({(st.load, st.clk, st.d, st.asserted) for st in states})
     assert {st.other for st in M.cap_states(solo, "CLK")} == {()}
+
+
+def test_constraint_period_is_longer_only_at_slow():
+    """The setup / hold benches' clock period: the capture bench's at typ and fast, at least
+    CONSTRAINT_PERIOD at slow (a settled master before the edge)."""
+    for slew in (0.05e-9, 0.3e-9):
+        assert M.constraint_period(slew, "typ") == M.constraint_period(slew, "fast") == M.bench_period(slew)
+        assert M.constraint_period(slew, "slow") == max(M.bench_period(slew), M.CONSTRAINT_PERIOD["slow"])
+        assert M.constraint_period(slew, "slow") >= 2 * M.bench_period(slew)

@@ -228,3 +228,29 @@ def test_arc_energy_conventions_on_the_kit_flop(tmp_path):
     half_cv2 = 20e-15 * VDD ** 2 / 2
     assert abs((big.rails - small.rails) - half_cv2) < 0.25 * half_cv2
     assert big.delay > small.delay and big.transition > 2 * small.transition
+
+
+def test_an_arc_whose_output_has_not_finished_is_run_again_with_more_room(monkeypatch):
+    """_arc: a run that ended before OUT's 20-80 % (slow, 0.1 pF) is run again with the window
+    doubled and the clock phases grown by the old window; the numbers come from the run that saw
+    the move at rest; a move never seen in ARC_ATTEMPTS runs is a BenchError, not a number."""
+    done = S.ArcResult(1e-9, 2e-10, 1e-14, 1e-14)
+    seen = []
+
+    class Run:
+        def __init__(self, result):
+            self.result, self.r = result, type("R", (), {"folder": "f"})()
+
+        def lateness(self, n):
+            return (-1.0, -1.0)
+
+    def fake_run(model, netlist, b, out, edge, t, slew, rising_in, load, window, run_dir, tag):
+        seen.append((b, window))
+        return Run(done if window > S.ACTIVITY * 1.5 else None)
+    monkeypatch.setattr(S, "_arc_run", fake_run)
+    model = type("M", (), {"name": "cell"})()
+    assert S._arc(model, None, lambda phase: (phase, 0.0), "Q", "fall", 0.1e-9, True, 1e-13, None, "t") == done
+    assert seen == [(S.HALF, S.ACTIVITY), (S.HALF + S.ACTIVITY, 2 * S.ACTIVITY)]
+    monkeypatch.setattr(S, "_arc_run", lambda *a: Run(None))
+    with pytest.raises(S.BenchError, match="no 20-80 % fall"):
+        S._arc(model, None, lambda phase: (phase, 0.0), "Q", "fall", 0.1e-9, True, 1e-13, None, "t")

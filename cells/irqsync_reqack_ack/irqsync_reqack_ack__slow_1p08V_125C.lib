@@ -225,16 +225,16 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875, -0.153125", \
-            "0.0953125, -0.0078125" \
+            "-0.05, -0.164063", \
+            "0.0921875, -0.0203125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875, -0.071875", \
-            "0.151563, 0.0703125" \
+            "0.0140625, -0.0859375", \
+            "0.146875, 0.053125" \
           );
         }
       }
@@ -245,16 +245,16 @@ library (irqsync_reqack_ack__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.06875, 0.178125", \
-            "-0.05, 0.0375" \
+            "0.0703125, 0.185938", \
+            "-0.0703125, 0.0421875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625, 0.084375", \
-            "-0.0125, 0.0765625" \
+            "-0.003125, 0.101562", \
+            "-0.134375, -0.0390625" \
           );
         }
       }

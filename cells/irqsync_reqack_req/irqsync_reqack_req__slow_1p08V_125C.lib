@@ -321,16 +321,16 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875, -0.153125", \
-            "0.0953125, -0.0078125" \
+            "-0.05, -0.164063", \
+            "0.0921875, -0.0203125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875, -0.0703125", \
-            "0.151563, 0.071875" \
+            "0.0140625, -0.0859375", \
+            "0.146875, 0.0546875" \
           );
         }
       }
@@ -341,16 +341,16 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.06875, 0.178125", \
-            "-0.05, 0.0375" \
+            "0.0703125, 0.185938", \
+            "-0.071875, 0.0421875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625, 0.084375", \
-            "-0.0140625, 0.075" \
+            "-0.003125, 0.101562", \
+            "-0.135937, -0.0390625" \
           );
         }
       }
@@ -413,16 +413,16 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0421875, -0.148437", \
-            "0.0984375, -0.0046875" \
+            "-0.0453125, -0.160937", \
+            "0.0953125, -0.0171875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0328125, -0.0515625", \
-            "0.171875, 0.090625" \
+            "0.0296875, -0.0671875", \
+            "0.165625, 0.071875" \
           );
         }
       }
@@ -433,16 +433,16 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.126562, 0.226562", \
-            "0.0203125, 0.101562" \
+            "0.128125, 0.232813", \
+            "0.021875, 0.10625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0015625, 0.090625", \
-            "-0.0140625, 0.075" \
+            "0.0015625, 0.10625", \
+            "-0.13125, -0.034375" \
           );
         }
       }

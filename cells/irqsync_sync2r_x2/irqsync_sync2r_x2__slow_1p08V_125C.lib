@@ -205,16 +205,16 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0234375, -0.13125", \
-            "0.11875, 0.0140625" \
+            "-0.0234375, -0.132812", \
+            "0.117188, 0.0125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0265625, -0.0578125", \
-            "0.160937, 0.0796875" \
+            "0.0265625, -0.0625", \
+            "0.159375, 0.075" \
           );
         }
       }
@@ -225,16 +225,16 @@ library (irqsync_sync2r_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.04375, 0.153125", \
-            "-0.0984375, 0.009375" \
+            "0.04375, 0.154687", \
+            "-0.096875, 0.009375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0171875, 0.0703125", \
-            "-0.11875, -0.034375" \
+            "-0.015625, 0.0765625", \
+            "-0.148437, -0.0625" \
           );
         }
       }

@@ -205,16 +205,16 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0234375, -0.132812", \
-            "0.117188, 0.0125" \
+            "-0.025, -0.134375", \
+            "0.117188, 0.0109375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.028125, -0.0546875", \
-            "0.1625, 0.08125" \
+            "0.028125, -0.059375", \
+            "0.1625, 0.078125" \
           );
         }
       }
@@ -225,16 +225,16 @@ library (irqsync_sync2s_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.04375, 0.153125", \
-            "-0.0984375, 0.009375" \
+            "0.04375, 0.154687", \
+            "-0.0984375, 0.0109375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.01875, 0.0671875", \
-            "-0.115625, -0.0328125" \
+            "-0.01875, 0.071875", \
+            "-0.151563, -0.065625" \
           );
         }
       }

@@ -209,16 +209,16 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875, -0.153125", \
-            "0.0953125, -0.0078125" \
+            "-0.0484375, -0.1625", \
+            "0.0921875, -0.01875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0171875, -0.071875", \
-            "0.151563, 0.0703125" \
+            "0.0140625, -0.0859375", \
+            "0.146875, 0.053125" \
           );
         }
       }
@@ -229,16 +229,16 @@ library (irqsync_sync3r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.06875, 0.178125", \
-            "-0.053125, 0.0375" \
+            "0.0703125, 0.185938", \
+            "-0.071875, 0.0421875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625, 0.084375", \
-            "-0.0140625, 0.0734375" \
+            "-0.003125, 0.101562", \
+            "-0.135937, -0.0390625" \
           );
         }
       }

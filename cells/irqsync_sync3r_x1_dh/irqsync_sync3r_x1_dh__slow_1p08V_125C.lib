@@ -209,16 +209,16 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.05, -0.154687", \
-            "0.0921875, -0.009375" \
+            "-0.053125, -0.16875", \
+            "0.0890625, -0.0234375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.015625, -0.071875", \
-            "0.151563, 0.0703125" \
+            "0.0109375, -0.0890625", \
+            "0.145313, 0.05" \
           );
         }
       }
@@ -229,16 +229,16 @@ library (irqsync_sync3r_x1_dh__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.071875, 0.179688", \
-            "-0.0359375, 0.053125" \
+            "0.0734375, 0.190625", \
+            "-0.06875, 0.046875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.00625, 0.084375", \
-            "0.0015625, 0.0921875" \
+            "0, 0.104687", \
+            "-0.134375, -0.0359375" \
           );
         }
       }

@@ -210,16 +210,16 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.046875, -0.153125", \
-            "0.09375, -0.009375" \
+            "-0.05, -0.164063", \
+            "0.090625, -0.0203125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.01875, -0.0671875", \
-            "0.154687, 0.0734375" \
+            "0.015625, -0.0828125", \
+            "0.15, 0.05625" \
           );
         }
       }
@@ -230,16 +230,16 @@ library (irqsync_sync3s_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.06875, 0.178125", \
-            "-0.05, 0.0390625" \
+            "0.0703125, 0.185938", \
+            "-0.071875, 0.04375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.009375, 0.0796875", \
-            "-0.0109375, 0.0765625" \
+            "-0.00625, 0.096875", \
+            "-0.1375, -0.0421875" \
           );
         }
       }

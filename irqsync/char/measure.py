@@ -235,11 +235,24 @@ def setup_hold_edge(cell, corner, kind, d_edge, slew_clk=SLEW, slew_d=SLEW, tol=
     return setup_hold(cell, corner, captured_value(kind, d_edge), kind, slew_clk, slew_d, tol)
 
 
+# The setup / hold benches' clock period where bench_period is too short. At slow the clock
+# generator is so slow that in a 0.75 ns low phase the master is still being written at the next
+# edge (the low pulse width there is 0.63 ns at 0.3 ns slews), so D had to stay longer: with a
+# 1.5 ns period irqsync_sync3r_x1 hold fall (0.3 / 0.3 ns slews) read 73.4 ps, with 2.5, 3 or 4 ns
+# -39.8 ps (the independent bench, 4 ns: -39.4); at typ the same point moves 0.8 ps, at fast 0.
+CONSTRAINT_PERIOD = {"slow": 3e-9}
+
+
+def constraint_period(slew_clk: float, corner: str) -> float:
+    return max(bench_period(slew_clk), CONSTRAINT_PERIOD.get(corner, 0.0))
+
+
 def setup_hold(cell, corner, v1, kind, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) -> float:
     """Setup or hold of a new D = v1: setup moves D's edge to v1 before the clock edge, hold moves
     D's edge away from v1 (to 1 - v1) after it; see captured_value for the Liberty edge."""
-    limit = PUSH_OUT * data_capture(cell, corner, v1, slew_clk=slew_clk, slew_d=slew_d).run()["cq"]
-    cap = data_capture(cell, corner, v1, slew_clk=slew_clk, slew_d=slew_d, after=limit + SEARCH_MARGIN)
+    kw = dict(slew_clk=slew_clk, slew_d=slew_d, period=constraint_period(slew_clk, corner))
+    limit = PUSH_OUT * data_capture(cell, corner, v1, **kw).run()["cq"]
+    cap = data_capture(cell, corner, v1, after=limit + SEARCH_MARGIN, **kw)
 
     def ok(x):
         r = cap.run(setup=x) if kind == "setup" else cap.run(hold=x)

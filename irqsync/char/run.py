@@ -378,9 +378,24 @@ def _pulse_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
     return {"tables": {**t, **new, "min_period": f["min_period"].result() * 1.0}}
 
 
+def _constraint_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
+    """The setup / hold tables into the record's tables (an _x2 cell: its donor's, refreshed
+    first) and (build/char) the nominal setup / hold, their first entries."""
+    cs, t = CONSTR_SLEWS, rec["tables"]
+    kinds = [(k, e) for k in ("setup", "hold") for e in M.constraint_edges(cell, k)] if cell.data else []
+    dt = _donor_tables(cell, corner)
+    if dt:
+        return {"tables": {**t, **{f"{k}_{e}": dt[f"{k}_{e}"] for k, e in kinds}}}
+    f = {(k, e, i, j): ex.submit(M.setup_hold_edge, cell, corner, k, e, sc, sd, CONSTR_TOL)
+         for k, e in kinds for (i, sd), (j, sc) in product(enumerate(cs), enumerate(cs))}
+    new = {f"{k}_{e}": _grid(f, (k, e), len(cs), len(cs)) for k, e in kinds}
+    return {"tables": {**t, **new}, **{k: v[0][0] for k, v in new.items()}}
+
+
 # record fields a changed method can measure again on its own (refresh), as characterise does
 REFRESH = {"clk_power": _clk_power_fields, "arcs": _arc_fields, "energy": _energy_fields,
-           "leakage": lambda cell, corner, ex, rec: M.leakage(cell, corner, ex), "pulses": _pulse_fields}
+           "leakage": lambda cell, corner, ex, rec: M.leakage(cell, corner, ex), "pulses": _pulse_fields,
+           "constraints": _constraint_fields}
 
 
 def refresh(cells: list[str], corners: list[str], fields: list[str]) -> list[Path]:

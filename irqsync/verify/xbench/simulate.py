@@ -42,7 +42,10 @@ ACTIVITY = 1.2e-9         # s, energy window after an input ramp (the spec's lea
 # 0.1 pF); the real tail is faster (dff_x1 typ, 0.1 pF: 3 or 12 transitions read within 0.01 fJ).
 # An arc's energy window ends there when that is later than ACTIVITY after the input ramp.
 SETTLE_TRANSITIONS = 5
-ARC_ATTEMPTS = 2          # an arc run whose output was not at rest around its window is run once more
+# an arc run whose output was not at rest around its window is run again, grown by what it measured;
+# one whose output had not even finished its move (slow, 0.1 pF: a 1.9 ns clear delay and 0.8 ns
+# transition outlast the first window) first with the window and the phases doubled
+ARC_ATTEMPTS = 3
 ARC_TAIL = 0.1e-9         # s, simulated after an arc's energy window; its least gap to the next input ramp
 CHARGE_TAIL = 0.3e-9      # s, pin charge window after the ramp
 LEAK_HOLD = 1e-3          # s, leakage read this long after the state is set
@@ -331,7 +334,7 @@ def last_move(model, stim: Stimulus, out: str, before: float):
 @dataclass(frozen=True)
 class ArcRun:
     """One run of an arc: its numbers, and OUT's moves that tell whether the cell was at rest."""
-    result: ArcResult
+    result: ArcResult | None       # None: OUT had not finished its move when the run ended
     r: spice.Result
     now: OutputEdge                 # OUT's move the event causes
     before: OutputEdge | None       # OUT's last move before the event (None: it has none)
@@ -361,12 +364,17 @@ def _arc(model, netlist, build, out, edge, slew, rising_in, load, run_dir, tag) 
     for _ in range(ARC_ATTEMPTS):
         b, t = build(phase)
         run = _arc_run(model, netlist, b, out, edge, t, slew, rising_in, load, window, run_dir, tag)
+        if run.result is None:          # the move not over when the run ended: twice the room
+            phase, window = phase + window, 2 * window
+            continue
         if max(run.lateness(SETTLE_TRANSITIONS)) <= 0:
             return run.result
         early, late = run.lateness(SETTLE_TRANSITIONS + 1)
         window += max(0.0, late)
         end = run.end + max(0.0, late)
         phase += max(0.0, early, end + ARC_TAIL - run.next_input)
+    if run.result is None:
+        raise BenchError(f"{model.name} {out}: no 20-80 % {edge} after the edge within {ARC_ATTEMPTS} runs: {run.r.folder}")
     raise BenchError(f"{model.name} {out}: not at rest around the {edge} within {ARC_ATTEMPTS} runs: "
                      f"{run.r.folder}")
 
@@ -391,9 +399,8 @@ def _arc_run(model, netlist, b, out, edge, t, slew, rising_in, load, window, run
     was = must(r[level_before], f"{model.name} {out}: no level before the edge")
     if (was > model.vdd / 2) == (edge == "rise"):
         raise BenchError(f"{model.name} {out}: already {edge} before the edge ({was:.3f} V): {r.folder}")
-    a = ArcResult(must(w.delay(r), f"{model.name} {out}: no {edge} after the edge: {r.folder}"),
-                  must(w.transition(r), f"{model.name} {out}: no 20-80 % {edge}: {r.folder}"),
-                  energy(r, e, model, load, edge), rails(r, e, g, model))
+    done = w.delay(r) is not None and w.transition(r) is not None
+    a = ArcResult(w.delay(r), w.transition(r), energy(r, e, model, load, edge), rails(r, e, g, model)) if done else None
     return ArcRun(a, r, w, w_prev, t0, t_end, t_next)
 
 

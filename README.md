@@ -189,7 +189,10 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
   async arc, whose energy the output's `internal_power` holds, and a release cannot happen: 0.
 - *Setup / hold / recovery / removal* of every clocked cell are tables over the data (or async)
   pin's slew x the clock slew (0.05 / 0.3 ns), synchronisers and reset synchronisers included (they
-  were one value at 50 ps before issue 15).
+  were one value at 50 ps before issue 15). The setup / hold benches clock at 3 ns at slow
+  (`measure.CONSTRAINT_PERIOD`): in the 1.5 ns bench period the slow clock generator left the
+  master still being written at the next edge, and the 3-stage cells' hold at 0.3 ns slews read
+  73 ps where a settled master gives -40 ps (found by the independent bench).
 - *min_pulse_width* (a `timing_type : min_pulse_width` group on the pin itself, over its own slew,
   as the kit's): the narrowest full-swing pulse after which the cell still works. CLK high
   (`rise_constraint`) and low (`fall_constraint`): every such phase of the clock is that wide, the

@@ -51,3 +51,4 @@ Other rows are kept by hand: whoever meets a figure removes its row in the same 
 | the 64-channel bank in a block in CI | `irqsync_bank_64x2l` | typ, slow | not run: the CI block holds a 2x2 bank; bank power against ngspice not measured | placed, routed, timed, signed off; power within 15 % of ngspice | issue 20; `tests/test_block.py` | 20 |
 | six Liberty corners | every characterised cell | typ/fast/slow at 1.5 V | 3 of the kit's 6 corners (no `typ_1p50V_25C`, `fast_1p65V_m40C`, `slow_1p35V_125C`) | all 6, OpenSTA reads each | `ls cells/*/*.lib` (run for this list); issue 21 | 21 |
 | library growth | reset synchronisers; drop-ins; symbols | – | rstsync in one drive (no `_x2`, `_x4`); no drop-in RTL for pulp `sync`, `prim_flop_2sync`, `la_dsync`/`la_drsync`/`la_rsync`; no xschem symbols, no power-pin Verilog, no layout images in the datasheets | as issue 21 lists | issue 21 | 21 |
+| independent bench agrees on every entry: leakage of one cell at slow | `irqsync_reqack_ack` | slow, the 4 leakage_power states with ACK = 1 (RESET_B high) | Liberty 5608-6245 pW, independent bench 190-200 pW (3.5 %) higher, limit 117-130 pW. Not the stage values: every net of the extraction sits within 0.2 mV in both benches' state, yet the same deck draws 4.628 nA from VDD after our set-up sequence and 4.809 nA after the independent bench's (the difference leaves through no source: a history-dependent solution inside the device models, untraced) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack --corners slow --seed s24a` (session of issue 15, continued) | 15 |

@@ -63,7 +63,45 @@ Minimum clock period (minimum_period): 0.238281.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+- `build/char/irqsync_dff_x1__fast.json`: vdd = 1.32, temp = -40, stages = 1, clkq_rise = 1.256e-10, clkq_fall = 1.112e-10, tran_rise = 3.48e-11, tran_fall = 3.374e-11, setup_rise = 1.953e-11, setup_fall = 3.594e-11, hold_rise = 1.875e-11, hold_fall = -2.188e-11, energy_static = 2.373e-14, energy_toggling = 5.2e-14, leakage = 5.277e-10, cap_d = 5.145e-14, cap_clk = 3.684e-15, max_toggle = 4.006e+09, tau = 2.239e-11, T0 = 1.538e-09
+- `build/char/irqsync_dff_x1__fast.json[tau_rise]`: balance = 1.479e-11, bracket = 4.56e-18, tau = 2.237e-11, tau_stderr = 2.077e-13, a = -4.579e-10, r2 = 0.9997, n_fit = 6, fit_from = 1e-14, fit_upto = 4.642e-13, resid_rms = 5.446e-13, resid_max = 6.643e-13, T0 = 2.567e-09
+- `build/char/irqsync_dff_x1__fast.json[tau_fall]`: balance = 2.673e-11, bracket = 4.56e-18, tau = 2.239e-11, tau_stderr = 1.665e-13, a = -4.698e-10, r2 = 0.9998, n_fit = 6, fit_from = 4.642e-15, fit_upto = 2.154e-13, resid_rms = 4.365e-13, resid_max = 8.422e-13, T0 = 1.538e-09
+- `build/char/irqsync_dff_x1__slow.json`: vdd = 1.08, temp = 125, stages = 1, clkq_rise = 2.79e-10, clkq_fall = 2.467e-10, tran_rise = 8.069e-11, tran_fall = 8.168e-11, setup_rise = 3.438e-11, setup_fall = 6.875e-11, hold_rise = 4.375e-11, hold_fall = -3.125e-11, energy_static = 1.557e-14, energy_toggling = 3.295e-14, leakage = 1.853e-09, cap_d = 3.22e-14, cap_clk = 3.362e-15, max_toggle = 1.802e+09, tau = 8.502e-11, T0 = 3.136e-10
+- `build/char/irqsync_dff_x1__slow.json[tau_rise]`: balance = 1.809e-11, bracket = 4.56e-18, tau = 8.292e-11, tau_stderr = 6.499e-13, a = -1.821e-09, r2 = 0.9999, n_fit = 4, fit_from = 4.642e-14, fit_upto = 4.642e-13, resid_rms = 7.887e-13, resid_max = 8.46e-13, T0 = 5.767e-10
+- `build/char/irqsync_dff_x1__slow.json[tau_fall]`: balance = 4.59e-11, bracket = 4.56e-18, tau = 8.502e-11, tau_stderr = 8.122e-14, a = -1.92e-09, r2 = 1, n_fit = 9, fit_from = 1e-16, fit_upto = 4.642e-14, resid_rms = 4.259e-13, resid_max = 7.509e-13, T0 = 3.136e-10
+- `build/char/irqsync_dff_x1__typ.json`: vdd = 1.2, temp = 25, stages = 1, clkq_rise = 1.814e-10, clkq_fall = 1.616e-10, tran_rise = 5.159e-11, tran_fall = 5.077e-11, setup_rise = 2.5e-11, setup_fall = 4.609e-11, hold_rise = 2.812e-11, hold_fall = -2.5e-11, energy_static = 1.947e-14, energy_toggling = 4.155e-14, leakage = 3.186e-10, cap_d = 4.242e-14, cap_clk = 3.513e-15, max_toggle = 2.721e+09, tau = 4.453e-11, T0 = 4.117e-10
+- `build/char/irqsync_dff_x1__typ.json[tau_rise]`: balance = 1.736e-11, bracket = 4.56e-18, tau = 4.451e-11, tau_stderr = 1.344e-13, a = -9.857e-10, r2 = 1, n_fit = 7, fit_from = 1e-16, fit_upto = 1e-14, resid_rms = 4.613e-13, resid_max = 7.425e-13, T0 = 4.826e-10
+- `build/char/irqsync_dff_x1__typ.json[tau_fall]`: balance = 3.296e-11, bracket = 4.56e-18, tau = 4.453e-11, tau_stderr = 1.078e-13, a = -9.932e-10, r2 = 1, n_fit = 9, fit_from = 1e-16, fit_upto = 4.642e-14, resid_rms = 5.653e-13, resid_max = 9.718e-13, T0 = 4.117e-10
+
+![clock-to-Q vs ln offset](irqsync_dff_x1.png)
+
+Clock-to-Q against ln(offset) from `build/char/irqsync_dff_x1__typ.json[tau_rise]`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x1 | 38.10 | 181.4 / 161.6 | 25.0 / 46.1 | 28.1 / -25.0 | –: – / – / – | 19.47 / 41.55 | 319 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 25.8 / 44.5 | 25.0 / 46.9 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x1 | 38.10 | 279.0 / 246.7 | 34.4 / 68.8 | 43.8 / -31.3 | –: – / – / – | 15.57 / 32.95 | 1853 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 35.9 / 66.4 | 34.4 / 68.8 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x1 | 38.10 | 125.6 / 111.2 | 19.5 / 35.9 | 18.8 / -21.9 | –: – / – / – | 23.73 / 52.00 | 528 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 20.3 / 34.4 | 20.3 / 35.9 |
 
 Monte Carlo spread of tau (local mismatch, typ), from `reports/montecarlo.md`:
 

@@ -63,4 +63,30 @@ Minimum clock period (minimum_period): 0.238281.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x2 | 39.92 | 183.7 / 176.0 | 25.8 / 44.5 | 28.1 / -25.0 | –: – / – / – | 19.48 / 44.35 | 356 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 25.8 / 44.5 | 25.0 / 46.9 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x2 | 39.92 | 283.5 / 267.6 | 35.9 / 66.4 | 43.8 / -31.3 | –: – / – / – | 15.58 / 35.08 | 2048 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 35.9 / 66.4 | 34.4 / 68.8 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_dff_x2 | 39.92 | 127.2 / 120.2 | 20.3 / 34.4 | 18.8 / -21.9 | –: – / – / – | 23.75 / 55.97 | 596 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_dff_x2 | irqsync_dff_x1 | 20.3 / 34.4 | 20.3 / 35.9 |

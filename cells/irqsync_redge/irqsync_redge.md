@@ -82,4 +82,18 @@ Minimum clock period (minimum_period): 0.736979.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_redge | 114.31 | 380.0 / 345.4 | -25.0 / – | – / -4.7 | RESET_B: 597.0 / 403.1 / -401.5 | 46.51 / 185.28 | 996 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_redge | 114.31 | 599.6 / 548.3 | -50.0 / – | – / -3.1 | RESET_B: 989.7 / 631.6 / -630.6 | 36.65 / 144.85 | 5567 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_redge | 114.31 | 256.4 / 235.0 | -15.6 / – | – / -3.1 | RESET_B: 395.0 / 269.8 / -267.0 | 58.20 / 236.26 | 1779 |

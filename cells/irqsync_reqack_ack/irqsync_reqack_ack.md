@@ -90,4 +90,21 @@ Minimum clock period (minimum_period): 0.738281.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_reqack_ack | 114.31 | 296.4 / 250.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 499.1 / 403.1 / -401.5 | 46.52 / 185.65 | 996 |
+| irqsync_reqack_ack | 114.31 | 380.3 / 351.7 | – / – | – / – | RESET_B: 597.4 / – / – | 46.52 / 185.65 | 996 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_reqack_ack | 114.31 | 463.9 / 390.9 | -50.0 / 14.1 | 70.3 / -3.1 | RESET_B: 830.4 / 631.6 / -630.6 | 36.65 / 145.16 | 5767 |
+| irqsync_reqack_ack | 114.31 | 600.2 / 558.4 | – / – | – / – | RESET_B: 990.4 / – / – | 36.65 / 145.16 | 5767 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_reqack_ack | 114.31 | 203.1 / 172.1 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 332.7 / 269.8 / -267.0 | 58.20 / 236.66 | 1763 |
+| irqsync_reqack_ack | 114.31 | 256.6 / 239.0 | – / – | – / – | RESET_B: 395.3 / – / – | 58.20 / 236.66 | 1763 |

@@ -104,6 +104,8 @@ Minimum clock period (minimum_period): 0.735677.
 
 ## Metastability (tau, MTBF)
 
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
@@ -113,8 +115,8 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_reqack_req | 107.05 | 441.6 / 369.7 | -46.9 / 17.2 | 68.8 / -6.2 | RESET_B: 796.7 / 628.7 / -627.2 | 36.60 / 100.63 | 5289 |
-| irqsync_reqack_req | 107.05 | 437.2 / 361.9 | -42.2 / 32.8 | 126.6 / -1.6 | RESET_B: 791.8 / – / – | 36.68 / 61.41 | 5180 |
+| irqsync_reqack_req | 107.05 | 441.6 / 369.7 | -50.0 / 14.1 | 70.3 / -3.1 | RESET_B: 796.7 / 628.7 / -627.2 | 36.60 / 100.63 | 5289 |
+| irqsync_reqack_req | 107.05 | 437.2 / 361.9 | -45.3 / 29.7 | 128.1 / 1.6 | RESET_B: 791.8 / – / – | 36.68 / 61.41 | 5180 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|

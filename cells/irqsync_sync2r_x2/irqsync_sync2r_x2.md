@@ -81,4 +81,30 @@ Minimum clock period (minimum_period): 0.604167.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2r_x2 | 78.02 | 241.5 / 227.8 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 440.5 / 316.7 / -315.1 | 35.10 / 112.09 | 693 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2r_x2 | irqsync_sync2r_x1 | -8.6 / 18.8 | -7.8 / 18.8 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2r_x2 | 78.02 | 377.9 / 352.0 | -24.2 / 25.8 | 43.8 / -15.6 | RESET_B: 737.9 / 493.9 / -492.8 | 27.72 / 87.87 | 3893 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2r_x2 | irqsync_sync2r_x1 | -24.2 / 25.8 | -23.4 / 26.6 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2r_x2 | 78.02 | 166.6 / 155.9 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 294.0 / 212.7 / -212.2 | 43.97 / 143.02 | 1225 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2r_x2 | irqsync_sync2r_x1 | -4.7 / 14.1 | -4.7 / 14.1 |

@@ -81,4 +81,30 @@ Minimum clock period (minimum_period): 0.598958.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x2 | 81.65 | 241.8 / 227.7 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 408.4 / 309.4 / -306.8 | 35.18 / 112.54 | 683 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -9.4 / 19.5 | -9.4 / 20.3 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x2 | 81.65 | 378.4 / 351.8 | -25.0 / 27.3 | 43.8 / -18.8 | SET_B: 706.7 / 480.8 / -479.5 | 27.78 / 88.27 | 3941 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -25.0 / 27.3 | -25.0 / 28.1 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync2s_x2 | 81.65 | 166.8 / 155.8 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 276.9 / 208.3 / -207.2 | 44.07 / 143.54 | 1206 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync2s_x2 | irqsync_sync2s_x1 | -4.7 / 14.8 | -4.7 / 15.6 |

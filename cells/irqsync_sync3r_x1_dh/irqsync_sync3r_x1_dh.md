@@ -80,4 +80,18 @@ Minimum clock period (minimum_period): 0.755208.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3r_x1_dh | 137.89 | 282.3 / 239.3 | -26.6 / 9.4 | 40.6 / -3.1 | RESET_B: 491.8 / 417.8 / -416.4 | 47.14 / 179.50 | 917 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3r_x1_dh | 137.89 | 443.8 / 374.0 | -53.1 / 10.9 | 73.4 / 0.0 | RESET_B: 821.0 / 656.5 / -655.5 | 37.13 / 140.32 | 5128 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3r_x1_dh | 137.89 | 193.0 / 163.7 | -17.2 / 7.8 | 26.6 / -3.1 | RESET_B: 326.3 / 277.1 / -275.3 | 58.98 / 228.88 | 1645 |

@@ -81,4 +81,30 @@ Minimum clock period (minimum_period): 0.734375.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3s_x1 | 112.49 | 278.0 / 232.4 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 447.3 / 382.6 / -379.9 | 46.56 / 178.69 | 917 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -25.8 / 12.5 | -25.0 / 12.5 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3s_x1 | 112.49 | 435.8 / 362.0 | -50.0 / 15.6 | 70.3 / -6.2 | SET_B: 765.0 / 597.9 / -597.4 | 36.68 / 139.71 | 5331 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -50.8 / 15.6 | -50.0 / 15.6 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_sync3s_x1 | 112.49 | 190.5 / 159.6 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 301.4 / 256.6 / -255.4 | 58.25 / 227.97 | 1646 |
+
+| cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
+|---|---|---|---|
+| irqsync_sync3s_x2 | irqsync_sync3s_x1 | -16.4 / 9.4 | -15.6 / 9.4 |

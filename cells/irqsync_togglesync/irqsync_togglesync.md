@@ -81,4 +81,18 @@ Minimum clock period (minimum_period): 0.738281.
 
 ## Metastability (tau, MTBF)
 
-Not yet characterised: no tau data in `build/char/*.json` and no row for this cell in `reports/performance.md`.
+Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+
+From `reports/performance.md`:
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_togglesync | 123.38 | 459.1 / 409.7 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 673.2 / 403.1 / -401.5 | 46.52 / 190.12 | 1058 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_togglesync | 123.38 | 732.3 / 649.8 | -50.0 / 14.1 | 70.3 / -3.1 | RESET_B: 1113.8 / 631.6 / -630.6 | 36.65 / 148.79 | 5892 |
+
+| cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| irqsync_togglesync | 123.38 | 307.8 / 274.9 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.9 / 269.8 / -267.0 | 58.22 / 242.61 | 1868 |
