@@ -162,9 +162,14 @@ def test_a_path_flushes_every_chain_and_probes_every_tied_level():
     solo = B.Cell("irqsync_dff_x1", "sch")
     assert (solo.flush, M.Capture(solo, "typ").E) == (1, 1)
     for states in (M.cap_states(req, "RESET_B"), M.clk_states(req)):
-        tied = {st.other for st in states}
+        tied = {st.other for st in states if not st.asserted}
         assert tied == {(("ACK", lv, fv),) for lv in (0, 1) for fv in (0, 1)}
-        assert len(states) == 4 * len({(st.load, st.clk, st.d, st.asserted) for st in states})
+        released = [st for st in states if not st.asserted]
+        assert len(released) == 4 * len({(st.load, st.clk, st.d) for st in released})
+        # asserted: the reset stores nothing, each final level once (a condition counted once)
+        held = [st for st in states if st.asserted]
+        assert {st.other for st in held} <= {(("ACK", 0, 0),), (("ACK", 1, 1),)}
+        assert len(held) == 2 * len({(st.load, st.clk, st.d) for st in held})
     assert {st.other for st in M.cap_states(solo, "CLK")} == {()}
 
 
@@ -175,3 +180,17 @@ def test_constraint_period_is_longer_only_at_slow():
         assert M.constraint_period(slew, "typ") == M.constraint_period(slew, "fast") == M.bench_period(slew)
         assert M.constraint_period(slew, "slow") == max(M.bench_period(slew), M.CONSTRAINT_PERIOD["slow"])
         assert M.constraint_period(slew, "slow") >= 2 * M.bench_period(slew)
+
+
+def test_a_pin_probe_drives_the_tied_inputs_it_claims(monkeypatch):
+    """pin_charge on a path with tied inputs: the deck connects each of them to the net the state
+    drives (else the tied level stays, and the groups average states that never happened:
+    irqsync_reqack_req's CLK rise_power read 17 fJ against the independent bench's 24)."""
+    req = B.Cell("irqsync_reqack_req", "sch", arc=B.ARCS["irqsync_reqack_req"][1])
+    st = next(s for s in M.cap_states(req, "CLK") if s.other == (("ACK", 1, 1),))
+    seen = []
+    monkeypatch.setattr(M, "run_retrying", lambda d: seen.append(d) or {"q1": 0.0, "q2": 0.0, "e1": 0.0, "e2": 0.0})
+    M.pin_charge(req, "typ", "CLK", st, B.SLEW)
+    (d,) = seen
+    assert d.nets == {"ACK": "xack"} and "xack" in d.sources
+    assert " xack " in f" {req.instance(d.nets)} " and " vss " in f" {req.instance({})} "

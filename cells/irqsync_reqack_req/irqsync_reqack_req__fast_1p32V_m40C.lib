@@ -269,7 +269,7 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       capacitance : 0.00309796;
-      rise_capacitance : 0.00309291;
+      rise_capacitance : 0.00309326;
       fall_capacitance : 0.00309796;
       max_transition : 0.4;
       minimum_period () {
@@ -291,11 +291,11 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0168294, 0.0168277, 0.0173194");
+          values ("0.0231975, 0.023221, 0.0238789");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.023733, 0.0236653, 0.0243707");
+          values ("0.0306007, 0.0305068, 0.0314568");
         }
       }
       internal_power () {
@@ -303,17 +303,17 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0751009, 0.0749807, 0.0776236");
+          values ("0.0915559, 0.0913695, 0.0949049");
         }
       }
     }
     pin (ACK) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0520527;
-      rise_capacitance : 0.0520527;
-      fall_capacitance : 0.0426912;
-      max_transition : 0.194803;
+      capacitance : 0.0520605;
+      rise_capacitance : 0.0520605;
+      fall_capacitance : 0.0426928;
+      max_transition : 0.194596;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -358,54 +358,54 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000793179, 0.00321599, 0.017954");
+          values ("0.000794559, 0.00321104, 0.0179711");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0277683, 0.0425067, 0.0937345");
+          values ("0.0277636, 0.0425015, 0.0937216");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00201736, -0.00161761, 0.000407571");
+          values ("-0.00201608, -0.00161756, 0.000407552");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00559194, 0.00641095, 0.00851403");
+          values ("0.00559053, 0.00641092, 0.00851402");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00196669, -0.00162177, 0.000409461");
+          values ("-0.00196277, -0.00162205, 0.00040944");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00558851, 0.00641088, 0.00851849");
+          values ("0.00558548, 0.00641114, 0.00851847");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00200862, -0.00161812, 0.000407374");
+          values ("-0.00200754, -0.00161807, 0.000407355");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00558406, 0.00641227, 0.00851388");
+          values ("0.00558285, 0.00641223, 0.00851388");
         }
       }
     }
     pin (SEND) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0519947;
-      rise_capacitance : 0.0519947;
-      fall_capacitance : 0.0426287;
-      max_transition : 0.192071;
+      capacitance : 0.0519997;
+      rise_capacitance : 0.0519997;
+      fall_capacitance : 0.0426299;
+      max_transition : 0.191926;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -450,53 +450,53 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000867225, 0.00322279, 0.01799");
+          values ("0.000870169, 0.00322048, 0.01799");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0277292, 0.0424111, 0.0936348");
+          values ("0.0277241, 0.0424045, 0.0936223");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00195334, -0.00161703, 0.000410223");
+          values ("-0.00195208, -0.00161699, 0.000410205");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00563328, 0.00638034, 0.00849951");
+          values ("0.00563184, 0.00638032, 0.00849951");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00190347, -0.00161459, 0.000414436");
+          values ("-0.00189921, -0.0016147, 0.000414466");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00563172, 0.00638291, 0.00850182");
+          values ("0.00562849, 0.00638314, 0.00850188");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00194465, -0.00161757, 0.000410024");
+          values ("-0.0019436, -0.00161751, 0.000410006");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00562533, 0.00638166, 0.00849936");
+          values ("0.00562409, 0.00638163, 0.00849936");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00239924;
+      capacitance : 0.00239917;
       rise_capacitance : 0.00237911;
-      fall_capacitance : 0.00239924;
+      fall_capacitance : 0.00239917;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -534,22 +534,22 @@ library (irqsync_reqack_req__fast_1p32V_m40C) {
         when : "!CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0371959, 0.0369645, 0.0376846");
+          values ("0.0439943, 0.0436913, 0.0444311");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0645287, 0.0646495, 0.0660022");
+          values ("0.0834139, 0.0835372, 0.085305");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000436831, -0.00055087, 0.00018507");
+          values ("-0.000436611, -0.00055074, 0.000185068");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0175534, 0.01771, 0.018745");
+          values ("0.0175522, 0.01771, 0.0187449");
         }
       }
       internal_power () {

@@ -268,9 +268,9 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00280176;
-      rise_capacitance : 0.00280176;
-      fall_capacitance : 0.0027689;
+      capacitance : 0.00280637;
+      rise_capacitance : 0.00280637;
+      fall_capacitance : 0.0027695;
       max_transition : 0.4;
       minimum_period () {
         constraint : 1.13672;
@@ -291,11 +291,11 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0109034, 0.0108515, 0.0107869");
+          values ("0.014953, 0.0149019, 0.0148246");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0144696, 0.0145307, 0.0144945");
+          values ("0.0187199, 0.0187702, 0.0187203");
         }
       }
       internal_power () {
@@ -303,17 +303,17 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0453568, 0.0453853, 0.0453119");
+          values ("0.0554072, 0.0554335, 0.0553611");
         }
       }
     }
     pin (ACK) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0327232;
-      rise_capacitance : 0.0327232;
-      fall_capacitance : 0.0283201;
-      max_transition : 0.349891;
+      capacitance : 0.0327233;
+      rise_capacitance : 0.0327233;
+      fall_capacitance : 0.0283205;
+      max_transition : 0.349904;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -358,54 +358,54 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000346506, 0.000520446, 0.00302322");
+          values ("0.000345916, 0.00052083, 0.0030234");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167308, 0.0203834, 0.0353959");
+          values ("0.0167307, 0.0203825, 0.0353942");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00106418, -0.00114842, -0.0010196");
+          values ("-0.00106358, -0.00114808, -0.00101908");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00386878, 0.00393873, 0.00407876");
+          values ("0.00386892, 0.00393908, 0.00407927");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00107282, -0.00114675, -0.00101142");
+          values ("-0.00107222, -0.00114613, -0.00101072");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00387349, 0.00394086, 0.00408567");
+          values ("0.00387406, 0.00394123, 0.00408637");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00106481, -0.00114761, -0.00101978");
+          values ("-0.00106415, -0.00114729, -0.00101927");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00386979, 0.0039386, 0.00407857");
+          values ("0.00386989, 0.00393897, 0.00407907");
         }
       }
     }
     pin (SEND) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0326797;
-      rise_capacitance : 0.0326797;
-      fall_capacitance : 0.0282789;
-      max_transition : 0.344584;
+      capacitance : 0.0326798;
+      rise_capacitance : 0.0326798;
+      fall_capacitance : 0.0282793;
+      max_transition : 0.344598;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -450,44 +450,44 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00039173, 0.000521968, 0.00302983");
+          values ("0.000391668, 0.000522784, 0.00303066");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.016703, 0.0203168, 0.0353293");
+          values ("0.0167033, 0.0203164, 0.0353281");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00102209, -0.00114864, -0.00101975");
+          values ("-0.0010215, -0.00114831, -0.00101921");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00389431, 0.0039177, 0.00406751");
+          values ("0.00389444, 0.00391806, 0.00406801");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00103132, -0.00114287, -0.00101208");
+          values ("-0.00102969, -0.0011418, -0.00101059");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00389909, 0.00392169, 0.00407263");
+          values ("0.00389975, 0.00392272, 0.00407413");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00102274, -0.00114783, -0.00101993");
+          values ("-0.0010221, -0.00114752, -0.00101941");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00389533, 0.00391758, 0.00406731");
+          values ("0.00389542, 0.00391795, 0.00406782");
         }
       }
     }
@@ -534,22 +534,22 @@ library (irqsync_reqack_req__slow_1p08V_125C) {
         when : "!CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0230045, 0.022913, 0.0227869");
+          values ("0.0271672, 0.0270759, 0.0269492");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0409608, 0.0409058, 0.040793");
+          values ("0.0526675, 0.052611, 0.0524897");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000110457, -0.000195224, -0.000259683");
+          values ("-0.000110062, -0.000194833, -0.000259169");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0112766, 0.0112292, 0.0112178");
+          values ("0.0112768, 0.0112295, 0.0112183");
         }
       }
       internal_power () {

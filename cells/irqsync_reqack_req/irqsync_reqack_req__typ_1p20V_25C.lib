@@ -269,7 +269,7 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
       direction : "input";
       clock : true;
       capacitance : 0.00294552;
-      rise_capacitance : 0.00294261;
+      rise_capacitance : 0.002945;
       fall_capacitance : 0.00294552;
       max_transition : 0.4;
       minimum_period () {
@@ -291,11 +291,11 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0136146, 0.0135653, 0.0135614");
+          values ("0.0187205, 0.0186732, 0.0186779");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0186234, 0.0186253, 0.0186709");
+          values ("0.0240524, 0.0240391, 0.0240974");
         }
       }
       internal_power () {
@@ -303,17 +303,17 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0585045, 0.0584704, 0.0587039");
+          values ("0.0713776, 0.0713363, 0.0717103");
         }
       }
     }
     pin (ACK) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0429782;
-      rise_capacitance : 0.0429782;
-      fall_capacitance : 0.0347273;
-      max_transition : 0.240349;
+      capacitance : 0.0429783;
+      rise_capacitance : 0.0429783;
+      fall_capacitance : 0.0347283;
+      max_transition : 0.240362;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -358,54 +358,54 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000586039, 0.00143713, 0.00759436");
+          values ("0.000585738, 0.00143743, 0.00759331");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0213071, 0.0290606, 0.0571805");
+          values ("0.0213057, 0.0290576, 0.0571758");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00151524, -0.00148116, -0.00096724");
+          values ("-0.00151407, -0.00148132, -0.000967192");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00450517, 0.00496751, 0.0054936");
+          values ("0.00450382, 0.00496774, 0.00549366");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00149939, -0.00148292, -0.000962503");
+          values ("-0.00150667, -0.00148326, -0.000962453");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00450633, 0.00496823, 0.0054988");
+          values ("0.00450486, 0.00496857, 0.00549886");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.0015113, -0.00148187, -0.000967276");
+          values ("-0.00151021, -0.00148199, -0.000967225");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00450233, 0.00496901, 0.00549359");
+          values ("0.00450103, 0.00496921, 0.00549365");
         }
       }
     }
     pin (SEND) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0429269;
-      rise_capacitance : 0.0429269;
-      fall_capacitance : 0.034675;
-      max_transition : 0.236807;
+      capacitance : 0.0429271;
+      rise_capacitance : 0.0429271;
+      fall_capacitance : 0.0346758;
+      max_transition : 0.236819;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -450,53 +450,53 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000643996, 0.00144347, 0.00761311");
+          values ("0.000644492, 0.00144387, 0.00761209");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0212732, 0.0289831, 0.0570977");
+          values ("0.0212717, 0.0289802, 0.0570933");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00146368, -0.00148207, -0.000966708");
+          values ("-0.00146252, -0.00148223, -0.000966658");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00453437, 0.00494014, 0.00548028");
+          values ("0.00453301, 0.00494036, 0.00548034");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00144856, -0.00147837, -0.000961053");
+          values ("-0.00145513, -0.00147861, -0.000960898");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00453696, 0.00494312, 0.00548367");
+          values ("0.00453443, 0.00494359, 0.00548385");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00145979, -0.00148279, -0.000966744");
+          values ("-0.00145871, -0.00148291, -0.000966692");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00453155, 0.00494165, 0.00548027");
+          values ("0.00453024, 0.00494184, 0.00548033");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.0022869;
+      capacitance : 0.00228463;
       rise_capacitance : 0.00227839;
-      fall_capacitance : 0.0022869;
+      fall_capacitance : 0.00228463;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -534,22 +534,22 @@ library (irqsync_reqack_req__typ_1p20V_25C) {
         when : "!CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0294373, 0.0292924, 0.02923");
+          values ("0.0347976, 0.0346525, 0.0345662");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0514549, 0.0513735, 0.0514994");
+          values ("0.0659981, 0.0659132, 0.0661349");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2&!IQ3";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000252198, -0.000378153, -0.000330311");
+          values ("-0.000252024, -0.00037807, -0.000330247");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0142344, 0.0141962, 0.0143734");
+          values ("0.0142526, 0.0141962, 0.0143734");
         }
       }
       internal_power () {

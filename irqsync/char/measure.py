@@ -779,8 +779,12 @@ def quiet(cell: Cell, q: list, vals: dict[str, int]) -> bool:
 
 def with_others(cell: Cell, states: list[State]) -> list[State]:
     """Each state with every way of driving the arc's tied inputs (others): a `when` that does not
-    name a pin holds at both its levels, and STA's group is the mean over them."""
-    return [replace(st, other=o) for st in states for o in others(cell)]
+    name a pin holds at both its levels, and STA's group is the mean over them. Each condition
+    once: with the async pin asserted the level at the loading edges stores nothing, so only the
+    final level varies (twice the asserted states put irqsync_reqack_req's quiet CLK rise_power at
+    17.4 fJ, the mean over its distinct conditions being 23.9, the independent bench's)."""
+    return [replace(st, other=o) for st in states for o in others(cell)
+            if not st.asserted or all(lv == fv for _, lv, fv in o)]
 
 
 def clk_states(cell: Cell) -> list[State]:
@@ -849,7 +853,7 @@ def pin_charge(cell: Cell, corner: str, pin: str, st: State, slew: float) -> dic
             (B.m_integ(f"q{k}", f"V{net}", t - h, t + h + CAP_SETTLE),
              B.m_integ(f"e{k}", "VVDD", t - h, t + h + EDGE_ACTIVITY))]
     r = run_retrying(Deck(cell, corner, {n: B.steps(a, c, SLEW) for n, (a, c) in src.items()},
-                          t2 + h + EDGE_ACTIVITY + 10e-12, 0.0, meas))
+                          t2 + h + EDGE_ACTIVITY + 10e-12, 0.0, meas, nets=other_nets(st)))
     # a source's current is positive flowing out of the circuit: a rising ramp delivers -q
     up, down = (1, 2) if level < vdd / 2 else (2, 1)
     return {"rise": -r[f"q{up}"] / vdd, "fall": r[f"q{down}"] / vdd,

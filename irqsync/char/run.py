@@ -392,9 +392,17 @@ def _constraint_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
     return {"tables": {**t, **new}, **{k: v[0][0] for k, v in new.items()}}
 
 
+def _pin_fields(cell: B.Cell, corner: str, ex, rec: dict) -> dict:
+    """Every input pin's capacitance and the data / async pins' internal power (pin_charge runs)."""
+    f = {("cap", pin, i): ex.submit(M.pin_cap, cell, corner, pin, s, ex)
+         for pin in input_pins(cell) for i, s in enumerate(DELAY_SLEWS)}
+    r = {k: v.result() for k, v in f.items()}
+    return {**pin_caps(cell, r), "pin_power": pin_power(cell, r)}
+
+
 # record fields a changed method can measure again on its own (refresh), as characterise does
 REFRESH = {"clk_power": _clk_power_fields, "arcs": _arc_fields, "energy": _energy_fields,
-           "leakage": lambda cell, corner, ex, rec: M.leakage(cell, corner, ex), "pulses": _pulse_fields,
+           "leakage": lambda cell, corner, ex, rec: M.leakage(cell, corner, ex), "pulses": _pulse_fields, "pins": _pin_fields,
            "constraints": _constraint_fields}
 
 

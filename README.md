@@ -61,8 +61,10 @@ Every cell lives in `cells/<name>/`: the hand-written CDL `<name>.cdl`, and the 
 from the layout — `<name>.lef`, `<name>.v` (behavioural model with `specify`), `<name>__<corner>.lib`
 where characterised (rendered from the committed measurement record `<name>__<corner>.char.json` that
 `python -m irqsync.char` writes; `tests/test_liberty_record.py` re-renders every Liberty byte for byte and
-re-characterises one cell, drawn from the commit hash, against its record: `irqsync/char/record.py`),
-and the one-page datasheet `<name>.md`. The generator is in `irqsync/cells/`
+re-characterises one cell, drawn from the commit hash, against its record: `irqsync/char/record.py`;
+a changed method alone is measured again into the records with `python -m irqsync.char --refresh
+arcs|pulses|constraints|pins|clk_power|energy|leakage [--cells ...] [--corner ...]`, an `_x2` cell
+taking its bisected tables from its `_x1`), and the one-page datasheet `<name>.md`. The generator is in `irqsync/cells/`
 (`physical.py` tap/tie/fill, `flop.py` the flop stage, `sync.py` the synchroniser chains, `special.py`
 reset synchronisers, `pulse.py` toggle synchroniser and edge detector, `reqack.py` the req/ack pair); `reports/cells.md` lists each cell's width,
 area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.

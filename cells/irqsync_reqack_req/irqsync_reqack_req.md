@@ -32,9 +32,9 @@ From `irqsync_reqack_req__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakag
 | pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
 |---|---|---|---|---|
 | CLK | input | 0.00294552 | 0.4 | - |
-| ACK | input | 0.0429782 | 0.240349 | - |
-| SEND | input | 0.0429269 | 0.236807 | - |
-| RESET_B | input | 0.0022869 | 0.4 | - |
+| ACK | input | 0.0429783 | 0.240362 | - |
+| SEND | input | 0.0429271 | 0.236819 | - |
+| RESET_B | input | 0.00228463 | 0.4 | - |
 | ACK_S | output | - | 0.0643475 | IQ2 |
 | REQ | output | - | 0.0646353 | IQ3 |
 
@@ -46,41 +46,41 @@ Minimum clock period (minimum_period): 0.735677.
 |---|---|---|---|---|---|
 | CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.15389, 0.5 |
 | CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.368327, 0.5 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0136146, 0.0135653, 0.0135614 |
-|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0186234, 0.0186253, 0.0186709 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | rise_power | - | 0.02, 0.1, 0.4 | 0.0187205, 0.0186732, 0.0186779 |
+|  -> CLK | internal_power when !RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0240524, 0.0240391, 0.0240974 |
 |  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0585045, 0.0584704, 0.0587039 |
+|  -> CLK | internal_power when !(!RESET_B|(!((IQ1)^(IQ2))&!((SEND)^(IQ3)))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0713776, 0.0713363, 0.0717103 |
 | CLK -> ACK | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.025, -0.126562 |
 | CLK -> ACK | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0109375, -0.071875 |
 | CLK -> ACK | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0390625, 0.142187 |
 | CLK -> ACK | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.0046875, 0.08125 |
-|  -> ACK | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000586039, 0.00143713, 0.00759436 |
-|  -> ACK | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0213071, 0.0290606, 0.0571805 |
-|  -> ACK | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151524, -0.00148116, -0.00096724 |
-|  -> ACK | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450517, 0.00496751, 0.0054936 |
-|  -> ACK | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00149939, -0.00148292, -0.000962503 |
-|  -> ACK | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450633, 0.00496823, 0.0054988 |
-|  -> ACK | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.0015113, -0.00148187, -0.000967276 |
-|  -> ACK | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450233, 0.00496901, 0.00549359 |
+|  -> ACK | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000585738, 0.00143743, 0.00759331 |
+|  -> ACK | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0213057, 0.0290576, 0.0571758 |
+|  -> ACK | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151407, -0.00148132, -0.000967192 |
+|  -> ACK | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450382, 0.00496774, 0.00549366 |
+|  -> ACK | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00150667, -0.00148326, -0.000962453 |
+|  -> ACK | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450486, 0.00496857, 0.00549886 |
+|  -> ACK | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00151021, -0.00148199, -0.000967225 |
+|  -> ACK | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00450103, 0.00496921, 0.00549365 |
 | CLK -> SEND | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.021875, -0.125 |
 | CLK -> SEND | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.0203125, -0.0625 |
 | CLK -> SEND | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.0796875, 0.171875 |
 | CLK -> SEND | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.003125, 0.0828125 |
-|  -> SEND | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000643996, 0.00144347, 0.00761311 |
-|  -> SEND | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212732, 0.0289831, 0.0570977 |
-|  -> SEND | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146368, -0.00148207, -0.000966708 |
-|  -> SEND | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453437, 0.00494014, 0.00548028 |
-|  -> SEND | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00144856, -0.00147837, -0.000961053 |
-|  -> SEND | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453696, 0.00494312, 0.00548367 |
-|  -> SEND | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145979, -0.00148279, -0.000966744 |
-|  -> SEND | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453155, 0.00494165, 0.00548027 |
+|  -> SEND | internal_power when !CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | 0.000644492, 0.00144387, 0.00761209 |
+|  -> SEND | internal_power when !CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.0212717, 0.0289802, 0.0570933 |
+|  -> SEND | internal_power when !CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00146252, -0.00148223, -0.000966658 |
+|  -> SEND | internal_power when !CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453301, 0.00494036, 0.00548034 |
+|  -> SEND | internal_power when CLK&RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145513, -0.00147861, -0.000960898 |
+|  -> SEND | internal_power when CLK&RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453443, 0.00494359, 0.00548385 |
+|  -> SEND | internal_power when CLK&!RESET_B | rise_power | - | 0.02, 0.1, 0.4 | -0.00145871, -0.00148291, -0.000966692 |
+|  -> SEND | internal_power when CLK&!RESET_B | fall_power | - | 0.02, 0.1, 0.4 | 0.00453024, 0.00494184, 0.00548033 |
 | CLK -> RESET_B | recovery_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.40166, 0.425098 |
 | CLK -> RESET_B | removal_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.399805, -0.424707 |
 | RESET_B -> RESET_B | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.335238, 0.5 |
-|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0294373, 0.0292924, 0.02923 |
-|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0514549, 0.0513735, 0.0514994 |
-|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000252198, -0.000378153, -0.000330311 |
-|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0142344, 0.0141962, 0.0143734 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | 0.0347976, 0.0346525, 0.0345662 |
+|  -> RESET_B | internal_power when !CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0659981, 0.0659132, 0.0661349 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | rise_power | - | 0.02, 0.1, 0.4 | -0.000252024, -0.00037807, -0.000330247 |
+|  -> RESET_B | internal_power when CLK&!IQ1&!IQ2&!IQ3 | fall_power | - | 0.02, 0.1, 0.4 | 0.0142526, 0.0141962, 0.0143734 |
 |  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | rise_power | - | - | 0 |
 |  -> RESET_B | internal_power when !(!IQ1&!IQ2&!IQ3) | fall_power | - | - | 0 |
 | CLK -> ACK_S | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.24226, 0.26812, 0.33742, 0.66864 |
