@@ -1,11 +1,15 @@
 """The independent bench from the command line: every cell's Liberty against its own simulation.
 
-    python -m irqsync.verify.xbench [--cells C ...] [--corners typ slow fast] [--seed SHA | --all]
+    python -m irqsync.verify.xbench [--cells C ...] [--corners typ slow fast] [--seed TEXT | --all]
                                     [--jobs N] [--out report.md] [--run-dir DIR] [--files]
+                                    [--report DIR]
     python -m irqsync.verify.xbench --kit [--corners typ slow fast]
 
-Default: every clocked cell (cells/irqsync_*/ whose Liberty has an ff group) at every corner, one
-point per entry drawn from the commit hash (git rev-parse HEAD); --all checks every index point.
+Default: every clocked cell (cells/irqsync_*/ whose Liberty has an ff group) at every corner, the
+fixed list (fixed.py: one point per entry, at a position fixed by its kind); --report DIR also
+writes the committed report of the fixed list there (make xbench: reports/xbench/, and its summary
+reports/xbench.md); --seed TEXT draws one point per entry from TEXT instead (the score, make
+xcheck); --all checks every index point.
 The kit flop (sg13g2_dfrbp_1) may be named among the cells: it is read from the kit's Liberty.
 Each cell is extracted afresh (Magic RC, irqsync.verify.pex) into the run folder.
 Prints one line per point (cell, corner, entry, point, Liberty, simulated, error, limit, OK/FAIL)
@@ -27,6 +31,7 @@ from pathlib import Path
 from irqsync.kit.rules import KitError, stdcell_dir
 from irqsync.verify.drc import ROOT
 from irqsync.verify.xbench import compare as C
+from irqsync.verify.xbench import fixed as F
 from irqsync.verify.xbench import kit
 from irqsync.verify.xbench import liberty as L
 
@@ -65,8 +70,10 @@ def parse_args(argv) -> argparse.Namespace:
     ap.add_argument("--cells", nargs="+", metavar="CELL", help="default: every clocked cell")
     ap.add_argument("--corners", nargs="+", metavar="CORNER", default=list(CORNERS), help="typ slow fast")
     pick = ap.add_mutually_exclusive_group()
-    pick.add_argument("--seed", help="draw the points from this hash (default: git rev-parse HEAD)")
+    pick.add_argument("--seed", help="draw one point per entry from this text (default: the fixed list)")
     pick.add_argument("--all", action="store_true", help="every index point of every entry")
+    pick.add_argument("--report", type=Path, metavar="DIR",
+                      help="write the fixed list's report files into DIR (and DIR.md, the summary)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("IRQSYNC_XBENCH_JOBS", "1")),
                     help="simultaneous ngspice runs (default: env IRQSYNC_XBENCH_JOBS or 1)")
     ap.add_argument("--out", type=Path, help="also write the report here (markdown)")
@@ -104,7 +111,7 @@ def check_kit(args) -> list[tuple[str, str, Path]]:
     """The kit flop's (cell, corner, Liberty) pairs --kit writes; UsageError on options it does
     not take or a kit file missing."""
     other = [o for o, given in (("--cells", args.cells), ("--seed", args.seed), ("--all", args.all),
-                                ("--files", args.files)) if given]
+                                ("--files", args.files), ("--report", args.report)) if given]
     if other:
         raise UsageError(f"--kit writes the kit flop's fixture: it does not take {other[0]}")
     pairs = [(kit.CELL, k, kit.kit_lib(k)) for k in args.corners]
@@ -120,11 +127,12 @@ def write_kit(args, pairs) -> tuple[list[str], bool]:
     return [f"wrote {p}" for p in written], True
 
 
-def selected_points(pairs, seed: str | None) -> list[L.Point]:
+def selected_points(pairs, seed: str | None, every: bool = False) -> list[L.Point]:
+    """The fixed list of PAIRS, or one point per entry drawn from SEED, or with EVERY every point."""
     out = []
     for cell, _, lib in pairs:
         pts = L.points(lib, cell)
-        out += pts if seed is None else L.draw(pts, seed)
+        out += pts if every else L.draw(pts, seed) if seed is not None else F.fixed(pts)
     return out
 
 
@@ -169,21 +177,40 @@ def summary(verdicts: list[C.Verdict]) -> list[str]:
     return rows
 
 
-def simulate_all(args, pairs) -> tuple[list[str], bool]:
+def simulate_all(args, pairs, argv) -> tuple[list[str], bool]:
     os.environ["IRQSYNC_XBENCH_JOBS"] = str(args.jobs)       # read by spice.py's semaphore at import
-    from irqsync.verify.xbench.simulate import simulate
-    seed = None if args.all else (args.seed or C.head_seed())
-    pts = selected_points(pairs, seed)
+    pts = selected_points(pairs, args.seed, args.all)
     with tempfile.TemporaryDirectory(prefix="xbench_") as scratch:
         run_root = args.run_dir or Path(scratch)
         nets = netlists({p.cell for p in pts}, run_root, args.jobs)
-        with ThreadPoolExecutor(args.jobs) as ex:
-            verdicts = list(ex.map(lambda p: run_point(simulate, p, nets[p.cell], run_root), pts))
-    head = f"independent bench: {len(verdicts)} points, " + ("every point" if seed is None else f"seed {seed}")
-    lines = [head, ""] + [v.text for v in verdicts] + ["", *summary(verdicts), "",
-                                                       f"{sum(v.ok for v in verdicts)} OK, "
-                                                       f"{sum(not v.ok for v in verdicts)} FAIL"]
+        rows = F.run(pts, nets, run_root, args.jobs)
+    verdicts = [r.verdict for r in rows]
+    what = "every point" if args.all else f"drawn from seed {args.seed!r}" if args.seed else "the fixed list"
+    lines = [f"independent bench: {len(verdicts)} points, {what}", ""] + [v.text for v in verdicts] + [
+        "", *summary(verdicts), "", f"{sum(v.ok for v in verdicts)} OK, {sum(not v.ok for v in verdicts)} FAIL"]
+    if args.report:
+        lines += write_report(args.report, pairs, rows, F.run_line(argv))
     return lines, all(v.ok for v in verdicts)
+
+
+def write_report(out_dir: Path, pairs, rows: list[F.Row], run_line: str) -> list[str]:
+    """The report file of each pair, then the summary over every file in OUT_DIR; what was written."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell, corner, lib in pairs:
+        mine = [r for r in rows if (r.point.cell, r.point.corner) == (cell, corner)]
+        p = F.report_path(cell, corner, out_dir)
+        p.write_text(F.file_text(cell, corner, lib, mine, run_line))
+        written.append(f"wrote {p}")
+    reports, verdicts = [], []
+    for p in sorted(out_dir.glob("*__*.md")):
+        rep = F.read(p)
+        reports.append(rep)
+        pts = {q.label(): q for q in F.fixed_points(lib_of(rep.cell, rep.corner), rep.cell)}
+        verdicts += [F.stored_verdict(s, pts[s.label]) for s in rep.rows if s.label in pts]
+    summary_path = out_dir.with_suffix(".md")
+    summary_path.write_text(F.summary_text(reports, summary(verdicts)))
+    return written + [f"wrote {summary_path}"]
 
 
 def check_files(pairs) -> tuple[list[str], bool]:
@@ -204,8 +231,8 @@ def main(argv=None) -> int:
         elif args.kit:
             lines, ok = write_kit(args, pairs)
         else:
-            lines, ok = simulate_all(args, pairs)
-    except (UsageError, L.LibertyError, KitError) as e:
+            lines, ok = simulate_all(args, pairs, list(sys.argv[1:] if argv is None else argv))
+    except (UsageError, L.LibertyError, KitError, F.ReportError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     except ImportError as e:
