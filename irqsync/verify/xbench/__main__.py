@@ -179,6 +179,7 @@ def summary(verdicts: list[C.Verdict]) -> list[str]:
 
 def simulate_all(args, pairs, argv) -> tuple[list[str], bool]:
     os.environ["IRQSYNC_XBENCH_JOBS"] = str(args.jobs)       # read by spice.py's semaphore at import
+    made_by = F.run_line(argv)                # the tree as the run starts, not as it ends
     pts = selected_points(pairs, args.seed, args.all)
     with tempfile.TemporaryDirectory(prefix="xbench_") as scratch:
         run_root = args.run_dir or Path(scratch)
@@ -189,7 +190,7 @@ def simulate_all(args, pairs, argv) -> tuple[list[str], bool]:
     lines = [f"independent bench: {len(verdicts)} points, {what}", ""] + [v.text for v in verdicts] + [
         "", *summary(verdicts), "", f"{sum(v.ok for v in verdicts)} OK, {sum(not v.ok for v in verdicts)} FAIL"]
     if args.report:
-        lines += write_report(args.report, pairs, rows, F.run_line(argv))
+        lines += write_report(args.report, pairs, rows, made_by)
     return lines, all(v.ok for v in verdicts)
 
 
