@@ -100,3 +100,18 @@ VERSION ?=
 .PHONY: release
 release: $(STAMP)
 	@$(PY) -m irqsync.release --version "$(VERSION)"
+
+# The independent bench. xbench: its fixed list (every entry of every clocked cell at every corner,
+# one fixed point each) into the committed report reports/xbench/ (+ reports/xbench.md), which
+# tests/test_xbench.py holds to the committed Liberty; hours of ngspice, JOBS at a time.
+# xcheck: the score, extra points drawn from SEED (any text), judged the same way; gates nothing.
+JOBS ?= $(NPROC)
+SEED ?=
+.PHONY: xbench xcheck
+xbench: cells
+	@$(PY) -m irqsync.verify.xbench --jobs "$(JOBS)" --report reports/xbench
+
+xcheck: $(STAMP)
+	@test -n "$(SEED)" || { echo "error: make xcheck needs SEED=<any text> (the same text draws the same points)" >&2; exit 2; }
+	@$(MAKE) -s cells
+	@$(PY) -m irqsync.verify.xbench.xcheck --seed "$(SEED)" --jobs "$(JOBS)"

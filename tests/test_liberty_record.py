@@ -1,4 +1,4 @@
-"""Issue 7 step 6 / issue 4 "Done when": the committed Liberty equals the regenerated one.
+"""The committed Liberty equals the regenerated one.
 
 A full characterisation of every cell is hours of ngspice, so CI checks it in two parts
 (irqsync/char/record.py says why and with which tolerance):
@@ -6,10 +6,13 @@ A full characterisation of every cell is hours of ngspice, so CI checks it in tw
   committed measurement record cells/<name>/<name>__<corner>.char.json and the rebuilt layout, and
   must be byte-equal: no normalisation (the Liberty carries no date line). Tie cells are
   re-measured (one ngspice .op each), fill and tap cells have nothing to measure;
-- one (cell, corner), drawn from the commit hash, is characterised again in full on a fresh
-  Magic extraction, and its record must equal the committed one within record.REL (and the
-  bisection step for constraints).
-Replay a run's draw with IRQSYNC_RESIM_SEED=<commit>.
+- every record (every characterised cell at every corner) has a fixed part measured again by the
+  characteriser on a fresh Magic extraction (``rerun``): its delay, transition and energy tables
+  at one fixed index point (AT: 100 ps, 5 fF) for every output edge and the async arc, and every
+  leakage state; each must equal the committed record within record.REL. The searched tables
+  (setup, hold, recovery, removal, pulse widths, minimum period) are not re-run here: the
+  independent bench's fixed list checks each of them against the committed Liberty
+  (tests/test_xbench.py, reports/xbench/).
 """
 from __future__ import annotations
 
@@ -23,6 +26,7 @@ from unittest import mock
 import pytest
 
 from irqsync.char import bench as B
+from irqsync.char import measure as M
 from irqsync.char import record
 from irqsync.char import run as R
 from irqsync.verify import pex, resim
@@ -68,31 +72,55 @@ def test_x2_constraints_equal_the_donor_record(label, corner):
             assert v == x1["tables"][k], f"{label} {corner} {k}: {v} vs donor {x1['tables'][k]}"
 
 
-def drawn(seed: str) -> tuple[str, str]:
-    (u,) = resim.fractions(seed, "recharacterise", 1)
-    return RECORDS[int(u * len(RECORDS))]
-
-
 def bench_cell(label: str, netlist) -> B.Cell:
     name, _, out = label.partition("@")
     return resim.extracted_cell(name, netlist, out or None)
 
 
-def test_one_cell_rerun_matches_its_record(tmp_path, monkeypatch):
-    seed = resim.commit()
-    label, corner = drawn(seed)
-    jobs = int(os.environ.get("IRQSYNC_JOBS", len(os.sched_getaffinity(0))))
-    monkeypatch.setattr(B, "_SLOTS", threading.BoundedSemaphore(jobs))
+AT = (1, 1)      # (slew, load) index of the re-run arc point: 100 ps, 5 fF
+
+
+def rerun(cell: B.Cell, corner: str, ex) -> dict:
+    """The fixed part of CELL's record at CORNER measured again: {"tables": {name: value at AT},
+    "leakage": ..., "leakage_states": [...]}, as run.characterise measures them."""
+    i, j = AT
+    s, c = R.DELAY_SLEWS[i], R.LOADS[j]
+    t = {}
+    for v1 in R.out_edges(cell):
+        e = "rise" if v1 else "fall"
+        r = M.clk_to_q(cell, corner, v1, s, c)
+        t.update({f"cell_{e}": r["cq"], f"{e}_transition": r["tr"], f"{e}_power": r["internal"]})
+    if cell.async_pin:
+        r = M.clear_arc_worst(cell, corner, s, c)
+        t.update({"async_delay": r["delay"], "async_transition": r["tr"], "async_power": r["internal"]})
+    return {"tables": t, **M.leakage(cell, corner, ex)}
+
+
+def committed_part(rec: dict, new: dict) -> dict:
+    """The committed record's numbers at the places NEW holds."""
+    i, j = AT
+    return {"tables": {k: rec["tables"][k][i][j] for k in new["tables"]},
+            **{k: rec[k] for k in new if k != "tables"}}
+
+
+@pytest.mark.parametrize("label,corner", RECORDS, ids=[f"{lb}-{c}" for lb, c in RECORDS])
+def test_record_rerun_matches(label, corner, tmp_path):
+    jobs = len(os.sched_getaffinity(0))
     cell = bench_cell(label, pex.extract(label.split("@")[0], tmp_path))
-    with ThreadPoolExecutor(256) as ex:
-        new = record.of(R._clean(R.characterise(cell, corner, True, True, (), ex)))
-    bad = record.differences(new, record.load(label, corner), R.CONSTR_TOL)
-    print(f"seed {seed}: {label} {corner} re-characterised, {len(bad)} differences")
-    assert not bad, f"{label} {corner} (seed {seed}):\n" + "\n".join(bad[:30])
+    with mock.patch.object(B, "_SLOTS", threading.BoundedSemaphore(jobs)), ThreadPoolExecutor(64) as ex:
+        new = R._clean(rerun(cell, corner, ex))
+    bad = record.differences(new, committed_part(record.load(label, corner), new), R.CONSTR_TOL)
+    assert not bad, f"{label} {corner}:\n" + "\n".join(bad[:30])
 
 
-def test_draw_covers_the_records():
-    assert len({drawn(f"{k:040x}") for k in range(200)}) > len(RECORDS) // 2
+def test_rerun_part_is_found_in_every_record():
+    """Every record holds the tables the re-run measures (sizes at least AT + 1) and leakage states."""
+    for label, corner in RECORDS:
+        rec = record.load(label, corner)
+        name = label.split("@")[0]
+        assert len(rec["tables"]["cell_rise" if "cell_rise" in rec["tables"] else "cell_fall"]) > AT[0], label
+        assert rec["leakage_states"], (label, corner)
+        assert ("async_delay" in rec["tables"]) == bool(rec.get("async_pin")), (name, corner)
 
 
 def test_damaged_record_is_caught():

@@ -1,10 +1,8 @@
-"""Issue 7, step 7: every cell with a committed timing Liberty has one table (a delay or an output
-transition) re-simulated on a fresh Magic extraction, at a (corner, arc, table, slew, load) point
-drawn from the commit hash, and the result lies within 10 % of the table's interpolated value. A
-Liberty with that table's values halved must fail the same comparison, for a delay and for a
-transition table.
-
-Replay one run's points with IRQSYNC_RESIM_SEED=<commit>; the chosen point is printed (pytest -s).
+"""Every characterised cell's Liberty re-simulated at fixed points (irqsync/verify/resim.py): every
+arc at every corner, at one (slew, load) point between the index points, on a fresh Magic
+extraction; the delay and the output transition each within 10 % of the tables' interpolation.
+A Liberty with a table halved fails the same comparison, and a value just past the limit on
+either side fails where one just inside passes.
 """
 from __future__ import annotations
 
@@ -14,33 +12,66 @@ from irqsync.verify import damage
 from irqsync.verify import resim as R
 
 LIBS = R.timing_libs()
-SEED = R.commit()
+CORNERS = ("typ", "slow", "fast")
 
 
-def test_some_cell_has_a_timing_liberty():
+def test_every_cell_has_its_three_corners():
     assert "irqsync_dff_x1" in LIBS, f"no timing Liberty found: {LIBS}"
+    for cell, libs in LIBS.items():
+        assert sorted(lib.stem.split("__")[1].split("_")[0] for lib in libs) == sorted(CORNERS), cell
 
 
 @pytest.mark.parametrize("cell", sorted(LIBS))
-def test_resimulated_arc_matches_liberty(cell, tmp_path):
-    v, _ = R.check(cell, LIBS[cell], SEED, tmp_path)
-    print(f"seed {SEED}: {v.line()}")
-    assert v.ok, v.line()
+def test_resimulated_arcs_match_liberty(cell, tmp_path):
+    verdicts = R.check(cell, LIBS[cell], tmp_path)
+    for v, _ in verdicts:
+        print(v.line())
+    arcs = {(v.point.arc.corner, v.point.arc.label.rsplit(" ", 2)[0]) for v, _ in verdicts}
+    assert {c for c, _ in arcs} == set(CORNERS) and len(verdicts) >= 2 * 3 * 2, arcs
+    bad = [v.line() for v, _ in verdicts if not v.ok]
+    assert not bad, "\n".join(bad)
 
 
-@pytest.mark.parametrize("tables", [R.DELAYS, R.TRANSITIONS], ids=["delay", "transition"])
-def test_halved_liberty_table_is_caught(tables, tmp_path):
-    """Damage (step 9): the chosen table's values halved in a copy of the Liberty text; the
-    undamaged text passes the same simulated value, the damaged one fails."""
-    cell = "irqsync_dff_x1"
-    good, sim = R.check(cell, LIBS[cell], SEED, tmp_path, tables)
-    assert good.point.arc.table in tables
-    assert good.ok, good.line()
-    a = good.point.arc
-    bad_text = damage.halve_liberty_delay(a.lib.read_text(), a.pin, a.related, a.table)
-    bad = R.judge(good.point, sim, bad_text)
+def test_fixed_points_lie_between_index_points_and_never_change():
+    pts = R.fixed_points(LIBS["irqsync_sync2r_x1"])
+    assert pts == R.fixed_points(LIBS["irqsync_sync2r_x1"])
+    assert {p.arc.table for p in pts} == set(R.DELAYS)
+    assert {p.arc.kind for p in pts} == {"rising_edge", "clear"}
+    for p in pts:
+        assert p.arc.slews[0] < p.slew < p.arc.slews[-1] and p.slew not in p.arc.slews
+        assert p.arc.loads[0] < p.load < p.arc.loads[-1] and p.load not in p.arc.loads
+        assert R.partner(p).arc.table == p.arc.table.replace("cell_", "") + "_transition"
+
+
+def _typ_point(table: str) -> R.Point:
+    """irqsync_dff_x1's fixed typ point of TABLE (a transition: its delay table's run)."""
+    delay = "cell_" + table.split("_")[0] if table in R.TRANSITIONS else table
+    p = next(q for q in R.fixed_points(LIBS["irqsync_dff_x1"], (delay,)) if q.arc.corner == "typ")
+    return p if table in R.DELAYS else R.partner(p)
+
+
+@pytest.mark.parametrize("table", R.DELAYS + R.TRANSITIONS)
+def test_halved_liberty_table_is_caught(table):
+    """Damage: the table's values halved in a copy of the Liberty text. A simulated value equal to
+    the committed table's passes; against the halved copy the same value fails."""
+    p = _typ_point(table)
+    a = p.arc
+    assert a.table == table
+    good = R.judge(p, R.judge(p, 1.0).table)
+    bad = R.judge(p, good.sim, damage.halve_liberty_delay(a.lib.read_text(), a.pin, a.related, a.table))
     assert bad.table == pytest.approx(good.table / 2, rel=1e-3)
-    assert not bad.ok, f"halved {a.table} not caught: {bad.line()}"
+    assert good.ok and not bad.ok, bad.line()
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_limit_both_sides(side):
+    """A simulated value 0.99 x TOL from the table passes, 1.01 x TOL fails, above and below."""
+    p = _typ_point("cell_rise")
+    table = R.judge(p, 1.0).table
+    for frac, ok in ((0.99, True), (1.01, False)):
+        v = R.judge(p, table * (1 + side * frac * R.TOL))
+        assert v.error == pytest.approx(side * frac * R.TOL, rel=1e-9)
+        assert v.ok is ok, (side, frac, v.line())
 
 
 def test_interpolation_hits_the_table_and_lies_between():
@@ -52,16 +83,7 @@ def test_interpolation_hits_the_table_and_lies_between():
     assert min(map(min, arc.values)) < mid < max(map(max, arc.values))
 
 
-def test_draw_reaches_delay_and_transition_tables():
-    cell = "irqsync_dff_x1"
-    drawn = {R.choose(cell, LIBS[cell], f"{k:040x}").arc.table for k in range(64)}
-    assert set(R.DELAYS + R.TRANSITIONS) <= drawn, drawn
-
-
-def test_point_changes_with_the_commit():
-    cell = sorted(LIBS)[0]
-    points = {R.choose(cell, LIBS[cell], f"{k:040x}") for k in range(8)}
-    assert len({(p.slew, p.load) for p in points}) == 8
-    slews = [p.slew for p in points]
-    arc = next(iter(points)).arc
-    assert all(arc.slews[0] <= s <= arc.slews[-1] for s in slews)
+def test_unknown_cell_is_one_line_exit_2(capsys):
+    assert R.main(["nokit_cell"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "nokit_cell" in err[0]

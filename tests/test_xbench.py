@@ -1,101 +1,320 @@
-"""The independent bench in CI (issue 15): the cell and the corner drawn from the commit hash, every
-entry type of its Liberty there, one index point each (drawn from the same hash), simulated by
-irqsync.verify.xbench.simulate and judged by compare.judge; and the damage "a max taken for a min"
-made from the bench's own per-condition measurements, which must fail where the undamaged entry
-passes. The simulation-free side (reader, tolerances, other damages, file-level checks) is
-tests/test_xbench_liberty.py.
+"""The independent bench in CI: its fixed list's committed report (irqsync/verify/xbench/fixed.py,
+reports/xbench/), the same on every commit.
 
-Replay a run's draw with IRQSYNC_XBENCH_SEED=<commit>."""
+- the report holds every clocked cell at every corner, each file made for the committed Liberty
+  (sha256), its points exactly the fixed list of that Liberty, each verdict the judge's again, and
+  every point outside tolerance on reports/not_met.md;
+- a fixed subset of its points is simulated again for every cell and corner on a fresh extraction
+  (``RESIMULATED``) and must give the report's number and an OK;
+- the damage "a max taken for a min" built from the report's best and worst conditions fails
+  where the undamaged entry passes, for every worst-over-conditions point whose spread the
+  tolerance can see;
+- the report checker itself fails on a removed, garbled or stale report, a missing point, a
+  verdict the judge does not give, and an unlisted miss; a value just inside its limit passes.
+The simulation-free side of the bench (reader, tolerances, other damages) is
+tests/test_xbench_liberty.py.
+"""
 from __future__ import annotations
+
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from conftest import require
 from irqsync.verify import pex
 from irqsync.verify.xbench import compare as C
+from irqsync.verify.xbench import fixed as F
 from irqsync.verify.xbench import liberty as L
-from irqsync.verify.xbench import simulate as S
 from irqsync.verify.xbench.__main__ import CORNERS, clocked_cells, lib_of
-from irqsync.verify.xbench.figures import commit
 
-SEED = commit()
-CELL = C.draw_cell(clocked_cells(), SEED)
-# Every entry type of one cell at one corner takes minutes of one core (measured at typ, one core:
-# sync2r_x1 447-483 s, dff_x1 107-117 s), all three corners ~25 min: over the CI's budget for it.
-# So a run checks one corner, drawn from the seed as the cell is (each commit another pair); True
-# checks all three.
-EVERY_CORNER = False
-RUN_CORNERS = CORNERS if EVERY_CORNER else (C.draw_cell(list(CORNERS), f"{SEED}|corner"),)
-POINTS = [p for corner in RUN_CORNERS for p in L.draw(L.points(lib_of(CELL, corner)), SEED)]
-
-
-def _worst_cases() -> list[L.Point]:
-    """Entries at the (first) run corner whose conditions differ by far more than the tolerance, so
-    the damage must show: plain capacitance of the data pin (CLK high vs low: 4 vs 42 fF on
-    sync2r_x1 typ; the clock's on a cell without data: 2.3 vs 3.0 fF on rstsync2_l), the async
-    arc's delay (CLK high vs low: 378 vs 422 ps) and the async pin's pulse (228 vs 299 ps). Each at
-    its table's first point (fastest slew, smallest load): at slow slews the slow internal ramp
-    hides the clock level (rstsync2_h fast, 0.4 ns: 3.9 ps apart) and every pulse is one whole
-    ramp, the definition's floor. Not CLK's pulses: a new 1 and a new 0 differ by 1-10 ps there,
-    inside the tolerance. The other corners' spread is alike (sync2r_x1 slow / fast: 28 / 48 fF,
-    58 / 31 ps, 103 / 45 ps)."""
-    m = L.cell_model(lib_of(CELL, RUN_CORNERS[0]))
-    here = [p for p in POINTS if p.corner == RUN_CORNERS[0]]
-    pin = (m.data_pins or (m.clock,))[0]
-    want = [dict(kind="capacitance", pin=pin, edge=None), dict(kind="delay", related=m.async_pin),
-            dict(kind="min_pulse_width", pin=m.async_pin)]
-    found = [next((p for p in here if all(getattr(p, k) == v for k, v in w.items())), None) for w in want]
-    return [L.find(L.points(p.lib), p.key, (0,) * len(p.at)) for p in found if p is not None]
+CELLS = clocked_cells()
+PAIRS = [(c, k, lib_of(c, k)) for c in CELLS for k in CORNERS]
+# re-simulated for every cell and corner: the first output's CLK arc at its fixed point (delay,
+# transition and energy come from one run) and the first leakage state: one arc and one DC run
+# of each cost class a report point has, cheap enough for every pair
+RESIMULATED = ("delay", "transition", "internal_power", "leakage_power")
+# the report's simulated value against a new run of the same bench: Magic's extraction changes a
+# last printed digit now and then (irqsync/char/record.py: 1.9e-4 relative on a transition)
+REPRODUCE = 2e-3
 
 
-WORST = _worst_cases()
+def subset(lib: Path, cell: str) -> list[L.Point]:
+    pts = F.fixed_points(lib, cell)
+    m = L.cell_model(lib, cell)
+    first_out = sorted(m.outputs)[0]
+    arc = [p for p in pts if p.pin == first_out and p.related == m.clock and p.kind in RESIMULATED[:3]]
+    edge = sorted({p.edge for p in arc})[0]
+    leak = [p for p in pts if p.kind == "leakage_power"][:1]
+    return [p for p in arc if p.edge == edge] + leak
 
 
-def _ids(p: L.Point) -> str:
-    return f"{p.corner}-{p.label()}".replace(" ", "_")
+def test_report_holds_every_cell_and_corner():
+    problems, misses = F.check(PAIRS)
+    for m in misses:
+        print(f"listed miss: {m}")
+    assert not problems, "\n".join(problems[:40])
+    assert len(list(F.REPORT_DIR.glob("*__*.md"))) == len(PAIRS)
 
 
-def _group(p: L.Point) -> str | None:
-    """The xdist worker group of P: entries one per-process cache of simulate serves run on one
-    worker (an input pin's charge and energy runs: its capacitances, internal power and
-    max_transition; a damage point's entry and damage tests)."""
-    if p.kind in ("capacitance", "max_transition") or (p.kind == "internal_power" and p.related is None):
-        return f"xbench-{p.corner}-{p.pin}"
-    return f"xbench-{_ids(p)}" if p in WORST else None
+def test_summary_lists_every_report():
+    text = F.SUMMARY.read_text()
+    for cell, corner, lib in PAIRS:
+        assert f"| {cell} | {corner} |" in text and f"`{F.liberty_hash(lib)[:16]}`" in text, (cell, corner)
 
 
-def _params(points: list[L.Point]) -> list:
-    return [pytest.param(p, id=_ids(p), marks=[pytest.mark.xdist_group(g)] if (g := _group(p)) else [])
-            for p in points]
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
+@pytest.mark.parametrize("cell", CELLS)
+def test_fixed_subset_simulates_to_the_report(cell, tmp_path):
     require("magic")
-    return pex.extract(CELL, tmp_path_factory.mktemp("pex"))
+    require("ngspice")
+    net = pex.extract(cell, tmp_path / "pex")
+    bad = []
+    for corner in CORNERS:
+        lib = lib_of(cell, corner)
+        stored = {s.label: s for s in F.read(F.report_path(cell, corner)).rows}
+        for p in subset(lib, cell):
+            row = F.measure(p, net, tmp_path)
+            s = stored[p.label()]
+            print(row.verdict.text)
+            same = (row.simulated is not None and s.simulated is not None and
+                    abs(row.simulated - s.simulated) <= REPRODUCE * abs(s.simulated) + 1e-21)
+            if not (same and row.verdict.ok):
+                bad.append(f"{corner} {p.label()}: report {s.simulated!r}, again {row.simulated!r} {row.note}")
+    assert not bad, "\n".join(bad)
+
+
+def test_subset_has_every_cost_class_of_every_pair():
+    for cell, corner, lib in PAIRS:
+        kinds = {p.kind for p in subset(lib, cell)}
+        assert kinds == set(RESIMULATED), (cell, corner, kinds)
+
+
+# ----------------------------------------------------------------------------- max taken for min
+
+def _worst_points(cell: str, corner: str):
+    lib = lib_of(cell, corner)
+    pts = {p.label(): p for p in F.fixed_points(lib, cell)}
+    for s in F.read(F.report_path(cell, corner)).rows:
+        per = F.conditions_of(s)
+        if per:
+            yield pts[s.label], s, per
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_max_for_min_from_the_report_fails(cell):
+    """At every corner, every worst-over-conditions point whose best condition lies more than twice
+    its limit below the worst: the Liberty with the best case written there fails against the
+    report's worst, the committed one passes. Each pair has at least one such point (the data or
+    clock pin's capacitance, the async arc)."""
+    for corner in CORNERS:
+        seen = 0
+        for p, s, per in _worst_points(cell, corner):
+            worst, best = max(per.values()), min(per.values())
+            if worst - best <= 2 * C.TOLERANCE[p.kind].limit(worst):
+                continue
+            seen += 1
+            text = L.read_text(p.lib)
+            assert C.rejudge(text, p, worst).ok, (corner, p.label())
+            assert not C.rejudge(C.max_for_min(text, p, per), p, worst).ok, (corner, p.label())
+        assert seen, f"{cell} {corner}: no worst-over-conditions point the tolerance can tell apart"
 
 
 def test_conditions_are_the_ones_compare_damages():
     """simulate measures per condition exactly the entries compare.max_for_min damages."""
-    for p in POINTS:
-        m = L.cell_model(p.lib)
-        assert (S.per_condition(p, m) is not None) == C.worst_over_conditions(p, m), p.label()
+    from irqsync.verify.xbench import simulate as S
+    for cell, corner, lib in PAIRS:
+        for p in F.fixed_points(lib, cell):
+            m = L.cell_model(p.lib, cell)
+            assert (S.per_condition(p, m) is not None) == C.worst_over_conditions(p, m), p.label()
 
 
-@pytest.mark.parametrize("point", _params(POINTS))
-def test_drawn_cell_entry(point, netlist, tmp_path):
-    require("ngspice")
-    verdict = C.judge(point, S.simulate(point, L.cell_model(point.lib), netlist, tmp_path))
-    assert verdict.ok, verdict.text
+# ----------------------------------------------------------------------------- the fixed list itself
+
+def test_fixed_list_is_one_point_per_entry_at_its_kinds_position():
+    lib = lib_of("irqsync_sync2r_x1", "typ")
+    pts = L.points(lib)
+    fx = F.fixed(pts)
+    assert len(fx) == len({p.key for p in fx}) and {p.key for p in fx} == {p.key for p in pts}
+    m = L.cell_model(lib)
+    for p in fx:
+        ats = [q.at for q in pts if q.key == p.key]
+        assert p.at == (min(ats) if C.worst_over_conditions(p, m) else max(ats)), p.label()
+    assert {(p.key, p.at) for p in F.fixed(pts[::-1])} == {(p.key, p.at) for p in fx}
 
 
-@pytest.mark.parametrize("point", _params(WORST))
-def test_drawn_cell_max_for_min(point, netlist, tmp_path):
-    """The best condition's value put in the Liberty fails against the bench's worst case."""
-    require("ngspice")
-    per_condition = S.simulate_conditions(point, L.cell_model(point.lib), netlist, tmp_path)
-    worst = max(per_condition.values())
-    damaged = C.max_for_min(L.read_text(point.lib), point, per_condition)
-    assert C.rejudge(L.read_text(point.lib), point, worst).ok
-    verdict = C.rejudge(damaged, point, worst)
-    assert not verdict.ok, f"{verdict.text}; conditions {per_condition}"
+def test_fixed_takes_first_and_last_in_either_order():
+    """min and max of the index position, on a two-point entry given in both orders."""
+    lib = lib_of("irqsync_sync2r_x1", "typ")
+    pts = L.points(lib)
+    key = next(p.key for p in pts if p.kind == "min_pulse_width")
+    two = [p for p in pts if p.key == key]
+    assert len(two) >= 2
+    assert {p.at for p in F.fixed(two)} == {min(p.at for p in two)}
+    assert {p.at for p in F.fixed(two[::-1])} == {min(p.at for p in two)}
+    delay = [p for p in pts if p.kind == "delay" and p.related == "CLK"]
+    one_key = [p for p in delay if p.key == delay[0].key]
+    assert {p.at for p in F.fixed(one_key)} == {max(p.at for p in one_key)}
+    assert {p.at for p in F.fixed(one_key[::-1])} == {max(p.at for p in one_key)}
+
+
+def test_best_and_worst_conditions_in_either_order(monkeypatch, tmp_path):
+    """measure() keeps the smallest as best and the largest as worst, whatever the order."""
+    from irqsync.verify.xbench import simulate as S
+    p = next(q for q in F.fixed_points(lib_of("irqsync_sync2r_x1", "typ")) if q.kind == "capacitance")
+    for per in ({"a": 1e-15, "b": 3e-15, "c": 2e-15}, {"c": 2e-15, "b": 3e-15, "a": 1e-15}):
+        monkeypatch.setattr(S, "simulate_conditions", lambda *a, per=per, **k: per)
+        r = F.measure(p, tmp_path / "n.spice", tmp_path)
+        assert r.conditions == (3, "a", 1e-15, "b", 3e-15) and r.simulated == 3e-15
+
+
+# ----------------------------------------------------------------------------- the checker on damaged copies
+
+CELL, CORNER = "irqsync_dff_x1", "typ"
+
+
+@pytest.fixture
+def copy(tmp_path):
+    """A copy of one pair's report and Liberty: (report dir, Liberty copy, not-met text)."""
+    lib = tmp_path / lib_of(CELL, CORNER).name
+    shutil.copy(lib_of(CELL, CORNER), lib)
+    rd = tmp_path / "xbench"
+    rd.mkdir()
+    text = F.report_path(CELL, CORNER).read_text().replace(f"sha256: `{F.liberty_hash(lib_of(CELL, CORNER))}`",
+                                                           f"sha256: `{F.liberty_hash(lib)}`")
+    F.report_path(CELL, CORNER, rd).write_text(text)
+    return rd, lib
+
+
+def _check(rd, lib, notmet=""):
+    return F.check_pair(CELL, CORNER, lib, F.report_path(CELL, CORNER, rd), notmet)
+
+
+def _edit_row(rd, label, fn):
+    p = F.report_path(CELL, CORNER, rd)
+    lines = p.read_text().splitlines()
+    i = next(i for i, ln in enumerate(lines) if ln.startswith(f"| `{label}` |"))
+    lines[i] = fn(lines[i])
+    p.write_text("\n".join(lines) + "\n")
+
+
+def _delay_point(lib):
+    return next(p for p in F.fixed_points(lib, CELL) if p.kind == "delay")
+
+
+def test_checker_passes_the_undamaged_copy(copy):
+    assert _check(*copy) == ([], [])
+
+
+def test_checker_fails_removed_and_garbled_report(copy):
+    rd, lib = copy
+    p = F.report_path(CELL, CORNER, rd)
+    p.write_text(p.read_text().replace(" | OK |", " | O K |", 1))
+    assert _check(rd, lib)[0]
+    p.write_text("")
+    assert _check(rd, lib)[0]
+    p.unlink()
+    assert "no such report" in _check(rd, lib)[0][0]
+
+
+def test_checker_fails_a_report_of_another_liberty(copy):
+    """A Liberty delay halved after the report was made: the hash differs, and the judge fails it."""
+    rd, lib = copy
+    from irqsync.verify import damage
+    p = _delay_point(lib)
+    lib.write_text(damage.halve_liberty_delay(lib.read_text(), p.pin, p.related, f"cell_{p.edge}"))
+    problems, _ = _check(rd, lib)
+    assert any("another Liberty" in x for x in problems), problems
+    assert any("differs from the Liberty" in x or "judge says" in x for x in problems), problems
+
+
+def test_checker_fails_a_missing_point(copy):
+    rd, lib = copy
+    p = F.report_path(CELL, CORNER, rd)
+    gone = f"| `{_delay_point(lib).label()}` |"
+    p.write_text("\n".join(ln for ln in p.read_text().splitlines() if not ln.startswith(gone)) + "\n")
+    assert any("fixed point missing" in x for x in _check(rd, lib)[0])
+
+
+def _moved(lib, frac: float, side: int) -> tuple[L.Point, float]:
+    """The delay point and a simulated value FRAC of its limit away from the Liberty, on SIDE."""
+    p = _delay_point(lib)
+    tol = C.TOLERANCE["delay"]
+    # value - sim = side x frac x limit(sim), limit(sim) = abs + rel x sim  ->  solve for sim
+    sim = (p.value - side * frac * tol.abs) / (1 + side * frac * tol.rel)
+    return p, sim
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_checker_limit_both_sides(copy, side):
+    """A stored simulated value just inside the limit passes (verdict OK); just past it with the
+    verdict left OK the checker fails; written FAIL it fails unless reports/not_met.md lists it."""
+    rd, lib = copy
+    for frac, ok in ((0.99, True), (1.01, False)):
+        p, sim = _moved(lib, frac, side)
+        assert C.judge(p, sim).ok is ok
+        _edit_row(rd, p.label(), lambda ln: ln.split(" | ")[0] + " | " + " | ".join(
+            [ln.split(" | ")[1], ln.split(" | ")[2], F._num(sim)] + ln.split(" | ")[4:]))
+        problems, misses = _check(rd, lib)
+        if ok:
+            assert problems == [] and misses == [], problems
+        else:
+            assert any("judge says" in x for x in problems), problems
+            _edit_row(rd, p.label(), lambda ln: ln.replace(" | OK | ", " | FAIL | "))
+            problems, _ = _check(rd, lib)
+            assert any("not in reports/not_met.md" in x for x in problems), problems
+            row = (f"| {F.MISS_FIGURE}: delay | {CELL} | {CORNER} | x | y | `{p.label()}` | 15 |")
+            notmet = "| figure or gate | cell(s) | corner / condition | measured | target | how | issue |\n" \
+                     "|---|---|---|---|---|---|---|\n" + row + "\n"
+            problems, misses = _check(rd, lib, notmet)
+            assert problems == [] and len(misses) == 1, problems
+            other = notmet.replace(f"| {CORNER} |", "| slow |")
+            assert _check(rd, lib, other)[0], "a row of another corner must not list it"
+
+
+def test_one_pair_failing_among_many_is_named(tmp_path):
+    """Three pairs, one of them with a stale hash: exactly that one is named."""
+    rd = tmp_path / "xbench"
+    rd.mkdir()
+    pairs = [(c, CORNER, lib_of(c, CORNER)) for c in ("irqsync_dff_x1", "irqsync_dff_x2", "irqsync_sync2r_x1")]
+    for c, k, _ in pairs:
+        shutil.copy(F.report_path(c, k), F.report_path(c, k, rd))
+    p = F.report_path("irqsync_dff_x2", CORNER, rd)
+    p.write_text(p.read_text().replace("sha256: `", "sha256: `0", 1))
+    problems, _ = F.check(pairs, rd, F.NOT_MET)
+    assert problems and all("irqsync_dff_x2" in x for x in problems), problems
+
+
+def test_listed_needs_cell_corner_and_label():
+    row = "| independent bench: leakage | irqsync_reqack_ack | slow, RESET_B high | a | b | `(cell) x` | 15 |"
+    text = "| f | c | k | m | t | h | i |\n|---|---|---|---|---|---|---|\n" + row + "\n"
+    assert F.listed(text, "irqsync_reqack_ack", "slow", "(cell) x")
+    assert not F.listed(text, "irqsync_reqack_ack", "typ", "(cell) x")
+    assert not F.listed(text, "irqsync_reqack_req", "slow", "(cell) x")
+    assert not F.listed(text, "irqsync_reqack_ack", "slow", "(cell) y")
+    assert not F.listed(text.replace("independent bench", "clock-to-Q"), "irqsync_reqack_ack", "slow", "(cell) x")
+
+
+def test_row_round_trip():
+    lib = lib_of(CELL, CORNER)
+    p = next(q for q in F.fixed_points(lib, CELL) if q.kind == "constraint")
+    for r in (F.Row(p, p.value * 1.01, 0.5), F.Row(p, p.value, math.inf), F.Row(p, None, note="BenchError: x"),
+              F.Row(replace(p), p.value, None, (3, "a b=1", 1e-12, "c d=0", 2e-12))):
+        line = F.row_line(r)
+        head = "| " + " | ".join(F.COLUMNS) + " |\n|" + "---|" * len(F.COLUMNS) + "\n"
+        text = f"# Independent bench, fixed list: {CELL} at {CORNER}\n\nLiberty: x\nsha256: `y`\nRun: z\n\n" + head + line + "\n"
+        s = _read_text(text)
+        assert s.label == p.label() and s.slope == r.slope and s.verdict == ("OK" if r.verdict.ok else "FAIL")
+        assert (s.simulated is None) == (r.simulated is None)
+        if r.conditions:
+            assert F.conditions_of(s) == {"a b=1": 1e-12, "c d=0": 2e-12}
+
+
+def _read_text(text: str) -> F.Stored:
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        p = Path(d) / "r.md"
+        p.write_text(text)
+        (s,) = F.read(p).rows
+    return s

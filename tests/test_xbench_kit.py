@@ -17,11 +17,10 @@ inside a factor 2, and no entry type may show a ratio near 2, near 0.5 or a flip
 """
 from __future__ import annotations
 
-import hashlib
 import statistics
-import subprocess
 
-from irqsync.verify.drc import ROOT
+import pytest
+
 from irqsync.verify.xbench import liberty as L
 from irqsync.verify.xbench import kit
 from irqsync.verify.xbench.kit import CELL, chosen, kit_lib, simulate_point
@@ -119,32 +118,38 @@ def test_no_entry_type_is_off_by_a_factor_two_or_a_sign():
         assert 0.6 < med < 1.6, (c, t, med)
 
 
-def head() -> str:
-    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
+COST_CLASSES = {"arc": ("delay", "transition"), "pin": ("capacitance", "leakage_power"),
+                "search": ("constraint", "min_pulse_width")}
 
 
-def drawn(seed: str) -> list[tuple[str, dict]]:
-    """One row of each cost class (an arc, a pin / leakage run, a search) from the typ corner,
-    each drawn by sha256(seed, class)."""
-    classes = {"arc": ("delay", "transition"), "pin": ("capacitance", "leakage_power"),
-               "search": ("constraint", "min_pulse_width")}
-    typ = [r for c, r in rows() if c == "typ"]
+def resimulated() -> list[tuple[str, dict]]:
+    """The fixture rows simulated again, the same on every commit: at every corner the first row
+    (in the fixture's order) of each cost class: an arc run, a pin / leakage run (input energies
+    count as pin runs), a search."""
     out = []
-    for name, kinds in classes.items():
-        members = [r for r in typ if r["kind"] in kinds or (name == "pin" and entry_type(r) == "input_power")]
-        h = int.from_bytes(hashlib.sha256(f"{seed}|{name}".encode()).digest()[:8], "big")
-        out.append(("typ", members[h % len(members)]))
+    for corner in fixture()["corners"]:
+        here = [r for c, r in rows() if c == corner]
+        for name, kinds in COST_CLASSES.items():
+            members = [r for r in here if r["kind"] in kinds or (name == "pin" and entry_type(r) == "input_power")]
+            out.append((corner, members[0]))
     return out
 
 
-def test_drawn_points_resimulate_to_the_fixture(tmp_path):
+def test_resimulated_rows_are_fixed_and_cover_each_class_and_corner():
+    got = resimulated()
+    assert got == resimulated() and len(got) == 3 * len(fixture()["corners"])
+    assert {c for c, _ in got} == {"typ", "slow", "fast"}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_fixed_rows_resimulate_to_the_fixture(corner, tmp_path):
     from conftest import require
     require("ngspice")
-    pts = L.points(kit_lib("typ"), CELL)
-    for corner, r in drawn(head()):
+    pts = L.points(kit_lib(corner), CELL)
+    for c, r in resimulated():
+        if c != corner:
+            continue
         p = L.find(pts, key(corner, r), tuple(r["at"]))
         got = simulate_point(p, tmp_path)
         slack = 1e-12 if r["kind"] in ("constraint", "min_pulse_width", "delay", "transition") else 0.05e-15
         assert abs(got - r["ours"]) <= 0.02 * abs(r["ours"]) + slack, (r["label"], got, r["ours"])
-

@@ -244,16 +244,14 @@ def test_model_leakage_states_match_the_liberty():
     assert {w for w in whens for s, i in m.conditions() if m.holds(w, s, i)} == set(whens)
 
 
-# ---------------------------------------------------------------- the commit-hash draw
+# ---------------------------------------------------------------- the score's draw (make xcheck)
 
 def test_draw():
     pts = L.points(OURS)
-    a, b = L.draw(pts, "a" * 40), L.draw(pts, "b" * 40)
+    a = L.draw(pts, "a" * 40)
     assert len(a) == len({p.key for p in pts}) and {p.key for p in a} == {p.key for p in pts}
     assert a == L.draw(pts, "a" * 40) and all(p in pts for p in a)
-    assert [p.at for p in a] != [p.at for p in b]                # another commit, other points
     assert C.draw_cell(["x", "y", "z"], "a" * 40) == C.draw_cell(["z", "y", "x"], "a" * 40)
-    assert len(C.head_seed()) == 40
 
 
 # ---------------------------------------------------------------- tolerances: just inside passes, just past fails

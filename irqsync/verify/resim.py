@@ -1,22 +1,21 @@
-"""Re-simulation check (issue 7, step 7): one timing table per characterised cell, at a slew/load
-point chosen from the commit hash, simulated again on a fresh Magic extraction and compared with
-the Liberty table's bilinear interpolation (what STA does inside the table).
+"""Re-simulation check: every arc of every characterised cell, at every corner, simulated again on a
+fresh Magic extraction at one fixed (slew, load) point between the table's index points, and its
+delay and output transition compared with the Liberty tables' bilinear interpolation there (what
+STA does inside a table).
 
-    python -m irqsync.verify.resim [--seed SHA] [cells...]    # default: every cell with a timing Liberty
+    python -m irqsync.verify.resim [cells...]      # default: every cell with a timing Liberty
 
-The point differs from commit to commit: corner, arc and the (slew, load) position inside the
-table's range are drawn from sha256("<commit>:<cell>"). Arcs are the delay and transition tables
-of the output pin: CLK -> out (cell_rise / cell_fall / rise_transition / fall_transition,
-timing_type rising_edge) and the async clear / preset arc. The simulations are
+The point is the same on every commit: slew at a third of the slew axis, load at half of the load
+axis, both in index space (``U_SLEW``, ``U_LOAD``: 73.3 ps and 12.5 fF on our 20/100/400 ps and
+1/5/20/100 fF axes), so neither lies on an index point and the check reads the interpolation too.
+Arcs are the output pins' CLK -> out (rising_edge: cell_rise and rise_transition from one run,
+cell_fall and fall_transition from another) and the async clear / preset arc. The simulations are
 irqsync.char.measure's own benches (clk_to_q, clear_arc_worst), not a copy; a transition is their
 20-80 % output slew, as written to the Liberty.
 """
 from __future__ import annotations
 
 import argparse
-import hashlib
-import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,7 +28,8 @@ from irqsync.verify import pex
 from irqsync.verify.drc import ROOT
 from irqsync.views.datasheet import parse_liberty
 
-TOL = 0.10                       # issue 7: within 10 % of the table's interpolated value
+TOL = 0.10                       # within 10 % of the table's interpolated value (the specification's)
+U_SLEW, U_LOAD = 1 / 3, 1 / 2     # the fixed point's place on each axis, in index space
 DELAYS = ("cell_rise", "cell_fall")
 TRANSITIONS = ("rise_transition", "fall_transition")
 NS, PF = 1e-9, 1e-12             # Liberty units of the tables (time_unit 1ns, load 1pf)
@@ -93,22 +93,8 @@ def timing_libs(root: Path = ROOT) -> dict[str, list[Path]]:
 
 
 # ----------------------------------------------------------------------------- the point
-def commit(root: Path = ROOT) -> str:
-    """The seed: $IRQSYNC_RESIM_SEED if set (to replay a run), else `git rev-parse HEAD`."""
-    if os.environ.get("IRQSYNC_RESIM_SEED"):
-        return os.environ["IRQSYNC_RESIM_SEED"]
-    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True,
-                          check=True).stdout.strip()
-
-
-def fractions(seed: str, cell: str, n: int) -> list[float]:
-    """n numbers in [0, 1) from sha256(seed:cell): a different draw per commit and per cell."""
-    h = hashlib.sha256(f"{seed}:{cell}".encode()).digest()
-    return [int.from_bytes(h[4 * i:4 * i + 4], "big") / 2 ** 32 for i in range(n)]
-
-
 def along(axis: tuple, u: float) -> float:
-    """The point at fraction u of the axis in index space: every interval is as likely."""
+    """The point at fraction u of the axis in index space."""
     x = u * (len(axis) - 1)
     i = min(int(x), len(axis) - 2)
     return axis[i] + (x - i) * (axis[i + 1] - axis[i])
@@ -121,23 +107,32 @@ class Point:
     load: float
 
 
-def choose(cell: str, libs: list[Path], seed: str, tables: tuple = DELAYS + TRANSITIONS) -> Point:
-    """The arc (over every corner's Liberty, one of TABLES) and the (slew, load) of this commit for CELL."""
+def fixed_points(libs: list[Path], tables: tuple = DELAYS) -> list[Point]:
+    """The fixed point of every arc (one of TABLES: the delay table names the arc; its transition
+    comes from the same run) in every corner's Liberty of a cell."""
     every = sorted((a for lib in libs for a in arcs(lib) if a.table in tables), key=lambda a: (a.lib.name, a.label))
-    ua, us, ul = fractions(seed, cell, 3)
-    arc = every[int(ua * len(every))]
-    return Point(arc, along(arc.slews, us), along(arc.loads, ul))
+    return [Point(a, along(a.slews, U_SLEW), along(a.loads, U_LOAD)) for a in every]
+
+
+def partner(p: Point) -> Point:
+    """The transition table's point of the same run as P's delay table (cell_rise -> rise_transition)."""
+    edge = p.arc.table.removeprefix("cell_")
+    same = [a for a in arcs(p.arc.lib) if a.table == f"{edge}_transition" and
+            (a.pin, a.related, a.kind) == (p.arc.pin, p.arc.related, p.arc.kind)]
+    if len(same) != 1:
+        raise KeyError(f"{p.arc.lib.name}: no single {edge}_transition for {p.arc.label}")
+    return Point(same[0], p.slew, p.load)
 
 
 # ----------------------------------------------------------------------------- simulation
-def simulate(cell: B.Cell, p: Point) -> float:
-    """The arc's delay or output transition (s) from irqsync.char.measure's benches on CELL."""
+def simulate(cell: B.Cell, p: Point) -> dict[str, float]:
+    """The arc's delay and output transition (s) from irqsync.char.measure's benches on CELL."""
     a = p.arc
-    slew = a.table in TRANSITIONS
     if a.kind == "rising_edge":
         r = M.clk_to_q(cell, a.corner, int("rise" in a.table), p.slew, p.load)
-        return r["tr" if slew else "cq"]
-    return M.clear_arc_worst(cell, a.corner, p.slew, p.load)["tr" if slew else "delay"]
+        return {"delay": r["cq"], "transition": r["tr"]}
+    r = M.clear_arc_worst(cell, a.corner, p.slew, p.load)
+    return {"delay": r["delay"], "transition": r["tr"]}
 
 
 def bench_arc(name: str, out: str) -> B.Arc | None:
@@ -179,28 +174,33 @@ def judge(p: Point, sim: float, lib_text: str | None = None) -> Verdict:
     return Verdict(p, sim, same[0].interpolate(p.slew, p.load))
 
 
-def check(name: str, libs: list[Path], seed: str, pex_dir: Path,
-          tables: tuple = DELAYS + TRANSITIONS) -> tuple[Verdict, float]:
-    """Extract NAME into PEX_DIR, simulate this commit's point; (verdict, simulated value)."""
-    p = choose(name, libs, seed, tables)
-    sim = simulate(extracted_cell(name, pex.extract(name, pex_dir), p.arc.pin), p)
-    return judge(p, sim), sim
+def check(name: str, libs: list[Path], pex_dir: Path, tables: tuple = DELAYS) -> list[tuple[Verdict, float]]:
+    """Extract NAME into PEX_DIR, simulate every fixed point; (verdict, simulated value) of each
+    delay table and of its transition table from the same run."""
+    netlist = pex.extract(name, pex_dir)
+    out = []
+    for p in fixed_points(libs, tables):
+        sim = simulate(extracted_cell(name, netlist, p.arc.pin), p)
+        out += [(judge(p, sim["delay"]), sim["delay"]), (judge(partner(p), sim["transition"]), sim["transition"])]
+    return out
 
 
 def main(argv=None) -> int:
     import tempfile
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--seed", help="commit hash to draw the points from (default: HEAD)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     libs = timing_libs()
-    seed = a.seed or commit()
+    unknown = [c for c in a.cells if c not in libs]
+    if unknown:
+        print(f"error: no timing Liberty for {unknown[0]}: choose from {' '.join(sorted(libs))}", file=sys.stderr)
+        return 2
     bad = 0
     with tempfile.TemporaryDirectory(prefix="resim_") as td:
         for name in a.cells or sorted(libs):
-            v, _ = check(name, libs[name], seed, Path(td))
-            print(v.line())
-            bad += not v.ok
+            for v, _ in check(name, libs[name], Path(td) / name):
+                print(v.line())
+                bad += not v.ok
     return 1 if bad else 0
 
 

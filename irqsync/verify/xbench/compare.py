@@ -47,7 +47,6 @@ from __future__ import annotations
 import hashlib
 import math
 import statistics
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -336,18 +335,10 @@ DAMAGES = {"x2": lambda text, p, **_: scale(text, p, 2.0),
            "max taken for min": lambda text, p, per_condition=None, **_: max_for_min(text, p, per_condition or {})}
 
 
-# ---------------------------------------------------------------- the commit-hash draw
-
-def head_seed(root: Path = ROOT) -> str:
-    """The commit hash the CI run checks (the draw's seed)."""
-    out = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
-    if out.returncode != 0:
-        raise RuntimeError(f"git rev-parse HEAD in {root}: {out.stderr.strip() or 'failed'}")
-    return out.stdout.strip()
-
+# ---------------------------------------------------------------- the score's draw (make xcheck; gates nothing)
 
 def draw_cell(cells: list[str], seed: str) -> str:
-    """One of CELLS chosen by sha256 of SEED (the same seed, the same cell)."""
+    """One of CELLS chosen by sha256 of SEED (the same seed, the same cell, in any order of CELLS)."""
     h = hashlib.sha256(f"{seed}|cell".encode()).digest()
     return sorted(cells)[int.from_bytes(h[:8], "big") % len(cells)]
 

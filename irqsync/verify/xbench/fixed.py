@@ -303,7 +303,7 @@ def listed(notmet: str, cell: str, corner: str, label: str) -> bool:
         vals = list(r.values())
         if len(vals) < 3 or not vals[0].startswith(MISS_FIGURE):
             continue
-        if cell in vals[1].split() and vals[2].split()[:1] == [corner] and f"`{label}`" in " ".join(vals):
+        if cell in re.split(r"[\s,]+", vals[1]) and re.match(rf"{corner}\b", vals[2]) and f"`{label}`" in " ".join(vals):
             return True
     return False
 

@@ -13,7 +13,7 @@ Everything leaves here in SI units (s, F, J, W, V):
 
 ``points(path)`` lists every entry of the cell at every index point of its table, one ``Point``
 each; ``draw(points, seed)`` keeps one point per entry, its index position drawn from sha256 of
-the seed, so every CI commit checks another point of every entry.
+the seed (the score, make xcheck; the gates use fixed.py's fixed list).
 
 Conventions of ``Point``: ``pin`` is "" for entries of the cell group itself (leakage_power,
 cell_leakage_power); a delay / power table's ``index_1`` is the input (related pin) slew and
@@ -664,8 +664,8 @@ def find(pts: list[Point], key: tuple, at: tuple = ()) -> Point | None:
 
 
 def draw(pts: list[Point], seed: str) -> list[Point]:
-    """One point per entry, its position drawn from sha256(seed, entry): each seed (a commit hash)
-    checks another point of every entry, and the same seed always the same one."""
+    """One point per entry, its position drawn from sha256(seed, entry): the same seed always the
+    same points (the score's draw, make xcheck)."""
     groups: dict[tuple, list[Point]] = {}
     for p in pts:
         groups.setdefault(p.key, []).append(p)
