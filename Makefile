@@ -1,7 +1,8 @@
 # irqsync-macro: build, sign off and test the synchroniser cell library.
 #   make            venv + every cell's GDS (build/gds), its LEF (cells/<name>/), kit reports, the merged
 #                   library (lib/) and the default bank macro (64x2, reset low: build/macro, macro/*.lef)
-#   make test       grid checker, rule reader, DRC, LVS, XOR and fault tests
+#   make test       grid checker, rule reader, DRC, LVS, XOR and fault tests (docs/gates.md: each gate's fixed list)
+#   make xbench     the independent bench's fixed list into reports/xbench/ (hours); make xcheck SEED=<text>: the score
 SHELL   := /bin/bash
 PYTHON  ?= python3
 VENV    := .venv
@@ -46,7 +47,7 @@ xor: cells
 	@$(PY) -m irqsync.verify.xor
 
 test: cells
-	@$(PY) -m pytest -n $(NPROC) --dist loadgroup -q tests
+	@$(PY) -m pytest -n $(NPROC) --dist loadgroup -q --durations=10 tests
 
 clean:
 	rm -rf build

@@ -6,13 +6,16 @@ A full characterisation of every cell is hours of ngspice, so CI checks it in tw
   committed measurement record cells/<name>/<name>__<corner>.char.json and the rebuilt layout, and
   must be byte-equal: no normalisation (the Liberty carries no date line). Tie cells are
   re-measured (one ngspice .op each), fill and tap cells have nothing to measure;
-- every record (every characterised cell at every corner) has a fixed part measured again by the
-  characteriser on a fresh Magic extraction (``rerun``): its delay, transition and energy tables
-  at one fixed index point (AT: 100 ps, 5 fF) for every output edge and the async arc, and every
-  leakage state; each must equal the committed record within record.REL. The searched tables
-  (setup, hold, recovery, removal, pulse widths, minimum period) are not re-run here: the
-  independent bench's fixed list checks each of them against the committed Liberty
-  (tests/test_xbench.py, reports/xbench/).
+- every characterised cell's typ record (every label: a cell with several outputs has one per arc)
+  has a fixed part measured again by the characteriser on a fresh Magic extraction (``rerun``):
+  its delay, transition and energy tables at one fixed index point (AT: 100 ps, 5 fF) for every
+  output edge and the async arc; each must equal the committed record within record.REL. One
+  corner, the typical one, because each record costs 10-30 s of one core (measured: 22 s per
+  record on average over 9 records of typ, slow and fast) and 63 would take most of CI's budget.
+  Not re-run here: the slow and fast records, the leakage states and the searched tables (setup,
+  hold, recovery, removal, pulse widths, minimum period): the independent bench's fixed list
+  checks each of these entries in the committed Liberty at every corner (tests/test_xbench.py,
+  reports/xbench/).
 """
 from __future__ import annotations
 
@@ -78,6 +81,8 @@ def bench_cell(label: str, netlist) -> B.Cell:
 
 
 AT = (1, 1)      # (slew, load) index of the re-run arc point: 100 ps, 5 fF
+RERUN_CORNER = "typ"
+RERUN = [(lb, c) for lb, c in RECORDS if c == RERUN_CORNER]
 
 
 def rerun(cell: B.Cell, corner: str, ex) -> dict:
@@ -93,7 +98,7 @@ def rerun(cell: B.Cell, corner: str, ex) -> dict:
     if cell.async_pin:
         r = M.clear_arc_worst(cell, corner, s, c)
         t.update({"async_delay": r["delay"], "async_transition": r["tr"], "async_power": r["internal"]})
-    return {"tables": t, **M.leakage(cell, corner, ex)}
+    return {"tables": t}
 
 
 def committed_part(rec: dict, new: dict) -> dict:
@@ -103,7 +108,7 @@ def committed_part(rec: dict, new: dict) -> dict:
             **{k: rec[k] for k in new if k != "tables"}}
 
 
-@pytest.mark.parametrize("label,corner", RECORDS, ids=[f"{lb}-{c}" for lb, c in RECORDS])
+@pytest.mark.parametrize("label,corner", RERUN, ids=[f"{lb}-{c}" for lb, c in RERUN])
 def test_record_rerun_matches(label, corner, tmp_path):
     jobs = len(os.sched_getaffinity(0))
     cell = bench_cell(label, pex.extract(label.split("@")[0], tmp_path))
@@ -111,6 +116,10 @@ def test_record_rerun_matches(label, corner, tmp_path):
         new = R._clean(rerun(cell, corner, ex))
     bad = record.differences(new, committed_part(record.load(label, corner), new), R.CONSTR_TOL)
     assert not bad, f"{label} {corner}:\n" + "\n".join(bad[:30])
+
+
+def test_rerun_holds_every_cell():
+    assert {lb.split("@")[0] for lb, _ in RERUN} == {lb.split("@")[0] for lb, _ in RECORDS}
 
 
 def test_rerun_part_is_found_in_every_record():

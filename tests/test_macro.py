@@ -4,8 +4,7 @@ simulation of the wrapper against the behavioural model in irqsync.macro.sim. Ea
 shown to fail on a damaged copy. Leaf GDS are built fresh from the cell generators into
 build/test_macro/<worker>/ (never into build/gds, which other work may be rewriting).
 
-Sizes: 1x2 always; 64x2 and 64x3 too unless IRQSYNC_QUICK=1 (their DRC takes minutes), which
-leaves them out of the parametrisation (nothing is skipped)."""
+Sizes: 1x2, 64x2 and 64x3 on every run (their DRC takes minutes)."""
 from __future__ import annotations
 
 import os
@@ -28,8 +27,7 @@ from irqsync.notmet import cell_group
 from irqsync.verify import drc, lvs
 
 ROOT = drc.ROOT
-QUICK = os.environ.get("IRQSYNC_QUICK") == "1"
-SIZES = [(1, 2)] + ([] if QUICK else [(64, 2), (64, 3)])
+SIZES = [(1, 2), (64, 2), (64, 3)]
 
 
 def work(worker_id: str) -> Path:
@@ -240,7 +238,7 @@ def test_committed_lef_is_current(leaves, worker_id):
 
 @pytest.mark.parametrize("channels,depth", SIZES[-1:], ids=[f"{c}x{d}" for c, d in SIZES[-1:]])
 def test_build_time(channels, depth, leaves, worker_id):
-    """The largest size built: 64x3, or 1x2 with IRQSYNC_QUICK=1."""
+    """The largest size built: 64x3."""
     spec = Spec.make(channels, depth)
     s = built(spec, leaves, worker_id)["seconds"]
     print(f"{spec.name} build (GDS, LEF, Verilog, CDL): {s:.1f} s")

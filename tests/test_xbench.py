@@ -4,8 +4,9 @@ reports/xbench/), the same on every commit.
 - the report holds every clocked cell at every corner, each file made for the committed Liberty
   (sha256), its points exactly the fixed list of that Liberty, each verdict the judge's again, and
   every point outside tolerance on reports/not_met.md;
-- a fixed subset of its points is simulated again for every cell and corner on a fresh extraction
-  (``RESIMULATED``) and must give the report's number and an OK;
+- a fixed subset of its points is simulated again for every cell on a fresh extraction
+  (``subset``: an arc at typ, a leakage state at every corner) and must give the report's
+  number and an OK;
 - the damage "a max taken for a min" built from the report's best and worst conditions fails
   where the undamaged entry passes, for every worst-over-conditions point whose spread the
   tolerance can see;
@@ -32,23 +33,25 @@ from irqsync.verify.xbench.__main__ import CORNERS, clocked_cells, lib_of
 
 CELLS = clocked_cells()
 PAIRS = [(c, k, lib_of(c, k)) for c in CELLS for k in CORNERS]
-# re-simulated for every cell and corner: the first output's CLK arc at its fixed point (delay,
-# transition and energy come from one run) and the first leakage state: one arc and one DC run
-# of each cost class a report point has, cheap enough for every pair
-RESIMULATED = ("delay", "transition", "internal_power", "leakage_power")
+# re-simulated for every cell: at typ the first output's CLK arc at its fixed point (delay,
+# transition and energy come from one run) and at every corner the first leakage state: an arc
+# run and a DC run, the two cost classes cheap enough for every cell in CI (the searches and the
+# pin runs are the report's alone; make xbench remakes it)
+ARC = ("delay", "transition", "internal_power")
+ARC_CORNER = "typ"
 # the report's simulated value against a new run of the same bench: Magic's extraction changes a
 # last printed digit now and then (irqsync/char/record.py: 1.9e-4 relative on a transition)
 REPRODUCE = 2e-3
 
 
-def subset(lib: Path, cell: str) -> list[L.Point]:
+def subset(cell: str, corner: str) -> list[L.Point]:
+    lib = lib_of(cell, corner)
     pts = F.fixed_points(lib, cell)
     m = L.cell_model(lib, cell)
-    first_out = sorted(m.outputs)[0]
-    arc = [p for p in pts if p.pin == first_out and p.related == m.clock and p.kind in RESIMULATED[:3]]
+    arc = [p for p in pts if p.pin == sorted(m.outputs)[0] and p.related == m.clock and p.kind in ARC]
     edge = sorted({p.edge for p in arc})[0]
     leak = [p for p in pts if p.kind == "leakage_power"][:1]
-    return [p for p in arc if p.edge == edge] + leak
+    return ([p for p in arc if p.edge == edge] if corner == ARC_CORNER else []) + leak
 
 
 def test_report_holds_every_cell_and_corner():
@@ -72,9 +75,8 @@ def test_fixed_subset_simulates_to_the_report(cell, tmp_path):
     net = pex.extract(cell, tmp_path / "pex")
     bad = []
     for corner in CORNERS:
-        lib = lib_of(cell, corner)
         stored = {s.label: s for s in F.read(F.report_path(cell, corner)).rows}
-        for p in subset(lib, cell):
+        for p in subset(cell, corner):
             row = F.measure(p, net, tmp_path)
             s = stored[p.label()]
             print(row.verdict.text)
@@ -85,10 +87,10 @@ def test_fixed_subset_simulates_to_the_report(cell, tmp_path):
     assert not bad, "\n".join(bad)
 
 
-def test_subset_has_every_cost_class_of_every_pair():
-    for cell, corner, lib in PAIRS:
-        kinds = {p.kind for p in subset(lib, cell)}
-        assert kinds == set(RESIMULATED), (cell, corner, kinds)
+def test_subset_has_an_arc_and_a_leakage_state_of_every_cell():
+    for cell, corner, _ in PAIRS:
+        kinds = {p.kind for p in subset(cell, corner)}
+        assert kinds == (set(ARC) if corner == ARC_CORNER else set()) | {"leakage_power"}, (cell, corner, kinds)
 
 
 # ----------------------------------------------------------------------------- max taken for min

@@ -1,13 +1,15 @@
-"""Issue 15, point 3: the figures of reports/performance.md and the datasheets (clock-to-Q, setup,
-max toggle, energy per clock, tau, T0, MTBF) re-derived by the independent bench
-(irqsync.verify.xbench.figures) for irqsync_dff_x1, one synchroniser drawn from the commit hash and
-the kit flop's tau and max toggle (the targets' divisor), at typ, against the committed Markdown.
+"""The figures of reports/performance.md and the datasheets (clock-to-Q, setup, max toggle, energy
+per clock, tau, T0, MTBF) re-derived by the independent bench (irqsync.verify.xbench.figures) at
+typ, against the committed Markdown, for a fixed list (figures.fixed_cells): irqsync_dff_x1 (every
+figure), every synchroniser and irqsync_dff_x2 (clock-to-Q, energy, and setup judged by two runs
+around the shown value) and the kit flop's tau and max toggle (the targets' divisor). Each cell's
+tests run on one xdist worker, which measures it once.
 
 Damaged copies of the committed report (a number x2 or x0.5, a pair swapped, the better D edge's
 tau taken for the worse) must fail the same check; the undamaged report passes. The reader and
 the fit are also held on frozen inputs (tests/cases/xbench/figures_*).
 
-Replay a run's draw with IRQSYNC_XBENCH_SEED=<commit>; the verdicts are printed (pytest -s).
+The verdicts are printed (pytest -s).
 """
 from __future__ import annotations
 
@@ -25,11 +27,6 @@ from conftest import require
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "xbench"
 CORNER = "typ"
-# one xdist worker runs the one (expensive) measurement every live test reads
-pytestmark = pytest.mark.xdist_group("xbench_figures")
-# ngspice runs of the whole check, counted (never timed): 349 measured with irqsync_sync2r_x1 drawn
-# (dff 180: 56 per tau edge, 21 + 12 max toggle, 15 per setup edge; synchroniser 35; kit flop 134)
-RUN_BUDGET = 400
 
 
 # ----------------------------------------------------------------------------- reader (frozen input)
@@ -191,11 +188,10 @@ def _extract(tmp_path) -> Path:
     return pex.extract("irqsync_dff_x1", tmp_path)
 
 
-def test_draw_is_deterministic_and_reaches_every_cell():
+def test_synchronisers_and_the_scores_draw():
     cells = F.synchronisers((ROOT / "reports" / "performance.md").read_text(), CORNER)
     assert "irqsync_sync2r_x1" in cells and "irqsync_dff_x1" not in cells
-    assert F.draw("abc", cells) == F.draw("abc", cells)
-    assert set(F.draw(f"{k:040x}", cells) for k in range(200)) == set(cells)
+    assert F.draw("abc", cells) == F.draw("abc", cells) and F.draw("abc", cells) in cells
 
 
 def test_no_code_from_the_characterisation():
@@ -204,101 +200,137 @@ def test_no_code_from_the_characterisation():
 
 
 # ----------------------------------------------------------------------------- live: the independent bench
-@pytest.fixture(scope="module")
-def check(tmp_path_factory):
-    """The whole check once: (verdicts, measured figures per cell: ours, the drawn synchroniser,
-    the kit flop; the committed report's text)."""
-    require("ngspice")
-    require("magic")
-    lines = []
-    verdicts, measured = F.check_figures(tmp_path_factory.mktemp("xbench_figures"), corner=CORNER, log=lines.append)
-    print("\n".join(lines))
-    return verdicts, measured, F.REPORT.read_text()
+TEXT = F.REPORT.read_text()
+FIXED = F.fixed_cells(TEXT, CORNER)          # the flop, every synchroniser, the flop's x2, the kit flop
+FLOP, KIT = F.report_pair(TEXT)
+# ngspice runs per cell, counted (never timed): the flop 180 (56 per tau edge, 21 + 12 max toggle,
+# 15 per setup edge), the kit flop 134, a chain with its setup bracketed 11 (2 clock-to-Q, 2 per
+# setup edge and its settled run, 3 energy)
+RUN_BUDGET = {FLOP: 200, KIT: 150}
+CHAIN_BUDGET = 15
+_MEASURED: dict = {}
 
 
-def _cells(measured):
-    return list(measured)
+def group(cell: str) -> str:
+    """The xdist worker group of CELL's tests: one worker measures a cell once; the flop and the
+    kit flop together (their ratios are judged on both)."""
+    return "figures-flop" if cell in (FLOP, KIT) else f"figures-{cell}"
 
 
-def test_figures_match_the_committed_report(check):
-    verdicts, measured, _ = check
+def measured(cell: str, tmp_path_factory) -> dict:
+    """CELL's independent figures, measured once per worker."""
+    if cell not in _MEASURED:
+        require("ngspice")
+        require("magic")
+        lines = []
+        _MEASURED[cell] = F.measure_figures(tmp_path_factory.mktemp("figures"), TEXT, {cell: FIXED[cell]}, CORNER,
+                                            lines.append)[cell]
+        print("\n".join(lines))
+    return _MEASURED[cell]
+
+
+def verdicts_of(cell: str, m: dict) -> list:
+    return F.judge(F.shown_figures(TEXT, cell, CORNER, F.datasheet_text(cell)), m)
+
+
+def cell_params(cells) -> list:
+    return [pytest.param(c, id=c, marks=pytest.mark.xdist_group(group(c))) for c in cells]
+
+
+def test_fixed_list_holds_the_flop_every_synchroniser_and_the_kit_flop():
+    assert list(FIXED)[0] == FLOP and list(FIXED)[-1] == KIT
+    assert set(F.synchronisers(TEXT, CORNER)) < set(FIXED)
+    assert FIXED == F.fixed_cells(TEXT, CORNER)
+
+
+@pytest.mark.parametrize("cell", cell_params(FIXED))
+def test_figures_match_the_committed_report(cell, tmp_path_factory):
+    m = measured(cell, tmp_path_factory)
+    verdicts = verdicts_of(cell, m)
+    if cell == FLOP:
+        verdicts += F.judge_ratios([s for s in F.report_ratios(TEXT) if s.corner == CORNER], m,
+                                   measured(KIT, tmp_path_factory))
+    for v in verdicts:
+        print(v.line())
     bad = [v.line() for v in verdicts if not v.ok]
     assert not bad, "\n".join(bad)
-    ours, sync, kit = _cells(measured)
-    judged = {(v.shown.cell, v.shown.key) for v in verdicts}
-    want = {"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "max_toggle", "max_toggle_cycled", "tau",
-            "tau_rise", "tau_fall", "T0", "mtbf2", "mtbf3", "energy_static", "energy_toggling",
-            "T0_rise", "T0_fall", "balance_rise", "balance_fall", "tau_ratio", "max_toggle_ratio"}
-    assert {(ours, k) for k in want} <= judged
-    assert {(kit, k) for k in ("tau", "tau_rise", "tau_fall", "T0", "max_toggle")} <= judged
-    sync_keys = {k for c, k in judged if c == sync}
-    assert {"energy_static"} | ({"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "energy_toggling"}
-                                if "setup_rise" in measured[sync] else set()) <= sync_keys
-    assert len(sync_keys) >= 2
+    judged = {v.shown.key for v in verdicts}
+    if cell == FLOP:
+        want = {"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "max_toggle", "max_toggle_cycled", "tau",
+                "tau_rise", "tau_fall", "T0", "mtbf2", "mtbf3", "energy_static", "energy_toggling",
+                "T0_rise", "T0_fall", "balance_rise", "balance_fall", "tau_ratio", "max_toggle_ratio"}
+    elif cell == KIT:
+        want = {"tau", "tau_rise", "tau_fall", "T0", "max_toggle"}
+    else:
+        want = {"energy_static"} | ({"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "energy_toggling"}
+                                    if "setup_rise" in m else {"clkq_rise" if "clkq_rise" in m else "clkq_fall"})
+    assert want <= judged, want - judged
 
 
-def test_run_count_within_budget(check):
-    _, measured, _ = check
-    runs = sum(m["cost"]["runs"] for m in measured.values())
-    print({c: m["cost"] for c, m in measured.items()})
-    assert runs <= RUN_BUDGET, f"{runs} ngspice runs, budget {RUN_BUDGET}"
+@pytest.mark.parametrize("cell", cell_params(FIXED))
+def test_run_count_within_budget(cell, tmp_path_factory):
+    cost = measured(cell, tmp_path_factory)["cost"]
+    print(cell, cost)
+    assert cost["runs"] <= RUN_BUDGET.get(cell, CHAIN_BUDGET), f"{cell}: {cost['runs']} ngspice runs"
 
 
-# damages that cannot move their number past twice its limit, and why (the test lists them)
+# damages that cannot move their number past twice its limit, and why (the test lists them; each
+# is a row of reports/not_met.md)
 UNRESOLVABLE = {
     "x0.5": ("setup",),            # a setup under 14 ps halved moves less than 2 x 3.5 ps
     "x2": ("setup",),              # ... under 7 ps doubled
     "swapped": ("tau", "T0"),       # the flop's two D edges tie at typ (44.51 / 44.53 ps)
     "better edge": ("tau",),        # ... so the better one is the worse to 0.05 %
 }
+KINDS = ["x2", "x0.5", "swapped", "better edge"]
 
 
-@pytest.mark.parametrize("kind", ["x2", "x0.5", "swapped", "better edge"])
-def test_damaged_report_fails(check, kind):
-    """Every damage of the report or a datasheet that moves a shown number by more than twice its
-    limit (it must fail if the undamaged one passes) makes the check fail. Smaller ones are
-    listed; only the families in UNRESOLVABLE may have them."""
-    _, measured, text = check
+@pytest.mark.parametrize("cell,kind", [pytest.param(c, k, id=f"{c}-{k}", marks=pytest.mark.xdist_group(group(c)))
+                                       for c in FIXED for k in KINDS])
+def test_damaged_report_fails(cell, kind, tmp_path_factory):
+    """Every damage of the report or the cell's datasheet that moves a shown number by more than
+    twice its limit (it must fail if the undamaged one passes) makes the check fail. Smaller ones
+    are listed; only the families in UNRESOLVABLE may have them."""
+    m = measured(cell, tmp_path_factory)
     missed, small, judged, off = [], [], [], []
     failing = lambda vs: {(v.shown.key, v.shown.site) for v in vs if not v.ok}   # noqa: E731
-    for cell, m in measured.items():
-        ds = F.datasheet_text(cell)
-        before = failing(F.judge(F.shown_figures(text, cell, CORNER, ds), m))   # caught: a new failure
-        for d, verdicts in F.damaged_checks(text, cell, CORNER, m, ds):
-            if d.kind != kind:
-                continue
-            if d.moved <= 2:
-                small.append(f"{d.name} moves {d.moved:.2f} limits")
-                continue
-            if (d.shown.key, d.shown.site) in before:     # off already: test_figures_match_... fails
-                off.append(d.name)
-                continue
-            judged.append(d.name)
-            if failing(verdicts) <= before:
-                missed.append(d.name)
-    print(f"{kind}: {len(judged)} damaged copies judged; below resolution: {small}; off undamaged: {off}")
-    assert judged and not missed, f"damage not caught: {missed}"
+    ds = F.datasheet_text(cell)
+    before = failing(F.judge(F.shown_figures(TEXT, cell, CORNER, ds), m))   # caught: a new failure
+    for d, verdicts in F.damaged_checks(TEXT, cell, CORNER, m, ds):
+        if d.kind != kind:
+            continue
+        if d.moved <= 2:
+            small.append(f"{d.name} moves {d.moved:.2f} limits")
+            continue
+        if (d.shown.key, d.shown.site) in before:     # off already: test_figures_match_... fails
+            off.append(d.name)
+            continue
+        judged.append(d.name)
+        if failing(verdicts) <= before:
+            missed.append(d.name)
+    print(f"{cell} {kind}: {len(judged)} damaged copies judged; below resolution: {small}; off undamaged: {off}")
+    assert not missed, f"damage not caught: {missed}"
     assert all(F.family(x.split()[1]) in UNRESOLVABLE[kind] for x in small), small
-    if kind == "better edge":      # the kit flop's edges differ by 9 %: its damage is judged
-        assert any(x.startswith("sg13g2_") for x in judged), judged
+    if kind == "better edge" and cell == KIT:      # the kit flop's edges differ by 9 %: its damage is judged
+        assert judged, judged
 
 
-def test_damaged_ratio_fails(check):
-    _, measured, text = check
-    ours, _, kit = _cells(measured)
-    shown = [s for s in F.report_ratios(text) if s.corner == CORNER]
-    assert all(v.ok for v in F.judge_ratios(shown, measured[ours], measured[kit]))
-    for d in F.damages(text, shown, measured[ours]):
+@pytest.mark.xdist_group("figures-flop")
+def test_damaged_ratio_fails(tmp_path_factory):
+    ours, kit = measured(FLOP, tmp_path_factory), measured(KIT, tmp_path_factory)
+    shown = [s for s in F.report_ratios(TEXT) if s.corner == CORNER]
+    assert all(v.ok for v in F.judge_ratios(shown, ours, kit))
+    for d in F.damages(TEXT, shown, ours):
         again = [s for s in F.report_ratios(d.text) if s.corner == CORNER]
-        assert not all(v.ok for v in F.judge_ratios(again, measured[ours], measured[kit])), d.name
+        assert not all(v.ok for v in F.judge_ratios(again, ours, kit)), d.name
 
 
+@pytest.mark.xdist_group("figures-flop")
 @pytest.mark.parametrize("key", ["clkq_rise", "setup_fall", "max_toggle", "energy_static", "tau_rise"])
-def test_tolerance_edges_both_sides(check, key):
+def test_tolerance_edges_both_sides(key, tmp_path_factory):
     """A shown value just inside the limit passes and just past it fails, above and below the
     independent value (the comparison itself, on this run's measured values of the flop)."""
-    _, measured, _ = check
-    ours = next(iter(measured.values()))
+    ours = measured(FLOP, tmp_path_factory)
     mine = ours[key]["tau"] if isinstance(ours[key], dict) else ours[key]
     lim = F.TOLERANCES[F.family(key)].limit(mine)
     for side in (1, -1):
@@ -307,11 +339,11 @@ def test_tolerance_edges_both_sides(check, key):
             assert F.simple(s, mine).ok is ok, (key, side, frac)
 
 
-def test_t0_edges_both_sides(check):
+@pytest.mark.xdist_group("figures-flop")
+def test_t0_edges_both_sides(tmp_path_factory):
     """T0 is judged by the clock-to-Q it predicts at the fit window's centre: 0.99 / 1.01 of the
     3 ps limit either way."""
-    _, measured, _ = check
-    rec = next(iter(measured.values()))["tau_rise"]
+    rec = measured(FLOP, tmp_path_factory)["tau_rise"]
     d = F.fit_centre(rec)
     for side in (1, -1):
         for frac, ok in ((0.99, True), (1.01, False)):

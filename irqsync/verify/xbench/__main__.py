@@ -25,7 +25,6 @@ import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 from irqsync.kit.rules import KitError, stdcell_dir
@@ -144,19 +143,6 @@ def netlists(cells: set[str], run_root: Path, jobs: int) -> dict[str, Path]:
             raise UsageError(f"{pex.gds_of(cell)}: no GDS for {cell} (build it first: make gds)")
     with ThreadPoolExecutor(jobs) as ex:
         return dict(zip(cells, ex.map(lambda c: pex.extract(c, run_root / "pex"), cells)))
-
-
-def run_point(simulate, point: L.Point, net: Path, run_root: Path) -> C.Verdict:
-    """POINT simulated and judged; a failed simulation is a FAIL with its first line, never a traceback."""
-    folder = run_root / "runs" / point.cell / point.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        model = L.cell_model(point.lib, point.cell)
-        return C.judge(point, simulate(point, model, net, Path(tempfile.mkdtemp(dir=folder))))
-    except Exception as e:                       # noqa: BLE001 - a point's failure is its verdict
-        v = C.judge(point, None)
-        first = (str(e).strip().splitlines() or [type(e).__name__])[0]
-        return replace(v, text=f"{v.text} ({type(e).__name__}: {first})")
 
 
 def summary(verdicts: list[C.Verdict]) -> list[str]:

@@ -331,6 +331,24 @@ def setup_time(runner: Runner, ch: Chain, d_edge: str, tol: float = SETUP_TOL) -
     return bisect(ok, *SETUP_SPAN, tol)[1]
 
 
+def setup_bracketed(runner: Runner, ch: Chain, d_edge: str, shown: float | None) -> float:
+    """The setup of the D edge judged by two runs instead of a bisection: the new value captured
+    within PUSH_OUT x settled clock-to-Q at SHOWN + the setup limit and not at SHOWN - the limit.
+    Then the bisection's answer lies within the limit of SHOWN, and SHOWN is returned (a damaged
+    copy of the figure is judged against it); otherwise NaN, which no figure matches."""
+    if shown is None:
+        return math.nan
+    value = int(d_edge == "rise")
+    limit = PUSH_OUT * clock_to_q(runner, ch, value, P_CAPTURE)
+    cap = Capture(ch, value, P_CAPTURE, tail=limit + SEARCH_TAIL)
+    lim = TOLERANCES["setup"].limit(shown)
+
+    def ok(s):
+        r = cap.run(runner, s, f"setup{d_edge}")
+        return r["captured"] and r["cq"] <= limit
+    return shown if ok(shown + lim) and not ok(shown - lim) else math.nan
+
+
 # ----------------------------------------------------------------------------- tau
 def balance(runner: Runner, ch: Chain, value: int) -> tuple[float, float]:
     """(fail, pass) D-to-CLK offsets around the balance point, BALANCE_TOL apart: a coarse search
@@ -785,6 +803,8 @@ def damaged_checks(report: str, cell: str, corner: str, measured: dict, datashee
 REPORT = ROOT / "reports" / "performance.md"
 JOBS = max(1, int(os.environ.get("IRQSYNC_XBENCH_JOBS", "1")))
 CHAIN_PARTS = ("clkq", "setup", "energy")                  # every chain's figures
+# the gate's parts of a chain: setup judged by two runs around the shown value (setup_bracketed)
+BRACKET_PARTS = ("clkq", "setup_bracket", "energy")
 FLOP_PARTS = CHAIN_PARTS + ("toggle", "cycled", "tau")      # a flop's too (tau, max toggle: flop only)
 KIT_PARTS = ("toggle", "tau")                               # the kit flop: what the targets divide by
 
@@ -805,11 +825,12 @@ def chain_at(cell: str, corner: str, netlist: Path) -> Chain:
     return chain_of(XL.cell_model(liberty_of(cell, corner), cell), netlist)
 
 
-def measure(ch: Chain, runner: Runner, parts=None) -> dict:
+def measure(ch: Chain, runner: Runner, parts=None, shown: dict | None = None) -> dict:
     """The figures of CH this bench re-derives (keys as the report's; tau_rise / tau_fall the
     fit records; tau, T0 those of the worse edge). Clock-to-Q of each output edge the clock shows,
-    setup of each D edge, energy per clock; a flop also max toggle and tau. Independent parts run
-    in a pool of JOBS threads (each ngspice run takes a slot of spice's own limit too)."""
+    setup of each D edge (by bisection, or with "setup_bracket" by two runs around SHOWN's
+    setup_rise / setup_fall), energy per clock; a flop also max toggle and tau. Independent parts
+    run in a pool of JOBS threads (each ngspice run takes a slot of spice's own limit too)."""
     parts = parts or (FLOP_PARTS if ch.is_flop else CHAIN_PARTS)
     values = (1, 0) if ch.data else (1 - ch.reset_value,)
     name = lambda v: "rise" if v else "fall"      # noqa: E731
@@ -818,6 +839,9 @@ def measure(ch: Chain, runner: Runner, parts=None) -> dict:
         jobs.update({f"clkq_{name(v)}": (clock_to_q, runner, ch, v) for v in values})
     if "setup" in parts and ch.data:
         jobs.update({f"setup_{e}": (setup_time, runner, ch, e) for e in ("rise", "fall")})
+    if "setup_bracket" in parts and ch.data:
+        jobs.update({f"setup_{e}": (setup_bracketed, runner, ch, e, (shown or {}).get(f"setup_{e}"))
+                     for e in ("rise", "fall")})
     if "energy" in parts:
         jobs["energy_static"] = (energy_per_clock, runner, ch, False)
         if ch.data:
@@ -834,10 +858,10 @@ def measure(ch: Chain, runner: Runner, parts=None) -> dict:
     if "tau_rise" in out:
         worse = max((out["tau_rise"], out["tau_fall"]), key=lambda r: r["tau"])
         out["tau"], out["T0"] = worse["tau"], worse["T0"]
-    return {**out, "parts": tuple(parts)}
+    return {**out, "parts": tuple("setup" if p == "setup_bracket" else p for p in parts)}
 
 
-def figure_set(cell: str, corner: str, run_dir: Path, parts=None) -> dict:
+def figure_set(cell: str, corner: str, run_dir: Path, parts=None, shown: dict | None = None) -> dict:
     """Extract CELL afresh into run_dir/pex, read its Liberty, measure; the figures and the cost
     ({"runs", "seconds", "by_figure"})."""
     from irqsync.verify import pex
@@ -845,7 +869,7 @@ def figure_set(cell: str, corner: str, run_dir: Path, parts=None) -> dict:
     ch = chain_at(cell, corner, pex.extract(cell, run_dir / "pex"))
     runner = Runner(run_dir / "runs" / cell)
     cpu0 = _child_cpu()
-    out = measure(ch, runner, parts)
+    out = measure(ch, runner, parts, shown)
     return {**out, "cost": {"runs": runner.runs, "seconds": round(runner.seconds, 1),
                             "cpu_seconds": round(_child_cpu() - cpu0, 1), "by_figure": runner.by_figure}}
 
@@ -855,11 +879,6 @@ def _child_cpu() -> float:
     on a shared machine, where wall time depends on the others' load."""
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
-
-
-def commit() -> str:
-    """The draw's seed: $IRQSYNC_XBENCH_SEED if set (to replay a run), else this commit."""
-    return os.environ.get("IRQSYNC_XBENCH_SEED") or XC.head_seed()
 
 
 def synchronisers(text: str, corner: str) -> list[str]:
@@ -878,8 +897,22 @@ def synchronisers(text: str, corner: str) -> list[str]:
     return out
 
 
+def fixed_cells(text: str, corner: str) -> dict[str, tuple | None]:
+    """The figures gate's fixed list, {cell: parts (None: the cell's own)}: the report's flop (every
+    part, setup by bisection), every synchroniser of the report (a plain chain of two or more
+    stages) and the flop's second drive (clock-to-Q, energy, setup by two runs around the shown
+    value: a bisection is 14 runs an edge, 3-4 minutes a cell) and the kit flop (tau and max
+    toggle, the targets' divisor). Pulse and handshake cells are no plain chain: not modelled here."""
+    ours, ref = report_pair(text)
+    out = {ours: None, **{c: BRACKET_PARTS for c in synchronisers(text, corner)}}
+    second = ours.replace("_x1", "_x2")
+    if second != ours and second in report_cells(text, corner):
+        out[second] = BRACKET_PARTS
+    return {**out, ref: KIT_PARTS}
+
+
 def draw(seed: str, cells: list[str]) -> str:
-    """The synchroniser of this seed (compare.draw_cell: another one per commit)."""
+    """The synchroniser of SEED (the score, make xcheck): compare.draw_cell."""
     if not cells:
         raise ValueError("no synchroniser to draw from")
     return XC.draw_cell(cells, seed)
@@ -896,18 +929,14 @@ def shown_figures(report: str, cell: str, corner: str, datasheet: str | None = N
     return [s for s in shown if s.corner == corner]
 
 
-def measure_figures(run_dir: Path, text: str, seed: str | None = None, corner: str = "typ", kit: bool = True,
-                    log=print) -> dict:
-    """The independent figures, per cell: the report's flop, one synchroniser drawn from SEED
-    (default: this commit) and, with KIT, the kit flop's tau and max toggle (the targets' divisor)."""
-    ours, ref = report_pair(text)
-    seed = seed or commit()
-    sync = draw(seed, synchronisers(text, corner))
-    log(f"[figures] seed {seed[:12]}: {ours}, {sync}" + (f", {ref} (tau, max toggle)" if kit else "") + f" at {corner}")
-    cells = {ours: None, sync: None, **({ref: KIT_PARTS} if kit else {})}
+def measure_figures(run_dir: Path, text: str, cells: dict | None = None, corner: str = "typ", log=print) -> dict:
+    """The independent figures of CELLS ({cell: parts}, default the fixed list fixed_cells)."""
+    cells = fixed_cells(text, corner) if cells is None else cells
+    log(f"[figures] {', '.join(cells)} at {corner}")
     measured = {}
     for c, parts in cells.items():
-        measured[c] = figure_set(c, corner, Path(run_dir), parts)
+        shown = {s.key: s.value for s in reversed(shown_figures(text, c, corner, datasheet_text(c)))}
+        measured[c] = figure_set(c, corner, Path(run_dir), parts, shown)
         cost = measured[c]["cost"]
         log(f"[figures] {c}: {cost['runs']} ngspice runs, {cost['cpu_seconds']} s CPU ({cost['seconds']} s wall) "
             f"{cost['by_figure']}")
@@ -926,12 +955,12 @@ def judge_figures(measured: dict, text: str, corner: str = "typ") -> list[Verdic
     return verdicts
 
 
-def check_figures(run_dir: Path, seed: str | None = None, corner: str = "typ", kit: bool = True,
-                  log=print, text: str | None = None) -> tuple[list[Verdict], dict]:
-    """The whole check of issue 15 point 3 against the committed reports/performance.md (or
-    TEXT) and the datasheets: (verdicts, measured figures per cell), every verdict through LOG."""
+def check_figures(run_dir: Path, cells: dict | None = None, corner: str = "typ", log=print,
+                  text: str | None = None) -> tuple[list[Verdict], dict]:
+    """The whole check against the committed reports/performance.md (or TEXT) and the datasheets:
+    (verdicts, measured figures per cell), every verdict through LOG."""
     text = REPORT.read_text() if text is None else text
-    measured = measure_figures(run_dir, text, seed, corner, kit, log)
+    measured = measure_figures(run_dir, text, cells, corner, log)
     verdicts = judge_figures(measured, text, corner)
     for v in verdicts:
         log(v.line())
@@ -939,18 +968,20 @@ def check_figures(run_dir: Path, seed: str | None = None, corner: str = "typ", k
 
 
 def main(argv=None) -> int:
-    """python -m irqsync.verify.xbench.figures [--seed SHA] [--corner typ] [--no-kit] [--keep DIR]:
-    every verdict, one line each; exit 1 if any figure is off (the xbench CLI's --figures)."""
+    """python -m irqsync.verify.xbench.figures [--cells C ...] [--corner typ] [--keep DIR]: every
+    verdict, one line each; exit 1 if any figure is off. Default: the fixed list (fixed_cells)."""
     import argparse
     import tempfile
     ap = argparse.ArgumentParser(description="The reported figures re-derived by the independent bench.")
-    ap.add_argument("--seed", help="commit hash the synchroniser is drawn from (default: HEAD)")
+    ap.add_argument("--cells", nargs="+", help="default: the fixed list (the flop, every synchroniser, the kit flop)")
     ap.add_argument("--corner", default="typ", choices=list(XS.MODEL_SECTION))
-    ap.add_argument("--no-kit", action="store_true", help="skip the kit flop's tau and max toggle")
     ap.add_argument("--keep", type=Path, help="run folder to keep (decks, logs); default a temporary one")
     a = ap.parse_args(argv)
+    text = REPORT.read_text()
+    every = fixed_cells(text, a.corner)
+    cells = None if not a.cells else {c: every.get(c) for c in a.cells}
     with tempfile.TemporaryDirectory(prefix="xbench_figures_") as td:
-        verdicts, _ = check_figures(a.keep or Path(td), a.seed, a.corner, not a.no_kit)
+        verdicts, _ = check_figures(a.keep or Path(td), cells, a.corner)
     bad = [v for v in verdicts if not v.ok]
     print(f"[figures] {len(verdicts) - len(bad)} figures within tolerance, {len(bad)} off")
     return 1 if bad else 0

@@ -11,6 +11,7 @@ make test     # the tests: grid checker, rule reader, kit DRC / LVS / XOR sign-o
 ```
 
 `.ci/run` calls `make test`, then prints the list of figures not yet met and exits with the tests' status.
+Every gate checks a fixed list, the same on every commit (`docs/gates.md`); `reports/ci_time.md` gives its time on 2 cores.
 
 **Figures not yet met** (`reports/not_met.md`): one table of every figure or gate not yet met, with
 cell(s), corner, measured value, target, how to reproduce it (or who measured it) and the issue.
@@ -23,7 +24,7 @@ skipped or xfailed: `tests/conftest.py` fails the run on any skip or xfail, and 
 one error line (`require`). `make release VERSION=x.y.z` tags HEAD `vx.y.z` only when the list as
 committed in HEAD holds no row; otherwise it prints one line with the count and exits 1.
 
-Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make clean`.
+Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make xbench JOBS=n` (the independent bench's fixed list into `reports/xbench/`; hours), `make xcheck SEED=<text>` (the score: extra drawn points, gates nothing), `make clean`. `docs/gates.md` says what each gate of `make test` checks.
 
 ## Where things are
 
@@ -61,7 +62,7 @@ Every cell lives in `cells/<name>/`: the hand-written CDL `<name>.cdl`, and the 
 from the layout — `<name>.lef`, `<name>.v` (behavioural model with `specify`), `<name>__<corner>.lib`
 where characterised (rendered from the committed measurement record `<name>__<corner>.char.json` that
 `python -m irqsync.char` writes; `tests/test_liberty_record.py` re-renders every Liberty byte for byte and
-re-characterises one cell, drawn from the commit hash, against its record: `irqsync/char/record.py`;
+measures a fixed part of every cell's typ record again, `docs/gates.md`: `irqsync/char/record.py`;
 a changed method alone is measured again into the records with `python -m irqsync.char --refresh
 arcs|pulses|constraints|pins|clk_power|energy|leakage [--cells ...] [--corner ...]`, an `_x2` cell
 taking its bisected tables from its `_x1`), and the one-page datasheet `<name>.md`. The generator is in `irqsync/cells/`
@@ -240,8 +241,10 @@ definition above, written from scratch.
 
 ```sh
 python -m irqsync.verify.xbench --files                          # file-level checks, every clocked cell
-python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ --jobs 4   # one point per entry (drawn from HEAD)
+make xbench JOBS=8                                              # the fixed list, every cell and corner, into reports/xbench/
+python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ --jobs 4   # the fixed list of one cell
 python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ --all      # every index point
+make xcheck SEED=any-text                                       # the score: drawn extra points, gates nothing
 python -m irqsync.verify.xbench --kit --corners typ slow fast    # the kit validation fixture (below)
 python -m irqsync.verify.xbench.figures                          # the reported figures (below)
 ```
@@ -264,12 +267,14 @@ python -m irqsync.verify.xbench.figures                          # the reported 
   present, constraint tables over two slews on each axis, senses (clear / preset arcs against the
   ff functions, rising_edge non_unate), monotonic tables where physics says so, limits inside the
   tables, cell_leakage_power the mean of the states.
-- **In CI** (`tests/test_xbench.py`): the cell and the corner drawn from the commit hash, one point
-  of every entry type (its index drawn from the same hash; `IRQSYNC_XBENCH_SEED` replays a draw;
-  one cell at all three corners is ~24 min of one core, so `EVERY_CORNER` is off in CI), and the
-  "max for min" damage on the drawn cell's worst-case entries. Measured one core, typ:
-  `irqsync_sync2r_x1` 63 tests in 440-480 s, `irqsync_dff_x1` 39 in 105-115 s. The full set:
-  `python -m irqsync.verify.xbench --all`.
+- **In CI** (`tests/test_xbench.py`; `docs/gates.md` lists every gate's points and why): the fixed
+  list, every entry of every clocked cell at every corner at one index point fixed by its kind, is
+  hours of ngspice, so `make xbench` writes it into the committed report `reports/xbench/` (per
+  cell and corner: the Liberty's sha256, the run, every point's Liberty and simulated values,
+  error, limit, verdict). CI fails a report made for another Liberty, missing a point, holding a
+  verdict the judge does not give or a miss not on `reports/not_met.md`; re-simulates an arc (typ)
+  and a leakage state (every corner) of every cell; and builds the "max for min" damage from the
+  report's conditions. `make xcheck SEED=<text>` draws extra points as a score (no gate).
 - **Conditioning of a constraint:** where a setup/hold value is set by a gradual push-out (slow data
   ramp: clock-to-Q moves ~0.1-0.2 ps per ps there), 0.5 ps of clock-to-Q between the benches is
   several ps of time; the bench measures the slope at its threshold and `compare` widens the time
@@ -281,12 +286,12 @@ python -m irqsync.verify.xbench.figures                          # the reported 
   mean of the VDD and VSS energies, no load energy taken off, which its output tables' C VDD^2 / 2
   per load shows). The test checks that the fixture's kit numbers are the kit Liberty's, that each
   entry type lies in a stated band (another netlist and characteriser: looser than ours against
-  ours) and that no type sits near 2, 0.5 or a flipped sign, and re-simulates points drawn from
-  the commit hash against the fixture.
+  ours) and that no type sits near 2, 0.5 or a flipped sign, and re-simulates one row of each
+  cost class at every corner against the fixture.
 - **Reported figures** (`figures.py`, `tests/test_xbench_figures.py`): tau (per D edge), T0,
   clock-to-Q, max toggle (held and cycled rules), energy per clock, setup and MTBF of
-  `reports/performance.md` and the datasheets, re-derived for `irqsync_dff_x1`, the kit flop and one
-  synchroniser drawn from the commit hash, against what the committed Markdown says (read by label,
+  `reports/performance.md` and the datasheets, re-derived for `irqsync_dff_x1`, every synchroniser,
+  `irqsync_dff_x2` and the kit flop, against what the committed Markdown says (read by label,
   not by today's numbers), each with its damage cases.
 
 ## The tiler: a synchroniser bank as a macro (`irqsync/macro/`)
@@ -425,7 +430,7 @@ for an already-built bank. Tested on stand-in leaf Liberty (the kit's `sg13g2_df
 at test time, `tests/test_macro.py::test_liberty_etm_*`), with a damaged leaf (setup arc removed)
 that must show in the model; the same test runs on our own leaf Liberty at every corner.
 
-**Sign-off** (`tests/test_macro.py`; `IRQSYNC_QUICK=1` leaves out the 64-channel layouts): bad
+**Sign-off** (`tests/test_macro.py`, 1x2, 64x2 and 64x3 on every run): bad
 input, LEF pins on tracks at the edges, the committed LEF equal to a fresh build, kit DRC
 `--no_density` with zero markers and kit LVS (deep) of the GDS against the wrapper's CDL for 1x2,
 64x2 and 64x3, and an Icarus simulation of the wrapper with the cells' Verilog models against a

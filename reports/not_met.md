@@ -52,3 +52,6 @@ Other rows are kept by hand: whoever meets a figure removes its row in the same 
 | six Liberty corners | every characterised cell | typ/fast/slow at 1.5 V | 3 of the kit's 6 corners (no `typ_1p50V_25C`, `fast_1p65V_m40C`, `slow_1p35V_125C`) | all 6, OpenSTA reads each | `ls cells/*/*.lib` (run for this list); issue 21 | 21 |
 | library growth | reset synchronisers; drop-ins; symbols | – | rstsync in one drive (no `_x2`, `_x4`); no drop-in RTL for pulp `sync`, `prim_flop_2sync`, `la_dsync`/`la_drsync`/`la_rsync`; no xschem symbols, no power-pin Verilog, no layout images in the datasheets | as issue 21 lists | issue 21 | 21 |
 | independent bench agrees on every entry: leakage of one cell at slow | `irqsync_reqack_ack` | slow, the 4 leakage_power states with ACK = 1 (RESET_B high) | Liberty 5608-6245 pW, independent bench 190-200 pW (3.5 %) higher, limit 117-130 pW. Not the stage values: every net of the extraction sits within 0.2 mV in both benches' state, yet the same deck draws 4.628 nA from VDD after our set-up sequence and 4.809 nA after the independent bench's (the difference leaves through no source: a history-dependent solution inside the device models, untraced) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack --corners slow --seed s24a` (session of issue 15, continued) | 15 |
+| independent bench against the kit flop: three kit energy groups | sg13g2_dfrbp_1 | typ, slow, fast; CLK falling (D = Q = 1; D = 0, Q = 1), RESET_B falling (CLK = D = 1, Q = 0) | kit Liberty at typ, 18.6 ps: 20.7 fJ, 40.4 fJ, 29.9 fJ; the bench: 10.0, 17.6, 1.9 fJ (30.0 fJ when the assertion resets Q from 1) | inside the kit band of `tests/test_xbench_kit.py` (RATIO / ABSOLUTE) | left out of the band check (`KIT_HISTORY`): the kit's numbers follow its characteriser's input sequence, not a settled state; `tests/cases/xbench/kit_sg13g2_dfrbp_1__typ.json` | 26 |
+| reported figures of pulse and handshake cells | irqsync_togglesync, irqsync_redge, irqsync_reqack_req, irqsync_reqack_ack | typ, slow (`reports/performance.md`) | not re-derived: the figures bench (`irqsync/verify/xbench/figures.py`) models plain chains only | every reported figure re-derived by the independent bench | `python -m irqsync.verify.xbench.figures` lists the cells it takes (`figures.fixed_cells`); their Liberty entries are in the fixed list (`reports/xbench/`) | 26 |
+| reported-figure damages below the check's resolution | irqsync_dff_x1, every synchroniser | typ (`reports/performance.md`, datasheets) | a setup under 14 ps halved (under 7 ps doubled) moves less than twice the 3.5 ps limit (e.g. irqsync_sync2r_x1 setup rise -7.8 ps: x0.5 moves 1.11 limits); irqsync_dff_x1's two D edges tie in tau (44.51 / 44.53 ps), so swapping tau / T0 between them or taking the better edge for the worse moves nothing | every damage of a shown figure caught | not caught: `tests/test_xbench_figures.py` (`UNRESOLVABLE`) lists them; a finer setup figure (the report prints 0.1 ps, the bench resolves 0.25 ps) would be needed | 26 |

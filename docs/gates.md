@@ -1,0 +1,93 @@
+# The gates and what each one checks
+
+Every gate of `make test` (the tests `.ci/run` runs) checks a fixed list: the same items on every
+commit, chosen by rule, never by the commit's hash, its count or the date. A draw from a seed is a
+score, `make xcheck SEED=<any text>`, run apart from CI; it gates nothing, and each miss it prints
+is a ready row for `reports/not_met.md`.
+
+The gates that re-simulate Liberty numbers are listed here, with their list and why. The layout,
+netlist and model gates (DRC, LVS, XOR, grid, pin access, extracted function, models, macro, block)
+already run on every cell: their test files say what they build.
+
+## The independent bench's fixed list (`tests/test_xbench.py`)
+
+The independent bench (`irqsync/verify/xbench/`, no code shared with `irqsync/char`) on every entry
+of every clocked cell's Liberty at every corner is hours of one core, so its fixed list runs as its
+own target, `make xbench`, which writes the committed report `reports/xbench/<cell>__<corner>.md`
+(and its summary `reports/xbench.md`). CI holds the report to the committed files and re-simulates
+a fixed part of it.
+
+- **Which points** (`irqsync/verify/xbench/fixed.py`, `fixed`): every entry (every table, every
+  `when` group, every scalar) at one index point fixed by its kind:
+  - an entry whose Liberty value is the worst over conditions (pin capacitance, min_pulse_width,
+    an output's async arc: delay, transition and energy) at its table's first point, fastest slew
+    and smallest load. There the conditions lie furthest apart (`irqsync_sync2r_x1` typ: D pin 4
+    vs 42 fF with CLK high / low, async delay 378 vs 422 ps, async pulse 228 vs 299 ps), so a
+    best case written in place of the worst shows. These are the points that decide a worst case.
+  - every other entry at its table's last point, slowest slew and largest load: the largest number
+    the table states, the one a worst-case path reads.
+- **What the report holds**: per cell and corner the sha256 of the Liberty it checked, the run
+  (command, commit, date) and per point the Liberty value, the simulated value, the slope a search
+  measured, the error, the limit and the verdict; for a worst-over-conditions entry the number of
+  conditions and the best and worst of them.
+- **What CI checks** (no simulation unless said):
+  - a report file for every clocked cell at every corner; its hash equal to the committed
+    Liberty's (a Liberty changed since the report fails: run `make xbench` again); its points
+    exactly the fixed list of that Liberty; each stored verdict what `compare.judge` says again on
+    the stored numbers; every point outside tolerance listed in `reports/not_met.md` (a row whose
+    figure starts "independent bench", naming the cell, the corner and the point's label in
+    backquotes);
+  - re-simulated on a fresh extraction, for every cell: at typ the first output's clock arc at its
+    fixed point (delay, transition and energy from one run), at every corner the first leakage
+    state. Each must reproduce the report's value within 0.2 % and pass. The arc and the DC run are
+    the cheap cost classes; the searches and the pin runs (minutes per cell at slow) are the
+    report's alone;
+  - the damage "a max taken for a min", built from the report's best and worst conditions, on
+    every worst-over-conditions point of every cell and corner whose spread is more than twice its
+    limit: the damaged Liberty fails, the committed one passes;
+  - the checker itself on damaged copies: a removed, emptied or garbled report, a report of another
+    Liberty (a delay halved), a missing point, a stored value just past its limit on either side
+    (and just inside, which passes), a miss not on the list, a miss listed for another corner.
+
+## The characteriser's own re-runs
+
+- **Re-simulation at fixed points** (`tests/test_resim.py`, `irqsync/verify/resim.py`): every arc of
+  every characterised cell at every corner (the clock arcs, rise and fall, and the async arc), at
+  one point between the index points: slew a third along the slew axis, load half along the load
+  axis, in index space (73.3 ps, 12.5 fF). The characteriser's own benches, a fresh extraction;
+  delay and output transition each within 10 % of the tables' bilinear interpolation (the
+  specification's limit: what STA reads between index points).
+- **Records** (`tests/test_liberty_record.py`): every committed Liberty rendered again from its
+  committed record, byte for byte; and for every cell (every label) the typ record's delay,
+  transition and energy tables at one index point (100 ps, 5 fF) measured again, within
+  `record.REL`. The slow and fast records, the leakage states and the searched tables are checked in
+  the committed Liberty by the independent bench's fixed list at every corner instead: one record
+  re-run costs 10-30 s of one core (22 s on average over nine), 63 of them most of CI's budget.
+
+## Reported figures (`tests/test_xbench_figures.py`)
+
+The figures of `reports/performance.md` and the datasheets at typ, re-derived by the independent
+bench (`figures.fixed_cells`): `irqsync_dff_x1` (clock-to-Q, setup, max toggle held and cycled,
+energy, tau, T0, MTBF, the ratios to the kit flop), every synchroniser of the report (a plain chain
+of two or more stages: clock-to-Q, setup, energy), `irqsync_dff_x2` (the same three) and the kit's
+`sg13g2_dfrbp_1` (tau and max toggle: what the targets divide by). Each cell's figures are damaged
+(x2, x0.5, swapped pairs, the better edge taken for the worse) and each damage that moves its
+number past twice its limit must fail. Not re-derived: the pulse and handshake cells'
+(`irqsync_togglesync`, `irqsync_redge`, `irqsync_reqack_req`, `irqsync_reqack_ack`), which are no
+plain chain for this bench (a row of `reports/not_met.md`).
+
+## The kit flop (`tests/test_xbench_kit.py`)
+
+The fixture `tests/cases/xbench/kit_sg13g2_dfrbp_1__<corner>.json` is judged in full (every row,
+three corners) against the kit Liberty's bands; at every corner the first row of each cost class
+(an arc, a pin or leakage run, a search) is simulated again and must reproduce the fixture. Three
+kit energy groups are left out of the band check (`KIT_HISTORY`): the kit's numbers there follow its
+characteriser's input sequence, not a settled state (a row of `reports/not_met.md`).
+
+## The score (`make xcheck SEED=<any text>`)
+
+`irqsync/verify/xbench/xcheck.py`: from the seed, two cell-corner pairs with one point per entry at
+a drawn index position other than the fixed one, and one synchroniser's reported figures; the same
+judge as the gates. It prints the points checked and the points outside tolerance and writes each
+miss as a row for `reports/not_met.md` into `build/xcheck/not_met_rows.md`. Exit 0 whatever it
+finds (2 on bad input).
