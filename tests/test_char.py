@@ -4,7 +4,7 @@ full characterisation).
 - every built cell (and the kit's sg13g2_dfrbp_1) extracts with Magic into a subckt whose ports
   are the cell's pins;
 - OpenSTA reads every committed Liberty with no warning, and finds the cell in it;
-- (one arc re-simulated against the committed Liberty: test_resim.py);
+- (every arc re-simulated against the committed Liberty at fixed points: test_resim.py);
 - the tau fit, the search and the MTBF formula on inputs with known answers.
 """
 from __future__ import annotations

@@ -6,7 +6,7 @@ reports/xbench/), the same on every commit.
   every point outside tolerance on reports/not_met.md;
 - a fixed subset of its points is simulated again for every cell on a fresh extraction
   (``subset``: an arc at typ, a leakage state at every corner) and must give the report's
-  number and an OK;
+  number and verdict (a FAIL there is a listed miss, which the first check holds);
 - the damage "a max taken for a min" built from the report's best and worst conditions fails
   where the undamaged entry passes, for every worst-over-conditions point whose spread the
   tolerance can see;
@@ -82,8 +82,8 @@ def test_fixed_subset_simulates_to_the_report(cell, tmp_path):
             print(row.verdict.text)
             same = (row.simulated is not None and s.simulated is not None and
                     abs(row.simulated - s.simulated) <= REPRODUCE * abs(s.simulated) + 1e-21)
-            if not (same and row.verdict.ok):
-                bad.append(f"{corner} {p.label()}: report {s.simulated!r}, again {row.simulated!r} {row.note}")
+            if not (same and ("OK" if row.verdict.ok else "FAIL") == s.verdict):
+                bad.append(f"{corner} {p.label()}: report {s.simulated!r} {s.verdict}, again {row.verdict.text} {row.note}")
     assert not bad, "\n".join(bad)
 
 
