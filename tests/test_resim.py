@@ -87,3 +87,14 @@ def test_unknown_cell_is_one_line_exit_2(capsys):
     assert R.main(["nokit_cell"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "nokit_cell" in err[0]
+
+
+def test_one_point_off_among_every_corner_and_arc_is_named():
+    """Every fixed point of a cell judged against its own table value passes; one of them moved 1.01
+    x TOL is the only one that fails, whichever it is (first, middle, last)."""
+    pts = R.fixed_points(LIBS["irqsync_sync2r_x1"]) + [R.partner(p) for p in R.fixed_points(LIBS["irqsync_sync2r_x1"])]
+    exact = {p: R.judge(p, 1.0).table for p in pts}
+    assert all(R.judge(p, v).ok for p, v in exact.items())
+    for off in (pts[0], pts[len(pts) // 2], pts[-1]):
+        sims = {**exact, off: exact[off] * (1 + 1.01 * R.TOL)}
+        assert [p for p in pts if not R.judge(p, sims[p]).ok] == [off]
