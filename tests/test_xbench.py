@@ -100,15 +100,15 @@ def _worst_points(cell: str, corner: str):
     pts = {p.label(): p for p in F.fixed_points(lib, cell)}
     for s in F.read(F.report_path(cell, corner)).rows:
         per = F.conditions_of(s)
-        if per:
+        if per and s.verdict == "OK":         # a FAIL is a listed miss (the report check holds it)
             yield pts[s.label], s, per
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_max_for_min_from_the_report_fails(cell):
-    """At every corner, every worst-over-conditions point whose best condition lies more than twice
-    its limit below the worst: the Liberty with the best case written there fails against the
-    report's worst, the committed one passes. Each pair has at least one such point (the data or
+    """At every corner, every worst-over-conditions point that passes and whose best condition lies
+    more than twice its limit below the worst: the Liberty with the best case written there fails
+    against the report's worst, the committed one passes. Each pair has at least one such point (the data or
     clock pin's capacitance, the async arc)."""
     for corner in CORNERS:
         seen = 0
@@ -320,3 +320,17 @@ def _read_text(text: str) -> F.Stored:
         p.write_text(text)
         (s,) = F.read(p).rows
     return s
+
+
+def test_no_gate_reads_the_commit():
+    """Nothing that gates takes the commit: only the release command (which tags HEAD) and the
+    report writer (which names the run's commit) ask git for HEAD; no seed variable is left."""
+    root = Path(__file__).resolve().parents[1]
+    allowed = {root / "irqsync" / "release.py", root / "irqsync" / "verify" / "xbench" / "fixed.py",
+               Path(__file__).resolve()}
+    for path in sorted(root.glob("tests/*.py")) + sorted(root.glob("irqsync/**/*.py")):
+        if path in allowed:
+            continue
+        text = path.read_text()
+        for word in ("rev-parse", "_SEED", "head_seed"):
+            assert word not in text, f"{path.relative_to(root)} holds {word!r}"
