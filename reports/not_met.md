@@ -51,7 +51,21 @@ Other rows are kept by hand: whoever meets a figure removes its row in the same 
 | the 64-channel bank in a block in CI | `irqsync_bank_64x2l` | typ, slow | not run: the CI block holds a 2x2 bank; bank power against ngspice not measured | placed, routed, timed, signed off; power within 15 % of ngspice | issue 20; `tests/test_block.py` | 20 |
 | six Liberty corners | every characterised cell | typ/fast/slow at 1.5 V | 3 of the kit's 6 corners (no `typ_1p50V_25C`, `fast_1p65V_m40C`, `slow_1p35V_125C`) | all 6, OpenSTA reads each | `ls cells/*/*.lib` (run for this list); issue 21 | 21 |
 | library growth | reset synchronisers; drop-ins; symbols | – | rstsync in one drive (no `_x2`, `_x4`); no drop-in RTL for pulp `sync`, `prim_flop_2sync`, `la_dsync`/`la_drsync`/`la_rsync`; no xschem symbols, no power-pin Verilog, no layout images in the datasheets | as issue 21 lists | issue 21 | 21 |
-| independent bench agrees on every entry: leakage of one cell at slow | `irqsync_reqack_ack` | slow, the 4 leakage_power states with ACK = 1 (RESET_B high) | Liberty 5608-6245 pW, independent bench 190-200 pW (3.5 %) higher, limit 117-130 pW. Not the stage values: every net of the extraction sits within 0.2 mV in both benches' state, yet the same deck draws 4.628 nA from VDD after our set-up sequence and 4.809 nA after the independent bench's (the difference leaves through no source: a history-dependent solution inside the device models, untraced) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack --corners slow --seed s24a` (session of issue 15, continued) | 15 |
 | independent bench against the kit flop: three kit energy groups | sg13g2_dfrbp_1 | typ, slow, fast; CLK falling (D = Q = 1; D = 0, Q = 1), RESET_B falling (CLK = D = 1, Q = 0) | kit Liberty at typ, 18.6 ps: 20.7 fJ, 40.4 fJ, 29.9 fJ; the bench: 10.0, 17.6, 1.9 fJ (30.0 fJ when the assertion resets Q from 1) | inside the kit band of `tests/test_xbench_kit.py` (RATIO / ABSOLUTE) | left out of the band check (`KIT_HISTORY`): the kit's numbers follow its characteriser's input sequence, not a settled state; `tests/cases/xbench/kit_sg13g2_dfrbp_1__typ.json` | 26 |
 | reported figures of pulse and handshake cells | irqsync_togglesync, irqsync_redge, irqsync_reqack_req, irqsync_reqack_ack | typ, slow (`reports/performance.md`) | not re-derived: the figures bench (`irqsync/verify/xbench/figures.py`) models plain chains only | every reported figure re-derived by the independent bench | `python -m irqsync.verify.xbench.figures` lists the cells it takes (`figures.fixed_cells`); their Liberty entries are in the fixed list (`reports/xbench/`) | 26 |
 | reported-figure damages below the check's resolution | irqsync_dff_x1, every synchroniser | typ (`reports/performance.md`, datasheets) | a setup under 14 ps halved (under 7 ps doubled) moves less than twice the 3.5 ps limit (e.g. irqsync_sync2r_x1 setup rise -7.8 ps: x0.5 moves 1.11 limits); irqsync_dff_x1's two D edges tie in tau (44.51 / 44.53 ps), so swapping tau / T0 between them or taking the better edge for the worse moves nothing | every damage of a shown figure caught | not caught: `tests/test_xbench_figures.py` (`UNRESOLVABLE`) lists them; a finer setup figure (the report prints 0.1 ps, the bench resolves 0.25 ps) would be needed | 26 |
+| independent bench: min_pulse_width | irqsync_dff_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 142.8 ps, independent bench 168.4 ps (error -25.6 ps, limit 13.42 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 26 |
+| independent bench: constraint | irqsync_dff_x2 | slow | `D<-CLK hold_rising constraint rise @ (3e-10, 3e-10)`: Liberty -3.125 ps, independent bench -10.2 ps (error 7.075 ps, limit 5.51 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 26 |
+| independent bench: min_pulse_width | irqsync_dff_x2 | typ | `CLK min_pulse_width rise @ (5e-11)`: Liberty 93.02 ps, independent bench 109.7 ps (error -16.72 ps, limit 10.49 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners typ` (`reports/xbench/irqsync_dff_x2__typ.md`) | 26 |
+| independent bench: constraint | irqsync_dff_x2 | typ | `D<-CLK hold_rising constraint rise @ (3e-10, 3e-10)`: Liberty -45.31 ps, independent bench -55.54 ps (error 10.22 ps, limit 8.953 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners typ` (`reports/xbench/irqsync_dff_x2__typ.md`) | 26 |
+| independent bench: max_capacitance | irqsync_redge | slow | `P max_capacitance`: Liberty 27.41 fF, independent bench - (no value: BenchError: irqsync_redge P: not at rest around the fall within 3 runs) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_redge --corners slow` (`reports/xbench/irqsync_redge__slow.md`) | 26 |
+| independent bench: internal_power | irqsync_redge | slow | `P<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 30.86 fJ, independent bench 28.43 fJ (error 2.436 fJ, limit 1.337 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_redge --corners slow` (`reports/xbench/irqsync_redge__slow.md`) | 26 |
+| independent bench: leakage_power | irqsync_reqack_ack | slow | `(cell) leakage_power when ACK&!CLK&!REQ&RESET_B&!VALID`: Liberty 5608 pW, independent bench 5806 pW (error -198.5 pW, limit 117.1 pW); `(cell) leakage_power when ACK&!CLK&REQ&RESET_B&!VALID`: Liberty 5895 pW, independent bench 6085 pW (error -190.3 pW, limit 122.7 pW); `(cell) leakage_power when ACK&CLK&!REQ&RESET_B&!VALID`: Liberty 6163 pW, independent bench 6355 pW (error -192.6 pW, limit 128.1 pW); `(cell) leakage_power when ACK&CLK&REQ&RESET_B&!VALID`: Liberty 6245 pW, independent bench 6436 pW (error -190.3 pW, limit 129.7 pW). Not the stage values: every net of the extraction sits within 0.2 mV in both benches' state, yet the same deck draws 4.628 nA from VDD after the characteriser's set-up sequence and 4.809 nA after the independent bench's (the difference leaves through no source: a history-dependent solution inside the device models, untraced). | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack --corners slow` (`reports/xbench/irqsync_reqack_ack__slow.md`) | 26 |
+| independent bench: max_capacitance | irqsync_reqack_ack | slow | `ACK max_capacitance`: Liberty 37.35 fF, independent bench - (no value: TimestepTooSmall: timestep too small); `VALID max_capacitance`: Liberty 27.31 fF, independent bench - (no value: BenchError: irqsync_reqack_ack VALID: not at rest around the fall within 3 runs) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack --corners slow` (`reports/xbench/irqsync_reqack_ack__slow.md`) | 26 |
+| independent bench: internal_power | irqsync_reqack_ack | slow | `VALID<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 31.26 fJ, independent bench 28.81 fJ (error 2.45 fJ, limit 1.352 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack --corners slow` (`reports/xbench/irqsync_reqack_ack__slow.md`) | 26 |
+| independent bench: min_pulse_width | irqsync_sync2r_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 203.7 ps, independent bench 222.4 ps (error -18.69 ps, limit 16.12 ps); `RESET_B min_pulse_width fall @ (5e-11)`: Liberty 514.1 ps, independent bench 553.7 ps (error -39.61 ps, limit 32.68 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x2 --corners slow` (`reports/xbench/irqsync_sync2r_x2__slow.md`) | 26 |
+| independent bench: min_pulse_width | irqsync_sync2r_x2 | typ | `RESET_B min_pulse_width fall @ (5e-11)`: Liberty 299.3 ps, independent bench 321.7 ps (error -22.48 ps, limit 21.09 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x2 --corners typ` (`reports/xbench/irqsync_sync2r_x2__typ.md`) | 26 |
+| independent bench: min_pulse_width | irqsync_sync2s_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 203.7 ps, independent bench 222.4 ps (error -18.69 ps, limit 16.12 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync2s_x2 --corners slow` (`reports/xbench/irqsync_sync2s_x2__slow.md`) | 26 |
+| independent bench: max_capacitance | irqsync_sync3r_x1 | slow | `Q max_capacitance`: Liberty 40.66 fF, independent bench - (no value: TimestepTooSmall: timestep too small) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync3r_x1 --corners slow` (`reports/xbench/irqsync_sync3r_x1__slow.md`) | 26 |
+| independent bench: leakage_power | irqsync_sync3r_x2 | typ | `(cell) leakage_power when !CLK&D&Q&RESET_B`: Liberty 969 pW, independent bench - (no value: TimestepTooSmall: timestep too small) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync3r_x2 --corners typ` (`reports/xbench/irqsync_sync3r_x2__typ.md`) | 26 |
+| independent bench: cell_leakage_power | irqsync_sync3r_x2 | typ | `(cell) cell_leakage_power`: Liberty 961.9 pW, independent bench - (no value: TimestepTooSmall: timestep too small) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync3r_x2 --corners typ` (`reports/xbench/irqsync_sync3r_x2__typ.md`) | 26 |

@@ -31,18 +31,38 @@ Every entry of every clocked cell's Liberty at every corner, each at one fixed i
 | irqsync_rstsync3_l | fast | 35 | 35 | 0 | `b38d6b48f8264181` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_rstsync3_l | slow | 35 | 35 | 0 | `b541aead10690c77` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_rstsync3_l | typ | 35 | 35 | 0 | `7a817d85a8b5d192` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
+| irqsync_sync2r_x1 | fast | 60 | 60 | 0 | `8962c943ecf00b1b` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync2r_x1 | slow | 60 | 60 | 0 | `1b8c4ae0c4f8d467` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync2r_x1 | typ | 60 | 60 | 0 | `b821be5a5294112e` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync2r_x2 | fast | 60 | 60 | 0 | `e6d0fbd6360ee153` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync2r_x2 | slow | 60 | 58 | 2 | `404b9ab096a4347e` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync2r_x2 | typ | 60 | 59 | 1 | `23ba3f84137c6771` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync2s_x1 | fast | 60 | 60 | 0 | `82e966b5758ec00b` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync2s_x1 | slow | 60 | 60 | 0 | `21d7ef36fe878a5c` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync2s_x1 | typ | 60 | 60 | 0 | `0d55b68d0f609156` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync2s_x2 | fast | 60 | 60 | 0 | `999aa9c456dc6383` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync2s_x2 | slow | 60 | 59 | 1 | `01da77442a84788e` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync2s_x2 | typ | 60 | 60 | 0 | `702aefb8ae88eb64` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync3r_x1 | fast | 60 | 60 | 0 | `fac6b3ea8e46d974` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync3r_x1 | slow | 60 | 59 | 1 | `31459582d10bcd53` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync3r_x1 | typ | 60 | 60 | 0 | `a454426267185ba1` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync3r_x1_dh | fast | 60 | 60 | 0 | `a5583d4610f8e0bf` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync3r_x1_dh | slow | 60 | 60 | 0 | `1eb131adf557bf84` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync3r_x1_dh | typ | 60 | 60 | 0 | `be7d4bca4eaddc93` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync3r_x2 | fast | 60 | 60 | 0 | `dd55c0c5a54dbd32` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync3r_x2 | slow | 60 | 60 | 0 | `50e1afffe0ed2852` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync3r_x2 | typ | 60 | 58 | 2 | `7d0dd8b601232b07` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync3s_x1 | fast | 60 | 60 | 0 | `6d856828aaa82b7d` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync3s_x1 | slow | 60 | 60 | 0 | `8e99df881214b873` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync3s_x1 | typ | 60 | 60 | 0 | `3941e7a88b67efad` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_sync3s_x2 | fast | 60 | 60 | 0 | `7cbabc034db45c09` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync3s_x2 | slow | 60 | 60 | 0 | `79f2174bd7932656` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_sync3s_x2 | typ | 60 | 60 | 0 | `6da2216131588203` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
+| irqsync_togglesync | fast | 60 | 60 | 0 | `b9d9a27562304b01` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_togglesync | slow | 60 | 60 | 0 | `a95eaab011d18b83` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
+| irqsync_togglesync | typ | 60 | 60 | 0 | `04b6baca5e78f192` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 
-1992 points, 1975 OK, 17 FAIL (each FAIL has its row in `reports/not_met.md`).
+3192 points, 3172 OK, 20 FAIL (each FAIL has its row in `reports/not_met.md`).
 
 Largest deviation per entry type and corner (share of its limit):
 
@@ -50,32 +70,32 @@ Largest deviation per entry type and corner (share of its limit):
 |---|---|---|---|---|---|
 | capacitance | fast | 0.01592 fF | 0.0915 fF | 17% | irqsync_reqack_req RESET_B capacitance |
 | capacitance | slow | -0.01407 fF | 0.1035 fF | 14% | irqsync_sync2r_x2 CLK capacitance fall |
-| capacitance | typ | -0.008175 fF | 0.0883 fF | 9% | irqsync_reqack_ack RESET_B capacitance fall |
+| capacitance | typ | -0.008192 fF | 0.08826 fF | 9% | irqsync_sync3r_x1_dh RESET_B capacitance fall |
 | cell_leakage_power | fast | -1.59 pW | 12.96 pW | 12% | irqsync_dff_x2 (cell) cell_leakage_power |
 | cell_leakage_power | slow | -48.22 pW | 117.3 pW | 41% | irqsync_reqack_ack (cell) cell_leakage_power |
-| cell_leakage_power | typ | -1.635 pW | 8.145 pW | 20% | irqsync_dff_x2 (cell) cell_leakage_power |
+| cell_leakage_power | typ | - | - | - | irqsync_sync3r_x2 (cell) cell_leakage_power |
 | constraint | fast | 6.357 ps | 9.996 ps | 64% | irqsync_dff_x2 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
 | constraint | slow | 7.075 ps | 5.51 ps | 128% | irqsync_dff_x2 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
 | constraint | typ | 10.22 ps | 8.953 ps | 114% | irqsync_dff_x2 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
 | delay | fast | 1.466 ps | 17.45 ps | 8% | irqsync_reqack_ack ACK<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
 | delay | slow | -6.603 ps | 50.38 ps | 13% | irqsync_redge P<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
-| delay | typ | 0.817 ps | 16.81 ps | 5% | irqsync_dff_x2 Q<-CLK rising_edge delay rise @ (4e-10, 1e-13) |
+| delay | typ | 1.8 ps | 28.79 ps | 6% | irqsync_togglesync P<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
 | internal_power | fast | -0.2045 fJ | 0.2151 fJ | 95% | irqsync_rstsync3_l RST_B internal_power rise when CLK&!IQ1&!IQ2&!IQ3 @ (4e-10) |
 | internal_power | slow | 2.436 fJ | 1.337 fJ | 182% | irqsync_redge P<-CLK internal_power fall @ (4e-10, 1e-13) |
 | internal_power | typ | -0.1979 fJ | 0.2048 fJ | 97% | irqsync_rstsync2_l RST_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10) |
 | leakage_power | fast | -4.594 pW | 12.47 pW | 37% | irqsync_dff_x2 (cell) leakage_power when CLK&D&!Q |
 | leakage_power | slow | -198.5 pW | 117.1 pW | 169% | irqsync_reqack_ack (cell) leakage_power when ACK&!CLK&!REQ&RESET_B&!VALID |
-| leakage_power | typ | -3.445 pW | 7.671 pW | 45% | irqsync_dff_x2 (cell) leakage_power when CLK&!D&!Q |
+| leakage_power | typ | - | - | - | irqsync_sync3r_x2 (cell) leakage_power when !CLK&D&Q&RESET_B |
 | max_capacitance | fast | -0.048 fF | 3.82 fF | 1% | irqsync_reqack_ack VALID max_capacitance |
 | max_capacitance | slow | - | - | - | irqsync_redge P max_capacitance |
-| max_capacitance | typ | -0.4121 fF | 3.338 fF | 12% | irqsync_reqack_req ACK_S max_capacitance |
-| max_transition | fast | 9.834 ps | 11.24 ps | 88% | irqsync_reqack_req ACK max_transition |
+| max_capacitance | typ | -0.4166 fF | 3.347 fF | 12% | irqsync_sync3r_x1_dh Q max_capacitance |
+| max_transition | fast | 10.34 ps | 11.1 ps | 93% | irqsync_sync2s_x2 D max_transition |
 | max_transition | slow | 2.971 ps | 19.12 ps | 16% | irqsync_sync2s_x1 D max_transition |
-| max_transition | typ | 8.342 ps | 13.6 ps | 61% | irqsync_reqack_req ACK max_transition |
-| min_pulse_width | fast | -3.965 ps | 16.45 ps | 24% | irqsync_reqack_req RESET_B min_pulse_width fall @ (5e-11) |
+| max_transition | typ | 8.598 ps | 13.44 ps | 64% | irqsync_sync2s_x1 D max_transition |
+| min_pulse_width | fast | -12.03 ps | 15.6 ps | 77% | irqsync_sync2r_x2 RESET_B min_pulse_width fall @ (5e-11) |
 | min_pulse_width | slow | -25.6 ps | 13.42 ps | 191% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
 | min_pulse_width | typ | -16.72 ps | 10.49 ps | 159% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
-| minimum_period | fast | -2.141 ps | 10.26 ps | 21% | irqsync_dff_x1 CLK minimum_period |
+| minimum_period | fast | -6.29 ps | 17.02 ps | 37% | irqsync_sync2s_x2 CLK minimum_period |
 | minimum_period | slow | 12.01 ps | 15.26 ps | 79% | irqsync_dff_x2 CLK minimum_period |
 | minimum_period | typ | -5.084 ps | 12.3 ps | 41% | irqsync_dff_x1 CLK minimum_period |
 | transition | fast | 0.46 ps | 2.23 ps | 21% | irqsync_reqack_ack ACK<-RESET_B clear transition fall @ (2e-11, 1e-15) |
