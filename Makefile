@@ -52,7 +52,7 @@ test: cells
 clean:
 	rm -rf build
 
-# Views of issue 4: the merged library (lib/, or build/lib/ for a merged file over 50 KB) and the
+# Views: the merged library (lib/, or build/lib/ for a merged file over 50 KB) and the
 # one-page datasheets cells/<name>/<name>.md (+ .png when build/char holds clock-to-Q samples).
 .PHONY: lib datasheets
 lib: $(STAMP)
@@ -61,7 +61,7 @@ lib: $(STAMP)
 datasheets: $(STAMP)
 	@$(PY) -m irqsync.views.datasheet
 
-# ---- the tiler (issue 5): a synchroniser bank as a macro into build/macro, its LEF also in macro/
+# ---- the tiler: a synchroniser bank as a macro into build/macro, its LEF also in macro/
 CHANNELS  ?= 64
 DEPTH     ?= 2
 RESET     ?= low
@@ -72,19 +72,19 @@ macro: $(STAMP)
 	@$(PY) -m irqsync.macro --channels "$(CHANNELS)" --depth "$(DEPTH)" --reset "$(RESET)" \
 	  --drive "$(DRIVE)" --resetsync "$(RESETSYNC)" --out build/macro --lef-dir macro --build-leaves
 
-# issue 8: Gray pointer synchroniser (BITS 2..8) for an async FIFO, tiled by the bank tiler into build/macro
+# Gray pointer synchroniser (BITS 2..8) for an async FIFO, tiled by the bank tiler into build/macro
 BITS ?= 4
 .PHONY: gray
 gray: $(STAMP)
 	@$(PY) -m irqsync.macro.gray --bits "$(BITS)" --depth "$(DEPTH)" --drive "$(DRIVE)" --out build/macro --build-leaves
 
-# issue 6: ORFS block with every cell of ours (+ bank macro), STA typ/slow, kit LVS and DRC of 6_final.gds
+# ORFS block with every cell of ours (+ bank macro), STA typ/slow, kit LVS and DRC of 6_final.gds
 .PHONY: block
 block: cells
 	@test -n "$$FLOW_HOME" -a -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME must point at OpenROAD-flow-scripts' flow/"; exit 2; }
 	@$(PY) -m irqsync.block.flow --cores $(NPROC)
 
-# issue 4: Magic RC extraction of every built cell (+ the kit's sg13g2_dfrbp_1) into build/pex, then
+# Magic RC extraction of every built cell (+ the kit's sg13g2_dfrbp_1) into build/pex, then
 # ngspice characterisation at typ/slow/fast on every core (build/char/*.json, progress on stderr),
 # the per-cell Liberty files cells/<name>/<name>__<corner>.lib and reports/performance.md.
 .PHONY: pex char
@@ -96,7 +96,7 @@ char: pex
 	@$(PY) -m irqsync.views.liberty
 	@$(PY) -m irqsync.char.report
 
-# issue 14: tag HEAD v$(VERSION), refused (one line, exit 1) while reports/not_met.md in HEAD holds a row
+# tag HEAD v$(VERSION), refused (one line, exit 1) while reports/not_met.md in HEAD holds a row
 VERSION ?=
 .PHONY: release
 release: $(STAMP)

@@ -2,7 +2,7 @@
 merge. tests/test_models.py runs every model in Icarus (plain and -gspecify) and Verilator too.
 
 The sequential models are checked against an independent cycle-accurate reference written here
-from the agreed circuits (notes/circuits.md): a seeded random vector run per cell, compared at every
+from the agreed circuits (README, Cells): a seeded random vector run per cell, compared at every
 step before the clock (only an asynchronous input can have moved the output) and after it. A damaged
 copy of a model (in tmp) must fail the same check.
 """
@@ -231,7 +231,7 @@ def _hold(ins: dict, n: int, pulse: int = 1) -> list:
     return [(dict(ins), pulse)] * n
 
 
-# Directed runs with their expected output written out by hand (they check the reference too):
+# Directed runs with their expected output written out from the circuit (they check the reference too):
 # (cell, steps, expected B values of the steps, expected A values or None)
 def _directed():
     cases = []

@@ -1,6 +1,6 @@
 ************************************************************************
 * irqsync_dff_x2: high-gain rising-edge master/slave D flip-flop (no reset), double drive.
-* Written by hand from the circuit (never extracted from a layout).
+* Written from the circuit (never extracted from a layout).
 *
 * Clock buffer  CLK -> cn -> cp (one small CLK load; local complementary clocks).
 * Data          D -> db; the master is written differentially: TG D->m and TG db->mb,

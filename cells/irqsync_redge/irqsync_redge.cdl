@@ -2,7 +2,7 @@
 * irqsync_redge: rising-edge detector on a synchronised input.  D is synchronised by 3 stages
 *               (q1, q2, q3) and P = q2 AND NOT q3: a one-clock pulse on P for each rising edge of D.
 *               RESET_B low (asynchronous) clears every stage, so P = 0.
-* Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
+* Written from the circuit in the README, Cells (never extracted from a layout).
 *
 * Clock gen     rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn).
 * Output        P = NOR2(db3, q3): db3 = inv(q2) is stage 3's data inverter (the one stage-2 signal that

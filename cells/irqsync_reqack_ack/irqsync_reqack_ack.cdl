@@ -5,7 +5,7 @@
 *               (rises after REQ rises, falls after REQ falls: the four phases).  VALID = q2 AND NOT ACK:
 *               one CLK cycle high for each new request; the receiver captures the held data then.
 *               RESET_B low (asynchronous) clears every stage: ACK = 0, VALID = 0.
-* Written by hand from irqsync_redge.cdl (never extracted from a layout): the same circuit with D = REQ,
+* Written from irqsync_redge.cdl (never extracted from a layout): the same circuit with D = REQ,
 *               P = VALID and its third stage's output q3 brought out as ACK.
 *
 * Clock gen     rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn).

@@ -6,7 +6,7 @@
 *               Four-phase protocol (the sender's next-state logic, one gate outside the cell):
 *               SEND = ~ACK_S & (REQ | START): REQ rises on START, holds until ACK_S, then falls; a new
 *               request waits for ACK_S low.  Data to the other side is held from REQ rising to ACK_S.
-* Written by hand from irqsync_sync3r_x1.cdl (never extracted from a layout): its stages 1, 2 are the ACK
+* Written from irqsync_sync3r_x1.cdl (never extracted from a layout): its stages 1, 2 are the ACK
 *               synchroniser (d1 = ACK, q2 = ACK_S), its stage 3 is the REQ flop with its data from the
 *               SEND pin instead of q2.
 *

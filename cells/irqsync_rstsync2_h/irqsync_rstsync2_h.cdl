@@ -2,7 +2,7 @@
 * irqsync_rstsync2_h: reset synchroniser, 2 stages, active-high: asynchronous assertion, synchronous release.
 *               RST high: RST_SYNC goes high at once, with or without a clock; after RST falls,
 *               RST_SYNC falls on the 2nd rising CLK edge.
-* Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
+* Written from the circuit in the README, Cells (never extracted from a layout).
 *
 * Clock gen     no input inverter: RST drives the set net directly. cn = NOR2(CLK, RST); cp = inv(cn).
 *               While RST is high, cn=0, cp=1: masters closed to their data, slaves open.

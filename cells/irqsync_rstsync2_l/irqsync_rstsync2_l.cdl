@@ -2,7 +2,7 @@
 * irqsync_rstsync2_l: reset synchroniser, 2 stages, active-low: asynchronous assertion, synchronous release.
 *               RST_B low: RST_SYNC_B goes low at once, with or without a clock; after RST_B rises,
 *               RST_SYNC_B rises on the 2nd rising CLK edge.
-* Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
+* Written from the circuit in the README, Cells (never extracted from a layout).
 *
 * Clock gen     rst = inv(RST_B); cn = NOR2(CLK, rst); cp = inv(cn).  While RST_B is low, cn=0, cp=1: every
 *               master is closed to its data, every slave is open, so the rst pull-downs reach the output.

@@ -1,7 +1,7 @@
 ************************************************************************
 * irqsync_sync3r_x1_dh: the 3-stage synchroniser irqsync_sync3r_x1 (asynchronous active-low reset)
 *               on two rows (7.56 um): VSS on both outer rails, VDD in the middle.
-* Written by hand: the same circuit, transistors and sizes as irqsync_sync3r_x1.cdl (see its header
+* Written from the circuit: the same circuit, transistors and sizes as irqsync_sync3r_x1.cdl (see its header
 * for the circuit and the sizing); only the layout differs (irqsync/cells/doubleheight.py):
 * row 0 holds stage 1 and the clock generator, row 1 (mirrored) stages 2 and 3.
 * Sizing        as irqsync_sync3r_x1: PMOS/NMOS ratio 1.5 in every inverter and TG but the cp driver (2.4).

@@ -1,7 +1,7 @@
 ************************************************************************
 * irqsync_sync3r_x2: 3-stage synchroniser of the high-gain flop,
 *               asynchronous active-low reset (RESET_B low clears every stage to 0).
-* Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
+* Written from the circuit in the README, Cells (never extracted from a layout).
 *
 * Clock gen     rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn). While RESET_B is low, cn=0 and
 *               cp=1: every master is closed to its data (no fight with D), every slave is open.

@@ -1,7 +1,7 @@
 ************************************************************************
 * irqsync_sync3s_x1: 3-stage synchroniser of the high-gain flop,
 *               asynchronous active-low set (SET_B low presets every stage to 1).
-* Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
+* Written from the circuit in the README, Cells (never extracted from a layout).
 *
 * Clock gen     set = inv(SET_B); cn = NOR2(CLK, set); cp = inv(cn). While SET_B is low, cn=0 and
 *               cp=1: every master is closed to its data (no fight with D), every slave is open.

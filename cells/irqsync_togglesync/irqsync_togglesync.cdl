@@ -2,7 +2,7 @@
 * irqsync_togglesync: toggle (pulse) synchroniser, receiving side.  T is synchronised by 3 stages
 *               (q1, q2, q3) and P = q2 XOR q3: each toggle of T gives a one-clock pulse on P.
 *               RESET_B low (asynchronous) clears every stage, so P = 0.
-* Written by hand from the circuit of notes/circuits.md (never extracted from a layout).
+* Written from the circuit in the README, Cells (never extracted from a layout).
 *
 * Clock gen     rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn).
 * Output        XNOR as a TG mux: xb = q3 ? q2 : q2b (TGs gated by q3 and q3b), P = inv(xb).  q2b = inv(q2) and

@@ -1,4 +1,4 @@
-# ORFS configuration of the irqsync block (issue 6). BLOCK_BUILD (build/block) holds the generated
+# ORFS configuration of the irqsync block. BLOCK_BUILD (build/block) holds the generated
 # Verilog and cells.mk: the per-cell LEF/Liberty/GDS lists and DONT_USE_CELLS of our cells.
 BLOCK_SRC := $(dir $(lastword $(MAKEFILE_LIST)))
 export DESIGN_NAME   = irqsync_block

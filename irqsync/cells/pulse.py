@@ -1,4 +1,4 @@
-"""Pulse cells: the 3-stage R chain with an output gate at its left end (notes: circuits.md).
+"""Pulse cells: the 3-stage R chain with an output gate at its left end (README, Cells).
 
     cell  = output gate | stage 3 | stage 2 | stage 1 | clock generator        (left to right)
 

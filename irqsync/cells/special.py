@@ -1,4 +1,4 @@
-"""Reset synchronisers with a tied data input (notes: circuits.md), drawn from the sync.py fragments.
+"""Reset synchronisers with a tied data input (README, Cells), drawn from the sync.py fragments.
 
     cell  = stage N | ... | stage 1 | tie | clock generator        (left to right)
 

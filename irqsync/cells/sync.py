@@ -1,4 +1,4 @@
-"""Reset/set synchronisers: one shared clock generator + N flop stages (notes: circuits.md).
+"""Reset/set synchronisers: one shared clock generator + N flop stages (README, Cells).
 
     cell  = stage N | ... | stage 2 | stage 1 | clock generator        (left to right)
 

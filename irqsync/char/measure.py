@@ -702,7 +702,7 @@ def logic(v: float, vdd: float, what: str) -> int:
     return int(v > vdd / 2)
 
 
-# "Timestep too small" comes and goes with the step sequence (recipes.md section 8): a run that is
+# "Timestep too small" comes and goes with the step sequence (measured on these benches): a run that is
 # no point of a search (leakage, pin charge) is retried with the metastability options, then with
 # trapezoidal integration (irqsync_reqack_ack typ, one leakage state: gear failed at 6 ns with 3
 # maximum steps; both retries ran, 999.00 / 999.10 pW)

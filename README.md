@@ -19,7 +19,7 @@ cell(s), corner, measured value, target, how to reproduce it (or who measured it
 clock-to-Q rows are held to the committed Liberty by `tests/test_notmet.py` (slow corner, 100 ps
 clock slew, 10 fF against the kit's `sg13g2_dfrbpq_1`, `_x2` cells 20 fF against `sg13g2_dfrbpq_2`:
 a cell that misses must have its row and value, one that meets must have none; `python -m
-irqsync.notmet --clkq` prints the rows); whoever meets another figure removes its row. Nothing is
+irqsync.notmet --clkq` prints the rows); a commit that meets another figure removes its row. Nothing is
 skipped or xfailed: `tests/conftest.py` fails the run on any skip or xfail, and a missing tool is
 one error line (`require`). `make release VERSION=x.y.z` tags HEAD `vx.y.z` only when the list as
 committed in HEAD holds no row; otherwise it prints one line with the count and exits 1.
@@ -47,7 +47,7 @@ Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `m
 |---|---|
 | `klayout` (PyPI, `klayout.db`) | draws every cell (the 3.78 um canvas), reads the kit GDS for kit facts and the XOR |
 | `PDKMaster` + `c4m-pdk-ihpsg13g2` | a second, independent source of the SG13G2 rule values: a test checks every value we could take from it equals the kit JSON's |
-| `c4m-flexcell` | installed and evaluated, not used for layout: its SG13G2 canvas is 5.31 um tall and cannot reach 3.78 um (`../shared/recipes.md` section 6), so `irqsync/layout/canvas.py` on `klayout.db` stands in for it |
+| `c4m-flexcell` | installed and evaluated, not used for layout: its SG13G2 canvas is 5.31 um tall and cannot reach 3.78 um (measured: at 3.78 um every canvas setting tried gave kit DRC errors or no room for a row), so `irqsync/layout/canvas.py` on `klayout.db` stands in for it |
 | `numpy`, `scipy`, `matplotlib` | characterisation fits (tau) and plots |
 | `liberty-parser` (`liberty.parser`) | the independent bench's Liberty reader (`irqsync/verify/xbench/liberty.py`); our own writer and the older checks use none of it |
 | `pytest`, `pytest-xdist` | the test runner, parallel across cores |

@@ -12,7 +12,7 @@ and the kit Liberty `sg13g2_stdcell_slow_1p08V_125C.lib` (`_x1` and single-drive
 against `sg13g2_dfrbpq_1`, `_x2` cells at 20 fF against `sg13g2_dfrbpq_2`: issue 17, point 2). A cell
 that misses the target must have a row with that value (within 0.005 ps; the list prints 0.01 ps), a cell that meets it must
 have none; `python -m irqsync.notmet --clkq` prints the rows the committed Liberty calls for.
-Other rows are kept by hand: whoever meets a figure removes its row in the same commit.
+Other rows are edited in the commit that meets their figure, which removes the row.
 
 | figure or gate | cell(s) | corner / condition | measured | target | how to reproduce / source | issue |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Other rows are kept by hand: whoever meets a figure removes its row in the same 
 | block constraints from one spec, per-corner RC | the block | typ, slow | SDC values are literals typed again in `irqsync/macro/compare.py`; STA reads one SPEF for typ and slow | one spec file; typ/slow/fast with nom/max/min RC | issue 18 | 18 |
 | hygiene and a fresh machine | the repository | `make test`, `make lib`, `pip install .`, `.ci/run` | `make test` rewrote `reports/block.md`; `PDK=nokit` silently ignored; a wrong `PDK_ROOT` gives a 28-line traceback from `make lib`; GDS not byte-identical between builds; `pip install .` installs only `irqsync/__init__.py`; `.ci/run` installs and checks no tool; `.gitignore` lacks `*.spef`, `*.def`, `*.log`; limits in seconds (e.g. `tests/test_macro.py::test_build_time` < 60 s) | each fixed, with a test | issue 19 (filed by a session); `.gitignore` and the test read for this list | 19 |
 | imports run downward | `irqsync/` | code | `char/` imports `verify/drc.py` (ROOT) and `verify/pex.py`; `layout/rowplan.py`, `cells/doubleheight.py` import `verify/access.py`; `parse_liberty` lives in `views/datasheet.py` | kit -> layout -> cells -> char/views -> macro/block, verify reads all | issue 19; `grep -rn 'from irqsync.verify' irqsync/char` (run for this list) | 19 |
-| README read in five minutes | `README.md` | – | 22,700 bytes at e4ae236; links to `../shared/recipes.md`, outside a clone | what the library is, set-up with run times, targets, the ORFS recipe, the cell table; internals in `docs/` | `wc -c README.md` (run for this list); issue 19 | 19 |
+| README read in five minutes | `README.md` | – | 22,700 bytes at e4ae236; links to a file outside a clone | what the library is, set-up with run times, targets, the ORFS recipe, the cell table; internals in `docs/` | `wc -c README.md` (run for this list); issue 19 | 19 |
 | IR drop of the 64-channel bank in a block | `irqsync_bank_64x2l` | typ, ring-only PDN, 340 um core | worst IR drop 182 mV (15 % of 1.2 V), measured while the bank Liberty had no power groups (the bank counted as 0 W; it has them since issue 14) | < 5 % of VDD, bank power in the analysis | issue 20 (filed by a session, tried as a new user) | 20 |
 | the 64-channel bank in a block in CI | `irqsync_bank_64x2l` | typ, slow | not run: the CI block holds a 2x2 bank; bank power against ngspice not measured | placed, routed, timed, signed off; power within 15 % of ngspice | issue 20; `tests/test_block.py` | 20 |
 | six Liberty corners | every characterised cell | typ/fast/slow at 1.5 V | 3 of the kit's 6 corners (no `typ_1p50V_25C`, `fast_1p65V_m40C`, `slow_1p35V_125C`) | all 6, OpenSTA reads each | `ls cells/*/*.lib` (run for this list); issue 21 | 21 |
