@@ -343,8 +343,8 @@ def check_pair(cell: str, corner: str, lib: Path, report: Path, notmet: str) -> 
         if ("OK" if v.ok else "FAIL") != s.verdict:
             problems.append(f"{where}: {label}: stored {s.verdict}, the judge says {v.text}")
         elif not v.ok:
-            (misses if listed(notmet, cell, corner, label) else problems).append(
-                f"{where}: {v.text}" + ("" if listed(notmet, cell, corner, label) else " (not in reports/not_met.md)"))
+            known = listed(notmet, cell, corner, label)
+            (misses if known else problems).append(f"{where}: {v.text}" + ("" if known else " (not in reports/not_met.md)"))
     return problems, misses
 
 
