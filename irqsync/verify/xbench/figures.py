@@ -319,8 +319,9 @@ def clock_to_q(runner: Runner, ch: Chain, value: int, period: float = P_SETTLED)
     return r["cq"]
 
 
-def setup_time(runner: Runner, ch: Chain, d_edge: str, tol: float = SETUP_TOL) -> float:
-    """Setup of the Liberty D edge ("rise": D rising before the clock edge, a new 1)."""
+def setup_passes(runner: Runner, ch: Chain, d_edge: str):
+    """ok(s): the new value of the D edge ("rise": D rising before the clock edge, a new 1), set
+    s before the edge, is captured within PUSH_OUT x its settled clock-to-Q."""
     value = int(d_edge == "rise")
     limit = PUSH_OUT * clock_to_q(runner, ch, value, P_CAPTURE)
     cap = Capture(ch, value, P_CAPTURE, tail=limit + SEARCH_TAIL)
@@ -328,7 +329,12 @@ def setup_time(runner: Runner, ch: Chain, d_edge: str, tol: float = SETUP_TOL) -
     def ok(s):
         r = cap.run(runner, s, f"setup{d_edge}")
         return r["captured"] and r["cq"] <= limit
-    return bisect(ok, *SETUP_SPAN, tol)[1]
+    return ok
+
+
+def setup_time(runner: Runner, ch: Chain, d_edge: str, tol: float = SETUP_TOL) -> float:
+    """Setup of the Liberty D edge: the bisection of setup_passes."""
+    return bisect(setup_passes(runner, ch, d_edge), *SETUP_SPAN, tol)[1]
 
 
 def setup_bracketed(runner: Runner, ch: Chain, d_edge: str, shown: float | None) -> float:
@@ -338,14 +344,8 @@ def setup_bracketed(runner: Runner, ch: Chain, d_edge: str, shown: float | None)
     copy of the figure is judged against it); otherwise NaN, which no figure matches."""
     if shown is None:
         return math.nan
-    value = int(d_edge == "rise")
-    limit = PUSH_OUT * clock_to_q(runner, ch, value, P_CAPTURE)
-    cap = Capture(ch, value, P_CAPTURE, tail=limit + SEARCH_TAIL)
+    ok = setup_passes(runner, ch, d_edge)
     lim = TOLERANCES["setup"].limit(shown)
-
-    def ok(s):
-        r = cap.run(runner, s, f"setup{d_edge}")
-        return r["captured"] and r["cq"] <= limit
     return shown if ok(shown + lim) and not ok(shown - lim) else math.nan
 
 
