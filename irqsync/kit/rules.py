@@ -147,6 +147,15 @@ def layer(name: str, purpose: str = "drawing") -> tuple[int, int]:
     return table[key]
 
 
+def layer_sources(name: str) -> list[tuple[int, int]]:
+    """Every (GDS layer, datatype) the kit gives layer `name` under any purpose (drawing, pin, ...)."""
+    table = _lyp_layers(str(lyp_path()))
+    out = sorted({v for k, v in table.items() if k.split(".", 1)[0] == name})
+    if not out:
+        raise KitError(f"{lyp_path()}: layer {name} not found")
+    return out
+
+
 # --------------------------------------------------------------------------------------- tech LEF
 
 @dataclass(frozen=True)

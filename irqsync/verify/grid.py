@@ -33,6 +33,10 @@ RAILS = ("VDD", "VSS")
 MAX_ROWS = (1, 2)            # single- and double-height cells
 # Layers on which a pin or label would mean "not on Metal1".
 OTHER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+# The kit's layers above Metal1: a single-height cell routes on Metal1 and GatPoly only, as the kit's
+# cells do, so that a router's Metal2 and a power grid's via stacks may land anywhere over a row.
+ABOVE_METAL1 = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+                "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
 
 def _idx(ly: db.Layout, name: str, purpose: str = "drawing"):
@@ -260,6 +264,34 @@ def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
                     fail.append(f"ties: {name} tie contact at x {cb.left * dbu:g} not "
                                 f"{f.tie_cont:g} um at {f.tie_cont_x0:g} + k*{f.tie_cont_pitch:g}")
     return fail
+
+
+def above_metal1(ly: db.Layout, cell: db.Cell) -> list[str]:
+    """The kit layers above Metal1 on which `cell` (with its children) has a shape, any purpose,
+    each as 'Layer: n shapes'; [] means the cell is Metal1-only."""
+    out = []
+    for name in ABOVE_METAL1:
+        n = 0
+        for src in rules.layer_sources(name):
+            i = ly.find_layer(*src)
+            if i is not None:
+                it = cell.begin_shapes_rec(i)
+                while not it.at_end():
+                    n += 1
+                    it.next()
+        if n:
+            out.append(f"{name}: {n} shapes")
+    return out
+
+
+def rows_of(ly: db.Layout, cell: db.Cell) -> int:
+    """How many rows the cell's prBoundary spans (0: no single boundary box or not whole rows)."""
+    bi = ly.find_layer(*kfacts.measure().boundary_layer)
+    boxes = [] if bi is None else [s.bbox() for s in cell.shapes(bi).each() if s.is_box() or s.is_polygon()]
+    h = _dbu(rules.site().height, ly.dbu)
+    if len(boxes) != 1 or boxes[0].height() % h:
+        return 0
+    return boxes[0].height() // h
 
 
 def check_cell(gds_path, top: str) -> list[str]:

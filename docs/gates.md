@@ -9,6 +9,12 @@ The gates that re-simulate Liberty numbers are listed here, with their list and 
 netlist and model gates (DRC, LVS, XOR, grid, pin access, extracted function, models, macro, block)
 already run on every cell: their test files say what they build.
 
+The no-Metal2 gate (`tests/test_metal1_only.py`, `irqsync.verify.grid.above_metal1`) reads every
+cell of the registry from `build/gds`: a single-height cell with a shape on Via1, Metal2 or any layer
+above (any purpose) must be named on the not-met row "no Metal2 in a row cell", and a cell without
+one must not be. A copy of `irqsync_fill_2` with one rectangle beside its VSS rail fails on each of
+those twelve layers and passes with the rectangle on Metal1.
+
 ## The independent bench's fixed list (`tests/test_xbench.py`)
 
 The independent bench (`irqsync/verify/xbench/`, no code shared with `irqsync/char`) on every entry
