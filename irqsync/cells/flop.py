@@ -21,6 +21,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from irqsync.kit import rules
 from irqsync.layout.rowplan import SUPPLY as V, Dev, Plan, check_cdl, concat, draw, geo, rename
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -143,3 +144,82 @@ def build(plan: Plan, cell: str):
 def cells() -> dict:
     return {"irqsync_dff_x1": lambda: build(dff_plan(1), "irqsync_dff_x1"),
             "irqsync_dff_x2": lambda: build(dff_plan(2), "irqsync_dff_x2")}
+
+
+# ------------------------------------------------------------------------------ Metal1-only flop
+# Cells v2 (README, Cells): no shape above Metal1. The clocks run on GatPoly lines along the edges
+# (cn at the bottom, cp at the top); a TG's N stripe runs down into cn, its P stripe up into cp.
+# D enters through an inverter of its own (I3, D -> db), so its pin sees one small gate; a second
+# inverter (Ib, db -> dt) gives the other polarity, and TGs T1 (dt -> m), T2 (db -> mb) write the pair.
+# Nets that cross a supply column where the gap is taken do so in GatPoly above the PMOS row: a gate's
+# thin tail (I6: s; I5: mb) or a contacted jumper (J1: mb), over other stripes' ends, so the devices
+# under them keep their PMOS narrow enough (I3, Ib, I7).
+V2_SIZES = {"I1": (0.72, 1.00), "I2": (0.72, 0.90), "I3": (0.50, 0.50), "Ib": (0.72, 0.50), "T1": BIG,
+            "T2": BIG, "I4": UNIT, "I5": UNIT, "T3": (0.72, 1.00), "T4": (0.30, 0.42), "I6": (0.30, 0.33),
+            "I7": (0.36, 0.52), "I8": (0.50, 0.80)}
+TG_LINES = [("N", "PB", 0, None), ("P", "PT", 0, None)]
+
+
+def side(g=None) -> float:
+    """How far a contacted GatPoly pad sits off a column so that it keeps Gat.b from a stripe on the
+    column's other side."""
+    g = g or geo()
+    return round(g.pe + rules.rule("Gat_b") + g.gl / 2 - g.cg, 6)
+
+
+def d_extra(g=None) -> float:
+    """Extra space between a TG and the data column whose inverter takes its pad at b one offset
+    toward it: the pad keeps Gat.b from the TG's stripe running into the edge line."""
+    g = g or geo()
+    return round(max(0.0, g.off + g.pe + rules.rule("Gat_b") + g.gl / 2 - 2 * g.cg), 6)
+
+
+def stage_m1(sizes: dict | None = None) -> Plan:
+    """One Metal1-only flop stage (nets D Q m mb s sb f db dt; clocks cn cp on the edge lines)."""
+    sizes = V2_SIZES if sizes is None else sizes
+    g, sd = geo(), side()
+    c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
+    cols = [c("q", "Q"), ("g", "I8", []), c("v1", V), ("g", "I6", [("NP", "t", ("f", -sd), None, "thin")]),
+            c("sb", "sb"), ("|", 0),
+            c("v2", V), ("g", "I7", [("NP", "G", -1, None)]), c("f", "f"), ("g", "T4", TG_LINES), c("s", "s"),
+            ("+", "x3"), ("g", "T3", []), ("+", "x3"),
+            c("mb", "mb"), ("g", "T2", TG_LINES), ("+", d_extra(g)), c("db", "db"),
+            ("g", "I3", [("NP", "b", -1, None)]), c("v5", V),
+            ("g", "Ib", [("NP", "G", ("v5", sd), None)]), ("+", d_extra(g)), c("dt", "dt"), ("g", "T1", TG_LINES), c("m1", "m"),
+            ("|", 0),
+            c("v4", V), ("g", "I5", [("NP", "b", +1, None), ("NP", "t", ("m1", sd), None, "thin")]), c("m", "m"),
+            ("|", 0),
+            c("mbp", "mb"), ("g", "I4", [("NP", "t", -1, None)]), c("v3", V)]
+    dev = {"I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "I7": Dev("sb", "sb", *UNIT),
+           "T4": Dev("cn", "cp", *UNIT), "T3": Dev("cp", "cn", *UNIT), "T2": Dev("cn", "cp", *BIG),
+           "I3": Dev("D", "D", *BIG), "Ib": Dev("db", "db", *BIG), "T1": Dev("cn", "cp", *BIG),
+           "I5": Dev("mb", "mb", *BIG), "I4": Dev("m", "m", *BIG)}
+    return Plan(cols=cols, devices=_sized(dev, sizes), bridges=[("I6", "I8")],
+                routes=[("G", "sb", "sb", "I7"), ("t", "s", "s", "I6"), ("G", "db", "db", "Ib"),
+                        ("G", "m", "m1", "m"), ("t", "m", "m", "I4"), ("b", "mb", "mbp", "I5@b"),
+                        ("t", "mb", "mb", "J1.a"), ("t", "mb", "J1.b", "I5@t")],
+                crossings=[("T4", "T3", "T2")],
+                jumpers=[("J1", "mb", "t", ("db", sd), ("dt", -sd))],
+                plines={"cn": "PB", "cp": "PT"})
+
+
+def clock_buffer_m1(sizes: dict | None = None) -> Plan:
+    """CLK -> cn -> cp, mirrored: `| cp I2 vc2 | cn I1 vc1`; I2's stripe runs into the cn line, cp
+    taps the cp line; pin CLK in the gap from M1.b off the cn strap over vc1."""
+    sizes = V2_SIZES if sizes is None else sizes
+    g = geo()
+    c = lambda k, n: ("c", k, n, n)
+    return Plan(cols=[("|", 0), c("cp", "cp"), ("g", "I2", [("NP", "G", +1, None), ("NP", "PB", 0, None)]),
+                      c("vc2", V), ("|", 0), c("cn", "cn"), ("g", "I1", [("NP", "G", +1, None)]), c("vc1", V)],
+                devices=_sized({"I1": Dev("CLK", "CLK", *UNIT), "I2": Dev("cn", "cn", *UNIT)}, sizes),
+                routes=[("G", "cn", "cn", "I2")],
+                ltaps=[("cp", "cp", "PT", -side(g))],
+                pins=[("CLK", "G", "cn", "vc1", (g.m1w / 2 + g.m1s, g.cw / 2 + g.enc))],
+                plines={"cn": "PB", "cp": "PT"})
+
+
+def dff_m1_plan(out_fingers: int = 1, sizes: dict | None = None) -> Plan:
+    s = rename(stage_m1(sizes), {}, "s1")
+    p = concat(s, rename(clock_buffer_m1(sizes), {}, "ck"))
+    p.pins += [q_pin(out_fingers, "s1"), ("D", "b", "s1.I3", "s1.I3", None)]
+    return p

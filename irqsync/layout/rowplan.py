@@ -41,6 +41,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from irqsync.kit import facts as kfacts
 from irqsync.kit import rules
 import klayout.db as db
 
@@ -64,6 +65,13 @@ class Plan:
     m2: dict = field(default_factory=dict)          # net -> level of its Metal2 line
     islands: list = field(default_factory=list)     # (net, column id, level): a Metal1 island with
     #                                                 Via1 to the net's Metal2, off the column's strap
+    # Metal1-only plans (no Metal2): poly lines along the row edges, poly jumpers, line taps
+    plines: dict = field(default_factory=dict)      # net -> "PB" | "PT": a GatPoly line along the
+    #   bottom (top) edge; a pad ("N"|"P", "PB"|"PT", 0, None) runs that row's stripe into it
+    jumpers: list = field(default_factory=list)     # (name, net, level, (key, dx), (key, dx)): a thin
+    #   GatPoly line at the level between two contacted pads (route keys name.a, name.b)
+    ltaps: list = field(default_factory=list)       # (net, column id, line, dx): a contact from the
+    #   column's strap, dx um to its side, to the net's poly line
 
 
 # ------------------------------------------------------------------------------- fragments
@@ -79,13 +87,22 @@ def _rn(v, nets):
 def rename(plan: Plan, nets: dict, tag: str) -> Plan:
     """The plan with ids and devices prefixed `tag.` and nets renamed (others kept: shared nets)."""
     ids = {t[1] for t in plan.cols if t[0] in "cg"}
-    k = lambda v: f"{tag}.{v}" if isinstance(v, str) and v in ids else v
+    jn = {j[0] for j in plan.jumpers}
+
+    def k(v):
+        if not isinstance(v, str):
+            return v
+        base, sep, rest = v.partition("@") if "@" in v else v.partition(".")
+        if v in ids or (sep == "@" and base in ids) or (sep == "." and base in jn):
+            return f"{tag}.{v}"
+        return v
     cols = []
     for t in plan.cols:
         if t[0] == "c":
             cols.append(("c", k(t[1]), _rn(t[2], nets), _rn(t[3], nets)))
         elif t[0] == "g":
-            cols.append(("g", k(t[1]), [(r, l, k(dx), _rn(n, nets)) for r, l, dx, n in t[2]]))
+            cols.append(("g", k(t[1]), [(r, l, (k(dx[0]), dx[1]) if isinstance(dx, tuple) else k(dx),
+                                         _rn(n, nets), *rest) for r, l, dx, n, *rest in t[2]]))
         else:
             cols.append(t)
     return Plan(
@@ -97,7 +114,11 @@ def rename(plan: Plan, nets: dict, tag: str) -> Plan:
         crossings=[tuple(k(x) for x in t) for t in plan.crossings],
         pins=[(p, l, k(a), k(b), h) for p, l, a, b, h in plan.pins],
         m2={_rn(n, nets): l for n, l in plan.m2.items()},
-        islands=[(_rn(n, nets), k(c), l) for n, c, l in plan.islands])
+        islands=[(_rn(n, nets), k(c), l) for n, c, l in plan.islands],
+        plines={_rn(n, nets): l for n, l in plan.plines.items()},
+        jumpers=[(f"{tag}.{j}", _rn(n, nets), l, (k(a[0]), a[1]), (k(b[0]), b[1]))
+                 for j, n, l, a, b in plan.jumpers],
+        ltaps=[(_rn(n, nets), k(c), l, d) for n, c, l, d in plan.ltaps])
 
 
 def concat(*plans: Plan) -> Plan:
@@ -115,6 +136,9 @@ def concat(*plans: Plan) -> Plan:
         out.pins += p.pins
         out.m2.update(p.m2)
         out.islands += p.islands
+        out.plines.update(p.plines)
+        out.jumpers += p.jumpers
+        out.ltaps += p.ltaps
     return out
 
 
@@ -224,13 +248,23 @@ def geo() -> Geo:
         raise rules.KitError("no Metal2 track over the NMOS clears the Metal2 vias")
     y_ln = snap_up((lo + hi) / 2)
     cg = cw / 2 + r("Cnt_f") + gl / 2                            # contact centre to gate centre
+    # Metal1-only plans: GatPoly lines along both edges, Gat.d off the tie strips; pad levels b / t
+    # keep Gat.b from them; a line tap's contact sits where its Metal1 keeps M1.b from the rail
+    f = kfacts.measure()
+    y_pb = round(f.tie_vss_y[1] + r("Gat_d") + gl / 2, 6)
+    y_pt = round(f.tie_vdd_y[0] - r("Gat_d") - gl / 2, 6)
+    pe = cw / 2 + r("Cnt_d")
+    y_bl = snap_up(y_pb + gl / 2 + r("Gat_b") + pe)
+    y_tl = snap_down(y_pt - gl / 2 - r("Gat_b") - pe)
+    y_tap = snap_up(R.rail_w / 2 + m1s + cw / 2 + cap)
     return Geo(cw=cw, enc=enc, gl=gl, m1w=m1w, m1s=m1s, cap=cap, v1=v1, v1c=v1c, v1e=v1e,
                m2w=m2w, m2s=m2s, m2e=m2e, m2cap=m2cap, pad=pad, pe=cw / 2 + r("Cnt_d"), cg=cg,
                cc=cw + 2 * enc + r("Act_b"),
                off=round(cw / 2 + m1s + (cw + 2 * cap) / 2 - cg, 6),
                voff=round(cw / 2 + m1s + pad / 2 - cg, 6),
                levels={"B": y_b, "T": y_t, "G": y_g, "V": y_gv, "LN": y_ln, "LP": y_lp,
-                       "cn": y_cn, "cp": H - y_cn})
+                       "cn": y_cn, "cp": H - y_cn, "PB": y_pb, "PT": y_pt, "b": y_bl, "t": y_tl,
+                       "tapB": y_tap, "tapT": round(H - y_tap, 6)})
 
 
 def extras(g: Geo) -> dict:
@@ -297,6 +331,8 @@ def _supply_tops(plan: Plan, g: Geo) -> dict:
 
 def _pad_x(xs: dict, g: Geo, dev: str, dx) -> float:
     xg = xs[dev]
+    if isinstance(dx, tuple):                   # (column or gate id, um) : beside another column
+        return round(xs[dx[0]] + dx[1], 6)
     if dx == "via":
         return round(xg + g.voff, 6)
     if isinstance(dx, str):
@@ -435,6 +471,8 @@ def draw(plan: Plan, name: str) -> Canvas:
                 ext[k].append(L[lvl])
     for _, k, lvl in plan.vias:
         ext[k].append(L[lvl])
+    for _, k, line, _d in plan.ltaps:
+        ext[k].append(L["tapB" if line == "PB" else "tapT"])
     e = cw / 2 + cap
     ymid = L["V"]
     low = _supply_tops(plan, g)
@@ -504,25 +542,34 @@ def draw(plan: Plan, name: str) -> Canvas:
             c.rect("GatPoly", xj - gl / 2, min(y_lo, y_hi) - gl / 2, xj + gl / 2, max(y_lo, y_hi) + gl / 2)
             c.rect("GatPoly", min(xm, xj) - gl / 2, y_d - gl / 2, max(xm, xj) + gl / 2, y_d + gl / 2)
 
+    line_x = collections.defaultdict(list)           # poly line -> x of what joins it
+    padlv = {}                                        # (gate, level) -> its pad there
     for dev, t in gates.items():
         xg = xs[dev]
-        for rsel, lvl, dx, net in t[2]:
+        for rsel, lvl, dx, net, *opt in t[2]:
+            s = stripes[dev]["N" if rsel in ("N", "NP") and "N" in stripes[dev] else "P"]
+            if lvl in ("PB", "PT"):                   # the stripe runs into the edge line
+                y = L[lvl]
+                s[0], s[1] = min(s[0], y - gl / 2), max(s[1], y + gl / 2)
+                line_x[lvl].append(xg)
+                continue
             y = L[lvl]
             xp = pad_x(dev, dx)
-            s = stripes[dev]["N" if rsel in ("N", "NP") and "N" in stripes[dev] else "P"]
-            s[0], s[1] = min(s[0], y), max(s[1], y)
+            thin = "thin" in opt
+            s[0], s[1] = min(s[0], y - (gl / 2 if thin else 0)), max(s[1], y + (gl / 2 if thin else 0))
             c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
             if abs(xp - xg) > pe:
-                # a pad clear of the stripe is joined at its full height: no notch under Gat.b
-                hy = pe if abs(xp - xg) - pe > gl / 2 else gl / 2
+                # a pad clear of the stripe is joined at its full height: no notch under Gat.b;
+                # a "thin" tail (GatPoly width) passes over other stripes' ends
+                hy = gl / 2 if thin or abs(xp - xg) - pe <= gl / 2 else pe
                 c.rect("GatPoly", min(xg, xp) - gl / 2, y - hy, max(xg, xp), y + hy)
             c.cont(xp, y)
             if net:
                 c.rect("Metal1", xp - pad / 2, y - pad / 2, xp + pad / 2, y + pad / 2)
                 vias[net].append((xp, y))
-            else:
-                c.m1_pad(xp, y, True)
-            padxy[dev] = (xp, y)
+            else:                                     # a tail's pad turned across its level:
+                c.m1_pad(xp, y, not thin)             # it keeps M1.b from the straps beside it
+            padxy[dev] = padlv[(dev, lvl)] = (xp, y)
         drawn = set()
         for s in stripes[dev].values():
             if id(s) not in drawn:
@@ -533,8 +580,37 @@ def draw(plan: Plan, name: str) -> Canvas:
         y = padxy[a][1]
         c.rect("GatPoly", min(xs[a], xs[b]) - gl / 2, y - pe, max(xs[a], xs[b]) + gl / 2, y + pe)
 
+    # --- poly jumpers: contacted pads joined by a thin GatPoly line
+    ends = {}
+    for name, _, lvl, a, b in plan.jumpers:
+        y = L[lvl]
+        pa, pb = (round(xs[k] + d, 6) for k, d in (a, b))
+        for key, xp in ((f"{name}.a", pa), (f"{name}.b", pb)):
+            c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
+            c.cont(xp, y)
+            c.m1_pad(xp, y, False)
+            ends[key] = xp
+        c.rect("GatPoly", min(pa, pb), y - gl / 2, max(pa, pb), y + gl / 2)
+
+    # --- line taps and the poly lines along the edges
+    for _, k, line, d in plan.ltaps:
+        xp, y = round(xs[k] + d, 6), L["tapB" if line == "PB"else "tapT"]
+        c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
+        c.rect("GatPoly", xp - pe, min(y, L[line]), xp + pe, max(y, L[line]))
+        c.cont(xp, y)
+        c.m1_pad(xp, y, False)
+        line_x[line].append(xp)
+    for line, xl in line_x.items():
+        y = L[line]
+        c.rect("GatPoly", min(xl) - gl / 2, y - gl / 2, max(xl) + gl / 2, y + gl / 2)
+
     # --- Metal1 routes
     def at(k, lvl):
+        if k in ends:
+            return (ends[k], L[lvl])
+        if "@" in k:
+            dev, l2 = k.split("@")
+            return (padlv[(dev, l2)][0], L[lvl])
         return (padxy[k][0], L[lvl]) if k in gates else (xs[k], L[lvl])
 
     for lvl, _, a, b in plan.routes:

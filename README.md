@@ -83,6 +83,13 @@ area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.
 Layout is drawn by `irqsync/layout/rowplan.py`: a cell is a plan of diffusion columns and gate columns
 (inverters, transmission gates, series stacks, single NMOS) with named Metal1 levels and two in-cell
 Metal2 tracks; plans are concatenated from fragments (clock generator, stage) with per-stage net names.
+For Metal1-only plans (Cells v2, no shape above Metal1, as the kit's cells) the engine adds GatPoly
+lines along both edges (`plines`: cn at the bottom, cp at the top; a pad `("N", "PB", ...)` runs a
+stripe into the line, `ltaps` contact a column to it), gate tails (a pad's `"thin"` GatPoly running
+over other stripes' ends), contacted GatPoly jumpers (`jumpers`) and routes to a gate's pad at a
+named level (`I5@t`). Its first plan, the candidate flop `flop.dff_m1_plan`, is signed off by
+`tests/test_rowplan_m1.py` and measured in `reports/flop_sizing.md`; it is not yet the library's
+`irqsync_dff_x1` (the not-met list says why).
 
 **Double height** (`irqsync/cells/doubleheight.py`). `irqsync_sync3r_x1_dh` is two row plans drawn by
 the row engine, the upper one turned by 180 degrees, composed on one 7.56 um canvas (both rows' rails,

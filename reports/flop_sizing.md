@@ -105,3 +105,33 @@ faster clock-to-Q (-40 ps typ) would add resolution time to a 3-stage chain (t_r
 t_clk→Q); but their clock generator is a NOR with the reset (not the dff's inverter pair), their
 max toggle is no figure (D is asynchronous), and the larger setup only matters to a flop. Not
 re-laid out or re-characterised here.
+
+## Cells v2 candidate: the flop on the Metal1-only row engine (not yet the library's cell)
+
+`irqsync.cells.flop.dff_m1_plan` draws the flop with no shape above Metal1 (cn and cp on GatPoly lines
+along the edges, gate tails and a GatPoly jumper where the gap is taken) and a buffered D (D -> db ->
+dt, TGs dt -> m and db -> mb). Its CDL is `tests/cases/cells_v2/irqsync_dff_x1.cdl`;
+`tests/test_rowplan_m1.py` draws it and runs the kit DRC (clean), LVS (match) and the grid check.
+Width 21 sites (10.08 um, as the library's `irqsync_dff_x1`).
+
+Measured on its Magic RC extraction with the characteriser's own benches (`measure.clk_to_q` settled
+D, `measure.pin_cap` worst state, `measure.tau` D rising, `measure.max_toggle`), run for this list on
+the commit after 3a3558f (2026-12-17), one layout per variant drawn with the sizes changed in `V2_SIZES`:
+
+| variant (over the committed `V2_SIZES`) | captures D=0 / D=1 | clk->Q slow, 100 ps CLK, 10 fF, rise / fall (ps) | clk->Q typ 50 ps 5 fF rise / fall (ps) | D cap typ 20 / 400 ps (fF) | tau typ (ps) | max toggle typ (GHz) |
+|---|---|---|---|---|---|---|
+| **committed** (pair 0.36 / 0.54; I3 0.50 / 0.50, Ib 0.72 / 0.50; T3 0.72 / 1.00; I8 0.50 / 0.80) | yes / yes | 343.7 / 315.9 | 182.5 / 164.1 | 2.48 / 2.55 | 59.5 | 2.581 |
+| pair 0.50 / 0.75, I3 0.36 / 0.50, Ib 0.50 / 0.50 (first draw) | no / no | – | – | 2.18 / 2.23 | – | – |
+| pair 0.50 / 0.54 | no / yes | – / – | 174.3 / – | – | 51.4 | 2.517 |
+| pair 0.50 / 0.54, T1, T2 0.72 / 0.75 | no / no | – | – | – | – | 2.378 |
+| I6 0.20 / 0.22, T4 0.20 / 0.30, I8 0.50 / 1.00 (below a contact's 0.30 and under the bridge: not drawable) | yes / yes | 320.3 / 311.4 | – | – | – | – |
+
+Findings: (1) the write is a ratio fight: the data inverters drive the pair through the TGs, and
+their PMOS lie under the GatPoly jumper J1 (at most 0.53 um), so a pair at 2x unit is not written
+(D=0 and D=1 both fail with the first draw); at unit size it is, at the cost of tau (59.5 ps, 0.72x
+of `sg13g2_dfrbp_1`'s 82.5 ps, against the 0.70 target; the library flop's is 44.5 ps). (2) Clock-to-Q
+at slow 343.7 ps misses the kit's `sg13g2_dfrbpq_1` 328.19 ps by 4.7 %; only a lighter slave node
+(devices below the contacted minimum) met it. (3) The D pin's pad at level b is off the Metal1 track
+grid (`tracks: pin D covers no track crossing`). Next: a write that does not fight (clocked NMOS pull-downs
+on m and mb gated by the data, which leave the PMOS row above them free), then the swap into the
+library with its characterisation.
