@@ -114,24 +114,29 @@ dt, TGs dt -> m and db -> mb). Its CDL is `tests/cases/cells_v2/irqsync_dff_x1.c
 `tests/test_rowplan_m1.py` draws it and runs the kit DRC (clean), LVS (match) and the grid check.
 Width 21 sites (10.08 um, as the library's `irqsync_dff_x1`).
 
-Measured on its Magic RC extraction with the characteriser's own benches (`measure.clk_to_q` settled
-D, `measure.pin_cap` worst state, `measure.tau` D rising, `measure.max_toggle`), run for this list on
-the commit after 3a3558f (2026-12-17), one layout per variant drawn with the sizes changed in `V2_SIZES`:
+Run (Magic RC extraction of each variant, the characteriser's benches: max toggle and tau at typ,
+clock-to-Q at slow with a 100 ps CLK slew and 10 fF for a settled D, D's worst-state capacitance at
+typ with a 20 ps slew), on the commit that adds `--m1` to `irqsync.char.sizing`, 2026-12-17:
 
-| variant (over the committed `V2_SIZES`) | captures D=0 / D=1 | clk->Q slow, 100 ps CLK, 10 fF, rise / fall (ps) | clk->Q typ 50 ps 5 fF rise / fall (ps) | D cap typ 20 / 400 ps (fF) | tau typ (ps) | max toggle typ (GHz) |
-|---|---|---|---|---|---|---|
-| **committed** (pair 0.36 / 0.54; I3 0.50 / 0.50, Ib 0.72 / 0.50; T3 0.72 / 1.00; I8 0.50 / 0.80) | yes / yes | 343.7 / 315.9 | 182.5 / 164.1 | 2.48 / 2.55 | 59.5 | 2.581 |
-| pair 0.50 / 0.75, I3 0.36 / 0.50, Ib 0.50 / 0.50 (first draw) | no / no | – | – | 2.18 / 2.23 | – | – |
-| pair 0.50 / 0.54 | no / yes | – / – | 174.3 / – | – | 51.4 | 2.517 |
-| pair 0.50 / 0.54, T1, T2 0.72 / 0.75 | no / no | – | – | – | – | 2.378 |
-| I6 0.20 / 0.22, T4 0.20 / 0.30, I8 0.50 / 1.00 (below a contact's 0.30 and under the bridge: not drawable) | yes / yes | 320.3 / 311.4 | – | – | – | – |
+```sh
+python -m irqsync.char.sizing --m1 --cq --tau base: \
+  first:I1=0.72/0.75,I2=0.5/0.75,I3=0.36/0.5,Ib=0.5/0.5,I4=0.5/0.75,I5=0.5/0.75,T3=0.36/0.54,I8=0.5/0.75 \
+  p54:I4=0.5/0.54,I5=0.5/0.54  p54t:I4=0.5/0.54,I5=0.5/0.54,T1=0.72/0.75,T2=0.72/0.75
+```
+
+| variant (over `flop.V2_SIZES`) | max toggle typ (GHz) | tau typ (ps) | clk->Q slow rise / fall (ps) | D (fF) |
+|---|---|---|---|---|
+| **`base`: committed** (pair 0.36 / 0.54; I3 0.50 / 0.50, Ib 0.72 / 0.50; T3 0.72 / 1.00; I8 0.50 / 0.80) | 2.581 | 59.5 | 343.7 / 315.9 | 2.48 |
+| `first`: the first draw (pair 0.50 / 0.75, I3 0.36 / 0.50, Ib 0.50 / 0.50, FAST-like clock and slave) | 1.223 | none: no balance point | no capture / no capture | 2.18 |
+| `p54`: pair 0.50 / 0.54 | 2.517 | 51.4 | 326.3 / no capture | 2.48 |
+| `p54t`: pair 0.50 / 0.54, T1, T2 0.72 / 0.75 | 2.378 | none | no capture / no capture | 2.85 |
 
 Findings: (1) the write is a ratio fight: the data inverters drive the pair through the TGs, and
-their PMOS lie under the GatPoly jumper J1 (at most 0.53 um), so a pair at 2x unit is not written
-(D=0 and D=1 both fail with the first draw); at unit size it is, at the cost of tau (59.5 ps, 0.72x
-of `sg13g2_dfrbp_1`'s 82.5 ps, against the 0.70 target; the library flop's is 44.5 ps). (2) Clock-to-Q
-at slow 343.7 ps misses the kit's `sg13g2_dfrbpq_1` 328.19 ps by 4.7 %; only a lighter slave node
-(devices below the contacted minimum) met it. (3) The D pin's pad at level b is off the Metal1 track
-grid (`tracks: pin D covers no track crossing`). Next: a write that does not fight (clocked NMOS pull-downs
-on m and mb gated by the data, which leave the PMOS row above them free), then the swap into the
-library with its characterisation.
+their PMOS lie under the GatPoly jumper J1 (at most 0.53 um), so a pair with 0.5 um NMOS is not
+written (one or both D values fail); at unit size it is, at the cost of tau (59.5 ps, 0.72x of
+`sg13g2_dfrbp_1`'s 82.5 ps in `reports/performance.md`, against the 0.70 target; the library flop's is
+44.5 ps). (2) Clock-to-Q at slow, 343.7 ps, misses the kit Liberty's `sg13g2_dfrbpq_1` 328.19 ps by
+4.7 %. (3) The D pin's pad at level b lies between Metal1 tracks (`tracks: pin D covers no track
+crossing`). Next: a write that does not fight (clocked NMOS pull-downs on m and mb gated by the
+data, which leave the PMOS row above them free for the jumpers), then the swap into the library
+with its characterisation.
