@@ -88,38 +88,38 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x1) {
-    area : 38.1024;
-    cell_leakage_power : 527.71;
+    area : 47.1744;
+    cell_leakage_power : 802.507;
     leakage_power () {
-      value : 649.059;
+      value : 931.684;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 634.248;
+      value : 879.337;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 564.398;
+      value : 1000.51;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 505.663;
+      value : 895.582;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 477.16;
+      value : 717.117;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 496.951;
+      value : 646.612;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 476.647;
+      value : 714.444;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 417.554;
+      value : 634.766;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -129,12 +129,12 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00368376;
-      rise_capacitance : 0.00368289;
-      fall_capacitance : 0.00368376;
+      capacitance : 0.00454099;
+      rise_capacitance : 0.00453007;
+      fall_capacitance : 0.00454099;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.173177;
+        constraint : 0.307292;
       }
       timing () {
         related_pin : "CLK";
@@ -145,18 +145,18 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0874837, 0.5");
+          values ("0.145589, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00939985, 0.00933057, 0.0113409");
+          values ("0.00730973, 0.00749802, 0.00987285");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0148482, 0.0150223, 0.01729");
+          values ("0.0194263, 0.019611, 0.0227221");
         }
       }
       internal_power () {
@@ -164,17 +164,17 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0293874, 0.0299044, 0.0346798");
+          values ("0.0472179, 0.0476724, 0.0542699");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0514538;
-      rise_capacitance : 0.0514538;
-      fall_capacitance : 0.0421586;
-      max_transition : 0.188249;
+      capacitance : 0.00247202;
+      rise_capacitance : 0.00247202;
+      fall_capacitance : 0.00245845;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -182,16 +182,16 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0203125, -0.021875", \
-            "0.1375, 0.1125" \
+            "0.117188, 0.114063", \
+            "0.1875, 0.184375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0359375, 0.0109375", \
-            "0.15, 0.132812" \
+            "0.146875, 0.13125", \
+            "0.217187, 0.2" \
           );
         }
       }
@@ -202,16 +202,16 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.01875, 0.05625", \
-            "-0.0453125, -0.08125" \
+            "-0.0984375, -0.10625", \
+            "-0.16875, -0.176563" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.021875, 0", \
-            "-0.128125, -0.121875" \
+            "-0.120312, -0.125", \
+            "-0.190625, -0.195313" \
           );
         }
       }
@@ -219,22 +219,22 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000662904, 0.00304029, 0.0178023");
+          values ("0.0321565, 0.0318877, 0.0340551");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0275122, 0.0421128, 0.0933576");
+          values ("0.0432507, 0.0435957, 0.0478069");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00192206, -0.00161899, 0.000407865");
+          values ("0.00666865, 0.00643348, 0.00794397");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00562616, 0.00637944, 0.00849714");
+          values ("0.0103419, 0.0105461, 0.0119296");
         }
       }
     }
@@ -250,36 +250,36 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0972833, 0.113513, 0.159103, 0.369923", \
-            "0.125597, 0.141837, 0.187917, 0.398777", \
-            "0.175837, 0.192067, 0.238347, 0.449147" \
+            "0.0904533, 0.105703, 0.149433, 0.347723", \
+            "0.120027, 0.135277, 0.178807, 0.377127", \
+            "0.172887, 0.188047, 0.231777, 0.430007" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0196, 0.03481, 0.08954, 0.39097", \
-            "0.01959, 0.03479, 0.08935, 0.39099", \
-            "0.01953, 0.03476, 0.08959, 0.39099" \
+            "0.02051, 0.03497, 0.08625, 0.36946", \
+            "0.0205, 0.03496, 0.08604, 0.36945", \
+            "0.02029, 0.03481, 0.08614, 0.36945" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0826833, 0.0994633, 0.141383, 0.323083", \
-            "0.110417, 0.127117, 0.170307, 0.352067", \
-            "0.161047, 0.177767, 0.220897, 0.402787" \
+            "0.0924533, 0.107453, 0.142723, 0.273343", \
+            "0.120797, 0.135727, 0.171807, 0.302457", \
+            "0.174387, 0.189207, 0.225577, 0.356327" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.01943, 0.03376, 0.07892, 0.32186", \
-            "0.01939, 0.03373, 0.0789, 0.32185", \
-            "0.02003, 0.03419, 0.07903, 0.32189" \
+            "0.02193, 0.03303, 0.06548, 0.22575", \
+            "0.02181, 0.03296, 0.06535, 0.22571", \
+            "0.02211, 0.03319, 0.06564, 0.2258" \
           );
         }
       }
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0211977, 0.0212535, 0.0213624, 0.0215305", \
-            "0.0211463, 0.0212051, 0.0214822, 0.0216757", \
-            "0.0233694, 0.023433, 0.0237162, 0.0238564" \
+            "0.017971, 0.0180629, 0.0183683, 0.0186424", \
+            "0.0179409, 0.0180353, 0.0185399, 0.0188351", \
+            "0.0207219, 0.0208176, 0.021125, 0.0214751" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0206082, 0.0207775, 0.0209223, 0.0210165", \
-            "0.0203149, 0.0204703, 0.0206948, 0.0208006", \
-            "0.0222054, 0.0223109, 0.0226525, 0.0227993" \
+            "0.0184795, 0.0185662, 0.0186648, 0.0188009", \
+            "0.0182567, 0.0183344, 0.018801, 0.0189481", \
+            "0.0208072, 0.0208353, 0.0210714, 0.0212515" \
           );
         }
       }

@@ -88,38 +88,38 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x1) {
-    area : 38.1024;
-    cell_leakage_power : 1852.56;
+    area : 47.1744;
+    cell_leakage_power : 1862.88;
     leakage_power () {
-      value : 1579.3;
+      value : 1911.96;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1783.98;
+      value : 2132.03;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 2042.49;
+      value : 2194.8;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1822.83;
+      value : 1798.52;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1523.99;
+      value : 1736.71;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 2189.27;
+      value : 1728.93;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 2068.91;
+      value : 1818;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1809.66;
+      value : 1582.1;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -129,34 +129,34 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00336165;
-      rise_capacitance : 0.00334956;
-      fall_capacitance : 0.00336165;
+      capacitance : 0.00410786;
+      rise_capacitance : 0.00409788;
+      fall_capacitance : 0.00410786;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.354167;
+        constraint : 0.753906;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.156657, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.18571, 0.5");
+          values ("0.354492, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00626028, 0.00605404, 0.00602914");
+          values ("0.00493694, 0.00473339, 0.0046969");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00947053, 0.00934349, 0.00937011");
+          values ("0.0125351, 0.0123594, 0.0124462");
         }
       }
       internal_power () {
@@ -164,17 +164,17 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0183217, 0.0181822, 0.0188254");
+          values ("0.030841, 0.0306482, 0.0312371");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0322028;
-      rise_capacitance : 0.0322028;
-      fall_capacitance : 0.0278311;
-      max_transition : 0.337073;
+      capacitance : 0.00224333;
+      rise_capacitance : 0.00224253;
+      fall_capacitance : 0.00224333;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -182,16 +182,16 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.034375, -0.053125", \
-            "0.176563, 0.0953125" \
+            "0.278125, 0.248438", \
+            "0.39375, 0.3625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.06875, 0.0171875", \
-            "0.209375, 0.151563" \
+            "0.370312, 0.290625", \
+            "0.479687, 0.4" \
           );
         }
       }
@@ -202,16 +202,16 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.04375, 0.125", \
-            "-0.0484375, -0.003125" \
+            "-0.210937, -0.223437", \
+            "-0.323437, -0.334375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.03125, 0.0171875", \
-            "-0.160937, -0.114062" \
+            "-0.282812, -0.267188", \
+            "-0.384375, -0.370312" \
           );
         }
       }
@@ -219,29 +219,29 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000236118, 0.000414611, 0.00291372");
+          values ("0.0212361, 0.0211133, 0.0211254");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0164822, 0.0201586, 0.0351747");
+          values ("0.0292331, 0.0291242, 0.0294385");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00103849, -0.00115252, -0.00102494");
+          values ("0.00430753, 0.00418441, 0.00414047");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00388626, 0.00391358, 0.0040628");
+          values ("0.00665365, 0.00655648, 0.00653932");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.0407668;
+      max_capacitance : 0.043101;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -250,36 +250,36 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.227973, 0.265543, 0.371583, 0.888353", \
-            "0.264217, 0.301797, 0.409357, 0.926127", \
-            "0.368687, 0.406267, 0.513957, 1.0307" \
+            "0.210413, 0.245673, 0.345993, 0.831233", \
+            "0.246847, 0.282117, 0.384117, 0.869347", \
+            "0.355567, 0.390817, 0.492537, 0.977727" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04479, 0.08069, 0.21114, 0.93861", \
-            "0.04479, 0.08069, 0.21116, 0.93863", \
-            "0.04474, 0.08066, 0.21112, 0.93862" \
+            "0.04713, 0.08102, 0.20279, 0.88564", \
+            "0.04712, 0.08101, 0.20282, 0.88563", \
+            "0.04705, 0.08095, 0.20283, 0.88562" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.192553, 0.233303, 0.335493, 0.792613", \
-            "0.228277, 0.268997, 0.372627, 0.829737", \
-            "0.331187, 0.371737, 0.475617, 0.932847" \
+            "0.218133, 0.253883, 0.338123, 0.652613", \
+            "0.253507, 0.289237, 0.375027, 0.692537", \
+            "0.358507, 0.394047, 0.479897, 0.800037" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04731, 0.08168, 0.18897, 0.78594", \
-            "0.04728, 0.08166, 0.18892, 0.78594", \
-            "0.04734, 0.08175, 0.18899, 0.78595" \
+            "0.05244, 0.07855, 0.15316, 0.54006", \
+            "0.0524, 0.07853, 0.1531, 0.53985", \
+            "0.05223, 0.07846, 0.15313, 0.53965" \
           );
         }
       }
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0135977, 0.0136648, 0.0137092, 0.0138208", \
-            "0.01337, 0.0134376, 0.0135635, 0.0136739", \
-            "0.0134531, 0.0135228, 0.0136416, 0.0137506" \
+            "0.0116561, 0.0117401, 0.011858, 0.0120172", \
+            "0.0114316, 0.0115159, 0.0117218, 0.01188", \
+            "0.0115515, 0.0116375, 0.0117961, 0.0119502" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0134286, 0.0135606, 0.0136318, 0.0136911", \
-            "0.0131572, 0.0132878, 0.0134275, 0.0134878", \
-            "0.0130232, 0.0131405, 0.0132954, 0.0133691" \
+            "0.0119256, 0.012039, 0.012137, 0.0126176", \
+            "0.0116664, 0.0117789, 0.0119583, 0.0124461", \
+            "0.0122544, 0.0123555, 0.0125164, 0.0127357" \
           );
         }
       }

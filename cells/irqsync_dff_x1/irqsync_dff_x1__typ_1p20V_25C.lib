@@ -88,38 +88,38 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_dff_x1) {
-    area : 38.1024;
-    cell_leakage_power : 318.624;
+    area : 47.1744;
+    cell_leakage_power : 391.596;
     leakage_power () {
-      value : 323.065;
+      value : 428.001;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 339.392;
+      value : 445.632;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 347.202;
+      value : 476.508;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 289.461;
+      value : 393.633;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 278.546;
+      value : 361.823;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 358.214;
+      value : 334.105;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 342.107;
+      value : 377.805;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 271.001;
+      value : 315.261;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -129,34 +129,34 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00351275;
-      rise_capacitance : 0.00350534;
-      fall_capacitance : 0.00351275;
+      capacitance : 0.00431711;
+      rise_capacitance : 0.00429257;
+      fall_capacitance : 0.00431711;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.238281;
+        constraint : 0.446615;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0930176, 0.5");
+          values ("0.101318, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.12207, 0.5");
+          values ("0.210612, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0078282, 0.00739312, 0.00784328");
+          values ("0.00608971, 0.00559358, 0.00627548");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0119668, 0.0118104, 0.0122995");
+          values ("0.015814, 0.0156667, 0.0163563");
         }
       }
       internal_power () {
@@ -164,17 +164,17 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0232441, 0.0231542, 0.0251207");
+          values ("0.037549, 0.0374238, 0.0397242");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0424156;
-      rise_capacitance : 0.0424156;
-      fall_capacitance : 0.0341834;
-      max_transition : 0.232518;
+      capacitance : 0.00233892;
+      rise_capacitance : 0.00233698;
+      fall_capacitance : 0.00233892;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -182,16 +182,16 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.025, -0.0375", \
-            "0.157813, 0.107813" \
+            "0.16875, 0.154687", \
+            "0.264062, 0.25" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.046875, 0.009375", \
-            "0.178125, 0.140625" \
+            "0.215625, 0.175", \
+            "0.309375, 0.265625" \
           );
         }
       }
@@ -202,16 +202,16 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.028125, 0.0859375", \
-            "-0.046875, -0.0453125" \
+            "-0.135937, -0.140625", \
+            "-0.229687, -0.2375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.025, 0.0078125", \
-            "-0.145313, -0.121875" \
+            "-0.167187, -0.164063", \
+            "-0.259375, -0.254688" \
           );
         }
       }
@@ -219,29 +219,29 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000457724, 0.0013214, 0.00747394");
+          values ("0.0256684, 0.0254905, 0.0258914");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0210133, 0.0287792, 0.0568744");
+          values ("0.0343635, 0.0342335, 0.0356785");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00145777, -0.00148417, -0.000967949");
+          values ("0.00541043, 0.0052561, 0.00541792");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00452291, 0.00493876, 0.00547912");
+          values ("0.00838705, 0.00824221, 0.00852707");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.0646893;
+      max_capacitance : 0.0685403;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -250,36 +250,36 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.144273, 0.168283, 0.236723, 0.567703", \
-            "0.178337, 0.202347, 0.271347, 0.602317", \
-            "0.253677, 0.277697, 0.347277, 0.678257" \
+            "0.132793, 0.155353, 0.220583, 0.531553", \
+            "0.167627, 0.190197, 0.255677, 0.566627", \
+            "0.247017, 0.269567, 0.335357, 0.646307" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0284, 0.05159, 0.13654, 0.60816", \
-            "0.02839, 0.05158, 0.13646, 0.60814", \
-            "0.02836, 0.05156, 0.13652, 0.60817" \
+            "0.02983, 0.05181, 0.13122, 0.57419", \
+            "0.02983, 0.05181, 0.13109, 0.57419", \
+            "0.02973, 0.05175, 0.13109, 0.5742" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.123233, 0.148753, 0.211523, 0.484843", \
-            "0.156487, 0.181947, 0.245297, 0.518627", \
-            "0.231567, 0.256927, 0.321167, 0.594637" \
+            "0.139443, 0.162183, 0.214823, 0.409553", \
+            "0.172707, 0.195407, 0.248807, 0.443607", \
+            "0.250817, 0.273327, 0.327357, 0.522327" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02954, 0.05078, 0.11598, 0.47238", \
-            "0.02947, 0.05073, 0.11593, 0.47237", \
-            "0.02975, 0.05094, 0.11601, 0.47241" \
+            "0.0332, 0.0496, 0.09592, 0.32862", \
+            "0.03311, 0.04955, 0.09587, 0.32865", \
+            "0.03303, 0.04955, 0.09588, 0.32866" \
           );
         }
       }
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0170404, 0.0171178, 0.0172614, 0.0174048", \
-            "0.0167713, 0.0168502, 0.0169249, 0.0170652", \
-            "0.0172856, 0.0173678, 0.0175457, 0.0176832" \
+            "0.0144983, 0.0146004, 0.0147613, 0.0149688", \
+            "0.0142116, 0.0143147, 0.0143329, 0.0145356", \
+            "0.0148384, 0.0149437, 0.0151427, 0.0153444" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0167476, 0.0169129, 0.0170797, 0.0171547", \
-            "0.0163517, 0.0165124, 0.0165925, 0.0166668", \
-            "0.0165638, 0.0166988, 0.0169097, 0.0170123" \
+            "0.0148997, 0.0150312, 0.0151411, 0.0152752", \
+            "0.0145055, 0.0146342, 0.0146317, 0.0147628", \
+            "0.0148925, 0.0149969, 0.0152236, 0.0153737" \
           );
         }
       }

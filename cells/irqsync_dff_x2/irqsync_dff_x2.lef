@@ -2,7 +2,7 @@ MACRO irqsync_dff_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN irqsync_dff_x2 0 0 ;
-  SIZE 10.560 BY 3.780 ;
+  SIZE 12.480 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -10,9 +10,8 @@ MACRO irqsync_dff_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.520 1.600 9.020 1.780 ;
-        RECT 8.535 1.535 8.985 1.600 ;
-        RECT 8.535 1.780 8.985 1.825 ;
+        RECT 0.120 1.600 0.520 1.825 ;
+        RECT 0.135 1.535 0.345 1.600 ;
     END
   END CLK
   PIN D
@@ -20,11 +19,9 @@ MACRO irqsync_dff_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.950 1.600 5.790 1.760 ;
-        RECT 5.175 1.535 5.790 1.600 ;
-        RECT 5.175 1.760 5.790 1.825 ;
-        RECT 5.630 1.160 5.790 1.535 ;
-        RECT 5.630 1.825 5.790 2.790 ;
+        RECT 11.360 1.600 11.880 1.775 ;
+        RECT 11.415 1.535 11.865 1.600 ;
+        RECT 11.415 1.775 11.865 1.825 ;
     END
   END D
   PIN Q
@@ -32,11 +29,11 @@ MACRO irqsync_dff_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.310 1.600 0.980 1.760 ;
-        RECT 0.375 1.535 0.980 1.600 ;
-        RECT 0.375 1.760 0.980 1.825 ;
-        RECT 0.820 1.160 0.980 1.535 ;
-        RECT 0.820 1.825 0.980 2.790 ;
+        RECT 2.230 1.600 2.900 1.760 ;
+        RECT 2.295 1.535 2.900 1.600 ;
+        RECT 2.295 1.760 2.900 1.825 ;
+        RECT 2.740 0.740 2.900 1.535 ;
+        RECT 2.740 1.825 2.900 2.840 ;
     END
   END Q
   PIN VDD
@@ -44,15 +41,15 @@ MACRO irqsync_dff_x2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 10.560 4.000 ;
-        RECT 0.310 2.080 0.470 3.560 ;
-        RECT 1.330 2.110 1.490 3.560 ;
-        RECT 2.350 2.320 2.510 3.560 ;
-        RECT 5.120 2.080 5.280 3.560 ;
-        RECT 6.650 2.080 6.810 3.560 ;
-        RECT 8.180 2.080 8.340 3.560 ;
-        RECT 8.690 2.080 8.850 3.560 ;
-        RECT 9.710 2.080 9.870 3.560 ;
+        RECT 0.000 3.560 12.480 4.000 ;
+        RECT 0.190 2.080 0.350 3.560 ;
+        RECT 1.210 2.080 1.370 3.560 ;
+        RECT 11.530 2.380 11.690 3.560 ;
+        RECT 2.230 2.080 2.390 3.560 ;
+        RECT 3.250 2.110 3.410 3.560 ;
+        RECT 5.320 2.110 5.480 3.560 ;
+        RECT 7.930 2.320 8.090 3.560 ;
+        RECT 9.460 2.320 9.620 3.560 ;
     END
   END VDD
   PIN VSS
@@ -60,68 +57,57 @@ MACRO irqsync_dff_x2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 10.560 0.220 ;
-        RECT 0.260 1.195 0.520 1.355 ;
-        RECT 0.310 0.220 0.470 1.195 ;
-        RECT 1.330 0.220 1.490 1.420 ;
-        RECT 2.350 0.220 2.510 1.420 ;
-        RECT 5.070 1.195 5.330 1.355 ;
-        RECT 5.120 0.220 5.280 1.195 ;
-        RECT 6.650 0.220 6.810 1.420 ;
-        RECT 8.130 1.195 8.390 1.355 ;
-        RECT 8.180 0.220 8.340 1.195 ;
-        RECT 8.640 1.195 8.900 1.355 ;
-        RECT 8.690 0.220 8.850 1.195 ;
-        RECT 9.710 0.220 9.870 1.420 ;
+        RECT 0.000 -0.220 12.480 0.220 ;
+        RECT 0.140 1.195 0.400 1.355 ;
+        RECT 0.190 0.220 0.350 1.195 ;
+        RECT 1.210 0.220 1.370 1.420 ;
+        RECT 11.480 1.195 11.740 1.355 ;
+        RECT 11.530 0.220 11.690 1.195 ;
+        RECT 2.180 1.195 2.440 1.355 ;
+        RECT 2.230 0.220 2.390 1.195 ;
+        RECT 3.250 0.220 3.410 1.420 ;
+        RECT 5.320 0.220 5.480 1.420 ;
+        RECT 7.930 0.220 8.090 1.420 ;
+        RECT 9.460 0.220 9.620 1.420 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.260 1.600 1.560 1.900 ;
-      RECT 1.840 1.160 2.000 1.600 ;
-      RECT 1.840 1.600 2.680 1.760 ;
-      RECT 1.840 1.760 2.000 2.370 ;
-      RECT 10.050 0.510 10.350 0.810 ;
-      RECT 10.195 2.975 10.405 3.265 ;
-      RECT 10.220 1.160 10.380 2.975 ;
-      RECT 2.860 1.160 3.020 2.460 ;
-      RECT 3.045 0.510 3.345 0.810 ;
-      RECT 3.045 2.970 3.345 3.270 ;
-      RECT 3.345 1.605 3.555 1.895 ;
-      RECT 3.370 1.160 3.530 1.605 ;
-      RECT 3.370 1.895 3.530 2.460 ;
-      RECT 4.075 1.060 4.285 1.350 ;
-      RECT 4.100 1.350 4.260 2.580 ;
-      RECT 4.285 0.510 4.585 0.810 ;
-      RECT 4.285 2.970 4.585 3.270 ;
-      RECT 4.610 1.160 4.770 2.790 ;
-      RECT 5.815 0.510 6.115 0.810 ;
-      RECT 5.815 2.970 6.115 3.270 ;
-      RECT 6.140 1.160 6.300 1.600 ;
-      RECT 6.140 1.600 7.320 1.760 ;
-      RECT 6.140 1.760 6.300 2.790 ;
-      RECT 6.990 0.580 7.830 0.740 ;
-      RECT 7.160 1.160 7.320 1.600 ;
-      RECT 7.160 1.760 7.320 3.040 ;
-      RECT 7.160 3.040 8.000 3.200 ;
-      RECT 7.645 1.060 7.855 1.350 ;
-      RECT 7.670 0.740 7.830 1.060 ;
-      RECT 7.670 1.350 7.830 2.790 ;
-      RECT 9.175 0.515 9.385 0.805 ;
-      RECT 9.200 0.805 9.360 2.790 ;
-    LAYER Metal2 ;
-      RECT 1.265 1.650 3.595 1.850 ;
-      RECT 10.100 0.305 10.300 0.805 ;
-      RECT 10.200 2.975 10.400 3.475 ;
-      RECT 3.095 0.105 10.300 0.305 ;
-      RECT 3.095 0.305 3.295 0.805 ;
-      RECT 3.095 2.975 3.295 3.475 ;
-      RECT 3.095 3.475 10.400 3.675 ;
-      RECT 4.035 1.105 7.895 1.305 ;
-      RECT 4.335 0.305 4.535 0.805 ;
-      RECT 4.335 2.975 4.535 3.475 ;
-      RECT 5.865 0.305 6.065 0.805 ;
-      RECT 5.865 2.975 6.065 3.475 ;
-      RECT 9.180 0.305 9.380 0.805 ;
+      RECT 0.700 0.560 0.860 1.600 ;
+      RECT 0.700 1.600 1.540 1.760 ;
+      RECT 0.700 1.760 0.860 3.120 ;
+      RECT 0.700 3.120 1.000 3.330 ;
+      RECT 0.840 3.330 1.000 3.380 ;
+      RECT 1.720 0.450 2.020 0.660 ;
+      RECT 1.720 0.660 1.880 2.940 ;
+      RECT 1.860 0.400 2.020 0.450 ;
+      RECT 10.510 0.740 10.670 1.600 ;
+      RECT 10.880 0.550 11.040 0.600 ;
+      RECT 10.880 0.600 11.180 0.810 ;
+      RECT 11.020 0.810 11.180 3.020 ;
+      RECT 12.060 0.450 12.360 0.660 ;
+      RECT 12.060 0.660 12.220 2.840 ;
+      RECT 12.200 0.400 12.360 0.450 ;
+      RECT 3.760 0.600 5.080 0.760 ;
+      RECT 3.760 0.760 3.920 2.370 ;
+      RECT 4.270 1.600 6.530 1.760 ;
+      RECT 4.270 1.760 4.430 3.230 ;
+      RECT 4.920 0.550 5.080 0.600 ;
+      RECT 4.920 0.760 5.080 0.810 ;
+      RECT 6.370 1.160 6.530 1.600 ;
+      RECT 6.370 1.760 6.530 2.790 ;
+      RECT 6.880 1.160 7.040 1.600 ;
+      RECT 6.880 1.600 8.600 1.760 ;
+      RECT 6.880 1.760 7.040 2.790 ;
+      RECT 8.270 0.600 9.110 0.760 ;
+      RECT 8.440 1.160 8.600 1.600 ;
+      RECT 8.440 1.760 8.600 3.020 ;
+      RECT 8.440 3.020 9.280 3.180 ;
+      RECT 8.950 0.760 9.110 1.600 ;
+      RECT 8.950 1.600 10.670 1.760 ;
+      RECT 8.950 1.760 9.110 2.580 ;
+      RECT 9.860 2.970 10.020 3.020 ;
+      RECT 9.860 3.020 11.180 3.180 ;
+      RECT 9.860 3.180 10.020 3.230 ;
   END
 END irqsync_dff_x2

@@ -89,38 +89,38 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
-    area : 39.9168;
-    cell_leakage_power : 596.294;
+    area : 47.1744;
+    cell_leakage_power : 901.65;
     leakage_power () {
-      value : 741.376;
+      value : 1075.94;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 678.991;
+      value : 933.363;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 656.823;
+      value : 1144.76;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 550.515;
+      value : 949.612;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 569.471;
+      value : 861.378;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 541.769;
+      value : 700.642;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 569.003;
+      value : 858.705;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 462.402;
+      value : 688.792;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -130,12 +130,12 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00368691;
-      rise_capacitance : 0.00367141;
-      fall_capacitance : 0.00368691;
+      capacitance : 0.00448741;
+      rise_capacitance : 0.00448741;
+      fall_capacitance : 0.00448662;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.173177;
+        constraint : 0.307292;
       }
       timing () {
         related_pin : "CLK";
@@ -146,18 +146,18 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0874837, 0.5");
+          values ("0.145589, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00941835, 0.00932938, 0.0113375");
+          values ("0.00716986, 0.00740322, 0.00976168");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0148666, 0.0150304, 0.0173004");
+          values ("0.019531, 0.0197349, 0.0228339");
         }
       }
       internal_power () {
@@ -165,17 +165,17 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0294111, 0.0299177, 0.03469");
+          values ("0.047401, 0.0478382, 0.0544674");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.051442;
-      rise_capacitance : 0.051442;
-      fall_capacitance : 0.0421464;
-      max_transition : 0.187801;
+      capacitance : 0.0024396;
+      rise_capacitance : 0.00243759;
+      fall_capacitance : 0.0024396;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -183,16 +183,16 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0203125, -0.021875", \
-            "0.1375, 0.1125" \
+            "0.117188, 0.114063", \
+            "0.1875, 0.184375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0359375, 0.0109375", \
-            "0.15, 0.132812" \
+            "0.146875, 0.13125", \
+            "0.217187, 0.2" \
           );
         }
       }
@@ -203,16 +203,16 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.01875, 0.05625", \
-            "-0.0453125, -0.08125" \
+            "-0.0984375, -0.10625", \
+            "-0.16875, -0.176563" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.021875, 0", \
-            "-0.128125, -0.121875" \
+            "-0.120312, -0.125", \
+            "-0.190625, -0.195313" \
           );
         }
       }
@@ -220,22 +220,22 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000670177, 0.00304373, 0.0178025");
+          values ("0.0322629, 0.0320042, 0.03416");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0274394, 0.0421063, 0.0933511");
+          values ("0.0433171, 0.0436646, 0.0478955");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00191745, -0.00161532, 0.000411231");
+          values ("0.00667547, 0.00642833, 0.00793378");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00561989, 0.00637232, 0.00849126");
+          values ("0.0103931, 0.010586, 0.0119688");
         }
       }
     }
@@ -251,36 +251,36 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.104023, 0.115073, 0.143783, 0.254263", \
-            "0.132447, 0.143497, 0.172677, 0.283147", \
-            "0.183037, 0.194087, 0.223607, 0.334017" \
+            "0.0981233, 0.108403, 0.136233, 0.240783", \
+            "0.127787, 0.138067, 0.165627, 0.270247", \
+            "0.181147, 0.191397, 0.219447, 0.323977" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02124, 0.02979, 0.0583, 0.20328", \
-            "0.02124, 0.02978, 0.05852, 0.20327", \
-            "0.02119, 0.02975, 0.05868, 0.20322" \
+            "0.02188, 0.03004, 0.05744, 0.19259", \
+            "0.02186, 0.03002, 0.05712, 0.19267", \
+            "0.02169, 0.02988, 0.05712, 0.19267" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0966033, 0.108363, 0.136843, 0.237143", \
-            "0.124377, 0.136117, 0.165697, 0.266087", \
-            "0.175547, 0.187237, 0.216777, 0.317247" \
+            "0.106973, 0.117483, 0.143113, 0.222623", \
+            "0.135457, 0.145947, 0.171937, 0.251477", \
+            "0.189037, 0.199457, 0.225917, 0.305507" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02339, 0.03188, 0.05715, 0.17348", \
-            "0.02334, 0.03185, 0.05729, 0.17344", \
-            "0.02365, 0.03213, 0.0577, 0.17356" \
+            "0.0268, 0.03346, 0.05316, 0.13143", \
+            "0.02673, 0.0334, 0.05324, 0.13134", \
+            "0.02669, 0.03342, 0.0534, 0.13139" \
           );
         }
       }
@@ -290,18 +290,18 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0249819, 0.0249038, 0.0250581, 0.0255394", \
-            "0.024918, 0.0248423, 0.0251534, 0.0256067", \
-            "0.0271298, 0.0270585, 0.027381, 0.0278058" \
+            "0.022115, 0.0220291, 0.0223285, 0.0229442", \
+            "0.0220691, 0.0219849, 0.0224519, 0.0230736", \
+            "0.0248172, 0.0247396, 0.0250222, 0.0255948" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0244523, 0.0243235, 0.0245315, 0.0248916", \
-            "0.0241696, 0.0240356, 0.0243041, 0.0246877", \
-            "0.0260778, 0.0258987, 0.0262446, 0.0266356" \
+            "0.0239676, 0.0235418, 0.02339, 0.0237174", \
+            "0.0237345, 0.0233087, 0.0234953, 0.0238317", \
+            "0.0262634, 0.0258114, 0.0258036, 0.026162" \
           );
         }
       }

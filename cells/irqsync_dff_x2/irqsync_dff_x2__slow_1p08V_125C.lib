@@ -89,38 +89,38 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
-    area : 39.9168;
-    cell_leakage_power : 2048.11;
+    area : 47.1744;
+    cell_leakage_power : 2096.41;
     leakage_power () {
-      value : 1894.89;
+      value : 2252.91;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1859.5;
+      value : 2258.15;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 2358.13;
+      value : 2535.77;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1898.35;
+      value : 1924.64;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1839.54;
+      value : 2077.65;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 2264.81;
+      value : 1855.05;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 2384.45;
+      value : 2158.94;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1885.25;
+      value : 1708.22;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -130,34 +130,34 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00334962;
-      rise_capacitance : 0.00333781;
-      fall_capacitance : 0.00334962;
+      capacitance : 0.00408661;
+      rise_capacitance : 0.00407687;
+      fall_capacitance : 0.00408661;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.354167;
+        constraint : 0.753906;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.142822, 0.5");
+          values ("0.156657, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.18571, 0.5");
+          values ("0.354492, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00625986, 0.00605471, 0.00602843");
+          values ("0.00486095, 0.00465918, 0.00462198");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00948063, 0.00935266, 0.0093782");
+          values ("0.0126109, 0.0124341, 0.0125193");
         }
       }
       internal_power () {
@@ -165,17 +165,17 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.018334, 0.0181932, 0.0188336");
+          values ("0.0309501, 0.0307583, 0.0313474");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0321911;
-      rise_capacitance : 0.0321911;
-      fall_capacitance : 0.0278201;
-      max_transition : 0.336856;
+      capacitance : 0.00224061;
+      rise_capacitance : 0.00223978;
+      fall_capacitance : 0.00224061;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -183,16 +183,16 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.034375, -0.053125", \
-            "0.176563, 0.0953125" \
+            "0.278125, 0.248438", \
+            "0.39375, 0.3625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.06875, 0.0171875", \
-            "0.209375, 0.151563" \
+            "0.370312, 0.290625", \
+            "0.479687, 0.4" \
           );
         }
       }
@@ -203,16 +203,16 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.04375, 0.125", \
-            "-0.0484375, -0.003125" \
+            "-0.210937, -0.223437", \
+            "-0.323437, -0.334375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.03125, 0.0171875", \
-            "-0.160937, -0.114062" \
+            "-0.282812, -0.267188", \
+            "-0.384375, -0.370312" \
           );
         }
       }
@@ -220,29 +220,29 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000239913, 0.000416767, 0.00291589");
+          values ("0.0213038, 0.0211811, 0.0211925");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0164768, 0.0201548, 0.0351717");
+          values ("0.0292834, 0.0291753, 0.0294883");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00103611, -0.00114948, -0.00102273");
+          values ("0.00430335, 0.0041803, 0.00413645");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00388261, 0.00390862, 0.00405852");
+          values ("0.00667989, 0.00658336, 0.00656602");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.0805594;
+      max_capacitance : 0.0856382;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -251,36 +251,36 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.244053, 0.270033, 0.334803, 0.602053", \
-            "0.280337, 0.306327, 0.372627, 0.639857", \
-            "0.385247, 0.411237, 0.477797, 0.745007" \
+            "0.228193, 0.252443, 0.314453, 0.566463", \
+            "0.264657, 0.288907, 0.352607, 0.604607", \
+            "0.373867, 0.398117, 0.461687, 0.713637" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04879, 0.06803, 0.13341, 0.48558", \
-            "0.04879, 0.06802, 0.13338, 0.48558", \
-            "0.04877, 0.068, 0.13332, 0.48556" \
+            "0.05017, 0.06841, 0.12994, 0.45909", \
+            "0.05017, 0.06841, 0.12989, 0.45909", \
+            "0.05011, 0.06836, 0.12979, 0.45909" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.225183, 0.254153, 0.322943, 0.570343", \
-            "0.261047, 0.289997, 0.360197, 0.607617", \
-            "0.364147, 0.393027, 0.463337, 0.710837" \
+            "0.253373, 0.279373, 0.340243, 0.531483", \
+            "0.288977, 0.314977, 0.377407, 0.568647", \
+            "0.394487, 0.420427, 0.482857, 0.674157" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05594, 0.07604, 0.13438, 0.41973", \
-            "0.05594, 0.07603, 0.1344, 0.41972", \
-            "0.05595, 0.07606, 0.13444, 0.41971" \
+            "0.06348, 0.07915, 0.12376, 0.31062", \
+            "0.06346, 0.07913, 0.1238, 0.31056", \
+            "0.06327, 0.079, 0.12372, 0.31062" \
           );
         }
       }
@@ -290,18 +290,18 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0157226, 0.0157884, 0.0158914, 0.0161611", \
-            "0.0154935, 0.0155597, 0.0157456, 0.0160142", \
-            "0.0155695, 0.0156376, 0.015835, 0.0160942" \
+            "0.0139848, 0.014058, 0.0142166, 0.0145843", \
+            "0.0137574, 0.0138308, 0.0140779, 0.014445", \
+            "0.013861, 0.013936, 0.0141656, 0.0145206" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0154845, 0.0155835, 0.0157989, 0.0160476", \
-            "0.0152199, 0.0153184, 0.0155974, 0.015849", \
-            "0.0150979, 0.0151879, 0.0154557, 0.0157178" \
+            "0.014698, 0.0147031, 0.0148766, 0.0151888", \
+            "0.0144462, 0.0144513, 0.0147042, 0.0150223", \
+            "0.0150661, 0.0150685, 0.0152922, 0.015621" \
           );
         }
       }

@@ -89,38 +89,38 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
-    area : 39.9168;
-    cell_leakage_power : 355.609;
+    area : 47.1744;
+    cell_leakage_power : 441.092;
     leakage_power () {
-      value : 374.629;
+      value : 493.617;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 361.908;
+      value : 479.015;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 398.666;
+      value : 542.124;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 311.896;
+      value : 427.008;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 330.087;
+      value : 427.434;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 380.659;
+      value : 367.476;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 393.618;
+      value : 443.421;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 293.41;
+      value : 348.641;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -130,34 +130,34 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00350083;
-      rise_capacitance : 0.00349232;
-      fall_capacitance : 0.00350083;
+      capacitance : 0.00428403;
+      rise_capacitance : 0.00427128;
+      fall_capacitance : 0.00428403;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.238281;
+        constraint : 0.446615;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0930176, 0.5");
+          values ("0.101318, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.12207, 0.5");
+          values ("0.210612, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0078245, 0.00739496, 0.00784148");
+          values ("0.00600319, 0.00551654, 0.00617851");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0119796, 0.0118218, 0.0123085");
+          values ("0.0156993, 0.0155511, 0.0162335");
         }
       }
       internal_power () {
@@ -165,17 +165,17 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0232586, 0.0231666, 0.0251293");
+          values ("0.0374889, 0.0373661, 0.0396758");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0424038;
-      rise_capacitance : 0.0424038;
-      fall_capacitance : 0.0341717;
-      max_transition : 0.232334;
+      capacitance : 0.00233628;
+      rise_capacitance : 0.00233422;
+      fall_capacitance : 0.00233628;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -183,16 +183,16 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.025, -0.0375", \
-            "0.157813, 0.107813" \
+            "0.16875, 0.154687", \
+            "0.264062, 0.25" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.046875, 0.009375", \
-            "0.178125, 0.140625" \
+            "0.215625, 0.175", \
+            "0.309375, 0.265625" \
           );
         }
       }
@@ -203,16 +203,16 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.028125, 0.0859375", \
-            "-0.046875, -0.0453125" \
+            "-0.135937, -0.140625", \
+            "-0.229687, -0.2375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.025, 0.0078125", \
-            "-0.145313, -0.121875" \
+            "-0.167187, -0.164063", \
+            "-0.259375, -0.254688" \
           );
         }
       }
@@ -220,22 +220,22 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000462183, 0.00132413, 0.00747556");
+          values ("0.0257449, 0.0255684, 0.0259676");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0210055, 0.028774, 0.0568697");
+          values ("0.0344191, 0.0342889, 0.0357309");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00145554, -0.0014822, -0.000965437");
+          values ("0.00540838, 0.00524885, 0.00540515");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00451933, 0.00493271, 0.0054737");
+          values ("0.00841603, 0.00827164, 0.00855566");
         }
       }
     }
@@ -251,36 +251,36 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.154093, 0.170503, 0.212293, 0.383413", \
-            "0.188227, 0.204637, 0.246987, 0.418087", \
-            "0.263977, 0.280387, 0.323397, 0.494457" \
+            "0.143663, 0.158993, 0.199393, 0.360883", \
+            "0.178567, 0.193897, 0.234567, 0.396047", \
+            "0.258477, 0.273807, 0.314877, 0.476297" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03064, 0.04314, 0.08597, 0.31423", \
-            "0.03063, 0.04313, 0.08607, 0.31423", \
-            "0.03062, 0.04312, 0.0857, 0.31425" \
+            "0.03152, 0.04343, 0.08397, 0.2973", \
+            "0.03152, 0.04343, 0.08381, 0.2973", \
+            "0.03144, 0.04338, 0.08365, 0.29731" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.144823, 0.163083, 0.206073, 0.356633", \
-            "0.178177, 0.196407, 0.239937, 0.390497", \
-            "0.253467, 0.271647, 0.315917, 0.466587" \
+            "0.162363, 0.178793, 0.217253, 0.335963", \
+            "0.195887, 0.212307, 0.251467, 0.370217", \
+            "0.274107, 0.290467, 0.330197, 0.448997" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03557, 0.04821, 0.08451, 0.25493", \
-            "0.03553, 0.04819, 0.08453, 0.25493", \
-            "0.03565, 0.04833, 0.08445, 0.255" \
+            "0.04063, 0.05059, 0.07885, 0.1924", \
+            "0.04059, 0.05056, 0.07877, 0.19233", \
+            "0.04047, 0.05051, 0.07879, 0.1924" \
           );
         }
       }
@@ -290,18 +290,18 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0198186, 0.0198737, 0.0200824, 0.0204192", \
-            "0.0195436, 0.0195997, 0.0197316, 0.0200616", \
-            "0.0200494, 0.0201086, 0.0202712, 0.0206292" \
+            "0.0175543, 0.0176173, 0.0178583, 0.018336", \
+            "0.0172594, 0.0173226, 0.0174226, 0.0178908", \
+            "0.0178648, 0.0179309, 0.0181987, 0.018672" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0194761, 0.0195503, 0.0198821, 0.0201983", \
-            "0.0190913, 0.0191642, 0.0194032, 0.0197105", \
-            "0.0193183, 0.0193718, 0.0197327, 0.0200791" \
+            "0.0187006, 0.018604, 0.0187453, 0.0191258", \
+            "0.0183162, 0.0182201, 0.0182567, 0.0186354", \
+            "0.0187019, 0.0185964, 0.0188412, 0.019243" \
           );
         }
       }

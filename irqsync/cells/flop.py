@@ -118,12 +118,14 @@ def clock_buffer(sizes: dict | None = None) -> Plan:
                 pins=[gap_pin("CLK", "vc1", "cn", g)])
 
 
-def gap_pin(name: str, col: str, nxt: str, g=None) -> tuple:
+def gap_pin(name: str, col: str, nxt: str, g=None, right: bool = False) -> tuple:
     """A pin in the gap over a supply column `col` whose gate pad lies there: from M1.b past the
     strap of the column a break to the left to M1.b before the strap of `nxt` (its right
-    neighbour column): wide enough to hold a vertical track."""
+    neighbour column): wide enough to hold a vertical track. right: the gate is left of `col`, so
+    the pin runs from M1.b past the strap of the column two contact pitches to its left."""
     g = g or geo()
-    return (name, "G", col, nxt, (-(g.cc - g.m1w / 2 - g.m1s), -(g.m1w / 2 + g.m1s)))
+    left = 2 * g.cg if right else g.cc
+    return (name, "G", col, nxt, (-(left - g.m1w / 2 - g.m1s), -(g.m1w / 2 + g.m1s)))
 
 
 def dff_plan(out_fingers: int = 1, sizes: dict | None = None) -> Plan:
@@ -142,22 +144,26 @@ def build(plan: Plan, cell: str):
 
 
 def cells() -> dict:
-    return {"irqsync_dff_x1": lambda: build(dff_plan(1), "irqsync_dff_x1"),
-            "irqsync_dff_x2": lambda: build(dff_plan(2), "irqsync_dff_x2")}
+    return {"irqsync_dff_x1": lambda: build(dff_m1_plan(1), "irqsync_dff_x1"),
+            "irqsync_dff_x2": lambda: build(dff_m1_plan(2), "irqsync_dff_x2")}
 
 
 # ------------------------------------------------------------------------------ Metal1-only flop
-# Cells v2 (README, Cells): no shape above Metal1. The clocks run on GatPoly lines along the edges
-# (cn at the bottom, cp at the top); a TG's N stripe runs down into cn, its P stripe up into cp.
-# D enters through an inverter of its own (I3, D -> db), so its pin sees one small gate; a second
-# inverter (Ib, db -> dt) gives the other polarity, and TGs T1 (dt -> m), T2 (db -> mb) write the pair.
-# Nets that cross a supply column where the gap is taken do so in GatPoly above the PMOS row: a gate's
-# thin tail (I6: s; I5: mb) or a contacted jumper (J1: mb), over other stripes' ends, so the devices
-# under them keep their PMOS narrow enough (I3, Ib, I7).
-V2_SIZES = {"I1": (0.72, 1.00), "I2": (0.72, 0.90), "I3": (0.50, 0.50), "Ib": (0.72, 0.50), "T1": BIG,
-            "T2": BIG, "I4": UNIT, "I5": UNIT, "T3": (0.72, 1.00), "T4": (0.30, 0.42), "I6": (0.30, 0.33),
-            "I7": (0.36, 0.52), "I8": (0.50, 0.80)}
-TG_LINES = [("N", "PB", 0, None), ("P", "PT", 0, None)]
+# Cells v2 (README, Cells): no shape above Metal1; D reaches one small gate; a write that never fights.
+#   * cn runs on a GatPoly line along the top edge, cp along the bottom under the slave, dt along the
+#     bottom under the master; a device's stripe runs into its line. A device with one row only
+#     (NMOS or PMOS stack) leaves the other row free, so its stripe reaches the far line.
+#   * master: the unclocked cross-coupled pair m / mb (I4, I5; drains inward, twisted on b and t),
+#     written while CLK is low by NMOS stacks: m pulled low when D is 0 (clock device Wc on cn, data
+#     device Wd on db = inv(D)), mb pulled low when D is 1 (Wc2 on cn, Wd2 on dt = inv(db), which
+#     reaches the far side of the pair on the dt line, tapped at dt).
+#   * slave: TG T3 (mb -> s; N gate cp, P gate cn), inverter I6 (s -> sb) and a keeper sb -> s that is
+#     on while CLK is low: an NMOS stack (Knc on cn, Knd on sb) and a PMOS stack (Kpc on cp, Kpd on
+#     sb), each in a row of its own. Q = inv(s) (I8, bridged to I6's gate).
+V2_SIZES = {"I1": (0.90, 0.96), "I2": (0.68, 0.90), "I3": (0.33, 0.60), "Ib": (0.50, 0.80),
+            "Wc": (0.72, 0.0), "Wd": (0.72, 0.0), "Wc2": (0.96, 0.0), "Wd2": (0.96, 0.0),
+            "I4": (0.50, 0.54), "I5": (0.50, 0.54), "T3": (0.50, 0.75), "I6": (0.30, 0.33),
+            "Kpc": (0.0, 0.33), "Kpd": (0.0, 0.33), "Knd": (0.30, 0.0), "Knc": (0.30, 0.0), "I8": (0.72, 0.80)}
 
 
 def side(g=None) -> float:
@@ -167,59 +173,88 @@ def side(g=None) -> float:
     return round(g.pe + rules.rule("Gat_b") + g.gl / 2 - g.cg, 6)
 
 
-def d_extra(g=None) -> float:
-    """Extra space between a TG and the data column whose inverter takes its pad at b one offset
-    toward it: the pad keeps Gat.b from the TG's stripe running into the edge line."""
+def up_extra(g=None) -> float:
+    """Extra space before an NMOS-only gate whose stripe runs up through the PMOS row next to a column
+    with PMOS diffusion on its other side: the stripe keeps Gat.d from that Activ."""
+    g = g or geo()
+    return round(max(0.0, rules.rule("Gat_d") + g.gl / 2 + g.cw / 2 + g.enc - g.cg), 6)
+
+
+def pad_extra(g=None) -> float:
+    """Extra space before a gate whose neighbour takes its gap pad one offset toward it: the pad keeps
+    Gat.b from this gate's stripe while its Metal1 keeps M1.b from the strap on its other side."""
     g = g or geo()
     return round(max(0.0, g.off + g.pe + rules.rule("Gat_b") + g.gl / 2 - 2 * g.cg), 6)
 
 
-def stage_m1(sizes: dict | None = None) -> Plan:
-    """One Metal1-only flop stage (nets D Q m mb s sb f db dt; clocks cn cp on the edge lines)."""
+def far_pad(g=None) -> float:
+    """How far a gate's contacted pad may sit toward a stripe two contact-gate pitches away (the
+    pitch's column between): the pad keeps Gat.b from that stripe."""
+    g = g or geo()
+    return round(2 * g.cg - g.gl / 2 - rules.rule("Gat_b") - g.pe, 6)
+
+
+def stage_m1(sizes: dict | None = None, out_fingers: int = 1) -> Plan:
+    """One Metal1-only flop stage: nets D Q m mb s sb db dt, stack and keeper nodes wa wb kn kp; cn /
+    cp on the edge lines. out_fingers 2 adds a second output finger left of Q (x2 drive)."""
     sizes = V2_SIZES if sizes is None else sizes
-    g, sd = geo(), side()
+    g, up, sd = geo(), up_extra(), side()
     c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
-    cols = [c("q", "Q"), ("g", "I8", []), c("v1", V), ("g", "I6", [("NP", "t", ("f", -sd), None, "thin")]),
-            c("sb", "sb"), ("|", 0),
-            c("v2", V), ("g", "I7", [("NP", "G", -1, None)]), c("f", "f"), ("g", "T4", TG_LINES), c("s", "s"),
-            ("+", "x3"), ("g", "T3", []), ("+", "x3"),
-            c("mb", "mb"), ("g", "T2", TG_LINES), ("+", d_extra(g)), c("db", "db"),
-            ("g", "I3", [("NP", "b", -1, None)]), c("v5", V),
-            ("g", "Ib", [("NP", "G", ("v5", sd), None)]), ("+", d_extra(g)), c("dt", "dt"), ("g", "T1", TG_LINES), c("m1", "m"),
+    n_only = lambda k, n: ("c", k, n, None)
+    p_only = lambda k, n: ("c", k, None, n)
+    cols = [c("v0", V), ("g", "I8a", [])] if out_fingers == 2 else []
+    cols += [c("q", "Q"), ("g", "I8", []), c("v3", V), ("g", "I6", [("NP", "t", ("sP", 0), None, "thin")]),
+            c("sb", "sb"),
             ("|", 0),
-            c("v4", V), ("g", "I5", [("NP", "b", +1, None), ("NP", "t", ("m1", sd), None, "thin")]), c("m", "m"),
+            p_only("sP", "s"), ("g", "Kpc", [("P", "PB", 0, None)]), p_only("kp", "~kp"),
+            ("g", "Kpd", [("P", "b", ("Kpd", -far_pad(g)), None, "thin")]), ("+", up), c("v4", V), ("g", "Knd", []), n_only("kn", "~kn"),
+            ("g", "Knc", [("N", "PT", 0, None)]), ("+", up),
+            c("s2", "s"), ("g", "T3", [("N", "PB", 0, None), ("P", "PT", 0, None)]), c("mb2", "mb"),
+            ("+", up), ("g", "Wc2", [("N", "PT", 0, None)]), n_only("wb", "~wb"),
+            ("g", "Wd2", [("N", "PB", 0, None)]), c("v2", V),
+            ("g", "I4", [("NP", "b", +1, None)]), c("mb", "mb"),
             ("|", 0),
-            c("mbp", "mb"), ("g", "I4", [("NP", "t", -1, None)]), c("v3", V)]
-    dev = {"I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "I7": Dev("sb", "sb", *UNIT),
-           "T4": Dev("cn", "cp", *UNIT), "T3": Dev("cp", "cn", *UNIT), "T2": Dev("cn", "cp", *BIG),
-           "I3": Dev("D", "D", *BIG), "Ib": Dev("db", "db", *BIG), "T1": Dev("cn", "cp", *BIG),
-           "I5": Dev("mb", "mb", *BIG), "I4": Dev("m", "m", *BIG)}
-    return Plan(cols=cols, devices=_sized(dev, sizes), bridges=[("I6", "I8")],
-                routes=[("G", "sb", "sb", "I7"), ("t", "s", "s", "I6"), ("G", "db", "db", "Ib"),
-                        ("G", "m", "m1", "m"), ("t", "m", "m", "I4"), ("b", "mb", "mbp", "I5@b"),
-                        ("t", "mb", "mb", "J1.a"), ("t", "mb", "J1.b", "I5@t")],
-                crossings=[("T4", "T3", "T2")],
-                jumpers=[("J1", "mb", "t", ("db", sd), ("dt", -sd))],
-                plines={"cn": "PB", "cp": "PT"})
+            c("m", "m"), ("g", "I5", [("NP", "t", -1, None)]), c("v1", V),
+            ("+", up), ("g", "Wd", [("N", "t", ("Wd", far_pad(g)), None, "thin")]), n_only("wa", "~wa"),
+            ("g", "Wc", [("N", "PT", 0, None)]), n_only("m2", "m"),
+            ("|", 0),
+            c("db", "db"), ("g", "I3", [("NP", "G", +1, None)]), c("v5", V), ("+", pad_extra(g)),
+            ("g", "Ib", [("NP", "b", ("db", -sd), None, "thin")]), c("dt", "dt"), ("|", 0)]
+    dev = {"I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "Kpc": Dev(None, "cp", 0.0, 0.33),
+           "Kpd": Dev(None, "sb", 0.0, 0.33), "Knd": Dev("sb", None, 0.30, 0.0), "Knc": Dev("cn", None, 0.30, 0.0),
+           "T3": Dev("cp", "cn", *UNIT), "Wc2": Dev("cn", None, *BIG), "Wd2": Dev("dt", None, *BIG),
+           "I4": Dev("m", "m", *BIG), "I5": Dev("mb", "mb", *BIG),
+           "Wd": Dev("db", None, *BIG), "Wc": Dev("cn", None, *BIG), "I3": Dev("D", "D", *UNIT),
+           "Ib": Dev("db", "db", *BIG)}
+    dev = _sized(dev, sizes)
+    if out_fingers == 2:
+        dev["I8a"] = dev["I8"]
+    return Plan(cols=cols, devices=dev,
+                bridges=[("I6", "I8a" if out_fingers == 2 else "I8"), ("Kpd", "Knd")],
+                routes=[("t", "s", "sP", "I6"), ("b", "sb", "sb", "Kpd"), ("G", "s", "sP", "s2"),
+                        ("G", "mb", "mb", "mb2"), ("b", "m", "m", "I4"), ("t", "mb", "mb", "I5"),
+                        ("G", "m", "m", "m2"), ("t", "db", "db", "Wd"), ("b", "db", "db", "Ib")],
+                ltaps=[("dt", "dt", "PB", sd)],
+                plines={"cn": "PT", "cp": "PB", "dt": "PB"})
 
 
 def clock_buffer_m1(sizes: dict | None = None) -> Plan:
-    """CLK -> cn -> cp, mirrored: `| cp I2 vc2 | cn I1 vc1`; I2's stripe runs into the cn line, cp
-    taps the cp line; pin CLK in the gap from M1.b off the cn strap over vc1."""
+    """CLK -> cn -> cp at the left end: `v0 I1 cn | v6 I2 cp |`; cn taps the top line, cp the bottom
+    line; pin CLK in the gap over v0."""
     sizes = V2_SIZES if sizes is None else sizes
-    g = geo()
+    g, sd = geo(), side()
     c = lambda k, n: ("c", k, n, n)
-    return Plan(cols=[("|", 0), c("cp", "cp"), ("g", "I2", [("NP", "G", +1, None), ("NP", "PB", 0, None)]),
-                      c("vc2", V), ("|", 0), c("cn", "cn"), ("g", "I1", [("NP", "G", +1, None)]), c("vc1", V)],
+    return Plan(cols=[c("v0", V), ("g", "I1", [("NP", "G", -1, None)]), c("cn", "cn"), ("|", 0),
+                      c("v6", V), ("g", "I2", [("NP", "G", -1, None)]), c("cp", "cp"), ("|", 0)],
                 devices=_sized({"I1": Dev("CLK", "CLK", *UNIT), "I2": Dev("cn", "cn", *UNIT)}, sizes),
                 routes=[("G", "cn", "cn", "I2")],
-                ltaps=[("cp", "cp", "PT", -side(g))],
-                pins=[("CLK", "G", "cn", "vc1", (g.m1w / 2 + g.m1s, g.cw / 2 + g.enc))],
-                plines={"cn": "PB", "cp": "PT"})
+                ltaps=[("cn", "cn", "PT", sd), ("cp", "cp", "PB", sd)],
+                pins=[("CLK", "G", "v0", "cn", (-(g.cw / 2 + g.enc), -(g.m1w / 2 + g.m1s)))],
+                plines={"cn": "PT", "cp": "PB"})
 
 
 def dff_m1_plan(out_fingers: int = 1, sizes: dict | None = None) -> Plan:
-    s = rename(stage_m1(sizes), {}, "s1")
-    p = concat(s, rename(clock_buffer_m1(sizes), {}, "ck"))
-    p.pins += [q_pin(out_fingers, "s1"), ("D", "b", "s1.I3", "s1.I3", None)]
+    p = concat(rename(clock_buffer_m1(sizes), {}, "ck"), rename(stage_m1(sizes, out_fingers), {}, "s1"))
+    g = geo()
+    p.pins += [q_pin(out_fingers, "s1"), gap_pin("D", "s1.v5", "s1.dt", g, right=True)]
     return p

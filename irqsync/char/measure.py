@@ -80,12 +80,16 @@ def _pool(n: int) -> ThreadPoolExecutor:
     return ThreadPoolExecutor(max(1, n))
 
 
+class NotBracketed(RuntimeError):
+    """A search whose range does not hold the pass/fail boundary."""
+
+
 def search(ok, lo: float, hi: float, tol: float, k: int = 3) -> tuple[float, float]:
     """Monotonic pass/fail search: ok(lo) False, ok(hi) True. Returns (fail, pass) within tol."""
     with _pool(k + 1) as ex:
         a, b = ex.map(ok, [lo, hi])
         if a or not b:
-            raise RuntimeError(f"search not bracketed in [{lo:.4g}, {hi:.4g}]: ok(lo)={a}, ok(hi)={b}")
+            raise NotBracketed(f"search not bracketed in [{lo:.4g}, {hi:.4g}]: ok(lo)={a}, ok(hi)={b}")
         while abs(hi - lo) > tol:
             pts = [lo + (hi - lo) * (i + 1) / (k + 1) for i in range(k)]
             for p, r in zip(pts, ex.map(ok, pts)):
@@ -241,6 +245,9 @@ def setup_hold_edge(cell, corner, kind, d_edge, slew_clk=SLEW, slew_d=SLEW, tol=
 # 1.5 ns period irqsync_sync3r_x1 hold fall (0.3 / 0.3 ns slews) read 73.4 ps, with 2.5, 3 or 4 ns
 # -39.8 ps (the independent bench, 4 ns: -39.4); at typ the same point moves 0.8 ps, at fast 0.
 CONSTRAINT_PERIOD = {"slow": 3e-9}
+# A setup / hold range that does not hold the boundary is doubled, at most this often: the Cells v2
+# flop's master is written by NMOS stacks, and at slow with 0.3 ns slews its hold lies below -0.4 ns.
+WIDEN = 2
 
 
 def constraint_period(slew_clk: float, corner: str) -> float:
@@ -258,7 +265,12 @@ def setup_hold(cell, corner, v1, kind, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) ->
         r = cap.run(setup=x) if kind == "setup" else cap.run(hold=x)
         return r["ok"] and r["cq"] <= limit
     lo, hi = (-0.3e-9, 0.5e-9) if kind == "setup" else (-0.4e-9, 0.4e-9)
-    return search(ok, lo, hi, tol, k=1)[1]   # plain bisection: fewest runs when many searches share the cores
+    for _ in range(WIDEN):
+        try:
+            return search(ok, lo, hi, tol, k=1)[1]   # plain bisection: fewest runs when many searches share the cores
+        except NotBracketed:
+            lo, hi = 2 * lo, 2 * hi
+    return search(ok, lo, hi, tol, k=1)[1]
 
 
 # ------------------------------------------------------------------ asynchronous pin

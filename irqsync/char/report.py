@@ -139,9 +139,39 @@ def clocked_row(c: dict) -> str:
             f"{_fj(c.get('energy_static'))} / {_fj(c.get('energy_toggling'))} | {c['leakage'] * 1e12:.0f} |")
 
 
+def kept_rows(intro: str, fresh: set[str], report: str | None = None) -> list[str]:
+    """The rows of the committed report's table that follows the line starting `intro`, for cells
+    not in `fresh` (not characterised in this run: their rows stay as they were measured)."""
+    lines = (REPORT.read_text() if report is None and REPORT.exists() else report or "").splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.startswith(intro)), None)
+    if start is None:
+        return []
+    i = start + 1
+    while i < len(lines) and not lines[i].startswith("|"):
+        i += 1
+    rows = []
+    for ln in lines[i + 2:]:                   # past the header and its rule
+        if not ln.startswith("|"):
+            break
+        if ln.split("|")[1].strip() not in fresh:
+            rows.append(ln)
+    return rows
+
+
+def _merged(fresh: dict[str, list[str]], kept: list[str]) -> list[str]:
+    """Fresh rows (cell -> its rows) and kept rows, ordered by cell name (stable within a cell)."""
+    by = [(cell, r) for cell, rs in fresh.items() for r in rs] + [(r.split("|")[1].strip(), r) for r in kept]
+    return [r for _, r in sorted(by, key=lambda t: t[0])]
+
+
 def sync_rows(corner: str) -> list[str]:
-    """Every characterised clocked cell at this corner, one row each."""
-    rows = [clocked_row(json.loads(p.read_text())) for p in sorted(CHAR_DIR.glob(f"irqsync_*__{corner}.json"))]
+    """Every characterised clocked cell at this corner, one row each; cells not characterised in
+    this run keep their committed rows."""
+    fresh: dict[str, list[str]] = {}
+    for p in sorted(CHAR_DIR.glob(f"irqsync_*__{corner}.json")):
+        c = json.loads(p.read_text())
+        fresh.setdefault(c["cell"], []).append(clocked_row(c))
+    rows = _merged(fresh, kept_rows(f"Every clocked cell at {corner} ", set(fresh)))
     if not rows:
         return []
     return [f"Every clocked cell at {corner} (clock-to-Q from the edge that brings D, or the reset "
@@ -154,14 +184,16 @@ def sync_rows(corner: str) -> list[str]:
 
 def donor_rows(corner: str) -> list[str]:
     """x2 cells whose constraints come from their x1: own nominal setup against the x1's."""
-    rows = []
+    fresh: dict[str, list[str]] = {}
     for p in sorted(CHAR_DIR.glob(f"irqsync_*__{corner}.json")):
         c = json.loads(p.read_text())
+        fresh.setdefault(c["cell"], [])
         if not c.get("constraints_from"):
             continue
         t = c["tables"]
-        rows.append(f"| {c['cell']} | {c['constraints_from']} | {_pair(c, 'setup_rise', 'setup_fall')} | "
-                    f"{_ps(t['setup_rise'][0][0])} / {_ps(t['setup_fall'][0][0])} |")
+        fresh[c["cell"]].append(f"| {c['cell']} | {c['constraints_from']} | {_pair(c, 'setup_rise', 'setup_fall')} | "
+                                f"{_ps(t['setup_rise'][0][0])} / {_ps(t['setup_fall'][0][0])} |")
+    rows = _merged(fresh, kept_rows(f"Check of the x2 constraints taken from x1 at {corner} ", set(fresh)))
     if not rows:
         return []
     return [f"Check of the x2 constraints taken from x1 at {corner} (setup at 50 ps slews):", "",

@@ -64,12 +64,19 @@ def cq_line(cell: B.Cell) -> str:
     return f", clk->Q slow rise / fall {cq(1)} / {cq(0)} ps, D {cap * 1e15:.2f} fF"
 
 
+def setup_line(cell: B.Cell, corner: str) -> str:
+    """Setup of D rising / falling (50 ps clock and data slews), the characteriser's criterion."""
+    su = [tried(lambda e=e: f"{M.setup_hold_edge(cell, corner, 'setup', e) * 1e12:.1f}") for e in ("rise", "fall")]
+    return f", setup rise / fall {su[0]} / {su[1]} ps"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", action="append", choices=list(B.CORNERS))
     ap.add_argument("--tau", action="store_true", help="also tau (D rising), new fit")
     ap.add_argument("--m1", action="store_true", help="the Metal1-only candidate, over flop.V2_SIZES")
     ap.add_argument("--cq", action="store_true", help="also slow clock-to-Q (100 ps, 10 fF) and D cap")
+    ap.add_argument("--setup", action="store_true", help="also setup, both D edges, 50 ps slews")
     ap.add_argument("variants", nargs="+")
     a = ap.parse_args(argv)
     base = flop.V2_SIZES if a.m1 else None
@@ -84,6 +91,8 @@ def main(argv=None) -> int:
             line += f", tau {tried(lambda: f'{M.tau(cells[n], k, 1)[TAU] * 1e12:.1f} ps')}"
         if a.cq and k == corners[0]:
             line += cq_line(cells[n])
+        if a.setup:
+            line += setup_line(cells[n], k)
         return line
 
     with ThreadPoolExecutor(len(jobs)) as ex:      # threads wait on ngspice; bench caps the runs

@@ -393,14 +393,31 @@ def _shift(plan: Plan, g: Geo, xs: dict, gates: dict, ccols: dict, slack: float)
     return best, -best[-1] * grid
 
 
+def _pin_breaks(plan: Plan) -> list[int]:
+    """Index of the last break before each gap pin's column, left to right (Metal1-only plans,
+    which may hold gap pins far apart: each break is tried on its own)."""
+    keys = {p[2] for p in _gap_pins(plan)}
+    out, last = [], None
+    for i, t in enumerate(plan.cols):
+        if t[0] == "|":
+            last = i
+        elif t[0] == "c" and t[1] in keys and last is not None and last not in out:
+            out.append(last)
+    return out
+
+
 def _place(plan: Plan, g: Geo, gates: dict, ccols: dict) -> tuple[dict, int]:
     """Column x (um) and the width in sites: the shift within the slack and, where the gap
     pins cannot all hold a landing, extra space before them (the least that makes them)."""
     R, at = rows(), _gap_break(plan, g)
     grid = rules.grid()
-    extra = [0.0] if at is None else [round(k * grid, 6) for k in range(int(round(R.m2_pitch / grid)))]
+    steps = [round(k * grid, 6) for k in range(int(round(R.m2_pitch / grid)))]
+    if plan.plines:
+        extra = [(0, 0.0)] + [(b, e) for b in _pin_breaks(plan) for e in steps[1:]]
+    else:
+        extra = [(at, 0.0)] if at is None else [(at, e) for e in steps]
     best = None
-    for e in extra:
+    for at, e in extra:
         cols = plan.cols if not e else plan.cols[:at + 1] + [("+", e)] + plan.cols[at + 1:]
         xs, xend = _xs(Plan(cols, plan.devices), g)
         right = xend + g.cw / 2 + g.enc + R.edge_keepout
@@ -542,7 +559,7 @@ def draw(plan: Plan, name: str) -> Canvas:
             c.rect("GatPoly", xj - gl / 2, min(y_lo, y_hi) - gl / 2, xj + gl / 2, max(y_lo, y_hi) + gl / 2)
             c.rect("GatPoly", min(xm, xj) - gl / 2, y_d - gl / 2, max(xm, xj) + gl / 2, y_d + gl / 2)
 
-    line_x = collections.defaultdict(list)           # poly line -> x of what joins it
+    line_x = collections.defaultdict(list)           # (net, line) -> x of what joins it
     padlv = {}                                        # (gate, level) -> its pad there
     for dev, t in gates.items():
         xg = xs[dev]
@@ -551,7 +568,8 @@ def draw(plan: Plan, name: str) -> Canvas:
             if lvl in ("PB", "PT"):                   # the stripe runs into the edge line
                 y = L[lvl]
                 s[0], s[1] = min(s[0], y - gl / 2), max(s[1], y + gl / 2)
-                line_x[lvl].append(xg)
+                dv = plan.devices[dev]
+                line_x[(dv.n if rsel in ("N", "NP") and dv.n is not None else dv.p, lvl)].append(xg)
                 continue
             y = L[lvl]
             xp = pad_x(dev, dx)
@@ -579,6 +597,11 @@ def draw(plan: Plan, name: str) -> Canvas:
     for a, b in plan.bridges:
         y = padxy[a][1]
         c.rect("GatPoly", min(xs[a], xs[b]) - gl / 2, y - pe, max(xs[a], xs[b]) + gl / 2, y + pe)
+        for k in (a, b):                              # a stripe that ends short of the bridge reaches it
+            for st in stripes[k].values():
+                if st[0] > y + pe or st[1] < y - pe:
+                    lo, hi = (y - pe, st[0]) if st[0] > y + pe else (st[1], y + pe)
+                    c.rect("GatPoly", xs[k] - gl / 2, lo, xs[k] + gl / 2, hi)
 
     # --- poly jumpers: contacted pads joined by a thin GatPoly line
     ends = {}
@@ -593,14 +616,14 @@ def draw(plan: Plan, name: str) -> Canvas:
         c.rect("GatPoly", min(pa, pb), y - gl / 2, max(pa, pb), y + gl / 2)
 
     # --- line taps and the poly lines along the edges
-    for _, k, line, d in plan.ltaps:
+    for net, k, line, d in plan.ltaps:
         xp, y = round(xs[k] + d, 6), L["tapB" if line == "PB"else "tapT"]
         c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
         c.rect("GatPoly", xp - pe, min(y, L[line]), xp + pe, max(y, L[line]))
         c.cont(xp, y)
         c.m1_pad(xp, y, False)
-        line_x[line].append(xp)
-    for line, xl in line_x.items():
+        line_x[(net, line)].append(xp)
+    for (_, line), xl in line_x.items():
         y = L[line]
         c.rect("GatPoly", min(xl) - gl / 2, y - gl / 2, max(xl) + gl / 2, y + gl / 2)
 

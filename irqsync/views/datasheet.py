@@ -249,16 +249,23 @@ def plot_clkq(rec: dict, png: Path, title: str) -> bool:
     return True
 
 
-FLOP = "irqsync_dff_x1"      # the flop stage every synchroniser chain is built from
+FLOP = "irqsync_dff_x1"      # the flop whose tau is run
+# cells built from FLOP's own stage (the same plan, another output drive): its tau is theirs
+SAME_STAGE = {"irqsync_dff_x2": FLOP}
 
 
-def flop_tau_citation(char_dir: Path = CHAR) -> list[str]:
-    """Tau is a property of the resolving flop stage, run on irqsync_dff_x1 only (time): cite it."""
+def flop_tau_citation(name: str, char_dir: Path = CHAR) -> list[str]:
+    """Tau is a property of the resolving flop stage, run on irqsync_dff_x1 only (time): cite it for
+    a cell of the same stage; say plainly that a synchroniser's own stage was not run."""
+    if name not in SAME_STAGE:
+        return [f"Tau was not run on this cell. Its stages are the synchronisers' own flop stage "
+                f"(`irqsync.cells.flop.stage`, on in-cell Metal2), not {FLOP}'s Metal1-only stage, "
+                "so no measured tau applies; the not-met list holds this figure (stage-1 tau)."]
     taus = [(w, r["tau"]) for w, r in tau_records(FLOP, char_dir) if "[" not in w]
     if not taus:
         return []
-    return [f"Tau was not run on this cell. Its stages are the {FLOP} stage (plus, in a synchroniser, "
-            "one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: "
+    return [f"Tau was not run on this cell. Its stage is the {FLOP} stage with a second output "
+            "finger; that flop's tau: "
             + ", ".join(f"{t * 1e12:.1f} ps (`build/char/{w}`)" for w, t in taus) + f"; see `{FLOP}.md`."]
 
 
@@ -277,7 +284,7 @@ def metastability_section(name: str, d: Path, char_dir: Path = CHAR, perf: Path 
     elif png.exists():
         png.unlink()                              # a plot whose data is gone would be stale
     if not recs and name != FLOP:
-        out += flop_tau_citation(char_dir)
+        out += flop_tau_citation(name, char_dir)
     rows = performance_rows(name, perf)
     if rows:
         out += ([""] if out else []) + [f"From `{_shown(perf)}`:", ""] + rows

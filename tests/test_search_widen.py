@@ -1,0 +1,43 @@
+"""A setup / hold search whose first range misses the boundary doubles its range (at most
+measure.WIDEN times) instead of failing; a boundary beyond that still fails."""
+from __future__ import annotations
+
+import pytest
+
+from irqsync.char import measure as M
+
+
+class FakeCapture:
+    """Captures (cq 100 ps) when the hold offset lies past `boundary`; fails otherwise."""
+
+    def __init__(self, boundary: float):
+        self.boundary = boundary
+
+    def run(self, setup=None, hold=None):
+        x = hold if hold is not None else setup
+        return {"ok": True, "cq": 100e-12} if x is None or x >= self.boundary else {"ok": False, "cq": 1.0}
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    def use(boundary):
+        monkeypatch.setattr(M, "data_capture", lambda *a, **k: FakeCapture(boundary))
+    return use
+
+
+def test_search_outside_its_range_is_not_bracketed():
+    with pytest.raises(M.NotBracketed):
+        M.search(lambda x: x > 1.0, 0.0, 0.5, 0.01)
+
+
+@pytest.mark.parametrize("boundary", [-0.3e-9, -0.6e-9, -1.5e-9])
+def test_hold_found_inside_and_past_the_first_range(fake, boundary):
+    fake(boundary)
+    got = M.setup_hold(None, "typ", 1, "hold", tol=1e-12)
+    assert got == pytest.approx(boundary, abs=2e-12)
+
+
+def test_hold_beyond_the_widened_range_fails(fake):
+    fake(-0.4e-9 * 2 ** M.WIDEN * 1.01)
+    with pytest.raises(M.NotBracketed):
+        M.setup_hold(None, "typ", 1, "hold", tol=1e-12)

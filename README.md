@@ -72,7 +72,7 @@ area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.
 
 | family | cells | circuit |
 |---|---|---|
-| flop | `irqsync_dff_x1`, `_x2` | unclocked cross-coupled master pair written differentially by two transmission gates; slave and output inverter |
+| flop | `irqsync_dff_x1`, `_x2` | Cells v2, Metal1-only: unclocked cross-coupled master pair written by two NMOS stacks (clock device on cn, data device on db = inv(D) or dt = inv(db)), so D sees one small gate; slave TG, slave inverter with a clocked keeper (an NMOS and a PMOS stack, each in a row of its own); output inverter |
 | synchroniser | `irqsync_sync2r/3r/2s/3s_x1/_x2` | one shared clock generator (cn = NOR(CLK, rst)) and 2 or 3 flop stages; asynchronous reset/set by one NMOS per stage on a master node while the generator holds every master closed, so no device sits in the pair's loop |
 | reset synchroniser | `irqsync_rstsync2/3_l`, `_h` | asynchronous assert, release on the 2nd/3rd CLK edge |
 | pulse | `irqsync_togglesync`, `irqsync_redge` | 3-stage chain; output gate left of stage 3: togglesync P = XOR(q2, q3) as a TG mux with local inverters, redge P = NOR2(!q2, q3) |
@@ -84,12 +84,14 @@ Layout is drawn by `irqsync/layout/rowplan.py`: a cell is a plan of diffusion co
 (inverters, transmission gates, series stacks, single NMOS) with named Metal1 levels and two in-cell
 Metal2 tracks; plans are concatenated from fragments (clock generator, stage) with per-stage net names.
 For Metal1-only plans (Cells v2, no shape above Metal1, as the kit's cells) the engine adds GatPoly
-lines along both edges (`plines`: cn at the bottom, cp at the top; a pad `("N", "PB", ...)` runs a
-stripe into the line, `ltaps` contact a column to it), gate tails (a pad's `"thin"` GatPoly running
-over other stripes' ends), contacted GatPoly jumpers (`jumpers`) and routes to a gate's pad at a
-named level (`I5@t`). Its first plan, the candidate flop `flop.dff_m1_plan`, is signed off by
-`tests/test_rowplan_m1.py` and measured in `reports/flop_sizing.md`; it is not yet the library's
-`irqsync_dff_x1` (the not-met list says why).
+lines along both edges (`plines`: in the flop cn along the top, cp along the bottom under the slave
+and dt under the master; a pad `("N", "PT", ...)` runs a stripe into its line, `ltaps` contact a
+column to it), gate tails (a pad's `"thin"` GatPoly running over other stripes' ends), contacted
+GatPoly jumpers (`jumpers`), routes to a gate's pad at a named level (`I5@t`), and for a plan with
+gap pins far apart extra space tried before each of them (pin access). A device with one row only
+(NMOS stack, PMOS stack) leaves the other row free, so its stripe reaches the far line:
+`irqsync_dff_x1` and `_x2` are drawn so (`flop.dff_m1_plan`); the other logic cells still carry
+Metal2 (the not-met list names them).
 
 **Double height** (`irqsync/cells/doubleheight.py`). `irqsync_sync3r_x1_dh` is two row plans drawn by
 the row engine, the upper one turned by 180 degrees, composed on one 7.56 um canvas (both rows' rails,
@@ -153,9 +155,10 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
 - *Input capacitance*, the same on every pin: the charge a driver delivers over the pin's ramp and
   0.3 ns after it, over VDD, at each table slew (0.02 / 0.1 / 0.4 ns), in every state of the other
   inputs and the stored values; `capacitance` is the worst of all, `rise_`/`fall_capacitance` the
-  worst of each edge. Our D pins are large: with CLK low, D writes the unclocked master pair through
-  its transmission gates and must overpower it, so a slow D ramp delivers more charge
-  (`irqsync_sync2r_x1` typ 16 / 22 / 43 fF at 0.02 / 0.1 / 0.4 ns; CLK high 4.4 fF). The method on
+  worst of each edge. The synchronisers' D pins are large: with CLK low, D writes the unclocked master
+  pair through its transmission gates and must overpower it, so a slow D ramp delivers more charge
+  (`irqsync_sync2r_x1` typ 16 / 22 / 43 fF at 0.02 / 0.1 / 0.4 ns; CLK high 4.4 fF); the flops'
+  (Cells v2) see one inverter's gate. The method on
   the kit's `sg13g2_dfrbp_1` (`python -m irqsync.char.pincap --corner typ`, fF):
 
   | pin | kit Liberty capacitance (rise / fall) | ours, kit netlist (rise / fall) | ours, kit GDS extracted |

@@ -7,8 +7,8 @@ synchroniser of N stages is set beside N x `sg13g2_dfrbp_1`.
 
 | cell | width um | area um² | T | P/N | kit nearest | kit width | kit area | kit T | kit P/N | area ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `irqsync_dff_x1` | 10.08 | 38.10 | 24 | 1.50 | sg13g2_dfrbp_1 | 13.92 | 52.62 | 34 | 1.51 | 0.72 |
-| `irqsync_dff_x2` | 10.56 | 39.92 | 26 | 1.50 | sg13g2_dfrbp_1 | 13.92 | 52.62 | 34 | 1.51 | 0.76 |
+| `irqsync_dff_x1` | 12.48 | 47.17 | 26 | 1.11 | sg13g2_dfrbp_1 | 13.92 | 52.62 | 34 | 1.51 | 0.90 |
+| `irqsync_dff_x2` | 12.48 | 47.17 | 28 | 1.11 | sg13g2_dfrbp_1 | 13.92 | 52.62 | 34 | 1.51 | 0.90 |
 | `irqsync_fill_1` | 0.48 | 1.81 | 0 | – | sg13g2_fill_1 | 0.48 | 1.81 | 0 | – | 1.00 |
 | `irqsync_fill_2` | 0.96 | 3.63 | 0 | – | sg13g2_fill_2 | 0.96 | 3.63 | 0 | – | 1.00 |
 | `irqsync_fill_4` | 1.92 | 7.26 | 0 | – | sg13g2_fill_4 | 1.92 | 7.26 | 0 | – | 1.00 |
@@ -33,3 +33,12 @@ synchroniser of N stages is set beside N x `sg13g2_dfrbp_1`.
 | `irqsync_tiehi` | 1.44 | 5.44 | 2 | – | sg13g2_tiehi | 1.92 | 7.26 | 4 | – | 0.75 |
 | `irqsync_tielo` | 1.44 | 5.44 | 2 | – | sg13g2_tielo | 1.92 | 7.26 | 4 | – | 0.75 |
 | `irqsync_togglesync` | 32.64 | 123.38 | 81 | 1.50 | 3 x sg13g2_dfrbp_1 | 41.76 | 157.85 | 102 | 1.51 | 0.78 |
+
+## Redrawn on the Metal1-only row engine (Cells v2)
+
+No shape above Metal1 (README, Cells); the width before is the LEF SIZE at commit 8b6777f.
+
+| cell | width um (Metal1-only) | width um (before) | sites added |
+|---|---|---|---|
+| `irqsync_dff_x1` | 12.48 | 10.08 | +5 |
+| `irqsync_dff_x2` | 12.48 | 10.56 | +4 |

@@ -106,37 +106,46 @@ t_clk→Q); but their clock generator is a NOR with the reset (not the dff's inv
 max toggle is no figure (D is asynchronous), and the larger setup only matters to a flop. Not
 re-laid out or re-characterised here.
 
-## Cells v2 candidate: the flop on the Metal1-only row engine (not yet the library's cell)
+## Cells v2: the flop on the Metal1-only row engine
 
-`irqsync.cells.flop.dff_m1_plan` draws the flop with no shape above Metal1 (cn and cp on GatPoly lines
-along the edges, gate tails and a GatPoly jumper where the gap is taken) and a buffered D (D -> db ->
-dt, TGs dt -> m and db -> mb). Its CDL is `tests/cases/cells_v2/irqsync_dff_x1.cdl`;
-`tests/test_rowplan_m1.py` draws it and runs the kit DRC (clean), LVS (match) and the grid check.
-Width 21 sites (10.08 um, as the library's `irqsync_dff_x1`).
-
-Run (Magic RC extraction of each variant, the characteriser's benches: max toggle and tau at typ,
-clock-to-Q at slow with a 100 ps CLK slew and 10 fF for a settled D, D's worst-state capacitance at
-typ with a 20 ps slew), on the commit that adds `--m1` to `irqsync.char.sizing`, 2026-12-17:
+`irqsync_dff_x1` / `_x2` are drawn by `irqsync.cells.flop.dff_m1_plan` with no shape above Metal1
+(README, Cells). A transmission-gate write needs cn on its NMOS gate and cp on its PMOS gate; on
+one row the two clock lines can only run along the two edges, and a data signal must cross the
+master pair to reach its far node. Two drafts on the way, measured with the same benches:
+- the old circuit with D buffered (D -> db -> dt, TGs into m and mb) on the new engine: the nets
+  that cross the pair's supply columns took GatPoly jumpers over the PMOS of the data inverters,
+  which limited those to 0.53 um; the write then fights the pair through the TGs, and a pair at 2x
+  unit was not written at all (neither D value captured); at unit size it was, with tau 59.5 ps;
+- NMOS-stack writes with a weak unclocked keeper in the slave: the keeper won against the master
+  through T3 (the slave did not follow).
+The committed circuit: cn along the top edge, cp along the bottom under the slave and dt along the
+bottom under the master; the pair is written by two NMOS stacks (a clock device on cn, whose stripe
+runs up through the free PMOS row, in series with a data device), the slave keeper is clocked (an
+NMOS and a PMOS stack, each in a row of its own). Measured on the extracted layout with the
+characteriser's benches (`python -m irqsync.char.sizing --m1 [--cq] [--tau] [--setup]`, variants
+over `flop.V2_SIZES`; typ unless named), 2026-12-17:
 
 ```sh
-python -m irqsync.char.sizing --m1 --cq --tau base: \
-  first:I1=0.72/0.75,I2=0.5/0.75,I3=0.36/0.5,Ib=0.5/0.5,I4=0.5/0.75,I5=0.5/0.75,T3=0.36/0.54,I8=0.5/0.75 \
-  p54:I4=0.5/0.54,I5=0.5/0.54  p54t:I4=0.5/0.54,I5=0.5/0.54,T1=0.72/0.75,T2=0.72/0.75
+python -m irqsync.char.sizing --m1 --cq --tau --setup base: far72:Wc2=0.72/0,Wd2=0.72/0 t3big:T3=0.72/1.0 \
+  p45:I4=0.5/0.45,I5=0.5/0.45 p75:I4=0.5/0.75,I5=0.5/0.75 i3:I3=0.33/1.0
 ```
 
-| variant (over `flop.V2_SIZES`) | max toggle typ (GHz) | tau typ (ps) | clk->Q slow rise / fall (ps) | D (fF) |
-|---|---|---|---|---|
-| **`base`: committed** (pair 0.36 / 0.54; I3 0.50 / 0.50, Ib 0.72 / 0.50; T3 0.72 / 1.00; I8 0.50 / 0.80) | 2.581 | 59.5 | 343.7 / 315.9 | 2.48 |
-| `first`: the first draw (pair 0.50 / 0.75, I3 0.36 / 0.50, Ib 0.50 / 0.50, FAST-like clock and slave) | 1.223 | none: no balance point | no capture / no capture | 2.18 |
-| `p54`: pair 0.50 / 0.54 | 2.517 | 51.4 | 326.3 / no capture | 2.48 |
-| `p54t`: pair 0.50 / 0.54, T1, T2 0.72 / 0.75 | 2.378 | none | no capture / no capture | 2.85 |
+| variant (over `flop.V2_SIZES`) | max toggle (GHz) | tau, D rise (ps) | clk->Q slow 100 ps 10 fF rise / fall (ps) | D (fF) | setup rise / fall (ps) |
+|---|---|---|---|---|---|
+| **`base`: committed** (pair 0.5 / 0.54; stacks 0.72 on m, 0.96 on mb; T3 0.5 / 0.75) | 2.445 | 44.9 | 319.3 / 322.7 | 2.29 | 168.8 / 215.6 |
+| `far72`: the mb stack at 0.72 too | 2.416 | 45.8 | 317.4 / 320.6 | 2.29 | 209.4 / 204.7 |
+| `t3big`: slave TG 0.72 / 1.0 | 2.406 | 50.2 | 313.7 / 315.6 | 2.29 | 171.9 / 225.0 |
+| `p45`: pair PMOS 0.45 | 2.425 | 49.3 | 319.4 / 337.8 | 2.29 | 164.1 / 208.6 |
+| `p75`: pair PMOS 0.75 | 1.812 | 43.9 | 319.3 / 301.0 | 2.29 | 190.6 / 295.3 |
+| `i3`: D inverter PMOS 1.0 | 2.455 | 48.5 | 319.3 / 322.6 | 3.08 | 172.7 / 194.5 |
 
-Findings: (1) the write is a ratio fight: the data inverters drive the pair through the TGs, and
-their PMOS lie under the GatPoly jumper J1 (at most 0.53 um), so a pair with 0.5 um NMOS is not
-written (one or both D values fail); at unit size it is, at the cost of tau (59.5 ps, 0.72x of
-`sg13g2_dfrbp_1`'s 82.5 ps in `reports/performance.md`, against the 0.70 target; the library flop's is
-44.5 ps). (2) Clock-to-Q at slow, 343.7 ps, misses the kit Liberty's `sg13g2_dfrbpq_1` 328.19 ps by
-4.7 %. (3) The D pin's pad at level b lies between Metal1 tracks (`tracks: pin D covers no track
-crossing`). Next: a write that does not fight (clocked NMOS pull-downs on m and mb gated by the
-data, which leave the PMOS row above them free for the jumpers), then the swap into the library
-with its characterisation.
+A stronger pair PMOS speeds the slave's Q fall but slows the write (p75: setup fall 295 ps); a
+weaker one the reverse (p45: Q fall 337.8 ps at slow, past `sg13g2_dfrbpq_1`'s 328.19 ps); the D
+inverter's PMOS helps setup fall but takes D past 3 fF (i3).
+
+Chosen: the committed sizes (`base`). The master write is the slow part of this flop: a stack
+pulls one node down against the pair's PMOS and the other node rises through the pair's PMOS
+alone, so setup is 169 / 216 ps at typ (the earlier flop's 25 / 46 ps) and max toggle 1.17x the
+kit flop's, under its 1.25x target (the not-met list); tau (0.54x) and the slow clock-to-Q (below
+`sg13g2_dfrbpq_1`) are met, D is one inverter's gate. The near stack (on m) stays at 0.72 um: the dt
+line runs under it to the far stack, and a wider device's stripe would come within Gat.b of it.

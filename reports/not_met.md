@@ -16,8 +16,7 @@ Other rows are edited in the commit that meets their figure, which removes the r
 
 | figure or gate | cell(s) | corner / condition | measured | target | how to reproduce / source | issue |
 |---|---|---|---|---|---|---|
-| clock-to-Q | irqsync_dff_x1 | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 337.65 ps (1.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
-| clock-to-Q | irqsync_dff_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 372.63 ps (1.06x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_dff_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 377.41 ps (1.08x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_redge | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 666.00 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_reqack_ack | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 666.53 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_reqack_req | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 501.42 ps (1.53x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
@@ -36,8 +35,9 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | clock-to-Q | irqsync_sync3s_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 530.53 ps (1.51x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_togglesync | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 790.47 ps (2.41x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | stage-1 tau | every synchroniser, reset synchroniser, pulse and handshake cell (17, `irqsync_sync3r_x1_dh` included) | typ, slow; extracted | not measured: no report gives a synchroniser's own tau (`reports/performance.md`: "tau and max toggle run on the flop only", `irqsync_dff_x1`) | <= 0.5x `sg13g2_dfrbp_1`'s tau in the same run, with MTBF at 100/250/500/1000 MHz | `reports/performance.md` (read for this list) | 14, 17 |
-| no Metal2 in a row cell | `irqsync_dff_x1`, `irqsync_dff_x2`, `irqsync_redge`, `irqsync_reqack_ack`, `irqsync_reqack_req`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync2r_x1`, `irqsync_sync2r_x2`, `irqsync_sync2s_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_togglesync` | layout | each carries Via1 and Metal2 (18 of the 25 single-height cells; not yet redrawn on a Metal1-only row engine) | no shape on Via1, Metal2 or above in a single-height cell | `tests/test_metal1_only.py` (`irqsync.verify.grid.above_metal1` on build/gds, `make cells`) | 16, 27 |
-| Cells v2 flop on the Metal1-only row engine | `irqsync_dff_x1` (candidate `flop.dff_m1_plan`), `irqsync_sync2r_x1` | typ, slow; extracted | candidate: kit DRC clean, LVS match, D 2.48 fF (typ); not swapped in: tau 59.5 ps (0.72x `sg13g2_dfrbp_1`), clock-to-Q slow 343.7 ps, D pin off the track grid (`tracks: pin D covers no track crossing`); `irqsync_sync2r_x1` not redrawn | both cells redrawn, D <= 3 fF at every corner, clock-to-Q slow <= `sg13g2_dfrbpq_1`, tau <= 0.70x, characterised, independent bench | `python -m irqsync.char.sizing --m1 --cq --tau base:` (`reports/flop_sizing.md`, Cells v2 candidate); `tests/test_rowplan_m1.py` | 27 |
+| no Metal2 in a row cell | `irqsync_redge`, `irqsync_reqack_ack`, `irqsync_reqack_req`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync2r_x1`, `irqsync_sync2r_x2`, `irqsync_sync2s_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_togglesync` | layout | each carries Via1 and Metal2 (16 of the 25 single-height cells; not yet redrawn on the Metal1-only row engine, which `irqsync_dff_x1` and `irqsync_dff_x2` are drawn on) | no shape on Via1, Metal2 or above in a single-height cell | `tests/test_metal1_only.py` (`irqsync.verify.grid.above_metal1` on build/gds, `make cells`) | 16, 27 |
+| Cells v2: `irqsync_sync2r_x1` on the Metal1-only row engine | `irqsync_sync2r_x1` | layout, circuit | not redrawn: the flop's Metal1-only stage uses both edge lines (cn along the top, cp under the slave, dt under the master), so a reset line from the clock generator to every stage has no track left; `irqsync_dff_x1` and `_x2` are redrawn (D 2.34 / 2.24 / 2.47 fF typ / slow / fast, slow clock-to-Q below `sg13g2_dfrbpq_1`) | redrawn, D <= 3 fF at every corner, clock-to-Q slow <= `sg13g2_dfrbpq_1`, characterised, independent bench | `reports/flop_sizing.md` (Cells v2) | 27 |
+| max toggle | irqsync_dff_x1 | typ, slow; extracted, held rule | 2.445 GHz (1.175x `sg13g2_dfrbp_1`), slow 1.512 GHz (1.115x) | >= 1.25x `sg13g2_dfrbp_1` (the design target of `reports/performance.md`) | `python -m irqsync.char.toggle --corner typ --corner slow --cells irqsync_dff_x1 sg13g2_dfrbp_1`; the Cells v2 NMOS-stack write is slow (setup 168.8 / 215.6 ps typ; `reports/flop_sizing.md`) | 27 |
 | block on the platform's own PDN | `irqsync_sync2r_x1` (and every cell with in-cell Metal2) | ORFS, platform `pdn.tcl` (TopMetal1/TopMetal2 stripes) | kit LVS fails: `cn` shorted to VSS in the 5 of 8 instances under a TopMetal1 stripe (32-bit, 8-deep Gray FIFO) | LVS match with every cell type under a stripe | issue 16 (filed by a session, tried as a new user) | 16 |
 | pins on the platform's tracks | every logic cell | ORFS `MAKE_TRACKS` as installed | the library needs its own `irqsync/block/make_tracks.tcl` (the platform's Metal2 pitch gave an M1.b at a `irqsync_sync3r_x1` pin) | every pin reachable on the platform's grid | README (the block); issue 16 | 16 |
 | LEF antenna and abutment entries | every cell | LEF | 0 `ANTENNA*` entries, 0 `SHAPE ABUTMENT` in the committed LEF | ANTENNAGATEAREA / ANTENNADIFFAREA per signal pin, SHAPE ABUTMENT on rails | `grep -c ANTENNA cells/*/*.lef` (run for this list); issue 16 | 16 |

@@ -37,42 +37,50 @@ searches. To fit the run time an `_x2` cell (its CDL differs from the `_x1` only
 inverter) takes the `_x1`'s bisected tables and has its own nominal setup measured as a check (table
 below); tau and max toggle run on the flop only.
 
+The numbers below were produced by:
+
+```sh
+IRQSYNC_JOBS=8 python -m irqsync.char --cells irqsync_dff_x1 irqsync_dff_x2   # with the reference sg13g2_dfrbp_1; 2026-12-17, on the layout committed after 88e52b9
+python -m irqsync.char.toggle --corner typ --corner slow --corner fast --cells irqsync_dff_x1 sg13g2_dfrbp_1
+# the other cells' rows below: kept from their own characterisation (the committed report before this one)
+```
+
 ## Against the design targets (extracted netlists)
 
 | corner | tau ours/kit (target ≤ 0.70) | max toggle ours/kit (target ≥ 1.25) |
 |---|---|---|
-| typ | 0.540 (met) | 1.307 (met) |
-| slow | 0.562 (met) | 1.329 (met) |
-| fast (no target) | 0.509 | 1.313 |
+| typ | 0.579 (met) | 1.175 (missed) |
+| slow | 0.613 (met) | 1.115 (missed) |
+| fast (no target) | 0.591 | 1.172 |
 
 ### typ (1.20 V, 25 °C)
 
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
-| area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 181.4 | 230.8 | 0.786 | – |
-| clk→Q fall (ps) | 161.6 | 214.5 | 0.754 | – |
-| setup, D rise / fall (ps) | 25.0 / 46.1 | 183.6 / 178.1 |  | – |
-| hold, D rise / fall (ps) | 28.1 / -25.0 | – |  | – |
-| max toggle (GHz) | 2.721 | 2.082 | 1.307 | – |
-| max toggle, cycled rule (GHz) | 3.377 | 2.314 | 1.460 | – |
-| tau, worse of D rise/fall (ps) | 44.5 | 82.5 | 0.540 | – |
-| tau D rise / D fall (ps) | 44.5 / 44.5 | 82.5 / 74.9 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.57 / 0.97 | 7 pts 2e-16 .. 2e-14 s, 0.66 / 0.99 |  | – |
-| T0 (s) | 4.12e-10 | 4.74e-10 | 0.869 | – |
-| MTBF 2-stage | 10^4.2 y | 10^-5.3 y |  | – |
-| MTBF 3-stage | 10^21.5 y | 10^3.0 y |  | – |
-| energy/clock, D static (fJ) | 19.47 | 24.63 | 0.791 | – |
-| energy/clock, D toggling (fJ) | 41.55 | 61.15 | 0.679 | – |
-| leakage (pW) | 319 | 489 | 0.652 | – |
-| CLK / D capacitance (fF) | 3.51 / 42.42 | 4.25 / 2.44 |  | – |
+| area (um²) | 47.17 | 52.62 | 0.897 | – |
+| clk→Q rise (ps) | 168.6 | 230.8 | 0.731 | – |
+| clk→Q fall (ps) | 175.0 | 214.5 | 0.816 | – |
+| setup, D rise / fall (ps) | 168.8 / 215.6 | 183.6 / 178.1 |  | – |
+| hold, D rise / fall (ps) | -135.9 / -167.2 | – |  | – |
+| max toggle (GHz) | 2.445 | 2.082 | 1.175 | – |
+| max toggle, cycled rule (GHz) | 2.506 | 2.314 | 1.083 | – |
+| tau, worse of D rise/fall (ps) | 47.6 | 82.2 | 0.579 | – |
+| tau D rise / D fall (ps) | 44.9 / 47.6 | 82.2 / 75.0 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.46 / 0.92 | 7 pts 5e-16 .. 5e-14 s, 0.52 / 0.78 |  | – |
+| T0 (s) | 6.45e-10 | 4.95e-10 | 1.304 | – |
+| MTBF 2-stage | 10^1.3 y | 10^-5.3 y |  | – |
+| MTBF 3-stage | 10^16.0 y | 10^3.1 y |  | – |
+| energy/clock, D static (fJ) | 21.45 | 24.63 | 0.871 | – |
+| energy/clock, D toggling (fJ) | 59.28 | 61.15 | 0.970 | – |
+| leakage (pW) | 392 | 489 | 0.801 | – |
+| CLK / D capacitance (fF) | 4.32 / 2.34 | 4.25 / 2.44 |  | – |
 
 Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 181.4 / 161.6 | 25.0 / 46.1 | 28.1 / -25.0 | –: – / – / – | 19.47 / 41.55 | 319 |
-| irqsync_dff_x2 | 39.92 | 183.7 / 176.0 | 25.8 / 44.5 | 28.1 / -25.0 | –: – / – / – | 19.48 / 44.35 | 356 |
+| irqsync_dff_x1 | 47.17 | 168.6 / 175.0 | 168.8 / 215.6 | -135.9 / -167.2 | –: – / – / – | 21.45 / 59.28 | 392 |
+| irqsync_dff_x2 | 47.17 | 172.3 / 191.7 | 170.3 / 210.9 | -135.9 / -167.2 | –: – / – / – | 21.44 / 62.90 | 441 |
 | irqsync_redge | 114.31 | 380.0 / 345.4 | -25.0 / – | – / -4.7 | RESET_B: 597.0 / 403.1 / -401.5 | 46.51 / 185.28 | 996 |
 | irqsync_reqack_ack | 114.31 | 296.4 / 250.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 499.1 / 403.1 / -401.5 | 46.52 / 185.65 | 996 |
 | irqsync_reqack_ack | 114.31 | 380.3 / 351.7 | – / – | – / – | RESET_B: 597.4 / – / – | 46.52 / 185.65 | 996 |
@@ -97,7 +105,7 @@ Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 25.8 / 44.5 | 25.0 / 46.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 168.8 / 215.6 |
 | irqsync_sync2r_x2 | irqsync_sync2r_x1 | -8.6 / 18.8 | -7.8 / 18.8 |
 | irqsync_sync2s_x2 | irqsync_sync2s_x1 | -9.4 / 19.5 | -9.4 / 20.3 |
 | irqsync_sync3r_x2 | irqsync_sync3r_x1 | -25.0 / 10.9 | -25.0 / 10.9 |
@@ -107,30 +115,30 @@ Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
-| area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 279.0 | 352.1 | 0.792 | – |
-| clk→Q fall (ps) | 246.7 | 332.3 | 0.742 | – |
-| setup, D rise / fall (ps) | 34.4 / 68.8 | 313.3 / 291.4 |  | – |
-| hold, D rise / fall (ps) | 43.8 / -31.3 | – |  | – |
-| max toggle (GHz) | 1.802 | 1.356 | 1.329 | – |
-| max toggle, cycled rule (GHz) | 2.133 | 1.433 | 1.489 | – |
-| tau, worse of D rise/fall (ps) | 85.0 | 151.3 | 0.562 | – |
-| tau D rise / D fall (ps) | 82.9 / 85.0 | 151.3 / 142.1 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.43 / 0.75 | 6 pts 5e-16 .. 2e-14 s, 0.62 / 0.84 |  | – |
-| T0 (s) | 3.14e-10 | 5.47e-10 | 0.574 | – |
-| MTBF 2-stage | 10^-4.8 y | 10^-10.1 y |  | – |
-| MTBF 3-stage | 10^3.6 y | 10^-6.3 y |  | – |
-| energy/clock, D static (fJ) | 15.57 | 19.69 | 0.791 | – |
-| energy/clock, D toggling (fJ) | 32.95 | 48.79 | 0.675 | – |
-| leakage (pW) | 1853 | 2595 | 0.714 | – |
-| CLK / D capacitance (fF) | 3.36 / 32.20 | 4.06 / 2.35 |  | – |
+| area (um²) | 47.17 | 52.62 | 0.897 | – |
+| clk→Q rise (ps) | 259.2 | 352.1 | 0.736 | – |
+| clk→Q fall (ps) | 267.2 | 332.3 | 0.804 | – |
+| setup, D rise / fall (ps) | 278.1 / 370.3 | 313.3 / 291.4 |  | – |
+| hold, D rise / fall (ps) | -210.9 / -282.8 | – |  | – |
+| max toggle (GHz) | 1.512 | 1.356 | 1.115 | – |
+| max toggle, cycled rule (GHz) | 1.524 | 1.433 | 1.063 | – |
+| tau, worse of D rise/fall (ps) | 93.0 | 151.7 | 0.613 | – |
+| tau D rise / D fall (ps) | 89.6 / 93.0 | 151.7 / 142.1 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 5 pts 1e-16 .. 2e-15 s, 0.45 / 0.59 | 7 pts 1e-16 .. 1e-14 s, 0.54 / 0.80 |  | – |
+| T0 (s) | 3.19e-10 | 5.29e-10 | 0.604 | – |
+| MTBF 2-stage | 10^-7.1 y | 10^-10.1 y |  | – |
+| MTBF 3-stage | 10^-0.7 y | 10^-6.3 y |  | – |
+| energy/clock, D static (fJ) | 17.16 | 19.69 | 0.871 | – |
+| energy/clock, D toggling (fJ) | 48.44 | 48.79 | 0.993 | – |
+| leakage (pW) | 1863 | 2595 | 0.718 | – |
+| CLK / D capacitance (fF) | 4.11 / 2.24 | 4.06 / 2.35 |  | – |
 
 Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 279.0 / 246.7 | 34.4 / 68.8 | 43.8 / -31.3 | –: – / – / – | 15.57 / 32.95 | 1853 |
-| irqsync_dff_x2 | 39.92 | 283.5 / 267.6 | 35.9 / 66.4 | 43.8 / -31.3 | –: – / – / – | 15.58 / 35.08 | 2048 |
+| irqsync_dff_x1 | 47.17 | 259.2 / 267.2 | 278.1 / 370.3 | -210.9 / -282.8 | –: – / – / – | 17.16 / 48.44 | 1863 |
+| irqsync_dff_x2 | 47.17 | 266.0 / 292.7 | 280.5 / 363.3 | -210.9 / -282.8 | –: – / – / – | 17.16 / 51.13 | 2096 |
 | irqsync_redge | 114.31 | 599.6 / 548.3 | -50.0 / – | – / -3.1 | RESET_B: 989.7 / 631.6 / -630.6 | 36.65 / 144.85 | 5567 |
 | irqsync_reqack_ack | 114.31 | 463.9 / 390.9 | -50.0 / 14.1 | 70.3 / -3.1 | RESET_B: 830.4 / 631.6 / -630.6 | 36.65 / 145.16 | 5767 |
 | irqsync_reqack_ack | 114.31 | 600.2 / 558.4 | – / – | – / – | RESET_B: 990.4 / – / – | 36.65 / 145.16 | 5767 |
@@ -155,7 +163,7 @@ Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 35.9 / 66.4 | 34.4 / 68.8 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 278.1 / 370.3 |
 | irqsync_sync2r_x2 | irqsync_sync2r_x1 | -24.2 / 25.8 | -23.4 / 26.6 |
 | irqsync_sync2s_x2 | irqsync_sync2s_x1 | -25.0 / 27.3 | -25.0 / 28.1 |
 | irqsync_sync3r_x2 | irqsync_sync3r_x1 | -49.2 / 13.3 | -48.4 / 14.1 |
@@ -165,30 +173,30 @@ Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 
 | quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit | sg13g2_dfrbp_1 (kit netlist) |
 |---|---|---|---|---|
-| area (um²) | 38.10 | 52.62 | 0.724 | – |
-| clk→Q rise (ps) | 125.6 | 156.8 | 0.801 | – |
-| clk→Q fall (ps) | 111.2 | 149.2 | 0.745 | – |
-| setup, D rise / fall (ps) | 19.5 / 35.9 | 122.7 / 107.0 |  | – |
-| hold, D rise / fall (ps) | 18.8 / -21.9 | – |  | – |
-| max toggle (GHz) | 4.006 | 3.052 | 1.313 | – |
-| max toggle, cycled rule (GHz) | 5.089 | 3.578 | 1.422 | – |
-| tau, worse of D rise/fall (ps) | 22.4 | 44.0 | 0.509 | – |
-| tau D rise / D fall (ps) | 22.4 / 22.4 | 44.0 / 41.9 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 6 pts 5e-15 .. 2e-13 s, 0.44 / 0.84 | 6 pts 1e-14 .. 5e-13 s, 0.37 / 0.55 |  | – |
-| T0 (s) | 1.54e-09 | 8.05e-10 | 1.912 | – |
-| MTBF 2-stage | 10^22.7 y | 10^3.4 y |  | – |
-| MTBF 3-stage | 10^58.4 y | 10^20.4 y |  | – |
-| energy/clock, D static (fJ) | 23.73 | 30.12 | 0.788 | – |
-| energy/clock, D toggling (fJ) | 52.00 | 75.82 | 0.686 | – |
-| leakage (pW) | 528 | 924 | 0.571 | – |
-| CLK / D capacitance (fF) | 3.68 / 51.45 | 4.47 / 2.55 |  | – |
+| area (um²) | 47.17 | 52.62 | 0.897 | – |
+| clk→Q rise (ps) | 118.1 | 156.8 | 0.753 | – |
+| clk→Q fall (ps) | 119.3 | 149.2 | 0.799 | – |
+| setup, D rise / fall (ps) | 117.2 / 146.9 | 122.7 / 107.0 |  | – |
+| hold, D rise / fall (ps) | -98.4 / -120.3 | – |  | – |
+| max toggle (GHz) | 3.578 | 3.052 | 1.172 | – |
+| max toggle, cycled rule (GHz) | 3.643 | 3.578 | 1.018 | – |
+| tau, worse of D rise/fall (ps) | 26.0 | 44.0 | 0.591 | – |
+| tau D rise / D fall (ps) | 22.9 / 26.0 | 44.0 / 41.7 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 6 pts 1e-16 .. 5e-15 s, 0.24 / 0.36 | 6 pts 1e-14 .. 5e-13 s, 0.36 / 0.54 |  | – |
+| T0 (s) | 8.78e-10 | 8.08e-10 | 1.087 | – |
+| MTBF 2-stage | 10^15.8 y | 10^3.4 y |  | – |
+| MTBF 3-stage | 10^44.8 y | 10^20.4 y |  | – |
+| energy/clock, D static (fJ) | 26.17 | 30.12 | 0.869 | – |
+| energy/clock, D toggling (fJ) | 74.14 | 75.82 | 0.978 | – |
+| leakage (pW) | 803 | 924 | 0.868 | – |
+| CLK / D capacitance (fF) | 4.54 / 2.47 | 4.47 / 2.55 |  | – |
 
 Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 38.10 | 125.6 / 111.2 | 19.5 / 35.9 | 18.8 / -21.9 | –: – / – / – | 23.73 / 52.00 | 528 |
-| irqsync_dff_x2 | 39.92 | 127.2 / 120.2 | 20.3 / 34.4 | 18.8 / -21.9 | –: – / – / – | 23.75 / 55.97 | 596 |
+| irqsync_dff_x1 | 47.17 | 118.1 / 119.3 | 117.2 / 146.9 | -98.4 / -120.3 | –: – / – / – | 26.17 / 74.14 | 803 |
+| irqsync_dff_x2 | 47.17 | 120.8 / 129.4 | 117.2 / 144.5 | -98.4 / -120.3 | –: – / – / – | 26.21 / 79.30 | 902 |
 | irqsync_redge | 114.31 | 256.4 / 235.0 | -15.6 / – | – / -3.1 | RESET_B: 395.0 / 269.8 / -267.0 | 58.20 / 236.26 | 1779 |
 | irqsync_reqack_ack | 114.31 | 203.1 / 172.1 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 332.7 / 269.8 / -267.0 | 58.20 / 236.66 | 1763 |
 | irqsync_reqack_ack | 114.31 | 256.6 / 239.0 | – / – | – / – | RESET_B: 395.3 / – / – | 58.20 / 236.66 | 1763 |
@@ -213,7 +221,7 @@ Check of the x2 constraints taken from x1 at fast (setup at 50 ps slews):
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 20.3 / 34.4 | 20.3 / 35.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 146.9 |
 | irqsync_sync2r_x2 | irqsync_sync2r_x1 | -4.7 / 14.1 | -4.7 / 14.1 |
 | irqsync_sync2s_x2 | irqsync_sync2s_x1 | -4.7 / 14.8 | -4.7 / 15.6 |
 | irqsync_sync3r_x2 | irqsync_sync3r_x1 | -15.6 / 8.6 | -15.6 / 9.4 |
@@ -327,3 +335,47 @@ faster clock-to-Q (-40 ps typ) would add resolution time to a 3-stage chain (t_r
 t_clk→Q); but their clock generator is a NOR with the reset (not the dff's inverter pair), their
 max toggle is no figure (D is asynchronous), and the larger setup only matters to a flop. Not
 re-laid out or re-characterised here.
+
+## Cells v2: the flop on the Metal1-only row engine
+
+`irqsync_dff_x1` / `_x2` are drawn by `irqsync.cells.flop.dff_m1_plan` with no shape above Metal1
+(README, Cells). A transmission-gate write needs cn on its NMOS gate and cp on its PMOS gate; on
+one row the two clock lines can only run along the two edges, and a data signal must cross the
+master pair to reach its far node. Two drafts on the way, measured with the same benches:
+- the old circuit with D buffered (D -> db -> dt, TGs into m and mb) on the new engine: the nets
+  that cross the pair's supply columns took GatPoly jumpers over the PMOS of the data inverters,
+  which limited those to 0.53 um; the write then fights the pair through the TGs, and a pair at 2x
+  unit was not written at all (neither D value captured); at unit size it was, with tau 59.5 ps;
+- NMOS-stack writes with a weak unclocked keeper in the slave: the keeper won against the master
+  through T3 (the slave did not follow).
+The committed circuit: cn along the top edge, cp along the bottom under the slave and dt along the
+bottom under the master; the pair is written by two NMOS stacks (a clock device on cn, whose stripe
+runs up through the free PMOS row, in series with a data device), the slave keeper is clocked (an
+NMOS and a PMOS stack, each in a row of its own). Measured on the extracted layout with the
+characteriser's benches (`python -m irqsync.char.sizing --m1 [--cq] [--tau] [--setup]`, variants
+over `flop.V2_SIZES`; typ unless named), 2026-12-17:
+
+```sh
+python -m irqsync.char.sizing --m1 --cq --tau --setup base: far72:Wc2=0.72/0,Wd2=0.72/0 t3big:T3=0.72/1.0 \
+  p45:I4=0.5/0.45,I5=0.5/0.45 p75:I4=0.5/0.75,I5=0.5/0.75 i3:I3=0.33/1.0
+```
+
+| variant (over `flop.V2_SIZES`) | max toggle (GHz) | tau, D rise (ps) | clk->Q slow 100 ps 10 fF rise / fall (ps) | D (fF) | setup rise / fall (ps) |
+|---|---|---|---|---|---|
+| **`base`: committed** (pair 0.5 / 0.54; stacks 0.72 on m, 0.96 on mb; T3 0.5 / 0.75) | 2.445 | 44.9 | 319.3 / 322.7 | 2.29 | 168.8 / 215.6 |
+| `far72`: the mb stack at 0.72 too | 2.416 | 45.8 | 317.4 / 320.6 | 2.29 | 209.4 / 204.7 |
+| `t3big`: slave TG 0.72 / 1.0 | 2.406 | 50.2 | 313.7 / 315.6 | 2.29 | 171.9 / 225.0 |
+| `p45`: pair PMOS 0.45 | 2.425 | 49.3 | 319.4 / 337.8 | 2.29 | 164.1 / 208.6 |
+| `p75`: pair PMOS 0.75 | 1.812 | 43.9 | 319.3 / 301.0 | 2.29 | 190.6 / 295.3 |
+| `i3`: D inverter PMOS 1.0 | 2.455 | 48.5 | 319.3 / 322.6 | 3.08 | 172.7 / 194.5 |
+
+A stronger pair PMOS speeds the slave's Q fall but slows the write (p75: setup fall 295 ps); a
+weaker one the reverse (p45: Q fall 337.8 ps at slow, past `sg13g2_dfrbpq_1`'s 328.19 ps); the D
+inverter's PMOS helps setup fall but takes D past 3 fF (i3).
+
+Chosen: the committed sizes (`base`). The master write is the slow part of this flop: a stack
+pulls one node down against the pair's PMOS and the other node rises through the pair's PMOS
+alone, so setup is 169 / 216 ps at typ (the earlier flop's 25 / 46 ps) and max toggle 1.17x the
+kit flop's, under its 1.25x target (the not-met list); tau (0.54x) and the slow clock-to-Q (below
+`sg13g2_dfrbpq_1`) are met, D is one inverter's gate. The near stack (on m) stays at 0.72 um: the dt
+line runs under it to the far stack, and a wider device's stripe would come within Gat.b of it.

@@ -6,23 +6,22 @@
 
 | pin | LEF direction | LEF use | Verilog | Metal1 pin shape (um) |
 |---|---|---|---|---|
-| Q | OUTPUT | SIGNAL | output | (0.310, 1.160) - (0.980, 2.790) |
-| CLK | INPUT | SIGNAL | input | (8.520, 1.535) - (9.020, 1.825) |
-| D | INPUT | SIGNAL | input | (4.950, 1.160) - (5.790, 2.790) |
-| VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (10.560, 4.000) |
-| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (10.560, 1.420) |
+| Q | OUTPUT | SIGNAL | output | (2.230, 0.740) - (2.900, 2.840) |
+| CLK | INPUT | SIGNAL | input | (0.120, 1.535) - (0.520, 1.825) |
+| D | INPUT | SIGNAL | input | (11.360, 1.535) - (11.880, 1.825) |
+| VDD | INOUT | POWER | not in model (supply) | (0.000, 2.080) - (12.480, 4.000) |
+| VSS | INOUT | GROUND | not in model (supply) | (0.000, -0.220) - (12.480, 1.420) |
 
 ## Schematic
 
-- Subckt `irqsync_dff_x2 CLK D Q VDD VSS`: 26 transistors (13 NMOS, 13 PMOS), total W 6.04 um NMOS / 8.58 um PMOS.
-- Median Wp/Wn of the complementary pairs: 1.5.
-- CDL header: Pair, write TGs, data inverter 2x unit (0.5u / 0.75u), PMOS/NMOS ratio 1.5; slave input TG and sb->f inverter 0.36u / 0.54u.
-- CDL header: Sized for toggle rate (reports/flop_sizing.md): the loop CLK -> cn -> cp -> slave TG -> s -> Q -> D -> master write is shortened by a strong clock input inverter (0.72u / 0.75u, ratio 1.04: a wider PMOS would need a second finger), the cp inverter at 0.5u / 0.75u and a light s: slave inverter s->sb 0.30u / 0.33u (ratio 1.1), feedback TG 0.30u / 0.42u (ratio 1.4).
-- CDL header: Extracted (Magic RC) at typ: max toggle 1.31x, tau 0.54x of sg13g2_dfrbp_1, irqsync_dff_x1's figures (1.07x / 0.54x with the clock buffer and slave at 0.36u / 0.54u); its own clk->Q (50 ps slew, 5 fF) rise 184.3 ps, fall 176.0 ps.
+- Subckt `irqsync_dff_x2 CLK D Q VDD VSS`: 28 transistors (16 NMOS, 12 PMOS), total W 9.61 um NMOS / 7.68 um PMOS.
+- Median Wp/Wn of the complementary pairs: 1.11.
+- CDL header: PMOS/NMOS ratio about 1.1: a stronger pair PMOS slows the NMOS-stack write.
+- CDL header: Extracted (Magic RC) at typ: clk->Q (50 ps slew, 5 fF) rise 172.3 ps, fall 191.7 ps.
 
 ## Size
 
-10.560 x 3.780 um = 39.917 um2 (22 sites of CoreSite 0.48 um), from `irqsync_dff_x2.lef`.
+12.480 x 3.780 um = 47.174 um2 (26 sites of CoreSite 0.48 um), from `irqsync_dff_x2.lef`.
 
 ## Timing and power at typ (mos_tt, 1.20 V, 25 C)
 
@@ -30,63 +29,75 @@ From `irqsync_dff_x2__typ_1p20V_25C.lib` (time 1ns, capacitance 1 pf, leakage 1p
 
 | pin | direction | capacitance | max_transition (in) / max_capacitance (out) | function |
 |---|---|---|---|---|
-| CLK | input | 0.00350083 | 0.4 | - |
-| D | input | 0.0424038 | 0.232334 | - |
+| CLK | input | 0.00428403 | 0.4 | - |
+| D | input | 0.00233628 | 0.4 | - |
 | Q | output | - | 0.1 | IQ1 |
 
-Leakage (cell_leakage_power): 355.609.
+Leakage (cell_leakage_power): 441.092.
 
-Minimum clock period (minimum_period): 0.238281.
+Minimum clock period (minimum_period): 0.446615.
 
 | arc | type | table | at index_1 | over index_2 (1-D: index_1) | values |
 |---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.0930176, 0.5 |
-| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.12207, 0.5 |
-|  -> CLK | internal_power when !((D)^(IQ1)) | rise_power | - | 0.02, 0.1, 0.4 | 0.0078245, 0.00739496, 0.00784148 |
-|  -> CLK | internal_power when !((D)^(IQ1)) | fall_power | - | 0.02, 0.1, 0.4 | 0.0119796, 0.0118218, 0.0123085 |
+| CLK -> CLK | min_pulse_width | rise_constraint | - | 0.05, 0.3 | 0.101318, 0.5 |
+| CLK -> CLK | min_pulse_width | fall_constraint | - | 0.05, 0.3 | 0.210612, 0.5 |
+|  -> CLK | internal_power when !((D)^(IQ1)) | rise_power | - | 0.02, 0.1, 0.4 | 0.00600319, 0.00551654, 0.00617851 |
+|  -> CLK | internal_power when !((D)^(IQ1)) | fall_power | - | 0.02, 0.1, 0.4 | 0.0156993, 0.0155511, 0.0162335 |
 |  -> CLK | internal_power when !(!((D)^(IQ1))) | rise_power | - | - | 0 |
-|  -> CLK | internal_power when !(!((D)^(IQ1))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0232586, 0.0231666, 0.0251293 |
-| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.025, -0.0375 |
-| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.046875, 0.009375 |
-| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.028125, 0.0859375 |
-| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.025, 0.0078125 |
-|  -> D | internal_power when !CLK | rise_power | - | 0.02, 0.1, 0.4 | 0.000462183, 0.00132413, 0.00747556 |
-|  -> D | internal_power when !CLK | fall_power | - | 0.02, 0.1, 0.4 | 0.0210055, 0.028774, 0.0568697 |
-|  -> D | internal_power when CLK | rise_power | - | 0.02, 0.1, 0.4 | -0.00145554, -0.0014822, -0.000965437 |
-|  -> D | internal_power when CLK | fall_power | - | 0.02, 0.1, 0.4 | 0.00451933, 0.00493271, 0.0054737 |
-| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.154093, 0.170503, 0.212293, 0.383413 |
-| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03064, 0.04314, 0.08597, 0.31423 |
-| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.144823, 0.163083, 0.206073, 0.356633 |
-| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03557, 0.04821, 0.08451, 0.25493 |
-| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0198186, 0.0198737, 0.0200824, 0.0204192 |
-| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0194761, 0.0195503, 0.0198821, 0.0201983 |
+|  -> CLK | internal_power when !(!((D)^(IQ1))) | fall_power | - | 0.02, 0.1, 0.4 | 0.0374889, 0.0373661, 0.0396758 |
+| CLK -> D | setup_rising | rise_constraint | 0.05 | 0.05, 0.3 | 0.16875, 0.154687 |
+| CLK -> D | setup_rising | fall_constraint | 0.05 | 0.05, 0.3 | 0.215625, 0.175 |
+| CLK -> D | hold_rising | rise_constraint | 0.05 | 0.05, 0.3 | -0.135937, -0.140625 |
+| CLK -> D | hold_rising | fall_constraint | 0.05 | 0.05, 0.3 | -0.167187, -0.164063 |
+|  -> D | internal_power when !CLK | rise_power | - | 0.02, 0.1, 0.4 | 0.0257449, 0.0255684, 0.0259676 |
+|  -> D | internal_power when !CLK | fall_power | - | 0.02, 0.1, 0.4 | 0.0344191, 0.0342889, 0.0357309 |
+|  -> D | internal_power when CLK | rise_power | - | 0.02, 0.1, 0.4 | 0.00540838, 0.00524885, 0.00540515 |
+|  -> D | internal_power when CLK | fall_power | - | 0.02, 0.1, 0.4 | 0.00841603, 0.00827164, 0.00855566 |
+| CLK -> Q | rising_edge | cell_rise | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.143663, 0.158993, 0.199393, 0.360883 |
+| CLK -> Q | rising_edge | rise_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.03152, 0.04343, 0.08397, 0.2973 |
+| CLK -> Q | rising_edge | cell_fall | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.162363, 0.178793, 0.217253, 0.335963 |
+| CLK -> Q | rising_edge | fall_transition | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.04063, 0.05059, 0.07885, 0.1924 |
+| CLK -> Q | internal_power | rise_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0175543, 0.0176173, 0.0178583, 0.018336 |
+| CLK -> Q | internal_power | fall_power | 0.02 | 0.001, 0.005, 0.02, 0.1 | 0.0187006, 0.018604, 0.0187453, 0.0191258 |
 
 ## Metastability (tau, MTBF)
 
-Tau was not run on this cell. Its stages are the irqsync_dff_x1 stage (plus, in a synchroniser, one reset/set NMOS on a master node, which adds capacitance there); that flop's tau: 22.4 ps (`build/char/irqsync_dff_x1__fast.json`), 85.0 ps (`build/char/irqsync_dff_x1__slow.json`), 44.5 ps (`build/char/irqsync_dff_x1__typ.json`); see `irqsync_dff_x1.md`.
+- `build/char/irqsync_dff_x2__fast.json`: vdd = 1.32, temp = -40, stages = 1, clkq_rise = 1.208e-10, clkq_fall = 1.294e-10, tran_rise = 3.004e-11, tran_fall = 3.345e-11, setup_rise = 1.172e-10, setup_fall = 1.445e-10, hold_rise = -9.844e-11, hold_fall = -1.203e-10, energy_static = 2.621e-14, energy_toggling = 7.93e-14, leakage = 9.017e-10, cap_d = 2.44e-15, cap_clk = 4.487e-15, max_toggle = 3.416e+09, tau = 2.559e-11, T0 = 3.326e-10
+- `build/char/irqsync_dff_x2__fast.json[tau_rise]`: balance = 1.141e-10, bracket = 4.56e-18, tau = 2.559e-11, tau_stderr = 3.662e-13, a = -5.762e-10, r2 = 0.9994, n_fit = 5, fit_from = 2.154e-15, fit_upto = 4.642e-14, resid_rms = 6.884e-13, resid_max = 8.52e-13, T0 = 3.326e-10
+- `build/char/irqsync_dff_x2__fast.json[tau_fall]`: balance = 1.336e-10, bracket = 4.56e-18, tau = 2.447e-11, tau_stderr = 2.339e-13, a = -5.06e-10, r2 = 0.9997, n_fit = 5, fit_from = 2.154e-14, fit_upto = 4.642e-13, resid_rms = 4.398e-13, resid_max = 5.44e-13, T0 = 2.088e-09
+- `build/char/irqsync_dff_x2__slow.json`: vdd = 1.08, temp = 125, stages = 1, clkq_rise = 2.66e-10, clkq_fall = 2.927e-10, tran_rise = 6.842e-11, tran_fall = 7.915e-11, setup_rise = 2.805e-10, setup_fall = 3.633e-10, hold_rise = -2.109e-10, hold_fall = -2.828e-10, energy_static = 1.716e-14, energy_toggling = 5.113e-14, leakage = 2.096e-09, cap_d = 2.241e-15, cap_clk = 4.087e-15, max_toggle = 1.464e+09, tau = 9.108e-11, T0 = 4.57e-10
+- `build/char/irqsync_dff_x2__slow.json[tau_rise]`: balance = 2.676e-10, bracket = 4.56e-18, tau = 9.04e-11, tau_stderr = 2.494e-13, a = -2.089e-09, r2 = 1, n_fit = 6, fit_from = 2.154e-16, fit_upto = 1e-14, resid_rms = 6.537e-13, resid_max = 9.171e-13, T0 = 1.85e-10
+- `build/char/irqsync_dff_x2__slow.json[tau_fall]`: balance = 3.299e-10, bracket = 4.56e-18, tau = 9.108e-11, tau_stderr = 1.25e-13, a = -2.022e-09, r2 = 1, n_fit = 8, fit_from = 4.642e-16, fit_upto = 1e-13, resid_rms = 5.386e-13, resid_max = 8.508e-13, T0 = 4.57e-10
+- `build/char/irqsync_dff_x2__typ.json`: vdd = 1.2, temp = 25, stages = 1, clkq_rise = 1.723e-10, clkq_fall = 1.917e-10, tran_rise = 4.344e-11, tran_fall = 5.058e-11, setup_rise = 1.703e-10, setup_fall = 2.109e-10, hold_rise = -1.359e-10, hold_fall = -1.672e-10, energy_static = 2.144e-14, energy_toggling = 6.29e-14, leakage = 4.411e-10, cap_d = 2.336e-15, cap_clk = 4.284e-15, max_toggle = 2.314e+09, tau = 4.912e-11, T0 = 5.465e-10
+- `build/char/irqsync_dff_x2__typ.json[tau_rise]`: balance = 1.631e-10, bracket = 4.56e-18, tau = 4.777e-11, tau_stderr = 1.445e-13, a = -1.106e-09, r2 = 1, n_fit = 7, fit_from = 1e-16, fit_upto = 1e-14, resid_rms = 4.959e-13, resid_max = 8.107e-13, T0 = 1.779e-10
+- `build/char/irqsync_dff_x2__typ.json[tau_fall]`: balance = 1.92e-10, bracket = 4.56e-18, tau = 4.912e-11, tau_stderr = 1.579e-13, a = -1.082e-09, r2 = 1, n_fit = 5, fit_from = 1e-16, fit_upto = 2.154e-15, resid_rms = 2.968e-13, resid_max = 3.86e-13, T0 = 5.465e-10
+
+![clock-to-Q vs ln offset](irqsync_dff_x2.png)
+
+Clock-to-Q against ln(offset) from `build/char/irqsync_dff_x2__typ.json[tau_rise]`.
 
 From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 39.92 | 183.7 / 176.0 | 25.8 / 44.5 | 28.1 / -25.0 | –: – / – / – | 19.48 / 44.35 | 356 |
+| irqsync_dff_x2 | 47.17 | 172.3 / 191.7 | 170.3 / 210.9 | -135.9 / -167.2 | –: – / – / – | 21.44 / 62.90 | 441 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 25.8 / 44.5 | 25.0 / 46.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 168.8 / 215.6 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 39.92 | 283.5 / 267.6 | 35.9 / 66.4 | 43.8 / -31.3 | –: – / – / – | 15.58 / 35.08 | 2048 |
+| irqsync_dff_x2 | 47.17 | 266.0 / 292.7 | 280.5 / 363.3 | -210.9 / -282.8 | –: – / – / – | 17.16 / 51.13 | 2096 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 35.9 / 66.4 | 34.4 / 68.8 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 278.1 / 370.3 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 39.92 | 127.2 / 120.2 | 20.3 / 34.4 | 18.8 / -21.9 | –: – / – / – | 23.75 / 55.97 | 596 |
+| irqsync_dff_x2 | 47.17 | 120.8 / 129.4 | 117.2 / 144.5 | -98.4 / -120.3 | –: – / – / – | 26.21 / 79.30 | 902 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 20.3 / 34.4 | 20.3 / 35.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 146.9 |
