@@ -55,10 +55,9 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | independent bench against the kit flop: three kit energy groups | sg13g2_dfrbp_1 | typ, slow, fast; CLK falling (D = Q = 1; D = 0, Q = 1), RESET_B falling (CLK = D = 1, Q = 0) | kit Liberty at typ, 18.6 ps: 20.7 fJ, 40.4 fJ, 29.9 fJ; the bench: 10.0, 17.6, 1.9 fJ (30.0 fJ when the assertion resets Q from 1) | inside the kit band of `tests/test_xbench_kit.py` (RATIO / ABSOLUTE) | left out of the band check (`KIT_HISTORY`): the kit's numbers follow its characteriser's input sequence, not a settled state; `tests/cases/xbench/kit_sg13g2_dfrbp_1__typ.json` | 26 |
 | reported figures of pulse and handshake cells | irqsync_togglesync, irqsync_redge, irqsync_reqack_req, irqsync_reqack_ack | typ, slow (`reports/performance.md`) | not re-derived: the figures bench (`irqsync/verify/xbench/figures.py`) models plain chains only | every reported figure re-derived by the independent bench | `python -m irqsync.verify.xbench.figures` lists the cells it takes (`figures.fixed_cells`); their Liberty entries are in the fixed list (`reports/xbench/`) | 26 |
 | reported-figure damages below the check's resolution | irqsync_dff_x1, every synchroniser | typ (`reports/performance.md`, datasheets) | a setup under 14 ps halved (under 7 ps doubled) moves less than twice the 3.5 ps limit (e.g. irqsync_sync2r_x1 setup rise -7.8 ps: x0.5 moves 1.11 limits); irqsync_dff_x1's two D edges tie in tau (44.51 / 44.53 ps), so swapping tau / T0 between them or taking the better edge for the worse moves nothing | every damage of a shown figure caught | not caught: `tests/test_xbench_figures.py` (`UNRESOLVABLE`) lists them; a finer setup figure (the report prints 0.1 ps, the bench resolves 0.25 ps) would be needed | 26 |
-| independent bench: min_pulse_width | irqsync_dff_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 142.8 ps, independent bench 168.4 ps (error -25.6 ps, limit 13.42 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 26 |
-| independent bench: constraint | irqsync_dff_x2 | slow | `D<-CLK hold_rising constraint rise @ (3e-10, 3e-10)`: Liberty -3.125 ps, independent bench -10.2 ps (error 7.075 ps, limit 5.51 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 26 |
-| independent bench: min_pulse_width | irqsync_dff_x2 | typ | `CLK min_pulse_width rise @ (5e-11)`: Liberty 93.02 ps, independent bench 109.7 ps (error -16.72 ps, limit 10.49 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners typ` (`reports/xbench/irqsync_dff_x2__typ.md`) | 26 |
-| independent bench: constraint | irqsync_dff_x2 | typ | `D<-CLK hold_rising constraint rise @ (3e-10, 3e-10)`: Liberty -45.31 ps, independent bench -55.54 ps (error 10.22 ps, limit 8.953 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners typ` (`reports/xbench/irqsync_dff_x2__typ.md`) | 26 |
+| independent bench: internal_power | irqsync_dff_x1 | slow | `Q<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 12.74 fJ, independent bench 11.89 fJ (error 0.844 fJ, limit 0.6757 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 --corners slow` (`reports/xbench/irqsync_dff_x1__slow.md`) | 27 |
+| independent bench: min_pulse_width | irqsync_dff_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 156.7 ps, independent bench 198.7 ps (error -42.07 ps, limit 14.94 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 27 |
+| independent bench: min_pulse_width | irqsync_dff_x2 | typ | `CLK min_pulse_width rise @ (5e-11)`: Liberty 101.3 ps, independent bench 120 ps (error -18.63 ps, limit 11 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners typ` (`reports/xbench/irqsync_dff_x2__typ.md`) | 27 |
 | independent bench: max_capacitance | irqsync_redge | slow | `P max_capacitance`: Liberty 27.41 fF, independent bench - (no value: BenchError: irqsync_redge P: not at rest around the fall within 3 runs) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_redge --corners slow` (`reports/xbench/irqsync_redge__slow.md`) | 26 |
 | independent bench: internal_power | irqsync_redge | slow | `P<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 30.86 fJ, independent bench 28.43 fJ (error 2.436 fJ, limit 1.337 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_redge --corners slow` (`reports/xbench/irqsync_redge__slow.md`) | 26 |
 | independent bench: leakage_power | irqsync_reqack_ack | slow | `(cell) leakage_power when ACK&!CLK&!REQ&RESET_B&!VALID`: Liberty 5608 pW, independent bench 5806 pW (error -198.5 pW, limit 117.1 pW); `(cell) leakage_power when ACK&!CLK&REQ&RESET_B&!VALID`: Liberty 5895 pW, independent bench 6085 pW (error -190.3 pW, limit 122.7 pW); `(cell) leakage_power when ACK&CLK&!REQ&RESET_B&!VALID`: Liberty 6163 pW, independent bench 6355 pW (error -192.6 pW, limit 128.1 pW); `(cell) leakage_power when ACK&CLK&REQ&RESET_B&!VALID`: Liberty 6245 pW, independent bench 6436 pW (error -190.3 pW, limit 129.7 pW). Not the stage values: every net of the extraction sits within 0.2 mV in both benches' state, yet the same deck draws 4.628 nA from VDD after the characteriser's set-up sequence and 4.809 nA after the independent bench's (the difference leaves through no source: a history-dependent solution inside the device models, untraced). | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_reqack_ack --corners slow` (`reports/xbench/irqsync_reqack_ack__slow.md`) | 26 |

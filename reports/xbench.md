@@ -4,12 +4,12 @@ Every entry of every clocked cell's Liberty at every corner, each at one fixed i
 
 | cell | corner | points | OK | FAIL | Liberty sha256 | run |
 |---|---|---|---|---|---|---|
-| irqsync_dff_x1 | fast | 38 | 38 | 0 | `90480a1b1454682f` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
-| irqsync_dff_x1 | slow | 38 | 38 | 0 | `6cd22da26a4dc3a0` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
-| irqsync_dff_x1 | typ | 38 | 38 | 0 | `895cfa06ad433fa7` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
-| irqsync_dff_x2 | fast | 38 | 38 | 0 | `11b111a7c4b39da0` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
-| irqsync_dff_x2 | slow | 38 | 36 | 2 | `cb576d58a08ff774` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
-| irqsync_dff_x2 | typ | 38 | 36 | 2 | `342f0a4a1c15a87d` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
+| irqsync_dff_x1 | fast | 38 | 38 | 0 | `62fa8f16e94657a7` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners fast --report reports/xbench --jobs 2 --run-dir /tmp/xb_fast` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
+| irqsync_dff_x1 | slow | 38 | 37 | 1 | `d1d3feae5f804ada` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners slow --report reports/xbench --jobs 4 --run-dir /tmp/xb_slow` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
+| irqsync_dff_x1 | typ | 38 | 38 | 0 | `9938acf39474ba13` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners typ --report reports/xbench --jobs 2 --run-dir /tmp/xb_typ` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
+| irqsync_dff_x2 | fast | 38 | 38 | 0 | `7821df5e1c1901a2` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners fast --report reports/xbench --jobs 2 --run-dir /tmp/xb_fast` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
+| irqsync_dff_x2 | slow | 38 | 37 | 1 | `5b62ca45fbe1d3b3` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners slow --report reports/xbench --jobs 4 --run-dir /tmp/xb_slow` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
+| irqsync_dff_x2 | typ | 38 | 37 | 1 | `e0f8f028ee825d25` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners typ --report reports/xbench --jobs 2 --run-dir /tmp/xb_typ` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
 | irqsync_redge | fast | 60 | 60 | 0 | `f7713d6fb7a8a83b` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_redge | slow | 60 | 58 | 2 | `1ca2d81016def571` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_redge | typ | 60 | 60 | 0 | `64815f1035aae725` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
@@ -62,28 +62,28 @@ Every entry of every clocked cell's Liberty at every corner, each at one fixed i
 | irqsync_togglesync | slow | 60 | 60 | 0 | `a95eaab011d18b83` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
 | irqsync_togglesync | typ | 60 | 60 | 0 | `04b6baca5e78f192` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 
-3192 points, 3172 OK, 20 FAIL (each FAIL has its row in `reports/not_met.md`).
+3192 points, 3173 OK, 19 FAIL (each FAIL has its row in `reports/not_met.md`).
 
 Largest deviation per entry type and corner (share of its limit):
 
 | entry type | corner | largest deviation | limit there | share of limit | point |
 |---|---|---|---|---|---|
-| capacitance | fast | 0.01592 fF | 0.0915 fF | 17% | irqsync_reqack_req RESET_B capacitance |
+| capacitance | fast | 0.02817 fF | 0.09332 fF | 30% | irqsync_dff_x1 D capacitance rise |
 | capacitance | slow | -0.01407 fF | 0.1035 fF | 14% | irqsync_sync2r_x2 CLK capacitance fall |
 | capacitance | typ | -0.008192 fF | 0.08826 fF | 9% | irqsync_sync3r_x1_dh RESET_B capacitance fall |
-| cell_leakage_power | fast | -1.59 pW | 12.96 pW | 12% | irqsync_dff_x2 (cell) cell_leakage_power |
+| cell_leakage_power | fast | -0.067 pW | 33.91 pW | 0% | irqsync_sync3r_x1_dh (cell) cell_leakage_power |
 | cell_leakage_power | slow | -48.22 pW | 117.3 pW | 41% | irqsync_reqack_ack (cell) cell_leakage_power |
 | cell_leakage_power | typ | - | - | - | irqsync_sync3r_x2 (cell) cell_leakage_power |
-| constraint | fast | 6.357 ps | 9.996 ps | 64% | irqsync_dff_x2 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
-| constraint | slow | 7.075 ps | 5.51 ps | 128% | irqsync_dff_x2 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
-| constraint | typ | 10.22 ps | 8.953 ps | 114% | irqsync_dff_x2 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
+| constraint | fast | -2.402 ps | 5.505 ps | 44% | irqsync_reqack_req SEND<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
+| constraint | slow | 6.519 ps | 22.04 ps | 30% | irqsync_dff_x2 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
+| constraint | typ | 2.424 ps | 5.738 ps | 42% | irqsync_sync3r_x1_dh D<-CLK setup_rising constraint rise @ (3e-10, 3e-10) |
 | delay | fast | 1.466 ps | 17.45 ps | 8% | irqsync_reqack_ack ACK<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
 | delay | slow | -6.603 ps | 50.38 ps | 13% | irqsync_redge P<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
 | delay | typ | 1.8 ps | 28.79 ps | 6% | irqsync_togglesync P<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
 | internal_power | fast | -0.2045 fJ | 0.2151 fJ | 95% | irqsync_rstsync3_l RST_B internal_power rise when CLK&!IQ1&!IQ2&!IQ3 @ (4e-10) |
 | internal_power | slow | 2.436 fJ | 1.337 fJ | 182% | irqsync_redge P<-CLK internal_power fall @ (4e-10, 1e-13) |
 | internal_power | typ | -0.1979 fJ | 0.2048 fJ | 97% | irqsync_rstsync2_l RST_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10) |
-| leakage_power | fast | -4.594 pW | 12.47 pW | 37% | irqsync_dff_x2 (cell) leakage_power when CLK&D&!Q |
+| leakage_power | fast | -0.159 pW | 29.28 pW | 1% | irqsync_sync3r_x1_dh (cell) leakage_power when CLK&D&Q&RESET_B |
 | leakage_power | slow | -198.5 pW | 117.1 pW | 169% | irqsync_reqack_ack (cell) leakage_power when ACK&!CLK&!REQ&RESET_B&!VALID |
 | leakage_power | typ | - | - | - | irqsync_sync3r_x2 (cell) leakage_power when !CLK&D&Q&RESET_B |
 | max_capacitance | fast | -0.048 fF | 3.82 fF | 1% | irqsync_reqack_ack VALID max_capacitance |
@@ -93,11 +93,11 @@ Largest deviation per entry type and corner (share of its limit):
 | max_transition | slow | 2.971 ps | 19.12 ps | 16% | irqsync_sync2s_x1 D max_transition |
 | max_transition | typ | 8.598 ps | 13.44 ps | 64% | irqsync_sync2s_x1 D max_transition |
 | min_pulse_width | fast | -12.03 ps | 15.6 ps | 77% | irqsync_sync2r_x2 RESET_B min_pulse_width fall @ (5e-11) |
-| min_pulse_width | slow | -25.6 ps | 13.42 ps | 191% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
-| min_pulse_width | typ | -16.72 ps | 10.49 ps | 159% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
+| min_pulse_width | slow | -42.07 ps | 14.94 ps | 282% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
+| min_pulse_width | typ | -18.63 ps | 11 ps | 169% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
 | minimum_period | fast | -6.29 ps | 17.02 ps | 37% | irqsync_sync2s_x2 CLK minimum_period |
-| minimum_period | slow | 12.01 ps | 15.26 ps | 79% | irqsync_dff_x2 CLK minimum_period |
-| minimum_period | typ | -5.084 ps | 12.3 ps | 41% | irqsync_dff_x1 CLK minimum_period |
+| minimum_period | slow | -20.63 ps | 33.43 ps | 62% | irqsync_sync2s_x2 CLK minimum_period |
+| minimum_period | typ | 6.656 ps | 18.2 ps | 37% | irqsync_dff_x2 CLK minimum_period |
 | transition | fast | 0.46 ps | 2.23 ps | 21% | irqsync_reqack_ack ACK<-RESET_B clear transition fall @ (2e-11, 1e-15) |
 | transition | slow | 3 ps | 25.22 ps | 12% | irqsync_reqack_ack ACK<-CLK rising_edge transition fall @ (4e-10, 1e-13) |
 | transition | typ | 1.8 ps | 15.58 ps | 12% | irqsync_reqack_ack ACK<-CLK rising_edge transition fall @ (4e-10, 1e-13) |
