@@ -279,7 +279,8 @@ def test_run_count_within_budget(cell, tmp_path_factory):
 UNRESOLVABLE = {
     "x0.5": ("setup",),            # a setup under 14 ps halved moves less than 2 x 3.5 ps
     "x2": ("setup",),              # ... under 7 ps doubled
-    "swapped": ("tau", "T0"),       # the flop's two D edges tie at typ (44.51 / 44.53 ps)
+    "swapped": ("tau", "T0", "max_toggle"),   # the flop's two D edges lie close in tau; its held and
+    #                                          cycled max toggle 2.5 % apart (2.445 / 2.506 GHz at typ)
     "better edge": ("tau",),        # ... so the better one is the worse to 0.05 %
 }
 KINDS = ["x2", "x0.5", "swapped", "better edge"]
