@@ -524,8 +524,8 @@ and RESET_B's group 15-23 % low before).
 The kit's `mos_tt_mismatch` models (local mismatch, one ngspice seed per sample) on the Magic RC
 extractions, typ; per sample the balance offset from the nominal one (bisection with secant probes),
 clock-to-Q at 4 offsets in the flop's linear region and `measure.fit_tau`. 200 samples each
-(16 Dec, `irqsync_dff_x1` of 4ca6c28): `irqsync_dff_x1` mean 40.7 ps, sigma 7.7 ps (10 samples without a
-tau; the 69 fits with every residual under 1 ps: 43.6 / 2.6 ps), `sg13g2_dfrbp_1` 81.6 / 4.0 ps; mean +
+(17 Dec, `irqsync_dff_x1` of 688d8f5, the Cells v2 flop): `irqsync_dff_x1` mean 46.1 ps, sigma 4.9 ps
+(the 121 fits with every residual under 1 ps: 46.5 / 2.7 ps), `sg13g2_dfrbp_1` 81.4 / 4.8 ps; mean +
 3 sigma, MTBF and the histogram in the report and the dff_x1 datasheet. Full run, per flop:
 `python -m irqsync.char.montecarlo --cell <flop> --samples 200 --jobs <n>`, then `--report`; CI runs
 `tests/test_montecarlo.py` (a nominal search and 2 samples, ~2 min on one core).

@@ -106,6 +106,6 @@ Monte Carlo spread of tau (local mismatch, typ), from `reports/montecarlo.md`:
 
 | flop | netlist | method | samples (seeds) | tau nominal (ps) | mean (ps) | sigma (ps) | mean + 3 sigma (ps) | median, min / max (ps) | fits with a residual > 1 ps: their share; the others' mean / sigma (ps) | median T0 (s) | MTBF 2-stage: nominal / mean / +3 sigma | MTBF 3-stage: nominal / mean / +3 sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 4ca6c28, extracted (build/E) | offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s | 190 (1..200), 10 without tau | 44.07 | 40.70 | 7.65 | 63.66 | 42.33, 14.27 / 74.02 | 64%; 43.64 / 2.64 | 8.79e-10 | 10^4.3 y / 10^5.7 y / 10^-1.8 y | 10^21.8 y / 10^24.6 y / 10^10.3 y |
+| irqsync_dff_x1 | 688d8f5 (Cells v2), extracted | offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s | 200 (1..200) | 48.01 | 46.11 | 4.88 | 60.76 | 46.23, 20.30 / 63.18 | 40%; 46.47 / 2.66 | 2.73e-10 | 10^1.7 y / 10^2.2 y / 10^-1.9 y | 10^16.2 y / 10^17.3 y / 10^9.6 y |
 
 ![tau histogram, Monte Carlo](irqsync_dff_x1_mc_tau.svg)
