@@ -20,6 +20,7 @@ import pytest
 from irqsync.char import measure as M
 from irqsync.char.bench import ASYNC_PINS, CORNERS, LIB_CORNER, stages
 from irqsync.char.run import flop_cells
+from irqsync.layout.rowplan import read_cdl
 from irqsync.views.liberty import PULSE_FUNCTION
 from irqsync.verify import pex
 from irqsync.verify.drc import ROOT
@@ -54,7 +55,8 @@ def test_every_cell_extracts_with_its_pins(extracted):
 
 def test_flop_extraction_has_parasitics(extracted):
     text = extracted["irqsync_dff_x1"].read_text()
-    assert len(re.findall(r"^X\S*\s.*sg13_lv_[np]mos", text, re.M)) == 24
+    cdl = ROOT / "cells" / "irqsync_dff_x1" / "irqsync_dff_x1.cdl"
+    assert len(re.findall(r"^X\S*\s.*sg13_lv_[np]mos", text, re.M)) == len(read_cdl(cdl, "irqsync_dff_x1"))
     assert re.search(r"^R", text, re.M) and re.search(r"^C", text, re.M)
 
 
