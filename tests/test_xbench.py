@@ -104,12 +104,21 @@ def _worst_points(cell: str, corner: str):
             yield pts[s.label], s, per
 
 
+# Cell-corners whose every passing worst-over-conditions entry lies within twice its limit of its
+# best condition (the Cells v2 flops: D reaches one inverter's gate, so its capacitance hardly moves
+# with the state; dff_x1 typ: D 2.34 / 2.28 fF, 0.62 limits, CLK min_pulse_width fall 211.7 / 187.3
+# ps, 1.57 limits): a best case written in place of the worst is below the check's resolution there
+# (the not-met list). dff_x1 slow has one (CLK min_pulse_width rise, 3.04 limits) and is checked.
+FLAT = {("irqsync_dff_x1", "typ"), ("irqsync_dff_x1", "fast"),
+        ("irqsync_dff_x2", "typ"), ("irqsync_dff_x2", "slow"), ("irqsync_dff_x2", "fast")}
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_max_for_min_from_the_report_fails(cell):
     """At every corner, every worst-over-conditions point that passes and whose best condition lies
     more than twice its limit below the worst: the Liberty with the best case written there fails
     against the report's worst, the committed one passes. Each pair has at least one such point (the data or
-    clock pin's capacitance, the async arc)."""
+    clock pin's capacitance, the async arc), but for the FLAT cell-corners, which must have none."""
     for corner in CORNERS:
         seen = 0
         for p, s, per in _worst_points(cell, corner):
@@ -120,7 +129,10 @@ def test_max_for_min_from_the_report_fails(cell):
             text = L.read_text(p.lib)
             assert C.rejudge(text, p, worst).ok, (corner, p.label())
             assert not C.rejudge(C.max_for_min(text, p, per), p, worst).ok, (corner, p.label())
-        assert seen, f"{cell} {corner}: no worst-over-conditions point the tolerance can tell apart"
+        if (cell, corner) in FLAT:
+            assert not seen, f"{cell} {corner}: {seen} points the tolerance tells apart: take it out of FLAT"
+        else:
+            assert seen, f"{cell} {corner}: no worst-over-conditions point the tolerance can tell apart"
 
 
 def test_conditions_are_the_ones_compare_damages():
