@@ -18,6 +18,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+
+from irqsync.layout.rowplan import read_cdl
 from conftest import require
 
 from irqsync.kit import rules
@@ -359,7 +361,10 @@ def test_datasheet_without_characterisation_says_so(tmp_path):
     page = datasheet.page(d.name, d.parent, tmp_path / "nochar", tmp_path / "none.md")
     assert page.count("Not yet characterised") == 2
     assert "Q <= D at posedge CLK" in page and "| CLK | INPUT | SIGNAL | input |" in page
-    assert "24 transistors (12 NMOS, 12 PMOS)" in page and "PMOS/NMOS ratio 1.5" in page
+    devs = read_cdl(d / f"{d.name}.cdl", d.name)
+    n = sum(m.endswith("nmos") for m, *_ in devs)
+    assert f"{len(devs)} transistors ({n} NMOS, {len(devs) - n} PMOS)" in page
+    assert "CDL header: PMOS/NMOS ratio" in page           # the header's own statement, quoted
     w = float(re.search(r"SIZE ([\d.]+) BY", (d / f"{d.name}.lef").read_text()).group(1))
     assert f"{w:.3f} x 3.780 um" in page and f"{round(w / rules.site().width)} sites" in page
     assert not (d / f"{d.name}.png").exists()
