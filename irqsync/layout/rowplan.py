@@ -65,11 +65,9 @@ class Plan:
     m2: dict = field(default_factory=dict)          # net -> level of its Metal2 line
     islands: list = field(default_factory=list)     # (net, column id, level): a Metal1 island with
     #                                                 Via1 to the net's Metal2, off the column's strap
-    # Metal1-only plans (no Metal2): poly lines along the row edges, poly jumpers, line taps
+    # Metal1-only plans (no Metal2): poly lines along the row edges and taps to them
     plines: dict = field(default_factory=dict)      # net -> "PB" | "PT": a GatPoly line along the
     #   bottom (top) edge; a pad ("N"|"P", "PB"|"PT", 0, None) runs that row's stripe into it
-    jumpers: list = field(default_factory=list)     # (name, net, level, (key, dx), (key, dx)): a thin
-    #   GatPoly line at the level between two contacted pads (route keys name.a, name.b)
     ltaps: list = field(default_factory=list)       # (net, column id, line, dx): a contact from the
     #   column's strap, dx um to its side, to the net's poly line
 
@@ -87,13 +85,8 @@ def _rn(v, nets):
 def rename(plan: Plan, nets: dict, tag: str) -> Plan:
     """The plan with ids and devices prefixed `tag.` and nets renamed (others kept: shared nets)."""
     ids = {t[1] for t in plan.cols if t[0] in "cg"}
-    jn = {j[0] for j in plan.jumpers}
-
-    def k(v):
-        if not isinstance(v, str):
-            return v
-        base, sep, rest = v.partition("@") if "@" in v else v.partition(".")
-        if v in ids or (sep == "@" and base in ids) or (sep == "." and base in jn):
+    def k(v):                                   # an id, or a gate's pad by level (`I5@t`)
+        if isinstance(v, str) and (v in ids or v.partition("@")[0] in ids):
             return f"{tag}.{v}"
         return v
     cols = []
@@ -116,8 +109,6 @@ def rename(plan: Plan, nets: dict, tag: str) -> Plan:
         m2={_rn(n, nets): l for n, l in plan.m2.items()},
         islands=[(_rn(n, nets), k(c), l) for n, c, l in plan.islands],
         plines={_rn(n, nets): l for n, l in plan.plines.items()},
-        jumpers=[(f"{tag}.{j}", _rn(n, nets), l, (k(a[0]), a[1]), (k(b[0]), b[1]))
-                 for j, n, l, a, b in plan.jumpers],
         ltaps=[(_rn(n, nets), k(c), l, d) for n, c, l, d in plan.ltaps])
 
 
@@ -137,7 +128,6 @@ def concat(*plans: Plan) -> Plan:
         out.m2.update(p.m2)
         out.islands += p.islands
         out.plines.update(p.plines)
-        out.jumpers += p.jumpers
         out.ltaps += p.ltaps
     return out
 
@@ -603,18 +593,6 @@ def draw(plan: Plan, name: str) -> Canvas:
                     lo, hi = (y - pe, st[0]) if st[0] > y + pe else (st[1], y + pe)
                     c.rect("GatPoly", xs[k] - gl / 2, lo, xs[k] + gl / 2, hi)
 
-    # --- poly jumpers: contacted pads joined by a thin GatPoly line
-    ends = {}
-    for name, _, lvl, a, b in plan.jumpers:
-        y = L[lvl]
-        pa, pb = (round(xs[k] + d, 6) for k, d in (a, b))
-        for key, xp in ((f"{name}.a", pa), (f"{name}.b", pb)):
-            c.rect("GatPoly", xp - pe, y - pe, xp + pe, y + pe)
-            c.cont(xp, y)
-            c.m1_pad(xp, y, False)
-            ends[key] = xp
-        c.rect("GatPoly", min(pa, pb), y - gl / 2, max(pa, pb), y + gl / 2)
-
     # --- line taps and the poly lines along the edges
     for net, k, line, d in plan.ltaps:
         xp, y = round(xs[k] + d, 6), L["tapB" if line == "PB"else "tapT"]
@@ -629,8 +607,6 @@ def draw(plan: Plan, name: str) -> Canvas:
 
     # --- Metal1 routes
     def at(k, lvl):
-        if k in ends:
-            return (ends[k], L[lvl])
         if "@" in k:
             dev, l2 = k.split("@")
             return (padlv[(dev, l2)][0], L[lvl])

@@ -86,9 +86,9 @@ Metal2 tracks; plans are concatenated from fragments (clock generator, stage) wi
 For Metal1-only plans (Cells v2, no shape above Metal1, as the kit's cells) the engine adds GatPoly
 lines along both edges (`plines`: in the flop cn along the top, cp along the bottom under the slave
 and dt under the master; a pad `("N", "PT", ...)` runs a stripe into its line, `ltaps` contact a
-column to it), gate tails (a pad's `"thin"` GatPoly running over other stripes' ends), contacted
-GatPoly jumpers (`jumpers`), routes to a gate's pad at a named level (`I5@t`), and for a plan with
-gap pins far apart extra space tried before each of them (pin access). A device with one row only
+column to it), gate tails (a pad's `"thin"` GatPoly running over other stripes' ends), routes to a
+gate's pad at a named level (`I5@t`), and for a plan with gap pins far apart extra space tried before
+each of them (pin access). A device with one row only
 (NMOS stack, PMOS stack) leaves the other row free, so its stripe reaches the far line:
 `irqsync_dff_x1` and `_x2` are drawn so (`flop.dff_m1_plan`); the other logic cells still carry
 Metal2 (the not-met list names them).
