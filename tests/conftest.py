@@ -2,9 +2,9 @@
 closing line `N passed, N failed`.  A check is a test function family (its name without the
 parametrisation), named by its module; `cells` counts its distinct parameter ids.
 
-Nothing is skipped or xfailed (issue 14): a skip or an xfail mark hides a check that did not run or
-did not pass, so any skipped, xfailed or xpassed test, or a module skipped at collection, counts as
-failed and makes the run exit non-zero. A missing tool is `require`'s one-line failure instead."""
+Nothing is skipped or xfailed (README): a skip or an xfail mark hides a check that did not run or
+did not pass, so any skipped, xfailed or xpassed test, or a module skipped at collection, is turned
+into a failure that says why (its report), and the run exits non-zero. A missing tool is `require`'s one-line failure instead."""
 from __future__ import annotations
 
 import shutil
@@ -23,8 +23,9 @@ def require(tool: str) -> str:
 
 
 _ROWS: dict[str, dict] = defaultdict(lambda: {"ids": set(), "passed": 0, "failed": 0, "seconds": 0.0})
-_NOT_RUN: list[str] = []         # "nodeid: skipped|xfailed|xpassed", each one fails the run
+_NOT_RUN: list[str] = []         # "nodeid: skipped|xfailed|xpassed|skipped at collection"
 _SKIPPED_MODULES = [0]           # modules skipped at collection: failed, though no test row holds them
+NOT_ALLOWED = "not allowed (skip/xfail fails the run, tests/conftest.py)"
 
 
 def _not_run(report) -> str | None:
@@ -32,6 +33,41 @@ def _not_run(report) -> str | None:
     if hasattr(report, "wasxfail"):              # an xfail mark, whatever the test did
         return "xfailed" if report.skipped else "xpassed"
     return "skipped" if report.skipped else None
+
+
+def _fail(report, line: str) -> None:
+    """Turn REPORT into a failure that names why: the run's status and its summary follow from it,
+    on the controller and on every xdist worker alike."""
+    report.outcome = "failed"
+    report.longrepr = f"{NOT_ALLOWED}: {line}"
+    if hasattr(report, "wasxfail"):
+        del report.wasxfail
+
+
+def _refused(report) -> str | None:
+    """The line of a report that _fail turned into a failure, or None."""
+    text = str(report.longrepr or "")
+    return text.removeprefix(f"{NOT_ALLOWED}: ") if text.startswith(NOT_ALLOWED) else None
+
+
+def pytest_configure(config):
+    # a module that skips itself at collection is a failed collection; the other tests still run
+    config.option.continue_on_collection_errors = True
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    report = (yield).get_result()
+    why = _not_run(report)
+    if why:
+        _fail(report, f"{report.nodeid}: {why}")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_make_collect_report(collector):
+    report = (yield).get_result()
+    if report.skipped:
+        _fail(report, f"{report.nodeid or '(collection)'}: skipped at collection")
 
 
 def _check(nodeid: str) -> tuple[str, str]:
@@ -47,26 +83,15 @@ def pytest_runtest_logreport(report):
     row["seconds"] += report.duration
     if report.when == "call" or (report.when == "setup" and not report.passed):
         row["ids"].add(param)
-        why = _not_run(report)
-        if why:
-            _NOT_RUN.append(f"{report.nodeid}: {why}")
-        if report.passed and not why:
-            row["passed"] += 1
-        else:
-            row["failed"] += 1
+        if _refused(report):
+            _NOT_RUN.append(_refused(report))
+        row["passed" if report.passed else "failed"] += 1
 
 
 def pytest_collectreport(report):
-    if report.skipped:
+    if _refused(report):
         _SKIPPED_MODULES[0] += 1
-        _NOT_RUN.append(f"{report.nodeid or '(collection)'}: skipped at collection")
-
-
-def pytest_sessionfinish(session, exitstatus):
-    # the controller decides (xdist workers forward their reports to it); a run that failed
-    # otherwise keeps its own status
-    if _NOT_RUN and not hasattr(session.config, "workerinput") and exitstatus == pytest.ExitCode.OK:
-        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+        _NOT_RUN.append(_refused(report))
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -82,5 +107,5 @@ def pytest_terminal_summary(terminalreporter):
         w.write_line(f"{key:58s} {ids:5d} {r['passed']:6d} {r['failed']:6d} {r['seconds']:8.1f}")
         tp, tf = tp + r["passed"], tf + r["failed"]
     for line in _NOT_RUN:
-        w.write_line(f"not allowed (skip/xfail fails the run, tests/conftest.py): {line}")
+        w.write_line(f"{NOT_ALLOWED}: {line}")
     w.write_line(f"{tp} passed, {tf} failed")

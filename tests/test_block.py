@@ -1,4 +1,4 @@
-"""Issue 6: the ORFS block with every cell of ours. One flow run (about 3-5 min on 8 cores) signs it
+"""The ORFS block with every cell of ours (README, the block). One flow run (about 3-5 min on 8 cores) signs it
 off; the parsers it relies on are checked on fixed inputs, including the cases they must reject."""
 from __future__ import annotations
 

@@ -1,5 +1,5 @@
-"""Issue 7, step 9: damaged copies of built cells, each required to be caught by the check named
-in the issue (the others of that list live in test_faults.py, test_grid.py, test_views.py and
+"""Damaged copies of built cells, each required to be caught by the check the rules of proof name
+(docs/gates.md; the others of that list live in test_faults.py, test_grid.py, test_views.py and
 test_resim.py). Every test runs the same check on the undamaged copy first, so a catch is due to
 the damage alone; a damage that is not caught fails.
 

@@ -89,7 +89,7 @@ def test_constraint_edges_follow_the_captured_value():
 
 
 # ------------------------------------------------------------------ internal power flat with slew
-FLAT = 0.20        # issue 14: the 0.4 ns row of a flop within 20 % of its 0.1 ns row
+FLAT = 0.20        # the 0.4 ns row of a flop within 20 % of its 0.1 ns row (README, Liberty: internal power)
 
 
 def rows_apart(index: list[float], values: list[list[float]], lo=0.1, hi=0.4) -> float:
@@ -272,7 +272,7 @@ def sync2r(tmp_path_factory):
     return B.Cell("irqsync_sync2r_x1", netlist=pex.extract("irqsync_sync2r_x1", tmp_path_factory.mktemp("pex")))
 
 
-SETTLE = 0.02      # issue 14: a longer wait changes the settled leakage by under 2 %
+SETTLE = 0.02      # a longer wait changes the settled leakage by under 2 % (README, Liberty: leakage)
 
 
 @pytest.mark.parametrize("st", [M.State((1, 0), 1, 1), M.State((0, 0), 0, 1, True)], ids=["released", "reset"])

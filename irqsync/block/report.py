@@ -24,7 +24,7 @@ def liberty_kind(r: dict) -> str:
 def header(runs: list[dict], s: dict) -> list[str]:
     """What the block is, the runs table, the problems and which cells went in."""
     return [
-        "# The irqsync block (issue 6)",
+        "# The irqsync block",
         "",
         "`make block` (`python -m irqsync.block.flow`): every cell of ours that has LEF, CDL, GDS and",
         "Liberty at three corners, instantiated once between kit flops and kit XORs",

@@ -1,4 +1,4 @@
-# The irqsync block (issue 6)
+# The irqsync block
 
 `make block` (`python -m irqsync.block.flow`): every cell of ours that has LEF, CDL, GDS and
 Liberty at three corners, instantiated once between kit flops and kit XORs
@@ -12,9 +12,7 @@ Liberty and the SPEF, OpenROAD `write_cdl` (kit CDL + ours), the kit's KLayout L
 
 | cores | Liberty | cells of ours | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| 8 | characterised | 23 | 121.5 | 275.5 | 22.4 | 122.8 | 0 | netlists match | yes |
-| 2 | characterised | 23 | 150.7 | 371.4 | 20.2 | 192.8 | 0 | netlists match | yes |
-| 1 | characterised | 26 | 331.8 | 494.0 | 21.9 | 131.2 | 0 | netlists match | yes |
+| 8 | characterised | 26 | 77.8 | 151.9 | 11.5 | 57.7 | 0 | netlists match | yes |
 
 A `pins-only` run (`--pins_only_liberty`) places every cell that has a LEF, giving those without
 typ/slow Liberty a Liberty of pins and area only: it checks placement, routing, DRC and LVS of
@@ -36,20 +34,20 @@ buffer -> `dout`, launched 0.35 ns late by the clock tree (propagated) against a
 clock and 0.5 ns output delay. `dout` is now a registered output (kit flop `par`, `rtl.py`), as
 a real block would have it; the period stays 2.0 ns.
 
-Problems of the detailed (characterised, 1-core) run: none.
+Problems of the detailed (characterised, 8-core) run: none.
 
 - Cells of ours: `irqsync_dff_x1`, `irqsync_dff_x2`, `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_redge`, `irqsync_reqack_ack`, `irqsync_reqack_req`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync2r_x1`, `irqsync_sync2r_x2`, `irqsync_sync2s_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x1_dh`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_tap`, `irqsync_tiehi`, `irqsync_tielo`, `irqsync_togglesync`.
 - Macro: irqsync_bank_2x2l included.
 
 ## Block
 
-- Instances in `6_final.def`: 191 cells (27 ours, 164 kit), plus 327 kit fill cells.
-- Design area 6067.0 um^2, utilisation 64.0 % of the 100 um core (ORFS `6_report.log`).
-- Worst setup slack at a 2.0 ns clock: typ 0.861 ns, slow 0.501 ns; worst hold slack: typ 0.190 ns, slow 0.012 ns.
-- Worst max path (setup or recovery): typ `rst_n -> u_irqsync_sync3s_x2 (asynchronous)`, slow `rst_n -> u_irqsync_sync3s_x2 (asynchronous)`.
-- Row abutment (`6_final.def`): 13 of 26 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_dff_x1` | sg13g2_xor2_1, `u_irqsync_dff_x2` | sg13g2_dfrbpq_1 sg13g2_xnor2_1, `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | sg13g2_xor2_1, `u_irqsync_fill_8` | -, `u_irqsync_redge` | sg13g2_buf_1, `u_irqsync_reqack_ack` | sg13g2_xor2_1, `u_irqsync_reqack_req` | sg13g2_buf_8, `u_irqsync_rstsync2_h` | sg13g2_inv_1 sg13g2_xor2_1, `u_irqsync_rstsync2_l` | -, `u_irqsync_rstsync3_h` | sg13g2_xnor2_1, `u_irqsync_rstsync3_l` | -, `u_irqsync_sync2r_x1` | -, `u_irqsync_sync2r_x2` | -, `u_irqsync_sync2s_x1` | sg13g2_buf_8, `u_irqsync_sync2s_x2` | sg13g2_dfrbpq_1, `u_irqsync_sync3r_x1` | sg13g2_dfrbpq_1, `u_irqsync_sync3r_x1_dh` | -, `u_irqsync_sync3r_x2` | -, `u_irqsync_sync3s_x1` | -, `u_irqsync_sync3s_x2` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_xor2_1, `u_irqsync_tielo` | sg13g2_xor2_1, `u_irqsync_togglesync` | -.
+- Instances in `6_final.def`: 205 cells (27 ours, 178 kit), plus 326 kit fill cells.
+- Design area 6287.0 um^2, utilisation 67.0 % of the 100 um core (ORFS `6_report.log`).
+- Worst setup slack at a 2.0 ns clock: typ 0.578 ns, slow 0.067 ns; worst hold slack: typ 0.181 ns, slow 0.003 ns.
+- Worst max path (setup or recovery): typ `rst_n -> u_irqsync_rstsync3_h (asynchronous)`, slow `rst_n -> u_irqsync_rstsync3_h (asynchronous)`.
+- Row abutment (`6_final.def`): 13 of 26 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_dff_x1` | sg13g2_buf_1, `u_irqsync_dff_x2` | sg13g2_xor2_1, `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_redge` | sg13g2_buf_1 sg13g2_xor2_1, `u_irqsync_reqack_ack` | sg13g2_dfrbpq_1, `u_irqsync_reqack_req` | -, `u_irqsync_rstsync2_h` | sg13g2_buf_1 sg13g2_xor2_1, `u_irqsync_rstsync2_l` | sg13g2_dfrbpq_1, `u_irqsync_rstsync3_h` | sg13g2_buf_1, `u_irqsync_rstsync3_l` | sg13g2_buf_4, `u_irqsync_sync2r_x1` | -, `u_irqsync_sync2r_x2` | sg13g2_xor2_1, `u_irqsync_sync2s_x1` | -, `u_irqsync_sync2s_x2` | sg13g2_xor2_1, `u_irqsync_sync3r_x1` | -, `u_irqsync_sync3r_x1_dh` | sg13g2_xor2_1, `u_irqsync_sync3r_x2` | -, `u_irqsync_sync3s_x1` | -, `u_irqsync_sync3s_x2` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_buf_4, `u_irqsync_tielo` | sg13g2_buf_8, `u_irqsync_togglesync` | -.
 
-Masters in `6_final.def`: irqsync_bank_2x2l x1, irqsync_dff_x1 x1, irqsync_dff_x2 x1, irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_redge x1, irqsync_reqack_ack x1, irqsync_reqack_req x1, irqsync_rstsync2_h x1, irqsync_rstsync2_l x1, irqsync_rstsync3_h x1, irqsync_rstsync3_l x1, irqsync_sync2r_x1 x1, irqsync_sync2r_x2 x1, irqsync_sync2s_x1 x1, irqsync_sync2s_x2 x1, irqsync_sync3r_x1 x1, irqsync_sync3r_x1_dh x1, irqsync_sync3r_x2 x1, irqsync_sync3s_x1 x1, irqsync_sync3s_x2 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, irqsync_togglesync x1, sg13g2_buf_1 x28, sg13g2_buf_4 x7, sg13g2_buf_8 x16, sg13g2_dfrbpq_1 x45, sg13g2_fill_1 x63, sg13g2_fill_2 x68, sg13g2_fill_4 x43, sg13g2_fill_8 x153, sg13g2_inv_1 x1, sg13g2_xnor2_1 x20, sg13g2_xor2_1 x47.
+Masters in `6_final.def`: irqsync_bank_2x2l x1, irqsync_dff_x1 x1, irqsync_dff_x2 x1, irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_redge x1, irqsync_reqack_ack x1, irqsync_reqack_req x1, irqsync_rstsync2_h x1, irqsync_rstsync2_l x1, irqsync_rstsync3_h x1, irqsync_rstsync3_l x1, irqsync_sync2r_x1 x1, irqsync_sync2r_x2 x1, irqsync_sync2s_x1 x1, irqsync_sync2s_x2 x1, irqsync_sync3r_x1 x1, irqsync_sync3r_x1_dh x1, irqsync_sync3r_x2 x1, irqsync_sync3s_x1 x1, irqsync_sync3s_x2 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, irqsync_togglesync x1, sg13g2_buf_1 x28, sg13g2_buf_4 x21, sg13g2_buf_8 x16, sg13g2_dfrbpq_1 x45, sg13g2_fill_1 x78, sg13g2_fill_2 x62, sg13g2_fill_4 x54, sg13g2_fill_8 x132, sg13g2_inv_1 x1, sg13g2_xnor2_1 x20, sg13g2_xor2_1 x47.
 
 ## Our clocked cells on timing paths
 
@@ -60,43 +58,43 @@ asynchronous pin), and the worst hold/removal slack at its capture end, from
 
 | corner | cell | launch slack | capture slack | hold/removal slack |
 |---|---|---|---|---|
-| typ | `irqsync_bank_2x2l` | 1.504 | 0.864 | 0.225 |
-| typ | `irqsync_dff_x1` | 1.608 | 1.589 | 0.235 |
-| typ | `irqsync_dff_x2` | 1.592 | 1.615 | 0.243 |
-| typ | `irqsync_redge` | 1.407 | 0.950 | 0.287 |
-| typ | `irqsync_reqack_ack` | 1.402 | 0.951 | 0.227 |
-| typ | `irqsync_reqack_req` | 1.472 | 1.189 | 0.190 |
-| typ | `irqsync_rstsync2_h` | 1.576 | 1.050 | 0.949 |
-| typ | `irqsync_rstsync2_l` | 1.554 | 1.102 | 0.898 |
-| typ | `irqsync_rstsync3_h` | 1.552 | 0.984 | 1.013 |
-| typ | `irqsync_rstsync3_l` | 1.503 | 1.028 | 0.970 |
-| typ | `irqsync_sync2r_x1` | 1.530 | 1.276 | 0.251 |
-| typ | `irqsync_sync2r_x2` | 1.560 | 1.105 | 0.242 |
-| typ | `irqsync_sync2s_x1` | 1.547 | 1.113 | 0.246 |
-| typ | `irqsync_sync2s_x2` | 1.533 | 1.114 | 0.250 |
-| typ | `irqsync_sync3r_x1` | 1.500 | 1.235 | 0.236 |
-| typ | `irqsync_sync3r_x1_dh` | 1.493 | 1.145 | 0.236 |
-| typ | `irqsync_sync3r_x2` | 1.518 | 1.162 | 0.230 |
-| typ | `irqsync_sync3s_x1` | 1.510 | 1.099 | 0.239 |
-| typ | `irqsync_sync3s_x2` | 1.512 | 0.861 | 0.234 |
-| typ | `irqsync_togglesync` | 1.273 | 1.088 | 0.241 |
-| slow | `irqsync_bank_2x2l` | 1.174 | 0.547 | 0.324 |
-| slow | `irqsync_dff_x1` | 1.359 | 1.369 | 0.373 |
-| slow | `irqsync_dff_x2` | 1.336 | 1.407 | 0.387 |
-| slow | `irqsync_redge` | 1.043 | 0.648 | 0.465 |
-| slow | `irqsync_reqack_ack` | 1.036 | 0.648 | 0.361 |
-| slow | `irqsync_reqack_req` | 1.148 | 1.019 | 0.308 |
-| slow | `irqsync_rstsync2_h` | 1.319 | 0.811 | 1.186 |
-| slow | `irqsync_rstsync2_l` | 1.271 | 0.898 | 1.101 |
-| slow | `irqsync_rstsync3_h` | 1.281 | 0.712 | 1.286 |
-| slow | `irqsync_rstsync3_l` | 1.193 | 0.780 | 1.217 |
-| slow | `irqsync_sync2r_x1` | 1.224 | 1.155 | 0.396 |
-| slow | `irqsync_sync2r_x2` | 1.275 | 0.889 | 0.385 |
-| slow | `irqsync_sync2s_x1` | 1.257 | 0.902 | 0.388 |
-| slow | `irqsync_sync2s_x2` | 1.232 | 0.903 | 0.395 |
-| slow | `irqsync_sync3r_x1` | 1.185 | 1.080 | 0.372 |
-| slow | `irqsync_sync3r_x1_dh` | 1.176 | 0.929 | 0.374 |
-| slow | `irqsync_sync3r_x2` | 1.215 | 0.956 | 0.366 |
-| slow | `irqsync_sync3s_x1` | 1.204 | 0.869 | 0.380 |
-| slow | `irqsync_sync3s_x2` | 1.205 | 0.504 | 0.370 |
-| slow | `irqsync_togglesync` | 0.834 | 0.849 | 0.382 |
+| typ | `irqsync_bank_2x2l` | 1.535 | 0.759 | 0.359 |
+| typ | `irqsync_dff_x1` | 1.618 | 1.476 | 0.394 |
+| typ | `irqsync_dff_x2` | 1.601 | 1.478 | 0.404 |
+| typ | `irqsync_redge` | 1.398 | 1.177 | 0.363 |
+| typ | `irqsync_reqack_ack` | 1.395 | 1.176 | 0.375 |
+| typ | `irqsync_reqack_req` | 1.494 | 1.175 | 0.339 |
+| typ | `irqsync_rstsync2_h` | 1.570 | 0.644 | 1.355 |
+| typ | `irqsync_rstsync2_l` | 1.544 | 0.677 | 1.322 |
+| typ | `irqsync_rstsync3_h` | 1.556 | 0.578 | 1.420 |
+| typ | `irqsync_rstsync3_l` | 1.514 | 1.067 | 0.931 |
+| typ | `irqsync_sync2r_x1` | 1.513 | 0.949 | 0.370 |
+| typ | `irqsync_sync2r_x2` | 1.545 | 0.948 | 0.380 |
+| typ | `irqsync_sync2s_x1` | 1.533 | 1.181 | 0.376 |
+| typ | `irqsync_sync2s_x2` | 1.538 | 1.182 | 0.384 |
+| typ | `irqsync_sync3r_x1` | 1.512 | 1.084 | 0.358 |
+| typ | `irqsync_sync3r_x1_dh` | 1.501 | 0.616 | 0.377 |
+| typ | `irqsync_sync3r_x2` | 1.509 | 1.109 | 0.372 |
+| typ | `irqsync_sync3s_x1` | 1.506 | 0.904 | 0.370 |
+| typ | `irqsync_sync3s_x2` | 1.506 | 0.903 | 0.384 |
+| typ | `irqsync_togglesync` | 1.300 | 0.873 | 0.356 |
+| slow | `irqsync_bank_2x2l` | 1.215 | 0.369 | 0.526 |
+| slow | `irqsync_dff_x1` | 1.383 | 1.129 | 0.637 |
+| slow | `irqsync_dff_x2` | 1.364 | 1.132 | 0.653 |
+| slow | `irqsync_redge` | 1.019 | 0.974 | 0.570 |
+| slow | `irqsync_reqack_ack` | 1.015 | 0.973 | 0.591 |
+| slow | `irqsync_reqack_req` | 1.172 | 0.973 | 0.523 |
+| slow | `irqsync_rstsync2_h` | 1.310 | 0.167 | 1.831 |
+| slow | `irqsync_rstsync2_l` | 1.254 | 0.216 | 1.784 |
+| slow | `irqsync_rstsync3_h` | 1.287 | 0.067 | 1.931 |
+| slow | `irqsync_rstsync3_l` | 1.205 | 0.816 | 1.182 |
+| slow | `irqsync_sync2r_x1` | 1.208 | 0.627 | 0.581 |
+| slow | `irqsync_sync2r_x2` | 1.255 | 0.625 | 0.599 |
+| slow | `irqsync_sync2s_x1` | 1.238 | 0.983 | 0.593 |
+| slow | `irqsync_sync2s_x2` | 1.242 | 0.985 | 0.606 |
+| slow | `irqsync_sync3r_x1` | 1.204 | 0.833 | 0.563 |
+| slow | `irqsync_sync3r_x1_dh` | 1.179 | 0.115 | 0.592 |
+| slow | `irqsync_sync3r_x2` | 1.196 | 0.873 | 0.584 |
+| slow | `irqsync_sync3s_x1` | 1.192 | 0.558 | 0.582 |
+| slow | `irqsync_sync3s_x2` | 1.191 | 0.557 | 0.604 |
+| slow | `irqsync_togglesync` | 0.861 | 0.506 | 0.567 |

@@ -38,17 +38,17 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | no Metal2 in a row cell | `irqsync_redge`, `irqsync_reqack_ack`, `irqsync_reqack_req`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync2r_x1`, `irqsync_sync2r_x2`, `irqsync_sync2s_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_togglesync` | layout | each carries Via1 and Metal2 (16 of the 25 single-height cells; not yet redrawn on the Metal1-only row engine, which `irqsync_dff_x1` and `irqsync_dff_x2` are drawn on) | no shape on Via1, Metal2 or above in a single-height cell | `tests/test_metal1_only.py` (`irqsync.verify.grid.above_metal1` on build/gds, `make cells`) | 16, 27 |
 | Cells v2: `irqsync_sync2r_x1` on the Metal1-only row engine | `irqsync_sync2r_x1` | layout, circuit | not redrawn: the flop's Metal1-only stage uses both edge lines (cn along the top, cp under the slave, dt under the master), so a reset line from the clock generator to every stage has no track left; `irqsync_dff_x1` and `_x2` are redrawn (D 2.34 / 2.24 / 2.47 fF typ / slow / fast, slow clock-to-Q below `sg13g2_dfrbpq_1`) | redrawn, D <= 3 fF at every corner, clock-to-Q slow <= `sg13g2_dfrbpq_1`, characterised, independent bench | `reports/flop_sizing.md` (Cells v2) | 27 |
 | max toggle | irqsync_dff_x1 | typ, slow; extracted, held rule | 2.445 GHz (1.175x `sg13g2_dfrbp_1`), slow 1.512 GHz (1.115x) | >= 1.25x `sg13g2_dfrbp_1` (the design target of `reports/performance.md`) | `python -m irqsync.char.toggle --corner typ --corner slow --cells irqsync_dff_x1 sg13g2_dfrbp_1`; the Cells v2 NMOS-stack write is slow (setup 168.8 / 215.6 ps typ; `reports/flop_sizing.md`) | 27 |
-| block on the platform's own PDN | `irqsync_sync2r_x1` (and every cell with in-cell Metal2) | ORFS, platform `pdn.tcl` (TopMetal1/TopMetal2 stripes) | kit LVS fails: `cn` shorted to VSS in the 5 of 8 instances under a TopMetal1 stripe (32-bit, 8-deep Gray FIFO) | LVS match with every cell type under a stripe | issue 16 (filed by a session, tried as a new user) | 16 |
+| block on the platform's own PDN | `irqsync_sync2r_x1` (and every cell with in-cell Metal2) | ORFS, platform `pdn.tcl` (TopMetal1/TopMetal2 stripes) | kit LVS fails: `cn` shorted to VSS in the 5 of 8 instances under a TopMetal1 stripe (32-bit, 8-deep Gray FIFO) | LVS match with every cell type under a stripe | issue 16 (tried in a 32-bit Gray FIFO the project did not write, with the platform's own `pdn.tcl`) | 16 |
 | pins on the platform's tracks | every logic cell | ORFS `MAKE_TRACKS` as installed | the library needs its own `irqsync/block/make_tracks.tcl` (the platform's Metal2 pitch gave an M1.b at a `irqsync_sync3r_x1` pin) | every pin reachable on the platform's grid | README (the block); issue 16 | 16 |
 | LEF antenna and abutment entries | every cell | LEF | 0 `ANTENNA*` entries, 0 `SHAPE ABUTMENT` in the committed LEF | ANTENNAGATEAREA / ANTENNADIFFAREA per signal pin, SHAPE ABUTMENT on rails | `grep -c ANTENNA cells/*/*.lef` (run for this list); issue 16 | 16 |
 | pSD between kit fillers | `irqsync_fill_1` between two `sg13g2_fill_1` | MX/R0, MX/MY, MY/R180 | pSD islands 0.62 x 0.36 um (0.22 um2) at both seams | pSD.k 0.25 um2 | issue 16 (independent abutment array) | 16 |
-| every gate at its limit | grid, pins, Liberty re-simulation, XOR, LEF equality, block | test cases | one failing case on one side: height +1 grid only; pins shifted a quarter pitch, not 1 grid unit in x and y; re-simulation damaged by -50 % only; a mirrored `sg13g2_nand2_1` under our name passes the XOR; the committed-LEF check never fed a damaged LEF | a failing case just past each limit, on each side, and a passing one just inside | issue 18 (read as a reviewer, filed by a session) | 18 |
+| every gate at its limit | grid, pins, Liberty re-simulation, XOR, LEF equality, block | test cases | one failing case on one side: height +1 grid only; pins shifted a quarter pitch, not 1 grid unit in x and y; re-simulation damaged by -50 % only; a mirrored `sg13g2_nand2_1` under our name passes the XOR; the committed-LEF check never fed a damaged LEF | a failing case just past each limit, on each side, and a passing one just inside | issue 18 (each gate read against its limits) | 18 |
 | block slack is a gate | the block | 0.30 ns clock | worst setup slack -0.856 ns (typ), -1.409 ns (slow), and the flow named no slack problem; `irqsync_sync3r_x1_dh` vanished from `6_final.def` | a negative setup or hold slack fails the block | issue 18 | 18 |
 | block constraints from one spec, per-corner RC | the block | typ, slow | SDC values are literals typed again in `irqsync/macro/compare.py`; STA reads one SPEF for typ and slow | one spec file; typ/slow/fast with nom/max/min RC | issue 18 | 18 |
-| hygiene and a fresh machine | the repository | `make test`, `make lib`, `pip install .`, `.ci/run` | `make test` rewrote `reports/block.md`; `PDK=nokit` silently ignored; a wrong `PDK_ROOT` gives a 28-line traceback from `make lib`; GDS not byte-identical between builds; `pip install .` installs only `irqsync/__init__.py`; `.ci/run` installs and checks no tool; `.gitignore` lacks `*.spef`, `*.def`, `*.log`; limits in seconds (e.g. `tests/test_macro.py::test_build_time` < 60 s) | each fixed, with a test | issue 19 (filed by a session); `.gitignore` and the test read for this list | 19 |
+| hygiene and a fresh machine | the repository | `make test`, `make lib`, `pip install .`, `.ci/run` | `make test` rewrote `reports/block.md`; `PDK=nokit` silently ignored; a wrong `PDK_ROOT` gives a 28-line traceback from `make lib`; GDS not byte-identical between builds; `pip install .` installs only `irqsync/__init__.py`; `.ci/run` installs and checks no tool; `.gitignore` lacks `*.spef`, `*.def`, `*.log`; limits in seconds (e.g. `tests/test_macro.py::test_build_time` < 60 s) | each fixed, with a test | issue 19; `.gitignore` and the test read for this list | 19 |
 | imports run downward | `irqsync/` | code | `char/` imports `verify/drc.py` (ROOT) and `verify/pex.py`; `layout/rowplan.py`, `cells/doubleheight.py` import `verify/access.py`; `parse_liberty` lives in `views/datasheet.py` | kit -> layout -> cells -> char/views -> macro/block, verify reads all | issue 19; `grep -rn 'from irqsync.verify' irqsync/char` (run for this list) | 19 |
 | README read in five minutes | `README.md` | – | 22,700 bytes at e4ae236; links to a file outside a clone | what the library is, set-up with run times, targets, the ORFS recipe, the cell table; internals in `docs/` | `wc -c README.md` (run for this list); issue 19 | 19 |
-| IR drop of the 64-channel bank in a block | `irqsync_bank_64x2l` | typ, ring-only PDN, 340 um core | worst IR drop 182 mV (15 % of 1.2 V), measured while the bank Liberty had no power groups (the bank counted as 0 W; it has them since issue 14) | < 5 % of VDD, bank power in the analysis | issue 20 (filed by a session, tried as a new user) | 20 |
+| IR drop of the 64-channel bank in a block | `irqsync_bank_64x2l` | typ, ring-only PDN, 340 um core | worst IR drop 182 mV (15 % of 1.2 V), measured while the bank Liberty had no power groups (the bank counted as 0 W; it has them since issue 14) | < 5 % of VDD, bank power in the analysis | issue 20 (the bank placed in a block with a ring-only PDN) | 20 |
 | the 64-channel bank in a block in CI | `irqsync_bank_64x2l` | typ, slow | not run: the CI block holds a 2x2 bank; bank power against ngspice not measured | placed, routed, timed, signed off; power within 15 % of ngspice | issue 20; `tests/test_block.py` | 20 |
 | six Liberty corners | every characterised cell | typ/fast/slow at 1.5 V | 3 of the kit's 6 corners (no `typ_1p50V_25C`, `fast_1p65V_m40C`, `slow_1p35V_125C`) | all 6, OpenSTA reads each | `ls cells/*/*.lib` (run for this list); issue 21 | 21 |
 | library growth | reset synchronisers; drop-ins; symbols | – | rstsync in one drive (no `_x2`, `_x4`); no drop-in RTL for pulp `sync`, `prim_flop_2sync`, `la_dsync`/`la_drsync`/`la_rsync`; no xschem symbols, no power-pin Verilog, no layout images in the datasheets | as issue 21 lists | issue 21 | 21 |
