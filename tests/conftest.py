@@ -83,15 +83,17 @@ def pytest_runtest_logreport(report):
     row["seconds"] += report.duration
     if report.when == "call" or (report.when == "setup" and not report.passed):
         row["ids"].add(param)
-        if _refused(report):
-            _NOT_RUN.append(_refused(report))
+        refused = _refused(report)
+        if refused:
+            _NOT_RUN.append(refused)
         row["passed" if report.passed else "failed"] += 1
 
 
 def pytest_collectreport(report):
-    if _refused(report):
+    refused = _refused(report)
+    if refused:
         _SKIPPED_MODULES[0] += 1
-        _NOT_RUN.append(_refused(report))
+        _NOT_RUN.append(refused)
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -234,8 +234,7 @@ def stage_m1(sizes: dict | None = None, out_fingers: int = 1) -> Plan:
                 routes=[("t", "s", "sP", "I6"), ("b", "sb", "sb", "Kpd"), ("G", "s", "sP", "s2"),
                         ("G", "mb", "mb", "mb2"), ("b", "m", "m", "I4"), ("t", "mb", "mb", "I5"),
                         ("G", "m", "m", "m2"), ("t", "db", "db", "Wd"), ("b", "db", "db", "Ib")],
-                ltaps=[("dt", "dt", "PB", sd)],
-                plines={"cn": "PT", "cp": "PB", "dt": "PB"})
+                ltaps=[("dt", "dt", "PB", sd)])
 
 
 def clock_buffer_m1(sizes: dict | None = None) -> Plan:
@@ -249,8 +248,7 @@ def clock_buffer_m1(sizes: dict | None = None) -> Plan:
                 devices=_sized({"I1": Dev("CLK", "CLK", *UNIT), "I2": Dev("cn", "cn", *UNIT)}, sizes),
                 routes=[("G", "cn", "cn", "I2")],
                 ltaps=[("cn", "cn", "PT", sd), ("cp", "cp", "PB", sd)],
-                pins=[("CLK", "G", "v0", "cn", (-(g.cw / 2 + g.enc), -(g.m1w / 2 + g.m1s)))],
-                plines={"cn": "PT", "cp": "PB"})
+                pins=[("CLK", "G", "v0", "cn", (-(g.cw / 2 + g.enc), -(g.m1w / 2 + g.m1s)))])
 
 
 def dff_m1_plan(out_fingers: int = 1, sizes: dict | None = None) -> Plan:

@@ -24,7 +24,6 @@ from irqsync.verify.drc import ROOT
 
 OUT = ROOT / "build" / "sizing"
 CELL = "irqsync_dff_x1"
-TAU = "tau"
 OLD = {k: flop.UNIT for k in ("I1", "I2", "T3", "I6", "T4")}   # the first flop: clock buffer, slave at 1x unit
 
 
@@ -88,7 +87,7 @@ def main(argv=None) -> int:
         n, k = job
         line = f"{k:5s} {n:12s} max toggle {tried(lambda: f'{M.max_toggle(cells[n], k) / 1e9:.3f} GHz')}"
         if a.tau:
-            line += f", tau {tried(lambda: f'{M.tau(cells[n], k, 1)[TAU] * 1e12:.1f} ps')}"
+            line += ", tau " + tried(lambda: "%.1f ps" % (M.tau(cells[n], k, 1)["tau"] * 1e12))
         if a.cq and k == corners[0]:
             line += cq_line(cells[n])
         if a.setup:

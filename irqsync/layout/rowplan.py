@@ -65,11 +65,11 @@ class Plan:
     m2: dict = field(default_factory=dict)          # net -> level of its Metal2 line
     islands: list = field(default_factory=list)     # (net, column id, level): a Metal1 island with
     #                                                 Via1 to the net's Metal2, off the column's strap
-    # Metal1-only plans (no Metal2): poly lines along the row edges and taps to them
-    plines: dict = field(default_factory=dict)      # net -> "PB" | "PT": a GatPoly line along the
-    #   bottom (top) edge; a pad ("N"|"P", "PB"|"PT", 0, None) runs that row's stripe into it
-    ltaps: list = field(default_factory=list)       # (net, column id, line, dx): a contact from the
-    #   column's strap, dx um to its side, to the net's poly line
+    # Metal1-only plans (no Metal2) route their long nets on GatPoly lines along the bottom ("PB")
+    # and top ("PT") edges: a pad ("N"|"P", "PB"|"PT", 0, None) runs that row's stripe into the line
+    # of its gate net, and a tap joins a column's strap to the line of its net
+    ltaps: list = field(default_factory=list)       # (net, column id, line, dx): that contact, dx um
+    #   to the column's side
 
 
 # ------------------------------------------------------------------------------- fragments
@@ -108,7 +108,6 @@ def rename(plan: Plan, nets: dict, tag: str) -> Plan:
         pins=[(p, l, k(a), k(b), h) for p, l, a, b, h in plan.pins],
         m2={_rn(n, nets): l for n, l in plan.m2.items()},
         islands=[(_rn(n, nets), k(c), l) for n, c, l in plan.islands],
-        plines={_rn(n, nets): l for n, l in plan.plines.items()},
         ltaps=[(_rn(n, nets), k(c), l, d) for n, c, l, d in plan.ltaps])
 
 
@@ -127,7 +126,6 @@ def concat(*plans: Plan) -> Plan:
         out.pins += p.pins
         out.m2.update(p.m2)
         out.islands += p.islands
-        out.plines.update(p.plines)
         out.ltaps += p.ltaps
     return out
 
@@ -383,6 +381,11 @@ def _shift(plan: Plan, g: Geo, xs: dict, gates: dict, ccols: dict, slack: float)
     return best, -best[-1] * grid
 
 
+def edge_lines(plan: Plan) -> bool:
+    """Whether the plan routes on the GatPoly edge lines (a Metal1-only plan)."""
+    return bool(plan.ltaps) or any(pad[1] in ("PB", "PT") for t in plan.cols if t[0] == "g" for pad in t[2])
+
+
 def _pin_breaks(plan: Plan) -> list[int]:
     """Index of the last break before each gap pin's column, left to right (Metal1-only plans,
     which may hold gap pins far apart: each break is tried on its own)."""
@@ -402,7 +405,7 @@ def _place(plan: Plan, g: Geo, gates: dict, ccols: dict) -> tuple[dict, int]:
     R, at = rows(), _gap_break(plan, g)
     grid = rules.grid()
     steps = [round(k * grid, 6) for k in range(int(round(R.m2_pitch / grid)))]
-    if plan.plines:
+    if edge_lines(plan):
         extra = [(0, 0.0)] + [(b, e) for b in _pin_breaks(plan) for e in steps[1:]]
     else:
         extra = [(at, 0.0)] if at is None else [(at, e) for e in steps]

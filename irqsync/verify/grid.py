@@ -68,6 +68,12 @@ def _dbu(v: float, dbu: float) -> int:
     return round(v / dbu)
 
 
+def _boundary_boxes(ly: db.Layout, cell: db.Cell) -> list[db.Box]:
+    """The boxes on the kit's prBoundary layer in `cell` itself."""
+    bi = ly.find_layer(*kfacts.measure().boundary_layer)
+    return [] if bi is None else [s.bbox() for s in cell.shapes(bi).each() if s.is_box() or s.is_polygon()]
+
+
 def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict:
     """label -> Region of the Metal1 pin-purpose shapes under that label's text."""
     pins = _region(ly, cell, "Metal1", "pin", merged=False)
@@ -145,9 +151,7 @@ def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
     u = lambda v: _dbu(v, dbu)
 
     # ---- boundary, height, width
-    bi = ly.find_layer(*f.boundary_layer)
-    boxes = [] if bi is None else [s.bbox() for s in cell.shapes(bi).each()
-                                   if s.is_box() or s.is_polygon()]
+    boxes = _boundary_boxes(ly, cell)
     if len(boxes) != 1:
         return [f"boundary: expected one prBoundary box on {f.boundary_layer}, found {len(boxes)}"]
     bb = boxes[0]
@@ -286,8 +290,7 @@ def above_metal1(ly: db.Layout, cell: db.Cell) -> list[str]:
 
 def rows_of(ly: db.Layout, cell: db.Cell) -> int:
     """How many rows the cell's prBoundary spans (0: no single boundary box or not whole rows)."""
-    bi = ly.find_layer(*kfacts.measure().boundary_layer)
-    boxes = [] if bi is None else [s.bbox() for s in cell.shapes(bi).each() if s.is_box() or s.is_polygon()]
+    boxes = _boundary_boxes(ly, cell)
     h = _dbu(rules.site().height, ly.dbu)
     if len(boxes) != 1 or boxes[0].height() % h:
         return 0

@@ -84,9 +84,9 @@ Layout is drawn by `irqsync/layout/rowplan.py`: a cell is a plan of diffusion co
 (inverters, transmission gates, series stacks, single NMOS) with named Metal1 levels and two in-cell
 Metal2 tracks; plans are concatenated from fragments (clock generator, stage) with per-stage net names.
 For Metal1-only plans (Cells v2, no shape above Metal1, as the kit's cells) the engine adds GatPoly
-lines along both edges (`plines`: in the flop cn along the top, cp along the bottom under the slave
-and dt under the master; a pad `("N", "PT", ...)` runs a stripe into its line, `ltaps` contact a
-column to it), gate tails (a pad's `"thin"` GatPoly running over other stripes' ends), routes to a
+lines along both edges (in the flop cn along the top, cp along the bottom under the slave and dt
+under the master; a pad `("N", "PT", ...)` runs a stripe into the line of its gate net, `ltaps`
+contact a column to its net's line), gate tails (a pad's `"thin"` GatPoly running over other stripes' ends), routes to a
 gate's pad at a named level (`I5@t`), and for a plan with gap pins far apart extra space tried before
 each of them (pin access). A device with one row only
 (NMOS stack, PMOS stack) leaves the other row free, so its stripe reaches the far line:
