@@ -38,7 +38,7 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | no Metal2 in a row cell | `irqsync_redge`, `irqsync_reqack_ack`, `irqsync_reqack_req`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync2r_x1`, `irqsync_sync2r_x2`, `irqsync_sync2s_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_togglesync` | layout | each carries Via1 and Metal2 (16 of the 25 single-height cells; not yet redrawn on the Metal1-only row engine, which `irqsync_dff_x1` and `irqsync_dff_x2` are drawn on) | no shape on Via1, Metal2 or above in a single-height cell | `tests/test_metal1_only.py` (`irqsync.verify.grid.above_metal1` on build/gds, `make cells`) | 16, 27 |
 | Cells v2: `irqsync_sync2r_x1` on the Metal1-only row engine | `irqsync_sync2r_x1` | layout, circuit | not redrawn: the flop's Metal1-only stage uses both edge lines (cn along the top, cp under the slave, dt under the master), so a reset line from the clock generator to every stage has no track left; `irqsync_dff_x1` and `_x2` are redrawn (D 2.34 / 2.24 / 2.47 fF typ / slow / fast, slow clock-to-Q below `sg13g2_dfrbpq_1`) | redrawn, D <= 3 fF at every corner, clock-to-Q slow <= `sg13g2_dfrbpq_1`, characterised, independent bench | `reports/flop_sizing.md` (Cells v2) | 27 |
 | max toggle | irqsync_dff_x1 | typ, slow; extracted, held rule | 2.445 GHz (1.175x `sg13g2_dfrbp_1`), slow 1.512 GHz (1.115x) | >= 1.25x `sg13g2_dfrbp_1` (the design target of `reports/performance.md`) | `python -m irqsync.char.toggle --corner typ --corner slow --cells irqsync_dff_x1 sg13g2_dfrbp_1`; the Cells v2 NMOS-stack write is slow (setup 168.8 / 215.6 ps typ; `reports/flop_sizing.md`) | 27 |
-| block on the platform's own PDN | `irqsync_sync2r_x1` (and every cell with in-cell Metal2) | ORFS, platform `pdn.tcl` (TopMetal1/TopMetal2 stripes) | kit LVS fails: `cn` shorted to VSS in the 5 of 8 instances under a TopMetal1 stripe (32-bit, 8-deep Gray FIFO) | LVS match with every cell type under a stripe | issue 16 (tried in a 32-bit Gray FIFO the project did not write, with the platform's own `pdn.tcl`) | 16 |
+| block on the platform's own PDN | `irqsync_reqack_req`, `irqsync_rstsync2_l`, `irqsync_rstsync3_l`, `irqsync_sync2r_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x1_dh`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_togglesync` (cells with in-cell Metal2) | ORFS, platform `pdn.tcl` (TopMetal1/TopMetal2 stripes) | kit LVS of the routed block (every cell of ours, `make block` with the platform's default PDN in place of `irqsync/block/pdn.tcl`, 2026-12-17 at 067f5ac): these 11 cells' circuits do not match (Metal2 beside their rails meets the stripes' via stacks); `irqsync_dff_x1` and `_x2` (Metal1-only) match; earlier, a 32-bit 8-deep Gray FIFO on `irqsync_sync2r_x1`: `cn` shorted to VSS in the 5 of 8 instances under a TopMetal1 stripe | LVS match with every cell type under a stripe | issue 16 (a FIFO design the project did not write, with the platform's own `pdn.tcl`) | 16, 27 |
 | pins on the platform's tracks | every logic cell | ORFS `MAKE_TRACKS` as installed | the library needs its own `irqsync/block/make_tracks.tcl` (the platform's Metal2 pitch gave an M1.b at a `irqsync_sync3r_x1` pin) | every pin reachable on the platform's grid | README (the block); issue 16 | 16 |
 | LEF antenna and abutment entries | every cell | LEF | 0 `ANTENNA*` entries, 0 `SHAPE ABUTMENT` in the committed LEF | ANTENNAGATEAREA / ANTENNADIFFAREA per signal pin, SHAPE ABUTMENT on rails | `grep -c ANTENNA cells/*/*.lef` (run for this list); issue 16 | 16 |
 | pSD between kit fillers | `irqsync_fill_1` between two `sg13g2_fill_1` | MX/R0, MX/MY, MY/R180 | pSD islands 0.62 x 0.36 um (0.22 um2) at both seams | pSD.k 0.25 um2 | issue 16 (independent abutment array) | 16 |
