@@ -100,7 +100,7 @@ def test_area_check_fails_on_a_damaged_model(damage, banks):
 
 
 def test_area_default_bank_is_the_committed_lef(banks):
-    """The 64x2 low model's area is the committed macro/irqsync_bank_64x2l.lef's SIZE (11960.5)."""
+    """The 64x2 low model's area is the committed macro/irqsync_bank_64x2l.lef's SIZE."""
     committed = (CDL_DIR.parent / "macro" / "irqsync_bank_64x2l.lef").read_text()
     assert area_error(banks[(64, 2, "low")]["lib_typ"].read_text(), committed) is None
 

@@ -21,10 +21,13 @@ CASES = ROOT / "tests" / "cases" / "block"
 
 
 @pytest.fixture(scope="module")
-def run():
-    """Run the whole flow once; its summary plus the cells it placed."""
+def run(tmp_path_factory):
+    """Run the whole flow once (its report into a scratch file: a test never rewrites the committed
+    reports/block.md); its summary plus the cells it placed."""
     t0 = time.time()
-    p = subprocess.run([sys.executable, "-m", "irqsync.block.flow"], cwd=ROOT, capture_output=True, text=True)
+    out = tmp_path_factory.mktemp("block") / "block.md"
+    p = subprocess.run([sys.executable, "-m", "irqsync.block.flow", "--report", str(out)], cwd=ROOT,
+                       capture_output=True, text=True)
     # only a summary this run wrote counts, never one left by an earlier run
     summaries = sorted((f for f in flow.BUILD.glob("summary_*.json") if f.stat().st_mtime >= t0),
                        key=lambda f: f.stat().st_mtime)

@@ -1,5 +1,6 @@
 """A setup / hold search whose first range misses the boundary doubles its range (at most
-measure.WIDEN times) instead of failing; a boundary beyond that still fails."""
+measure.WIDEN times) instead of failing; a boundary beyond that still fails. The same for tau's fine
+balance search (measure.fine_balance: its margin grows tenfold, measure.TAU_WIDEN times)."""
 from __future__ import annotations
 
 import pytest
@@ -41,3 +42,18 @@ def test_hold_beyond_the_widened_range_fails(fake):
     fake(-0.4e-9 * 2 ** M.WIDEN * 1.01)
     with pytest.raises(M.NotBracketed):
         M.setup_hold(None, "typ", 1, "hold", tol=1e-12)
+
+
+# ------------------------------------------------------------------ tau's fine balance search
+@pytest.mark.parametrize("boundary", [1.0e-12, 3.0e-12, -15e-12, 150e-12])
+def test_fine_balance_found_inside_and_past_its_first_margin(boundary):
+    """Coarse bracket [0, 1 ps]; the boundary inside it, past the first 2 ps margin on either side,
+    and past the second (20 ps)."""
+    fail, ok = M.fine_balance(lambda x: x >= boundary, 0.0, 1e-12, 1e-15, k=1)
+    assert fail < boundary <= ok and ok - fail <= 1e-15 + 1e-21
+
+
+def test_fine_balance_beyond_its_widened_margin_fails():
+    boundary = 1e-12 + M.TAU_MARGIN * 10 ** M.TAU_WIDEN * 1.01
+    with pytest.raises(M.NotBracketed):
+        M.fine_balance(lambda x: x >= boundary, 0.0, 1e-12, 1e-15, k=1)

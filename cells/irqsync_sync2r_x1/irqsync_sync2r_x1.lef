@@ -2,7 +2,7 @@ MACRO irqsync_sync2r_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN irqsync_sync2r_x1 0 0 ;
-  SIZE 20.160 BY 3.780 ;
+  SIZE 28.800 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -10,9 +10,9 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 17.390 1.600 17.890 1.780 ;
-        RECT 17.415 1.535 17.865 1.600 ;
-        RECT 17.415 1.780 17.865 1.825 ;
+        RECT 26.245 1.600 26.745 1.780 ;
+        RECT 26.295 1.535 26.745 1.600 ;
+        RECT 26.295 1.780 26.745 1.825 ;
     END
   END CLK
   PIN D
@@ -20,11 +20,9 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.490 1.600 13.330 1.760 ;
-        RECT 12.615 1.535 13.330 1.600 ;
-        RECT 12.615 1.760 13.330 1.825 ;
-        RECT 13.170 1.160 13.330 1.535 ;
-        RECT 13.170 1.825 13.330 2.790 ;
+        RECT 23.050 1.600 23.570 1.775 ;
+        RECT 23.175 1.535 23.385 1.600 ;
+        RECT 23.175 1.775 23.385 1.825 ;
     END
   END D
   PIN Q
@@ -33,8 +31,8 @@ MACRO irqsync_sync2r_x1
     PORT
       LAYER Metal1 ;
         RECT 0.135 1.535 0.345 1.825 ;
-        RECT 0.180 1.160 0.340 1.535 ;
-        RECT 0.180 1.825 0.340 2.790 ;
+        RECT 0.180 0.740 0.340 1.535 ;
+        RECT 0.180 1.825 0.340 2.840 ;
     END
   END Q
   PIN RESET_B
@@ -42,9 +40,9 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.215 1.535 16.665 1.600 ;
-        RECT 16.215 1.600 16.870 1.780 ;
-        RECT 16.215 1.780 16.665 1.825 ;
+        RECT 24.090 1.600 24.590 1.780 ;
+        RECT 24.135 1.535 24.585 1.600 ;
+        RECT 24.135 1.780 24.585 1.825 ;
     END
   END RESET_B
   PIN VDD
@@ -52,20 +50,20 @@ MACRO irqsync_sync2r_x1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 20.160 4.000 ;
-        RECT 0.690 2.320 0.850 3.560 ;
-        RECT 1.710 2.320 1.870 3.560 ;
-        RECT 12.660 2.080 12.820 3.560 ;
-        RECT 14.500 2.080 14.660 3.560 ;
-        RECT 16.030 2.080 16.190 3.560 ;
-        RECT 16.540 2.320 16.700 3.560 ;
-        RECT 17.560 2.080 17.720 3.560 ;
-        RECT 19.090 2.080 19.250 3.560 ;
-        RECT 4.480 2.080 4.640 3.560 ;
-        RECT 6.320 2.080 6.480 3.560 ;
-        RECT 7.850 2.080 8.010 3.560 ;
-        RECT 8.870 2.320 9.030 3.560 ;
-        RECT 9.890 2.320 10.050 3.560 ;
+        RECT 0.000 3.560 28.800 4.000 ;
+        RECT 0.690 2.110 0.850 3.560 ;
+        RECT 11.180 2.380 11.340 3.560 ;
+        RECT 12.730 2.110 12.890 3.560 ;
+        RECT 14.800 2.110 14.960 3.560 ;
+        RECT 17.410 2.320 17.570 3.560 ;
+        RECT 18.940 2.320 19.100 3.560 ;
+        RECT 2.760 2.110 2.920 3.560 ;
+        RECT 23.220 2.380 23.380 3.560 ;
+        RECT 24.260 2.320 24.420 3.560 ;
+        RECT 26.415 2.080 26.575 3.560 ;
+        RECT 27.435 2.080 27.595 3.560 ;
+        RECT 5.370 2.320 5.530 3.560 ;
+        RECT 6.900 2.320 7.060 3.560 ;
     END
   END VDD
   PIN VSS
@@ -73,126 +71,113 @@ MACRO irqsync_sync2r_x1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 20.160 0.220 ;
+        RECT 0.000 -0.220 28.800 0.220 ;
         RECT 0.690 0.220 0.850 1.420 ;
-        RECT 1.710 0.220 1.870 1.420 ;
-        RECT 12.610 1.195 12.870 1.355 ;
-        RECT 12.660 0.220 12.820 1.195 ;
-        RECT 14.500 0.220 14.660 1.420 ;
-        RECT 15.980 1.195 16.240 1.355 ;
-        RECT 16.030 0.220 16.190 1.195 ;
-        RECT 16.490 1.195 16.750 1.355 ;
-        RECT 16.540 0.220 16.700 1.195 ;
-        RECT 17.510 1.195 17.770 1.355 ;
-        RECT 17.560 0.220 17.720 1.195 ;
-        RECT 18.580 0.220 18.740 1.420 ;
-        RECT 19.090 0.220 19.250 1.420 ;
-        RECT 4.480 0.220 4.640 1.420 ;
-        RECT 6.320 0.220 6.480 1.420 ;
-        RECT 7.850 0.220 8.010 1.420 ;
-        RECT 8.870 0.220 9.030 1.420 ;
-        RECT 9.890 0.220 10.050 1.420 ;
+        RECT 10.160 0.220 10.320 1.420 ;
+        RECT 11.180 0.220 11.340 1.420 ;
+        RECT 12.730 0.220 12.890 1.420 ;
+        RECT 14.800 0.220 14.960 1.420 ;
+        RECT 17.410 0.220 17.570 1.420 ;
+        RECT 18.940 0.220 19.100 1.420 ;
+        RECT 2.760 0.220 2.920 1.420 ;
+        RECT 20.670 0.220 20.830 1.420 ;
+        RECT 22.200 0.220 22.360 1.420 ;
+        RECT 23.170 1.195 23.430 1.355 ;
+        RECT 23.220 0.220 23.380 1.195 ;
+        RECT 24.210 1.195 24.470 1.355 ;
+        RECT 24.260 0.220 24.420 1.195 ;
+        RECT 25.395 0.220 25.555 1.420 ;
+        RECT 26.365 1.195 26.625 1.355 ;
+        RECT 26.415 0.220 26.575 1.195 ;
+        RECT 27.435 0.220 27.595 1.420 ;
+        RECT 28.455 0.220 28.615 1.420 ;
+        RECT 5.370 0.220 5.530 1.420 ;
+        RECT 6.900 0.220 7.060 1.420 ;
+        RECT 8.630 0.220 8.790 1.420 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.620 1.600 0.920 1.900 ;
-      RECT 1.200 1.160 1.360 1.600 ;
-      RECT 1.200 1.600 2.040 1.760 ;
-      RECT 1.200 1.760 1.360 2.580 ;
-      RECT 10.400 1.160 10.560 2.580 ;
-      RECT 10.585 0.510 10.885 0.810 ;
-      RECT 10.585 2.970 10.885 3.270 ;
-      RECT 10.885 1.605 11.095 1.895 ;
-      RECT 10.910 1.160 11.070 1.605 ;
-      RECT 10.910 1.895 11.070 2.580 ;
-      RECT 11.615 1.060 11.825 1.350 ;
-      RECT 11.640 1.350 11.800 2.580 ;
-      RECT 11.825 0.510 12.125 0.810 ;
-      RECT 11.825 2.970 12.125 3.270 ;
-      RECT 12.150 1.160 12.310 2.790 ;
-      RECT 13.355 0.510 13.655 0.810 ;
-      RECT 13.355 2.970 13.655 3.270 ;
-      RECT 13.680 1.160 13.840 1.600 ;
-      RECT 13.680 1.600 15.170 1.760 ;
-      RECT 13.680 1.760 13.840 2.790 ;
-      RECT 14.020 2.370 14.320 2.670 ;
-      RECT 14.840 0.580 15.680 0.740 ;
-      RECT 15.010 1.160 15.170 1.600 ;
-      RECT 15.010 1.760 15.170 3.040 ;
-      RECT 15.010 3.040 15.850 3.200 ;
-      RECT 15.495 1.060 15.705 1.350 ;
-      RECT 15.520 0.740 15.680 1.060 ;
-      RECT 15.520 1.350 15.680 2.790 ;
-      RECT 17.025 2.375 17.235 2.665 ;
-      RECT 17.050 1.160 17.210 2.375 ;
-      RECT 18.045 0.515 18.255 0.805 ;
-      RECT 18.070 0.805 18.230 1.600 ;
-      RECT 18.070 1.600 18.740 1.760 ;
-      RECT 18.255 2.970 18.555 3.270 ;
-      RECT 18.580 1.760 18.740 2.790 ;
-      RECT 19.430 0.510 19.730 0.810 ;
-      RECT 19.575 2.975 19.785 3.265 ;
-      RECT 19.600 1.160 19.760 2.975 ;
-      RECT 2.220 1.160 2.380 2.580 ;
-      RECT 2.405 0.510 2.705 0.810 ;
-      RECT 2.405 2.970 2.705 3.270 ;
-      RECT 2.705 1.605 2.915 1.895 ;
-      RECT 2.730 1.160 2.890 1.605 ;
-      RECT 2.730 1.895 2.890 2.580 ;
-      RECT 3.435 1.605 3.645 1.895 ;
-      RECT 3.460 1.160 3.620 1.605 ;
-      RECT 3.460 1.895 3.620 2.580 ;
-      RECT 3.645 0.510 3.945 0.810 ;
-      RECT 3.645 2.970 3.945 3.270 ;
-      RECT 3.970 1.160 4.130 2.790 ;
-      RECT 4.310 1.600 5.150 1.760 ;
-      RECT 4.965 1.060 5.175 1.350 ;
-      RECT 4.990 1.350 5.150 1.600 ;
-      RECT 4.990 1.760 5.150 2.790 ;
-      RECT 5.175 0.510 5.475 0.810 ;
-      RECT 5.175 2.970 5.475 3.270 ;
-      RECT 5.500 1.160 5.660 1.600 ;
-      RECT 5.500 1.600 6.990 1.760 ;
-      RECT 5.500 1.760 5.660 2.790 ;
-      RECT 5.840 2.370 6.140 2.670 ;
-      RECT 6.660 0.580 7.500 0.740 ;
-      RECT 6.830 1.160 6.990 1.600 ;
-      RECT 6.830 1.760 6.990 3.040 ;
-      RECT 6.830 3.040 7.670 3.200 ;
-      RECT 7.315 1.605 7.525 1.895 ;
-      RECT 7.340 0.740 7.500 1.605 ;
-      RECT 7.340 1.895 7.500 2.790 ;
-      RECT 8.335 1.060 8.545 1.350 ;
-      RECT 8.360 1.350 8.520 2.790 ;
-      RECT 8.800 1.600 9.100 1.900 ;
-      RECT 9.380 1.160 9.540 1.600 ;
-      RECT 9.380 1.600 10.220 1.760 ;
-      RECT 9.380 1.760 9.540 2.580 ;
-    LAYER Metal2 ;
-      RECT 0.625 1.650 2.955 1.850 ;
-      RECT 10.635 0.305 10.835 0.805 ;
-      RECT 10.635 2.975 10.835 3.475 ;
-      RECT 11.575 1.105 15.745 1.305 ;
-      RECT 11.875 0.305 12.075 0.805 ;
-      RECT 11.875 2.975 12.075 3.475 ;
-      RECT 13.405 0.305 13.605 0.805 ;
-      RECT 13.405 2.975 13.605 3.475 ;
-      RECT 18.050 0.305 18.250 0.805 ;
-      RECT 18.305 2.620 18.505 3.265 ;
-      RECT 19.480 0.305 19.680 0.805 ;
-      RECT 19.580 2.975 19.780 3.475 ;
-      RECT 2.455 0.105 19.680 0.305 ;
-      RECT 2.455 0.305 2.655 0.805 ;
-      RECT 2.455 2.975 2.655 3.475 ;
-      RECT 2.455 3.475 19.780 3.675 ;
-      RECT 3.395 1.650 7.565 1.850 ;
-      RECT 3.695 0.305 3.895 0.805 ;
-      RECT 3.695 2.975 3.895 3.475 ;
-      RECT 4.925 1.105 8.585 1.305 ;
-      RECT 5.225 0.305 5.425 0.805 ;
-      RECT 5.225 2.975 5.425 3.475 ;
-      RECT 5.845 2.420 18.505 2.620 ;
-      RECT 8.805 1.650 11.135 1.850 ;
+      RECT 1.030 3.020 1.870 3.180 ;
+      RECT 1.200 0.600 2.550 0.760 ;
+      RECT 1.200 0.760 1.360 2.370 ;
+      RECT 1.710 1.160 1.870 1.600 ;
+      RECT 1.710 1.600 4.000 1.760 ;
+      RECT 1.710 1.760 1.870 3.020 ;
+      RECT 10.670 1.160 10.830 3.020 ;
+      RECT 11.540 3.020 12.380 3.180 ;
+      RECT 11.710 0.600 12.010 0.810 ;
+      RECT 11.710 0.810 11.870 2.640 ;
+      RECT 11.850 0.550 12.010 0.600 ;
+      RECT 12.220 0.740 12.380 3.020 ;
+      RECT 13.070 3.020 13.910 3.180 ;
+      RECT 13.240 0.600 14.590 0.760 ;
+      RECT 13.240 0.760 13.400 2.370 ;
+      RECT 13.750 1.160 13.910 1.600 ;
+      RECT 13.750 1.600 16.040 1.760 ;
+      RECT 13.750 1.760 13.910 3.020 ;
+      RECT 15.545 3.020 17.060 3.180 ;
+      RECT 15.880 1.160 16.040 1.600 ;
+      RECT 15.880 1.760 16.040 2.370 ;
+      RECT 16.085 0.600 17.060 0.760 ;
+      RECT 16.390 1.160 16.550 1.600 ;
+      RECT 16.390 1.600 18.080 1.760 ;
+      RECT 16.390 1.760 16.550 2.790 ;
+      RECT 16.900 0.760 17.060 1.420 ;
+      RECT 16.900 2.080 17.060 3.020 ;
+      RECT 17.750 0.600 18.590 0.760 ;
+      RECT 17.920 1.160 18.080 1.600 ;
+      RECT 17.920 1.760 18.080 3.020 ;
+      RECT 17.920 3.020 18.760 3.180 ;
+      RECT 18.430 0.760 18.590 1.600 ;
+      RECT 18.430 1.600 21.340 1.760 ;
+      RECT 18.430 1.760 18.590 2.580 ;
+      RECT 19.280 0.550 19.440 0.600 ;
+      RECT 19.280 0.600 19.810 0.760 ;
+      RECT 19.280 0.760 19.440 0.810 ;
+      RECT 19.650 0.760 19.810 1.420 ;
+      RECT 20.365 3.020 22.870 3.180 ;
+      RECT 21.180 1.160 21.340 1.600 ;
+      RECT 22.710 1.160 22.870 3.020 ;
+      RECT 23.750 0.600 24.050 0.810 ;
+      RECT 23.750 0.810 23.910 2.640 ;
+      RECT 23.890 0.550 24.050 0.600 ;
+      RECT 24.770 0.450 25.070 0.660 ;
+      RECT 24.770 0.660 24.930 2.580 ;
+      RECT 24.910 0.400 25.070 0.450 ;
+      RECT 25.255 3.120 25.555 3.330 ;
+      RECT 25.255 3.330 25.415 3.380 ;
+      RECT 25.395 1.600 26.065 1.760 ;
+      RECT 25.395 1.760 25.555 3.120 ;
+      RECT 25.905 1.160 26.065 1.600 ;
+      RECT 26.925 1.160 27.085 1.600 ;
+      RECT 26.925 1.600 28.615 1.760 ;
+      RECT 26.925 1.760 27.085 3.120 ;
+      RECT 26.925 3.120 27.225 3.330 ;
+      RECT 27.065 3.330 27.225 3.380 ;
+      RECT 27.945 1.160 28.105 1.600 ;
+      RECT 28.455 1.760 28.615 2.740 ;
+      RECT 3.505 3.020 5.020 3.180 ;
+      RECT 3.840 1.160 4.000 1.600 ;
+      RECT 3.840 1.760 4.000 2.370 ;
+      RECT 4.045 0.600 5.020 0.760 ;
+      RECT 4.350 1.160 4.510 1.600 ;
+      RECT 4.350 1.600 6.040 1.760 ;
+      RECT 4.350 1.760 4.510 2.790 ;
+      RECT 4.860 0.760 5.020 1.420 ;
+      RECT 4.860 2.080 5.020 3.020 ;
+      RECT 5.710 0.600 6.550 0.760 ;
+      RECT 5.880 1.160 6.040 1.600 ;
+      RECT 5.880 1.760 6.040 3.020 ;
+      RECT 5.880 3.020 6.720 3.180 ;
+      RECT 6.390 0.760 6.550 1.600 ;
+      RECT 6.390 1.600 9.300 1.760 ;
+      RECT 6.390 1.760 6.550 2.580 ;
+      RECT 7.240 0.550 7.400 0.600 ;
+      RECT 7.240 0.600 7.770 0.760 ;
+      RECT 7.240 0.760 7.400 0.810 ;
+      RECT 7.610 0.760 7.770 1.420 ;
+      RECT 8.325 3.020 10.830 3.180 ;
+      RECT 9.140 1.160 9.300 1.600 ;
   END
 END irqsync_sync2r_x1

@@ -88,54 +88,54 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
-    area : 76.2048;
-    cell_leakage_power : 1145.13;
+    area : 108.864;
+    cell_leakage_power : 1608.67;
     leakage_power () {
-      value : 1238.05;
+      value : 1737.57;
       when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 1307.92;
+      value : 1912.96;
       when : "!CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 1272.15;
+      value : 1834.32;
       when : "!CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 1237.53;
+      value : 1680.84;
       when : "!CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 1203.52;
+      value : 1857.81;
       when : "!CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 1167.74;
+      value : 1779.17;
       when : "!CLK&D&Q&RESET_B";
     }
     leakage_power () {
-      value : 1176.66;
+      value : 1622.74;
       when : "CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 1025.7;
+      value : 1392.41;
       when : "CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 995.18;
+      value : 1324.44;
       when : "CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 1176.15;
+      value : 1566.01;
       when : "CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 985.749;
+      value : 1331.87;
       when : "CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 955.223;
+      value : 1263.91;
       when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
@@ -151,34 +151,34 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00309691;
-      rise_capacitance : 0.00308567;
-      fall_capacitance : 0.00309691;
+      capacitance : 0.00923924;
+      rise_capacitance : 0.00920977;
+      fall_capacitance : 0.00923924;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.397135;
+        constraint : 0.510417;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.101318, 0.5");
+          values ("0.0833333, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.199544, 0.5");
+          values ("0.252116, 0.5");
         }
       }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0183454, 0.0182853, 0.0191339");
+          values ("0.0164928, 0.0165551, 0.0192571");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0248239, 0.0247689, 0.0259747");
+          values ("0.0430956, 0.0427376, 0.0458561");
         }
       }
       internal_power () {
@@ -186,17 +186,17 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0749933, 0.0749576, 0.0786019");
+          values ("0.100827, 0.100293, 0.107231");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0520561;
-      rise_capacitance : 0.0520561;
-      fall_capacitance : 0.0426666;
-      max_transition : 0.194927;
+      capacitance : 0.00243878;
+      rise_capacitance : 0.0024337;
+      fall_capacitance : 0.00243878;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -204,16 +204,16 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0046875, -0.075", \
-            "0.11875, 0.0640625" \
+            "0.151563, 0.154687", \
+            "0.220312, 0.223437" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625, -0.040625", \
-            "0.126562, 0.0890625" \
+            "0.134375, 0.135937", \
+            "0.203125, 0.204687" \
           );
         }
       }
@@ -224,16 +224,16 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0140625, 0.084375", \
-            "-0.109375, -0.05625" \
+            "-0.140625, -0.15", \
+            "-0.209375, -0.21875" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0109375, 0.046875", \
-            "-0.121875, -0.0828125" \
+            "-0.123438, -0.132812", \
+            "-0.190625, -0.2" \
           );
         }
       }
@@ -241,53 +241,53 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000745675, 0.00320867, 0.0179602");
+          values ("0.0374141, 0.0370436, 0.0392774");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.027756, 0.0424783, 0.0936877");
+          values ("0.0424319, 0.0429197, 0.0471026");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.0020251, -0.00161778, 0.000406977");
+          values ("0.00707541, 0.00663008, 0.00812122");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00559577, 0.00640921, 0.00851186");
+          values ("0.00957855, 0.00980394, 0.0111952");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00198719, -0.00162204, 0.00040968");
+          values ("0.00690922, 0.00641479, 0.00799575");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00559058, 0.00641208, 0.00851576");
+          values ("0.00955613, 0.009773, 0.0111864");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00201489, -0.00161792, 0.000406737");
+          values ("0.00708297, 0.00663775, 0.0081264");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00558702, 0.00641012, 0.0085117");
+          values ("0.00957734, 0.00980744, 0.011195");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00238657;
-      rise_capacitance : 0.00237373;
-      fall_capacitance : 0.00238657;
+      capacitance : 0.0023963;
+      rise_capacitance : 0.0023963;
+      fall_capacitance : 0.00239577;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -296,8 +296,8 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.212695, 0.256641", \
-            "0.290332, 0.331348" \
+            "0.283008, 0.316699", \
+            "0.35625, 0.391406" \
           );
         }
       }
@@ -308,8 +308,8 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.212207, -0.255371", \
-            "-0.288574, -0.330078" \
+            "-0.281934, -0.315137", \
+            "-0.35498, -0.389844" \
           );
         }
       }
@@ -318,29 +318,29 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.200016, 0.5");
+          values ("0.146582, 0.5");
         }
       }
       internal_power () {
         when : "!CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0284065, 0.0281115, 0.0291011");
+          values ("0.0569216, 0.0565431, 0.0576838");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0512169, 0.0512968, 0.0530046");
+          values ("0.0446604, 0.044712, 0.0469615");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000472105, -0.000562854, 0.000302132");
+          values ("-0.00022741, -0.0002821, 0.00064274");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0132805, 0.0134872, 0.0146282");
+          values ("0.0110678, 0.0113435, 0.0125173");
         }
       }
       internal_power () {
@@ -361,36 +361,36 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.13565, 0.1531, 0.19923, 0.41017", \
-            "0.16935, 0.1868, 0.23404, 0.44495", \
-            "0.2572, 0.2746, 0.3218, 0.5327" \
+            "0.08718, 0.10257, 0.14629, 0.34452", \
+            "0.11535, 0.13075, 0.17443, 0.37272", \
+            "0.1589, 0.1742, 0.2181, 0.4163" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02099, 0.03659, 0.09025, 0.39088", \
-            "0.02098, 0.03659, 0.09047, 0.39086", \
-            "0.0209, 0.0366, 0.0902, 0.3909" \
+            "0.01993, 0.03445, 0.08559, 0.36884", \
+            "0.0199, 0.03444, 0.08559, 0.36881", \
+            "0.0197, 0.0344, 0.0856, 0.3688" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.11688, 0.13469, 0.17791, 0.36037", \
-            "0.15026, 0.16804, 0.21241, 0.39486", \
-            "0.2381, 0.2561, 0.3008, 0.4834" \
+            "0.0885, 0.10367, 0.13962, 0.27015", \
+            "0.1155, 0.13059, 0.16669, 0.2972", \
+            "0.1594, 0.1743, 0.2107, 0.3413" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02084, 0.03571, 0.08024, 0.32195", \
-            "0.02083, 0.0357, 0.08054, 0.32199", \
-            "0.0218, 0.0366, 0.0807, 0.322" \
+            "0.02133, 0.03254, 0.06504, 0.2253", \
+            "0.0212, 0.03247, 0.06491, 0.2253", \
+            "0.0214, 0.0326, 0.0652, 0.2253" \
           );
         }
       }
@@ -402,18 +402,18 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.28118, 0.29968, 0.34221, 0.52509", \
-            "0.31328, 0.33177, 0.37545, 0.55832", \
-            "0.39973, 0.41822, 0.46209, 0.64497" \
+            "0.21861, 0.23387, 0.26886, 0.39967", \
+            "0.25089, 0.26616, 0.30228, 0.43311", \
+            "0.3385, 0.35375, 0.39012, 0.52102" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02349, 0.03774, 0.08137, 0.3221", \
-            "0.02349, 0.03773, 0.08122, 0.32206", \
-            "0.02349, 0.03771, 0.08137, 0.32209" \
+            "0.02315, 0.03405, 0.06553, 0.22552", \
+            "0.02315, 0.03405, 0.06559, 0.22551", \
+            "0.02331, 0.03412, 0.06561, 0.22548" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0321152, 0.0321555, 0.0323034, 0.0324826", \
-            "0.0319984, 0.0320393, 0.0323026, 0.0324812", \
-            "0.0334619, 0.0335064, 0.0337172, 0.0339095" \
+            "0.0262559, 0.0263488, 0.0264935, 0.0268303", \
+            "0.0261149, 0.0262107, 0.0266516, 0.0269412", \
+            "0.0301868, 0.0302862, 0.0308974, 0.0311705" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0308076, 0.0309199, 0.0311722, 0.0313186", \
-            "0.0305956, 0.0307053, 0.0310608, 0.0312076", \
-            "0.031807, 0.0318624, 0.0321889, 0.0323632" \
+            "0.0275163, 0.0276078, 0.0275386, 0.027691", \
+            "0.0271605, 0.027243, 0.0274705, 0.0276342", \
+            "0.030977, 0.0310126, 0.0314621, 0.0316657" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.165045, 0.165057, 0.164523, 0.164745", \
-            "0.164814, 0.164797, 0.164609, 0.164818", \
-            "0.169324, 0.169312, 0.169029, 0.169233" \
+            "0.119209, 0.119189, 0.118861, 0.119158", \
+            "0.11935, 0.119299, 0.119413, 0.119686", \
+            "0.129604, 0.129532, 0.129849, 0.130131" \
           );
         }
       }

@@ -88,54 +88,54 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
-    area : 76.2048;
-    cell_leakage_power : 3654.81;
+    area : 108.864;
+    cell_leakage_power : 3735.47;
     leakage_power () {
-      value : 2921.68;
+      value : 3290.71;
       when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 3721.28;
+      value : 4383.94;
       when : "!CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 3650.34;
+      value : 4295.69;
       when : "!CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 3466.6;
+      value : 3325.37;
       when : "!CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 4008.76;
+      value : 4480.95;
       when : "!CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 3937.8;
+      value : 4392.7;
       when : "!CLK&D&Q&RESET_B";
     }
     leakage_power () {
-      value : 2763.53;
+      value : 2996.47;
       when : "CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 3948.61;
+      value : 3691.88;
       when : "CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 4008.39;
+      value : 3679.39;
       when : "CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 3308.44;
+      value : 3031.12;
       when : "CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 4031.26;
+      value : 3634.93;
       when : "CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 4091.05;
+      value : 3622.44;
       when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
@@ -151,34 +151,34 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00279933;
-      rise_capacitance : 0.00279933;
-      fall_capacitance : 0.00279694;
+      capacitance : 0.00832017;
+      rise_capacitance : 0.00832017;
+      fall_capacitance : 0.00829797;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.934896;
+        constraint : 1.26432;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.203695, 0.5");
+          values ("0.11377, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.472087, 0.535156");
+          values ("0.621501, 0.658203");
         }
       }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0118761, 0.0118167, 0.0117332");
+          values ("0.0108597, 0.0107012, 0.0105818");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0152117, 0.0152549, 0.0152112");
+          values ("0.0274899, 0.0273054, 0.0271858");
         }
       }
       internal_power () {
@@ -186,17 +186,17 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0454038, 0.0454247, 0.0453857");
+          values ("0.0653824, 0.0650439, 0.0648866");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0327248;
-      rise_capacitance : 0.0327248;
-      fall_capacitance : 0.0283102;
-      max_transition : 0.349808;
+      capacitance : 0.00223128;
+      rise_capacitance : 0.00222838;
+      fall_capacitance : 0.00223128;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -204,16 +204,16 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0234375, -0.132812", \
-            "0.117188, 0.0125" \
+            "0.370312, 0.323437", \
+            "0.482812, 0.4375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.0265625, -0.0625", \
-            "0.159375, 0.075" \
+            "0.328125, 0.279688", \
+            "0.435937, 0.3875" \
           );
         }
       }
@@ -224,16 +224,16 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.04375, 0.154687", \
-            "-0.096875, 0.009375" \
+            "-0.335938, -0.304688", \
+            "-0.43125, -0.409375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.015625, 0.0765625", \
-            "-0.148437, -0.0625" \
+            "-0.295312, -0.264062", \
+            "-0.3875, -0.3625" \
           );
         }
       }
@@ -241,53 +241,53 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000318628, 0.000509026, 0.00302286");
+          values ("0.0254871, 0.0253863, 0.0254105");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0167188, 0.0203733, 0.035375");
+          values ("0.0288623, 0.0287621, 0.0291009");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00106878, -0.00114974, -0.00102201");
+          values ("0.00448325, 0.00438045, 0.00433107");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00386447, 0.00393604, 0.00407539");
+          values ("0.00614197, 0.00605349, 0.00603486");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.0010732, -0.00114829, -0.00101399");
+          values ("0.00438013, 0.00428014, 0.00423271");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00386903, 0.00394017, 0.0040818");
+          values ("0.00613576, 0.00604737, 0.00603382");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00106855, -0.00114907, -0.0010222");
+          values ("0.00448316, 0.00437996, 0.00432931");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00386517, 0.0039361, 0.0040752");
+          values ("0.0061417, 0.00605226, 0.00603431");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.0021789;
-      rise_capacitance : 0.0021789;
-      fall_capacitance : 0.00217887;
+      capacitance : 0.00220143;
+      rise_capacitance : 0.00220143;
+      fall_capacitance : 0.00220119;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -296,8 +296,8 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.493945, 0.507129", \
-            "0.609668, 0.622852" \
+            "0.672656, 0.649219", \
+            "0.786914, 0.764941" \
           );
         }
       }
@@ -308,8 +308,8 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.492773, -0.506055", \
-            "-0.608984, -0.620605" \
+            "-0.67207, -0.648828", \
+            "-0.784961, -0.763379" \
           );
         }
       }
@@ -318,29 +318,29 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.514079, 0.566992");
+          values ("0.36141, 0.5");
         }
       }
       internal_power () {
         when : "!CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0176339, 0.01752, 0.0173968");
+          values ("0.0365768, 0.0364506, 0.0362982");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0324646, 0.03239, 0.0322836");
+          values ("0.0285052, 0.0284141, 0.0284218");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000121774, -0.000222151, -0.000268942");
+          values ("6.58728e-05, -4.09314e-05, -7.48648e-05");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0085635, 0.00850245, 0.00851585");
+          values ("0.00703146, 0.00696307, 0.00699342");
         }
       }
       internal_power () {
@@ -352,7 +352,7 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.0406803;
+      max_capacitance : 0.0432478;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -361,36 +361,36 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.32096, 0.36152, 0.46947, 0.9862", \
-            "0.35805, 0.3986, 0.50782, 1.02455", \
-            "0.4963, 0.5369, 0.6464, 1.1631" \
+            "0.20193, 0.23755, 0.33847, 0.82365", \
+            "0.23908, 0.2747, 0.37684, 0.86201", \
+            "0.3437, 0.3793, 0.4813, 0.9664" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04812, 0.08469, 0.21228, 0.93836", \
-            "0.04812, 0.08469, 0.21228, 0.9384", \
-            "0.0481, 0.0847, 0.2123, 0.9383" \
+            "0.04577, 0.07981, 0.20151, 0.8843", \
+            "0.04577, 0.07981, 0.20153, 0.88433", \
+            "0.0457, 0.0798, 0.2016, 0.8843" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.27526, 0.31854, 0.4241, 0.88247", \
-            "0.31224, 0.35551, 0.46231, 0.92068", \
-            "0.4491, 0.4923, 0.5993, 1.0578" \
+            "0.20771, 0.24388, 0.32871, 0.64881", \
+            "0.24381, 0.27995, 0.36582, 0.68593", \
+            "0.3446, 0.3806, 0.4666, 0.7867" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05038, 0.08611, 0.192, 0.78602", \
-            "0.05036, 0.0861, 0.192, 0.78606", \
-            "0.0503, 0.0861, 0.192, 0.7861" \
+            "0.05107, 0.07744, 0.1522, 0.53872", \
+            "0.05102, 0.07742, 0.15208, 0.53873", \
+            "0.0508, 0.0773, 0.152, 0.5387" \
           );
         }
       }
@@ -402,18 +402,18 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.70659, 0.75093, 0.85639, 1.3158", \
-            "0.74264, 0.78698, 0.8937, 1.3531", \
-            "0.87553, 0.91987, 1.02702, 1.4864" \
+            "0.53627, 0.57248, 0.65686, 0.97754", \
+            "0.57234, 0.60855, 0.69421, 1.01489", \
+            "0.70749, 0.7437, 0.83, 1.1507" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05493, 0.08933, 0.19317, 0.78622", \
-            "0.05493, 0.08933, 0.19318, 0.7862", \
-            "0.05493, 0.08932, 0.19322, 0.7862" \
+            "0.05381, 0.07956, 0.15305, 0.53908", \
+            "0.05381, 0.07957, 0.15305, 0.53903", \
+            "0.05386, 0.07957, 0.15317, 0.53902" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0205246, 0.0205901, 0.0206484, 0.0207814", \
-            "0.020412, 0.0204776, 0.0205806, 0.0207133", \
-            "0.0203653, 0.0204318, 0.0205344, 0.0206647" \
+            "0.0171242, 0.017212, 0.0172351, 0.0174226", \
+            "0.0167989, 0.0168871, 0.0170557, 0.0172422", \
+            "0.0167348, 0.0168253, 0.016975, 0.017158" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0199032, 0.0200145, 0.0201158, 0.0202121", \
-            "0.0197817, 0.0198927, 0.0200334, 0.0201302", \
-            "0.0196129, 0.0197185, 0.0198557, 0.0199599" \
+            "0.0179129, 0.018033, 0.0181065, 0.0182285", \
+            "0.0175441, 0.0176636, 0.0178668, 0.01799", \
+            "0.0172954, 0.0174039, 0.0176076, 0.0177438" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.109767, 0.109839, 0.109788, 0.109958", \
-            "0.109659, 0.109713, 0.109714, 0.109868", \
-            "0.109476, 0.109529, 0.109547, 0.1097" \
+            "0.0765582, 0.0766337, 0.0766612, 0.076869", \
+            "0.0764536, 0.0765099, 0.0765858, 0.0767788", \
+            "0.077474, 0.0775235, 0.0776591, 0.0778583" \
           );
         }
       }

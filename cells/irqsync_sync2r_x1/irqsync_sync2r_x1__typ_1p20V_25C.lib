@@ -88,54 +88,54 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
-    area : 76.2048;
-    cell_leakage_power : 648.87;
+    area : 108.864;
+    cell_leakage_power : 786.923;
     leakage_power () {
-      value : 605.248;
+      value : 783.154;
       when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 702.753;
+      value : 943.748;
       when : "!CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 673.344;
+      value : 911.122;
       when : "!CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 668.803;
+      value : 782.474;
       when : "!CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 695.619;
+      value : 940.937;
       when : "!CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 666.205;
+      value : 908.312;
       when : "!CLK&D&Q&RESET_B";
     }
     leakage_power () {
-      value : 562.814;
+      value : 703.562;
       when : "CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 660.974;
+      value : 713.251;
       when : "CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 643.492;
+      value : 685.007;
       when : "CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 626.368;
+      value : 702.882;
       when : "CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 649.152;
+      value : 698.438;
       when : "CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 631.665;
+      value : 670.193;
       when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
@@ -151,34 +151,34 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00294772;
-      rise_capacitance : 0.00293409;
-      fall_capacitance : 0.00294772;
+      capacitance : 0.00878208;
+      rise_capacitance : 0.00874467;
+      fall_capacitance : 0.00878208;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.604167;
+        constraint : 0.769531;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.135905, 0.5");
+          values ("0.0833333, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.301921, 0.5");
+          values ("0.378011, 0.5");
         }
       }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0148268, 0.0147841, 0.014834");
+          values ("0.0134563, 0.0129465, 0.0135786");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0195282, 0.0195109, 0.0196657");
+          values ("0.0340376, 0.0337188, 0.0340673");
         }
       }
       internal_power () {
@@ -186,17 +186,17 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0585261, 0.0584764, 0.0592258");
+          values ("0.079167, 0.0786574, 0.079591");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0429802;
-      rise_capacitance : 0.0429802;
-      fall_capacitance : 0.0347066;
-      max_transition : 0.240337;
+      capacitance : 0.002327;
+      rise_capacitance : 0.00232521;
+      fall_capacitance : 0.002327;
+      max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -204,16 +204,16 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0078125, -0.103125", \
-            "0.126562, 0.04375" \
+            "0.215625, 0.196875", \
+            "0.309375, 0.290625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.01875, -0.053125", \
-            "0.145313, 0.0828125" \
+            "0.192188, 0.171875", \
+            "0.282812, 0.260937" \
           );
         }
       }
@@ -224,16 +224,16 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.021875, 0.117188", \
-            "-0.114062, -0.0296875" \
+            "-0.196875, -0.185938", \
+            "-0.289062, -0.278125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.0125, 0.0609375", \
-            "-0.1375, -0.0765625" \
+            "-0.173437, -0.1625", \
+            "-0.260937, -0.25" \
           );
         }
       }
@@ -241,53 +241,53 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.000553493, 0.00143205, 0.0075993");
+          values ("0.0295556, 0.0293605, 0.0298247");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0212943, 0.0290468, 0.0571478");
+          values ("0.0338086, 0.0336946, 0.0351565");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00152224, -0.0014808, -0.000967672");
+          values ("0.00560633, 0.00540097, 0.00564653");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00450504, 0.00496496, 0.00549192");
+          values ("0.00775451, 0.007626, 0.00790007");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00150888, -0.00148301, -0.000962684");
+          values ("0.00547818, 0.00527966, 0.00550307");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00450471, 0.00496838, 0.00549656");
+          values ("0.00774371, 0.0076169, 0.00789715");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00151625, -0.00148175, -0.000967728");
+          values ("0.00561056, 0.00540629, 0.00564479");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00450038, 0.00496674, 0.0054919");
+          values ("0.00775291, 0.00762683, 0.00790021");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00227718;
-      rise_capacitance : 0.00227258;
-      fall_capacitance : 0.00227718;
+      capacitance : 0.00229736;
+      rise_capacitance : 0.00229478;
+      fall_capacitance : 0.00229736;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -296,8 +296,8 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.316699, 0.350391", \
-            "0.417773, 0.451465" \
+            "0.411914, 0.423633", \
+            "0.508594, 0.521777" \
           );
         }
       }
@@ -308,8 +308,8 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.315137, -0.34834", \
-            "-0.416406, -0.449609" \
+            "-0.409766, -0.423047", \
+            "-0.507715, -0.519336" \
           );
         }
       }
@@ -318,29 +318,29 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.299251, 0.5");
+          values ("0.221826, 0.5");
         }
       }
       internal_power () {
         when : "!CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0225074, 0.0223387, 0.0223317");
+          values ("0.0449474, 0.0447725, 0.0447363");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0407744, 0.0406785, 0.0408635");
+          values ("0.0355354, 0.0353834, 0.0359633");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.000271347, -0.0004148, -0.000313768");
+          values ("-5.71048e-05, -0.00020058, -6.8576e-05");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0108155, 0.0107528, 0.0109809");
+          values ("0.00895577, 0.00888574, 0.00915375");
         }
       }
       internal_power () {
@@ -352,7 +352,7 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.0646446;
+      max_capacitance : 0.0686972;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -361,36 +361,36 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.20108, 0.22689, 0.29618, 0.62714", \
-            "0.23718, 0.26299, 0.33372, 0.66467", \
-            "0.3547, 0.3805, 0.4512, 0.7822" \
+            "0.1278, 0.15057, 0.21631, 0.52722", \
+            "0.1624, 0.18518, 0.2505, 0.56138", \
+            "0.2357, 0.2585, 0.3245, 0.6353" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03046, 0.05405, 0.13735, 0.60798", \
-            "0.03047, 0.05405, 0.1373, 0.60798", \
-            "0.0304, 0.054, 0.1372, 0.608" \
+            "0.02894, 0.05101, 0.13032, 0.57329", \
+            "0.02894, 0.05101, 0.13039, 0.57328", \
+            "0.0289, 0.0509, 0.1304, 0.5733" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.17373, 0.20087, 0.26569, 0.54002", \
-            "0.20959, 0.23671, 0.30289, 0.57722", \
-            "0.3264, 0.3535, 0.4199, 0.6943" \
+            "0.13319, 0.15621, 0.20977, 0.4045", \
+            "0.16628, 0.18925, 0.2426, 0.43735", \
+            "0.238, 0.2608, 0.3149, 0.5097" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0315, 0.05364, 0.11816, 0.47252", \
-            "0.03148, 0.05362, 0.11818, 0.47254", \
-            "0.0318, 0.0539, 0.1183, 0.4726" \
+            "0.03233, 0.04887, 0.09526, 0.32802", \
+            "0.03224, 0.04882, 0.09529, 0.32802", \
+            "0.0321, 0.0487, 0.0952, 0.3281" \
           );
         }
       }
@@ -402,18 +402,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.42156, 0.44962, 0.51428, 0.78928", \
-            "0.45605, 0.48411, 0.55014, 0.82514", \
-            "0.56989, 0.59794, 0.66421, 0.9392" \
+            "0.3322, 0.35528, 0.40783, 0.6029", \
+            "0.36675, 0.38984, 0.44368, 0.63874", \
+            "0.48228, 0.50536, 0.55953, 0.75465" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03501, 0.05622, 0.11915, 0.47268", \
-            "0.03501, 0.05622, 0.11912, 0.4727", \
-            "0.035, 0.0562, 0.11915, 0.47263" \
+            "0.03444, 0.0505, 0.096, 0.32818", \
+            "0.03444, 0.05049, 0.09599, 0.32819", \
+            "0.03445, 0.0505, 0.09601, 0.32823" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0257695, 0.0258424, 0.0259062, 0.0260616", \
-            "0.0256031, 0.0256762, 0.0258748, 0.0260304", \
-            "0.0258346, 0.0259102, 0.0261066, 0.0262632" \
+            "0.0212702, 0.0213757, 0.0214046, 0.0216348", \
+            "0.02083, 0.0209371, 0.0207065, 0.0209328", \
+            "0.0214801, 0.0215908, 0.0218216, 0.0220464" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0248993, 0.0250342, 0.0251557, 0.0252658", \
-            "0.0246976, 0.0248318, 0.0250704, 0.0251822", \
-            "0.0246834, 0.024798, 0.0250817, 0.0252133" \
+            "0.0223099, 0.0224486, 0.0224929, 0.0226294", \
+            "0.0217514, 0.0218875, 0.0216274, 0.0217643", \
+            "0.0221465, 0.0222601, 0.0225259, 0.0226924" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.130418, 0.130494, 0.130356, 0.130552", \
-            "0.130201, 0.130253, 0.130255, 0.130432", \
-            "0.13102, 0.131076, 0.130915, 0.131094" \
+            "0.0938008, 0.0938789, 0.0938178, 0.0940555", \
+            "0.0935993, 0.0936541, 0.0936595, 0.0938788", \
+            "0.0979116, 0.097957, 0.0979693, 0.0982016" \
           );
         }
       }

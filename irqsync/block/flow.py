@@ -1,6 +1,6 @@
 """`make block`: generate the block, run ORFS, then sign off the routed block.
 
-    python -m irqsync.block.flow [--cores N] [--skip_orfs] [--pins_only_liberty]
+    python -m irqsync.block.flow [--cores N] [--skip_orfs] [--pins_only_liberty] [--report PATH]
 
 Steps (each prints a progress line): views -> RTL + cells.mk -> ORFS (WORK_HOME build/orfs)
 -> OpenSTA typ and slow on 6_final.v + 6_final.spef -> write_cdl (kit CDL + ours) -> kit LVS (deep)
@@ -274,6 +274,8 @@ def main(argv=None) -> int:
                          "checks placement, routing, DRC and LVS of every cell; the run never passes")
     ap.add_argument("--without_bank", action="store_true",
                     help=f"leave {MACRO} out (the block's row cells only)")
+    ap.add_argument("--report", type=Path, default=ROOT / "reports" / "block.md",
+                    help="where the runs' report goes (default the committed reports/block.md)")
     a = ap.parse_args(argv)
     t_all = time.time()
     stood_in: list[str] = []
@@ -322,10 +324,10 @@ def main(argv=None) -> int:
     s["total_s"] = round(time.time() - t_all, 1)
     s["pass"] = not s["problems"]
     (BUILD / f"summary_{a.cores}{'_pins_only' if a.pins_only_liberty else ''}.json").write_text(json.dumps(s, indent=1))
-    report.write(sorted(BUILD.glob("summary_*.json")), ROOT / "reports" / "block.md")
+    report.write(sorted(BUILD.glob("summary_*.json")), a.report)
     for pr in s["problems"]:
         log(f"problem: {pr}")
-    log(f"{'PASS' if s['pass'] else 'FAIL'} in {s['total_s']:.0f} s; reports/block.md")
+    log(f"{'PASS' if s['pass'] else 'FAIL'} in {s['total_s']:.0f} s; {a.report}")
     return 0 if s["pass"] else 1
 
 

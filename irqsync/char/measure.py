@@ -529,16 +529,33 @@ TAU_OFFSETS = tuple(np.logspace(-16, -10, 19))
 TAU_TOL = 1e-17
 
 
+# the metastability options may move the balance past the coarse bracket (irqsync_sync2r_x1's stage at
+# typ, D rise: more than 2 ps); the fine search then widens its margin by 10x, at most TAU_WIDEN times
+TAU_MARGIN, TAU_WIDEN = 2e-12, 2
+
+
+def fine_balance(ok, lo: float, hi: float, tol: float, k: int = 3) -> tuple[float, float]:
+    """The fine balance search from the coarse bracket [lo, hi] with a margin either side that grows
+    tenfold (TAU_WIDEN times) while the boundary lies outside it; beyond that it fails."""
+    margin = TAU_MARGIN
+    for _ in range(TAU_WIDEN):
+        try:
+            return search(ok, lo - margin, hi + margin, tol, k=k)
+        except NotBracketed:
+            margin *= 10
+    return search(ok, lo - margin, hi + margin, tol, k=k)
+
+
 def tau(cell, corner, v1, offsets=None, k=3, tol=TAU_TOL) -> dict:
     """Balance offset by bisection to tol, clock-to-Q at TAU_OFFSETS past it (10x tol and up),
     linear fit in ln(offset) on the linear region (fit_tau). A coarse search with the (cheaper) timing options finds the
     balance to 1 ps; the fine search then runs only with the metastability options, from a
-    bracket 2 ps either side that is checked again under those options."""
+    bracket 2 ps either side that is checked again under those options (fine_balance)."""
     def captured(opts, after):
         cap = Capture(cell, corner, v1, after=after, opts=opts)
         return lambda s: cap.run(setup=s)["ok"]
     lo, hi = search(captured(B.OPTS_TIMING, AFTER_LONG[corner]), -0.3e-9, 0.5e-9, 1e-12, k=1)
-    s_fail, s_pass = search(captured(B.OPTS_META, AFTER_META[corner]), lo - 2e-12, hi + 2e-12, tol, k=k)
+    s_fail, s_pass = fine_balance(captured(B.OPTS_META, AFTER_META[corner]), lo, hi, tol, k)
     cap = Capture(cell, corner, v1, after=AFTER_META[corner], opts=B.OPTS_META)
     offs = np.array(offsets if offsets is not None else TAU_OFFSETS)
     with _pool(len(offs)) as ex:

@@ -13,6 +13,7 @@ tables. Every ngspice run is one process; all run in parallel up to the core cou
 from __future__ import annotations
 
 import argparse
+import collections
 import json
 import math
 import sys
@@ -24,10 +25,12 @@ from pathlib import Path
 
 import numpy as np
 
+from irqsync.cells.flop import cdl_path
 from irqsync.char import bench as B
 from irqsync.char import function as F
 from irqsync.char import measure as M
 from irqsync.char import record
+from irqsync.layout.rowplan import read_cdl
 from irqsync.verify.drc import ROOT
 from irqsync.verify.pex import KIT_REF, PEX_DIR, built_cells, extract, gds_of
 
@@ -69,14 +72,23 @@ def out_edges(cell: B.Cell) -> tuple[int, ...]:
 
 
 def constraint_donor(name: str) -> str | None:
-    """The x1 sibling of an _x2 cell: their CDLs differ only in the last stage's output inverter
-    (two in parallel), while setup/hold of D and recovery/removal of the async pin are decided by
-    stage 1's master capturing or not (module docstring of measure.py), and the pulse widths and
-    the minimum period by the clock generator and the stages' latches, so the x2 takes the x1's
-    bisected tables (record.BISECTED) at the same corner (from the x1's committed record, written first
-    when both run together) instead of repeating the searches. Its own nominal setup (both D
-    edges) is still measured, as a check (report.py)."""
-    return name[:-1] + "1" if name.endswith("_x2") else None
+    """The x1 sibling of an _x2 cell whose circuit is the x2's without its extra output devices (the
+    CDLs differ only in transistors with Q as drain or source: the last stage's second output
+    inverter). Setup/hold of D and recovery/removal of the async pin are decided by stage 1's master
+    capturing or not (module docstring of measure.py), and the pulse widths and the minimum period by
+    the clock generator and the stages' latches, so the x2 takes the x1's bisected tables
+    (record.BISECTED) at the same corner (from the x1's committed record, written first when both
+    run together) instead of repeating the searches. Its own nominal setup (both D edges) is still
+    measured, as a check (report.py). An x1 drawn on another circuit (a redrawn sibling) gives none."""
+    if not name.endswith("_x2"):
+        return None
+    x1 = name[:-1] + "1"
+    try:
+        a, b = (collections.Counter(read_cdl(cdl_path(c), c)) for c in (x1, name))
+    except OSError:
+        return None
+    extra = b - a
+    return x1 if not (a - b) and all("Q" in ends for _, _, ends, _ in extra.elements()) else None
 
 
 def input_pins(cell: B.Cell) -> list[str]:

@@ -1,12 +1,17 @@
 """Try dff_x1 sizings on extracted layouts: draw, Magic RC, max toggle (and tau) per variant.
 
     python -m irqsync.char.sizing --corner typ --corner slow [--tau] [--m1 [--cq]] VARIANT ...
+    python -m irqsync.char.sizing --sync2r [--setup] VARIANT ...
 
 VARIANT is name:DEV=WN/WP,... over flop.FAST (device names of flop.stage / flop.clock_buffer,
 e.g. "i2u:I2=0.36/0.54", "base:" for FAST itself, "old:*" for the 1x unit sizing of the first
 flop); with --m1 over flop.V2_SIZES on the Metal1-only candidate (flop.dff_m1_plan), where --cq adds
 clock-to-Q at slow (100 ps CLK slew, 10 fF) for both D values and the D capacitance at typ (worst
-state, 20 ps slew). The CDL is not checked (a variant has none): DRC/LVS are for the chosen sizing only.
+state, 20 ps slew). --sync2r: the Metal1-only irqsync_sync2r_x1 (sync.sync_m1r_plan) over
+sync.M1R_SIZES (device names of sync.stage_m1r / sync.clock_gen_m1), clock-to-Q and D (a
+synchroniser's toggle loop is not a flop's); with --tau also the stage's tau (both D edges) on the
+plan cut to one stage (sync.sync_m1r_plan(1), drawn as irqsync_sync1r_x1: its clock generator and
+one stage, Q the stage's output). The CDL is not checked (a variant has none): DRC/LVS are for the chosen sizing only.
 Layouts and extractions go to build/sizing/<name>/. reports/flop_sizing.md lists what was tried.
 """
 from __future__ import annotations
@@ -15,7 +20,7 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from irqsync.cells import flop
+from irqsync.cells import flop, sync
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.layout.rowplan import draw
@@ -39,12 +44,20 @@ def parse(spec: str, base: dict | None = None) -> tuple[str, dict]:
     return name, sizes
 
 
-def extracted(name: str, sizes: dict, m1: bool = False) -> B.Cell:
-    d = OUT / (f"m1_{name}" if m1 else name)
+# candidate -> (cell, plan of a sizing, base sizing, build/sizing/ prefix)
+CANDIDATES = {"old": (CELL, lambda s: flop.dff_plan(1, s), flop.FAST, ""),
+              "m1": (CELL, lambda s: flop.dff_m1_plan(1, s), flop.V2_SIZES, "m1_"),
+              "sync2r": ("irqsync_sync2r_x1", lambda s: sync.sync_m1r_plan(2, s), sync.M1R_SIZES, "s2r_"),
+              "sync1r": ("irqsync_sync1r_x1", lambda s: sync.sync_m1r_plan(1, s), sync.M1R_SIZES, "s1r_")}
+
+
+def extracted(name: str, sizes: dict, candidate: str = "old") -> B.Cell:
+    cell, plan, _, prefix = CANDIDATES[candidate]
+    d = OUT / f"{prefix}{name}"
     d.mkdir(parents=True, exist_ok=True)
-    gds = d / f"{CELL}.gds"
-    draw((flop.dff_m1_plan if m1 else flop.dff_plan)(1, sizes), CELL).write(str(gds))
-    return B.Cell(CELL, netlist=pex.extract(CELL, d, gds))
+    gds = d / f"{cell}.gds"
+    draw(plan(sizes), cell).write(str(gds))
+    return B.Cell(cell, netlist=pex.extract(cell, d, gds))
 
 
 def tried(measure) -> str:
@@ -76,15 +89,26 @@ def main(argv=None) -> int:
     ap.add_argument("--m1", action="store_true", help="the Metal1-only candidate, over flop.V2_SIZES")
     ap.add_argument("--cq", action="store_true", help="also slow clock-to-Q (100 ps, 10 fF) and D cap")
     ap.add_argument("--setup", action="store_true", help="also setup, both D edges, 50 ps slews")
+    ap.add_argument("--sync2r", action="store_true",
+                    help="the Metal1-only irqsync_sync2r_x1, over sync.M1R_SIZES: clock-to-Q and D (+ setup)")
     ap.add_argument("variants", nargs="+")
     a = ap.parse_args(argv)
-    base = flop.V2_SIZES if a.m1 else None
-    cells = {n: extracted(n, s, a.m1) for n, s in (parse(v, base) for v in a.variants)}
+    candidate = "sync2r" if a.sync2r else "m1" if a.m1 else "old"
+    base = CANDIDATES[candidate][2]
+    sized = [parse(v, base) for v in a.variants]
+    cells = {n: extracted(n, s, candidate) for n, s in sized}
+    stage = {n: extracted(n, s, "sync1r") for n, s in sized} if a.sync2r and a.tau else {}
     corners = a.corner or ["typ"]
     jobs = [(n, k) for k in corners for n in cells]
 
     def one(job):
         n, k = job
+        if a.sync2r:
+            line = f"{k:5s} {n:12s}" + (cq_line(cells[n]).lstrip(",") if k == corners[0] else "")
+            if a.tau:
+                line += ", stage tau D rise / fall " + " / ".join(
+                    tried(lambda e=e: "%.1f" % (M.tau(stage[n], k, e)["tau"] * 1e12)) for e in (1, 0)) + " ps"
+            return line + (setup_line(cells[n], k) if a.setup else "")
         line = f"{k:5s} {n:12s} max toggle {tried(lambda: f'{M.max_toggle(cells[n], k) / 1e9:.3f} GHz')}"
         if a.tau:
             line += ", tau " + tried(lambda: "%.1f ps" % (M.tau(cells[n], k, 1)["tau"] * 1e12))

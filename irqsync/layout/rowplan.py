@@ -7,6 +7,10 @@ A `Plan` lists columns left to right; the N row and the P row share the column o
                       "net"  contacts and a Metal1 strap,
                       "~net" diffusion without a contact (a series node),
                       None   no diffusion in that row.
+  ("c", id, n, p, "split")
+                    the same, but one net in both rows gets a strap per row that does not
+                    cross the gap (the net is joined elsewhere, e.g. through a gate's poly),
+                    so a route in the gap passes over the column.
   ("g", dev, pads)  gate column; pads = [(rows "NP"|"N"|"P", level, dx, m2 net|None)]
                       level: a y level (LEVELS); dx: 0 (at the gate), a number of pad
                       offsets (toward a free neighbour), a column id, or "via" (a via pad
@@ -55,7 +59,8 @@ Dev = collections.namedtuple("Dev", "n p wn wp")
 class Plan:
     cols: list
     devices: dict
-    bridges: list = field(default_factory=list)     # (gate, gate): poly joined at the first's pad
+    bridges: list = field(default_factory=list)     # (gate, gate): poly joined at the first's pad;
+    #                                                 (gate, gate, level): at that level, no pad needed
     routes: list = field(default_factory=list)      # (level, net, key, key)
     vias: list = field(default_factory=list)        # (net, column id, level)
     crossings: list = field(default_factory=list)   # (left TG, mid TG, right TG): mid's N gate from
@@ -92,7 +97,7 @@ def rename(plan: Plan, nets: dict, tag: str) -> Plan:
     cols = []
     for t in plan.cols:
         if t[0] == "c":
-            cols.append(("c", k(t[1]), _rn(t[2], nets), _rn(t[3], nets)))
+            cols.append(("c", k(t[1]), _rn(t[2], nets), _rn(t[3], nets), *t[4:]))
         elif t[0] == "g":
             cols.append(("g", k(t[1]), [(r, l, (k(dx[0]), dx[1]) if isinstance(dx, tuple) else k(dx),
                                          _rn(n, nets), *rest) for r, l, dx, n, *rest in t[2]]))
@@ -101,7 +106,7 @@ def rename(plan: Plan, nets: dict, tag: str) -> Plan:
     return Plan(
         cols=cols,
         devices={k(d): Dev(_rn(v.n, nets), _rn(v.p, nets), v.wn, v.wp) for d, v in plan.devices.items()},
-        bridges=[(k(a), k(b)) for a, b in plan.bridges],
+        bridges=[(k(a), k(b), *rest) for a, b, *rest in plan.bridges],
         routes=[(l, _rn(n, nets), k(a), k(b)) for l, n, a, b in plan.routes],
         vias=[(_rn(n, nets), k(c), l) for n, c, l in plan.vias],
         crossings=[tuple(k(x) for x in t) for t in plan.crossings],
@@ -507,7 +512,7 @@ def draw(plan: Plan, name: str) -> Canvas:
         if pn == SUPPLY:
             c.m1((xc, H), (xc, span["P"][0]))
         sig = [row for row, net in (("N", nn), ("P", pn)) if net and net != SUPPLY]
-        if len(sig) == 2 and nn == pn:
+        if len(sig) == 2 and nn == pn and "split" not in t[4:]:
             ys = span["N"] + span["P"] + ext[k]
             c.m1((xc, min(ys)), (xc, max(ys)))
             continue
@@ -587,11 +592,14 @@ def draw(plan: Plan, name: str) -> Canvas:
                 drawn.add(id(s))
                 c.rect("GatPoly", xg - gl / 2, s[0], xg + gl / 2, s[1])
 
-    for a, b in plan.bridges:
-        y = padxy[a][1]
+    for a, b, *lvl in plan.bridges:
+        y = L[lvl[0]] if lvl else padxy[a][1]
         c.rect("GatPoly", min(xs[a], xs[b]) - gl / 2, y - pe, max(xs[a], xs[b]) + gl / 2, y + pe)
         for k in (a, b):                              # a stripe that ends short of the bridge reaches it
-            for st in stripes[k].values():
+            st_k = stripes[k]                         # (of a split gate: the row on the bridge's side)
+            if len(st_k) == 2 and st_k["N"] is not st_k["P"]:
+                st_k = {"N": st_k["N"]} if y < L["V"] else {"P": st_k["P"]}
+            for st in st_k.values():
                 if st[0] > y + pe or st[1] < y - pe:
                     lo, hi = (y - pe, st[0]) if st[0] > y + pe else (st[1], y + pe)
                     c.rect("GatPoly", xs[k] - gl / 2, lo, xs[k] + gl / 2, hi)

@@ -123,19 +123,21 @@ def table(rows: list[dict], kits: dict[str, dict]) -> str:
     return "\n".join(lines)
 
 
-# Cells v2: the widths before the Metal1-only redraw (LEF SIZE at commit 8b6777f, the last with the
-# cell on in-cell Metal2), shown beside the redrawn cell's.
-OLD_WIDTHS = {"irqsync_dff_x1": 10.08, "irqsync_dff_x2": 10.56}
+# Cells v2: the widths before the Metal1-only redraw (LEF SIZE at the last commit with the cell on
+# in-cell Metal2), shown beside the redrawn cell's.
+OLD_WIDTHS = {"irqsync_dff_x1": (10.08, "8b6777f"), "irqsync_dff_x2": (10.56, "8b6777f"),
+              "irqsync_sync2r_x1": (20.16, "bfc5a4c")}
 
 
 def redrawn(rows: list[dict]) -> str:
     """The redrawn cells' widths beside their old ones."""
-    lines = ["| cell | width um (Metal1-only) | width um (before) | sites added |", "|---|---|---|---|"]
+    lines = ["| cell | width um (Metal1-only) | width um (before) | sites added | before: LEF SIZE at |",
+             "|---|---|---|---|---|"]
     site = rules.site().width
     for r in rows:
         if r["name"] in OLD_WIDTHS and r["w"]:
-            old = OLD_WIDTHS[r["name"]]
-            lines.append(f"| `{r['name']}` | {r['w']:.2f} | {old:.2f} | {round((r['w'] - old) / site):+d} |")
+            old, commit = OLD_WIDTHS[r["name"]]
+            lines.append(f"| `{r['name']}` | {r['w']:.2f} | {old:.2f} | {round((r['w'] - old) / site):+d} | {commit} |")
     return "\n".join(lines)
 
 
@@ -148,7 +150,8 @@ def make_text() -> str:
             "count; P/N = median PMOS/NMOS width ratio over complementary pairs (same gate and drain). A\n"
             "synchroniser of N stages is set beside N x `sg13g2_dfrbp_1`.\n\n" + table(rows, kits) + "\n\n"
             "## Redrawn on the Metal1-only row engine (Cells v2)\n\n"
-            "No shape above Metal1 (README, Cells); the width before is the LEF SIZE at commit 8b6777f.\n\n"
+            "No shape above Metal1 (README, Cells); the width before is the LEF SIZE at the last commit with\n"
+            "the cell on in-cell Metal2.\n\n"
             + redrawn(rows) + "\n")
 
 

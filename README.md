@@ -73,7 +73,7 @@ area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.
 | family | cells | circuit |
 |---|---|---|
 | flop | `irqsync_dff_x1`, `_x2` | Cells v2, Metal1-only: unclocked cross-coupled master pair written by two NMOS stacks (clock device on cn, data device on db = inv(D) or dt = inv(db)), so D sees one small gate; slave TG, slave inverter with a clocked keeper (an NMOS and a PMOS stack, each in a row of its own); output inverter |
-| synchroniser | `irqsync_sync2r/3r/2s/3s_x1/_x2` | one shared clock generator (cn = NOR(CLK, rst)) and 2 or 3 flop stages; asynchronous reset/set by one NMOS per stage on a master node while the generator holds every master closed, so no device sits in the pair's loop |
+| synchroniser | `irqsync_sync2r/3r/2s/3s_x1/_x2` | one shared clock generator (cn = NOR(CLK, rst)) and 2 or 3 flop stages; asynchronous reset/set by one NMOS per stage on a master node while the generator holds every master closed, so no device sits in the pair's loop. `irqsync_sync2r_x1` is Cells v2 (Metal1-only): the flop's stages, each with its own cp = inv(cn) inverter, cn along the top edge and rst along the bottom (`sync.sync_m1r_plan`) |
 | reset synchroniser | `irqsync_rstsync2/3_l`, `_h` | asynchronous assert, release on the 2nd/3rd CLK edge |
 | pulse | `irqsync_togglesync`, `irqsync_redge` | 3-stage chain; output gate left of stage 3: togglesync P = XOR(q2, q3) as a TG mux with local inverters, redge P = NOR2(!q2, q3) |
 | handshake | `irqsync_reqack_req`, `irqsync_reqack_ack` | four-phase req/ack pair, one cell per clock: req = REQ flop (REQ <= SEND) + 2-stage ACK synchroniser (ACK_S); ack = redge's circuit with q3 out as ACK (REQ -> 2 stages -> ACK flop) and VALID = q2 AND NOT ACK |
@@ -90,8 +90,13 @@ contact a column to its net's line), gate tails (a pad's `"thin"` GatPoly runnin
 gate's pad at a named level (`I5@t`), and for a plan with gap pins far apart extra space tried before
 each of them (pin access). A device with one row only
 (NMOS stack, PMOS stack) leaves the other row free, so its stripe reaches the far line:
-`irqsync_dff_x1` and `_x2` are drawn so (`flop.dff_m1_plan`); the other logic cells still carry
-Metal2 (the not-met list names them).
+`irqsync_dff_x1` and `_x2` are drawn so (`flop.dff_m1_plan`). In a synchroniser both lines run the
+whole cell (cn on top, rst below), so nothing of a stage may cross its master pair on a line: both
+write stacks sit on one side, mb reaches the far one through I5's gate (a second pad below the NMOS,
+its tail under the supply column), db through a GatPoly bridge at a named level (`(gate, gate,
+"G")`), and each stage's cp inverter has a `"split"` output column (a strap per row, joined through
+the keeper's PMOS gate, so mb passes over it in the gap): `irqsync_sync2r_x1`
+(`sync.sync_m1r_plan`). The other logic cells still carry Metal2 (the not-met list names them).
 
 **Double height** (`irqsync/cells/doubleheight.py`). `irqsync_sync3r_x1_dh` is two row plans drawn by
 the row engine, the upper one turned by 180 degrees, composed on one 7.56 um canvas (both rows' rails,
@@ -157,8 +162,9 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
   inputs and the stored values; `capacitance` is the worst of all, `rise_`/`fall_capacitance` the
   worst of each edge. The synchronisers' D pins are large: with CLK low, D writes the unclocked master
   pair through its transmission gates and must overpower it, so a slow D ramp delivers more charge
-  (`irqsync_sync2r_x1` typ 16 / 22 / 43 fF at 0.02 / 0.1 / 0.4 ns; CLK high 4.4 fF); the flops'
-  (Cells v2) see one inverter's gate. The method on
+  (`irqsync_sync2s_x1`, not yet redrawn, typ 16 / 22 / 43 fF at 0.02 / 0.1 / 0.4 ns, its committed
+  record); the cells redrawn for Cells v2 (`irqsync_dff_x1`, `_x2`, `irqsync_sync2r_x1`) see one
+  inverter's gate. The method on
   the kit's `sg13g2_dfrbp_1` (`python -m irqsync.char.pincap --corner typ`, fF):
 
   | pin | kit Liberty capacitance (rise / fall) | ours, kit netlist (rise / fall) | ours, kit GDS extracted |
@@ -169,8 +175,8 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
 
   On the kit's own netlist it reads 0.86-1.34x the kit Liberty (the worst state, where the kit's
   figure is nearer a typical one); the extraction adds the pins' wiring.
-- *Leakage*: supply power 1 ms after the state is set (settled: `irqsync_sync2r_x1` 562.04 / 562.05 /
-  562.06 pW at 0.1 / 1 / 10 ms; 2.5 ns after the last edge it read 5088 pW), one `leakage_power` per
+- *Leakage*: supply power 1 ms after the state is set (settled: `irqsync_sync2r_x1` before Cells v2,
+  at bfc5a4c, 562.04 / 562.05 / 562.06 pW at 0.1 / 1 / 10 ms; 2.5 ns after the last edge it read 5088 pW), one `leakage_power` per
   combination of input levels and output value that a stimulus reaches (12 for a synchroniser with
   reset: CLK x D x Q released, CLK x D asserted; 8 for the flop; 6 for a reset synchroniser), each the
   mean over the hidden stage values that share it; `cell_leakage_power` is the mean of the states.
@@ -190,13 +196,14 @@ the method is also in each Liberty's header comment; `tests/test_liberty_entries
   23.2 fJ there against 11.8 fJ in the quiet group (issue 15: the independent bench found that
   both groups had carried the quiet edge's energy).
 - *Async arcs* (clear / preset): each delay, transition and energy the worse of CLK high and CLK low
-  (CLK low is 8-10 % slower on `irqsync_sync2r_x1`).
+  (CLK low was 8-10 % slower on `irqsync_sync2r_x1` before Cells v2, at bfc5a4c).
 - *Data and async pins' own internal power* (issue 15): the supply (VDD) energy of the pin's edge,
   from the start of its ramp to 1.2 ns after its end, CLK static (the same runs as the pin charge).
   A data pin has one group per `when` of the CLK and async pin levels (mean over the stored
   values): with CLK low its edge writes the unclocked master pair, so there it is large
-  (`irqsync_sync2r_x1` typ, 0.1 ns: D fall 29.0 fJ with CLK low, 5.0 fJ with CLK high; a rising D
-  returns charge to VDD through the gate capacitances: -1.5 fJ with CLK high). The async pin's
+  (`irqsync_sync2s_x1`, not yet redrawn, typ, 0.1 ns: D fall 30.0 fJ with CLK low, 5.0 fJ with CLK
+  high; a rising D returns charge to VDD through the gate capacitances: -1.5 fJ with CLK high; its
+  committed record). The async pin's
   edges are measured where every stage already holds the reset value (`when` "every IQ at reset",
   per CLK level), where neither edge switches an output; elsewhere its assertion is the output's
   async arc, whose energy the output's `internal_power` holds, and a release cannot happen: 0.
@@ -408,8 +415,8 @@ back its meaning: `recovery_rising`/`removal_rising`, and `clear` (positive_unat
 reset-low bank) or `preset` (negative_unate, reset-high), so a block's STA treats the bank's reset
 like a kit flop's (async path group; clear arcs off unless enabled). Two things the ETM lacks
 come from the tiler's and the leaves' own files. `area` is the LEF's SIZE, width x height, read from
-the LEF beside the wrapper (64x2 low: 11960.5248 um2; OpenSTA wrote the leaves' sum, 9986.452, without
-taps, power columns, trunk and fill). Power (`power.py`) is summed from the leaf Liberty over every
+the LEF beside the wrapper (64x2 low: 58.08 x 241.92 = 14050.7136 um2; OpenSTA writes the leaves' sum,
+without taps, power columns, trunk and fill). Power (`power.py`) is summed from the leaf Liberty over every
 leaf instance, in the leaf headers' units (leakage pW, energy V x pF = pJ): `cell_leakage_power` = the
 leaves' `cell_leakage_power` x instances (taps and fill have none; no `leakage_power` groups: the bank
 has no pg_pin and no state of its own to condition one on); `internal_power` of `CLK` = every leaf's
@@ -448,17 +455,21 @@ set-valued model (`irqsync/macro/sim.py`): random data edges (some exactly on a 
 reset assert/release, Q checked at every falling edge and 1 ps after every assertion, seeded, at
 least 10,000 edges per size, 0 mismatches. Each checker is also run on a damaged copy and must fail.
 
-**Measured** (2026-12-16, leaves of commit 1fa9422, one core `taskset -c 7` on a machine at load 15-25):
+**Measured** (1x2 and 64x2: 2026-12-18, on the leaves of the commit carrying this table, parent
+bfc5a4c, `python -m irqsync.macro --channels N --depth 2 --reset low` then `irqsync.verify.drc.run_drc`
+(mp 2) and `lvs.run_lvs` on an 8-core machine; 64x3: 2026-12-16, leaves of commit 1fa9422, one core
+`taskset -c 7` on a machine at load 15-25):
 
 | bank | size (um) | area (um2) | build GDS+LEF+V+CDL | kit DRC `--no_density` | kit LVS deep |
 |---|---|---|---|---|---|
-| 1x2 low | 49.44 x 3.78 | 186.9 | 5.7 s | 0 markers (mp 2) | match (25 s) |
-| 64x2 low | 49.44 x 241.92 | 11960.5 | 4.8 s | 0 markers (254 s) | match (32 s) |
+| 1x2 low | 58.08 x 3.78 | 219.5 | 2.1 s | 0 markers (48 s, mp 2) | match (3 s) |
+| 64x2 low | 58.08 x 241.92 | 14050.7 | 3.0 s | 0 markers (57 s, mp 2) | match (4 s) |
 | 64x3 low | 57.60 x 241.92 | 13934.6 | 6.8 s (4.2-4.9 s at load 16) | 0 markers (214 s) | match (30 s) |
 
-A row of the 64x2 bank is 103 sites: rstsync2_l 44, sync2r_x1 42, 2 taps of 2, 2 power columns of
-5, a trunk column of 3; no gap site with these leaves (`gap_sites` gave 1 per row with the leaves
-of bcce163, whose Q via landing reached past the cell edge). Reproduce: `make cells macro`, then
+A row of the 64x2 bank is 121 sites: rstsync2_l 44, sync2r_x1 60 (Cells v2; 42 before), 2 taps of 2,
+2 power columns of 5, a trunk column of 3; no gap site with these leaves (`gap_sites` gave 1 per row
+with the leaves of bcce163, whose Q via landing reached past the cell edge). The 64x3 bank's
+sync3r_x1 (59 sites) is not yet redrawn. Reproduce: `make cells macro`, then
 `tests/test_macro.py` (build time, DRC, LVS) or `irqsync.verify.drc.run_drc` / `lvs.run_lvs` on
 `build/macro/<bank>.gds` and `.cdl`.
 
@@ -469,13 +480,14 @@ synthesis; the resizer adds 150 `buf_1` on ports and the 128-sink reset net, 793
 
 | CORE_UTILIZATION | core area (um2) | 64x2 bank / core |
 |---|---|---|
-| 70 % | 9298.8 (98.40 x 94.50) | 1.29 |
-| 80 % | 8360.8 (92.16 x 90.72) | 1.43 |
+| 70 % | 9298.8 (98.40 x 94.50) | 1.51 |
+| 80 % | 8360.8 (92.16 x 90.72) | 1.68 |
 | 85 % | detailed placement fails (DPL-0036) | – |
 
 The bank is larger because it carries 64 reset synchronisers where the kit bank has one (a
-rstsync2_l row share is 44 of 103 sites); the sync channel cell alone (sync2r_x1, 76.2 um2) is
-0.72x two `sg13g2_dfrbp_1` (105.2 um2). The ORFS core also needs no power columns or taps.
+rstsync2_l row share is 44 of 121 sites), and its sync channel cell (sync2r_x1, 108.9 um2, Metal1-only)
+is 1.03x two `sg13g2_dfrbp_1` (105.2 um2; the cell before Cells v2 was 76.2 um2, 0.72x). The ORFS core
+also needs no power columns or taps. The ratios are this bank's LEF area over the ORFS cores above.
 
 ## Gray pointer synchroniser for an asynchronous FIFO (`irqsync/macro/gray.py`)
 

@@ -12,7 +12,7 @@ Liberty and the SPEF, OpenROAD `write_cdl` (kit CDL + ours), the kit's KLayout L
 
 | cores | Liberty | cells of ours | ORFS (s) | whole flow (s) | LVS (s) | DRC (s) | DRC errors | LVS | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| 8 | characterised | 26 | 77.8 | 151.9 | 11.5 | 57.7 | 0 | netlists match | yes |
+| 8 | characterised | 26 | 64.3 | 120.9 | 7.0 | 46.9 | 0 | netlists match | yes |
 
 A `pins-only` run (`--pins_only_liberty`) places every cell that has a LEF, giving those without
 typ/slow Liberty a Liberty of pins and area only: it checks placement, routing, DRC and LVS of
@@ -41,13 +41,13 @@ Problems of the detailed (characterised, 8-core) run: none.
 
 ## Block
 
-- Instances in `6_final.def`: 205 cells (27 ours, 178 kit), plus 326 kit fill cells.
-- Design area 6287.0 um^2, utilisation 67.0 % of the 100 um core (ORFS `6_report.log`).
-- Worst setup slack at a 2.0 ns clock: typ 0.578 ns, slow 0.067 ns; worst hold slack: typ 0.181 ns, slow 0.003 ns.
+- Instances in `6_final.def`: 204 cells (27 ours, 177 kit), plus 307 kit fill cells.
+- Design area 6369.0 um^2, utilisation 67.0 % of the 100 um core (ORFS `6_report.log`).
+- Worst setup slack at a 2.0 ns clock: typ 0.599 ns, slow 0.100 ns; worst hold slack: typ 0.172 ns, slow -0.014 ns.
 - Worst max path (setup or recovery): typ `rst_n -> u_irqsync_rstsync3_h (asynchronous)`, slow `rst_n -> u_irqsync_rstsync3_h (asynchronous)`.
-- Row abutment (`6_final.def`): 13 of 26 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_dff_x1` | sg13g2_buf_1, `u_irqsync_dff_x2` | sg13g2_xor2_1, `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_redge` | sg13g2_buf_1 sg13g2_xor2_1, `u_irqsync_reqack_ack` | sg13g2_dfrbpq_1, `u_irqsync_reqack_req` | -, `u_irqsync_rstsync2_h` | sg13g2_buf_1 sg13g2_xor2_1, `u_irqsync_rstsync2_l` | sg13g2_dfrbpq_1, `u_irqsync_rstsync3_h` | sg13g2_buf_1, `u_irqsync_rstsync3_l` | sg13g2_buf_4, `u_irqsync_sync2r_x1` | -, `u_irqsync_sync2r_x2` | sg13g2_xor2_1, `u_irqsync_sync2s_x1` | -, `u_irqsync_sync2s_x2` | sg13g2_xor2_1, `u_irqsync_sync3r_x1` | -, `u_irqsync_sync3r_x1_dh` | sg13g2_xor2_1, `u_irqsync_sync3r_x2` | -, `u_irqsync_sync3s_x1` | -, `u_irqsync_sync3s_x2` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_buf_4, `u_irqsync_tielo` | sg13g2_buf_8, `u_irqsync_togglesync` | -.
+- Row abutment (`6_final.def`): 12 of 26 instances of ours touch a kit logic cell (not fill) left or right: `u_irqsync_dff_x1` | sg13g2_buf_8, `u_irqsync_dff_x2` | -, `u_irqsync_fill_1` | -, `u_irqsync_fill_2` | -, `u_irqsync_fill_4` | -, `u_irqsync_fill_8` | -, `u_irqsync_redge` | -, `u_irqsync_reqack_ack` | sg13g2_xor2_1, `u_irqsync_reqack_req` | -, `u_irqsync_rstsync2_h` | sg13g2_inv_1 sg13g2_xor2_1, `u_irqsync_rstsync2_l` | sg13g2_xor2_1, `u_irqsync_rstsync3_h` | -, `u_irqsync_rstsync3_l` | -, `u_irqsync_sync2r_x1` | sg13g2_dfrbpq_1, `u_irqsync_sync2r_x2` | sg13g2_xor2_1, `u_irqsync_sync2s_x1` | sg13g2_xor2_1, `u_irqsync_sync2s_x2` | -, `u_irqsync_sync3r_x1` | sg13g2_buf_1 sg13g2_xnor2_1, `u_irqsync_sync3r_x1_dh` | sg13g2_dfrbpq_1 sg13g2_xor2_1, `u_irqsync_sync3r_x2` | sg13g2_buf_1 sg13g2_xor2_1, `u_irqsync_sync3s_x1` | -, `u_irqsync_sync3s_x2` | -, `u_irqsync_tap` | -, `u_irqsync_tiehi` | sg13g2_xor2_1, `u_irqsync_tielo` | sg13g2_buf_4, `u_irqsync_togglesync` | -.
 
-Masters in `6_final.def`: irqsync_bank_2x2l x1, irqsync_dff_x1 x1, irqsync_dff_x2 x1, irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_redge x1, irqsync_reqack_ack x1, irqsync_reqack_req x1, irqsync_rstsync2_h x1, irqsync_rstsync2_l x1, irqsync_rstsync3_h x1, irqsync_rstsync3_l x1, irqsync_sync2r_x1 x1, irqsync_sync2r_x2 x1, irqsync_sync2s_x1 x1, irqsync_sync2s_x2 x1, irqsync_sync3r_x1 x1, irqsync_sync3r_x1_dh x1, irqsync_sync3r_x2 x1, irqsync_sync3s_x1 x1, irqsync_sync3s_x2 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, irqsync_togglesync x1, sg13g2_buf_1 x28, sg13g2_buf_4 x21, sg13g2_buf_8 x16, sg13g2_dfrbpq_1 x45, sg13g2_fill_1 x78, sg13g2_fill_2 x62, sg13g2_fill_4 x54, sg13g2_fill_8 x132, sg13g2_inv_1 x1, sg13g2_xnor2_1 x20, sg13g2_xor2_1 x47.
+Masters in `6_final.def`: irqsync_bank_2x2l x1, irqsync_dff_x1 x1, irqsync_dff_x2 x1, irqsync_fill_1 x1, irqsync_fill_2 x1, irqsync_fill_4 x1, irqsync_fill_8 x1, irqsync_redge x1, irqsync_reqack_ack x1, irqsync_reqack_req x1, irqsync_rstsync2_h x1, irqsync_rstsync2_l x1, irqsync_rstsync3_h x1, irqsync_rstsync3_l x1, irqsync_sync2r_x1 x1, irqsync_sync2r_x2 x1, irqsync_sync2s_x1 x1, irqsync_sync2s_x2 x1, irqsync_sync3r_x1 x1, irqsync_sync3r_x1_dh x1, irqsync_sync3r_x2 x1, irqsync_sync3s_x1 x1, irqsync_sync3s_x2 x1, irqsync_tap x1, irqsync_tiehi x1, irqsync_tielo x1, irqsync_togglesync x1, sg13g2_buf_1 x13, sg13g2_buf_4 x20, sg13g2_buf_8 x16, sg13g2_dfrbpq_1 x45, sg13g2_fill_1 x63, sg13g2_fill_2 x69, sg13g2_fill_4 x52, sg13g2_fill_8 x123, sg13g2_inv_1 x2, sg13g2_inv_2 x14, sg13g2_xnor2_1 x20, sg13g2_xor2_1 x47.
 
 ## Our clocked cells on timing paths
 
@@ -58,43 +58,43 @@ asynchronous pin), and the worst hold/removal slack at its capture end, from
 
 | corner | cell | launch slack | capture slack | hold/removal slack |
 |---|---|---|---|---|
-| typ | `irqsync_bank_2x2l` | 1.535 | 0.759 | 0.359 |
-| typ | `irqsync_dff_x1` | 1.618 | 1.476 | 0.394 |
-| typ | `irqsync_dff_x2` | 1.601 | 1.478 | 0.404 |
-| typ | `irqsync_redge` | 1.398 | 1.177 | 0.363 |
-| typ | `irqsync_reqack_ack` | 1.395 | 1.176 | 0.375 |
-| typ | `irqsync_reqack_req` | 1.494 | 1.175 | 0.339 |
-| typ | `irqsync_rstsync2_h` | 1.570 | 0.644 | 1.355 |
-| typ | `irqsync_rstsync2_l` | 1.544 | 0.677 | 1.322 |
-| typ | `irqsync_rstsync3_h` | 1.556 | 0.578 | 1.420 |
-| typ | `irqsync_rstsync3_l` | 1.514 | 1.067 | 0.931 |
-| typ | `irqsync_sync2r_x1` | 1.513 | 0.949 | 0.370 |
-| typ | `irqsync_sync2r_x2` | 1.545 | 0.948 | 0.380 |
-| typ | `irqsync_sync2s_x1` | 1.533 | 1.181 | 0.376 |
-| typ | `irqsync_sync2s_x2` | 1.538 | 1.182 | 0.384 |
-| typ | `irqsync_sync3r_x1` | 1.512 | 1.084 | 0.358 |
-| typ | `irqsync_sync3r_x1_dh` | 1.501 | 0.616 | 0.377 |
-| typ | `irqsync_sync3r_x2` | 1.509 | 1.109 | 0.372 |
-| typ | `irqsync_sync3s_x1` | 1.506 | 0.904 | 0.370 |
-| typ | `irqsync_sync3s_x2` | 1.506 | 0.903 | 0.384 |
-| typ | `irqsync_togglesync` | 1.300 | 0.873 | 0.356 |
-| slow | `irqsync_bank_2x2l` | 1.215 | 0.369 | 0.526 |
-| slow | `irqsync_dff_x1` | 1.383 | 1.129 | 0.637 |
-| slow | `irqsync_dff_x2` | 1.364 | 1.132 | 0.653 |
-| slow | `irqsync_redge` | 1.019 | 0.974 | 0.570 |
-| slow | `irqsync_reqack_ack` | 1.015 | 0.973 | 0.591 |
-| slow | `irqsync_reqack_req` | 1.172 | 0.973 | 0.523 |
-| slow | `irqsync_rstsync2_h` | 1.310 | 0.167 | 1.831 |
-| slow | `irqsync_rstsync2_l` | 1.254 | 0.216 | 1.784 |
-| slow | `irqsync_rstsync3_h` | 1.287 | 0.067 | 1.931 |
-| slow | `irqsync_rstsync3_l` | 1.205 | 0.816 | 1.182 |
-| slow | `irqsync_sync2r_x1` | 1.208 | 0.627 | 0.581 |
-| slow | `irqsync_sync2r_x2` | 1.255 | 0.625 | 0.599 |
-| slow | `irqsync_sync2s_x1` | 1.238 | 0.983 | 0.593 |
-| slow | `irqsync_sync2s_x2` | 1.242 | 0.985 | 0.606 |
-| slow | `irqsync_sync3r_x1` | 1.204 | 0.833 | 0.563 |
-| slow | `irqsync_sync3r_x1_dh` | 1.179 | 0.115 | 0.592 |
-| slow | `irqsync_sync3r_x2` | 1.196 | 0.873 | 0.584 |
-| slow | `irqsync_sync3s_x1` | 1.192 | 0.558 | 0.582 |
-| slow | `irqsync_sync3s_x2` | 1.191 | 0.557 | 0.604 |
-| slow | `irqsync_togglesync` | 0.861 | 0.506 | 0.567 |
+| typ | `irqsync_bank_2x2l` | 1.606 | 0.784 | 0.382 |
+| typ | `irqsync_dff_x1` | 1.608 | 1.474 | 0.390 |
+| typ | `irqsync_dff_x2` | 1.594 | 1.468 | 0.419 |
+| typ | `irqsync_redge` | 1.390 | 1.101 | 0.376 |
+| typ | `irqsync_reqack_ack` | 1.406 | 1.097 | 0.363 |
+| typ | `irqsync_reqack_req` | 1.457 | 0.853 | 0.366 |
+| typ | `irqsync_rstsync2_h` | 1.578 | 0.663 | 1.335 |
+| typ | `irqsync_rstsync2_l` | 1.548 | 0.948 | 1.051 |
+| typ | `irqsync_rstsync3_h` | 1.564 | 0.599 | 1.399 |
+| typ | `irqsync_rstsync3_l` | 1.501 | 1.117 | 0.881 |
+| typ | `irqsync_sync2r_x1` | 1.608 | 1.314 | 0.424 |
+| typ | `irqsync_sync2r_x2` | 1.543 | 1.138 | 0.385 |
+| typ | `irqsync_sync2s_x1` | 1.525 | 0.940 | 0.390 |
+| typ | `irqsync_sync2s_x2` | 1.541 | 0.945 | 0.387 |
+| typ | `irqsync_sync3r_x1` | 1.494 | 0.848 | 0.373 |
+| typ | `irqsync_sync3r_x1_dh` | 1.492 | 0.927 | 0.369 |
+| typ | `irqsync_sync3r_x2` | 1.511 | 0.943 | 0.372 |
+| typ | `irqsync_sync3s_x1` | 1.507 | 0.943 | 0.384 |
+| typ | `irqsync_sync3s_x2` | 1.516 | 0.944 | 0.385 |
+| typ | `irqsync_togglesync` | 1.303 | 1.159 | 0.385 |
+| slow | `irqsync_bank_2x2l` | 1.335 | 0.404 | 0.627 |
+| slow | `irqsync_dff_x1` | 1.358 | 1.125 | 0.630 |
+| slow | `irqsync_dff_x2` | 1.351 | 1.115 | 0.678 |
+| slow | `irqsync_redge` | 1.005 | 0.861 | 0.593 |
+| slow | `irqsync_reqack_ack` | 1.033 | 0.859 | 0.569 |
+| slow | `irqsync_reqack_req` | 1.116 | 0.484 | 0.563 |
+| slow | `irqsync_rstsync2_h` | 1.318 | 0.200 | 1.798 |
+| slow | `irqsync_rstsync2_l` | 1.260 | 0.634 | 1.366 |
+| slow | `irqsync_rstsync3_h` | 1.295 | 0.100 | 1.898 |
+| slow | `irqsync_rstsync3_l` | 1.190 | 0.891 | 1.107 |
+| slow | `irqsync_sync2r_x1` | 1.358 | 1.100 | 0.707 |
+| slow | `irqsync_sync2r_x2` | 1.250 | 0.917 | 0.610 |
+| slow | `irqsync_sync2s_x1` | 1.218 | 0.616 | 0.617 |
+| slow | `irqsync_sync2s_x2` | 1.248 | 0.620 | 0.613 |
+| slow | `irqsync_sync3r_x1` | 1.172 | 0.469 | 0.586 |
+| slow | `irqsync_sync3r_x1_dh` | 1.169 | 0.586 | 0.579 |
+| slow | `irqsync_sync3r_x2` | 1.200 | 0.612 | 0.584 |
+| slow | `irqsync_sync3s_x1` | 1.195 | 0.614 | 0.606 |
+| slow | `irqsync_sync3s_x2` | 1.208 | 0.615 | 0.607 |
+| slow | `irqsync_togglesync` | 0.862 | 0.948 | 0.603 |

@@ -149,3 +149,55 @@ alone, so setup is 169 / 216 ps at typ (the earlier flop's 25 / 46 ps) and max t
 kit flop's, under its 1.25x target (the not-met list); tau (0.54x) and the slow clock-to-Q (below
 `sg13g2_dfrbpq_1`) are met, D is one inverter's gate. The near stack (on m) stays at 0.72 um: the dt
 line runs under it to the far stack, and a wider device's stripe would come within Gat.b of it.
+
+## Cells v2: `irqsync_sync2r_x1` on the Metal1-only row engine
+
+`irqsync_sync2r_x1` is drawn by `irqsync.cells.sync.sync_m1r_plan` with no shape above Metal1. The
+flop's stage runs cn along the top edge and cp and dt along the bottom; a synchroniser also needs
+its reset at every stage, from a clock generator at one end, and a stage left no line for it. So
+in this cell cn runs along the top and rst along the bottom, both the whole cell, and nothing of a
+stage crosses its master pair on a line:
+- each stage makes its own cp = inv(cn) (the flop's cn -> cp inverter) between slave and master; its
+  output has a strap per row (a `"split"` column): the NMOS drain reaches the slave TG's NMOS gate
+  below the NMOS, the PMOS drain the keeper's clocked PMOS above the PMOS, the two gates one GatPoly
+  (a bridge under the TG's s column), so mb passes over the inverter in the gap;
+- both master write stacks sit right of the pair: m leaves it in the gap, mb through I5's gate (a
+  second pad below the NMOS, its tail under the supply column), db reaches its stack through Ib's
+  gate (a bridge in the gap), dt runs above the PMOS;
+- a reset NMOS pulls m low while cn = NOR(CLK, rst) = 0 holds every master (reset: every slave open,
+  Q = 0; release: the stages see cn = inv(CLK) again, as in normal clocking).
+An NMOS stripe keeps Gat.b from the bottom line, so an NMOS is at most 0.72 um here: the far write
+stack is 0.72 um (0.96 um in the flop). The stages are otherwise the flop's (`flop.V2_SIZES`).
+
+cn drives both stages, so the NOR's drive decided the design. Drafts of the clock generator,
+measured with the same benches and not kept: one CLK NMOS left slow clock-to-Q about a fifth over
+`sg13g2_dfrbpq_1`; three CLK NMOS with one PMOS chain met it, but raised cn so slowly that at slow,
+with 0.3 ns clock ramps, the capture benches' 1.5 ns clock no longer wrote the master (the
+characteriser's recovery search failed); two mirrored NOR fingers (two PMOS chains, two CLK NMOS)
+ended some percent over. The committed generator has both: two mirrored fingers with two more CLK
+NMOS between them (four in all, `sync.clock_gen_m1`). Measured on the extracted layout with the
+characteriser's benches, 2026-12-17 (variants over `sync.M1R_SIZES`; stage tau on the plan cut to one
+stage, `sync_m1r_plan(1)`; clock-to-Q at slow, 100 ps CLK slew, 10 fF; setup at typ unless named):
+
+```sh
+python -m irqsync.char.sizing --sync2r --setup --tau --corner typ --corner slow base: \
+  wide:gA=0.72/1.0,gB=0.3/0.9 narrow:gA=0.5/0.7 wc6:Wc=0.6/0,Wc2=0.6/0
+python -m irqsync.char.sizing --sync2r --tau --corner typ --corner slow base:   # base's D rise at typ, after
+#   measure.fine_balance: the first run's fine balance search missed its 2 ps bracket there
+```
+
+| variant (over `sync.M1R_SIZES`) | clk->Q slow rise / fall (ps) | D (fF) | stage tau typ, D rise / fall (ps) | stage tau slow (ps) | setup typ rise / fall (ps) | setup slow (ps) |
+|---|---|---|---|---|---|---|
+| **`base`: committed** (NOR CLK NMOS 4 x 0.6, PMOS chains 0.7 / 0.7) | 312.0 / 313.4 | 2.32 | 49.1 / 49.0 | 93.6 / 93.8 | 214.8 / 192.2 | 370.3 / 328.1 |
+| `wide`: NOR CLK NMOS 0.72, PMOS 1.0 / 0.9 | 305.2 / 306.9 | 2.32 | 49.9 / 49.7 | 93.4 / 93.6 | 215.6 / 192.2 | 369.5 / 328.1 |
+| `narrow`: NOR CLK NMOS 0.5, PMOS 0.7 | 321.6 / 322.7 | 2.32 | 49.6 / 48.1 | 89.5 / 94.2 | 212.5 / 189.1 | 366.4 / 324.2 |
+| `wc6`: write clocks Wc, Wc2 0.6 (less on cn) | 310.6 / 311.8 | 2.33 | 48.4 / 46.3 | 91.1 / 92.9 | 239.1 / 213.3 | 423.4 / 378.1 |
+
+Chosen: `base`. The wider NOR gains 7 ps of clock-to-Q for 1.1 um more CLK gate (CLK already reads
+8.8 fF at typ in the committed Liberty, against one inverter's gate in the flop); a narrower one
+comes within 6 ps of `sg13g2_dfrbpq_1`'s 328.19 ps; lighter write clocks cost 25-50 ps of setup. The
+stage tau is the flop's (0.60x / 0.62x `sg13g2_dfrbp_1`'s 82.2 / 151.7 ps at typ / slow), over the
+0.5x target of a synchroniser's stage (the not-met list). The cell is 28.80 um wide (60 sites; the
+earlier cell 20.16 um), as two `sg13g2_dfrbp_1` (27.84 um) and a site or two: each stage carries the
+flop's 26 transistors less its clock buffer (22) plus a cp inverter and a reset NMOS, and the
+generator an inverter and a NOR of ten transistors (62 in all).

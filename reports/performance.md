@@ -42,6 +42,7 @@ The numbers below were produced by:
 ```sh
 IRQSYNC_JOBS=8 python -m irqsync.char --cells irqsync_dff_x1 irqsync_dff_x2   # with the reference sg13g2_dfrbp_1; 2026-12-17, on the layout committed after 88e52b9
 python -m irqsync.char.toggle --corner typ --corner slow --corner fast --cells irqsync_dff_x1 sg13g2_dfrbp_1
+IRQSYNC_JOBS=7 python -m irqsync.char --cells irqsync_sync2r_x1 --no-ref   # 2026-12-17, on the layout committed after bfc5a4c (Cells v2)
 # the other cells' rows below: kept from their own characterisation (the committed report before this one)
 ```
 
@@ -52,6 +53,10 @@ python -m irqsync.char.toggle --corner typ --corner slow --corner fast --cells i
 | typ | 0.579 (met) | 1.175 (missed) |
 | slow | 0.613 (met) | 1.115 (missed) |
 | fast (no target) | 0.591 | 1.172 |
+
+Notes:
+
+- irqsync_sync2r_x2 took its constraint tables from irqsync_sync2r_x1 before Cells v2 (its row in the x2 check below, kept); the redrawn irqsync_sync2r_x1 is another circuit, so it gives no x2 its tables now (irqsync.char.run.constraint_donor)
 
 ### typ (1.20 V, 25 °C)
 
@@ -90,7 +95,7 @@ Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset 
 | irqsync_rstsync2_l | 79.83 | 240.9 / – | – / – | – / – | RST_B: 424.6 / 363.6 / -363.3 | 35.22 / – | 698 |
 | irqsync_rstsync3_h | 112.49 | – / 233.2 | – / – | – / – | RST: 318.3 / 347.5 / -345.0 | 47.16 / – | 863 |
 | irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 478.1 / 450.0 / -447.9 | 46.38 / – | 945 |
-| irqsync_sync2r_x1 | 76.20 | 240.3 / 214.2 | -7.8 / 18.8 | 21.9 / -12.5 | RESET_B: 421.6 / 316.7 / -315.1 | 35.10 / 109.26 | 649 |
+| irqsync_sync2r_x1 | 108.86 | 164.0 / 169.2 | 215.6 / 192.2 | -196.9 / -173.4 | RESET_B: 332.2 / 411.9 / -409.8 | 47.11 / 139.07 | 787 |
 | irqsync_sync2r_x2 | 78.02 | 241.5 / 227.8 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 440.5 / 316.7 / -315.1 | 35.10 / 112.09 | 693 |
 | irqsync_sync2s_x1 | 79.83 | 240.6 / 214.1 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 392.3 / 309.4 / -306.8 | 35.19 / 109.71 | 648 |
 | irqsync_sync2s_x2 | 81.65 | 241.8 / 227.7 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 408.4 / 309.4 / -306.8 | 35.18 / 112.54 | 683 |
@@ -148,7 +153,7 @@ Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset
 | irqsync_rstsync2_l | 79.83 | 376.4 / – | – / – | – / – | RST_B: 711.2 / 556.9 / -555.9 | 27.82 / – | 3907 |
 | irqsync_rstsync3_h | 112.49 | – / 363.3 | – / – | – / – | RST: 562.8 / 533.5 / -531.0 | 37.15 / – | 4859 |
 | irqsync_rstsync3_l | 110.68 | 435.9 / – | – / – | – / – | RST_B: 797.2 / 694.6 / -692.0 | 36.55 / – | 5292 |
-| irqsync_sync2r_x1 | 76.20 | 375.3 / 332.3 | -23.4 / 26.6 | 43.8 / -15.6 | RESET_B: 706.6 / 493.9 / -492.8 | 27.71 / 85.75 | 3655 |
+| irqsync_sync2r_x1 | 108.86 | 251.4 / 257.6 | 370.3 / 328.1 | -335.9 / -295.3 | RESET_B: 536.3 / 672.7 / -672.1 | 37.70 / 114.11 | 3735 |
 | irqsync_sync2r_x2 | 78.02 | 377.9 / 352.0 | -24.2 / 25.8 | 43.8 / -15.6 | RESET_B: 737.9 / 493.9 / -492.8 | 27.72 / 87.87 | 3893 |
 | irqsync_sync2s_x1 | 79.83 | 375.8 / 332.1 | -25.0 / 28.1 | 43.8 / -18.8 | SET_B: 678.0 / 480.8 / -479.5 | 27.79 / 86.15 | 3783 |
 | irqsync_sync2s_x2 | 81.65 | 378.4 / 351.8 | -25.0 / 27.3 | 43.8 / -18.8 | SET_B: 706.7 / 480.8 / -479.5 | 27.78 / 88.27 | 3941 |
@@ -206,7 +211,7 @@ Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset
 | irqsync_rstsync2_l | 79.83 | 166.1 / – | – / – | – / – | RST_B: 283.0 / 246.4 / -245.4 | 44.10 / – | 1257 |
 | irqsync_rstsync3_h | 112.49 | – / 160.1 | – / – | – / – | RST: 220.9 / 233.2 / -232.1 | 59.00 / – | 1586 |
 | irqsync_rstsync3_l | 110.68 | 190.5 / – | – / – | – / – | RST_B: 318.1 / 303.5 / -301.9 | 77.96 / – | 1748 |
-| irqsync_sync2r_x1 | 76.20 | 165.7 / 147.2 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 281.2 / 212.7 / -212.2 | 43.97 / 139.00 | 1145 |
+| irqsync_sync2r_x1 | 108.86 | 114.8 / 115.3 | 151.6 / 134.4 | -140.6 / -123.4 | RESET_B: 218.6 / 283.0 / -281.9 | 58.11 / 175.67 | 1609 |
 | irqsync_sync2r_x2 | 78.02 | 166.6 / 155.9 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 294.0 / 212.7 / -212.2 | 43.97 / 143.02 | 1225 |
 | irqsync_sync2s_x1 | 79.83 | 165.9 / 147.1 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 264.9 / 208.3 / -207.2 | 44.08 / 139.53 | 1142 |
 | irqsync_sync2s_x2 | 81.65 | 166.8 / 155.8 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 276.9 / 208.3 / -207.2 | 44.07 / 143.54 | 1206 |
@@ -379,3 +384,55 @@ alone, so setup is 169 / 216 ps at typ (the earlier flop's 25 / 46 ps) and max t
 kit flop's, under its 1.25x target (the not-met list); tau (0.54x) and the slow clock-to-Q (below
 `sg13g2_dfrbpq_1`) are met, D is one inverter's gate. The near stack (on m) stays at 0.72 um: the dt
 line runs under it to the far stack, and a wider device's stripe would come within Gat.b of it.
+
+## Cells v2: `irqsync_sync2r_x1` on the Metal1-only row engine
+
+`irqsync_sync2r_x1` is drawn by `irqsync.cells.sync.sync_m1r_plan` with no shape above Metal1. The
+flop's stage runs cn along the top edge and cp and dt along the bottom; a synchroniser also needs
+its reset at every stage, from a clock generator at one end, and a stage left no line for it. So
+in this cell cn runs along the top and rst along the bottom, both the whole cell, and nothing of a
+stage crosses its master pair on a line:
+- each stage makes its own cp = inv(cn) (the flop's cn -> cp inverter) between slave and master; its
+  output has a strap per row (a `"split"` column): the NMOS drain reaches the slave TG's NMOS gate
+  below the NMOS, the PMOS drain the keeper's clocked PMOS above the PMOS, the two gates one GatPoly
+  (a bridge under the TG's s column), so mb passes over the inverter in the gap;
+- both master write stacks sit right of the pair: m leaves it in the gap, mb through I5's gate (a
+  second pad below the NMOS, its tail under the supply column), db reaches its stack through Ib's
+  gate (a bridge in the gap), dt runs above the PMOS;
+- a reset NMOS pulls m low while cn = NOR(CLK, rst) = 0 holds every master (reset: every slave open,
+  Q = 0; release: the stages see cn = inv(CLK) again, as in normal clocking).
+An NMOS stripe keeps Gat.b from the bottom line, so an NMOS is at most 0.72 um here: the far write
+stack is 0.72 um (0.96 um in the flop). The stages are otherwise the flop's (`flop.V2_SIZES`).
+
+cn drives both stages, so the NOR's drive decided the design. Drafts of the clock generator,
+measured with the same benches and not kept: one CLK NMOS left slow clock-to-Q about a fifth over
+`sg13g2_dfrbpq_1`; three CLK NMOS with one PMOS chain met it, but raised cn so slowly that at slow,
+with 0.3 ns clock ramps, the capture benches' 1.5 ns clock no longer wrote the master (the
+characteriser's recovery search failed); two mirrored NOR fingers (two PMOS chains, two CLK NMOS)
+ended some percent over. The committed generator has both: two mirrored fingers with two more CLK
+NMOS between them (four in all, `sync.clock_gen_m1`). Measured on the extracted layout with the
+characteriser's benches, 2026-12-17 (variants over `sync.M1R_SIZES`; stage tau on the plan cut to one
+stage, `sync_m1r_plan(1)`; clock-to-Q at slow, 100 ps CLK slew, 10 fF; setup at typ unless named):
+
+```sh
+python -m irqsync.char.sizing --sync2r --setup --tau --corner typ --corner slow base: \
+  wide:gA=0.72/1.0,gB=0.3/0.9 narrow:gA=0.5/0.7 wc6:Wc=0.6/0,Wc2=0.6/0
+python -m irqsync.char.sizing --sync2r --tau --corner typ --corner slow base:   # base's D rise at typ, after
+#   measure.fine_balance: the first run's fine balance search missed its 2 ps bracket there
+```
+
+| variant (over `sync.M1R_SIZES`) | clk->Q slow rise / fall (ps) | D (fF) | stage tau typ, D rise / fall (ps) | stage tau slow (ps) | setup typ rise / fall (ps) | setup slow (ps) |
+|---|---|---|---|---|---|---|
+| **`base`: committed** (NOR CLK NMOS 4 x 0.6, PMOS chains 0.7 / 0.7) | 312.0 / 313.4 | 2.32 | 49.1 / 49.0 | 93.6 / 93.8 | 214.8 / 192.2 | 370.3 / 328.1 |
+| `wide`: NOR CLK NMOS 0.72, PMOS 1.0 / 0.9 | 305.2 / 306.9 | 2.32 | 49.9 / 49.7 | 93.4 / 93.6 | 215.6 / 192.2 | 369.5 / 328.1 |
+| `narrow`: NOR CLK NMOS 0.5, PMOS 0.7 | 321.6 / 322.7 | 2.32 | 49.6 / 48.1 | 89.5 / 94.2 | 212.5 / 189.1 | 366.4 / 324.2 |
+| `wc6`: write clocks Wc, Wc2 0.6 (less on cn) | 310.6 / 311.8 | 2.33 | 48.4 / 46.3 | 91.1 / 92.9 | 239.1 / 213.3 | 423.4 / 378.1 |
+
+Chosen: `base`. The wider NOR gains 7 ps of clock-to-Q for 1.1 um more CLK gate (CLK already reads
+8.8 fF at typ in the committed Liberty, against one inverter's gate in the flop); a narrower one
+comes within 6 ps of `sg13g2_dfrbpq_1`'s 328.19 ps; lighter write clocks cost 25-50 ps of setup. The
+stage tau is the flop's (0.60x / 0.62x `sg13g2_dfrbp_1`'s 82.2 / 151.7 ps at typ / slow), over the
+0.5x target of a synchroniser's stage (the not-met list). The cell is 28.80 um wide (60 sites; the
+earlier cell 20.16 um), as two `sg13g2_dfrbp_1` (27.84 um) and a site or two: each stage carries the
+flop's 26 transistors less its clock buffer (22) plus a cp inverter and a reset NMOS, and the
+generator an inverter and a NOR of ten transistors (62 in all).
