@@ -27,8 +27,9 @@ a fixed part of it.
   `when` group, every scalar) at one index point fixed by its kind:
   - an entry whose Liberty value is the worst over conditions (pin capacitance, min_pulse_width,
     an output's async arc: delay, transition and energy) at its table's first point, fastest slew
-    and smallest load. There the conditions lie furthest apart (`irqsync_sync2r_x1` typ: D pin 4
-    vs 42 fF with CLK high / low, async delay 378 vs 422 ps, async pulse 228 vs 299 ps), so a
+    and smallest load. There the conditions lie furthest apart (`irqsync_sync2r_x1` typ before Cells v2, at
+    bfc5a4c: D pin 4 vs 42 fF with CLK high / low, async delay 378 vs 422 ps, async pulse 228 vs
+    299 ps), so a
     best case written in place of the worst shows. These are the points that decide a worst case.
   - every other entry at its table's last point, slowest slew and largest load: the largest number
     the table states, the one a worst-case path reads.

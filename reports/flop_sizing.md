@@ -197,7 +197,8 @@ Chosen: `base`. The wider NOR gains 7 ps of clock-to-Q for 1.1 um more CLK gate 
 8.8 fF at typ in the committed Liberty, against one inverter's gate in the flop); a narrower one
 comes within 6 ps of `sg13g2_dfrbpq_1`'s 328.19 ps; lighter write clocks cost 25-50 ps of setup. The
 stage tau is the flop's (0.60x / 0.62x `sg13g2_dfrbp_1`'s 82.2 / 151.7 ps at typ / slow), over the
-0.5x target of a synchroniser's stage (the not-met list). The cell is 28.80 um wide (60 sites; the
+0.5x target of a synchroniser's stage (the not-met list). Max toggle is a flop's figure (Q fed back
+to D through an inverter), not run on a synchroniser; its Liberty gives `minimum_period`. The cell is 28.80 um wide (60 sites; the
 earlier cell 20.16 um), as two `sg13g2_dfrbp_1` (27.84 um) and a site or two: each stage carries the
 flop's 26 transistors less its clock buffer (22) plus a cp inverter and a reset NMOS, and the
 generator an inverter and a NOR of ten transistors (62 in all).

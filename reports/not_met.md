@@ -41,9 +41,9 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | LEF antenna and abutment entries | every cell | LEF | 0 `ANTENNA*` entries, 0 `SHAPE ABUTMENT` in the committed LEF | ANTENNAGATEAREA / ANTENNADIFFAREA per signal pin, SHAPE ABUTMENT on rails | `grep -c ANTENNA cells/*/*.lef` (run for this list); issue 16 | 16 |
 | pSD between kit fillers | `irqsync_fill_1` between two `sg13g2_fill_1` | MX/R0, MX/MY, MY/R180 | pSD islands 0.62 x 0.36 um (0.22 um2) at both seams | pSD.k 0.25 um2 | issue 16 (independent abutment array) | 16 |
 | every gate at its limit | grid, pins, Liberty re-simulation, XOR, LEF equality, block | test cases | one failing case on one side: height +1 grid only; pins shifted a quarter pitch, not 1 grid unit in x and y; re-simulation damaged by -50 % only; a mirrored `sg13g2_nand2_1` under our name passes the XOR; the committed-LEF check never fed a damaged LEF | a failing case just past each limit, on each side, and a passing one just inside | issue 18 (each gate read against its limits) | 18 |
-| block slack is a gate | the block | 0.30 ns clock | worst setup slack -0.856 ns (typ), -1.409 ns (slow), and the flow named no slack problem; `irqsync_sync3r_x1_dh` vanished from `6_final.def` | a negative setup or hold slack fails the block | issue 18 | 18 |
+| block slack is a gate | the block | 0.30 ns clock | worst setup slack -0.856 ns (typ), -1.409 ns (slow), and the flow named no slack problem; `irqsync_sync3r_x1_dh` vanished from `6_final.def`; at the default 2.0 ns clock (`tests/test_block.py`'s run, 2026-12-18, the cells of 13f778a): worst hold slack -0.014 ns at slow on `din -> src[0]` (an input port to a kit flop, no cell of ours), and the block passed (`reports/block.md`) | a negative setup or hold slack fails the block | issue 18 | 18 |
 | block constraints from one spec, per-corner RC | the block | typ, slow | SDC values are literals typed again in `irqsync/macro/compare.py`; STA reads one SPEF for typ and slow | one spec file; typ/slow/fast with nom/max/min RC | issue 18 | 18 |
-| hygiene and a fresh machine | the repository | `make test`, `make lib`, `pip install .`, `.ci/run` | `make test` rewrote `reports/block.md`; `PDK=nokit` silently ignored; a wrong `PDK_ROOT` gives a 28-line traceback from `make lib`; GDS not byte-identical between builds; `pip install .` installs only `irqsync/__init__.py`; `.ci/run` installs and checks no tool; `.gitignore` lacks `*.spef`, `*.def`, `*.log`; limits in seconds (e.g. `tests/test_macro.py::test_build_time` < 60 s) | each fixed, with a test | issue 19; `.gitignore` and the test read for this list | 19 |
+| hygiene and a fresh machine | the repository | `make test`, `make lib`, `pip install .`, `.ci/run` | `make test` rewrote `reports/block.md` (since 13f778a `tests/test_block.py` has the flow write its report to a scratch file, `--report`; no test holds that); `PDK=nokit` silently ignored; a wrong `PDK_ROOT` gives a 28-line traceback from `make lib`; GDS not byte-identical between builds; `pip install .` installs only `irqsync/__init__.py`; `.ci/run` installs and checks no tool; `.gitignore` lacks `*.spef`, `*.def`, `*.log`; limits in seconds (e.g. `tests/test_macro.py::test_build_time` < 60 s) | each fixed, with a test | issue 19; `.gitignore` and the test read for this list | 19 |
 | imports run downward | `irqsync/` | code | `char/` imports `verify/drc.py` (ROOT) and `verify/pex.py`; `layout/rowplan.py`, `cells/doubleheight.py` import `verify/access.py`; `parse_liberty` lives in `views/datasheet.py` | kit -> layout -> cells -> char/views -> macro/block, verify reads all | issue 19; `grep -rn 'from irqsync.verify' irqsync/char` (run for this list) | 19 |
 | README read in five minutes | `README.md` | – | 22,700 bytes at e4ae236; links to a file outside a clone | what the library is, set-up with run times, targets, the ORFS recipe, the cell table; internals in `docs/` | `wc -c README.md` (run for this list); issue 19 | 19 |
 | IR drop of the 64-channel bank in a block | `irqsync_bank_64x2l` | typ, ring-only PDN, 340 um core | worst IR drop 182 mV (15 % of 1.2 V), measured while the bank Liberty had no power groups (the bank counted as 0 W; it has them since issue 14) | < 5 % of VDD, bank power in the analysis | issue 20 (the bank placed in a block with a ring-only PDN) | 20 |
