@@ -53,7 +53,18 @@ def test_fine_balance_found_inside_and_past_its_first_margin(boundary):
     assert fail < boundary <= ok and ok - fail <= 1e-15 + 1e-21
 
 
-def test_fine_balance_beyond_its_widened_margin_fails():
-    boundary = 1e-12 + M.TAU_MARGIN * 10 ** M.TAU_WIDEN * 1.01
+@pytest.mark.parametrize("side", [+1, -1])
+def test_fine_balance_beyond_its_widened_margin_fails(side):
+    """Just past the widest margin, above the coarse bracket and below it."""
+    edge = 1e-12 if side > 0 else 0.0
+    boundary = edge + side * M.TAU_MARGIN * 10 ** M.TAU_WIDEN * 1.01
     with pytest.raises(M.NotBracketed):
         M.fine_balance(lambda x: x >= boundary, 0.0, 1e-12, 1e-15, k=1)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_fine_balance_just_inside_its_widened_margin(side):
+    edge = 1e-12 if side > 0 else 0.0
+    boundary = edge + side * M.TAU_MARGIN * 10 ** M.TAU_WIDEN * 0.99
+    fail, ok = M.fine_balance(lambda x: x >= boundary, 0.0, 1e-12, 1e-15, k=1)
+    assert fail < boundary <= ok

@@ -194,6 +194,17 @@ def far_pad(g=None) -> float:
     return round(2 * g.cg - g.gl / 2 - rules.rule("Gat_b") - g.pe, 6)
 
 
+# The Metal1-only stage's transistors (gate nets, default widths before V2_SIZES), also the
+# synchronisers' stage (sync.stage_m1r adds to them)
+M1_STAGE_DEVICES = {
+    "I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "Kpc": Dev(None, "cp", 0.0, 0.33),
+    "Kpd": Dev(None, "sb", 0.0, 0.33), "Knd": Dev("sb", None, 0.30, 0.0), "Knc": Dev("cn", None, 0.30, 0.0),
+    "T3": Dev("cp", "cn", *UNIT), "Wc2": Dev("cn", None, *BIG), "Wd2": Dev("dt", None, *BIG),
+    "I4": Dev("m", "m", *BIG), "I5": Dev("mb", "mb", *BIG),
+    "Wd": Dev("db", None, *BIG), "Wc": Dev("cn", None, *BIG), "I3": Dev("D", "D", *UNIT),
+    "Ib": Dev("db", "db", *BIG)}
+
+
 def stage_m1(sizes: dict | None = None, out_fingers: int = 1) -> Plan:
     """One Metal1-only flop stage: nets D Q m mb s sb db dt, stack and keeper nodes wa wb kn kp; cn /
     cp on the edge lines. out_fingers 2 adds a second output finger left of Q (x2 drive)."""
@@ -220,13 +231,7 @@ def stage_m1(sizes: dict | None = None, out_fingers: int = 1) -> Plan:
             ("|", 0),
             c("db", "db"), ("g", "I3", [("NP", "G", +1, None)]), c("v5", V), ("+", pad_extra(g)),
             ("g", "Ib", [("NP", "b", ("db", -sd), None, "thin")]), c("dt", "dt"), ("|", 0)]
-    dev = {"I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "Kpc": Dev(None, "cp", 0.0, 0.33),
-           "Kpd": Dev(None, "sb", 0.0, 0.33), "Knd": Dev("sb", None, 0.30, 0.0), "Knc": Dev("cn", None, 0.30, 0.0),
-           "T3": Dev("cp", "cn", *UNIT), "Wc2": Dev("cn", None, *BIG), "Wd2": Dev("dt", None, *BIG),
-           "I4": Dev("m", "m", *BIG), "I5": Dev("mb", "mb", *BIG),
-           "Wd": Dev("db", None, *BIG), "Wc": Dev("cn", None, *BIG), "I3": Dev("D", "D", *UNIT),
-           "Ib": Dev("db", "db", *BIG)}
-    dev = _sized(dev, sizes)
+    dev = _sized(M1_STAGE_DEVICES, sizes)
     if out_fingers == 2:
         dev["I8a"] = dev["I8"]
     return Plan(cols=cols, devices=dev,

@@ -27,8 +27,8 @@ Cells v2 (no shape above Metal1), so far irqsync_sync2r_x1:
 """
 from __future__ import annotations
 
-from irqsync.cells.flop import (BIG, RESET_W, UNIT, V2_SIZES, _sized, build, gap_pin, pad_extra, q_pin, side,
-                                stage, up_extra)
+from irqsync.cells.flop import (BIG, M1_STAGE_DEVICES, RESET_W, UNIT, V2_SIZES, _sized, build, gap_pin,
+                                pad_extra, q_pin, side, stage, up_extra)
 from irqsync.kit import rules
 from irqsync.layout.rowplan import SUPPLY as V, Dev, Plan, concat, geo, rename
 
@@ -187,14 +187,7 @@ def stage_m1r(sizes: dict | None = None, d_level: str = "t") -> Plan:
             ("|", 0),
             c("dt", "dt"), ("g", "Ib", [("NP", "b", ("db", sd), None, "thin")]), c("v5", V), ("+", pad_extra(g)),
             ("g", "I3", [("NP", d_level, -1 if d_level == "G" else +1, None)]), c("db", "db")]
-    dev = {"I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT),
-           "Knc": Dev("cn", None, 0.30, 0.0), "Knd": Dev("sb", None, 0.30, 0.0),
-           "Kpd": Dev(None, "sb", 0.0, 0.33), "Kpc": Dev(None, "cp", 0.0, 0.33),
-           "T3": Dev("cp", "cn", *UNIT), "Icp": Dev("cn", "cn", *UNIT),
-           "I4": Dev("m", "m", *BIG), "I5": Dev("mb", "mb", *BIG),
-           "Wc2": Dev("cn", None, *BIG), "Wd2": Dev("dt", None, *BIG), "R": Dev("rst", None, RESET_W, 0.0),
-           "Wc": Dev("cn", None, *BIG), "Wd": Dev("db", None, *BIG),
-           "Ib": Dev("db", "db", *BIG), "I3": Dev("D", "D", *UNIT)}
+    dev = {**M1_STAGE_DEVICES, "Icp": Dev("cn", "cn", *UNIT), "R": Dev("rst", None, RESET_W, 0.0)}
     return Plan(cols=cols, devices=_sized(dev, sizes),
                 bridges=[("I6", "I8"), ("Knd", "Kpd"), ("T3", "Kpc"), ("Ib", "Wd", "G")],
                 routes=[("t", "s", "sN", "I6"), ("G", "s", "s2", "sN"), ("b", "sb", "sb", "Knd"),

@@ -84,6 +84,17 @@ class NotBracketed(RuntimeError):
     """A search whose range does not hold the pass/fail boundary."""
 
 
+def widened(attempt, times: int):
+    """attempt(0), else attempt(1), ... up to attempt(times) while each misses its boundary
+    (NotBracketed); the last one's miss is raised: a search over ranges that grow with i."""
+    for i in range(times):
+        try:
+            return attempt(i)
+        except NotBracketed:
+            pass
+    return attempt(times)
+
+
 def search(ok, lo: float, hi: float, tol: float, k: int = 3) -> tuple[float, float]:
     """Monotonic pass/fail search: ok(lo) False, ok(hi) True. Returns (fail, pass) within tol."""
     with _pool(k + 1) as ex:
@@ -265,12 +276,8 @@ def setup_hold(cell, corner, v1, kind, slew_clk=SLEW, slew_d=SLEW, tol=1e-12) ->
         r = cap.run(setup=x) if kind == "setup" else cap.run(hold=x)
         return r["ok"] and r["cq"] <= limit
     lo, hi = (-0.3e-9, 0.5e-9) if kind == "setup" else (-0.4e-9, 0.4e-9)
-    for _ in range(WIDEN):
-        try:
-            return search(ok, lo, hi, tol, k=1)[1]   # plain bisection: fewest runs when many searches share the cores
-        except NotBracketed:
-            lo, hi = 2 * lo, 2 * hi
-    return search(ok, lo, hi, tol, k=1)[1]
+    # plain bisection: fewest runs when many searches share the cores
+    return widened(lambda i: search(ok, lo * 2 ** i, hi * 2 ** i, tol, k=1), WIDEN)[1]
 
 
 # ------------------------------------------------------------------ asynchronous pin
@@ -537,13 +544,7 @@ TAU_MARGIN, TAU_WIDEN = 2e-12, 2
 def fine_balance(ok, lo: float, hi: float, tol: float, k: int = 3) -> tuple[float, float]:
     """The fine balance search from the coarse bracket [lo, hi] with a margin either side that grows
     tenfold (TAU_WIDEN times) while the boundary lies outside it; beyond that it fails."""
-    margin = TAU_MARGIN
-    for _ in range(TAU_WIDEN):
-        try:
-            return search(ok, lo - margin, hi + margin, tol, k=k)
-        except NotBracketed:
-            margin *= 10
-    return search(ok, lo - margin, hi + margin, tol, k=k)
+    return widened(lambda i: search(ok, lo - TAU_MARGIN * 10 ** i, hi + TAU_MARGIN * 10 ** i, tol, k=k), TAU_WIDEN)
 
 
 def tau(cell, corner, v1, offsets=None, k=3, tol=TAU_TOL) -> dict:

@@ -87,8 +87,9 @@ def constraint_donor(name: str) -> str | None:
         a, b = (collections.Counter(read_cdl(cdl_path(c), c)) for c in (x1, name))
     except OSError:
         return None
-    extra = b - a
-    return x1 if not (a - b) and all("Q" in ends for _, _, ends, _ in extra.elements()) else None
+    if not a or not b:                  # a file without the subckt (or without transistors)
+        return None
+    return x1 if not (a - b) and all("Q" in ends for _, _, ends, _ in (b - a).elements()) else None
 
 
 def input_pins(cell: B.Cell) -> list[str]:
