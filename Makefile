@@ -33,6 +33,7 @@ reports: lef
 	@$(PY) -m irqsync.kit.facts > /dev/null && echo "[report] reports/kit_facts.md"
 	@$(PY) -m irqsync.kit.m2pitch > /dev/null && echo "[report] reports/m2_pitch.md"
 	@$(PY) -m irqsync.views.cellreport > /dev/null && echo "[report] reports/cells.md"
+	@$(PY) -m irqsync.verify.grid --edges-report
 
 grid: cells
 	@$(PY) -m irqsync.verify.grid build/gds/irqsync_*.gds

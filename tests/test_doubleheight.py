@@ -83,21 +83,25 @@ def test_a_too_narrow_channel_is_refused(monkeypatch):
 
 
 def test_drc_sheet_places_it_on_two_rows_aligned(gds, tmp_path):
+    """In the abutment array the cell sits on an even row and the odd one above, in all four
+    orientations, with kit cells (no tap) against both of its sides in both of its rows."""
     gds_of = {**drc.find_gds([drc.TAP]), NAME: gds}
     out = tmp_path / "sheet.gds"
     drc.build_sheet(gds_of, out)
     ly, _ = _read(out)
     arr = ly.cell("grp_array")
     h = round(rows().height / ly.dbu)
-    boxes = [(i.cell.name, drc.boundary(i.cell).transformed(i.dcplx_trans).to_itype(ly.dbu))
+    boxes = [(i.cell.name, drc.boundary(i.cell).transformed(i.dcplx_trans).to_itype(ly.dbu), i.dcplx_trans)
              for i in arr.each_inst()]
-    dh = [b for n, b in boxes if n == NAME]
-    assert len(dh) == 1 and dh[0].bottom % (2 * h) == 0 and dh[0].height() == 2 * h   # on an even row
-    assert not [(a, c) for i, (a, x) in enumerate(boxes) for c, y in boxes[i + 1:] if (x & y).area() > 0]
-    # a tap abuts it on both sides in both of its rows
-    for y in (dh[0].bottom, dh[0].bottom + h):
-        for x in (dh[0].left, dh[0].right):
-            assert any(n == drc.TAP and b.bottom == y and x in (b.left, b.right) for n, b in boxes), (x, y)
+    dh = [(b, t) for n, b, t in boxes if n == NAME]
+    assert dh and all(b.bottom % (2 * h) == 0 and b.height() == 2 * h for b, _ in dh)   # even rows
+    assert {(t.is_mirror(), round(t.angle)) for _, t in dh} == {(False, 0), (True, 180), (True, 0), (False, 180)}
+    flat = [(n, b) for n, b, _ in boxes]
+    assert not [(a, c) for i, (a, x) in enumerate(flat) for c, y in flat[i + 1:] if (x & y).area() > 0]
+    # a kit cell abuts some placement on both sides in both of its rows
+    for y in (dh[0][0].bottom, dh[0][0].bottom + h):
+        for x in (dh[0][0].left, dh[0][0].right):
+            assert any(n.startswith("sg13g2_") and b.bottom == y and x in (b.left, b.right) for n, b in flat), (x, y)
     lib = drc.Library(gds_of)
     with pytest.raises(ValueError):
         lib.place_row(lib.ly.create_cell("odd"), [NAME], 0.0, 1)

@@ -31,7 +31,8 @@ def _top(path: Path) -> str:
 
 
 def build_synthetic(path: Path, sites: int = 3) -> str:
-    """A cell following the kit facts: boundary, rails, NWell, tie strips, one pin on a crossing."""
+    """A cell following the kit facts: boundary, rails, NWell, pSD, tie strips, one pin on a
+    crossing."""
     f = kfacts.measure()
     s = rules.site()
     m1, m2 = rules.routing_layer("Metal1"), rules.routing_layer("Metal2")
@@ -48,6 +49,8 @@ def build_synthetic(path: Path, sites: int = 3) -> str:
         top.shapes(L("Metal1", "pin")).insert(r)
         top.shapes(L("Metal1", "text")).insert(db.DText(name, W / 2, yc))
     top.shapes(L("NWell")).insert(box(-f.nwell_side, f.nwell_bottom_mode, W + f.nwell_side, f.nwell_top))
+    for y0, y1 in (f.psd_tie_y, (f.psd_pmos_bottom, f.psd_pmos_top)):     # the kit's pSD bands
+        top.shapes(L("pSD")).insert(box(-f.psd_side, y0, W + f.psd_side, y1))
     for y0, y1 in (f.tie_vss_y, f.tie_vdd_y):
         top.shapes(L("Activ")).insert(box(0, y0, W, y1))
         yc = (y0 + y1) / 2

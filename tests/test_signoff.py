@@ -62,13 +62,30 @@ def narrow_m1(ly, c):       # a 0.06 um Metal1 bar: an M1.a (min width) violatio
 
 # ------------------------------------------------------------------------------------------ DRC
 
+PLANTED = "irqsync_zz_gatpoly_edge"       # a copy of irqsync_sync2r_x1, GatPoly 0.05 um from its edge
+
+
 def test_drc_sheet(tmp_path):
-    """All built cells + abutment array in one deck pass, plus a faulty kit copy whose markers
-    must land on it alone (proves attribution and that the run checks anything at all)."""
+    """All built cells alone and in the abutment array as a placer makes it (irqsync.verify.abut)
+    in one deck pass, with two planted faults: a kit copy with a narrow Metal1 bar, alone (its
+    markers must land on its group alone: attribution, and the run checks anything at all), and a
+    copy of irqsync_sync2r_x1 whose GatPoly nearest the right edge ends 0.05 um from it
+    (tests/planted/edge_shape.py) in the array: it must fail there, under Gat.b at its seams,
+    while every other cell passes (each marker of the array touches the planted copy)."""
+    from planted import edge_shape
     bad = kit_copy("sg13g2_inv_1", "irqsync_zz_faulty", tmp_path, narrow_m1)
-    gds_of = {**drc.find_gds(CELLS), bad.stem: bad}
-    per, _ = drc.check(gds_of, os.cpu_count(), ROOT / "build" / "drc" / "test", array_cells=CELLS)
+    src = drc.GDS_DIR / "irqsync_sync2r_x1.gds"
+    planted = tmp_path / f"{PLANTED}.gds"
+    ly = db.Layout()
+    ly.read(str(src))
+    ly.rename_cell(ly.top_cell().cell_index(), PLANTED)
+    ly.write(str(planted))
+    edge_shape.move_nearest(planted, planted, PLANTED, "GatPoly", "right", 0.05)
+    gds_of = {**drc.find_gds(CELLS), bad.stem: bad, PLANTED: planted}
+    per, _ = drc.check(gds_of, os.cpu_count(), ROOT / "build" / "drc" / "test", array_cells=CELLS + [PLANTED])
     assert per.pop(bad.stem)["M1.a"] > 0
+    assert per.pop(drc.IN_ARRAY + PLANTED)["Gat.b"] > 0
+    per.pop(PLANTED, None)                    # the moved shape may also break rules inside the copy
     errors = {n: dict(c) for n, c in per.items() if c}
     assert not errors, f"DRC errors: {errors}"
 

@@ -89,13 +89,13 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
   }
   cell (irqsync_dff_x1) {
     area : 47.1744;
-    cell_leakage_power : 802.507;
+    cell_leakage_power : 802.498;
     leakage_power () {
-      value : 931.684;
+      value : 931.675;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 879.337;
+      value : 879.323;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
@@ -103,23 +103,23 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 895.582;
+      value : 895.572;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 717.117;
+      value : 717.106;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 646.612;
+      value : 646.607;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 714.444;
+      value : 714.439;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 634.766;
+      value : 634.757;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -129,9 +129,9 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00454099;
-      rise_capacitance : 0.00453007;
-      fall_capacitance : 0.00454099;
+      capacitance : 0.00454139;
+      rise_capacitance : 0.00452785;
+      fall_capacitance : 0.00454139;
       max_transition : 0.4;
       minimum_period () {
         constraint : 0.307292;
@@ -145,18 +145,18 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.145589, 0.5");
+          values ("0.146973, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00730973, 0.00749802, 0.00987285");
+          values ("0.00730974, 0.00747073, 0.00986928");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0194263, 0.019611, 0.0227221");
+          values ("0.0195046, 0.019749, 0.0228607");
         }
       }
       internal_power () {
@@ -164,16 +164,16 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0472179, 0.0476724, 0.0542699");
+          values ("0.0474112, 0.047866, 0.0544562");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00247202;
-      rise_capacitance : 0.00247202;
-      fall_capacitance : 0.00245845;
+      capacitance : 0.00245472;
+      rise_capacitance : 0.00244364;
+      fall_capacitance : 0.00245472;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -190,7 +190,7 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.146875, 0.13125", \
+            "0.148437, 0.13125", \
             "0.217187, 0.2" \
           );
         }
@@ -210,7 +210,7 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.120312, -0.125", \
+            "-0.120312, -0.126562", \
             "-0.190625, -0.195313" \
           );
         }
@@ -219,22 +219,22 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0321565, 0.0318877, 0.0340551");
+          values ("0.0322578, 0.0319857, 0.0341452");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0432507, 0.0435957, 0.0478069");
+          values ("0.0433446, 0.0436709, 0.0479147");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00666865, 0.00643348, 0.00794397");
+          values ("0.0066849, 0.00642561, 0.0079306");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0103419, 0.0105461, 0.0119296");
+          values ("0.0104412, 0.0106028, 0.0119858");
         }
       }
     }
@@ -250,35 +250,35 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0904533, 0.105703, 0.149433, 0.347723", \
-            "0.120027, 0.135277, 0.178807, 0.377127", \
-            "0.172887, 0.188047, 0.231777, 0.430007" \
+            "0.0904633, 0.105713, 0.149453, 0.347733", \
+            "0.120037, 0.135287, 0.178827, 0.377137", \
+            "0.172917, 0.188077, 0.231817, 0.430047" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02051, 0.03497, 0.08625, 0.36946", \
-            "0.0205, 0.03496, 0.08604, 0.36945", \
-            "0.02029, 0.03481, 0.08614, 0.36945" \
+            "0.02051, 0.03499, 0.08624, 0.36946", \
+            "0.02049, 0.03497, 0.08603, 0.36945", \
+            "0.02029, 0.03482, 0.08612, 0.36945" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0924533, 0.107453, 0.142723, 0.273343", \
-            "0.120797, 0.135727, 0.171807, 0.302457", \
-            "0.174387, 0.189207, 0.225577, 0.356327" \
+            "0.0924433, 0.107433, 0.143013, 0.273623", \
+            "0.120807, 0.135727, 0.171817, 0.302457", \
+            "0.174397, 0.189217, 0.225587, 0.356347" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02193, 0.03303, 0.06548, 0.22575", \
-            "0.02181, 0.03296, 0.06535, 0.22571", \
+            "0.02192, 0.03302, 0.06553, 0.22576", \
+            "0.02181, 0.03296, 0.06534, 0.22571", \
             "0.02211, 0.03319, 0.06564, 0.2258" \
           );
         }
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.017971, 0.0180629, 0.0183683, 0.0186424", \
-            "0.0179409, 0.0180353, 0.0185399, 0.0188351", \
-            "0.0207219, 0.0208176, 0.021125, 0.0214751" \
+            "0.0179202, 0.0180121, 0.0183224, 0.0185962", \
+            "0.0178914, 0.0179858, 0.0184903, 0.0187823", \
+            "0.0206748, 0.0207706, 0.0210795, 0.0214289" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0184795, 0.0185662, 0.0186648, 0.0188009", \
-            "0.0182567, 0.0183344, 0.018801, 0.0189481", \
-            "0.0208072, 0.0208353, 0.0210714, 0.0212515" \
+            "0.0185016, 0.0185884, 0.0187518, 0.018887", \
+            "0.0182561, 0.018334, 0.0188004, 0.0189474", \
+            "0.0208066, 0.0208347, 0.0210706, 0.0212507" \
           );
         }
       }

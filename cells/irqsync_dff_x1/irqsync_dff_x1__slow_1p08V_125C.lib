@@ -89,9 +89,9 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
   }
   cell (irqsync_dff_x1) {
     area : 47.1744;
-    cell_leakage_power : 1862.88;
+    cell_leakage_power : 1862.87;
     leakage_power () {
-      value : 1911.96;
+      value : 1911.95;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
@@ -99,27 +99,27 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 2194.8;
+      value : 2194.79;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1798.52;
+      value : 1798.51;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1736.71;
+      value : 1736.7;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1728.93;
+      value : 1728.92;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 1818;
+      value : 1817.99;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1582.1;
+      value : 1582.09;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -129,12 +129,12 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00410786;
-      rise_capacitance : 0.00409788;
-      fall_capacitance : 0.00410786;
+      capacitance : 0.00410756;
+      rise_capacitance : 0.00409757;
+      fall_capacitance : 0.00410756;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.753906;
+        constraint : 0.75651;
       }
       timing () {
         related_pin : "CLK";
@@ -145,18 +145,18 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.354492, 0.5");
+          values ("0.355876, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00493694, 0.00473339, 0.0046969");
+          values ("0.00493662, 0.00473311, 0.00469654");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0125351, 0.0123594, 0.0124462");
+          values ("0.0125383, 0.0123626, 0.0124494");
         }
       }
       internal_power () {
@@ -164,16 +164,16 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.030841, 0.0306482, 0.0312371");
+          values ("0.0308947, 0.0307019, 0.03129");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00224333;
-      rise_capacitance : 0.00224253;
-      fall_capacitance : 0.00224333;
+      capacitance : 0.00224137;
+      rise_capacitance : 0.00224059;
+      fall_capacitance : 0.00224137;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -182,7 +182,7 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.278125, 0.248438", \
+            "0.279688, 0.248438", \
             "0.39375, 0.3625" \
           );
         }
@@ -190,8 +190,8 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.370312, 0.290625", \
-            "0.479687, 0.4" \
+            "0.371875, 0.292188", \
+            "0.48125, 0.4" \
           );
         }
       }
@@ -203,7 +203,7 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_2 ("0.05, 0.3");
           values ( \
             "-0.210937, -0.223437", \
-            "-0.323437, -0.334375" \
+            "-0.323437, -0.335938" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -211,7 +211,7 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_2 ("0.05, 0.3");
           values ( \
             "-0.282812, -0.267188", \
-            "-0.384375, -0.370312" \
+            "-0.385938, -0.370312" \
           );
         }
       }
@@ -219,29 +219,29 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0212361, 0.0211133, 0.0211254");
+          values ("0.0212978, 0.0211751, 0.021186");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0292331, 0.0291242, 0.0294385");
+          values ("0.0292925, 0.0291847, 0.0294974");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00430753, 0.00418441, 0.00414047");
+          values ("0.00430015, 0.00417712, 0.00413352");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00665365, 0.00655648, 0.00653932");
+          values ("0.00669005, 0.00659375, 0.0065763");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.043101;
+      max_capacitance : 0.0431022;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -250,27 +250,27 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.210413, 0.245673, 0.345993, 0.831233", \
-            "0.246847, 0.282117, 0.384117, 0.869347", \
-            "0.355567, 0.390817, 0.492537, 0.977727" \
+            "0.210413, 0.245673, 0.346003, 0.831243", \
+            "0.246847, 0.282117, 0.384137, 0.869357", \
+            "0.355557, 0.390807, 0.492557, 0.977747" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04713, 0.08102, 0.20279, 0.88564", \
-            "0.04712, 0.08101, 0.20282, 0.88563", \
-            "0.04705, 0.08095, 0.20283, 0.88562" \
+            "0.04713, 0.08096, 0.20278, 0.88563", \
+            "0.04713, 0.08096, 0.20282, 0.88563", \
+            "0.04704, 0.0809, 0.20282, 0.88562" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.218133, 0.253883, 0.338123, 0.652613", \
-            "0.253507, 0.289237, 0.375027, 0.692537", \
-            "0.358507, 0.394047, 0.479897, 0.800037" \
+            "0.218143, 0.253893, 0.338133, 0.652623", \
+            "0.253517, 0.289247, 0.375037, 0.692557", \
+            "0.358527, 0.394067, 0.479917, 0.800067" \
           );
         }
         fall_transition (delay_3x4) {
@@ -278,8 +278,8 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
             "0.05244, 0.07855, 0.15316, 0.54006", \
-            "0.0524, 0.07853, 0.1531, 0.53985", \
-            "0.05223, 0.07846, 0.15313, 0.53965" \
+            "0.0524, 0.07852, 0.1531, 0.53984", \
+            "0.05222, 0.07846, 0.15313, 0.53965" \
           );
         }
       }
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0116561, 0.0117401, 0.011858, 0.0120172", \
-            "0.0114316, 0.0115159, 0.0117218, 0.01188", \
-            "0.0115515, 0.0116375, 0.0117961, 0.0119502" \
+            "0.0116934, 0.0117774, 0.0118573, 0.0120161", \
+            "0.0114666, 0.0115509, 0.0117211, 0.01188", \
+            "0.0115839, 0.0116699, 0.0117971, 0.0119513" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0119256, 0.012039, 0.012137, 0.0126176", \
-            "0.0116664, 0.0117789, 0.0119583, 0.0124461", \
-            "0.0122544, 0.0123555, 0.0125164, 0.0127357" \
+            "0.0119253, 0.0120387, 0.0121367, 0.0126174", \
+            "0.0116662, 0.0117787, 0.0119581, 0.012446", \
+            "0.0122802, 0.0123813, 0.0125421, 0.0127615" \
           );
         }
       }

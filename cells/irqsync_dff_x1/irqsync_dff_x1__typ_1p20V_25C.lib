@@ -89,37 +89,37 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
   }
   cell (irqsync_dff_x1) {
     area : 47.1744;
-    cell_leakage_power : 391.596;
+    cell_leakage_power : 391.587;
     leakage_power () {
-      value : 428.001;
+      value : 427.997;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 445.632;
+      value : 445.627;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 476.508;
+      value : 476.504;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 393.633;
+      value : 393.624;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 361.823;
+      value : 361.81;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 334.105;
+      value : 334.096;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 377.805;
+      value : 377.793;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 315.261;
+      value : 315.244;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -129,12 +129,12 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00431711;
-      rise_capacitance : 0.00429257;
-      fall_capacitance : 0.00431711;
+      capacitance : 0.00431672;
+      rise_capacitance : 0.00429226;
+      fall_capacitance : 0.00431672;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.446615;
+        constraint : 0.447917;
       }
       timing () {
         related_pin : "CLK";
@@ -145,18 +145,18 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.210612, 0.5");
+          values ("0.211995, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00608971, 0.00559358, 0.00627548");
+          values ("0.00608899, 0.00559237, 0.00627343");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.015814, 0.0156667, 0.0163563");
+          values ("0.0157059, 0.0155586, 0.0162467");
         }
       }
       internal_power () {
@@ -164,16 +164,16 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.037549, 0.0374238, 0.0397242");
+          values ("0.0375155, 0.0373901, 0.039692");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00233892;
-      rise_capacitance : 0.00233698;
-      fall_capacitance : 0.00233892;
+      capacitance : 0.00233706;
+      rise_capacitance : 0.00233496;
+      fall_capacitance : 0.00233706;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -182,16 +182,16 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.16875, 0.154687", \
-            "0.264062, 0.25" \
+            "0.170313, 0.154687", \
+            "0.265625, 0.25" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.215625, 0.175", \
-            "0.309375, 0.265625" \
+            "0.217187, 0.175", \
+            "0.309375, 0.267188" \
           );
         }
       }
@@ -210,8 +210,8 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.167187, -0.164063", \
-            "-0.259375, -0.254688" \
+            "-0.16875, -0.164063", \
+            "-0.260937, -0.25625" \
           );
         }
       }
@@ -219,29 +219,29 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0256684, 0.0254905, 0.0258914");
+          values ("0.0257399, 0.0255643, 0.025965");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0343635, 0.0342335, 0.0356785");
+          values ("0.0344329, 0.0343033, 0.0357457");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00541043, 0.0052561, 0.00541792");
+          values ("0.00540645, 0.00524753, 0.00540356");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00838705, 0.00824221, 0.00852707");
+          values ("0.00842988, 0.00828592, 0.00857036");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.0685403;
+      max_capacitance : 0.0685407;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -250,18 +250,18 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.132793, 0.155353, 0.220583, 0.531553", \
-            "0.167627, 0.190197, 0.255677, 0.566627", \
-            "0.247017, 0.269567, 0.335357, 0.646307" \
+            "0.132793, 0.155353, 0.220583, 0.531563", \
+            "0.167637, 0.190197, 0.255667, 0.566627", \
+            "0.247037, 0.269577, 0.335347, 0.646297" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02983, 0.05181, 0.13122, 0.57419", \
+            "0.02983, 0.05181, 0.13123, 0.57418", \
             "0.02983, 0.05181, 0.13109, 0.57419", \
-            "0.02973, 0.05175, 0.13109, 0.5742" \
+            "0.02973, 0.05174, 0.13109, 0.57419" \
           );
         }
         cell_fall (delay_3x4) {
@@ -270,16 +270,16 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           values ( \
             "0.139443, 0.162183, 0.214823, 0.409553", \
             "0.172707, 0.195407, 0.248807, 0.443607", \
-            "0.250817, 0.273327, 0.327357, 0.522327" \
+            "0.250837, 0.273347, 0.327377, 0.522347" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0332, 0.0496, 0.09592, 0.32862", \
-            "0.03311, 0.04955, 0.09587, 0.32865", \
-            "0.03303, 0.04955, 0.09588, 0.32866" \
+            "0.03321, 0.0496, 0.09591, 0.32861", \
+            "0.03312, 0.04954, 0.09587, 0.32865", \
+            "0.03303, 0.04954, 0.09588, 0.32866" \
           );
         }
       }
@@ -289,18 +289,18 @@ library (irqsync_dff_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0144983, 0.0146004, 0.0147613, 0.0149688", \
-            "0.0142116, 0.0143147, 0.0143329, 0.0145356", \
-            "0.0148384, 0.0149437, 0.0151427, 0.0153444" \
+            "0.014498, 0.0146002, 0.0148112, 0.0150192", \
+            "0.0142105, 0.0143136, 0.0143796, 0.0145824", \
+            "0.0148373, 0.0149426, 0.0151812, 0.0153828" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0148997, 0.0150312, 0.0151411, 0.0152752", \
-            "0.0145055, 0.0146342, 0.0146317, 0.0147628", \
-            "0.0148925, 0.0149969, 0.0152236, 0.0153737" \
+            "0.0148993, 0.0150307, 0.0151408, 0.0152748", \
+            "0.0145052, 0.014634, 0.0146309, 0.0147619", \
+            "0.0148922, 0.0149965, 0.0152231, 0.0153733" \
           );
         }
       }

@@ -2,7 +2,7 @@ MACRO irqsync_dff_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN irqsync_dff_x2 0 0 ;
-  SIZE 12.480 BY 3.780 ;
+  SIZE 12.960 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -41,7 +41,7 @@ MACRO irqsync_dff_x2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 12.480 4.000 ;
+        RECT 0.000 3.560 12.960 4.000 ;
         RECT 0.190 2.080 0.350 3.560 ;
         RECT 1.210 2.080 1.370 3.560 ;
         RECT 11.530 2.380 11.690 3.560 ;
@@ -57,7 +57,7 @@ MACRO irqsync_dff_x2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 12.480 0.220 ;
+        RECT 0.000 -0.220 12.960 0.220 ;
         RECT 0.140 1.195 0.400 1.355 ;
         RECT 0.190 0.220 0.350 1.195 ;
         RECT 1.210 0.220 1.370 1.420 ;

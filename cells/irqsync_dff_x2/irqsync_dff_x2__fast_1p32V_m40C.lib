@@ -89,38 +89,38 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
-    area : 47.1744;
-    cell_leakage_power : 901.65;
+    area : 48.9888;
+    cell_leakage_power : 901.625;
     leakage_power () {
-      value : 1075.94;
+      value : 1075.92;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 933.363;
+      value : 933.344;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 1144.76;
+      value : 1144.75;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 949.612;
+      value : 949.588;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 861.378;
+      value : 861.34;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 700.642;
+      value : 700.614;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 858.705;
+      value : 858.679;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 688.792;
+      value : 688.768;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -146,18 +146,18 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.145589, 0.5");
+          values ("0.146973, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00716986, 0.00740322, 0.00976168");
+          values ("0.00716986, 0.00740314, 0.00976162");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.019531, 0.0197349, 0.0228339");
+          values ("0.019532, 0.019736, 0.0228349");
         }
       }
       internal_power () {
@@ -165,16 +165,16 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.047401, 0.0478382, 0.0544674");
+          values ("0.0474021, 0.047839, 0.0544687");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.0024396;
-      rise_capacitance : 0.00243759;
-      fall_capacitance : 0.0024396;
+      capacitance : 0.00244053;
+      rise_capacitance : 0.00243758;
+      fall_capacitance : 0.00244053;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -191,7 +191,7 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.146875, 0.13125", \
+            "0.148437, 0.13125", \
             "0.217187, 0.2" \
           );
         }
@@ -211,7 +211,7 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.120312, -0.125", \
+            "-0.120312, -0.126562", \
             "-0.190625, -0.195313" \
           );
         }
@@ -220,22 +220,22 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0322629, 0.0320042, 0.03416");
+          values ("0.0322766, 0.0320177, 0.0341707");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0433171, 0.0436646, 0.0478955");
+          values ("0.0433256, 0.0436626, 0.0479039");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00667547, 0.00642833, 0.00793378");
+          values ("0.0067028, 0.00644095, 0.0079451");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0103931, 0.010586, 0.0119688");
+          values ("0.0103892, 0.0105911, 0.0119735");
         }
       }
     }
@@ -252,35 +252,35 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
             "0.0981233, 0.108403, 0.136233, 0.240783", \
-            "0.127787, 0.138067, 0.165627, 0.270247", \
-            "0.181147, 0.191397, 0.219447, 0.323977" \
+            "0.127797, 0.138087, 0.165627, 0.270247", \
+            "0.181167, 0.191407, 0.219467, 0.323957" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02188, 0.03004, 0.05744, 0.19259", \
+            "0.02188, 0.03003, 0.05743, 0.19259", \
             "0.02186, 0.03002, 0.05712, 0.19267", \
-            "0.02169, 0.02988, 0.05712, 0.19267" \
+            "0.02169, 0.02988, 0.05721, 0.19267" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.106973, 0.117483, 0.143113, 0.222623", \
+            "0.106973, 0.117483, 0.143123, 0.222633", \
             "0.135457, 0.145947, 0.171937, 0.251477", \
-            "0.189037, 0.199457, 0.225917, 0.305507" \
+            "0.189037, 0.199457, 0.225927, 0.305517" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0268, 0.03346, 0.05316, 0.13143", \
+            "0.0268, 0.03346, 0.05328, 0.13143", \
             "0.02673, 0.0334, 0.05324, 0.13134", \
-            "0.02669, 0.03342, 0.0534, 0.13139" \
+            "0.02669, 0.03341, 0.05341, 0.13138" \
           );
         }
       }
@@ -290,18 +290,18 @@ library (irqsync_dff_x2__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.022115, 0.0220291, 0.0223285, 0.0229442", \
-            "0.0220691, 0.0219849, 0.0224519, 0.0230736", \
-            "0.0248172, 0.0247396, 0.0250222, 0.0255948" \
+            "0.0220653, 0.0219795, 0.0223286, 0.0229442", \
+            "0.0220191, 0.021935, 0.0224451, 0.0230683", \
+            "0.0247716, 0.0246942, 0.0250252, 0.0256225" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0239676, 0.0235418, 0.02339, 0.0237174", \
-            "0.0237345, 0.0233087, 0.0234953, 0.0238317", \
-            "0.0262634, 0.0258114, 0.0258036, 0.026162" \
+            "0.0239682, 0.0235423, 0.0233915, 0.0237204", \
+            "0.0237345, 0.0233087, 0.0234953, 0.0238315", \
+            "0.0262634, 0.0258114, 0.0258035, 0.026162" \
           );
         }
       }

@@ -89,10 +89,10 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
-    area : 47.1744;
+    area : 48.9888;
     cell_leakage_power : 2096.41;
     leakage_power () {
-      value : 2252.91;
+      value : 2252.9;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
@@ -100,27 +100,27 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 2535.77;
+      value : 2535.75;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1924.64;
+      value : 1924.63;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 2077.65;
+      value : 2077.64;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1855.05;
+      value : 1855.04;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 2158.94;
+      value : 2158.93;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1708.22;
+      value : 1708.21;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -135,7 +135,7 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
       fall_capacitance : 0.00408661;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.753906;
+        constraint : 0.75651;
       }
       timing () {
         related_pin : "CLK";
@@ -146,18 +146,18 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.354492, 0.5");
+          values ("0.355876, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00486095, 0.00465918, 0.00462198");
+          values ("0.00486011, 0.00465803, 0.00461964");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0126109, 0.0124341, 0.0125193");
+          values ("0.0125295, 0.0123523, 0.0124368");
         }
       }
       internal_power () {
@@ -165,16 +165,16 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0309501, 0.0307583, 0.0313474");
+          values ("0.0308688, 0.0306768, 0.0312651");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00224061;
-      rise_capacitance : 0.00223978;
-      fall_capacitance : 0.00224061;
+      capacitance : 0.0022406;
+      rise_capacitance : 0.00223979;
+      fall_capacitance : 0.0022406;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -183,7 +183,7 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.278125, 0.248438", \
+            "0.279688, 0.248438", \
             "0.39375, 0.3625" \
           );
         }
@@ -191,8 +191,8 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.370312, 0.290625", \
-            "0.479687, 0.4" \
+            "0.371875, 0.292188", \
+            "0.48125, 0.4" \
           );
         }
       }
@@ -204,7 +204,7 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_2 ("0.05, 0.3");
           values ( \
             "-0.210937, -0.223437", \
-            "-0.323437, -0.334375" \
+            "-0.323437, -0.335938" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -212,7 +212,7 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_2 ("0.05, 0.3");
           values ( \
             "-0.282812, -0.267188", \
-            "-0.384375, -0.370312" \
+            "-0.385938, -0.370312" \
           );
         }
       }
@@ -220,29 +220,29 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0213038, 0.0211811, 0.0211925");
+          values ("0.0213096, 0.0211866, 0.0211958");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0292834, 0.0291753, 0.0294883");
+          values ("0.0292884, 0.0291801, 0.0294925");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00430335, 0.0041803, 0.00413645");
+          values ("0.00431054, 0.00418728, 0.00414262");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00667989, 0.00658336, 0.00656602");
+          values ("0.00668226, 0.00658562, 0.00656772");
         }
       }
     }
     pin (Q) {
       direction : "output";
       function : "IQ1";
-      max_capacitance : 0.0856382;
+      max_capacitance : 0.0856377;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -251,36 +251,36 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.228193, 0.252443, 0.314453, 0.566463", \
+            "0.228193, 0.252443, 0.314463, 0.566463", \
             "0.264657, 0.288907, 0.352607, 0.604607", \
-            "0.373867, 0.398117, 0.461687, 0.713637" \
+            "0.373877, 0.398117, 0.461697, 0.713637" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05017, 0.06841, 0.12994, 0.45909", \
-            "0.05017, 0.06841, 0.12989, 0.45909", \
-            "0.05011, 0.06836, 0.12979, 0.45909" \
+            "0.05018, 0.06841, 0.12995, 0.45909", \
+            "0.05018, 0.06841, 0.12988, 0.45909", \
+            "0.0501, 0.06836, 0.12978, 0.45908" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.253373, 0.279373, 0.340243, 0.531483", \
-            "0.288977, 0.314977, 0.377407, 0.568647", \
-            "0.394487, 0.420427, 0.482857, 0.674157" \
+            "0.253373, 0.279383, 0.340253, 0.531523", \
+            "0.288977, 0.314977, 0.377417, 0.568677", \
+            "0.394497, 0.420437, 0.482857, 0.674177" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.06348, 0.07915, 0.12376, 0.31062", \
-            "0.06346, 0.07913, 0.1238, 0.31056", \
-            "0.06327, 0.079, 0.12372, 0.31062" \
+            "0.06348, 0.07915, 0.12372, 0.31065", \
+            "0.06346, 0.07913, 0.12376, 0.31059", \
+            "0.06327, 0.07901, 0.12368, 0.31064" \
           );
         }
       }
@@ -291,17 +291,17 @@ library (irqsync_dff_x2__slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
             "0.0139848, 0.014058, 0.0142166, 0.0145843", \
-            "0.0137574, 0.0138308, 0.0140779, 0.014445", \
-            "0.013861, 0.013936, 0.0141656, 0.0145206" \
+            "0.0137574, 0.0138308, 0.014078, 0.014445", \
+            "0.0138612, 0.0139361, 0.0141657, 0.0145206" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.014698, 0.0147031, 0.0148766, 0.0151888", \
-            "0.0144462, 0.0144513, 0.0147042, 0.0150223", \
-            "0.0150661, 0.0150685, 0.0152922, 0.015621" \
+            "0.014698, 0.0147031, 0.0149064, 0.0152183", \
+            "0.0144462, 0.0144513, 0.014731, 0.0150502", \
+            "0.0150677, 0.01507, 0.0153155, 0.0156451" \
           );
         }
       }

@@ -89,38 +89,38 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
   }
   cell (irqsync_dff_x2) {
     /* setup/hold/recovery/removal measured on irqsync_dff_x1: same stage 1 */
-    area : 47.1744;
-    cell_leakage_power : 441.092;
+    area : 48.9888;
+    cell_leakage_power : 441.069;
     leakage_power () {
-      value : 493.617;
+      value : 493.596;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 479.015;
+      value : 478.994;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 542.124;
+      value : 542.103;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 427.008;
+      value : 426.986;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 427.434;
+      value : 427.417;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 367.476;
+      value : 367.454;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 443.421;
+      value : 443.391;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 348.641;
+      value : 348.611;
       when : "CLK&D&Q";
     }
     ff (IQ1, IQN1) {
@@ -135,7 +135,7 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
       fall_capacitance : 0.00428403;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.446615;
+        constraint : 0.447917;
       }
       timing () {
         related_pin : "CLK";
@@ -146,18 +146,18 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.210612, 0.5");
+          values ("0.211995, 0.5");
         }
       }
       internal_power () {
         when : "!((D)^(IQ1))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00600319, 0.00551654, 0.00617851");
+          values ("0.00600378, 0.00551741, 0.00618016");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0156993, 0.0155511, 0.0162335");
+          values ("0.0158002, 0.0156527, 0.016336");
         }
       }
       internal_power () {
@@ -165,16 +165,16 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0374889, 0.0373661, 0.0396758");
+          values ("0.0375892, 0.037467, 0.0397769");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00233628;
-      rise_capacitance : 0.00233422;
-      fall_capacitance : 0.00233628;
+      capacitance : 0.00233629;
+      rise_capacitance : 0.0023342;
+      fall_capacitance : 0.00233629;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -183,16 +183,16 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.16875, 0.154687", \
-            "0.264062, 0.25" \
+            "0.170313, 0.154687", \
+            "0.265625, 0.25" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.215625, 0.175", \
-            "0.309375, 0.265625" \
+            "0.217187, 0.175", \
+            "0.309375, 0.267188" \
           );
         }
       }
@@ -211,8 +211,8 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.167187, -0.164063", \
-            "-0.259375, -0.254688" \
+            "-0.16875, -0.164063", \
+            "-0.260937, -0.25625" \
           );
         }
       }
@@ -220,22 +220,22 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
         when : "!CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0257449, 0.0255684, 0.0259676");
+          values ("0.0257587, 0.0255826, 0.0259825");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0344191, 0.0342889, 0.0357309");
+          values ("0.0344285, 0.0342985, 0.0357406");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00540838, 0.00524885, 0.00540515");
+          values ("0.00542143, 0.00526228, 0.00541844");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00841603, 0.00827164, 0.00855566");
+          values ("0.00842195, 0.00827768, 0.00856203");
         }
       }
     }
@@ -251,36 +251,36 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.143663, 0.158993, 0.199393, 0.360883", \
+            "0.143663, 0.158993, 0.199393, 0.360893", \
             "0.178567, 0.193897, 0.234567, 0.396047", \
-            "0.258477, 0.273807, 0.314877, 0.476297" \
+            "0.258487, 0.273807, 0.314887, 0.476307" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03152, 0.04343, 0.08397, 0.2973", \
+            "0.03152, 0.04343, 0.08396, 0.2973", \
             "0.03152, 0.04343, 0.08381, 0.2973", \
-            "0.03144, 0.04338, 0.08365, 0.29731" \
+            "0.03145, 0.04338, 0.08364, 0.29732" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.162363, 0.178793, 0.217253, 0.335963", \
-            "0.195887, 0.212307, 0.251467, 0.370217", \
-            "0.274107, 0.290467, 0.330197, 0.448997" \
+            "0.162353, 0.178783, 0.217283, 0.335963", \
+            "0.195887, 0.212307, 0.251497, 0.370217", \
+            "0.274107, 0.290467, 0.330227, 0.449007" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04063, 0.05059, 0.07885, 0.1924", \
-            "0.04059, 0.05056, 0.07877, 0.19233", \
-            "0.04047, 0.05051, 0.07879, 0.1924" \
+            "0.04063, 0.0506, 0.07888, 0.19238", \
+            "0.04059, 0.05057, 0.07879, 0.19232", \
+            "0.04046, 0.05051, 0.07881, 0.19238" \
           );
         }
       }
@@ -290,7 +290,7 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0175543, 0.0176173, 0.0178583, 0.018336", \
+            "0.0175546, 0.0176177, 0.0178586, 0.018336", \
             "0.0172594, 0.0173226, 0.0174226, 0.0178908", \
             "0.0178648, 0.0179309, 0.0181987, 0.018672" \
           );
@@ -299,9 +299,9 @@ library (irqsync_dff_x2__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0187006, 0.018604, 0.0187453, 0.0191258", \
-            "0.0183162, 0.0182201, 0.0182567, 0.0186354", \
-            "0.0187019, 0.0185964, 0.0188412, 0.019243" \
+            "0.0186611, 0.0185646, 0.0187085, 0.0190872", \
+            "0.018278, 0.018182, 0.018218, 0.0185952", \
+            "0.0186673, 0.0185621, 0.0188038, 0.0192083" \
           );
         }
       }

@@ -17,10 +17,12 @@ def tap(name: str = "irqsync_tap") -> Canvas:
 
 
 def fill(sites: int) -> Canvas:
-    """Empty cell that keeps the rails, NWell and pSD band continuous; with ties from two sites
-    up (a one-site tie pSD would be under pSD.k)."""
+    """Empty cell that keeps the rails, NWell, pSD bands and tie strips continuous: its edges are
+    the kit's common edge (irqsync.kit.edges). The one-site fill's tie pSD alone is under pSD.k,
+    as the kit's sg13g2_fill_1's is; in a row it joins its neighbours' (without it, two kit fills
+    beside it were left with islands under pSD.k)."""
     c = Canvas(f"irqsync_fill_{sites}", sites)
-    c.frame(ties=sites > 1)
+    c.frame()
     return c
 
 

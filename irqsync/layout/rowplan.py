@@ -404,6 +404,17 @@ def _pin_breaks(plan: Plan) -> list[int]:
     return out
 
 
+def _extent(plan: Plan, g: Geo, xs: dict, xend: float) -> tuple[float, float]:
+    """x extent of the drawing: the end columns' diffusion and any GatPoly pad beyond it (a line
+    tap or a gate pad set off to the side), which must keep the edge keep-out as well (abutment)."""
+    first = next(t[1] for t in plan.cols if t[0] in "cg")
+    lo, hi = xs[first] - g.cw / 2 - g.enc, xend + g.cw / 2 + g.enc
+    pads = [xs[k] + d for _, k, _, d in plan.ltaps]
+    pads += [_pad_x(xs, g, t[1], p[2]) for t in plan.cols if t[0] == "g"
+             for p in t[2] if p[1] not in ("PB", "PT")]
+    return min([lo] + [x - g.pe for x in pads]), max([hi] + [x + g.pe for x in pads])
+
+
 def _place(plan: Plan, g: Geo, gates: dict, ccols: dict) -> tuple[dict, int]:
     """Column x (um) and the width in sites: the shift within the slack and, where the gap
     pins cannot all hold a landing, extra space before them (the least that makes them)."""
@@ -418,7 +429,11 @@ def _place(plan: Plan, g: Geo, gates: dict, ccols: dict) -> tuple[dict, int]:
     for at, e in extra:
         cols = plan.cols if not e else plan.cols[:at + 1] + [("+", e)] + plan.cols[at + 1:]
         xs, xend = _xs(Plan(cols, plan.devices), g)
-        right = xend + g.cw / 2 + g.enc + R.edge_keepout
+        lo, hi = _extent(plan, g, xs, xend)
+        if lo < R.edge_keepout:                 # a pad left of the first column: all move right
+            xs = {k: round(v + R.edge_keepout - lo, 6) for k, v in xs.items()}
+            hi += R.edge_keepout - lo
+        right = hi + R.edge_keepout
         sites = math.ceil(right / R.site - 1e-9)
         sc, sh = _shift(plan, g, xs, gates, ccols, sites * R.site - right)
         key = (sc[:2], -sites, sc[2:])

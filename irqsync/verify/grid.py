@@ -12,6 +12,8 @@ with the name of the failed check:
   tracks    a signal pin covers no horizontal/vertical track crossing
   nwell     NWell lower/upper edge or side overhang differs from the kit
   ties      tie strip y extent or tie contact positions differ from the kit
+  edges     a device layer nearer a side edge than the edge rule allows, or a row layer (NWell,
+            pSD) outside a side edge other than the kit's common edge (irqsync.kit.edges)
 
 Tracks: horizontal Metal1 tracks (tech LEF pitch/offset), vertical Metal2 tracks. Per axis the track
 grid sits on the LEF offset or exactly half a pitch off it; one phase per axis for the whole cell.
@@ -26,6 +28,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..kit import edges as kedges
 from ..kit import facts as kfacts
 from ..kit import rules
 
@@ -138,10 +141,30 @@ def _strip_y(poly: db.Polygon, yc: int):
     return max(y for y in ys if y < yc), min(y for y in ys if y > yc)
 
 
-def rail_lines(n_rows: int, h: int) -> list[tuple[str, int]]:
-    """(net, y) of every rail of a cell n_rows high: VSS at y=0, then VDD and VSS alternating, as
-    rows of a flipped-row block (row 1 mirrored) share them; a double-height cell has VSS outside."""
-    return [("VSS" if k % 2 == 0 else "VDD", k * h) for k in range(n_rows + 1)]
+rail_lines = kedges.rail_lines
+
+
+def edge_fails(ly: db.Layout, cell: db.Cell, bb: db.Box, n_rows: int) -> list[str]:
+    """The edge rule (irqsync.kit.edges): each device layer's least distance from both side edges
+    at least its limit; outside each side edge, each row layer exactly the kit's common edge."""
+    fail, lim, dbu = [], kedges.limits(), ly.dbu
+    for lay, pair in kedges.least_distances(ly, cell, bb, n_rows).items():
+        for side, d in zip(kedges.SIDES, pair):
+            if lay in lim and d is not None and d < lim[lay].value - 1e-9:
+                fail.append(f"edges: {lay} {d:g} um from the {side} edge, under its limit "
+                            f"{lim[lay].value:g} um ({lim[lay].rule} {lim[lay].space:g})")
+    far = round(10.0 / dbu)
+    for lay, (over, bands) in kedges.row_edge(n_rows, bb.height() // n_rows, dbu).items():
+        got_all = _region(ly, cell, lay)
+        for side, x, sign in (("left", bb.left, -1), ("right", bb.right, +1)):
+            strip = db.Box(min(x, x + sign * far), bb.bottom - far, max(x, x + sign * far), bb.top + far)
+            got = got_all & db.Region(strip)
+            want = db.Region([db.Box(min(x, x + sign * over), b.bbox().bottom + bb.bottom,
+                                     max(x, x + sign * over), b.bbox().top + bb.bottom) for b in bands.each()])
+            if not (got ^ want).is_empty():
+                fail.append(f"edges: {lay} outside the {side} edge is not the kit's common edge "
+                            f"({over * dbu:g} um past it over the kit's bands)")
+    return fail
 
 
 def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
@@ -245,6 +268,9 @@ def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
             fail.append(f"nwell: side overhang {-b.left * dbu:g}/{(b.right - W) * dbu:g}, "
                         f"kit {f.nwell_side:g}")
 
+    # ---- edges
+    fail += edge_fails(ly, cell, bb, n_rows)
+
     # ---- ties
     act = _region(ly, cell, "Activ")
     cont = _region(ly, cell, "Cont", merged=False)
@@ -307,10 +333,61 @@ def check_cell(gds_path, top: str) -> list[str]:
     return check_layout(ly, cell)
 
 
+EDGES_REPORT = Path(__file__).resolve().parents[2] / "reports" / "edges.md"
+
+
+def ours_least(paths) -> dict[str, dict[str, kedges.Least | None]]:
+    """{layer: {side: Least}} over our cells (one GDS each, its single top cell)."""
+    found = {lay: {s: [] for s in kedges.SIDES} for lay in (*kedges.DEVICE_LAYERS, *kedges.ROW_LAYERS)}
+    for p in paths:
+        ly = db.Layout()
+        ly.read(str(p))
+        cell = ly.top_cells()[0]
+        boxes = _boundary_boxes(ly, cell)
+        n = rows_of(ly, cell)
+        if len(boxes) != 1 or not n:
+            raise ValueError(f"{p}: no single prBoundary box of whole rows")
+        for lay, pair in kedges.least_distances(ly, cell, boxes[0], n).items():
+            for side, d in zip(kedges.SIDES, pair):
+                if d is not None:
+                    found[lay][side].append((d, cell.name))
+    return {lay: {s: kedges.least_of(v) for s, v in sides.items()} for lay, sides in found.items()}
+
+
+def edges_report(paths) -> str:
+    """reports/edges.md: the edge rule (irqsync.kit.edges) from the kit's files, and the least
+    distance our cells keep on each layer and side."""
+    ours, lim = ours_least(paths), kedges.limits()
+    fmt = lambda v: "-" if v is None else f"{v.distance:g} (`{v.cell}`)"   # noqa: E731
+    rows = [f"| {lay} | {fmt(sides['left'])} | {fmt(sides['right'])} | "
+            + (f"{lim[lay].value:g} |" if lay in lim else "the kit's common edge |")
+            for lay, sides in ours.items()]
+    return ("# The edge rule, and the distances our cells keep\n\n"
+            "Written by `python -m irqsync.verify.grid --edges-report` from the kit's rule JSON, GDS "
+            "and LEF (`irqsync/kit/edges.py`, which states the rule) and from `build/gds`; "
+            "`tests/test_edges.py` holds this file to a fresh render. Distances in um from the cell's "
+            "side edge (negative: past it); device layers leave out the rails and the tie strips.\n\n"
+            "## The kit's cells (CORE macros) and the limit\n\n" + kedges.kit_table() +
+            f"\n## Our cells ({len(paths)} in `build/gds`)\n\n"
+            "| layer | least, left edge | least, right edge | limit |\n|---|---|---|---|\n"
+            + "\n".join(rows) + "\n")
+
+
 def main(argv=None) -> int:
     paths = sys.argv[1:] if argv is None else argv
+    report = "--edges-report" in paths
+    paths = [p for p in paths if p != "--edges-report"]
     if not paths:
         paths = sorted(str(p) for p in Path("build/gds").glob("irqsync_*.gds"))
+    if report:
+        try:
+            text = edges_report(paths)
+        except (rules.KitError, ValueError, RuntimeError, IndexError) as e:
+            print(f"error: {str(e).splitlines()[0]}", file=sys.stderr)
+            return 2
+        EDGES_REPORT.write_text(text)
+        print(f"[report] {EDGES_REPORT.relative_to(EDGES_REPORT.parents[1])}")
+        return 0
     rc = 0
     for p in paths:
         try:

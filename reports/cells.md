@@ -8,7 +8,7 @@ synchroniser of N stages is set beside N x `sg13g2_dfrbp_1`.
 | cell | width um | area um² | T | P/N | kit nearest | kit width | kit area | kit T | kit P/N | area ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `irqsync_dff_x1` | 12.48 | 47.17 | 26 | 1.11 | sg13g2_dfrbp_1 | 13.92 | 52.62 | 34 | 1.51 | 0.90 |
-| `irqsync_dff_x2` | 12.48 | 47.17 | 28 | 1.11 | sg13g2_dfrbp_1 | 13.92 | 52.62 | 34 | 1.51 | 0.90 |
+| `irqsync_dff_x2` | 12.96 | 48.99 | 28 | 1.11 | sg13g2_dfrbp_1 | 13.92 | 52.62 | 34 | 1.51 | 0.93 |
 | `irqsync_fill_1` | 0.48 | 1.81 | 0 | – | sg13g2_fill_1 | 0.48 | 1.81 | 0 | – | 1.00 |
 | `irqsync_fill_2` | 0.96 | 3.63 | 0 | – | sg13g2_fill_2 | 0.96 | 3.63 | 0 | – | 1.00 |
 | `irqsync_fill_4` | 1.92 | 7.26 | 0 | – | sg13g2_fill_4 | 1.92 | 7.26 | 0 | – | 1.00 |
@@ -42,5 +42,5 @@ the cell on in-cell Metal2.
 | cell | width um (Metal1-only) | width um (before) | sites added | before: LEF SIZE at |
 |---|---|---|---|---|
 | `irqsync_dff_x1` | 12.48 | 10.08 | +5 | 8b6777f |
-| `irqsync_dff_x2` | 12.48 | 10.56 | +4 | 8b6777f |
+| `irqsync_dff_x2` | 12.96 | 10.56 | +5 | 8b6777f |
 | `irqsync_sync2r_x1` | 28.80 | 20.16 | +18 | bfc5a4c |

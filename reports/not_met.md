@@ -16,7 +16,7 @@ Other rows are edited in the commit that meets their figure, which removes the r
 
 | figure or gate | cell(s) | corner / condition | measured | target | how to reproduce / source | issue |
 |---|---|---|---|---|---|---|
-| clock-to-Q | irqsync_dff_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 377.41 ps (1.08x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
+| clock-to-Q | irqsync_dff_x2 | slow_1p08V_125C, CLK slew 100 ps, 20 fF | 377.42 ps (1.08x) | <= 350.83 ps (sg13g2_dfrbpq_2, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_redge | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 666.00 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_reqack_ack | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 666.53 ps (2.03x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | clock-to-Q | irqsync_reqack_req | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 501.42 ps (1.53x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
@@ -35,7 +35,7 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | clock-to-Q | irqsync_togglesync | slow_1p08V_125C, CLK slew 100 ps, 10 fF | 790.47 ps (2.41x) | <= 328.19 ps (sg13g2_dfrbpq_1, kit Liberty) | `python -m irqsync.notmet --clkq` (committed Liberty, bilinear) | 17 |
 | stage-1 tau | every synchroniser, reset synchroniser, pulse and handshake cell (17, `irqsync_sync3r_x1_dh` included) | typ, slow; extracted | not measured by the characteriser: no report gives a synchroniser's own tau (`reports/performance.md`: "tau and max toggle run on the flop only", `irqsync_dff_x1`); `irqsync_sync2r_x1`'s stage, cut to one stage (`sync.sync_m1r_plan(1)`), 49.1 ps at typ (0.60x), 93.8 ps at slow (0.62x): `python -m irqsync.char.sizing --sync2r --tau --corner typ --corner slow base:` (`reports/flop_sizing.md`) | <= 0.5x `sg13g2_dfrbp_1`'s tau in the same run, with MTBF at 100/250/500/1000 MHz | `reports/performance.md` (read for this list) | 14, 17 |
 | no Metal2 in a row cell | `irqsync_redge`, `irqsync_reqack_ack`, `irqsync_reqack_req`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync2r_x2`, `irqsync_sync2s_x1`, `irqsync_sync2s_x2`, `irqsync_sync3r_x1`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_togglesync` | layout | each carries Via1 and Metal2 (15 of the 25 single-height cells; not yet redrawn on the Metal1-only row engine, which `irqsync_dff_x1`, `irqsync_dff_x2` and `irqsync_sync2r_x1` are drawn on) | no shape on Via1, Metal2 or above in a single-height cell | `tests/test_metal1_only.py` (`irqsync.verify.grid.above_metal1` on build/gds, `make cells`) | 16, 27 |
-| max toggle | irqsync_dff_x1 | typ, slow; extracted, held rule | 2.445 GHz (1.175x `sg13g2_dfrbp_1`), slow 1.512 GHz (1.115x) | >= 1.25x `sg13g2_dfrbp_1` (the design target of `reports/performance.md`) | `python -m irqsync.char.toggle --corner typ --corner slow --cells irqsync_dff_x1 sg13g2_dfrbp_1`; the Cells v2 NMOS-stack write is slow (setup 168.8 / 215.6 ps typ; `reports/flop_sizing.md`) | 27 |
+| max toggle | irqsync_dff_x1 | typ, slow; extracted, held rule | 2.435 GHz (1.170x `sg13g2_dfrbp_1`), slow 1.508 GHz (1.113x) | >= 1.25x `sg13g2_dfrbp_1` (the design target of `reports/performance.md`) | `python -m irqsync.char.toggle --corner typ --corner slow --cells irqsync_dff_x1 sg13g2_dfrbp_1`; the Cells v2 NMOS-stack write is slow (setup 168.8 / 215.6 ps typ; `reports/flop_sizing.md`) | 27 |
 | block on the platform's own PDN | `irqsync_redge`, `irqsync_reqack_ack`, `irqsync_reqack_req`, `irqsync_rstsync2_h`, `irqsync_rstsync2_l`, `irqsync_rstsync3_h`, `irqsync_rstsync3_l`, `irqsync_sync3r_x1`, `irqsync_sync3r_x1_dh`, `irqsync_sync3r_x2`, `irqsync_sync3s_x1`, `irqsync_sync3s_x2`, `irqsync_togglesync` (cells with in-cell Metal2) | ORFS, platform `pdn.tcl` (TopMetal1/TopMetal2 stripes) | kit LVS of the routed block (every cell of ours, `python -m irqsync.block.flow --without_bank` with the platform's `pdn.tcl` in place of `irqsync/block/pdn.tcl`, 2026-12-18, on the cells of the commit carrying this row; with the bank in, PSM-0069: the bank's VDD is fed by our `pdn.tcl` only): these 13 cells' circuits do not match (Metal2 beside their rails meets the stripes' via stacks; which cells lie under a stripe follows the placement: at 067f5ac 11 did, `irqsync_sync2r_x1` among them, then on in-cell Metal2); `irqsync_dff_x1`, `_x2` and `irqsync_sync2r_x1` (Metal1-only) match; earlier, a 32-bit 8-deep Gray FIFO on `irqsync_sync2r_x1`: `cn` shorted to VSS in the 5 of 8 instances under a TopMetal1 stripe | LVS match with every cell type under a stripe | issue 16 (a FIFO design the project did not write, with the platform's own `pdn.tcl`) | 16, 27 |
 | pins on the platform's tracks | every logic cell | ORFS `MAKE_TRACKS` as installed | the library needs its own `irqsync/block/make_tracks.tcl` (the platform's Metal2 pitch gave an M1.b at a `irqsync_sync3r_x1` pin) | every pin reachable on the platform's grid | README (the block); issue 16 | 16 |
 | LEF antenna and abutment entries | every cell | LEF | 0 `ANTENNA*` entries, 0 `SHAPE ABUTMENT` in the committed LEF | ANTENNAGATEAREA / ANTENNADIFFAREA per signal pin, SHAPE ABUTMENT on rails | `grep -c ANTENNA cells/*/*.lef` (run for this list); issue 16 | 16 |

@@ -40,7 +40,7 @@ below); tau and max toggle run on the flop only.
 The numbers below were produced by:
 
 ```sh
-IRQSYNC_JOBS=8 python -m irqsync.char --cells irqsync_dff_x1 irqsync_dff_x2   # with the reference sg13g2_dfrbp_1; 2026-12-17, on the layout committed after 88e52b9
+IRQSYNC_JOBS=6 python -m irqsync.char --cells irqsync_dff_x1 irqsync_dff_x2   # with the reference sg13g2_dfrbp_1; 2026-12-18, on the layout committed after 9c930aa (the edge rule: the flop's line-tap pad keeps the edge keep-out)
 python -m irqsync.char.toggle --corner typ --corner slow --corner fast --cells irqsync_dff_x1 sg13g2_dfrbp_1
 IRQSYNC_JOBS=7 python -m irqsync.char --cells irqsync_sync2r_x1 --no-ref   # 2026-12-17, on the layout committed after bfc5a4c (Cells v2)
 # the other cells' rows below: kept from their own characterisation (the committed report before this one)
@@ -50,9 +50,9 @@ IRQSYNC_JOBS=7 python -m irqsync.char --cells irqsync_sync2r_x1 --no-ref   # 202
 
 | corner | tau ours/kit (target ≤ 0.70) | max toggle ours/kit (target ≥ 1.25) |
 |---|---|---|
-| typ | 0.579 (met) | 1.175 (missed) |
-| slow | 0.613 (met) | 1.115 (missed) |
-| fast (no target) | 0.591 | 1.172 |
+| typ | 0.577 (met) | 1.170 (missed) |
+| slow | 0.593 (met) | 1.113 (missed) |
+| fast (no target) | 0.550 | 1.165 |
 
 Notes:
 
@@ -65,18 +65,18 @@ Notes:
 | area (um²) | 47.17 | 52.62 | 0.897 | – |
 | clk→Q rise (ps) | 168.6 | 230.8 | 0.731 | – |
 | clk→Q fall (ps) | 175.0 | 214.5 | 0.816 | – |
-| setup, D rise / fall (ps) | 168.8 / 215.6 | 183.6 / 178.1 |  | – |
-| hold, D rise / fall (ps) | -135.9 / -167.2 | – |  | – |
-| max toggle (GHz) | 2.445 | 2.082 | 1.175 | – |
+| setup, D rise / fall (ps) | 170.3 / 217.2 | 183.6 / 178.1 |  | – |
+| hold, D rise / fall (ps) | -135.9 / -168.8 | – |  | – |
+| max toggle (GHz) | 2.435 | 2.082 | 1.170 | – |
 | max toggle, cycled rule (GHz) | 2.506 | 2.314 | 1.083 | – |
-| tau, worse of D rise/fall (ps) | 47.6 | 82.2 | 0.579 | – |
-| tau D rise / D fall (ps) | 44.9 / 47.6 | 82.2 / 75.0 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 9 pts 1e-16 .. 5e-14 s, 0.46 / 0.92 | 7 pts 5e-16 .. 5e-14 s, 0.52 / 0.78 |  | – |
-| T0 (s) | 6.45e-10 | 4.95e-10 | 1.304 | – |
-| MTBF 2-stage | 10^1.3 y | 10^-5.3 y |  | – |
-| MTBF 3-stage | 10^16.0 y | 10^3.1 y |  | – |
+| tau, worse of D rise/fall (ps) | 47.4 | 82.2 | 0.577 | – |
+| tau D rise / D fall (ps) | 47.4 / 47.3 | 82.2 / 75.0 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 7 pts 1e-16 .. 1e-14 s, 0.51 / 0.82 | 7 pts 5e-16 .. 5e-14 s, 0.52 / 0.78 |  | – |
+| T0 (s) | 2.25e-10 | 4.95e-10 | 0.455 | – |
+| MTBF 2-stage | 10^1.8 y | 10^-5.3 y |  | – |
+| MTBF 3-stage | 10^16.5 y | 10^3.1 y |  | – |
 | energy/clock, D static (fJ) | 21.45 | 24.63 | 0.871 | – |
-| energy/clock, D toggling (fJ) | 59.28 | 61.15 | 0.970 | – |
+| energy/clock, D toggling (fJ) | 59.38 | 61.15 | 0.971 | – |
 | leakage (pW) | 392 | 489 | 0.801 | – |
 | CLK / D capacitance (fF) | 4.32 / 2.34 | 4.25 / 2.44 |  | – |
 
@@ -84,8 +84,8 @@ Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset 
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 47.17 | 168.6 / 175.0 | 168.8 / 215.6 | -135.9 / -167.2 | –: – / – / – | 21.45 / 59.28 | 392 |
-| irqsync_dff_x2 | 47.17 | 172.3 / 191.7 | 170.3 / 210.9 | -135.9 / -167.2 | –: – / – / – | 21.44 / 62.90 | 441 |
+| irqsync_dff_x1 | 47.17 | 168.6 / 175.0 | 170.3 / 217.2 | -135.9 / -168.8 | –: – / – / – | 21.45 / 59.38 | 392 |
+| irqsync_dff_x2 | 48.99 | 172.3 / 191.7 | 170.3 / 210.9 | -135.9 / -168.8 | –: – / – / – | 21.45 / 62.92 | 441 |
 | irqsync_redge | 114.31 | 380.0 / 345.4 | -25.0 / – | – / -4.7 | RESET_B: 597.0 / 403.1 / -401.5 | 46.51 / 185.28 | 996 |
 | irqsync_reqack_ack | 114.31 | 296.4 / 250.9 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 499.1 / 403.1 / -401.5 | 46.52 / 185.65 | 996 |
 | irqsync_reqack_ack | 114.31 | 380.3 / 351.7 | – / – | – / – | RESET_B: 597.4 / – / – | 46.52 / 185.65 | 996 |
@@ -110,7 +110,7 @@ Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 168.8 / 215.6 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 170.3 / 217.2 |
 | irqsync_sync2r_x2 | irqsync_sync2r_x1 | -8.6 / 18.8 | -7.8 / 18.8 |
 | irqsync_sync2s_x2 | irqsync_sync2s_x1 | -9.4 / 19.5 | -9.4 / 20.3 |
 | irqsync_sync3r_x2 | irqsync_sync3r_x1 | -25.0 / 10.9 | -25.0 / 10.9 |
@@ -123,18 +123,18 @@ Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 | area (um²) | 47.17 | 52.62 | 0.897 | – |
 | clk→Q rise (ps) | 259.2 | 352.1 | 0.736 | – |
 | clk→Q fall (ps) | 267.2 | 332.3 | 0.804 | – |
-| setup, D rise / fall (ps) | 278.1 / 370.3 | 313.3 / 291.4 |  | – |
+| setup, D rise / fall (ps) | 279.7 / 371.9 | 313.3 / 291.4 |  | – |
 | hold, D rise / fall (ps) | -210.9 / -282.8 | – |  | – |
-| max toggle (GHz) | 1.512 | 1.356 | 1.115 | – |
-| max toggle, cycled rule (GHz) | 1.524 | 1.433 | 1.063 | – |
-| tau, worse of D rise/fall (ps) | 93.0 | 151.7 | 0.613 | – |
-| tau D rise / D fall (ps) | 89.6 / 93.0 | 151.7 / 142.1 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 5 pts 1e-16 .. 2e-15 s, 0.45 / 0.59 | 7 pts 1e-16 .. 1e-14 s, 0.54 / 0.80 |  | – |
-| T0 (s) | 3.19e-10 | 5.29e-10 | 0.604 | – |
-| MTBF 2-stage | 10^-7.1 y | 10^-10.1 y |  | – |
-| MTBF 3-stage | 10^-0.7 y | 10^-6.3 y |  | – |
+| max toggle (GHz) | 1.508 | 1.356 | 1.113 | – |
+| max toggle, cycled rule (GHz) | 1.520 | 1.433 | 1.061 | – |
+| tau, worse of D rise/fall (ps) | 90.0 | 151.7 | 0.593 | – |
+| tau D rise / D fall (ps) | 89.5 / 90.0 | 151.7 / 142.1 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 10 pts 1e-16 .. 1e-13 s, 0.38 / 0.68 | 7 pts 1e-16 .. 1e-14 s, 0.54 / 0.80 |  | – |
+| T0 (s) | 4.85e-10 | 5.29e-10 | 0.918 | – |
+| MTBF 2-stage | 10^-7.0 y | 10^-10.1 y |  | – |
+| MTBF 3-stage | 10^-0.5 y | 10^-6.3 y |  | – |
 | energy/clock, D static (fJ) | 17.16 | 19.69 | 0.871 | – |
-| energy/clock, D toggling (fJ) | 48.44 | 48.79 | 0.993 | – |
+| energy/clock, D toggling (fJ) | 48.51 | 48.79 | 0.994 | – |
 | leakage (pW) | 1863 | 2595 | 0.718 | – |
 | CLK / D capacitance (fF) | 4.11 / 2.24 | 4.06 / 2.35 |  | – |
 
@@ -142,8 +142,8 @@ Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 47.17 | 259.2 / 267.2 | 278.1 / 370.3 | -210.9 / -282.8 | –: – / – / – | 17.16 / 48.44 | 1863 |
-| irqsync_dff_x2 | 47.17 | 266.0 / 292.7 | 280.5 / 363.3 | -210.9 / -282.8 | –: – / – / – | 17.16 / 51.13 | 2096 |
+| irqsync_dff_x1 | 47.17 | 259.2 / 267.2 | 279.7 / 371.9 | -210.9 / -282.8 | –: – / – / – | 17.16 / 48.51 | 1863 |
+| irqsync_dff_x2 | 48.99 | 266.0 / 292.7 | 280.5 / 363.3 | -210.9 / -282.8 | –: – / – / – | 17.15 / 51.14 | 2096 |
 | irqsync_redge | 114.31 | 599.6 / 548.3 | -50.0 / – | – / -3.1 | RESET_B: 989.7 / 631.6 / -630.6 | 36.65 / 144.85 | 5567 |
 | irqsync_reqack_ack | 114.31 | 463.9 / 390.9 | -50.0 / 14.1 | 70.3 / -3.1 | RESET_B: 830.4 / 631.6 / -630.6 | 36.65 / 145.16 | 5767 |
 | irqsync_reqack_ack | 114.31 | 600.2 / 558.4 | – / – | – / – | RESET_B: 990.4 / – / – | 36.65 / 145.16 | 5767 |
@@ -168,7 +168,7 @@ Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 278.1 / 370.3 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 279.7 / 371.9 |
 | irqsync_sync2r_x2 | irqsync_sync2r_x1 | -24.2 / 25.8 | -23.4 / 26.6 |
 | irqsync_sync2s_x2 | irqsync_sync2s_x1 | -25.0 / 27.3 | -25.0 / 28.1 |
 | irqsync_sync3r_x2 | irqsync_sync3r_x1 | -49.2 / 13.3 | -48.4 / 14.1 |
@@ -181,27 +181,27 @@ Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 | area (um²) | 47.17 | 52.62 | 0.897 | – |
 | clk→Q rise (ps) | 118.1 | 156.8 | 0.753 | – |
 | clk→Q fall (ps) | 119.3 | 149.2 | 0.799 | – |
-| setup, D rise / fall (ps) | 117.2 / 146.9 | 122.7 / 107.0 |  | – |
+| setup, D rise / fall (ps) | 117.2 / 148.4 | 122.7 / 107.0 |  | – |
 | hold, D rise / fall (ps) | -98.4 / -120.3 | – |  | – |
-| max toggle (GHz) | 3.578 | 3.052 | 1.172 | – |
+| max toggle (GHz) | 3.557 | 3.052 | 1.165 | – |
 | max toggle, cycled rule (GHz) | 3.643 | 3.578 | 1.018 | – |
-| tau, worse of D rise/fall (ps) | 26.0 | 44.0 | 0.591 | – |
-| tau D rise / D fall (ps) | 22.9 / 26.0 | 44.0 / 41.7 |  | – |
-| fit of the worse: points, rms / max residual (ps) | 6 pts 1e-16 .. 5e-15 s, 0.24 / 0.36 | 6 pts 1e-14 .. 5e-13 s, 0.36 / 0.54 |  | – |
-| T0 (s) | 8.78e-10 | 8.08e-10 | 1.087 | – |
-| MTBF 2-stage | 10^15.8 y | 10^3.4 y |  | – |
-| MTBF 3-stage | 10^44.8 y | 10^20.4 y |  | – |
-| energy/clock, D static (fJ) | 26.17 | 30.12 | 0.869 | – |
-| energy/clock, D toggling (fJ) | 74.14 | 75.82 | 0.978 | – |
-| leakage (pW) | 803 | 924 | 0.868 | – |
-| CLK / D capacitance (fF) | 4.54 / 2.47 | 4.47 / 2.55 |  | – |
+| tau, worse of D rise/fall (ps) | 24.2 | 44.0 | 0.550 | – |
+| tau D rise / D fall (ps) | 24.0 / 24.2 | 44.0 / 41.7 |  | – |
+| fit of the worse: points, rms / max residual (ps) | 5 pts 5e-14 .. 1e-12 s, 0.69 / 0.92 | 6 pts 1e-14 .. 5e-13 s, 0.36 / 0.54 |  | – |
+| T0 (s) | 1.96e-09 | 8.08e-10 | 2.424 | – |
+| MTBF 2-stage | 10^17.7 y | 10^3.4 y |  | – |
+| MTBF 3-stage | 10^48.8 y | 10^20.4 y |  | – |
+| energy/clock, D static (fJ) | 26.18 | 30.12 | 0.869 | – |
+| energy/clock, D toggling (fJ) | 74.23 | 75.82 | 0.979 | – |
+| leakage (pW) | 802 | 924 | 0.868 | – |
+| CLK / D capacitance (fF) | 4.54 / 2.45 | 4.47 / 2.55 |  | – |
 
 Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset release, to the output; setup/hold of stage 1; async pin: assertion delay / recovery / removal; 50 ps slews, 5 fF):
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 47.17 | 118.1 / 119.3 | 117.2 / 146.9 | -98.4 / -120.3 | –: – / – / – | 26.17 / 74.14 | 803 |
-| irqsync_dff_x2 | 47.17 | 120.8 / 129.4 | 117.2 / 144.5 | -98.4 / -120.3 | –: – / – / – | 26.21 / 79.30 | 902 |
+| irqsync_dff_x1 | 47.17 | 118.1 / 119.3 | 117.2 / 148.4 | -98.4 / -120.3 | –: – / – / – | 26.18 / 74.23 | 802 |
+| irqsync_dff_x2 | 48.99 | 120.8 / 129.4 | 117.2 / 144.5 | -98.4 / -120.3 | –: – / – / – | 26.21 / 79.31 | 902 |
 | irqsync_redge | 114.31 | 256.4 / 235.0 | -15.6 / – | – / -3.1 | RESET_B: 395.0 / 269.8 / -267.0 | 58.20 / 236.26 | 1779 |
 | irqsync_reqack_ack | 114.31 | 203.1 / 172.1 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 332.7 / 269.8 / -267.0 | 58.20 / 236.66 | 1763 |
 | irqsync_reqack_ack | 114.31 | 256.6 / 239.0 | – / – | – / – | RESET_B: 395.3 / – / – | 58.20 / 236.66 | 1763 |
@@ -226,7 +226,7 @@ Check of the x2 constraints taken from x1 at fast (setup at 50 ps slews):
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 146.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 148.4 |
 | irqsync_sync2r_x2 | irqsync_sync2r_x1 | -4.7 / 14.1 | -4.7 / 14.1 |
 | irqsync_sync2s_x2 | irqsync_sync2s_x1 | -4.7 / 14.8 | -4.7 / 15.6 |
 | irqsync_sync3r_x2 | irqsync_sync3r_x1 | -15.6 / 8.6 | -15.6 / 9.4 |
