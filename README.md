@@ -30,15 +30,16 @@ Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `m
 
 | folder | what |
 |---|---|
-| `irqsync/kit/` | kit rules read from the kit's own files (`rules.py`), kit cell geometry measured from its GDS/LEF (`facts.py`), Metal2 pitch derived from the rules (`m2pitch.py`) |
+| `irqsync/kit/` | kit rules read from the kit's own files (`rules.py`), kit cell geometry measured from its GDS/LEF (`facts.py`), the edge rule from the space rules and a scan of the kit's cells (`edges.py`), Metal2 pitch derived from the rules (`m2pitch.py`) |
 | `irqsync/layout/` | the 3.78 um row canvas on `klayout.db`: rails, wells, pSD, ties, diffusion columns, gates, contacts, Metal1 |
 | `irqsync/cells/` | cell generators, one module per family (`physical.py`: tap, tie, fill; `flop.py`: flops and synchronisers) |
-| `irqsync/verify/` | grid checker, kit DRC sheet, kit LVS, XOR against every kit cell, damage helpers for fault tests; `xbench/`: the independent bench (every Liberty entry type and the reported figures re-simulated by code that shares nothing with `irqsync/char`) |
+| `irqsync/verify/` | grid checker, kit DRC sheet with the abutment array as a placer makes it (`abut.py`), kit LVS, XOR against every kit cell, damage helpers for fault tests; `xbench/`: the independent bench (every Liberty entry type and the reported figures re-simulated by code that shares nothing with `irqsync/char`) |
 | `irqsync/char/` | ngspice benches on Magic RC extractions: clock-to-Q, setup, max toggle, tau, energy, leakage; the functional check against a cycle model (`function.py`) |
 | `irqsync/views/` | LEF, Liberty, datasheet, merge into `lib/`, `reports/cells.md` |
 | `irqsync/macro/`, `irqsync/block/` | the tiler (bank macro) and the ORFS block flow |
 | `cells/<name>/` | each cell's hand-written CDL schematic (and, later, its LEF, Liberty, Verilog, datasheet) |
-| `reports/` | short committed reports: `kit_facts.md`, `m2_pitch.md` |
+| `reports/` | short committed reports: `kit_facts.md`, `m2_pitch.md`, `edges.md` (the edge rule's numbers) |
+| `docs/` | `specification.md` (the limits the cells are held to, with reason and source), `gates.md` (what each gate of `make test` checks) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files copied from elsewhere at test time |
 
 ## Packages and what each does
@@ -114,10 +115,15 @@ double-height instance R0 onto the nearest R0 row, FIRM). Without it the block f
 cell's VDD unconnected); with it, the block with the bank and all 26 cells of ours: LVS match, DRC 0
 (1 core, 714 s, in an export of the tree).
 
-Sign-off (`make test`, or per step `make grid drc lvs xor`): the grid checker, the kit's `run_drc.py
---no_density` on one sheet holding every cell between taps plus an abutment array with kit cells in
-both orders and mirrored rows, the kit's KLayout LVS (`--run_mode=deep`) against each hand-written CDL,
-and the XOR of Activ/GatPoly/Metal1 against every kit cell. Named faults (`tests/test_faults.py`): the
+Sign-off (`make test`, or per step `make grid drc lvs xor`): the grid checker (with the edge rule of
+`docs/specification.md`, Cell edges: each layer's least distance from the side edges, from the kit's
+space rules and a scan of the kit's cells; `reports/edges.md`), the kit's `run_drc.py --no_density` on
+one sheet holding every cell between taps plus the abutment array as a placer makes it
+(`irqsync/verify/abut.py`: every cell directly between kit cells, no tap between, in all four
+orientations against both of the neighbour's orientations of the row, and beside every cell of ours
+of its height in R0 / MY pairs; 14,000 placements, about 10 minutes of the deck on 2 cores), the
+kit's KLayout LVS (`--run_mode=deep`) against each hand-written CDL, and the XOR of
+Activ/GatPoly/Metal1 against every kit cell. Named faults (`tests/test_faults.py`): the
 reset input's contacts removed in `rstsync2_l/_h` and D/CLK swapped on `sync2r_x1` are caught by LVS.
 
 **Verilog models** (`cells/<name>/<name>.v`, merged into `lib/irqsync.v`; the bank and Gray wrappers

@@ -15,6 +15,19 @@ above (any purpose) must be named on the not-met row "no Metal2 in a row cell", 
 one must not be. A copy of `irqsync_fill_2` with one rectangle beside its VSS rail fails on each of
 those twelve layers and passes with the rectangle on Metal1.
 
+The edge rule (`tests/test_edges.py`, `docs/specification.md`, Cell edges) holds every cell of the
+registry in `build/gds` to the least distance from its side edges that `irqsync.kit.edges` derives
+from the kit's space rules and a scan of every kit CORE cell, and to the kit's common NWell / pSD
+edge; planted copies one grid inside the limit (GatPoly and Activ, either side) fail and the same
+copies at the limit pass.
+
+The abutment array (`tests/test_signoff.py::test_drc_sheet`, `irqsync/verify/abut.py`, plan held by
+`tests/test_abut.py`) is a fixed list too: every cell of the registry, every kit cell that is no
+logic (fillers, decaps, ties, antenna) and, per layer and side, the kit cell that comes nearest that
+edge; every orientation of ours against both of the neighbour's orientations of its row, on both
+sides, and every pair of side edges of our cells of one height once. One kit DRC pass holds it with a
+planted copy (GatPoly 0.05 um from the edge) that must fail there while every other cell passes.
+
 ## The independent bench's fixed list (`tests/test_xbench.py`)
 
 The independent bench (`irqsync/verify/xbench/`, no code shared with `irqsync/char`) on every entry

@@ -54,8 +54,9 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | reported figures of pulse and handshake cells | irqsync_togglesync, irqsync_redge, irqsync_reqack_req, irqsync_reqack_ack | typ, slow (`reports/performance.md`) | not re-derived: the figures bench (`irqsync/verify/xbench/figures.py`) models plain chains only | every reported figure re-derived by the independent bench | `python -m irqsync.verify.xbench.figures` lists the cells it takes (`figures.fixed_cells`); their Liberty entries are in the fixed list (`reports/xbench/`) | 26 |
 | reported-figure damages below the check's resolution | irqsync_dff_x1, every synchroniser | typ (`reports/performance.md`, datasheets) | a setup under 14 ps halved (under 7 ps doubled) moves less than twice the 3.5 ps limit (e.g. irqsync_sync2r_x1 setup rise -7.8 ps: x0.5 moves 1.11 limits); irqsync_dff_x1's two D edges lie close in tau (44.9 / 47.6 ps at typ), so swapping tau / T0 between them or taking the better edge for the worse may move less than two limits; its held and cycled max toggle lie 2.5 % apart (2.445 / 2.506 GHz), so swapping them moves 1.24 limits | every damage of a shown figure caught | not caught: `tests/test_xbench_figures.py` (`UNRESOLVABLE`) lists them; a finer setup figure (the report prints 0.1 ps, the bench resolves 0.25 ps) would be needed | 26 |
 | Liberty max-for-min damage below the check's resolution | irqsync_dff_x1, irqsync_dff_x2 | x1 typ and fast, x2 typ, slow and fast (`reports/xbench/`) | every worst-over-conditions entry lies within twice its limit of its best condition (typ: D capacitance 2.34 / 2.28 fF, 0.62 limits; CLK min_pulse_width fall 211.7 / 187.3 ps, 1.57 limits), so the best case written in place of the worst is not caught | every such damage caught | `tests/test_xbench.py::test_max_for_min_from_the_report_fails` (`FLAT`: it fails if a point becomes distinguishable) | 27 |
-| independent bench: internal_power | irqsync_dff_x1 | slow | `Q<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 12.74 fJ, independent bench 11.89 fJ (error 0.844 fJ, limit 0.6757 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 --corners slow` (`reports/xbench/irqsync_dff_x1__slow.md`) | 27 |
-| independent bench: min_pulse_width | irqsync_dff_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 156.7 ps, independent bench 198.7 ps (error -42.07 ps, limit 14.94 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 27 |
+| independent bench: internal_power | irqsync_dff_x1 | slow | `Q<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 12.76 fJ, independent bench 11.89 fJ (error 0.8702 fJ, limit 0.6757 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 --corners slow` (`reports/xbench/irqsync_dff_x1__slow.md`) | 27 |
+| independent bench: internal_power | irqsync_dff_x2 | slow | `Q<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 15.65 fJ, independent bench 14.85 fJ (error 0.7963 fJ, limit 0.794 fJ; the flop's x1 misses the same point by more) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 37 |
+| independent bench: min_pulse_width | irqsync_dff_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 156.7 ps, independent bench 186.9 ps (error -30.27 ps, limit 14.35 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 27 |
 | independent bench: min_pulse_width | irqsync_dff_x2 | typ | `CLK min_pulse_width rise @ (5e-11)`: Liberty 101.3 ps, independent bench 120 ps (error -18.63 ps, limit 11 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners typ` (`reports/xbench/irqsync_dff_x2__typ.md`) | 27 |
 | independent bench: max_capacitance | irqsync_redge | slow | `P max_capacitance`: Liberty 27.41 fF, independent bench - (no value: BenchError: irqsync_redge P: not at rest around the fall within 3 runs) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_redge --corners slow` (`reports/xbench/irqsync_redge__slow.md`) | 26 |
 | independent bench: internal_power | irqsync_redge | slow | `P<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 30.86 fJ, independent bench 28.43 fJ (error 2.436 fJ, limit 1.337 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_redge --corners slow` (`reports/xbench/irqsync_redge__slow.md`) | 26 |

@@ -4,12 +4,12 @@ Every entry of every clocked cell's Liberty at every corner, each at one fixed i
 
 | cell | corner | points | OK | FAIL | Liberty sha256 | run |
 |---|---|---|---|---|---|---|
-| irqsync_dff_x1 | fast | 38 | 38 | 0 | `62fa8f16e94657a7` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners fast --report reports/xbench --jobs 2 --run-dir /tmp/xb_fast` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
-| irqsync_dff_x1 | slow | 38 | 37 | 1 | `d1d3feae5f804ada` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners slow --report reports/xbench --jobs 4 --run-dir /tmp/xb_slow` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
-| irqsync_dff_x1 | typ | 38 | 38 | 0 | `9938acf39474ba13` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners typ --report reports/xbench --jobs 2 --run-dir /tmp/xb_typ` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
-| irqsync_dff_x2 | fast | 38 | 38 | 0 | `7821df5e1c1901a2` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners fast --report reports/xbench --jobs 2 --run-dir /tmp/xb_fast` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
-| irqsync_dff_x2 | slow | 38 | 37 | 1 | `5b62ca45fbe1d3b3` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners slow --report reports/xbench --jobs 4 --run-dir /tmp/xb_slow` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
-| irqsync_dff_x2 | typ | 38 | 37 | 1 | `e0f8f028ee825d25` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners typ --report reports/xbench --jobs 2 --run-dir /tmp/xb_typ` at commit 688d8f5a005f4fff5dcbf6f7fcd250088b4426cb, 2026-12-17 |
+| irqsync_dff_x1 | fast | 38 | 38 | 0 | `3303c108cff3fce2` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners fast --report reports/xbench --jobs 2 --run-dir /tmp/xb_fast` at commit a2087c4c7c134a29bc2c74b5b62365e2906e94e6, 2026-12-18 |
+| irqsync_dff_x1 | slow | 38 | 37 | 1 | `afc82ec2210c6b18` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners slow --report reports/xbench --jobs 2 --run-dir /tmp/xb_slow` at commit a2087c4c7c134a29bc2c74b5b62365e2906e94e6, 2026-12-18 |
+| irqsync_dff_x1 | typ | 38 | 38 | 0 | `43a9cb05e27611a0` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners typ --report reports/xbench --jobs 2 --run-dir /tmp/xb_typ` at commit a2087c4c7c134a29bc2c74b5b62365e2906e94e6, 2026-12-18 |
+| irqsync_dff_x2 | fast | 38 | 38 | 0 | `e93caecf71596be5` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners fast --report reports/xbench --jobs 2 --run-dir /tmp/xb_fast` at commit a2087c4c7c134a29bc2c74b5b62365e2906e94e6, 2026-12-18 |
+| irqsync_dff_x2 | slow | 38 | 36 | 2 | `cf9f40d33efc1299` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners slow --report reports/xbench --jobs 2 --run-dir /tmp/xb_slow` at commit a2087c4c7c134a29bc2c74b5b62365e2906e94e6, 2026-12-18 |
+| irqsync_dff_x2 | typ | 38 | 37 | 1 | `6933952c738fa5b6` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 --corners typ --report reports/xbench --jobs 2 --run-dir /tmp/xb_typ` at commit a2087c4c7c134a29bc2c74b5b62365e2906e94e6, 2026-12-18 |
 | irqsync_redge | fast | 60 | 60 | 0 | `f7713d6fb7a8a83b` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_redge | slow | 60 | 58 | 2 | `1ca2d81016def571` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_redge | typ | 60 | 60 | 0 | `64815f1035aae725` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
@@ -62,13 +62,13 @@ Every entry of every clocked cell's Liberty at every corner, each at one fixed i
 | irqsync_togglesync | slow | 60 | 60 | 0 | `a95eaab011d18b83` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
 | irqsync_togglesync | typ | 60 | 60 | 0 | `04b6baca5e78f192` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 
-3192 points, 3171 OK, 21 FAIL (each FAIL has its row in `reports/not_met.md`).
+3192 points, 3170 OK, 22 FAIL (each FAIL has its row in `reports/not_met.md`).
 
 Largest deviation per entry type and corner (share of its limit):
 
 | entry type | corner | largest deviation | limit there | share of limit | point |
 |---|---|---|---|---|---|
-| capacitance | fast | 0.02817 fF | 0.09332 fF | 30% | irqsync_dff_x1 D capacitance rise |
+| capacitance | fast | -0.07811 fF | 0.2995 fF | 26% | irqsync_sync2r_x1 CLK capacitance |
 | capacitance | slow | -0.01407 fF | 0.1035 fF | 14% | irqsync_sync2r_x2 CLK capacitance fall |
 | capacitance | typ | -0.008192 fF | 0.08826 fF | 9% | irqsync_sync3r_x1_dh RESET_B capacitance fall |
 | cell_leakage_power | fast | -0.067 pW | 33.91 pW | 0% | irqsync_sync3r_x1_dh (cell) cell_leakage_power |
@@ -93,11 +93,11 @@ Largest deviation per entry type and corner (share of its limit):
 | max_transition | slow | 2.971 ps | 19.12 ps | 16% | irqsync_sync2s_x1 D max_transition |
 | max_transition | typ | 8.598 ps | 13.44 ps | 64% | irqsync_sync2s_x1 D max_transition |
 | min_pulse_width | fast | -12.03 ps | 15.6 ps | 77% | irqsync_sync2r_x2 RESET_B min_pulse_width fall @ (5e-11) |
-| min_pulse_width | slow | -42.07 ps | 14.94 ps | 282% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
+| min_pulse_width | slow | -30.27 ps | 14.35 ps | 211% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
 | min_pulse_width | typ | -18.63 ps | 11 ps | 169% | irqsync_dff_x2 CLK min_pulse_width rise @ (5e-11) |
 | minimum_period | fast | -6.29 ps | 17.02 ps | 37% | irqsync_sync2s_x2 CLK minimum_period |
 | minimum_period | slow | -20.63 ps | 33.43 ps | 62% | irqsync_sync2s_x2 CLK minimum_period |
-| minimum_period | typ | 6.656 ps | 18.2 ps | 37% | irqsync_dff_x2 CLK minimum_period |
+| minimum_period | typ | 8.146 ps | 18.19 ps | 45% | irqsync_dff_x2 CLK minimum_period |
 | transition | fast | 0.46 ps | 2.23 ps | 21% | irqsync_reqack_ack ACK<-RESET_B clear transition fall @ (2e-11, 1e-15) |
 | transition | slow | 3 ps | 25.22 ps | 12% | irqsync_reqack_ack ACK<-CLK rising_edge transition fall @ (4e-10, 1e-13) |
 | transition | typ | 1.8 ps | 15.58 ps | 12% | irqsync_reqack_ack ACK<-CLK rising_edge transition fall @ (4e-10, 1e-13) |

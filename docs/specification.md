@@ -1,0 +1,51 @@
+# Specification
+
+What the library holds its cells to, each limit with its reason and its source. A number that
+comes from the kit is read from the kit's files by code and shown in the report named here; it is
+not typed into this page.
+
+## Cell edges: abutment as a placer makes it
+
+**Reason.** A placer puts any kit cell beside ours with no tap between, in R0 as much as in any
+other orientation, and OpenROAD's detailed placement mirrors cells about the y axis (MY beside R0,
+R180 beside MX) to shorten wires. So a cell's side edge must suit every kit cell of the row and its
+own mirror image, whatever stands on the other side of the seam.
+
+**Rule** (`irqsync/kit/edges.py`; the numbers: `reports/edges.md`, held to a fresh render by
+`tests/test_edges.py`):
+
+- *Device layers* (Activ, GatPoly, Cont, Metal1; Via1 and Metal2 where a cell has them) stop inside
+  the cell. Leaving out what runs through every cell of a row (the Metal1 rails, the Activ and Cont
+  of the tie strips), every shape keeps from each side edge at least
+  `limit = max(space / 2, space - kit least)`, rounded up to the manufacturing grid, where
+  - `space` is the layer's space rule: Act.b, Gat.b, Cnt.b, M1.b, V1.b and M2.b (the JSON's
+    Mn.b) (SG13G2 Layout Rules, sections 5.5, 5.8, 5.14, 5.16, 5.19, 5.17), read from the kit's
+    rule JSON;
+  - `kit least` is the least distance any of the kit's CORE cells keeps on that layer from either
+    of its side edges (a kit cell may stand mirrored too), measured from the kit's GDS and LEF.
+
+  `space / 2` lets a cell meet its own mirror image and every other cell of ours; `space - kit
+  least` lets it meet the kit cell that comes nearest its edge. In the kit each layer's least is at
+  least half its space rule, so the limit is `space / 2` on every layer today.
+- *Row layers* (NWell, pSD) run through the row. Outside each side edge a cell draws exactly the
+  kit's common edge (`irqsync.kit.facts`: the most frequent NWell band and pSD tie and PMOS bands of
+  the kit's cells, each reaching the kit's side overhang past the edge), so every seam it makes is
+  one the kit's own cells make with each other: no notch (pSD.b, NW.b) and no pSD island under the
+  minimum area (pSD.k) opens at the seam. A one-site cell's tie pSD alone is under pSD.k, as the
+  kit's `sg13g2_fill_1`'s is; beside any cell of a row it is joined.
+
+**Checks.**
+
+- The grid checker (`irqsync.verify.grid`, check `edges`) holds every cell to the rule; planted
+  copies (`tests/planted/edge_shape.py`) with a GatPoly or an Activ shape one grid inside the limit,
+  on either side, fail, and the same copies at the limit pass; a row layer one grid past or short of
+  the kit's overhang, or a tie pSD band left out, fails on that side.
+- The kit's DRC deck on the abutment array as a placer makes it (`irqsync.verify.abut`, in the DRC
+  sheet of `make drc` and `tests/test_signoff.py::test_drc_sheet`): every cell of ours directly
+  between kit cells (no tap between; a tap at each row end, the deck's LU.a checking the tie
+  distance) in all four orientations against both of the neighbour's orientations of that row, on
+  both sides; every cell beside itself and beside every other cell of ours of its height, every pair
+  of side edges once, in R0 / MY pairs (and the flipped rows' copy). The kit neighbours: every
+  filler, decap, tie and antenna cell of the kit, and for each layer and side the kit cell that
+  comes nearest that edge. A copy of `irqsync_sync2r_x1` with its GatPoly 0.05 um from its right
+  edge must fail there, under Gat.b, while every other cell passes.
