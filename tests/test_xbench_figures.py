@@ -22,9 +22,11 @@ import numpy as np
 import pytest
 
 from irqsync.verify.xbench import figures as F
+from irqsync.verify.xbench import fixed as X
 from conftest import require
 
 ROOT = Path(__file__).resolve().parents[1]
+NOT_MET = ROOT / "reports" / "not_met.md"
 CASES = ROOT / "tests" / "cases" / "xbench"
 CORNER = "typ"
 
@@ -229,6 +231,20 @@ def measured(cell: str, tmp_path_factory) -> dict:
     return _MEASURED[cell]
 
 
+def figure_label(v) -> str:
+    """How reports/not_met.md names a shown figure: `key [site]` (e.g. `T0 [datasheet]`)."""
+    return f"{v.shown.key} [{v.shown.site}]"
+
+
+def off_the_list(verdicts, notmet: str) -> tuple[list[str], list[str]]:
+    """(failing verdicts that reports/not_met.md does not list, passing ones it still lists): a
+    figure the independent bench does not reproduce is a listed miss ("independent bench" row
+    naming the cell, the corner and the figure's label in backquotes), never a silent one."""
+    listed = lambda v: X.listed(notmet, v.shown.cell, v.shown.corner, figure_label(v))   # noqa: E731
+    return ([v.line() for v in verdicts if not v.ok and not listed(v)],
+            [v.line() for v in verdicts if v.ok and listed(v)])
+
+
 def verdicts_of(cell: str, m: dict) -> list:
     return F.judge(F.shown_figures(TEXT, cell, CORNER, F.datasheet_text(cell)), m)
 
@@ -252,8 +268,9 @@ def test_figures_match_the_committed_report(cell, tmp_path_factory):
                                    measured(KIT, tmp_path_factory))
     for v in verdicts:
         print(v.line())
-    bad = [v.line() for v in verdicts if not v.ok]
-    assert not bad, "\n".join(bad)
+    unlisted, stale = off_the_list(verdicts, NOT_MET.read_text())
+    assert not unlisted, "not in reports/not_met.md:\n" + "\n".join(unlisted)
+    assert not stale, "met again, its row in reports/not_met.md is stale:\n" + "\n".join(stale)
     judged = {v.shown.key for v in verdicts}
     if cell == FLOP:
         want = {"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "max_toggle", "max_toggle_cycled", "tau",
@@ -265,6 +282,22 @@ def test_figures_match_the_committed_report(cell, tmp_path_factory):
         want = {"energy_static"} | ({"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "energy_toggling"}
                                     if "setup_rise" in m else {"clkq_rise" if "clkq_rise" in m else "clkq_fall"})
     assert want <= judged, want - judged
+
+
+def test_a_figure_miss_must_be_listed_and_a_met_one_unlisted():
+    """off_the_list on two verdicts, one failing and one passing: unlisted, the failing one is
+    named; listed (its cell, corner and label), nothing; a row for the passing one is stale; a row
+    for another corner or another figure lists nothing."""
+    shown = lambda key: F.Shown(cell="irqsync_x", corner="typ", key=key, site="datasheet", value=1.0,   # noqa: E731
+                                text="1.0", unit=1.0, line=0, start=0, end=0)
+    bad, good = F.Verdict(shown("T0"), 2.0, False, "limit"), F.Verdict(shown("tau"), 1.0, True, "limit")
+    head = "| figure or gate | cell(s) | corner / condition | measured | target | how | issue |\n|---|---|---|---|---|---|---|\n"
+    row = lambda corner, label: f"| independent bench: reported figure | irqsync_x | {corner} | `{label}` | - | - | 37 |\n"   # noqa: E731
+    assert off_the_list([bad, good], head) == ([bad.line()], [])
+    assert off_the_list([bad, good], head + row("typ", "T0 [datasheet]")) == ([], [])
+    assert off_the_list([bad, good], head + row("typ", "T0 [datasheet]") + row("typ", "tau [datasheet]")) == ([], [good.line()])
+    assert off_the_list([bad, good], head + row("slow", "T0 [datasheet]")) == ([bad.line()], [])
+    assert off_the_list([bad, good], head + row("typ", "T0_rise [datasheet]")) == ([bad.line()], [])
 
 
 @pytest.mark.parametrize("cell", cell_params(FIXED))
@@ -280,7 +313,7 @@ UNRESOLVABLE = {
     "x0.5": ("setup",),            # a setup under 14 ps halved moves less than 2 x 3.5 ps
     "x2": ("setup",),              # ... under 7 ps doubled
     "swapped": ("tau", "T0", "max_toggle"),   # the flop's two D edges lie close in tau; its held and
-    #                                          cycled max toggle 2.5 % apart (2.445 / 2.506 GHz at typ)
+    #                                          cycled max toggle 2.9 % apart (2.435 / 2.506 GHz at typ)
     "better edge": ("tau",),        # ... so the better one is the worse to 0.05 %
 }
 KINDS = ["x2", "x0.5", "swapped", "better edge"]

@@ -188,8 +188,8 @@ def kit_macros() -> dict[str, tuple[str, frozenset]]:
 
 def is_physical(cls: str, dirs: frozenset) -> bool:
     """A kit cell that is no logic: a CORE subclass (SPACER: fillers and decaps, ANTENNACELL,
-    WELLTAP, ...) or a cell without an input pin (the ties)."""
-    return (cls.startswith("CORE ") and cls != "CORE") or (cls.startswith("CORE") and "INPUT" not in dirs)
+    WELLTAP, ...) or a CORE cell without an input pin (the ties, the bus keeper)."""
+    return cls.startswith("CORE ") or (cls == "CORE" and "INPUT" not in dirs)
 
 
 @functools.lru_cache(maxsize=None)

@@ -92,7 +92,10 @@ energy, tau, T0, MTBF, the ratios to the kit flop), every synchroniser of the re
 of two or more stages: clock-to-Q, setup, energy), `irqsync_dff_x2` (the same three) and the kit's
 `sg13g2_dfrbp_1` (tau and max toggle: what the targets divide by). Each cell's figures are damaged
 (x2, x0.5, swapped pairs, the better edge taken for the worse) and each damage that moves its
-number past twice its limit must fail. Not re-derived: the pulse and handshake cells'
+number past twice its limit must fail. A figure the bench does not reproduce within its limit is a
+listed miss: a row of `reports/not_met.md` whose figure starts "independent bench" and names the
+cell, the corner and the figure as `key [site]` (e.g. `T0 [datasheet]`); an unlisted miss fails,
+and so does a listed figure that passes again (its row is stale). Not re-derived: the pulse and handshake cells'
 (`irqsync_togglesync`, `irqsync_redge`, `irqsync_reqack_req`, `irqsync_reqack_ack`), which are no
 plain chain for this bench (a row of `reports/not_met.md`).
 

@@ -4,11 +4,11 @@ The kit's `mos_tt_mismatch` section of `cornerMOSlv.lib` (typical mean; every sg
 
 | flop | netlist | method | samples (seeds) | tau nominal (ps) | mean (ps) | sigma (ps) | mean + 3 sigma (ps) | median, min / max (ps) | fits with a residual > 1 ps: their share; the others' mean / sigma (ps) | median T0 (s) | MTBF 2-stage: nominal / mean / +3 sigma | MTBF 3-stage: nominal / mean / +3 sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 688d8f5 (Cells v2), extracted | offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s | 200 (1..200) | 48.01 | 46.11 | 4.88 | 60.76 | 46.23, 20.30 / 63.18 | 40%; 46.47 / 2.66 | 2.73e-10 | 10^1.7 y / 10^2.2 y / 10^-1.9 y | 10^16.2 y / 10^17.3 y / 10^9.6 y |
+| irqsync_dff_x1 | a2087c4 (edge rule) | offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s | 198 (1..200), 2 without tau | 46.88 | 45.25 | 6.04 | 63.38 | 46.09, 12.66 / 62.83 | 40%; 46.52 / 2.53 | 2.76e-10 | 10^1.9 y / 10^2.5 y / 10^-2.4 y | 10^16.8 y / 10^17.9 y / 10^8.6 y |
 | sg13g2_dfrbp_1 | kit GDS, extracted | offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s | 200 (1..200) | 82.40 | 81.38 | 4.81 | 95.81 | 81.49, 58.88 / 95.31 | 24%; 81.70 / 3.54 | 5e-10 | 10^-5.3 y / 10^-5.2 y / 10^-6.7 y | 10^3.1 y / 10^3.3 y / 10^0.5 y |
 
-- irqsync_dff_x1 (offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s), the 121 fits with every residual under 1 ps: mean + 3 sigma 54.45 ps, MTBF 2-stage 10^-0.4 y, 3-stage 10^12.4 y.
-- irqsync_dff_x1 (offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s): 23.4 ngspice runs per sample on average (files irqsync_dff_x1__mismatch.json); MTBF with t_setup 215.62 ps and clock-to-Q 175.00 ps from `build/char/irqsync_dff_x1__typ.json`, whose own tau (measure.tau on the char bench) is 47.59 ps.
+- irqsync_dff_x1 (offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s), the 119 fits with every residual under 1 ps: mean + 3 sigma 54.12 ps, MTBF 2-stage 10^-0.3 y, 3-stage 10^12.6 y.
+- irqsync_dff_x1 (offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s): 22.4 ngspice runs per sample on average (files irqsync_dff_x1__mismatch.json); MTBF with t_setup 217.19 ps and clock-to-Q 175.00 ps from `build/char/irqsync_dff_x1__typ.json`, whose own tau (measure.tau on the char bench) is 47.41 ps.
 - sg13g2_dfrbp_1 (offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s), the 152 fits with every residual under 1 ps: mean + 3 sigma 92.32 ps, MTBF 2-stage 10^-6.4 y, 3-stage 10^1.1 y.
 - sg13g2_dfrbp_1 (offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s): 21.8 ngspice runs per sample on average (files sg13g2_dfrbp_1__mismatch.json); MTBF with t_setup 183.59 ps and clock-to-Q 230.83 ps from `build/char/sg13g2_dfrbp_1__typ.json`, whose own tau (measure.tau on the char bench) is 82.18 ps.
 

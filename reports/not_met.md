@@ -52,8 +52,9 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | library growth | reset synchronisers; drop-ins; symbols | – | rstsync in one drive (no `_x2`, `_x4`); no drop-in RTL for pulp `sync`, `prim_flop_2sync`, `la_dsync`/`la_drsync`/`la_rsync`; no xschem symbols, no power-pin Verilog, no layout images in the datasheets | as issue 21 lists | issue 21 | 21 |
 | independent bench against the kit flop: three kit energy groups | sg13g2_dfrbp_1 | typ, slow, fast; CLK falling (D = Q = 1; D = 0, Q = 1), RESET_B falling (CLK = D = 1, Q = 0) | kit Liberty at typ, 18.6 ps: 20.7 fJ, 40.4 fJ, 29.9 fJ; the bench: 10.0, 17.6, 1.9 fJ (30.0 fJ when the assertion resets Q from 1) | inside the kit band of `tests/test_xbench_kit.py` (RATIO / ABSOLUTE) | left out of the band check (`KIT_HISTORY`): the kit's numbers follow its characteriser's input sequence, not a settled state; `tests/cases/xbench/kit_sg13g2_dfrbp_1__typ.json` | 26 |
 | reported figures of pulse and handshake cells | irqsync_togglesync, irqsync_redge, irqsync_reqack_req, irqsync_reqack_ack | typ, slow (`reports/performance.md`) | not re-derived: the figures bench (`irqsync/verify/xbench/figures.py`) models plain chains only | every reported figure re-derived by the independent bench | `python -m irqsync.verify.xbench.figures` lists the cells it takes (`figures.fixed_cells`); their Liberty entries are in the fixed list (`reports/xbench/`) | 26 |
-| reported-figure damages below the check's resolution | irqsync_dff_x1, every synchroniser | typ (`reports/performance.md`, datasheets) | a setup under 14 ps halved (under 7 ps doubled) moves less than twice the 3.5 ps limit (e.g. irqsync_sync2r_x1 setup rise -7.8 ps: x0.5 moves 1.11 limits); irqsync_dff_x1's two D edges lie close in tau (44.9 / 47.6 ps at typ), so swapping tau / T0 between them or taking the better edge for the worse may move less than two limits; its held and cycled max toggle lie 2.5 % apart (2.445 / 2.506 GHz), so swapping them moves 1.24 limits | every damage of a shown figure caught | not caught: `tests/test_xbench_figures.py` (`UNRESOLVABLE`) lists them; a finer setup figure (the report prints 0.1 ps, the bench resolves 0.25 ps) would be needed | 26 |
-| Liberty max-for-min damage below the check's resolution | irqsync_dff_x1, irqsync_dff_x2 | x1 typ and fast, x2 typ, slow and fast (`reports/xbench/`) | every worst-over-conditions entry lies within twice its limit of its best condition (typ: D capacitance 2.34 / 2.28 fF, 0.62 limits; CLK min_pulse_width fall 211.7 / 187.3 ps, 1.57 limits), so the best case written in place of the worst is not caught | every such damage caught | `tests/test_xbench.py::test_max_for_min_from_the_report_fails` (`FLAT`: it fails if a point becomes distinguishable) | 27 |
+| reported-figure damages below the check's resolution | irqsync_dff_x1, every synchroniser | typ (`reports/performance.md`, datasheets) | a setup under 14 ps halved (under 7 ps doubled) moves less than twice the 3.5 ps limit (e.g. irqsync_sync2r_x1 setup rise -7.8 ps: x0.5 moves 1.11 limits); irqsync_dff_x1's two D edges lie close in tau (47.4 / 47.3 ps at typ), so swapping tau / T0 between them or taking the better edge for the worse may move less than two limits; its held and cycled max toggle lie 2.9 % apart (2.435 / 2.506 GHz), so swapping them moves 1.45 limits | every damage of a shown figure caught | not caught: `tests/test_xbench_figures.py` (`UNRESOLVABLE`) lists them; a finer setup figure (the report prints 0.1 ps, the bench resolves 0.25 ps) would be needed | 26 |
+| Liberty max-for-min damage below the check's resolution | irqsync_dff_x1, irqsync_dff_x2 | x1 typ and fast, x2 typ, slow and fast (`reports/xbench/`) | every worst-over-conditions entry lies within twice its limit of its best condition (typ: D capacitance 2.34 / 2.28 fF, 0.62 limits; CLK min_pulse_width fall 212.6 / 187.5 ps, 1.53 limits), so the best case written in place of the worst is not caught | every such damage caught | `tests/test_xbench.py::test_max_for_min_from_the_report_fails` (`FLAT`: it fails if a point becomes distinguishable) | 27 |
+| independent bench: reported figure T0 | irqsync_dff_x1 | typ | `T0 [quantity table]`, `T0 [datasheet]`, `T0_rise [datasheet]`: shown 2.25e-10 s (the characteriser's fit of the D-rise edge, tau 47.41 ps, 7 offsets 1e-16..1e-14 s), independent bench 2.151e-10 s (tau 47.31 ps, its fit over 5 offsets 1e-16..2.15e-15 s); the two (tau, T0) pairs predict clock-to-Q 3.4 ps apart at the independent window's centre. The D-rise curve bends slightly below 1e-14 s, so the linear region each bench finds differs by two offsets (the D-fall edge's T0 agrees to 0.04 %) | within 3 ps of clock-to-Q at the fit window's centre (`figures.TOLERANCES`) | `pytest -s tests/test_xbench_figures.py -k "figures_match and dff_x1"` | 37 |
 | independent bench: internal_power | irqsync_dff_x1 | slow | `Q<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 12.76 fJ, independent bench 11.89 fJ (error 0.8702 fJ, limit 0.6757 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 --corners slow` (`reports/xbench/irqsync_dff_x1__slow.md`) | 27 |
 | independent bench: internal_power | irqsync_dff_x2 | slow | `Q<-CLK internal_power fall @ (4e-10, 1e-13)`: Liberty 15.65 fJ, independent bench 14.85 fJ (error 0.7963 fJ, limit 0.794 fJ; the flop's x1 misses the same point by more) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 37 |
 | independent bench: min_pulse_width | irqsync_dff_x2 | slow | `CLK min_pulse_width rise @ (5e-11)`: Liberty 156.7 ps, independent bench 186.9 ps (error -30.27 ps, limit 14.35 ps) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_dff_x2 --corners slow` (`reports/xbench/irqsync_dff_x2__slow.md`) | 27 |

@@ -80,32 +80,32 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 47.17 | 168.6 / 175.0 | 168.8 / 215.6 | -135.9 / -167.2 | –: – / – / – | 21.45 / 59.28 | 392 |
+| irqsync_dff_x1 | 47.17 | 168.6 / 175.0 | 170.3 / 217.2 | -135.9 / -168.8 | –: – / – / – | 21.45 / 59.38 | 392 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 168.8 / 215.6 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 170.3 / 217.2 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 47.17 | 259.2 / 267.2 | 278.1 / 370.3 | -210.9 / -282.8 | –: – / – / – | 17.16 / 48.44 | 1863 |
+| irqsync_dff_x1 | 47.17 | 259.2 / 267.2 | 279.7 / 371.9 | -210.9 / -282.8 | –: – / – / – | 17.16 / 48.51 | 1863 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 278.1 / 370.3 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 279.7 / 371.9 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 47.17 | 118.1 / 119.3 | 117.2 / 146.9 | -98.4 / -120.3 | –: – / – / – | 26.17 / 74.14 | 803 |
+| irqsync_dff_x1 | 47.17 | 118.1 / 119.3 | 117.2 / 148.4 | -98.4 / -120.3 | –: – / – / – | 26.18 / 74.23 | 802 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 146.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 148.4 |
 
 Monte Carlo spread of tau (local mismatch, typ), from `reports/montecarlo.md`:
 
 | flop | netlist | method | samples (seeds) | tau nominal (ps) | mean (ps) | sigma (ps) | mean + 3 sigma (ps) | median, min / max (ps) | fits with a residual > 1 ps: their share; the others' mean / sigma (ps) | median T0 (s) | MTBF 2-stage: nominal / mean / +3 sigma | MTBF 3-stage: nominal / mean / +3 sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| irqsync_dff_x1 | 688d8f5 (Cells v2), extracted | offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s | 200 (1..200) | 48.01 | 46.11 | 4.88 | 60.76 | 46.23, 20.30 / 63.18 | 40%; 46.47 / 2.66 | 2.73e-10 | 10^1.7 y / 10^2.2 y / 10^-1.9 y | 10^16.2 y / 10^17.3 y / 10^9.6 y |
+| irqsync_dff_x1 | a2087c4 (edge rule) | offsets 1e-15, 2.15e-15, 4.64e-15, 1e-14 s, balance to 1e-17 s | 198 (1..200), 2 without tau | 46.88 | 45.25 | 6.04 | 63.38 | 46.09, 12.66 / 62.83 | 40%; 46.52 / 2.53 | 2.76e-10 | 10^1.9 y / 10^2.5 y / 10^-2.4 y | 10^16.8 y / 10^17.9 y / 10^8.6 y |
 
 ![tau histogram, Monte Carlo](irqsync_dff_x1_mc_tau.svg)

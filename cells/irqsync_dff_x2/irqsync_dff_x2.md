@@ -80,24 +80,24 @@ From `reports/performance.md`:
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 47.17 | 172.3 / 191.7 | 170.3 / 210.9 | -135.9 / -167.2 | –: – / – / – | 21.44 / 62.90 | 441 |
+| irqsync_dff_x2 | 48.99 | 172.3 / 191.7 | 170.3 / 210.9 | -135.9 / -168.8 | –: – / – / – | 21.45 / 62.92 | 441 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 168.8 / 215.6 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 170.3 / 210.9 | 170.3 / 217.2 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 47.17 | 266.0 / 292.7 | 280.5 / 363.3 | -210.9 / -282.8 | –: – / – / – | 17.16 / 51.13 | 2096 |
+| irqsync_dff_x2 | 48.99 | 266.0 / 292.7 | 280.5 / 363.3 | -210.9 / -282.8 | –: – / – / – | 17.15 / 51.14 | 2096 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 278.1 / 370.3 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 280.5 / 363.3 | 279.7 / 371.9 |
 
 | cell | area (um²) | clk→Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | async (ps) | energy static / toggling (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| irqsync_dff_x2 | 47.17 | 120.8 / 129.4 | 117.2 / 144.5 | -98.4 / -120.3 | –: – / – / – | 26.21 / 79.30 | 902 |
+| irqsync_dff_x2 | 48.99 | 120.8 / 129.4 | 117.2 / 144.5 | -98.4 / -120.3 | –: – / – / – | 26.21 / 79.31 | 902 |
 
 | cell | constraints from | own setup rise / fall (ps) | x1's (in the Liberty) (ps) |
 |---|---|---|---|
-| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 146.9 |
+| irqsync_dff_x2 | irqsync_dff_x1 | 117.2 / 144.5 | 117.2 / 148.4 |
