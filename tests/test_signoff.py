@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from irqsync.kit import rules
 from irqsync.kit.rules import layer, stdcell_dir
 from irqsync.verify import drc, lvs, xor
 
@@ -62,31 +63,50 @@ def narrow_m1(ly, c):       # a 0.06 um Metal1 bar: an M1.a (min width) violatio
 
 # ------------------------------------------------------------------------------------------ DRC
 
-PLANTED = "irqsync_zz_gatpoly_edge"       # a copy of irqsync_sync2r_x1, GatPoly 0.05 um from its edge
+# copies of irqsync_sync2r_x1 with the GatPoly shape nearest one side edge moved (tests/planted/
+# edge_shape.py): name -> (side, distance from it, um or "limit" offset in grid units, must it fail)
+PLANTED = {"irqsync_zz_gatpoly_005": ("right", 0.05, True),       # well past: the issue's case
+           "irqsync_zz_gatpoly_past": ("left", -1, True),          # one grid inside the edge limit
+           "irqsync_zz_gatpoly_limit": ("right", 0, False)}        # at the limit
+
+
+def planted_copies(out: Path) -> dict[str, Path]:
+    from planted import edge_shape
+    from irqsync.kit import edges
+    lim, g = edges.limits()["GatPoly"].value, rules.grid()
+    gds = {}
+    for name, (side, d, _) in PLANTED.items():
+        ly = db.Layout()
+        ly.read(str(drc.GDS_DIR / "irqsync_sync2r_x1.gds"))
+        ly.rename_cell(ly.top_cell().cell_index(), name)
+        gds[name] = out / f"{name}.gds"
+        ly.write(str(gds[name]))
+        edge_shape.move_nearest(gds[name], gds[name], name, "GatPoly", side, d if isinstance(d, float) else lim + d * g)
+    return gds
 
 
 def test_drc_sheet(tmp_path):
     """All built cells alone and in the abutment array as a placer makes it (irqsync.verify.abut)
-    in one deck pass, with two planted faults: a kit copy with a narrow Metal1 bar, alone (its
-    markers must land on its group alone: attribution, and the run checks anything at all), and a
-    copy of irqsync_sync2r_x1 whose GatPoly nearest the right edge ends 0.05 um from it
-    (tests/planted/edge_shape.py) in the array: it must fail there, under Gat.b at its seams,
-    while every other cell passes (each marker of the array touches the planted copy)."""
-    from planted import edge_shape
+    in one deck pass, with planted faults: a kit copy with a narrow Metal1 bar, alone (its markers
+    must land on its group alone: attribution, and the run checks anything at all), and copies of
+    irqsync_sync2r_x1 in the array whose GatPoly nearest one edge is moved (PLANTED): 0.05 um from
+    the right edge and one grid inside the edge limit on the left must fail at their seams, under
+    Gat.b; at the limit must pass, as must every other cell (each marker of the array touches a
+    failing copy)."""
     bad = kit_copy("sg13g2_inv_1", "irqsync_zz_faulty", tmp_path, narrow_m1)
-    src = drc.GDS_DIR / "irqsync_sync2r_x1.gds"
-    planted = tmp_path / f"{PLANTED}.gds"
-    ly = db.Layout()
-    ly.read(str(src))
-    ly.rename_cell(ly.top_cell().cell_index(), PLANTED)
-    ly.write(str(planted))
-    edge_shape.move_nearest(planted, planted, PLANTED, "GatPoly", "right", 0.05)
-    gds_of = {**drc.find_gds(CELLS), bad.stem: bad, PLANTED: planted}
-    per, _ = drc.check(gds_of, os.cpu_count(), ROOT / "build" / "drc" / "test", array_cells=CELLS + [PLANTED])
+    planted = planted_copies(tmp_path)
+    gds_of = {**drc.find_gds(CELLS), bad.stem: bad, **planted}
+    per, _, touches = drc.check(gds_of, os.cpu_count(), ROOT / "build" / "drc" / "test",
+                                array_cells=CELLS + list(planted))
     assert per.pop(bad.stem)["M1.a"] > 0
-    assert per.pop(drc.IN_ARRAY + PLANTED)["Gat.b"] > 0
-    per.pop(PLANTED, None)                    # the moved shape may also break rules inside the copy
-    errors = {n: dict(c) for n, c in per.items() if c}
+    failing = {n for n, (_, _, fails) in PLANTED.items() if fails}
+    for name in PLANTED:
+        per.pop(name, None)                   # a moved shape may also break rules inside the copy
+        got = {rule for rule, hit in touches if name in hit and not (hit - {name}) & failing}
+        assert ("Gat.b" in got) == (name in failing), (name, got)
+    # every other marker of the array touches a failing copy; nothing else anywhere
+    assert not [(r, sorted(hit)) for r, hit in touches if not hit & failing]
+    errors = {n: dict(c) for n, c in per.items() if c and not n.startswith(drc.IN_ARRAY) and n != drc.ARRAY}
     assert not errors, f"DRC errors: {errors}"
 
 

@@ -126,19 +126,27 @@ def markers(lyrdb: Path) -> list[tuple[str, str, list[db.DBox]]]:
     return out
 
 
+def in_array(boxes, regions: dict[str, db.DBox], placed: abut.Placements | None, ours) -> frozenset | None:
+    """The cells of ours (`ours`) whose boundary a marker of the array touches; None for a marker
+    outside the array."""
+    if placed is None or ARRAY not in regions or not any(regions[ARRAY].contains(b.center()) for b in boxes):
+        return None
+    return frozenset(n for b in boxes for n in placed.involved(b)) & frozenset(ours)
+
+
 def attribute(marks, regions: dict[str, db.DBox], placed: abut.Placements | None = None,
-              ours: set[str] = frozenset()) -> dict[str, collections.Counter]:
+              ours=frozenset()) -> dict[str, collections.Counter]:
     """Counter of rules per group. A marker found inside one of our cells (it is placed in many
-    groups) counts once, for that cell; one in the array counts for each cell of ours (`ours`)
-    whose boundary it touches (key IN_ARRAY + cell), or for ARRAY when it touches none; others go
-    to the group holding the marker, else 'SHEET'."""
+    groups) counts once, for that cell; one in the array counts for each cell of ours whose
+    boundary it touches (key IN_ARRAY + cell), or for ARRAY when it touches none; others go to
+    the group holding the marker, else 'SHEET'."""
     per = {n: collections.Counter() for n in regions}
     for rule, cell, boxes in marks:
         if cell in regions and cell != ARRAY:
             per[cell][rule] += 1
             continue
-        if placed is not None and ARRAY in regions and any(regions[ARRAY].contains(b.center()) for b in boxes):
-            hit = {n for b in boxes for n in placed.involved(b)} & set(ours)
+        hit = in_array(boxes, regions, placed, ours)
+        if hit is not None:
             for n in sorted(hit) or [ARRAY]:
                 per.setdefault(n if n == ARRAY else IN_ARRAY + n, collections.Counter())[rule] += 1
             continue
@@ -162,12 +170,16 @@ def find_gds(args: list[str]) -> dict[str, Path]:
 
 
 def check(gds_of: dict[str, Path], mp: int, run_dir: Path, array: bool = True, array_cells=None):
-    """One deck pass on the sheet -> ({group: Counter(rule: n)}, lyrdb path)."""
+    """One deck pass on the sheet -> ({group: Counter(rule: n)}, lyrdb path, [(rule, the cells of
+    ours it touches) for every marker of the array])."""
     sheet = run_dir / "irqsync_drc_sheet.gds"
     regions, placed = build_sheet(gds_of, sheet, array=array, array_cells=array_cells)
     lyrdb = run_drc(sheet, "irqsync_drc_sheet", run_dir, mp)
     ours = set(gds_of if array_cells is None else array_cells)
-    return attribute(markers(lyrdb), regions, placed, ours), lyrdb
+    marks = markers(lyrdb)
+    touches = [(rule, hit) for rule, cell, boxes in marks if cell not in regions
+               and (hit := in_array(boxes, regions, placed, ours)) is not None]
+    return attribute(marks, regions, placed, ours), lyrdb, touches
 
 
 def main(argv=None) -> int:
@@ -182,7 +194,7 @@ def main(argv=None) -> int:
         print(f"no cells in {GDS_DIR}", file=sys.stderr)
         return 1
     t0 = time.time()
-    per, lyrdb = check(gds_of, a.mp, a.run_dir, array=not a.no_array)
+    per, lyrdb, _ = check(gds_of, a.mp, a.run_dir, array=not a.no_array)
     for name, c in per.items():
         rules = " ".join(f"{k}:{v}" for k, v in sorted(c.items()))
         print(f"DRC  {name}  {sum(c.values())} errors" + (f" [{rules}]" if c else ""))

@@ -47,5 +47,6 @@ own mirror image, whatever stands on the other side of the seam.
   both sides; every cell beside itself and beside every other cell of ours of its height, every pair
   of side edges once, in R0 / MY pairs (and the flipped rows' copy). The kit neighbours: every
   filler, decap, tie and antenna cell of the kit, and for each layer and side the kit cell that
-  comes nearest that edge. A copy of `irqsync_sync2r_x1` with its GatPoly 0.05 um from its right
-  edge must fail there, under Gat.b, while every other cell passes.
+  comes nearest that edge. Copies of `irqsync_sync2r_x1` with the GatPoly shape nearest an edge
+  moved 0.05 um from its right edge, or one grid inside the limit at its left edge, must fail
+  there, under Gat.b; a copy with it at the limit passes, as does every other cell.
