@@ -86,9 +86,13 @@ def test_neighbours_are_every_physical_kit_cell_and_the_scan_s_extremes():
     assert phys <= set(n)
     assert {"SPACER", "ANTENNACELL"} <= {macros[m][0].split()[-1] for m in phys}
     assert any(macros[m][1] == frozenset({"OUTPUT"}) for m in phys)      # the ties
-    for sides in E.kit_scan().values():
+    lim = E.limits()
+    for lay, sides in E.kit_scan().items():
         for least in sides.values():
-            assert least is None or least.cell in n
+            near = least is not None and (lay not in lim or least.distance < lim[lay].space)
+            assert not near or least.cell in n, (lay, least)
+    assert {"GatPoly", "Activ", "Metal1"} <= {lay for lay in lim if any(
+        v.distance < lim[lay].space for v in E.kit_scan()[lay].values())}     # the sample is no empty rule
     assert len(n) == len(set(n))
 
 

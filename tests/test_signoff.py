@@ -96,7 +96,7 @@ def test_drc_sheet(tmp_path):
     bad = kit_copy("sg13g2_inv_1", "irqsync_zz_faulty", tmp_path, narrow_m1)
     planted = planted_copies(tmp_path)
     gds_of = {**drc.find_gds(CELLS), bad.stem: bad, **planted}
-    per, _, touches = drc.check(gds_of, os.cpu_count(), ROOT / "build" / "drc" / "test",
+    per, _, touches = drc.check(gds_of, len(os.sched_getaffinity(0)), ROOT / "build" / "drc" / "test",
                                 array_cells=CELLS + list(planted))
     assert per.pop(bad.stem)["M1.a"] > 0
     failing = {n for n, (_, _, fails) in PLANTED.items() if fails}

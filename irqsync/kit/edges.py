@@ -178,11 +178,15 @@ def clear_caches() -> None:
     limits.cache_clear()
 
 
+def shown(v: Least | None) -> str:
+    """A Least as a report cell: `0.105 (`cell`)`, or '-' for none."""
+    return "-" if v is None else f"{v.distance:g} (`{v.cell}`)"
+
+
 def kit_table() -> str:
     """Markdown: per layer the rule, the kit's least distance on each side (and its cell), the
     limit; the row layers' common edge."""
-    scan, lim, f = kit_scan(), limits(), kfacts.measure()
-    fmt = lambda v: "-" if v is None else f"{v.distance:g} (`{v.cell}`)"   # noqa: E731
+    scan, lim, f, fmt = kit_scan(), limits(), kfacts.measure(), shown
     rows = [f"| {lay} | {l.rule} {l.space:g} | {fmt(scan[lay]['left'])} | {fmt(scan[lay]['right'])} "
             f"| **{l.value:g}** |" for lay, l in lim.items()]
     edge = {"NWell": f"{f.nwell_bottom_mode:g}..{f.nwell_top:g}, {f.nwell_side:g} past the edge",

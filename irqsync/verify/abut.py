@@ -8,7 +8,8 @@ the deck's LU.a checks the tie distance), and
 
 * kit neighbours (`neighbours`): every kit cell that is no logic (its LEF class a CORE subclass:
   fillers, decaps, antenna; or no input pin: the ties) and a fixed sample of logic cells, for each
-  layer and side the one that comes closest to that edge (`irqsync.kit.edges.kit_scan`);
+  layer and side the one that comes closest to that edge (`irqsync.kit.edges.kit_scan`) where it
+  comes within the layer's space rule;
 * each single-height cell X of ours and each neighbour K: a row `K X K X K X K X K`, X in R0 R0 MY
   MY and K in R0 MY R0 MY R0, and the same row flipped (MX / R180): each of X's four orientations
   with K on its left and on its right in both of K's orientations of that row (16 seams);
@@ -16,7 +17,7 @@ the deck's LU.a checks the tie distance), and
   alternating in both rows (K of the upper row flipped): 32 seams;
 * ours beside ours (`seam_chains`), per cell height: chains in which every pair of side edges of
   those cells (a's left or right edge beside b's left or right edge, a = b included) meets once, in
-  R0 / MY pairs; a single-height chain row is followed by its flipped copy.
+  R0 / MY pairs.
 
 Every marker is given to the placed cells whose boundary box it touches (`Placed.involved`), so a
 cell's verdict counts each seam it stands at; a marker that touches no cell of ours fails the array.
@@ -39,7 +40,6 @@ TAP = "irqsync_tap"
 SKIP = "~"                       # row entry: the width of the cell named after it, left empty
 # a placer's orientations as (rotation in quarter turns, mirrored about x before it)
 ORIENT = {"R0": (0, False), "MY": (2, True), "MX": (0, True), "R180": (2, False)}
-FLIPPED = {"R0": "MX", "MY": "R180"}           # the same placement in a flipped row
 ROW_MAX_UM = 200.0               # a chain of ours is cut into rows about this long
 
 
@@ -195,11 +195,14 @@ def is_physical(cls: str, dirs: frozenset) -> bool:
 @functools.lru_cache(maxsize=None)
 def neighbours() -> tuple[str, ...]:
     """The kit cells placed beside ours: every physical-only CORE cell, then the logic cells that
-    set some layer's least distance from some side edge (kit.edges.kit_scan), by name."""
-    macros = kit_macros()
+    set some layer's least distance from some side edge (kit.edges.kit_scan), by name: on the row
+    layers always, on a device layer where that least is under the layer's space rule (a kit
+    cell further in can meet no shape of ours across the seam: on Cont, Via1 and Metal2 none
+    comes that near)."""
+    macros, lim = kit_macros(), kedges.limits()
     phys = sorted(n for n, (cls, dirs) in macros.items() if is_physical(cls, dirs))
-    logic = sorted({least.cell for sides in kedges.kit_scan().values() for least in sides.values()
-                    if least is not None} - set(phys))
+    logic = sorted({least.cell for lay, sides in kedges.kit_scan().items() for least in sides.values()
+                    if least is not None and (lay not in lim or least.distance < lim[lay].space)} - set(phys))
     return tuple(phys + logic)
 
 
@@ -300,17 +303,13 @@ def bands(ours: list[str], rows_of) -> list[tuple[list, list]]:
 
 
 def pair_bands(ours: list[str], rows_of, width) -> list[tuple[list, list]]:
-    """Ours beside ours: the seam chains of each height as row pairs (a single-height row and its
-    flipped copy; a double-height row and the empty widths above it)."""
+    """Ours beside ours: the seam chains of each height as row pairs, R0 / MY in the lower row
+    (the upper row empty, or a double-height row's empty widths)."""
     out = []
     for h in (1, 2):
         same = sorted(c for c in ours if rows_of(c) == h)
         for chain in seam_chains(same) if same else []:
-            for row in cut(chain, width):
-                if h == 1:
-                    out.append((row, [(n, FLIPPED[o]) for n, o in row]))
-                else:
-                    out.append((row, [(SKIP + n, "") for n, _ in row]))
+            out += [(row, [] if h == 1 else [(SKIP + n, "") for n, _ in row]) for row in cut(chain, width)]
     return out
 
 
@@ -325,7 +324,8 @@ def build(lib: Library, top: db.Cell, ours: list[str], y0_rows: int = 0) -> list
     for pair in bands(ours, lib.rows) + pair_bands(ours, lib.rows, lib.width):
         for k, row in enumerate(pair):
             x = 0.0
-            entries = ([(TAP, "")] if have_tap else []) + row + ([(TAP, "")] if have_tap else [])
+            ends = [(TAP, "")] if have_tap and row else []
+            entries = ends + row + ends
             for name, orient in entries:
                 if name.startswith(SKIP):
                     x += lib.width(name[len(SKIP):])

@@ -357,8 +357,7 @@ def ours_least(paths) -> dict[str, dict[str, kedges.Least | None]]:
 def edges_report(paths) -> str:
     """reports/edges.md: the edge rule (irqsync.kit.edges) from the kit's files, and the least
     distance our cells keep on each layer and side."""
-    ours, lim = ours_least(paths), kedges.limits()
-    fmt = lambda v: "-" if v is None else f"{v.distance:g} (`{v.cell}`)"   # noqa: E731
+    ours, lim, fmt = ours_least(paths), kedges.limits(), kedges.shown
     rows = [f"| {lay} | {fmt(sides['left'])} | {fmt(sides['right'])} | "
             + (f"{lim[lay].value:g} |" if lay in lim else "the kit's common edge |")
             for lay, sides in ours.items()]

@@ -24,7 +24,7 @@ copies at the limit pass.
 The abutment array (`tests/test_signoff.py::test_drc_sheet`, `irqsync/verify/abut.py`, plan held by
 `tests/test_abut.py`) is a fixed list too: every cell of the registry, every kit cell that is no
 logic (fillers, decaps, ties, antenna) and, per layer and side, the kit cell that comes nearest that
-edge; every orientation of ours against both of the neighbour's orientations of its row, on both
+edge (row layers, and device layers where it comes within the space rule); every orientation of ours against both of the neighbour's orientations of its row, on both
 sides, and every pair of side edges of our cells of one height once. One kit DRC pass holds it with
 planted copies of `irqsync_sync2r_x1`: GatPoly 0.05 um from the right edge and one grid inside the
 limit at the left edge must fail there (Gat.b), at the limit must pass, as every other cell must.

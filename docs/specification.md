@@ -45,8 +45,9 @@ own mirror image, whatever stands on the other side of the seam.
   between kit cells (no tap between; a tap at each row end, the deck's LU.a checking the tie
   distance) in all four orientations against both of the neighbour's orientations of that row, on
   both sides; every cell beside itself and beside every other cell of ours of its height, every pair
-  of side edges once, in R0 / MY pairs (and the flipped rows' copy). The kit neighbours: every
-  filler, decap, tie and antenna cell of the kit, and for each layer and side the kit cell that
-  comes nearest that edge. Copies of `irqsync_sync2r_x1` with the GatPoly shape nearest an edge
+  of side edges once, in R0 / MY pairs. The kit neighbours: every filler, decap, tie and antenna
+  cell of the kit, and for each layer and side the kit cell that comes nearest that edge, on the
+  row layers and wherever it comes within the layer's space rule (on Cont, Via1 and Metal2 no kit
+  cell does: none could meet a shape of ours across the seam). Copies of `irqsync_sync2r_x1` with the GatPoly shape nearest an edge
   moved 0.05 um from its right edge, or one grid inside the limit at its left edge, must fail
   there, under Gat.b; a copy with it at the limit passes, as does every other cell.
