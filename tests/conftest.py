@@ -50,15 +50,6 @@ def _refused(report) -> str | None:
     return text.removeprefix(f"{NOT_ALLOWED}: ") if text.startswith(NOT_ALLOWED) else None
 
 
-# The kit DRC of the cell sheet and abutment array runs about ten minutes, mostly on one core: the
-# first test handed out, it overlaps the rest on a 2-core runner instead of trailing them.
-FIRST = ("tests/test_signoff.py::test_drc_sheet",)
-
-
-def pytest_collection_modifyitems(items):
-    items.sort(key=lambda item: item.nodeid not in FIRST)       # stable: the rest keep their order
-
-
 def pytest_configure(config):
     # a module that skips itself at collection is a failed collection; the other tests still run
     config.option.continue_on_collection_errors = True
