@@ -139,18 +139,22 @@ def kit_scan() -> dict[str, dict[str, Least | None]]:
         ly.read(str(gds))
     except RuntimeError as e:
         raise rules.KitError(f"{gds}: cannot read kit GDS ({str(e).splitlines()[0]})") from None
-    found = {name: {s: [] for s in SIDES} for name in (*DEVICE_LAYERS, *ROW_LAYERS)}
-    for name, (w, h, cls) in sorted(kfacts._lef_sizes(str(lef)).items()):
-        cell = ly.cell(name)
-        if cell is None or cls != "CORE":
-            continue
-        box = db.Box(0, 0, round(w / ly.dbu), round(h / ly.dbu))
-        for lay, pair in least_distances(ly, cell, box, 1).items():
+    scan = least_over((name, least_distances(ly, ly.cell(name), db.Box(0, 0, round(w / ly.dbu), round(h / ly.dbu)), 1))
+                      for name, (w, h, cls) in sorted(kfacts._lef_sizes(str(lef)).items())
+                      if cls == "CORE" and ly.cell(name) is not None)
+    if not any(scan["GatPoly"].values()):
+        raise rules.KitError(f"{lef}: no CORE cell with GatPoly found in the kit GDS")
+    return scan
+
+
+def least_over(measured) -> dict[str, dict[str, Least | None]]:
+    """{layer: {side: Least}} over (cell name, least_distances of that cell) pairs."""
+    found = {lay: {s: [] for s in SIDES} for lay in (*DEVICE_LAYERS, *ROW_LAYERS)}
+    for name, distances in measured:
+        for lay, pair in distances.items():
             for side, d in zip(SIDES, pair):
                 if d is not None:
                     found[lay][side].append((d, name))
-    if not any(found["GatPoly"].values()):
-        raise rules.KitError(f"{lef}: no CORE cell with GatPoly found in the kit GDS")
     return {lay: {s: least_of(v) for s, v in sides.items()} for lay, sides in found.items()}
 
 

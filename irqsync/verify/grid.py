@@ -338,8 +338,7 @@ EDGES_REPORT = Path(__file__).resolve().parents[2] / "reports" / "edges.md"
 
 def ours_least(paths) -> dict[str, dict[str, kedges.Least | None]]:
     """{layer: {side: Least}} over our cells (one GDS each, its single top cell)."""
-    found = {lay: {s: [] for s in kedges.SIDES} for lay in (*kedges.DEVICE_LAYERS, *kedges.ROW_LAYERS)}
-    for p in paths:
+    def measured(p):
         ly = db.Layout()
         ly.read(str(p))
         cell = ly.top_cells()[0]
@@ -347,11 +346,8 @@ def ours_least(paths) -> dict[str, dict[str, kedges.Least | None]]:
         n = rows_of(ly, cell)
         if len(boxes) != 1 or not n:
             raise ValueError(f"{p}: no single prBoundary box of whole rows")
-        for lay, pair in kedges.least_distances(ly, cell, boxes[0], n).items():
-            for side, d in zip(kedges.SIDES, pair):
-                if d is not None:
-                    found[lay][side].append((d, cell.name))
-    return {lay: {s: kedges.least_of(v) for s, v in sides.items()} for lay, sides in found.items()}
+        return cell.name, kedges.least_distances(ly, cell, boxes[0], n)
+    return kedges.least_over(measured(p) for p in paths)
 
 
 def edges_report(paths) -> str:
