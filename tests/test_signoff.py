@@ -18,6 +18,7 @@ from irqsync.verify import drc, lvs, xor
 
 ROOT = drc.ROOT
 KIT_CDL = stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
+KIT_V = stdcell_dir() / "verilog" / "sg13g2_stdcell.v"
 
 
 def built_cells() -> list[str]:
@@ -112,10 +113,16 @@ def test_drc_sheet(tmp_path):
 
 # ------------------------------------------------------------------------------------------ LVS
 
+@pytest.fixture(scope="module")
+def lvs_verdicts():
+    """Every built cell: those with devices in one positional batch, the others in the harness."""
+    return lvs.check_cells(CELLS, ROOT / "build" / "lvs", len(os.sched_getaffinity(0)))
+
+
+@pytest.mark.xdist_group("lvs-cells")
 @pytest.mark.parametrize("cell", CELLS)
-def test_lvs(cell):
-    ok, why = lvs.lvs_cell(drc.GDS_DIR / f"{cell}.gds", ROOT / "cells" / cell / f"{cell}.cdl", cell,
-                           ROOT / "build" / "lvs" / cell)
+def test_lvs(cell, lvs_verdicts):
+    ok, why = lvs_verdicts[cell]
     assert ok, why
 
 
@@ -133,7 +140,7 @@ def test_lvs_wrapper_detects(case, tmp_path):
         assert "w=700.00n" in cdl_text
     cdl = tmp_path / f"{name}.cdl"
     cdl.write_text(cdl_text)
-    ok, why = lvs.lvs_cell(gds, cdl, name, tmp_path / "run")
+    ok, why = lvs.lvs_cell(gds, cdl, name, tmp_path / "run", order=lvs.verilog_order(KIT_V.read_text(), src))
     assert ok == case.endswith("_ok"), why
 
 

@@ -22,7 +22,7 @@
 *               PMOS/NMOS ratio about 1.1: a stronger pair PMOS slows the NMOS-stack write.
 *               Extracted (Magic RC) at typ: clk->Q (50 ps slew, 5 fF) rise 168.6 ps, fall 175.0 ps.
 ************************************************************************
-.SUBCKT irqsync_dff_x1 CLK D Q VDD VSS
+.SUBCKT irqsync_dff_x1 Q CLK D VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 * clock buffer
 MNC1 cn CLK VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1

@@ -34,7 +34,7 @@
 *               P slew rise 11 % slower than fall at typ (3.5 % at slow); CLK->P rise 11 % slower than fall.
 * Reproduce     python -m irqsync.char.function cells/irqsync_redge/irqsync_redge.cdl irqsync_redge --corner typ --corner slow
 ************************************************************************
-.SUBCKT irqsync_redge CLK D RESET_B P VDD VSS
+.SUBCKT irqsync_redge P CLK D RESET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I P:O VDD:B VSS:B
 * clock generator: rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn). rst=1 holds cn=0, cp=1
 MNI rst RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

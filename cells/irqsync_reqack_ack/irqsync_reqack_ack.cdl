@@ -15,7 +15,7 @@
 *               and the NOR2 (series PMOS 1.2u each, the row limit; parallel NMOS 0.30u, the narrowest
 *               Activ holding a contact).
 ************************************************************************
-.SUBCKT irqsync_reqack_ack CLK REQ RESET_B ACK VALID VDD VSS
+.SUBCKT irqsync_reqack_ack ACK VALID CLK REQ RESET_B VDD VSS
 *.PININFO CLK:I REQ:I RESET_B:I ACK:O VALID:O VDD:B VSS:B
 * clock generator: rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn). rst=1 holds cn=0, cp=1
 MNI rst RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

@@ -19,7 +19,7 @@
 *               slave 0.36u / 0.54u; NOR2 0.5u NMOS, 0.75u series PMOS; rst inverter 0.36u / 0.54u;
 *               rst pull-downs 0.5u.
 ************************************************************************
-.SUBCKT irqsync_reqack_req CLK SEND ACK RESET_B REQ ACK_S VDD VSS
+.SUBCKT irqsync_reqack_req REQ ACK_S CLK SEND ACK RESET_B VDD VSS
 *.PININFO CLK:I SEND:I ACK:I RESET_B:I REQ:O ACK_S:O VDD:B VSS:B
 * clock generator
 MNI rst RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

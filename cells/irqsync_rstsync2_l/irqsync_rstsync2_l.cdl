@@ -30,7 +30,7 @@
 *               output slew rise 3.3 % faster than fall at typ (5.1 % at slow).
 * Reproduce     python -m irqsync.char.function cells/irqsync_rstsync2_l/irqsync_rstsync2_l.cdl irqsync_rstsync2_l --corner typ --corner slow
 ************************************************************************
-.SUBCKT irqsync_rstsync2_l CLK RST_B RST_SYNC_B VDD VSS
+.SUBCKT irqsync_rstsync2_l RST_SYNC_B CLK RST_B VDD VSS
 *.PININFO CLK:I RST_B:I RST_SYNC_B:O VDD:B VSS:B
 * tie-high: diode-connected NMOS holds tx near VTN; the PMOS drives d1 to VDD
 MNT tx tx VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

@@ -27,7 +27,7 @@
 *               output slew rise 4.1 % slower than fall at typ (3.3 % at slow).
 * Reproduce     python -m irqsync.char.function cells/irqsync_rstsync3_h/irqsync_rstsync3_h.cdl irqsync_rstsync3_h --corner typ --corner slow
 ************************************************************************
-.SUBCKT irqsync_rstsync3_h CLK RST RST_SYNC VDD VSS
+.SUBCKT irqsync_rstsync3_h RST_SYNC CLK RST VDD VSS
 *.PININFO CLK:I RST:I RST_SYNC:O VDD:B VSS:B
 * tie-low: diode-connected PMOS holds ty near VDD-|VTP|; the NMOS drives d1 to VSS
 MPT ty ty VDD VDD sg13_lv_pmos m=1 w=540.00n l=130.00n ng=1

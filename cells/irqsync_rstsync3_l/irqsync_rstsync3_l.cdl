@@ -27,7 +27,7 @@
 *               output slews equal at typ (rise 4.5 % faster at slow).
 * Reproduce     python -m irqsync.char.function cells/irqsync_rstsync3_l/irqsync_rstsync3_l.cdl irqsync_rstsync3_l --corner typ --corner slow
 ************************************************************************
-.SUBCKT irqsync_rstsync3_l CLK RST_B RST_SYNC_B VDD VSS
+.SUBCKT irqsync_rstsync3_l RST_SYNC_B CLK RST_B VDD VSS
 *.PININFO CLK:I RST_B:I RST_SYNC_B:O VDD:B VSS:B
 * tie-high: diode-connected NMOS holds tx near VTN; the PMOS drives d1 to VDD
 MNT tx tx VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

@@ -19,7 +19,7 @@
 *               Chosen on the extracted layout with `python -m irqsync.char.sizing --sync2r`
 *               (reports/flop_sizing.md).
 ************************************************************************
-.SUBCKT irqsync_sync2r_x1 CLK D RESET_B Q VDD VSS
+.SUBCKT irqsync_sync2r_x1 Q CLK D RESET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
 * clock generator: rst = inv(RESET_B) (bottom line); cn = NOR2(CLK, rst) (top line) as two NOR2
 * fingers (two PMOS chains) and two more CLK NMOS: four CLK NMOS in all

@@ -18,7 +18,7 @@
 *               Schematic bench at typ (50 ps 20-80 % clock slew, 5 fF on Q), Q after the last edge:
 *               clk->Q rise 210.1 ps, fall 196.4 ps (fall 7 % faster).
 ************************************************************************
-.SUBCKT irqsync_sync2s_x1 CLK D SET_B Q VDD VSS
+.SUBCKT irqsync_sync2s_x1 Q CLK D SET_B VDD VSS
 *.PININFO CLK:I D:I SET_B:I Q:O VDD:B VSS:B
 * clock generator
 MNI set SET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

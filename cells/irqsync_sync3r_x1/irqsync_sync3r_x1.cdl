@@ -18,7 +18,7 @@
 *               Schematic bench at typ (50 ps 20-80 % clock slew, 5 fF on Q), Q after the last edge:
 *               clk->Q rise 237.0 ps, fall 210.5 ps (fall 11 % faster).
 ************************************************************************
-.SUBCKT irqsync_sync3r_x1 CLK D RESET_B Q VDD VSS
+.SUBCKT irqsync_sync3r_x1 Q CLK D RESET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
 * clock generator
 MNI rst RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

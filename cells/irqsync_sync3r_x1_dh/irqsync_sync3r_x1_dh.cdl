@@ -9,7 +9,7 @@
 *               clk->Q rise 282.2 ps, fall 238.9 ps (irqsync_sync3r_x1: 277.4 / 232.0 ps; the longer
 *               cross-row wiring of q1, cn, cp and rst).
 ************************************************************************
-.SUBCKT irqsync_sync3r_x1_dh CLK D RESET_B Q VDD VSS
+.SUBCKT irqsync_sync3r_x1_dh Q CLK D RESET_B VDD VSS
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
 * clock generator
 MNI rst RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

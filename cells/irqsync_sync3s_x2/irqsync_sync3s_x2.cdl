@@ -18,7 +18,7 @@
 *               Schematic bench at typ (50 ps 20-80 % clock slew, 5 fF on Q), Q after the last edge:
 *               clk->Q rise 239.1 ps, fall 224.6 ps (fall 6 % faster).
 ************************************************************************
-.SUBCKT irqsync_sync3s_x2 CLK D SET_B Q VDD VSS
+.SUBCKT irqsync_sync3s_x2 Q CLK D SET_B VDD VSS
 *.PININFO CLK:I D:I SET_B:I Q:O VDD:B VSS:B
 * clock generator
 MNI set SET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

@@ -32,7 +32,7 @@
 *               P slew rise 6.3 % slower than fall at typ; CLK->P rise 10 % slower than fall.
 * Reproduce     python -m irqsync.char.function cells/irqsync_togglesync/irqsync_togglesync.cdl irqsync_togglesync --corner typ --corner slow
 ************************************************************************
-.SUBCKT irqsync_togglesync CLK T RESET_B P VDD VSS
+.SUBCKT irqsync_togglesync P CLK RESET_B T VDD VSS
 *.PININFO CLK:I T:I RESET_B:I P:O VDD:B VSS:B
 * clock generator: rst = inv(RESET_B); cn = NOR2(CLK, rst); cp = inv(cn). rst=1 holds cn=0, cp=1
 MNI rst RESET_B VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1

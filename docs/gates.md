@@ -29,6 +29,36 @@ sides, and every pair of side edges of our cells of one height once. One kit DRC
 planted copies of `irqsync_sync2r_x1`: GatPoly 0.05 um from the right edge and one grid inside the
 limit at the left edge must fail there (Gat.b), at the limit must pass, as every other cell must.
 
+## LVS (`irqsync/verify/lvs.py`; `tests/test_signoff.py::test_lvs`, `tests/test_lvs_limits.py`)
+
+Every cell with devices goes through one run of the kit's KLayout LVS deck (`run_lvs.py`, deep
+mode) in a batch: each cell sits in a wrapper whose netlist instantiates it by position in its
+Verilog module's port order, then VDD VSS (the kit's own CDL follows that convention, and so does
+every `cells/<name>/<name>.cdl`, held by `test_cdl_takes_the_verilog_port_order`). A cell passes
+when
+
+- its circuit matches, with every net and pin paired (the deck reports a circuit as matched when a
+  schematic pin finds no layout net; it catches that only for the top cell's ports);
+- its wrapper matches and every wrapper net pairs with the schematic net of its own name: the deck
+  pairs nets by connectivity, names only break ties, so two ports swapped in a `.SUBCKT` line would
+  otherwise match;
+- its transistors agree finger by finger (`fingers_agree`: each gate of the layout, GatPoly over
+  Activ, W from the edges that face source and drain, against each CDL finger, in order of size):
+  the deck combines parallel devices, so 400n + 600n in place of 500n + 500n would pass it.
+
+**W and L tolerance.** The kit deck sets no tolerance for MOS devices (its runset gives one to
+inductors, 5 %, and diodes, 1 %, only), so KLayout's built-in compare applies. Found by bisection on
+`irqsync_sync2r_x1`: relative 1e-6 on W and on L (W 500.00049n passes, 500.00051n fails; L
+130.000129n passes, 130.000131n fails). The finger compare uses the same 1e-6. Planted
+(`tests/planted/cdl_faults.py`, on a copy of the CDL): for the first NMOS and the first PMOS of one
+cell of every family (`FIXED` in the test), W and L times 1 +- 1.1e-6 fail (the deck's circuit
+compare), times 1 +- 0.9e-6 pass; for every cell with devices, an output swapped with an input, the
+first two inputs swapped, VDD with VSS, and the whole port list reversed fail (the positional
+wrapper; the cell's own circuit still matches, which is what the deck alone would have said); on
+the six cells with parallel fingers, two fingers 100 nm narrower / wider fail (the finger compare).
+A cell without devices (fill, tap) extracts to nothing: its VDD / VSS swap passes LVS and is a
+listed miss in `reports/not_met.md` (the port-order test fails it by its text).
+
 ## The independent bench's fixed list (`tests/test_xbench.py`)
 
 The independent bench (`irqsync/verify/xbench/`, no code shared with `irqsync/char`) on every entry

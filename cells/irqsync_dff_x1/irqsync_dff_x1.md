@@ -14,7 +14,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_dff_x1 CLK D Q VDD VSS`: 26 transistors (15 NMOS, 11 PMOS), total W 8.89 um NMOS / 6.88 um PMOS.
+- Subckt `irqsync_dff_x1 Q CLK D VDD VSS`: 26 transistors (15 NMOS, 11 PMOS), total W 8.89 um NMOS / 6.88 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.11.
 - CDL header: PMOS/NMOS ratio about 1.1: a stronger pair PMOS slows the NMOS-stack write.
 - CDL header: Extracted (Magic RC) at typ: clk->Q (50 ps slew, 5 fF) rise 168.6 ps, fall 175.0 ps.

@@ -14,7 +14,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_dff_x2 CLK D Q VDD VSS`: 28 transistors (16 NMOS, 12 PMOS), total W 9.61 um NMOS / 7.68 um PMOS.
+- Subckt `irqsync_dff_x2 Q CLK D VDD VSS`: 28 transistors (16 NMOS, 12 PMOS), total W 9.61 um NMOS / 7.68 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.11.
 - CDL header: PMOS/NMOS ratio about 1.1: a stronger pair PMOS slows the NMOS-stack write.
 - CDL header: Extracted (Magic RC) at typ: clk->Q (50 ps slew, 5 fF) rise 172.3 ps, fall 191.7 ps.

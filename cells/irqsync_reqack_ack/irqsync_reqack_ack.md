@@ -16,7 +16,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_reqack_ack CLK REQ RESET_B ACK VALID VDD VSS`: 75 transistors (39 NMOS, 36 PMOS), total W 17.28 um NMOS / 25.62 um PMOS.
+- Subckt `irqsync_reqack_ack ACK VALID CLK REQ RESET_B VDD VSS`: 75 transistors (39 NMOS, 36 PMOS), total W 17.28 um NMOS / 25.62 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.5.
 - CDL header: REQ (from irqsync_reqack_req, clock A) is synchronised by 2 stages (q1, q2); a third flop gives ACK = q2 one CLK later, so ACK is a flop output (cannot glitch) and follows REQ (rises after REQ rises, falls after REQ falls: the four phases).
 

@@ -17,7 +17,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_reqack_req CLK SEND ACK RESET_B REQ ACK_S VDD VSS`: 71 transistors (37 NMOS, 34 PMOS), total W 16.68 um NMOS / 23.22 um PMOS.
+- Subckt `irqsync_reqack_req REQ ACK_S CLK SEND ACK RESET_B VDD VSS`: 71 transistors (37 NMOS, 34 PMOS), total W 16.68 um NMOS / 23.22 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.5.
 - CDL header: Four-phase protocol (the sender's next-state logic, one gate outside the cell): SEND = ~ACK_S & (REQ | START): REQ rises on START, holds until ACK_S, then falls; a new request waits for ACK_S low.
 

@@ -14,7 +14,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_rstsync2_h CLK RST RST_SYNC VDD VSS`: 50 transistors (26 NMOS, 24 PMOS), total W 11.88 um NMOS / 16.56 um PMOS.
+- Subckt `irqsync_rstsync2_h RST_SYNC CLK RST VDD VSS`: 50 transistors (26 NMOS, 24 PMOS), total W 11.88 um NMOS / 16.56 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.5.
 - CDL header: RST high: RST_SYNC goes high at once, with or without a clock; after RST falls, RST_SYNC falls on the 2nd rising CLK edge.
 - CDL header: Sizing unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG (pair, write TGs, data and output inverters 0.5u/0.75u; slave 0.36u/0.54u), as the flop and the synchronisers; clock generator as irqsync_sync2r_x1 (NOR2 0.5u N, 0.75u series P; cp inverter 0.5u/1.2u); tie 0.54u diode P / 0.5u N; set pull-downs 0.5u.

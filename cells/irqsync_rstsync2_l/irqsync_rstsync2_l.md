@@ -14,7 +14,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_rstsync2_l CLK RST_B RST_SYNC_B VDD VSS`: 52 transistors (27 NMOS, 25 PMOS), total W 12.10 um NMOS / 17.31 um PMOS.
+- Subckt `irqsync_rstsync2_l RST_SYNC_B CLK RST_B VDD VSS`: 52 transistors (27 NMOS, 25 PMOS), total W 12.10 um NMOS / 17.31 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.5.
 - CDL header: RST_B low: RST_SYNC_B goes low at once, with or without a clock; after RST_B rises, RST_SYNC_B rises on the 2nd rising CLK edge.
 - CDL header: Sizing unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG (pair, write TGs, data and output inverters 0.5u/0.75u; slave 0.36u/0.54u), as the flop and the synchronisers; clock generator as irqsync_sync2r_x1 (NOR2 0.5u N, 0.75u series P; cp inverter 0.5u/1.2u); tie 0.36u diode N / 0.75u P; rst inverter 0.36u/0.54u; rst pull-downs 0.5u.

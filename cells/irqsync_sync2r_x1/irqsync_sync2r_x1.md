@@ -15,7 +15,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_sync2r_x1 CLK D RESET_B Q VDD VSS`: 62 transistors (37 NMOS, 25 PMOS), total W 19.38 um NMOS / 15.18 um PMOS.
+- Subckt `irqsync_sync2r_x1 Q CLK D RESET_B VDD VSS`: 62 transistors (37 NMOS, 25 PMOS), total W 19.38 um NMOS / 15.18 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.32.
 - CDL header: no PMOS/NMOS ratio or rise/fall statement yet.
 

@@ -15,7 +15,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_sync3r_x1_dh CLK D RESET_B Q VDD VSS`: 71 transistors (37 NMOS, 34 PMOS), total W 16.68 um NMOS / 23.22 um PMOS.
+- Subckt `irqsync_sync3r_x1_dh Q CLK D RESET_B VDD VSS`: 71 transistors (37 NMOS, 34 PMOS), total W 16.68 um NMOS / 23.22 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.5.
 - CDL header: Sizing as irqsync_sync3r_x1: PMOS/NMOS ratio 1.5 in every inverter and TG but the cp driver (2.4).
 - CDL header: Extracted (Magic RC) bench at typ (50 ps slews, 5 fF on Q), build/char/*__typ.json: clk->Q rise 282.2 ps, fall 238.9 ps (irqsync_sync3r_x1: 277.4 / 232.0 ps; the longer cross-row wiring of q1, cn, cp and rst).

@@ -15,7 +15,7 @@
 
 ## Schematic
 
-- Subckt `irqsync_togglesync CLK T RESET_B P VDD VSS`: 81 transistors (42 NMOS, 39 PMOS), total W 18.62 um NMOS / 26.13 um PMOS.
+- Subckt `irqsync_togglesync P CLK RESET_B T VDD VSS`: 81 transistors (42 NMOS, 39 PMOS), total W 18.62 um NMOS / 26.13 um PMOS.
 - Median Wp/Wn of the complementary pairs: 1.5.
 - CDL header: Sizing unit NMOS 0.25u / PMOS 0.375u: PMOS/NMOS ratio 1.5 in every inverter and TG (pair, write TGs, data and output inverters 0.5u/0.75u; slave 0.36u/0.54u), as the flop and the synchronisers; clock generator as irqsync_sync2r_x1 (NOR2 0.5u N, 0.75u series P; cp inverter 0.5u/1.2u); mux TGs and the q2b/q3b inverters 0.36u/0.54u, P inverter 0.5u/0.75u; rst inverter 0.36u/0.54u; rst pull-downs 0.5u.
 - CDL header: Ratio chosen by simulation (python -m irqsync.char.function, typ, 5 fF, 50 ps slews): whole-cell ratio 1.25/1.5/1.75/2.0 gave P slew imbalance +11.1/+4.1/+1.3/-3.3 % and RESET_B->P 460/456/478/536 ps: 1.5 kept (as the flop) for the faster reset and 4 % slew imbalance. (sweep run before the clock generator was aligned with irqsync_sync2r_x1: NOR2 0.45u N / 1.2u series P, cp 0.5u/0.75u, and with the earlier mux fed by f2 and gated by s3; first 40 lines of the vector set.
