@@ -4,7 +4,6 @@ tests/test_signoff.py::test_drc_sheet runs the kit's DRC on it, with a planted c
 from __future__ import annotations
 
 import itertools
-import shutil
 
 import klayout.db as db
 import pytest
@@ -12,6 +11,7 @@ import pytest
 from irqsync.kit import edges as E
 from irqsync.kit import rules
 from irqsync.verify import abut
+from planted import kit_tree
 
 A, B = ("R0", "MY"), ("MX", "R180")
 
@@ -97,17 +97,10 @@ def test_neighbours_are_every_physical_kit_cell_and_the_scan_s_extremes():
 
 
 def test_a_garbled_kit_lef_is_an_error(tmp_path, monkeypatch):
-    dst = tmp_path / "sg13g2_stdcell"
-    shutil.copytree(rules.stdcell_dir() / "gds", dst / "gds")
-    (dst / "lef").mkdir()
-    (dst / "lef" / "sg13g2_stdcell.lef").write_text("garbage\n")
-    monkeypatch.setenv("IRQSYNC_STDCELL_DIR", str(dst))
-    abut.kit_macros.cache_clear()
-    try:
-        with pytest.raises(rules.KitError, match="no MACRO"):
-            abut.kit_macros()
-    finally:
-        abut.kit_macros.cache_clear()
+    lef = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    monkeypatch.setenv("PDK_ROOT", str(kit_tree.kit_copy(tmp_path, {lef: "garbage\n"})))
+    with pytest.raises(rules.KitError, match="no MACRO"):
+        abut.kit_macros()
 
 
 def test_a_marker_finds_the_cells_it_touches():

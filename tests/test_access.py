@@ -9,7 +9,8 @@ from irqsync.cells import registry
 from irqsync.kit import rules
 from irqsync.layout.canvas import rows
 from irqsync.verify.access import pin_access, via_access
-from irqsync.verify.grid import RAILS, pin_shapes
+from irqsync.verify.grid import RAILS
+from planted import gds_edit
 
 
 def _build(name, tmp_path):
@@ -47,22 +48,11 @@ def test_metal1_keeps_off_the_side_edges(name, tmp_path):
 
 
 def _trim(path, pin):
-    """Copy with the pin net's Metal1 cut to a 0.16 um band along the pin shape."""
+    """Copy with the pin net's Metal1 cut to a 0.16 um band along the pin shape (the planted
+    gds_edit.trim_pin_metal1)."""
     ly = db.Layout()
     ly.read(str(path))
-    c = ly.top_cell()
-    li = ly.find_layer(*rules.layer("Metal1"))
-    m1 = db.Region(c.begin_shapes_rec(li)).merged()
-    reg = pin_shapes(ly, c)[pin]
-    b = reg.bbox()
-    own = m1.interacting(reg)
-    big = 10 ** 7
-    w = round(rules.rule("M1_a") / ly.dbu)
-    band = db.Box(b.left, -big, b.left + w, big) if b.height() > b.width() else \
-        db.Box(-big, b.bottom, big, b.bottom + w)
-    c.flatten(True)
-    c.shapes(li).clear()
-    c.shapes(li).insert((m1 - own) + (own & db.Region(band)))
+    gds_edit.trim_pin_metal1(ly, ly.top_cell(), pin)
     out = path.with_name(path.stem + "_trim.gds")
     ly.write(str(out))
     return out

@@ -24,6 +24,7 @@ from conftest import require
 from irqsync.macro import Spec, build, liberty
 from irqsync.macro.leaf import CDL_DIR, Leaves
 from irqsync.views.datasheet import parse_liberty
+from planted import liberty_file
 
 CORNERS = ("typ", "slow", "fast")
 PREFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -47,15 +48,7 @@ def banks(tmp_path_factory) -> dict[tuple, dict]:
     return out
 
 
-def cell_text(text: str, head: str) -> str:
-    """The brace-matched group that starts at the first match of regex `head`."""
-    m = re.search(head, text)
-    depth, i = 0, text.index("{", m.start())
-    for k in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return text[m.start():k + 1]
-    raise ValueError(head)
+cell_text = liberty_file.braced_group      # the brace-matched group at the first match of a regex
 
 
 # ------------------------------------------------------------------------------------ area
@@ -95,7 +88,7 @@ def test_area_check_fails_on_a_damaged_model(damage, banks):
     f, spec = banks[BANKS[-1]], Spec.make(*BANKS[-1])
     lib, lef = f["lib_typ"].read_text(), f["lef"].read_text()
     bad = leaves_area(spec, "typ") if damage == "leaves_sum" else lef_area(lef) + Decimal("0.0001")
-    damaged = re.sub(r"(\n\s*area\s*:\s*)[0-9.]+;", rf"\g<1>{bad};", lib, count=1)
+    damaged = liberty_file.set_area(lib, bad)
     assert area_error(damaged, lef) is not None
 
 
@@ -239,7 +232,7 @@ def test_leakage_check_limits(scale, ok, banks):
     want = leakage_w(spec, "typ")
     if scale == "one_leaf":
         short = (want - leaf_leakage_w(spec.sync_cell, "typ")) / lib_leakage_unit(lib)
-        lib = re.sub(r"(cell_leakage_power\s*:\s*)[0-9.eE+-]+", lambda m: f"{m.group(1)}{short:.10g}", lib)
+        lib = liberty_file.set_leakage(lib, short)
     else:
         want *= scale
     assert (leakage_error(lib, want) is None) == ok
@@ -292,21 +285,12 @@ def test_report_power_is_the_leaf_sum(bank, corner, banks, tmp_path):
     assert not power_errors(got, want), power_errors(got, want)
 
 
-def scaled(text: str, pin_name: str, factor: float) -> str:
-    """The model with every internal_power value of one pin times `factor` (a damaged model)."""
-    block = cell_text(text, rf'pin\("{re.escape(pin_name)}"\)')
-    fixed = re.sub(r"values\(([^;]*)\);", lambda m: "values(" + re.sub(
-        r"[0-9.eE+-]+(?=[,\"])", lambda v: f"{float(v.group()) * factor:.7g}", m.group(1)) + ");",
-        block[block.index("internal_power"):])
-    return text.replace(block, block[:block.index("internal_power")] + fixed)
-
-
 @pytest.mark.parametrize("pin_name", ["CLK", "Q[0]", "RST_B"])
 def test_report_power_check_fails_on_a_factor_2(pin_name, banks, tmp_path):
     """One pin's internal power doubled in the model: report_power no longer agrees."""
     spec = Spec.make(*BANKS[0])
     lib = tmp_path / "damaged.lib"
-    lib.write_text(scaled(banks[BANKS[0]]["lib_typ"].read_text(), pin_name, 2.0))
+    lib.write_text(liberty_file.scale_pin_power(banks[BANKS[0]]["lib_typ"].read_text(), pin_name, 2.0))
     assert power_errors(report_power(spec, lib, tmp_path), expected(spec, "typ"))
 
 

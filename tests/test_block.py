@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from irqsync.block import flow, library, rows, rtl
+from planted import cdl_text, report_text
 
 ROOT = Path(__file__).resolve().parents[1]
 # every test of the one flow run on one xdist worker (`--dist loadgroup` in the Makefile): two
@@ -103,9 +104,9 @@ def test_timed_cells_rejects_a_path_not_through_our_arcs():
     """A section whose startpoint is a kit flop (our cell only passed through, or unconstrained)
     must not count as timing of our cell."""
     rpt = (CASES / "sta_sections.rpt").read_text()
-    damaged = re.sub(r"^Startpoint: u_irqsync_dff_x1 ", "Startpoint: src[3]$_DFF_PN0_ ", rpt, flags=re.M)
+    damaged = report_text.startpoint_kit_flop(rpt)
     assert "launch" not in flow.timed_cells(damaged).get("irqsync_dff_x1", {})
-    assert flow.timed_cells(re.sub(r"^.*slack.*$", "No paths found.", rpt, flags=re.M)) == {}
+    assert flow.timed_cells(report_text.no_paths(rpt)) == {}
 
 
 RECOVERY = """== TO u_irqsync_rstsync2_l
@@ -140,7 +141,7 @@ def test_timed_cells_reads_recovery_capture_and_wrapped_names():
                                           "irqsync_togglesync": {"launch": 1.298}}
     assert flow.min_checks(RECOVERY) == {"irqsync_rstsync2_l": 0.412}
     # a recovery check is a capture, never a launch
-    assert flow.timed_cells(RECOVERY.replace("== TO", "== FROM").replace("Endpoint: u_irq", "Startpoint: u_irq")) \
+    assert flow.timed_cells(report_text.recovery_as_launch(RECOVERY)) \
         .get("irqsync_rstsync2_l", {}).get("launch") is None
 
 
@@ -150,7 +151,7 @@ def test_merged_cdl_keeps_one_copy_of_a_subckt_and_refuses_two_different():
     merged = flow.merged_cdl([a, bank])
     assert re.findall(r"(?m)^\.SUBCKT (\S+)", merged) == ["inv", "bank"]
     with pytest.raises(ValueError):
-        flow.merged_cdl([a, bank.replace("M1  Y A VSS VSS n", "M1 Y A VDD VDD p")])
+        flow.merged_cdl([a, cdl_text.inv_other_body(bank)])
 
 
 def test_lef_pins_and_rtl_nets():

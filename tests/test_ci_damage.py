@@ -3,7 +3,7 @@
 test_resim.py). Every test runs the same check on the undamaged copy first, so a catch is due to
 the damage alone; a damage that is not caught fails.
 
-- a Metal1 space cut to M1_b - 0.01 um: kit DRC (its metal1 table only, one cell);
+- a Metal1 space cut to M1_b - 0.01 um: kit DRC (its metal1 table only, one cell); at M1_b it passes;
 - the only contact of a gate node removed: kit LVS against the hand-written CDL;
 - D and CLK swapped on irqsync_sync2r_x1 (asymmetric): the functional simulation of the damaged
   layout's Magic RC extraction (LVS of the same damage: test_faults.py);
@@ -21,7 +21,8 @@ import pytest
 
 from irqsync.char import function as fn
 from irqsync.kit import rules
-from irqsync.verify import damage, drc, lvs, pex
+from irqsync.verify import drc, lvs, pex
+from planted import layout as damage
 
 ROOT = drc.ROOT
 
@@ -32,11 +33,13 @@ def source(cell: str) -> Path:
     return gds
 
 
-def test_metal1_space_below_m1_b_caught_by_drc(tmp_path):
+@pytest.mark.parametrize("grids, caught", [(-2, True), (0, False)], ids=["below M1.b", "at M1.b"])
+def test_metal1_space_against_m1_b(grids, caught, tmp_path):
+    """A Metal1 island moved to M1.b - 0.01 um from its neighbour is caught (M1.b); at M1.b it passes."""
     cell = "irqsync_dff_x1"
     src = source(cell)
-    space = rules.rule("M1_b") - 0.01
-    good = damage.drc_tables(src, cell, tmp_path / "good", ("metal1",))
+    space = round(rules.rule("M1_b") + grids * rules.grid(), 6)
+    good = drc.markers(drc.run_drc(src, cell, tmp_path / "good", 1, ("metal1",)))
     assert good == [], f"undamaged {cell} has metal1 markers: {good}"
     (tmp_path / "bad").mkdir()
     bad, (moved, facing) = damage.damaged_gds(src, tmp_path / "bad" / f"{cell}.gds",
@@ -44,8 +47,8 @@ def test_metal1_space_below_m1_b_caught_by_drc(tmp_path):
     ly = db.Layout()
     ly.read(str(bad))
     assert (facing.left - moved.right) * ly.dbu == pytest.approx(space), (moved, facing)
-    marks = damage.drc_tables(bad, cell, tmp_path / "bad_run", ("metal1",))
-    assert any(rule == "M1.b" for rule, _, _ in marks), f"M1.b not caught: {marks}"
+    marks = drc.markers(drc.run_drc(bad, cell, tmp_path / "bad_run", 1, ("metal1",)))
+    assert any(rule == "M1.b" for rule, _, _ in marks) == caught, f"{space} um: {marks}"
 
 
 def test_only_contact_of_a_node_removed_caught_by_lvs(tmp_path):

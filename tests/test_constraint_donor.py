@@ -9,6 +9,7 @@ import pytest
 
 from irqsync.char import run as R
 from irqsync.verify.drc import ROOT
+from planted import cdl_text
 
 CASES = ROOT / "tests" / "cases" / "donor"
 
@@ -22,10 +23,12 @@ def cdls(tmp_path, monkeypatch):
     return tmp_path
 
 
-def _edit(path, old, new):
+def _damage(path, recipe):
+    """Apply the planted RECIPE (tests/planted/cdl_text.py) to the copy at PATH."""
     text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    damaged = recipe(text)
+    assert damaged != text
+    path.write_text(damaged)
 
 
 def test_the_pair_as_drawn_donates(cdls):
@@ -34,12 +37,12 @@ def test_the_pair_as_drawn_donates(cdls):
 
 
 def test_an_extra_device_off_q_refuses(cdls):
-    _edit(cdls / "irqsync_demo_x2.cdl", "MNQ2 Q s", "MNQ2 s2 s")
+    _damage(cdls / "irqsync_demo_x2.cdl", cdl_text.device_off_q)
     assert R.constraint_donor("irqsync_demo_x2") is None
 
 
 def test_an_x1_device_the_x2_lacks_refuses(cdls):
-    _edit(cdls / "irqsync_demo_x1.cdl", "w=500.00n", "w=510.00n")
+    _damage(cdls / "irqsync_demo_x1.cdl", cdl_text.widen_500n)
     assert R.constraint_donor("irqsync_demo_x2") is None
 
 
@@ -50,7 +53,7 @@ def test_a_missing_or_garbled_cdl_gives_none(cdls, damage, cell):
     if damage == "missing":
         p.unlink()
     else:
-        p.write_text("this is not a netlist\n")
+        p.write_text(cdl_text.not_a_netlist(p.read_text()))
     assert R.constraint_donor("irqsync_demo_x2") is None
 
 

@@ -11,6 +11,7 @@ from irqsync.kit import rules
 from irqsync.layout.canvas import rows
 from irqsync.verify import drc, grid
 from irqsync.verify.grid import pin_shapes
+from planted import gds_edit, generator
 
 NAME = "irqsync_sync3r_x1_dh"
 
@@ -39,45 +40,29 @@ def test_rails_vss_outside_vdd_in_the_middle(gds):
     assert grid.check_cell(gds, NAME) == []
 
 
-def _damaged(gds, tmp_path, edit):
+def _damaged(gds, tmp_path, edit, *args):
+    """A copy of GDS with the planted EDIT(layout, cell, *ARGS) (tests/planted/gds_edit.py) applied."""
     ly, c = _read(gds)
-    edit(ly, c)
+    edit(ly, c, *args)
     out = tmp_path / f"{NAME}.gds"
     ly.write(str(out))
     return out
 
 
-def _relabel(old_y_rows: int, new: str):
-    """Rename the rail label(s) on row line old_y_rows (0, 1, 2) to `new`."""
-    def edit(ly, c):
-        h = round(rows().height / ly.dbu)
-        li = ly.find_layer(*rules.layer("Metal1", "text"))
-        for s in list(c.shapes(li).each()):
-            t = s.text
-            if t.string in grid.RAILS and t.y == old_y_rows * h:
-                s.text = db.Text(new, t.trans)
-    return edit
-
-
 @pytest.mark.parametrize("row,new", [(2, "VDD"), (1, "VSS")])
 def test_grid_catches_a_wrong_rail(gds, tmp_path, row, new):
-    fails = grid.check_cell(_damaged(gds, tmp_path, _relabel(row, new)), NAME)
+    fails = grid.check_cell(_damaged(gds, tmp_path, gds_edit.relabel_rail, row, new), NAME)
     assert any(f.startswith("rails") for f in fails), fails
 
 
 def test_grid_catches_an_unmirrored_upper_row(gds, tmp_path):
     """The upper row's NWell top edge put where an unmirrored row would have it."""
-    def edit(ly, c):
-        f = grid.kfacts.measure()
-        li = ly.find_layer(*rules.layer("NWell"))
-        h = round(rows().height / ly.dbu)
-        c.shapes(li).insert(db.DBox(0, 2 * h * ly.dbu - 1.0, 1.0, h * ly.dbu + f.nwell_top))
-    fails = grid.check_cell(_damaged(gds, tmp_path, edit), NAME)
+    fails = grid.check_cell(_damaged(gds, tmp_path, gds_edit.unmirrored_upper_nwell), NAME)
     assert any(f.startswith("nwell") for f in fails), fails
 
 
 def test_a_too_narrow_channel_is_refused(monkeypatch):
-    monkeypatch.setattr(DH.DoubleHeight, "_channels", lambda self: (0, 0))
+    monkeypatch.setattr(DH.DoubleHeight, "_channels", generator.no_channels)
     with pytest.raises(rules.KitError):
         DH.sync3r_dh()
 

@@ -4,7 +4,6 @@ copies just past and just inside the limit on each side (tests/planted/edge_shap
 drawn other than the kit's common edge, and a kit or cell file removed or garbled."""
 from __future__ import annotations
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ import pytest
 from irqsync.kit import edges as E
 from irqsync.kit import rules
 from irqsync.verify import grid
-from planted import edge_shape
+from planted import edge_shape, kit_tree
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = sorted((ROOT / "build" / "gds").glob("irqsync_*.gds"))
@@ -140,27 +139,17 @@ def test_a_row_layer_other_than_the_kit_edge(cell, edit, sides, tmp_path):
 
 # ------------------------------------------------------------------------- inputs removed or garbled
 
-@pytest.fixture
-def stdcell_copy(tmp_path, monkeypatch):
-    """A copy of the kit's stdcell folder (gds, lef) the reader is pointed at."""
-    src = rules.stdcell_dir()
-    dst = tmp_path / "sg13g2_stdcell"
-    for sub in ("gds", "lef"):
-        shutil.copytree(src / sub, dst / sub)
-    monkeypatch.setenv("IRQSYNC_STDCELL_DIR", str(dst))
-    E.clear_caches()
-    yield dst
-    E.clear_caches()
+STDCELL = "libs.ref/sg13g2_stdcell"
 
 
-def test_a_garbled_kit_gds_is_an_error(stdcell_copy):
-    (stdcell_copy / "gds" / "sg13g2_stdcell.gds").write_bytes(b"not a GDS file")
+def test_a_garbled_kit_gds_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_tree.kit_copy(tmp_path, {f"{STDCELL}/gds/sg13g2_stdcell.gds": b"not a GDS file"})))
     with pytest.raises(rules.KitError, match="sg13g2_stdcell.gds"):
         E.kit_scan()
 
 
-def test_a_missing_kit_lef_is_an_error(stdcell_copy):
-    (stdcell_copy / "lef" / "sg13g2_stdcell.lef").unlink()
+def test_a_missing_kit_lef_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_tree.kit_copy(tmp_path, {f"{STDCELL}/lef/sg13g2_stdcell.lef": None})))
     with pytest.raises(rules.KitError, match="not found"):
         E.limits()
 

@@ -4,11 +4,11 @@ flop of irqsync_sync2r_x1, both caught by the kit's LVS against the hand-written
 copy must pass the same run, so a failure is due to the damage alone."""
 from __future__ import annotations
 
-import klayout.db as db
 import pytest
 
 from irqsync.cells import registry
-from irqsync.verify import damage, drc, lvs
+from irqsync.verify import drc, lvs
+from planted import layout as damage
 
 ROOT = drc.ROOT
 FAULTS = [("irqsync_rstsync2_l", "reset_contacts", ("RST_B",)),
@@ -17,15 +17,13 @@ FAULTS = [("irqsync_rstsync2_l", "reset_contacts", ("RST_B",)),
 
 
 def damaged_copy(cell: str, fault: str, pins: tuple, out) -> object:
-    ly = db.Layout()
-    ly.read(str(drc.GDS_DIR / f"{cell}.gds"))
-    top = ly.top_cell()
+    """A copy of CELL with FAULT planted (tests/planted/layout.py)."""
     if fault == "swap":
-        damage.swap_pin_labels(ly, top, *pins)
-    elif fault == "reset_contacts":
-        assert damage.remove_pin_contacts(ly, top, pins[0]) > 0, f"no contact under {pins[0]}"
-    path = out / f"{cell}.gds"
-    ly.write(str(path))
+        edit = lambda ly, c: damage.swap_pin_labels(ly, c, *pins)          # noqa: E731
+    else:
+        edit = lambda ly, c: damage.remove_pin_contacts(ly, c, pins[0])     # noqa: E731
+    path, what = damage.damaged_gds(drc.GDS_DIR / f"{cell}.gds", out / f"{cell}.gds", edit)
+    assert fault == "swap" or what > 0, f"no contact under {pins[0]}"
     return path
 
 

@@ -17,6 +17,7 @@ from conftest import require
 from irqsync.cells import registry
 from irqsync.char import function as fn
 from irqsync.verify import pex
+from planted import cdl_text
 
 ROOT = Path(__file__).resolve().parents[1]
 PHYSICAL = re.compile(r"irqsync_(tap|tiehi|tielo|fill_\d+)$")
@@ -38,20 +39,15 @@ def cdl(cell: str) -> Path:
     return CDLS[cell]
 
 
-def damaged(cell: str, tmp: Path, edit) -> Path:
-    """A copy of CELL's CDL under TMP with EDIT applied to its device lines (never the source)."""
-    lines = cdl(cell).read_text().splitlines()
-    out = [edit(ln) if ln[:1] in "Mm" else ln for ln in lines]
-    assert out != lines, f"damage did not change {cell}"
+def damaged(cell: str, tmp: Path, recipe, *args) -> Path:
+    """A copy of CELL's CDL under TMP with the planted RECIPE(text, *ARGS) (tests/planted/cdl_text.py,
+    which edits its device lines) applied (never the source)."""
+    text = cdl(cell).read_text()
+    out = recipe(text, *args)
+    assert out.splitlines() != text.splitlines(), f"damage did not change {cell}"
     p = tmp / f"{cell}.cdl"
-    p.write_text("\n".join(out) + "\n")
+    p.write_text(out)
     return p
-
-
-def swap_nets(a: str, b: str):
-    def edit(line: str) -> str:
-        return " ".join({a: b, b: a}.get(t, t) for t in line.split())
-    return edit
 
 
 # ----------------------------------------------------------------------------- the model itself
@@ -132,7 +128,7 @@ def test_fault_d_clk_swapped_on_first_flop(cell, tmp_path, spice):
     input, so the swap is on every device line): the undamaged cell passes, the damaged fails."""
     assert cell in CDLS, f"{cell}: no CDL (cells/{cell}/{cell}.cdl)"
     assert not fn.check(cdl(cell), cell, cell, "typ").mismatches
-    bad = fn.check(damaged(cell, tmp_path, swap_nets("D", "CLK")), cell, cell, "typ")
+    bad = fn.check(damaged(cell, tmp_path, cdl_text.swap_nets, "D", "CLK"), cell, cell, "typ")
     assert bad.mismatches, "D/CLK swap not caught"
 
 
@@ -140,7 +136,7 @@ def test_fault_async_reset_device_removed_rstsync2_l(tmp_path, spice):
     """The reset pull-downs of the master nodes (MNR<i>) removed: the output no longer asserts
     without a clock, which the stopped-clock rows catch."""
     cell = "irqsync_rstsync2_l"
-    bad = damaged(cell, tmp_path, lambda ln: "* removed " + ln if ln.startswith("MNR") else ln)
+    bad = damaged(cell, tmp_path, cdl_text.comment_out_devices, "MNR")
     r = fn.check(bad, cell, cell, "typ")
     assert r.mismatches, "missing async reset not caught"
 
@@ -148,12 +144,11 @@ def test_fault_async_reset_device_removed_rstsync2_l(tmp_path, spice):
 def test_fault_tie_and_leak(tmp_path, spice):
     """tiehi with its pull-up removed fails the level; a fill with an always-on NMOS from VDD
     to VSS fails the leakage bound."""
-    tie = damaged("irqsync_tiehi", tmp_path, lambda ln: "" if ln.startswith("MP0") else ln)
+    tie = damaged("irqsync_tiehi", tmp_path, cdl_text.delete_devices, "MP0")
     r = fn.dc_check(tie, "irqsync_tiehi", "typ")
     assert abs(r["vout"] - r["vdd"]) > TIE_MARGIN * r["vdd"]
     fill = tmp_path / "leaky_fill.cdl"
-    fill.write_text(cdl("irqsync_fill_1").read_text().replace(
-        ".ENDS", "MNX VDD VDD VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1\n.ENDS"))
+    fill.write_text(cdl_text.leaky_fill(cdl("irqsync_fill_1").read_text()))
     assert fn.dc_check(fill, "irqsync_fill_1", "typ")["ileak"] > LEAK_MAX
 
 

@@ -18,6 +18,7 @@ from test_macro import leaves  # noqa: F401  (fixture: fresh leaf GDS of the ban
 from irqsync.macro import gray, views
 from irqsync.macro.leaf import Leaves
 from irqsync.verify import drc, lvs
+from planted import macro_text
 
 ROOT = drc.ROOT
 CASES = ROOT / "tests" / "cases" / "gray"
@@ -124,16 +125,12 @@ def test_pointer_moves_at_most_one_step(bits, depth, seed, worker_id):
     assert r["jumps"] == 0 and r["steps"] == INCS and r["final"] == 1
 
 
-def _swap_q01(text: str) -> str:
-    return text.replace(".Q(Q[0])", ".Q(#)").replace(".Q(Q[1])", ".Q(Q[0])").replace(".Q(#)", ".Q(Q[1])")
-
-
 @pytest.mark.parametrize("fault", ["binary_pointer", "swapped_q"])
 def test_pointer_check_catches(fault, worker_id):
     """A binary pointer through the same synchroniser, or a wrapper with two Q bits swapped, jumps."""
     spec = gray.GraySpec.make(4, 2)
     r = pointer_run(spec, worker_id, 1, binary=int(fault == "binary_pointer"),
-                    damage=_swap_q01 if fault == "swapped_q" else None)
+                    damage=macro_text.swap_q_bits if fault == "swapped_q" else None)
     assert r["jumps"] > 0, r
 
 
@@ -161,9 +158,7 @@ def test_lvs_catches_swapped_bits_4x2(gray4, worker_id):
     spec = gray.GraySpec.make(4, 2)
     bad = work(worker_id) / "bad_swap.cdl"
     text = gray4["cdl"].read_text()
-    swap = {"D[0]": "D[1]", "D[1]": "D[0]"}
-    bad.write_text("\n".join(" ".join(swap.get(w, w) for w in ln.split(" ")) if ln.startswith("X") else ln
-                             for ln in text.split("\n")))
+    bad.write_text(macro_text.swap_data_bits_cdl(text))
     assert bad.read_text() != text
     ok, why = lvs.run_lvs(gray4["gds"], bad, spec.name, work(worker_id) / "lvs_bad_swap")
     assert not ok, why

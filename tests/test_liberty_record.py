@@ -35,6 +35,7 @@ from irqsync.char import run as R
 from irqsync.verify import pex, resim
 from irqsync.verify.drc import ROOT
 from irqsync.views import liberty as L
+from planted import records
 
 LIBS = sorted(ROOT.glob("cells/*/*__*.lib"))
 CORNER_OF = {v: k for k, v in B.LIB_CORNER.items()}
@@ -137,18 +138,13 @@ def test_damaged_record_is_caught():
     re-run check), and a record that no longer renders its committed Liberty (the render check)."""
     label, corner = "irqsync_dff_x1", "typ"
     rec = record.load(label, corner)
-
-    def bumped(table, rel=0.0, step=0.0):
-        r = json.loads(json.dumps(rec))
-        x = r["tables"][table][0][0]
-        r["tables"][table][0][0] = x * (1 + rel) + step
-        return r
+    bumped = records.bump_record            # the planted damages: tests/planted/records.py
     assert record.differences(rec, rec, R.CONSTR_TOL) == []
-    assert record.differences(bumped("cell_rise", rel=record.REL / 2), rec, R.CONSTR_TOL) == []
-    assert record.differences(bumped("cell_rise", rel=2 * record.REL), rec, R.CONSTR_TOL)
-    assert record.differences(bumped("setup_rise", step=R.CONSTR_TOL / 2), rec, R.CONSTR_TOL) == []
-    assert record.differences(bumped("setup_rise", step=1.5 * R.CONSTR_TOL), rec, R.CONSTR_TOL)
-    assert record.differences({**rec, "cap_clk": None}, rec, R.CONSTR_TOL)
+    assert record.differences(bumped(rec, "cell_rise", rel=record.REL / 2), rec, R.CONSTR_TOL) == []
+    assert record.differences(bumped(rec, "cell_rise", rel=2 * record.REL), rec, R.CONSTR_TOL)
+    assert record.differences(bumped(rec, "setup_rise", step=R.CONSTR_TOL / 2), rec, R.CONSTR_TOL) == []
+    assert record.differences(bumped(rec, "setup_rise", step=1.5 * R.CONSTR_TOL), rec, R.CONSTR_TOL)
+    assert record.differences(records.cleared(rec, "cap_clk"), rec, R.CONSTR_TOL)
     lib = L.lib_path(label, corner)
-    with mock.patch.object(record, "load", lambda *a, **k: bumped("cell_rise", rel=1e-4)):
+    with mock.patch.object(record, "load", return_value=bumped(rec, "cell_rise", rel=1e-4)):
         assert L.text(label, corner) != lib.read_text(), "a changed record must change the Liberty"

@@ -25,6 +25,7 @@ from irqsync.macro.bank import TAP, fill_cells
 from irqsync.macro.leaf import Leaves
 from irqsync.notmet import cell_group
 from irqsync.verify import drc, lvs
+from planted import liberty_file, macro_text, verilog_text
 
 ROOT = drc.ROOT
 SIZES = [(1, 2), (64, 2), (64, 3)]
@@ -72,11 +73,8 @@ def needed(spec: Spec) -> list[str]:
 
 @pytest.fixture(scope="module")
 def leaves(worker_id):
-    """Leaf GDS of every cell a bank may use, fresh from their generators (or, with
-    IRQSYNC_MACRO_GDS / IRQSYNC_MACRO_CDL, leaf folders built elsewhere)."""
+    """Leaf GDS of every cell a bank may use, fresh from their generators."""
     from irqsync.cells import registry
-    if os.environ.get("IRQSYNC_MACRO_GDS"):
-        return Leaves(os.environ["IRQSYNC_MACRO_GDS"], os.environ.get("IRQSYNC_MACRO_CDL", ROOT / "cells"))
     reg = registry()
     gds = work(worker_id) / "gds"
     gds.mkdir(parents=True, exist_ok=True)
@@ -271,7 +269,7 @@ def test_lvs_catches_swapped_channel_pins(leaves, worker_id):
     spec = Spec.make(1, 2)
     f = built(spec, leaves, worker_id)
     bad = work(worker_id) / "bad_swap.cdl"
-    bad.write_text(f["cdl"].read_text().replace("Xu_rst_0 CLK RST_B", "Xu_rst_0 RST_B CLK"))
+    bad.write_text(macro_text.swap_rstsync_clk_rst(f["cdl"].read_text()))
     assert bad.read_text() != f["cdl"].read_text()
     ok, why = lvs.run_lvs(f["gds"], bad, spec.name, work(worker_id) / "lvs_bad_swap")
     assert not ok, why
@@ -309,11 +307,11 @@ def test_simulation_catches(fault, worker_id):
     mods = models(spec)
     text = views.verilog(spec, Leaves())
     if fault == "swapped_data":
-        text = text.replace(".D(D[0])", ".D(#)").replace(".D(D[1])", ".D(D[0])").replace(".D(#)", ".D(D[1])")
+        text = macro_text.swap_data_bits(text)
     else:          # a 3-stage reset synchroniser where the wrapper expects 2: releases an edge late
         other, = models(Spec.make(4, 2, resetsync=3))[1:]
         mods[1] = wd / "late.v"
-        mods[1].write_text(other.read_text().replace("irqsync_rstsync3_l", spec.rstsync_cell))
+        mods[1].write_text(verilog_text.rstsync3_renamed(other.read_text(), spec.rstsync_cell))
     wrapper = wd / "w.v"
     wrapper.write_text(text)
     r = sim.run(spec, wrapper, mods, wd, 2000, seed=5)
@@ -325,7 +323,8 @@ def test_simulation_catches(fault, worker_id):
 def standin_libs(spec: Spec, out: Path, drop: str = "") -> Path:
     """Stand-in leaf Liberty at typ, for the mechanism only: the kit's sg13g2_dfrbp_1 group renamed
     to the sync cell, and to the reset synchroniser with RESET_B/Q renamed RST_B/RST_SYNC_B.
-    drop: a timing_type removed from the sync stand-in (a damaged leaf)."""
+    drop: a timing_type removed from the sync stand-in (a damaged leaf: the planted
+    liberty_file.drop_timing_type)."""
     kit = (stdcell_dir() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
     head, group = kit[:kit.index("  cell (")], cell_group(kit, "sg13g2_dfrbp_1")
     for cell, ren in ((spec.sync_cell, {}), (spec.rstsync_cell, {"RESET_B": "RST_B", "Q": "RST_SYNC_B"})):
@@ -333,7 +332,7 @@ def standin_libs(spec: Spec, out: Path, drop: str = "") -> Path:
         for a, b in ren.items():
             t = re.sub(rf"\b{a}\b", b, t)
         if drop and cell == spec.sync_cell:
-            t = re.sub(rf"timing\s*\(\)\s*\{{[^{{}}]*timing_type : {drop};.*?\n      \}}", "", t, flags=re.S)
+            t = liberty_file.drop_timing_type(t, drop)
         lib = liberty.leaf_lib(cell, "typ", out)
         lib.parent.mkdir(parents=True, exist_ok=True)
         lib.write_text(re.sub(r"library\s*\(\w+\)", f"library ({cell})", head, count=1) + t + "\n}\n")
@@ -393,7 +392,7 @@ def test_async_types_of_an_etm_arc():
     assert "timing_type : clear;" in out and "positive_unate" in out and "rising_edge" in out
     assert "timing_type : preset;" in liberty.async_types(text.replace("cell_fall", "cell_rise"), "RST_B")
     with pytest.raises(liberty.LibertyError):
-        liberty.async_types(text.replace("cell_fall(t)", "cell_rise(t) {} cell_fall(t)"), "RST_B")
+        liberty.async_types(liberty_file.both_edges_on_reset_arc(text), "RST_B")
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])

@@ -16,9 +16,8 @@ import pytest
 
 from irqsync import notmet
 from irqsync.cells import registry
-from irqsync.kit import facts as kfacts
-from irqsync.kit import rules
 from irqsync.verify import grid
+from planted import gds_edit, report_text
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -72,9 +71,7 @@ def test_a_redrawn_cell_left_on_the_list_fails():
     text = notmet.LIST.read_text()
     clean = sorted(c for c in CELLS if c not in misses(CELLS, GDS))
     assert clean, "no Metal1-only cell to plant"
-    row = next(ln for ln in text.splitlines() if ln.startswith(f"| {ROW} |"))
-    added = row.replace(" | layout |", f", `{clean[0]}` | layout |", 1)
-    assert judge(CELLS, GDS, text.replace(row, added)) == [
+    assert judge(CELLS, GDS, report_text.add_cell_to_row(text, ROW, clean[0])) == [
         f"{clean[0]}: on the not-met list, has no shape above Metal1"]
 
 
@@ -83,15 +80,13 @@ def test_a_cell_missing_from_the_list_fails():
     miss = sorted(misses(CELLS, GDS))
     if not miss:
         pytest.fail("every cell is Metal1-only: remove the row and this case")
-    row = next(ln for ln in text.splitlines() if ln.startswith(f"| {ROW} |"))
-    assert judge(CELLS, GDS, text.replace(row, row.replace(f"`{miss[0]}`, ", "").replace(f", `{miss[0]}`", ""))) \
+    assert judge(CELLS, GDS, report_text.drop_cell_from_row(text, ROW, miss[0])) \
         == [f"{miss[0]}: has shapes above Metal1, not on the not-met list"]
 
 
 def test_the_row_removed_fails():
     text = notmet.LIST.read_text()
-    row = next(ln for ln in text.splitlines() if ln.startswith(f"| {ROW} |"))
-    got = judge(CELLS, GDS, text.replace(row + "\n", ""))
+    got = judge(CELLS, GDS, report_text.drop_row(text, ROW))
     assert got and all("not on the not-met list" in g for g in got)
 
 
@@ -101,14 +96,9 @@ def test_a_missing_cell_file_fails(tmp_path):
 
 
 def _planted(src: Path, tmp_path: Path, layer: str) -> Path:
-    """DELIBERATE TEST BUG: a copy of `src` with one rectangle on `layer` beside its VSS rail (a
-    rail-parallel strip such as the cells' old cn line); it breaks the Metal1-only rule unless
-    `layer` is Metal1."""
+    """A copy of `src` with the planted gds_edit.shape_beside_vss_rail on `layer`."""
     ly, top = _read(src)
-    w = rules.rule("Mn_a") if layer != "Metal1" else rules.rule("M1_a")
-    y0 = grid._dbu(kfacts.measure().rail_width / 2 + rules.rule("M1_b"), ly.dbu)
-    box = db.Box(0, y0, top.bbox().width() // 2, y0 + grid._dbu(w, ly.dbu))
-    top.shapes(ly.layer(*rules.layer(layer))).insert(box)
+    gds_edit.shape_beside_vss_rail(ly, top, layer)
     out = tmp_path / f"planted_{layer}_{src.name}"
     ly.write(str(out))
     return out
@@ -130,7 +120,7 @@ def test_the_same_shape_on_metal1_passes(tmp_path):
 
 def test_a_pin_purpose_counts(tmp_path):
     ly, top = _read(GDS / f"{CLEAN_SAMPLE}.gds")
-    top.shapes(ly.layer(*rules.layer("Metal2", "pin"))).insert(db.Box(0, 0, 200, 200))
+    gds_edit.metal2_pin_square(ly, top)
     assert grid.above_metal1(ly, top) == ["Metal2: 1 shapes"]
 
 

@@ -32,6 +32,7 @@ from irqsync.macro import gray, sim, views
 from irqsync.macro.leaf import Leaves
 from irqsync.macro.spec import Spec
 from irqsync.views import datasheet, merge
+from planted import verilog_text
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB_V = ROOT / "lib" / "irqsync.v"
@@ -223,18 +224,6 @@ def test_every_cell_model_matches_reference(simulator, tmp_path):
     assert bad == [], f"{len(bad)} mismatches: " + "\n".join(bad[:10])
 
 
-def recrem_clocked(text: str) -> str:
-    """The pattern before issue 14: the flops see the async pin (and, without a data pin, CLK)
-    only through $recrem's delayed signals."""
-    pin = re.search(r"\$recrem \((?:pos|neg)edge (\w+), posedge CLK", text).group(1)
-    head, always, rest = re.match(r"(.*?)(\talways @\(posedge .*?)(\n\talways @\(notifier\).*)", text, re.S).groups()
-    always = re.sub(rf"\b(CLK|{pin})\b", r"delayed_\1", always).replace("delayed_delayed_", "delayed_")
-    wires = f"\twire delayed_{pin};\n" + ("" if "wire delayed_CLK" in text else "\twire delayed_CLK;\n")
-    head = head.replace("\treg [", wires + "\treg [", 1)
-    rest = re.sub(r"(\$recrem \([^;]*?notifier\w*)\);", rf"\1, , , delayed_{pin}, delayed_CLK);", rest)
-    return head + always + rest
-
-
 DAMAGED = ["irqsync_rstsync2_l", "irqsync_sync2r_x1"]
 
 
@@ -246,7 +235,7 @@ def test_verilator_catches_recrem_clocked_flops(tmp_path):
     duts, sources = [], []
     for cell in DAMAGED:
         copy = tmp_path / f"{cell}_recrem.v"
-        text = recrem_clocked(model(cell).read_text())
+        text = verilog_text.recrem_clocked(model(cell).read_text())
         assert text != model(cell).read_text() and "delayed_CLK);" in text
         copy.write_text(re.sub(rf"\b{cell}\b", f"{cell}_recrem", text))
         duts += [dut(f"u_{cell}", model(cell), cell), dut(f"u_{cell}_recrem", copy, cell)]
@@ -309,7 +298,7 @@ def test_reset_held_check_catches_a_model_without_the_time_zero_reset(simulator,
     needs(simulator)
     cell = "irqsync_sync2s_x1"
     text = model(cell).read_text()
-    damaged = re.sub(r"\n\tinitial #0 [^\n]*", "", text)
+    damaged = verilog_text.no_time_zero_reset(text)
     assert damaged != text
     copy = tmp_path / f"{cell}_late.v"
     copy.write_text(re.sub(rf"\b{cell}\b", f"{cell}_late", damaged))
@@ -347,7 +336,7 @@ def test_verilator_wrapper_check_catches_recrem_clocked_reset_synchroniser(tmp_p
     needs("verilator")
     spec = WRAPPERS[1][0]
     bad = tmp_path / "rstsync.v"
-    bad.write_text(recrem_clocked(model(spec.rstsync_cell).read_text()))
+    bad.write_text(verilog_text.recrem_clocked(model(spec.rstsync_cell).read_text()))
     r = wrapper_run(spec, 2000, "verilator", tmp_path / "run", [model(spec.sync_cell), bad])
     assert r.mismatches
 
@@ -368,7 +357,7 @@ def test_model_is_verilator_wall_clean(cell):
 def test_wall_still_flags_an_undriven_delayed_signal(tmp_path):
     """The lint pragmas are scoped: -Wall still reports the old pattern's undriven $recrem signals."""
     bad = tmp_path / "irqsync_rstsync2_l.v"
-    bad.write_text(recrem_clocked(model("irqsync_rstsync2_l").read_text()))
+    bad.write_text(verilog_text.recrem_clocked(model("irqsync_rstsync2_l").read_text()))
     assert any("UNDRIVEN" in ln and "delayed_RST_B" in ln for ln in lint([bad], "irqsync_rstsync2_l"))
 
 
@@ -408,9 +397,8 @@ def test_library_leaves_the_time_unit_of_later_files(unit, simulator, tmp_path):
     assert first == last == BENCH_UNITS[unit], (first, last)
 
 
-DAMAGES = {"no_resetall": lambda t: t.replace("`resetall\n", ""),
-           "timescale_seen_by_verilator": lambda t: t.replace("`ifndef VERILATOR\n`timescale 1ns/10ps\n`endif\n",
-                                                              "`timescale 1ns/10ps\n")}
+DAMAGES = {"no_resetall": verilog_text.no_resetall,                    # tests/planted/verilog_text.py
+           "timescale_seen_by_verilator": verilog_text.timescale_seen_by_verilator}
 DAMAGE_CASES = [("no_resetall", "icarus"), ("no_resetall", "icarus-gspecify"),
                 ("timescale_seen_by_verilator", "verilator")]
 

@@ -14,6 +14,7 @@ from conftest import require
 from irqsync.cells import registry
 from irqsync.char import montecarlo as MC
 from irqsync.verify import pex
+from planted import records
 
 TAU, A, BAL = 45e-12, -9.5e-10, 3.21e-12     # a synthetic flop: cq = A - TAU ln(x - BAL)
 
@@ -55,7 +56,7 @@ def test_summary_and_merge(tmp_path, monkeypatch):
     put("x__mismatch_c.json", tol=1e-16, samples=[{"seed": 1}])          # another method: its own run
     runs = MC.load("x")
     assert sorted([r["seed"] for r in g["samples"]] for g in runs) == [[1], [1, 2, 3]]
-    put("x__mismatch_d.json", nominal={"balance": 2.0}, samples=[{"seed": 4}])
+    put("x__mismatch_d.json", **records.other_nominal(base, 2.0), samples=[{"seed": 4}])
     with pytest.raises(ValueError):                                     # same method, other nominal
         MC.load("x")
 

@@ -9,12 +9,12 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from irqsync import notmet, release
+from planted import records, report_text
 
 ROOT = Path(__file__).resolve().parents[1]
 SYNC = re.compile(r"irqsync_(sync\d[rs]_x\d(_dh)?|rstsync\d_[lh])$")
@@ -58,7 +58,7 @@ def test_missing_row_fails(figs):
     text = listed()
     line = clkq_lines(text)[0]
     cell = notmet.split_row(line)[1]
-    damaged = text.replace(line + "\n", "")
+    damaged = report_text.drop_line(text, line)
     assert notmet.count(damaged) == notmet.count(text) - 1
     problems = notmet.check_clkq(notmet.table_rows(damaged), figs)
     assert len(problems) == 1 and problems[0].startswith(f"no row for {cell}"), problems
@@ -72,9 +72,8 @@ def test_value_off_by_more_than_the_tolerance_fails(figs, column):
     cell = notmet.split_row(line)[1]
     want = getattr(figs[cell], column)
     for k, ok in ((0.9, True), (-0.9, True), (1.1, False), (-1.1, False)):
-        cells = notmet.split_row(line)
-        cells[3 if column == "measured" else 4] = f"{want + k * notmet.TOL_PS:.4f} ps"
-        damaged = text.replace(line, "| " + " | ".join(cells) + " |")
+        damaged = report_text.set_field(text, line, 3 if column == "measured" else 4,
+                                        f"{want + k * notmet.TOL_PS:.4f} ps")
         problems = notmet.check_clkq(notmet.table_rows(damaged), figs)
         assert (not problems) == ok, (k, problems)
         assert ok or problems[0].startswith(f"{cell}: {column} "), problems
@@ -85,20 +84,19 @@ def test_row_for_a_cell_that_meets_fails(figs):
     above it misses and must have one."""
     text = listed()
     cell = notmet.split_row(clkq_lines(text)[0])[1]
-    at = {**figs, cell: replace(figs[cell], measured=figs[cell].target)}
+    at = records.at_target(figs, cell)
     problems = notmet.check_clkq(notmet.table_rows(text), at)
     assert len(problems) == 1 and problems[0].startswith(f"{cell} meets the target"), problems
-    without = text.replace(clkq_lines(text)[0] + "\n", "")
+    without = report_text.drop_line(text, clkq_lines(text)[0])
     assert notmet.check_clkq(notmet.table_rows(without), at) == []
-    above = {**figs, cell: replace(figs[cell], measured=figs[cell].target + 0.01)}
+    above = records.above_target(figs, cell, 0.01)
     assert notmet.check_clkq(notmet.table_rows(without), above)[0].startswith(f"no row for {cell}")
 
 
 def test_row_for_a_cell_without_a_clock_arc_fails(figs):
     text = listed()
     line = clkq_lines(text)[0]
-    ghost = line.replace(f"| {notmet.split_row(line)[1]} |", "| irqsync_tap |")
-    problems = notmet.check_clkq(notmet.table_rows(text.replace(line, line + "\n" + ghost)), figs)
+    problems = notmet.check_clkq(notmet.table_rows(report_text.ghost_row(text, line, "irqsync_tap")), figs)
     assert problems == [f"row for irqsync_tap, which has no clock-to-Q in a committed {notmet.CORNER} "
                         "Liberty"]
 

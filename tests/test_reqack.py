@@ -24,6 +24,7 @@ from irqsync.char import bench as B
 from irqsync.char import function as fn
 from irqsync.views import datasheet
 from irqsync.views.liberty import lib_path
+from planted import cdl_text, verilog_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("irqsync_reqack_req", "irqsync_reqack_ack")
@@ -99,17 +100,18 @@ def test_verilog_model_matches_cycle_model(cell, tmp_path):
     assert model_mismatches(cell, model(cell), rows, tmp_path) == []
 
 
-DAMAGE = {"irqsync_reqack_req": ("{a[1], delayed_ACK, delayed_SEND}", "{a[1], delayed_SEND, delayed_ACK}"),
-          "irqsync_reqack_ack": ("and (VALID, q[2], q3_b);", "buf (VALID, q[2]);")}
+# the planted damage of each model (tests/planted/verilog_text.py)
+DAMAGE = {"irqsync_reqack_req": verilog_text.req_ack_send_swapped,
+          "irqsync_reqack_ack": verilog_text.level_valid}
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_verilog_check_catches_damaged_model(cell, tmp_path):
-    old, new = DAMAGE[cell]
     text = model(cell).read_text()
-    assert old in text
+    damaged = DAMAGE[cell](text)
+    assert damaged != text
     bad = tmp_path / f"{cell}.v"
-    bad.write_text(text.replace(old, new))
+    bad.write_text(damaged)
     assert model_mismatches(cell, bad, random_rows(cell), tmp_path / "run")
 
 
@@ -148,9 +150,8 @@ def test_handshake_check_catches_broken_sender(tmp_path):
 
 
 def test_handshake_check_catches_level_valid(tmp_path):
-    old, new = DAMAGE["irqsync_reqack_ack"]
     bad = tmp_path / "irqsync_reqack_ack.v"
-    bad.write_text(model(CELLS[1]).read_text().replace(old, new))
+    bad.write_text(DAMAGE["irqsync_reqack_ack"](model(CELLS[1]).read_text()))
     r = handshake(tmp_path / "run", 1, 500, ack_model=bad)
     assert r["valid_err"] > 0 and r["data_err"] > 0, r
 
@@ -160,10 +161,8 @@ def test_handshake_check_catches_level_valid(tmp_path):
 @pytest.mark.parametrize("cell,a,b", [("irqsync_reqack_req", "SEND", "ACK"), ("irqsync_reqack_ack", "REQ", "CLK")])
 def test_function_catches_swapped_pins(cell, a, b, tmp_path):
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
-    lines = cdl.read_text().splitlines()
     bad = tmp_path / f"{cell}.cdl"
-    bad.write_text("\n".join(" ".join({a: b, b: a}.get(t, t) for t in ln.split()) if ln[:1] == "M" else ln
-                             for ln in lines) + "\n")
+    bad.write_text(cdl_text.swap_nets(cdl.read_text(), a, b, devices="M"))
     assert fn.check(str(bad), cell, cell, "typ").mismatches
 
 

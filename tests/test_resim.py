@@ -8,7 +8,7 @@ from __future__ import annotations
 
 import pytest
 
-from irqsync.verify import damage
+from planted import liberty_text as damage
 from irqsync.verify import resim as R
 
 LIBS = R.timing_libs()

@@ -1,14 +1,13 @@
 """The kit reader: values flow from the kit files into derived geometry, bad files fail cleanly,
 and the kit JSON agrees with PDKMaster's IHP SG13G2 technology.
 
-Kit files are copied into tmp_path at test time (nothing from the kit is stored in the repo).
+A changed kit is a copy of the kit tree in tmp_path (tests/planted/kit_tree.py) that PDK_ROOT points
+at (nothing from the kit is stored in the repo).
 """
 from __future__ import annotations
 
-import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,59 +16,52 @@ import pytest
 from c4m.pdk import ihpsg13g2          # a dependency (pyproject.toml): imported, never skipped
 
 from irqsync.kit import m2pitch, rules
+from planted import kit_tree
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture
-def kit_copy(tmp_path, monkeypatch):
-    """Copy the DRC and pycell rule JSONs into tmp_path and point the reader at the copies."""
-    out = {}
-    for env, src in (("IRQSYNC_RULES_JSON", rules.rules_json_path()),
-                     ("IRQSYNC_PYCELL_JSON", rules.pycell_json_path())):
-        dst = tmp_path / src.name
-        shutil.copyfile(src, dst)
-        monkeypatch.setenv(env, str(dst))
-        out[env] = dst
-    rules.clear_caches()
-    yield out
-    rules.clear_caches()
+RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+PYCELL = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
 
-def _edit(path: Path, table: str, key: str, fn):
-    data = json.loads(path.read_text())
-    old = data[table][key]
-    data[table][key] = fn(old)
-    path.write_text(json.dumps(data, indent=1))
-    rules.clear_caches()
-    return old, data[table][key]
+def point_at(monkeypatch, tmp_path, replace: dict) -> Path:
+    """PDK_ROOT pointed at a kit copy with the files of REPLACE changed (tests/planted/kit_tree.py);
+    the kit path of the first one is returned."""
+    monkeypatch.setenv("PDK_ROOT", str(kit_tree.kit_copy(tmp_path, replace)))
+    return rules.pdk_dir() / next(iter(replace))
+
+
+def changed(monkeypatch, tmp_path, rel: str, table: str, key: str, fn) -> tuple:
+    text, old, new = kit_tree.edited_json(rel, table, key, fn)
+    point_at(monkeypatch, tmp_path, {rel: text})
+    return old, new
 
 
 # ------------------------------------------------------------------ (a) values flow into geometry
 
-def test_changed_mn_b_changes_m2_pitch(kit_copy):
+def test_changed_mn_b_changes_m2_pitch(tmp_path, monkeypatch):
     g = rules.grid()
     before = m2pitch.compute()
-    old, new = _edit(kit_copy["IRQSYNC_RULES_JSON"], "drc_rules", "Mn_b", lambda v: round(v + 4 * g, 6))
+    old, new = changed(monkeypatch, tmp_path, RULES, "drc_rules", "Mn_b", lambda v: round(v + 4 * g, 6))
     assert rules.rule("Mn_b") == new != old
     after = m2pitch.compute()
     assert math.isclose(after.line_on_line - before.line_on_line, new - old, abs_tol=1e-9)
     assert math.isclose(after.line_on_line, rules.rule("Mn_a") + new, abs_tol=1e-9)
 
 
-def test_changed_mn_c1_changes_via_pad_pitch(kit_copy):
+def test_changed_mn_c1_changes_via_pad_pitch(tmp_path, monkeypatch):
     """Mn_c1 lives only in the pycell JSON: changing it there moves the 'across' via-on-via pitch."""
     g = rules.grid()
     before = m2pitch.compute().case("via-on-via", "across").pitch
-    old, new = _edit(kit_copy["IRQSYNC_PYCELL_JSON"], "techParams", "Mn_c1",
-                     lambda v: round(float(v) + 2 * g, 6))
+    old, new = changed(monkeypatch, tmp_path, PYCELL, "techParams", "Mn_c1", lambda v: round(float(v) + 2 * g, 6))
     after = m2pitch.compute().case("via-on-via", "across").pitch
     assert math.isclose(after - before, 2 * (new - float(old)), abs_tol=1e-9)
 
 
-def test_m2pitch_rounds_up_to_grid(kit_copy):
+def test_m2pitch_rounds_up_to_grid(tmp_path, monkeypatch):
     g = rules.grid()
-    _edit(kit_copy["IRQSYNC_RULES_JSON"], "drc_rules", "Mn_b", lambda v: round(v + g / 5, 6))
+    changed(monkeypatch, tmp_path, RULES, "drc_rules", "Mn_b", lambda v: round(v + g / 5, 6))
     m = m2pitch.compute()
     for c in m.cases:
         assert c.pitch >= c.raw - 1e-9
@@ -77,10 +69,17 @@ def test_m2pitch_rounds_up_to_grid(kit_copy):
     assert m.line_on_line > rules.rule("Mn_a") + rules.rule("Mn_b")
 
 
+def test_the_kit_is_read_from_pdk_root_only(tmp_path, monkeypatch):
+    """The reader has no other way in: an unchanged copy gives the same values, a changed one its own."""
+    g, space = rules.grid(), rules.rule("M1_b")
+    point_at(monkeypatch, tmp_path, {"libs.tech/klayout/tech/sg13g2.lyp": rules.lyp_path().read_text()})
+    assert rules.rule("M1_b") == space and rules.grid() == g
+    assert str(rules.rules_json_path()).startswith(str(tmp_path))
+
+
 # ---------------------------------------------------------------------- (b) bad files fail cleanly
 
 def _one_line_kit_error(path: Path):
-    rules.clear_caches()
     with pytest.raises(rules.KitError) as e:
         rules.rule("M1_b")
     msg = str(e.value)
@@ -90,24 +89,24 @@ def _one_line_kit_error(path: Path):
 
 
 def test_missing_rule_file(tmp_path, monkeypatch):
-    p = tmp_path / "nope.json"
-    monkeypatch.setenv("IRQSYNC_RULES_JSON", str(p))
-    _one_line_kit_error(p)
-    rules.clear_caches()
+    _one_line_kit_error(point_at(monkeypatch, tmp_path, {RULES: None}))
 
 
 def test_malformed_rule_file(tmp_path, monkeypatch):
-    p = tmp_path / "bad.json"
     text = rules.rules_json_path().read_text()
-    p.write_text(text[: len(text) // 2])        # truncated copy of the real file
-    monkeypatch.setenv("IRQSYNC_RULES_JSON", str(p))
-    _one_line_kit_error(p)
-    rules.clear_caches()
+    _one_line_kit_error(point_at(monkeypatch, tmp_path, {RULES: text[: len(text) // 2]}))   # truncated
+
+
+def test_no_pdk_root_is_one_error_line(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(rules.KitError, match="PDK_ROOT is not set"):
+        rules.rule("M1_b")
 
 
 def test_facts_cli_missing_stdcell_dir(tmp_path):
-    missing = tmp_path / "no_such_stdcell_dir"
-    env = dict(os.environ, IRQSYNC_STDCELL_DIR=str(missing))
+    root = kit_tree.kit_copy(tmp_path, {"libs.ref/sg13g2_stdcell": None})
+    missing = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    env = dict(os.environ, PDK_ROOT=str(root))
     r = subprocess.run([sys.executable, "-m", "irqsync.kit.facts"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     out = [ln for ln in (r.stdout + r.stderr).splitlines() if ln.strip()]

@@ -97,10 +97,9 @@ def test_drc_sheet(tmp_path):
     bad = kit_copy("sg13g2_inv_1", "irqsync_zz_faulty", tmp_path, narrow_m1)
     planted = planted_copies(tmp_path)
     gds_of = {**drc.find_gds(CELLS), bad.stem: bad, **planted}
-    per, _, touches = drc.check(gds_of, len(os.sched_getaffinity(0)), ROOT / "build" / "drc" / "test",
-                                array_cells=CELLS + list(planted))
+    per, _, touches = drc.check(gds_of, len(os.sched_getaffinity(0)), ROOT / "build" / "drc" / "test")
     assert per.pop(bad.stem)["M1.a"] > 0
-    failing = {n for n, (_, _, fails) in PLANTED.items() if fails}
+    failing = {n for n, (_, _, fails) in PLANTED.items() if fails} | {bad.stem}
     for name in PLANTED:
         per.pop(name, None)                   # a moved shape may also break rules inside the copy
         got = {rule for rule, hit in touches if name in hit and not (hit - {name}) & failing}

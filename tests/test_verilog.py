@@ -25,6 +25,7 @@ from conftest import require
 from irqsync.kit import rules
 from irqsync.views import datasheet, merge
 from irqsync.views.lef import pininfo
+from planted import liberty_file, verilog_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -281,25 +282,26 @@ def test_tie_levels(cell, tmp_path):
     assert f"Y {level}" in out
 
 
-# Deliberately wrong copies: (cell, text in the model, its damaged replacement, what is wrong)
+# Deliberately wrong copies: (cell, the planted damage in tests/planted/verilog_text.py, which
+# replaces one site of the model and raises ValueError unless it is there exactly once, what is wrong)
 FAULTS = [
-    ("irqsync_sync2r_x1", "q <= {2{1'b0}};", "q <= {2{1'b1}};", "reset sets instead of clearing"),
-    ("irqsync_rstsync2_l", "buf (RST_SYNC_B, q[2]);", "buf (RST_SYNC_B, q[1]);", "releases one edge early"),
-    ("irqsync_togglesync", "xor (P, q[2], q[3]);", "xor (P, q[1], q[2]);", "pulse one clock early"),
-    ("irqsync_redge", "and (P, q[2], q3_b);", "and (P, q[2], q[3]);", "level instead of edge"),
-    ("irqsync_dff_x1", "always @(posedge delayed_CLK)", "always @(negedge delayed_CLK)", "falling-edge flop"),
-    ("irqsync_sync3s_x2", "posedge delayed_CLK or negedge SET_B", "posedge delayed_CLK",
-     "set only synchronous"),
+    ("irqsync_sync2r_x1", verilog_text.reset_sets, "reset sets instead of clearing"),
+    ("irqsync_rstsync2_l", verilog_text.releases_early, "releases one edge early"),
+    ("irqsync_togglesync", verilog_text.pulse_early, "pulse one clock early"),
+    ("irqsync_redge", verilog_text.level_not_edge, "level instead of edge"),
+    ("irqsync_dff_x1", verilog_text.falling_edge_flop, "falling-edge flop"),
+    ("irqsync_sync3s_x2", verilog_text.set_only_synchronous, "set only synchronous"),
 ]
 
 
-@pytest.mark.parametrize("cell,good,bad,why", FAULTS, ids=[f[3] for f in FAULTS])
-def test_check_catches_a_wrong_model(cell, good, bad, why, tmp_path):
+@pytest.mark.parametrize("cell,damage,why", FAULTS, ids=[f[2] for f in FAULTS])
+def test_check_catches_a_wrong_model(cell, damage, why, tmp_path):
     text = model(cell).read_text()
-    assert text.count(good) == 1, f"damage site not found in {cell}"
+    damaged = damage(text)
+    assert damaged != text, f"damage site not found in {cell}"
     broken = tmp_path / "model" / f"{cell}.v"
     broken.parent.mkdir()
-    broken.write_text(text.replace(good, bad))
+    broken.write_text(damaged)
     steps = random_steps(cell, SPECS[cell], model(cell))
     assert mismatches(model(cell), SPECS[cell], steps, tmp_path) == []
     assert mismatches(broken, SPECS[cell], steps, tmp_path) != [], why
@@ -427,7 +429,7 @@ def test_merge_liberty_one_library_group(tmp_path):
 def test_merge_liberty_header_conflict_is_an_error(tmp_path):
     cells = _two_cells(tmp_path)
     f = cells / "irqsync_tiehi" / "irqsync_tiehi__typ_1p20V_25C.lib"
-    f.write_text(f.read_text().replace("nom_voltage : 1.2", "nom_voltage : 1.32"))
+    f.write_text(liberty_file.other_nom_voltage(f.read_text()))
     with pytest.raises(merge.MergeError, match="nom_voltage"):
         merge.merged(cells)
 
@@ -446,8 +448,8 @@ def test_merge_refuses_a_model_that_sets_later_files_time_unit(damage, tmp_path)
     v = d / f"{d.name}.v"
     text = v.read_text()
     assert merge.merged(d.parent)["irqsync.v"]
-    v.write_text(text.replace("`resetall\n", "") if damage == "no_resetall" else
-                 text.replace("`ifndef VERILATOR\n`timescale 1ns/10ps\n`endif\n", "`timescale 1ns/10ps\n"))
+    v.write_text(verilog_text.no_resetall(text) if damage == "no_resetall" else
+                 verilog_text.timescale_seen_by_verilator(text))
     assert v.read_text() != text
     with pytest.raises(merge.MergeError, match="time unit"):
         merge.merged(d.parent)

@@ -7,6 +7,7 @@ import pytest
 
 from irqsync.cells import registry
 from irqsync.views import lef
+from planted import lef_text
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -29,12 +30,7 @@ def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
     registry()[cell]().write(str(gds))
     good = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
     assert lef.check_against_layout(good, gds) == []
-    lines = good.splitlines()
-    i = next(k for k, l in enumerate(lines) if l.strip() == "PIN L_HI")
-    j = next(k for k in range(i, len(lines)) if lines[k].strip().startswith("RECT"))
-    x0, y0, x1, y1 = map(float, lines[j].split()[1:5])
-    lines[j] = f"        RECT {x0 + 0.48:.3f} {y0:.3f} {x1 + 0.48:.3f} {y1:.3f} ;"
-    fails = lef.check_against_layout("\n".join(lines), gds)
+    fails = lef.check_against_layout(lef_text.move_pin_rect(good, "L_HI", 0.48), gds)
     assert any(f.startswith("pin L_HI: LEF RECT") for f in fails), fails
 
 

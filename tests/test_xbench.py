@@ -27,6 +27,8 @@ import pytest
 from conftest import require
 from irqsync.verify import pex
 from irqsync.verify.xbench import compare as C
+from planted import liberty_text as LD
+from planted import report_text
 from irqsync.verify.xbench import fixed as F
 from irqsync.verify.xbench import liberty as L
 from irqsync.verify.xbench.__main__ import CORNERS, clocked_cells, lib_of
@@ -128,7 +130,7 @@ def test_max_for_min_from_the_report_fails(cell):
             seen += 1
             text = L.read_text(p.lib)
             assert C.rejudge(text, p, worst).ok, (corner, p.label())
-            assert not C.rejudge(C.max_for_min(text, p, per), p, worst).ok, (corner, p.label())
+            assert not C.rejudge(LD.max_for_min(text, p, per), p, worst).ok, (corner, p.label())
         if (cell, corner) in FLAT:
             assert not seen, f"{cell} {corner}: {seen} points the tolerance tells apart: take it out of FLAT"
         else:
@@ -205,12 +207,10 @@ def _check(rd, lib, notmet=""):
     return F.check_pair(CELL, CORNER, lib, F.report_path(CELL, CORNER, rd), notmet)
 
 
-def _edit_row(rd, label, fn):
+def _damage(rd, recipe, *args):
+    """The report copy in RD with the planted RECIPE(text, *ARGS) (tests/planted/report_text.py)."""
     p = F.report_path(CELL, CORNER, rd)
-    lines = p.read_text().splitlines()
-    i = next(i for i, ln in enumerate(lines) if ln.startswith(f"| `{label}` |"))
-    lines[i] = fn(lines[i])
-    p.write_text("\n".join(lines) + "\n")
+    p.write_text(recipe(p.read_text(), *args))
 
 
 def _delay_point(lib):
@@ -224,9 +224,9 @@ def test_checker_passes_the_undamaged_copy(copy):
 def test_checker_fails_removed_and_garbled_report(copy):
     rd, lib = copy
     p = F.report_path(CELL, CORNER, rd)
-    p.write_text(p.read_text().replace(" | OK |", " | O K |", 1))
+    _damage(rd, report_text.garble_verdict)
     assert _check(rd, lib)[0]
-    p.write_text("")
+    _damage(rd, report_text.emptied)
     assert _check(rd, lib)[0]
     p.unlink()
     assert "no such report" in _check(rd, lib)[0][0]
@@ -235,7 +235,7 @@ def test_checker_fails_removed_and_garbled_report(copy):
 def test_checker_fails_a_report_of_another_liberty(copy):
     """A Liberty delay halved after the report was made: the hash differs, and the judge fails it."""
     rd, lib = copy
-    from irqsync.verify import damage
+    from planted import liberty_text as damage
     p = _delay_point(lib)
     lib.write_text(damage.halve_liberty_delay(lib.read_text(), p.pin, p.related, f"cell_{p.edge}"))
     problems, _ = _check(rd, lib)
@@ -245,9 +245,7 @@ def test_checker_fails_a_report_of_another_liberty(copy):
 
 def test_checker_fails_a_missing_point(copy):
     rd, lib = copy
-    p = F.report_path(CELL, CORNER, rd)
-    gone = f"| `{_delay_point(lib).label()}` |"
-    p.write_text("\n".join(ln for ln in p.read_text().splitlines() if not ln.startswith(gone)) + "\n")
+    _damage(rd, report_text.drop_point, _delay_point(lib).label())
     assert any("fixed point missing" in x for x in _check(rd, lib)[0])
 
 
@@ -268,14 +266,13 @@ def test_checker_limit_both_sides(copy, side):
     for frac, ok in ((0.99, True), (1.01, False)):
         p, sim = _moved(lib, frac, side)
         assert C.judge(p, sim).ok is ok
-        _edit_row(rd, p.label(), lambda ln: ln.split(" | ")[0] + " | " + " | ".join(
-            [ln.split(" | ")[1], ln.split(" | ")[2], F._num(sim)] + ln.split(" | ")[4:]))
+        _damage(rd, report_text.set_simulated, p.label(), F._num(sim))
         problems, misses = _check(rd, lib)
         if ok:
             assert problems == [] and misses == [], problems
         else:
             assert any("judge says" in x for x in problems), problems
-            _edit_row(rd, p.label(), lambda ln: ln.replace(" | OK | ", " | FAIL | "))
+            _damage(rd, report_text.verdict_fail, p.label())
             problems, _ = _check(rd, lib)
             assert any("not in reports/not_met.md" in x for x in problems), problems
             row = (f"| {F.MISS_FIGURE}: delay | {CELL} | {CORNER} | x | y | `{p.label()}` | 15 |")
@@ -283,7 +280,7 @@ def test_checker_limit_both_sides(copy, side):
                      "|---|---|---|---|---|---|---|\n" + row + "\n"
             problems, misses = _check(rd, lib, notmet)
             assert problems == [] and len(misses) == 1, problems
-            other = notmet.replace(f"| {CORNER} |", "| slow |")
+            other = report_text.other_corner(notmet, CORNER, "slow")
             assert _check(rd, lib, other)[0], "a row of another corner must not list it"
 
 
@@ -295,7 +292,7 @@ def test_one_pair_failing_among_many_is_named(tmp_path):
     for c, k, _ in pairs:
         shutil.copy(F.report_path(c, k), F.report_path(c, k, rd))
     p = F.report_path("irqsync_dff_x2", CORNER, rd)
-    p.write_text(p.read_text().replace("sha256: `", "sha256: `0", 1))
+    p.write_text(report_text.stale_hash(p.read_text()))
     problems, _ = F.check(pairs, rd, F.NOT_MET)
     assert problems and all("irqsync_dff_x2" in x for x in problems), problems
 
@@ -307,7 +304,7 @@ def test_listed_needs_cell_corner_and_label():
     assert not F.listed(text, "irqsync_reqack_ack", "typ", "(cell) x")
     assert not F.listed(text, "irqsync_reqack_req", "slow", "(cell) x")
     assert not F.listed(text, "irqsync_reqack_ack", "slow", "(cell) y")
-    assert not F.listed(text.replace("independent bench", "clock-to-Q"), "irqsync_reqack_ack", "slow", "(cell) x")
+    assert not F.listed(report_text.listed_as_clock_to_q(text), "irqsync_reqack_ack", "slow", "(cell) x")
 
 
 def test_row_round_trip():

@@ -22,6 +22,7 @@ import numpy as np
 import pytest
 
 from irqsync.verify.xbench import figures as F
+from planted import figure_text as FT
 from irqsync.verify.xbench import fixed as X
 from conftest import require
 
@@ -99,7 +100,7 @@ def test_numbers_and_their_printing():
     t0 = next(x for x in F.report_figures(frozen_report(), "irqsync_dff_x1") if x.key == "T0")
     assert F.format_like(t0, t0.value / 2) == "2.06e-10"
     cq = next(x for x in F.report_figures(frozen_report(), "irqsync_dff_x1") if x.key == "clkq_rise")
-    text = F.edit(frozen_report(), [(cq, F.format_like(cq, cq.value * 2))])
+    text = FT.edit(frozen_report(), [(cq, F.format_like(cq, cq.value * 2))])
     again = next(x for x in F.report_figures(text, "irqsync_dff_x1") if x.key == "clkq_rise" and x.site == cq.site)
     assert again.text == "364.8" and again.value == pytest.approx(2 * cq.value)
     assert F.half_unit(cq) == pytest.approx(0.05e-12) and F.half_unit(t0) == pytest.approx(0.005e-10)
@@ -330,7 +331,7 @@ def test_damaged_report_fails(cell, kind, tmp_path_factory):
     failing = lambda vs: {(v.shown.key, v.shown.site) for v in vs if not v.ok}   # noqa: E731
     ds = F.datasheet_text(cell)
     before = failing(F.judge(F.shown_figures(TEXT, cell, CORNER, ds), m))   # caught: a new failure
-    for d, verdicts in F.damaged_checks(TEXT, cell, CORNER, m, ds):
+    for d, verdicts in FT.damaged_checks(TEXT, cell, CORNER, m, ds):
         if d.kind != kind:
             continue
         if d.moved <= 2:
@@ -354,7 +355,7 @@ def test_damaged_ratio_fails(tmp_path_factory):
     ours, kit = measured(FLOP, tmp_path_factory), measured(KIT, tmp_path_factory)
     shown = [s for s in F.report_ratios(TEXT) if s.corner == CORNER]
     assert all(v.ok for v in F.judge_ratios(shown, ours, kit))
-    for d in F.damages(TEXT, shown, ours):
+    for d in FT.damages(TEXT, shown, ours):
         again = [s for s in F.report_ratios(d.text) if s.corner == CORNER]
         assert not all(v.ok for v in F.judge_ratios(again, ours, kit)), d.name
 

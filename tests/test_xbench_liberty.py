@@ -11,11 +11,12 @@ import math
 from pathlib import Path
 
 import pytest
-from liberty.types import EscapedString
 
 from irqsync.kit.rules import stdcell_dir
 from irqsync.verify.drc import ROOT
 from irqsync.verify.xbench import compare as C
+from planted import liberty_file as LF
+from planted import liberty_text as LD
 from irqsync.verify.xbench import liberty as L
 from irqsync.verify.xbench.__main__ import main as xbench_main
 
@@ -134,7 +135,7 @@ def test_reader_errors(tmp_path):
     with pytest.raises(L.LibertyError, match="no cell nosuch"):
         L.points(OURS, "nosuch")
     with pytest.raises(L.LibertyError, match="no corner"):
-        L.cell_model(tmp_path / "x.lib", text=L.read_text(OURS).replace("typ_1p20V_25C", "nominal"))
+        L.cell_model(tmp_path / "x.lib", text=LF.no_corner(L.read_text(OURS)))
 
 
 SMALL = """library (small__fast_1p32V_m40C) {
@@ -165,7 +166,7 @@ def test_units_and_transposed_template(tmp_path):
     assert (p.index_1, p.index_2, p.value) == pytest.approx((400e-12, 5e-15, 60e-12))
     p = pick(pts, kind="internal_power", at=(1, 0))                 # 4 fF x (1 mV)^2 per unit
     assert (p.index_1, p.index_2, p.value) == pytest.approx((100e-12, 1e-15, 2 * 1e-15 * 1e-6))
-    damaged = C.set_value(SMALL, p, 7e-21)
+    damaged = LD.set_value(SMALL, p, 7e-21)
     assert L.find(L.points(path, text=damaged), p.key, p.at).value == pytest.approx(7e-21)
 
 
@@ -409,7 +410,7 @@ def _conditions_from_liberty(text: str, lib, p: L.Point) -> dict:
 def _damage_case(text: str, lib, damage: str, want: dict):
     p = pick(L.points(lib, None, text), **want)
     kwargs = {"per_condition": _conditions_from_liberty(text, lib, p)} if damage == "max taken for min" else {}
-    damaged = C.DAMAGES[damage](text, p, **kwargs)
+    damaged = LD.DAMAGES[damage](text, p, **kwargs)
     return p, C.rejudge(text, p, p.value), C.rejudge(damaged, p, p.value)
 
 
@@ -428,25 +429,25 @@ def test_damage_kit(kit_text, damage, want):
 
 
 def test_damage_covers_every_operator():
-    assert {d for d, _ in OUR_DAMAGES} == set(C.DAMAGES) == {d for d, _ in KIT_DAMAGES}
+    assert {d for d, _ in OUR_DAMAGES} == set(LD.DAMAGES) == {d for d, _ in KIT_DAMAGES}
 
 
 def test_damage_not_applicable():
     pts = L.points(OURS)
     text = L.read_text(OURS)
-    with pytest.raises(C.DamageError):
-        C.swap_edges(text, pick(pts, kind="capacitance", edge=None))
-    with pytest.raises(C.DamageError):
-        C.swap_setup_hold(text, pick(pts, kind="delay"))
-    with pytest.raises(C.DamageError):
-        C.max_for_min(text, pick(pts, kind="delay", related="CLK"), {"a": 1.0, "b": 2.0})
+    with pytest.raises(LD.DamageError):
+        LD.swap_edges(text, pick(pts, kind="capacitance", edge=None))
+    with pytest.raises(LD.DamageError):
+        LD.swap_setup_hold(text, pick(pts, kind="delay"))
+    with pytest.raises(LD.DamageError):
+        LD.max_for_min(text, pick(pts, kind="delay", related="CLK"), {"a": 1.0, "b": 2.0})
 
 
 def test_damage_round_trip_keeps_every_other_number():
     """A damage changes its own table only: every other point reads as before."""
     text, pts = L.read_text(OURS), L.points(OURS)
     p = pick(pts, pin="Q", related="CLK", kind="delay", edge="rise", at=(0, 0))
-    after = L.points(OURS, None, C.scale(text, p, 2.0))
+    after = L.points(OURS, None, LD.scale(text, p, 2.0))
     assert [q for q in after if q.key != p.key] == [q for q in pts if q.key != p.key]
     assert [q.value for q in after if q.key == p.key] == pytest.approx([2 * q.value for q in pts if q.key == p.key])
 
@@ -472,95 +473,27 @@ def test_file_checks_kit(kit_text):
     assert [str(p) for p in C.check_file(kit_lib(), None, kit_text)] == ["presence: CLK minimum_period: missing"]
 
 
-def _edit(text: str, change) -> str:
-    tree = L.parse_fresh(text)
-    cell = tree.get_groups("cell")[0]
-    change(cell, {g.args[0]: g for g in cell.get_groups("pin")})
-    return str(tree)
-
-
-def _clear_arc(pins):
-    return next(t for t in pins["Q"].get_groups("timing") if L.attr_text(t, "timing_type") == "clear")
-
-
-def _set_values(table, rows):
-    table["values"] = [EscapedString(r) for r in rows]
-
-
-# each edit of the kit cell, and the problem check_file must report for it (none before it)
-def _flip_sense(cell, pins):
-    _clear_arc(pins)["timing_sense"] = "negative_unate"
-
-
-def _rise_in_clear_arc(cell, pins):
-    for t in _clear_arc(pins).groups:
-        t.group_name = t.group_name.replace("fall", "rise")
-
-
-def _unate_clock_arc(cell, pins):
-    next(t for t in pins["Q"].get_groups("timing") if L.attr_text(t, "timing_type") == "rising_edge")[
-        "timing_sense"] = "positive_unate"
-
-
-def _delay_falls_with_load(cell, pins):
-    arc = next(t for t in pins["Q"].get_groups("timing") if L.attr_text(t, "timing_type") == "rising_edge")
-    table = next(t for t in arc.groups if t.group_name == "cell_rise")
-    rows = [str(r.value) for r in table.get_attribute("values")]
-    first = rows[0].split(", ")
-    rows[0] = ", ".join([first[1], first[0]] + first[2:])
-    _set_values(table, rows)
-
-
-def _negative_capacitance(cell, pins):
-    pins["D"]["capacitance"] = -0.001
-
-
-def _max_cap_past_table(cell, pins):
-    pins["Q"]["max_capacitance"] = 0.5
-
-
-def _max_transition_past_table(cell, pins):
-    pins["CLK"]["max_transition"] = 3.0
-
-
-def _leakage_mean_off(cell, pins):
-    cell["cell_leakage_power"] = 600.0
-
-
-def _leakage_state_dropped(cell, pins):
-    cell.groups.remove(cell.get_groups("leakage_power")[0])
-
-
-def _no_mpw(cell, pins):
-    pins["CLK"].groups = [g for g in pins["CLK"].groups if L.attr_text(g, "timing_type") != "min_pulse_width"]
-
-
-def _one_point_setup(cell, pins):
-    arc = next(t for t in pins["D"].get_groups("timing") if L.attr_text(t, "timing_type") == "setup_rising")
-    for t in arc.groups:
-        t["index_1"], t["index_2"] = [EscapedString("0.0186")], [EscapedString("0.0186")]
-        _set_values(t, ["0.1"])
-
-
+# each planted edit of the kit cell (tests/planted/liberty_file.py), and the problem check_file
+# must report for it (none before it)
 FILE_DAMAGES = [
-    (_flip_sense, "sense", "timing_sense negative_unate"),
-    (_rise_in_clear_arc, "sense", "holds only fall tables"),
-    (_unate_clock_arc, "sense", "non_unate"),
-    (_delay_falls_with_load, "monotonic", "delay grows with load"),
-    (_negative_capacitance, "positive", "D capacitance"),
-    (_max_cap_past_table, "limit", "top load"),
-    (_max_transition_past_table, "limit", "top slew"),
-    (_leakage_mean_off, "consistency", "not the mean"),
-    (_leakage_state_dropped, "consistency", "0 states' whens hold"),
-    (_no_mpw, "presence", "CLK min_pulse_width rise"),
-    (_one_point_setup, "presence", "a 1x1 table"),
+    (LF.flip_sense, "sense", "timing_sense negative_unate"),
+    (LF.rise_in_clear_arc, "sense", "holds only fall tables"),
+    (LF.unate_clock_arc, "sense", "non_unate"),
+    (LF.delay_falls_with_load, "monotonic", "delay grows with load"),
+    (LF.negative_capacitance, "positive", "D capacitance"),
+    (LF.max_cap_past_table, "limit", "top load"),
+    (LF.max_transition_past_table, "limit", "top slew"),
+    (LF.leakage_mean_off, "consistency", "not the mean"),
+    (LF.leakage_state_dropped, "consistency", "0 states' whens hold"),
+    (LF.no_mpw, "presence", "CLK min_pulse_width rise"),
+    (LF.one_point_setup, "presence", "a 1x1 table"),
 ]
 
 
 @pytest.mark.parametrize("change, check, words", FILE_DAMAGES, ids=[c.__name__.strip("_") for c, _, _ in FILE_DAMAGES])
 def test_file_checks_catch(kit_text, change, check, words):
     before = [str(p) for p in C.check_file(kit_lib(), None, kit_text)]
-    after = [str(p) for p in C.check_file(kit_lib(), None, _edit(kit_text, change))]
+    after = [str(p) for p in C.check_file(kit_lib(), None, change(kit_text))]
     new = [p for p in after if p not in before]
     assert any(p.startswith(check) and words in p for p in new), new
 

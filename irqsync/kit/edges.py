@@ -22,7 +22,6 @@ R0), so a cell's side edge must suit every kit cell and its own mirror image. Tw
 """
 from __future__ import annotations
 
-import functools
 import math
 import sys
 from dataclasses import dataclass
@@ -126,7 +125,7 @@ def least_distances(ly: db.Layout, cell: db.Cell, box: db.Box, n_rows: int) -> d
     return out
 
 
-@functools.lru_cache(maxsize=None)
+@rules.per_kit
 def kit_scan() -> dict[str, dict[str, Least | None]]:
     """{layer: {side: Least}} over the kit's CORE cells (its GDS and LEF)."""
     sdir = rules.stdcell_dir()
@@ -164,7 +163,7 @@ def limit_of(space: float, kit_least: float | None, grid: float) -> float:
     return round(math.ceil(round(need / grid, 6)) * grid, 6)
 
 
-@functools.lru_cache(maxsize=None)
+@rules.per_kit
 def limits() -> dict[str, Limit]:
     """The edge limit of every device layer."""
     scan, g = kit_scan(), rules.grid()
@@ -175,11 +174,6 @@ def limits() -> dict[str, Limit]:
         out[lay] = Limit(lay, key.replace("_", ".", 1), space, kit,
                          limit_of(space, kit.distance if kit else None, g))
     return out
-
-
-def clear_caches() -> None:
-    kit_scan.cache_clear()
-    limits.cache_clear()
 
 
 def shown(v: Least | None) -> str:

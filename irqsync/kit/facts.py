@@ -75,7 +75,7 @@ def _boundary_layer(ly, cell, w, h) -> tuple:
     return None
 
 
-@functools.lru_cache(maxsize=None)
+@rules.per_kit
 def measure() -> KitFacts:
     sdir = rules.stdcell_dir()
     gds, lef = sdir / "gds" / "sg13g2_stdcell.gds", sdir / "lef" / "sg13g2_stdcell.lef"

@@ -7,9 +7,9 @@ Nothing here is typed in: each value comes from one of
 * ``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``                      (site, pitches, directions)
 * ``libs.tech/klayout/tech/sg13g2.lyp``                                (layer/datatype per name.purpose)
 
-Each path can be redirected with an environment variable (IRQSYNC_RULES_JSON, IRQSYNC_PYCELL_JSON,
-IRQSYNC_TECH_LEF, IRQSYNC_LYP, IRQSYNC_STDCELL_DIR) so tests can point the reader at a changed copy.
-A missing or malformed file raises KitError with one line naming the file.
+each under the kit folder $PDK_ROOT/ihp-sg13g2 and nowhere else. A missing or malformed file raises
+KitError with one line naming the file. What is read is cached per file path, and what is derived
+from the kit per kit folder (``per_kit``): a process pointed at another $PDK_ROOT reads that kit.
 """
 from __future__ import annotations
 
@@ -37,29 +37,34 @@ def pdk_dir() -> Path:
     return d
 
 
-def _path(env: str, rel: str) -> Path:
-    p = os.environ.get(env)
-    return Path(p) if p else pdk_dir() / rel
+def per_kit(fn):
+    """FN (no arguments, derived from kit files) cached once per kit folder."""
+    cached = functools.lru_cache(maxsize=None)(lambda kit: fn())
+
+    @functools.wraps(fn)
+    def of_this_kit():
+        return cached(str(pdk_dir()))
+    return of_this_kit
 
 
 def rules_json_path() -> Path:
-    return _path("IRQSYNC_RULES_JSON", "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+    return pdk_dir() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
 def pycell_json_path() -> Path:
-    return _path("IRQSYNC_PYCELL_JSON", "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
+    return pdk_dir() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
 
 def tech_lef_path() -> Path:
-    return _path("IRQSYNC_TECH_LEF", "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    return pdk_dir() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
 def lyp_path() -> Path:
-    return _path("IRQSYNC_LYP", "libs.tech/klayout/tech/sg13g2.lyp")
+    return pdk_dir() / "libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def stdcell_dir() -> Path:
-    return _path("IRQSYNC_STDCELL_DIR", "libs.ref/sg13g2_stdcell")
+    return pdk_dir() / "libs.ref/sg13g2_stdcell"
 
 
 def _read_text(path: Path) -> str:
@@ -220,12 +225,6 @@ def site() -> Site:
     lef = stdcell_dir() / "lef" / "sg13g2_stdcell.lef"
     tech = _read_text(tech_lef_path())
     return _site(str(tech_lef_path())) if re.search(r"^SITE\s", tech, re.M) else _site(str(lef))
-
-
-def clear_caches() -> None:
-    """Forget every file read so far (tests point the reader at changed copies)."""
-    for f in (_json_table, _lyp_layers, _tech_lef, _site):
-        f.cache_clear()
 
 
 def report_main(path: str, make_text) -> int:

@@ -13,7 +13,6 @@ Coordinates are um in the API and integer database units (1 nm) inside.
 """
 from __future__ import annotations
 
-import functools
 import math
 from dataclasses import dataclass
 
@@ -58,7 +57,7 @@ class Rows:
     edge_keepout: float  # Activ/GatPoly/Metal1 keep-out from the side edges (half the space rule)
 
 
-@functools.lru_cache(maxsize=None)
+@rules.per_kit
 def rows() -> Rows:
     f = kfacts.measure()
     r = rules.rule

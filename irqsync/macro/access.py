@@ -49,7 +49,7 @@ class Geo:
 
 
 
-@functools.lru_cache(maxsize=None)
+@rules.per_kit
 def geo() -> Geo:
     r = rules.rule
     return Geo(via=to_dbu(r("V1_a")), m1_side=to_dbu(r("V1_c")), m1_end=to_dbu(r("V1_c1")),

@@ -26,7 +26,6 @@ from __future__ import annotations
 
 import bisect
 import collections
-import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,7 +33,7 @@ from pathlib import Path
 import klayout.db as db
 
 from irqsync.kit import edges as kedges
-from irqsync.kit.rules import KitError, layer, site, stdcell_dir
+from irqsync.kit.rules import KitError, layer, per_kit, site, stdcell_dir
 
 TAP = "irqsync_tap"
 SKIP = "~"                       # row entry: the width of the cell named after it, left empty
@@ -166,7 +165,7 @@ class Placements:
 
 # ------------------------------------------------------------------------------ the kit side
 
-@functools.lru_cache(maxsize=None)
+@per_kit
 def kit_macros() -> dict[str, tuple[str, frozenset]]:
     """{macro: (its LEF CLASS, the directions of its signal pins)} of the kit LEF."""
     path = kit_lef()
@@ -192,7 +191,7 @@ def is_physical(cls: str, dirs: frozenset) -> bool:
     return cls.startswith("CORE ") or (cls == "CORE" and "INPUT" not in dirs)
 
 
-@functools.lru_cache(maxsize=None)
+@per_kit
 def neighbours() -> tuple[str, ...]:
     """The kit cells placed beside ours: every physical-only CORE cell, then the logic cells that
     set some layer's least distance from some side edge (kit.edges.kit_scan), by name: on the row

@@ -49,11 +49,9 @@ def group_of(name: str, have_tap: bool) -> list[str]:
     return [TAP, name, TAP]
 
 
-def build_sheet(gds_of: dict[str, Path], out: Path, top_name: str = "irqsync_drc_sheet",
-                array: bool = True, array_cells: list[str] | None = None):
+def build_sheet(gds_of: dict[str, Path], out: Path, top_name: str = "irqsync_drc_sheet", array: bool = True):
     """Write the sheet GDS; return (the marker-attribution box (um) of every group, the array's
-    placements). array_cells: the cells of the abutment array (default all; tests leave out a
-    faulty cell)."""
+    placements). Every cell of GDS_OF stands alone between taps and in the abutment array."""
     lib = Library(gds_of)
     top = lib.ly.create_cell(top_name)
     have_tap = TAP in gds_of
@@ -71,9 +69,8 @@ def build_sheet(gds_of: dict[str, Path], out: Path, top_name: str = "irqsync_drc
     placed = abut.Placements([], h)
     if array:
         arr = lib.ly.create_cell("grp_array")
-        cells = list(gds_of) if array_cells is None else array_cells
         y0 = 2 * math.ceil(y / (2 * h))                       # an even row: rails as in a block
-        ps = abut.build(lib, arr, cells, y0)
+        ps = abut.build(lib, arr, list(gds_of), y0)
         top.insert(db.DCellInstArray(arr.cell_index(), db.DTrans()))
         box = db.DBox()
         for p in ps:
@@ -85,13 +82,14 @@ def build_sheet(gds_of: dict[str, Path], out: Path, top_name: str = "irqsync_drc
     return regions, placed
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, mp: int) -> Path:
-    """Run the kit deck once (no density: a single cell can never meet global density)."""
+def run_drc(gds: Path, top: str, run_dir: Path, mp: int, tables: tuple[str, ...] = ()) -> Path:
+    """Run the kit deck once (no density: a single cell can never meet global density); TABLES:
+    only those rule tables of the deck (e.g. 'metal1'), else all."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
+           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density", *(f"--table={x}" for x in tables)]
     p = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob(f"{gds.stem}_{top}_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
@@ -169,13 +167,13 @@ def find_gds(args: list[str]) -> dict[str, Path]:
     return gds_of
 
 
-def check(gds_of: dict[str, Path], mp: int, run_dir: Path, array: bool = True, array_cells=None):
+def check(gds_of: dict[str, Path], mp: int, run_dir: Path, array: bool = True):
     """One deck pass on the sheet -> ({group: Counter(rule: n)}, lyrdb path, [(rule, the cells of
     ours it touches) for every marker of the array])."""
     sheet = run_dir / "irqsync_drc_sheet.gds"
-    regions, placed = build_sheet(gds_of, sheet, array=array, array_cells=array_cells)
+    regions, placed = build_sheet(gds_of, sheet, array=array)
     lyrdb = run_drc(sheet, "irqsync_drc_sheet", run_dir, mp)
-    ours = set(gds_of if array_cells is None else array_cells)
+    ours = set(gds_of)
     marks = markers(lyrdb)
     touches = [(rule, hit) for rule, cell, boxes in marks if cell not in regions
                and (hit := in_array(boxes, regions, placed, ours)) is not None]

@@ -231,7 +231,7 @@ MATCH = ("Match", "MatchWithWarning")
 NO_MATCH = "netlists don't match"
 
 
-def _circuit_fault(pairs: dict, name: str, what: str) -> str | None:
+def _mismatch(pairs: dict, name: str, what: str) -> str | None:
     """Why circuit NAME does not match: its status, a net or pin without partner (the deck calls a
     circuit matched when a pin of the schematic has no layout net: the top cell's port check is
     what catches that, and a cell in the batch is no top cell)."""
@@ -245,7 +245,7 @@ def _circuit_fault(pairs: dict, name: str, what: str) -> str | None:
 
 def case_verdict(pairs: dict, c: Case) -> tuple[bool, str]:
     """The cell's circuit matches; its wrapper matches with every net paired to its own name."""
-    why = _circuit_fault(pairs, c.name, "circuit") or _circuit_fault(pairs, f"{c.name}__pos", "positional wrapper")
+    why = _mismatch(pairs, c.name, "circuit") or _mismatch(pairs, f"{c.name}__pos", "positional wrapper")
     if why:
         return False, f"{NO_MATCH}: {why}"
     crossed = sorted(f"{a}~{b}" for a, b in pairs[f"{c.name}__pos"][1] if a.upper() != b.upper())

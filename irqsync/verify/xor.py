@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from irqsync.kit.rules import layer
+from irqsync.kit.rules import layer, per_kit
 from irqsync.verify.drc import GDS_DIR, kit_gds
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
@@ -36,7 +36,7 @@ def _regions(ly: db.Layout, cell: db.Cell) -> tuple[db.Region, ...]:
     return tuple(r.moved(dx, dy) for r in regs)
 
 
-@functools.lru_cache(maxsize=1)
+@per_kit
 def _kit() -> tuple[db.Layout, dict[str, tuple[db.Region, ...]]]:
     """Kit regions, computed once; the Layout is returned with them so it stays alive."""
     ly = db.Layout()

@@ -2,7 +2,7 @@
 figures the reports and datasheets give, re-simulated by code that shares nothing with
 `irqsync.char`: its own Liberty reader (`liberty.py`, on the PyPI package liberty-parser), deck
 writer and runner (`spice.py`), stimulus (`stimulus.py`), measurements (`simulate.py`, `figures.py`)
-and judge (`compare.py`: tolerances, damaged Liberty copies, file-level checks). What a cell is
+and judge (`compare.py`: tolerances, verdicts, file-level checks). What a cell is
 comes from its Liberty alone (pins, clock, ff groups, functions, units, thresholds, corner) and the
 netlist's `.subckt` line, so a wrong number cannot be confirmed by the code that wrote it.
 

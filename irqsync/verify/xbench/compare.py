@@ -1,4 +1,4 @@
-"""Judge a Liberty number against the independent bench, damage a Liberty text, check a file.
+"""Judge a Liberty number against the independent bench, check a file.
 
 Tolerances (``TOLERANCE``): a point passes when |Liberty - simulated| <= abs + rel x |simulated|.
 Both benches simulate the same extracted netlist with the same models and the same definition
@@ -36,9 +36,8 @@ case of the conditions taken for the worst):
 These are first picks before the first joint run; each is set from the measured agreement
 (``python -m irqsync.verify.xbench --all``) and never loosened to make a point pass.
 
-Damage operators take a Liberty TEXT and return a damaged TEXT (edited on liberty-parser's tree
-and written back); ``rejudge`` reads it again through ``liberty.points``, the path a real file
-takes. A damaged entry that disappeared (a clear arc's cell_fall renamed cell_rise) fails.
+``rejudge`` reads an entry again from a Liberty TEXT through ``liberty.points``, the path a real
+file takes; an entry that is no longer there fails.
 
 File-level checks (``check_file``, no simulation) are listed in its docstring.
 """
@@ -49,8 +48,6 @@ import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
-
-from liberty.types import EscapedString
 
 from irqsync.verify.drc import ROOT
 from irqsync.verify.xbench import liberty as L
@@ -166,146 +163,9 @@ def rejudge(text: str, point: L.Point, simulated: float | None, tolerances: dict
     return _verdict(point, None if again is None else again.value, simulated, tolerances, slope)
 
 
-# ---------------------------------------------------------------- damage operators on a Liberty text
+# ---------------------------------------------------------------- conditions
 
-class DamageError(ValueError):
-    """The damage does not apply to this entry (e.g. swapping the edges of plain `capacitance`)."""
-
-
-_TABLE_NAME = {"delay": "cell_{}", "transition": "{}_transition", "constraint": "{}_constraint",
-               "min_pulse_width": "{}_constraint", "internal_power": "{}_power"}
 _CAP_ATTR = {None: "capacitance", "rise": "rise_capacitance", "fall": "fall_capacitance"}
-_PAIR = {"setup": "hold", "hold": "setup", "recovery": "removal", "removal": "recovery"}
-_OTHER = {"rise": "fall", "fall": "rise"}
-
-
-def _named(groups, name: str):
-    return next((g for g in groups if g.args and str(g.args[0]).strip('"') == name), None)
-
-
-def _entry_group(tree, point: L.Point):
-    """The pin (or cell) group holding POINT's entry, and the timing / power / leakage /
-    minimum_period group inside it (None for a plain attribute)."""
-    cell = _named(tree.get_groups("cell"), point.cell)
-    holder = cell if point.pin == "" else _named(cell.get_groups("pin"), point.pin) if cell else None
-    if holder is None:
-        raise DamageError(f"{point.cell}: no pin {point.pin!r}")
-    group_name = {"delay": "timing", "transition": "timing", "constraint": "timing", "min_pulse_width": "timing",
-                  "internal_power": "internal_power", "leakage_power": "leakage_power",
-                  "minimum_period": "minimum_period"}.get(point.kind)
-    if group_name is None:
-        return holder, None
-    for g in holder.get_groups(group_name):
-        if (L.attr_text(g, "when") == point.when and L.attr_text(g, "related_pin") == point.related
-                and (group_name != "timing" or L.attr_text(g, "timing_type", "combinational") == point.timing_type)):
-            return holder, g
-    raise DamageError(f"{point.label()}: no such group in {point.cell}")
-
-
-def _target(tree, point: L.Point):
-    """(group, attribute) that holds POINT's number(s): a table's 'values' or a single attribute."""
-    holder, group = _entry_group(tree, point)
-    if point.kind in _TABLE_NAME:
-        name = _TABLE_NAME[point.kind].format(point.edge)
-        table = next((t for t in group.groups if t.group_name == name), None)
-        if table is None:
-            raise DamageError(f"{point.label()}: no {name} table")
-        return table, "values"
-    attr = {"capacitance": _CAP_ATTR.get(point.edge), "leakage_power": "value", "minimum_period": "constraint",
-            "cell_leakage_power": "cell_leakage_power"}.get(point.kind, point.kind)
-    return (group if group is not None else holder), attr
-
-
-def _edit(text: str, change) -> str:
-    """TEXT with CHANGE(tree) applied to a fresh parse of it, written back as Liberty text."""
-    tree = L.parse_fresh(text)
-    change(tree)
-    return str(tree) + "\n"
-
-
-def _map_table(table, fn) -> None:
-    """Apply FN(row, col, value) -> value to every number of TABLE's values, keeping its layout."""
-    rows = [[float(x) for x in str(getattr(r, "value", r)).replace('"', "").split(",") if x.strip()]
-            for r in table.get_attribute("values")]
-    if len(rows) == 1 and len(rows[0]) > 1 and table.get_attribute("index_2") is None:
-        new = [[fn(i, 0, x) for i, x in enumerate(rows[0])]]          # a 1-D table on one line
-    else:
-        new = [[fn(i, j, x) for j, x in enumerate(r)] for i, r in enumerate(rows)]
-    table["values"] = [EscapedString(", ".join(f"{x:.9g}" for x in r)) for r in new]
-
-
-def scale(text: str, point: L.Point, factor: float) -> str:
-    """POINT's whole table (or attribute) times FACTOR: the damage 'x2' / 'x0.5'."""
-    def change(tree):
-        group, attr = _target(tree, point)
-        if attr == "values":
-            _map_table(group, lambda i, j, x: x * factor)
-        else:
-            group[attr] = L.attr_num(group, attr) * factor
-    return _edit(text, change)
-
-
-def set_value(text: str, point: L.Point, value: float) -> str:
-    """POINT's own number (at its index position) replaced by VALUE, in SI."""
-    scale_si = _si_of(text, point)
-
-    def change(tree):
-        group, attr = _target(tree, point)
-        if attr != "values":
-            group[attr] = value / scale_si
-            return
-        at = point.at + (0,) * (2 - len(point.at))
-        if L.table_transposed(group, tree):
-            at = at[::-1]
-        _map_table(group, lambda i, j, x: value / scale_si if (i, j) == at else x)
-    return _edit(text, change)
-
-
-def _si_of(text: str, point: L.Point) -> float:
-    """The SI size of one unit of POINT's kind in TEXT's library."""
-    u = L.cell_model(point.lib, point.cell, text).units
-    return {"delay": u["time"], "transition": u["time"], "constraint": u["time"], "min_pulse_width": u["time"],
-            "minimum_period": u["time"], "max_transition": u["time"], "capacitance": u["cap"],
-            "max_capacitance": u["cap"], "internal_power": u["energy"], "leakage_power": u["leakage"],
-            "cell_leakage_power": u["leakage"]}[point.kind]
-
-
-def swap_edges(text: str, point: L.Point) -> str:
-    """Rise and fall swapped in POINT's group: cell_rise<->cell_fall, rise_transition<->fall_transition,
-    rise_constraint<->fall_constraint, rise_power<->fall_power, rise_capacitance<->fall_capacitance."""
-    if point.edge is None:
-        raise DamageError(f"{point.label()}: has no rise/fall pair")
-
-    def change(tree):
-        holder, group = _entry_group(tree, point)
-        if point.kind == "capacitance":
-            r, f = L.attr_num(holder, "rise_capacitance"), L.attr_num(holder, "fall_capacitance")
-            holder["rise_capacitance"], holder["fall_capacitance"] = f, r
-            return
-        for t in group.groups:
-            for edge, other in _OTHER.items():
-                if t.group_name.startswith(edge + "_") or t.group_name.endswith("_" + edge):
-                    t.group_name = t.group_name.replace(edge, other)
-                    break
-    return _edit(text, change)
-
-
-def swap_setup_hold(text: str, point: L.Point) -> str:
-    """POINT's constraint group and its partner (setup<->hold, recovery<->removal, same edge and
-    related pin) swap their timing_type: each one's tables now stand under the other's name."""
-    kind, _, edge = (point.timing_type or "").partition("_")
-    if point.kind != "constraint" or kind not in _PAIR:
-        raise DamageError(f"{point.label()}: not a setup/hold/recovery/removal entry")
-    partner = f"{_PAIR[kind]}_{edge}"
-
-    def change(tree):
-        holder, group = _entry_group(tree, point)
-        other = next((g for g in holder.get_groups("timing") if L.attr_text(g, "timing_type") == partner
-                      and L.attr_text(g, "related_pin") == point.related), None)
-        if other is None:
-            raise DamageError(f"{point.label()}: no {partner} group to swap with")
-        group["timing_type"], other["timing_type"] = partner, point.timing_type
-    return _edit(text, change)
 
 
 def worst_over_conditions(point: L.Point, model: L.CellModel) -> bool:
@@ -316,23 +176,6 @@ def worst_over_conditions(point: L.Point, model: L.CellModel) -> bool:
     async_arc = (point.related is not None and point.related == model.async_pin and point.pin in model.outputs
                  and point.kind in ("delay", "transition", "internal_power"))
     return point.kind in ("capacitance", "min_pulse_width") or async_arc
-
-
-def max_for_min(text: str, point: L.Point, per_condition: dict) -> str:
-    """The damage 'a max taken for a min': POINT, the worst case over conditions, replaced by the
-    best case of PER_CONDITION ({condition: value in SI}, the independent bench's measurements)."""
-    if not worst_over_conditions(point, L.cell_model(point.lib, point.cell, text)):
-        raise DamageError(f"{point.label()}: not a worst case over conditions")
-    if len(per_condition) < 2:
-        raise DamageError(f"{point.label()}: needs two or more conditions, got {sorted(per_condition)}")
-    return set_value(text, point, min(per_condition.values()))
-
-
-DAMAGES = {"x2": lambda text, p, **_: scale(text, p, 2.0),
-           "x0.5": lambda text, p, **_: scale(text, p, 0.5),
-           "rise/fall swapped": lambda text, p, **_: swap_edges(text, p),
-           "setup/hold swapped": lambda text, p, **_: swap_setup_hold(text, p),
-           "max taken for min": lambda text, p, per_condition=None, **_: max_for_min(text, p, per_condition or {})}
 
 
 # ---------------------------------------------------------------- the score's draw (make xcheck; gates nothing)

@@ -715,7 +715,7 @@ def judge_ratios(shown: list[Shown], ours: dict, kit: dict) -> list[Verdict]:
     return [simple(s, mine[s.key]) for s in shown if mine.get(s.key)]
 
 
-# ----------------------------------------------------------------------------- damage
+# ----------------------------------------------------------------------------- printing
 def format_like(s: Shown, value: float) -> str:
     """VALUE (SI) printed as S's text is: same notation and digits."""
     t = s.text
@@ -725,78 +725,6 @@ def format_like(s: Shown, value: float) -> str:
     mant = t.split("e")[0]
     d = len(mant.split(".")[1]) if "." in mant else 0
     return f"{value:.{d}e}" if "e" in t else f"{value / s.unit:.{d}f}"
-
-
-def edit(text: str, changes: list[tuple[Shown, str]]) -> str:
-    """TEXT with each shown number replaced by a new text (right to left within a line)."""
-    lines = text.split("\n")
-    for s, new in sorted(changes, key=lambda c: (c[0].line, -c[0].start)):
-        ln = lines[s.line]
-        lines[s.line] = ln[:s.start] + new + ln[s.end:]
-    return "\n".join(lines)
-
-
-@dataclass(frozen=True)
-class Damage:
-    kind: str                      # "x2" | "x0.5" | "swapped" | "better edge"
-    shown: Shown                   # the figure damaged (the first of a swapped pair)
-    text: str                      # the damaged Markdown
-    moved: float                   # how far it moves the shown number, in units of its limit
-
-    @property
-    def name(self) -> str:
-        return f"{self.shown.cell} {self.shown.key} {self.kind} [{self.shown.site}]"
-
-
-def moved_by(s: Shown, new: float, measured: dict) -> float:
-    """How far NEW is from S's shown value, in units of the limit S is judged with (MTBF: of
-    the display's 0.05 decade; T0: of 3 ps of clock-to-Q, tau ln(new / old))."""
-    fam = family(s.key)
-    if fam == "mtbf":
-        return abs(math.log10(new / s.value)) / MTBF_DISPLAY
-    if fam == "T0":
-        return abs(measured["tau"] * math.log(new / s.value)) / TOLERANCES["T0"].abs
-    if fam == "balance":
-        return abs(new - s.value) / BALANCE_AGREE
-    ref = measured.get(s.key)
-    ref = ref["tau"] if isinstance(ref, dict) else ref
-    return abs(new - s.value) / TOLERANCES[fam].limit(s.value if ref is None else ref)
-
-
-def damages(text: str, shown: list[Shown], measured: dict) -> list[Damage]:
-    """Damaged copies of TEXT for every figure shown with a value that this bench judges (SHOWN:
-    those): x2, x0.5, the pair swapped (rise/fall; static/toggling; held/cycled; 2/3-stage MTBF),
-    and the better D edge's tau taken for the worse."""
-    out = []
-    for s in (x for x in shown if x.value):
-        for f, kind in ((2.0, "x2"), (0.5, "x0.5")):
-            out.append(Damage(kind, s, edit(text, [(s, format_like(s, s.value * f))]),
-                              moved_by(s, s.value * f, measured)))
-    for a_key, b_key in PAIRS:
-        for a in (x for x in shown if x.key == a_key and x.value is not None):
-            b = _partner(shown, a, b_key)
-            if b is not None:
-                out.append(Damage("swapped", a, edit(text, [(a, b.text), (b, a.text)]), moved_by(a, b.value, measured)))
-    for w in (x for x in shown if x.key == "tau" and x.value is not None):
-        edges = [_partner(shown, w, f"tau_{e}") for e in ("rise", "fall")]
-        if None not in edges:
-            better = min(edges, key=lambda x: x.value)
-            out.append(Damage("better edge", w, edit(text, [(w, format_like(w, better.value))]),
-                              moved_by(w, better.value, measured)))
-    return out
-
-
-def damaged_checks(report: str, cell: str, corner: str, measured: dict, datasheet: str | None = None):
-    """(damage, verdicts of the check on the damaged copy) for every damage of CELL's figures at
-    CORNER in the report and in its datasheet (the other text kept undamaged)."""
-    def of(text, reader):
-        return [s for s in reader(text, cell) if s.corner == corner] if text else []
-    base_r, base_d = of(report, report_figures), of(datasheet, datasheet_figures)
-    judged = {v.shown for v in judge(base_r + base_d, measured)}
-    for d in damages(report, [s for s in base_r if s in judged], measured):
-        yield d, judge(of(d.text, report_figures) + base_d, measured)
-    for d in damages(datasheet, [s for s in base_d if s in judged], measured) if datasheet else ():
-        yield d, judge(base_r + of(d.text, datasheet_figures), measured)
 
 
 # ----------------------------------------------------------------------------- one cell, the whole check

@@ -1,7 +1,13 @@
-"""Small, pure-ish damage helpers for fault tests (layouts, and one for Liberty text).
+"""Deliberate test bugs in a copy of a cell's layout: a pin moved (breaks the LEF against the
+layout, or the pin grid), the prBoundary widened or raised (breaks the site grid), two pin labels
+swapped (breaks the hookup: LVS), a pin's contacts or a gate's only contact removed (breaks that
+node's connection: LVS), a Metal1 island moved to a given space from its neighbour (breaks M1.b
+below the rule), an inner Metal1 node cut in two (breaks that net: LVS and the extracted function).
 
-Each helper edits the given klayout Layout in place (callers work on a copy read from a GDS, never
-on the source file) and returns what it changed. Distances are in um; layers come from the kit.
+Each recipe edits the given klayout Layout in place (the tests work on a copy read from a GDS,
+never on the source file) and returns what it changed; damaged_gds writes the copy with a GDS
+library name that says it is a deliberate test bug. Distances are in um; layers come from the kit.
+Nothing in the product reads this file.
 """
 from __future__ import annotations
 
@@ -9,8 +15,10 @@ import re
 
 import klayout.db as db
 
-from ..kit import facts as kfacts
-from ..kit import rules
+from irqsync.kit import facts as kfacts
+from irqsync.kit import rules
+
+LIBNAME = "DELIBERATE_TEST_BUG"    # the damaged copy's GDS library name
 
 
 def _layer(ly: db.Layout, name: str, purpose: str = "drawing") -> int:
@@ -38,8 +46,9 @@ def pin_box(ly: db.Layout, cell: db.Cell, pin: str) -> db.Box:
 
 
 def shift_pin(ly: db.Layout, cell: db.Cell, pin: str, dx: float, dy: float) -> int:
-    """Move pin `pin` by (dx, dy) um: its Metal1 label, the Metal1 pin shapes under the label and the
-    Metal1 drawing shapes identical to those pin shapes. Returns the number of shapes moved."""
+    """Deliberate test bug: pin `pin` moved by (dx, dy) um (its Metal1 label, the Metal1 pin shapes
+    under the label and the Metal1 drawing shapes identical to those pin shapes); breaks the LEF
+    against the layout, or the pin grid. Returns the number of shapes moved."""
     t = db.Trans(round(dx / ly.dbu), round(dy / ly.dbu))
     pt = _label_point(ly, cell, pin)
     pins = [s for s in cell.shapes(_layer(ly, "Metal1", "pin")).each() if s.bbox().contains(pt)]
@@ -54,6 +63,7 @@ def shift_pin(ly: db.Layout, cell: db.Cell, pin: str, dx: float, dy: float) -> i
 
 
 def boundary_shape(ly: db.Layout, cell: db.Cell) -> db.Shape:
+    """The cell's one prBoundary shape (the box the recipes below move)."""
     shapes = list(cell.shapes(ly.layer(*kfacts.measure().boundary_layer)).each())
     if len(shapes) != 1:
         raise ValueError(f"{cell.name}: expected one prBoundary shape, found {len(shapes)}")
@@ -61,7 +71,8 @@ def boundary_shape(ly: db.Layout, cell: db.Cell) -> db.Shape:
 
 
 def widen_boundary(ly: db.Layout, cell: db.Cell, d: float) -> db.Box:
-    """Move the prBoundary box's right edge out by d um; returns the new box."""
+    """Deliberate test bug: the prBoundary box's right edge moved out by d um; breaks the site
+    grid. Returns the new box."""
     s = boundary_shape(ly, cell)
     b = s.bbox()
     nb = db.Box(b.left, b.bottom, b.right + round(d / ly.dbu), b.top)
@@ -70,7 +81,8 @@ def widen_boundary(ly: db.Layout, cell: db.Cell, d: float) -> db.Box:
 
 
 def raise_boundary(ly: db.Layout, cell: db.Cell, d: float) -> db.Box:
-    """Move the prBoundary box's top edge up by d um; returns the new box."""
+    """Deliberate test bug: the prBoundary box's top edge moved up by d um; breaks the row height.
+    Returns the new box."""
     s = boundary_shape(ly, cell)
     b = s.bbox()
     nb = db.Box(b.left, b.bottom, b.right, b.top + round(d / ly.dbu))
@@ -79,7 +91,8 @@ def raise_boundary(ly: db.Layout, cell: db.Cell, d: float) -> db.Box:
 
 
 def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str, b: str) -> None:
-    """Exchange the Metal1 labels of pins a and b: the wires that fed a now feed b (a swapped hookup)."""
+    """Deliberate test bug: the Metal1 labels of pins a and b exchanged, so the wires that fed a
+    now feed b; breaks the hookup."""
     pa, pb = _label_point(ly, cell, a), _label_point(ly, cell, b)
     for s in cell.shapes(_layer(ly, "Metal1", "text")).each():
         if s.is_text() and s.text.string in (a, b):
@@ -89,8 +102,8 @@ def swap_pin_labels(ly: db.Layout, cell: db.Cell, a: str, b: str) -> None:
 
 
 def remove_pin_contacts(ly: db.Layout, cell: db.Cell, pin: str) -> int:
-    """Delete every Cont and Via1 on pin `pin`'s Metal1 (its contacts): the pin reaches no gate any more.
-    Returns the number of contacts removed (0 means the damage did not apply)."""
+    """Deliberate test bug: every Cont and Via1 on pin `pin`'s Metal1 deleted, so the pin reaches no
+    gate any more; breaks that input. Returns the number of contacts removed (0: it did not apply)."""
     box = pin_box(ly, cell, pin)
     m1 = db.Region(cell.shapes(_layer(ly, "Metal1"))).merged()
     pin_metal = m1.interacting(db.Region(box))
@@ -103,19 +116,6 @@ def remove_pin_contacts(ly: db.Layout, cell: db.Cell, pin: str) -> int:
     return n
 
 
-def halve_liberty_delay(text: str, pin: str, related: str, table: str) -> str:
-    """Liberty TEXT with every value of TABLE (e.g. cell_rise) in the timing group related_pin
-    RELATED -> output PIN halved; the rest of the file is unchanged."""
-    p = text.index(f"pin ({pin})")
-    t = text.index(f'related_pin : "{related}"', p)
-    g = text.index(f"{table} (", t)
-    start = text.index("values (", g)
-    end = text.index(");", start)
-    halved = re.sub(r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?",
-                    lambda m: f"{float(m.group()) / 2:.6g}", text[start + len("values ("):end])
-    return text[:start + len("values (")] + halved + text[end:]
-
-
 def _rails(ly: db.Layout, cell: db.Cell) -> db.Region:
     """Metal1 under the VDD / VSS labels (the rails and what is merged with them)."""
     m1 = db.Region(cell.shapes(_layer(ly, "Metal1"))).merged()
@@ -124,9 +124,9 @@ def _rails(ly: db.Layout, cell: db.Cell) -> db.Region:
 
 
 def squeeze_metal1(ly: db.Layout, cell: db.Cell, space: float) -> tuple[db.Box, db.Box]:
-    """Move one signal Metal1 island (off the rails) right until it is SPACE um from the nearest
-    Metal1 in its band (its bbox's y range, to the right of it); the island with the smallest
-    such move is taken. Every Metal1 drawing shape of the island moves; returns (moved island's
+    """Deliberate test bug: one signal Metal1 island (off the rails) moved right until it is SPACE
+    um from the nearest Metal1 in its band (its bbox's y range, to the right of it); below M1.b it
+    breaks that rule. The island with the smallest such move is taken. Every Metal1 drawing shape of the island moves; returns (moved island's
     box, box of the Metal1 it now faces within the band)."""
     shapes = cell.shapes(_layer(ly, "Metal1"))
     m1 = db.Region(shapes).merged()
@@ -148,8 +148,8 @@ def squeeze_metal1(ly: db.Layout, cell: db.Cell, space: float) -> tuple[db.Box, 
 
 
 def remove_only_gate_contact(ly: db.Layout, cell: db.Cell) -> db.Box:
-    """Delete the one Cont of a gate-poly island that has exactly one (the lowest-left such
-    island): that gate's node loses its only contact. Returns the removed contact's box."""
+    """Deliberate test bug: the one Cont of a gate-poly island that has exactly one (the
+    lowest-left such island) deleted; breaks that gate's connection. Returns the removed box."""
     conts = cell.shapes(_layer(ly, "Cont"))
     poly = db.Region(cell.shapes(_layer(ly, "GatPoly"))).merged()
     cands = []
@@ -166,30 +166,15 @@ def remove_only_gate_contact(ly: db.Layout, cell: db.Cell) -> db.Box:
 
 
 def damaged_gds(src, out, edit) -> tuple:
-    """Read SRC, apply EDIT(layout, top) to the copy, write it to OUT; (OUT, what EDIT returned)."""
+    """Read SRC, apply the deliberate test bug EDIT(layout, top) to the copy and write it to OUT
+    under a GDS library name that says so; (OUT, what EDIT returned)."""
     ly = db.Layout()
     ly.read(str(src))
     what = edit(ly, ly.top_cell())
-    ly.write(str(out))
+    opt = db.SaveLayoutOptions()
+    opt.gds2_libname = LIBNAME
+    ly.write(str(out), opt)
     return out, what
-
-
-def drc_tables(gds, top: str, run_dir, tables: tuple[str, ...], mp: int = 1) -> list:
-    """The kit's run_drc.py on GDS with only the rule TABLES (e.g. 'metal1'): a damage run costs
-    one table, not the whole deck. Returns drc.markers() of the report."""
-    import subprocess
-    from pathlib import Path
-
-    from . import drc
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    cmd = [drc.kit_python(), str(drc.drc_script()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density", *(f"--table={t}" for t in tables)]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"run_drc.py wrote no .lyrdb (rc {p.returncode}):\n{(p.stdout + p.stderr)[-2000:]}")
-    return drc.markers(dbs[0])
 
 
 def _labelled(ly: db.Layout, cell: db.Cell) -> db.Region:
@@ -223,7 +208,8 @@ def _cuts(ly: db.Layout, cell: db.Cell, island: db.Polygon, gap: int):
 
 
 def cut_inner_metal1(ly: db.Layout, cell: db.Cell, gap: float) -> tuple[db.Box, int]:
-    """Cut an inner node: the unlabelled Metal1 island (no pin, no rail) with the most contacts
+    """Deliberate test bug: an inner node cut in two; breaks that net. The unlabelled Metal1
+    island (no pin, no rail) with the most contacts
     is cut across by a slice GAP um wide between two of its contact columns, so that both sides
     keep contacts (devices) and no Metal2 joins them again: one net becomes two. Every Metal1
     shape of the island is replaced by the cut pieces. Returns (slice box, contacts on the island)."""

@@ -1,0 +1,78 @@
+"""Deliberate test bugs in a copy of a cell's layout (those not in layout.py): a pin net's Metal1
+cut to a strip one minimum width wide (breaks Via1 access to the pin), a rail label of the
+double-height cell renamed (breaks its rails), an NWell edge drawn where an unmirrored upper row
+would have it (breaks the double-height cell's row mirroring), and a rectangle on a layer above
+Metal1, or on the Metal2 pin purpose, in a single-height cell (breaks the Metal1-only rule; on
+Metal1 itself it breaks nothing).
+
+Each recipe edits the given klayout Layout and cell in place (the tests work on a Layout read from
+a GDS and, where they write it, write it elsewhere, never over the source file). Layers come from
+the kit.
+
+The tests apply them to copies; nothing in the product reads this file.
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from irqsync.kit import facts as kfacts
+from irqsync.kit import rules
+from irqsync.layout.canvas import rows
+from irqsync.verify import grid
+from irqsync.verify.grid import pin_shapes
+
+
+def trim_pin_metal1(ly: db.Layout, c: db.Cell, pin: str) -> None:
+    """Deliberate test bug: the Metal1 of PIN's net kept only inside a band one M1.a wide (a column
+    at the pin shape's left edge if the pin is taller than wide, else a row at its bottom edge);
+    the cell is flattened and its Metal1 redrawn merged. Breaks Via1 access to the pin."""
+    li = ly.find_layer(*rules.layer("Metal1"))
+    m1 = db.Region(c.begin_shapes_rec(li)).merged()
+    reg = pin_shapes(ly, c)[pin]
+    b = reg.bbox()
+    own = m1.interacting(reg)
+    big = 10 ** 7
+    w = round(rules.rule("M1_a") / ly.dbu)
+    band = db.Box(b.left, -big, b.left + w, big) if b.height() > b.width() else \
+        db.Box(-big, b.bottom, big, b.bottom + w)
+    c.flatten(True)
+    c.shapes(li).clear()
+    c.shapes(li).insert((m1 - own) + (own & db.Region(band)))
+
+
+def relabel_rail(ly: db.Layout, c: db.Cell, row_line: int, new: str) -> None:
+    """Deliberate test bug: the rail label(s) on row line ROW_LINE (0, 1, 2: in row heights from
+    the bottom) renamed NEW; breaks the double-height cell's rails (VSS outside, VDD in the
+    middle)."""
+    h = round(rows().height / ly.dbu)
+    li = ly.find_layer(*rules.layer("Metal1", "text"))
+    for s in list(c.shapes(li).each()):
+        t = s.text
+        if t.string in grid.RAILS and t.y == row_line * h:
+            s.text = db.Text(new, t.trans)
+
+
+def unmirrored_upper_nwell(ly: db.Layout, c: db.Cell) -> None:
+    """Deliberate test bug: an NWell box 1 um wide added from the height where an unmirrored upper
+    row would have its NWell top edge up to 1 um below the cell's top; breaks the double-height
+    cell's row mirroring."""
+    f = grid.kfacts.measure()
+    li = ly.find_layer(*rules.layer("NWell"))
+    h = round(rows().height / ly.dbu)
+    c.shapes(li).insert(db.DBox(0, 2 * h * ly.dbu - 1.0, 1.0, h * ly.dbu + f.nwell_top))
+
+
+def shape_beside_vss_rail(ly: db.Layout, top: db.Cell, layer: str) -> None:
+    """Deliberate test bug: one rectangle on LAYER beside the VSS rail (one M1.b above the rail's
+    top edge, half the cell wide, a minimum width high: a rail-parallel strip such as the cells'
+    old cn line); breaks the Metal1-only rule unless LAYER is Metal1."""
+    w = rules.rule("Mn_a") if layer != "Metal1" else rules.rule("M1_a")
+    y0 = grid._dbu(kfacts.measure().rail_width / 2 + rules.rule("M1_b"), ly.dbu)
+    box = db.Box(0, y0, top.bbox().width() // 2, y0 + grid._dbu(w, ly.dbu))
+    top.shapes(ly.layer(*rules.layer(layer))).insert(box)
+
+
+def metal2_pin_square(ly: db.Layout, top: db.Cell) -> None:
+    """Deliberate test bug: a 200 x 200 dbu square on Metal2's pin purpose at the origin; breaks the
+    Metal1-only rule (a pin purpose counts as a shape above Metal1)."""
+    top.shapes(ly.layer(*rules.layer("Metal2", "pin"))).insert(db.Box(0, 0, 200, 200))

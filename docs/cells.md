@@ -43,8 +43,9 @@ one sheet holding every cell between taps plus the abutment array as a placer ma
 (`irqsync/verify/abut.py`: every cell directly between kit cells, no tap between, in all four
 orientations against both of the neighbour's orientations of the row, and beside every cell of ours
 of its height in R0 / MY pairs; 11,600 placements, about 9 minutes of the deck on 2 cores), the
-kit's KLayout LVS (`--run_mode=deep`) against each hand-written CDL, and the XOR of
-Activ/GatPoly/Metal1 against every kit cell. Named faults (`tests/test_faults.py`): the
+kit's KLayout LVS (`--run_mode=deep`, every cell with devices in one batch, each bound by
+position in its Verilog port order and compared finger by finger: `docs/gates.md`, LVS) against each
+hand-written CDL, and the XOR of Activ/GatPoly/Metal1 against every kit cell. Named faults (`tests/test_faults.py`): the
 reset input's contacts removed in `rstsync2_l/_h` and D/CLK swapped on `sync2r_x1` are caught by LVS.
 
 **Verilog models** (`cells/<name>/<name>.v`, merged into `lib/irqsync.v`; the bank and Gray wrappers

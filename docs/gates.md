@@ -29,6 +29,14 @@ sides, and every pair of side edges of our cells of one height once. One kit DRC
 planted copies of `irqsync_sync2r_x1`: GatPoly 0.05 um from the right edge and one grid inside the
 limit at the left edge must fail there (Gat.b), at the limit must pass, as every other cell must.
 
+Planted faults are recipes under `tests/planted/` that a test applies to a copy (the README's
+table, "Planted faults and the checks that catch them", says which check catches each and which
+case just inside passes); each module opens with "Deliberate test bug" and a damaged copy says what
+it is (a GDS library name, a first CDL or Liberty comment line, a JSON key). The product has no way
+in for them: `tests/test_planted.py` holds every environment variable `irqsync/` reads to the
+machine's places and core counts (the kit comes from `$PDK_ROOT` alone; a test that needs a changed
+kit file points `PDK_ROOT` at a copy of the kit tree) and finds no fault maker defined there.
+
 ## LVS (`irqsync/verify/lvs.py`; `tests/test_signoff.py::test_lvs`, `tests/test_lvs_limits.py`)
 
 Every cell with devices goes through one run of the kit's KLayout LVS deck (`run_lvs.py`, deep

@@ -28,7 +28,7 @@ python -m irqsync.verify.xbench.figures                          # the reported 
   (|Liberty - simulated| <= abs + rel x |simulated|) and why; every one catches a factor 2, a
   swapped edge and a swapped setup/hold on our tables' magnitudes (`tests/test_xbench_liberty.py`
   has, per tolerance, a case just inside that passes and just past it that fails on each side).
-- **Damaged copies** of a Liberty (`compare.DAMAGES`, applied to the text and read back through the
+- **Damaged copies** of a Liberty (`tests/planted/liberty_text.py`, `DAMAGES`, applied to the text and read back through the
   reader, the path a real file takes): a value x2 and x0.5, rise and fall swapped, setup and hold
   (recovery and removal) swapped, and a max taken for a min (the entry that is a worst case over
   conditions replaced by the best condition's value, from the bench's own per-condition
