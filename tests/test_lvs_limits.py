@@ -120,6 +120,17 @@ def test_planted_cdl_fault(name, verdicts):
     assert want or why.startswith(CATCHER[part]), why
 
 
+@pytest.mark.parametrize("name", [n for n, (_, _, ok, part) in PLANTED.items() if part == "circuit" and not ok])
+def test_the_generators_cdl_check_does_not_see_a_size_past_the_tolerance(name, tmp_path):
+    """LVS alone: the row engine's CDL check (rowplan.read_cdl, W to 0.1 nm, L not read) reads the
+    damaged copy as it reads the cell's own CDL."""
+    from irqsync.layout import rowplan
+    cell, text, _, _ = PLANTED[name]
+    bad = tmp_path / f"{cell}.cdl"
+    bad.write_text(text)
+    assert rowplan.read_cdl(bad, cell) == rowplan.read_cdl(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+
+
 def test_every_family_and_both_sides_are_planted():
     kinds = {(n.split("__")[1].split("_")[0][:2], n.split("_")[-2], n.split("_")[-1]) for n in PLANTED
              if n.split("_")[-1] in FACTORS}

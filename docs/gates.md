@@ -60,7 +60,7 @@ inductors, 5 %, and diodes, 1 %, only), so KLayout's built-in compare applies. F
 130.000129n passes, 130.000131n fails). The finger compare uses the same 1e-6. Planted
 (`tests/planted/cdl_faults.py`, on a copy of the CDL): for the first NMOS and the first PMOS of one
 cell of every family (`FIXED` in the test), W and L times 1 +- 1.1e-6 fail (the deck's circuit
-compare), times 1 +- 0.9e-6 pass; for every cell with devices, an output swapped with an input, the
+compare; the row engine's CDL check reads them as the cell's own CDL), times 1 +- 0.9e-6 pass; for every cell with devices, an output swapped with an input, the
 first two inputs swapped, VDD with VSS, and the whole port list reversed fail (the positional
 wrapper; the cell's own circuit still matches, which is what the deck alone would have said); on
 the six cells with parallel fingers, two fingers 100 nm narrower / wider fail (the finger compare).
