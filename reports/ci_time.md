@@ -8,9 +8,14 @@ git clone <repo> /tmp/ci && cd /tmp/ci && mkdir /tmp/emptyhome && \
 ```
 
 **real 57 min 10 s** (user 110 min 55 s), including the venv and `make cells`; pytest 3382.59 s
-(0:56:22). Result: 2091 passed, 0 failed; the not-met list printed last. The landing commit adds to
-083d94c one test of `tests/test_lvs_limits.py` (96 cases, under a second: the row engine's CDL
-check reads each W/L copy past the tolerance as the cell's own CDL) and text.
+(0:56:22). Result: 2091 passed, 0 failed; the not-met list printed last.
+
+The same at commit cb6a1a6 (083d94c plus one test of `tests/test_lvs_limits.py`, 96 cases that take
+under a second, and text), the next hour: **real 60 min 18 s** (user 116 min 59 s), pytest 3570.46 s
+(0:59:30), 2187 passed, 0 failed. The checks both commits share took 5 to 17 % longer in the second
+run (`xbench_figures` 1889.8 s, the block 390.9 s against 334.7 s); the tests this machine runs
+are CPU-bound (user time over two cores is 58.5 min), so only less work makes room. The row "CI
+wall time" of `reports/not_met.md` holds this.
 
 What 083d94c changes in the time: every cell's LVS is one deck run (`signoff: lvs` 26.2 s for 26
 cells, one run per cell before); the planted CDL faults add one more (`lvs_limits:
