@@ -101,10 +101,11 @@ PLANTED = planted()
 
 
 @pytest.fixture(scope="module")
-def verdicts():
+def verdicts(tmp_path_factory):
+    """One batch run of every planted copy, in this worker's own folder."""
     cases = [lvs.Case(name, drc.GDS_DIR / f"{cell}.gds", cell, text, tuple(lvs.cell_order(cell)))
              for name, (cell, text, _, _) in PLANTED.items()]
-    return lvs.batch(cases, ROOT / "build" / "lvs" / "limits")
+    return lvs.batch(cases, tmp_path_factory.mktemp("lvs_limits"))
 
 
 CATCHER = {"circuit": f"{lvs.NO_MATCH}: circuit NoMatch",

@@ -113,9 +113,10 @@ def test_drc_sheet(tmp_path):
 # ------------------------------------------------------------------------------------------ LVS
 
 @pytest.fixture(scope="module")
-def lvs_verdicts():
-    """Every built cell: those with devices in one positional batch, the others in the harness."""
-    return lvs.check_cells(CELLS, ROOT / "build" / "lvs", len(os.sched_getaffinity(0)))
+def lvs_verdicts(tmp_path_factory):
+    """Every built cell: those with devices in one positional batch, the others in the harness
+    (in this worker's own folder)."""
+    return lvs.check_cells(CELLS, tmp_path_factory.mktemp("lvs"), len(os.sched_getaffinity(0)))
 
 
 @pytest.mark.xdist_group("lvs-cells")

@@ -170,7 +170,8 @@ def devices(plan: Plan) -> list[tuple]:
     return out
 
 
-def _num(v: str) -> float:
+def cdl_um(v: str) -> float:
+    """A CDL size ('500.00n', '0.5u', '5e-07') in um."""
     m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", v)
     scale = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}[m.group(2).lower()[:1]]
     return float(m.group(1)) * scale
@@ -190,7 +191,7 @@ def read_cdl(path: Path, cell: str) -> list[tuple]:
         elif inside and t[0][0] in "Mm":
             kv = dict(x.split("=", 1) for x in t if "=" in x)
             model = next(x for x in t if x.startswith("sg13_"))
-            devs.append((model, t[2], frozenset((t[1], t[3])), round(_num(kv["w"]), 4)))
+            devs.append((model, t[2], frozenset((t[1], t[3])), round(cdl_um(kv["w"]), 4)))
     return devs
 
 

@@ -25,13 +25,12 @@ deck combines parallel fingers, so 400n + 600n in place of 500n + 500n would pas
 from __future__ import annotations
 
 import argparse
-import os
 import math
+import os
 import re
 import subprocess
 import sys
 import time
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -39,6 +38,7 @@ from pathlib import Path
 import klayout.db as db
 
 from irqsync.kit.rules import layer, pdk_dir, stdcell_dir
+from irqsync.layout.rowplan import cdl_um
 from irqsync.verify.drc import ROOT, GDS_DIR, boundary, kit_gds, kit_python
 
 CARRIER = "sg13g2_inv_1"     # kit cell that gives a device-less cell devices on its rails
@@ -176,6 +176,7 @@ def batch_layout(cases: list[Case], out: Path) -> None:
     cell renamed to its case name and a label n_<pin> (VDD, VSS) over each of its pin labels."""
     ly = db.Layout()
     top = ly.create_cell(BATCH)
+    lt = ly.layer(*layer("Metal1", "text"))
     x = 0.0
     for c in cases:
         src = _read_cell(c.gds, c.cell)
@@ -186,7 +187,6 @@ def batch_layout(cases: list[Case], out: Path) -> None:
         b = boundary(cell)
         at = db.DTrans(-b.left, -b.bottom)
         w.insert(db.DCellInstArray(cell.cell_index(), at))
-        lt = ly.layer(*layer("Metal1", "text"))
         for s in cell.shapes(lt).each():
             if s.is_text() and s.text.string in c.order:
                 w.shapes(lt).insert(db.DText(net(s.text.string), at * s.dtext.trans))
@@ -262,15 +262,10 @@ def cdl_fingers(body: list[str]) -> dict[str, list[tuple[float, float]]]:
         if not t or t[0][0] not in "Mm":
             continue
         kv = {k.lower(): v for k, v in (x.split("=", 1) for x in t if "=" in x)}
-        n = int(float(kv.get("m", 1))) * int(float(kv.get("ng", 1)))
-        w, length = si(kv["w"]) * 1e9 / int(float(kv.get("ng", 1))), si(kv["l"]) * 1e9
-        out.setdefault(t[5].lower(), []).extend([(w, length)] * n)
+        ng = int(float(kv.get("ng", 1)))
+        finger = (cdl_um(kv["w"]) * 1e3 / ng, cdl_um(kv["l"]) * 1e3)
+        out.setdefault(t[5].lower(), []).extend([finger] * (int(float(kv.get("m", 1))) * ng))
     return {k: sorted(v) for k, v in out.items()}
-
-
-def si(v: str) -> float:
-    m = re.fullmatch(r"([-+\d.eE]+)([a-zA-Z]*)", v)
-    return float(m.group(1)) * {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}[m.group(2).lower()[:1]]
 
 
 def layout_fingers(gds: Path, cell: str) -> dict[str, list[tuple[float, float]]]:
@@ -311,7 +306,7 @@ def batch(cases: list[Case], run_dir: Path) -> dict[str, tuple[bool, str]]:
         raise ValueError(f"batch case names must be distinct words: {', '.join(bad)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     res: dict[str, tuple[bool, str]] = {}
-    run = []
+    run, body = [], {}
     for c in cases:
         sc = subckt(c.cdl, c.cell)
         if not Path(c.gds).is_file():
@@ -322,6 +317,7 @@ def batch(cases: list[Case], run_dir: Path) -> dict[str, tuple[bool, str]]:
             res[c.name] = (False, f"CDL ports {' '.join(sc[0])} are not the Verilog's {' '.join(c.order)}")
         else:
             run.append(c)
+            body[c.name] = sc[1]
     if not run:
         return res
     gds, cdl = run_dir / f"{BATCH}.gds", run_dir / f"{BATCH}.cdl"
@@ -337,7 +333,7 @@ def batch(cases: list[Case], run_dir: Path) -> dict[str, tuple[bool, str]]:
     for c in run:
         ok, why = case_verdict(pairs, c)
         if ok:
-            ok, why = fingers_agree(c.gds, c.cell, subckt(c.cdl, c.cell)[1])
+            ok, why = fingers_agree(c.gds, c.cell, body[c.name])
         res[c.name] = (ok, why)
     return res
 
@@ -371,8 +367,9 @@ def check_cells(names: list[str], run_dir: Path, jobs: int, cells_dir: Path = RO
     """LVS of our cells: those with devices in one batch, the device-less ones each in its harness."""
     cdl = {n: cells_dir / n / f"{n}.cdl" for n in names}
     missing = {n: (False, f"missing {p}") for n, p in cdl.items() if not p.is_file()}
-    devices = [n for n in names if n not in missing and has_devices((subckt(cdl[n].read_text(), n) or ([], []))[1])]
-    cases = [Case(n, gds_dir / f"{n}.gds", n, cdl[n].read_text(), tuple(cell_order(n, cells_dir))) for n in devices]
+    text = {n: cdl[n].read_text() for n in names if n not in missing}
+    devices = [n for n in text if has_devices((subckt(text[n], n) or ([], []))[1])]
+    cases = [Case(n, gds_dir / f"{n}.gds", n, text[n], tuple(cell_order(n, cells_dir))) for n in devices]
     rest = [n for n in names if n not in missing and n not in devices]
     with ThreadPoolExecutor(max(1, jobs)) as ex:      # threads suffice: each job is a run_lvs.py subprocess
         alone = ex.map(lambda n: lvs_cell(gds_dir / f"{n}.gds", cdl[n], n, run_dir / n), rest)
