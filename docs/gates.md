@@ -29,13 +29,35 @@ sides, and every pair of side edges of our cells of one height once. One kit DRC
 planted copies of `irqsync_sync2r_x1`: GatPoly 0.05 um from the right edge and one grid inside the
 limit at the left edge must fail there (Gat.b), at the limit must pass, as every other cell must.
 
-Planted faults are recipes under `tests/planted/` that a test applies to a copy (the README's
-table, "Planted faults and the checks that catch them", says which check catches each and which
+Planted faults are recipes under `tests/planted/` that a test applies to a copy (the table
+"Planted faults and the checks that catch them" below says which check catches each and which
 case just inside passes); each module opens with "Deliberate test bug" and a damaged copy says what
 it is (a GDS library name, a first CDL or Liberty comment line, a JSON key). The product has no way
 in for them: `tests/test_planted.py` holds every environment variable `irqsync/` reads to the
 machine's places and core counts (the kit comes from `$PDK_ROOT` alone; a test that needs a changed
 kit file points `PDK_ROOT` at a copy of the kit tree) and finds no fault maker defined there.
+
+## Planted faults and the checks that catch them
+
+Each is a recipe under `tests/planted/` applied to a copy; the undamaged copy passes the same check
+first, so a catch is due to the fault alone. LVS is the project's (`irqsync/verify/lvs.py`:
+positional batch, the section LVS below); its W/L tolerance is the deck's, relative 1e-6.
+
+| fault (recipe) | caught by | just inside, passes |
+|---|---|---|
+| Metal1 space cut to M1.b - 0.01 um (`layout.squeeze_metal1`, `irqsync_dff_x1`) | kit DRC, metal1 table: M1.b (`test_ci_damage.py`) | the same island at M1.b |
+| the only contact of a gate node removed (`layout.remove_only_gate_contact`) | LVS: a schematic pin without a layout net (`test_ci_damage.py`) | the undamaged cell |
+| a reset input's contacts removed (`layout.remove_pin_contacts`, `rstsync2_l/_h`) | LVS (`test_faults.py`) | the undamaged cell |
+| D and CLK labels swapped (`layout.swap_pin_labels`, `irqsync_sync2r_x1`) | LVS (`test_faults.py`); extracted simulation (`test_ci_damage.py`) | the undamaged cell |
+| an inner node cut (`layout.cut_inner_metal1`, `irqsync_sync2r_x1`) | LVS and extracted simulation (`test_ci_damage.py`) | the undamaged cell |
+| a LEF pin moved off its shape (`irqsync_tiehi`) | LEF against the layout (`test_views.py`) | the committed LEF |
+| a Liberty delay or transition table halved (`liberty_text.halve_liberty_delay`) | re-simulation (`test_resim.py`), the independent bench's report check (`test_xbench.py`) | a value within the tolerance |
+| a transistor's W or L x (1 +- 1.1e-6), one NMOS and one PMOS of a cell of every family (`cdl_faults.scale_param`) | LVS alone: the deck's circuit compare (`test_lvs_limits.py`) | x (1 +- 0.9e-6) |
+| two ports swapped in a `.SUBCKT` line: output/input, two inputs, VDD/VSS, the line reversed, every cell with devices (`cdl_faults.swap_ports`, `reverse_ports`) | LVS alone: the positional wrapper (`test_lvs_limits.py`); the deck's name-bound compare passes them | the Verilog order |
+| two parallel fingers 100 nm narrower / wider, same total (`cdl_faults.unequal_fingers`, six cells) | LVS alone: the finger compare (`test_lvs_limits.py`); the deck combines fingers and passes it | equal fingers |
+| VDD/VSS swapped in a device-less cell's `.SUBCKT` line (fill, tap) | not by LVS (nothing inside takes the binding): a listed miss in `reports/not_met.md`; the port-order test fails it by its text | - |
+| a GatPoly shape moved inside the edge limit (`edge_shape.move_nearest`) | the grid checker's edge rule (`test_edges.py`), kit DRC in the abutment array (`test_signoff.py`) | the shape at the limit |
+| a kit file changed, garbled or removed (`kit_tree.kit_copy`, PDK_ROOT pointed at the copy) | the kit reader: derived geometry follows, one error line (`test_rules.py`, `test_edges.py`, `test_abut.py`) | the unchanged copy |
 
 ## LVS (`irqsync/verify/lvs.py`; `tests/test_signoff.py::test_lvs`, `tests/test_lvs_limits.py`)
 
