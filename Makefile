@@ -11,14 +11,15 @@ NPROC   := $(shell nproc)
 STAMP   := $(VENV)/.installed
 export PDK ?= ihp-sg13g2
 
-.PHONY: all venv cells lef reports drc lvs xor grid test clean
+.PHONY: all venv cells lef reports drc lvs xor fingerprints grid test clean
 all: cells lef reports lib macro
 
 $(STAMP): pyproject.toml
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 2; }
 	@echo "[venv] creating $(VENV) and installing pinned dependencies"
 	@$(PYTHON) -m venv $(VENV)
-	@$(VENV)/bin/pip install -q --upgrade pip
+	@# a setuptools with bdist_wheel in the venv itself: tests/test_install.py builds the wheel offline
+	@$(VENV)/bin/pip install -q --upgrade pip "setuptools==84.2.1"
 	@$(VENV)/bin/pip install -q -e .
 	@touch $@
 venv: $(STAMP)
@@ -46,6 +47,10 @@ lvs: cells
 
 xor: cells
 	@$(PY) -m irqsync.verify.xor
+
+# A deliberate geometry change rewrites tests/cases/fingerprints/ with this target, in the same commit.
+fingerprints: $(STAMP)
+	@$(PY) -m irqsync.verify.fingerprint --write
 
 test: cells
 	@$(PY) -m pytest -n $(NPROC) --dist loadgroup -q --durations=10 tests
@@ -79,18 +84,19 @@ BITS ?= 4
 gray: $(STAMP)
 	@$(PY) -m irqsync.macro.gray --bits "$(BITS)" --depth "$(DEPTH)" --drive "$(DRIVE)" --out build/macro --build-leaves
 
-# ORFS block with every cell of ours (+ bank macro), STA typ/slow, kit LVS and DRC of 6_final.gds
+# ORFS block with every cell of ours (+ bank macro): the flow (irqsync.block.flow), then its sign-off,
+# STA typ/slow, kit LVS and DRC of 6_final.gds (irqsync.verify.block, which runs the flow first)
 .PHONY: block
 block: cells
 	@test -n "$$FLOW_HOME" -a -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME must point at OpenROAD-flow-scripts' flow/"; exit 2; }
-	@$(PY) -m irqsync.block.flow --cores $(NPROC)
+	@$(PY) -m irqsync.verify.block --cores $(NPROC)
 
 # Magic RC extraction of every built cell (+ the kit's sg13g2_dfrbp_1) into build/pex, then
 # ngspice characterisation at typ/slow/fast on every core (build/char/*.json, progress on stderr),
 # the per-cell Liberty files cells/<name>/<name>__<corner>.lib and reports/performance.md.
 .PHONY: pex char
 pex: cells
-	@$(PY) -m irqsync.verify.pex -j $(NPROC)
+	@$(PY) -m irqsync.extract -j $(NPROC)
 
 char: pex
 	@IRQSYNC_JOBS=$(NPROC) $(PY) -m irqsync.char
@@ -111,9 +117,9 @@ JOBS ?= $(NPROC)
 SEED ?=
 .PHONY: xbench xcheck
 xbench: cells
-	@$(PY) -m irqsync.verify.xbench --jobs "$(JOBS)" --report reports/xbench
+	@$(PY) -m irqsync_xbench --jobs "$(JOBS)" --report reports/xbench
 
 xcheck: $(STAMP)
 	@test -n "$(SEED)" || { echo "error: make xcheck needs SEED=<any text> (the same text draws the same points)" >&2; exit 2; }
 	@$(MAKE) -s cells
-	@$(PY) -m irqsync.verify.xbench.xcheck --seed "$(SEED)" --jobs "$(JOBS)"
+	@$(PY) -m irqsync_xbench.xcheck --seed "$(SEED)" --jobs "$(JOBS)"

@@ -18,7 +18,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from irqsync.paths import ROOT   # standard library only: the printer runs on a bare python
+
 LIST = ROOT / "reports" / "not_met.md"
 CELLS = ROOT / "cells"
 

@@ -8,8 +8,8 @@ import pytest
 from irqsync.cells import registry
 from irqsync.kit import rules
 from irqsync.layout.canvas import rows
-from irqsync.verify.access import pin_access, via_access
-from irqsync.verify.grid import RAILS
+from irqsync.layout.landing import RAILS, pin_access
+from irqsync.verify.access import via_access
 from planted import gds_edit
 
 

@@ -7,14 +7,14 @@ import re
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import pytest
 
 from irqsync.block import flow, library, rows, rtl
+from irqsync.cdl import merged_cdl
+from irqsync.paths import ROOT
 from planted import cdl_text, report_text
 
-ROOT = Path(__file__).resolve().parents[1]
 # every test of the one flow run on one xdist worker (`--dist loadgroup` in the Makefile): two
 # workers would run ORFS twice into the same build/orfs
 pytestmark = pytest.mark.xdist_group("block")
@@ -27,7 +27,7 @@ def run(tmp_path_factory):
     reports/block.md); its summary plus the cells it placed."""
     t0 = time.time()
     out = tmp_path_factory.mktemp("block") / "block.md"
-    p = subprocess.run([sys.executable, "-m", "irqsync.block.flow", "--report", str(out)], cwd=ROOT,
+    p = subprocess.run([sys.executable, "-m", "irqsync.verify.block", "--report", str(out)], cwd=ROOT,
                        capture_output=True, text=True)
     # only a summary this run wrote counts, never one left by an earlier run
     summaries = sorted((f for f in flow.BUILD.glob("summary_*.json") if f.stat().st_mtime >= t0),
@@ -148,10 +148,10 @@ def test_timed_cells_reads_recovery_capture_and_wrapped_names():
 def test_merged_cdl_keeps_one_copy_of_a_subckt_and_refuses_two_different():
     a = "* kit\n.SUBCKT inv A Y VDD VSS\nM1 Y A VSS VSS n\n.ENDS\n"
     bank = "* bank\n.SUBCKT inv A Y VDD VSS\nM1  Y A VSS VSS n\n.ENDS\n.SUBCKT bank A Y VDD VSS\nX1 A Y VDD VSS inv\n.ENDS\n"
-    merged = flow.merged_cdl([a, bank])
+    merged = merged_cdl([a, bank])
     assert re.findall(r"(?m)^\.SUBCKT (\S+)", merged) == ["inv", "bank"]
     with pytest.raises(ValueError):
-        flow.merged_cdl([a, cdl_text.inv_other_body(bank)])
+        merged_cdl([a, cdl_text.inv_other_body(bank)])
 
 
 def test_lef_pins_and_rtl_nets():

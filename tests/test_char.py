@@ -20,11 +20,10 @@ import pytest
 from irqsync.char import measure as M
 from irqsync.char.bench import ASYNC_PINS, CORNERS, LIB_CORNER, stages
 from irqsync.char.run import flop_cells
-from irqsync.layout.rowplan import read_cdl
+from irqsync import extract as pex
+from irqsync.cdl import read_cdl, subckt
+from irqsync.paths import ROOT
 from irqsync.views.liberty import PULSE_FUNCTION
-from irqsync.verify import pex
-from irqsync.verify.drc import ROOT
-from irqsync.verify.lvs import subckt
 
 LIBS = sorted((ROOT / "cells").glob("*/*__*.lib"))
 

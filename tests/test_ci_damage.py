@@ -21,10 +21,11 @@ import pytest
 
 from irqsync.char import function as fn
 from irqsync.kit import rules
-from irqsync.verify import drc, lvs, pex
+from irqsync import extract as pex
+from irqsync.paths import ROOT
+from irqsync.verify import drc, lvs
 from planted import layout as damage
 
-ROOT = drc.ROOT
 
 
 def source(cell: str) -> Path:

@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from irqsync.char import run as R
-from irqsync.verify.drc import ROOT
+from irqsync.paths import ROOT
 from planted import cdl_text
 
 CASES = ROOT / "tests" / "cases" / "donor"

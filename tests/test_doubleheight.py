@@ -8,9 +8,10 @@ import pytest
 
 from irqsync.cells import doubleheight as DH
 from irqsync.kit import rules
+from irqsync.layout.boundary import boundary
 from irqsync.layout.canvas import rows
+from irqsync.layout.landing import pin_shapes
 from irqsync.verify import drc, grid
-from irqsync.verify.grid import pin_shapes
 from planted import gds_edit, generator
 
 NAME = "irqsync_sync3r_x1_dh"
@@ -76,7 +77,7 @@ def test_drc_sheet_places_it_on_two_rows_aligned(gds, tmp_path):
     ly, _ = _read(out)
     arr = ly.cell("grp_array")
     h = round(rows().height / ly.dbu)
-    boxes = [(i.cell.name, drc.boundary(i.cell).transformed(i.dcplx_trans).to_itype(ly.dbu), i.dcplx_trans)
+    boxes = [(i.cell.name, boundary(i.cell).transformed(i.dcplx_trans).to_itype(ly.dbu), i.dcplx_trans)
              for i in arr.each_inst()]
     dh = [(b, t) for n, b, t in boxes if n == NAME]
     assert dh and all(b.bottom % (2 * h) == 0 and b.height() == 2 * h for b, _ in dh)   # even rows

@@ -13,10 +13,10 @@ import pytest
 
 from irqsync.kit import edges as E
 from irqsync.kit import rules
+from irqsync.paths import ROOT
 from irqsync.verify import grid
 from planted import edge_shape, kit_tree
 
-ROOT = Path(__file__).resolve().parents[1]
 BUILT = sorted((ROOT / "build" / "gds").glob("irqsync_*.gds"))
 CELL = "irqsync_sync2r_x1"           # a logic cell: every device layer near both edges
 GDS = ROOT / "build" / "gds" / f"{CELL}.gds"

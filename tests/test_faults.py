@@ -7,10 +7,10 @@ from __future__ import annotations
 import pytest
 
 from irqsync.cells import registry
+from irqsync.paths import ROOT
 from irqsync.verify import drc, lvs
 from planted import layout as damage
 
-ROOT = drc.ROOT
 FAULTS = [("irqsync_rstsync2_l", "reset_contacts", ("RST_B",)),
           ("irqsync_rstsync2_h", "reset_contacts", ("RST",)),
           ("irqsync_sync2r_x1", "swap", ("D", "CLK"))]

@@ -16,10 +16,10 @@ import pytest
 from conftest import require
 from irqsync.cells import registry
 from irqsync.char import function as fn
-from irqsync.verify import pex
+from irqsync import extract as pex
+from irqsync.paths import ROOT
 from planted import cdl_text
 
-ROOT = Path(__file__).resolve().parents[1]
 PHYSICAL = re.compile(r"irqsync_(tap|tiehi|tielo|fill_\d+)$")
 CDLS = {p.parent.name: p for p in sorted(ROOT.glob("cells/irqsync_*/*.cdl")) if p.stem == p.parent.name}
 LOGIC = sorted(c for c in CDLS if not PHYSICAL.match(c))
@@ -92,7 +92,7 @@ def test_schematic_function(cell, corner, spice):
 
 # ----------------------------------------------------------------------------- extracted function
 def extracted(cell: str, out: Path) -> Path:
-    """Magic RC extraction (irqsync.verify.pex) of build/gds/<cell>.gds into OUT."""
+    """Magic RC extraction (irqsync.extract) of build/gds/<cell>.gds into OUT."""
     require("magic")
     gds = pex.gds_of(cell)
     assert gds.is_file(), f"{gds} missing: run make cells"

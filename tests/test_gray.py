@@ -17,10 +17,10 @@ from test_macro import leaves  # noqa: F401  (fixture: fresh leaf GDS of the ban
 
 from irqsync.macro import gray, views
 from irqsync.macro.leaf import Leaves
+from irqsync.paths import ROOT
 from irqsync.verify import drc, lvs
 from planted import macro_text
 
-ROOT = drc.ROOT
 CASES = ROOT / "tests" / "cases" / "gray"
 INCS = 10_000
 

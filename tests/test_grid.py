@@ -15,10 +15,10 @@ import pytest
 
 from irqsync.kit import facts as kfacts
 from irqsync.kit import rules
+from irqsync.paths import ROOT
 from irqsync.verify import grid
 from planted import layout as damage
 
-ROOT = Path(__file__).resolve().parents[1]
 BUILT = sorted((ROOT / "build" / "gds").glob("irqsync_*.gds"))
 SYNTH = "synthetic"
 

@@ -22,8 +22,8 @@ from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char.pincap import kit_liberty_caps
 from irqsync.char.run import flop_cells
-from irqsync.verify import pex
-from irqsync.verify.drc import ROOT
+from irqsync import extract as pex
+from irqsync.paths import ROOT
 from irqsync.views.datasheet import parse_liberty
 
 def clocked_libs() -> list[Path]:

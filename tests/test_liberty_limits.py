@@ -15,7 +15,8 @@ import pytest
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char import run as R
-from irqsync.verify import pex
+from irqsync import extract as pex
+from irqsync.paths import cdl_path
 from irqsync.views import liberty as L
 
 SLEWS = [0.02e-9, 0.1e-9, 0.4e-9]
@@ -137,7 +138,7 @@ def test_redge_takes_only_what_its_donor_measures_equally():
     tables at every corner (within the bisection step): the edges redge cannot show come from
     togglesync."""
     from irqsync.char import record
-    cdl = {n: [ln.replace(" T ", " D ") for ln in (R.ROOT / "cells" / n / f"{n}.cdl").read_text().splitlines()
+    cdl = {n: [ln.replace(" T ", " D ") for ln in cdl_path(n).read_text().splitlines()
                if ln[:1] in "Mm"] for n in ("irqsync_redge", "irqsync_togglesync")}
     gate = next(i for i, ln in enumerate(cdl["irqsync_redge"]) if ln.split()[0] == "MNP1")
     assert cdl["irqsync_redge"][:gate] == cdl["irqsync_togglesync"][:gate]

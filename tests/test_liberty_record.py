@@ -32,8 +32,9 @@ from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char import record
 from irqsync.char import run as R
-from irqsync.verify import pex, resim
-from irqsync.verify.drc import ROOT
+from irqsync import extract as pex
+from irqsync.paths import ROOT
+from irqsync.verify import resim
 from irqsync.views import liberty as L
 from planted import records
 

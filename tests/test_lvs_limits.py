@@ -11,16 +11,16 @@ Every cell's CDL port order is its Verilog module's, then VDD VSS (the kit's con
 from __future__ import annotations
 
 import re
-from pathlib import Path
 
 import pytest
 
 from irqsync import notmet
 from irqsync.macro import views as MV
+from irqsync.cdl import read_cdl, subckt
+from irqsync.paths import ROOT
 from irqsync.verify import drc, lvs
 from planted import cdl_faults as F
 
-ROOT = drc.ROOT
 pytestmark = pytest.mark.xdist_group("lvs-limits")
 
 ALL = sorted(p.name for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.cdl").is_file())
@@ -31,7 +31,7 @@ def cdl(cell: str) -> str:
 
 
 def has_devices(cell: str) -> bool:
-    return lvs.has_devices(lvs.subckt(cdl(cell), cell)[1])
+    return lvs.has_devices(subckt(cdl(cell), cell)[1])
 
 
 DEVICES = [c for c in ALL if has_devices(c)]
@@ -72,7 +72,7 @@ def swaps(cell: str) -> dict[str, tuple]:
 def finger_pairs(cell: str) -> list[tuple[str, str]]:
     """Parallel fingers: two devices of one model on the same gate, drain/source pair and bulk."""
     groups: dict[tuple, list[str]] = {}
-    for ln in lvs.subckt(cdl(cell), cell)[1]:
+    for ln in subckt(cdl(cell), cell)[1]:
         t = ln.split()
         if t and t[0][0] in "Mm":
             groups.setdefault((t[5], t[2], frozenset((t[1], t[3])), t[4]), []).append(t[0])
@@ -123,13 +123,12 @@ def test_planted_cdl_fault(name, verdicts):
 
 @pytest.mark.parametrize("name", [n for n, (_, _, ok, part) in PLANTED.items() if part == "circuit" and not ok])
 def test_the_generators_cdl_check_does_not_see_a_size_past_the_tolerance(name, tmp_path):
-    """LVS alone: the row engine's CDL check (rowplan.read_cdl, W to 0.1 nm, L not read) reads the
+    """LVS alone: the row engine's CDL check (irqsync.cdl.read_cdl, W to 0.1 nm, L not read) reads the
     damaged copy as it reads the cell's own CDL."""
-    from irqsync.layout import rowplan
     cell, text, _, _ = PLANTED[name]
     bad = tmp_path / f"{cell}.cdl"
     bad.write_text(text)
-    assert rowplan.read_cdl(bad, cell) == rowplan.read_cdl(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+    assert read_cdl(bad, cell) == read_cdl(ROOT / "cells" / cell / f"{cell}.cdl", cell)
 
 
 def test_every_family_and_both_sides_are_planted():
@@ -188,7 +187,7 @@ def test_a_deviceless_cell_with_vdd_vss_swapped(cell, tmp_path):
 
 @pytest.mark.parametrize("cell", ALL)
 def test_cdl_takes_the_verilog_port_order(cell):
-    assert lvs.subckt(cdl(cell), cell)[0] == lvs.cell_order(cell)
+    assert subckt(cdl(cell), cell)[0] == lvs.cell_order(cell)
 
 
 def test_port_order_reads_the_module_header():

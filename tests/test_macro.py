@@ -24,10 +24,10 @@ from irqsync.macro import Spec, build, liberty, sim, views
 from irqsync.macro.bank import TAP, fill_cells
 from irqsync.macro.leaf import Leaves
 from irqsync.notmet import cell_group
+from irqsync.paths import ROOT
 from irqsync.verify import drc, lvs
 from planted import liberty_file, macro_text, verilog_text
 
-ROOT = drc.ROOT
 SIZES = [(1, 2), (64, 2), (64, 3)]
 
 

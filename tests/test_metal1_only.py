@@ -16,10 +16,10 @@ import pytest
 
 from irqsync import notmet
 from irqsync.cells import registry
+from irqsync.paths import ROOT
 from irqsync.verify import grid
 from planted import gds_edit, report_text
 
-ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
 ROW = "no Metal2 in a row cell"
 CELLS = sorted(registry())

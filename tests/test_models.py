@@ -31,10 +31,10 @@ from irqsync.char import function as fn
 from irqsync.macro import gray, sim, views
 from irqsync.macro.leaf import Leaves
 from irqsync.macro.spec import Spec
+from irqsync.paths import ROOT
 from irqsync.views import datasheet, merge
 from planted import verilog_text
 
-ROOT = Path(__file__).resolve().parents[1]
 LIB_V = ROOT / "lib" / "irqsync.v"
 TB_TIMESCALE = ROOT / "tests" / "cases" / "verilog" / "tb_timescale.v"
 STEPS = 600

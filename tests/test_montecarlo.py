@@ -13,7 +13,7 @@ import pytest
 from conftest import require
 from irqsync.cells import registry
 from irqsync.char import montecarlo as MC
-from irqsync.verify import pex
+from irqsync import extract as pex
 from planted import records
 
 TAU, A, BAL = 45e-12, -9.5e-10, 3.21e-12     # a synthetic flop: cq = A - TAU ln(x - BAL)

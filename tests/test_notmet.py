@@ -14,9 +14,9 @@ from pathlib import Path
 import pytest
 
 from irqsync import notmet, release
+from irqsync.paths import ROOT
 from planted import records, report_text
 
-ROOT = Path(__file__).resolve().parents[1]
 SYNC = re.compile(r"irqsync_(sync\d[rs]_x\d(_dh)?|rstsync\d_[lh])$")
 
 
@@ -164,7 +164,7 @@ def fake_ci(tmp_path: Path, test_status: int) -> subprocess.CompletedProcess:
     """.ci/run in a copy of the repository whose `make test` prints a summary and exits with
     TEST_STATUS."""
     repo = tmp_path / "repo"
-    for rel in (".ci/run", "irqsync/__init__.py", "irqsync/notmet.py", "reports/not_met.md"):
+    for rel in (".ci/run", "irqsync/__init__.py", "irqsync/paths.py", "irqsync/notmet.py", "reports/not_met.md"):
         (repo / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / rel, repo / rel)
     (repo / "Makefile").write_text(f"test:\n\t@echo '3 passed, 0 failed'\n\t@exit {test_status}\n")

@@ -2,20 +2,21 @@
 
 - every module of tests/planted/ opens with "Deliberate test bug" and says nothing in the product
   reads it; every public function there has a docstring;
-- the product (irqsync/) reads no environment variable but the machine's places and core counts
-  (ALLOWED, with the reason of each), and defines nothing named after damage, faults or planting.
+- the product (irqsync/, irqsync_xbench/) reads no environment variable but the machine's places
+  and core counts (ALLOWED, with the reason of each), and defines nothing named after damage,
+  faults or planting.
 """
 from __future__ import annotations
 
 import ast
 import re
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from irqsync.paths import ROOT
+
 PLANTED = sorted((ROOT / "tests" / "planted").glob("*.py"))
-PRODUCT = sorted((ROOT / "irqsync").rglob("*.py"))
+PRODUCT = sorted(p for pkg in ("irqsync", "irqsync_xbench") for p in (ROOT / pkg).rglob("*.py"))
 
 # variable: why the product reads it
 ALLOWED = {"PDK_ROOT": "where the kit is (the only way in to the kit's files)",

@@ -22,11 +22,11 @@ from conftest import require
 
 from irqsync.char import bench as B
 from irqsync.char import function as fn
+from irqsync.paths import ROOT
 from irqsync.views import datasheet
 from irqsync.views.liberty import lib_path
 from planted import cdl_text, verilog_text
 
-ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("irqsync_reqack_req", "irqsync_reqack_ack")
 TB = ROOT / "tests" / "cases" / "reqack" / "tb_reqack.v"
 
@@ -116,7 +116,7 @@ def test_verilog_check_catches_damaged_model(cell, tmp_path):
 
 
 def test_model_pins_match_cdl_and_lef():
-    from irqsync.views.lef import pininfo
+    from irqsync.cdl import pininfo
     for cell in CELLS:
         ports = dict(datasheet.verilog_ports(model(cell).read_text()))
         info = pininfo((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)

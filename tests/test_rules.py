@@ -16,9 +16,9 @@ import pytest
 from c4m.pdk import ihpsg13g2          # a dependency (pyproject.toml): imported, never skipped
 
 from irqsync.kit import m2pitch, rules
+from irqsync.paths import ROOT
 from planted import kit_tree
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"

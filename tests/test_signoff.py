@@ -13,11 +13,12 @@ import klayout.db as db
 import pytest
 
 from irqsync.kit import rules
-from irqsync.kit.rules import layer, stdcell_dir
+from irqsync.cdl import subckt
+from irqsync.kit.rules import kit_cdl, kit_gds, layer, stdcell_dir
+from irqsync.paths import ROOT
 from irqsync.verify import drc, lvs, xor
 
-ROOT = drc.ROOT
-KIT_CDL = stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
+KIT_CDL = kit_cdl()
 KIT_V = stdcell_dir() / "verilog" / "sg13g2_stdcell.v"
 
 
@@ -42,7 +43,7 @@ def test_cells_exist():
 def kit_copy(src: str, dst: str, out: Path, edit=None) -> Path:
     """The kit cell `src` renamed to `dst` in its own GDS; `edit(layout, cell)` may damage it."""
     kit, ly = db.Layout(), db.Layout()
-    kit.read(str(drc.kit_gds()))
+    kit.read(str(kit_gds()))
     ly.dbu = kit.dbu
     c = ly.create_cell(dst)
     c.copy_tree(kit.cell(src))
@@ -54,7 +55,7 @@ def kit_copy(src: str, dst: str, out: Path, edit=None) -> Path:
 
 
 def kit_subckt(src: str, dst: str) -> str:
-    pins, body = lvs.subckt(KIT_CDL.read_text(), src)
+    pins, body = subckt(KIT_CDL.read_text(), src)
     return f".SUBCKT {dst} {' '.join(pins)}\n" + "\n".join(body) + "\n.ENDS\n"
 
 

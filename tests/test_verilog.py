@@ -19,15 +19,14 @@ from pathlib import Path
 
 import pytest
 
-from irqsync.layout.rowplan import read_cdl
 from conftest import require
 
+from irqsync.cdl import pininfo, read_cdl
 from irqsync.kit import rules
+from irqsync.paths import ROOT
 from irqsync.views import datasheet, merge
-from irqsync.views.lef import pininfo
 from planted import liberty_file, verilog_text
 
-ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BENCH = ROOT / "tests" / "cases" / "verilog"
 # iverilog parses $setuphold/$recrem/$width but does not run them; this is its only message for them

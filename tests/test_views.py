@@ -1,15 +1,13 @@
 """The committed per-cell LEF equals the one regenerated from the freshly built layout."""
 from __future__ import annotations
 
-from pathlib import Path
-
 import pytest
 
 from irqsync.cells import registry
+from irqsync.paths import ROOT
 from irqsync.views import lef
 from planted import lef_text
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("cell", sorted(registry()))

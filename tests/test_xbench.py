@@ -1,4 +1,4 @@
-"""The independent bench in CI: its fixed list's committed report (irqsync/verify/xbench/fixed.py,
+"""The independent bench in CI: its fixed list's committed report (irqsync_xbench/fixed.py,
 reports/xbench/), the same on every commit.
 
 - the report holds every clocked cell at every corner, each file made for the committed Liberty
@@ -25,13 +25,14 @@ from pathlib import Path
 import pytest
 
 from conftest import require
-from irqsync.verify import pex
-from irqsync.verify.xbench import compare as C
+from irqsync.paths import ROOT
+from irqsync import extract as pex
+from irqsync_xbench import compare as C
 from planted import liberty_text as LD
 from planted import report_text
-from irqsync.verify.xbench import fixed as F
-from irqsync.verify.xbench import liberty as L
-from irqsync.verify.xbench.__main__ import CORNERS, clocked_cells, lib_of
+from irqsync_xbench import fixed as F
+from irqsync_xbench import liberty as L
+from irqsync_xbench.__main__ import CORNERS, clocked_cells, lib_of
 
 CELLS = clocked_cells()
 PAIRS = [(c, k, lib_of(c, k)) for c in CELLS for k in CORNERS]
@@ -139,7 +140,7 @@ def test_max_for_min_from_the_report_fails(cell):
 
 def test_conditions_are_the_ones_compare_damages():
     """simulate measures per condition exactly the entries compare.max_for_min damages."""
-    from irqsync.verify.xbench import simulate as S
+    from irqsync_xbench import simulate as S
     for cell, corner, lib in PAIRS:
         for p in F.fixed_points(lib, cell):
             m = L.cell_model(p.lib, cell)
@@ -177,7 +178,7 @@ def test_fixed_takes_first_and_last_in_either_order():
 
 def test_best_and_worst_conditions_in_either_order(monkeypatch, tmp_path):
     """measure() keeps the smallest as best and the largest as worst, whatever the order."""
-    from irqsync.verify.xbench import simulate as S
+    from irqsync_xbench import simulate as S
     p = next(q for q in F.fixed_points(lib_of("irqsync_sync2r_x1", "typ")) if q.kind == "capacitance")
     for per in ({"a": 1e-15, "b": 3e-15, "c": 2e-15}, {"c": 2e-15, "b": 3e-15, "a": 1e-15}):
         monkeypatch.setattr(S, "simulate_conditions", lambda *a, per=per, **k: per)
@@ -334,10 +335,11 @@ def _read_text(text: str) -> F.Stored:
 def test_no_gate_reads_the_commit():
     """Nothing that gates takes the commit: only the release command (which tags HEAD) and the
     report writer (which names the run's commit) ask git for HEAD; no seed variable is left."""
-    root = Path(__file__).resolve().parents[1]
-    allowed = {root / "irqsync" / "release.py", root / "irqsync" / "verify" / "xbench" / "fixed.py",
+    root = ROOT
+    allowed = {root / "irqsync" / "release.py", root / "irqsync_xbench" / "fixed.py",
                Path(__file__).resolve()}
-    for path in sorted(root.glob("tests/*.py")) + sorted(root.glob("irqsync/**/*.py")):
+    for path in sorted(root.glob("tests/*.py")) + sorted(root.glob("irqsync/**/*.py")) + \
+            sorted(root.glob("irqsync_xbench/*.py")):
         if path in allowed:
             continue
         text = path.read_text()

@@ -1,5 +1,5 @@
 """The figures of reports/performance.md and the datasheets (clock-to-Q, setup, max toggle, energy
-per clock, tau, T0, MTBF) re-derived by the independent bench (irqsync.verify.xbench.figures) at
+per clock, tau, T0, MTBF) re-derived by the independent bench (irqsync_xbench.figures) at
 typ, against the committed Markdown, for a fixed list (figures.fixed_cells): irqsync_dff_x1 (every
 figure), every synchroniser and irqsync_dff_x2 (clock-to-Q, energy, and setup judged by two runs
 around the shown value) and the kit flop's tau and max toggle (the targets' divisor). Each cell's
@@ -21,12 +21,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from irqsync.verify.xbench import figures as F
+from irqsync.paths import ROOT
+from irqsync_xbench import figures as F
 from planted import figure_text as FT
-from irqsync.verify.xbench import fixed as X
+from irqsync_xbench import fixed as X
 from conftest import require
 
-ROOT = Path(__file__).resolve().parents[1]
 NOT_MET = ROOT / "reports" / "not_met.md"
 CASES = ROOT / "tests" / "cases" / "xbench"
 CORNER = "typ"
@@ -186,7 +186,7 @@ def test_deck_keeps_every_digit_of_the_data_edge(tmp_path):
 
 
 def _extract(tmp_path) -> Path:
-    from irqsync.verify import pex
+    from irqsync import extract as pex
     require("magic")
     return pex.extract("irqsync_dff_x1", tmp_path)
 
@@ -198,7 +198,7 @@ def test_synchronisers_and_the_scores_draw():
 
 
 def test_no_code_from_the_characterisation():
-    src = (ROOT / "irqsync" / "verify" / "xbench" / "figures.py").read_text()
+    src = (ROOT / "irqsync_xbench" / "figures.py").read_text()
     assert not re.search(r"^\s*(from|import)\s+irqsync\.(char|views)\b", src, re.M)
 
 

@@ -1,11 +1,11 @@
 """The independent bench validated on the kit's own flop: sg13g2_dfrbp_1 simulated by
-irqsync/verify/xbench against the kit Liberty's numbers, every entry type the kit gives the cell.
+irqsync_xbench against the kit Liberty's numbers, every entry type the kit gives the cell.
 
 The fixture tests/cases/xbench/kit_sg13g2_dfrbp_1__<corner>.json holds, per chosen index point, the kit's
-number and ours; irqsync/verify/xbench/kit.py writes it (which points, which netlist, which energy
+number and ours; irqsync_xbench/kit.py writes it (which points, which netlist, which energy
 convention, and why), by
 
-    python -m irqsync.verify.xbench --kit [--corners typ slow fast]
+    python -m irqsync_xbench --kit [--corners typ slow fast]
 
 This module only reads and judges it.
 
@@ -21,9 +21,9 @@ import statistics
 
 import pytest
 
-from irqsync.verify.xbench import liberty as L
-from irqsync.verify.xbench import kit
-from irqsync.verify.xbench.kit import CELL, chosen, kit_lib, simulate_point
+from irqsync_xbench import liberty as L
+from irqsync_xbench import kit
+from irqsync_xbench.kit import CELL, chosen, kit_lib, simulate_point
 
 # kit / ours bands per entry type: ratio window, or for entries that may sit near zero an absolute
 # window |ours - kit| <= abs + rel * |kit| (SI units)

@@ -13,12 +13,12 @@ from pathlib import Path
 import pytest
 
 from irqsync.kit.rules import stdcell_dir
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import compare as C
+from irqsync.paths import ROOT
+from irqsync_xbench import compare as C
 from planted import liberty_file as LF
 from planted import liberty_text as LD
-from irqsync.verify.xbench import liberty as L
-from irqsync.verify.xbench.__main__ import main as xbench_main
+from irqsync_xbench import liberty as L
+from irqsync_xbench.__main__ import main as xbench_main
 
 # our sync2r_x1 typ Liberty in the issue-15 format, frozen so that the numbers below stay put when
 # the cells are re-characterised (every committed Liberty is read by the parametrised tests)
@@ -324,7 +324,7 @@ def test_widening_is_capped_at_a_share_of_the_value(slope, sign):
 
 def test_slope_rides_on_the_simulated_value_and_only_searches_use_it():
     """simulate's searches return a float carrying .slope: judge reads it; a delay ignores it."""
-    from irqsync.verify.xbench.simulate import Searched
+    from irqsync_xbench.simulate import Searched
     p = L.Point(cell="c", corner="typ", kind="constraint", pin="D", value=-48e-12 + 8e-12)
     assert C.judge(p, Searched(-48e-12, FLAT)).ok and not C.judge(p, -48e-12).ok
     d = L.Point(cell="c", corner="typ", kind="delay", pin="Q", value=200e-12 + 9e-12)
@@ -523,9 +523,9 @@ FORBIDDEN = ("irqsync.char", "irqsync.views", "irqsync.verify.resim")
 
 
 def test_xbench_imports_nothing_from_the_char_bench():
-    """irqsync/verify/xbench/*.py import nothing from irqsync.char, irqsync.views or resim."""
+    """irqsync_xbench/*.py import nothing from irqsync.char, irqsync.views or resim."""
     found = []
-    for path in sorted((ROOT / "irqsync/verify/xbench").glob("*.py")):
+    for path in sorted((ROOT / "irqsync_xbench").glob("*.py")):
         source = path.read_text()
         for node in ast.walk(ast.parse(source)):
             names = []

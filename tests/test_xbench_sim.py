@@ -1,4 +1,4 @@
-"""The independent bench's deck writer, runner, stimulus and measurements (irqsync/verify/xbench:
+"""The independent bench's deck writer, runner, stimulus and measurements (irqsync_xbench:
 spice.py, stimulus.py, simulate.py). Pure-Python tests first; the ngspice ones run the kit's own
 inverter and flop (its X-device spice netlist: a few seconds each)."""
 from __future__ import annotations
@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 
 from irqsync.kit.rules import stdcell_dir
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import liberty as L
-from irqsync.verify.xbench import simulate as S
-from irqsync.verify.xbench import spice
-from irqsync.verify.xbench.stimulus import Event, Stimulus, pwl, trace
+from irqsync.paths import ROOT
+from irqsync_xbench import liberty as L
+from irqsync_xbench import simulate as S
+from irqsync_xbench import spice
+from irqsync_xbench.stimulus import Event, Stimulus, pwl, trace
 from conftest import require
 
 TH = {"in_rise": 0.5, "in_fall": 0.5, "out_rise": 0.5, "out_fall": 0.5, "slew_lo": 0.2, "slew_hi": 0.8}

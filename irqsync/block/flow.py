@@ -1,11 +1,11 @@
-"""`make block`: generate the block, run ORFS, then sign off the routed block.
+"""The block: generate it and run ORFS on it.
 
-    python -m irqsync.block.flow [--cores N] [--skip_orfs] [--pins_only_liberty] [--report PATH]
+    python -m irqsync.block.flow [--cores N] [--skip_orfs] [--pins_only_liberty] [--without_bank]
 
-Steps (each prints a progress line): views -> RTL + cells.mk -> ORFS (WORK_HOME build/orfs)
--> OpenSTA typ and slow on 6_final.v + 6_final.spef -> write_cdl (kit CDL + ours) -> kit LVS (deep)
--> kit run_drc.py --no_density -> build/block/summary_<cores>.json -> reports/block.md. Exit 1 unless timing shows our cells on
-paths, DRC gives 0 errors and LVS matches.
+Steps (each prints a progress line): views -> RTL + cells.mk -> ORFS (WORK_HOME build/orfs). Its
+sign-off (OpenSTA typ and slow on 6_final.v + 6_final.spef, write_cdl, kit LVS and DRC, the summary
+build/block/summary_<cores>.json and reports/block.md) is the check irqsync.verify.block, which runs
+these steps first: `make block` calls it. The timing report's parsers live here, beside the STA run.
 """
 from __future__ import annotations
 
@@ -18,10 +18,8 @@ import sys
 import time
 from pathlib import Path
 
-from irqsync.block import library, report, rows, rtl
-from irqsync.kit.rules import stdcell_dir
-from irqsync.verify.drc import ROOT, kit_python, markers, run_drc
-from irqsync.verify.lvs import run_lvs
+from irqsync.block import library, rows, rtl
+from irqsync.paths import ROOT
 
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "block"
@@ -188,42 +186,6 @@ def _ends(report: str) -> tuple[dict[str, dict], dict[str, float]]:
     return out, mins
 
 
-def write_cdl(cells) -> Path:
-    """CDL of the routed block by OpenROAD's write_cdl, with the subckts it refers to prepended."""
-    kit_cdl = stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
-    masters = [kit_cdl] + [c.cdl for c in cells]
-    out = BUILD / "6_final.cdl"
-    tcl = BUILD / "cdl.tcl"
-    tcl.write_text(f"read_db {results_dir() / '6_final.odb'}\n"
-                   f"write_cdl -masters \"{' '.join(map(str, masters))}\" -include_fillers {out}\n")
-    subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], check=True, capture_output=True)
-    lvs = BUILD / "lvs.cdl"
-    lvs.write_text(merged_cdl([p.read_text() for p in masters + [out]]))
-    return lvs
-
-
-SUBCKT = re.compile(r"^\.SUBCKT\s+(\S+).*?^\.ENDS\b[^\n]*\n?", re.M | re.S | re.I)
-
-
-def merged_cdl(texts: list[str]) -> str:
-    """CDL texts joined with each subckt once: the bank's CDL carries its leaf cells' subckts,
-    which the cells' own CDL also defines (KLayout stops on a redefinition). A second definition
-    must equal the first (ignoring blank space), else ValueError: never pick one silently."""
-    seen: dict[str, str] = {}
-    out = []
-    for text in texts:
-        def keep(m: re.Match) -> str:
-            name, body = m.group(1).upper(), " ".join(m.group(0).split())
-            if name not in seen:
-                seen[name] = body
-                return m.group(0)
-            if seen[name] != body:
-                raise ValueError(f"two different CDL definitions of {name}")
-            return ""
-        out.append(SUBCKT.sub(keep, text))
-    return "".join(t + "\n" for t in out)
-
-
 def report_area() -> dict:
     """Instance count and utilisation from ORFS's final report."""
     text = "".join(p.read_text() for p in (WORK / "logs" / "ihp-sg13g2" / rtl.TOP / "base").glob("6_report.log"))
@@ -265,8 +227,8 @@ def absent(s: dict, cells) -> list[str]:
     return sorted({c.name for c in cells if c.name not in s["instances"]} | (set(logic) - set(in_verilog(logic))))
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def parser(description: str = __doc__.splitlines()[0]) -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))   # the cores we may use
     ap.add_argument("--skip_orfs", action="store_true", help="sign off the existing ORFS results")
     ap.add_argument("--pins_only_liberty", action="store_true",
@@ -274,10 +236,12 @@ def main(argv=None) -> int:
                          "checks placement, routing, DRC and LVS of every cell; the run never passes")
     ap.add_argument("--without_bank", action="store_true",
                     help=f"leave {MACRO} out (the block's row cells only)")
-    ap.add_argument("--report", type=Path, default=ROOT / "reports" / "block.md",
-                    help="where the runs' report goes (default the committed reports/block.md)")
-    a = ap.parse_args(argv)
-    t_all = time.time()
+    return ap
+
+
+def build(a: argparse.Namespace) -> tuple[dict, list]:
+    """Views, RTL + cells.mk and ORFS (none of them with --skip_orfs): the run's summary so far
+    (its `problems` hold an ORFS failure) and the cells placed in the block."""
     stood_in: list[str] = []
 
     def stand_in(name, lef, corner):
@@ -317,51 +281,17 @@ def main(argv=None) -> int:
             s["problems"] = [str(e)]
         else:
             log(f"ORFS done in {s['orfs_s']:.0f} s")
-    if not s.get("problems"):
-        signoff(s, placed, a.cores)
-    if stood_in:
-        s["problems"].append(f"pins-only Liberty, not timed: {' '.join(stood_in)}")
-    s["total_s"] = round(time.time() - t_all, 1)
-    s["pass"] = not s["problems"]
-    (BUILD / f"summary_{a.cores}{'_pins_only' if a.pins_only_liberty else ''}.json").write_text(json.dumps(s, indent=1))
-    report.write(sorted(BUILD.glob("summary_*.json")), a.report)
+    return s, placed
+
+
+def main(argv=None) -> int:
+    """The build alone, no verdict: irqsync.verify.block signs off what it leaves."""
+    s, _ = build(parser().parse_args(argv))
     for pr in s["problems"]:
         log(f"problem: {pr}")
-    log(f"{'PASS' if s['pass'] else 'FAIL'} in {s['total_s']:.0f} s; {a.report}")
-    return 0 if s["pass"] else 1
-
-
-def signoff(s: dict, placed, cores: int) -> None:
-    """Fill `s` from the routed block: area, instances, abutment, STA, LVS, DRC and the problems."""
-    s.update(report_area())
-    s["instances"] = final_instances()
-    s["kit_neighbours"] = rows.kit_logic_abutting(
-        results_dir() / "6_final.def",
-        [flow_home() / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_stdcell.lef"] + [c.lef for c in placed])
-    log(f"{sum(map(bool, s['kit_neighbours'].values()))} of {len(s['kit_neighbours'])} instances of ours "
-        "abut a kit logic cell in their row")
-    for corner in ("typ", "slow"):
-        t = time.time()
-        s[f"sta_{corner}"] = st = run_sta(placed, corner)
-        log(f"STA {corner}: worst setup slack {st['setup_slack']:.3f} ns, hold {st['hold_slack']:.3f} ns, "
-            f"{len(st['timed_cells'])} cells of ours on paths ({time.time() - t:.1f} s)")
-    lvs_cdl = write_cdl(placed)
-    gds = results_dir() / "6_final.gds"
-    t = time.time()
-    ok, why = run_lvs(gds, lvs_cdl, rtl.TOP, BUILD / "lvs", mode="deep")
-    s["lvs"], s["lvs_s"] = why, round(time.time() - t, 1)
-    log(f"LVS (deep): {'PASS' if ok else 'FAIL'} ({why}, {s['lvs_s']:.0f} s)")
-    t = time.time()
-    marks = markers(run_drc(gds, rtl.TOP, BUILD / "drc", cores))
-    s["drc_errors"], s["drc_s"] = len(marks), round(time.time() - t, 1)
-    s["drc_rules"] = sorted({m[0] for m in marks})
-    log(f"DRC --no_density: {len(marks)} errors {' '.join(s['drc_rules'])} ({s['drc_s']:.0f} s)")
-    s["problems"] = [pr for pr, bad in (
-        (f"LVS: {why}", not ok),
-        (f"DRC: {len(marks)} errors", bool(marks)),
-        ("no clocked cell of ours in the block, so none is timed", not sequential(placed)),
-        (f"not timed at both ends at typ and slow: {' '.join(untimed(s, placed))}", untimed(s, placed)),
-        (f"missing from 6_final.def/.v: {' '.join(absent(s, placed))}", absent(s, placed))) if bad]
+    if not s["problems"]:
+        log("built; sign off with python -m irqsync.verify.block --skip_orfs")
+    return 1 if s["problems"] else 0
 
 
 if __name__ == "__main__":

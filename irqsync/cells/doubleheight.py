@@ -30,12 +30,13 @@ import math
 
 import klayout.db as db
 
-from irqsync.cells.flop import cdl_path, q_pin, stage
+from irqsync.cells.flop import q_pin, stage
 from irqsync.cells.sync import BREAK, clock_gen, stage_nets
 from irqsync.kit import facts as kfacts
 from irqsync.kit import rules
 from irqsync.layout.canvas import Canvas, rows, to_dbu
 from irqsync.layout.rowplan import Plan, check_cdl, concat, draw, geo, rename
+from irqsync.paths import cdl_path
 
 N = 3          # stages
 
@@ -77,7 +78,7 @@ def _m2(c: Canvas) -> db.Region:
 def _pin_pads(c: Canvas) -> db.Region:
     """The Metal2 pads (both orientations) of a Via1 on every via-ready crossing of the row's
     signal pins: kept free, so a router's via on a pin never comes within Mn.b of a vertical."""
-    from irqsync.verify.access import m2_pad_boxes, pin_access
+    from irqsync.layout.landing import m2_pad_boxes, pin_access
     return db.Region([b for pts in pin_access(c.layout, c.cell).values() for x, y in pts
                       for b in m2_pad_boxes(to_dbu(x), to_dbu(y))]).merged()
 
@@ -105,7 +106,7 @@ class DoubleHeight:
         self.R, self.g = rows(), geo()
         self.lo, self.up = draw(lower, name + "_r0"), draw(upper, name + "_r1")
         self.H = self.R.height
-        self.w2, self.sp = to_dbu(self.g.m2w), to_dbu(self.g.m2s)
+        self.w2, self.sp = to_dbu(self.g.m2_w), to_dbu(self.g.m2_space)
         self.pads, self.pads_up = _pin_pads(self.lo), _pin_pads(self.up)    # in each row's frame
         self.left, self.right = self._channels()
         self.sites = self.left + max(self.lo.sites, self.up.sites) + self.right

@@ -1,30 +1,30 @@
 """The high-gain master/slave flop as row-plan fragments, and the flops `irqsync_dff_x1/_x2`.
 
-Circuit (cells/irqsync_dff_x1/irqsync_dff_x1.cdl): clock buffer CLK->cn->cp; D->db; master: an
-unclocked cross-coupled pair m/mb written by T1 (D<->m) and T2 (db<->mb), N gate cn, P gate cp;
-slave: T3 (mb<->s; N cp, P cn), s->sb->f, T4 (f<->s; N cn, P cp); Q = inv(s).
+Two stages are drawn here (each plan function's docstring holds a sketch of its columns, generated
+from the plan and held by tests/test_plan_sketch.py):
 
-Stage plan (one row, N and P rows in the same column order; see irqsync/layout/rowplan.py):
-
-    q I8 v1 I6 sb | v2 I7 f T4 s ~T3~ mb T2 db I3 v5 | d T1 m1 [R] v4 I5 m | mbp I4 v3 [S mbx]
-
-  * T3 has the opposite clock polarity: it takes its gates in poly from its neighbours (N gate from
-    T2's cp stripe, P gate from T4's cn stripe), so it needs no Metal2 stub across the row;
-  * T2 and I3 share db, T1 and the pair meet on m, the pair keeps its sources outward (m reaches
-    I4 above mbp, mbp reaches I5 below m, m leaves left through the gap to m1);
-  * mb (T3/T2 column) and mbp (the pair) are joined by a Metal2 jumper (in the gap, or over the
-    NMOS where D is a pin: pin access), s and the I8/I6 gates by one in the gap;
-  * reset (R, pulls m to VSS) / set (S, pulls mb to VSS): one NMOS with its gate pad over field above
-    it, on the Metal2 line LP that carries rst / set along the whole cell.
+  * `stage_m1` / `clock_buffer_m1` (Cells v2, no shape above Metal1; `irqsync_dff_x1` / `_x2`,
+    circuit and transistor names in cells/irqsync_dff_x1/irqsync_dff_x1.cdl): CLK -> cn -> cp;
+    D -> db -> dt; an unclocked cross-coupled master pair m / mb written while CLK is low by two
+    NMOS stacks (clock device on cn, data device on db or dt); slave TG mb -> s (NMOS on cp, PMOS on
+    cn), s -> sb and a clocked keeper sb -> s (an NMOS and a PMOS stack, each in a row of its own);
+    Q = inv(s). cn runs on a GatPoly line along the top edge, cp along the bottom.
+  * `stage` / `clock_buffer` (in-cell Metal2; the synchronisers, reset synchronisers, pulse and
+    req/ack cells not yet redrawn): a master pair written by TGs T1 (D <-> m) and T2 (db <-> mb),
+    N gate cn, P gate cp; slave T3 (mb <-> s; N cp, P cn), s -> sb -> f, T4 (f <-> s; N cn, P cp);
+    Q = inv(s). T3 takes its gates in poly from its neighbours (a `Crossing`), so no Metal2 stub
+    crosses the row; mb (T3/T2 column) and mbp (the pair) are joined by a Metal2 jumper; reset (R,
+    pulls m to VSS) / set (S, pulls mb to VSS) is one NMOS on the Metal2 line LP.
 """
 from __future__ import annotations
 
-from pathlib import Path
+import functools
 
 from irqsync.kit import rules
-from irqsync.layout.rowplan import SUPPLY as V, Dev, Plan, check_cdl, concat, draw, geo, rename
+from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Dev, Gate, LineTap, Mos, Pad, Pin, Plan, Route,
+                                    Space, both, check_cdl, concat, draw, geo, n_only, p_only, rename)
+from irqsync.paths import cdl_path
 
-ROOT = Path(__file__).resolve().parents[2]
 UNIT = (0.36, 0.54)                 # clock buffer, slave: PMOS/NMOS 1.5
 BIG = (0.50, 0.75)                  # pair, write TGs, data and output inverters: 2x unit, ratio 1.5
 RESET_W = 0.50                      # reset/set pull-down: overpowers the pair's 0.75 um PMOS
@@ -37,10 +37,6 @@ TG_PADS = [("N", "B", 0, "cn"), ("P", "T", 0, "cp")]
 FAST = {"I1": (0.72, 0.75), "I2": BIG, "I6": (0.30, 0.33), "T4": (0.30, 0.42)}
 
 
-def cdl_path(cell: str) -> Path:
-    return ROOT / "cells" / cell / f"{cell}.cdl"
-
-
 def _sized(dev: dict, sizes: dict | None) -> dict:
     """The devices with the widths of `sizes` (device -> (W N, W P)) where it names them."""
     return {k: d._replace(wn=sizes[k][0], wp=sizes[k][1]) if sizes and k in sizes else d for k, d in dev.items()}
@@ -51,7 +47,22 @@ def stage(reset: str | None = None, out_fingers: int = 1, mb_track: str = "V", s
     cn cp (clocks); reset "R" adds an NMOS m->VSS with gate rst, "S" an NMOS mb->VSS with gate set.
     out_fingers 2 doubles the output inverter (x2 drive). mb_track: the Metal2 track of the mb
     jumper, which passes over the D pin: "V" (in the gap) or "LN" (over the NMOS) where D is a pin,
-    so that a via on the D pin finds free Metal2. sizes: (W N, W P) per device name (FAST)."""
+    so that a via on the D pin finds free Metal2. sizes: (W N, W P) per device name (FAST).
+
+    Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
+
+    >>> from irqsync.layout.rowplan import sketch
+    >>> print(sketch(stage()))
+    id q  v1   sb | v2   f  s
+    P  Q  VDD  sb | VDD  f  s
+    N  Q  VSS  sb | VSS  f  s
+    id mb  db  v5  | d  m1 | v4
+    P  mb  db  VDD | D  m  | VDD
+    N  mb  db  VSS | D  m  | VSS
+    id m | mbp  v3
+    P  m | mb   VDD
+    N  m | mb   VSS
+    """
     c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
     cols = []
     dev = {}
@@ -98,13 +109,13 @@ def stage(reset: str | None = None, out_fingers: int = 1, mb_track: str = "V", s
                 m2={"cn": "cn", "cp": "cp", "rst": "LP", "set": "LP"})
 
 
-def q_pin(out_fingers: int, tag: str) -> tuple:
+def q_pin(out_fingers: int, tag: str) -> Pin:
     """Q on the output column of stage `tag` in the gap: the strap (x1, put on a track by the
     cell's shift) or, with two output fingers, the strap grown left over the free v0 gap."""
     if out_fingers == 1:
-        return ("Q", "G", f"{tag}.q", f"{tag}.q", None)
+        return Pin("Q", "G", f"{tag}.q", f"{tag}.q")
     g = geo()
-    return ("Q", "G", f"{tag}.v0", f"{tag}.q", (-g.m1w / 2, g.m1w / 2))
+    return Pin("Q", "G", f"{tag}.v0", f"{tag}.q", (-g.m1_w / 2, g.m1_w / 2))
 
 
 def clock_buffer(sizes: dict | None = None) -> Plan:
@@ -118,14 +129,14 @@ def clock_buffer(sizes: dict | None = None) -> Plan:
                 pins=[gap_pin("CLK", "vc1", "cn", g)])
 
 
-def gap_pin(name: str, col: str, nxt: str, g=None, right: bool = False) -> tuple:
+def gap_pin(name: str, col: str, nxt: str, g=None, right: bool = False) -> Pin:
     """A pin in the gap over a supply column `col` whose gate pad lies there: from M1.b past the
     strap of the column a break to the left to M1.b before the strap of `nxt` (its right
     neighbour column): wide enough to hold a vertical track. right: the gate is left of `col`, so
     the pin runs from M1.b past the strap of the column two contact pitches to its left."""
     g = g or geo()
-    left = 2 * g.cg if right else g.cc
-    return (name, "G", col, nxt, (-(left - g.m1w / 2 - g.m1s), -(g.m1w / 2 + g.m1s)))
+    left = 2 * g.cont_to_gate if right else g.cont_to_cont
+    return Pin(name, "G", col, nxt, (-(left - g.m1_w / 2 - g.m1_space), -(g.m1_w / 2 + g.m1_space)))
 
 
 def dff_plan(out_fingers: int = 1, sizes: dict | None = None) -> Plan:
@@ -153,110 +164,163 @@ def cells() -> dict:
 #   * cn runs on a GatPoly line along the top edge, cp along the bottom under the slave, dt along the
 #     bottom under the master; a device's stripe runs into its line. A device with one row only
 #     (NMOS or PMOS stack) leaves the other row free, so its stripe reaches the far line.
-#   * master: the unclocked cross-coupled pair m / mb (I4, I5; drains inward, twisted on b and t),
-#     written while CLK is low by NMOS stacks: m pulled low when D is 0 (clock device Wc on cn, data
-#     device Wd on db = inv(D)), mb pulled low when D is 1 (Wc2 on cn, Wd2 on dt = inv(db), which
-#     reaches the far side of the pair on the dt line, tapped at dt).
-#   * slave: TG T3 (mb -> s; N gate cp, P gate cn), inverter I6 (s -> sb) and a keeper sb -> s that is
-#     on while CLK is low: an NMOS stack (Knc on cn, Knd on sb) and a PMOS stack (Kpc on cp, Kpd on
-#     sb), each in a row of its own. Q = inv(s) (I8, bridged to I6's gate).
-V2_SIZES = {"I1": (0.90, 0.96), "I2": (0.68, 0.90), "I3": (0.33, 0.60), "Ib": (0.50, 0.80),
-            "Wc": (0.72, 0.0), "Wd": (0.72, 0.0), "Wc2": (0.96, 0.0), "Wd2": (0.96, 0.0),
-            "I4": (0.50, 0.54), "I5": (0.50, 0.54), "T3": (0.50, 0.75), "I6": (0.30, 0.33),
-            "Kpc": (0.0, 0.33), "Kpd": (0.0, 0.33), "Knd": (0.30, 0.0), "Knc": (0.30, 0.0), "I8": (0.72, 0.80)}
+#   * master: the unclocked cross-coupled pair m / mb (MNM1 / MPM1, MNM2 / MPM2; drains inward,
+#     twisted on b and t), written while CLK is low by NMOS stacks: m pulled low when D is 0 (clock
+#     device MNWC1 on cn, data device MNWD1 on db = inv(D)), mb pulled low when D is 1 (MNWC2 on cn,
+#     MNWD2 on dt = inv(db), which reaches the far side of the pair on the dt line, tapped at dt).
+#   * slave: TG MNS1 / MPS1 (mb -> s; N gate cp, P gate cn), inverter MNS2 / MPS2 (s -> sb) and a
+#     keeper sb -> s that is on while CLK is low: an NMOS stack (MNKC on cn, MNKD on sb) and a PMOS
+#     stack (MPKC on cp, MPKD on sb), each in a row of its own. Q = inv(s) (MNQ / MPQ, bridged to the
+#     slave inverter's gate).
+# Widths (um) per CDL transistor name (reports/flop_sizing.md).
+V2_SIZES = {"MNC1": 0.90, "MPC1": 0.96, "MNC2": 0.68, "MPC2": 0.90, "MND": 0.33, "MPD": 0.60,
+            "MNB": 0.50, "MPB": 0.80, "MNWC1": 0.72, "MNWD1": 0.72, "MNWC2": 0.96, "MNWD2": 0.96,
+            "MNM1": 0.50, "MPM1": 0.54, "MNM2": 0.50, "MPM2": 0.54, "MNS1": 0.50, "MPS1": 0.75,
+            "MNS2": 0.30, "MPS2": 0.33, "MPKC": 0.33, "MPKD": 0.33, "MNKD": 0.30, "MNKC": 0.30,
+            "MNQ": 0.72, "MPQ": 0.80}
+
+
+def fet(sizes: dict, name: str, gate: str) -> Mos:
+    """The CDL's transistor `name`, gate net `gate`, at its width in `sizes`."""
+    return Mos(name, gate, sizes[name])
+
+
+def pair(f, role: str, gate: str, *pads: Pad, width: str | None = None) -> Gate:
+    """An inverter's gate column: MN<role> and MP<role> on one gate net (`f` = fet with sizes bound);
+    width: the role whose widths it takes (a copy finger)."""
+    w = width or role
+    return Gate(n=Mos("MN" + role, gate, f("MN" + w, gate).w), p=Mos("MP" + role, gate, f("MP" + w, gate).w),
+                pads=pads)
 
 
 def side(g=None) -> float:
     """How far a contacted GatPoly pad sits off a column so that it keeps Gat.b from a stripe on the
     column's other side."""
     g = g or geo()
-    return round(g.pe + rules.rule("Gat_b") + g.gl / 2 - g.cg, 6)
+    return round(g.poly_pad_half + rules.rule("Gat_b") + g.gate_l / 2 - g.cont_to_gate, 6)
 
 
 def up_extra(g=None) -> float:
     """Extra space before an NMOS-only gate whose stripe runs up through the PMOS row next to a column
     with PMOS diffusion on its other side: the stripe keeps Gat.d from that Activ."""
     g = g or geo()
-    return round(max(0.0, rules.rule("Gat_d") + g.gl / 2 + g.cw / 2 + g.enc - g.cg), 6)
+    return round(max(0.0, rules.rule("Gat_d") + g.gate_l / 2 + g.cont_w / 2 + g.activ_over_cont - g.cont_to_gate), 6)
 
 
 def pad_extra(g=None) -> float:
     """Extra space before a gate whose neighbour takes its gap pad one offset toward it: the pad keeps
     Gat.b from this gate's stripe while its Metal1 keeps M1.b from the strap on its other side."""
     g = g or geo()
-    return round(max(0.0, g.off + g.pe + rules.rule("Gat_b") + g.gl / 2 - 2 * g.cg), 6)
+    return round(max(0.0, g.pad_offset + g.poly_pad_half + rules.rule("Gat_b") + g.gate_l / 2 - 2 * g.cont_to_gate), 6)
 
 
 def far_pad(g=None) -> float:
     """How far a gate's contacted pad may sit toward a stripe two contact-gate pitches away (the
     pitch's column between): the pad keeps Gat.b from that stripe."""
     g = g or geo()
-    return round(2 * g.cg - g.gl / 2 - rules.rule("Gat_b") - g.pe, 6)
-
-
-# The Metal1-only stage's transistors (gate nets, default widths before V2_SIZES), also the
-# synchronisers' stage (sync.stage_m1r adds to them)
-M1_STAGE_DEVICES = {
-    "I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "Kpc": Dev(None, "cp", 0.0, 0.33),
-    "Kpd": Dev(None, "sb", 0.0, 0.33), "Knd": Dev("sb", None, 0.30, 0.0), "Knc": Dev("cn", None, 0.30, 0.0),
-    "T3": Dev("cp", "cn", *UNIT), "Wc2": Dev("cn", None, *BIG), "Wd2": Dev("dt", None, *BIG),
-    "I4": Dev("m", "m", *BIG), "I5": Dev("mb", "mb", *BIG),
-    "Wd": Dev("db", None, *BIG), "Wc": Dev("cn", None, *BIG), "I3": Dev("D", "D", *UNIT),
-    "Ib": Dev("db", "db", *BIG)}
+    return round(2 * g.cont_to_gate - g.gate_l / 2 - rules.rule("Gat_b") - g.poly_pad_half, 6)
 
 
 def stage_m1(sizes: dict | None = None, out_fingers: int = 1) -> Plan:
     """One Metal1-only flop stage: nets D Q m mb s sb db dt, stack and keeper nodes wa wb kn kp; cn /
-    cp on the edge lines. out_fingers 2 adds a second output finger left of Q (x2 drive)."""
-    sizes = V2_SIZES if sizes is None else sizes
+    cp on the edge lines. out_fingers 2 adds a second output finger MNQA / MPQA left of Q (x2 drive).
+
+    Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
+
+    >>> from irqsync.layout.rowplan import sketch
+    >>> print(sketch(stage_m1()))
+    id q     v3       sb | sP      kp        v4
+    P  Q MPQ VDD MPS2 sb | s  MPKC (kp) MPKD VDD .
+    N  Q MNQ VSS MNS2 sb | .  .    .    .    VSS MNKD
+    id kn        s2      mb2       wb         v2       mb |
+    P  .    .    s  MPS1 mb  .     .    .     VDD MPM1 mb |
+    N  (kn) MNKC s  MNS1 mb  MNWC2 (wb) MNWD2 VSS MNM1 mb |
+    id m      v1        wa         m2 | db     v5
+    P  m MPM2 VDD .     .    .     .  | db MPD VDD MPB
+    N  m MNM2 VSS MNWD1 (wa) MNWC1 m  | db MND VSS MNB
+    id dt |
+    P  dt |
+    N  dt |
+    """
+    f = functools.partial(fet, V2_SIZES if sizes is None else sizes)
     g, up, sd = geo(), up_extra(), side()
-    c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
-    n_only = lambda k, n: ("c", k, n, None)
-    p_only = lambda k, n: ("c", k, None, n)
-    cols = [c("v0", V), ("g", "I8a", [])] if out_fingers == 2 else []
-    cols += [c("q", "Q"), ("g", "I8", []), c("v3", V), ("g", "I6", [("NP", "t", ("sP", 0), None, "thin")]),
-            c("sb", "sb"),
-            ("|", 0),
-            p_only("sP", "s"), ("g", "Kpc", [("P", "PB", 0, None)]), p_only("kp", "~kp"),
-            ("g", "Kpd", [("P", "b", ("Kpd", -far_pad(g)), None, "thin")]), ("+", up), c("v4", V), ("g", "Knd", []), n_only("kn", "~kn"),
-            ("g", "Knc", [("N", "PT", 0, None)]), ("+", up),
-            c("s2", "s"), ("g", "T3", [("N", "PB", 0, None), ("P", "PT", 0, None)]), c("mb2", "mb"),
-            ("+", up), ("g", "Wc2", [("N", "PT", 0, None)]), n_only("wb", "~wb"),
-            ("g", "Wd2", [("N", "PB", 0, None)]), c("v2", V),
-            ("g", "I4", [("NP", "b", +1, None)]), c("mb", "mb"),
-            ("|", 0),
-            c("m", "m"), ("g", "I5", [("NP", "t", -1, None)]), c("v1", V),
-            ("+", up), ("g", "Wd", [("N", "t", ("Wd", far_pad(g)), None, "thin")]), n_only("wa", "~wa"),
-            ("g", "Wc", [("N", "PT", 0, None)]), n_only("m2", "m"),
-            ("|", 0),
-            c("db", "db"), ("g", "I3", [("NP", "G", +1, None)]), c("v5", V), ("+", pad_extra(g)),
-            ("g", "Ib", [("NP", "b", ("db", -sd), None, "thin")]), c("dt", "dt"), ("|", 0)]
-    dev = _sized(M1_STAGE_DEVICES, sizes)
-    if out_fingers == 2:
-        dev["I8a"] = dev["I8"]
-    return Plan(cols=cols, devices=dev,
-                bridges=[("I6", "I8a" if out_fingers == 2 else "I8"), ("Kpd", "Knd")],
-                routes=[("t", "s", "sP", "I6"), ("b", "sb", "sb", "Kpd"), ("G", "s", "sP", "s2"),
-                        ("G", "mb", "mb", "mb2"), ("b", "m", "m", "I4"), ("t", "mb", "mb", "I5"),
-                        ("G", "m", "m", "m2"), ("t", "db", "db", "Wd"), ("b", "db", "db", "Ib")],
-                ltaps=[("dt", "dt", "PB", sd)])
+    cols = [both("v0", V), pair(f, "QA", "s", width="Q")] if out_fingers == 2 else []
+    cols += [
+        # output inverter and slave inverter (Q = inv(s), sb = inv(s))
+        both("q", "Q"), pair(f, "Q", "s"), both("v3", V),
+        pair(f, "S2", "s", Pad("NP", "t", ("sP", 0), thin=True)), both("sb", "sb"),
+        Break(),
+        # keeper sb -> s while CLK is low: a PMOS stack (clock on cp) and an NMOS stack (clock on cn)
+        p_only("sP", "s"), Gate(p=f("MPKC", "cp"), pads=(Pad("P", "PB"),)), p_only("kp", "~kp"),
+        Gate(p=f("MPKD", "sb"), pads=(Pad("P", "b", ("MPKD", -far_pad(g)), thin=True),)), Space(up),
+        both("v4", V), Gate(n=f("MNKD", "sb")), n_only("kn", "~kn"),
+        Gate(n=f("MNKC", "cn"), pads=(Pad("N", "PT"),)), Space(up),
+        # slave TG mb -> s (NMOS on cp, PMOS on cn)
+        both("s2", "s"), Gate(n=f("MNS1", "cp"), p=f("MPS1", "cn"), pads=(Pad("N", "PB"), Pad("P", "PT"))),
+        both("mb2", "mb"),
+        # mb's write stack (clock cn, data dt), then the master pair
+        Space(up), Gate(n=f("MNWC2", "cn"), pads=(Pad("N", "PT"),)), n_only("wb", "~wb"),
+        Gate(n=f("MNWD2", "dt"), pads=(Pad("N", "PB"),)), both("v2", V),
+        pair(f, "M1", "m", Pad("NP", "b", +1)), both("mb", "mb"),
+        Break(),
+        both("m", "m"), pair(f, "M2", "mb", Pad("NP", "t", -1)), both("v1", V),
+        # m's write stack (data db, clock cn)
+        Space(up), Gate(n=f("MNWD1", "db"), pads=(Pad("N", "t", ("MNWD1", far_pad(g)), thin=True),)),
+        n_only("wa", "~wa"), Gate(n=f("MNWC1", "cn"), pads=(Pad("N", "PT"),)), n_only("m2", "m"),
+        Break(),
+        # data inverters D -> db -> dt
+        both("db", "db"), pair(f, "D", "D", Pad("NP", "G", +1)), both("v5", V), Space(pad_extra(g)),
+        pair(f, "B", "db", Pad("NP", "b", ("db", -sd), thin=True)), both("dt", "dt"), Break()]
+    return Plan(cols=cols,
+                bridges=[Bridge("MNS2", "MNQA" if out_fingers == 2 else "MNQ"), Bridge("MPKD", "MNKD")],
+                routes=[Route("t", "s", "sP", "MNS2"), Route("b", "sb", "sb", "MPKD"), Route("G", "s", "sP", "s2"),
+                        Route("G", "mb", "mb", "mb2"), Route("b", "m", "m", "MNM1"), Route("t", "mb", "mb", "MNM2"),
+                        Route("G", "m", "m", "m2"), Route("t", "db", "db", "MNWD1"), Route("b", "db", "db", "MNB")],
+                ltaps=[LineTap("dt", "dt", "PB", sd)])
 
 
 def clock_buffer_m1(sizes: dict | None = None) -> Plan:
-    """CLK -> cn -> cp at the left end: `v0 I1 cn | v6 I2 cp |`; cn taps the top line, cp the bottom
-    line; pin CLK in the gap over v0."""
-    sizes = V2_SIZES if sizes is None else sizes
+    """CLK -> cn -> cp at the left end (MNC1 / MPC1, MNC2 / MPC2); cn taps the top line, cp the
+    bottom line; pin CLK in the gap over v0.
+
+    Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
+
+    >>> from irqsync.layout.rowplan import sketch
+    >>> print(sketch(clock_buffer_m1()))
+    id v0       cn | v6       cp |
+    P  VDD MPC1 cn | VDD MPC2 cp |
+    N  VSS MNC1 cn | VSS MNC2 cp |
+    """
+    f = functools.partial(fet, V2_SIZES if sizes is None else sizes)
     g, sd = geo(), side()
-    c = lambda k, n: ("c", k, n, n)
-    return Plan(cols=[c("v0", V), ("g", "I1", [("NP", "G", -1, None)]), c("cn", "cn"), ("|", 0),
-                      c("v6", V), ("g", "I2", [("NP", "G", -1, None)]), c("cp", "cp"), ("|", 0)],
-                devices=_sized({"I1": Dev("CLK", "CLK", *UNIT), "I2": Dev("cn", "cn", *UNIT)}, sizes),
-                routes=[("G", "cn", "cn", "I2")],
-                ltaps=[("cn", "cn", "PT", sd), ("cp", "cp", "PB", sd)],
-                pins=[("CLK", "G", "v0", "cn", (-(g.cw / 2 + g.enc), -(g.m1w / 2 + g.m1s)))])
+    return Plan(cols=[both("v0", V), pair(f, "C1", "CLK", Pad("NP", "G", -1)), both("cn", "cn"), Break(),
+                      both("v6", V), pair(f, "C2", "cn", Pad("NP", "G", -1)), both("cp", "cp"), Break()],
+                routes=[Route("G", "cn", "cn", "MNC2")],
+                ltaps=[LineTap("cn", "cn", "PT", sd), LineTap("cp", "cp", "PB", sd)],
+                pins=[Pin("CLK", "G", "v0", "cn", (-(g.cont_w / 2 + g.activ_over_cont), -(g.m1_w / 2 + g.m1_space)))])
 
 
 def dff_m1_plan(out_fingers: int = 1, sizes: dict | None = None) -> Plan:
+    """The Metal1-only flop: clock buffer, then one stage; pins Q (output column) and D (in the gap
+    over the supply column left of the data inverter's input).
+
+    Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
+
+    >>> from irqsync.layout.rowplan import sketch
+    >>> print(sketch(dff_m1_plan(1)))
+    id ck.v0      ck.cn | ck.v6      ck.cp | s1.q     s1.v3
+    P  VDD   MPC1 cn    | VDD   MPC2 cp    | Q    MPQ VDD   MPS2
+    N  VSS   MNC1 cn    | VSS   MNC2 cp    | Q    MNQ VSS   MNS2
+    id s1.sb | s1.sP      s1.kp      s1.v4      s1.kn      s1.s2
+    P  sb    | s     MPKC (kp)  MPKD VDD   .    .     .    s     MPS1
+    N  sb    | .     .    .     .    VSS   MNKD (kn)  MNKC s     MNS1
+    id s1.mb2       s1.wb       s1.v2      s1.mb | s1.m      s1.v1
+    P  mb     .     .     .     VDD   MPM1 mb    | m    MPM2 VDD   .
+    N  mb     MNWC2 (wb)  MNWD2 VSS   MNM1 mb    | m    MNM2 VSS   MNWD1
+    id s1.wa       s1.m2 | s1.db     s1.v5     s1.dt |
+    P  .     .     .     | db    MPD VDD   MPB dt    |
+    N  (wa)  MNWC1 m     | db    MND VSS   MNB dt    |
+    """
     p = concat(rename(clock_buffer_m1(sizes), {}, "ck"), rename(stage_m1(sizes, out_fingers), {}, "s1"))
     g = geo()
     p.pins += [q_pin(out_fingers, "s1"), gap_pin("D", "s1.v5", "s1.dt", g, right=True)]

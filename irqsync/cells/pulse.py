@@ -42,7 +42,7 @@ def _c(k, n, p=None):
 def xor_gate() -> Plan:
     """The togglesync output gate (see the module doc); nets q2 q3 in, P out."""
     g = geo()
-    left = -g.voff / g.off              # a via pad one via-pad offset to the LEFT (mirror of "via")
+    left = -g.via_pad_offset / g.pad_offset              # a via pad one via-pad offset to the LEFT (mirror of "via")
     cols = [_c("vP", V), ("g", "IP", [("NP", "T", "via", "xb")]), _c("pc", "P"),
             ("|", 0),
             _c("cy", "q2b"), ("g", "Iy", [("NP", "B", left, "q2")]), _c("vy", V),

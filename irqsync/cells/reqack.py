@@ -15,14 +15,16 @@ Circuits and the protocol: cells/irqsync_reqack_*/irqsync_reqack_*.cdl.
 """
 from __future__ import annotations
 
+from dataclasses import replace
+
 from irqsync.cells.flop import build, q_pin, stage
 from irqsync.cells.pulse import nor_gate, pulse_plan
 from irqsync.cells.sync import BREAK, chain, clock_gen, stage_nets
-from irqsync.layout.rowplan import Plan, concat, rename
+from irqsync.layout.rowplan import Pin, Plan, concat, rename
 
 
-def _named(pin: tuple, name: str) -> tuple:
-    return (name,) + tuple(pin[1:])
+def _named(pin: Pin, name: str) -> Pin:
+    return replace(pin, name=name)
 
 
 def req_plan() -> Plan:
@@ -36,7 +38,7 @@ def req_plan() -> Plan:
 def ack_plan() -> Plan:
     p = pulse_plan(nor_gate(), "REQ")
     p = rename(p, {"q3": "ACK", "P": "VALID"}, "a")
-    p.pins = [_named(t, {"P": "VALID"}.get(t[0], t[0])) for t in p.pins]
+    p.pins = [_named(t, {"P": "VALID"}.get(t.name, t.name)) for t in p.pins]
     p.pins.append(_named(q_pin(1, "a.s3"), "ACK"))
     return p
 

@@ -15,6 +15,8 @@ where that row's strap ends: V for the PMOS, G for the NMOS).
 """
 from __future__ import annotations
 
+from dataclasses import replace
+
 from irqsync.cells.flop import build, q_pin
 from irqsync.cells.sync import chain, clock_gen
 from irqsync.layout.rowplan import SUPPLY as V, Dev, Plan, concat, rename
@@ -48,7 +50,7 @@ def rstsync_plan(n: int, active: str) -> Plan:
         ck = clock_gen("RST", "RST", inverter=False)
         t, q = tie("lo", "d1"), "RST_SYNC"
     p = concat(body, rename(t, {}, "tie"), rename(ck, {}, "ck"))
-    p.pins.append((q,) + q_pin(1, f"s{n}")[1:])
+    p.pins.append(replace(q_pin(1, f"s{n}"), name=q))
     return p
 
 

@@ -24,13 +24,18 @@ Cells v2 (no shape above Metal1), so far irqsync_sync2r_x1:
                                   its own cp inverter, a reset NMOS); lines cn (top), rst (bottom)
   clock_gen_m1(pin)               rst = inv(pin), cn = NOR2(CLK, rst)
   sync_m1r_plan(n)                stages n..1 | clock generator, with pins
+Their transistors carry the CDL's names (stage i's with the suffix i), their docstrings a column
+sketch generated from the plan.
 """
 from __future__ import annotations
 
-from irqsync.cells.flop import (BIG, M1_STAGE_DEVICES, RESET_W, UNIT, V2_SIZES, _sized, build, gap_pin,
-                                pad_extra, q_pin, side, stage, up_extra)
+import functools
+
+from irqsync.cells.flop import (BIG, RESET_W, UNIT, V2_SIZES, build, fet, gap_pin, pad_extra, pair, q_pin, side,
+                                stage, up_extra)
 from irqsync.kit import rules
-from irqsync.layout.rowplan import SUPPLY as V, Dev, Plan, concat, geo, rename
+from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Contact, Dev, Gate, LineTap, Mos, Pad, Plan, Route,
+                                    Space, both, concat, geo, n_only, p_only, rename)
 
 INTERNAL = ("m", "mb", "s", "sb", "f", "db")
 PINS = {"R": ("RESET_B", "rst"), "S": ("SET_B", "set")}
@@ -62,9 +67,9 @@ def clock_gen(net: str, pin: str | None, inverter: bool = True) -> Plan:
         g = geo()
         # from M1.b off c0 to where a Via1 on the pin (reached by a spur to the Metal1 track
         # above the line) keeps its Metal2 pad Mn.b from gB's Metal2 stub, RB_PAD offsets right
-        stub = g.cg + RB_PAD * g.off - g.m2w / 2
-        right = stub - g.m2s - (g.v1 / 2 + g.m2cap) + g.v1 / 2 + g.v1c
-        pins.append((pin, "LP", "c1", "c1", (-(2 * g.cg - g.m1w / 2 - g.m1s), right)))
+        stub = g.cont_to_gate + RB_PAD * g.pad_offset - g.m2_w / 2
+        right = stub - g.m2_space - (g.via1_w / 2 + g.m2_end_over_via1) + g.via1_w / 2 + g.m1_over_via1
+        pins.append((pin, "LP", "c1", "c1", (-(2 * g.cont_to_gate - g.m1_w / 2 - g.m1_space), right)))
     cols += [("|", 0), c("c0", V), ("g", "gA", [("NP", "G", -1, None)]), c("c1", "cn", "~nx"),
              ("g", "gB", [("NP", "T", 0 if inverter else RB_PAD, net)]), c("c2", V, "cn"),
              ("|", 0), c("vc", V), ("g", "Icp", [("NP", "B", "via", "cn")]), c("cp", "cp")]
@@ -124,112 +129,172 @@ def cells() -> dict:
 #     slave TG's NMOS gate below the NMOS, its PMOS drain the keeper's clocked PMOS above the PMOS,
 #     and the two gates are one poly (a bridge under the TG's s column);
 #   * both write stacks on the right of the master pair, so no net of the stage crosses the pair on
-#     a poly line: m leaves the pair in the gap, mb through I5's gate (a thin tail under the supply
-#     column and a pad below the NMOS), db reaches its stack through Ib's gate (a bridge in the gap),
+#     a poly line: m leaves the pair in the gap, mb through MNM2's gate (a thin tail under the supply
+#     column and a pad below the NMOS), db reaches its stack through MNB's gate (a bridge in the gap),
 #     dt runs above the PMOS;
 #   * a reset NMOS m -> VSS (gate rst, on the bottom line).
 # Reset: cn = NOR(CLK, rst) is 0 while RESET_B is low, so every master holds (its stacks are off)
 # while its reset NMOS pulls m low, and every slave is open (cp = 1): Q = 0. Release needs no race:
 # the stages see cn = inv(CLK) again, as in normal clocking.
 M1R_INTERNAL = ("m", "mb", "s", "sb", "db", "dt", "cp", "kn", "kp", "wa", "wb")
-# Sizing: the stages are irqsync_dff_x1's (flop.V2_SIZES, its cn -> cp inverter as each stage's cp
-# inverter) but for the mb write stack at 0.72u: an NMOS stripe keeps Gat.b from the rst line below
+# Sizing (um per CDL transistor name, without the stage number): the stages are irqsync_dff_x1's
+# (flop.V2_SIZES, its cn -> cp inverter MNC2 / MPC2 as each stage's MNCP / MPCP) but for the mb write stack at 0.72u: an NMOS stripe keeps Gat.b from the rst line below
 # (at most 0.72u; a PMOS stripe from the cn line above, at most 1.0u). cn drives every stage, so the
 # NOR has four 0.6u CLK NMOS and two PMOS chains of 0.7u (clock_gen_m1): wider, they take clock-to-Q
 # little further and load CLK more (reports/flop_sizing.md).
-M1R_SIZES = {**V2_SIZES, "Icp": V2_SIZES["I2"], "R": (RESET_W, 0.0), "Wc2": (0.72, 0.0), "Wd2": (0.72, 0.0),
-             "Ir": UNIT, "gA": (0.60, 0.70), "gB": (0.30, 0.70)}
+M1R_SIZES = {**V2_SIZES, "MNCP": V2_SIZES["MNC2"], "MPCP": V2_SIZES["MPC2"], "MNR": RESET_W,
+             "MNWC2": 0.72, "MNWD2": 0.72, "MNGI": UNIT[0], "MPGI": UNIT[1],
+             "MNGA1": 0.60, "MPGA1": 0.70, "MNGB1": 0.30, "MPGB1": 0.70}
 
 
 def hop_pad(g=None) -> float:
     """How far left of a column with wide NMOS a pad below the NMOS sits: its GatPoly keeps Gat.d
     from that column's Activ."""
     g = g or geo()
-    return round(g.cw / 2 + g.enc + rules.rule("Gat_d") + g.pe, 6)
+    return round(g.cont_w / 2 + g.activ_over_cont + rules.rule("Gat_d") + g.poly_pad_half, 6)
 
 
 def hop_extra(g=None) -> float:
     """Extra space in the break before that column, so that the pad's Metal1 (a vertical tail pad,
     the route leaving it to the right) keeps M1.b from the supply strap left of the break."""
     g = g or geo()
-    return round(max(0.0, g.m1w / 2 + g.m1s + g.cw / 2 + hop_pad(g) - g.cc), 6)
+    return round(max(0.0, g.m1_w / 2 + g.m1_space + g.cont_w / 2 + hop_pad(g) - g.cont_to_cont), 6)
 
 
 def stage_m1r(sizes: dict | None = None, d_level: str = "t") -> Plan:
     """One Metal1-only synchroniser stage with reset: nets D Q m mb s sb db dt cp kn kp wa wb, the
-    lines cn (top) and rst (bottom). Input D on I3's pad at d_level: "t" above the PMOS (`I3@t`, for
-    the previous stage's output, which crosses the db column there) or "G" in the gap (a pin, on a
-    Metal1 track); Q on column q."""
-    sizes = M1R_SIZES if sizes is None else sizes
+    lines cn (top) and rst (bottom). Input D on the data inverter's pad at d_level: "t" above the PMOS
+    (`MND@t`, for the previous stage's output, which crosses the db column there) or "G" in the gap
+    (a pin, on a Metal1 track); Q on column q. Transistor names are the CDL's without the stage
+    number (sync_m1r_plan appends it).
+
+    Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
+
+    >>> from irqsync.layout.rowplan import sketch
+    >>> print(sketch(stage_m1r()))
+    id q     v3       sb | sN      kn        v4
+    P  Q MPQ VDD MPS2 sb | .  .    .    .    VDD MPKD
+    N  Q MNQ VSS MNS2 sb | s  MNKC (kn) MNKD VSS .
+    id kp        s2      mb2 | cpc      v2       mb |
+    P  (kp) MPKC s  MPS1 mb  | cp  MPCP VDD MPM1 mb |
+    N  .    .    s  MNS1 mb  | cp  MNCP VSS MNM1 mb |
+    id m      v1  | mb3       wb         vs      m2
+    P  m MPM2 VDD | .   .     .    .     .   .   .  .
+    N  m MNM2 VSS | mb  MNWC2 (wb) MNWD2 VSS MNR m  MNWC1
+    id wa         vs2 | dt     v5      db
+    P  .    .     .   | dt MPB VDD MPD db
+    N  (wa) MNWD1 VSS | dt MNB VSS MND db
+    """
+    f = functools.partial(fet, M1R_SIZES if sizes is None else sizes)
     g, up, sd = geo(), up_extra(), side()
-    c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
-    n_only = lambda k, n: ("c", k, n, None)
-    p_only = lambda k, n: ("c", k, None, n)
-    cols = [c("q", "Q"), ("g", "I8", []), c("v3", V), ("g", "I6", [("NP", "t", +1, None)]), c("sb", "sb"),
-            ("|", 0),
-            # keeper: NMOS stack (Knc on cn, up to the top line) and PMOS stack (Kpd, Kpc on cp)
-            n_only("sN", "s"), ("g", "Knc", [("N", "PT", 0, None)]), n_only("kn", "~kn"),
-            ("g", "Knd", [("N", "b", -1, None)]), ("+", up), c("v4", V), ("+", up),
-            ("g", "Kpd", []), p_only("kp", "~kp"), ("g", "Kpc", [("P", "t", 0, None)]), ("+", up),
-            c("s2", "s"), ("g", "T3", [("P", "PT", 0, None), ("N", "b", 0, None)]), c("mb2", "mb"),
-            ("|", 0),
-            # cp = inv(cn), straps per row; the master pair
-            ("c", "cpc", "cp", "cp", "split"), ("g", "Icp", [("NP", "PT", 0, None)]), c("v2", V),
-            ("g", "I4", [("NP", "b", +1, None)]), c("mb", "mb"),
-            ("|", 0),
-            c("m", "m"), ("g", "I5", [("NP", "t", -1, None), ("N", "b", ("mb3", -hop_pad(g)), None, "thin")]),
-            c("v1", V), ("|", hop_extra(g)),
-            # write stacks (NMOS only: clock gates up to the top line) and the reset NMOS
-            n_only("mb3", "mb"), ("g", "Wc2", [("N", "PT", 0, None)]), n_only("wb", "~wb"),
-            ("g", "Wd2", [("N", "t", 0, None)]), n_only("vs", V),
-            ("g", "R", [("N", "PB", 0, None)]), n_only("m2", "m"),
-            ("g", "Wc", [("N", "PT", 0, None)]), n_only("wa", "~wa"), ("g", "Wd", []), n_only("vs2", V),
-            ("|", 0),
-            c("dt", "dt"), ("g", "Ib", [("NP", "b", ("db", sd), None, "thin")]), c("v5", V), ("+", pad_extra(g)),
-            ("g", "I3", [("NP", d_level, -1 if d_level == "G" else +1, None)]), c("db", "db")]
-    dev = {**M1_STAGE_DEVICES, "Icp": Dev("cn", "cn", *UNIT), "R": Dev("rst", None, RESET_W, 0.0)}
-    return Plan(cols=cols, devices=_sized(dev, sizes),
-                bridges=[("I6", "I8"), ("Knd", "Kpd"), ("T3", "Kpc"), ("Ib", "Wd", "G")],
-                routes=[("t", "s", "sN", "I6"), ("G", "s", "s2", "sN"), ("b", "sb", "sb", "Knd"),
-                        ("b", "cp", "cpc", "T3@b"), ("t", "cp", "cpc", "Kpc@t"), ("G", "mb", "mb", "mb2"),
-                        ("b", "m", "m", "I4"), ("t", "mb", "mb", "I5@t"), ("b", "mb", "I5@b", "mb3"),
-                        ("G", "m", "m", "m2"), ("t", "dt", "dt", "Wd2@t"), ("b", "db", "db", "Ib")])
+    cols = [
+        # output inverter, slave inverter
+        both("q", "Q"), pair(f, "Q", "s"), both("v3", V), pair(f, "S2", "s", Pad("NP", "t", +1)), both("sb", "sb"),
+        Break(),
+        # keeper: NMOS stack (MNKC on cn, up to the top line) and PMOS stack (MPKD, MPKC on cp)
+        n_only("sN", "s"), Gate(n=f("MNKC", "cn"), pads=(Pad("N", "PT"),)), n_only("kn", "~kn"),
+        Gate(n=f("MNKD", "sb"), pads=(Pad("N", "b", -1),)), Space(up), both("v4", V), Space(up),
+        Gate(p=f("MPKD", "sb")), p_only("kp", "~kp"), Gate(p=f("MPKC", "cp"), pads=(Pad("P", "t"),)), Space(up),
+        # slave TG mb -> s
+        both("s2", "s"), Gate(n=f("MNS1", "cp"), p=f("MPS1", "cn"), pads=(Pad("P", "PT"), Pad("N", "b"))),
+        both("mb2", "mb"),
+        Break(),
+        # cp = inv(cn), straps per row; the master pair
+        both("cpc", "cp", split=True), pair(f, "CP", "cn", Pad("NP", "PT")), both("v2", V),
+        pair(f, "M1", "m", Pad("NP", "b", +1)), both("mb", "mb"),
+        Break(),
+        both("m", "m"), pair(f, "M2", "mb", Pad("NP", "t", -1), Pad("N", "b", ("mb3", -hop_pad(g)), thin=True)),
+        both("v1", V), Break(hop_extra(g)),
+        # write stacks (NMOS only: clock gates up to the top line) and the reset NMOS
+        n_only("mb3", "mb"), Gate(n=f("MNWC2", "cn"), pads=(Pad("N", "PT"),)), n_only("wb", "~wb"),
+        Gate(n=f("MNWD2", "dt"), pads=(Pad("N", "t"),)), n_only("vs", V),
+        Gate(n=f("MNR", "rst"), pads=(Pad("N", "PB"),)), n_only("m2", "m"),
+        Gate(n=f("MNWC1", "cn"), pads=(Pad("N", "PT"),)), n_only("wa", "~wa"), Gate(n=f("MNWD1", "db")),
+        n_only("vs2", V),
+        Break(),
+        # data inverters D -> db -> dt (right to left)
+        both("dt", "dt"), pair(f, "B", "db", Pad("NP", "b", ("db", sd), thin=True)), both("v5", V),
+        Space(pad_extra(g)), pair(f, "D", "D", Pad("NP", d_level, -1 if d_level == "G" else +1)), both("db", "db")]
+    return Plan(cols=cols,
+                bridges=[Bridge("MNS2", "MNQ"), Bridge("MNKD", "MPKD"), Bridge("MNS1", "MPKC"),
+                         Bridge("MNB", "MNWD1", "G")],
+                routes=[Route("t", "s", "sN", "MNS2"), Route("G", "s", "s2", "sN"), Route("b", "sb", "sb", "MNKD"),
+                        Route("b", "cp", "cpc", "MNS1@b"), Route("t", "cp", "cpc", "MPKC@t"),
+                        Route("G", "mb", "mb", "mb2"), Route("b", "m", "m", "MNM1"), Route("t", "mb", "mb", "MNM2@t"),
+                        Route("b", "mb", "MNM2@b", "mb3"), Route("G", "m", "m", "m2"),
+                        Route("t", "dt", "dt", "MNWD2@t"), Route("b", "db", "db", "MNB")])
 
 
 def clock_gen_m1(pin: str = "RESET_B", sizes: dict | None = None) -> Plan:
-    """At the right end: rst = inv(RESET_B) onto the bottom line, cn = NOR(CLK, rst) onto the top line
-    (cn drives every stage). The NOR is two mirrored fingers (two PMOS chains for cn's rise) with two
-    more CLK NMOS between them (four for its fall):
-        `| vr Ir rc | c1 gB m1 gA v1 gA3 mx gA4 v2 gA2 m2 gB2 c2 |`
+    """At the right end: rst = inv(RESET_B) (MNGI / MPGI) onto the bottom line, cn = NOR(CLK, rst) onto
+    the top line (cn drives every stage). The NOR is two mirrored fingers (MNGA1 / MPGA1 with
+    MNGB1 / MPGB1, MNGA2 / MPGA2 with MNGB2 / MPGB2: two PMOS chains for cn's rise) with two more CLK
+    NMOS (MNGA3, MNGA4) between them (four for its fall), each copy at its first finger's widths;
     the CLK gates bridged in the gap (under mx's strap), cn joined in the gap (c1 m1, mx m2 c2) and
-    through the top line (taps at c1, mx). Pins RESET_B over vr and CLK over v1, in the gap."""
+    through the top line (taps at c1, mx). Pins RESET_B over vr and CLK over v1, in the gap.
+
+    Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
+
+    >>> from irqsync.layout.rowplan import sketch
+    >>> print(sketch(clock_gen_m1()))
+    id | vr       rc  | c1        m1          v1        mx
+    P  | VDD MPGI rst | cn  MPGB1 (nx1) MPGA1 VDD .     .
+    N  | VSS MNGI rst | VSS MNGB1 cn    MNGA1 VSS MNGA3 cn
+    id       v2        m2          c2  |
+    P  .     VDD MPGA2 (nx2) MPGB2 cn  |
+    N  MNGA4 VSS MNGA2 cn    MNGB2 VSS |
+    """
+    sizes = M1R_SIZES if sizes is None else sizes
+    f = functools.partial(fet, sizes)
     g, sd = geo(), side()
-    c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
-    dev = _sized({"Ir": Dev(pin, pin, *UNIT), "gA": Dev("CLK", "CLK", *BIG), "gB": Dev("rst", "rst", *BIG)},
-                 M1R_SIZES if sizes is None else sizes)
-    dev["gA2"], dev["gB2"] = dev["gA"], dev["gB"]
-    dev["gA3"] = dev["gA4"] = Dev("CLK", None, dev["gA"].wn, 0.0)
-    return Plan(cols=[("|", 0), c("vr", V), ("g", "Ir", [("NP", "G", -1, None)]), c("rc", "rst"),
-                      ("|", 0), c("c1", V, "cn"), ("g", "gB", [("NP", "PB", 0, None)]), c("m1", "cn", "~nx1"),
-                      ("g", "gA", [("NP", "G", +1, None)]), c("v1", V), ("g", "gA3", []), ("c", "mx", "cn", None),
-                      ("g", "gA4", []), c("v2", V), ("g", "gA2", []), c("m2", "cn", "~nx2"),
-                      ("g", "gB2", [("NP", "PB", 0, None)]), c("c2", V, "cn"), ("|", 0)],
-                devices=dev, bridges=[("gA", "gA3"), ("gA", "gA4"), ("gA", "gA2")],
-                routes=[("G", "cn", "c1", "m1"), ("G", "cn", "mx", "m2"), ("G", "cn", "m2", "c2")],
-                ltaps=[("rst", "rc", "PB", sd), ("cn", "c1", "PT", -sd), ("cn", "mx", "PT", sd)],
+    clk_n = lambda name: Gate(n=Mos(name, "CLK", sizes["MNGA1"]))
+    return Plan(cols=[Break(), both("vr", V), pair(f, "GI", pin, Pad("NP", "G", -1)), both("rc", "rst"),
+                      Break(), Contact("c1", V, "cn"), pair(f, "GB1", "rst", Pad("NP", "PB")),
+                      Contact("m1", "cn", "~nx1"), pair(f, "GA1", "CLK", Pad("NP", "G", +1)), both("v1", V),
+                      clk_n("MNGA3"), n_only("mx", "cn"), clk_n("MNGA4"), both("v2", V),
+                      pair(f, "GA2", "CLK", width="GA1"), Contact("m2", "cn", "~nx2"),
+                      pair(f, "GB2", "rst", Pad("NP", "PB"), width="GB1"), Contact("c2", V, "cn"), Break()],
+                bridges=[Bridge("MNGA1", "MNGA3"), Bridge("MNGA1", "MNGA4"), Bridge("MNGA1", "MNGA2")],
+                routes=[Route("G", "cn", "c1", "m1"), Route("G", "cn", "mx", "m2"), Route("G", "cn", "m2", "c2")],
+                ltaps=[LineTap("rst", "rc", "PB", sd), LineTap("cn", "c1", "PT", -sd), LineTap("cn", "mx", "PT", sd)],
                 pins=[gap_pin(pin, "vr", "rc", g), gap_pin("CLK", "v1", "mx", g)])
 
 
 def sync_m1r_plan(n: int = 2, sizes: dict | None = None) -> Plan:
-    """Stages n..1 left to right (tags s<i>), q<i> -> stage i+1's input above the PMOS, then the
-    clock generator; pins D (in the gap over stage 1's input, whose pad lies there), Q (stage n's
-    output column). sizes: (W N, W P) per device name of stage_m1r / clock_gen_m1 (M1R_SIZES)."""
+    """Stages n..1 left to right (columns tagged s<i>, transistors numbered i), q<i> -> stage i+1's
+    input above the PMOS, then the clock generator; pins D (in the gap over stage 1's input, whose
+    pad lies there), Q (stage n's output column). sizes: W per CDL transistor name of stage_m1r
+    (without the stage number) and clock_gen_m1 (M1R_SIZES).
+
+    Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
+
+    >>> from irqsync.layout.rowplan import sketch
+    >>> print(sketch(sync_m1r_plan(1)))
+    id s1.q      s1.v3       s1.sb | s1.sN       s1.kn       s1.v4
+    P  Q    MPQ1 VDD   MPS21 sb1   | .     .     .     .     VDD   MPKD1
+    N  Q    MNQ1 VSS   MNS21 sb1   | s1    MNKC1 (kn1) MNKD1 VSS   .
+    id s1.kp       s1.s2       s1.mb2 | s1.cpc       s1.v2       s1.mb |
+    P  (kp1) MPKC1 s1    MPS11 mb1    | cp1    MPCP1 VDD   MPM11 mb1   |
+    N  .     .     s1    MNS11 mb1    | cp1    MNCP1 VSS   MNM11 mb1   |
+    id s1.m       s1.v1 | s1.mb3        s1.wb        s1.vs      s1.m2
+    P  m1   MPM21 VDD   | .      .      .     .      .     .    .     .
+    N  m1   MNM21 VSS   | mb1    MNWC21 (wb1) MNWD21 VSS   MNR1 m1    MNWC11
+    id s1.wa        s1.vs2 | s1.dt      s1.v5      s1.db | ck.vr
+    P  .     .      .      | dt1   MPB1 VDD   MPD1 db1   | VDD   MPGI
+    N  (wa1) MNWD11 VSS    | dt1   MNB1 VSS   MND1 db1   | VSS   MNGI
+    id ck.rc | ck.c1       ck.m1       ck.v1       ck.mx       ck.v2
+    P  rst   | cn    MPGB1 (nx1) MPGA1 VDD   .     .     .     VDD   MPGA2
+    N  rst   | VSS   MNGB1 cn    MNGA1 VSS   MNGA3 cn    MNGA4 VSS   MNGA2
+    id ck.m2       ck.c2 |
+    P  (nx2) MPGB2 cn    |
+    N  cn    MNGB2 VSS   |
+    """
     parts = []
     for i in range(n, 0, -1):
         nets = {**stage_nets(i, n), **{k: f"{k}{i}" for k in M1R_INTERNAL}}
-        parts.append(rename(stage_m1r(sizes, d_level="G" if i == 1 else "t"), nets, f"s{i}"))
+        parts.append(rename(stage_m1r(sizes, d_level="G" if i == 1 else "t"), nets, f"s{i}", str(i)))
         parts.append(BREAK)
     p = concat(*parts[:-1], rename(clock_gen_m1(sizes=sizes), {}, "ck"))
-    p.routes += [("t", f"q{i}", f"s{i}.q", f"s{i + 1}.I3@t") for i in range(1, n)]
+    p.routes += [Route("t", f"q{i}", f"s{i}.q", f"MND{i + 1}@t") for i in range(1, n)]
     p.pins += [q_pin(1, f"s{n}"), gap_pin("D", "s1.v5", "s1.db")]
     return p

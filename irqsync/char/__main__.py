@@ -3,4 +3,5 @@ import sys
 
 from irqsync.char.run import main
 
-sys.exit(main())
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,7 +23,7 @@ from pathlib import Path
 from irqsync.char.spice import CORNERS, corner_header, load_subckt, measurements, run_deck
 from irqsync.char.spice import pwl as _pwl
 from irqsync.kit.rules import stdcell_dir
-from irqsync.verify.drc import ROOT
+from irqsync.paths import PEX_DIR, cdl_path
 
 LIB_CORNER = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds, as the kit Liberty (20-80 %)
@@ -112,8 +112,8 @@ def stages(name: str) -> int:
 def netlist_of(name: str, view: str) -> Path:
     """view 'pex': build/pex/<name>.spice; 'sch': our CDL or, for a kit cell, the kit spice."""
     if view == "pex":
-        return ROOT / "build" / "pex" / f"{name}.spice"
-    return kit_spice() if name.startswith("sg13g2_") else ROOT / "cells" / name / f"{name}.cdl"
+        return PEX_DIR / f"{name}.spice"
+    return kit_spice() if name.startswith("sg13g2_") else cdl_path(name)
 
 
 @dataclass

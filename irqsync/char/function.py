@@ -38,8 +38,8 @@ from typing import Callable, Optional
 import numpy as np
 
 from irqsync.char.spice import CORNERS, corner_header, load_subckt, measurements, pwl, run_deck
+from irqsync.paths import ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "function"
 PERIOD = 3e-9
 RAMP = 50e-12 / 0.6            # 50 ps 20-80 % slew as a full linear ramp

@@ -47,7 +47,7 @@ LOAD_SETTLE = 50e-12 / 1e-15
 # The 10 ps max step puts up to 2.5 ps (8 %) into a 30 ps output transition, read by linear
 # interpolation between time points (irqsync_sync2r_x1 typ, 1 fF: 32.99 ps at 10 ps, 30.53 at 2 ps,
 # 30.45 at 0.5 ps; clock-to-Q 200.4 / 201.1 / 201.1 ps; tighter reltol or trtol did not help), as
-# the independent bench (irqsync.verify.xbench) showed. A 2 ps max step everywhere costs 3.5x; a
+# the independent bench (irqsync_xbench) showed. A 2 ps max step everywhere costs 3.5x; a
 # source with a corner every GRID_STEP over the output's window (ngspice steps onto every PWL
 # corner) gives the same 30.46 ps at 1.5x. Only for loads up to GRID_LOAD: a larger load's
 # transition (137 ps at 20 fF) carries the same couple of ps as a small fraction.
@@ -617,7 +617,7 @@ def energy(cell, corner, toggling: bool, slew: float = SLEW, period: float = PER
     at = lambda j: _rising(j, period)   # noqa: E731
     # from edge N on: before it the stages still flush the state the DC solution left (the window
     # from edge 1 read sync3r_x1_dh static 62.45 fJ against 47.21 in steady state: the
-    # independent bench, irqsync.verify.xbench.figures)
+    # independent bench, irqsync_xbench.figures)
     t0, t1 = at(cell.n) - period / 4, at(cell.n + n_cycles) - period / 4
     tend = at(n - 1) + AFTER_LONG[corner]
     d_changes = [(at(j) + period / 2, vdd * ((j + 1) % 2)) for j in range(n - 1)] if toggling else []

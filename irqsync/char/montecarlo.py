@@ -38,7 +38,7 @@ from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char.spice import CORNERS, corner_header, measurements, run_deck
 from irqsync.kit.rules import pdk_dir
-from irqsync.verify.drc import ROOT
+from irqsync.paths import ROOT
 
 CORNER = "typ"
 KINDS = {"mismatch": "mos_tt_mismatch", "stat": "mos_tt_stat", "nominal": "mos_tt"}

@@ -16,7 +16,7 @@ from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char.run import DELAY_SLEWS
 from irqsync.kit.rules import stdcell_dir
-from irqsync.verify.pex import KIT_REF, PEX_DIR, extract
+from irqsync.extract import KIT_REF, PEX_DIR, extract
 
 PINS = ("CLK", "D", "RESET_B")
 

@@ -32,7 +32,7 @@ import math
 from pathlib import Path
 
 from irqsync.char.bench import LIB_CORNER
-from irqsync.verify.drc import ROOT
+from irqsync.paths import ROOT
 
 REL = 1e-3
 # what the Liberty of a sequential cell is made of (views/liberty.py seq_cell and header)

@@ -12,8 +12,8 @@ import sys
 from irqsync.char.bench import BENCH_PERIOD, CORNERS
 from irqsync.char.measure import F_CLK, F_DATA, TAU_OFFSETS, TAU_TOL
 from irqsync.char.run import CHAR_DIR, json_path
-from irqsync.verify.drc import ROOT
-from irqsync.verify.pex import KIT_REF
+from irqsync.extract import KIT_REF
+from irqsync.paths import ROOT
 from irqsync.views.liberty import area_um2
 
 REPORT = ROOT / "reports" / "performance.md"

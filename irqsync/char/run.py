@@ -25,14 +25,13 @@ from pathlib import Path
 
 import numpy as np
 
-from irqsync.cells.flop import cdl_path
+from irqsync.cdl import read_cdl
 from irqsync.char import bench as B
 from irqsync.char import function as F
 from irqsync.char import measure as M
 from irqsync.char import record
-from irqsync.layout.rowplan import read_cdl
-from irqsync.verify.drc import ROOT
-from irqsync.verify.pex import KIT_REF, PEX_DIR, built_cells, extract, gds_of
+from irqsync.extract import KIT_REF, PEX_DIR, built_cells, extract, gds_of
+from irqsync.paths import ROOT, cdl_path
 
 CHAR_DIR = ROOT / "build" / "char"
 # Liberty table axes (ns / pF), kept small to fit CI time; 20-80 % slews like the kit Liberty

@@ -5,7 +5,8 @@
 
 VARIANT is name:DEV=WN/WP,... over flop.FAST (device names of flop.stage / flop.clock_buffer,
 e.g. "i2u:I2=0.36/0.54", "base:" for FAST itself, "old:*" for the 1x unit sizing of the first
-flop); with --m1 over flop.V2_SIZES on the Metal1-only candidate (flop.dff_m1_plan), where --cq adds
+flop); with --m1 over flop.V2_SIZES on the Metal1-only candidate (flop.dff_m1_plan; NAME=W per CDL
+transistor, e.g. "wc:MNWC2=0.72", or ROLE=WN/WP per gate column, ROLES), where --cq adds
 clock-to-Q at slow (100 ps CLK slew, 10 fF) for both D values and the D capacitance at typ (worst
 state, 20 ps slew). --sync2r: the Metal1-only irqsync_sync2r_x1 (sync.sync_m1r_plan) over
 sync.M1R_SIZES (device names of sync.stage_m1r / sync.clock_gen_m1), clock-to-Q and D (a
@@ -24,12 +25,43 @@ from irqsync.cells import flop, sync
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.layout.rowplan import draw
-from irqsync.verify import pex
-from irqsync.verify.drc import ROOT
+from irqsync.extract import extract
+from irqsync.paths import ROOT
 
 OUT = ROOT / "build" / "sizing"
 CELL = "irqsync_dff_x1"
 OLD = {k: flop.UNIT for k in ("I1", "I2", "T3", "I6", "T4")}   # the first flop: clock buffer, slave at 1x unit
+
+
+# The Metal1-only plans size each transistor by its CDL name (flop.V2_SIZES, sync.M1R_SIZES); a
+# variant may also name a gate column by its role as reports/flop_sizing.md does (`I1=0.9/0.96`):
+# role -> (NMOS, PMOS) CDL names (None: no device in that row; a copy finger follows its first)
+ROLES = {"I1": ("MNC1", "MPC1"), "I2": ("MNC2", "MPC2"), "I3": ("MND", "MPD"), "Ib": ("MNB", "MPB"),
+         "Wc": ("MNWC1", None), "Wd": ("MNWD1", None), "Wc2": ("MNWC2", None), "Wd2": ("MNWD2", None),
+         "I4": ("MNM1", "MPM1"), "I5": ("MNM2", "MPM2"), "T3": ("MNS1", "MPS1"), "I6": ("MNS2", "MPS2"),
+         "Kpc": (None, "MPKC"), "Kpd": (None, "MPKD"), "Knd": ("MNKD", None), "Knc": ("MNKC", None),
+         "I8": ("MNQ", "MPQ"), "Icp": ("MNCP", "MPCP"), "R": ("MNR", None), "Ir": ("MNGI", "MPGI"),
+         "gA": ("MNGA1", "MPGA1"), "gB": ("MNGB1", "MPGB1")}
+
+
+def _set(sizes: dict, dev: str, w: str) -> None:
+    """One item of a variant: DEV=WN/WP (a tuple plan's device, or a role of ROLES) or NAME=W (one
+    transistor of a Metal1-only plan by its CDL name)."""
+    named = all(isinstance(v, float) for v in sizes.values())
+    if "/" not in w:
+        if not named or dev not in sizes:
+            raise SystemExit(f"error: {dev}={w}: a single width names a CDL transistor of a Metal1-only plan")
+        sizes[dev] = float(w)
+        return
+    wn, wp = (float(x) for x in w.split("/"))
+    if not named:
+        sizes[dev] = (wn, wp)
+        return
+    if dev not in ROLES:
+        raise SystemExit(f"error: {dev}: not a role of a Metal1-only plan ({', '.join(ROLES)})")
+    for name, v in zip(ROLES[dev], (wn, wp)):
+        if name:
+            sizes[name] = v
 
 
 def parse(spec: str, base: dict | None = None) -> tuple[str, dict]:
@@ -39,8 +71,7 @@ def parse(spec: str, base: dict | None = None) -> tuple[str, dict]:
     sizes = dict(flop.FAST if base is None else base)
     for item in filter(None, body.split(",")):
         dev, w = item.split("=")
-        wn, wp = (float(x) for x in w.split("/"))
-        sizes[dev] = (wn, wp)
+        _set(sizes, dev, w)
     return name, sizes
 
 
@@ -57,7 +88,7 @@ def extracted(name: str, sizes: dict, candidate: str = "old") -> B.Cell:
     d.mkdir(parents=True, exist_ok=True)
     gds = d / f"{cell}.gds"
     draw(plan(sizes), cell).write(str(gds))
-    return B.Cell(cell, netlist=pex.extract(cell, d, gds))
+    return B.Cell(cell, netlist=extract(cell, d, gds))
 
 
 def tried(measure) -> str:

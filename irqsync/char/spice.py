@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from irqsync.cdl import subckts
 from irqsync.kit.rules import pdk_dir
 
 # corner -> (model section of cornerMOSlv.lib, VDD in V, temperature in C)
@@ -39,36 +40,6 @@ def pwl(points) -> str:
 
 
 # ----------------------------------------------------------------------------- netlist
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.rstrip()
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
-def subckts(text: str) -> dict[str, tuple[str, list[str], list[str]]]:
-    """name(lower) -> (name, ports, body lines) of every .SUBCKT in TEXT."""
-    res: dict[str, tuple[str, list[str], list[str]]] = {}
-    cur = None
-    for ln in _logical_lines(text):
-        tok = ln.split()
-        if not tok:
-            continue
-        kw = tok[0].lower()
-        if kw == ".subckt":
-            cur = (tok[1], [t for t in tok[2:] if "=" not in t], [])
-        elif kw == ".ends" and cur:
-            res[cur[0].lower()] = cur
-            cur = None
-        elif cur and not ln.lstrip().startswith("*"):
-            cur[2].append(ln)
-    return res
-
-
 _MOS_MODELS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
 
 

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char.run import CHAR_DIR, stale
-from irqsync.verify.pex import KIT_REF, extract
+from irqsync.extract import KIT_REF, extract
 
 
 def toggle_path(label: str, corner: str):

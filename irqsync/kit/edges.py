@@ -128,8 +128,7 @@ def least_distances(ly: db.Layout, cell: db.Cell, box: db.Box, n_rows: int) -> d
 @rules.per_kit
 def kit_scan() -> dict[str, dict[str, Least | None]]:
     """{layer: {side: Least}} over the kit's CORE cells (its GDS and LEF)."""
-    sdir = rules.stdcell_dir()
-    gds, lef = sdir / "gds" / "sg13g2_stdcell.gds", sdir / "lef" / "sg13g2_stdcell.lef"
+    gds, lef = rules.kit_gds(), rules.kit_lef()
     for p in (gds, lef):
         if not p.is_file():
             raise rules.KitError(f"{p}: kit file not found")

@@ -77,8 +77,7 @@ def _boundary_layer(ly, cell, w, h) -> tuple:
 
 @rules.per_kit
 def measure() -> KitFacts:
-    sdir = rules.stdcell_dir()
-    gds, lef = sdir / "gds" / "sg13g2_stdcell.gds", sdir / "lef" / "sg13g2_stdcell.lef"
+    gds, lef = rules.kit_gds(), rules.kit_lef()
     for p in (gds, lef):
         if not p.is_file():
             raise rules.KitError(f"{p}: kit file not found")

@@ -67,6 +67,18 @@ def stdcell_dir() -> Path:
     return pdk_dir() / "libs.ref/sg13g2_stdcell"
 
 
+def kit_gds() -> Path:
+    return stdcell_dir() / "gds" / "sg13g2_stdcell.gds"
+
+
+def kit_lef() -> Path:
+    return stdcell_dir() / "lef" / "sg13g2_stdcell.lef"
+
+
+def kit_cdl() -> Path:
+    return stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
+
+
 def _read_text(path: Path) -> str:
     try:
         return path.read_text()
@@ -222,7 +234,7 @@ def _site(path: str) -> Site:
 
 def site() -> Site:
     """The core site; the tech LEF of this kit has none, so it is read from the cell LEF."""
-    lef = stdcell_dir() / "lef" / "sg13g2_stdcell.lef"
+    lef = kit_lef()
     tech = _read_text(tech_lef_path())
     return _site(str(tech_lef_path())) if re.search(r"^SITE\s", tech, re.M) else _site(str(lef))
 

@@ -17,7 +17,7 @@ import sys
 import time
 from pathlib import Path
 
-from irqsync.verify.drc import ROOT
+from irqsync.paths import ROOT
 
 FLOP = "sg13g2_dfrbp_1"
 KEEP_ORFS = ("GPL_TIMING_DRIVEN = 0", "GPL_ROUTABILITY_DRIVEN = 0", "OMP_WAIT_POLICY = passive")

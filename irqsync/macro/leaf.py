@@ -11,13 +11,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from irqsync.cdl import subckt
 from irqsync.kit import rules
-from irqsync.verify.drc import ROOT, boundary
-from irqsync.verify.lvs import subckt
+from irqsync.layout.boundary import boundary
+from irqsync.paths import CELLS, GDS_DIR
 from irqsync.views.lef import pins as m1_pins
 
-GDS_DIR = ROOT / "build" / "gds"
-CDL_DIR = ROOT / "cells"
+CDL_DIR = CELLS                  # a leaf's CDL: CDL_DIR/<name>/<name>.cdl, as a cell's own
 
 
 class LeafError(RuntimeError):

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
+from irqsync.cdl import definitions
 from irqsync.kit import facts as kfacts
 from irqsync.macro.access import geo
 from irqsync.macro.bank import Plan
@@ -74,8 +75,7 @@ def cdl(spec: Spec, leaves: Leaves) -> str:
         leaf = leaves.get(c)
         if leaf.cdl is None:
             raise FileNotFoundError(f"{leaves.cdl(c)}: no CDL for leaf cell {c}")
-        body = leaf.cdl.read_text()
-        text.append(body[body.upper().index(".SUBCKT"):].strip())
+        text.append(definitions(leaf.cdl.read_text()))
     text.append(f".SUBCKT {spec.name} {' '.join(ports(spec) + list(SUPPLIES))}")
     for inst, cell, conn in connections(spec, leaves):
         order = [conn.get(p, p) for p in leaves.ports(cell)]

@@ -33,31 +33,14 @@ from pathlib import Path
 import klayout.db as db
 
 from irqsync.kit import edges as kedges
-from irqsync.kit.rules import KitError, layer, per_kit, site, stdcell_dir
+from irqsync.kit.rules import KitError, kit_gds, kit_lef, per_kit, site
+from irqsync.layout.boundary import boundary
 
 TAP = "irqsync_tap"
 SKIP = "~"                       # row entry: the width of the cell named after it, left empty
 # a placer's orientations as (rotation in quarter turns, mirrored about x before it)
 ORIENT = {"R0": (0, False), "MY": (2, True), "MX": (0, True), "R180": (2, False)}
 ROW_MAX_UM = 200.0               # a chain of ours is cut into rows about this long
-
-
-def kit_gds() -> Path:
-    return stdcell_dir() / "gds" / "sg13g2_stdcell.gds"
-
-
-def kit_lef() -> Path:
-    return stdcell_dir() / "lef" / "sg13g2_stdcell.lef"
-
-
-def boundary(cell: db.Cell) -> db.DBox:
-    """Placement box of a cell: its prBoundary (cells abut by it, never by bbox)."""
-    ly = cell.layout()
-    li = ly.find_layer(*layer("prBoundary", "boundary"))
-    box = cell.dbbox_per_layer(li) if li is not None else db.DBox()
-    if box.empty():
-        raise ValueError(f"cell {cell.name}: no prBoundary shape")
-    return box
 
 
 class Library:

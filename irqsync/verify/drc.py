@@ -23,11 +23,10 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from irqsync.kit.rules import pdk_dir, site
+from irqsync.paths import GDS_DIR, ROOT
 from irqsync.verify import abut
-from irqsync.verify.abut import TAP, Library, boundary, kit_gds   # noqa: F401 (the sheet's API)
+from irqsync.verify.abut import TAP, Library
 
-ROOT = Path(__file__).resolve().parents[2]
-GDS_DIR = ROOT / "build" / "gds"
 GAP_UM = 5.0                     # space between groups: well/implant reach 0.3 um past the boundary
 ARRAY = "ARRAY"                  # markers of the array that touch no cell of ours
 IN_ARRAY = "ARRAY/"              # + cell: markers of the array at that cell's boundary

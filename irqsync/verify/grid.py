@@ -31,8 +31,9 @@ import klayout.db as db
 from ..kit import edges as kedges
 from ..kit import facts as kfacts
 from ..kit import rules
+from ..layout.landing import RAILS, covers_crossing, layer_index, pin_shapes, region
+from ..paths import ROOT
 
-RAILS = ("VDD", "VSS")
 MAX_ROWS = (1, 2)            # single- and double-height cells
 # Layers on which a pin or label would mean "not on Metal1".
 OTHER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -40,31 +41,6 @@ OTHER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"
 # cells do, so that a router's Metal2 and a power grid's via stacks may land anywhere over a row.
 ABOVE_METAL1 = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
                 "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
-
-
-def _idx(ly: db.Layout, name: str, purpose: str = "drawing"):
-    return ly.find_layer(*rules.layer(name, purpose))
-
-
-def _region(ly, cell, name, purpose="drawing", merged=True) -> db.Region:
-    i = _idx(ly, name, purpose)
-    r = db.Region() if i is None else db.Region(cell.begin_shapes_rec(i))
-    return r.merged() if merged else r
-
-
-def _texts(ly, cell, name, purpose):
-    i = _idx(ly, name, purpose)
-    out = []
-    if i is None:
-        return out
-    it = cell.begin_shapes_rec(i)
-    while not it.at_end():
-        s = it.shape()
-        if s.is_text():
-            t = s.text.transformed(it.trans())
-            out.append((t.string, db.Point(t.x, t.y)))
-        it.next()
-    return out
 
 
 def _dbu(v: float, dbu: float) -> int:
@@ -75,35 +51,6 @@ def _boundary_boxes(ly: db.Layout, cell: db.Cell) -> list[db.Box]:
     """The boxes on the kit's prBoundary layer in `cell` itself."""
     bi = ly.find_layer(*kfacts.measure().boundary_layer)
     return [] if bi is None else [s.bbox() for s in cell.shapes(bi).each() if s.is_box() or s.is_polygon()]
-
-
-def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict:
-    """label -> Region of the Metal1 pin-purpose shapes under that label's text."""
-    pins = _region(ly, cell, "Metal1", "pin", merged=False)
-    out = {}
-    for name, pt in _texts(ly, cell, "Metal1", "text"):
-        probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
-        out.setdefault(name, db.Region())
-        out[name] += pins.interacting(probe)
-    return {k: v.merged() for k, v in out.items()}
-
-
-def _covers_crossing(reg: db.Region, xs0: int, px: int, ys0: int, py: int) -> bool:
-    """True if the (closed) pin region contains a point (xs0 + i*px, ys0 + j*py)."""
-    for poly in reg.each():
-        b = poly.bbox()
-        i0 = -((-(b.left - xs0)) // px)          # ceil
-        j0 = -((-(b.bottom - ys0)) // py)
-        x = xs0 + i0 * px
-        while x <= b.right:
-            y = ys0 + j0 * py
-            while y <= b.top:
-                p = db.Point(x, y)
-                if poly.inside(p):   # inside() counts points on the edge as inside
-                    return True
-                y += py
-            x += px
-    return False
 
 
 def track_phases(ly: db.Layout, cell: db.Cell, signal: dict) -> tuple:
@@ -123,7 +70,7 @@ def track_phases(ly: db.Layout, cell: db.Cell, signal: dict) -> tuple:
                 continue    # half a pitch off the database grid: not a legal phase
             xs0, ys0 = ox + fx * px // 2, oy + fy * py // 2
             bad = [n for n, r in sorted(signal.items())
-                   if not _covers_crossing(r, xs0, px, ys0, py)]
+                   if not covers_crossing(r, xs0, px, ys0, py)]
             if best is None or len(bad) < len(best[1]):
                 best = ((fx / 2, fy / 2), bad)
     return best
@@ -155,7 +102,7 @@ def edge_fails(ly: db.Layout, cell: db.Cell, bb: db.Box, n_rows: int) -> list[st
                             f"{lim[lay].value:g} um ({lim[lay].rule} {lim[lay].space:g})")
     far = round(10.0 / dbu)
     for lay, (over, bands) in kedges.row_edge(n_rows, bb.height() // n_rows, dbu).items():
-        got_all = _region(ly, cell, lay)
+        got_all = region(ly, cell, lay)
         for side, x, sign in (("left", bb.left, -1), ("right", bb.right, +1)):
             strip = db.Box(min(x, x + sign * far), bb.bottom - far, max(x, x + sign * far), bb.top + far)
             got = got_all & db.Region(strip)
@@ -200,14 +147,14 @@ def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
     for m in OTHER_METALS:
         for purpose in ("pin", "text", "label"):
             try:
-                i = _idx(ly, m, purpose)
+                i = layer_index(ly, m, purpose)
             except rules.KitError:
                 continue
             if i is not None and not cell.begin_shapes_rec(i).at_end():
                 fail.append(f"pins: shapes on {m}.{purpose}; pins must be on Metal1")
     pins = pin_shapes(ly, cell)
-    m1 = _region(ly, cell, "Metal1")
-    all_pins = _region(ly, cell, "Metal1", "pin")
+    m1 = region(ly, cell, "Metal1")
+    all_pins = region(ly, cell, "Metal1", "pin")
     labelled = db.Region()
     for name, reg in pins.items():
         labelled += reg
@@ -252,7 +199,7 @@ def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
                         f"best phase x {phx:g}, y {phy:g} pitch)")
 
     # ---- NWell
-    nw = _region(ly, cell, "NWell")
+    nw = region(ly, cell, "NWell")
     if not nw.is_empty():
         b = nw.bbox()
         if not u(f.nwell_bottom_min) <= b.bottom <= u(f.nwell_bottom_max):
@@ -272,8 +219,8 @@ def check_layout(ly: db.Layout, cell: db.Cell) -> list[str]:
     fail += edge_fails(ly, cell, bb, n_rows)
 
     # ---- ties
-    act = _region(ly, cell, "Activ")
-    cont = _region(ly, cell, "Cont", merged=False)
+    act = region(ly, cell, "Activ")
+    cont = region(ly, cell, "Cont", merged=False)
     x0, cp, cs = u(f.tie_cont_x0), u(f.tie_cont_pitch), u(f.tie_cont)
     tie_y = {"VSS": (u(f.tie_vss_y[0]), u(f.tie_vss_y[1])),      # about the rail centre
              "VDD": (u(f.tie_vdd_y[0]) - h, u(f.tie_vdd_y[1]) - h)}
@@ -333,7 +280,7 @@ def check_cell(gds_path, top: str) -> list[str]:
     return check_layout(ly, cell)
 
 
-EDGES_REPORT = Path(__file__).resolve().parents[2] / "reports" / "edges.md"
+EDGES_REPORT = ROOT / "reports" / "edges.md"
 
 
 def ours_least(paths) -> dict[str, dict[str, kedges.Least | None]]:
@@ -381,7 +328,7 @@ def main(argv=None) -> int:
             print(f"error: {str(e).splitlines()[0]}", file=sys.stderr)
             return 2
         EDGES_REPORT.write_text(text)
-        print(f"[report] {EDGES_REPORT.relative_to(EDGES_REPORT.parents[1])}")
+        print(f"[report] {EDGES_REPORT.relative_to(ROOT)}")
         return 0
     rc = 0
     for p in paths:

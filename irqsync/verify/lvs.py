@@ -37,9 +37,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from irqsync.kit.rules import layer, pdk_dir, stdcell_dir
-from irqsync.layout.rowplan import cdl_um
-from irqsync.verify.drc import ROOT, GDS_DIR, boundary, kit_gds, kit_python
+from irqsync.cdl import cdl_um, subckt
+from irqsync.kit.rules import kit_cdl, kit_gds, layer, pdk_dir
+from irqsync.layout.boundary import boundary
+from irqsync.paths import GDS_DIR, ROOT
+from irqsync.verify.drc import kit_python
 
 CARRIER = "sg13g2_inv_1"     # kit cell that gives a device-less cell devices on its rails
 SUPPLIES = ("VDD", "VSS")
@@ -51,15 +53,6 @@ REL_TOL = 1e-6
 
 def lvs_script() -> Path:
     return pdk_dir() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-
-
-def subckt(cdl_text: str, name: str) -> tuple[list[str], list[str]] | None:
-    """(pins, body lines) of subckt `name` in a CDL text (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", cdl_text)
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\b([^\n]*)\n(.*?)^\.ENDS", text, re.I | re.M | re.S)
-    if not m:
-        return None
-    return m.group(1).split(), [ln for ln in m.group(2).splitlines() if ln.strip()]
 
 
 def has_devices(body: list[str]) -> bool:
@@ -105,8 +98,7 @@ def harness(gds: Path, cdl_text: str, top: str, pins: list[str], run_dir: Path) 
         h.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, -b.bottom)))
     hgds = run_dir / f"{hname}.gds"
     out.write(str(hgds))
-    kit_cdl = (stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl").read_text()
-    cpins, cbody = subckt(kit_cdl, CARRIER)
+    cpins, cbody = subckt(kit_cdl().read_text(), CARRIER)
     conn = lambda i: " ".join(p if p in ("VDD", "VSS") else f"{p}_{i}" for p in cpins)
     inst = " ".join(p if p in ("VDD", "VSS") else f"{p}_c" for p in pins)
     hcdl = run_dir / f"{hname}.cdl"

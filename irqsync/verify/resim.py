@@ -24,8 +24,8 @@ import numpy as np
 
 from irqsync.char import bench as B
 from irqsync.char import measure as M
-from irqsync.verify import pex
-from irqsync.verify.drc import ROOT
+from irqsync.extract import extract
+from irqsync.paths import ROOT
 from irqsync.views.datasheet import parse_liberty
 
 TOL = 0.10                       # within 10 % of the table's interpolated value (the specification's)
@@ -177,7 +177,7 @@ def judge(p: Point, sim: float, lib_text: str | None = None) -> Verdict:
 def check(name: str, libs: list[Path], pex_dir: Path, tables: tuple = DELAYS) -> list[tuple[Verdict, float]]:
     """Extract NAME into PEX_DIR, simulate every fixed point; (verdict, simulated value) of each
     delay table and of its transition table from the same run."""
-    netlist = pex.extract(name, pex_dir)
+    netlist = extract(name, pex_dir)
     out = []
     for p in fixed_points(libs, tables):
         sim = simulate(extracted_cell(name, netlist, p.arc.pin), p)

@@ -15,8 +15,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from irqsync.kit.rules import layer, per_kit
-from irqsync.verify.drc import GDS_DIR, kit_gds
+from irqsync.kit.rules import kit_gds, layer, per_kit
+from irqsync.paths import GDS_DIR
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
 

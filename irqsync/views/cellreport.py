@@ -9,13 +9,11 @@ from __future__ import annotations
 
 import re
 import statistics
-from pathlib import Path
 
+from irqsync.cdl import cdl_um, subckt
 from irqsync.kit import rules
-from irqsync.verify.lvs import subckt
+from irqsync.paths import CELLS, ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
-CELLS = ROOT / "cells"
 REPORT = ROOT / "reports" / "cells.md"
 
 
@@ -48,10 +46,8 @@ def lef_sizes(text: str) -> dict[str, tuple[float, float]]:
 
 def _w(tokens: list[str]) -> float:
     kv = dict(t.split("=", 1) for t in tokens if "=" in t)
-    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", kv.get("w", kv.get("W", "0")))
-    scale = {"": 1e6, "u": 1.0, "n": 1e-3}[m.group(2).lower()[:1]]
     nf = float(kv.get("m", kv.get("M", "1")))
-    return float(m.group(1)) * scale * nf
+    return cdl_um(kv.get("w", kv.get("W", "0"))) * nf
 
 
 def devices(body: list[str]) -> list[tuple[str, str, str, float]]:
@@ -90,9 +86,8 @@ def ours() -> list[dict]:
 
 
 def kit(names: set[str]) -> dict[str, dict]:
-    k = rules.stdcell_dir()
-    sizes = lef_sizes((k / "lef" / "sg13g2_stdcell.lef").read_text())
-    cdl = (k / "cdl" / "sg13g2_stdcell.cdl").read_text()
+    sizes = lef_sizes(rules.kit_lef().read_text())
+    cdl = rules.kit_cdl().read_text()
     out = {}
     for n in names:
         sub = subckt(cdl, n)

@@ -17,14 +17,13 @@ import re
 import sys
 from pathlib import Path
 
+from irqsync.cdl import preamble, subckt
 from irqsync.kit import rules
-from irqsync.verify.lvs import subckt
+from irqsync.paths import BUILD, CELLS, ROOT
 from irqsync.views.cellreport import devices, lef_sizes, pn_ratio
 from irqsync.views.lef import lef_pins
 
-ROOT = Path(__file__).resolve().parents[2]
-CELLS = ROOT / "cells"
-CHAR = ROOT / "build" / "char"
+CHAR = BUILD / "char"
 PERFORMANCE = ROOT / "reports" / "performance.md"
 MONTECARLO = ROOT / "reports" / "montecarlo.md"
 TYP = "typ_1p20V_25C"
@@ -323,8 +322,7 @@ def schematic_section(name: str, cdl: str) -> list[str]:
     devs = devices(sub[1])
     n_n, n_p = sum(k == "n" for k, *_ in devs), sum(k == "p" for k, *_ in devs)
     w_n, w_p = sum(w for k, *_, w in devs if k == "n"), sum(w for k, *_, w in devs if k == "p")
-    header = " ".join(ln.strip("* ") for ln in cdl.split(".SUBCKT")[0].splitlines() if ln.startswith("*"))
-    header = re.sub(r"\s+", " ", header)
+    header = re.sub(r"\s+", " ", preamble(cdl))
     stated = [s.strip() for s in re.split(r"(?<=\.)\s+(?=[A-Z])", header) if re.search(r"ratio|rise|fall", s, re.I)]
     ratio = pn_ratio(devs)
     out = [f"Subckt `{name} {' '.join(sub[0])}`: {len(devs)} transistors ({n_n} NMOS, {n_p} PMOS), "

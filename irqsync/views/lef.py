@@ -13,6 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from irqsync.cdl import pininfo
 from irqsync.kit import facts as kfacts
 from irqsync.kit import rules
 
@@ -29,12 +30,6 @@ def macro_class(name: str) -> str:
     if name in ("irqsync_tiehi", "irqsync_tielo"):
         return "CORE TIE" + ("HIGH" if name.endswith("hi") else "LOW")
     return "CORE"
-
-
-def pininfo(cdl: str, name: str) -> dict[str, str]:
-    """Pin -> I/O/B from the subckt's *.PININFO line."""
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\b.*?\n\*\.PININFO(.*?)$", cdl, re.M | re.S | re.I)
-    return dict(p.split(":") for p in m.group(1).split()) if m else {}
 
 
 def _layer(ly, name, purpose="drawing") -> db.Region:

@@ -26,8 +26,9 @@ import klayout.db as db
 from irqsync.char import bench as B
 from irqsync.char import record
 from irqsync.char.spice import corner_header, load_subckt, measurements, run_deck
-from irqsync.verify.drc import GDS_DIR, ROOT, boundary, kit_gds
-from irqsync.verify.pex import PEX_DIR, built_cells, extract
+from irqsync.extract import PEX_DIR, built_cells, extract, gds_of
+from irqsync.layout.boundary import boundary
+from irqsync.paths import ROOT
 
 NS, PF, PW, PJ = 1e9, 1e12, 1e12, 1e12
 # the pulse cells' output as a function of their stages, as in their Verilog models (P = q2 XOR q3,
@@ -42,7 +43,7 @@ def lib_path(name: str, corner: str) -> Path:
 
 def area_um2(name: str) -> float:
     ly = db.Layout()
-    ly.read(str(kit_gds() if name.startswith("sg13g2_") else GDS_DIR / f"{name}.gds"))
+    ly.read(str(gds_of(name)))
     return boundary(ly.cell(name)).area()
 
 

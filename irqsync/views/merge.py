@@ -17,11 +17,10 @@ import sys
 from pathlib import Path
 
 from irqsync.kit import rules
+from irqsync.paths import BUILD, CELLS, ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
-CELLS = ROOT / "cells"
 LIB = ROOT / "lib"
-BUILD_LIB = ROOT / "build" / "lib"
+BUILD_LIB = BUILD / "lib"
 LIMIT = 50_000      # bytes, the project's limit for a committed file
 LIBRARY = "irqsync"
 
@@ -42,7 +41,7 @@ def views(ext: str, cells_dir: Path = CELLS) -> list[Path]:
 
 def lef_header() -> list[str]:
     """VERSION / BUSBITCHARS / DIVIDERCHAR as the kit's own cell LEF states them."""
-    kit = (rules.stdcell_dir() / "lef" / "sg13g2_stdcell.lef").read_text()
+    kit = rules.kit_lef().read_text()
     return re.findall(r"^(?:VERSION|BUSBITCHARS|DIVIDERCHAR)\b.*;$", kit, re.M)
 
 

@@ -10,7 +10,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from irqsync.verify.xbench import figures as F
+from irqsync_xbench import figures as F
 
 
 def edit(text: str, changes: list[tuple[F.Shown, str]]) -> str:

@@ -1,9 +1,10 @@
 """Deliberate test bugs in a copy of a cell's layout (those not in layout.py): a pin net's Metal1
 cut to a strip one minimum width wide (breaks Via1 access to the pin), a rail label of the
 double-height cell renamed (breaks its rails), an NWell edge drawn where an unmirrored upper row
-would have it (breaks the double-height cell's row mirroring), and a rectangle on a layer above
+would have it (breaks the double-height cell's row mirroring), a rectangle on a layer above
 Metal1, or on the Metal2 pin purpose, in a single-height cell (breaks the Metal1-only rule; on
-Metal1 itself it breaks nothing).
+Metal1 itself it breaks nothing), and one shape on a layer moved by one database unit (breaks the
+cell's geometry fingerprint).
 
 Each recipe edits the given klayout Layout and cell in place (the tests work on a Layout read from
 a GDS and, where they write it, write it elsewhere, never over the source file). Layers come from
@@ -76,3 +77,22 @@ def metal2_pin_square(ly: db.Layout, top: db.Cell) -> None:
     """Deliberate test bug: a 200 x 200 dbu square on Metal2's pin purpose at the origin; breaks the
     Metal1-only rule (a pin purpose counts as a shape above Metal1)."""
     top.shapes(ly.layer(*rules.layer("Metal2", "pin"))).insert(db.Box(0, 0, 200, 200))
+
+
+def move_one_shape(ly: db.Layout, c: db.Cell, layer: str, purpose: str = "drawing", dx: int = 1,
+                   dy: int = 0) -> db.Box:
+    """Deliberate test bug: one shape on LAYER.PURPOSE moved by (DX, DY) database units, the first in
+    bounding-box order (left, bottom, right, top) whose move changes the layer's merged region (a
+    shape covered by others would move without changing the geometry); the cell is flattened
+    first. Returns the shape's box before the move. Breaks the cell's geometry fingerprint."""
+    c.flatten(True)
+    li = ly.find_layer(*rules.layer(layer, purpose))
+    shapes = c.shapes(li)
+    before = db.Region(shapes).merged()
+    for s in sorted(shapes.each(), key=lambda s: (s.bbox().left, s.bbox().bottom, s.bbox().right, s.bbox().top)):
+        rest = db.Region([t.polygon for t in shapes.each() if t != s and t.polygon is not None])
+        if not ((rest + db.Region(s.polygon.moved(dx, dy))).merged() ^ before).is_empty():
+            box = s.bbox()
+            s.transform(db.Trans(dx, dy))
+            return box
+    raise ValueError(f"{c.name}: no shape on {layer}.{purpose} whose move by ({dx}, {dy}) changes the layer")

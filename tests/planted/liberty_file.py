@@ -16,7 +16,7 @@ import re
 
 from liberty.types import EscapedString
 
-from irqsync.verify.xbench import liberty as L
+from irqsync_xbench import liberty as L
 
 
 # ------------------------------------------------------------------ a bank's model (tests/test_bank_liberty.py)

@@ -13,8 +13,8 @@ import re
 
 from liberty.types import EscapedString
 
-from irqsync.verify.xbench import compare as C
-from irqsync.verify.xbench import liberty as L
+from irqsync_xbench import compare as C
+from irqsync_xbench import liberty as L
 
 MARK = "/* deliberate test bug: a damaged copy of this library (tests/planted/liberty_text.py) */"
 

@@ -52,11 +52,11 @@ from pathlib import Path
 import numpy as np
 
 from irqsync.kit.rules import stdcell_dir
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import compare as XC
-from irqsync.verify.xbench import liberty as XL
-from irqsync.verify.xbench import spice as XS
-from irqsync.verify.xbench import stimulus as XT
+from irqsync.paths import ROOT
+from irqsync_xbench import compare as XC
+from irqsync_xbench import liberty as XL
+from irqsync_xbench import spice as XS
+from irqsync_xbench import stimulus as XT
 
 # ----------------------------------------------------------------------------- the definitions
 SLEW = 50e-12                 # every input's 20-80 % slew
@@ -479,8 +479,8 @@ def mtbf(tau: float, T0: float, n_stages: int, t_setup: float, t_cq: float,
     return math.exp(t_r / tau) / (T0 * f_clk * f_data)
 
 
-from irqsync.verify.xbench.shown import (QUANTITY_ROWS, YEAR, Shown, datasheet_figures, number,  # noqa: E402,F401
-                                         report_cells, report_figures, report_pair, report_ratios)
+from irqsync_xbench.shown import (QUANTITY_ROWS, YEAR, Shown, datasheet_figures, number,  # noqa: E402,F401
+                                  report_cells, report_figures, report_pair, report_ratios)
 
 
 # ----------------------------------------------------------------------------- judging
@@ -792,7 +792,7 @@ def measure(ch: Chain, runner: Runner, parts=None, shown: dict | None = None) ->
 def figure_set(cell: str, corner: str, run_dir: Path, parts=None, shown: dict | None = None) -> dict:
     """Extract CELL afresh into run_dir/pex, read its Liberty, measure; the figures and the cost
     ({"runs", "seconds", "by_figure"})."""
-    from irqsync.verify import pex
+    from irqsync import extract as pex
     run_dir = Path(run_dir)
     ch = chain_at(cell, corner, pex.extract(cell, run_dir / "pex"))
     runner = Runner(run_dir / "runs" / cell)
@@ -896,7 +896,7 @@ def check_figures(run_dir: Path, cells: dict | None = None, corner: str = "typ",
 
 
 def main(argv=None) -> int:
-    """python -m irqsync.verify.xbench.figures [--cells C ...] [--corner typ] [--keep DIR]: every
+    """python -m irqsync_xbench.figures [--cells C ...] [--corner typ] [--keep DIR]: every
     verdict, one line each; exit 1 if any figure is off. Default: the fixed list (fixed_cells)."""
     import argparse
     import tempfile

@@ -7,13 +7,13 @@ from __future__ import annotations
 
 from dataclasses import replace
 
-from irqsync.verify.xbench import spice
-from irqsync.verify.xbench.simulate import (BenchError, CLOCK_LEVELS, CTQ_FACTOR, CTQ_LOAD, HALF, NOMINAL_LOAD, PERIOD_SLEW, RELEASE_AT,
-                                            RELEASE_BEFORE_FIRST, SETTLE, Searched, around,
-                                            bench, bisect, clock_condition, ctq_check, deck,
-                                            delays, depth, edge_of, excess, judged, level_check,
-                                            must, nonreset, searched, settle, with_options)
-from irqsync.verify.xbench.stimulus import DEFAULT_SLEW, Clocked, known, ramp_time, start_states, trace
+from irqsync_xbench import spice
+from irqsync_xbench.simulate import (BenchError, CLOCK_LEVELS, CTQ_FACTOR, CTQ_LOAD, HALF, NOMINAL_LOAD, PERIOD_SLEW, RELEASE_AT,
+                                     RELEASE_BEFORE_FIRST, SETTLE, Searched, around,
+                                     bench, bisect, clock_condition, ctq_check, deck,
+                                     delays, depth, edge_of, excess, judged, level_check,
+                                     must, nonreset, searched, settle, with_options)
+from irqsync_xbench.stimulus import DEFAULT_SLEW, Clocked, known, ramp_time, start_states, trace
 
 
 # ----------------------------------------------------------------------------- pulse widths, period

@@ -25,10 +25,10 @@ from collections import deque
 from dataclasses import astuple, dataclass, replace
 from pathlib import Path
 
-from irqsync.verify.xbench import liberty, spice
-from irqsync.verify.xbench.liberty import names_in
-from irqsync.verify.xbench.stimulus import (DEFAULT_SLEW, Clocked, Stimulus, known, ramp_end,
-                                            ramp_start, start_states, trace)
+from irqsync_xbench import liberty, spice
+from irqsync_xbench.liberty import names_in
+from irqsync_xbench.stimulus import (DEFAULT_SLEW, Clocked, Stimulus, known, ramp_end,
+                                     ramp_start, start_states, trace)
 
 HALF = 2e-9               # s, clock phase of timing benches: > ramp (0.67 ns at 0.4 ns) + 1.2 ns activity
 SETTLE = 1e-9             # s, a change before the next one in set-up sequences
@@ -727,13 +727,10 @@ def constraint(model, netlist, point, run_dir) -> float:
     return with_options(search)
 
 
-# the pulse widths and the minimum period live in pulses.py (they import the helpers above from here)
-from irqsync.verify.xbench.pulses import clock_pulse_bench, min_pulse_width, minimum_period  # noqa: E402
-
-
-# the input-pin part lives in pins.py (it imports the helpers above from here)
-from irqsync.verify.xbench.pins import (CONVENTIONS, capacitance, cell_leakage, delay_slews,  # noqa: E402
-                                        leakage, pin_events, pin_power)
+# the pulse widths and the minimum period live in pulses.py, the input-pin part in pins.py; each
+# imports the helpers above from here, so both are bound as modules and read at call time: either
+# side may be imported first
+from irqsync_xbench import pins as _pins, pulses as _pulses  # noqa: E402
 
 
 # ----------------------------------------------------------------------------- limits
@@ -782,7 +779,7 @@ def falsi(g, lo: float, hi: float, g_lo: float, g_hi: float, rel: float = 0.01, 
 def clock_moves(model, netlist, slew, loads, run_dir, only=None) -> list[ArcResult]:
     """Delay and transition of every clock-caused output move of the transfer bench (a new 1
     and a new 0 through the stages, long clock phases), ONLY one output's if named."""
-    b, moves = clock_pulse_bench(model, 2 * SETTLE, 1, slew)
+    b, moves = _pulses.clock_pulse_bench(model, 2 * SETTLE, 1, slew)
     m = spice.Meas()
     ws = [watch(m, model, o, e, t, ramp_of(model, t, slew, True)[0]) for t, o, e, _ in moves if only in (None, o)]
     r = spice.run_once(deck(model, netlist, b, b.cursor + SETTLE, m, loads), run_dir, "xfer")
@@ -814,14 +811,14 @@ def _figure(model, netlist, pin, run_dir):
         arcs = [(o, e.edge) for o in model.outputs for e in _tables(model, o, "delay") if e.related == pin]
         return lambda s: max(worse_async_arc(model, netlist, o, edge, s, NOMINAL_LOAD, run_dir).delay
                              for o, edge in set(arcs))
-    return lambda s: max(ev.charge for ev in pin_events(model, netlist, pin, s, run_dir)) / model.vdd
+    return lambda s: max(ev.charge for ev in _pins.pin_events(model, netlist, pin, s, run_dir)) / model.vdd
 
 
 def max_transition(model, netlist, point, run_dir) -> float:
     """The slowest slew (<= the range top) at which the pin's figure reaches 2x its value at the
     fastest table slew; the top where it never does."""
     fig = _figure(model, netlist, point.pin, run_dir)
-    fastest = min(delay_slews(model))
+    fastest = min(_pins.delay_slews(model))
     top = min(model.default_max_transition or SLEW_TOP, SLEW_TOP)
     limit = 2 * fig(fastest)
     g_top = fig(top) - limit
@@ -843,9 +840,9 @@ def per_condition(point, model, convention: str = "vdd"):
     min_pulse_width (each capture on CLK, CLK high / low on the async pin), an output's async arc
     (CLK high / low)."""
     if point.kind == "capacitance":
-        return capacitance
+        return _pins.capacitance
     if point.kind == "min_pulse_width":
-        return min_pulse_width
+        return _pulses.min_pulse_width
     if is_arc(point, model) and model.async_pin is not None and point.related == model.async_pin:
         return lambda *a: {c: arc_value(r, point.kind, convention) for c, r in arcs(*a).items()}
     return None
@@ -871,8 +868,8 @@ def simulate(point, model, netlist, run_dir, convention: str = "vdd") -> float:
     """The independent bench's value of POINT (SI units), on NETLIST (the cell's .subckt).
     CONVENTION of internal energy: "vdd" (the spec's: VDD energy less C VDD^2 on a rising output)
     or "rails" (mean of VDD and VSS energies: the kit Liberty's)."""
-    if convention not in CONVENTIONS:
-        raise BenchError(f"energy convention {convention!r}: one of {CONVENTIONS}")
+    if convention not in _pins.CONVENTIONS:
+        raise BenchError(f"energy convention {convention!r}: one of {_pins.CONVENTIONS}")
     run_dir = Path(run_dir)
     kind = point.kind
     if per_condition(point, model, convention) is not None:
@@ -881,15 +878,15 @@ def simulate(point, model, netlist, run_dir, convention: str = "vdd") -> float:
         (a,) = arcs(model, netlist, point, run_dir).values()         # a clock arc: one condition
         return arc_value(a, kind, convention)
     if kind == "internal_power":
-        return pin_power(model, netlist, point, run_dir, convention)
+        return _pins.pin_power(model, netlist, point, run_dir, convention)
     if kind == "constraint":
         return constraint(model, netlist, point, run_dir)
     if kind == "minimum_period":
-        return minimum_period(model, netlist, point, run_dir)
+        return _pulses.minimum_period(model, netlist, point, run_dir)
     if kind == "leakage_power":
-        return leakage(model, netlist, point.when, run_dir)
+        return _pins.leakage(model, netlist, point.when, run_dir)
     if kind == "cell_leakage_power":
-        return cell_leakage(model, netlist, run_dir)
+        return _pins.cell_leakage(model, netlist, run_dir)
     if kind == "max_capacitance":
         return max_capacitance(model, netlist, point, run_dir)
     if kind == "max_transition":

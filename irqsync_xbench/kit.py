@@ -2,7 +2,7 @@
 tests/cases/xbench/kit_sg13g2_dfrbp_1__<corner>.json, which holds, per chosen index point of sg13g2_dfrbp_1,
 the kit Liberty's number and ours; tests/test_xbench_kit.py judges it. Written by
 
-    python -m irqsync.verify.xbench --kit [--corners typ slow fast]
+    python -m irqsync_xbench --kit [--corners typ slow fast]
 
 Ours is simulated on the kit's X-device spice netlist (spice/sg13g2_stdcell.spice: no wiring
 capacitance), in the kit's energy convention (simulate(..., convention="rails"): the mean of the
@@ -24,13 +24,13 @@ import tempfile
 from pathlib import Path
 
 from irqsync.kit.rules import stdcell_dir
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import liberty as L
+from irqsync.paths import ROOT
+from irqsync_xbench import liberty as L
 
 CELL = "sg13g2_dfrbp_1"
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 CASES = ROOT / "tests" / "cases" / "xbench"
-COMMAND = "python -m irqsync.verify.xbench --kit"
+COMMAND = "python -m irqsync_xbench --kit"
 SLEW_MAX, LOAD_MAX = 0.4e-9, 0.1e-12
 CONVENTION = "rails"
 
@@ -106,7 +106,7 @@ def row_of(p: L.Point, ours: float) -> dict:
 
 
 def simulate_point(p: L.Point, run_dir: Path) -> float:
-    from irqsync.verify.xbench import simulate as S      # spice reads IRQSYNC_XBENCH_JOBS at import
+    from irqsync_xbench import simulate as S      # spice reads IRQSYNC_XBENCH_JOBS at import
     model = L.cell_model(kit_lib(p.corner), CELL)
     return S.simulate(p, model, kit_netlist(), run_dir, convention=CONVENTION)
 

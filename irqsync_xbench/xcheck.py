@@ -1,6 +1,6 @@
 """The score: extra points drawn from a seed, judged as the gates judge, gating nothing.
 
-    python -m irqsync.verify.xbench.xcheck --seed TEXT [--pairs N] [--jobs N] [--out DIR]   (make xcheck SEED=...)
+    python -m irqsync_xbench.xcheck --seed TEXT [--pairs N] [--jobs N] [--out DIR]   (make xcheck SEED=...)
 
 From the seed (any text; the same text draws the same points) it draws N cell-corner pairs of the
 clocked cells (default 2) and, in each, one point per entry at a drawn index position
@@ -19,11 +19,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import compare as C
-from irqsync.verify.xbench import fixed as F
-from irqsync.verify.xbench import liberty as L
-from irqsync.verify.xbench.__main__ import UsageError, _Parser
+from irqsync.paths import ROOT
+from irqsync_xbench import compare as C
+from irqsync_xbench import fixed as F
+from irqsync_xbench import liberty as L
+from irqsync_xbench.__main__ import UsageError, _Parser
 
 
 def draw_pairs(pairs: list[tuple[str, str]], seed: str, n: int) -> list[tuple[str, str]]:
@@ -57,7 +57,7 @@ def figure_row(v, seed: str) -> str:
 
 
 def parse_args(argv):
-    ap = _Parser(prog="python -m irqsync.verify.xbench.xcheck", description=__doc__.split("\n")[0])
+    ap = _Parser(prog="python -m irqsync_xbench.xcheck", description=__doc__.split("\n")[0])
     ap.add_argument("--seed", required=True, help="any text; the same text draws the same points")
     ap.add_argument("--pairs", type=int, default=2, help="cell-corner pairs drawn (default 2)")
     ap.add_argument("--jobs", type=int, default=1, help="simultaneous ngspice runs")
@@ -74,7 +74,7 @@ def parse_args(argv):
 def score(a) -> tuple[list[str], list[str]]:
     """(lines to print, miss rows)."""
     os.environ["IRQSYNC_XBENCH_JOBS"] = str(a.jobs)           # spice.py's semaphore, read at import
-    from irqsync.verify.xbench.__main__ import CORNERS, clocked_cells, lib_of, netlists
+    from irqsync_xbench.__main__ import CORNERS, clocked_cells, lib_of, netlists
     pairs = draw_pairs([(c, k) for c in clocked_cells() for k in CORNERS], a.seed, a.pairs)
     pts = [p for c, k in pairs for p in extra_points(lib_of(c, k), c, a.seed)]
     lines = [f"[xcheck] seed {a.seed!r}: {', '.join(f'{c} {k}' for c, k in pairs)}: {len(pts)} points"]
@@ -102,7 +102,7 @@ def score(a) -> tuple[list[str], list[str]]:
 
 def figures(seed: str, run_dir: Path) -> tuple[list[str], list[str], int]:
     """The drawn synchroniser's reported figures at typ: (lines, miss rows, figures judged)."""
-    from irqsync.verify.xbench import figures as FG
+    from irqsync_xbench import figures as FG
     text = FG.REPORT.read_text()
     cell = FG.draw(seed, FG.synchronisers(text, "typ"))
     measured = FG.figure_set(cell, "typ", run_dir)

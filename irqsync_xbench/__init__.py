@@ -6,7 +6,7 @@ and judge (`compare.py`: tolerances, verdicts, file-level checks). What a cell i
 comes from its Liberty alone (pins, clock, ff groups, functions, units, thresholds, corner) and the
 netlist's `.subckt` line, so a wrong number cannot be confirmed by the code that wrote it.
 
-    python -m irqsync.verify.xbench --help
+    python -m irqsync_xbench --help
 
 Validated on the kit's sg13g2_dfrbp_1 against the kit's own Liberty
 (`tests/cases/xbench/kit_sg13g2_dfrbp_1__<corner>.json`, `tests/test_xbench_kit.py`).

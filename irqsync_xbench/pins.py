@@ -9,11 +9,11 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from irqsync.verify.xbench import liberty, spice
-from irqsync.verify.xbench.simulate import (ACTIVITY, BenchError, CAP_SLEWS, CHARGE_TAIL, ENGINE_MAXSTEP, LEAK_HOLD, SETTLE, SLEW_TOP, _key,
-                                            bench, cycles_to, deck, edge_of, energy, judged,
-                                            level_check, must, now, rails, settle)
-from irqsync.verify.xbench.stimulus import DEFAULT_SLEW, Clocked, ramp_start, trace
+from irqsync_xbench import liberty, spice
+from irqsync_xbench.simulate import (ACTIVITY, BenchError, CAP_SLEWS, CHARGE_TAIL, ENGINE_MAXSTEP, LEAK_HOLD, SETTLE, SLEW_TOP, _key,
+                                     bench, cycles_to, deck, edge_of, energy, judged,
+                                     level_check, must, now, rails, settle)
+from irqsync_xbench.stimulus import DEFAULT_SLEW, Clocked, ramp_start, trace
 
 
 # ----------------------------------------------------------------------------- input pin events

@@ -1,9 +1,9 @@
 """The independent bench from the command line: every cell's Liberty against its own simulation.
 
-    python -m irqsync.verify.xbench [--cells C ...] [--corners typ slow fast] [--seed TEXT | --all]
+    python -m irqsync_xbench [--cells C ...] [--corners typ slow fast] [--seed TEXT | --all]
                                     [--jobs N] [--out report.md] [--run-dir DIR] [--files]
                                     [--report DIR]
-    python -m irqsync.verify.xbench --kit [--corners typ slow fast]
+    python -m irqsync_xbench --kit [--corners typ slow fast]
 
 Default: every clocked cell (cells/irqsync_*/ whose Liberty has an ff group) at every corner, the
 fixed list (fixed.py: one point per entry, at a position fixed by its kind); --report DIR also
@@ -11,11 +11,11 @@ writes the committed report of the fixed list there (make xbench: reports/xbench
 reports/xbench.md); --seed TEXT draws one point per entry from TEXT instead (the score, make
 xcheck); --all checks every index point.
 The kit flop (sg13g2_dfrbp_1) may be named among the cells: it is read from the kit's Liberty.
-Each cell is extracted afresh (Magic RC, irqsync.verify.pex) into the run folder.
+Each cell is extracted afresh (Magic RC, irqsync.extract) into the run folder.
 Prints one line per point (cell, corner, entry, point, Liberty, simulated, error, limit, OK/FAIL)
 and the largest deviation per entry type and corner; exits 1 on any FAIL, 2 on bad input (one
 line, no traceback). --files runs the file-level checks instead (no simulation). --kit writes the
-kit flop's validation fixture instead (irqsync/verify/xbench/kit.py; tests/test_xbench_kit.py
+kit flop's validation fixture instead (irqsync_xbench/kit.py; tests/test_xbench_kit.py
 judges it): the given corners are simulated again, the others kept.
 """
 from __future__ import annotations
@@ -28,11 +28,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from irqsync.kit.rules import KitError, stdcell_dir
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import compare as C
-from irqsync.verify.xbench import fixed as F
-from irqsync.verify.xbench import kit
-from irqsync.verify.xbench import liberty as L
+from irqsync.paths import ROOT
+from irqsync_xbench import compare as C
+from irqsync_xbench import fixed as F
+from irqsync_xbench import kit
+from irqsync_xbench import liberty as L
 
 CORNERS = ("typ", "slow", "fast")
 KIT_PREFIX = "sg13g2_"
@@ -65,7 +65,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def parse_args(argv) -> argparse.Namespace:
-    ap = _Parser(prog="python -m irqsync.verify.xbench", description=__doc__.split("\n\n")[0])
+    ap = _Parser(prog="python -m irqsync_xbench", description=__doc__.split("\n\n")[0])
     ap.add_argument("--cells", nargs="+", metavar="CELL", help="default: every clocked cell")
     ap.add_argument("--corners", nargs="+", metavar="CORNER", default=list(CORNERS), help="typ slow fast")
     pick = ap.add_mutually_exclusive_group()
@@ -79,7 +79,7 @@ def parse_args(argv) -> argparse.Namespace:
     ap.add_argument("--run-dir", type=Path, help="folder for netlists and runs (default: a temporary one)")
     ap.add_argument("--files", action="store_true", help="file-level checks only, no simulation")
     ap.add_argument("--kit", action="store_true",
-                    help="write the kit flop's validation fixture (irqsync/verify/xbench/kit.py)")
+                    help="write the kit flop's validation fixture (irqsync_xbench/kit.py)")
     return ap.parse_args(argv)
 
 
@@ -137,7 +137,7 @@ def selected_points(pairs, seed: str | None, every: bool = False) -> list[L.Poin
 
 def netlists(cells: set[str], run_root: Path, jobs: int) -> dict[str, Path]:
     """A fresh Magic RC extraction of each cell (its built GDS; the kit flop from the kit GDS)."""
-    from irqsync.verify import pex
+    from irqsync import extract as pex
     for cell in cells:
         if not pex.gds_of(cell).is_file():
             raise UsageError(f"{pex.gds_of(cell)}: no GDS for {cell} (build it first: make gds)")

@@ -34,7 +34,7 @@ case of the conditions taken for the worst):
 * max_capacitance, max_transition: 5 % + 0.1 fF / 2 ps: a search for where a figure reaches its
   limit; capped at the table's top, where both benches read the same number.
 These are first picks before the first joint run; each is set from the measured agreement
-(``python -m irqsync.verify.xbench --all``) and never loosened to make a point pass.
+(``python -m irqsync_xbench --all``) and never loosened to make a point pass.
 
 ``rejudge`` reads an entry again from a Liberty TEXT through ``liberty.points``, the path a real
 file takes; an entry that is no longer there fails.
@@ -49,8 +49,8 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import liberty as L
+from irqsync.paths import ROOT
+from irqsync_xbench import liberty as L
 
 
 # ---------------------------------------------------------------- tolerances and verdicts

@@ -1,6 +1,6 @@
 """The independent bench's fixed list and its committed report.
 
-    python -m irqsync.verify.xbench --report reports/xbench --jobs N      (make xbench)
+    python -m irqsync_xbench --report reports/xbench --jobs N      (make xbench)
 
 The list: every entry of every clocked cell's Liberty, at every corner, each at one index point
 fixed by the entry's kind (``fixed``), the same on every commit:
@@ -44,9 +44,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from irqsync.verify.drc import ROOT
-from irqsync.verify.xbench import compare as C
-from irqsync.verify.xbench import liberty as L
+from irqsync.paths import ROOT
+from irqsync_xbench import compare as C
+from irqsync_xbench import liberty as L
 
 REPORT_DIR = ROOT / "reports" / "xbench"
 SUMMARY = ROOT / "reports" / "xbench.md"
@@ -102,7 +102,7 @@ class Row:
 def measure(point: L.Point, netlist: Path, run_dir: Path) -> Row:
     """POINT simulated by the independent bench; a bench that fails gives a Row without a value
     (its verdict FAIL) and the first line of why."""
-    from irqsync.verify.xbench import simulate as S
+    from irqsync_xbench import simulate as S
     try:
         model = L.cell_model(point.lib, point.cell)
         run_dir = Path(tempfile.mkdtemp(dir=run_dir))
@@ -121,7 +121,7 @@ def cache_group(p: L.Point) -> tuple:
     """Points one per-process cache of simulate serves (measured one after the other, so the second
     finds the first's runs): an output arc's delay / transition / energy at one point; an input
     pin's capacitances, internal power and max_transition; a cell's leakage states."""
-    from irqsync.verify.xbench.simulate import is_arc
+    from irqsync_xbench.simulate import is_arc
     head = (p.cell, p.corner)
     if is_arc(p, L.cell_model(p.lib, p.cell)):
         return head + ("arc", p.related, p.pin, p.edge, p.index_1, p.index_2)
@@ -230,7 +230,7 @@ def run_line(argv: list[str], root: Path = ROOT) -> str:
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                            capture_output=True, text=True).stdout.strip()
-    cmd = "python -m irqsync.verify.xbench " + " ".join(argv)
+    cmd = "python -m irqsync_xbench " + " ".join(argv)
     return (f"`{cmd}` at commit {head or 'unknown'}{' (with uncommitted changes)' if dirty else ''}, "
             f"{datetime.date.today().isoformat()}")
 
@@ -364,8 +364,8 @@ def check(pairs, out_dir: Path = REPORT_DIR, notmet_path: Path = NOT_MET) -> tup
 def summary_text(reports: list[Report], largest: list[str]) -> str:
     lines = ["# Independent bench: the fixed list", "",
              "Every entry of every clocked cell's Liberty at every corner, each at one fixed index point "
-             "(`irqsync/verify/xbench/fixed.py` says which and why), simulated by the independent bench "
-             "and judged by `irqsync/verify/xbench/compare.py`. One file per cell and corner in "
+             "(`irqsync_xbench/fixed.py` says which and why), simulated by the independent bench "
+             "and judged by `irqsync_xbench/compare.py`. One file per cell and corner in "
              "`reports/xbench/`; `tests/test_xbench.py` holds them to the committed Liberty (sha256) "
              "and re-simulates a fixed subset of their points. Remake: `make xbench`.", "",
              "| cell | corner | points | OK | FAIL | Liberty sha256 | run |", "|---|---|---|---|---|---|---|"]

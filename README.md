@@ -24,23 +24,25 @@ skipped or xfailed: `tests/conftest.py` fails the run on any skip or xfail, and 
 one error line (`require`). `make release VERSION=x.y.z` tags HEAD `vx.y.z` only when the list as
 committed in HEAD holds no row; otherwise it prints one line with the count and exits 1.
 
-Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make xbench JOBS=n` (the independent bench's fixed list into `reports/xbench/`; hours), `make xcheck SEED=<text>` (the score: extra drawn points, gates nothing), `make clean`. `docs/gates.md` says what each gate of `make test` checks.
+Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make fingerprints`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make xbench JOBS=n` (the independent bench's fixed list into `reports/xbench/`; hours), `make xcheck SEED=<text>` (the score: extra drawn points, gates nothing), `make clean`. `docs/gates.md` says what each gate of `make test` checks.
 
 ## Where things are
 
 | folder | what |
 |---|---|
+| `irqsync/paths.py`, `cdl.py`, `extract.py` | plumbing: the tree's folders (the one repository root), the one CDL reader, Magic RC extraction; imports run downward, plumbing -> kit -> extract -> layout -> cells -> char/views -> macro/block, and no product module imports `verify/` (`tests/test_architecture.py`) |
 | `irqsync/kit/` | kit rules read from the kit's own files (`rules.py`), kit cell geometry measured from its GDS/LEF (`facts.py`), the edge rule from the space rules and a scan of the kit's cells (`edges.py`), Metal2 pitch derived from the rules (`m2pitch.py`) |
-| `irqsync/layout/` | the 3.78 um row canvas on `klayout.db`: rails, wells, pSD, ties, diffusion columns, gates, contacts, Metal1 |
+| `irqsync/layout/` | the 3.78 um row canvas on `klayout.db`: rails, wells, pSD, ties, diffusion columns, gates, contacts, Metal1; the row engine (`rowplan.py`: a plan of named elements, `Contact`, `Gate` of `Mos` named as in the CDL, `Pad`, `Route`, `Pin`, ..., and `sketch` of its columns); Via1 landings on pins (`landing.py`) |
 | `irqsync/cells/` | cell generators, one module per family (`physical.py`: tap, tie, fill; `flop.py`: flops and synchronisers) |
-| `irqsync/verify/` | grid checker, kit DRC sheet with the abutment array as a placer makes it (`abut.py`), kit LVS (one positional batch, finger by finger), XOR against every kit cell; `xbench/`: the independent bench (every Liberty entry type and the reported figures re-simulated by code that shares nothing with `irqsync/char`) |
+| `irqsync/verify/` | checks only: grid checker, pin access, kit DRC sheet with the abutment array as a placer makes it (`abut.py`), kit LVS (one positional batch, finger by finger), XOR against every kit cell, the block's sign-off (`block.py`) |
+| `irqsync_xbench/` | the independent bench, a package beside the one it checks: every Liberty entry type and the reported figures re-simulated by code that shares nothing with `irqsync/char` (`python -m irqsync_xbench --help`) |
 | `irqsync/char/` | ngspice benches on Magic RC extractions: clock-to-Q, setup, max toggle, tau, energy, leakage; the functional check against a cycle model (`function.py`) |
 | `irqsync/views/` | LEF, Liberty, datasheet, merge into `lib/`, `reports/cells.md` |
 | `irqsync/macro/`, `irqsync/block/` | the tiler (bank macro) and the ORFS block flow |
 | `cells/<name>/` | each cell's hand-written CDL schematic (and, later, its LEF, Liberty, Verilog, datasheet) |
 | `reports/` | short committed reports: `kit_facts.md`, `m2_pitch.md`, `edges.md` (the edge rule's numbers) |
 | `docs/` | `specification.md` (the limits the cells are held to, with reason and source), `gates.md` (what each gate of `make test` checks), `cells.md`, `xbench.md`, `macro.md`, `montecarlo.md` (the internals: see the end of this page) |
-| `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files copied from elsewhere at test time, `tests/planted/` the deliberate test bugs (recipes the tests apply to copies; nothing in `irqsync/` reads them) |
+| `tests/` | pytest; `tests/cases/` holds inputs we write (`fingerprints/`: every cell's geometry per layer, held by `test_fingerprints.py`; a deliberate geometry change rewrites them with `make fingerprints` in the same commit), `tests/fixtures/` files copied from elsewhere at test time, `tests/planted/` the deliberate test bugs (recipes the tests apply to copies; nothing in `irqsync/` reads them) |
 
 ## Packages and what each does
 
@@ -50,7 +52,7 @@ Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `m
 | `PDKMaster` + `c4m-pdk-ihpsg13g2` | a second, independent source of the SG13G2 rule values: a test checks every value we could take from it equals the kit JSON's |
 | `c4m-flexcell` | installed and evaluated, not used for layout: its SG13G2 canvas is 5.31 um tall and cannot reach 3.78 um (measured: at 3.78 um every canvas setting tried gave kit DRC errors or no room for a row), so `irqsync/layout/canvas.py` on `klayout.db` stands in for it |
 | `numpy`, `scipy`, `matplotlib` | characterisation fits (tau) and plots |
-| `liberty-parser` (`liberty.parser`) | the independent bench's Liberty reader (`irqsync/verify/xbench/liberty.py`); our own writer and the older checks use none of it |
+| `liberty-parser` (`liberty.parser`) | the independent bench's Liberty reader (`irqsync_xbench/liberty.py`); our own writer and the older checks use none of it |
 | `pytest`, `pytest-xdist` | the test runner, parallel across cores |
 
 The kit's own tools are used where they lie: KLayout DRC/LVS decks (`run_drc.py`, `run_lvs.py`, run with

@@ -29,6 +29,31 @@ sides, and every pair of side edges of our cells of one height once. One kit DRC
 planted copies of `irqsync_sync2r_x1`: GatPoly 0.05 um from the right edge and one grid inside the
 limit at the left edge must fail there (Gat.b), at the limit must pass, as every other cell must.
 
+The house gates hold the tree's architecture and each cell's geometry, on fixed lists:
+- **Geometry fingerprints** (`tests/test_fingerprints.py`, `irqsync/verify/fingerprint.py`): every
+  cell of the registry, built from source, equals its committed text fingerprint
+  `tests/cases/fingerprints/<cell>.txt` (per layer and purpose: shape count, merged area, bounding
+  box, a digest of the merged region; the labels with their positions). A refactor proves "same
+  geometry" by leaving them unchanged; a deliberate change rewrites them with `make fingerprints`
+  in the same commit. Planted copies with one shape moved by one database unit (Metal1 of
+  `irqsync_dff_x1`, Activ of `irqsync_sync2r_x1`, GatPoly of `irqsync_redge`) and a renamed label
+  fail; an empty cell, a cell that does not build, a missing, stale or garbled fingerprint file
+  fail; the drawing order alone changes nothing.
+- **Plans that read like their circuits** (`tests/test_plan_sketch.py`): every transistor of the
+  Metal1-only plans (`irqsync_dff_x1`, `_x2`, `irqsync_sync2r_x1`) carries its CDL line's name, the
+  two name sets equal; the column sketch in each plan function's docstring is the one generated
+  from the plan (a doctest; a sketch with two columns exchanged fails); the CDL check names the
+  CDL line of a W changed past its 0.1 nm rounding on either side, a deleted, an extra and a
+  re-gated transistor, and passes a change inside the rounding.
+- **Imports run downward** (`tests/test_architecture.py`): every import of `irqsync/` (module
+  level and inside functions) goes plumbing (`paths`, `cdl`) -> kit -> `extract` -> layout ->
+  cells -> char / views -> macro / block; no product module imports `irqsync.verify`,
+  `irqsync_xbench`, `irqsync.notmet`, `irqsync.release` or the tests; the repository root is
+  defined once in the tree; planted module texts with an upward or a checker import fail.
+- **It installs** (`tests/test_install.py`): a wheel built offline from a copy of the tree,
+  installed (not editable) into a fresh venv, imports every module of `irqsync` and
+  `irqsync_xbench` from there; the copy with its package list cut to the top package fails.
+
 Planted faults are recipes under `tests/planted/` that a test applies to a copy (the table
 "Planted faults and the checks that catch them" below says which check catches each and which
 case just inside passes); each module opens with "Deliberate test bug" and a damaged copy says what
@@ -58,6 +83,7 @@ positional batch, the section LVS below); its W/L tolerance is the deck's, relat
 | VDD/VSS swapped in a device-less cell's `.SUBCKT` line (fill, tap) | not by LVS (nothing inside takes the binding): a listed miss in `reports/not_met.md`; the port-order test fails it by its text | - |
 | a GatPoly shape moved inside the edge limit (`edge_shape.move_nearest`) | the grid checker's edge rule (`test_edges.py`), kit DRC in the abutment array (`test_signoff.py`) | the shape at the limit |
 | a kit file changed, garbled or removed (`kit_tree.kit_copy`, PDK_ROOT pointed at the copy) | the kit reader: derived geometry follows, one error line (`test_rules.py`, `test_edges.py`, `test_abut.py`) | the unchanged copy |
+| pyproject's package list cut to the top package (`pyproject_text.top_package_only`) | the install check: a wheel of a tree copy in a fresh venv, every module of `irqsync` and `irqsync_xbench` imported (`test_install.py`) | the committed pyproject.toml |
 
 ## LVS (`irqsync/verify/lvs.py`; `tests/test_signoff.py::test_lvs`, `tests/test_lvs_limits.py`)
 
@@ -91,13 +117,13 @@ listed miss in `reports/not_met.md` (the port-order test fails it by its text).
 
 ## The independent bench's fixed list (`tests/test_xbench.py`)
 
-The independent bench (`irqsync/verify/xbench/`, no code shared with `irqsync/char`) on every entry
+The independent bench (`irqsync_xbench/`, no code shared with `irqsync/char`) on every entry
 of every clocked cell's Liberty at every corner is hours of one core, so its fixed list runs as its
 own target, `make xbench`, which writes the committed report `reports/xbench/<cell>__<corner>.md`
 (and its summary `reports/xbench.md`). CI holds the report to the committed files and re-simulates
 a fixed part of it.
 
-- **Which points** (`irqsync/verify/xbench/fixed.py`, `fixed`): every entry (every table, every
+- **Which points** (`irqsync_xbench/fixed.py`, `fixed`): every entry (every table, every
   `when` group, every scalar) at one index point fixed by its kind:
   - an entry whose Liberty value is the worst over conditions (pin capacitance, min_pulse_width,
     an output's async arc: delay, transition and energy) at its table's first point, fastest slew
@@ -170,7 +196,7 @@ characteriser's input sequence, not a settled state (a row of `reports/not_met.m
 
 ## The score (`make xcheck SEED=<any text>`)
 
-`irqsync/verify/xbench/xcheck.py`: from the seed, two cell-corner pairs with one point per entry at
+`irqsync_xbench/xcheck.py`: from the seed, two cell-corner pairs with one point per entry at
 a drawn index position other than the fixed one, and one synchroniser's reported figures; the same
 judge as the gates. It prints the points checked and the points outside tolerance and writes each
 miss as a row for `reports/not_met.md` into `build/xcheck/not_met_rows.md`. Exit 0 whatever it

@@ -1,4 +1,4 @@
-# The independent bench (`irqsync/verify/xbench/`, issue 15)
+# The independent bench (`irqsync_xbench/`, issue 15)
 
 A second bench that shares no code with `irqsync/char` (a test greps its imports): its own Liberty
 reader on the PyPI package liberty-parser (`liberty.py`), deck writer and ngspice runner
@@ -9,14 +9,22 @@ next_state / clear / preset, output functions, units, thresholds, corner) and th
 same kind of netlist (a fresh Magic RC extraction) with the kit's models, each entry by the
 definition above, written from scratch.
 
+It is a package of its own beside `irqsync`, not inside the package it checks, and a wheel installs
+both (`tests/test_install.py`). From `irqsync` it takes the kit's folders (`irqsync.kit.rules`),
+the repository root (`irqsync.paths`), the table reader of `reports/not_met.md`
+(`irqsync.notmet`) and, for a run, the Magic RC extraction (`irqsync.extract`); nothing of
+the characteriser. The reports and not-met rows written before it became a package of its own
+name the command of their commit, `python -m irqsync.verify.xbench`; run them today as
+`python -m irqsync_xbench` with the same arguments.
+
 ```sh
-python -m irqsync.verify.xbench --files                          # file-level checks, every clocked cell
+python -m irqsync_xbench --files                                 # file-level checks, every clocked cell
 make xbench JOBS=8                                              # the fixed list, every cell and corner, into reports/xbench/
-python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ --jobs 4   # the fixed list of one cell
-python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ --all      # every index point
+python -m irqsync_xbench --cells irqsync_sync2r_x1 --corners typ --jobs 4          # the fixed list of one cell
+python -m irqsync_xbench --cells irqsync_sync2r_x1 --corners typ --all             # every index point
 make xcheck SEED=any-text                                       # the score: drawn extra points, gates nothing
-python -m irqsync.verify.xbench --kit --corners typ slow fast    # the kit validation fixture (below)
-python -m irqsync.verify.xbench.figures                          # the reported figures (below)
+python -m irqsync_xbench --kit --corners typ slow fast           # the kit validation fixture (below)
+python -m irqsync_xbench.figures                                 # the reported figures (below)
 ```
 
 - **Every entry type** of a characterised cell's Liberty: cell_rise/fall and rise/fall_transition
