@@ -21,7 +21,7 @@ from __future__ import annotations
 import functools
 
 from irqsync.kit import rules
-from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Dev, Gate, LineTap, Mos, Pad, Pin, Plan, Route,
+from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Contact, Dev, Gate, LineTap, Mos, Pad, Pin, Plan, Route,
                                     Space, both, check_cdl, concat, draw, geo, n_only, p_only, rename)
 from irqsync.paths import cdl_path
 
@@ -63,28 +63,27 @@ def stage(reset: str | None = None, out_fingers: int = 1, mb_track: str = "V", s
     P  m | mb   VDD
     N  m | mb   VSS
     """
-    c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
     cols = []
     dev = {}
     if out_fingers == 2:
-        cols += [c("v0", V), ("g", "I8a", [])]
+        cols += [both("v0", V), ("g", "I8a", [])]
         dev["I8a"] = Dev("s", "s", *BIG)
-    cols += [c("q", "Q"), ("g", "I8", []), c("v1", V), ("g", "I6", [("NP", "V", "v1", "s")]), c("sb", "sb"),
+    cols += [both("q", "Q"), ("g", "I8", []), both("v1", V), ("g", "I6", [("NP", "V", "v1", "s")]), both("sb", "sb"),
              ("|", 0),
-             c("v2", V), ("g", "I7", [("NP", "G", -1, None)]), c("f", "f"),
-             ("g", "T4", TG_PADS), c("s", "s"),
+             both("v2", V), ("g", "I7", [("NP", "G", -1, None)]), both("f", "f"),
+             ("g", "T4", TG_PADS), both("s", "s"),
              ("+", "x3"), ("g", "T3", []), ("+", "x3"),
-             c("mb", "mb"), ("g", "T2", TG_PADS), c("db", "db"),
-             ("g", "I3", [("NP", "G", +1, None)]), c("v5", V),
+             both("mb", "mb"), ("g", "T2", TG_PADS), both("db", "db"),
+             ("g", "I3", [("NP", "G", +1, None)]), both("v5", V),
              ("|", 0),
-             c("d", "D"), ("g", "T1", TG_PADS), c("m1", "m")]
+             both("d", "D"), ("g", "T1", TG_PADS), both("m1", "m")]
     if reset == "R":
         cols += [("+", "rpad"), ("g", "R", [("N", "LP", 0, "rst")]), ("+", "rpad")]
     else:
         cols += [("|", 0)]
-    cols += [c("v4", V), ("g", "I5", [("NP", "B", +1, None)]), c("m", "m"),
+    cols += [both("v4", V), ("g", "I5", [("NP", "B", +1, None)]), both("m", "m"),
              ("|", 0),
-             c("mbp", "mb"), ("g", "I4", [("NP", "T", -1, None)]), c("v3", V)]
+             both("mbp", "mb"), ("g", "I4", [("NP", "T", -1, None)]), both("v3", V)]
     if reset == "S":
         cols += [("+", "rpad"), ("g", "S", [("N", "LP", 0, "set")]), ("c", "mbx", "mb", None)]
     dev.update({"I8": Dev("s", "s", *BIG), "I6": Dev("s", "s", *UNIT), "I7": Dev("sb", "sb", *UNIT),
@@ -121,9 +120,8 @@ def q_pin(out_fingers: int, tag: str) -> Pin:
 def clock_buffer(sizes: dict | None = None) -> Plan:
     """CLK -> cn -> cp: `| vc1 I1 cn | vc2 I2 cp`; cn, cp on their Metal2 lines; pin CLK over vc1."""
     g = geo()
-    c = lambda k, n: ("c", k, n, n)
-    return Plan(cols=[("|", 0), c("vc1", V), ("g", "I1", [("NP", "G", -1, None)]), c("cn", "cn"),
-                      ("|", 0), c("vc2", V), ("g", "I2", [("NP", "B", "via", "cn")]), c("cp", "cp")],
+    return Plan(cols=[("|", 0), both("vc1", V), ("g", "I1", [("NP", "G", -1, None)]), both("cn", "cn"),
+                      ("|", 0), both("vc2", V), ("g", "I2", [("NP", "B", "via", "cn")]), both("cp", "cp")],
                 devices=_sized({"I1": Dev("CLK", "CLK", *UNIT), "I2": Dev("cn", "cn", *UNIT)}, sizes),
                 vias=[("cn", "cn", "B"), ("cp", "cp", "T")],
                 pins=[gap_pin("CLK", "vc1", "cn", g)])

@@ -55,10 +55,9 @@ def clock_gen(net: str, pin: str | None, inverter: bool = True) -> Plan:
 
     The NOR: N row VSS gA cn gB VSS, P row VDD gA ~nx gB cn (series PMOS); cn joins c1 (N) and
     c2 (P) in the gap; gB takes `net` at T and drops to LP by a Metal2 stub."""
-    c = lambda k, n, p=None: ("c", k, n, n if p is None else p)
     cols, dev, vias, pins, isl = [], {}, [("cn", "c1", "B"), ("cp", "cp", "T")], [], []
     if inverter:
-        cols += [("|", 0), c("vr", V), ("g", "Ir", [("NP", "G", -1, None)]), c("r", net)]
+        cols += [("|", 0), both("vr", V), ("g", "Ir", [("NP", "G", -1, None)]), both("r", net)]
         dev["Ir"] = Dev(pin, pin, *UNIT)
         vias.append((net, "r", "LP"))
         pins.append(gap_pin(pin, "vr", "r"))
@@ -70,9 +69,9 @@ def clock_gen(net: str, pin: str | None, inverter: bool = True) -> Plan:
         stub = g.cont_to_gate + RB_PAD * g.pad_offset - g.m2_w / 2
         right = stub - g.m2_space - (g.via1_w / 2 + g.m2_end_over_via1) + g.via1_w / 2 + g.m1_over_via1
         pins.append((pin, "LP", "c1", "c1", (-(2 * g.cont_to_gate - g.m1_w / 2 - g.m1_space), right)))
-    cols += [("|", 0), c("c0", V), ("g", "gA", [("NP", "G", -1, None)]), c("c1", "cn", "~nx"),
-             ("g", "gB", [("NP", "T", 0 if inverter else RB_PAD, net)]), c("c2", V, "cn"),
-             ("|", 0), c("vc", V), ("g", "Icp", [("NP", "B", "via", "cn")]), c("cp", "cp")]
+    cols += [("|", 0), both("c0", V), ("g", "gA", [("NP", "G", -1, None)]), Contact("c1", "cn", "~nx"),
+             ("g", "gB", [("NP", "T", 0 if inverter else RB_PAD, net)]), Contact("c2", V, "cn"),
+             ("|", 0), both("vc", V), ("g", "Icp", [("NP", "B", "via", "cn")]), both("cp", "cp")]
     dev.update({"gA": Dev("CLK", "CLK", *BIG), "gB": Dev(net, net, *BIG), "Icp": Dev("cn", "cn", *CP_DRIVER)})
     pins.append(gap_pin("CLK", "c0", "c1"))
     return Plan(cols=cols, devices=dev, routes=[("G", "cn", "c1", "c2")], vias=vias, pins=pins,
