@@ -24,6 +24,11 @@ planted_cdl_fault`, 278 cases, 77.8 s); the abutment array holds the narrow-Meta
 previous measurement, 7dcfbfe: 56 min 18 s, 1751 passed. The margin to the 60-minute limit is small
 on a machine this slow.
 
+The same at commit e3bf003 (the bench as its own package, the plumbing in one home, the
+fingerprint, architecture, install and plan-sketch tests added), 2026-12-18: **real 53 min 24 s**
+(user 103 min 37 s), pytest 3161.27 s (0:52:41), 2332 passed, 0 failed (`signoff: drc_sheet`
+748.9 s, `xbench_figures` dff_x1 651.2 s, the block's setup 362.5 s).
+
 Every gate runs its fixed list (`docs/gates.md`); no test is drawn from the commit.
 
 ## The ten slowest tests (`pytest --durations=10`, seconds of one worker)
