@@ -22,14 +22,14 @@ import pytest
 from irqsync.char import function as fn
 from irqsync.kit import rules
 from irqsync import extract as pex
-from irqsync.paths import ROOT
+from irqsync.paths import ROOT, gds_path
 from irqsync.verify import drc, lvs
 from planted import layout as damage
 
 
 
 def source(cell: str) -> Path:
-    gds = drc.GDS_DIR / f"{cell}.gds"
+    gds = gds_path(cell)
     assert gds.is_file(), f"{gds} missing: run make cells"
     return gds
 

@@ -7,8 +7,8 @@ from __future__ import annotations
 import pytest
 
 from irqsync.cells import registry
-from irqsync.paths import ROOT
-from irqsync.verify import drc, lvs
+from irqsync.paths import ROOT, gds_path
+from irqsync.verify import lvs
 from planted import layout as damage
 
 FAULTS = [("irqsync_rstsync2_l", "reset_contacts", ("RST_B",)),
@@ -22,7 +22,7 @@ def damaged_copy(cell: str, fault: str, pins: tuple, out) -> object:
         edit = lambda ly, c: damage.swap_pin_labels(ly, c, *pins)          # noqa: E731
     else:
         edit = lambda ly, c: damage.remove_pin_contacts(ly, c, pins[0])     # noqa: E731
-    path, what = damage.damaged_gds(drc.GDS_DIR / f"{cell}.gds", out / f"{cell}.gds", edit)
+    path, what = damage.damaged_gds(gds_path(cell), out / f"{cell}.gds", edit)
     assert fault == "swap" or what > 0, f"no contact under {pins[0]}"
     return path
 
@@ -31,7 +31,7 @@ def damaged_copy(cell: str, fault: str, pins: tuple, out) -> object:
 def test_named_fault_caught_by_lvs(cell, fault, pins, tmp_path):
     if cell not in registry():
         pytest.fail(f"{cell} is not built by the library yet")
-    src = drc.GDS_DIR / f"{cell}.gds"
+    src = gds_path(cell)
     assert src.exists(), f"build {cell} first (make cells)"
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
     ok, why = lvs.lvs_cell(src, cdl, cell, tmp_path / "good")

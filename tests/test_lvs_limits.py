@@ -17,8 +17,8 @@ import pytest
 from irqsync import notmet
 from irqsync.macro import views as MV
 from irqsync.cdl import read_cdl, subckt
-from irqsync.paths import ROOT
-from irqsync.verify import drc, lvs
+from irqsync.paths import ROOT, gds_path
+from irqsync.verify import lvs
 from planted import cdl_faults as F
 
 pytestmark = pytest.mark.xdist_group("lvs-limits")
@@ -103,7 +103,7 @@ PLANTED = planted()
 @pytest.fixture(scope="module")
 def verdicts(tmp_path_factory):
     """One batch run of every planted copy, in this worker's own folder."""
-    cases = [lvs.Case(name, drc.GDS_DIR / f"{cell}.gds", cell, text, tuple(lvs.cell_order(cell)))
+    cases = [lvs.Case(name, gds_path(cell), cell, text, tuple(lvs.cell_order(cell)))
              for name, (cell, text, _, _) in PLANTED.items()]
     return lvs.batch(cases, tmp_path_factory.mktemp("lvs_limits"))
 
@@ -145,7 +145,7 @@ def test_the_marks_say_what_they_are():
 
 
 def test_batch_names_must_be_distinct_words(tmp_path):
-    c = lvs.Case("irqsync_x", drc.GDS_DIR / "irqsync_tiehi.gds", "irqsync_tiehi", cdl("irqsync_tiehi"),
+    c = lvs.Case("irqsync_x", gds_path("irqsync_tiehi"), "irqsync_tiehi", cdl("irqsync_tiehi"),
                  tuple(lvs.cell_order("irqsync_tiehi")))
     for bad in ([c, c], [lvs.Case("a+b", c.gds, c.cell, c.cdl, c.order)]):
         with pytest.raises(ValueError):
@@ -179,7 +179,7 @@ def test_a_deviceless_cell_with_vdd_vss_swapped(cell, tmp_path):
     it, so it is a listed miss (test_cdl_takes_the_verilog_port_order catches the text)."""
     bad = tmp_path / f"{cell}.cdl"
     bad.write_text(F.swap_ports(cdl(cell), cell, "VDD", "VSS"))
-    ok, why = lvs.lvs_cell(drc.GDS_DIR / f"{cell}.gds", bad, cell, tmp_path / "run")
+    ok, why = lvs.lvs_cell(gds_path(cell), bad, cell, tmp_path / "run")
     assert ok == listed_miss(cell), f"{cell}: LVS {'passes' if ok else 'fails'} ({why}); the not-met row must say so"
 
 

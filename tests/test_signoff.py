@@ -15,7 +15,7 @@ import pytest
 from irqsync.kit import rules
 from irqsync.cdl import subckt
 from irqsync.kit.rules import kit_cdl, kit_gds, layer, stdcell_dir
-from irqsync.paths import ROOT
+from irqsync.paths import ROOT, gds_path
 from irqsync.verify import drc, lvs, xor
 
 KIT_CDL = kit_cdl()
@@ -79,7 +79,7 @@ def planted_copies(out: Path) -> dict[str, Path]:
     gds = {}
     for name, (side, d, _) in PLANTED.items():
         ly = db.Layout()
-        ly.read(str(drc.GDS_DIR / "irqsync_sync2r_x1.gds"))
+        ly.read(str(gds_path("irqsync_sync2r_x1")))
         ly.rename_cell(ly.top_cell().cell_index(), name)
         gds[name] = out / f"{name}.gds"
         ly.write(str(gds[name]))
@@ -149,7 +149,7 @@ def test_lvs_wrapper_detects(case, tmp_path):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_xor_not_a_kit_copy(cell):
-    equal, closest, area = xor.xor_against_kit(drc.GDS_DIR / f"{cell}.gds", cell)
+    equal, closest, area = xor.xor_against_kit(gds_path(cell), cell)
     assert equal is None, f"{cell} equals kit cell {equal}"
 
 

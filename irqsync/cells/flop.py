@@ -21,7 +21,7 @@ from __future__ import annotations
 import functools
 
 from irqsync.kit import rules
-from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Contact, Dev, Gate, LineTap, Mos, Pad, Pin, Plan, Route,
+from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Dev, Gate, LineTap, Mos, Pad, Pin, Plan, Route,
                                     Space, both, check_cdl, concat, draw, geo, n_only, p_only, rename)
 from irqsync.paths import cdl_path
 
@@ -178,16 +178,16 @@ V2_SIZES = {"MNC1": 0.90, "MPC1": 0.96, "MNC2": 0.68, "MPC2": 0.90, "MND": 0.33,
             "MNQ": 0.72, "MPQ": 0.80}
 
 
-def fet(sizes: dict, name: str, gate: str) -> Mos:
-    """The CDL's transistor `name`, gate net `gate`, at its width in `sizes`."""
-    return Mos(name, gate, sizes[name])
+def fet(sizes: dict, name: str, gate: str, like: str | None = None) -> Mos:
+    """The CDL's transistor `name`, gate net `gate`, at its width in `sizes` (a copy finger: at the
+    width of transistor `like`)."""
+    return Mos(name, gate, sizes[like or name])
 
 
-def pair(f, role: str, gate: str, *pads: Pad, width: str | None = None) -> Gate:
+def pair(f, role: str, gate: str, *pads: Pad, like: str | None = None) -> Gate:
     """An inverter's gate column: MN<role> and MP<role> on one gate net (`f` = fet with sizes bound);
-    width: the role whose widths it takes (a copy finger)."""
-    w = width or role
-    return Gate(n=Mos("MN" + role, gate, f("MN" + w, gate).w), p=Mos("MP" + role, gate, f("MP" + w, gate).w),
+    like: the role whose widths a copy finger takes."""
+    return Gate(n=f("MN" + role, gate, like and "MN" + like), p=f("MP" + role, gate, like and "MP" + like),
                 pads=pads)
 
 
@@ -242,7 +242,7 @@ def stage_m1(sizes: dict | None = None, out_fingers: int = 1) -> Plan:
     """
     f = functools.partial(fet, V2_SIZES if sizes is None else sizes)
     g, up, sd = geo(), up_extra(), side()
-    cols = [both("v0", V), pair(f, "QA", "s", width="Q")] if out_fingers == 2 else []
+    cols = [both("v0", V), pair(f, "QA", "s", like="Q")] if out_fingers == 2 else []
     cols += [
         # output inverter and slave inverter (Q = inv(s), sb = inv(s))
         both("q", "Q"), pair(f, "Q", "s"), both("v3", V),

@@ -34,7 +34,7 @@ import functools
 from irqsync.cells.flop import (BIG, RESET_W, UNIT, V2_SIZES, build, fet, gap_pin, pad_extra, pair, q_pin, side,
                                 stage, up_extra)
 from irqsync.kit import rules
-from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Contact, Dev, Gate, LineTap, Mos, Pad, Plan, Route,
+from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Contact, Dev, Gate, LineTap, Pad, Plan, Route,
                                     Space, both, concat, geo, n_only, p_only, rename)
 
 INTERNAL = ("m", "mb", "s", "sb", "f", "db")
@@ -243,16 +243,14 @@ def clock_gen_m1(pin: str = "RESET_B", sizes: dict | None = None) -> Plan:
     P  .     VDD MPGA2 (nx2) MPGB2 cn  |
     N  MNGA4 VSS MNGA2 cn    MNGB2 VSS |
     """
-    sizes = M1R_SIZES if sizes is None else sizes
-    f = functools.partial(fet, sizes)
+    f = functools.partial(fet, M1R_SIZES if sizes is None else sizes)
     g, sd = geo(), side()
-    clk_n = lambda name: Gate(n=Mos(name, "CLK", sizes["MNGA1"]))
     return Plan(cols=[Break(), both("vr", V), pair(f, "GI", pin, Pad("NP", "G", -1)), both("rc", "rst"),
                       Break(), Contact("c1", V, "cn"), pair(f, "GB1", "rst", Pad("NP", "PB")),
                       Contact("m1", "cn", "~nx1"), pair(f, "GA1", "CLK", Pad("NP", "G", +1)), both("v1", V),
-                      clk_n("MNGA3"), n_only("mx", "cn"), clk_n("MNGA4"), both("v2", V),
-                      pair(f, "GA2", "CLK", width="GA1"), Contact("m2", "cn", "~nx2"),
-                      pair(f, "GB2", "rst", Pad("NP", "PB"), width="GB1"), Contact("c2", V, "cn"), Break()],
+                      Gate(n=f("MNGA3", "CLK", "MNGA1")), n_only("mx", "cn"), Gate(n=f("MNGA4", "CLK", "MNGA1")), both("v2", V),
+                      pair(f, "GA2", "CLK", like="GA1"), Contact("m2", "cn", "~nx2"),
+                      pair(f, "GB2", "rst", Pad("NP", "PB"), like="GB1"), Contact("c2", V, "cn"), Break()],
                 bridges=[Bridge("MNGA1", "MNGA3"), Bridge("MNGA1", "MNGA4"), Bridge("MNGA1", "MNGA2")],
                 routes=[Route("G", "cn", "c1", "m1"), Route("G", "cn", "mx", "m2"), Route("G", "cn", "m2", "c2")],
                 ltaps=[LineTap("rst", "rc", "PB", sd), LineTap("cn", "c1", "PT", -sd), LineTap("cn", "mx", "PT", sd)],

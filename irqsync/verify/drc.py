@@ -23,7 +23,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from irqsync.kit.rules import pdk_dir, site
-from irqsync.paths import GDS_DIR, ROOT
+from irqsync.paths import GDS_DIR, ROOT, gds_path
 from irqsync.verify import abut
 from irqsync.verify.abut import TAP, Library
 
@@ -155,11 +155,11 @@ def attribute(marks, regions: dict[str, db.DBox], placed: abut.Placements | None
 def find_gds(args: list[str]) -> dict[str, Path]:
     """Cell names or .gds paths -> {top name: gds}; default: every build/gds/irqsync_*.gds.
     The tap is always added when built, since every group needs it."""
-    paths = [Path(a) if a.endswith(".gds") else GDS_DIR / f"{a}.gds" for a in args] \
+    paths = [Path(a) if a.endswith(".gds") else gds_path(a) for a in args] \
         or sorted(GDS_DIR.glob("irqsync_*.gds"))
     gds_of = {p.stem: p for p in paths}
-    if TAP not in gds_of and (GDS_DIR / f"{TAP}.gds").exists():
-        gds_of = {TAP: GDS_DIR / f"{TAP}.gds", **gds_of}
+    if TAP not in gds_of and gds_path(TAP).exists():
+        gds_of = {TAP: gds_path(TAP), **gds_of}
     for p in gds_of.values():
         if not p.exists():
             raise SystemExit(f"{p}: not found")

@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 
 from irqsync.kit.rules import kit_gds, layer, per_kit
-from irqsync.paths import GDS_DIR
+from irqsync.paths import GDS_DIR, gds_path
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
 
@@ -69,7 +69,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    paths = [Path(c) if c.endswith(".gds") else GDS_DIR / f"{c}.gds" for c in a.cells] \
+    paths = [Path(c) if c.endswith(".gds") else gds_path(c) for c in a.cells] \
         or sorted(GDS_DIR.glob("irqsync_*.gds"))
     if not paths:
         print(f"no cells in {GDS_DIR}", file=sys.stderr)
