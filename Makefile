@@ -11,7 +11,7 @@ NPROC   := $(shell nproc)
 STAMP   := $(VENV)/.installed
 export PDK ?= ihp-sg13g2
 
-.PHONY: all venv cells lef reports drc lvs xor fingerprints grid test clean
+.PHONY: all venv cells lef reports drc lvs xor fingerprints grid test ci-seconds clean
 all: cells lef reports lib macro
 
 $(STAMP): pyproject.toml
@@ -52,8 +52,15 @@ xor: cells
 fingerprints: $(STAMP)
 	@$(PY) -m irqsync.verify.fingerprint --write
 
+# one worker per core; work units handed out longest first (tests/conftest.py), the run's JUnit XML
+# with each test's CPU seconds in build/test-junit.xml (make ci-seconds makes the order's table of it)
 test: cells
-	@$(PY) -m pytest -n $(NPROC) --dist loadgroup -q --durations=10 tests
+	@$(PY) -m pytest -n $(NPROC) --dist loadgroup --no-loadscope-reorder -q --durations=10 \
+	  --junitxml=build/test-junit.xml tests
+
+ci-seconds:
+	@test -f build/test-junit.xml || { echo "error: no build/test-junit.xml: run make test first" >&2; exit 2; }
+	@$(PY) tests/ci_seconds.py build/test-junit.xml > tests/cases/ci/seconds.tsv && echo "[order] tests/cases/ci/seconds.tsv"
 
 clean:
 	rm -rf build

@@ -753,12 +753,12 @@ def chain_at(cell: str, corner: str, netlist: Path) -> Chain:
     return chain_of(XL.cell_model(liberty_of(cell, corner), cell), netlist)
 
 
-def measure(ch: Chain, runner: Runner, parts=None, shown: dict | None = None) -> dict:
-    """The figures of CH this bench re-derives (keys as the report's; tau_rise / tau_fall the
-    fit records; tau, T0 those of the worse edge). Clock-to-Q of each output edge the clock shows,
-    setup of each D edge (by bisection, or with "setup_bracket" by two runs around SHOWN's
-    setup_rise / setup_fall), energy per clock; a flop also max toggle and tau. Independent parts
-    run in a pool of JOBS threads (each ngspice run takes a slot of spice's own limit too)."""
+def figure_jobs(ch: Chain, runner: Runner, parts=None, shown: dict | None = None) -> dict[str, tuple]:
+    """{figure key: (function, *arguments)} of the figures of CH this bench re-derives (keys as the
+    report's; tau_rise / tau_fall the fit records): clock-to-Q of each output edge the clock
+    shows, setup of each D edge (by bisection, or with "setup_bracket" by two runs around SHOWN's
+    setup_rise / setup_fall), energy per clock; a flop also max toggle and tau. Each job is
+    independent of the others; nothing runs until it is called."""
     parts = parts or (FLOP_PARTS if ch.is_flop else CHAIN_PARTS)
     values = (1, 0) if ch.data else (1 - ch.reset_value,)
     name = lambda v: "rise" if v else "fall"      # noqa: E731
@@ -780,21 +780,36 @@ def measure(ch: Chain, runner: Runner, parts=None, shown: dict | None = None) ->
         jobs["max_toggle_cycled"] = (max_toggle, runner, ch, "cycled")
     if "tau" in parts:
         jobs.update({f"tau_{e}": (tau_edge, runner, ch, e) for e in ("rise", "fall")})
-    with ThreadPoolExecutor(JOBS) as ex:
-        futs = {k: ex.submit(*job) for k, job in jobs.items()}
-        out = {k: f.result() for k, f in futs.items()}
+    return jobs
+
+
+def figures_of(out: dict, parts) -> dict:
+    """The measured figures OUT ({key: value} of figure_jobs) with the worse D edge's tau and T0
+    as `tau` / `T0` and the PARTS they cover."""
     if "tau_rise" in out:
         worse = max((out["tau_rise"], out["tau_fall"]), key=lambda r: r["tau"])
-        out["tau"], out["T0"] = worse["tau"], worse["T0"]
+        out = {**out, "tau": worse["tau"], "T0": worse["T0"]}
     return {**out, "parts": tuple("setup" if p == "setup_bracket" else p for p in parts)}
 
 
-def figure_set(cell: str, corner: str, run_dir: Path, parts=None, shown: dict | None = None) -> dict:
-    """Extract CELL afresh into run_dir/pex, read its Liberty, measure; the figures and the cost
-    ({"runs", "seconds", "by_figure"})."""
+def measure(ch: Chain, runner: Runner, parts=None, shown: dict | None = None) -> dict:
+    """Every figure of figure_jobs, in a pool of JOBS threads (each ngspice run takes a slot of
+    spice's own limit too), as figures_of gives them."""
+    parts = parts or (FLOP_PARTS if ch.is_flop else CHAIN_PARTS)
+    jobs = figure_jobs(ch, runner, parts, shown)
+    with ThreadPoolExecutor(JOBS) as ex:
+        futs = {k: ex.submit(*job) for k, job in jobs.items()}
+        out = {k: f.result() for k, f in futs.items()}
+    return figures_of(out, parts)
+
+
+def figure_set(cell: str, corner: str, run_dir: Path, parts=None, shown: dict | None = None,
+               netlist: Path | None = None) -> dict:
+    """Read CELL's Liberty and measure on NETLIST (default: CELL extracted afresh into
+    run_dir/pex); the figures and the cost ({"runs", "seconds", "by_figure"})."""
     from irqsync import extract as pex
     run_dir = Path(run_dir)
-    ch = chain_at(cell, corner, pex.extract(cell, run_dir / "pex"))
+    ch = chain_at(cell, corner, netlist or pex.extract(cell, run_dir / "pex"))
     runner = Runner(run_dir / "runs" / cell)
     cpu0 = _child_cpu()
     out = measure(ch, runner, parts, shown)

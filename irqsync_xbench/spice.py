@@ -6,7 +6,9 @@ from it; the file is `.include`d), the kit's corner models, supplies, one source
 level or a PWL list), one capacitor per loaded pin, `.tran` and `.meas` lines. Each run gets its own
 folder under the caller's run_dir with the kit's `.spiceinit` beside the deck (`set num_threads=1`
 first: parallel runs otherwise slowed ~20x), env PDK=ihp-sg13g2 and OMP_NUM_THREADS=1. A module
-semaphore (env IRQSYNC_XBENCH_JOBS, default 1) limits simultaneous ngspice processes.
+semaphore (env IRQSYNC_XBENCH_JOBS, default 1) limits simultaneous ngspice processes. A deck this
+process ran before (its text and the content of every file it includes the same) is not run again:
+its first run's result is returned.
 
 Supplies: the port named VDD is driven by source VVDD, the port VSS by a 0 V source VVSS. The
 supply's delivered current is -i(VVDD) (ngspice's branch current flows into the + terminal),
@@ -14,12 +16,14 @@ likewise -i(V<pin>) for a pin driver; the current the cell sinks into VSS is i(V
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import shutil
 import subprocess
 import tempfile
 import threading
+from collections import OrderedDict
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -242,7 +246,37 @@ def run(deck: Deck, run_dir: Path, tag: str = "run") -> Result:
     return run_text(render(deck), run_dir, tag, meas_names(deck.meas))
 
 
+_DONE: OrderedDict[str, "Result"] = OrderedDict()    # the latest DONE_KEPT results, by deck_key
+_DONE_LOCK = threading.Lock()
+DONE_KEPT = 4096
+
+
+def deck_key(text: str) -> str:
+    """Digest of a deck's text with every `.include`d file's content in place of its path."""
+    h = hashlib.sha256()
+    for line in text.splitlines():
+        m = re.match(r"\.include\s+(\S+)", line, re.I)
+        h.update(hashlib.sha256(Path(m.group(1)).read_bytes()).digest() if m else line.encode())
+        h.update(b"\n")
+    return h.hexdigest()
+
+
 def run_text(text: str, run_dir: Path, tag: str, names) -> Result:
+    """TEXT's `.meas` results NAMES (its first run's when this process ran the same deck before)."""
+    key = deck_key(text) + "\0" + " ".join(names)
+    with _DONE_LOCK:
+        if key in _DONE:
+            _DONE.move_to_end(key)
+            return _DONE[key]
+    r = _run_text(text, run_dir, tag, names)
+    with _DONE_LOCK:
+        _DONE[key] = r
+        while len(_DONE) > DONE_KEPT:
+            _DONE.popitem(last=False)
+    return r
+
+
+def _run_text(text: str, run_dir: Path, tag: str, names) -> Result:
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{re.sub(r'[^A-Za-z0-9_.-]', '_', tag)}_", dir=run_dir))

@@ -138,3 +138,40 @@ def test_placement_orientations(tmp_path):
     assert got["R0"][2] == db.DBox(10, 0, 12, h) and got["MX"][2] == db.DBox(10, h, 12, 2 * h)
     with pytest.raises(ValueError):
         lib.place(top, "irqsync_t", "MX", 0.0, 0)                        # a flipped cell on an even row
+
+
+# ------------------------------------------------------------------------------ the sheet in parts
+@pytest.mark.parametrize("count", [1, 2, 3, 5])
+def test_parts_own_every_pair_once_and_hold_their_neighbours(count):
+    from irqsync.verify import drc
+    weights = [18] * 40 + [4] * 17 + [30] * 6
+    parts = drc.split(weights, count)
+    assert len(parts) == count
+    owned = [i for p in parts for i in p.own]
+    assert owned == list(range(len(weights)))                      # each once, in order
+    for p in parts:
+        lo, hi = max(p.own.start - 1, 0), min(p.own.stop + 1, len(weights))
+        assert p.placed == range(lo, hi), p                        # a neighbour pair on each side
+    share = [sum(weights[i] for i in p.own) for p in parts]
+    assert max(share) - min(share) <= 2 * max(weights), share      # near equal weight
+
+
+def test_parts_refuse_none_and_leave_spare_ones_empty():
+    from irqsync.verify import drc
+    with pytest.raises(ValueError):
+        drc.split([1, 2], 0)
+    parts = drc.split([5], 3)
+    assert [len(p.own) for p in parts] == [1, 0, 0] and not parts[1].placed
+
+
+def test_a_part_judges_what_touches_its_own_rows():
+    """A marker inside a neighbour pair belongs to the neighbour's part; one at the row the two
+    share, or anywhere in the own rows, or outside the array (the cells alone), is judged."""
+    from irqsync.verify import drc
+    regions = {drc.ARRAY: db.DBox(-2.5, -2.5, 100, 32), drc.OWN: db.DBox(-2.5, 7.56, 100, 15.12)}
+    at = lambda y0, y1: [db.DBox(10, y0, 11, y1)]      # noqa: E731
+    assert drc.judged(at(8, 9), regions) and drc.judged(at(15.0, 15.12), regions)
+    assert drc.judged(at(15.12, 15.3), regions)                     # at the shared row edge
+    assert not drc.judged(at(2, 3), regions) and not drc.judged(at(20, 21), regions)
+    assert drc.judged([db.DBox(10, -40, 11, -39)], regions)         # a cell alone, below the array
+    assert drc.judged(at(2, 3), {drc.ARRAY: regions[drc.ARRAY]})    # the whole sheet judges all

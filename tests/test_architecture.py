@@ -23,7 +23,7 @@ RANK = {"irqsync": 0, "irqsync.paths": 0, "irqsync.cdl": 0, "irqsync.kit": 1, "i
         "irqsync.layout": 2, "irqsync.cells": 3, "irqsync.char": 4, "irqsync.views": 4,
         "irqsync.macro": 5, "irqsync.block": 5}
 CHECKS = ("irqsync.verify", "irqsync.notmet", "irqsync.release")       # free to import any rank
-FORBIDDEN = CHECKS + ("irqsync_xbench", "tests", "planted", "conftest")
+FORBIDDEN = CHECKS + ("irqsync_xbench", "tests", "planted", "conftest", "runstore")
 # the imports between two packages of one rank that the tree already holds (char and views share
 # the Liberty: the report reads its area, the Liberty writer reads the benches and their records)
 SAME_RANK = {("irqsync.char.report", "irqsync.views.liberty"), ("irqsync.views.liberty", "irqsync.char.bench"),

@@ -1,56 +1,75 @@
-"""The ORFS block with every cell of ours (README, the block). One flow run (about 3-5 min on 8 cores) signs it
-off; the parsers it relies on are checked on fixed inputs, including the cases they must reject."""
+"""The ORFS block with every cell of ours (README, the block). One flow run per test run, in steps
+(ORFS, then each sign-off step), signs it off; the parsers it relies on are checked on fixed inputs,
+including the cases they must reject."""
 from __future__ import annotations
 
-import json
 import re
 import subprocess
-import sys
 import time
 
 import pytest
 
+from conftest import worker_cores
 from irqsync.block import flow, library, rows, rtl
 from irqsync.cdl import merged_cdl
 from irqsync.paths import ROOT
+from irqsync.verify import block as VB
 from planted import cdl_text, report_text
 
-# every test of the one flow run on one xdist worker (`--dist loadgroup` in the Makefile): two
-# workers would run ORFS twice into the same build/orfs
-pytestmark = pytest.mark.xdist_group("block")
 CASES = ROOT / "tests" / "cases" / "block"
+# the block's work in steps, each once per run and each its own test (so no test holds a worker
+# for the whole flow): ORFS, then the sign-off's steps in order (irqsync.verify.block.STEPS)
+STEPS = ["flow", *VB.STEPS]
+
+
+
+def block_step(name: str, store) -> tuple[dict, list]:
+    """(summary, cells placed) after step NAME, made once per run after the step before it."""
+    def make(folder):
+        if name == "flow":
+            s, placed = flow.build(flow.parser().parse_args(["--cores", str(worker_cores())]))
+            assert not s["problems"], s["problems"]
+            return s, placed
+        s, placed = block_step(STEPS[STEPS.index(name) - 1], store)
+        s = dict(s)
+        VB.STEPS[name](s, placed, worker_cores())
+        return s, placed
+    return store.once(f"block/{name}", make)
+
+
+@pytest.mark.xdist_group("block")      # the steps in order on one worker: none waits for another's
+@pytest.mark.parametrize("name", STEPS)
+def test_block_step_runs(name, store):
+    s, _ = block_step(name, store)
+    assert s["cells"], "no cell of ours in the block"
 
 
 @pytest.fixture(scope="module")
-def run(tmp_path_factory):
-    """Run the whole flow once (its report into a scratch file: a test never rewrites the committed
-    reports/block.md); its summary plus the cells it placed."""
-    t0 = time.time()
-    out = tmp_path_factory.mktemp("block") / "block.md"
-    p = subprocess.run([sys.executable, "-m", "irqsync.verify.block", "--report", str(out)], cwd=ROOT,
-                       capture_output=True, text=True)
-    # only a summary this run wrote counts, never one left by an earlier run
-    summaries = sorted((f for f in flow.BUILD.glob("summary_*.json") if f.stat().st_mtime >= t0),
-                       key=lambda f: f.stat().st_mtime)
-    assert summaries, f"no summary written:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
-    s = json.loads(summaries[-1].read_text())
-    return p, s
+def run(store, tmp_path_factory):
+    """The signed-off block: every step's summary and its verdict (the report into a scratch file:
+    a test never rewrites the committed reports/block.md)."""
+    s, placed = block_step(STEPS[-1], store)
+    s = dict(s, problems=VB.problems(s, placed))
+    return VB.conclude(s, s["cores"], False, tmp_path_factory.mktemp("block") / "block.md", time.time())
 
 
+@pytest.mark.reads_parts
 def test_block_drc_clean(run):
-    _, s = run
+    s = run
     assert s["drc_errors"] == 0, f"DRC rules hit: {s['drc_rules']}"
 
 
+@pytest.mark.reads_parts
 def test_block_lvs_matches(run):
-    _, s = run
+    s = run
     assert s["lvs"] == "netlists match"
 
 
+@pytest.mark.reads_parts
 def test_our_cells_in_final_netlist(run):
     """Every cell of ours is placed (6_final.def); those with signal pins are also in 6_final.v
     (OpenROAD leaves physical-only cells such as fill and tap out of the Verilog)."""
-    _, s = run
+    s = run
     assert s["cells"], "no cell of ours had all its views"
     cells, _ = library.discover(ROOT / "cells", ROOT / "build" / "gds")
     placed = {m for _, m, _, _ in rows.placements((flow.results_dir() / "6_final.def").read_text())}
@@ -59,11 +78,12 @@ def test_our_cells_in_final_netlist(run):
     assert flow.in_verilog(logic) == logic
 
 
+@pytest.mark.reads_parts
 def test_our_clocked_cells_on_timing_paths(run):
     """Every clocked row cell of ours, and the bank, launches a path (CLK->Q) and ends one (setup,
     or the recovery check of its reset pin for a cell with no data pin) at typ and slow, with a
     hold/removal check at its capture end."""
-    _, s = run
+    s = run
     cells, _ = library.discover(ROOT / "cells", ROOT / "build" / "gds")
     clocked = flow.sequential([c for c in cells if c.name in s["cells"]]) + [flow.MACRO]
     assert len(clocked) > 1, "no clocked cell of ours in the block"
@@ -74,21 +94,24 @@ def test_our_clocked_cells_on_timing_paths(run):
             assert n in s[f"sta_{corner}"]["min_checks"], f"{n}: no hold/removal check at {corner}"
 
 
+@pytest.mark.reads_parts
 def test_flow_exit_status(run):
-    p, s = run
-    assert p.returncode == 0 and s["pass"], p.stdout[-3000:]
+    s = run
+    assert s["pass"], s["problems"]
 
 
+@pytest.mark.reads_parts
 def test_the_bank_in_the_block(run):
     """The bank is placed (6_final.def), in the netlist, powered by the PDN (ORFS stops at PSM-0069
     otherwise), and signed off with the rest (DRC/LVS above)."""
-    _, s = run
+    s = run
     assert s["macro"].endswith("included"), s["macro"]
     assert s["instances"].get(flow.MACRO) == 1 and flow.in_verilog([flow.MACRO]) == [flow.MACRO]
 
 
+@pytest.mark.reads_parts
 def test_every_row_cell_and_the_bank_in_the_block(run):
-    _, s = run
+    s = run
     assert s["left_out"] == {} and s["macro"].endswith("included"), (s["left_out"], s["macro"])
 
 

@@ -23,6 +23,7 @@ from irqsync.char.run import flop_cells
 from irqsync import extract as pex
 from irqsync.cdl import read_cdl, subckt
 from irqsync.paths import ROOT
+import runstore
 from irqsync.views.liberty import PULSE_FUNCTION
 
 LIBS = sorted((ROOT / "cells").glob("*/*__*.lib"))
@@ -34,11 +35,11 @@ def cdl_pins(name: str) -> set[str]:
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    out = tmp_path_factory.mktemp("pex")
+def extracted(store):
+    """Every built cell and the kit flop, from the run's one extraction of each."""
     cells = pex.built_cells() + [pex.KIT_REF]
     assert "irqsync_dff_x1" in cells, "run `make cells` first"
-    return {c: pex.extract(c, out) for c in cells}
+    return {c: runstore.extracted(store, c) for c in cells}
 
 
 def test_every_cell_extracts_with_its_pins(extracted):

@@ -21,7 +21,7 @@ import pytest
 
 from irqsync.char import function as fn
 from irqsync.kit import rules
-from irqsync import extract as pex
+from runstore import extracted, function_check
 from irqsync.paths import ROOT, gds_path
 from irqsync.verify import drc, lvs
 from planted import layout as damage
@@ -64,26 +64,27 @@ def test_only_contact_of_a_node_removed_caught_by_lvs(tmp_path):
     assert "don't match" in why, why
 
 
-def simulated(cell: str, gds_dir: Path, out: Path) -> fn.Result:
-    """The functional check (typ) of the Magic extraction of GDS_DIR/<cell>.gds."""
-    return fn.check(pex.extract(cell, out, gds_dir / f"{cell}.gds"), cell, cell, "typ")
+def simulated(cell: str, gds_dir: Path, store) -> fn.Result:
+    """The functional check (typ) of the Magic extraction of GDS_DIR/<cell>.gds (the run's one
+    extraction of that layout)."""
+    return fn.check(extracted(store, cell, gds_dir / f"{cell}.gds"), cell, cell, "typ")
 
 
 @pytest.fixture(scope="module")
-def sync2_simulates(tmp_path_factory):
+def sync2_simulates(store):
     """The undamaged irqsync_sync2r_x1 passes the functional check (the damages' baseline)."""
     cell = "irqsync_sync2r_x1"
-    good = fn.check(pex.extract(cell, tmp_path_factory.mktemp("good_pex")), cell, cell, "typ")
+    good = function_check(store, extracted(store, cell), cell, "typ")     # the functional gate's run
     assert good.compared and not good.mismatches, fn.report(good)
     return cell
 
 
-def test_swapped_inputs_caught_by_extracted_simulation(sync2_simulates, tmp_path):
+def test_swapped_inputs_caught_by_extracted_simulation(sync2_simulates, tmp_path, store):
     cell = sync2_simulates
     (tmp_path / "bad").mkdir()
     damage.damaged_gds(source(cell), tmp_path / "bad" / f"{cell}.gds",
                        lambda ly, c: damage.swap_pin_labels(ly, c, "D", "CLK"))
-    bad = simulated(cell, tmp_path / "bad", tmp_path / "bad_pex")
+    bad = simulated(cell, tmp_path / "bad", store)
     assert bad.mismatches, f"D/CLK swap on {cell} not caught by the extracted simulation"
 
 
@@ -108,7 +109,7 @@ def test_inner_node_cut_caught_by_lvs(inner_cut, tmp_path):
     assert not ok and "don't match" in why, f"inner node cut at {box} on {cell} not caught by LVS: {why}"
 
 
-def test_inner_node_cut_caught_by_extracted_simulation(sync2_simulates, inner_cut, tmp_path):
+def test_inner_node_cut_caught_by_extracted_simulation(sync2_simulates, inner_cut, store):
     cell, d, box = inner_cut
-    bad = simulated(cell, d, tmp_path / "bad_pex")
+    bad = simulated(cell, d, store)
     assert bad.mismatches, f"inner node cut at {box} on {cell} not caught by the extracted simulation"

@@ -17,6 +17,7 @@ from conftest import require
 from irqsync.cells import registry
 from irqsync.char import function as fn
 from irqsync import extract as pex
+from runstore import extracted, function_check
 from irqsync.paths import ROOT
 from planted import cdl_text
 
@@ -83,27 +84,27 @@ def test_vector_set_covers_the_cell(cell):
 # schematic run at slow cost ~5 min of CI time for no check the extracted run lacks
 @pytest.mark.parametrize("corner", ["typ"])
 @pytest.mark.parametrize("cell", LOGIC)
-def test_schematic_function(cell, corner, spice):
-    r = fn.check(cdl(cell), cell, cell, corner)
+def test_schematic_function(cell, corner, spice, store):
+    r = function_check(store, cdl(cell), cell, corner)
     print(fn.report(r))
     assert r.compared >= 40, f"{cell}: only {r.compared} bits compared"
     assert not r.mismatches, fn.report(r)
 
 
 # ----------------------------------------------------------------------------- extracted function
-def extracted(cell: str, out: Path) -> Path:
-    """Magic RC extraction (irqsync.extract) of build/gds/<cell>.gds into OUT."""
+def built_extraction(cell: str, store) -> Path:
+    """Magic RC extraction (irqsync.extract) of build/gds/<cell>.gds, the run's one of that layout."""
     require("magic")
     gds = pex.gds_of(cell)
     assert gds.is_file(), f"{gds} missing: run make cells"
-    return pex.extract(cell, out)
+    return extracted(store, cell, gds)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", LOGIC)
-def test_extracted_function(cell, corner, tmp_path, spice):
+def test_extracted_function(cell, corner, store, spice):
     assert cell in registry(), f"{cell}: a CDL but no layout generator"
-    r = fn.check(extracted(cell, tmp_path), cell, cell, corner)
+    r = function_check(store, built_extraction(cell, store), cell, corner)
     print(fn.report(r))
     assert r.compared >= 40, f"{cell}: only {r.compared} bits compared"
     assert not r.mismatches, fn.report(r)
@@ -123,11 +124,11 @@ def test_dc_tap_tie_fill(cell, corner, spice):
 
 # ----------------------------------------------------------------------------- faults
 @pytest.mark.parametrize("cell", ["irqsync_sync2r_x1", "irqsync_redge"])
-def test_fault_d_clk_swapped_on_first_flop(cell, tmp_path, spice):
+def test_fault_d_clk_swapped_on_first_flop(cell, tmp_path, spice, store):
     """D and CLK swapped on the first flop (the shared clock generator is the first flop's clock
     input, so the swap is on every device line): the undamaged cell passes, the damaged fails."""
     assert cell in CDLS, f"{cell}: no CDL (cells/{cell}/{cell}.cdl)"
-    assert not fn.check(cdl(cell), cell, cell, "typ").mismatches
+    assert not function_check(store, cdl(cell), cell, "typ").mismatches     # the schematic check's run
     bad = fn.check(damaged(cell, tmp_path, cdl_text.swap_nets, "D", "CLK"), cell, cell, "typ")
     assert bad.mismatches, "D/CLK swap not caught"
 

@@ -5,14 +5,13 @@ cycle, sees every increment once and ends equal to the source), and kit DRC / LV
 macro. Each checker also runs on a damaged input that must fail."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
-from conftest import require
+from conftest import require, worker_cores
 from test_macro import leaves  # noqa: F401  (fixture: fresh leaf GDS of the bank's cells)
 
 from irqsync.macro import gray, views
@@ -144,7 +143,7 @@ def gray4(leaves, worker_id):     # noqa: F811
 def test_drc_zero_4x2(gray4):
     spec = gray.GraySpec.make(4, 2)
     run = gray4["gds"].parent / f"drc_{spec.name}"
-    marks = drc.markers(drc.run_drc(gray4["gds"], spec.name, run, mp=max(len(os.sched_getaffinity(0)) // 2, 1)))
+    marks = drc.markers(drc.run_drc(gray4["gds"], spec.name, run, mp=worker_cores()))
     assert not marks, sorted({m[0] for m in marks})
 
 

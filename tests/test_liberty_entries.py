@@ -22,7 +22,7 @@ from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char.pincap import kit_liberty_caps
 from irqsync.char.run import flop_cells
-from irqsync import extract as pex
+from runstore import extracted
 from irqsync.paths import ROOT
 from irqsync.views.datasheet import parse_liberty
 
@@ -115,12 +115,12 @@ def power_tables(lib: Path):
                 yield f"{p['args'][0]} {ip['attrs'].get('when', '')} {t['type']}", idx, rows
 
 
-def clk_edge_energy(lib: Path, tmp_path: Path, slew: float, activity: float) -> dict:
+def clk_edge_energy(lib: Path, store, slew: float, activity: float) -> dict:
     """The CLK pin's group energies (pJ) of a Liberty's cell, simulated on a fresh extraction with
     ACTIVITY (s) of window after each edge's ramp instead of measure.EDGE_ACTIVITY."""
     name, corner = lib.stem.split("__")[0], next(k for k, v in B.LIB_CORNER.items() if lib.stem.endswith(v))
     arc = B.ARCS[name][0] if name in B.ARCS else None
-    cell = B.Cell(name, arc=arc, netlist=pex.extract(name, tmp_path))
+    cell = B.Cell(name, arc=arc, netlist=extracted(store, name))
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(M, "EDGE_ACTIVITY", activity)
         e = M.clk_power(cell, corner, slew)
@@ -128,7 +128,7 @@ def clk_edge_energy(lib: Path, tmp_path: Path, slew: float, activity: float) -> 
 
 
 @pytest.mark.parametrize("lib", clocked_libs(), ids=lambda p: p.name)
-def test_internal_power_is_flat_with_the_clock_slew(lib, tmp_path):
+def test_internal_power_is_flat_with_the_clock_slew(lib, store):
     """Every CLK-related power table: the 0.4 ns row within 20 % of the 0.1 ns row, unless a
     measurement says otherwise: a CLK pin row that grows more (short-circuit current in the clock
     inverters of a slow ramp, irqsync_dff_x1 fast +21.5 %) must be re-simulated with three times
@@ -141,7 +141,7 @@ def test_internal_power_is_flat_with_the_clock_slew(lib, tmp_path):
     assert not arcs, f"{lib.name}: 0.4 ns row more than {FLAT:.0%} off the 0.1 ns row: {arcs}"
     if bad:
         slew = 0.4e-9
-        long = clk_edge_energy(lib, tmp_path, slew, 3 * M.EDGE_ACTIVITY)
+        long = clk_edge_energy(lib, store, slew, 3 * M.EDGE_ACTIVITY)
         for label, idx, rows in bad:
             got = rows[idx.index(0.4)][0]
             edge = label.split()[-1].removesuffix("_power")
@@ -268,8 +268,8 @@ def test_leakage_per_pin_state_and_its_mean(name, n):
 
 
 @pytest.fixture(scope="module")
-def sync2r(tmp_path_factory):
-    return B.Cell("irqsync_sync2r_x1", netlist=pex.extract("irqsync_sync2r_x1", tmp_path_factory.mktemp("pex")))
+def sync2r(store):
+    return B.Cell("irqsync_sync2r_x1", netlist=extracted(store, "irqsync_sync2r_x1"))
 
 
 SETTLE = 0.02      # a longer wait changes the settled leakage by under 2 % (README, Liberty: leakage)
@@ -288,11 +288,11 @@ def test_leakage_is_read_settled(sync2r, st):
 
 
 # ------------------------------------------------------------------ async arc, worse of CLK high and low
-def test_async_arc_is_the_worse_of_clk_high_and_low(tmp_path):
+def test_async_arc_is_the_worse_of_clk_high_and_low(store):
     """sync2s_x1 typ SET_B -> Q at 0.1 ns, 5 fF: the Liberty's value is the larger of the two
     simulated cases (they differ, so taking the smaller would be caught)."""
     name, corner = "irqsync_sync2s_x1", "typ"
-    cell = B.Cell(name, netlist=pex.extract(name, tmp_path))
+    cell = B.Cell(name, netlist=extracted(store, name))
     hi, lo = (M.clear_arc(cell, corner, 0.1e-9, 0.005e-12, clk)["delay"] for clk in (1, 0))
     assert abs(hi - lo) / min(hi, lo) > 0.03, (hi, lo)
     out = pin(cell_of(ROOT / "cells" / name / f"{name}__{B.LIB_CORNER[corner]}.lib"), "Q")

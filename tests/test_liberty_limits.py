@@ -15,7 +15,7 @@ import pytest
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char import run as R
-from irqsync import extract as pex
+from runstore import extracted
 from irqsync.paths import cdl_path
 from irqsync.views import liberty as L
 
@@ -82,12 +82,12 @@ def test_full_swing_pulse_floor_is_the_ramp():
 
 
 @pytest.mark.parametrize("level", [1, 0], ids=["high", "low"])
-def test_clock_pulse_width_gate_at_its_limit(tmp_path, level):
+def test_clock_pulse_width_gate_at_its_limit(store, level):
     """On the extracted flop (typ): the measured narrowest high / low phase passes, 4 ps narrower
     fails. Both lie above the full-swing floor: the high phase of the measured edge is narrow too
     (with that edge held high, the flop's high width read the floor, 83 ps, against the independent
     bench's 93.6 ps)."""
-    cell = B.Cell("irqsync_dff_x1", netlist=pex.extract("irqsync_dff_x1", tmp_path))
+    cell = B.Cell("irqsync_dff_x1", netlist=extracted(store, "irqsync_dff_x1"))
     w = M.mpw_clock(cell, "typ", level, tol=2e-12)
     long = M.bench_period(B.SLEW)
     limit = M.PUSH_OUT * M._capture(cell, "typ", 1).run()["cq"]

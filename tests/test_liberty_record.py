@@ -21,18 +21,19 @@ from __future__ import annotations
 
 import difflib
 import json
-import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from unittest import mock
 
 import pytest
 
+from conftest import worker_cores
+
 from irqsync.char import bench as B
 from irqsync.char import measure as M
 from irqsync.char import record
 from irqsync.char import run as R
-from irqsync import extract as pex
+from runstore import extracted
 from irqsync.paths import ROOT
 from irqsync.verify import resim
 from irqsync.views import liberty as L
@@ -111,9 +112,9 @@ def committed_part(rec: dict, new: dict) -> dict:
 
 
 @pytest.mark.parametrize("label,corner", RERUN, ids=[f"{lb}-{c}" for lb, c in RERUN])
-def test_record_rerun_matches(label, corner, tmp_path):
-    jobs = len(os.sched_getaffinity(0))
-    cell = bench_cell(label, pex.extract(label.split("@")[0], tmp_path))
+def test_record_rerun_matches(label, corner, store):
+    jobs = worker_cores()
+    cell = bench_cell(label, extracted(store, label.split("@")[0]))
     with mock.patch.object(B, "_SLOTS", threading.BoundedSemaphore(jobs)), ThreadPoolExecutor(64) as ex:
         new = R._clean(rerun(cell, corner, ex))
     bad = record.differences(new, committed_part(record.load(label, corner), new), R.CONSTR_TOL)

@@ -21,7 +21,7 @@ from irqsync.paths import ROOT, gds_path
 from irqsync.verify import lvs
 from planted import cdl_faults as F
 
-pytestmark = pytest.mark.xdist_group("lvs-limits")
+pytestmark = pytest.mark.xdist_group("lvs-limits")     # one worker runs the batch, the other never waits
 
 ALL = sorted(p.name for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.cdl").is_file())
 
@@ -101,11 +101,11 @@ PLANTED = planted()
 
 
 @pytest.fixture(scope="module")
-def verdicts(tmp_path_factory):
-    """One batch run of every planted copy, in this worker's own folder."""
+def verdicts(store):
+    """One batch run of every planted copy, once per run, in the run's own folder."""
     cases = [lvs.Case(name, gds_path(cell), cell, text, tuple(lvs.cell_order(cell)))
              for name, (cell, text, _, _) in PLANTED.items()]
-    return lvs.batch(cases, tmp_path_factory.mktemp("lvs_limits"))
+    return store.once("lvs/limits", lambda folder: lvs.batch(cases, folder))
 
 
 CATCHER = {"circuit": f"{lvs.NO_MATCH}: circuit NoMatch",

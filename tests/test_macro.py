@@ -7,7 +7,6 @@ build/test_macro/<worker>/ (never into build/gds, which other work may be rewrit
 Sizes: 1x2, 64x2 and 64x3 on every run (their DRC takes minutes)."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import sys
@@ -17,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import require
+from conftest import require, worker_cores
 from irqsync.kit import rules
 from irqsync.kit.rules import stdcell_dir
 from irqsync.macro import Spec, build, liberty, sim, views
@@ -251,7 +250,7 @@ def test_drc_zero(channels, depth, leaves, worker_id):
     f = built(spec, leaves, worker_id)
     run = work(worker_id) / f"drc_{spec.name}"
     t = time.time()
-    marks = drc.markers(drc.run_drc(f["gds"], spec.name, run, mp=max(len(os.sched_getaffinity(0)) // 2, 1)))
+    marks = drc.markers(drc.run_drc(f["gds"], spec.name, run, mp=worker_cores()))
     print(f"DRC {spec.name}: {len(marks)} markers, {time.time() - t:.0f} s")
     assert not marks, sorted({m[0] for m in marks})
 

@@ -13,7 +13,7 @@ import pytest
 from conftest import require
 from irqsync.cells import registry
 from irqsync.char import montecarlo as MC
-from irqsync import extract as pex
+from runstore import extracted
 from planted import records
 
 TAU, A, BAL = 45e-12, -9.5e-10, 3.21e-12     # a synthetic flop: cq = A - TAU ln(x - BAL)
@@ -69,13 +69,13 @@ def test_deck_uses_the_kit_mismatch_section_and_the_seed():
 
 
 @pytest.fixture(scope="module")
-def dff(tmp_path_factory):
+def dff(tmp_path_factory, store):
     require("magic")
     require("ngspice")
     out = tmp_path_factory.mktemp("dff")
     gds = out / "irqsync_dff_x1.gds"
     registry()["irqsync_dff_x1"]().write(str(gds))
-    return MC.load_cell("irqsync_dff_x1", pex.extract("irqsync_dff_x1", out, gds))
+    return MC.load_cell("irqsync_dff_x1", extracted(store, "irqsync_dff_x1", gds))
 
 
 def test_small_run_on_the_extracted_flop(dff):

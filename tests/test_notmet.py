@@ -200,7 +200,9 @@ CASES = {
 def test_a_skip_or_xfail_fails_the_run(case, xdist, tmp_path):
     """tests/conftest.py on a tiny test file beside a passing one: only the clean file passes."""
     body, want = CASES[case]
-    shutil.copy2(ROOT / "tests" / "conftest.py", tmp_path / "conftest.py")
+    for f in ("conftest.py", "runstore.py", "cases/ci/seconds.tsv"):      # conftest and what it reads
+        (tmp_path / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / "tests" / f, tmp_path / f)
     (tmp_path / "test_ok.py").write_text("def test_ok():\n    assert True\n")
     (tmp_path / f"test_{case}.py").write_text(body)
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--rootdir",

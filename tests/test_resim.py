@@ -10,6 +10,7 @@ import pytest
 
 from planted import liberty_text as damage
 from irqsync.verify import resim as R
+from runstore import extracted
 
 LIBS = R.timing_libs()
 CORNERS = ("typ", "slow", "fast")
@@ -22,8 +23,8 @@ def test_every_cell_has_its_three_corners():
 
 
 @pytest.mark.parametrize("cell", sorted(LIBS))
-def test_resimulated_arcs_match_liberty(cell, tmp_path):
-    verdicts = R.check(cell, LIBS[cell], tmp_path)
+def test_resimulated_arcs_match_liberty(cell, store):
+    verdicts = R.check(cell, LIBS[cell], extracted(store, cell))
     for v, _ in verdicts:
         print(v.line())
     arcs = {(v.point.arc.corner, v.point.arc.label.rsplit(" ", 2)[0]) for v, _ in verdicts}

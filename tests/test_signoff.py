@@ -4,7 +4,6 @@ must get its DRC markers attributed to it."""
 from __future__ import annotations
 
 import fcntl
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import worker_cores
 from irqsync.kit import rules
 from irqsync.cdl import subckt
 from irqsync.kit.rules import kit_cdl, kit_gds, layer, stdcell_dir
@@ -87,40 +87,100 @@ def planted_copies(out: Path) -> dict[str, Path]:
     return gds
 
 
-def test_drc_sheet(tmp_path):
-    """All built cells alone and in the abutment array as a placer makes it (irqsync.verify.abut)
-    in one deck pass, with planted faults: a kit copy with a narrow Metal1 bar, alone (its markers
-    must land on its group alone: attribution, and the run checks anything at all), and copies of
-    irqsync_sync2r_x1 in the array whose GatPoly nearest one edge is moved (PLANTED): 0.05 um from
-    the right edge and one grid inside the edge limit on the left must fail at their seams, under
-    Gat.b; at the limit must pass, as must every other cell (each marker of the array touches a
-    failing copy)."""
-    bad = kit_copy("sg13g2_inv_1", "irqsync_zz_faulty", tmp_path, narrow_m1)
-    planted = planted_copies(tmp_path)
-    gds_of = {**drc.find_gds(CELLS), bad.stem: bad, **planted}
-    per, _, touches = drc.check(gds_of, len(os.sched_getaffinity(0)), ROOT / "build" / "drc" / "test")
-    assert per.pop(bad.stem)["M1.a"] > 0
-    failing = {n for n, (_, _, fails) in PLANTED.items() if fails} | {bad.stem}
-    for name in PLANTED:
-        per.pop(name, None)                   # a moved shape may also break rules inside the copy
-        got = {rule for rule, hit in touches if name in hit and not (hit - {name}) & failing}
-        assert ("Gat.b" in got) == (name in failing), (name, got)
-    # every other marker of the array touches a failing copy; nothing else anywhere
-    assert not [(r, sorted(hit)) for r, hit in touches if not hit & failing]
-    errors = {n: dict(c) for n, c in per.items() if c and not n.startswith(drc.IN_ARRAY) and n != drc.ARRAY}
+# the sheet in parts, each one deck pass on its own worker (drc.Part: every part holds the row
+# pair on each side of its own rows, so no seam falls between parts); a fixed count, every cell
+# in every run
+DRC_PARTS = 3
+
+
+
+def sheet_inputs(out: Path) -> dict[str, Path]:
+    """Every built cell, the kit copy with a narrow Metal1 bar and the PLANTED copies, in OUT."""
+    bad = kit_copy("sg13g2_inv_1", FAULTY, out, narrow_m1)
+    return {**drc.find_gds(CELLS), bad.stem: bad, **planted_copies(out)}
+
+
+FAULTY = "irqsync_zz_faulty"
+FAILING = {n for n, (_, _, fails) in PLANTED.items() if fails} | {FAULTY}
+
+
+def sheet_part(k: int, store):
+    """Part K of the sheet, one deck pass once per run: (per group Counter, lyrdb, touches). Every
+    cell stands alone in part 0; the planted copies, whose own markers the checks leave out, in
+    every part (drc.build_sheet: a lone placement tells a cell's own markers from its seams')."""
+    def make(folder):
+        gds_of = sheet_inputs(folder)
+        part = drc.sheet_parts(gds_of, DRC_PARTS)[k]
+        alone = None if k == 0 else [drc.TAP, *FAILING, *PLANTED]
+        return drc.check(gds_of, worker_cores(), folder / "run", part=part, alone=alone)
+    return store.once(f"drc/sheet/part{k}of{DRC_PARTS}", make)
+
+
+@pytest.mark.parametrize("k", range(DRC_PARTS))
+def test_drc_sheet_part(k, store):
+    """Part K: every marker of its array rows touches a failing planted copy (PLANTED, the narrow
+    Metal1 kit copy), and no cell of ours or group alone has a marker."""
+    per, _, touches = sheet_part(k, store)
+    assert not [(r, sorted(hit)) for r, hit in touches if not hit & FAILING]
+    errors = {n: dict(c) for n, c in per.items() if c and not n.startswith(drc.IN_ARRAY) and n != drc.ARRAY
+              and n not in FAILING and n not in PLANTED}
     assert not errors, f"DRC errors: {errors}"
+
+
+@pytest.mark.reads_parts
+def test_drc_sheet(store):
+    """All built cells alone and in the abutment array as a placer makes it (irqsync.verify.abut),
+    over every part of the sheet, with planted faults: a kit copy with a narrow Metal1 bar, alone
+    (its markers must land on its group alone: attribution, and the run checks anything at all),
+    and copies of irqsync_sync2r_x1 in the array whose GatPoly nearest one edge is moved
+    (PLANTED): 0.05 um from the right edge and one grid inside the edge limit on the left must
+    fail at their seams, under Gat.b; at the limit must pass, as must every other cell (each
+    marker of the array touches a failing copy: test_drc_sheet_part)."""
+    results = [sheet_part(k, store) for k in range(DRC_PARTS)]
+    assert sum(per.get(FAULTY, {}).get("M1.a", 0) for per, _, _ in results) > 0
+    touches = [t for _, _, ts in results for t in ts]
+    for name in PLANTED:
+        got = {rule for rule, hit in touches if name in hit and not (hit - {name}) & FAILING}
+        assert ("Gat.b" in got) == (name in FAILING), (name, got)
+
+
+SEAM = "irqsync_zz_m2_vss"          # a Metal2 island just inside its VSS edge (planted.gds_edit)
+
+
+def test_a_seam_at_a_part_boundary_is_checked(tmp_path):
+    """Two row pairs split into two parts: the upper row of the first and the lower row of the
+    second meet at a VSS rail, each holding a copy of the fill cell with a Metal2 island a quarter
+    of Mn.b inside that edge (an Mn.b fault across the seam). Each part holds its neighbour pair
+    and reports the seam's marker; the same pairs checked with no neighbour report nothing (the
+    fault lies across the part boundary alone). Metal tables only (the M2 rules)."""
+    from planted import gds_edit, layout
+    fill = "irqsync_fill_2"
+    z, _ = layout.damaged_gds(gds_path(fill), tmp_path / f"{SEAM}.gds", lambda ly, c: (
+        ly.rename_cell(c.cell_index(), SEAM), gds_edit.metal2_island_at_vss_edge(ly, c, rules.rule("Mn_b") / 4))[1])
+    gds_of = {**drc.find_gds([drc.TAP, fill]), SEAM: z}
+    pairs = [([(fill, "R0")], [(SEAM, "MX")]), ([(SEAM, "R0")], [(fill, "MX")])]
+    parts = drc.split([len(a) + len(b) for a, b in pairs], 2)
+    assert [(p.own, p.placed) for p in parts] == [(range(0, 1), range(0, 2)), (range(1, 2), range(0, 2))]
+    alone = [drc.Part(k, 2, range(k, k + 1), range(k, k + 1)) for k in range(2)]
+    seen = {}
+    for how, ps in (("split", parts), ("alone", alone)):
+        for p in ps:
+            _, _, touches = drc.check(gds_of, 1, tmp_path / f"{how}{p.index}", part=p, tables=("metaln",), pairs=pairs)
+            seen[how, p.index] = {r for r, hit in touches if SEAM in hit}
+    assert seen["split", 0] == seen["split", 1] == {"M2.b"}, seen
+    assert seen["alone", 0] == seen["alone", 1] == set(), seen
 
 
 # ------------------------------------------------------------------------------------------ LVS
 
 @pytest.fixture(scope="module")
-def lvs_verdicts(tmp_path_factory):
-    """Every built cell: those with devices in one positional batch, the others in the harness
-    (in this worker's own folder)."""
-    return lvs.check_cells(CELLS, tmp_path_factory.mktemp("lvs"), len(os.sched_getaffinity(0)))
+def lvs_verdicts(store):
+    """Every built cell: those with devices in one positional batch, the others in the harness;
+    once per run, in the run's own folder."""
+    return store.once("lvs/cells", lambda folder: lvs.check_cells(CELLS, folder, worker_cores()))
 
 
-@pytest.mark.xdist_group("lvs-cells")
+@pytest.mark.xdist_group("lvs-cells")       # one worker runs the batch, the other never waits for it
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs(cell, lvs_verdicts):
     ok, why = lvs_verdicts[cell]

@@ -26,7 +26,7 @@ import pytest
 
 from conftest import require
 from irqsync.paths import ROOT
-from irqsync import extract as pex
+from runstore import extracted
 from irqsync_xbench import compare as C
 from planted import liberty_text as LD
 from planted import report_text
@@ -72,10 +72,10 @@ def test_summary_lists_every_report():
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_fixed_subset_simulates_to_the_report(cell, tmp_path):
+def test_fixed_subset_simulates_to_the_report(cell, tmp_path, store):
     require("magic")
     require("ngspice")
-    net = pex.extract(cell, tmp_path / "pex")
+    net = extracted(store, cell)
     bad = []
     for corner in CORNERS:
         stored = {s.label: s for s in F.read(F.report_path(cell, corner)).rows}

@@ -3,7 +3,8 @@ per clock, tau, T0, MTBF) re-derived by the independent bench (irqsync_xbench.fi
 typ, against the committed Markdown, for a fixed list (figures.fixed_cells): irqsync_dff_x1 (every
 figure), every synchroniser and irqsync_dff_x2 (clock-to-Q, energy, and setup judged by two runs
 around the shown value) and the kit flop's tau and max toggle (the targets' divisor). Each cell's
-tests run on one xdist worker, which measures it once.
+figures are measured once per run, each its own piece of work (test_figure_is_measured), on the
+run's one extraction of the cell (tests/runstore.py), and the checks read them.
 
 Damaged copies of the committed report (a number x2 or x0.5, a pair swapped, the better D edge's
 tau taken for the worse) must fail the same check; the undamaged report passes. The reader and
@@ -26,6 +27,7 @@ from irqsync_xbench import figures as F
 from planted import figure_text as FT
 from irqsync_xbench import fixed as X
 from conftest import require
+from runstore import extracted
 
 NOT_MET = ROOT / "reports" / "not_met.md"
 CASES = ROOT / "tests" / "cases" / "xbench"
@@ -175,20 +177,14 @@ def test_clock_edges_cross_the_threshold_on_time():
     assert pts[-1][1] == ch.vdd and clk["D"] == ch.vdd     # CLK stays high after the last edge
 
 
-def test_deck_keeps_every_digit_of_the_data_edge(tmp_path):
-    ch = F.chain_at("irqsync_dff_x1", CORNER, ROOT / "build" / "pex" / "irqsync_dff_x1.spice"
-                    if (ROOT / "build" / "pex" / "irqsync_dff_x1.spice").exists() else _extract(tmp_path))
+def test_deck_keeps_every_digit_of_the_data_edge(store):
+    require("magic")
+    ch = F.chain_at("irqsync_dff_x1", CORNER, extracted(store, "irqsync_dff_x1"))
     a, b = (F.Capture(ch, 1).deck(17.36e-12 + d) for d in (0.0, 1e-18))
     ta, tb = (F.exact_sources(F.XS.render(d), d) for d in (a, b))
     assert ta != tb and ta.count("\n") == F.XS.render(a).count("\n")
     vd = re.search(r"^VD D 0 PWL\((.*)\)$", tb, re.M).group(1).split()
     assert float(vd[2]) == pytest.approx(2e-9 - 17.36e-12 - 1e-18 - F.full_ramp(ch.thresholds) / 2, abs=1e-21)
-
-
-def _extract(tmp_path) -> Path:
-    from irqsync import extract as pex
-    require("magic")
-    return pex.extract("irqsync_dff_x1", tmp_path)
 
 
 def test_synchronisers_and_the_scores_draw():
@@ -211,25 +207,58 @@ FLOP, KIT = F.report_pair(TEXT)
 # setup edge and its settled run, 3 energy)
 RUN_BUDGET = {FLOP: 200, KIT: 150}
 CHAIN_BUDGET = 15
-_MEASURED: dict = {}
 
 
-def group(cell: str) -> str:
-    """The xdist worker group of CELL's tests: one worker measures a cell once; the flop and the
-    kit flop together (their ratios are judged on both)."""
-    return "figures-flop" if cell in (FLOP, KIT) else f"figures-{cell}"
+def keys_of(cell: str) -> list[str]:
+    """The figure keys the bench measures on CELL (figures.figure_jobs; nothing is run)."""
+    return list(F.figure_jobs(F.chain_at(cell, CORNER, Path("unused.spice")), None, FIXED[cell]))
 
 
-def measured(cell: str, tmp_path_factory) -> dict:
-    """CELL's independent figures, measured once per worker."""
-    if cell not in _MEASURED:
+KEYS = {c: keys_of(c) for c in FIXED}
+
+
+def shown_values(cell: str) -> dict:
+    return {s.key: s.value for s in reversed(F.shown_figures(TEXT, cell, CORNER, F.datasheet_text(cell)))}
+
+
+def one_figure(cell: str, key: str, store) -> dict:
+    """One figure of CELL measured once per run, on the run's one extraction of the cell:
+    {"value", "runs", "seconds", "by_figure"}. Whichever worker asks first measures it."""
+    def make(folder):
         require("ngspice")
         require("magic")
-        lines = []
-        _MEASURED[cell] = F.measure_figures(tmp_path_factory.mktemp("figures"), TEXT, {cell: FIXED[cell]}, CORNER,
-                                            lines.append)[cell]
-        print("\n".join(lines))
-    return _MEASURED[cell]
+        ch = F.chain_at(cell, CORNER, extracted(store, cell))
+        runner = F.Runner(folder / "runs")
+        fn, *args = F.figure_jobs(ch, runner, FIXED[cell], shown_values(cell))[key]
+        value = fn(*args)
+        return {"value": value, "runs": runner.runs, "seconds": round(runner.seconds, 1), "by_figure": runner.by_figure}
+    return store.once(f"figures/{CORNER}/{cell}/{key}", make)
+
+
+def measured(cell: str, store) -> dict:
+    """CELL's independent figures (figures.figures_of) and their cost, from its figures of the run."""
+    got = {k: one_figure(cell, k, store) for k in KEYS[cell]}
+    is_flop = F.chain_at(cell, CORNER, Path("unused.spice")).is_flop
+    parts = FIXED[cell] or (F.FLOP_PARTS if is_flop else F.CHAIN_PARTS)
+    by_figure: dict = {}
+    for g in got.values():
+        for k, n in g["by_figure"].items():
+            by_figure[k] = by_figure.get(k, 0) + n
+    cost = {"runs": sum(g["runs"] for g in got.values()), "seconds": round(sum(g["seconds"] for g in got.values()), 1),
+            "by_figure": by_figure}
+    print(f"[figures] {cell}: {cost['runs']} ngspice runs, {cost['seconds']} s {by_figure}")
+    return {**F.figures_of({k: g["value"] for k, g in got.items()}, parts), "cost": cost}
+
+
+@pytest.mark.parametrize("cell,key", [(c, k) for c in FIXED for k in KEYS[c]], ids=[f"{c}-{k}" for c in FIXED for k in KEYS[c]])
+def test_figure_is_measured(cell, key, store):
+    """Each figure of the fixed list is its own piece of work (a tau edge of the flop is 56 runs),
+    so the workers share them; the checks below judge them."""
+    r = one_figure(cell, key, store)
+    v = r["value"]
+    print(cell, key, r["runs"], "runs", v if not isinstance(v, dict) else {k: v[k] for k in ("tau", "T0")})
+    assert r["runs"] >= 1
+    assert (v["tau"] > 0 and v["T0"] > 0) if isinstance(v, dict) else v is not None
 
 
 def figure_label(v) -> str:
@@ -251,7 +280,7 @@ def verdicts_of(cell: str, m: dict) -> list:
 
 
 def cell_params(cells) -> list:
-    return [pytest.param(c, id=c, marks=pytest.mark.xdist_group(group(c))) for c in cells]
+    return [pytest.param(c, id=c) for c in cells]
 
 
 def test_fixed_list_holds_the_flop_every_synchroniser_and_the_kit_flop():
@@ -260,13 +289,14 @@ def test_fixed_list_holds_the_flop_every_synchroniser_and_the_kit_flop():
     assert FIXED == F.fixed_cells(TEXT, CORNER)
 
 
+@pytest.mark.reads_parts
 @pytest.mark.parametrize("cell", cell_params(FIXED))
-def test_figures_match_the_committed_report(cell, tmp_path_factory):
-    m = measured(cell, tmp_path_factory)
+def test_figures_match_the_committed_report(cell, store):
+    m = measured(cell, store)
     verdicts = verdicts_of(cell, m)
     if cell == FLOP:
         verdicts += F.judge_ratios([s for s in F.report_ratios(TEXT) if s.corner == CORNER], m,
-                                   measured(KIT, tmp_path_factory))
+                                   measured(KIT, store))
     for v in verdicts:
         print(v.line())
     unlisted, stale = off_the_list(verdicts, NOT_MET.read_text())
@@ -301,9 +331,10 @@ def test_a_figure_miss_must_be_listed_and_a_met_one_unlisted():
     assert off_the_list([bad, good], head + row("typ", "T0_rise [datasheet]")) == ([bad.line()], [])
 
 
+@pytest.mark.reads_parts
 @pytest.mark.parametrize("cell", cell_params(FIXED))
-def test_run_count_within_budget(cell, tmp_path_factory):
-    cost = measured(cell, tmp_path_factory)["cost"]
+def test_run_count_within_budget(cell, store):
+    cost = measured(cell, store)["cost"]
     print(cell, cost)
     assert cost["runs"] <= RUN_BUDGET.get(cell, CHAIN_BUDGET), f"{cell}: {cost['runs']} ngspice runs"
 
@@ -320,13 +351,13 @@ UNRESOLVABLE = {
 KINDS = ["x2", "x0.5", "swapped", "better edge"]
 
 
-@pytest.mark.parametrize("cell,kind", [pytest.param(c, k, id=f"{c}-{k}", marks=pytest.mark.xdist_group(group(c)))
-                                       for c in FIXED for k in KINDS])
-def test_damaged_report_fails(cell, kind, tmp_path_factory):
+@pytest.mark.reads_parts
+@pytest.mark.parametrize("cell,kind", [pytest.param(c, k, id=f"{c}-{k}") for c in FIXED for k in KINDS])
+def test_damaged_report_fails(cell, kind, store):
     """Every damage of the report or the cell's datasheet that moves a shown number by more than
     twice its limit (it must fail if the undamaged one passes) makes the check fail. Smaller ones
     are listed; only the families in UNRESOLVABLE may have them."""
-    m = measured(cell, tmp_path_factory)
+    m = measured(cell, store)
     missed, small, judged, off = [], [], [], []
     failing = lambda vs: {(v.shown.key, v.shown.site) for v in vs if not v.ok}   # noqa: E731
     ds = F.datasheet_text(cell)
@@ -350,9 +381,9 @@ def test_damaged_report_fails(cell, kind, tmp_path_factory):
         assert judged, judged
 
 
-@pytest.mark.xdist_group("figures-flop")
-def test_damaged_ratio_fails(tmp_path_factory):
-    ours, kit = measured(FLOP, tmp_path_factory), measured(KIT, tmp_path_factory)
+@pytest.mark.reads_parts
+def test_damaged_ratio_fails(store):
+    ours, kit = measured(FLOP, store), measured(KIT, store)
     shown = [s for s in F.report_ratios(TEXT) if s.corner == CORNER]
     assert all(v.ok for v in F.judge_ratios(shown, ours, kit))
     for d in FT.damages(TEXT, shown, ours):
@@ -360,12 +391,12 @@ def test_damaged_ratio_fails(tmp_path_factory):
         assert not all(v.ok for v in F.judge_ratios(again, ours, kit)), d.name
 
 
-@pytest.mark.xdist_group("figures-flop")
+@pytest.mark.reads_parts
 @pytest.mark.parametrize("key", ["clkq_rise", "setup_fall", "max_toggle", "energy_static", "tau_rise"])
-def test_tolerance_edges_both_sides(key, tmp_path_factory):
+def test_tolerance_edges_both_sides(key, store):
     """A shown value just inside the limit passes and just past it fails, above and below the
     independent value (the comparison itself, on this run's measured values of the flop)."""
-    ours = measured(FLOP, tmp_path_factory)
+    ours = measured(FLOP, store)
     mine = ours[key]["tau"] if isinstance(ours[key], dict) else ours[key]
     lim = F.TOLERANCES[F.family(key)].limit(mine)
     for side in (1, -1):
@@ -374,11 +405,11 @@ def test_tolerance_edges_both_sides(key, tmp_path_factory):
             assert F.simple(s, mine).ok is ok, (key, side, frac)
 
 
-@pytest.mark.xdist_group("figures-flop")
-def test_t0_edges_both_sides(tmp_path_factory):
+@pytest.mark.reads_parts
+def test_t0_edges_both_sides(store):
     """T0 is judged by the clock-to-Q it predicts at the fit window's centre: 0.99 / 1.01 of the
     3 ps limit either way."""
-    rec = measured(FLOP, tmp_path_factory)["tau_rise"]
+    rec = measured(FLOP, store)["tau_rise"]
     d = F.fit_centre(rec)
     for side in (1, -1):
         for frac, ok in ((0.99, True), (1.01, False)):

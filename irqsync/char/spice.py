@@ -4,14 +4,18 @@ A netlist is a SPICE file (X-instance MOSFETs, as the kit's spice/ view or a Mag
 or a kit-style CDL (``M... sg13_lv_nmos``); M-lines whose model is an ``sg13_*`` subckt are turned
 into X-lines on the fly.  Ports are always mapped by name, since extractors write their own order.
 Every run is its own ngspice process with OMP_NUM_THREADS=1 (parallel runs slow ~20x otherwise)
-and PDK=ihp-sg13g2 (the kit's .spiceinit reads $PDK).
+and PDK=ihp-sg13g2 (the kit's .spiceinit reads $PDK). A deck is simulated once per process: the same
+text again (a search's point checked a second time) is answered with the first run's log.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import subprocess
 import tempfile
+import threading
+from collections import OrderedDict
 from pathlib import Path
 
 import numpy as np
@@ -91,11 +95,35 @@ def _spiceinit() -> str:
     return "set num_threads=1\n" + (pdk_dir() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
 
 
+# logs of the decks this process ran without a rawfile, by the digest of their text (ngspice
+# gives the same log for the same deck; the deck holds the netlist's text, not its path)
+_LOGS: OrderedDict[str, str] = OrderedDict()
+_LOGS_LOCK = threading.Lock()
+LOGS_KEPT = 4096                 # the most recent ones (a log is a few kB)
+
+
 def run_deck(deck: str, raw: bool = False, timeout: float = 1200) -> tuple[str, dict | None]:
-    """Run DECK in a fresh temp dir with the kit's .spiceinit.
+    """Run DECK in a fresh temp dir with the kit's .spiceinit; a deck without a rawfile that this
+    process ran before is not run again (its log is returned).
 
     Returns (stdout + stderr, vectors) where vectors maps lower-case names to numpy arrays read
     from the binary rawfile when RAW is true (the deck's .save lines choose what is in it)."""
+    if raw:
+        return _run(deck, True, timeout)
+    key = hashlib.sha256(deck.encode()).hexdigest()
+    with _LOGS_LOCK:
+        if key in _LOGS:
+            _LOGS.move_to_end(key)
+            return _LOGS[key], None
+    log, _ = _run(deck, False, timeout)
+    with _LOGS_LOCK:
+        _LOGS[key] = log
+        while len(_LOGS) > LOGS_KEPT:
+            _LOGS.popitem(last=False)
+    return log, None
+
+
+def _run(deck: str, raw: bool, timeout: float) -> tuple[str, dict | None]:
     with tempfile.TemporaryDirectory(prefix="ngs_") as td:
         (Path(td) / ".spiceinit").write_text(_spiceinit())
         (Path(td) / "tb.sp").write_text(deck)

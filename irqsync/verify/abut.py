@@ -295,26 +295,37 @@ def pair_bands(ours: list[str], rows_of, width) -> list[tuple[list, list]]:
     return out
 
 
-def build(lib: Library, top: db.Cell, ours: list[str], y0_rows: int = 0) -> list[Placed]:
-    """Place the array into `top` from row y0_rows up (even); every row gets a tap at each end
-    (when the tap is built). Returns every placement."""
+def array_bands(lib: Library, ours: list[str]) -> list[tuple[list, list]]:
+    """The whole array as row pairs: every kit neighbour beside each cell of ours, then ours
+    beside ours."""
+    return bands(ours, lib.rows) + pair_bands(ours, lib.rows, lib.width)
+
+
+def place_bands(lib: Library, top: db.Cell, pairs: list[tuple[list, list]], y0_rows: int = 0,
+                only=None) -> list[Placed]:
+    """Place row pair i of PAIRS on rows y0_rows + 2i and the one above (y0_rows even), each row
+    with a tap at both ends (when the tap is built); ONLY: the indices placed, the others' rows
+    left empty, so a pair sits on the same rows whichever others are placed. Returns every
+    placement."""
     if y0_rows % 2:
         raise ValueError("the array starts on an even row")
     have_tap = TAP in lib.gds_of
     placed = []
-    r = y0_rows
-    for pair in bands(ours, lib.rows) + pair_bands(ours, lib.rows, lib.width):
-        for k, row in enumerate(pair):
+    for i in (range(len(pairs)) if only is None else only):
+        r = y0_rows + 2 * i
+        for k, row in enumerate(pairs[i]):
             x = 0.0
             ends = [(TAP, "")] if have_tap and row else []
-            entries = ends + row + ends
-            for name, orient in entries:
+            for name, orient in ends + row + ends:
                 if name.startswith(SKIP):
                     x += lib.width(name[len(SKIP):])
                     continue
-                o = orient or ("MX" if (r + k) % 2 else "R0")
-                p = lib.place(top, name, o, x, r + k)
+                p = lib.place(top, name, orient or ("MX" if (r + k) % 2 else "R0"), x, r + k)
                 placed.append(p)
                 x = p.box.right
-        r += 2
     return placed
+
+
+def build(lib: Library, top: db.Cell, ours: list[str], y0_rows: int = 0) -> list[Placed]:
+    """Place the whole array into `top` from row y0_rows up (even). Returns every placement."""
+    return place_bands(lib, top, array_bands(lib, ours), y0_rows)

@@ -12,11 +12,11 @@ from __future__ import annotations
 
 import argparse
 import collections
-import math
 import os
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -30,6 +30,7 @@ from irqsync.verify.abut import TAP, Library
 GAP_UM = 5.0                     # space between groups: well/implant reach 0.3 um past the boundary
 ARRAY = "ARRAY"                  # markers of the array that touch no cell of ours
 IN_ARRAY = "ARRAY/"              # + cell: markers of the array at that cell's boundary
+OWN = "OWN"                      # the array rows a part judges (its neighbour pairs' are the others')
 
 
 def drc_script() -> Path:
@@ -48,33 +49,85 @@ def group_of(name: str, have_tap: bool) -> list[str]:
     return [TAP, name, TAP]
 
 
-def build_sheet(gds_of: dict[str, Path], out: Path, top_name: str = "irqsync_drc_sheet", array: bool = True):
+@dataclass(frozen=True)
+class Part:
+    """One deck pass's share of the sheet: a run of the array's row pairs (`own`), placed with the
+    pair on each side of that run (`placed`), so the rows two parts meet at lie in both parts'
+    sheets and no seam falls between parts, and the cells placed alone (build_sheet's ALONE). A
+    part judges the markers that touch its own rows; a marker wholly inside a neighbour pair is
+    that part's."""
+    index: int
+    count: int
+    own: range
+    placed: range
+
+
+def split(weights: list[int], count: int) -> list[Part]:
+    """COUNT parts over row pairs of the given WEIGHTS (placements per pair): contiguous runs of
+    nearly equal weight, each placed with one neighbour pair on either side."""
+    if count < 1:
+        raise ValueError(f"parts: {count} (at least 1)")
+    total, n = sum(weights), len(weights)
+    cuts, acc = [0], 0
+    for i, w in enumerate(weights):
+        acc += w
+        if len(cuts) < count and acc * count >= total * len(cuts) and i + 1 < n:
+            cuts.append(i + 1)
+    cuts += [n] * (count + 1 - len(cuts))
+    return [Part(k, count, range(cuts[k], cuts[k + 1]),
+                 range(max(cuts[k] - 1, 0), min(cuts[k + 1] + 1, n)) if cuts[k] < cuts[k + 1] else range(0))
+            for k in range(count)]
+
+
+def sheet_parts(gds_of: dict[str, Path], count: int) -> list[Part]:
+    """The sheet of GDS_OF in COUNT parts (split), weighed by the placements of each row pair."""
+    lib = Library(gds_of)
+    return split([len(a) + len(b) for a, b in abut.array_bands(lib, list(gds_of))], count)
+
+
+def build_sheet(gds_of: dict[str, Path], out: Path, top_name: str = "irqsync_drc_sheet", array: bool = True,
+                part: Part | None = None, pairs: list | None = None, alone=None):
     """Write the sheet GDS; return (the marker-attribution box (um) of every group, the array's
-    placements). Every cell of GDS_OF stands alone between taps and in the abutment array."""
+    placements). Every cell of GDS_OF (or of ALONE) stands alone between taps, below the array,
+    and every cell of GDS_OF in the abutment array; PART: only its row pairs of the array, each on
+    the rows it has in the whole array; PAIRS: other row pairs than the abutment array's. ARRAY is
+    the region of every placed pair, OWN the rows the part judges.
+
+    A cell's own markers are told from its seams' by the lone placement: the deep-mode deck
+    reports a marker inside a cell when every placement of the cell has it, and the lone one has no
+    seam; a cell with no lone placement in the sheet gets its own markers as markers of the array
+    at its placements (they fail it all the same)."""
     lib = Library(gds_of)
     top = lib.ly.create_cell(top_name)
     have_tap = TAP in gds_of
     h = site().height
     regions: dict[str, db.DBox] = {}
-    y = 0.0
-    for name in gds_of:
+    y = -GAP_UM
+    for name in (gds_of if alone is None else [n for n in gds_of if n in alone]):
         row = group_of(name, have_tap)
         sub = lib.ly.create_cell(f"grp_{name}")
         x1 = lib.place_row(sub, row, 0.0, 0)
+        y -= lib.rows(name) * h
         top.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(0.0, y)))
-        hc = lib.rows(name) * h
-        regions[name] = db.DBox(0, y, x1, y + hc).enlarged(GAP_UM / 2, GAP_UM / 2)
-        y += hc + GAP_UM
+        regions[name] = db.DBox(0, y, x1, y + lib.rows(name) * h).enlarged(GAP_UM / 2, GAP_UM / 2)
+        y -= GAP_UM
     placed = abut.Placements([], h)
     if array:
         arr = lib.ly.create_cell("grp_array")
-        y0 = 2 * math.ceil(y / (2 * h))                       # an even row: rails as in a block
-        ps = abut.build(lib, arr, list(gds_of), y0)
+        pairs = abut.array_bands(lib, list(gds_of)) if pairs is None else pairs
+        own = range(len(pairs)) if part is None else part.own
+        chosen = own if part is None else part.placed
+        ps = abut.place_bands(lib, arr, pairs, 0, chosen)
         top.insert(db.DCellInstArray(arr.cell_index(), db.DTrans()))
         box = db.DBox()
         for p in ps:
             box += p.box
         regions[ARRAY] = box.enlarged(GAP_UM / 2, GAP_UM / 2)
+        # the rows this part judges: its own pairs' rows, out to the array's edge where no
+        # neighbour pair lies beyond them
+        lo = own.start * 2 * h if own.start > chosen.start else regions[ARRAY].bottom
+        hi = own.stop * 2 * h if own.stop < chosen.stop else regions[ARRAY].top
+        regions[OWN] = db.DBox(regions[ARRAY].left, lo, regions[ARRAY].right, hi)
         placed = abut.Placements(ps, h)
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.ly.write(str(out))
@@ -82,13 +135,16 @@ def build_sheet(gds_of: dict[str, Path], out: Path, top_name: str = "irqsync_drc
 
 
 def run_drc(gds: Path, top: str, run_dir: Path, mp: int, tables: tuple[str, ...] = ()) -> Path:
-    """Run the kit deck once (no density: a single cell can never meet global density); TABLES:
-    only those rule tables of the deck (e.g. 'metal1'), else all."""
+    """Run the kit deck once (no density: a single cell can never meet global density) on MP
+    cores: MP rule tables at a time, each KLayout run told MP threads (the deck's --density_thr
+    sets every table's thread count; its default is every core of the machine, not those we
+    have); TABLES: only those rule tables of the deck (e.g. 'metal1'), else all."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density", *(f"--table={x}" for x in tables)]
+           f"--run_dir={run_dir}", f"--mp={mp}", f"--density_thr={mp}", "--no_density",
+           *(f"--table={x}" for x in tables)]
     p = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob(f"{gds.stem}_{top}_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
@@ -131,23 +187,33 @@ def in_array(boxes, regions: dict[str, db.DBox], placed: abut.Placements | None,
     return frozenset(n for b in boxes for n in placed.involved(b)) & frozenset(ours)
 
 
+def judged(boxes, regions: dict[str, db.DBox]) -> bool:
+    """Whether this sheet judges a marker: anything outside the array, and in the array whatever
+    touches the rows it owns (a part's neighbour pairs are judged by their own part)."""
+    inside = ARRAY in regions and any(regions[ARRAY].contains(b.center()) for b in boxes)
+    return not inside or OWN not in regions or any(regions[OWN].touches(b) for b in boxes)
+
+
 def attribute(marks, regions: dict[str, db.DBox], placed: abut.Placements | None = None,
               ours=frozenset()) -> dict[str, collections.Counter]:
     """Counter of rules per group. A marker found inside one of our cells (it is placed in many
     groups) counts once, for that cell; one in the array counts for each cell of ours whose
     boundary it touches (key IN_ARRAY + cell), or for ARRAY when it touches none; others go to
     the group holding the marker, else 'SHEET'."""
-    per = {n: collections.Counter() for n in regions}
+    per = {n: collections.Counter() for n in regions if n != OWN}
     for rule, cell, boxes in marks:
-        if cell in regions and cell != ARRAY:
+        if cell in per and cell != ARRAY:
             per[cell][rule] += 1
+            continue
+        if not judged(boxes, regions):
             continue
         hit = in_array(boxes, regions, placed, ours)
         if hit is not None:
             for n in sorted(hit) or [ARRAY]:
                 per.setdefault(n if n == ARRAY else IN_ARRAY + n, collections.Counter())[rule] += 1
             continue
-        owner = next((n for n, b in regions.items() if any(b.contains(x.center()) for x in boxes)), "SHEET")
+        owner = next((n for n, b in regions.items() if n != OWN and any(b.contains(x.center()) for x in boxes)),
+                     "SHEET")
         per.setdefault(owner, collections.Counter())[rule] += 1
     return per
 
@@ -166,15 +232,18 @@ def find_gds(args: list[str]) -> dict[str, Path]:
     return gds_of
 
 
-def check(gds_of: dict[str, Path], mp: int, run_dir: Path, array: bool = True):
-    """One deck pass on the sheet -> ({group: Counter(rule: n)}, lyrdb path, [(rule, the cells of
-    ours it touches) for every marker of the array])."""
+def check(gds_of: dict[str, Path], mp: int, run_dir: Path, array: bool = True, part: Part | None = None,
+          tables: tuple[str, ...] = (), pairs: list | None = None, alone=None):
+    """One deck pass on the sheet (PART: that share of it; TABLES: only those rule tables; PAIRS:
+    row pairs in place of the abutment array's; ALONE: the cells placed alone, default all) ->
+    ({group: Counter(rule: n)}, lyrdb path, [(rule, the cells of ours it touches) for every
+    marker of the array that the sheet judges])."""
     sheet = run_dir / "irqsync_drc_sheet.gds"
-    regions, placed = build_sheet(gds_of, sheet, array=array)
-    lyrdb = run_drc(sheet, "irqsync_drc_sheet", run_dir, mp)
+    regions, placed = build_sheet(gds_of, sheet, array=array, part=part, pairs=pairs, alone=alone)
+    lyrdb = run_drc(sheet, "irqsync_drc_sheet", run_dir, mp, tables)
     ours = set(gds_of)
     marks = markers(lyrdb)
-    touches = [(rule, hit) for rule, cell, boxes in marks if cell not in regions
+    touches = [(rule, hit) for rule, cell, boxes in marks if cell not in regions and judged(boxes, regions)
                and (hit := in_array(boxes, regions, placed, ours)) is not None]
     return attribute(marks, regions, placed, ours), lyrdb, touches
 

@@ -174,10 +174,9 @@ def judge(p: Point, sim: float, lib_text: str | None = None) -> Verdict:
     return Verdict(p, sim, same[0].interpolate(p.slew, p.load))
 
 
-def check(name: str, libs: list[Path], pex_dir: Path, tables: tuple = DELAYS) -> list[tuple[Verdict, float]]:
-    """Extract NAME into PEX_DIR, simulate every fixed point; (verdict, simulated value) of each
-    delay table and of its transition table from the same run."""
-    netlist = extract(name, pex_dir)
+def check(name: str, libs: list[Path], netlist: Path, tables: tuple = DELAYS) -> list[tuple[Verdict, float]]:
+    """Simulate every fixed point on NETLIST (NAME's extraction); (verdict, simulated value) of
+    each delay table and of its transition table from the same run."""
     out = []
     for p in fixed_points(libs, tables):
         sim = simulate(extracted_cell(name, netlist, p.arc.pin), p)
@@ -198,7 +197,7 @@ def main(argv=None) -> int:
     bad = 0
     with tempfile.TemporaryDirectory(prefix="resim_") as td:
         for name in a.cells or sorted(libs):
-            for v, _ in check(name, libs[name], Path(td) / name):
+            for v, _ in check(name, libs[name], extract(name, Path(td) / name)):
                 print(v.line())
                 bad += not v.ok
     return 1 if bad else 0

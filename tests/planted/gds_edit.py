@@ -3,8 +3,9 @@ cut to a strip one minimum width wide (breaks Via1 access to the pin), a rail la
 double-height cell renamed (breaks its rails), an NWell edge drawn where an unmirrored upper row
 would have it (breaks the double-height cell's row mirroring), a rectangle on a layer above
 Metal1, or on the Metal2 pin purpose, in a single-height cell (breaks the Metal1-only rule; on
-Metal1 itself it breaks nothing), and one shape on a layer moved by one database unit (breaks the
-cell's geometry fingerprint).
+Metal1 itself it breaks nothing), one shape on a layer moved by one database unit (breaks the
+cell's geometry fingerprint), and a Metal2 island a short distance inside the cell's VSS edge
+(breaks M2.b across a VSS seam where two such cells meet, one row above the other).
 
 Each recipe edits the given klayout Layout and cell in place (the tests work on a Layout read from
 a GDS and, where they write it, write it elsewhere, never over the source file). Layers come from
@@ -77,6 +78,21 @@ def metal2_pin_square(ly: db.Layout, top: db.Cell) -> None:
     """Deliberate test bug: a 200 x 200 dbu square on Metal2's pin purpose at the origin; breaks the
     Metal1-only rule (a pin purpose counts as a shape above Metal1)."""
     top.shapes(ly.layer(*rules.layer("Metal2", "pin"))).insert(db.Box(0, 0, 200, 200))
+
+
+def metal2_island_at_vss_edge(ly: db.Layout, top: db.Cell, distance: float) -> db.Box:
+    """Deliberate test bug: a square Metal2 island, 2 Mn.a a side (over Mn.a and the minimum area
+    Mn.d), DISTANCE um above the cell's lower (VSS) boundary edge, centred in x. Two such cells
+    abutted at their VSS edges, one above the other, have islands 2 DISTANCE apart: under Mn.b
+    there a seam fault, seen only when both rows are in one deck pass. Returns the island."""
+    edge = top.bbox_per_layer(ly.find_layer(*rules.layer("prBoundary", "boundary")))
+    w, d = grid._dbu(rules.rule("Mn_a"), ly.dbu), grid._dbu(distance, ly.dbu)
+    if (2 * w * ly.dbu) ** 2 < rules.rule("Mn_d"):
+        raise ValueError("a 2 Mn.a square is under the minimum Metal2 area Mn.d")
+    cx = edge.center().x
+    box = db.Box(cx - w, edge.bottom + d, cx + w, edge.bottom + d + 2 * w)
+    top.shapes(ly.layer(*rules.layer("Metal2"))).insert(box)
+    return box
 
 
 def move_one_shape(ly: db.Layout, c: db.Cell, layer: str, purpose: str = "drawing", dx: int = 1,

@@ -24,7 +24,7 @@ skipped or xfailed: `tests/conftest.py` fails the run on any skip or xfail, and 
 one error line (`require`). `make release VERSION=x.y.z` tags HEAD `vx.y.z` only when the list as
 committed in HEAD holds no row; otherwise it prints one line with the count and exits 1.
 
-Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make fingerprints`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make xbench JOBS=n` (the independent bench's fixed list into `reports/xbench/`; hours), `make xcheck SEED=<text>` (the score: extra drawn points, gates nothing), `make clean`. `docs/gates.md` says what each gate of `make test` checks.
+Other targets: `make cells`, `make drc`, `make lvs`, `make xor`, `make grid`, `make fingerprints`, `make reports`, `make pex`, `make char` (full characterisation, all cores; hours), `make lib` (merged views), `make datasheets`, `make macro CHANNELS=64 DEPTH=2 RESET=low`, `make block` (ORFS), `make xbench JOBS=n` (the independent bench's fixed list into `reports/xbench/`; hours), `make xcheck SEED=<text>` (the score: extra drawn points, gates nothing), `make ci-seconds` (the order `make test` hands work out in, from its last run), `make clean`. `docs/gates.md` says what each gate of `make test` checks.
 
 ## Where things are
 

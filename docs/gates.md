@@ -25,9 +25,17 @@ The abutment array (`tests/test_signoff.py::test_drc_sheet`, `irqsync/verify/abu
 `tests/test_abut.py`) is a fixed list too: every cell of the registry, every kit cell that is no
 logic (fillers, decaps, ties, antenna) and, per layer and side, the kit cell that comes nearest that
 edge (row layers, and device layers where it comes within the space rule); every orientation of ours against both of the neighbour's orientations of its row, on both
-sides, and every pair of side edges of our cells of one height once. One kit DRC pass holds it with
-planted copies of `irqsync_sync2r_x1`: GatPoly 0.05 um from the right edge and one grid inside the
-limit at the left edge must fail there (Gat.b), at the limit must pass, as every other cell must.
+sides, and every pair of side edges of our cells of one height once. The kit's deck checks it in
+three parts (`drc.Part`, `tests/test_signoff.py::test_drc_sheet_part`), each on a worker of its own:
+a run of the array's row pairs, placed on the rows it has in the whole array together with the row
+pair on each side of that run, so the rows two parts meet at lie in both parts' sheets and no seam
+falls between parts; a part judges the markers that touch its own rows. Planted: two row pairs
+split into two parts whose meeting rows each hold a copy of `irqsync_fill_2` with a Metal2 island
+a quarter of Mn.b inside its VSS edge report M2.b in both parts, and report nothing when each pair
+is checked without its neighbour (`test_a_seam_at_a_part_boundary_is_checked`). Over all parts
+(`test_drc_sheet`), planted copies of `irqsync_sync2r_x1`: GatPoly 0.05 um from the right edge and
+one grid inside the limit at the left edge must fail there (Gat.b), at the limit must pass, as every
+other cell must.
 
 The house gates hold the tree's architecture and each cell's geometry, on fixed lists:
 - **Geometry fingerprints** (`tests/test_fingerprints.py`, `irqsync/verify/fingerprint.py`): every

@@ -41,7 +41,7 @@ own mirror image, whatever stands on the other side of the seam.
   on either side, fail, and the same copies at the limit pass; a row layer one grid past or short of
   the kit's overhang, or a tie pSD band left out, fails on that side.
 - The kit's DRC deck on the abutment array as a placer makes it (`irqsync.verify.abut`, in the DRC
-  sheet of `make drc` and `tests/test_signoff.py::test_drc_sheet`): every cell of ours directly
+  sheet of `make drc` and, in three parts that overlap by a row pair, `tests/test_signoff.py`): every cell of ours directly
   between kit cells (no tap between; a tap at each row end, the deck's LU.a checking the tie
   distance) in all four orientations against both of the neighbour's orientations of that row, on
   both sides; every cell beside itself and beside every other cell of ours of its height, every pair
@@ -51,3 +51,24 @@ own mirror image, whatever stands on the other side of the seam.
   cell does: none could meet a shape of ours across the seam). Copies of `irqsync_sync2r_x1` with the GatPoly shape nearest an edge
   moved 0.05 um from its right edge, or one grid inside the limit at its left edge, must fail
   there, under Gat.b; a copy with it at the limit passes, as does every other cell.
+
+## CI: the test suite on two cores
+
+**Reason.** The project's CI runs `bash .ci/run` (the venv, `make cells`, then `make test`) on a
+machine of two cores, and every change is proven by such a run on a clean clone. The suite is bound
+by CPU, so its wall time is its work divided by two cores,
+plus the time a worker waits at the end for the other.
+
+**Limits.**
+
+- A clean clone, an empty HOME, two cores (`taskset -c 0,1`): at most **60 minutes** from
+  `bash .ci/run` to its last line; the aim is to stay near 30, so that a run of checks added later
+  fits.
+- No single test holds a worker for more than **5 minutes** on two cores: a check longer than that
+  is split by cell or by part, so the two workers end together.
+- Each piece of work once a run: a cell's extraction, a deck's simulation, a part of the DRC sheet,
+  a step of the block's flow (`tests/runstore.py`); every gate keeps its fixed list on every cell.
+
+**Checks.** `reports/ci_time.md` holds the measured runs (command, commit, date, user time, the
+slowest tests and the CPU time per module); the row "CI wall time" of `reports/not_met.md` holds a
+run past the 60-minute limit. `tests/test_ci_order.py` holds the order the work is handed out in.

@@ -72,5 +72,6 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | independent bench: cell_leakage_power | irqsync_sync3r_x2 | typ | `(cell) cell_leakage_power`: Liberty 961.9 pW, independent bench - (no value: TimestepTooSmall: timestep too small) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync3r_x2 --corners typ` (`reports/xbench/irqsync_sync3r_x2__typ.md`) | 26 |
 | independent bench: internal_power | irqsync_sync2r_x1 | slow | `RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10)`: Liberty -0.07486 fJ, independent bench 0.1329 fJ (error -0.2078 fJ, limit 0.2053 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners slow` (`reports/xbench/irqsync_sync2r_x1__slow.md`) | 27 |
 | independent bench: internal_power | irqsync_sync2r_x1 | typ | `RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10)`: Liberty -0.06858 fJ, independent bench 0.1473 fJ (error -0.2159 fJ, limit 0.2059 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ` (`reports/xbench/irqsync_sync2r_x1__typ.md`) | 27 |
+| independent bench: internal_power | irqsync_rstsync3_l | typ | Liberty -0.2744 fJ, independent bench -0.05424 fJ | within 0.2022 fJ | `RST_B internal_power rise when CLK&!IQ1&!IQ2&!IQ3 @ (2e-11)`: `make xcheck SEED=turn5-review-e81` | 26 |
 | LVS alone of a .SUBCKT line with VDD and VSS swapped | `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_tap` | a copy of the cell's CDL with the two supply ports exchanged in its .SUBCKT line (`tests/planted/cdl_faults.py`) | LVS passes: a cell without devices extracts to no circuit, so no net inside it takes the swapped binding (the harness compares the kit inverters beside it); `tests/test_lvs_limits.py::test_cdl_takes_the_verilog_port_order` fails the copy, by its text | LVS alone fails the copy, as it does for every cell with devices | `python -m pytest tests/test_lvs_limits.py -k deviceless` | 28 |
 | CI wall time | the test suite (`.ci/run`) | a clean clone, empty HOME, 2 cores (`taskset -c 0,1`), this machine | 57 min 10 s at 083d94c, 60 min 18 s at cb6a1a6 (2187 passed; the second run 5 to 17 % slower on the same checks); 53 min 24 s at e3bf003 (2332 passed) | <= 60 min on 2 cores | `reports/ci_time.md` (its command) | 28 |
