@@ -5,6 +5,14 @@ commit, chosen by rule, never by the commit's hash, its count or the date. A dra
 score, `make xcheck SEED=<any text>`, run apart from CI; it gates nothing, and each miss it prints
 is a ready row for `reports/not_met.md`.
 
+Work a run shares is done once in it (`tests/runstore.py`; the specification's CI section): each
+cell's Magic extraction, once per GDS content (a damaged copy under the cell's own name gets its
+own, `tests/test_runstore.py`); each figure of the independent bench's fixed list, each part of the
+DRC sheet, each step of the block's flow, the LVS batches; a function check that a fault test's
+undamaged baseline and its gate both need. Either ngspice runner answers a deck it ran before from
+its first run, and runs again when the deck's text or a file it includes differs
+(`tests/test_deck_once.py`). The tests that judge those parts are handed out after them.
+
 The gates that re-simulate Liberty numbers are listed here, with their list and why. The layout,
 netlist and model gates (DRC, LVS, XOR, grid, pin access, extracted function, models, macro, block)
 already run on every cell: their test files say what they build.
