@@ -11,6 +11,7 @@ import shutil
 import pytest
 
 from conftest import require
+from irqsync.kit import rules
 from irqsync.paths import gds_path
 from planted import gds_edit, layout
 from runstore import RunStore, StoredFailure, extracted, safe
@@ -61,10 +62,24 @@ def test_a_bad_key_is_refused(key):
         safe(key)
 
 
+def netlist_lines(text: str) -> list[str]:
+    """A Magic netlist's lines in an order-free form: its sorted lines, each capacitor as its two
+    nodes in sorted order and its value (Magic numbers and orders its capacitors differently from
+    run to run on the same layout)."""
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) == 4 and f[0][0] in "Cc":
+            line = " ".join(["C", *sorted(f[1:3]), f[3]])
+        out.append(line)
+    return sorted(out)
+
+
 def test_extraction_keyed_by_the_gds_content(tmp_path):
     """The built GDS and a byte copy elsewhere share one extraction; a copy with one Metal1 shape
-    moved by one database unit, under the same cell name, gets an extraction of its own in its
-    own folder, whose netlist differs."""
+    moved by one manufacturing grid, under the same cell name, gets an extraction of its own in its
+    own folder, whose netlist differs beyond the order of its lines. (A move of one database unit,
+    below the grid, reads into Magic as the same layout.)"""
     require("magic")
     s = RunStore(tmp_path / "store")
     clean = extracted(s, CELL)
@@ -72,9 +87,15 @@ def test_extraction_keyed_by_the_gds_content(tmp_path):
     copy.parent.mkdir()
     shutil.copy(gds_path(CELL), copy)
     assert extracted(s, CELL, copy) == clean and len(s.made) == 1, s.made
-    bad, _ = layout.damaged_gds(gds_path(CELL), tmp_path / f"{CELL}.gds",
-                                lambda ly, c: gds_edit.move_one_shape(ly, c, "Metal1", dx=1))
+    bad, _ = layout.damaged_gds(gds_path(CELL), tmp_path / f"{CELL}.gds", lambda ly, c: gds_edit.move_one_shape(
+        ly, c, "Metal1", dx=round(rules.grid() / ly.dbu)))
     damaged = extracted(s, CELL, bad)
     assert len(s.made) == 2 and damaged.parent != clean.parent, s.made
-    assert damaged.read_text() != clean.read_text(), (damaged, clean)
+    assert netlist_lines(damaged.read_text()) != netlist_lines(clean.read_text()), (damaged, clean)
     assert extracted(s, CELL, bad) == damaged and len(s.made) == 2, s.made
+
+
+def test_netlist_lines_ignore_the_order_and_keep_the_values():
+    a = "* x\n.subckt c A B\nC0 A B 1f\nC1 B VSS 2f\n.ends\n"
+    assert netlist_lines(a) == netlist_lines("* x\n.subckt c A B\nC0 B VSS 2f\nC1 B A 1f\n.ends\n")
+    assert netlist_lines(a) != netlist_lines("* x\n.subckt c A B\nC0 A B 1f\nC1 B VSS 2.1f\n.ends\n")

@@ -54,6 +54,16 @@ main tables whatever the part's size, and the maximal rule set's time summed ove
 from 1023 s (six) to 1305 s (eight): more parts add CPU seconds to every run, so the count stays
 three, and the row "Longest single test" of `reports/not_met.md` holds the figure.
 
+The same clone of c7ba1d0 run again on cores 0-1 alone (2026-12-20 01:34 to 02:51 UTC, a
+plug-in outside the clone logging every ngspice run of both runners with its deck's digest):
+**real 77 min 11 s** (user 149 min 42 s), pytest 4558.78 s, 2443 passed and 1 failed:
+`tests/test_runstore.py::test_extraction_keyed_by_the_gds_content`, whose damaged copy (one Metal1
+shape moved by one database unit, below the manufacturing grid) reads into Magic as the same
+layout, and whose check compared the two netlists' text, which Magic orders differently from run to
+run: it passed whenever the order differed. The test now moves the shape by one manufacturing grid
+and compares the netlists' lines in an order-free form. Of the run's 1192 ngspice runs (6424 s),
+4 decks (3 s) ran twice, on two workers: no deck left to share.
+
 ### CPU seconds per test module
 
 | module | tests before | tests after | CPU s before | CPU s after |

@@ -74,5 +74,5 @@ Other rows are edited in the commit that meets their figure, which removes the r
 | independent bench: internal_power | irqsync_sync2r_x1 | typ | `RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10)`: Liberty -0.06858 fJ, independent bench 0.1473 fJ (error -0.2159 fJ, limit 0.2059 fJ) | within `compare.TOLERANCE` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ` (`reports/xbench/irqsync_sync2r_x1__typ.md`) | 27 |
 | independent bench: internal_power | irqsync_rstsync3_l | typ | Liberty -0.2744 fJ, independent bench -0.05424 fJ | within 0.2022 fJ | `RST_B internal_power rise when CLK&!IQ1&!IQ2&!IQ3 @ (2e-11)`: `make xcheck SEED=turn5-review-e81` | 26 |
 | LVS alone of a .SUBCKT line with VDD and VSS swapped | `irqsync_fill_1`, `irqsync_fill_2`, `irqsync_fill_4`, `irqsync_fill_8`, `irqsync_tap` | a copy of the cell's CDL with the two supply ports exchanged in its .SUBCKT line (`tests/planted/cdl_faults.py`) | LVS passes: a cell without devices extracts to no circuit, so no net inside it takes the swapped binding (the harness compares the kit inverters beside it); `tests/test_lvs_limits.py::test_cdl_takes_the_verilog_port_order` fails the copy, by its text | LVS alone fails the copy, as it does for every cell with devices | `python -m pytest tests/test_lvs_limits.py -k deviceless` | 28 |
-| CI wall time | the test suite (`.ci/run`) | a clean clone, empty HOME, 2 cores (`taskset -c 0,1`), this machine | 78 min 37 s at a113981 and 74 min 37 s at c7ba1d0, side by side on 2026-12-20 (2332 and 2444 passed; the machine ran the same work at about 2.2x the CPU seconds of 2026-12-19, when a113981 took 35 min 32 s); 57 min 10 s at 083d94c, 60 min 18 s at cb6a1a6, 53 min 24 s at e3bf003 | <= 60 min on 2 cores (the aim: near 30) | `reports/ci_time.md` (its command) | 28 |
+| CI wall time | the test suite (`.ci/run`) | a clean clone, empty HOME, 2 cores (`taskset -c 0,1`), this machine | 78 min 37 s at a113981 and 74 min 37 s at c7ba1d0, side by side on 2026-12-20 (2332 and 2444 passed), 77 min 11 s at c7ba1d0 alone (1 failed, since mended; the machine ran the same work at about 2.2x the CPU seconds of 2026-12-19, when a113981 took 35 min 32 s); 57 min 10 s at 083d94c, 60 min 18 s at cb6a1a6, 53 min 24 s at e3bf003 | <= 60 min on 2 cores (the aim: near 30) | `reports/ci_time.md` (its command) | 28 |
 | Longest single test | `tests/test_signoff.py::test_drc_sheet_part[1]` | the CI run above at c7ba1d0 | 497 s (`test_drc_sheet_part[2]` 458 s, `[0]` 318 s); 226 s in the 2026-12-19 run that wrote `tests/cases/ci/seconds.tsv`; six parts: longest 307 s, eight: 291 s, each adding CPU seconds to the run | <= 5 min a test on 2 cores | `reports/ci_time.md` | 48 |
