@@ -41,10 +41,11 @@ def worker_cores() -> int:
     return max(1, len(os.sched_getaffinity(0)) // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1")))
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def store(tmp_path_factory) -> RunStore:
     """Results made once per run and shared by every worker (tests/runstore.py): extractions,
-    the DRC sheet's parts, the independent bench's figures, the block's flow."""
+    the DRC sheet's parts, the independent bench's figures, the block's flow. A module's view of
+    the run's one folder (the results live on disk, so every view serves the same ones)."""
     return RunStore(run_root(tmp_path_factory))
 
 

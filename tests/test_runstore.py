@@ -2,7 +2,7 @@
 failure is served again as a failure, and an extraction is keyed by the GDS's content, so a damaged
 copy under the cell's own name is never served the clean netlist.
 
-Each test works on a store of its own (never the session's), so what it counts is its own."""
+Each test works on a store of its own (never the run's shared one), so what it counts is its own."""
 from __future__ import annotations
 
 import multiprocessing
