@@ -105,6 +105,8 @@ class Chain:
     reset_value: int | None       # the output while the async pin is asserted
     thresholds: dict
     open_pins: tuple[str, ...] = ()   # other outputs (Q_N), left open
+    probe: str | None = None          # a synchroniser's stage-1 output net (the report's "read at")
+    watch: str | None = None          # the node the capture benches read, if not the output pin
 
     @property
     def is_flop(self) -> bool:
@@ -294,9 +296,10 @@ class Capture:
             stim.set(ch.async_pin, 1 - ch.async_active, t_new, SLEW)
         t_edge = at(self.L, self.period)
         t_end = t_edge + (self.tail or TAIL[ch.corner])
-        meas = (XS.cross("tq", ch.out, out_level(ch, self.value), "rise" if self.value else "fall", 0.0, "LAST"),
-                XS.find_at("vbefore", XS.v(ch.out), t_edge - full_ramp(ch.thresholds) / 2),
-                XS.find_at("vend", XS.v(ch.out), t_end))
+        node = ch.watch or ch.out
+        meas = (XS.cross("tq", node, out_level(ch, self.value), "rise" if self.value else "fall", 0.0, "LAST"),
+                XS.find_at("vbefore", XS.v(node), t_edge - full_ramp(ch.thresholds) / 2),
+                XS.find_at("vend", XS.v(node), t_end))
         return bench_deck(ch, stim.sources(ch.vdd, ch.thresholds), t_end + END_MARGIN, meas, self.options)
 
     def run(self, runner: Runner, setup: float, tag: str, lone: bool = False) -> dict:
@@ -390,6 +393,17 @@ def fit_tau(offsets, cq) -> dict:
             "resid_rms": float(np.sqrt(np.mean(res ** 2))), "resid_max": float(np.max(np.abs(res)))}
 
 
+def stage_chain(ch: Chain) -> Chain:
+    """What tau is measured on: a flop itself; a synchroniser's stage 1, a flop whose output is the
+    net ch.probe inside the cell, read as the instance's node (ngspice's Xdut.<net>) while the pin
+    keeps its load."""
+    if ch.is_flop:
+        return ch
+    if not ch.probe:
+        raise ValueError(f"{ch.name}: no stage-1 net named to read its tau at")
+    return replace(ch, stages=1, watch=f"xdut.{ch.probe}")
+
+
 def tau_edge(runner: Runner, ch: Chain, d_edge: str, offsets=TAU_OFFSETS) -> dict:
     """Balance, clock-to-Q past it and the fit, for the D edge d_edge (rise: a new 1)."""
     value = int(d_edge == "rise")
@@ -480,7 +494,7 @@ def mtbf(tau: float, T0: float, n_stages: int, t_setup: float, t_cq: float,
 
 
 from irqsync_xbench.shown import (QUANTITY_ROWS, YEAR, Shown, datasheet_figures, number,  # noqa: E402,F401
-                                  report_cells, report_figures, report_pair, report_ratios)
+                                  report_cells, report_figures, report_pair, report_ratios, stage_probes)
 
 
 # ----------------------------------------------------------------------------- judging
@@ -581,8 +595,10 @@ def worse_candidates(measured: dict, shown_tau: float) -> list[str]:
 
 
 def _partner(shown: list[Shown], s: Shown, key: str) -> Shown | None:
-    return next((x for x in shown if x.key == key and x.site == s.site and x.corner == s.corner
-                 and x.cell == s.cell and x.value is not None), None)
+    """The figure KEY of S's cell and corner that S follows from: in S's table, else where the
+    report shows it (a synchroniser's stage-tau row takes its setup from the clocked-cell table)."""
+    of = [x for x in shown if x.key == key and x.corner == s.corner and x.cell == s.cell and x.value is not None]
+    return next((x for x in of if x.site == s.site), of[0] if of else None)
 
 
 def half_unit(s: Shown) -> float:
@@ -733,6 +749,7 @@ JOBS = max(1, int(os.environ.get("IRQSYNC_XBENCH_JOBS", "1")))
 CHAIN_PARTS = ("clkq", "setup", "energy")                  # every chain's figures
 # the gate's parts of a chain: setup judged by two runs around the shown value (setup_bracketed)
 BRACKET_PARTS = ("clkq", "setup_bracket", "energy")
+STAGE_PARTS = BRACKET_PARTS + ("tau",)                     # a synchroniser whose stage-1 tau is shown
 FLOP_PARTS = CHAIN_PARTS + ("toggle", "cycled", "tau")      # a flop's too (tau, max toggle: flop only)
 KIT_PARTS = ("toggle", "tau")                               # the kit flop: what the targets divide by
 
@@ -749,8 +766,8 @@ def liberty_of(cell: str, corner: str) -> Path:
     return libs[0]
 
 
-def chain_at(cell: str, corner: str, netlist: Path) -> Chain:
-    return chain_of(XL.cell_model(liberty_of(cell, corner), cell), netlist)
+def chain_at(cell: str, corner: str, netlist: Path, probe: str | None = None) -> Chain:
+    return replace(chain_of(XL.cell_model(liberty_of(cell, corner), cell), netlist), probe=probe)
 
 
 def figure_jobs(ch: Chain, runner: Runner, parts=None, shown: dict | None = None) -> dict[str, tuple]:
@@ -779,7 +796,7 @@ def figure_jobs(ch: Chain, runner: Runner, parts=None, shown: dict | None = None
     if "cycled" in parts:
         jobs["max_toggle_cycled"] = (max_toggle, runner, ch, "cycled")
     if "tau" in parts:
-        jobs.update({f"tau_{e}": (tau_edge, runner, ch, e) for e in ("rise", "fall")})
+        jobs.update({f"tau_{e}": (tau_edge, runner, stage_chain(ch), e) for e in ("rise", "fall")})
     return jobs
 
 
@@ -847,7 +864,8 @@ def fixed_cells(text: str, corner: str) -> dict[str, tuple | None]:
     value: a bisection is 14 runs an edge, 3-4 minutes a cell) and the kit flop (tau and max
     toggle, the targets' divisor). Pulse and handshake cells are no plain chain: not modelled here."""
     ours, ref = report_pair(text)
-    out = {ours: None, **{c: BRACKET_PARTS for c in synchronisers(text, corner)}}
+    probed = stage_probes(text, corner)
+    out = {ours: None, **{c: STAGE_PARTS if c in probed else BRACKET_PARTS for c in synchronisers(text, corner)}}
     second = ours.replace("_x1", "_x2")
     if second != ours and second in report_cells(text, corner):
         out[second] = BRACKET_PARTS

@@ -24,6 +24,7 @@ QUANTITY_ROWS = {
 CELL_COLUMNS = {"clk→Q rise / fall": ("clkq_rise", "clkq_fall"), "setup rise / fall": ("setup_rise", "setup_fall"),
                 "energy static / toggling": ("energy_static", "energy_toggling")}
 TARGET_COLUMNS = {"tau ours/kit": "tau_ratio", "max toggle ours/kit": "max_toggle_ratio"}
+STAGE_TABLE = "synchroniser"        # first header of the stage-1 tau table (one row a synchroniser)
 CORNER_HEADING = re.compile(r"^#+\s+(typ|slow|fast)\b")
 _ABSENT = {"–", "-", ""}
 
@@ -128,6 +129,15 @@ def report_figures(text: str, cell: str) -> list[Shown]:
                 if label in QUANTITY_ROWS and col < len(cells):
                     out += _shown(QUANTITY_ROWS[label], cells[col], unit, cell=cell, corner=corner,
                                   site="quantity table", line=ln)
+        elif header[0] == STAGE_TABLE:
+            for ln, cells in rows:
+                if cells[0].text != cell:
+                    continue
+                for j, h in enumerate(header):
+                    label, unit = split_label(h)
+                    if label in QUANTITY_ROWS and j < len(cells):
+                        out += _shown(QUANTITY_ROWS[label], cells[j], unit, cell=cell, corner=corner,
+                                      site="stage-tau table", line=ln)
         elif header[0] == "cell" and "clk→Q rise / fall (ps)" in header:
             for ln, cells in rows:
                 if cells[0].text != cell:
@@ -150,9 +160,18 @@ def report_pair(text: str) -> tuple[str, str]:
 
 
 def report_ratios(text: str) -> list[Shown]:
-    """The targets table: ours/kit ratios of tau and max toggle per corner (cell: ours)."""
+    """The targets table: ours/kit ratios of tau and max toggle per corner (cell: ours); and each
+    synchroniser's stage-1 tau ratio (cell: its row's, corner: the heading's)."""
     ours, out = report_pair(text)[0], []
-    for _, header, rows in md_tables(text):
+    for corner, header, rows in md_tables(text):
+        if header[0] == STAGE_TABLE:
+            for ln, cells in rows:
+                for j, h in enumerate(header):
+                    key = next((k for lbl, k in TARGET_COLUMNS.items() if h.startswith(lbl)), None)
+                    if key and j < len(cells) and cells[j].text not in ("not run", "–"):
+                        out += _shown((key,), cells[j], 1.0, cell=cells[0].text, corner=corner,
+                                      site="stage-tau table", line=ln)
+            continue
         if header[0] != "corner":
             continue
         for ln, cells in rows:
@@ -161,6 +180,16 @@ def report_ratios(text: str) -> list[Shown]:
                 if key and j < len(cells) and cells[j].text != "not run":
                     out += _shown((key,), cells[j], 1.0, cell=ours, corner=cells[0].text.split()[0],
                                   site="targets table", line=ln)
+    return out
+
+
+def stage_probes(text: str, corner: str) -> dict[str, str]:
+    """{synchroniser: the net its stage-1 tau is read at} from the stage-tau table at CORNER."""
+    out = {}
+    for c, header, rows in md_tables(text):
+        if c == corner and header[0] == STAGE_TABLE and "read at" in header:
+            j = header.index("read at")
+            out.update({cells[0].text: cells[j].text.strip("`") for _, cells in rows})
     return out
 
 

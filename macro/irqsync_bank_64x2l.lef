@@ -2,7 +2,7 @@ MACRO irqsync_bank_64x2l
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irqsync_bank_64x2l 0 0 ;
-  SIZE 58.080 BY 241.920 ;
+  SIZE 56.640 BY 241.920 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -537,7 +537,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 0.740 58.080 0.940 ;
+        RECT 55.920 0.740 56.640 0.940 ;
     END
   END Q[0]
   PIN Q[1]
@@ -545,7 +545,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 4.520 58.080 4.720 ;
+        RECT 55.920 4.520 56.640 4.720 ;
     END
   END Q[1]
   PIN Q[2]
@@ -553,7 +553,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 8.300 58.080 8.500 ;
+        RECT 55.920 8.300 56.640 8.500 ;
     END
   END Q[2]
   PIN Q[3]
@@ -561,7 +561,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 12.080 58.080 12.280 ;
+        RECT 55.920 12.080 56.640 12.280 ;
     END
   END Q[3]
   PIN Q[4]
@@ -569,7 +569,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 15.860 58.080 16.060 ;
+        RECT 55.920 15.860 56.640 16.060 ;
     END
   END Q[4]
   PIN Q[5]
@@ -577,7 +577,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 19.640 58.080 19.840 ;
+        RECT 55.920 19.640 56.640 19.840 ;
     END
   END Q[5]
   PIN Q[6]
@@ -585,7 +585,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 23.420 58.080 23.620 ;
+        RECT 55.920 23.420 56.640 23.620 ;
     END
   END Q[6]
   PIN Q[7]
@@ -593,7 +593,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 27.200 58.080 27.400 ;
+        RECT 55.920 27.200 56.640 27.400 ;
     END
   END Q[7]
   PIN Q[8]
@@ -601,7 +601,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 30.980 58.080 31.180 ;
+        RECT 55.920 30.980 56.640 31.180 ;
     END
   END Q[8]
   PIN Q[9]
@@ -609,7 +609,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 34.760 58.080 34.960 ;
+        RECT 55.920 34.760 56.640 34.960 ;
     END
   END Q[9]
   PIN Q[10]
@@ -617,7 +617,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 38.540 58.080 38.740 ;
+        RECT 55.920 38.540 56.640 38.740 ;
     END
   END Q[10]
   PIN Q[11]
@@ -625,7 +625,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 42.320 58.080 42.520 ;
+        RECT 55.920 42.320 56.640 42.520 ;
     END
   END Q[11]
   PIN Q[12]
@@ -633,7 +633,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 46.100 58.080 46.300 ;
+        RECT 55.920 46.100 56.640 46.300 ;
     END
   END Q[12]
   PIN Q[13]
@@ -641,7 +641,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 49.880 58.080 50.080 ;
+        RECT 55.920 49.880 56.640 50.080 ;
     END
   END Q[13]
   PIN Q[14]
@@ -649,7 +649,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 53.660 58.080 53.860 ;
+        RECT 55.920 53.660 56.640 53.860 ;
     END
   END Q[14]
   PIN Q[15]
@@ -657,7 +657,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 57.440 58.080 57.640 ;
+        RECT 55.920 57.440 56.640 57.640 ;
     END
   END Q[15]
   PIN Q[16]
@@ -665,7 +665,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 61.220 58.080 61.420 ;
+        RECT 55.920 61.220 56.640 61.420 ;
     END
   END Q[16]
   PIN Q[17]
@@ -673,7 +673,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 65.000 58.080 65.200 ;
+        RECT 55.920 65.000 56.640 65.200 ;
     END
   END Q[17]
   PIN Q[18]
@@ -681,7 +681,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 68.780 58.080 68.980 ;
+        RECT 55.920 68.780 56.640 68.980 ;
     END
   END Q[18]
   PIN Q[19]
@@ -689,7 +689,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 72.560 58.080 72.760 ;
+        RECT 55.920 72.560 56.640 72.760 ;
     END
   END Q[19]
   PIN Q[20]
@@ -697,7 +697,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 76.340 58.080 76.540 ;
+        RECT 55.920 76.340 56.640 76.540 ;
     END
   END Q[20]
   PIN Q[21]
@@ -705,7 +705,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 80.120 58.080 80.320 ;
+        RECT 55.920 80.120 56.640 80.320 ;
     END
   END Q[21]
   PIN Q[22]
@@ -713,7 +713,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 83.900 58.080 84.100 ;
+        RECT 55.920 83.900 56.640 84.100 ;
     END
   END Q[22]
   PIN Q[23]
@@ -721,7 +721,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 87.680 58.080 87.880 ;
+        RECT 55.920 87.680 56.640 87.880 ;
     END
   END Q[23]
   PIN Q[24]
@@ -729,7 +729,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 91.460 58.080 91.660 ;
+        RECT 55.920 91.460 56.640 91.660 ;
     END
   END Q[24]
   PIN Q[25]
@@ -737,7 +737,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 95.240 58.080 95.440 ;
+        RECT 55.920 95.240 56.640 95.440 ;
     END
   END Q[25]
   PIN Q[26]
@@ -745,7 +745,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 99.020 58.080 99.220 ;
+        RECT 55.920 99.020 56.640 99.220 ;
     END
   END Q[26]
   PIN Q[27]
@@ -753,7 +753,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 102.800 58.080 103.000 ;
+        RECT 55.920 102.800 56.640 103.000 ;
     END
   END Q[27]
   PIN Q[28]
@@ -761,7 +761,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 106.580 58.080 106.780 ;
+        RECT 55.920 106.580 56.640 106.780 ;
     END
   END Q[28]
   PIN Q[29]
@@ -769,7 +769,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 110.360 58.080 110.560 ;
+        RECT 55.920 110.360 56.640 110.560 ;
     END
   END Q[29]
   PIN Q[30]
@@ -777,7 +777,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 114.140 58.080 114.340 ;
+        RECT 55.920 114.140 56.640 114.340 ;
     END
   END Q[30]
   PIN Q[31]
@@ -785,7 +785,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 117.920 58.080 118.120 ;
+        RECT 55.920 117.920 56.640 118.120 ;
     END
   END Q[31]
   PIN Q[32]
@@ -793,7 +793,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 121.700 58.080 121.900 ;
+        RECT 55.920 121.700 56.640 121.900 ;
     END
   END Q[32]
   PIN Q[33]
@@ -801,7 +801,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 125.480 58.080 125.680 ;
+        RECT 55.920 125.480 56.640 125.680 ;
     END
   END Q[33]
   PIN Q[34]
@@ -809,7 +809,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 129.260 58.080 129.460 ;
+        RECT 55.920 129.260 56.640 129.460 ;
     END
   END Q[34]
   PIN Q[35]
@@ -817,7 +817,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 133.040 58.080 133.240 ;
+        RECT 55.920 133.040 56.640 133.240 ;
     END
   END Q[35]
   PIN Q[36]
@@ -825,7 +825,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 136.820 58.080 137.020 ;
+        RECT 55.920 136.820 56.640 137.020 ;
     END
   END Q[36]
   PIN Q[37]
@@ -833,7 +833,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 140.600 58.080 140.800 ;
+        RECT 55.920 140.600 56.640 140.800 ;
     END
   END Q[37]
   PIN Q[38]
@@ -841,7 +841,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 144.380 58.080 144.580 ;
+        RECT 55.920 144.380 56.640 144.580 ;
     END
   END Q[38]
   PIN Q[39]
@@ -849,7 +849,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 148.160 58.080 148.360 ;
+        RECT 55.920 148.160 56.640 148.360 ;
     END
   END Q[39]
   PIN Q[40]
@@ -857,7 +857,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 151.940 58.080 152.140 ;
+        RECT 55.920 151.940 56.640 152.140 ;
     END
   END Q[40]
   PIN Q[41]
@@ -865,7 +865,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 155.720 58.080 155.920 ;
+        RECT 55.920 155.720 56.640 155.920 ;
     END
   END Q[41]
   PIN Q[42]
@@ -873,7 +873,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 159.500 58.080 159.700 ;
+        RECT 55.920 159.500 56.640 159.700 ;
     END
   END Q[42]
   PIN Q[43]
@@ -881,7 +881,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 163.280 58.080 163.480 ;
+        RECT 55.920 163.280 56.640 163.480 ;
     END
   END Q[43]
   PIN Q[44]
@@ -889,7 +889,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 167.060 58.080 167.260 ;
+        RECT 55.920 167.060 56.640 167.260 ;
     END
   END Q[44]
   PIN Q[45]
@@ -897,7 +897,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 170.840 58.080 171.040 ;
+        RECT 55.920 170.840 56.640 171.040 ;
     END
   END Q[45]
   PIN Q[46]
@@ -905,7 +905,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 174.620 58.080 174.820 ;
+        RECT 55.920 174.620 56.640 174.820 ;
     END
   END Q[46]
   PIN Q[47]
@@ -913,7 +913,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 178.400 58.080 178.600 ;
+        RECT 55.920 178.400 56.640 178.600 ;
     END
   END Q[47]
   PIN Q[48]
@@ -921,7 +921,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 182.180 58.080 182.380 ;
+        RECT 55.920 182.180 56.640 182.380 ;
     END
   END Q[48]
   PIN Q[49]
@@ -929,7 +929,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 185.960 58.080 186.160 ;
+        RECT 55.920 185.960 56.640 186.160 ;
     END
   END Q[49]
   PIN Q[50]
@@ -937,7 +937,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 189.740 58.080 189.940 ;
+        RECT 55.920 189.740 56.640 189.940 ;
     END
   END Q[50]
   PIN Q[51]
@@ -945,7 +945,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 193.520 58.080 193.720 ;
+        RECT 55.920 193.520 56.640 193.720 ;
     END
   END Q[51]
   PIN Q[52]
@@ -953,7 +953,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 197.300 58.080 197.500 ;
+        RECT 55.920 197.300 56.640 197.500 ;
     END
   END Q[52]
   PIN Q[53]
@@ -961,7 +961,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 201.080 58.080 201.280 ;
+        RECT 55.920 201.080 56.640 201.280 ;
     END
   END Q[53]
   PIN Q[54]
@@ -969,7 +969,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 204.860 58.080 205.060 ;
+        RECT 55.920 204.860 56.640 205.060 ;
     END
   END Q[54]
   PIN Q[55]
@@ -977,7 +977,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 208.640 58.080 208.840 ;
+        RECT 55.920 208.640 56.640 208.840 ;
     END
   END Q[55]
   PIN Q[56]
@@ -985,7 +985,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 212.420 58.080 212.620 ;
+        RECT 55.920 212.420 56.640 212.620 ;
     END
   END Q[56]
   PIN Q[57]
@@ -993,7 +993,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 216.200 58.080 216.400 ;
+        RECT 55.920 216.200 56.640 216.400 ;
     END
   END Q[57]
   PIN Q[58]
@@ -1001,7 +1001,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 219.980 58.080 220.180 ;
+        RECT 55.920 219.980 56.640 220.180 ;
     END
   END Q[58]
   PIN Q[59]
@@ -1009,7 +1009,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 223.760 58.080 223.960 ;
+        RECT 55.920 223.760 56.640 223.960 ;
     END
   END Q[59]
   PIN Q[60]
@@ -1017,7 +1017,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 227.540 58.080 227.740 ;
+        RECT 55.920 227.540 56.640 227.740 ;
     END
   END Q[60]
   PIN Q[61]
@@ -1025,7 +1025,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 231.320 58.080 231.520 ;
+        RECT 55.920 231.320 56.640 231.520 ;
     END
   END Q[61]
   PIN Q[62]
@@ -1033,7 +1033,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 235.100 58.080 235.300 ;
+        RECT 55.920 235.100 56.640 235.300 ;
     END
   END Q[62]
   PIN Q[63]
@@ -1041,7 +1041,7 @@ MACRO irqsync_bank_64x2l
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 238.880 58.080 239.080 ;
+        RECT 55.920 238.880 56.640 239.080 ;
     END
   END Q[63]
   PIN VDD
@@ -1050,10 +1050,10 @@ MACRO irqsync_bank_64x2l
     PORT
       LAYER Metal2 ;
         RECT 2.265 0.000 2.965 241.920 ;
-        RECT 56.025 0.000 56.725 241.920 ;
+        RECT 54.585 0.000 55.285 241.920 ;
       LAYER Metal4 ;
         RECT 2.280 0.000 4.180 241.920 ;
-        RECT 56.040 0.000 57.940 241.920 ;
+        RECT 54.600 0.000 56.500 241.920 ;
     END
   END VDD
   PIN VSS
@@ -1062,278 +1062,278 @@ MACRO irqsync_bank_64x2l
     PORT
       LAYER Metal2 ;
         RECT 1.355 0.000 2.055 241.920 ;
-        RECT 55.115 0.000 55.815 241.920 ;
+        RECT 53.675 0.000 54.375 241.920 ;
       LAYER Metal4 ;
         RECT 0.140 0.000 2.040 241.920 ;
-        RECT 53.900 0.000 55.800 241.920 ;
+        RECT 52.460 0.000 54.360 241.920 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.220 58.080 242.140 ;
+      RECT 0.000 -0.220 56.640 242.140 ;
     LAYER Metal2 ;
       RECT 0.000 0.000 1.145 241.920 ;
-      RECT 3.175 0.000 54.905 240.990 ;
+      RECT 3.175 0.000 53.465 240.990 ;
       RECT 3.175 240.990 3.530 241.920 ;
-      RECT 4.630 240.990 54.905 241.920 ;
-      RECT 56.935 0.000 58.080 241.920 ;
+      RECT 4.630 240.990 53.465 241.920 ;
+      RECT 55.495 0.000 56.640 241.920 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 58.080 0.530 ;
-      RECT 0.000 0.530 57.150 1.150 ;
-      RECT 0.000 1.150 58.080 1.370 ;
-      RECT 0.000 1.990 58.080 4.310 ;
-      RECT 0.000 100.270 58.080 102.590 ;
-      RECT 0.000 102.590 57.150 103.010 ;
-      RECT 0.000 103.630 58.080 106.370 ;
-      RECT 0.000 106.370 57.150 106.990 ;
-      RECT 0.000 106.990 58.080 107.210 ;
-      RECT 0.000 107.830 58.080 110.150 ;
-      RECT 0.000 11.870 57.150 12.290 ;
-      RECT 0.000 110.150 57.150 110.570 ;
-      RECT 0.000 111.190 58.080 113.930 ;
-      RECT 0.000 113.930 57.150 114.550 ;
-      RECT 0.000 114.550 58.080 114.770 ;
-      RECT 0.000 115.390 58.080 117.710 ;
-      RECT 0.000 117.710 57.150 118.130 ;
-      RECT 0.000 118.750 58.080 121.490 ;
-      RECT 0.000 12.910 58.080 15.650 ;
-      RECT 0.000 121.490 57.150 122.110 ;
-      RECT 0.000 122.110 58.080 122.330 ;
-      RECT 0.000 122.950 58.080 125.270 ;
-      RECT 0.000 125.270 57.150 125.690 ;
-      RECT 0.000 126.310 58.080 129.050 ;
-      RECT 0.000 129.050 57.150 129.670 ;
-      RECT 0.000 129.670 58.080 129.890 ;
-      RECT 0.000 130.510 58.080 132.830 ;
-      RECT 0.000 132.830 57.150 133.250 ;
-      RECT 0.000 133.870 58.080 136.610 ;
-      RECT 0.000 136.610 57.150 137.230 ;
-      RECT 0.000 137.230 58.080 137.450 ;
-      RECT 0.000 138.070 58.080 140.390 ;
-      RECT 0.000 140.390 57.150 140.810 ;
-      RECT 0.000 141.430 58.080 144.170 ;
-      RECT 0.000 144.170 57.150 144.790 ;
-      RECT 0.000 144.790 58.080 145.010 ;
-      RECT 0.000 145.630 58.080 147.950 ;
-      RECT 0.000 147.950 57.150 148.370 ;
-      RECT 0.000 148.990 58.080 151.730 ;
-      RECT 0.000 15.650 57.150 16.270 ;
-      RECT 0.000 151.730 57.150 152.350 ;
-      RECT 0.000 152.350 58.080 152.570 ;
-      RECT 0.000 153.190 58.080 155.510 ;
-      RECT 0.000 155.510 57.150 155.930 ;
-      RECT 0.000 156.550 58.080 159.290 ;
-      RECT 0.000 159.290 57.150 159.910 ;
-      RECT 0.000 159.910 58.080 160.130 ;
-      RECT 0.000 16.270 58.080 16.490 ;
-      RECT 0.000 160.750 58.080 163.070 ;
-      RECT 0.000 163.070 57.150 163.490 ;
-      RECT 0.000 164.110 58.080 166.850 ;
-      RECT 0.000 166.850 57.150 167.470 ;
-      RECT 0.000 167.470 58.080 167.690 ;
-      RECT 0.000 168.310 58.080 170.630 ;
-      RECT 0.000 17.110 58.080 19.430 ;
-      RECT 0.000 170.630 57.150 171.050 ;
-      RECT 0.000 171.670 58.080 174.410 ;
-      RECT 0.000 174.410 57.150 175.030 ;
-      RECT 0.000 175.030 58.080 175.250 ;
-      RECT 0.000 175.870 58.080 178.190 ;
-      RECT 0.000 178.190 57.150 178.610 ;
-      RECT 0.000 179.230 58.080 181.970 ;
-      RECT 0.000 181.970 57.150 182.590 ;
-      RECT 0.000 182.590 58.080 182.810 ;
-      RECT 0.000 183.430 58.080 185.750 ;
-      RECT 0.000 185.750 57.150 186.170 ;
-      RECT 0.000 186.790 58.080 189.530 ;
-      RECT 0.000 189.530 57.150 190.150 ;
-      RECT 0.000 19.430 57.150 19.850 ;
-      RECT 0.000 190.150 58.080 190.370 ;
-      RECT 0.000 190.990 58.080 193.310 ;
-      RECT 0.000 193.310 57.150 193.730 ;
-      RECT 0.000 194.350 58.080 197.090 ;
-      RECT 0.000 197.090 57.150 197.710 ;
-      RECT 0.000 197.710 58.080 197.930 ;
-      RECT 0.000 198.550 58.080 200.870 ;
-      RECT 0.000 20.470 58.080 23.210 ;
-      RECT 0.000 200.870 57.150 201.290 ;
-      RECT 0.000 201.910 58.080 204.650 ;
-      RECT 0.000 204.650 57.150 205.270 ;
-      RECT 0.000 205.270 58.080 205.490 ;
-      RECT 0.000 206.110 58.080 208.430 ;
-      RECT 0.000 208.430 57.150 208.850 ;
-      RECT 0.000 209.470 58.080 212.210 ;
-      RECT 0.000 212.210 57.150 212.830 ;
-      RECT 0.000 212.830 58.080 213.050 ;
-      RECT 0.000 213.670 58.080 215.990 ;
-      RECT 0.000 215.990 57.150 216.410 ;
-      RECT 0.000 217.030 58.080 219.770 ;
-      RECT 0.000 219.770 57.150 220.390 ;
-      RECT 0.000 220.390 58.080 220.610 ;
-      RECT 0.000 221.230 58.080 223.550 ;
-      RECT 0.000 223.550 57.150 223.970 ;
-      RECT 0.000 224.590 58.080 227.330 ;
-      RECT 0.000 227.330 57.150 227.950 ;
-      RECT 0.000 227.950 58.080 228.170 ;
-      RECT 0.000 228.790 58.080 231.110 ;
-      RECT 0.000 23.210 57.150 23.830 ;
-      RECT 0.000 23.830 58.080 24.050 ;
-      RECT 0.000 231.110 57.150 231.530 ;
-      RECT 0.000 232.150 58.080 234.890 ;
-      RECT 0.000 234.890 57.150 235.510 ;
-      RECT 0.000 235.510 58.080 235.730 ;
-      RECT 0.000 236.350 58.080 238.670 ;
-      RECT 0.000 238.670 57.150 239.090 ;
-      RECT 0.000 239.710 58.080 241.920 ;
-      RECT 0.000 24.670 58.080 26.990 ;
-      RECT 0.000 26.990 57.150 27.410 ;
-      RECT 0.000 28.030 58.080 30.770 ;
-      RECT 0.000 30.770 57.150 31.390 ;
-      RECT 0.000 31.390 58.080 31.610 ;
-      RECT 0.000 32.230 58.080 34.550 ;
-      RECT 0.000 34.550 57.150 34.970 ;
-      RECT 0.000 35.590 58.080 38.330 ;
-      RECT 0.000 38.330 57.150 38.950 ;
-      RECT 0.000 38.950 58.080 39.170 ;
-      RECT 0.000 39.790 58.080 42.110 ;
-      RECT 0.000 4.310 57.150 4.730 ;
-      RECT 0.000 42.110 57.150 42.530 ;
-      RECT 0.000 43.150 58.080 45.890 ;
-      RECT 0.000 45.890 57.150 46.510 ;
-      RECT 0.000 46.510 58.080 46.730 ;
-      RECT 0.000 47.350 58.080 49.670 ;
-      RECT 0.000 49.670 57.150 50.090 ;
-      RECT 0.000 5.350 58.080 8.090 ;
-      RECT 0.000 50.710 58.080 53.450 ;
-      RECT 0.000 53.450 57.150 54.070 ;
-      RECT 0.000 54.070 58.080 54.290 ;
-      RECT 0.000 54.910 58.080 57.230 ;
-      RECT 0.000 57.230 57.150 57.650 ;
-      RECT 0.000 58.270 58.080 61.010 ;
-      RECT 0.000 61.010 57.150 61.630 ;
-      RECT 0.000 61.630 58.080 61.850 ;
-      RECT 0.000 62.470 58.080 64.790 ;
-      RECT 0.000 64.790 57.150 65.210 ;
-      RECT 0.000 65.830 58.080 68.570 ;
-      RECT 0.000 68.570 57.150 69.190 ;
-      RECT 0.000 69.190 58.080 69.410 ;
-      RECT 0.000 70.030 58.080 72.350 ;
-      RECT 0.000 72.350 57.150 72.770 ;
-      RECT 0.000 73.390 58.080 76.130 ;
-      RECT 0.000 76.130 57.150 76.750 ;
-      RECT 0.000 76.750 58.080 76.970 ;
-      RECT 0.000 77.590 58.080 79.910 ;
-      RECT 0.000 79.910 57.150 80.330 ;
-      RECT 0.000 8.090 57.150 8.710 ;
-      RECT 0.000 8.710 58.080 8.930 ;
-      RECT 0.000 80.950 58.080 83.690 ;
-      RECT 0.000 83.690 57.150 84.310 ;
-      RECT 0.000 84.310 58.080 84.530 ;
-      RECT 0.000 85.150 58.080 87.470 ;
-      RECT 0.000 87.470 57.150 87.890 ;
-      RECT 0.000 88.510 58.080 91.250 ;
-      RECT 0.000 9.550 58.080 11.870 ;
-      RECT 0.000 91.250 57.150 91.870 ;
-      RECT 0.000 91.870 58.080 92.090 ;
-      RECT 0.000 92.710 58.080 95.030 ;
-      RECT 0.000 95.030 57.150 95.450 ;
-      RECT 0.000 96.070 58.080 98.810 ;
-      RECT 0.000 98.810 57.150 99.430 ;
-      RECT 0.000 99.430 58.080 99.650 ;
-      RECT 0.930 1.370 58.080 1.990 ;
-      RECT 0.930 103.010 57.150 103.210 ;
-      RECT 0.930 103.210 58.080 103.630 ;
-      RECT 0.930 107.210 58.080 107.830 ;
-      RECT 0.930 110.570 57.150 110.770 ;
-      RECT 0.930 110.770 58.080 111.190 ;
-      RECT 0.930 114.770 58.080 115.390 ;
-      RECT 0.930 118.130 57.150 118.330 ;
-      RECT 0.930 118.330 58.080 118.750 ;
-      RECT 0.930 12.290 57.150 12.490 ;
-      RECT 0.930 12.490 58.080 12.910 ;
-      RECT 0.930 122.330 58.080 122.950 ;
-      RECT 0.930 125.690 57.150 125.890 ;
-      RECT 0.930 125.890 58.080 126.310 ;
-      RECT 0.930 129.890 58.080 130.510 ;
-      RECT 0.930 133.250 57.150 133.450 ;
-      RECT 0.930 133.450 58.080 133.870 ;
-      RECT 0.930 137.450 58.080 138.070 ;
-      RECT 0.930 140.810 57.150 141.010 ;
-      RECT 0.930 141.010 58.080 141.430 ;
-      RECT 0.930 145.010 58.080 145.630 ;
-      RECT 0.930 148.370 57.150 148.570 ;
-      RECT 0.930 148.570 58.080 148.990 ;
-      RECT 0.930 152.570 58.080 153.190 ;
-      RECT 0.930 155.930 57.150 156.130 ;
-      RECT 0.930 156.130 58.080 156.550 ;
-      RECT 0.930 16.490 58.080 17.110 ;
-      RECT 0.930 160.130 58.080 160.750 ;
-      RECT 0.930 163.490 57.150 163.690 ;
-      RECT 0.930 163.690 58.080 164.110 ;
-      RECT 0.930 167.690 58.080 168.310 ;
-      RECT 0.930 171.050 57.150 171.250 ;
-      RECT 0.930 171.250 58.080 171.670 ;
-      RECT 0.930 175.250 58.080 175.870 ;
-      RECT 0.930 178.610 57.150 178.810 ;
-      RECT 0.930 178.810 58.080 179.230 ;
-      RECT 0.930 182.810 58.080 183.430 ;
-      RECT 0.930 186.170 57.150 186.370 ;
-      RECT 0.930 186.370 58.080 186.790 ;
-      RECT 0.930 19.850 57.150 20.050 ;
-      RECT 0.930 190.370 58.080 190.990 ;
-      RECT 0.930 193.730 57.150 193.930 ;
-      RECT 0.930 193.930 58.080 194.350 ;
-      RECT 0.930 197.930 58.080 198.550 ;
-      RECT 0.930 20.050 58.080 20.470 ;
-      RECT 0.930 201.290 57.150 201.490 ;
-      RECT 0.930 201.490 58.080 201.910 ;
-      RECT 0.930 205.490 58.080 206.110 ;
-      RECT 0.930 208.850 57.150 209.050 ;
-      RECT 0.930 209.050 58.080 209.470 ;
-      RECT 0.930 213.050 58.080 213.670 ;
-      RECT 0.930 216.410 57.150 216.610 ;
-      RECT 0.930 216.610 58.080 217.030 ;
-      RECT 0.930 220.610 58.080 221.230 ;
-      RECT 0.930 223.970 57.150 224.170 ;
-      RECT 0.930 224.170 58.080 224.590 ;
-      RECT 0.930 228.170 58.080 228.790 ;
-      RECT 0.930 231.530 57.150 231.730 ;
-      RECT 0.930 231.730 58.080 232.150 ;
-      RECT 0.930 235.730 58.080 236.350 ;
-      RECT 0.930 239.090 57.150 239.290 ;
-      RECT 0.930 239.290 58.080 239.710 ;
-      RECT 0.930 24.050 58.080 24.670 ;
-      RECT 0.930 27.410 57.150 27.610 ;
-      RECT 0.930 27.610 58.080 28.030 ;
-      RECT 0.930 31.610 58.080 32.230 ;
-      RECT 0.930 34.970 57.150 35.170 ;
-      RECT 0.930 35.170 58.080 35.590 ;
-      RECT 0.930 39.170 58.080 39.790 ;
-      RECT 0.930 4.730 57.150 4.930 ;
-      RECT 0.930 4.930 58.080 5.350 ;
-      RECT 0.930 42.530 57.150 42.730 ;
-      RECT 0.930 42.730 58.080 43.150 ;
-      RECT 0.930 46.730 58.080 47.350 ;
-      RECT 0.930 50.090 57.150 50.290 ;
-      RECT 0.930 50.290 58.080 50.710 ;
-      RECT 0.930 54.290 58.080 54.910 ;
-      RECT 0.930 57.650 57.150 57.850 ;
-      RECT 0.930 57.850 58.080 58.270 ;
-      RECT 0.930 61.850 58.080 62.470 ;
-      RECT 0.930 65.210 57.150 65.410 ;
-      RECT 0.930 65.410 58.080 65.830 ;
-      RECT 0.930 69.410 58.080 70.030 ;
-      RECT 0.930 72.770 57.150 72.970 ;
-      RECT 0.930 72.970 58.080 73.390 ;
-      RECT 0.930 76.970 58.080 77.590 ;
-      RECT 0.930 8.930 58.080 9.550 ;
-      RECT 0.930 80.330 57.150 80.530 ;
-      RECT 0.930 80.530 58.080 80.950 ;
-      RECT 0.930 84.530 58.080 85.150 ;
-      RECT 0.930 87.890 57.150 88.090 ;
-      RECT 0.930 88.090 58.080 88.510 ;
-      RECT 0.930 92.090 58.080 92.710 ;
-      RECT 0.930 95.450 57.150 95.650 ;
-      RECT 0.930 95.650 58.080 96.070 ;
-      RECT 0.930 99.650 58.080 100.270 ;
+      RECT 0.000 0.000 56.640 0.530 ;
+      RECT 0.000 0.530 55.710 1.150 ;
+      RECT 0.000 1.150 56.640 1.370 ;
+      RECT 0.000 1.990 56.640 4.310 ;
+      RECT 0.000 100.270 56.640 102.590 ;
+      RECT 0.000 102.590 55.710 103.010 ;
+      RECT 0.000 103.630 56.640 106.370 ;
+      RECT 0.000 106.370 55.710 106.990 ;
+      RECT 0.000 106.990 56.640 107.210 ;
+      RECT 0.000 107.830 56.640 110.150 ;
+      RECT 0.000 11.870 55.710 12.290 ;
+      RECT 0.000 110.150 55.710 110.570 ;
+      RECT 0.000 111.190 56.640 113.930 ;
+      RECT 0.000 113.930 55.710 114.550 ;
+      RECT 0.000 114.550 56.640 114.770 ;
+      RECT 0.000 115.390 56.640 117.710 ;
+      RECT 0.000 117.710 55.710 118.130 ;
+      RECT 0.000 118.750 56.640 121.490 ;
+      RECT 0.000 12.910 56.640 15.650 ;
+      RECT 0.000 121.490 55.710 122.110 ;
+      RECT 0.000 122.110 56.640 122.330 ;
+      RECT 0.000 122.950 56.640 125.270 ;
+      RECT 0.000 125.270 55.710 125.690 ;
+      RECT 0.000 126.310 56.640 129.050 ;
+      RECT 0.000 129.050 55.710 129.670 ;
+      RECT 0.000 129.670 56.640 129.890 ;
+      RECT 0.000 130.510 56.640 132.830 ;
+      RECT 0.000 132.830 55.710 133.250 ;
+      RECT 0.000 133.870 56.640 136.610 ;
+      RECT 0.000 136.610 55.710 137.230 ;
+      RECT 0.000 137.230 56.640 137.450 ;
+      RECT 0.000 138.070 56.640 140.390 ;
+      RECT 0.000 140.390 55.710 140.810 ;
+      RECT 0.000 141.430 56.640 144.170 ;
+      RECT 0.000 144.170 55.710 144.790 ;
+      RECT 0.000 144.790 56.640 145.010 ;
+      RECT 0.000 145.630 56.640 147.950 ;
+      RECT 0.000 147.950 55.710 148.370 ;
+      RECT 0.000 148.990 56.640 151.730 ;
+      RECT 0.000 15.650 55.710 16.270 ;
+      RECT 0.000 151.730 55.710 152.350 ;
+      RECT 0.000 152.350 56.640 152.570 ;
+      RECT 0.000 153.190 56.640 155.510 ;
+      RECT 0.000 155.510 55.710 155.930 ;
+      RECT 0.000 156.550 56.640 159.290 ;
+      RECT 0.000 159.290 55.710 159.910 ;
+      RECT 0.000 159.910 56.640 160.130 ;
+      RECT 0.000 16.270 56.640 16.490 ;
+      RECT 0.000 160.750 56.640 163.070 ;
+      RECT 0.000 163.070 55.710 163.490 ;
+      RECT 0.000 164.110 56.640 166.850 ;
+      RECT 0.000 166.850 55.710 167.470 ;
+      RECT 0.000 167.470 56.640 167.690 ;
+      RECT 0.000 168.310 56.640 170.630 ;
+      RECT 0.000 17.110 56.640 19.430 ;
+      RECT 0.000 170.630 55.710 171.050 ;
+      RECT 0.000 171.670 56.640 174.410 ;
+      RECT 0.000 174.410 55.710 175.030 ;
+      RECT 0.000 175.030 56.640 175.250 ;
+      RECT 0.000 175.870 56.640 178.190 ;
+      RECT 0.000 178.190 55.710 178.610 ;
+      RECT 0.000 179.230 56.640 181.970 ;
+      RECT 0.000 181.970 55.710 182.590 ;
+      RECT 0.000 182.590 56.640 182.810 ;
+      RECT 0.000 183.430 56.640 185.750 ;
+      RECT 0.000 185.750 55.710 186.170 ;
+      RECT 0.000 186.790 56.640 189.530 ;
+      RECT 0.000 189.530 55.710 190.150 ;
+      RECT 0.000 19.430 55.710 19.850 ;
+      RECT 0.000 190.150 56.640 190.370 ;
+      RECT 0.000 190.990 56.640 193.310 ;
+      RECT 0.000 193.310 55.710 193.730 ;
+      RECT 0.000 194.350 56.640 197.090 ;
+      RECT 0.000 197.090 55.710 197.710 ;
+      RECT 0.000 197.710 56.640 197.930 ;
+      RECT 0.000 198.550 56.640 200.870 ;
+      RECT 0.000 20.470 56.640 23.210 ;
+      RECT 0.000 200.870 55.710 201.290 ;
+      RECT 0.000 201.910 56.640 204.650 ;
+      RECT 0.000 204.650 55.710 205.270 ;
+      RECT 0.000 205.270 56.640 205.490 ;
+      RECT 0.000 206.110 56.640 208.430 ;
+      RECT 0.000 208.430 55.710 208.850 ;
+      RECT 0.000 209.470 56.640 212.210 ;
+      RECT 0.000 212.210 55.710 212.830 ;
+      RECT 0.000 212.830 56.640 213.050 ;
+      RECT 0.000 213.670 56.640 215.990 ;
+      RECT 0.000 215.990 55.710 216.410 ;
+      RECT 0.000 217.030 56.640 219.770 ;
+      RECT 0.000 219.770 55.710 220.390 ;
+      RECT 0.000 220.390 56.640 220.610 ;
+      RECT 0.000 221.230 56.640 223.550 ;
+      RECT 0.000 223.550 55.710 223.970 ;
+      RECT 0.000 224.590 56.640 227.330 ;
+      RECT 0.000 227.330 55.710 227.950 ;
+      RECT 0.000 227.950 56.640 228.170 ;
+      RECT 0.000 228.790 56.640 231.110 ;
+      RECT 0.000 23.210 55.710 23.830 ;
+      RECT 0.000 23.830 56.640 24.050 ;
+      RECT 0.000 231.110 55.710 231.530 ;
+      RECT 0.000 232.150 56.640 234.890 ;
+      RECT 0.000 234.890 55.710 235.510 ;
+      RECT 0.000 235.510 56.640 235.730 ;
+      RECT 0.000 236.350 56.640 238.670 ;
+      RECT 0.000 238.670 55.710 239.090 ;
+      RECT 0.000 239.710 56.640 241.920 ;
+      RECT 0.000 24.670 56.640 26.990 ;
+      RECT 0.000 26.990 55.710 27.410 ;
+      RECT 0.000 28.030 56.640 30.770 ;
+      RECT 0.000 30.770 55.710 31.390 ;
+      RECT 0.000 31.390 56.640 31.610 ;
+      RECT 0.000 32.230 56.640 34.550 ;
+      RECT 0.000 34.550 55.710 34.970 ;
+      RECT 0.000 35.590 56.640 38.330 ;
+      RECT 0.000 38.330 55.710 38.950 ;
+      RECT 0.000 38.950 56.640 39.170 ;
+      RECT 0.000 39.790 56.640 42.110 ;
+      RECT 0.000 4.310 55.710 4.730 ;
+      RECT 0.000 42.110 55.710 42.530 ;
+      RECT 0.000 43.150 56.640 45.890 ;
+      RECT 0.000 45.890 55.710 46.510 ;
+      RECT 0.000 46.510 56.640 46.730 ;
+      RECT 0.000 47.350 56.640 49.670 ;
+      RECT 0.000 49.670 55.710 50.090 ;
+      RECT 0.000 5.350 56.640 8.090 ;
+      RECT 0.000 50.710 56.640 53.450 ;
+      RECT 0.000 53.450 55.710 54.070 ;
+      RECT 0.000 54.070 56.640 54.290 ;
+      RECT 0.000 54.910 56.640 57.230 ;
+      RECT 0.000 57.230 55.710 57.650 ;
+      RECT 0.000 58.270 56.640 61.010 ;
+      RECT 0.000 61.010 55.710 61.630 ;
+      RECT 0.000 61.630 56.640 61.850 ;
+      RECT 0.000 62.470 56.640 64.790 ;
+      RECT 0.000 64.790 55.710 65.210 ;
+      RECT 0.000 65.830 56.640 68.570 ;
+      RECT 0.000 68.570 55.710 69.190 ;
+      RECT 0.000 69.190 56.640 69.410 ;
+      RECT 0.000 70.030 56.640 72.350 ;
+      RECT 0.000 72.350 55.710 72.770 ;
+      RECT 0.000 73.390 56.640 76.130 ;
+      RECT 0.000 76.130 55.710 76.750 ;
+      RECT 0.000 76.750 56.640 76.970 ;
+      RECT 0.000 77.590 56.640 79.910 ;
+      RECT 0.000 79.910 55.710 80.330 ;
+      RECT 0.000 8.090 55.710 8.710 ;
+      RECT 0.000 8.710 56.640 8.930 ;
+      RECT 0.000 80.950 56.640 83.690 ;
+      RECT 0.000 83.690 55.710 84.310 ;
+      RECT 0.000 84.310 56.640 84.530 ;
+      RECT 0.000 85.150 56.640 87.470 ;
+      RECT 0.000 87.470 55.710 87.890 ;
+      RECT 0.000 88.510 56.640 91.250 ;
+      RECT 0.000 9.550 56.640 11.870 ;
+      RECT 0.000 91.250 55.710 91.870 ;
+      RECT 0.000 91.870 56.640 92.090 ;
+      RECT 0.000 92.710 56.640 95.030 ;
+      RECT 0.000 95.030 55.710 95.450 ;
+      RECT 0.000 96.070 56.640 98.810 ;
+      RECT 0.000 98.810 55.710 99.430 ;
+      RECT 0.000 99.430 56.640 99.650 ;
+      RECT 0.930 1.370 56.640 1.990 ;
+      RECT 0.930 103.010 55.710 103.210 ;
+      RECT 0.930 103.210 56.640 103.630 ;
+      RECT 0.930 107.210 56.640 107.830 ;
+      RECT 0.930 110.570 55.710 110.770 ;
+      RECT 0.930 110.770 56.640 111.190 ;
+      RECT 0.930 114.770 56.640 115.390 ;
+      RECT 0.930 118.130 55.710 118.330 ;
+      RECT 0.930 118.330 56.640 118.750 ;
+      RECT 0.930 12.290 55.710 12.490 ;
+      RECT 0.930 12.490 56.640 12.910 ;
+      RECT 0.930 122.330 56.640 122.950 ;
+      RECT 0.930 125.690 55.710 125.890 ;
+      RECT 0.930 125.890 56.640 126.310 ;
+      RECT 0.930 129.890 56.640 130.510 ;
+      RECT 0.930 133.250 55.710 133.450 ;
+      RECT 0.930 133.450 56.640 133.870 ;
+      RECT 0.930 137.450 56.640 138.070 ;
+      RECT 0.930 140.810 55.710 141.010 ;
+      RECT 0.930 141.010 56.640 141.430 ;
+      RECT 0.930 145.010 56.640 145.630 ;
+      RECT 0.930 148.370 55.710 148.570 ;
+      RECT 0.930 148.570 56.640 148.990 ;
+      RECT 0.930 152.570 56.640 153.190 ;
+      RECT 0.930 155.930 55.710 156.130 ;
+      RECT 0.930 156.130 56.640 156.550 ;
+      RECT 0.930 16.490 56.640 17.110 ;
+      RECT 0.930 160.130 56.640 160.750 ;
+      RECT 0.930 163.490 55.710 163.690 ;
+      RECT 0.930 163.690 56.640 164.110 ;
+      RECT 0.930 167.690 56.640 168.310 ;
+      RECT 0.930 171.050 55.710 171.250 ;
+      RECT 0.930 171.250 56.640 171.670 ;
+      RECT 0.930 175.250 56.640 175.870 ;
+      RECT 0.930 178.610 55.710 178.810 ;
+      RECT 0.930 178.810 56.640 179.230 ;
+      RECT 0.930 182.810 56.640 183.430 ;
+      RECT 0.930 186.170 55.710 186.370 ;
+      RECT 0.930 186.370 56.640 186.790 ;
+      RECT 0.930 19.850 55.710 20.050 ;
+      RECT 0.930 190.370 56.640 190.990 ;
+      RECT 0.930 193.730 55.710 193.930 ;
+      RECT 0.930 193.930 56.640 194.350 ;
+      RECT 0.930 197.930 56.640 198.550 ;
+      RECT 0.930 20.050 56.640 20.470 ;
+      RECT 0.930 201.290 55.710 201.490 ;
+      RECT 0.930 201.490 56.640 201.910 ;
+      RECT 0.930 205.490 56.640 206.110 ;
+      RECT 0.930 208.850 55.710 209.050 ;
+      RECT 0.930 209.050 56.640 209.470 ;
+      RECT 0.930 213.050 56.640 213.670 ;
+      RECT 0.930 216.410 55.710 216.610 ;
+      RECT 0.930 216.610 56.640 217.030 ;
+      RECT 0.930 220.610 56.640 221.230 ;
+      RECT 0.930 223.970 55.710 224.170 ;
+      RECT 0.930 224.170 56.640 224.590 ;
+      RECT 0.930 228.170 56.640 228.790 ;
+      RECT 0.930 231.530 55.710 231.730 ;
+      RECT 0.930 231.730 56.640 232.150 ;
+      RECT 0.930 235.730 56.640 236.350 ;
+      RECT 0.930 239.090 55.710 239.290 ;
+      RECT 0.930 239.290 56.640 239.710 ;
+      RECT 0.930 24.050 56.640 24.670 ;
+      RECT 0.930 27.410 55.710 27.610 ;
+      RECT 0.930 27.610 56.640 28.030 ;
+      RECT 0.930 31.610 56.640 32.230 ;
+      RECT 0.930 34.970 55.710 35.170 ;
+      RECT 0.930 35.170 56.640 35.590 ;
+      RECT 0.930 39.170 56.640 39.790 ;
+      RECT 0.930 4.730 55.710 4.930 ;
+      RECT 0.930 4.930 56.640 5.350 ;
+      RECT 0.930 42.530 55.710 42.730 ;
+      RECT 0.930 42.730 56.640 43.150 ;
+      RECT 0.930 46.730 56.640 47.350 ;
+      RECT 0.930 50.090 55.710 50.290 ;
+      RECT 0.930 50.290 56.640 50.710 ;
+      RECT 0.930 54.290 56.640 54.910 ;
+      RECT 0.930 57.650 55.710 57.850 ;
+      RECT 0.930 57.850 56.640 58.270 ;
+      RECT 0.930 61.850 56.640 62.470 ;
+      RECT 0.930 65.210 55.710 65.410 ;
+      RECT 0.930 65.410 56.640 65.830 ;
+      RECT 0.930 69.410 56.640 70.030 ;
+      RECT 0.930 72.770 55.710 72.970 ;
+      RECT 0.930 72.970 56.640 73.390 ;
+      RECT 0.930 76.970 56.640 77.590 ;
+      RECT 0.930 8.930 56.640 9.550 ;
+      RECT 0.930 80.330 55.710 80.530 ;
+      RECT 0.930 80.530 56.640 80.950 ;
+      RECT 0.930 84.530 56.640 85.150 ;
+      RECT 0.930 87.890 55.710 88.090 ;
+      RECT 0.930 88.090 56.640 88.510 ;
+      RECT 0.930 92.090 56.640 92.710 ;
+      RECT 0.930 95.450 55.710 95.650 ;
+      RECT 0.930 95.650 56.640 96.070 ;
+      RECT 0.930 99.650 56.640 100.270 ;
   END
 END irqsync_bank_64x2l

@@ -2,6 +2,8 @@
 (`irqsync.char.report.kept_rows`), and regenerates the rows of those it did."""
 from __future__ import annotations
 
+import pytest
+
 from irqsync.char import report
 
 TEXT = """# Performance
@@ -45,3 +47,52 @@ def test_fresh_and_kept_rows_merge_by_cell_name():
     assert [r.split("|")[1].strip() for r in rows] == ["irqsync_dff_x1", "irqsync_reqack_ack",
                                                        "irqsync_reqack_ack", "irqsync_sync2r_x1"]
     assert rows[1] == "| irqsync_reqack_ack | 114.31 | 296.4 / 250.9 |"   # order within a cell kept
+
+
+def _rec(corner: str, rise: float, fall: float) -> dict:
+    worse = max(rise, fall)
+    return {"cell": "irqsync_sync2r_x1", "corner": corner, "tau_probe": "q1", "stages": 2,
+            "tau_rise": {"tau": rise}, "tau_fall": {"tau": fall}, "tau": worse, "T0": 3.1e-10,
+            "mtbf": {"2": 1e20 * report.YEAR}}
+
+
+@pytest.mark.parametrize("ratio,verdict", [(0.499, "(met)"), (0.501, "(missed)")])
+def test_stage_tau_row_judges_the_target_on_each_side(ratio, verdict):
+    """A stage tau just inside half the kit flop's passes, just past it misses; at fast no verdict."""
+    kit = 82.2e-12
+    row = report.stage_tau_row(_rec("typ", ratio * kit, 30e-12), kit)
+    assert f"| {ratio:.3f} {verdict} |" in row and "| `q1` |" in row and "| 10^20.0 y |" in row
+    assert "(m" not in report.stage_tau_row(_rec("fast", ratio * kit, 30e-12), kit)
+
+
+def test_stage_tau_row_shows_both_edges_and_the_worse():
+    row = report.stage_tau_row(_rec("typ", 40.0e-12, 42.0e-12), 84e-12)
+    assert "| 40.0 / 42.0 | 42.0 |" in row and "| 0.500 (met) |" in row
+
+
+QUANTITY = """### typ (1.20 V, 25 °C)
+
+| quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit |
+|---|---|---|---|
+| tau, worse of D rise/fall (ps) | 47.4 | 82.2 | 0.577 |
+
+### slow (1.08 V, 125 °C)
+
+| quantity | irqsync_dff_x1 (Magic RC) | sg13g2_dfrbp_1 (Magic RC) | ratio ours/kit |
+|---|---|---|---|
+| tau, worse of D rise/fall (ps) | 90.0 | 151.7 | 0.593 |
+"""
+
+
+def test_the_kit_tau_is_read_from_its_column_and_corner():
+    assert report.quantity(QUANTITY, "typ", "sg13g2_dfrbp_1", report.TAU_LABEL) == pytest.approx(82.2e-12)
+    assert report.quantity(QUANTITY, "slow", "sg13g2_dfrbp_1", report.TAU_LABEL) == pytest.approx(151.7e-12)
+    assert report.quantity(QUANTITY, "slow", "irqsync_dff_x1", report.TAU_LABEL) == pytest.approx(90.0e-12)
+    assert report.quantity(QUANTITY, "fast", "sg13g2_dfrbp_1", report.TAU_LABEL) is None
+    assert report.quantity(QUANTITY, "typ", "sg13g2_dfrbp_1", "T0 (s)") is None
+
+
+def test_a_corner_section_not_run_is_kept_as_committed():
+    kept = report.kept_block("### slow (", QUANTITY)
+    assert kept[0].startswith("### slow (") and "| tau, worse of D rise/fall (ps) | 90.0 |" in kept[-1]
+    assert report.kept_block("### fast (", QUANTITY) == []

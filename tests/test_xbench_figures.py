@@ -82,6 +82,60 @@ def test_reader_targets_and_pool_of_cells():
     assert F.synchronisers(text, "typ") == ["irqsync_rstsync3_h", "irqsync_sync2r_x1"]
 
 
+STAGE_TABLE = """### typ (1.20 V, 25 °C)
+
+Stage-1 tau of the synchronisers at typ (...):
+
+| synchroniser | read at | tau D rise / D fall (ps) | tau, worse of D rise/fall (ps) | T0 (s) | tau ours/kit (target ≤ 0.5) | MTBF 2-stage |
+|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | `q1` | 40.1 / 41.0 | 41.0 | 3.10e-10 | 0.499 (met) | 10^12.3 y |
+
+### slow (1.08 V, 125 °C)
+
+| synchroniser | read at | tau D rise / D fall (ps) | tau, worse of D rise/fall (ps) | T0 (s) | tau ours/kit (target ≤ 0.5) | MTBF 2-stage |
+|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | `s1` | 80.1 / 79.0 | 80.1 | 4.10e-10 | 0.528 (missed) | 10^3.3 y |
+"""
+
+
+def test_reader_stage_tau_table():
+    """The stage-tau table: each synchroniser's probe net per corner, its figures (site "stage-tau
+    table") and its ratio, read by label; an MTBF there takes its setup from the clocked-cell table
+    (`_partner` falls back to another table of the same cell and corner, its own table first)."""
+    assert F.stage_probes(STAGE_TABLE, "typ") == {"irqsync_sync2r_x1": "q1"}
+    assert F.stage_probes(STAGE_TABLE, "slow") == {"irqsync_sync2r_x1": "s1"}
+    assert F.stage_probes(STAGE_TABLE, "fast") == {}
+    shown = F.report_figures(STAGE_TABLE, "irqsync_sync2r_x1")
+    typ = {s.key: s.value for s in shown if s.corner == "typ"}
+    assert typ == {"tau_rise": pytest.approx(40.1e-12), "tau_fall": pytest.approx(41.0e-12),
+                   "tau": pytest.approx(41.0e-12), "T0": pytest.approx(3.1e-10), "mtbf2": pytest.approx(10 ** 12.3 * F.YEAR)}
+    assert {s.site for s in shown} == {"stage-tau table"}
+    lines = STAGE_TABLE.splitlines()
+    assert all(lines[s.line][s.start:s.end] == s.text for s in shown)
+    ratios = {(s.cell, s.corner, s.key): s.value for s in F.report_ratios("# Performance: a against b\n" + STAGE_TABLE)}
+    assert ratios == {("irqsync_sync2r_x1", "typ", "tau_ratio"): pytest.approx(0.499),
+                      ("irqsync_sync2r_x1", "slow", "tau_ratio"): pytest.approx(0.528)}
+    mk = lambda key, site, v: F.Shown(key, v, "c", "typ", site, 0, 0, 0, "1", 1.0)   # noqa: E731
+    mtbf, su_own, su_other = mk("mtbf2", "stage-tau table", 1.0), mk("setup_rise", "stage-tau table", 2.0), \
+        mk("setup_rise", "clocked-cell table", 3.0)
+    assert F._partner([mtbf, su_other], mtbf, "setup_rise") is su_other
+    assert F._partner([mtbf, su_other, su_own], mtbf, "setup_rise") is su_own
+    assert F._partner([mtbf, su_other], mtbf, "setup_fall") is None
+
+
+def test_stage_chain_reads_the_probe_net():
+    ch = F.chain_at("irqsync_sync2r_x1", CORNER, Path("unused.spice"), "q1")
+    st = F.stage_chain(ch)
+    assert (st.stages, st.watch, st.out, ch.stages) == (1, "xdut.q1", ch.out, 2)
+    deck = F.Capture(st, 1, F.P_CAPTURE, None, F.TIMING).deck(F.SETTLE)
+    assert any("v(xdut.q1)" in m for m in deck.meas) and not any(f"v({ch.out})" in m for m in deck.meas)
+    assert deck.loads == {ch.out: F.CLOAD}
+    flop = F.chain_at("irqsync_dff_x1", CORNER, Path("unused.spice"))
+    assert F.stage_chain(flop) is flop
+    with pytest.raises(ValueError, match="no stage-1 net"):
+        F.stage_chain(F.chain_at("irqsync_sync2r_x1", CORNER, Path("unused.spice")))
+
+
 def test_datasheet_reader():
     shown = F.datasheet_figures((CASES / "figures_datasheet.md").read_text(), "irqsync_dff_x1")
     typ = {s.key: s.value for s in shown if s.corner == "typ"}
@@ -202,16 +256,18 @@ def test_no_code_from_the_characterisation():
 TEXT = F.REPORT.read_text()
 FIXED = F.fixed_cells(TEXT, CORNER)          # the flop, every synchroniser, the flop's x2, the kit flop
 FLOP, KIT = F.report_pair(TEXT)
+PROBES = F.stage_probes(TEXT, CORNER)        # synchronisers whose stage-1 tau the report shows
 # ngspice runs per cell, counted (never timed): the flop 180 (56 per tau edge, 21 + 12 max toggle,
 # 15 per setup edge), the kit flop 134, a chain with its setup bracketed 11 (2 clock-to-Q, 2 per
-# setup edge and its settled run, 3 energy)
+# setup edge and its settled run, 3 energy); a synchroniser with its stage-1 tau that and 2 tau edges
 RUN_BUDGET = {FLOP: 200, KIT: 150}
 CHAIN_BUDGET = 15
+STAGE_BUDGET = CHAIN_BUDGET + 2 * 60
 
 
 def keys_of(cell: str) -> list[str]:
     """The figure keys the bench measures on CELL (figures.figure_jobs; nothing is run)."""
-    return list(F.figure_jobs(F.chain_at(cell, CORNER, Path("unused.spice")), None, FIXED[cell]))
+    return list(F.figure_jobs(F.chain_at(cell, CORNER, Path("unused.spice"), PROBES.get(cell)), None, FIXED[cell]))
 
 
 KEYS = {c: keys_of(c) for c in FIXED}
@@ -227,7 +283,7 @@ def one_figure(cell: str, key: str, store) -> dict:
     def make(folder):
         require("ngspice")
         require("magic")
-        ch = F.chain_at(cell, CORNER, extracted(store, cell))
+        ch = F.chain_at(cell, CORNER, extracted(store, cell), PROBES.get(cell))
         runner = F.Runner(folder / "runs")
         fn, *args = F.figure_jobs(ch, runner, FIXED[cell], shown_values(cell))[key]
         value = fn(*args)
@@ -294,9 +350,9 @@ def test_fixed_list_holds_the_flop_every_synchroniser_and_the_kit_flop():
 def test_figures_match_the_committed_report(cell, store):
     m = measured(cell, store)
     verdicts = verdicts_of(cell, m)
-    if cell == FLOP:
-        verdicts += F.judge_ratios([s for s in F.report_ratios(TEXT) if s.corner == CORNER], m,
-                                   measured(KIT, store))
+    ratios = [s for s in F.report_ratios(TEXT) if s.corner == CORNER and s.cell == cell]
+    if ratios:
+        verdicts += F.judge_ratios(ratios, m, measured(KIT, store))
     for v in verdicts:
         print(v.line())
     unlisted, stale = off_the_list(verdicts, NOT_MET.read_text())
@@ -312,6 +368,8 @@ def test_figures_match_the_committed_report(cell, store):
     else:
         want = {"energy_static"} | ({"clkq_rise", "clkq_fall", "setup_rise", "setup_fall", "energy_toggling"}
                                     if "setup_rise" in m else {"clkq_rise" if "clkq_rise" in m else "clkq_fall"})
+        if cell in PROBES:
+            want |= {"tau", "tau_rise", "tau_fall", "T0", "mtbf2", "tau_ratio"}
     assert want <= judged, want - judged
 
 
@@ -336,7 +394,8 @@ def test_a_figure_miss_must_be_listed_and_a_met_one_unlisted():
 def test_run_count_within_budget(cell, store):
     cost = measured(cell, store)["cost"]
     print(cell, cost)
-    assert cost["runs"] <= RUN_BUDGET.get(cell, CHAIN_BUDGET), f"{cell}: {cost['runs']} ngspice runs"
+    assert cost["runs"] <= RUN_BUDGET.get(cell, STAGE_BUDGET if cell in PROBES else CHAIN_BUDGET), \
+        f"{cell}: {cost['runs']} ngspice runs"
 
 
 # damages that cannot move their number past twice its limit, and why (the test lists them; each
@@ -344,8 +403,10 @@ def test_run_count_within_budget(cell, store):
 UNRESOLVABLE = {
     "x0.5": ("setup",),            # a setup under 14 ps halved moves less than 2 x 3.5 ps
     "x2": ("setup",),              # ... under 7 ps doubled
-    "swapped": ("tau", "T0", "max_toggle"),   # the flop's two D edges lie close in tau; its held and
-    #                                          cycled max toggle 2.9 % apart (2.435 / 2.506 GHz at typ)
+    "swapped": ("tau", "T0", "max_toggle", "clkq"),   # the flop's and irqsync_sync2r_x1's two D edges
+    #   lie close in tau; the flop's held and cycled max toggle 2.9 % apart (2.435 / 2.506 GHz at typ);
+    #   irqsync_sync2r_x1's clock-to-Q rise and fall, balanced by its output inverter's ratio, 2.7 %
+    #   apart (169.8 / 174.4 ps at typ: a swap moves 1.8 limits)
     "better edge": ("tau",),        # ... so the better one is the worse to 0.05 %
 }
 KINDS = ["x2", "x0.5", "swapped", "better edge"]
@@ -382,12 +443,15 @@ def test_damaged_report_fails(cell, kind, store):
 
 
 @pytest.mark.reads_parts
-def test_damaged_ratio_fails(store):
-    ours, kit = measured(FLOP, store), measured(KIT, store)
-    shown = [s for s in F.report_ratios(TEXT) if s.corner == CORNER]
-    assert all(v.ok for v in F.judge_ratios(shown, ours, kit))
+@pytest.mark.parametrize("cell", cell_params([FLOP, *PROBES]))
+def test_damaged_ratio_fails(cell, store):
+    """The flop's targets-table ratios and each synchroniser's stage-tau ratio: the undamaged ones
+    pass, each damaged copy fails."""
+    ours, kit = measured(cell, store), measured(KIT, store)
+    shown = [s for s in F.report_ratios(TEXT) if s.corner == CORNER and s.cell == cell]
+    assert shown and all(v.ok for v in F.judge_ratios(shown, ours, kit))
     for d in FT.damages(TEXT, shown, ours):
-        again = [s for s in F.report_ratios(d.text) if s.corner == CORNER]
+        again = [s for s in F.report_ratios(d.text) if s.corner == CORNER and s.cell == cell]
         assert not all(v.ok for v in F.judge_ratios(again, ours, kit)), d.name
 
 

@@ -2,7 +2,7 @@ MACRO irqsync_sync2r_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN irqsync_sync2r_x1 0 0 ;
-  SIZE 28.800 BY 3.780 ;
+  SIZE 27.360 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -10,9 +10,9 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 26.245 1.600 26.745 1.780 ;
-        RECT 26.295 1.535 26.745 1.600 ;
-        RECT 26.295 1.780 26.745 1.825 ;
+        RECT 24.580 1.600 25.080 1.780 ;
+        RECT 24.615 1.535 25.065 1.600 ;
+        RECT 24.615 1.780 25.065 1.825 ;
     END
   END CLK
   PIN D
@@ -20,9 +20,9 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 23.050 1.600 23.570 1.775 ;
-        RECT 23.175 1.535 23.385 1.600 ;
-        RECT 23.175 1.775 23.385 1.825 ;
+        RECT 21.500 1.600 22.020 1.775 ;
+        RECT 21.735 1.535 21.945 1.600 ;
+        RECT 21.735 1.775 21.945 1.825 ;
     END
   END D
   PIN Q
@@ -40,9 +40,9 @@ MACRO irqsync_sync2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 24.090 1.600 24.590 1.780 ;
-        RECT 24.135 1.535 24.585 1.600 ;
-        RECT 24.135 1.780 24.585 1.825 ;
+        RECT 22.540 1.600 23.040 1.780 ;
+        RECT 22.695 1.535 22.905 1.600 ;
+        RECT 22.695 1.780 22.905 1.825 ;
     END
   END RESET_B
   PIN VDD
@@ -50,18 +50,17 @@ MACRO irqsync_sync2r_x1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 28.800 4.000 ;
+        RECT 0.000 3.560 27.360 4.000 ;
         RECT 0.690 2.110 0.850 3.560 ;
-        RECT 11.180 2.380 11.340 3.560 ;
-        RECT 12.730 2.110 12.890 3.560 ;
-        RECT 14.800 2.110 14.960 3.560 ;
-        RECT 17.410 2.320 17.570 3.560 ;
-        RECT 18.940 2.320 19.100 3.560 ;
+        RECT 11.180 2.110 11.340 3.560 ;
+        RECT 13.250 2.110 13.410 3.560 ;
+        RECT 15.860 2.280 16.020 3.560 ;
+        RECT 17.390 2.380 17.550 3.560 ;
         RECT 2.760 2.110 2.920 3.560 ;
-        RECT 23.220 2.380 23.380 3.560 ;
-        RECT 24.260 2.320 24.420 3.560 ;
-        RECT 26.415 2.080 26.575 3.560 ;
-        RECT 27.435 2.080 27.595 3.560 ;
+        RECT 21.670 2.380 21.830 3.560 ;
+        RECT 22.710 2.320 22.870 3.560 ;
+        RECT 24.750 2.080 24.910 3.560 ;
+        RECT 25.770 2.080 25.930 3.560 ;
         RECT 5.370 2.320 5.530 3.560 ;
         RECT 6.900 2.320 7.060 3.560 ;
     END
@@ -71,26 +70,25 @@ MACRO irqsync_sync2r_x1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 28.800 0.220 ;
+        RECT 0.000 -0.220 27.360 0.220 ;
         RECT 0.690 0.220 0.850 1.420 ;
         RECT 10.160 0.220 10.320 1.420 ;
         RECT 11.180 0.220 11.340 1.420 ;
-        RECT 12.730 0.220 12.890 1.420 ;
-        RECT 14.800 0.220 14.960 1.420 ;
-        RECT 17.410 0.220 17.570 1.420 ;
-        RECT 18.940 0.220 19.100 1.420 ;
+        RECT 13.250 0.220 13.410 1.420 ;
+        RECT 15.860 0.220 16.020 1.420 ;
+        RECT 17.390 0.220 17.550 1.420 ;
+        RECT 19.120 0.220 19.280 1.420 ;
         RECT 2.760 0.220 2.920 1.420 ;
-        RECT 20.670 0.220 20.830 1.420 ;
-        RECT 22.200 0.220 22.360 1.420 ;
-        RECT 23.170 1.195 23.430 1.355 ;
-        RECT 23.220 0.220 23.380 1.195 ;
-        RECT 24.210 1.195 24.470 1.355 ;
-        RECT 24.260 0.220 24.420 1.195 ;
-        RECT 25.395 0.220 25.555 1.420 ;
-        RECT 26.365 1.195 26.625 1.355 ;
-        RECT 26.415 0.220 26.575 1.195 ;
-        RECT 27.435 0.220 27.595 1.420 ;
-        RECT 28.455 0.220 28.615 1.420 ;
+        RECT 20.650 0.220 20.810 1.420 ;
+        RECT 21.620 1.195 21.880 1.355 ;
+        RECT 21.670 0.220 21.830 1.195 ;
+        RECT 22.660 1.195 22.920 1.355 ;
+        RECT 22.710 0.220 22.870 1.195 ;
+        RECT 23.730 0.220 23.890 1.420 ;
+        RECT 24.700 1.195 24.960 1.355 ;
+        RECT 24.750 0.220 24.910 1.195 ;
+        RECT 25.770 0.220 25.930 1.420 ;
+        RECT 26.790 0.220 26.950 1.420 ;
         RECT 5.370 0.220 5.530 1.420 ;
         RECT 6.900 0.220 7.060 1.420 ;
         RECT 8.630 0.220 8.790 1.420 ;
@@ -105,58 +103,53 @@ MACRO irqsync_sync2r_x1
       RECT 1.710 1.600 4.000 1.760 ;
       RECT 1.710 1.760 1.870 3.020 ;
       RECT 10.670 1.160 10.830 3.020 ;
-      RECT 11.540 3.020 12.380 3.180 ;
-      RECT 11.710 0.600 12.010 0.810 ;
-      RECT 11.710 0.810 11.870 2.640 ;
-      RECT 11.850 0.550 12.010 0.600 ;
-      RECT 12.220 0.740 12.380 3.020 ;
-      RECT 13.070 3.020 13.910 3.180 ;
-      RECT 13.240 0.600 14.590 0.760 ;
-      RECT 13.240 0.760 13.400 2.370 ;
-      RECT 13.750 1.160 13.910 1.600 ;
-      RECT 13.750 1.600 16.040 1.760 ;
-      RECT 13.750 1.760 13.910 3.020 ;
-      RECT 15.545 3.020 17.060 3.180 ;
-      RECT 15.880 1.160 16.040 1.600 ;
-      RECT 15.880 1.760 16.040 2.370 ;
-      RECT 16.085 0.600 17.060 0.760 ;
-      RECT 16.390 1.160 16.550 1.600 ;
-      RECT 16.390 1.600 18.080 1.760 ;
-      RECT 16.390 1.760 16.550 2.790 ;
-      RECT 16.900 0.760 17.060 1.420 ;
-      RECT 16.900 2.080 17.060 3.020 ;
-      RECT 17.750 0.600 18.590 0.760 ;
-      RECT 17.920 1.160 18.080 1.600 ;
-      RECT 17.920 1.760 18.080 3.020 ;
-      RECT 17.920 3.020 18.760 3.180 ;
-      RECT 18.430 0.760 18.590 1.600 ;
-      RECT 18.430 1.600 21.340 1.760 ;
-      RECT 18.430 1.760 18.590 2.580 ;
-      RECT 19.280 0.550 19.440 0.600 ;
-      RECT 19.280 0.600 19.810 0.760 ;
-      RECT 19.280 0.760 19.440 0.810 ;
-      RECT 19.650 0.760 19.810 1.420 ;
-      RECT 20.365 3.020 22.870 3.180 ;
-      RECT 21.180 1.160 21.340 1.600 ;
-      RECT 22.710 1.160 22.870 3.020 ;
-      RECT 23.750 0.600 24.050 0.810 ;
-      RECT 23.750 0.810 23.910 2.640 ;
-      RECT 23.890 0.550 24.050 0.600 ;
-      RECT 24.770 0.450 25.070 0.660 ;
-      RECT 24.770 0.660 24.930 2.580 ;
-      RECT 24.910 0.400 25.070 0.450 ;
-      RECT 25.255 3.120 25.555 3.330 ;
-      RECT 25.255 3.330 25.415 3.380 ;
-      RECT 25.395 1.600 26.065 1.760 ;
-      RECT 25.395 1.760 25.555 3.120 ;
-      RECT 25.905 1.160 26.065 1.600 ;
-      RECT 26.925 1.160 27.085 1.600 ;
-      RECT 26.925 1.600 28.615 1.760 ;
-      RECT 26.925 1.760 27.085 3.120 ;
-      RECT 26.925 3.120 27.225 3.330 ;
-      RECT 27.065 3.330 27.225 3.380 ;
-      RECT 27.945 1.160 28.105 1.600 ;
-      RECT 28.455 1.760 28.615 2.740 ;
+      RECT 11.520 3.020 12.360 3.180 ;
+      RECT 11.690 0.600 13.040 0.760 ;
+      RECT 11.690 0.760 11.850 2.370 ;
+      RECT 12.200 1.160 12.360 1.600 ;
+      RECT 12.200 1.600 14.490 1.760 ;
+      RECT 12.200 1.760 12.360 3.020 ;
+      RECT 13.995 3.020 15.510 3.180 ;
+      RECT 14.330 1.160 14.490 1.600 ;
+      RECT 14.330 1.760 14.490 2.370 ;
+      RECT 14.535 0.600 15.510 0.760 ;
+      RECT 14.840 1.160 15.000 1.600 ;
+      RECT 14.840 1.600 16.530 1.760 ;
+      RECT 14.840 1.760 15.000 2.460 ;
+      RECT 15.350 0.760 15.510 1.420 ;
+      RECT 15.350 2.280 15.510 3.020 ;
+      RECT 16.200 0.600 17.040 0.760 ;
+      RECT 16.370 1.160 16.530 1.600 ;
+      RECT 16.370 1.760 16.530 3.020 ;
+      RECT 16.370 3.020 17.210 3.180 ;
+      RECT 16.880 0.760 17.040 1.600 ;
+      RECT 16.880 1.600 19.790 1.760 ;
+      RECT 16.880 1.760 17.040 2.640 ;
+      RECT 17.730 0.550 17.890 0.600 ;
+      RECT 17.730 0.600 18.260 0.760 ;
+      RECT 17.730 0.760 17.890 0.810 ;
+      RECT 18.100 0.760 18.260 1.420 ;
+      RECT 18.815 3.020 21.320 3.180 ;
+      RECT 19.630 1.160 19.790 1.600 ;
+      RECT 21.160 1.160 21.320 3.020 ;
+      RECT 22.200 0.600 22.500 0.810 ;
+      RECT 22.200 0.810 22.360 2.640 ;
+      RECT 22.340 0.550 22.500 0.600 ;
+      RECT 23.220 0.450 23.520 0.660 ;
+      RECT 23.220 0.660 23.380 2.580 ;
+      RECT 23.360 0.400 23.520 0.450 ;
+      RECT 23.590 3.120 23.890 3.330 ;
+      RECT 23.590 3.330 23.750 3.380 ;
+      RECT 23.730 1.600 24.400 1.760 ;
+      RECT 23.730 1.760 23.890 3.120 ;
+      RECT 24.240 1.160 24.400 1.600 ;
+      RECT 25.260 1.160 25.420 1.600 ;
+      RECT 25.260 1.600 26.950 1.760 ;
+      RECT 25.260 1.760 25.420 3.120 ;
+      RECT 25.260 3.120 25.560 3.330 ;
+      RECT 25.400 3.330 25.560 3.380 ;
+      RECT 26.280 1.160 26.440 1.600 ;
+      RECT 26.790 1.760 26.950 2.740 ;
       RECT 3.505 3.020 5.020 3.180 ;
       RECT 3.840 1.160 4.000 1.600 ;
       RECT 3.840 1.760 4.000 2.370 ;

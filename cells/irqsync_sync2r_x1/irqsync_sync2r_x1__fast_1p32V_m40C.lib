@@ -88,54 +88,54 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
-    area : 108.864;
-    cell_leakage_power : 1608.67;
+    area : 103.421;
+    cell_leakage_power : 1341.65;
     leakage_power () {
-      value : 1737.57;
+      value : 1444.77;
       when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 1912.96;
+      value : 1638.15;
       when : "!CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 1834.32;
+      value : 1559.51;
       when : "!CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 1680.84;
+      value : 1388.04;
       when : "!CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 1857.81;
+      value : 1581.24;
       when : "!CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 1779.17;
+      value : 1502.6;
       when : "!CLK&D&Q&RESET_B";
     }
     leakage_power () {
-      value : 1622.74;
+      value : 1329.94;
       when : "CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 1392.41;
+      value : 1159.84;
       when : "CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 1324.44;
+      value : 1091.88;
       when : "CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 1566.01;
+      value : 1273.21;
       when : "CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 1331.87;
+      value : 1099.31;
       when : "CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 1263.91;
+      value : 1031.35;
       when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
@@ -151,12 +151,12 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00923924;
-      rise_capacitance : 0.00920977;
-      fall_capacitance : 0.00923924;
+      capacitance : 0.007855;
+      rise_capacitance : 0.00777659;
+      fall_capacitance : 0.007855;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.510417;
+        constraint : 0.515625;
       }
       timing () {
         related_pin : "CLK";
@@ -167,18 +167,18 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.252116, 0.5");
+          values ("0.254883, 0.5");
         }
       }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0164928, 0.0165551, 0.0192571");
+          values ("0.011589, 0.0113862, 0.0138065");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0430956, 0.0427376, 0.0458561");
+          values ("0.041111, 0.0408472, 0.0437388");
         }
       }
       internal_power () {
@@ -186,16 +186,16 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.100827, 0.100293, 0.107231");
+          values ("0.0999635, 0.0995901, 0.106444");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00243878;
-      rise_capacitance : 0.0024337;
-      fall_capacitance : 0.00243878;
+      capacitance : 0.00243295;
+      rise_capacitance : 0.00242787;
+      fall_capacitance : 0.00243295;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -204,16 +204,16 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.151563, 0.154687", \
-            "0.220312, 0.223437" \
+            "0.15625, 0.159375", \
+            "0.225, 0.228125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.134375, 0.135937", \
-            "0.203125, 0.204687" \
+            "0.140625, 0.142187", \
+            "0.209375, 0.210937" \
           );
         }
       }
@@ -224,16 +224,16 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.140625, -0.15", \
-            "-0.209375, -0.21875" \
+            "-0.148437, -0.154687", \
+            "-0.217187, -0.223437" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.123438, -0.132812", \
-            "-0.190625, -0.2" \
+            "-0.132812, -0.139063", \
+            "-0.201563, -0.207813" \
           );
         }
       }
@@ -241,53 +241,53 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0374141, 0.0370436, 0.0392774");
+          values ("0.0402863, 0.0398977, 0.0422681");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0424319, 0.0429197, 0.0471026");
+          values ("0.0454502, 0.0459452, 0.0505369");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00707541, 0.00663008, 0.00812122");
+          values ("0.00707054, 0.00662521, 0.00811607");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00957855, 0.00980394, 0.0111952");
+          values ("0.00957348, 0.00980006, 0.0111906");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00690922, 0.00641479, 0.00799575");
+          values ("0.00690313, 0.00640891, 0.0079894");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00955613, 0.009773, 0.0111864");
+          values ("0.00955124, 0.00976854, 0.011182");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00708297, 0.00663775, 0.0081264");
+          values ("0.00707674, 0.00663161, 0.00812031");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00957734, 0.00980744, 0.011195");
+          values ("0.00957255, 0.00980305, 0.0111905");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.0023963;
-      rise_capacitance : 0.0023963;
-      fall_capacitance : 0.00239577;
+      capacitance : 0.0023901;
+      rise_capacitance : 0.00237391;
+      fall_capacitance : 0.0023901;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -296,8 +296,8 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.283008, 0.316699", \
-            "0.35625, 0.391406" \
+            "0.271289, 0.303516", \
+            "0.344531, 0.376758" \
           );
         }
       }
@@ -308,8 +308,8 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.281934, -0.315137", \
-            "-0.35498, -0.389844" \
+            "-0.270313, -0.301855", \
+            "-0.341699, -0.374902" \
           );
         }
       }
@@ -318,29 +318,29 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.146582, 0.5");
+          values ("0.216374, 0.5");
         }
       }
       internal_power () {
         when : "!CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0569216, 0.0565431, 0.0576838");
+          values ("0.0543755, 0.053992, 0.0551672");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0446604, 0.044712, 0.0469615");
+          values ("0.0426103, 0.0425252, 0.0447142");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-0.00022741, -0.0002821, 0.00064274");
+          values ("-0.000225191, -0.000276776, 0.000668507");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0110678, 0.0113435, 0.0125173");
+          values ("0.01047, 0.010796, 0.0119703");
         }
       }
       internal_power () {
@@ -361,36 +361,36 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.08718, 0.10257, 0.14629, 0.34452", \
-            "0.11535, 0.13075, 0.17443, 0.37272", \
-            "0.1589, 0.1742, 0.2181, 0.4163" \
+            "0.09079, 0.10616, 0.15029, 0.3485", \
+            "0.12067, 0.13605, 0.17954, 0.37777", \
+            "0.172, 0.1873, 0.2311, 0.4293" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.01993, 0.03445, 0.08559, 0.36884", \
-            "0.0199, 0.03444, 0.08559, 0.36881", \
-            "0.0197, 0.0344, 0.0856, 0.3688" \
+            "0.0199, 0.03443, 0.08566, 0.36884", \
+            "0.01988, 0.03441, 0.08554, 0.36884", \
+            "0.0198, 0.0343, 0.0856, 0.3688" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0885, 0.10367, 0.13962, 0.27015", \
-            "0.1155, 0.13059, 0.16669, 0.2972", \
-            "0.1594, 0.1743, 0.2107, 0.3413" \
+            "0.09178, 0.10692, 0.14304, 0.27353", \
+            "0.12054, 0.13561, 0.17155, 0.30205", \
+            "0.1723, 0.1872, 0.2236, 0.3542" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02133, 0.03254, 0.06504, 0.2253", \
-            "0.0212, 0.03247, 0.06491, 0.2253", \
-            "0.0214, 0.0326, 0.0652, 0.2253" \
+            "0.0213, 0.03251, 0.06494, 0.22525", \
+            "0.0212, 0.03245, 0.06489, 0.22525", \
+            "0.0215, 0.0327, 0.0652, 0.2252" \
           );
         }
       }
@@ -402,18 +402,18 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.21861, 0.23387, 0.26886, 0.39967", \
-            "0.25089, 0.26616, 0.30228, 0.43311", \
-            "0.3385, 0.35375, 0.39012, 0.52102" \
+            "0.21152, 0.22675, 0.26151, 0.39228", \
+            "0.2439, 0.25912, 0.29502, 0.42581", \
+            "0.3306, 0.34582, 0.38205, 0.51292" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02315, 0.03405, 0.06553, 0.22552", \
-            "0.02315, 0.03405, 0.06559, 0.22551", \
-            "0.02331, 0.03412, 0.06561, 0.22548" \
+            "0.02308, 0.03398, 0.06566, 0.22545", \
+            "0.02308, 0.03398, 0.06558, 0.22544", \
+            "0.02313, 0.03398, 0.06566, 0.22544" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0262559, 0.0263488, 0.0264935, 0.0268303", \
-            "0.0261149, 0.0262107, 0.0266516, 0.0269412", \
-            "0.0301868, 0.0302862, 0.0308974, 0.0311705" \
+            "0.0234077, 0.0235011, 0.0238013, 0.0240966", \
+            "0.0232951, 0.0233912, 0.0235846, 0.0239012", \
+            "0.0268796, 0.026978, 0.0273515, 0.0277121" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0275163, 0.0276078, 0.0275386, 0.027691", \
-            "0.0271605, 0.027243, 0.0274705, 0.0276342", \
-            "0.030977, 0.0310126, 0.0314621, 0.0316657" \
+            "0.0244237, 0.0245124, 0.0246282, 0.024783", \
+            "0.0241111, 0.0241916, 0.0241882, 0.0243552", \
+            "0.0274493, 0.0274808, 0.0277452, 0.027948" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__fast_1p32V_m40C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.119209, 0.119189, 0.118861, 0.119158", \
-            "0.11935, 0.119299, 0.119413, 0.119686", \
-            "0.129604, 0.129532, 0.129849, 0.130131" \
+            "0.123847, 0.123823, 0.123002, 0.12329", \
+            "0.123944, 0.123889, 0.123282, 0.123546", \
+            "0.134483, 0.134412, 0.134276, 0.134549" \
           );
         }
       }

@@ -88,54 +88,54 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
-    area : 108.864;
-    cell_leakage_power : 3735.47;
+    area : 103.421;
+    cell_leakage_power : 3073.87;
     leakage_power () {
-      value : 3290.71;
+      value : 2732.13;
       when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 4383.94;
+      value : 3552.2;
       when : "!CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 4295.69;
+      value : 3463.95;
       when : "!CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 3325.37;
+      value : 2766.77;
       when : "!CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 4480.95;
+      value : 3585.71;
       when : "!CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 4392.7;
+      value : 3497.46;
       when : "!CLK&D&Q&RESET_B";
     }
     leakage_power () {
-      value : 2996.47;
+      value : 2437.88;
       when : "CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 3691.88;
+      value : 3129.17;
       when : "CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 3679.39;
+      value : 3116.69;
       when : "CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 3031.12;
+      value : 2472.52;
       when : "CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 3634.93;
+      value : 3072.22;
       when : "CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 3622.44;
+      value : 3059.73;
       when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
@@ -151,34 +151,34 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00832017;
-      rise_capacitance : 0.00832017;
-      fall_capacitance : 0.00829797;
+      capacitance : 0.00703427;
+      rise_capacitance : 0.0070248;
+      fall_capacitance : 0.00703427;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 1.26432;
+        constraint : 1.29427;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.11377, 0.5");
+          values ("0.135905, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.621501, 0.658203");
+          values ("0.635335, 0.664062");
         }
       }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0108597, 0.0107012, 0.0105818");
+          values ("0.00770362, 0.00759398, 0.00746046");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0274899, 0.0273054, 0.0271858");
+          values ("0.0263652, 0.0262911, 0.0261987");
         }
       }
       internal_power () {
@@ -186,16 +186,16 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0653824, 0.0650439, 0.0648866");
+          values ("0.0655973, 0.0654066, 0.0653115");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00223128;
-      rise_capacitance : 0.00222838;
-      fall_capacitance : 0.00223128;
+      capacitance : 0.00222544;
+      rise_capacitance : 0.00222256;
+      fall_capacitance : 0.00222544;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -204,16 +204,16 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.370312, 0.323437", \
-            "0.482812, 0.4375" \
+            "0.3875, 0.335938", \
+            "0.5, 0.448437" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.328125, 0.279688", \
-            "0.435937, 0.3875" \
+            "0.348438, 0.296875", \
+            "0.45625, 0.403125" \
           );
         }
       }
@@ -224,16 +224,16 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.335938, -0.304688", \
-            "-0.43125, -0.409375" \
+            "-0.360938, -0.320312", \
+            "-0.4125, -0.409375" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.295312, -0.264062", \
-            "-0.3875, -0.3625" \
+            "-0.323437, -0.284375", \
+            "-0.396875, -0.375" \
           );
         }
       }
@@ -241,53 +241,53 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0254871, 0.0253863, 0.0254105");
+          values ("0.0278207, 0.0277197, 0.0277552");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0288623, 0.0287621, 0.0291009");
+          values ("0.0313418, 0.0312408, 0.0316353");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00448325, 0.00438045, 0.00433107");
+          values ("0.00447889, 0.00437601, 0.00432624");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00614197, 0.00605349, 0.00603486");
+          values ("0.00613834, 0.00604964, 0.00603096");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00438013, 0.00428014, 0.00423271");
+          values ("0.00437552, 0.00427554, 0.0042279");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00613576, 0.00604737, 0.00603382");
+          values ("0.00613205, 0.00604365, 0.0060299");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00448316, 0.00437996, 0.00432931");
+          values ("0.00447875, 0.00437554, 0.00432467");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0061417, 0.00605226, 0.00603431");
+          values ("0.00613805, 0.00604856, 0.00603041");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00220143;
-      rise_capacitance : 0.00220143;
-      fall_capacitance : 0.00220119;
+      capacitance : 0.00217881;
+      rise_capacitance : 0.00217881;
+      fall_capacitance : 0.00217848;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -296,8 +296,8 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.672656, 0.649219", \
-            "0.786914, 0.764941" \
+            "0.650684, 0.616992", \
+            "0.762012, 0.73125" \
           );
         }
       }
@@ -308,8 +308,8 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.67207, -0.648828", \
-            "-0.784961, -0.763379" \
+            "-0.648828, -0.615625", \
+            "-0.760059, -0.730176" \
           );
         }
       }
@@ -318,29 +318,29 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.36141, 0.5");
+          values ("0.654753, 0.675");
         }
       }
       internal_power () {
         when : "!CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0365768, 0.0364506, 0.0362982");
+          values ("0.0352644, 0.0351333, 0.0349805");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0285052, 0.0284141, 0.0284218");
+          values ("0.0275337, 0.0274341, 0.0272952");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("6.58728e-05, -4.09314e-05, -7.48648e-05");
+          values ("6.33154e-05, -4.60222e-05, -7.56637e-05");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00703146, 0.00696307, 0.00699342");
+          values ("0.00668397, 0.00661419, 0.00664831");
         }
       }
       internal_power () {
@@ -352,7 +352,7 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.0432478;
+      max_capacitance : 0.0432565;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -361,36 +361,36 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.20193, 0.23755, 0.33847, 0.82365", \
-            "0.23908, 0.2747, 0.37684, 0.86201", \
-            "0.3437, 0.3793, 0.4813, 0.9664" \
+            "0.21203, 0.24762, 0.34812, 0.83328", \
+            "0.24946, 0.28505, 0.38716, 0.87231", \
+            "0.3644, 0.4, 0.502, 0.9871" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.04577, 0.07981, 0.20151, 0.8843", \
-            "0.04577, 0.07981, 0.20153, 0.88433", \
-            "0.0457, 0.0798, 0.2016, 0.8843" \
+            "0.04573, 0.07975, 0.20147, 0.8843", \
+            "0.04573, 0.07975, 0.20147, 0.88432", \
+            "0.0456, 0.0798, 0.2015, 0.8843" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.20771, 0.24388, 0.32871, 0.64881", \
-            "0.24381, 0.27995, 0.36582, 0.68593", \
-            "0.3446, 0.3806, 0.4666, 0.7867" \
+            "0.21685, 0.25296, 0.3373, 0.65727", \
+            "0.25349, 0.28957, 0.37542, 0.69539", \
+            "0.3649, 0.4008, 0.4867, 0.8067" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05107, 0.07744, 0.1522, 0.53872", \
-            "0.05102, 0.07742, 0.15208, 0.53873", \
-            "0.0508, 0.0773, 0.152, 0.5387" \
+            "0.05101, 0.07736, 0.15199, 0.53866", \
+            "0.05098, 0.07734, 0.15195, 0.53867", \
+            "0.0507, 0.0773, 0.1519, 0.5386" \
           );
         }
       }
@@ -402,18 +402,18 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.53627, 0.57248, 0.65686, 0.97754", \
-            "0.57234, 0.60855, 0.69421, 1.01489", \
-            "0.70749, 0.7437, 0.83, 1.1507" \
+            "0.52015, 0.55628, 0.64032, 0.9608", \
+            "0.55625, 0.59238, 0.67769, 0.99817", \
+            "0.69204, 0.72816, 0.81418, 1.1347" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.05381, 0.07956, 0.15305, 0.53908", \
-            "0.05381, 0.07957, 0.15305, 0.53903", \
-            "0.05386, 0.07957, 0.15317, 0.53902" \
+            "0.05367, 0.07942, 0.15277, 0.539", \
+            "0.05367, 0.07941, 0.15278, 0.53892", \
+            "0.05367, 0.07941, 0.15278, 0.539" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0171242, 0.017212, 0.0172351, 0.0174226", \
-            "0.0167989, 0.0168871, 0.0170557, 0.0172422", \
-            "0.0167348, 0.0168253, 0.016975, 0.017158" \
+            "0.0153287, 0.0154167, 0.0154415, 0.0156265", \
+            "0.015055, 0.0151433, 0.0153304, 0.0155153", \
+            "0.0149969, 0.0150873, 0.0152414, 0.0154224" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0179129, 0.018033, 0.0181065, 0.0182285", \
-            "0.0175441, 0.0176636, 0.0178668, 0.01799", \
-            "0.0172954, 0.0174039, 0.0176076, 0.0177438" \
+            "0.0159613, 0.0160798, 0.0161277, 0.016249", \
+            "0.015654, 0.0157718, 0.0159729, 0.0160956", \
+            "0.0154178, 0.0155249, 0.0157026, 0.0158369" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0765582, 0.0766337, 0.0766612, 0.076869", \
-            "0.0764536, 0.0765099, 0.0765858, 0.0767788", \
-            "0.077474, 0.0775235, 0.0776591, 0.0778583" \
+            "0.0868025, 0.0868727, 0.086815, 0.0870232", \
+            "0.0866831, 0.0867344, 0.0867258, 0.0869186", \
+            "0.0873705, 0.087419, 0.0874655, 0.0876624" \
           );
         }
       }

@@ -88,54 +88,54 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     index_1 ("0.05, 0.3");
   }
   cell (irqsync_sync2r_x1) {
-    area : 108.864;
-    cell_leakage_power : 786.923;
+    area : 103.421;
+    cell_leakage_power : 653.174;
     leakage_power () {
-      value : 783.154;
+      value : 655.083;
       when : "!CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 943.748;
+      value : 790.429;
       when : "!CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 911.122;
+      value : 757.803;
       when : "!CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 782.474;
+      value : 654.406;
       when : "!CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 940.937;
+      value : 783.431;
       when : "!CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 908.312;
+      value : 750.804;
       when : "!CLK&D&Q&RESET_B";
     }
     leakage_power () {
-      value : 703.562;
+      value : 575.493;
       when : "CLK&!D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 713.251;
+      value : 595.488;
       when : "CLK&!D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 685.007;
+      value : 567.239;
       when : "CLK&!D&Q&RESET_B";
     }
     leakage_power () {
-      value : 702.882;
+      value : 574.813;
       when : "CLK&D&!Q&!RESET_B";
     }
     leakage_power () {
-      value : 698.438;
+      value : 580.67;
       when : "CLK&D&!Q&RESET_B";
     }
     leakage_power () {
-      value : 670.193;
+      value : 552.424;
       when : "CLK&D&Q&RESET_B";
     }
     ff (IQ1, IQN1) {
@@ -151,34 +151,34 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00878208;
-      rise_capacitance : 0.00874467;
-      fall_capacitance : 0.00878208;
+      capacitance : 0.00741693;
+      rise_capacitance : 0.0073807;
+      fall_capacitance : 0.00741693;
       max_transition : 0.4;
       minimum_period () {
-        constraint : 0.769531;
+        constraint : 0.768229;
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.0833333, 0.5");
+          values ("0.0916341, 0.5");
         }
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.378011, 0.5");
+          values ("0.376628, 0.5");
         }
       }
       internal_power () {
         when : "!RESET_B|(!((IQ1)^(IQ2)))";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0134563, 0.0129465, 0.0135786");
+          values ("0.00955747, 0.00912514, 0.00956408");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0340376, 0.0337188, 0.0340673");
+          values ("0.0323443, 0.0321284, 0.0324903");
         }
       }
       internal_power () {
@@ -186,16 +186,16 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
         rise_power (scalar) { values ("0"); }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.079167, 0.0786574, 0.079591");
+          values ("0.0780009, 0.0776431, 0.0787183");
         }
       }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.002327;
-      rise_capacitance : 0.00232521;
-      fall_capacitance : 0.002327;
+      capacitance : 0.00232117;
+      rise_capacitance : 0.00231939;
+      fall_capacitance : 0.00232117;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -204,16 +204,16 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.215625, 0.196875", \
-            "0.309375, 0.290625" \
+            "0.220312, 0.198438", \
+            "0.314063, 0.292188" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.192188, 0.171875", \
-            "0.282812, 0.260937" \
+            "0.198438, 0.176563", \
+            "0.289062, 0.267188" \
           );
         }
       }
@@ -224,16 +224,16 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.196875, -0.185938", \
-            "-0.289062, -0.278125" \
+            "-0.20625, -0.190625", \
+            "-0.3, -0.282812" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.173437, -0.1625", \
-            "-0.260937, -0.25" \
+            "-0.184375, -0.170313", \
+            "-0.275, -0.257813" \
           );
         }
       }
@@ -241,53 +241,53 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
         when : "!CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0295556, 0.0293605, 0.0298247");
+          values ("0.0315259, 0.0313298, 0.0318456");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0338086, 0.0336946, 0.0351565");
+          values ("0.0359141, 0.0358063, 0.0374672");
         }
       }
       internal_power () {
         when : "!CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00560633, 0.00540097, 0.00564653");
+          values ("0.00560201, 0.00539641, 0.0056414");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00775451, 0.007626, 0.00790007");
+          values ("0.00775043, 0.00762241, 0.0078963");
         }
       }
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00547818, 0.00527966, 0.00550307");
+          values ("0.00547298, 0.00527583, 0.00549743");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00774371, 0.0076169, 0.00789715");
+          values ("0.00773987, 0.00761308, 0.00789335");
         }
       }
       internal_power () {
         when : "CLK&!RESET_B";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00561056, 0.00540629, 0.00564479");
+          values ("0.00560556, 0.00540082, 0.00563993");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00775291, 0.00762683, 0.00790021");
+          values ("0.00774908, 0.00762312, 0.00789643");
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
       nextstate_type : "clear";
-      capacitance : 0.00229736;
-      rise_capacitance : 0.00229478;
-      fall_capacitance : 0.00229736;
+      capacitance : 0.0022751;
+      rise_capacitance : 0.00227232;
+      fall_capacitance : 0.0022751;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -296,8 +296,8 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "0.411914, 0.423633", \
-            "0.508594, 0.521777" \
+            "0.391406, 0.40166", \
+            "0.486621, 0.49834" \
           );
         }
       }
@@ -308,8 +308,8 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.05, 0.3");
           index_2 ("0.05, 0.3");
           values ( \
-            "-0.409766, -0.423047", \
-            "-0.507715, -0.519336" \
+            "-0.389844, -0.401465", \
+            "-0.486133, -0.496094" \
           );
         }
       }
@@ -318,29 +318,29 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_2) {
           index_1 ("0.05, 0.3");
-          values ("0.221826, 0.5");
+          values ("0.331966, 0.5");
         }
       }
       internal_power () {
         when : "!CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0449474, 0.0447725, 0.0447363");
+          values ("0.0428257, 0.0426389, 0.0426041");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.0355354, 0.0353834, 0.0359633");
+          values ("0.0340657, 0.0339058, 0.0341787");
         }
       }
       internal_power () {
         when : "CLK&!IQ1&!IQ2";
         rise_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("-5.71048e-05, -0.00020058, -6.8576e-05");
+          values ("-6.15907e-05, -0.000207347, -6.28259e-05");
         }
         fall_power (passive_power_3) {
           index_1 ("0.02, 0.1, 0.4");
-          values ("0.00895577, 0.00888574, 0.00915375");
+          values ("0.00850517, 0.00843472, 0.00871256");
         }
       }
       internal_power () {
@@ -352,7 +352,7 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
     pin (Q) {
       direction : "output";
       function : "IQ2";
-      max_capacitance : 0.0686972;
+      max_capacitance : 0.0687026;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -361,36 +361,36 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.1278, 0.15057, 0.21631, 0.52722", \
-            "0.1624, 0.18518, 0.2505, 0.56138", \
-            "0.2357, 0.2585, 0.3245, 0.6353" \
+            "0.13351, 0.15627, 0.22188, 0.53278", \
+            "0.16903, 0.19179, 0.25733, 0.56823", \
+            "0.2518, 0.2745, 0.3404, 0.6513" \
           );
         }
         rise_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.02894, 0.05101, 0.13032, 0.57329", \
-            "0.02894, 0.05101, 0.13039, 0.57328", \
-            "0.0289, 0.0509, 0.1304, 0.5733" \
+            "0.02892, 0.05095, 0.13037, 0.57327", \
+            "0.02892, 0.05096, 0.1303, 0.57327", \
+            "0.0288, 0.0509, 0.1303, 0.5732" \
           );
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.13319, 0.15621, 0.20977, 0.4045", \
-            "0.16628, 0.18925, 0.2426, 0.43735", \
-            "0.238, 0.2608, 0.3149, 0.5097" \
+            "0.13831, 0.16129, 0.21475, 0.40939", \
+            "0.17256, 0.1955, 0.24892, 0.44356", \
+            "0.2538, 0.2765, 0.3306, 0.5253" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03233, 0.04887, 0.09526, 0.32802", \
-            "0.03224, 0.04882, 0.09529, 0.32802", \
-            "0.0321, 0.0487, 0.0952, 0.3281" \
+            "0.03229, 0.04884, 0.09521, 0.32796", \
+            "0.03221, 0.0488, 0.09517, 0.32799", \
+            "0.0321, 0.0488, 0.095, 0.328" \
           );
         }
       }
@@ -402,18 +402,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.3322, 0.35528, 0.40783, 0.6029", \
-            "0.36675, 0.38984, 0.44368, 0.63874", \
-            "0.48228, 0.50536, 0.55953, 0.75465" \
+            "0.32125, 0.3443, 0.39661, 0.59164", \
+            "0.35586, 0.37892, 0.43247, 0.62751", \
+            "0.47139, 0.49443, 0.54827, 0.74337" \
           );
         }
         fall_transition (delay_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.03444, 0.0505, 0.096, 0.32818", \
-            "0.03444, 0.05049, 0.09599, 0.32819", \
-            "0.03445, 0.0505, 0.09601, 0.32823" \
+            "0.03434, 0.05056, 0.09579, 0.32819", \
+            "0.03435, 0.05056, 0.0958, 0.3282", \
+            "0.03434, 0.05055, 0.09583, 0.3282" \
           );
         }
       }
@@ -423,18 +423,18 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0212702, 0.0213757, 0.0214046, 0.0216348", \
-            "0.02083, 0.0209371, 0.0207065, 0.0209328", \
-            "0.0214801, 0.0215908, 0.0218216, 0.0220464" \
+            "0.0190362, 0.0191423, 0.0192822, 0.0195108", \
+            "0.0186571, 0.0187644, 0.0187351, 0.0189612", \
+            "0.0192197, 0.0193301, 0.0195288, 0.019752" \
           );
         }
         fall_power (power_3x4) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0223099, 0.0224486, 0.0224929, 0.0226294", \
-            "0.0217514, 0.0218875, 0.0216274, 0.0217643", \
-            "0.0221465, 0.0222601, 0.0225259, 0.0226924" \
+            "0.0197984, 0.0199354, 0.0201158, 0.0202537", \
+            "0.0193189, 0.0194537, 0.0194156, 0.019555", \
+            "0.0196346, 0.0197462, 0.0199768, 0.0201431" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (irqsync_sync2r_x1__typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.001, 0.005, 0.02, 0.1");
           values ( \
-            "0.0938008, 0.0938789, 0.0938178, 0.0940555", \
-            "0.0935993, 0.0936541, 0.0936595, 0.0938788", \
-            "0.0979116, 0.097957, 0.0979693, 0.0982016" \
+            "0.0979796, 0.0980548, 0.0978314, 0.0980893", \
+            "0.0977624, 0.0978134, 0.0976825, 0.0979198", \
+            "0.101707, 0.101747, 0.101603, 0.101848" \
           );
         }
       }

@@ -20,10 +20,15 @@ flop.build(plan, name), which first checks the plan's transistors against cells/
 The shared line of rst / set is Metal2 on track LP along the whole cell.
 
 Cells v2 (no shape above Metal1), so far irqsync_sync2r_x1:
-  stage_m1r(sizes, d_level)       one Metal1-only stage with reset (the Metal1-only flop's circuit,
-                                  its own cp inverter, a reset NMOS); lines cn (top), rst (bottom)
-  clock_gen_m1(pin)               rst = inv(pin), cn = NOR2(CLK, rst)
-  sync_m1r_plan(n)                stages n..1 | clock generator, with pins
+  stage_m1r(sizes, d_level, buffered)
+                                  one Metal1-only stage with reset (the Metal1-only flop's circuit,
+                                  its own cp inverter, a reset NMOS); lines cn (top), rst (bottom);
+                                  buffered=False: no input inverters (the stage's db / dt nets come
+                                  from the stage before)
+  clock_gen_m1(pin, sizes, chains, clk_nmos)
+                                  rst = inv(pin), cn = NOR2(CLK, rst)
+  sync_m1r_plan(n)                stages n..1 | clock generator, with pins; stage i > 1 reads stage
+                                  i-1 directly (db = s<i-1>, dt = q<i-1>); q1 named for the tau bench
 Their transistors carry the CDL's names (stage i's with the suffix i), their docstrings a column
 sketch generated from the plan.
 """
@@ -34,7 +39,7 @@ import functools
 from irqsync.cells.flop import (BIG, RESET_W, UNIT, V2_SIZES, build, fet, gap_pin, pad_extra, pair, q_pin, side,
                                 stage, up_extra)
 from irqsync.kit import rules
-from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Contact, Dev, Gate, LineTap, Pad, Plan, Route,
+from irqsync.layout.rowplan import (SUPPLY as V, Break, Bridge, Contact, Dev, Gate, LineTap, NetLabel, Pad, Plan, Route,
                                     Space, both, concat, geo, n_only, p_only, rename)
 
 INTERNAL = ("m", "mb", "s", "sb", "f", "db")
@@ -135,15 +140,38 @@ def cells() -> dict:
 # Reset: cn = NOR(CLK, rst) is 0 while RESET_B is low, so every master holds (its stacks are off)
 # while its reset NMOS pulls m low, and every slave is open (cp = 1): Q = 0. Release needs no race:
 # the stages see cn = inv(CLK) again, as in normal clocking.
+# The v3 stage (reports/flop_sizing.md, "The synchroniser stage, v3"): stage i > 1 has no input
+# inverters of its own; its stacks read stage i-1's slave (db = s<i-1> = inv(q<i-1>), dt = q<i-1>).
 M1R_INTERNAL = ("m", "mb", "s", "sb", "db", "dt", "cp", "kn", "kp", "wa", "wb")
-# Sizing (um per CDL transistor name, without the stage number): the stages are irqsync_dff_x1's
-# (flop.V2_SIZES, its cn -> cp inverter MNC2 / MPC2 as each stage's MNCP / MPCP) but for the mb write stack at 0.72u: an NMOS stripe keeps Gat.b from the rst line below
-# (at most 0.72u; a PMOS stripe from the cn line above, at most 1.0u). cn drives every stage, so the
-# NOR has four 0.6u CLK NMOS and two PMOS chains of 0.7u (clock_gen_m1): wider, they take clock-to-Q
-# little further and load CLK more (reports/flop_sizing.md).
-M1R_SIZES = {**V2_SIZES, "MNCP": V2_SIZES["MNC2"], "MPCP": V2_SIZES["MPC2"], "MNR": RESET_W,
-             "MNWC2": 0.72, "MNWD2": 0.72, "MNGI": UNIT[0], "MPGI": UNIT[1],
-             "MNGA1": 0.60, "MPGA1": 0.70, "MNGB1": 0.30, "MPGB1": 0.70}
+# Sizing (um per CDL transistor name, without the stage number; with it, that stage only): the v2
+# cell's stages were irqsync_dff_x1's (flop.V2_SIZES, its cn -> cp inverter MNC2 / MPC2 as each
+# stage's MNCP / MPCP) but for the mb write stack at 0.72u: an NMOS stripe keeps Gat.b from the rst
+# line below (at most 0.72u; a PMOS stripe from the cn line above, at most 1.0u); its NOR had four
+# 0.6u CLK NMOS and two PMOS chains of 0.7u (V2_PLAN).
+M1R_V2_SIZES = {**V2_SIZES, "MNCP": V2_SIZES["MNC2"], "MPCP": V2_SIZES["MPC2"], "MNR": RESET_W,
+                "MNWC2": 0.72, "MNWD2": 0.72, "MNGI": UNIT[0], "MPGI": UNIT[1],
+                "MNGA1": 0.60, "MPGA1": 0.70, "MNGB1": 0.30, "MPGB1": 0.70}
+V2_PLAN = {"buffered": True}         # the earlier circuit (reports/flop_sizing.md): stage 2 with its own buffer
+# the sizing search's start (reports/flop_sizing.md): the NOR of one PMOS chain and two CLK NMOS, which
+# raised cn too slowly at slow for a write after a reset release within a 1.5 ns clock of 0.3 ns ramps
+START_PLAN = {"chains": 1, "clk_nmos": 2}
+# the NOR: one PMOS chain as wide as the cn line tap beside it allows (0.96u; 1.0u drew Gat.d and
+# Cnt.e there) and two CLK NMOS at the rst line's widest; with the earlier stages' widths, the
+# start of the sizing search (reports/flop_sizing.md)
+M1R_V3_START = {**M1R_V2_SIZES, "MNGA1": 0.72, "MPGA1": 0.96, "MPGB1": 0.96}
+M1R_SIZES = {**M1R_V3_START,
+             # stage 1 (the stage whose tau counts): a stronger pair PMOS (the NMOS stays 0.5u: a gate
+             # pad below the NMOS holds no more), a lighter slave behind its TG (q1 inverter, TG,
+             # reset pull-down, cp inverter: less on m1, mb1, s1 and cn)
+             "MPM11": 0.60, "MPM21": 0.60, "MNQ1": 0.36, "MPQ1": 0.50,
+             "MNS11": 0.30, "MPS11": 0.42, "MNR1": 0.36, "MNCP1": 0.40, "MPCP1": 0.50,
+             # stage 2's clock devices lighter on cn (its write has the whole low phase; 0.5 failed
+             # to write at slow in the recovery bench)
+             "MNWC12": 0.60, "MNWC22": 0.60,
+             # the NOR of two fingers (two PMOS chains of 0.7u: one chain of 0.96u raised cn too
+             # slowly, START_PLAN) and four CLK NMOS of 0.45u (clock-to-Q at slow within the kit's)
+             "MNGA1": 0.45, "MPGA1": 0.70, "MPGB1": 0.70}
+PROBE = "q1"            # stage 1's output, named where stage 2 reads it (the tau bench reads it)
 
 
 def hop_pad(g=None) -> float:
@@ -160,7 +188,7 @@ def hop_extra(g=None) -> float:
     return round(max(0.0, g.m1_w / 2 + g.m1_space + g.cont_w / 2 + hop_pad(g) - g.cont_to_cont), 6)
 
 
-def stage_m1r(sizes: dict | None = None, d_level: str = "t") -> Plan:
+def stage_m1r(sizes: dict | None = None, d_level: str = "t", buffered: bool = True) -> Plan:
     """One Metal1-only synchroniser stage with reset: nets D Q m mb s sb db dt cp kn kp wa wb, the
     lines cn (top) and rst (bottom). Input D on the data inverter's pad at d_level: "t" above the PMOS
     (`MND@t`, for the previous stage's output, which crosses the db column there) or "G" in the gap
@@ -209,22 +237,23 @@ def stage_m1r(sizes: dict | None = None, d_level: str = "t") -> Plan:
         Gate(n=f("MNWD2", "dt"), pads=(Pad("N", "t"),)), n_only("vs", V),
         Gate(n=f("MNR", "rst"), pads=(Pad("N", "PB"),)), n_only("m2", "m"),
         Gate(n=f("MNWC1", "cn"), pads=(Pad("N", "PT"),)), n_only("wa", "~wa"), Gate(n=f("MNWD1", "db")),
-        n_only("vs2", V),
-        Break(),
+        n_only("vs2", V)]
+    bridges = [Bridge("MNS2", "MNQ"), Bridge("MNKD", "MPKD"), Bridge("MNS1", "MPKC")]
+    routes = [Route("t", "s", "sN", "MNS2"), Route("G", "s", "s2", "sN"), Route("b", "sb", "sb", "MNKD"),
+              Route("b", "cp", "cpc", "MNS1@b"), Route("t", "cp", "cpc", "MPKC@t"),
+              Route("G", "mb", "mb", "mb2"), Route("b", "m", "m", "MNM1"), Route("t", "mb", "mb", "MNM2@t"),
+              Route("b", "mb", "MNM2@b", "mb3"), Route("G", "m", "m", "m2")]
+    if buffered:
         # data inverters D -> db -> dt (right to left)
-        both("dt", "dt"), pair(f, "B", "db", Pad("NP", "b", ("db", sd), thin=True)), both("v5", V),
-        Space(pad_extra(g)), pair(f, "D", "D", Pad("NP", d_level, -1 if d_level == "G" else +1)), both("db", "db")]
-    return Plan(cols=cols,
-                bridges=[Bridge("MNS2", "MNQ"), Bridge("MNKD", "MPKD"), Bridge("MNS1", "MPKC"),
-                         Bridge("MNB", "MNWD1", "G")],
-                routes=[Route("t", "s", "sN", "MNS2"), Route("G", "s", "s2", "sN"), Route("b", "sb", "sb", "MNKD"),
-                        Route("b", "cp", "cpc", "MNS1@b"), Route("t", "cp", "cpc", "MPKC@t"),
-                        Route("G", "mb", "mb", "mb2"), Route("b", "m", "m", "MNM1"), Route("t", "mb", "mb", "MNM2@t"),
-                        Route("b", "mb", "MNM2@b", "mb3"), Route("G", "m", "m", "m2"),
-                        Route("t", "dt", "dt", "MNWD2@t"), Route("b", "db", "db", "MNB")])
+        cols += [Break(), both("dt", "dt"), pair(f, "B", "db", Pad("NP", "b", ("db", sd), thin=True)), both("v5", V),
+                 Space(pad_extra(g)), pair(f, "D", "D", Pad("NP", d_level, -1 if d_level == "G" else +1)),
+                 both("db", "db")]
+        bridges.append(Bridge("MNB", "MNWD1", "G"))
+        routes += [Route("t", "dt", "dt", "MNWD2@t"), Route("b", "db", "db", "MNB")]
+    return Plan(cols=cols, bridges=bridges, routes=routes)
 
 
-def clock_gen_m1(pin: str = "RESET_B", sizes: dict | None = None) -> Plan:
+def clock_gen_m1(pin: str = "RESET_B", sizes: dict | None = None, chains: int = 2, clk_nmos: int = 4) -> Plan:
     """At the right end: rst = inv(RESET_B) (MNGI / MPGI) onto the bottom line, cn = NOR(CLK, rst) onto
     the top line (cn drives every stage). The NOR is two mirrored fingers (MNGA1 / MPGA1 with
     MNGB1 / MPGB1, MNGA2 / MPGA2 with MNGB2 / MPGB2: two PMOS chains for cn's rise) with two more CLK
@@ -245,19 +274,35 @@ def clock_gen_m1(pin: str = "RESET_B", sizes: dict | None = None) -> Plan:
     """
     f = functools.partial(fet, M1R_SIZES if sizes is None else sizes)
     g, sd = geo(), side()
-    return Plan(cols=[Break(), both("vr", V), pair(f, "GI", pin, Pad("NP", "G", -1)), both("rc", "rst"),
-                      Break(), Contact("c1", V, "cn"), pair(f, "GB1", "rst", Pad("NP", "PB")),
-                      Contact("m1", "cn", "~nx1"), pair(f, "GA1", "CLK", Pad("NP", "G", +1)), both("v1", V),
-                      Gate(n=f("MNGA3", "CLK", "MNGA1")), n_only("mx", "cn"), Gate(n=f("MNGA4", "CLK", "MNGA1")), both("v2", V),
-                      pair(f, "GA2", "CLK", like="GA1"), Contact("m2", "cn", "~nx2"),
-                      pair(f, "GB2", "rst", Pad("NP", "PB"), like="GB1"), Contact("c2", V, "cn"), Break()],
-                bridges=[Bridge("MNGA1", "MNGA3"), Bridge("MNGA1", "MNGA4"), Bridge("MNGA1", "MNGA2")],
-                routes=[Route("G", "cn", "c1", "m1"), Route("G", "cn", "mx", "m2"), Route("G", "cn", "m2", "c2")],
+    cols = [Break(), both("vr", V), pair(f, "GI", pin, Pad("NP", "G", -1)), both("rc", "rst"),
+            Break(), Contact("c1", V, "cn"), pair(f, "GB1", "rst", Pad("NP", "PB")),
+            Contact("m1", "cn", "~nx1"), pair(f, "GA1", "CLK", Pad("NP", "G", +1)), both("v1", V),
+            Gate(n=f("MNGA3", "CLK", "MNGA1")), n_only("mx", "cn")]
+    bridges, routes = [Bridge("MNGA1", "MNGA3")], [Route("G", "cn", "c1", "m1")]
+    if clk_nmos == 3:
+        cols += [Gate(n=f("MNGA4", "CLK", "MNGA1")), both("v2", V)]
+        bridges.append(Bridge("MNGA1", "MNGA4"))
+    if chains == 2:
+        if clk_nmos != 4:
+            raise ValueError("two NOR fingers have four CLK NMOS")
+        cols += [Gate(n=f("MNGA4", "CLK", "MNGA1")), both("v2", V), pair(f, "GA2", "CLK", like="GA1"),
+                 Contact("m2", "cn", "~nx2"), pair(f, "GB2", "rst", Pad("NP", "PB"), like="GB1"), Contact("c2", V, "cn")]
+        bridges += [Bridge("MNGA1", "MNGA4"), Bridge("MNGA1", "MNGA2")]
+        routes += [Route("G", "cn", "mx", "m2"), Route("G", "cn", "m2", "c2")]
+    return Plan(cols=cols + [Break()], bridges=bridges, routes=routes,
                 ltaps=[LineTap("rst", "rc", "PB", sd), LineTap("cn", "c1", "PT", -sd), LineTap("cn", "mx", "PT", sd)],
                 pins=[gap_pin(pin, "vr", "rc", g), gap_pin("CLK", "v1", "mx", g)])
 
 
-def sync_m1r_plan(n: int = 2, sizes: dict | None = None) -> Plan:
+def stage_sizes(sizes: dict | None, i: int) -> dict:
+    """The widths of stage i: a CDL name with the stage number (MNQ1) overrides the stages' common
+    width (MNQ) in that stage only."""
+    base = M1R_SIZES if sizes is None else sizes
+    return {**base, **{k[:-len(str(i))]: w for k, w in base.items() if k.endswith(str(i)) and k[:-len(str(i))] in base}}
+
+
+def sync_m1r_plan(n: int = 2, sizes: dict | None = None, buffered: bool = False, chains: int = 2,
+                  clk_nmos: int = 4) -> Plan:
     """Stages n..1 left to right (columns tagged s<i>, transistors numbered i), q<i> -> stage i+1's
     input above the PMOS, then the clock generator; pins D (in the gap over stage 1's input, whose
     pad lies there), Q (stage n's output column). sizes: W per CDL transistor name of stage_m1r
@@ -266,32 +311,54 @@ def sync_m1r_plan(n: int = 2, sizes: dict | None = None) -> Plan:
     Columns (generated from the plan; P row, N row; `(net)` a series node, `.` none):
 
     >>> from irqsync.layout.rowplan import sketch
-    >>> print(sketch(sync_m1r_plan(1)))
-    id s1.q      s1.v3       s1.sb | s1.sN       s1.kn       s1.v4
-    P  Q    MPQ1 VDD   MPS21 sb1   | .     .     .     .     VDD   MPKD1
-    N  Q    MNQ1 VSS   MNS21 sb1   | s1    MNKC1 (kn1) MNKD1 VSS   .
-    id s1.kp       s1.s2       s1.mb2 | s1.cpc       s1.v2       s1.mb |
-    P  (kp1) MPKC1 s1    MPS11 mb1    | cp1    MPCP1 VDD   MPM11 mb1   |
-    N  .     .     s1    MNS11 mb1    | cp1    MNCP1 VSS   MNM11 mb1   |
-    id s1.m       s1.v1 | s1.mb3        s1.wb        s1.vs      s1.m2
-    P  m1   MPM21 VDD   | .      .      .     .      .     .    .     .
-    N  m1   MNM21 VSS   | mb1    MNWC21 (wb1) MNWD21 VSS   MNR1 m1    MNWC11
-    id s1.wa        s1.vs2 | s1.dt      s1.v5      s1.db | ck.vr
-    P  .     .      .      | dt1   MPB1 VDD   MPD1 db1   | VDD   MPGI
-    N  (wa1) MNWD11 VSS    | dt1   MNB1 VSS   MND1 db1   | VSS   MNGI
-    id ck.rc | ck.c1       ck.m1       ck.v1       ck.mx       ck.v2
-    P  rst   | cn    MPGB1 (nx1) MPGA1 VDD   .     .     .     VDD   MPGA2
-    N  rst   | VSS   MNGB1 cn    MNGA1 VSS   MNGA3 cn    MNGA4 VSS   MNGA2
-    id ck.m2       ck.c2 |
-    P  (nx2) MPGB2 cn    |
-    N  cn    MNGB2 VSS   |
+    >>> print(sketch(sync_m1r_plan(2)))
+    id s2.q      s2.v3       s2.sb | s2.sN       s2.kn       s2.v4
+    P  Q    MPQ2 VDD   MPS22 sb2   | .     .     .     .     VDD   MPKD2
+    N  Q    MNQ2 VSS   MNS22 sb2   | s2    MNKC2 (kn2) MNKD2 VSS   .
+    id s2.kp       s2.s2       s2.mb2 | s2.cpc       s2.v2       s2.mb |
+    P  (kp2) MPKC2 s2    MPS12 mb2    | cp2    MPCP2 VDD   MPM12 mb2   |
+    N  .     .     s2    MNS12 mb2    | cp2    MNCP2 VSS   MNM12 mb2   |
+    id s2.m       s2.v1 | s2.mb3        s2.wb        s2.vs      s2.m2
+    P  m2   MPM22 VDD   | .      .      .     .      .     .    .     .
+    N  m2   MNM22 VSS   | mb2    MNWC22 (wb2) MNWD22 VSS   MNR2 m2    MNWC12
+    id s2.wa        s2.vs2 | s1.q      s1.v3       s1.sb | s1.sN
+    P  .     .      .      | q1   MPQ1 VDD   MPS21 sb1   | .     .
+    N  (wa2) MNWD12 VSS    | q1   MNQ1 VSS   MNS21 sb1   | s1    MNKC1
+    id s1.kn       s1.v4       s1.kp       s1.s2       s1.mb2 | s1.cpc
+    P  .     .     VDD   MPKD1 (kp1) MPKC1 s1    MPS11 mb1    | cp1    MPCP1
+    N  (kn1) MNKD1 VSS   .     .     .     s1    MNS11 mb1    | cp1    MNCP1
+    id s1.v2       s1.mb | s1.m       s1.v1 | s1.mb3        s1.wb
+    P  VDD   MPM11 mb1   | m1   MPM21 VDD   | .      .      .     .
+    N  VSS   MNM11 mb1   | m1   MNM21 VSS   | mb1    MNWC21 (wb1) MNWD21
+    id s1.vs      s1.m2        s1.wa        s1.vs2 | s1.dt      s1.v5
+    P  .     .    .     .      .     .      .      | dt1   MPB1 VDD   MPD1
+    N  VSS   MNR1 m1    MNWC11 (wa1) MNWD11 VSS    | dt1   MNB1 VSS   MND1
+    id s1.db | ck.vr      ck.rc | ck.c1       ck.m1       ck.v1
+    P  db1   | VDD   MPGI rst   | cn    MPGB1 (nx1) MPGA1 VDD   .
+    N  db1   | VSS   MNGI rst   | VSS   MNGB1 cn    MNGA1 VSS   MNGA3
+    id ck.mx       ck.v2       ck.m2       ck.c2 |
+    P  .     .     VDD   MPGA2 (nx2) MPGB2 cn    |
+    N  cn    MNGA4 VSS   MNGA2 cn    MNGB2 VSS   |
     """
     parts = []
     for i in range(n, 0, -1):
         nets = {**stage_nets(i, n), **{k: f"{k}{i}" for k in M1R_INTERNAL}}
-        parts.append(rename(stage_m1r(sizes, d_level="G" if i == 1 else "t"), nets, f"s{i}", str(i)))
+        if i > 1 and not buffered:
+            nets.update(db=f"s{i - 1}", dt=f"q{i - 1}")      # db = inv(D) = s<i-1>, dt = D = q<i-1>
+        parts.append(rename(stage_m1r(stage_sizes(sizes, i), d_level="G" if i == 1 else "t", buffered=buffered or i == 1),
+                            nets, f"s{i}", str(i)))
         parts.append(BREAK)
-    p = concat(*parts[:-1], rename(clock_gen_m1(sizes=sizes), {}, "ck"))
-    p.routes += [Route("t", f"q{i}", f"s{i}.q", f"MND{i + 1}@t") for i in range(1, n)]
+    p = concat(*parts[:-1], rename(clock_gen_m1(sizes=sizes, chains=chains, clk_nmos=clk_nmos), {}, "ck"))
+    for i in range(1, n):
+        if buffered:
+            p.routes.append(Route("t", f"q{i}", f"s{i}.q", f"MND{i + 1}@t"))
+        else:
+            # stage i+1's stacks read stage i: s<i> through MNQ<i>'s gate (a bridge in the gap, under
+            # q<i>'s strap), q<i> above the PMOS
+            p.bridges.append(Bridge(f"MNWD1{i + 1}", f"MNQ{i}", "G"))
+            p.routes.append(Route("t", f"q{i}", f"s{i}.q", f"MNWD2{i + 1}@t"))
+    # stage 1's output named where stage 2 reads it, for the tau bench (irqsync.char.bench.Cell.probe)
+    if n > 1:
+        p.labels.append(NetLabel(PROBE, "MNWD22" if not buffered else "MND2"))
     p.pins += [q_pin(1, f"s{n}"), gap_pin("D", "s1.v5", "s1.db")]
     return p

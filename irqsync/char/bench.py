@@ -124,6 +124,9 @@ class Cell:
     body: str = ""
     arc: Arc | None = None           # one path of a cell in ARCS
     netlist: Path | None = None      # read this file (e.g. a fresh extraction) instead of the view's
+    # a net inside the cell (named in its extraction: a synchroniser's stage-1 output where stage 2
+    # reads it) that the benches read as the output: the bench is then of the stage driving it (N = 1)
+    probe: str | None = None
 
     def __post_init__(self) -> None:
         self.ports, self.body = load_subckt(self.netlist or netlist_of(self.name, self.view), self.name)
@@ -134,12 +137,16 @@ class Cell:
         self.n = stages(self.name)
         if self.arc:
             self.data, self.out, self.n = self.arc.data, self.arc.out, self.arc.stages
+        if self.probe:
+            if not re.search(rf"^\S+\s.*\b{re.escape(self.probe)}\b", self.body, re.M):
+                raise ValueError(f"{self.name}: no net {self.probe} in its netlist to probe")
+            self.n = 1
         if "CLK" not in up or not self.out or not (self.data or self.async_pin):
             raise ValueError(f"{self.name}: needs CLK, a data or async pin and an output pin, has {self.ports}")
 
     @property
     def label(self) -> str:
-        name = f"{self.name}@{self.arc.out}" if self.arc else self.name
+        name = f"{self.name}@{self.arc.out}" if self.arc else f"{self.name}@{self.probe}" if self.probe else self.name
         return name if self.view == "pex" else f"{name}[{self.view}]"
 
     @property
@@ -255,7 +262,8 @@ class Deck:
 
     def text(self) -> str:
         vdd = self.vdd
-        nets = {"CLK": "clk", self.cell.out: "q", **self.nets}
+        # a probed cell: its output pin drives the load alone, node q follows the probed net
+        nets = {"CLK": "clk", self.cell.out: "qpin" if self.cell.probe else "q", **self.nets}
         if self.cell.data:
             nets[self.cell.data] = "d"
         if self.cell.async_pin:
@@ -267,8 +275,9 @@ class Deck:
             f"* irqsync bench {self.cell.label} {self.corner}",
             corner_header(self.corner), self.cell.body, self.extra, self.opts,
             f"VVDD vdd 0 {vdd}", "VVSS vss 0 0", *srcs,
-            f"CL q 0 {self.cload!r}" if self.cload > 0 else "",
+            f"CL {nets[self.cell.out]} 0 {self.cload!r}" if self.cload > 0 else "",
             self.cell.instance(nets),
+            f"EPROBE q 0 XDUT.{self.cell.probe} 0 1" if self.cell.probe else "",
             f".tran 1p {self.tend + 1e-12!r} 0 {self.maxstep or MAXSTEP[self.opts]!r}",
             f".meas tran qend FIND v(q) AT={self.tend!r}",
             *self.meas, ".end", ""])

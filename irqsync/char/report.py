@@ -19,6 +19,9 @@ from irqsync.views.liberty import area_um2
 REPORT = ROOT / "reports" / "performance.md"
 SIZING = ROOT / "reports" / "flop_sizing.md"      # hand-written: what was tried on the flop, appended
 TAU_TARGET, TOGGLE_TARGET = 0.7, 1.25
+# a synchroniser's stage 1: at most half the kit flop's tau (docs/specification.md, "The synchroniser stage")
+STAGE_TAU_TARGET = 0.5
+TAU_LABEL = "tau, worse of D rise/fall (ps)"
 YEAR = 365.25 * 24 * 3600
 
 
@@ -77,11 +80,29 @@ def _get(fn, c):
         return None
 
 
+def committed() -> str:
+    return REPORT.read_text() if REPORT.exists() else ""
+
+
+def kept_block(start: str, report: str | None = None) -> list[str]:
+    """The committed lines from the one starting `start` up to the next heading or table intro
+    (a section of a run that did not characterise its cells: kept as it was measured)."""
+    lines = (committed() if report is None else report).splitlines()
+    i = next((k for k, ln in enumerate(lines) if ln.startswith(start)), None)
+    if i is None:
+        return []
+    j = i + 1
+    while j < len(lines) and not lines[j].startswith(("#", "Every clocked cell at ", "Check of the x2 ",
+                                                       "Stage-1 tau of the synchronisers at ")):
+        j += 1
+    return lines[i:j]
+
+
 def corner_table(ours: str, corner: str) -> list[str]:
     cols = [(ours, load(ours, corner)), (KIT_REF, load(KIT_REF, corner)),
             (f"{KIT_REF}[sch]", load(f"{KIT_REF}[sch]", corner))]
     if cols[0][1] is None or cols[1][1] is None:
-        return [f"_{corner}: not characterised yet._", ""]
+        return kept_block(f"### {corner} (") or [f"_{corner}: not characterised yet._", ""]
     for name, c in cols:
         if c:
             c["area"] = area_um2(c["cell"])
@@ -102,7 +123,9 @@ def targets(ours: str) -> list[str]:
     for corner in CORNERS:                  # the targets are at typ and slow; fast for information
         a, b = load(ours, corner), load(KIT_REF, corner)
         if not (a and b):
-            out.append(f"| {corner} | not run | not run |")
+            kept = [r for r in kept_rows("## Against the design targets", set(), committed())
+                    if r.split("|")[1].split()[0] == corner]
+            out += kept or [f"| {corner} | not run | not run |"]
             continue
         cells = []
         for key, tgt, better in (("tau", TAU_TARGET, lambda r, t: r <= t),
@@ -182,6 +205,61 @@ def sync_rows(corner: str) -> list[str]:
             "|---|---|---|---|---|---|---|---|", *rows, ""]
 
 
+def quantity(text: str, corner: str, cell: str, label: str) -> float | None:
+    """A number of CELL's column in the quantity table at CORNER of a report's text (SI), or None."""
+    lines, i = text.splitlines(), None
+    for k, ln in enumerate(lines):
+        if ln.startswith(f"### {corner} ("):
+            i = k
+        elif i is not None and ln.startswith("| quantity |"):
+            head = [c.strip() for c in ln.strip("|").split("|")]
+            col = next((j for j, h in enumerate(head) if h.startswith(f"{cell} (")), None)
+            for row in lines[k + 2:]:
+                cells = [c.strip() for c in row.strip("|").split("|")]
+                if not row.startswith("|"):
+                    break
+                if cells[0] == label and col is not None:
+                    return float(cells[col].split()[0]) * 1e-12
+            return None
+    return None
+
+
+def kit_tau(corner: str) -> float | None:
+    """The kit flop's tau at CORNER: from this run, else as the committed report shows it."""
+    c = load(KIT_REF, corner)
+    return c["tau"] if c and c.get("tau") else quantity(committed(), corner, KIT_REF, TAU_LABEL)
+
+
+def stage_tau_row(c: dict, kit: float | None) -> str:
+    """A synchroniser's stage-1 tau (read at its probe net), T0, its ratio to the kit flop's tau with
+    the target's verdict at typ and slow, and the cell's MTBF."""
+    r = c["tau"] / kit if kit else None
+    verdict = (f" ({'met' if r <= STAGE_TAU_TARGET else 'missed'})" if r is not None and c["corner"] in ("typ", "slow")
+               else "")
+    return (f"| {c['cell']} | `{c['tau_probe']}` | "
+            f"{_ps(c['tau_rise']['tau'])} / {_ps(c['tau_fall']['tau'])} | {_ps(c['tau'])} | {c['T0']:.2e} | "
+            f"{'–' if r is None else f'{r:.3f}{verdict}'} | {_mtbf(c['mtbf'].get('2'))} |")
+
+
+def stage_tau_rows(corner: str) -> list[str]:
+    """Every synchroniser with a stage-1 tau at this corner (run: build/char; else its committed row)."""
+    fresh: dict[str, list[str]] = {}
+    for p in sorted(CHAR_DIR.glob(f"irqsync_*__{corner}.json")):
+        c = json.loads(p.read_text())
+        if c.get("tau_probe"):
+            fresh.setdefault(c["cell"], []).append(stage_tau_row(c, kit_tau(corner)))
+    intro = f"Stage-1 tau of the synchronisers at {corner} "
+    rows = _merged(fresh, kept_rows(intro, set(fresh)))
+    if not rows:
+        return []
+    return [intro + "(stage 1 on the whole extracted cell, read at the net stage 2 reads; tau ours/kit: "
+            f"against {KIT_REF}'s tau in this report, target ≤ {STAGE_TAU_TARGET}; MTBF of the whole cell, "
+            f"t_r = T - t_setup with the cell's worse D setup, which bounds stage 2's own from above):", "",
+            f"| synchroniser | read at | tau D rise / D fall (ps) | {TAU_LABEL} | T0 (s) | "
+            f"tau ours/kit (target ≤ {STAGE_TAU_TARGET}) | MTBF 2-stage |",
+            "|---|---|---|---|---|---|---|", *rows, ""]
+
+
 def donor_rows(corner: str) -> list[str]:
     """x2 cells whose constraints come from their x1: own nominal setup against the x1's."""
     fresh: dict[str, list[str]] = {}
@@ -239,7 +317,9 @@ slews, min_pulse_width over 2 slews and minimum_period, bisection to 2 ps. Captu
 {BENCH_PERIOD * 1e9:.2f} ns (longer for slow ramps), ngspice max step 10 ps (timing options) in the
 searches. To fit the run time an `_x2` cell (its CDL differs from the `_x1` only in the output
 inverter) takes the `_x1`'s bisected tables and has its own nominal setup measured as a check (table
-below); tau and max toggle run on the flop only.
+below). Max toggle runs on the flop only; tau on the flop and, read at stage 1's output where stage 2
+reads it (a net the layout names for the extraction), on every synchroniser whose extraction names
+that net (`irqsync.char.run.tau_stage`), with the flop's method.
 
 """
     if produced_by:
@@ -247,7 +327,7 @@ below); tau and max toggle run on the flop only.
     head += "## Against the design targets (extracted netlists)\n\n"
     body = targets(ours) + ([f"Notes:\n"] + [f"- {n}" for n in notes] + [""] if notes else [])
     for corner in CORNERS:
-        body += corner_table(ours, corner) + sync_rows(corner) + donor_rows(corner)
+        body += corner_table(ours, corner) + sync_rows(corner) + stage_tau_rows(corner) + donor_rows(corner)
     if SIZING.exists():
         body += ["", SIZING.read_text().strip(), ""]
     return head + "\n".join(body)

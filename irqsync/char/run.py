@@ -16,6 +16,7 @@ import argparse
 import collections
 import json
 import math
+import re
 import sys
 import threading
 import time
@@ -26,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from irqsync.cdl import read_cdl
+from irqsync.cells import sync
 from irqsync.char import bench as B
 from irqsync.char import function as F
 from irqsync.char import measure as M
@@ -232,8 +234,9 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
                 M.setup_hold_edge, cell, corner, kind, e)
     if not quick and cell.is_flop:   # tau and max toggle belong to one flop stage
         f["toggle"] = ex.submit(M.max_toggle, cell, corner)
-        for e in tau_edges:
-            f[f"tau_{e}"] = ex.submit(M.tau, cell, corner, int(e == "rise"))
+    stage = tau_stage(cell) if not quick else None
+    for e in tau_edges if stage else ():
+        f[f"tau_{e}"] = ex.submit(M.tau, stage, corner, int(e == "rise"))
     r = {k: v.result() for k, v in f.items()}
     nan = {"cq": math.nan, "tr": math.nan}
     vdd = B.CORNERS[corner][1]
@@ -252,11 +255,14 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
     taus = [r[k] for k in ("tau_rise", "tau_fall") if k in r]
     if taus:
         out.update({k: r[k] for k in ("tau_rise", "tau_fall") if k in r})
-        worst = max(taus, key=lambda t: t["tau"])
+        worst = worse_tau(taus)
         t_su = max(out["setup_rise"], out["setup_fall"])
         t_cq = max(out["clkq_rise"], out["clkq_fall"])
         out["tau"], out["T0"] = worst["tau"], worst["T0"]
-        out["mtbf"] = {str(n): M.mtbf(worst["tau"], worst["T0"], n, t_su, t_cq) for n in (2, 3)}
+        # a flop: chains of 2 and 3 of it; a synchroniser: itself (its own stages)
+        out["mtbf"] = {str(n): M.mtbf(worst["tau"], worst["T0"], n, t_su, t_cq) for n in ((2, 3) if cell.is_flop else (cell.n,))}
+        if stage is not cell:
+            out["tau_probe"] = stage.probe
     if tables:
         cs = CONSTR_SLEWS
         nc = len(cs)
@@ -274,6 +280,22 @@ def characterise(cell: B.Cell, corner: str, tables: bool, quick: bool, tau_edges
         if "constraints_from" in tf:
             out["constraints_from"] = tf["constraints_from"].result()
     return out
+
+
+def worse_tau(fits: list[dict]) -> dict:
+    """The D edge's fit with the larger tau (the slower resolution sets the MTBF)."""
+    return max(fits, key=lambda t: t["tau"])
+
+
+def tau_stage(cell: B.Cell) -> B.Cell | None:
+    """The bench whose tau is the cell's: a flop itself; a synchroniser (no arcs) whose extraction
+    names stage 1's output where stage 2 reads it (sync.PROBE) that net on the whole cell; else none."""
+    if cell.is_flop:
+        return cell
+    if cell.arc or not cell.data or cell.pulse or cell.n < 2 or not re.search(
+            rf"\b{re.escape(sync.PROBE)}\b", cell.body):
+        return None
+    return B.Cell(cell.name, cell.view, netlist=cell.netlist, probe=sync.PROBE)
 
 
 def _clean(x):

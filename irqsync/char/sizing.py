@@ -1,7 +1,7 @@
 """Try dff_x1 sizings on extracted layouts: draw, Magic RC, max toggle (and tau) per variant.
 
     python -m irqsync.char.sizing --corner typ --corner slow [--tau] [--m1 [--cq]] VARIANT ...
-    python -m irqsync.char.sizing --sync2r [--setup] VARIANT ...
+    python -m irqsync.char.sizing --sync2r [--plan v3|v2] [--setup] [--tau] VARIANT ...
 
 VARIANT is name:DEV=WN/WP,... over flop.FAST (device names of flop.stage / flop.clock_buffer,
 e.g. "i2u:I2=0.36/0.54", "base:" for FAST itself, "old:*" for the 1x unit sizing of the first
@@ -9,10 +9,13 @@ flop); with --m1 over flop.V2_SIZES on the Metal1-only candidate (flop.dff_m1_pl
 transistor, e.g. "wc:MNWC2=0.72", or ROLE=WN/WP per gate column, ROLES), where --cq adds
 clock-to-Q at slow (100 ps CLK slew, 10 fF) for both D values and the D capacitance at typ (worst
 state, 20 ps slew). --sync2r: the Metal1-only irqsync_sync2r_x1 (sync.sync_m1r_plan) over
-sync.M1R_SIZES (device names of sync.stage_m1r / sync.clock_gen_m1), clock-to-Q and D (a
-synchroniser's toggle loop is not a flop's); with --tau also the stage's tau (both D edges) on the
-plan cut to one stage (sync.sync_m1r_plan(1), drawn as irqsync_sync1r_x1: its clock generator and
-one stage, Q the stage's output). The CDL is not checked (a variant has none): DRC/LVS are for the chosen sizing only.
+sync.M1R_SIZES (device names of sync.stage_m1r / sync.clock_gen_m1): its width in sites, clock-to-Q,
+CLK and D capacitance (a synchroniser's toggle loop is not a flop's); --plan v2 draws the earlier
+circuit (stage 2 with its own input buffer, the NOR of two fingers and four CLK NMOS: sync.V2_PLAN),
+--plan start the circuit the search started from (the NOR of sync.START_PLAN, sync.M1R_V3_START);
+with --tau also stage 1's tau (both D edges) on the extracted cell, read at q1 where stage 2 reads it
+(bench.Cell.probe), as the characteriser measures it; --setup adds setup and recovery. The CDL is
+not checked (a variant has none): DRC/LVS are for the chosen sizing only.
 Layouts and extractions go to build/sizing/<name>/. reports/flop_sizing.md lists what was tried.
 """
 from __future__ import annotations
@@ -49,7 +52,7 @@ def _set(sizes: dict, dev: str, w: str) -> None:
     transistor of a Metal1-only plan by its CDL name)."""
     named = all(isinstance(v, float) for v in sizes.values())
     if "/" not in w:
-        if not named or dev not in sizes:
+        if not named or (dev not in sizes and dev[:-1] not in sizes):
             raise SystemExit(f"error: {dev}={w}: a single width names a CDL transistor of a Metal1-only plan")
         sizes[dev] = float(w)
         return
@@ -79,7 +82,10 @@ def parse(spec: str, base: dict | None = None) -> tuple[str, dict]:
 CANDIDATES = {"old": (CELL, lambda s: flop.dff_plan(1, s), flop.FAST, ""),
               "m1": (CELL, lambda s: flop.dff_m1_plan(1, s), flop.V2_SIZES, "m1_"),
               "sync2r": ("irqsync_sync2r_x1", lambda s: sync.sync_m1r_plan(2, s), sync.M1R_SIZES, "s2r_"),
-              "sync1r": ("irqsync_sync1r_x1", lambda s: sync.sync_m1r_plan(1, s), sync.M1R_SIZES, "s1r_")}
+              "sync2r_v2": ("irqsync_sync2r_x1", lambda s: sync.sync_m1r_plan(2, s, **sync.V2_PLAN),
+                            sync.M1R_V2_SIZES, "s2r_v2_"),
+              "sync2r_start": ("irqsync_sync2r_x1", lambda s: sync.sync_m1r_plan(2, s, **sync.START_PLAN),
+                               sync.M1R_V3_START, "s2r_st_")}
 
 
 def extracted(name: str, sizes: dict, candidate: str = "old") -> B.Cell:
@@ -87,8 +93,11 @@ def extracted(name: str, sizes: dict, candidate: str = "old") -> B.Cell:
     d = OUT / f"{prefix}{name}"
     d.mkdir(parents=True, exist_ok=True)
     gds = d / f"{cell}.gds"
-    draw(plan(sizes), cell).write(str(gds))
-    return B.Cell(cell, netlist=extract(cell, d, gds))
+    canvas = draw(plan(sizes), cell)
+    canvas.write(str(gds))
+    out = B.Cell(cell, netlist=extract(cell, d, gds))
+    out.sites = canvas.sites
+    return out
 
 
 def tried(measure) -> str:
@@ -99,18 +108,23 @@ def tried(measure) -> str:
         return f"none ({str(e).splitlines()[0][:60]})"
 
 
-def cq_line(cell: B.Cell) -> str:
-    """Slow clock-to-Q (100 ps CLK slew, 10 fF) rise / fall, and D's capacitance at typ (20 ps)."""
+def cq_line(cell: B.Cell, pins=("D",)) -> str:
+    """Slow clock-to-Q (100 ps CLK slew, 10 fF) rise / fall, and the capacitance of `pins` at typ
+    (20 ps slew, the worse of rise and fall)."""
     def cq(v):
         return tried(lambda: f"{M.clk_to_q(cell, 'slow', v, slew_clk=0.1e-9, cload=10e-15)['cq'] * 1e12:.1f}")
-    cap = M.pin_cap(cell, "typ", "D", 0.02e-9)["rise"]
-    return f", clk->Q slow rise / fall {cq(1)} / {cq(0)} ps, D {cap * 1e15:.2f} fF"
+    caps = ", ".join(f"{p} {max(M.pin_cap(cell, 'typ', p, 0.02e-9)[e] for e in ('rise', 'fall')) * 1e15:.2f} fF"
+                     for p in pins)
+    return f", clk->Q slow rise / fall {cq(1)} / {cq(0)} ps, {caps}"
 
 
 def setup_line(cell: B.Cell, corner: str) -> str:
-    """Setup of D rising / falling (50 ps clock and data slews), the characteriser's criterion."""
+    """Setup of D rising / falling (50 ps clock and data slews), the characteriser's criterion; with
+    an async pin also its recovery."""
     su = [tried(lambda e=e: f"{M.setup_hold_edge(cell, corner, 'setup', e) * 1e12:.1f}") for e in ("rise", "fall")]
-    return f", setup rise / fall {su[0]} / {su[1]} ps"
+    rec = (", recovery " + tried(lambda: f"{M.recovery_removal(cell, corner, 'recovery') * 1e12:.1f}") + " ps"
+           if cell.async_pin else "")
+    return f", setup rise / fall {su[0]} / {su[1]} ps{rec}"
 
 
 def main(argv=None) -> int:
@@ -121,21 +135,26 @@ def main(argv=None) -> int:
     ap.add_argument("--cq", action="store_true", help="also slow clock-to-Q (100 ps, 10 fF) and D cap")
     ap.add_argument("--setup", action="store_true", help="also setup, both D edges, 50 ps slews")
     ap.add_argument("--sync2r", action="store_true",
-                    help="the Metal1-only irqsync_sync2r_x1, over sync.M1R_SIZES: clock-to-Q and D (+ setup)")
+                    help="the Metal1-only irqsync_sync2r_x1, over sync.M1R_SIZES: width, clock-to-Q, CLK and D (+ setup)")
+    ap.add_argument("--plan", choices=("v3", "v2", "start"), default="v3",
+                    help="--sync2r: the committed circuit (v3), the earlier one (v2, over sync.M1R_V2_SIZES) "
+                         "or the sizing search's start (sync.START_PLAN over sync.M1R_V3_START)")
     ap.add_argument("variants", nargs="+")
     a = ap.parse_args(argv)
-    candidate = "sync2r" if a.sync2r else "m1" if a.m1 else "old"
+    candidate = {"v3": "sync2r", "v2": "sync2r_v2", "start": "sync2r_start"}[a.plan] if a.sync2r else \
+        "m1" if a.m1 else "old"
     base = CANDIDATES[candidate][2]
     sized = [parse(v, base) for v in a.variants]
     cells = {n: extracted(n, s, candidate) for n, s in sized}
-    stage = {n: extracted(n, s, "sync1r") for n, s in sized} if a.sync2r and a.tau else {}
+    stage = {n: B.Cell(c.name, netlist=c.netlist, probe=sync.PROBE) for n, c in cells.items()} if a.sync2r else {}
     corners = a.corner or ["typ"]
     jobs = [(n, k) for k in corners for n in cells]
 
     def one(job):
         n, k = job
         if a.sync2r:
-            line = f"{k:5s} {n:12s}" + (cq_line(cells[n]).lstrip(",") if k == corners[0] else "")
+            line = f"{k:5s} {n:12s}" + (f" {cells[n].sites} sites," + cq_line(cells[n], ("CLK", "D")).lstrip(",")
+                                         if k == corners[0] else "")
             if a.tau:
                 line += ", stage tau D rise / fall " + " / ".join(
                     tried(lambda e=e: "%.1f" % (M.tau(stage[n], k, e)["tau"] * 1e12)) for e in (1, 0)) + " ps"

@@ -102,8 +102,8 @@ class Canvas:
         self.cell.shapes(self.li(layer, purpose)).insert(box)
         return box
 
-    def label(self, layer: str, text: str, x: float, y: float):
-        self.cell.shapes(self.li(layer, "text")).insert(db.Text(text, db.Trans(to_dbu(x), to_dbu(y))))
+    def label(self, layer: str, text: str, x: float, y: float, purpose: str = "text"):
+        self.cell.shapes(self.li(layer, purpose)).insert(db.Text(text, db.Trans(to_dbu(x), to_dbu(y))))
 
     def pin(self, net: str, x0: float, y0: float, x1: float, y1: float):
         """A Metal1 pin: drawing + pin purpose + a label at its centre."""

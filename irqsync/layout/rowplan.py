@@ -173,6 +173,16 @@ class Island:
 
 
 @dataclass(frozen=True)
+class NetLabel:
+    """A text naming `net` on the GatPoly of gate `key` at `level`, on the drawing layer: Magic's
+    extraction reads it as the net's name (a node a bench can probe); the kit's LVS reads no GatPoly
+    text, and no pin reader looks at GatPoly."""
+    net: str
+    key: str
+    level: str = "G"
+
+
+@dataclass(frozen=True)
 class LineTap:
     """A contact joining column `col`'s strap to the GatPoly edge line ("PB" | "PT") of `net`,
     `dx` um to the column's side (Metal1-only plans)."""
@@ -197,6 +207,7 @@ class Plan:
     # and top ("PT") edges: a pad Pad("N"|"P", "PB"|"PT") runs that row's stripe into the line of
     # its gate net, and a line tap joins a column's strap to the line of its net
     ltaps: list = field(default_factory=list)
+    labels: list = field(default_factory=list)      # NetLabel: internal nets named for extraction
 
 
 def both(id: str, net: str, split: bool = False) -> Contact:
@@ -242,7 +253,8 @@ def typed(plan: Plan) -> Plan:
                 pins=[_as(Pin, t) for t in plan.pins],
                 m2=dict(plan.m2),
                 islands=[_as(Island, t) for t in plan.islands],
-                ltaps=[_as(LineTap, t) for t in plan.ltaps])
+                ltaps=[_as(LineTap, t) for t in plan.ltaps],
+                labels=[_as(NetLabel, t) for t in plan.labels])
 
 
 def gate_cols(plan: Plan) -> dict:
@@ -304,7 +316,8 @@ def rename(plan: Plan, nets: dict, tag: str, suffix: str = "") -> Plan:
         pins=[replace(p, a=k(p.a), b=k(p.b)) for p in plan.pins],
         m2={_rn(n, nets): lv for n, lv in plan.m2.items()},
         islands=[replace(i, net=_rn(i.net, nets), col=k(i.col)) for i in plan.islands],
-        ltaps=[replace(t, net=_rn(t.net, nets), col=k(t.col)) for t in plan.ltaps])
+        ltaps=[replace(t, net=_rn(t.net, nets), col=k(t.col)) for t in plan.ltaps],
+        labels=[replace(t, net=_rn(t.net, nets), key=k(t.key)) for t in plan.labels])
 
 
 def concat(*plans: Plan) -> Plan:
@@ -322,6 +335,7 @@ def concat(*plans: Plan) -> Plan:
         out.m2.update(p.m2)
         out.islands += p.islands
         out.ltaps += p.ltaps
+        out.labels += p.labels
     return out
 
 
@@ -908,6 +922,13 @@ def draw(plan: Plan, name: str) -> Canvas:
             m2.insert(box(xv - w2, min(yl, yv), xv + w2, max(yl, yv)))
         m2.insert(box(min(p[0] for p in pts) - w2, yl - w2, max(p[0] for p in pts) + w2, yl + w2))
         c.cell.shapes(c.li("Metal2")).insert(m2.merged().sized(close).sized(-close))
+
+    # --- names of internal nets for the extraction (on the gate's stripe, not on a pin layer)
+    for lb in plan.labels:
+        t = gates.get(lb.key)
+        if t is None or lb.net not in {m.gate for m in (t.n, t.p) if m}:
+            raise ValueError(f"label {lb.net}: no gate {lb.key} on that net")
+        c.label("GatPoly", lb.net, xs[lb.key], L[lb.level], purpose="drawing")
 
     # --- pins (Metal1, on a Metal1 track y); grown upward to the minimum area
     h = m1w / 2

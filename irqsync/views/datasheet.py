@@ -251,19 +251,15 @@ def plot_clkq(rec: dict, png: Path, title: str) -> bool:
 FLOP = "irqsync_dff_x1"      # the flop whose tau is run
 # cells built from FLOP's own stage (the same plan, another output drive): its tau is theirs
 SAME_STAGE = {"irqsync_dff_x2": FLOP}
-# Metal1-only synchronisers whose stage, cut to one (the plan that draws it), was run for tau by the
-# sizing tool, not by the characteriser
-STAGE_CUT = {"irqsync_sync2r_x1": "irqsync.cells.sync.sync_m1r_plan(1)"}
+# the MTBF a synchroniser's records carry (irqsync.char.run, reports/performance.md)
+MTBF_TEXT = ("MTBF = exp(t_r / tau) / (T0 f_clk f_data) with f_clk = 500 MHz, f_data = 100 MHz and "
+             "t_r = T - t_setup (T = 2 ns; t_setup the cell's worse D setup, which bounds stage 2's own "
+             "setup from q1 from above, since D passes the input inverters first)")
 
 
 def flop_tau_citation(name: str, char_dir: Path = CHAR) -> list[str]:
     """Tau is a property of the resolving flop stage, run on irqsync_dff_x1 only (time): cite it for
     a cell of the same stage; say plainly that a synchroniser's own stage was not run."""
-    if name in STAGE_CUT:
-        return [f"Tau was not run on this cell by the characteriser. Its stage is {FLOP}'s Metal1-only "
-                "stage with its own cp inverter, a reset NMOS and a lighter far write stack; that stage "
-                f"cut to one (`{STAGE_CUT[name]}`) was run by `python -m irqsync.char.sizing --sync2r --tau` "
-                "(`reports/flop_sizing.md`); the not-met list holds this figure (stage-1 tau)."]
     if name not in SAME_STAGE:
         return [f"Tau was not run on this cell. Its stages are the synchronisers' own flop stage "
                 f"(`irqsync.cells.flop.stage`, on in-cell Metal2), not {FLOP}'s Metal1-only stage, "
@@ -278,7 +274,9 @@ def flop_tau_citation(name: str, char_dir: Path = CHAR) -> list[str]:
 
 def metastability_section(name: str, d: Path, char_dir: Path = CHAR, perf: Path = PERFORMANCE) -> list[str]:
     recs = tau_records(name, char_dir)
-    out = []
+    probe = next((r["tau_probe"] for _, r in recs if r.get("tau_probe")), None)
+    out = [f"Stage 1's tau, run by the characteriser on the whole extracted cell and read at `{probe}`, "
+           f"the net where stage 2 reads stage 1 (the flop's method); {MTBF_TEXT}.", ""] if probe else []
     for where, rec in recs:
         scalars = ", ".join(f"{k} = {v:.4g}" for k, v in rec.items() if isinstance(v, (int, float)))
         out.append(f"- `build/char/{where}`: {scalars}")

@@ -76,7 +76,7 @@ area, transistor count and PMOS/NMOS ratio beside the kit's nearest cell.
 | family | cells | circuit |
 |---|---|---|
 | flop | `irqsync_dff_x1`, `_x2` | Cells v2, Metal1-only: unclocked cross-coupled master pair written by two NMOS stacks (clock device on cn, data device on db = inv(D) or dt = inv(db)), so D sees one small gate; slave TG, slave inverter with a clocked keeper (an NMOS and a PMOS stack, each in a row of its own); output inverter |
-| synchroniser | `irqsync_sync2r/3r/2s/3s_x1/_x2` | one shared clock generator (cn = NOR(CLK, rst)) and 2 or 3 flop stages; asynchronous reset/set by one NMOS per stage on a master node while the generator holds every master closed, so no device sits in the pair's loop. `irqsync_sync2r_x1` is Cells v2 (Metal1-only): the flop's stages, each with its own cp = inv(cn) inverter, cn along the top edge and rst along the bottom (`sync.sync_m1r_plan`) |
+| synchroniser | `irqsync_sync2r/3r/2s/3s_x1/_x2` | one shared clock generator (cn = NOR(CLK, rst)) and 2 or 3 flop stages; asynchronous reset/set by one NMOS per stage on a master node while the generator holds every master closed, so no device sits in the pair's loop. `irqsync_sync2r_x1` is Cells v2 (Metal1-only) on the v3 stage: stage 1 the flop's stage sized for tau, stage 2 reading stage 1 directly (no input buffer of its own), each with its own cp = inv(cn) inverter, cn along the top edge and rst along the bottom (`sync.sync_m1r_plan`); 57 sites (two `sg13g2_dfrbpq_1` are 54) |
 | reset synchroniser | `irqsync_rstsync2/3_l`, `_h` | asynchronous assert, release on the 2nd/3rd CLK edge |
 | pulse | `irqsync_togglesync`, `irqsync_redge` | 3-stage chain; output gate left of stage 3: togglesync P = XOR(q2, q3) as a TG mux with local inverters, redge P = NOR2(!q2, q3) |
 | handshake | `irqsync_reqack_req`, `irqsync_reqack_ack` | four-phase req/ack pair, one cell per clock: req = REQ flop (REQ <= SEND) + 2-stage ACK synchroniser (ACK_S); ack = redge's circuit with q3 out as ACK (REQ -> 2 stages -> ACK flop) and VALID = q2 AND NOT ACK |

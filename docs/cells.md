@@ -18,7 +18,11 @@ write stacks sit on one side, mb reaches the far one through I5's gate (a second
 its tail under the supply column), db through a GatPoly bridge at a named level (`(gate, gate,
 "G")`), and each stage's cp inverter has a `"split"` output column (a strap per row, joined through
 the keeper's PMOS gate, so mb passes over it in the gap): `irqsync_sync2r_x1`
-(`sync.sync_m1r_plan`). The other logic cells still carry Metal2 (the not-met list names them).
+(`sync.sync_m1r_plan`). Its stage 2 has no input buffer of its own: its write stacks read stage 1
+directly (db2 = s1 through a GatPoly bridge to stage 1's output-inverter gate, under q1's strap in
+the gap; dt2 = q1 above the PMOS), and a GatPoly text on the drawing layer names q1 for Magic's
+extraction (`rowplan.NetLabel`: the tau bench reads stage 1 there; the kit's LVS and the pin readers
+read no GatPoly text). The other logic cells still carry Metal2 (the not-met list names them).
 
 **Double height** (`irqsync/cells/doubleheight.py`). `irqsync_sync3r_x1_dh` is two row plans drawn by
 the row engine, the upper one turned by 180 degrees, composed on one 7.56 um canvas (both rows' rails,

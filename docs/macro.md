@@ -104,7 +104,7 @@ back its meaning: `recovery_rising`/`removal_rising`, and `clear` (positive_unat
 reset-low bank) or `preset` (negative_unate, reset-high), so a block's STA treats the bank's reset
 like a kit flop's (async path group; clear arcs off unless enabled). Two things the ETM lacks
 come from the tiler's and the leaves' own files. `area` is the LEF's SIZE, width x height, read from
-the LEF beside the wrapper (64x2 low: 58.08 x 241.92 = 14050.7136 um2; OpenSTA writes the leaves' sum,
+the LEF beside the wrapper (64x2 low: 56.64 x 241.92 = 13702.3 um2; OpenSTA writes the leaves' sum,
 without taps, power columns, trunk and fill). Power (`power.py`) is summed from the leaf Liberty over every
 leaf instance, in the leaf headers' units (leakage pW, energy V x pF = pJ): `cell_leakage_power` = the
 leaves' `cell_leakage_power` x instances (taps and fill have none; no `leakage_power` groups: the bank
@@ -144,18 +144,19 @@ set-valued model (`irqsync/macro/sim.py`): random data edges (some exactly on a 
 reset assert/release, Q checked at every falling edge and 1 ps after every assertion, seeded, at
 least 10,000 edges per size, 0 mismatches. Each checker is also run on a damaged copy and must fail.
 
-**Measured** (1x2 and 64x2: 2026-12-18, on the leaves of the commit carrying this table, parent
-bfc5a4c, `python -m irqsync.macro --channels N --depth 2 --reset low` then `irqsync.verify.drc.run_drc`
-(mp 2) and `lvs.run_lvs` on an 8-core machine; 64x3: 2026-12-16, leaves of commit 1fa9422, one core
-`taskset -c 7` on a machine at load 15-25):
+**Measured** (1x2 and 64x2: 2026-12-20, on the leaves of the commit carrying this table, parent
+003bb9d (the v3 synchroniser stage), `python -m irqsync.macro --channels N --depth 2 --reset low`
+then `irqsync.verify.drc.run_drc` (mp 2) and `lvs.run_lvs` on an 8-core machine busy with a
+characterisation (load about 10); 64x3: 2026-12-16, leaves of commit 1fa9422, one core `taskset -c
+7` on a machine at load 15-25):
 
 | bank | size (um) | area (um2) | build GDS+LEF+V+CDL | kit DRC `--no_density` | kit LVS deep |
 |---|---|---|---|---|---|
-| 1x2 low | 58.08 x 3.78 | 219.5 | 2.1 s | 0 markers (48 s, mp 2) | match (3 s) |
-| 64x2 low | 58.08 x 241.92 | 14050.7 | 3.0 s | 0 markers (57 s, mp 2) | match (4 s) |
+| 1x2 low | 55.20 x 3.78 | 208.7 | 7.0 s (with its Liberty) | 0 markers (161 s, mp 2) | match (12 s) |
+| 64x2 low | 55.20 x 241.92 | 13354.0 | 9.8 s (`make macro`, with its Liberty) | 0 markers (147 s, mp 2) | match (12 s) |
 | 64x3 low | 57.60 x 241.92 | 13934.6 | 6.8 s (4.2-4.9 s at load 16) | 0 markers (214 s) | match (30 s) |
 
-A row of the 64x2 bank is 121 sites: rstsync2_l 44, sync2r_x1 60 (Cells v2; 42 before), 2 taps of 2,
+A row of the 64x2 bank is 118 sites: rstsync2_l 44, sync2r_x1 57 (the v3 stage; 60 in Cells v2, 42 before), 2 taps of 2,
 2 power columns of 5, a trunk column of 3; no gap site with these leaves (`gap_sites` gave 1 per row
 with the leaves of bcce163, whose Q via landing reached past the cell edge). The 64x3 bank's
 sync3r_x1 (59 sites) is not yet redrawn. Reproduce: `make cells macro`, then
@@ -169,13 +170,13 @@ synthesis; the resizer adds 150 `buf_1` on ports and the 128-sink reset net, 793
 
 | CORE_UTILIZATION | core area (um2) | 64x2 bank / core |
 |---|---|---|
-| 70 % | 9298.8 (98.40 x 94.50) | 1.51 |
-| 80 % | 8360.8 (92.16 x 90.72) | 1.68 |
+| 70 % | 9298.8 (98.40 x 94.50) | 1.47 |
+| 80 % | 8360.8 (92.16 x 90.72) | 1.64 |
 | 85 % | detailed placement fails (DPL-0036) | – |
 
 The bank is larger because it carries 64 reset synchronisers where the kit bank has one (a
-rstsync2_l row share is 44 of 121 sites), and its sync channel cell (sync2r_x1, 108.9 um2, Metal1-only)
-is 1.03x two `sg13g2_dfrbp_1` (105.2 um2; the cell before Cells v2 was 76.2 um2, 0.72x). The ORFS core
+rstsync2_l row share is 44 of 118 sites), and its sync channel cell (sync2r_x1, 103.4 um2, Metal1-only)
+is 0.98x two `sg13g2_dfrbp_1` (105.2 um2; 108.9 um2 in Cells v2, 76.2 um2 before). The ORFS core
 also needs no power columns or taps. The ratios are this bank's LEF area over the ORFS cores above.
 
 ## Gray pointer synchroniser for an asynchronous FIFO (`irqsync/macro/gray.py`)

@@ -72,3 +72,26 @@ plus the time a worker waits at the end for the other.
 **Checks.** `reports/ci_time.md` holds the measured runs (command, commit, date, user time, the
 slowest tests and the CPU time per module); the row "CI wall time" of `reports/not_met.md` holds a
 run past the 60-minute limit. `tests/test_ci_order.py` holds the order the work is handed out in.
+
+## The synchroniser stage
+
+**Reason.** A user picks a synchroniser cell instead of two kit flops for its MTBF per unit of
+area and of clock power. MTBF = exp(t_r / tau) / (T0 f_clk f_data): the stage's tau sets it, and the
+cell must not pay for it with more area, more clock load or a slower launch than the two kit flops
+it replaces. Its D pin is driven by an asynchronous source, so it stays one small gate.
+
+**Limits** (each against the kit's own files, read by code; `reports/flop_sizing.md`, "The
+synchroniser stage, v3", shows the numbers and what was tried):
+
+- width: at most two `sg13g2_dfrbpq_1` (kit LEF);
+- CLK capacitance at typ: at most two `sg13g2_dfrbp_1`'s (kit Liberty, typ);
+- stage-1 tau, on the whole extracted cell and read where stage 2 reads stage 1: at most 0.5x
+  `sg13g2_dfrbp_1`'s tau, at typ and at slow, from the same benches (`reports/performance.md`);
+- clock-to-Q at slow (100 ps CLK slew, 10 fF, the Liberty's bilinear value): no worse than
+  `sg13g2_dfrbpq_1`'s in the kit's slow Liberty (`python -m irqsync.notmet --clkq`);
+- D capacitance at typ: at most 3 fF;
+- every inverter's PMOS/NMOS ratio chosen by simulation for balanced rise and fall, and stated in
+  the CDL header and the datasheet.
+
+**Checks.** A missed limit is a row of `reports/not_met.md` with its value; the clock-to-Q rows are
+computed from the committed Liberty by `tests/test_notmet.py`.

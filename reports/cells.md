@@ -20,7 +20,7 @@ synchroniser of N stages is set beside N x `sg13g2_dfrbp_1`.
 | `irqsync_rstsync2_l` | 21.12 | 79.83 | 52 | 1.50 | 2 x sg13g2_dfrbp_1 | 27.84 | 105.24 | 68 | 1.51 | 0.76 |
 | `irqsync_rstsync3_h` | 29.76 | 112.49 | 71 | 1.50 | 3 x sg13g2_dfrbp_1 | 41.76 | 157.85 | 102 | 1.51 | 0.71 |
 | `irqsync_rstsync3_l` | 29.28 | 110.68 | 73 | 1.50 | 3 x sg13g2_dfrbp_1 | 41.76 | 157.85 | 102 | 1.51 | 0.70 |
-| `irqsync_sync2r_x1` | 28.80 | 108.86 | 62 | 1.32 | 2 x sg13g2_dfrbp_1 | 27.84 | 105.24 | 68 | 1.51 | 1.03 |
+| `irqsync_sync2r_x1` | 27.36 | 103.42 | 58 | 1.25 | 2 x sg13g2_dfrbp_1 | 27.84 | 105.24 | 68 | 1.51 | 0.98 |
 | `irqsync_sync2r_x2` | 20.64 | 78.02 | 52 | 1.50 | 2 x sg13g2_dfrbp_1 | 27.84 | 105.24 | 68 | 1.51 | 0.74 |
 | `irqsync_sync2s_x1` | 21.12 | 79.83 | 50 | 1.50 | 2 x sg13g2_dfrbp_1 | 27.84 | 105.24 | 68 | 1.51 | 0.76 |
 | `irqsync_sync2s_x2` | 21.60 | 81.65 | 52 | 1.50 | 2 x sg13g2_dfrbp_1 | 27.84 | 105.24 | 68 | 1.51 | 0.78 |
@@ -43,4 +43,4 @@ the cell on in-cell Metal2.
 |---|---|---|---|---|
 | `irqsync_dff_x1` | 12.48 | 10.08 | +5 | 8b6777f |
 | `irqsync_dff_x2` | 12.96 | 10.56 | +5 | 8b6777f |
-| `irqsync_sync2r_x1` | 28.80 | 20.16 | +18 | bfc5a4c |
+| `irqsync_sync2r_x1` | 27.36 | 20.16 | +15 | bfc5a4c |

@@ -35,15 +35,17 @@ slews, min_pulse_width over 2 slews and minimum_period, bisection to 2 ps. Captu
 1.50 ns (longer for slow ramps), ngspice max step 10 ps (timing options) in the
 searches. To fit the run time an `_x2` cell (its CDL differs from the `_x1` only in the output
 inverter) takes the `_x1`'s bisected tables and has its own nominal setup measured as a check (table
-below); tau and max toggle run on the flop only.
+below). Max toggle runs on the flop only; tau on the flop and, read at stage 1's output where stage 2
+reads it (a net the layout names for the extraction), on every synchroniser whose extraction names
+that net (`irqsync.char.run.tau_stage`), with the flop's method.
 
 The numbers below were produced by:
 
 ```sh
 IRQSYNC_JOBS=6 python -m irqsync.char --cells irqsync_dff_x1 irqsync_dff_x2   # with the reference sg13g2_dfrbp_1; 2026-12-18, on the layout committed after 9c930aa (the edge rule: the flop's line-tap pad keeps the edge keep-out)
 python -m irqsync.char.toggle --corner typ --corner slow --corner fast --cells irqsync_dff_x1 sg13g2_dfrbp_1
-IRQSYNC_JOBS=7 python -m irqsync.char --cells irqsync_sync2r_x1 --no-ref   # 2026-12-17, on the layout committed after bfc5a4c (Cells v2)
-# the other cells' rows below: kept from their own characterisation (the committed report before this one)
+IRQSYNC_JOBS=8 python -m irqsync.char --cells irqsync_sync2r_x1 --no-ref   # 2026-12-20, 940 s, on the layout committed after 003bb9d (the v3 synchroniser stage; its stage-1 tau read at q1)
+# the other cells' rows below, and the flop's and the kit flop's tables (not run here): kept from their own characterisation (the committed report before this one)
 ```
 
 ## Against the design targets (extracted netlists)
@@ -95,7 +97,7 @@ Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset 
 | irqsync_rstsync2_l | 79.83 | 240.9 / – | – / – | – / – | RST_B: 424.6 / 363.6 / -363.3 | 35.22 / – | 698 |
 | irqsync_rstsync3_h | 112.49 | – / 233.2 | – / – | – / – | RST: 318.3 / 347.5 / -345.0 | 47.16 / – | 863 |
 | irqsync_rstsync3_l | 110.68 | 278.1 / – | – / – | – / – | RST_B: 478.1 / 450.0 / -447.9 | 46.38 / – | 945 |
-| irqsync_sync2r_x1 | 108.86 | 164.0 / 169.2 | 215.6 / 192.2 | -196.9 / -173.4 | RESET_B: 332.2 / 411.9 / -409.8 | 47.11 / 139.07 | 787 |
+| irqsync_sync2r_x1 | 103.42 | 169.8 / 174.4 | 220.3 / 198.4 | -206.2 / -184.4 | RESET_B: 321.2 / 391.4 / -389.8 | 41.42 / 129.60 | 653 |
 | irqsync_sync2r_x2 | 78.02 | 241.5 / 227.8 | -8.6 / 18.8 | 21.9 / -12.5 | RESET_B: 440.5 / 316.7 / -315.1 | 35.10 / 112.09 | 693 |
 | irqsync_sync2s_x1 | 79.83 | 240.6 / 214.1 | -9.4 / 20.3 | 21.9 / -14.1 | SET_B: 392.3 / 309.4 / -306.8 | 35.19 / 109.71 | 648 |
 | irqsync_sync2s_x2 | 81.65 | 241.8 / 227.7 | -9.4 / 19.5 | 21.9 / -14.1 | SET_B: 408.4 / 309.4 / -306.8 | 35.18 / 112.54 | 683 |
@@ -105,6 +107,12 @@ Every clocked cell at typ (clock-to-Q from the edge that brings D, or the reset 
 | irqsync_sync3s_x1 | 112.49 | 278.0 / 232.4 | -25.0 / 12.5 | 39.1 / -6.2 | SET_B: 447.3 / 382.6 / -379.9 | 46.56 / 178.69 | 917 |
 | irqsync_sync3s_x2 | 112.49 | 279.0 / 245.8 | -25.8 / 12.5 | 39.1 / -6.2 | SET_B: 463.0 / 382.6 / -379.9 | 46.52 / 181.43 | 952 |
 | irqsync_togglesync | 123.38 | 459.1 / 409.7 | -25.0 / 10.9 | 39.1 / -4.7 | RESET_B: 673.2 / 403.1 / -401.5 | 46.52 / 190.12 | 1058 |
+
+Stage-1 tau of the synchronisers at typ (stage 1 on the whole extracted cell, read at the net stage 2 reads; tau ours/kit: against sg13g2_dfrbp_1's tau in this report, target ≤ 0.5; MTBF of the whole cell, t_r = T - t_setup with the cell's worse D setup, which bounds stage 2's own from above):
+
+| synchroniser | read at | tau D rise / D fall (ps) | tau, worse of D rise/fall (ps) | T0 (s) | tau ours/kit (target ≤ 0.5) | MTBF 2-stage |
+|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | `q1` | 43.4 / 43.8 | 43.8 | 1.21e-09 | 0.533 (missed) | 10^2.4 y |
 
 Check of the x2 constraints taken from x1 at typ (setup at 50 ps slews):
 
@@ -153,7 +161,7 @@ Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset
 | irqsync_rstsync2_l | 79.83 | 376.4 / – | – / – | – / – | RST_B: 711.2 / 556.9 / -555.9 | 27.82 / – | 3907 |
 | irqsync_rstsync3_h | 112.49 | – / 363.3 | – / – | – / – | RST: 562.8 / 533.5 / -531.0 | 37.15 / – | 4859 |
 | irqsync_rstsync3_l | 110.68 | 435.9 / – | – / – | – / – | RST_B: 797.2 / 694.6 / -692.0 | 36.55 / – | 5292 |
-| irqsync_sync2r_x1 | 108.86 | 251.4 / 257.6 | 370.3 / 328.1 | -335.9 / -295.3 | RESET_B: 536.3 / 672.7 / -672.1 | 37.70 / 114.11 | 3735 |
+| irqsync_sync2r_x1 | 103.42 | 261.6 / 266.8 | 387.5 / 348.4 | -360.9 / -323.4 | RESET_B: 520.1 / 650.7 / -648.8 | 33.04 / 108.03 | 3074 |
 | irqsync_sync2r_x2 | 78.02 | 377.9 / 352.0 | -24.2 / 25.8 | 43.8 / -15.6 | RESET_B: 737.9 / 493.9 / -492.8 | 27.72 / 87.87 | 3893 |
 | irqsync_sync2s_x1 | 79.83 | 375.8 / 332.1 | -25.0 / 28.1 | 43.8 / -18.8 | SET_B: 678.0 / 480.8 / -479.5 | 27.79 / 86.15 | 3783 |
 | irqsync_sync2s_x2 | 81.65 | 378.4 / 351.8 | -25.0 / 27.3 | 43.8 / -18.8 | SET_B: 706.7 / 480.8 / -479.5 | 27.78 / 88.27 | 3941 |
@@ -163,6 +171,12 @@ Every clocked cell at slow (clock-to-Q from the edge that brings D, or the reset
 | irqsync_sync3s_x1 | 112.49 | 435.8 / 362.0 | -50.0 / 15.6 | 70.3 / -6.2 | SET_B: 765.0 / 597.9 / -597.4 | 36.68 / 139.71 | 5331 |
 | irqsync_sync3s_x2 | 112.49 | 437.9 / 381.4 | -50.8 / 15.6 | 70.3 / -6.2 | SET_B: 793.4 / 597.9 / -597.4 | 36.65 / 141.79 | 5489 |
 | irqsync_togglesync | 123.38 | 732.3 / 649.8 | -50.0 / 14.1 | 70.3 / -3.1 | RESET_B: 1113.8 / 631.6 / -630.6 | 36.65 / 148.79 | 5892 |
+
+Stage-1 tau of the synchronisers at slow (stage 1 on the whole extracted cell, read at the net stage 2 reads; tau ours/kit: against sg13g2_dfrbp_1's tau in this report, target ≤ 0.5; MTBF of the whole cell, t_r = T - t_setup with the cell's worse D setup, which bounds stage 2's own from above):
+
+| synchroniser | read at | tau D rise / D fall (ps) | tau, worse of D rise/fall (ps) | T0 (s) | tau ours/kit (target ≤ 0.5) | MTBF 2-stage |
+|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | `q1` | 81.4 / 82.2 | 82.2 | 1.02e-09 | 0.542 (missed) | 10^-6.7 y |
 
 Check of the x2 constraints taken from x1 at slow (setup at 50 ps slews):
 
@@ -211,7 +225,7 @@ Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset
 | irqsync_rstsync2_l | 79.83 | 166.1 / – | – / – | – / – | RST_B: 283.0 / 246.4 / -245.4 | 44.10 / – | 1257 |
 | irqsync_rstsync3_h | 112.49 | – / 160.1 | – / – | – / – | RST: 220.9 / 233.2 / -232.1 | 59.00 / – | 1586 |
 | irqsync_rstsync3_l | 110.68 | 190.5 / – | – / – | – / – | RST_B: 318.1 / 303.5 / -301.9 | 77.96 / – | 1748 |
-| irqsync_sync2r_x1 | 108.86 | 114.8 / 115.3 | 151.6 / 134.4 | -140.6 / -123.4 | RESET_B: 218.6 / 283.0 / -281.9 | 58.11 / 175.67 | 1609 |
+| irqsync_sync2r_x1 | 103.42 | 118.6 / 118.9 | 156.2 / 140.6 | -148.4 / -132.8 | RESET_B: 211.5 / 271.3 / -270.3 | 51.03 / 164.69 | 1342 |
 | irqsync_sync2r_x2 | 78.02 | 166.6 / 155.9 | -4.7 / 14.1 | 14.1 / -10.9 | RESET_B: 294.0 / 212.7 / -212.2 | 43.97 / 143.02 | 1225 |
 | irqsync_sync2s_x1 | 79.83 | 165.9 / 147.1 | -4.7 / 15.6 | 14.1 / -10.9 | SET_B: 264.9 / 208.3 / -207.2 | 44.08 / 139.53 | 1142 |
 | irqsync_sync2s_x2 | 81.65 | 166.8 / 155.8 | -4.7 / 14.8 | 14.1 / -10.9 | SET_B: 276.9 / 208.3 / -207.2 | 44.07 / 143.54 | 1206 |
@@ -221,6 +235,12 @@ Every clocked cell at fast (clock-to-Q from the edge that brings D, or the reset
 | irqsync_sync3s_x1 | 112.49 | 190.5 / 159.6 | -15.6 / 9.4 | 25.0 / -4.7 | SET_B: 301.4 / 256.6 / -255.4 | 58.25 / 227.97 | 1646 |
 | irqsync_sync3s_x2 | 112.49 | 191.2 / 168.2 | -16.4 / 9.4 | 25.0 / -4.7 | SET_B: 313.1 / 256.6 / -255.4 | 58.21 / 232.00 | 1710 |
 | irqsync_togglesync | 123.38 | 307.8 / 274.9 | -15.6 / 7.8 | 25.0 / -3.1 | RESET_B: 442.9 / 269.8 / -267.0 | 58.22 / 242.61 | 1868 |
+
+Stage-1 tau of the synchronisers at fast (stage 1 on the whole extracted cell, read at the net stage 2 reads; tau ours/kit: against sg13g2_dfrbp_1's tau in this report, target ≤ 0.5; MTBF of the whole cell, t_r = T - t_setup with the cell's worse D setup, which bounds stage 2's own from above):
+
+| synchroniser | read at | tau D rise / D fall (ps) | tau, worse of D rise/fall (ps) | T0 (s) | tau ours/kit (target ≤ 0.5) | MTBF 2-stage |
+|---|---|---|---|---|---|---|
+| irqsync_sync2r_x1 | `q1` | 21.5 / 22.0 | 22.0 | 5.49e-09 | 0.501 | 10^20.4 y |
 
 Check of the x2 constraints taken from x1 at fast (setup at 50 ps slews):
 
@@ -437,3 +457,135 @@ to D through an inverter), not run on a synchroniser; its Liberty gives `minimum
 earlier cell 20.16 um), as two `sg13g2_dfrbp_1` (27.84 um) and a site or two: each stage carries the
 flop's 26 transistors less its clock buffer (22) plus a cp inverter and a reset NMOS, and the
 generator an inverter and a NOR of ten transistors (62 in all).
+
+## The synchroniser stage, v3 (`irqsync_sync2r_x1`)
+
+The v2 cell above bought its MTBF with 11 % more width and 57 % more CLK load than two kit flops,
+and a stage tau of 0.6x `sg13g2_dfrbp_1`'s. Targets of the v3 stage (`docs/specification.md`, "The synchroniser stage"): width at most
+54 sites (two `sg13g2_dfrbpq_1`), CLK capacitance at most 5.6 fF at typ, stage-1 tau at most 0.5x
+`sg13g2_dfrbp_1`'s at typ and slow, slow clock-to-Q (100 ps CLK slew, 10 fF) no worse than
+`sg13g2_dfrbpq_1` (328.19 ps, kit Liberty), D capacitance at most 3 fF. What changed:
+- **Stage 2 has no input buffer of its own**: its write stacks read stage 1 directly, db2 = s1 (a
+  GatPoly bridge to stage 1's output-inverter gate) and dt2 = q1 (above the PMOS): four devices and
+  three sites less (60 -> 57 sites).
+- **The NOR** was first cut to one PMOS chain and two CLK NMOS (0.96u / 0.96u, the widest the cn
+  line tap beside the chain allows, and 2 x 0.72u, the widest the rst line allows: 2.40 um of gate on
+  CLK instead of 3.8, 57 -> 54 sites; `sync.START_PLAN`), and the search below ran on that. It
+  failed at the end (below): it raises cn too slowly. The committed NOR keeps the v2 cell's two
+  fingers (two PMOS chains of 0.7u) with four CLK NMOS of 0.45u (3.2 um of gate on CLK, 57 sites).
+  cn falls more slowly than in v2, so what cn drives was made lighter.
+- **Stage 1 sized for tau**: tau ~ C / gm of the master pair, and the master nodes carry more than
+  the pair (stack drains, the reset drain, the slave TG and through it s1 with its inverters and
+  wires: in `b` Magic gives m1 1.7 fF, mb1 2.6 fF, s1 2.4 fF of wire alone). Stage 1's pair PMOS 0.6u (its
+  NMOS stays 0.5u: see below), its reset pull-down 0.36u, its slave TG 0.3u / 0.42u, its q1 inverter
+  0.36u / 0.5u (it drives one stack gate), its cp inverter 0.4u / 0.5u (one TG device and one keeper
+  device); stage 2's clock devices 0.6u (less on cn; its write has the whole low phase).
+- Stage-1 tau is now measured by the characteriser on the whole extracted cell, read at q1 where
+  stage 2 reads it (a GatPoly text names the net for the extraction; `bench.Cell.probe`), not on a
+  plan cut to one stage.
+
+Measured on the extracted layout (Magic RC) with the characteriser's benches, 2026-12-20, on the
+tree of 003bb9d with the v3 changes; variants over `sync.M1R_V3_START` on the one-chain NOR (the
+v3 circuit with the earlier stages' widths: `--plan start`), each naming the CDL transistors it
+changes (a name with the stage number changes that stage only):
+
+```sh
+python -m irqsync.char.sizing --sync2r --plan v2 --tau --corner typ --corner slow v2:   # the v2 cell's stage-1 tau
+#   (run as measure.tau on the extraction this draws, read at q1; its clock-to-Q and setup: the table above)
+python -m irqsync.char.sizing --sync2r --plan start --tau --corner typ b: pn:MNM1=0.72,MNM2=0.72 \
+  q:MNQ1=0.36,MPQ1=0.5 t:MNS11=0.36,MPS11=0.54 w:MNWC1=0.6,MNWC2=0.6 pp:MPM1=0.42,MPM2=0.42 qtw:$Q$T$W
+python -m irqsync.char.sizing --sync2r --plan start --tau --corner typ A:$QTW$P B:$QTW,MNM11=0.6,MPM11=0.66,MNM21=0.6,MPM21=0.66 \
+  C:$QTW$P,MNR1=0.36 D:$Q,MNS11=0.3,MPS11=0.42$W$P E:$QTW$P,MNCP1=0.5,MPCP1=0.66
+python -m irqsync.char.sizing --sync2r --plan start --tau --setup --corner typ --corner slow F:$F G:$F,MNM11=0.66,MPM11=0.72,MNM21=0.66,MPM21=0.72 \
+  H:$F,MNCP1=0.4,MPCP1=0.5 I:$F,MPM11=0.66,MPM21=0.66
+python -m irqsync.char.sizing --sync2r --plan start --tau --setup --corner typ --corner slow J:$J K:$J,MNM11=0.56,MPM11=0.58,MNM21=0.56,MPM21=0.58 L:$J,MPM11=0.54,MPM21=0.54
+python -m irqsync.char.sizing --sync2r --plan start --setup --corner slow J2:$J,MNWC12=0.72,MNWC22=0.72 J3:$J,MNWC12=0.6,MNWC22=0.6
+python -m irqsync.char.sizing --sync2r --corner slow base: qp6:MPQ2=0.6 qp10:MPQ2=1.0 q1p7:MPQ1=0.7   # the ratio, over the committed sizes
+# Q=MNQ1=0.36,MPQ1=0.5, T=,MNS11=0.36,MPS11=0.54, W=,MNWC1=0.6,MNWC2=0.6, QTW=$Q$T$W, P=,MNM11=0.6,MPM11=0.6,MNM21=0.6,MPM21=0.6
+# F=$Q,MNS11=0.3,MPS11=0.42$W$P,MNR1=0.36,MNCP1=0.5,MPCP1=0.66
+# J=$Q,MNS11=0.3,MPS11=0.42,MNWC11=0.72,MNWC21=0.72,MNWC12=0.5,MNWC22=0.5$P,MNR1=0.36,MNCP1=0.4,MPCP1=0.5
+```
+
+Tau is stage 1's, D rise / fall, read at q1 (ps); clock-to-Q at slow, 100 ps CLK slew, 10 fF (ps);
+CLK and D capacitance at typ, 20 ps slew, the worse edge (fF); setup D rise / fall and recovery of
+RESET_B at 50 ps slews (ps); every v3 variant is 54 sites.
+
+| variant | tau typ | tau slow | clk->Q slow | CLK | setup typ | setup slow | recovery typ / slow |
+|---|---|---|---|---|---|---|---|
+| v2 cell (60 sites) | 48.9 / 50.1 | 93.3 / 93.0 | 312.0 / 313.4 | 8.78 (Liberty) | 214.8 / 192.2 | 370.3 / 328.1 | 411.9 / 672.7 (Liberty) |
+| stage 2 unbuffered, v2's NOR (57 sites) | 49.5 / 49.2 | 92.5 / 93.9 | 311.7 / 313.1 | | | | |
+| `b`: start (54 sites) | 49.2 / 48.5 | | 332.7 / 333.7 | 5.52 | | | |
+| `pn`: pair NMOS 0.72 | no balance | | not written | 5.52 | | | |
+| `q`: q1 inverter 0.36 / 0.5 | 48.4 / 40.8 | | 332.6 / 333.7 | 5.52 | | | |
+| `t`: stage-1 TG 0.36 / 0.54 | 46.6 / 46.9 | | 332.1 / 333.0 | 5.52 | | | |
+| `w`: clock devices 0.6 | 43.1 / 48.3 | | 330.6 / 331.4 | 5.52 | | | |
+| `pp`: pair PMOS 0.42 | 47.3 / 56.5 | | 332.8 / 354.2 | 5.52 | | | |
+| `qtw` | 45.2 / 44.9 | | 330.1 / 330.7 | 5.52 | | | |
+| `A`: qtw, stage-1 pair 0.6 / 0.6 | 41.6 / 42.4 | | 330.1 / 330.7 | 5.52 | | | |
+| `B`: qtw, pair 0.6 / 0.66 | 40.5 / 42.3 | | 330.1 / 330.7 | 5.52 | | | |
+| `C`: A, reset 0.36 | 37.5 / 41.9 | | 330.1 / 330.7 | 5.52 | | | |
+| `D`: A, TG 0.3 / 0.42 | 40.6 / 41.5 | | 329.8 / 330.3 | 5.52 | | | |
+| `E`: A, cp1 inverter 0.5 / 0.66 | 39.4 / 42.8 | | 327.7 / 328.4 | 5.52 | | | |
+| `F`: C + D + E | 40.5 / 39.7 | no balance (setup over the search's 0.5 ns) | 327.4 / 328.0 | 5.52 | 261.7 / 235.2 | 484.4 / 437.5 | 511.5 / not released in the bench |
+| `G`: F, pair 0.66 / 0.72 | 35.5 / 34.1 | no balance | not written at slow | 5.52 | 390.6 / 361.7 | | 664.6 / – |
+| `H`: F, cp1 0.4 / 0.5 | 36.2 / 40.0 | no balance | 325.9 / 326.6 | 5.52 | 260.9 / 235.2 | 484.4 / 436.7 | 503.5 / – |
+| `I`: F, pair PMOS 0.66 | 39.8 / 40.0 | no balance | 327.4 / 328.0 | 5.52 | 307.0 / 279.7 | 618.0 / 565.6 | 569.4 / – |
+| `J`: H, stage-1 stacks 0.72, stage-2 clock devices 0.5 | 40.5 / 40.6 | 73.7 / 77.9 | 326.1 / 326.5 | 5.52 | 227.3 / 203.1 | 400.8 / 357.8 | 454.4 / stage 2 not written |
+| `K`: J, pair 0.56 / 0.58 | 41.8 / 43.6 | 79.7 / 80.9 | 326.1 / 326.5 | 5.52 | 218.8 / 195.3 | 382.8 / 341.4 | 442.7 / – |
+| `L`: J, pair PMOS 0.54 | 37.5 / 41.6 | 75.7 / 80.0 | 326.1 / 326.5 | 5.52 | 210.9 / 186.7 | 362.5 / 320.3 | 429.5 / – |
+| `J2`: J, stage-2 clock devices 0.72 | | | 328.0 / 328.9 | 5.52 | | 400.0 / 357.8 | – / 773.0 |
+| **`J3`: J, stage-2 clock devices 0.6 (committed)** | | | 327.0 / 327.6 | 5.52 | | 400.8 / 357.8 | – / 764.2 |
+
+"No balance": the tau bench's coarse search (D -0.3 .. 0.5 ns before the edge) found no capture
+boundary; "not written": no settled D reached Q; "not released": the recovery bench's settled
+release (0.8 ns, then 1.4 ns before the edge) did not capture, so it has no limit to search; in `J`
+stage 1 took the new value and stage 2, its clock devices at 0.5u, did not (probed at q1). The tau
+fit scatters by a few ps between neighbouring variants (`q`: 48.4 / 40.8), so single steps under
+that are not read as gains; the pair, the lighter slave and the reset pull-down together gave about
+a fifth. A wider pair PMOS fights the NMOS-stack write (setup +45 ps for 0.6 -> 0.66), a narrower
+one lowers the pair's gain (`pp`); the 0.72u stacks are the widest the rst line allows, so the pair
+stops at 1.2x.
+
+The kit's DRC then ruled most of these out: a stage-1 pair NMOS of 0.6u draws 3 Gat.d and 3
+Cnt.e markers at the pair's pads below the NMOS (a gate pad at the B level holds at most 0.50u of
+NMOS, the limit the flop's table above names), and the NOR's PMOS chain at 1.0u one Gat.d and one
+Cnt.e at the cn line tap beside it (8 markers in `J3`, `python -m irqsync.verify.drc
+irqsync_sync2r_x1`). The rows above were measured with that chain at 1.0u; `sync.M1R_V3_START` now
+holds it at 0.96u, so `--plan start` draws the DRC-clean NOR. Two DRC-clean candidates, the pair
+NMOS at 0.5u (kit DRC of the lone cell: 0 markers for both):
+
+```sh
+B=MNQ1=0.36,MPQ1=0.5,MNS11=0.3,MPS11=0.42,MNWC12=0.6,MNWC22=0.6,MNR1=0.36,MNCP1=0.4,MPCP1=0.5
+python -m irqsync.char.sizing --sync2r --plan start --tau --setup --corner typ --corner slow M1:$B,MPM11=0.6,MPM21=0.6 M2:$B
+```
+
+| variant | tau typ | tau slow | clk->Q slow | CLK | setup typ | setup slow | recovery typ / slow |
+|---|---|---|---|---|---|---|---|
+| **`M1`: stage-1 pair 0.5u / 0.6u (committed)** | 43.3 / 42.7 | 78.4 / 82.1 | 326.6 / 327.3 | 5.45 | 221.9 / 199.2 | 391.4 / 351.6 | 461.0 / 767.9 |
+| `M2`: stage-1 pair 0.5u / 0.54u | 41.8 / 45.1 | 83.7 / 85.5 | 326.7 / 327.3 | 5.45 | 205.5 / 182.8 | 353.9 / 314.8 | 436.1 / no limit within the search's 1.2 ns |
+
+`M1` then failed the characteriser: at slow, with 0.3 ns clock ramps, its recovery bench found
+no release that the cell took (neither 0.8 ns nor 1.4 ns before the edge, within the 1.5 ns
+clock): probed, cn (one PMOS chain) rose from 1.40 ns and reached 0.95 V only at 2.00 ns, as CLK
+rose again, so the master write (mb1 0.70 V at 2.00 ns) never finished. The same bench on copies of
+`M1` (`/tmp` scripts over `sync.sync_m1r_plan`, not kept): a stronger rst inverter, a narrower rst
+NMOS or narrower CLK NMOS did not take the release; the v2 cell and `M1` with two PMOS chains did.
+So the committed NOR has two chains of 0.7u and four CLK NMOS; their width set by clock-to-Q at slow
+(100 ps, 10 fF) and the worst CLK capacitance of the three Liberty slews at typ, with `M1`'s stages
+(`measure.clk_to_q`, `measure.pin_cap` and the recovery bench's settled release, `measure.async_deck`,
+run by a script over `sync.sync_m1r_plan(2, sizes, chains=2, clk_nmos=4)`, not kept):
+
+| NOR (two chains, 57 sites) | recovery bench, 0.3 ns clock ramps | clk->Q slow | CLK worst (fF) |
+|---|---|---|---|
+| CLK NMOS 4 x 0.36u, chains 0.7u | released | 335.6 / 336.1 | 6.60 |
+| CLK NMOS 4 x 0.36u, chains 0.6u | released | 333.7 / 334.2 | 6.21 |
+| **CLK NMOS 4 x 0.45u, chains 0.7u (committed)** | released | 322.4 / 323.1 | 7.42 |
+
+Chosen: `M1`'s stages with that NOR: width 57 sites and CLK 7.4 fF miss their targets (the
+not-met list), clock-to-Q meets the kit's; the characteriser's figures (stage-1 tau, MTBF, Liberty)
+are in the tables above and in `cells/irqsync_sync2r_x1/irqsync_sync2r_x1.md`.
+The output inverter's PMOS/NMOS ratio 1.11 balances clock-to-Q, over the committed sizes
+(`python -m irqsync.char.sizing --sync2r --corner slow base: qp6:MPQ2=0.6 qp10:MPQ2=1.0 q1p7:MPQ1=0.7`):
+committed 322.4 / 323.1 ps, `qp6` (0.83) 344.4 / 313.7 ps, `qp10` (1.39) 312.9 / 329.8 ps; the q1
+inverter's ratio does not show on Q (`q1p7`: 322.4 / 323.1 ps). Kit DRC of the committed cell (the
+sheet: alone and in the abutment array): 0 markers (`python -m irqsync.verify.drc irqsync_sync2r_x1`).

@@ -1,6 +1,6 @@
 # Independent bench: the fixed list
 
-Every entry of every clocked cell's Liberty at every corner, each at one fixed index point (`irqsync/verify/xbench/fixed.py` says which and why), simulated by the independent bench and judged by `irqsync/verify/xbench/compare.py`. One file per cell and corner in `reports/xbench/`; `tests/test_xbench.py` holds them to the committed Liberty (sha256) and re-simulates a fixed subset of their points. Remake: `make xbench`.
+Every entry of every clocked cell's Liberty at every corner, each at one fixed index point (`irqsync_xbench/fixed.py` says which and why), simulated by the independent bench and judged by `irqsync_xbench/compare.py`. One file per cell and corner in `reports/xbench/`; `tests/test_xbench.py` holds them to the committed Liberty (sha256) and re-simulates a fixed subset of their points. Remake: `make xbench`.
 
 | cell | corner | points | OK | FAIL | Liberty sha256 | run |
 |---|---|---|---|---|---|---|
@@ -31,9 +31,9 @@ Every entry of every clocked cell's Liberty at every corner, each at one fixed i
 | irqsync_rstsync3_l | fast | 35 | 35 | 0 | `b38d6b48f8264181` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_rstsync3_l | slow | 35 | 35 | 0 | `b541aead10690c77` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
 | irqsync_rstsync3_l | typ | 35 | 35 | 0 | `7a817d85a8b5d192` | `python -m irqsync.verify.xbench --cells irqsync_dff_x1 irqsync_dff_x2 irqsync_redge irqsync_reqack_ack irqsync_reqack_req irqsync_rstsync2_h irqsync_rstsync2_l irqsync_rstsync3_h irqsync_rstsync3_l --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/r1` at commit 2f4e867507813fb13b5aeed24563eedf9477a0f4, 2026-12-17 |
-| irqsync_sync2r_x1 | fast | 60 | 60 | 0 | `b6eef9c7356f1933` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 6 --report reports/xbench` at commit bfc5a4c887a653a3ec5b9b2ded283d2bb7299856 (with uncommitted changes), 2026-12-18 |
-| irqsync_sync2r_x1 | slow | 60 | 59 | 1 | `0d73aa2a4054e99b` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 6 --report reports/xbench` at commit bfc5a4c887a653a3ec5b9b2ded283d2bb7299856 (with uncommitted changes), 2026-12-18 |
-| irqsync_sync2r_x1 | typ | 60 | 59 | 1 | `d4b67cae14cc67d3` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 6 --report reports/xbench` at commit bfc5a4c887a653a3ec5b9b2ded283d2bb7299856 (with uncommitted changes), 2026-12-18 |
+| irqsync_sync2r_x1 | fast | 60 | 60 | 0 | `d50f5c6e6ec249a3` | `python -m irqsync_xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 8 --report reports/xbench` at commit 003bb9d791c57ef5e0529c2b3edbcf0cce5164e3 (with uncommitted changes), 2026-12-20 |
+| irqsync_sync2r_x1 | slow | 60 | 58 | 2 | `39073c18aff528b8` | `python -m irqsync_xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 8 --report reports/xbench` at commit 003bb9d791c57ef5e0529c2b3edbcf0cce5164e3 (with uncommitted changes), 2026-12-20 |
+| irqsync_sync2r_x1 | typ | 60 | 59 | 1 | `1565fd10cbcd6971` | `python -m irqsync_xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 8 --report reports/xbench` at commit 003bb9d791c57ef5e0529c2b3edbcf0cce5164e3 (with uncommitted changes), 2026-12-20 |
 | irqsync_sync2r_x2 | fast | 60 | 60 | 0 | `e6d0fbd6360ee153` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners fast --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rC` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 | irqsync_sync2r_x2 | slow | 60 | 58 | 2 | `404b9ab096a4347e` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
 | irqsync_sync2r_x2 | typ | 60 | 59 | 1 | `23ba3f84137c6771` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
@@ -62,27 +62,27 @@ Every entry of every clocked cell's Liberty at every corner, each at one fixed i
 | irqsync_togglesync | slow | 60 | 60 | 0 | `a95eaab011d18b83` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners slow --jobs 4 --report reports/xbench --run-dir /tmp/xbfull/rA` at commit 30a6bd2f3cc2a68dc6e4262cf0e4b17c822c5838, 2026-12-17 |
 | irqsync_togglesync | typ | 60 | 60 | 0 | `04b6baca5e78f192` | `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 irqsync_sync2r_x2 irqsync_sync2s_x1 irqsync_sync2s_x2 irqsync_sync3r_x1 irqsync_sync3r_x1_dh irqsync_sync3r_x2 irqsync_sync3s_x1 irqsync_sync3s_x2 irqsync_togglesync --corners typ --jobs 2 --report reports/xbench --run-dir /tmp/xbfull/rB` at commit 35715bdcda152b079d4a7be87b112826adec623d, 2026-12-17 |
 
-3192 points, 3170 OK, 22 FAIL (each FAIL has its row in `reports/not_met.md`).
+3192 points, 3169 OK, 23 FAIL (each FAIL has its row in `reports/not_met.md`).
 
 Largest deviation per entry type and corner (share of its limit):
 
 | entry type | corner | largest deviation | limit there | share of limit | point |
 |---|---|---|---|---|---|
-| capacitance | fast | -0.07811 fF | 0.2995 fF | 26% | irqsync_sync2r_x1 CLK capacitance |
+| capacitance | fast | 0.01592 fF | 0.0915 fF | 17% | irqsync_reqack_req RESET_B capacitance |
 | capacitance | slow | -0.01407 fF | 0.1035 fF | 14% | irqsync_sync2r_x2 CLK capacitance fall |
 | capacitance | typ | -0.008192 fF | 0.08826 fF | 9% | irqsync_sync3r_x1_dh RESET_B capacitance fall |
 | cell_leakage_power | fast | -0.067 pW | 33.91 pW | 0% | irqsync_sync3r_x1_dh (cell) cell_leakage_power |
 | cell_leakage_power | slow | -48.22 pW | 117.3 pW | 41% | irqsync_reqack_ack (cell) cell_leakage_power |
 | cell_leakage_power | typ | - | - | - | irqsync_sync3r_x2 (cell) cell_leakage_power |
 | constraint | fast | -2.402 ps | 5.505 ps | 44% | irqsync_reqack_req SEND<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
-| constraint | slow | 11.46 ps | 23.7 ps | 48% | irqsync_sync2r_x1 D<-CLK hold_rising constraint fall @ (3e-10, 3e-10) |
+| constraint | slow | 27.71 ps | 26.85 ps | 103% | irqsync_sync2r_x1 D<-CLK hold_rising constraint rise @ (3e-10, 3e-10) |
 | constraint | typ | 2.424 ps | 5.738 ps | 42% | irqsync_sync3r_x1_dh D<-CLK setup_rising constraint rise @ (3e-10, 3e-10) |
 | delay | fast | 1.466 ps | 17.45 ps | 8% | irqsync_reqack_ack ACK<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
 | delay | slow | -6.603 ps | 50.38 ps | 13% | irqsync_redge P<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
 | delay | typ | 1.8 ps | 28.79 ps | 6% | irqsync_togglesync P<-CLK rising_edge delay fall @ (4e-10, 1e-13) |
-| internal_power | fast | -0.2243 fJ | 0.2347 fJ | 96% | irqsync_sync2r_x1 RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10) |
+| internal_power | fast | -0.2045 fJ | 0.2151 fJ | 95% | irqsync_rstsync3_l RST_B internal_power rise when CLK&!IQ1&!IQ2&!IQ3 @ (4e-10) |
 | internal_power | slow | 2.436 fJ | 1.337 fJ | 182% | irqsync_redge P<-CLK internal_power fall @ (4e-10, 1e-13) |
-| internal_power | typ | -0.2159 fJ | 0.2059 fJ | 105% | irqsync_sync2r_x1 RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10) |
+| internal_power | typ | -0.2132 fJ | 0.206 fJ | 104% | irqsync_sync2r_x1 RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10) |
 | leakage_power | fast | -0.159 pW | 29.28 pW | 1% | irqsync_sync3r_x1_dh (cell) leakage_power when CLK&D&Q&RESET_B |
 | leakage_power | slow | -198.5 pW | 117.1 pW | 169% | irqsync_reqack_ack (cell) leakage_power when ACK&!CLK&!REQ&RESET_B&!VALID |
 | leakage_power | typ | - | - | - | irqsync_sync3r_x2 (cell) leakage_power when !CLK&D&Q&RESET_B |

@@ -1,71 +1,71 @@
 # Independent bench, fixed list: irqsync_sync2r_x1 at typ
 
 Liberty: `cells/irqsync_sync2r_x1/irqsync_sync2r_x1__typ_1p20V_25C.lib`
-sha256: `d4b67cae14cc67d385f02871ea68880cca21f975b9041d2b6ce9e54d1cc407eb`
-Run: `python -m irqsync.verify.xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 6 --report reports/xbench` at commit bfc5a4c887a653a3ec5b9b2ded283d2bb7299856 (with uncommitted changes), 2026-12-18
+sha256: `1565fd10cbcd6971becf55c23f1da25f9486a4ff21a8a26875afeaebeaf9872f`
+Run: `python -m irqsync_xbench --cells irqsync_sync2r_x1 --corners typ slow fast --jobs 8 --report reports/xbench` at commit 003bb9d791c57ef5e0529c2b3edbcf0cce5164e3 (with uncommitted changes), 2026-12-20
 Points: 60, 59 OK, 1 FAIL
 
 Values in SI units (s, F, J, W); slope: d(clock-to-Q excess)/d(time) at a search's answer; conditions: how many, the best and the worst (worst-over-conditions entries).
 
 | entry | at | Liberty | simulated | slope | error | limit | verdict | conditions |
 |---|---|---|---|---|---|---|---|---|
-| `(cell) leakage_power when !CLK&!D&!Q&!RESET_B` | - | 7.831540e-10 | 7.831602e-10 | - | -6.200000e-15 | 1.666320e-11 | OK |  |
-| `(cell) leakage_power when !CLK&!D&!Q&RESET_B` | - | 9.437480e-10 | 9.437560e-10 | - | -8.020000e-15 | 1.987512e-11 | OK |  |
-| `(cell) leakage_power when !CLK&!D&Q&RESET_B` | - | 9.111220e-10 | 9.111273e-10 | - | -5.300000e-15 | 1.922255e-11 | OK |  |
-| `(cell) leakage_power when !CLK&D&!Q&!RESET_B` | - | 7.824740e-10 | 7.824802e-10 | - | -6.160000e-15 | 1.664960e-11 | OK |  |
-| `(cell) leakage_power when !CLK&D&!Q&RESET_B` | - | 9.409370e-10 | 9.409550e-10 | - | -1.804000e-14 | 1.981910e-11 | OK |  |
-| `(cell) leakage_power when !CLK&D&Q&RESET_B` | - | 9.083120e-10 | 9.083226e-10 | - | -1.060000e-14 | 1.916645e-11 | OK |  |
-| `(cell) leakage_power when CLK&!D&!Q&!RESET_B` | - | 7.035620e-10 | 7.035822e-10 | - | -2.020000e-14 | 1.507164e-11 | OK |  |
-| `(cell) leakage_power when CLK&!D&!Q&RESET_B` | - | 7.132510e-10 | 7.132598e-10 | - | -8.840000e-15 | 1.526520e-11 | OK |  |
-| `(cell) leakage_power when CLK&!D&Q&RESET_B` | - | 6.850070e-10 | 6.850210e-10 | - | -1.402000e-14 | 1.470042e-11 | OK |  |
-| `(cell) leakage_power when CLK&D&!Q&!RESET_B` | - | 7.028820e-10 | 7.028789e-10 | - | 3.120000e-15 | 1.505758e-11 | OK |  |
-| `(cell) leakage_power when CLK&D&!Q&RESET_B` | - | 6.984380e-10 | 6.984621e-10 | - | -2.410000e-14 | 1.496924e-11 | OK |  |
-| `(cell) leakage_power when CLK&D&Q&RESET_B` | - | 6.701930e-10 | 6.702043e-10 | - | -1.126000e-14 | 1.440409e-11 | OK |  |
-| `(cell) cell_leakage_power` | - | 7.869230e-10 | 7.869341e-10 | - | -1.113500e-14 | 1.673868e-11 | OK |  |
-| `CLK capacitance` | - | 8.782080e-15 | 8.798333e-15 | - | -1.625333e-17 | 2.839500e-16 | OK | 60; best 20 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 6.735267e-15; worst 400 ps fall CLK=1 D=0 RESET_B=1 IQ1=1 IQ2=0 = 8.798333e-15 |
-| `CLK capacitance rise` | - | 8.744670e-15 | 8.751667e-15 | - | -6.996667e-18 | 2.825500e-16 | OK | 30; best 20 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 6.735267e-15; worst 400 ps rise CLK=0 D=0 RESET_B=1 IQ1=1 IQ2=0 = 8.751667e-15 |
-| `CLK capacitance fall` | - | 8.782080e-15 | 8.798333e-15 | - | -1.625333e-17 | 2.839500e-16 | OK | 30; best 100 ps fall CLK=1 D=1 RESET_B=0 IQ1=0 IQ2=0 = 6.872225e-15; worst 400 ps fall CLK=1 D=0 RESET_B=1 IQ1=1 IQ2=0 = 8.798333e-15 |
+| `(cell) leakage_power when !CLK&!D&!Q&!RESET_B` | - | 6.550830e-10 | 6.551005e-10 | - | -1.752000e-14 | 1.410201e-11 | OK |  |
+| `(cell) leakage_power when !CLK&!D&!Q&RESET_B` | - | 7.904290e-10 | 7.904351e-10 | - | -6.080000e-15 | 1.680870e-11 | OK |  |
+| `(cell) leakage_power when !CLK&!D&Q&RESET_B` | - | 7.578030e-10 | 7.578082e-10 | - | -5.160000e-15 | 1.615616e-11 | OK |  |
+| `(cell) leakage_power when !CLK&D&!Q&!RESET_B` | - | 6.544060e-10 | 6.544141e-10 | - | -8.120000e-15 | 1.408828e-11 | OK |  |
+| `(cell) leakage_power when !CLK&D&!Q&RESET_B` | - | 7.834310e-10 | 7.834367e-10 | - | -5.740000e-15 | 1.666873e-11 | OK |  |
+| `(cell) leakage_power when !CLK&D&Q&RESET_B` | - | 7.508040e-10 | 7.508048e-10 | - | -8.400000e-16 | 1.601610e-11 | OK |  |
+| `(cell) leakage_power when CLK&!D&!Q&!RESET_B` | - | 5.754930e-10 | 5.755033e-10 | - | -1.032000e-14 | 1.251007e-11 | OK |  |
+| `(cell) leakage_power when CLK&!D&!Q&RESET_B` | - | 5.954880e-10 | 5.954876e-10 | - | 3.600000e-16 | 1.290975e-11 | OK |  |
+| `(cell) leakage_power when CLK&!D&Q&RESET_B` | - | 5.672390e-10 | 5.672416e-10 | - | -2.620000e-15 | 1.234483e-11 | OK |  |
+| `(cell) leakage_power when CLK&D&!Q&!RESET_B` | - | 5.748130e-10 | 5.748042e-10 | - | 8.800000e-15 | 1.249608e-11 | OK |  |
+| `(cell) leakage_power when CLK&D&!Q&RESET_B` | - | 5.806700e-10 | 5.806696e-10 | - | 3.800000e-16 | 1.261339e-11 | OK |  |
+| `(cell) leakage_power when CLK&D&Q&RESET_B` | - | 5.524240e-10 | 5.524278e-10 | - | -3.800000e-15 | 1.204856e-11 | OK |  |
+| `(cell) cell_leakage_power` | - | 6.531740e-10 | 6.531778e-10 | - | -3.805000e-15 | 1.406356e-11 | OK |  |
+| `CLK capacitance` | - | 7.416930e-15 | 7.429358e-15 | - | -1.242833e-17 | 2.428807e-16 | OK | 60; best 20 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 5.722717e-15; worst 400 ps fall CLK=1 D=1 RESET_B=1 IQ1=0 IQ2=1 = 7.429358e-15 |
+| `CLK capacitance rise` | - | 7.380700e-15 | 7.386875e-15 | - | -6.175000e-18 | 2.416062e-16 | OK | 30; best 20 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 5.722717e-15; worst 400 ps rise CLK=0 D=0 RESET_B=1 IQ1=0 IQ2=0 = 7.386875e-15 |
+| `CLK capacitance fall` | - | 7.416930e-15 | 7.429358e-15 | - | -1.242833e-17 | 2.428807e-16 | OK | 30; best 100 ps fall CLK=1 D=1 RESET_B=0 IQ1=0 IQ2=0 = 5.848508e-15; worst 400 ps fall CLK=1 D=1 RESET_B=1 IQ1=0 IQ2=1 = 7.429358e-15 |
 | `CLK max_transition` | - | 4.000000e-10 | 4.000000e-10 | - | 5.169879e-26 | 2.200000e-11 | OK |  |
-| `CLK minimum_period` | - | 7.695310e-10 | 7.705228e-10 | - | -9.918211e-13 | 2.811568e-11 | OK |  |
-| `CLK min_pulse_width rise @ (5e-11)` | 0 | 8.333330e-11 | 8.426921e-11 | - | -9.359057e-13 | 9.322343e-12 | OK | 2; best new 1 = 8.333333e-11; worst new 0 = 8.426921e-11 |
-| `CLK min_pulse_width fall @ (5e-11)` | 0 | 3.780110e-10 | 3.773251e-10 | - | 6.859461e-13 | 2.449836e-11 | OK | 2; best new 1 = 3.725234e-10; worst new 0 = 3.773251e-10 |
-| `CLK internal_power rise when !RESET_B\|(!((IQ1)^(IQ2))) @ (4e-10)` | 2 | 1.357860e-14 | 1.358157e-14 | - | -2.970000e-18 | 7.432628e-16 | OK |  |
-| `CLK internal_power fall when !RESET_B\|(!((IQ1)^(IQ2))) @ (4e-10)` | 2 | 3.406730e-14 | 3.405246e-14 | - | 1.484200e-17 | 1.562098e-15 | OK |  |
-| `CLK internal_power fall when !(!RESET_B\|(!((IQ1)^(IQ2)))) @ (4e-10)` | 2 | 7.959100e-14 | 7.961310e-14 | - | -2.210000e-17 | 3.384524e-15 | OK |  |
-| `D capacitance` | - | 2.327000e-15 | 2.327575e-15 | - | -5.750000e-19 | 8.982725e-17 | OK | 60; best 20 ps rise CLK=0 D=0 RESET_B=1 IQ1=1 IQ2=1 = 2.271025e-15; worst 400 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 2.327575e-15 |
-| `D capacitance rise` | - | 2.325210e-15 | 2.327575e-15 | - | -2.365000e-18 | 8.982725e-17 | OK | 30; best 20 ps rise CLK=0 D=0 RESET_B=1 IQ1=1 IQ2=1 = 2.271025e-15; worst 400 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 2.327575e-15 |
-| `D capacitance fall` | - | 2.327000e-15 | 2.326992e-15 | - | 8.333333e-21 | 8.980975e-17 | OK | 30; best 20 ps fall CLK=0 D=1 RESET_B=1 IQ1=0 IQ2=1 = 2.274308e-15; worst 400 ps fall CLK=0 D=1 RESET_B=0 IQ1=0 IQ2=0 = 2.326992e-15 |
+| `CLK minimum_period` | - | 7.682290e-10 | 7.712014e-10 | - | -2.972412e-12 | 2.813604e-11 | OK |  |
+| `CLK min_pulse_width rise @ (5e-11)` | 0 | 9.163410e-11 | 9.334755e-11 | - | -1.713447e-12 | 9.667377e-12 | OK | 2; best new 1 = 8.333333e-11; worst new 0 = 9.334755e-11 |
+| `CLK min_pulse_width fall @ (5e-11)` | 0 | 3.766280e-10 | 3.779977e-10 | - | -1.369731e-12 | 2.446807e-11 | OK | 2; best new 1 = 3.752583e-10; worst new 0 = 3.779977e-10 |
+| `CLK internal_power rise when !RESET_B\|(!((IQ1)^(IQ2))) @ (4e-10)` | 2 | 9.564080e-15 | 9.566504e-15 | - | -2.424000e-18 | 5.826602e-16 | OK |  |
+| `CLK internal_power fall when !RESET_B\|(!((IQ1)^(IQ2))) @ (4e-10)` | 2 | 3.249030e-14 | 3.247398e-14 | - | 1.631800e-17 | 1.498959e-15 | OK |  |
+| `CLK internal_power fall when !(!RESET_B\|(!((IQ1)^(IQ2)))) @ (4e-10)` | 2 | 7.871830e-14 | 7.873578e-14 | - | -1.748000e-17 | 3.349431e-15 | OK |  |
+| `D capacitance` | - | 2.321170e-15 | 2.321750e-15 | - | -5.800000e-19 | 8.965250e-17 | OK | 60; best 20 ps rise CLK=0 D=0 RESET_B=1 IQ1=1 IQ2=1 = 2.265267e-15; worst 400 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 2.321750e-15 |
+| `D capacitance rise` | - | 2.319390e-15 | 2.321750e-15 | - | -2.360000e-18 | 8.965250e-17 | OK | 30; best 20 ps rise CLK=0 D=0 RESET_B=1 IQ1=1 IQ2=1 = 2.265267e-15; worst 400 ps rise CLK=0 D=0 RESET_B=0 IQ1=0 IQ2=0 = 2.321750e-15 |
+| `D capacitance fall` | - | 2.321170e-15 | 2.321175e-15 | - | -5.000000e-21 | 8.963525e-17 | OK | 30; best 20 ps fall CLK=0 D=1 RESET_B=1 IQ1=0 IQ2=1 = 2.268583e-15; worst 400 ps fall CLK=0 D=1 RESET_B=0 IQ1=0 IQ2=0 = 2.321175e-15 |
 | `D max_transition` | - | 4.000000e-10 | 4.000000e-10 | - | 5.169879e-26 | 2.200000e-11 | OK |  |
-| `D<-CLK setup_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | 2.906250e-10 | 2.856836e-10 | inf | 4.941406e-12 | 1.928418e-11 | OK |  |
-| `D<-CLK setup_rising constraint fall @ (3e-10, 3e-10)` | 1,1 | 2.609370e-10 | 2.585591e-10 | inf | 2.377928e-12 | 1.792795e-11 | OK |  |
-| `D<-CLK hold_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | -2.781250e-10 | -2.805566e-10 | inf | 2.431641e-12 | 1.902783e-11 | OK |  |
-| `D<-CLK hold_rising constraint fall @ (3e-10, 3e-10)` | 1,1 | -2.500000e-10 | -2.541016e-10 | inf | 4.101562e-12 | 1.770508e-11 | OK |  |
-| `D internal_power rise when !CLK&RESET_B @ (4e-10)` | 2 | 2.982470e-14 | 2.982531e-14 | - | -6.100000e-19 | 1.393012e-15 | OK |  |
-| `D internal_power fall when !CLK&RESET_B @ (4e-10)` | 2 | 3.515650e-14 | 3.515583e-14 | - | 6.700000e-19 | 1.606233e-15 | OK |  |
-| `D internal_power rise when !CLK&!RESET_B @ (4e-10)` | 2 | 5.646530e-15 | 5.631720e-15 | - | 1.481000e-17 | 4.252688e-16 | OK |  |
-| `D internal_power fall when !CLK&!RESET_B @ (4e-10)` | 2 | 7.900070e-15 | 7.903440e-15 | - | -3.370000e-18 | 5.161376e-16 | OK |  |
-| `D internal_power rise when CLK&RESET_B @ (4e-10)` | 2 | 5.503070e-15 | 5.431281e-15 | - | 7.178900e-17 | 4.172512e-16 | OK |  |
-| `D internal_power fall when CLK&RESET_B @ (4e-10)` | 2 | 7.897150e-15 | 7.900455e-15 | - | -3.305000e-18 | 5.160182e-16 | OK |  |
-| `D internal_power rise when CLK&!RESET_B @ (4e-10)` | 2 | 5.644790e-15 | 5.677452e-15 | - | -3.266200e-17 | 4.270981e-16 | OK |  |
-| `D internal_power fall when CLK&!RESET_B @ (4e-10)` | 2 | 7.900210e-15 | 7.929252e-15 | - | -2.904200e-17 | 5.171701e-16 | OK |  |
-| `RESET_B capacitance` | - | 2.297360e-15 | 2.297358e-15 | - | 1.666667e-21 | 8.892075e-17 | OK | 60; best 20 ps rise CLK=0 D=1 RESET_B=0 IQ1=0 IQ2=0 = 2.236083e-15; worst 20 ps fall CLK=0 D=0 RESET_B=1 IQ1=0 IQ2=0 = 2.297358e-15 |
-| `RESET_B capacitance rise` | - | 2.294780e-15 | 2.292442e-15 | - | 2.338333e-18 | 8.877325e-17 | OK | 12; best 20 ps rise CLK=0 D=1 RESET_B=0 IQ1=0 IQ2=0 = 2.236083e-15; worst 400 ps rise CLK=1 D=0 RESET_B=0 IQ1=0 IQ2=0 = 2.292442e-15 |
-| `RESET_B capacitance fall` | - | 2.297360e-15 | 2.297358e-15 | - | 1.666667e-21 | 8.892075e-17 | OK | 48; best 20 ps fall CLK=1 D=1 RESET_B=1 IQ1=1 IQ2=0 = 2.241175e-15; worst 20 ps fall CLK=0 D=0 RESET_B=1 IQ1=0 IQ2=0 = 2.297358e-15 |
+| `D<-CLK setup_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | 2.921880e-10 | 2.884746e-10 | inf | 3.713381e-12 | 1.942373e-11 | OK |  |
+| `D<-CLK setup_rising constraint fall @ (3e-10, 3e-10)` | 1,1 | 2.671880e-10 | 2.641912e-10 | inf | 2.996828e-12 | 1.820956e-11 | OK |  |
+| `D<-CLK hold_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | -2.828120e-10 | -2.852583e-10 | inf | 2.446288e-12 | 1.926291e-11 | OK |  |
+| `D<-CLK hold_rising constraint fall @ (3e-10, 3e-10)` | 1,1 | -2.578130e-10 | -2.619573e-10 | inf | 4.144290e-12 | 1.809786e-11 | OK |  |
+| `D internal_power rise when !CLK&RESET_B @ (4e-10)` | 2 | 3.184560e-14 | 3.184602e-14 | - | -4.200000e-19 | 1.473841e-15 | OK |  |
+| `D internal_power fall when !CLK&RESET_B @ (4e-10)` | 2 | 3.746720e-14 | 3.746604e-14 | - | 1.160000e-18 | 1.698642e-15 | OK |  |
+| `D internal_power rise when !CLK&!RESET_B @ (4e-10)` | 2 | 5.641400e-15 | 5.626152e-15 | - | 1.524800e-17 | 4.250461e-16 | OK |  |
+| `D internal_power fall when !CLK&!RESET_B @ (4e-10)` | 2 | 7.896300e-15 | 7.899684e-15 | - | -3.384000e-18 | 5.159874e-16 | OK |  |
+| `D internal_power rise when CLK&RESET_B @ (4e-10)` | 2 | 5.497430e-15 | 5.426004e-15 | - | 7.142600e-17 | 4.170402e-16 | OK |  |
+| `D internal_power fall when CLK&RESET_B @ (4e-10)` | 2 | 7.893350e-15 | 7.896513e-15 | - | -3.163000e-18 | 5.158605e-16 | OK |  |
+| `D internal_power rise when CLK&!RESET_B @ (4e-10)` | 2 | 5.639930e-15 | 5.667408e-15 | - | -2.747800e-17 | 4.266963e-16 | OK |  |
+| `D internal_power fall when CLK&!RESET_B @ (4e-10)` | 2 | 7.896430e-15 | 7.923480e-15 | - | -2.705000e-17 | 5.169392e-16 | OK |  |
+| `RESET_B capacitance` | - | 2.275100e-15 | 2.275100e-15 | - | 0.000000e+00 | 8.825300e-17 | OK | 60; best 20 ps rise CLK=0 D=1 RESET_B=0 IQ1=0 IQ2=0 = 2.214633e-15; worst 20 ps fall CLK=0 D=0 RESET_B=1 IQ1=0 IQ2=0 = 2.275100e-15 |
+| `RESET_B capacitance rise` | - | 2.272320e-15 | 2.271758e-15 | - | 5.616667e-19 | 8.815275e-17 | OK | 12; best 20 ps rise CLK=0 D=1 RESET_B=0 IQ1=0 IQ2=0 = 2.214633e-15; worst 400 ps rise CLK=0 D=1 RESET_B=0 IQ1=0 IQ2=0 = 2.271758e-15 |
+| `RESET_B capacitance fall` | - | 2.275100e-15 | 2.275100e-15 | - | 0.000000e+00 | 8.825300e-17 | OK | 48; best 20 ps fall CLK=1 D=0 RESET_B=1 IQ1=1 IQ2=1 = 2.227800e-15; worst 20 ps fall CLK=0 D=0 RESET_B=1 IQ1=0 IQ2=0 = 2.275100e-15 |
 | `RESET_B max_transition` | - | 4.000000e-10 | 4.000000e-10 | - | 5.169879e-26 | 2.200000e-11 | OK |  |
-| `RESET_B<-CLK recovery_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | 5.217770e-10 | 5.201805e-10 | inf | 1.596527e-12 | 3.100902e-11 | OK |  |
-| `RESET_B<-CLK removal_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | -5.193360e-10 | -5.193360e-10 | - | 0.000000e+00 | 3.096680e-11 | OK |  |
-| `RESET_B min_pulse_width fall @ (5e-11)` | 0 | 2.218260e-10 | 2.229539e-10 | - | -1.127853e-12 | 1.614769e-11 | OK | 2; best CLK=1 = 1.688169e-10; worst CLK=0 = 2.229539e-10 |
-| `RESET_B internal_power rise when !CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | 4.473630e-14 | 4.494954e-14 | - | -2.132400e-16 | 1.997982e-15 | OK |  |
-| `RESET_B internal_power fall when !CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | 3.596330e-14 | 3.598296e-14 | - | -1.966000e-17 | 1.639318e-15 | OK |  |
-| `RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | -6.857600e-17 | 1.472875e-16 | - | -2.158635e-16 | 2.058915e-16 | FAIL |  |
-| `RESET_B internal_power fall when CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | 9.153750e-15 | 9.171720e-15 | - | -1.797000e-17 | 5.668688e-16 | OK |  |
-| `Q max_capacitance` | - | 6.869720e-14 | 6.899811e-14 | - | -3.009132e-16 | 3.549906e-15 | OK |  |
-| `Q<-CLK rising_edge delay rise @ (4e-10, 1e-13)` | 2,3 | 6.353000e-10 | 6.345300e-10 | - | 7.700000e-13 | 2.103590e-11 | OK |  |
-| `Q<-CLK rising_edge transition rise @ (4e-10, 1e-13)` | 2,3 | 5.733000e-10 | 5.733000e-10 | - | 2.481542e-24 | 1.819900e-11 | OK |  |
-| `Q<-CLK rising_edge delay fall @ (4e-10, 1e-13)` | 2,3 | 5.097000e-10 | 5.093333e-10 | - | 3.666667e-13 | 1.728000e-11 | OK |  |
-| `Q<-CLK rising_edge transition fall @ (4e-10, 1e-13)` | 2,3 | 3.281000e-10 | 3.280000e-10 | - | 1.000000e-13 | 1.084000e-11 | OK |  |
-| `Q<-RESET_B clear delay fall @ (2e-11, 1e-15)` | 0,0 | 3.322000e-10 | 3.322000e-10 | - | 1.499265e-24 | 1.196600e-11 | OK | 2; best CLK=1 = 3.167700e-10; worst CLK=0 = 3.322000e-10 |
-| `Q<-RESET_B clear transition fall @ (2e-11, 1e-15)` | 0,0 | 3.444000e-11 | 3.449000e-11 | - | -5.000000e-14 | 2.034700e-12 | OK | 2; best CLK=0 = 3.430000e-11; worst CLK=1 = 3.449000e-11 |
-| `Q<-CLK internal_power rise @ (4e-10, 1e-13)` | 2,3 | 2.204640e-14 | 2.198160e-14 | - | 6.480000e-17 | 1.079264e-15 | OK |  |
-| `Q<-CLK internal_power fall @ (4e-10, 1e-13)` | 2,3 | 2.269240e-14 | 2.256204e-14 | - | 1.303600e-16 | 1.102482e-15 | OK |  |
-| `Q<-RESET_B internal_power fall @ (2e-11, 1e-15)` | 0,0 | 9.380080e-14 | 9.363228e-14 | - | 1.685200e-16 | 3.945291e-15 | OK | 2; best CLK=1 = 8.111880e-14; worst CLK=0 = 9.363228e-14 |
+| `RESET_B<-CLK recovery_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | 4.983400e-10 | 4.967801e-10 | inf | 1.559906e-12 | 2.983900e-11 | OK |  |
+| `RESET_B<-CLK removal_rising constraint rise @ (3e-10, 3e-10)` | 1,1 | -4.960940e-10 | -4.960940e-10 | - | 0.000000e+00 | 2.980470e-11 | OK |  |
+| `RESET_B min_pulse_width fall @ (5e-11)` | 0 | 3.319660e-10 | 3.326160e-10 | - | -6.499734e-13 | 2.163080e-11 | OK | 2; best CLK=1 = 2.689186e-10; worst CLK=0 = 3.326160e-10 |
+| `RESET_B internal_power rise when !CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | 4.260410e-14 | 4.281708e-14 | - | -2.129800e-16 | 1.912683e-15 | OK |  |
+| `RESET_B internal_power fall when !CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | 3.417870e-14 | 3.419748e-14 | - | -1.878000e-17 | 1.567899e-15 | OK |  |
+| `RESET_B internal_power rise when CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | -6.282590e-17 | 1.504046e-16 | - | -2.132305e-16 | 2.060162e-16 | FAIL |  |
+| `RESET_B internal_power fall when CLK&!IQ1&!IQ2 @ (4e-10)` | 2 | 8.712560e-15 | 8.729142e-15 | - | -1.658200e-17 | 5.491657e-16 | OK |  |
+| `Q max_capacitance` | - | 6.870260e-14 | 6.900035e-14 | - | -2.977537e-16 | 3.550018e-15 | OK |  |
+| `Q<-CLK rising_edge delay rise @ (4e-10, 1e-13)` | 2,3 | 6.513000e-10 | 6.504200e-10 | - | 8.800000e-13 | 2.151260e-11 | OK |  |
+| `Q<-CLK rising_edge transition rise @ (4e-10, 1e-13)` | 2,3 | 5.732000e-10 | 5.732000e-10 | - | -2.067952e-24 | 1.819600e-11 | OK |  |
+| `Q<-CLK rising_edge delay fall @ (4e-10, 1e-13)` | 2,3 | 5.253000e-10 | 5.249333e-10 | - | 3.666667e-13 | 1.774800e-11 | OK |  |
+| `Q<-CLK rising_edge transition fall @ (4e-10, 1e-13)` | 2,3 | 3.280000e-10 | 3.279000e-10 | - | 1.000000e-13 | 1.083700e-11 | OK |  |
+| `Q<-RESET_B clear delay fall @ (2e-11, 1e-15)` | 0,0 | 3.212500e-10 | 3.212000e-10 | - | 5.000000e-14 | 1.163600e-11 | OK | 2; best CLK=1 = 3.086200e-10; worst CLK=0 = 3.212000e-10 |
+| `Q<-RESET_B clear transition fall @ (2e-11, 1e-15)` | 0,0 | 3.434000e-11 | 3.440000e-11 | - | -6.000000e-14 | 2.032000e-12 | OK | 2; best CLK=0 = 3.430000e-11; worst CLK=1 = 3.440000e-11 |
+| `Q<-CLK internal_power rise @ (4e-10, 1e-13)` | 2,3 | 1.975200e-14 | 1.968120e-14 | - | 7.080000e-17 | 9.872480e-16 | OK |  |
+| `Q<-CLK internal_power fall @ (4e-10, 1e-13)` | 2,3 | 2.014310e-14 | 2.008104e-14 | - | 6.206000e-17 | 1.003242e-15 | OK |  |
+| `Q<-RESET_B internal_power fall @ (2e-11, 1e-15)` | 0,0 | 9.797960e-14 | 9.798960e-14 | - | -1.000000e-17 | 4.119584e-15 | OK | 2; best CLK=1 = 8.338668e-14; worst CLK=0 = 9.798960e-14 |
