@@ -116,6 +116,12 @@ def netlist_of(name: str, view: str) -> Path:
     return kit_spice() if name.startswith("sg13g2_") else cdl_path(name)
 
 
+def names_net(body: str, net: str) -> bool:
+    """Whether an element line of a subckt body connects to NET (or, in an extraction, one of its
+    nodes NET.*)."""
+    return bool(re.search(rf"^\S+\s.*\b{re.escape(net)}\b", body, re.M))
+
+
 @dataclass
 class Cell:
     name: str
@@ -138,7 +144,7 @@ class Cell:
         if self.arc:
             self.data, self.out, self.n = self.arc.data, self.arc.out, self.arc.stages
         if self.probe:
-            if not re.search(rf"^\S+\s.*\b{re.escape(self.probe)}\b", self.body, re.M):
+            if not names_net(self.body, self.probe):
                 raise ValueError(f"{self.name}: no net {self.probe} in its netlist to probe")
             self.n = 1
         if "CLK" not in up or not self.out or not (self.data or self.async_pin):

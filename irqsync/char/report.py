@@ -244,10 +244,11 @@ def stage_tau_row(c: dict, kit: float | None) -> str:
 def stage_tau_rows(corner: str) -> list[str]:
     """Every synchroniser with a stage-1 tau at this corner (run: build/char; else its committed row)."""
     fresh: dict[str, list[str]] = {}
+    kit = kit_tau(corner)
     for p in sorted(CHAR_DIR.glob(f"irqsync_*__{corner}.json")):
         c = json.loads(p.read_text())
         if c.get("tau_probe"):
-            fresh.setdefault(c["cell"], []).append(stage_tau_row(c, kit_tau(corner)))
+            fresh.setdefault(c["cell"], []).append(stage_tau_row(c, kit))
     intro = f"Stage-1 tau of the synchronisers at {corner} "
     rows = _merged(fresh, kept_rows(intro, set(fresh)))
     if not rows:

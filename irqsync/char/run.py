@@ -16,7 +16,6 @@ import argparse
 import collections
 import json
 import math
-import re
 import sys
 import threading
 import time
@@ -292,8 +291,7 @@ def tau_stage(cell: B.Cell) -> B.Cell | None:
     names stage 1's output where stage 2 reads it (sync.PROBE) that net on the whole cell; else none."""
     if cell.is_flop:
         return cell
-    if cell.arc or not cell.data or cell.pulse or cell.n < 2 or not re.search(
-            rf"\b{re.escape(sync.PROBE)}\b", cell.body):
+    if cell.arc or not cell.data or cell.pulse or cell.n < 2 or not B.names_net(cell.body, sync.PROBE):
         return None
     return B.Cell(cell.name, cell.view, netlist=cell.netlist, probe=sync.PROBE)
 
